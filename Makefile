@@ -1,22 +1,48 @@
-PYTHON ?= .venv/bin/python
+PYTHON := .venv/bin/python
 XSCHEM ?= xschem
+CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist tables test clean
+.PHONY: all venv netlist tables map blocks lock test signoff clean
 
 all: netlist
+
+# PYTHON
+venv: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
 
 # NETLISTS
 netlist: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/sym/*.sym) xschem/xschemrc
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym xschem/sym/*.sym) xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; rm -f $@; exit 1)
 
-test:
-	$(PYTHON) -m pytest -q tests
+# DESIGN
+tables: venv
+	$(PYTHON) -m quadrant.tables
+
+map: tables
+	$(PYTHON) -m quadrant.design_map
+
+# BENCHES
+blocks: venv netlist
+	$(PYTHON) -m quadrant.bench blocks --corner $(CORNER)
+
+lock: venv netlist
+	$(PYTHON) -m quadrant.bench loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+
+test: venv netlist
+	$(PYTHON) -m pytest -q
+
+signoff: venv netlist
+	signoff run signoff/quadrant.toml
 
 clean:
 	rm -rf build

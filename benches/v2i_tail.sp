@@ -1,0 +1,107 @@
+v2i and ring tail, tuning, headroom, supply rejection and preset
+.include header.spice
+.include cells.spice
+.options method=trap reltol=1e-5 rshunt=1e12
+.param ring_load=400
+
+Vdd vdd 0 dc {vdd} ac 1 sin({vdd} 1m 20meg 300n 0)
+
+* TUNING AND REJECTION INTO THE STAND-IN RING
+Vctrl vc 0 0.35
+Ibias_a vdd ibias_a 10u
+Vpreset_a preset_a 0 0
+Xa vc ibias_a preset_a 0 vring_a copy_a vdd 0 v2i
+Vring_a vring_a load_a 0
+Rload_a load_a 0 {ring_load}
+Cload_a load_a 0 50f
+Vcopy_a copy_a copy_cp_a 0
+Xcp_a 0 vdd 0 vdd copy_cp_a vc_cp_a vdd 0 cp
+Vcp_a vc_cp_a 0 0.35
+
+* HEADROOM
+Vctrl_b vc_b 0 0.5
+Ibias_b vdd ibias_b 10u
+Xb vc_b ibias_b 0 0 vring_b copy_b vdd 0 v2i
+Vforce vring_b 0 0.2
+Xcp_b 0 vdd 0 vdd copy_b vc_cp_b vdd 0 cp
+Vcp_b vc_cp_b 0 0.35
+
+* PRESET INTO THE LOOP FILTER
+Ibias_c vdd ibias_c 10u
+Vpreset_c preset_src 0 pulse(0 {vdd} 20n 20p 20p 1u 2u)
+Rpreset_c preset_src preset_c 1k
+Vkick_c kick_src 0 pulse(0 {vdd} 960n 20p 20p 30n 2u)
+Rkick_c kick_src kick_c 1k
+Xc vc_c ibias_c preset_c kick_c vring_c copy_c vdd 0 v2i
+Vring_c vring_c load_c 0
+Rload_c load_c 0 {ring_load}
+Xcp_c 0 vdd 0 vdd copy_c vc_c vdd 0 cp
+Xlpf_c vc_c 0 lpf
+Rleak_c vc_c 0 1g
+.include $ROOT/spice/lpf.spice
+.ic v(vc_c)=0 v(xlpf_c.zero)=0
+
+.control
+dc Vctrl 0.2 0.5 0.01
+let itail = i(Vring_a)
+let icopy = -i(Vcopy_a)
+meas dc tail_020_ua find itail at=0.2
+meas dc tail_035_ua find itail at=0.35
+meas dc tail_050_ua find itail at=0.5
+meas dc copy_035 find icopy at=0.35
+let gm_a_per_v = (tail_050_ua - tail_020_ua) / 0.3
+let gm_over_i = gm_a_per_v / tail_035_ua
+let swing_pct = 100 * (tail_050_ua - tail_020_ua) / (2 * tail_035_ua)
+let copy_ratio = tail_035_ua / copy_035
+let copy_035_ua = copy_035 * 1e6
+let tail_020 = tail_020_ua * 1e6
+let tail_035 = tail_035_ua * 1e6
+let tail_050 = tail_050_ua * 1e6
+echo "tail_020_ua = $&tail_020"
+echo "tail_035_ua = $&tail_035"
+echo "tail_050_ua = $&tail_050"
+echo "gm_a_per_v = $&gm_a_per_v"
+echo "gm_over_i_per_v = $&gm_over_i"
+echo "tail_swing_pct = $&swing_pct"
+echo "copy_035_ua = $&copy_035_ua"
+echo "copy_ratio = $&copy_ratio"
+
+dc Vforce 0.1 0.65 0.002
+let iforce = i(Vforce)
+let keep = 0.9 * iforce[25]
+meas dc headroom_v when iforce=$&keep fall=1
+echo "headroom_v = $&headroom_v"
+
+alter Vctrl dc=0.35
+op
+let vsupply = v(vdd)
+let i0 = i(Vring_a)
+set i0_text = "$&i0"
+set vsupply_text = "$&vsupply"
+ac lin 1 20meg 20meg
+let di = abs(i(Vring_a))
+let rejection_ac = 20 * log10($i0_text / ($vsupply_text * di))
+echo "rejection_ac_db = $&rejection_ac"
+
+tran 0.2n 1000n 0 0.2n uic
+meas tran preset_v find v(vc_c) at=950n
+let near = preset_v - 0.005
+meas tran preset_settle when v(vc_c)=$&near rise=1
+let preset_settle_ns = (preset_settle - 20n) * 1e9
+echo "preset_v = $&preset_v"
+echo "preset_settle_ns = $&preset_settle_ns"
+let phase = 2 * pi * 20e6 * (time - 300n)
+let in_phase = i(Vring_a) * sin(phase)
+let quadrature = i(Vring_a) * cos(phase)
+meas tran ring_s integ in_phase from=600n to=900n
+meas tran ring_c integ quadrature from=600n to=900n
+meas tran itran_avg avg i(Vring_a) from=600n to=900n
+let amplitude = 2 / 300n * sqrt(ring_s^2 + ring_c^2)
+let rejection_tran = 20 * log10((1m / $vsupply_text) / (amplitude / itran_avg))
+echo "rejection_tran_db = $&rejection_tran"
+meas tran kick_run avg i(Vring_c) from=900n to=950n
+meas tran kick_on avg i(Vring_c) from=975n to=985n
+let kick_ratio = kick_on / kick_run
+echo "kick_ratio = $&kick_ratio"
+.endc
+.end

@@ -1,0 +1,177 @@
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+from .measure import MeasureError
+from .spice import SimulationError
+
+BENCHES = spice.ROOT / "benches"
+FREF = 312.5e6
+TARGETS = {10: 3.125e9, 12: 3.75e9}
+WINDOW = (0.20, 0.35, 0.50)
+TRIM_CODES = (0, 1, 127, 128, 129, 254, 255)
+
+
+class Run:
+    """One bench run at one corner: a folder, the corner's supply, and the CPU time spent."""
+
+    def __init__(self, folder, vdd):
+        self.folder, self.vdd, self.seconds = Path(folder), vdd, {}
+
+    def deck(self, name, params, vectors, tag=None):
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = spice.run(BENCHES / f"{name}.sp", self.folder, params)
+        end = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.seconds[name] = self.seconds.get(name, 0) + end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+        output = self.folder / f"{name}.txt"
+        if tag:
+            output = output.rename(self.folder / f"{name}_{tag}.txt")
+        return measure.read_wrdata(output, vectors), log
+
+
+# OSCILLATOR
+
+def tuning(run):
+    """Frequency of each band at the bottom, middle and top of the control window (Hz)."""
+    table = {}
+    for band in range(8):
+        (t, waves), _ = run.deck("osc_tuning", {"band": band}, ["clk_i", "clk_q", "clk_ib", "clk_qb", "vring", "isupply"], f"band{band}")
+        plateau = 5e-9
+        row = []
+        for k in range(3):
+            keep = (t > k * plateau + 2e-9) & (t < (k + 1) * plateau)
+            row.append(measure.frequency(measure.edges(t[keep], waves["clk_i"][keep], run.vdd / 2, "rise")))
+        table[band] = row
+    return table
+
+
+def band_figures(table):
+    ranges = sorted((min(row), max(row)) for row in table.values())
+    overlaps = []
+    for (low_a, high_a), (low_b, high_b) in zip(ranges, ranges[1:]):
+        overlaps.append(100 * (high_a - low_b) / min(high_a - low_a, high_b - low_b))
+    return {"fmin_ghz": ranges[0][0] / 1e9, "fmax_ghz": ranges[-1][1] / 1e9, "overlap_pct": min(overlaps)}
+
+
+def operating_point(table, target):
+    """The band whose window centre lies nearest the target, and the control voltage that gives it."""
+    inside = {band: row for band, row in table.items() if min(row) <= target <= max(row)}
+    if not inside:
+        raise MeasureError(f"no band reaches {target / 1e9:.3f} GHz")
+    band = min(inside, key=lambda band: abs(inside[band][1] - target))
+    row = inside[band]
+    order = np.argsort(row)
+    return band, float(np.interp(target, np.array(row)[order], np.array(WINDOW)[order]))
+
+
+def trim(run, table, target):
+    """Q-against-I phase at each trim code, in degrees of the output period, and the ring frequency."""
+    band, vcontrol = operating_point(table, target)
+    phases, frequencies = {}, {}
+    for code in TRIM_CODES:
+        params = {"band": band, "vlow": vcontrol, "vmid": vcontrol, "vhigh": vcontrol, "plateau": "2n", "code": code}
+        (t, waves), _ = run.deck("osc_tuning", params, ["clk_i", "clk_q", "clk_ib", "clk_qb", "vring", "isupply"], f"trim{code}")
+        keep = t > 2.5e-9
+        error = measure.iq_error_deg(t[keep], waves["clk_i"][keep], waves["clk_q"][keep], run.vdd / 2)
+        phases[code] = (error.rising_deg + error.falling_deg) / 2
+        frequencies[code] = measure.frequency(measure.edges(t[keep], waves["clk_i"][keep], run.vdd / 2, "rise"))
+    steps = [abs(phases[b] - phases[a]) for a, b in ((0, 1), (127, 128), (128, 129), (254, 255))]
+    reach = min(abs(phases[0] - phases[128]), abs(phases[255] - phases[128]))
+    pull = (frequencies[255] - frequencies[0]) / frequencies[128] * 1e6
+    return {"step": max(steps), "reach": reach, "pull_ppm": pull, "skew": phases[128], "band": band, "vcontrol": vcontrol}
+
+
+# LOOP
+
+def plot_lock(path, t, waves, ref, fb, step_at):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    error = measure.edge_error(ref, fb, 1 / FREF)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=90)
+    top.plot(t * 1e9, waves["vctrl"], linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    bottom.plot(ref * 1e9, error * 1e12, ".", markersize=3)
+    bottom.axvline(step_at * 1e9, color="grey", linewidth=0.6)
+    bottom.set_ylabel("fb - ref edge (ps)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title("Closed loop in transistors, N = 12", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def loop(run, table, ratio=12, plot=None):
+    band, vcontrol = operating_point(table, TARGETS[ratio])
+    stop, step_at = 400e-9, 150e-9
+    (t, waves), log = run.deck("loop", {"band": band, "vstart": vcontrol, "tstop": stop, "tstep": step_at},
+                               ["ref", "fb", "vctrl", "isupply"])
+    if t[-1] < 0.999 * stop:
+        raise SimulationError(f"the loop run ended at {t[-1] * 1e9:.1f} ns of {stop * 1e9:.0f} ns")
+    ref = measure.edges(t, waves["ref"], run.vdd / 2, "rise")
+    fb = measure.edges(t, waves["fb"], run.vdd / 2, "rise", hysteresis=0.1 * run.vdd)
+    error = measure.lock_error(ref, fb, 1 / FREF, last=16)
+    if plot:
+        plot_lock(plot, t, waves, ref, fb, step_at)
+    start = ref[-17]
+    power = measure.average_power(t, waves["isupply"], run.vdd, start, ref[-1])
+    return {"lock_error_ps": error * 1e12, "power_mw": power * 1e3, "loop_band": band, "loop_vstart": vcontrol,
+            "vctrl_final": float(np.interp(ref[-1], t, waves["vctrl"]))}
+
+
+# DRIVER
+
+def blocks(run):
+    figures = {}
+    table = tuning(run)
+    for band, row in table.items():
+        for label, value in zip(("low", "mid", "high"), row):
+            figures[f"band{band}_{label}_ghz"] = value / 1e9
+    figures |= band_figures(table)
+    for ratio, target in TARGETS.items():
+        result = trim(run, table, target)
+        tag = f"{target / 1e9:.3f}".replace(".", "p")
+        figures |= {f"trim_step_deg_{tag}": result["step"], f"trim_range_deg_{tag}": result["reach"],
+                    f"trim_pull_ppm_{tag}": result["pull_ppm"], f"iq_skew_deg_{tag}": result["skew"]}
+    figures["trim_step_deg"] = max(figures[key] for key in figures if key.startswith("trim_step_deg_"))
+    figures["trim_range_deg"] = min(figures[key] for key in figures if key.startswith("trim_range_deg_"))
+    figures["trim_pull_ppm"] = max(abs(figures[key]) for key in figures if key.startswith("trim_pull_ppm_"))
+    return figures, table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m quadrant.bench")
+    parser.add_argument("bench", choices=("blocks", "loop"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--cwire", type=float)
+    parser.add_argument("--folder")
+    parser.add_argument("--plot", help="PNG of the lock transient")
+    args = parser.parse_args(argv)
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.BUILD / "bench" / args.bench / args.corner)
+    changes = {"cwire": args.cwire} if args.cwire else {}
+    spice.prepare(folder, args.corner, header, netlist, **changes)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner]["vdd"])
+    run = Run(folder, vdd)
+    try:
+        figures, table = blocks(run)
+        if args.bench == "loop":
+            figures |= loop(run, table, plot=args.plot)
+    except (SimulationError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, seconds in run.seconds.items():
+        figures[f"cpu_{name}_s"] = seconds
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+* Oscillator with its real loads: tail, ring, output and divider buffers, dummy loads
+
+.subckt oscillator vdd vss vctrl ibias preset kick band0 band1 band2
++ trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7
++ trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimi6 trimi7
++ clk_i clk_ib clk_q clk_qb divclk itail
+
+* TAIL AND RING
+xv2i vctrl ibias preset kick vring itail vdd vss v2i
+xring vring band0 band1 band2 kick ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss ring
+
+* OUTPUT BUFFERS
+* The I pair takes the complement of the Q code, so the sum of the trim loads stays constant.
+xbufi ph0 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimi6 trimi7 clk_i vdd vss outbuf
+xbufib ph4 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimi6 trimi7 clk_ib vdd vss outbuf
+xbufq ph2 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7 clk_q vdd vss outbuf
+xbufqb ph6 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7 clk_qb vdd vss outbuf
+
+* DIVIDER BUFFER AND DUMMY LOADS
+* They sit at the middle trim code, where the I and Q buffers sit on average.
+xbufdiv ph1 vss vss vss vss vss vss vss vdd divclk vdd vss outbuf
+xdummy3 ph3 vss vss vss vss vss vss vss vdd spare3 vdd vss outbuf
+xdummy5 ph5 vss vss vss vss vss vss vss vdd spare5 vdd vss outbuf
+xdummy7 ph7 vss vss vss vss vss vss vss vdd spare7 vdd vss outbuf
+
+* WIRING
+cw_vring vring vss {cwire}
+cw_spare3 spare3 vss {cwire}
+cw_spare5 spare5 vss {cwire}
+cw_spare7 spare7 vss {cwire}
+.ends oscillator
