@@ -86,6 +86,66 @@ def trim(run, table, target):
     return {"step": max(steps), "reach": reach, "pull_ppm": pull, "skew": phases[128], "band": band, "vcontrol": vcontrol}
 
 
+def tone(time, value, frequency, start):
+    """Amplitude and mean of one sine tone over exactly one of its periods from start."""
+    grid = np.linspace(start, start + 1 / frequency, 4001)[:-1]
+    if grid[-1] > time[-1]:
+        raise MeasureError("the run is shorter than one period of the tone")
+    sample = np.interp(grid, time, value)
+    angle = 2 * np.pi * frequency * (grid - start)
+    return 2 * np.hypot(np.mean(sample * np.sin(angle)), np.mean(sample * np.cos(angle))), float(np.mean(sample))
+
+
+def tail_rejection(run, table):
+    """20 log10 of (dVDD/VDD) / (dI/I) for the tail current into the running ring, 5 mV at 20 MHz."""
+    band, vcontrol = operating_point(table, TARGETS[12])
+    settle, ripple = 6e-9, 20e6
+    (t, waves), _ = run.deck("tail_rejection", {"band": band, "vcontrol": vcontrol, "settle": settle, "fripple": ripple},
+                             ["itail", "vdd", "out0"])
+    current, mean_current = tone(t, waves["itail"], ripple, settle)
+    supply, mean_supply = tone(t, waves["vdd"], ripple, settle)
+    if mean_current <= 0:
+        raise MeasureError("the tail current does not flow into the ring")
+    return 20 * np.log10((supply / mean_supply) / (current / mean_current))
+
+
+def startup(run, table, latched):
+    """Time from the start of the supply ramp (or from the latched state) to the first of a run of full-swing edges."""
+    band, vcontrol = operating_point(table, TARGETS[12])
+    stop = 8e-9
+    (t, waves), _ = run.deck("osc_startup", {"band": band, "vcontrol": vcontrol, "latched": latched, "tstop": stop},
+                             ["clk_i", "clk_q", "clk_ib", "clk_qb", "vring", "isupply"], f"latched{latched}")
+    try:
+        rises = measure.edges(t, waves["clk_i"], run.vdd / 2, "rise", hysteresis=0.8 * run.vdd)
+    except MeasureError:
+        return float("nan")
+    if len(rises) < 6:
+        return float("nan")
+    final = np.median(np.diff(rises[-4:]))
+    steady = np.abs(np.diff(rises) - final) < 0.1 * final
+    first = len(steady)
+    while first > 0 and steady[first - 1]:
+        first -= 1
+    return float(rises[first])
+
+
+def detector(run, table):
+    """Gain and ripple of the averaged XOR at 3.75 GHz, from trim codes 128 and 144."""
+    band, vcontrol = operating_point(table, TARGETS[12])
+    stop, outputs = 30e-9, {}
+    for code in (128, 144):
+        (t, waves), _ = run.deck("qpd_ripple", {"band": band, "vcontrol": vcontrol, "code": code, "tstop": stop},
+                                 ["clk_i", "clk_q", "avg_x", "avg_xn"], f"code{code}")
+        keep = t > stop - 10e-9
+        difference = waves["avg_x"][keep] - waves["avg_xn"][keep]
+        error = measure.iq_error_deg(t[keep], waves["clk_i"][keep], waves["clk_q"][keep], run.vdd / 2)
+        outputs[code] = (float(np.mean(difference)), float(np.ptp(difference)), (error.rising_deg + error.falling_deg) / 2)
+    gain = (outputs[144][0] - outputs[128][0]) / (outputs[144][2] - outputs[128][2])
+    if gain == 0:
+        raise MeasureError("the detector output does not move with the trim")
+    return {"qpd_gain_mv_per_deg": gain * 1e3, "qpd_ripple_deg": outputs[128][1] / 2 / abs(gain)}
+
+
 # LOOP
 
 def plot_lock(path, t, waves, ref, fb, step_at):
@@ -127,13 +187,19 @@ def loop(run, table, ratio=12, plot=None):
 
 # DRIVER
 
-def blocks(run):
+def tuning_figures(table):
     figures = {}
-    table = tuning(run)
     for band, row in table.items():
         for label, value in zip(("low", "mid", "high"), row):
             figures[f"band{band}_{label}_ghz"] = value / 1e9
-    figures |= band_figures(table)
+    for band, row in table.items():
+        figures[f"band{band}_kvco_ghz_per_v"] = (row[2] - row[0]) / (WINDOW[2] - WINDOW[0]) / 1e9
+    return figures | band_figures(table)
+
+
+def blocks(run):
+    table = tuning(run)
+    figures = tuning_figures(table)
     for ratio, target in TARGETS.items():
         result = trim(run, table, target)
         tag = f"{target / 1e9:.3f}".replace(".", "p")
@@ -142,7 +208,13 @@ def blocks(run):
     figures["trim_step_deg"] = max(figures[key] for key in figures if key.startswith("trim_step_deg_"))
     figures["trim_range_deg"] = min(figures[key] for key in figures if key.startswith("trim_range_deg_"))
     figures["trim_pull_ppm"] = max(abs(figures[key]) for key in figures if key.startswith("trim_pull_ppm_"))
-    return figures, table
+    figures["tail_rejection_db"] = tail_rejection(run, table)
+    figures["startup_ramp_ns"] = startup(run, table, 0) * 1e9
+    figures["startup_latched_ns"] = startup(run, table, 1) * 1e9
+    times = (figures["startup_ramp_ns"], figures["startup_latched_ns"])
+    figures["startup_ns"] = float("nan") if any(map(np.isnan, times)) else max(times)
+    figures |= detector(run, table)
+    return figures
 
 
 def main(argv=None):
@@ -160,9 +232,11 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner]["vdd"])
     run = Run(folder, vdd)
     try:
-        figures, table = blocks(run)
-        if args.bench == "loop":
-            figures |= loop(run, table, plot=args.plot)
+        if args.bench == "blocks":
+            figures = blocks(run)
+        else:
+            table = tuning(run)
+            figures = tuning_figures(table) | loop(run, table, plot=args.plot)
     except (SimulationError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,42 @@
+# crux-quadrant
+
+crux-quadrant is a quadrature clock generator for the fabric of a network-switch chip. It is an integer-N charge-pump PLL that makes 3.125 GHz (N = 10) or 3.75 GHz (N = 12) from a 312.5 MHz reference, and takes I and Q straight from a four-stage pseudo-differential ring, so no divide-by-two stands between the oscillator and the link receivers. It is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V ±5 %, from −40 to 125 °C. Leaf cells are xschem schematics, the levels above them are SPICE, and the benches are plain ngspice decks driven by one Python script.
+
+```
+ ref_clk ─► PFD ─up/dn─► CP ─► LPF ─vctrl─► V2I + tail ─vring─► RING (4 stages, band[2:0]) ── ph0..ph7
+   ▲         ▲           ▲ tail current / 32                        │
+   │         │ fb        └──────────────────────────────┘            ├─ ph0/ph4 ─► OUTBUF (trim = complement) ─► clk_i, clk_ib
+   │         └─ DIV56 ◄─ DIV2 ◄─ OUTBUF(ph1) ◄─────────────────────────┤ ph2/ph6 ─► OUTBUF (trim = code) ─► clk_q, clk_qb
+   │               ▲ ratio                                             └─ ph3, ph5, ph7 ─► OUTBUF as dummy loads
+   │                            clk_i, clk_ib, clk_q, clk_qb ─► QPD (XOR/XNOR, two RC sections) ─► COMP (input swap)
+   └─ control logic (not built yet) ─► band, trim, ratio, preset, swap, kick
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The project needs these tools on the machine: ngspice 45 with OSDI, xschem, GNU make, Python 3.11 with `venv`, the ASAP7 models under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command that judges every row of the specification. Only a run of `signoff run signoff/quadrant.toml` whose last line is `SIGNOFF PASS` is signed off. While rows stand on the pending list, the last line is `SIGNOFF OPEN`.
+
+On a fresh machine, two commands do all the set-up and the work:
+
+| Command | What it does |
+|---|---|
+| `make lock` | makes the Python environment and the netlists, measures the blocks at tt, closes the transistor loop at N = 12 and draws `doc/plots/lock_tt.png` |
+| `make test` | makes the Python environment and the netlists, and runs the tests |
+
+Other targets: `make blocks CORNER=ss` (the block measurements at one corner), `make tables` and `make map` (device tables and the ring's design map), `make signoff` (the whole sign-off run, about MINUTES minutes on 8 cores). `.ci/run` is what CI runs on every landing.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells, one schematic each, with the project's FinFET symbols and xschemrc |
+| `spice/` | levels above the leaves: ring, filter, oscillator with its loads, the analog core `quadrant` |
+| `benches/` | ngspice decks |
+| `quadrant/` | Python: run helpers, measurements, bench driver, device tables and design map |
+| `tests/` | pytest, with inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes, the design review, failures and plots |
