@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym xschem/s
 tables: venv
 	$(PYTHON) -m quadrant.tables
 
-map: tables
+map: tables netlist
 	$(PYTHON) -m quadrant.design_map
 
 # BENCHES
