@@ -75,7 +75,7 @@ def trim(run, table, target):
     phases, frequencies = {}, {}
     for code in TRIM_CODES:
         params = {"band": band, "vlow": vcontrol, "vmid": vcontrol, "vhigh": vcontrol, "plateau": "2n", "code": code}
-        (t, waves), _ = run.deck("osc_tuning", params, ["clk_i", "clk_q", "clk_ib", "clk_qb", "vring", "isupply"], f"trim{code}")
+        (t, waves), _ = run.deck("osc_tuning", params, ["clk_i", "clk_q", "clk_ib", "clk_qb", "vring", "isupply"], f"trim{code}_{target / 1e6:.0f}")
         keep = t > 2.5e-9
         error = measure.iq_error_deg(t[keep], waves["clk_i"][keep], waves["clk_q"][keep], run.vdd / 2)
         phases[code] = (error.rising_deg + error.falling_deg) / 2

@@ -21,3 +21,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Loop and benches
 
 - **No operating point for the oscillator decks.** The dividers' dynamic nodes and the ring's metastable point stopped the operating-point search. The oscillator, start-up and loop decks run under `uic` from a power-up state, with one ring node given a starting value.
+- **Plain tail cascode limited the supply rejection.** An AC breakdown showed that even with ideal gate bias the plain cascode let the tail source's drop move 0.059 V/V (23 dB at tt, 15 dB at ss). The tail cascode is now regulated by a PMOS amplifier, with a matched amplifier for the reference branch. The rejection is 28 to 31 dB (v2i bench, 400 Ω stand-in) and 31.5 dB at tt into the real ring.
+- **Shared regulated gate.** Driving the reference cascode from the tail's regulated gate made the reference follow the ring's voltage (0.031 V/V), and the rejection did not improve. The reference has its own amplifier.
+- **Slow regulation loop.** At 2.5 µA the amplifier had too little gain at 20 MHz. It runs at 10 µA.
+
+## Ring
+
+- **Ring too slow once junction areas were given.** The source and drain junctions added about half again to each ring node, and band 0 fell to 3.66 GHz at tt. The main devices and the band unit were resized (184 fins, 5.1 fF unit).
+- **3.125 GHz outside band 7 at ff.** With passives at −20 % the band range shrinks at ff, and band 7 started at 3.13 GHz. The 184-fin sizing moves every band down by about 6 %.
+- **Latched ring with a weak cross-coupled pair.** At 36 fins (0.2 of the main devices) the ring stayed latched in common mode at tt and ss. At 68 fins it leaves the latched state within 0.8 ns at every corner.
+- **Kick that could not break a latch.** A short from ph0 to ph4 does nothing when both are already equal. The kick pulls ph0 to vss, and the seven other phases carry an identical, switched-off device so all loads stay equal.
+- **Tuning window too short at ss.** The slowest bands did not fit six periods. The runs are 6.5 ns long and measure from 3 ns.
+- **A failed measure kept the previous band's value.** Each measure is reset to a sentinel before the run and printed only after it succeeds.
+- **Stale netlist.** A concurrent `make netlist` left an old netlist for one run. Runs now check the netlist before use.
