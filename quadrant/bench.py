@@ -51,11 +51,13 @@ def tuning(run):
 
 
 def band_figures(table):
-    ranges = sorted((min(row), max(row)) for row in table.values())
+    """Overlap of each band with the next code's band, which the binary band search relies on (code 0 is the fastest)."""
+    ranges = [(min(table[band]), max(table[band])) for band in sorted(table)]
     overlaps = []
-    for (low_a, high_a), (low_b, high_b) in zip(ranges, ranges[1:]):
-        overlaps.append(100 * (high_a - low_b) / min(high_a - low_a, high_b - low_b))
-    return {"fmin_ghz": ranges[0][0] / 1e9, "fmax_ghz": ranges[-1][1] / 1e9, "overlap_pct": min(overlaps)}
+    for (low_fast, high_fast), (low_slow, high_slow) in zip(ranges, ranges[1:]):
+        overlaps.append(100 * (high_slow - low_fast) / min(high_fast - low_fast, high_slow - low_slow))
+    return {"fmin_ghz": min(low for low, _ in ranges) / 1e9, "fmax_ghz": max(high for _, high in ranges) / 1e9,
+            "overlap_pct": min(overlaps)}
 
 
 def operating_point(table, target):
@@ -80,10 +82,17 @@ def trim(run, table, target):
         error = measure.iq_error_deg(t[keep], waves["clk_i"][keep], waves["clk_q"][keep], run.vdd / 2)
         phases[code] = (error.rising_deg + error.falling_deg) / 2
         frequencies[code] = measure.frequency(measure.edges(t[keep], waves["clk_i"][keep], run.vdd / 2, "rise"))
+    return trim_figures(phases, frequencies) | {"band": band, "vcontrol": vcontrol}
+
+
+def trim_figures(phases, frequencies):
+    """Largest step (at both ends and across the middle carry), reach in the weaker direction, and ring pull."""
     steps = [abs(phases[b] - phases[a]) for a, b in ((0, 1), (127, 128), (128, 129), (254, 255))]
+    if (phases[255] - phases[128]) * (phases[0] - phases[128]) >= 0:
+        raise MeasureError("the trim does not move Q in opposite directions from the middle code")
     reach = min(abs(phases[0] - phases[128]), abs(phases[255] - phases[128]))
     pull = (frequencies[255] - frequencies[0]) / frequencies[128] * 1e6
-    return {"step": max(steps), "reach": reach, "pull_ppm": pull, "skew": phases[128], "band": band, "vcontrol": vcontrol}
+    return {"step": max(steps), "reach": reach, "pull_ppm": pull, "skew": phases[128]}
 
 
 def tone(time, value, frequency, start):
@@ -115,10 +124,17 @@ def startup(run, table, latched):
     stop = 8e-9
     (t, waves), _ = run.deck("osc_startup", {"band": band, "vcontrol": vcontrol, "latched": latched, "tstop": stop},
                              ["clk_i", "clk_q", "clk_ib", "clk_qb", "vring", "isupply"], f"latched{latched}")
-    try:
-        rises = measure.edges(t, waves["clk_i"], run.vdd / 2, "rise", hysteresis=0.8 * run.vdd)
-    except MeasureError:
+    return start_time(t, waves["clk_i"], run.vdd)
+
+
+def start_time(time, clock, vdd):
+    """The first of the full-swing rising edges that run on steadily to the end; nan where the clock never starts."""
+    clock = np.asarray(clock, dtype=float)
+    if not np.all(np.isfinite(clock)) or len(clock) != len(time):
+        raise MeasureError("the clock waveform is garbled")
+    if clock.max() < 0.9 * vdd or clock.min() > 0.1 * vdd:
         return float("nan")
+    rises = measure.edges(time, clock, vdd / 2, "rise", hysteresis=0.8 * vdd)
     if len(rises) < 6:
         return float("nan")
     final = np.median(np.diff(rises[-4:]))
@@ -140,10 +156,17 @@ def detector(run, table):
         difference = waves["avg_x"][keep] - waves["avg_xn"][keep]
         error = measure.iq_error_deg(t[keep], waves["clk_i"][keep], waves["clk_q"][keep], run.vdd / 2)
         outputs[code] = (float(np.mean(difference)), float(np.ptp(difference)), (error.rising_deg + error.falling_deg) / 2)
-    gain = (outputs[144][0] - outputs[128][0]) / (outputs[144][2] - outputs[128][2])
+    return detector_figures(outputs[128], outputs[144])
+
+
+def detector_figures(first, second):
+    """Each of first and second is (mean output, peak-to-peak ripple, phase in degrees) at one trim code."""
+    if first[2] == second[2]:
+        raise MeasureError("the two trim codes give the same phase")
+    gain = (second[0] - first[0]) / (second[2] - first[2])
     if gain == 0:
         raise MeasureError("the detector output does not move with the trim")
-    return {"qpd_gain_mv_per_deg": gain * 1e3, "qpd_ripple_deg": outputs[128][1] / 2 / abs(gain)}
+    return {"qpd_gain_mv_per_deg": gain * 1e3, "qpd_ripple_deg": first[1] / 2 / abs(gain)}
 
 
 # LOOP
