@@ -119,7 +119,7 @@ C {lab_pin.sym} 480 570 0 0 {name=l77 lab=match_mid}
 C {lab_pin.sym} 440 600 0 0 {name=l78 lab=nbias}
 C {lab_pin.sym} 480 630 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 480 600 0 0 {name=l80 lab=vss}
-C {sym/cap.sym} 720 600 0 0 {name=C1 value=400f}
+C {sym/cap.sym} 720 600 0 0 {name=C1 value=\{400f*cscale\}}
 C {lab_pin.sym} 720 570 0 0 {name=l81 lab=nctl}
 C {lab_pin.sym} 720 630 0 0 {name=l82 lab=vss}
 T {dominant pole of the matching loop} 750 640 0 0 0.2 0.2 {}

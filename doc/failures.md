@@ -34,3 +34,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Tuning window too short at ss.** The slowest bands did not fit six periods. The runs are 6.5 ns long and measure from 3 ns.
 - **A failed measure kept the previous band's value.** Each measure is reset to a sentinel before the run and printed only after it succeeds.
 - **Stale netlist.** A concurrent `make netlist` left an old netlist for one run. Runs now check the netlist before use.
+
+## PFD bench
+
+- **pfd_cp bench failed at tt and ff with "Transient op failed".** Seven PFDs with static, bistable latches had to be solved together with their pumps. Each pair's PFD supply now ramps from zero over 100 ps, so the operating point holds no latch.
+- **Reset pulse of 133 ps at ss.** The reset went through two delay inverters, the arm latch and the edge-set node before the output latch cleared. The delay inverters are gone, the edge-set NAND is held off by the reset, the reset NAND has 4 fins and the PFD uses lvt devices. The pulse is 39 ps at tt, 53 ps at ss and 30 ps at ff.
+- **A width printed in seconds under a name in ps.** A measure and an echoed figure shared one name, and the reader kept the measure. Measures are named `t_*`, apart from the figures.
+- **An end-time check that never ran.** A vector made with `let` before `tran` is not visible in the new plot, and ngspice only warned. The check now uses a `.csparam` value.
