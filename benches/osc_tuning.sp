@@ -4,7 +4,7 @@
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/oscillator.spice
 
-.param band=0 vlow=0.20 vmid=0.35 vhigh=0.50 plateau=5n code=128
+.param band=0 vlow=0.20 vmid=0.35 vhigh=0.50 plateau=5n code=128 pumpup=0 pumpdown=0
 .param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
 
 * SUPPLY AND BIAS
@@ -39,10 +39,10 @@ vtrimi6 ti6 0 {vdd*(1 - floor(code/64) + 2*floor(code/128))}
 vtrimi7 ti7 0 {vdd*(1 - floor(code/128) + 2*floor(code/256))}
 vpreset preset 0 0
 vkick kick 0 0
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
+vup up 0 {pumpup*vdd}
+vupb upb 0 {(1-pumpup)*vdd}
+vdn dn 0 {pumpdown*vdd}
+vdnb dnb 0 {(1-pumpdown)*vdd}
 
 * OSCILLATOR AND ITS NEXT STAGES
 xosc vdd 0 vctrl ibias preset kick band0 band1 band2
@@ -64,6 +64,6 @@ cwhalfb halfb 0 {cwire}
 .tran 4p {3*plateau} uic
 .control
 run
-wrdata osc_tuning.txt v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(xosc.vring) i(vsupply)
+wrdata osc_tuning.txt v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(xosc.vring) i(vsupply) i(vcontrol)
 .endc
 .end

@@ -15,13 +15,14 @@ FREF = 312.5e6
 TARGETS = {10: 3.125e9, 12: 3.75e9}
 WINDOW = (0.20, 0.35, 0.50)
 TRIM_CODES = (0, 1, 127, 128, 129, 254, 255)
+OSCILLATOR = ["clk_i", "clk_q", "clk_ib", "clk_qb", "vring", "isupply", "icontrol"]
 
 
 class Run:
     """One bench run at one corner: a folder, the corner's supply, and the CPU time spent."""
 
-    def __init__(self, folder, vdd):
-        self.folder, self.vdd, self.seconds = Path(folder), vdd, {}
+    def __init__(self, folder, vdd, corner):
+        self.folder, self.vdd, self.corner, self.seconds = Path(folder), vdd, corner, {}
 
     def deck(self, name, params, vectors, tag=None):
         start = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -40,7 +41,7 @@ def tuning(run):
     """Frequency of each band at the bottom, middle and top of the control window (Hz)."""
     table = {}
     for band in range(8):
-        (t, waves), _ = run.deck("osc_tuning", {"band": band}, ["clk_i", "clk_q", "clk_ib", "clk_qb", "vring", "isupply"], f"band{band}")
+        (t, waves), _ = run.deck("osc_tuning", {"band": band}, OSCILLATOR, f"band{band}")
         plateau = 5e-9
         row = []
         for k in range(3):
@@ -77,7 +78,7 @@ def trim(run, table, target):
     phases, frequencies = {}, {}
     for code in TRIM_CODES:
         params = {"band": band, "vlow": vcontrol, "vmid": vcontrol, "vhigh": vcontrol, "plateau": "2n", "code": code}
-        (t, waves), _ = run.deck("osc_tuning", params, ["clk_i", "clk_q", "clk_ib", "clk_qb", "vring", "isupply"], f"trim{code}_{target / 1e6:.0f}")
+        (t, waves), _ = run.deck("osc_tuning", params, OSCILLATOR, f"trim{code}_{target / 1e6:.0f}")
         keep = t > 2.5e-9
         error = measure.iq_error_deg(t[keep], waves["clk_i"][keep], waves["clk_q"][keep], run.vdd / 2)
         phases[code] = (error.rising_deg + error.falling_deg) / 2
@@ -169,6 +170,91 @@ def detector_figures(first, second):
     return {"qpd_gain_mv_per_deg": gain * 1e3, "qpd_ripple_deg": first[1] / 2 / abs(gain)}
 
 
+# MODEL INPUTS
+
+def pump_current(run, table, target):
+    """Up and down pump currents into the filter with the ring running at the target frequency (A)."""
+    band, vcontrol = operating_point(table, target)
+    currents = {}
+    for name, up, down in (("up", 1, 0), ("down", 0, 1)):
+        params = {"band": band, "vlow": vcontrol, "vmid": vcontrol, "vhigh": vcontrol, "plateau": "2n", "pumpup": up, "pumpdown": down}
+        (t, waves), _ = run.deck("osc_tuning", params, OSCILLATOR, f"pump{name}_{target / 1e6:.0f}")
+        keep = t > 3e-9
+        currents[name] = float(np.mean(waves["icontrol"][keep]))
+    return pump_figures(currents["up"], currents["down"])
+
+
+def pump_figures(up, down):
+    """The bench source takes the up current (positive) and gives the down current (negative)."""
+    if up <= 0 or down >= 0:
+        raise MeasureError(f"pump currents of the wrong sign: up {up:.3g} A, down {down:.3g} A")
+    return {"icp": (up - down) / 2, "mismatch_pct": 100 * (up + down) / ((up - down) / 2)}
+
+
+def path_delays(run):
+    """Divider clock to fb, and PFD input to its pump drive, at 3.75 GHz (s)."""
+    (t, waves), _ = run.deck("path_delay", {}, ["divclk", "fb", "ref", "up", "dn"])
+    keep = t > 3e-9
+    t = t[keep]
+    level = run.vdd / 2
+    clock = measure.edges(t, waves["divclk"][keep], level, "rise")
+    feedback = measure.edges(t, waves["fb"][keep], level, "rise")
+    reference = measure.edges(t, waves["ref"][keep], level, "rise")
+    up = measure.edges(t, waves["up"][keep], level, "rise")
+    down = measure.edges(t, waves["dn"][keep], level, "rise")
+    return {"divider_delay": following_delay(clock, feedback, 150e-12, before=True),
+            "pfd_delay": np.mean([following_delay(reference, up, 150e-12), following_delay(feedback, down, 150e-12)])}
+
+
+def following_delay(causes, effects, window, before=False):
+    """Mean delay from each cause to the effect that follows it within the window. With before, each effect is
+    paired with the last cause ahead of it instead (a divider output follows one of many clock edges)."""
+    causes, effects = np.asarray(causes), np.asarray(effects)
+    delays = []
+    if before:
+        for effect in effects:
+            ahead = causes[causes < effect]
+            if len(ahead) and effect - ahead[-1] < window:
+                delays.append(effect - ahead[-1])
+    else:
+        for cause in causes:
+            after = effects[effects > cause]
+            if len(after) and after[0] - cause < window:
+                delays.append(after[0] - cause)
+    if not delays:
+        raise MeasureError("no effect follows its cause within the window")
+    return float(np.mean(delays))
+
+
+def slope_at(row, vcontrol):
+    """Local oscillator gain (Hz/V) of one band at a control voltage, from its three points."""
+    segment = 0 if vcontrol <= WINDOW[1] else 1
+    return (row[segment + 1] - row[segment]) / (WINDOW[segment + 1] - WINDOW[segment])
+
+
+def loop_model(run, table):
+    """Phase margin and bandwidth of the sampled loop at both ratios, from this corner's block figures."""
+    from . import model
+
+    delays = path_delays(run)
+    rscale, cscale = (float(os.environ.get(f"SIGNOFF_{name}") or spice.CORNERS[run.corner][name.lower()]) for name in ("RSCALE", "CSCALE"))
+    resistance, c1, c2 = model.filter_values(spice.ROOT / "spice" / "lpf.spice", rscale, cscale)
+    figures = {"divider_delay_ps": delays["divider_delay"] * 1e12, "pfd_delay_ps": delays["pfd_delay"] * 1e12}
+    for ratio, target in TARGETS.items():
+        band, vcontrol = operating_point(table, target)
+        pump = pump_current(run, table, target)
+        loop = model.Loop(icp=pump["icp"], kvco=slope_at(table[band], vcontrol), resistance=resistance,
+                          c1=c1, c2=c2, ratio=ratio, fref=FREF,
+                          delay=delays["divider_delay"] + delays["pfd_delay"])
+        result = model.margins(loop)
+        figures |= {f"icp_ua_n{ratio}": pump["icp"] * 1e6, f"pump_mismatch_pct_n{ratio}": pump["mismatch_pct"],
+                    f"kvco_ghz_per_v_n{ratio}": loop.kvco / 1e9, f"phase_margin_deg_n{ratio}": result["phase_margin_deg"],
+                    f"bandwidth_mhz_n{ratio}": result["bandwidth_hz"] / 1e6, f"crossover_mhz_n{ratio}": result["crossover_hz"] / 1e6}
+    figures["phase_margin_deg"] = min(figures["phase_margin_deg_n10"], figures["phase_margin_deg_n12"])
+    figures["bandwidth_mhz"] = max((figures["bandwidth_mhz_n10"], figures["bandwidth_mhz_n12"]), key=lambda value: abs(value - 20))
+    return figures
+
+
 # LOOP
 
 def plot_lock(path, t, waves, ref, fb, step_at):
@@ -237,6 +323,7 @@ def blocks(run):
     times = (figures["startup_ramp_ns"], figures["startup_latched_ns"])
     figures["startup_ns"] = float("nan") if any(map(np.isnan, times)) else max(times)
     figures |= detector(run, table)
+    figures |= loop_model(run, table)
     return figures
 
 
@@ -253,7 +340,7 @@ def main(argv=None):
     changes = {"cwire": args.cwire} if args.cwire else {}
     spice.prepare(folder, args.corner, header, netlist, **changes)
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner]["vdd"])
-    run = Run(folder, vdd)
+    run = Run(folder, vdd, args.corner)
     try:
         if args.bench == "blocks":
             figures = blocks(run)

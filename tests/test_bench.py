@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from quadrant.bench import band_figures, detector_figures, operating_point, start_time, tone, trim_figures
+from quadrant.bench import (band_figures, detector_figures, following_delay, operating_point, pump_figures, slope_at, start_time,
+                            tone, trim_figures)
 from quadrant.measure import MeasureError
 
 GHZ = 1e9
@@ -126,3 +127,26 @@ def test_start_time_garbled_fails():
     clock[500] = np.nan
     with pytest.raises(MeasureError):
         start_time(time, clock, 0.7)
+
+
+def test_pump_figures_sign_and_mismatch():
+    figures = pump_figures(33e-6, -31e-6)
+    assert figures["icp"] == pytest.approx(32e-6)
+    assert figures["mismatch_pct"] == pytest.approx(100 * 2 / 32)
+    assert pump_figures(31e-6, -33e-6)["mismatch_pct"] == pytest.approx(-100 * 2 / 32)
+    with pytest.raises(MeasureError):
+        pump_figures(-33e-6, 31e-6)
+
+
+def test_following_delay_both_ways():
+    causes = np.arange(10) * 266e-12
+    assert following_delay(causes, causes[::3] + 40e-12, 150e-12) == pytest.approx(40e-12)
+    assert following_delay(causes, causes[2::12] + 43e-12, 150e-12, before=True) == pytest.approx(43e-12)
+    with pytest.raises(MeasureError):
+        following_delay(causes, causes + 200e-12, 150e-12)
+
+
+def test_slope_at_picks_its_segment():
+    row = [3.4e9, 3.7e9, 4.1e9]
+    assert slope_at(row, 0.25) == pytest.approx(0.3e9 / 0.15)
+    assert slope_at(row, 0.45) == pytest.approx(0.4e9 / 0.15)

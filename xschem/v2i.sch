@@ -115,25 +115,25 @@ C {lab_pin.sym} 220 630 0 0 {name=l71 lab=pgate}
 C {lab_pin.sym} 180 600 0 0 {name=l72 lab=pref}
 C {lab_pin.sym} 220 570 0 0 {name=l73 lab=ref_x}
 C {lab_pin.sym} 220 600 0 0 {name=l74 lab=vdd}
-C {sym/pfet.sym} 460 600 0 0 {name=N19 model=pmos_slvt nfin=384}
+C {sym/pfet.sym} 460 600 0 0 {name=N19 model=pmos_slvt nfin=428}
 C {lab_pin.sym} 480 630 0 0 {name=l75 lab=tail_x}
 C {lab_pin.sym} 440 600 0 0 {name=l76 lab=pgate}
 C {lab_pin.sym} 480 570 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 480 600 0 0 {name=l78 lab=vdd}
-T {tail source, low Vth for headroom} 490 640 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 720 600 0 0 {name=N20 model=pmos_slvt nfin=384}
+T {tail source, 17.8 x the reference: about 0.95 mA at mid-window centres the bands on the corner spread; low Vth for headroom} 490 640 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 720 600 0 0 {name=N20 model=pmos_slvt nfin=428}
 C {lab_pin.sym} 740 630 0 0 {name=l79 lab=vring}
 C {lab_pin.sym} 700 600 0 0 {name=l80 lab=pboost}
 C {lab_pin.sym} 740 570 0 0 {name=l81 lab=tail_x}
 C {lab_pin.sym} 740 600 0 0 {name=l82 lab=vdd}
 T {regulated cascode, the supply rejection comes from its loop} 750 640 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 980 600 0 0 {name=N21 model=pmos_slvt nfin=12}
+C {sym/pfet.sym} 980 600 0 0 {name=N21 model=pmos_slvt nfin=13}
 C {lab_pin.sym} 1000 630 0 0 {name=l83 lab=copy_x}
 C {lab_pin.sym} 960 600 0 0 {name=l84 lab=pgate}
 C {lab_pin.sym} 1000 570 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1000 600 0 0 {name=l86 lab=vdd}
 T {tail copy at 1/32} 1010 640 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1240 600 0 0 {name=N22 model=pmos_slvt nfin=12}
+C {sym/pfet.sym} 1240 600 0 0 {name=N22 model=pmos_slvt nfin=13}
 C {lab_pin.sym} 1260 630 0 0 {name=l87 lab=copy_d}
 C {lab_pin.sym} 1220 600 0 0 {name=l88 lab=pboost}
 C {lab_pin.sym} 1260 570 0 0 {name=l89 lab=copy_x}
