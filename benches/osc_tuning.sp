@@ -4,7 +4,7 @@
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/oscillator.spice
 
-.param band=0 vlow=0.20 vmid=0.35 vhigh=0.50 plateau=5n code=128 pumpup=0 pumpdown=0
+.param band=0 vlow=0.20 vmid=0.35 vhigh=0.50 plateau=5n code=128 tpump=1
 .param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
 
 * SUPPLY AND BIAS
@@ -15,7 +15,7 @@ ibias vdd ibias 10u
 * A stiff bench source through 1 kOhm stands in for the loop filter's output.
 vcontrol vsource 0 pwl(0 {vlow} {plateau} {vlow} {plateau+0.1n} {vmid} {2*plateau} {vmid} {2*plateau+0.1n} {vhigh} {3*plateau} {vhigh})
 rcontrol vsource vctrl 1k
-ccontrol vctrl 0 1p
+ccontrol vctrl 0 200f
 
 * STATIC CONTROLS
 vband0 band0 0 {b0*vdd}
@@ -39,10 +39,11 @@ vtrimi6 ti6 0 {vdd*(1 - floor(code/64) + 2*floor(code/128))}
 vtrimi7 ti7 0 {vdd*(1 - floor(code/128) + 2*floor(code/256))}
 vpreset preset 0 0
 vkick kick 0 0
-vup up 0 {pumpup*vdd}
-vupb upb 0 {(1-pumpup)*vdd}
-vdn dn 0 {pumpdown*vdd}
-vdnb dnb 0 {(1-pumpdown)*vdd}
+* The pump sources up for 5 ns from tpump, then sinks for 5 ns from tpump + 6 ns.
+vup up 0 pwl(0 0 {tpump} 0 {tpump+20p} {vdd} {tpump+5n} {vdd} {tpump+5.02n} 0)
+vupb upb 0 pwl(0 {vdd} {tpump} {vdd} {tpump+20p} 0 {tpump+5n} 0 {tpump+5.02n} {vdd})
+vdn dn 0 pwl(0 0 {tpump+6n} 0 {tpump+6.02n} {vdd} {tpump+11n} {vdd} {tpump+11.02n} 0)
+vdnb dnb 0 pwl(0 {vdd} {tpump+6n} {vdd} {tpump+6.02n} 0 {tpump+11n} 0 {tpump+11.02n} {vdd})
 
 * OSCILLATOR AND ITS NEXT STAGES
 xosc vdd 0 vctrl ibias preset kick band0 band1 band2

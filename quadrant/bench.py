@@ -175,13 +175,12 @@ def detector_figures(first, second):
 def pump_current(run, table, target):
     """Up and down pump currents into the filter with the ring running at the target frequency (A)."""
     band, vcontrol = operating_point(table, target)
-    currents = {}
-    for name, up, down in (("up", 1, 0), ("down", 0, 1)):
-        params = {"band": band, "vlow": vcontrol, "vmid": vcontrol, "vhigh": vcontrol, "plateau": "2n", "pumpup": up, "pumpdown": down}
-        (t, waves), _ = run.deck("osc_tuning", params, OSCILLATOR, f"pump{name}_{target / 1e6:.0f}")
-        keep = t > 3e-9
-        currents[name] = float(np.mean(waves["icontrol"][keep]))
-    return pump_figures(currents["up"], currents["down"])
+    start = 6e-9
+    params = {"band": band, "vlow": vcontrol, "vmid": vcontrol, "vhigh": vcontrol, "plateau": "6n", "tpump": start}
+    (t, waves), _ = run.deck("osc_tuning", params, OSCILLATOR, f"pump_{target / 1e6:.0f}")
+    up = (t > start + 3e-9) & (t < start + 5e-9)
+    down = (t > start + 9e-9) & (t < start + 11e-9)
+    return pump_figures(float(np.mean(waves["icontrol"][up])), float(np.mean(waves["icontrol"][down])))
 
 
 def pump_figures(up, down):
