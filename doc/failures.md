@@ -41,3 +41,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Reset pulse of 133 ps at ss.** The reset went through two delay inverters, the arm latch and the edge-set node before the output latch cleared. The delay inverters are gone, the edge-set NAND is held off by the reset, the reset NAND has 4 fins and the PFD uses lvt devices. The pulse is 39 ps at tt, 53 ps at ss and 30 ps at ff.
 - **A width printed in seconds under a name in ps.** A measure and an echoed figure shared one name, and the reader kept the measure. Measures are named `t_*`, apart from the figures.
 - **An end-time check that never ran.** A vector made with `let` before `tran` is not visible in the new plot, and ngspice only warned. The check now uses a `.csparam` value.
+
+## Output buffers, trim, detector and comparator
+
+- **Trim capacitors with source and drain on the node.** Their fixed junction capacitance (0.07 fF a fin) slowed the trim nodes until the outputs stuck low. The trim load is now PMOS gate capacitance, gate on the node and channel on the bit (0.023 fF fixed and about 0.045 fF switched a fin).
+- **Rising and falling steps unequal with one trim node.** A load that acts in the lower half of the swing delays one edge mostly, and the rising-edge step was 0.73° against 0.14° falling. Two trim loads on nodes of opposite polarity, with drivers of 13 and 16 fins, bring the two edges within about 1 % of each other.
+- **Duty of 48.2 % at ss.** The output stage was made faster and the driver pairs balanced (49.7 % at ss).
+- **No operating point for the self-biased chain.** Every stage of the restoring chain sits at its threshold, and Newton's method diverges. Buffer benches and every deck that holds the buffers start from zero under `uic`.
+- **Comparator memory.** A NAND latch on the StrongARM outputs loaded them unequally after each decision (about 2 mV of memory, wrong decisions at ±1 mV). Inverters and a NOR latch now follow the StrongARM.
+- **Stale plot after a failed transient.** A later measure read the previous run's waveforms. The bench destroys old plots and checks the end time before each measure.
+- **Detector filter from the rail.** Started at a rail, it did not settle in 30 ns. It starts at mid-supply.
