@@ -34,15 +34,15 @@ xcp up upb dn dnb itail vctrl vdd 0 cp
 cwvring vring 0 {cwire}
 cwvtail vtail 0 {cwire}
 
-* RING LOADS AT THE MIDDLE TRIM CODE
+* RING LOADS AS IN THE OSCILLATOR, BUFFERS AT THE MIDDLE TRIM CODE
 xbuf0 ph0 0 0 0 0 0 0 0 th out0 vdd 0 outbuf
 xbuf1 ph1 0 0 0 0 0 0 0 th out1 vdd 0 outbuf
 xbuf2 ph2 0 0 0 0 0 0 0 th out2 vdd 0 outbuf
-xbuf3 ph3 0 0 0 0 0 0 0 th out3 vdd 0 outbuf
+xbuf3 ph3 out3 vdd 0 restore
 xbuf4 ph4 0 0 0 0 0 0 0 th out4 vdd 0 outbuf
-xbuf5 ph5 0 0 0 0 0 0 0 th out5 vdd 0 outbuf
+xbuf5 ph5 out5 vdd 0 restore
 xbuf6 ph6 0 0 0 0 0 0 0 th out6 vdd 0 outbuf
-xbuf7 ph7 0 0 0 0 0 0 0 th out7 vdd 0 outbuf
+xbuf7 ph7 out7 vdd 0 restore
 cl0 out0 0 25f
 cl2 out2 0 25f
 cl4 out4 0 25f

@@ -17,11 +17,12 @@ xbufq ph2 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7 clk_q vdd vss 
 xbufqb ph6 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7 clk_qb vdd vss outbuf
 
 * DIVIDER BUFFER AND DUMMY LOADS
-* They sit at the middle trim code, where the I and Q buffers sit on average.
+* The divider buffer sits at the middle trim code, where the I and Q buffers sit on average.
+* The other phases carry a restoring stage alone, the same load that every buffer puts on its ring node.
 xbufdiv ph1 vss vss vss vss vss vss vss vdd divclk vdd vss outbuf
-xdummy3 ph3 vss vss vss vss vss vss vss vdd spare3 vdd vss outbuf
-xdummy5 ph5 vss vss vss vss vss vss vss vdd spare5 vdd vss outbuf
-xdummy7 ph7 vss vss vss vss vss vss vss vdd spare7 vdd vss outbuf
+xdummy3 ph3 spare3 vdd vss restore
+xdummy5 ph5 spare5 vdd vss restore
+xdummy7 ph7 spare7 vdd vss restore
 
 * WIRING
 cw_vring vring vss {cwire}
