@@ -24,11 +24,15 @@ class Run:
     def __init__(self, folder, vdd, corner):
         self.folder, self.vdd, self.corner, self.seconds = Path(folder), vdd, corner, {}
 
-    def deck(self, name, params, vectors, tag=None):
+    def deck_log(self, name, params):
         start = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = spice.run(BENCHES / f"{name}.sp", self.folder, params)
         end = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.seconds[name] = self.seconds.get(name, 0) + end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+        return log
+
+    def deck(self, name, params, vectors, tag=None):
+        log = self.deck_log(name, params)
         output = self.folder / f"{name}.txt"
         if tag:
             output = output.rename(self.folder / f"{name}_{tag}.txt")
@@ -75,7 +79,7 @@ def operating_point(table, target):
 def trim(run, table, target):
     """Q-against-I phase at each trim code, in degrees of the output period, and the ring frequency."""
     band, vcontrol = operating_point(table, target)
-    phases, frequencies = {}, {}
+    phases, frequencies, vring = {}, {}, None
     for code in TRIM_CODES:
         params = {"band": band, "vlow": vcontrol, "vmid": vcontrol, "vhigh": vcontrol, "plateau": "2n", "code": code}
         (t, waves), _ = run.deck("osc_tuning", params, OSCILLATOR, f"trim{code}_{target / 1e6:.0f}")
@@ -83,7 +87,9 @@ def trim(run, table, target):
         error = measure.iq_error_deg(t[keep], waves["clk_i"][keep], waves["clk_q"][keep], run.vdd / 2)
         phases[code] = (error.rising_deg + error.falling_deg) / 2
         frequencies[code] = measure.frequency(measure.edges(t[keep], waves["clk_i"][keep], run.vdd / 2, "rise"))
-    return trim_figures(phases, frequencies) | {"band": band, "vcontrol": vcontrol}
+        if code == 128:
+            vring = float(np.mean(waves["vring"][keep]))
+    return trim_figures(phases, frequencies) | {"band": band, "vcontrol": vcontrol, "vring": vring}
 
 
 def trim_figures(phases, frequencies):
@@ -231,7 +237,18 @@ def slope_at(row, vcontrol):
     return (row[segment + 1] - row[segment]) / (WINDOW[segment + 1] - WINDOW[segment])
 
 
-def loop_model(run, table):
+def tail_jitter(run, loop, vcontrol, vring):
+    """Jitter from the tail current's noise alone, referred to the control voltage by .noise and shaped by the loop."""
+    run.deck_log("tail_noise", {"vcontrol": vcontrol, "vringbias": vring})
+    data = np.loadtxt(run.folder / "tail_noise.txt", ndmin=2)
+    if data.shape[1] != 4:
+        raise MeasureError("tail_noise.txt does not hold two noise spectra")
+    from . import model
+
+    return model.vco_jitter(loop, data[:, 0], data[:, 1], TARGETS[loop.ratio])
+
+
+def loop_model(run, table, vring=None):
     """Phase margin and bandwidth of the sampled loop at both ratios, from this corner's block figures."""
     from . import model
 
@@ -246,6 +263,8 @@ def loop_model(run, table):
                           c1=c1, c2=c2, ratio=ratio, fref=FREF,
                           delay=delays["divider_delay"] + delays["pfd_delay"])
         result = model.margins(loop)
+        if ratio == 12 and vring is not None:
+            figures["tail_jitter_ps"] = tail_jitter(run, loop, vcontrol, vring) * 1e12
         figures |= {f"icp_ua_n{ratio}": pump["icp"] * 1e6, f"pump_mismatch_pct_n{ratio}": pump["mismatch_pct"],
                     f"kvco_ghz_per_v_n{ratio}": loop.kvco / 1e9, f"phase_margin_deg_n{ratio}": result["phase_margin_deg"],
                     f"bandwidth_mhz_n{ratio}": result["bandwidth_hz"] / 1e6, f"crossover_mhz_n{ratio}": result["crossover_hz"] / 1e6}
@@ -308,8 +327,10 @@ def tuning_figures(table):
 def blocks(run):
     table = tuning(run)
     figures = tuning_figures(table)
+    vring = None
     for ratio, target in TARGETS.items():
         result = trim(run, table, target)
+        vring = result["vring"] if ratio == 12 else vring
         tag = f"{target / 1e9:.3f}".replace(".", "p")
         figures |= {f"trim_step_deg_{tag}": result["step"], f"trim_range_deg_{tag}": result["reach"],
                     f"trim_pull_ppm_{tag}": result["pull_ppm"], f"iq_skew_deg_{tag}": result["skew"]}
@@ -322,7 +343,7 @@ def blocks(run):
     times = (figures["startup_ramp_ns"], figures["startup_latched_ns"])
     figures["startup_ns"] = float("nan") if any(map(np.isnan, times)) else max(times)
     figures |= detector(run, table)
-    figures |= loop_model(run, table)
+    figures |= loop_model(run, table, vring)
     return figures
 
 

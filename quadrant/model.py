@@ -133,3 +133,21 @@ def filter_values(path, rscale, cscale):
     if output not in resistor_nodes or len(across) != 1 or len(series) != 1:
         raise ModelError(f"the lpf in {path} is not wired as R in series with C1, and C2 across the output")
     return resistance, series[0], across[0]
+
+
+# NOISE
+
+def vco_jitter(loop, frequency, control_noise, carrier, low=1e4, high=1e8, points=2000):
+    """Integrated jitter (s rms) from a noise density referred to the control voltage (V/sqrt(Hz), against
+    frequency), shaped by the loop's error transfer 1/(1 + G) and integrated from low to high."""
+    frequency, control_noise = np.asarray(frequency, dtype=float), np.asarray(control_noise, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != control_noise.shape or len(frequency) < 2:
+        raise ModelError("the noise density needs matching frequency and value arrays")
+    if not (np.all(np.isfinite(control_noise)) and np.all(control_noise > 0) and np.all(np.diff(frequency) > 0)):
+        raise ModelError("the noise density is garbled")
+    if frequency[0] > low or frequency[-1] < high:
+        raise ModelError("the noise density does not span the integration band")
+    offsets = np.logspace(np.log10(low), np.log10(high), points)
+    density = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(control_noise ** 2)))
+    phase = loop.kvco ** 2 * density / offsets ** 2 * np.abs(1 / (1 + sampled_gain(loop, offsets))) ** 2
+    return float(np.sqrt(np.trapezoid(phase, offsets)) / (2 * np.pi * carrier))

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from quadrant.model import Loop, ModelError, continuous_gain, filter_values, margins, sampled_gain, spice_value
+from quadrant.model import (Loop, ModelError, continuous_gain, filter_values, margins, sampled_gain, spice_value,
+                            vco_jitter)
 
 
 def second_order(**changes):
@@ -103,3 +104,31 @@ def test_spice_values():
     assert spice_value("2.5e-12", {}) == pytest.approx(2.5e-12)
     with pytest.raises(ModelError):
         spice_value("-3p", {})
+
+
+def test_vco_jitter_without_loop_gain_known_answer():
+    loop = Loop(icp=1e-15, kvco=2e9, resistance=16e3, c1=6e-12, c2=250e-15, ratio=12)
+    frequency = np.logspace(3, 9, 61)
+    noise = np.full_like(frequency, 100e-9)
+    expected = np.sqrt((2e9 * 100e-9) ** 2 * (1 / 1e4 - 1 / 1e8)) / (2 * np.pi * 3.75e9)
+    assert vco_jitter(loop, frequency, noise, 3.75e9) == pytest.approx(expected, rel=1e-3)
+    assert vco_jitter(loop, frequency, 2 * noise, 3.75e9) == pytest.approx(2 * expected, rel=1e-3)
+
+
+def test_loop_suppresses_low_offsets():
+    open_loop = Loop(icp=1e-15, kvco=2e9, resistance=16e3, c1=6e-12, c2=250e-15, ratio=12)
+    closed = Loop(icp=28e-6, kvco=2e9, resistance=16e3, c1=6e-12, c2=250e-15, ratio=12)
+    frequency = np.logspace(3, 9, 61)
+    flicker = 100e-9 * np.sqrt(1e6 / frequency)
+    assert vco_jitter(closed, frequency, flicker, 3.75e9) < 0.2 * vco_jitter(open_loop, frequency, flicker, 3.75e9)
+
+
+def test_vco_jitter_garbled_fails():
+    loop = Loop(icp=28e-6, kvco=2e9, resistance=16e3, c1=6e-12, c2=250e-15, ratio=12)
+    frequency = np.logspace(3, 9, 61)
+    noise = np.full_like(frequency, 100e-9)
+    garbled = noise.copy()
+    garbled[5] = np.nan
+    for args in ((frequency, garbled), (frequency[:30], noise[:30]), (frequency, -noise), (frequency[::-1], noise), (frequency, noise[:-1])):
+        with pytest.raises(ModelError):
+            vco_jitter(loop, *args, 3.75e9)
