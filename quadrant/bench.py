@@ -296,7 +296,7 @@ def plot_lock(path, t, waves, ref, fb, step_at):
 
 def loop(run, table, ratio=12, plot=None):
     band, vcontrol = operating_point(table, TARGETS[ratio])
-    stop, step_at = 400e-9, 150e-9
+    stop, step_at = 520e-9, 120e-9
     (t, waves), log = run.deck("loop", {"band": band, "vstart": vcontrol, "tstop": stop, "tstep": step_at},
                                ["ref", "fb", "vctrl", "isupply"])
     if t[-1] < 0.999 * stop:
@@ -304,11 +304,13 @@ def loop(run, table, ratio=12, plot=None):
     ref = measure.edges(t, waves["ref"], run.vdd / 2, "rise")
     fb = measure.edges(t, waves["fb"], run.vdd / 2, "rise", hysteresis=0.1 * run.vdd)
     error = measure.lock_error(ref, fb, 1 / FREF, last=16)
+    tail = measure.edge_error(ref, fb, 1 / FREF)[-16:]
     if plot:
         plot_lock(plot, t, waves, ref, fb, step_at)
     start = ref[-17]
     power = measure.average_power(t, waves["isupply"], run.vdd, start, ref[-1])
-    return {"lock_error_ps": error * 1e12, "power_mw": power * 1e3, "loop_band": band, "loop_vstart": vcontrol,
+    return {"lock_error_ps": error * 1e12, "lock_drift_ps": float(np.mean(tail[:8]) - np.mean(tail[8:])) * 1e12,
+            "power_mw": power * 1e3, "loop_band": band, "loop_vstart": vcontrol,
             "vctrl_final": float(np.interp(ref[-1], t, waves["vctrl"]))}
 
 
