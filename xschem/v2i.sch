@@ -25,13 +25,13 @@ C {lab_pin.sym} 480 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=vss}
 C {sym/nfet.sym} 720 0 0 0 {name=N3 model=nmos_lvt nfin=20}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=i0_d}
-C {lab_pin.sym} 700 0 0 0 {name=l10 lab=ibias_filtered}
+C {lab_pin.sym} 700 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=i0_mid}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
 T {I0 = 5 x ibias} 750 40 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 980 0 0 0 {name=N4 model=nmos_lvt nfin=20}
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=i0_mid}
-C {lab_pin.sym} 960 0 0 0 {name=l14 lab=ibias_filtered}
+C {lab_pin.sym} 960 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 1000 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1000 0 0 0 {name=l16 lab=vss}
 C {sym/nfet.sym} 1240 0 0 0 {name=N5 model=nmos_slvt nfin=32}
@@ -282,19 +282,3 @@ C {lab_pin.sym} 200 1670 0 0 {name=l188 lab=vss}
 C {sym/cap.sym} 320 1640 0 0 {name=CW26 value=\{cwire\}}
 C {lab_pin.sym} 320 1610 0 0 {name=l189 lab=div_bot}
 C {lab_pin.sym} 320 1670 0 0 {name=l190 lab=vss}
-C {sym/res.sym} 1800 0 0 0 {name=R4 value=\{1meg*rscale\}}
-C {lab_pin.sym} 1800 -30 0 0 {name=l191 lab=ibias}
-C {lab_pin.sym} 1800 30 0 0 {name=l192 lab=ibias_filtered}
-T {low-pass on the I0 mirror gate near 80 kHz, so the 10 uA diode's noise stays out of the tail} 1840 -10 0 0 0.2 0.2 {}
-C {sym/cap.sym} 1800 200 0 0 {name=C2 value=\{2p*cscale\}}
-C {lab_pin.sym} 1800 170 0 0 {name=l193 lab=ibias_filtered}
-C {lab_pin.sym} 1800 230 0 0 {name=l194 lab=vss}
-C {sym/nfet.sym} 2100 0 0 0 {name=N34 model=nmos_rvt nfin=4}
-C {lab_pin.sym} 2120 -30 0 0 {name=l195 lab=ibias}
-C {lab_pin.sym} 2080 0 0 0 {name=l196 lab=preset}
-C {lab_pin.sym} 2120 30 0 0 {name=l197 lab=ibias_filtered}
-C {lab_pin.sym} 2120 0 0 0 {name=l198 lab=vss}
-T {shorts the filter while preset is high, so the bias settles within the start-up's 0.3 us} 2160 -10 0 0 0.2 0.2 {}
-C {sym/cap.sym} 1950 200 0 0 {name=CW27 value=\{cwire\}}
-C {lab_pin.sym} 1950 170 0 0 {name=l199 lab=ibias_filtered}
-C {lab_pin.sym} 1950 230 0 0 {name=l200 lab=vss}

@@ -51,3 +51,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Comparator memory.** A NAND latch on the StrongARM outputs loaded them unequally after each decision (about 2 mV of memory, wrong decisions at ±1 mV). Inverters and a NOR latch now follow the StrongARM.
 - **Stale plot after a failed transient.** A later measure read the previous run's waveforms. The bench destroys old plots and checks the end time before each measure.
 - **Detector filter from the rail.** Started at a rail, it did not settle in 30 ns. It starts at mid-supply.
+
+## Bias noise
+
+- **Tail noise near the jitter limit.** A `.noise` run of the tail into a held ring node, referred to vctrl and shaped by the loop's error transfer, gives about 4.9 ps rms of jitter at tt from the tail alone (model estimate). The 10 µA bias diode's noise is copied into the tail with the fixed current.
+- **Filter on the fixed-current mirror gate stopped the benches' start-up.** A 1 MΩ and 2 pF low-pass on the mirror gate cut the tail's share to about 3.2 ps, but its capacitor charges from the 10 µA diode in about 30 ns, even with a bypass switch under preset. The oscillator benches start from zero under `uic` and measure within 15 ns, so the ring ran at a fraction of its frequency. The filter was taken out again. It needs a start-up path that charges the capacitor from a stronger source, and the benches need the bias's initial conditions, before it can come back.
