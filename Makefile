@@ -33,7 +33,7 @@ map: tables netlist
 
 # BENCHES
 blocks: venv netlist
-	$(PYTHON) -m quadrant.bench blocks --corner $(CORNER)
+	$(PYTHON) -m quadrant.bench blocks --corner $(CORNER) --plot doc/plots/tuning_$(CORNER).png
 
 lock: venv netlist
 	$(PYTHON) -m quadrant.bench loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png

@@ -275,6 +275,25 @@ def loop_model(run, table, vring=None):
 
 # LOOP
 
+def plot_tuning(path, table, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=90)
+    for band in sorted(table):
+        axes.plot(WINDOW, np.array(table[band]) / 1e9, "o-", markersize=3, label=f"band {band}")
+    for target in TARGETS.values():
+        axes.axhline(target / 1e9, color="grey", linewidth=0.6, linestyle="--")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Oscillator tuning at {corner}, schematic", fontsize=10)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_lock(path, t, waves, ref, fb, step_at):
     import matplotlib
     matplotlib.use("Agg")
@@ -326,8 +345,10 @@ def tuning_figures(table):
     return figures | band_figures(table)
 
 
-def blocks(run):
+def blocks(run, plot=None):
     table = tuning(run)
+    if plot:
+        plot_tuning(plot, table, run.corner)
     figures = tuning_figures(table)
     vring = None
     for ratio, target in TARGETS.items():
@@ -355,7 +376,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--cwire", type=float)
     parser.add_argument("--folder")
-    parser.add_argument("--plot", help="PNG of the lock transient")
+    parser.add_argument("--plot", help="PNG of the tuning curves (blocks) or of the lock transient (loop)")
     args = parser.parse_args(argv)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.BUILD / "bench" / args.bench / args.corner)
@@ -365,7 +386,7 @@ def main(argv=None):
     run = Run(folder, vdd, args.corner)
     try:
         if args.bench == "blocks":
-            figures = blocks(run)
+            figures = blocks(run, plot=args.plot)
         else:
             table = tuning(run)
             figures = tuning_figures(table) | loop(run, table, plot=args.plot)
