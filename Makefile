@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist tables map blocks lock test signoff clean
+.PHONY: all venv netlist tables map blocks lock cells test signoff clean
 
 all: netlist
 
@@ -37,6 +37,11 @@ blocks: venv netlist
 
 lock: venv netlist
 	$(PYTHON) -m quadrant.bench loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+
+# One run of each block's own testbench at CORNER
+CELL_BENCHES := vco_tuning vco_startup v2i_tail pfd_cp dividers outbuf_trim qpd_comp
+cells: venv netlist
+	@for bench in $(CELL_BENCHES); do echo "== $$bench"; $(PYTHON) -m quadrant.spice benches/$$bench.sp --corner $(CORNER) || exit 1; done
 
 test: venv netlist
 	$(PYTHON) -m pytest -q

@@ -99,3 +99,27 @@ def values(log):
     for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s+(?:at|targ|from)=", log):
         found[match[1].lower()] = float(match[2])
     return found
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="python -m quadrant.spice", description="Run one bench deck at one corner.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--cwire", type=float)
+    args = parser.parse_args(argv)
+    folder = prepare(BUILD / "runs" / Path(args.deck).stem / args.corner, args.corner, **({"cwire": args.cwire} if args.cwire else {}))
+    try:
+        log = run(args.deck, folder)
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in values(log).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
