@@ -294,7 +294,7 @@ def plot_tuning(path, table, corner):
     plt.close(figure)
 
 
-def plot_lock(path, t, waves, ref, fb, step_at):
+def plot_lock(path, t, waves, ref, fb, step_at, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -307,7 +307,7 @@ def plot_lock(path, t, waves, ref, fb, step_at):
     bottom.axvline(step_at * 1e9, color="grey", linewidth=0.6)
     bottom.set_ylabel("fb - ref edge (ps)")
     bottom.set_xlabel("time (ns)")
-    top.set_title("Closed loop in transistors, N = 12", fontsize=10)
+    top.set_title(f"Closed loop in transistors at {corner}, N = 12, schematic", fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -325,7 +325,7 @@ def loop(run, table, ratio=12, plot=None):
     error = measure.lock_error(ref, fb, 1 / FREF, last=16)
     tail = measure.edge_error(ref, fb, 1 / FREF)[-16:]
     if plot:
-        plot_lock(plot, t, waves, ref, fb, step_at)
+        plot_lock(plot, t, waves, ref, fb, step_at, run.corner)
     start = ref[-17]
     power = measure.average_power(t, waves["isupply"], run.vdd, start, ref[-1])
     return {"lock_error_ps": error * 1e12, "lock_drift_ps": float(np.mean(tail[:8]) - np.mean(tail[8:])) * 1e12,
