@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S2
      - The 10 µA bias mirror carries a relative current noise of about 1.7e-14 /Hz, which the ring turns into about 5.9 ps rms in the loop, past the 5 ps limit on its own.
      - jitter
-     - A low-pass filter on the fixed-current mirror gate at 1 MHz or below, with a switch that shorts its resistor during start-up. The mirror noise goes into the jitter budget and the model.
-     - Not built yet: the jitter rows of the model with the tail's ``.noise``.
+     - The case holds in part. Our ring follows f ∝ I^0.6, not f ∝ I, and a ``.noise`` run of the tail referred to vctrl and shaped by the loop gives about 4.9 ps rms at tt from the tail alone, which leaves no room for the other sources. A 1 MΩ and 2 pF filter on the mirror gate cut it to about 3.2 ps, but its capacitor charged too slowly at start-up, so it was taken out until it has a fast start-up path. Still open.
+     - ``blocks`` prints ``tail_jitter_ps`` (model estimate). The jitter rows wait for the model.
    * - S3
      - ``locked`` rises before the quadrature search, which then steps Q by up to 12.8° on the live clock.
      - logic

@@ -14,7 +14,17 @@ crux-quadrant is a quadrature clock generator for the fabric of a network-switch
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C) or from the first-cut loop model fed by those benches. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named. RUN_NOTE
+
+| Figure | Limit | Result | Source | Bench |
+|---|---|---|---|---|
+RESULT_ROWS
+
+Rows of the specification that are not met yet, and the parts not built yet, stand in `signoff/pending`, which CI prints. The control logic, the mismatch bench, the model's lock time, jitter and supply-jitter figures, the model's agreement with the transistors and the flow are among them.
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 ## Set-up and use
 
