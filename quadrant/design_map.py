@@ -199,7 +199,7 @@ class Ring:
 
 # SIMULATED SENSITIVITIES
 def simulate_isf(corner="tt", folder=None):
-    folder = spice.prepare(folder or f"/tmp/quadrant_isf/{corner}", corner)
+    folder = spice.prepare(folder or spice.BUILD / "isf" / corner, corner)
     log = spice.run(ISF_DECK, folder)
     found = spice.values(log)
     needed = ("isf_done", "noise_n_1meg", "noise_n_10g", "noise_p_1meg", "noise_p_10g",

@@ -114,7 +114,7 @@ def run(corner="tt", folder=None, output=OUTPUT):
 
 def _folder(corner, folder):
     """The run folder holds the corner header only, the device bench needs no cells."""
-    folder = Path(folder or f"/tmp/quadrant_tables/{corner}")
+    folder = Path(folder or spice.BUILD / "tables" / "runs" / corner)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(spice.header(corner))
     spice.spiceinit(folder)
