@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A trim load on the ring nodes pulled the ring by 0.39 % a step. The search's first trial moved it 12.4 %, past the control window, so the loop lost lock.
      - blocks
      - The trim load sits in each output buffer after the restoring stage, and the I buffer takes the complement code. Every ring phase sees one identical restoring-stage input.
-     - ``blocks`` prints ``trim_pull_ppm``, the ring frequency change between trim codes 0 and 255, held by the project's row ``trim_pull``.
+     - ``blocks`` prints ``trim_pull_ppm``, the ring frequency change between trim codes 0 and 255, held by the project's row ``trim_pull``. Worst 103 ppm (ff) in the CI run.
    * - R2
      - A band plan of wide binary units left 16.7 % overlap at ss, and a sign-only search with 32-cycle counts chose a band that needed −12.1 % of a −12 % window.
      - blocks
      - The band unit is about a tenth of the fixed node capacitance. The search counts 64 cycles a bit and keeps the nearer of the two bracketing bands.
-     - ``range_*`` and ``band_overlap`` rows from ``blocks`` at every corner. The logic bench case with the target in the far part of a step is not built yet.
+     - ``range_*`` and ``band_overlap`` rows from ``blocks`` at every corner, with the overlap taken between adjacent codes. Worst overlap 40 % (ss) in the CI run. The planted fault ``band_weights_swapped`` drives the switches from the wrong bits and fails the overlap row. The logic bench case with the target in the far part of a step is not built yet.
    * - R3
      - With the comparator offset inside the signal, the two input orders disagree, so the trim stops anywhere within ±2.6° and ``cal_fail`` never rises at the end stop.
      - blocks
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A single 2 ns RC after the XOR left ±1.5° to ±2.8° of ripple, sampled at a fixed phase because twice the output frequency is an exact multiple of the reference.
      - blocks
      - Two RC sections of about 1.5 ns each.
-     - ``blocks`` prints ``qpd_ripple_deg``.
+     - ``blocks`` prints ``qpd_ripple_deg``, held by the project's row ``qpd_ripple``. Worst 0.027° (tt) in the CI run.
    * - R5
      - I at 50.5 % and Q at 49.5 % duty leave Q's rising edge 1.8° late and its falling edge 1.8° early after a perfect XOR trim.
      - blocks
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A weak cross-coupled pair lets the ring settle latched in common mode from a supply ramp. The count reads zero and the sequence waits forever.
      - blocks
      - The cross-coupled pair is strong enough that the common-mode latch is unstable at every corner. The sequencer checks activity, kicks and flags a dead ring.
-     - ``blocks`` prints the start-up time from a ramp and from the latched state (row ``startup``). The logic's dead-ring case is not built yet.
+     - ``blocks`` prints the start-up time from a ramp and from the latched state, held by the project's row ``startup``. Worst 1.24 ns (ff) in the CI run. The logic's dead-ring case is not built yet.
    * - R7
      - A binary feedback count sampled by the reference reads 63 to 65 or a mid-carry value while locked, so loss of lock fires in a locked loop.
      - blocks
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With a fixed charge-pump current, the loop gain spread across the control window moved the bandwidth to 18.4 to 24.1 MHz.
      - blocks
      - The charge-pump current is a scaled copy of the running tail current, so the loop gain does not follow the control voltage. The tail targets 34 dB of supply rejection.
-     - ``tail_rejection`` rows from ``blocks``. The bandwidth row waits for the model.
+     - ``tail_rejection`` rows from ``blocks``, worst 25.9 dB (ff) in the CI run. The first-cut model gives the bandwidth from the measured pump current and oscillator gain, 19.3 MHz at tt.
    * - R9
      - About 150 ps of divider and PFD delay on the noisy rail adds 2 to 2.8 ps peak-to-peak in band.
      - margin
@@ -61,12 +61,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A naive trim search over 16 seeds costs about 160 CPU-minutes a corner.
      - blocks
      - Mismatch seeds use the detector's response at two codes and one verifying run. The simulator's rate is measured first and the bench lengths are set from it.
-     - ``doc/runtime.md`` records the measured rate and each bench's CPU time.
+     - The run-time note records the measured rate and each bench's CPU time. The loop bench takes 22.5 CPU minutes at tt, past the plan's 15, and the two-run form is planned there.
    * - R11
      - A binary search ends up to one step from the target, so the quantisation is one step, not half.
      - margin
      - An 8-bit trim of about 0.2° a step, with one full step in the I/Q budget.
-     - ``trim_step`` rows from ``blocks``.
+     - ``trim_step`` rows from ``blocks``. Worst 0.23° (ss) in the CI run, about 0.2° at tt.
    * - S1
      - Locked at 3.75 GHz, a band that tops out at 3.70 GHz leaves the feedback 1.33 % slow. Each 64-cycle window differs by 0 or 1, so loss of lock never fires and ``locked`` stays high while the loop slips a cycle every 75.
      - logic

@@ -16,13 +16,16 @@ The loop deck is faster per device than the oscillator deck because most of its 
 
 | Bench | Measured | Plan's budget |
 |---|---|---|
-| `blocks` | BLOCKS_TT | 6 min |
-| `loop` | LOOP_TT | 15 min |
+| `blocks` | 11.0 min (CI run, every core busy), 9.1 min (development run, machine half loaded) | 6 min |
+| `loop` | 22.5 min (CI run, every core busy), 19.2 min (development run, machine half loaded) | 15 min |
 
 `blocks` is above its budget because it carries runs that the plan put elsewhere (the pump current at both ratios, the loop path delays, the tail noise), and the oscillator deck holds every block that loads the ring. `loop` measures the eight bands again before it closes the loop, because benches share no results.
 
-The transistor loop stays inside 30 minutes a corner, so the two-run form (a behavioural settling run and ten reference cycles on transistors) is not needed.
+The transistor loop passes the plan's 15 minutes. It stays inside the 30 minutes a corner that the specification allows for one closed-loop run in transistors, so the whole loop is still simulated in transistors at every corner and no run is shortened below settling. If a later block pushes it past 30 minutes, the loop bench will split into the two runs that the specification allows:
+
+- a settling run with the oscillator and dividers behavioural, fitted at that corner to the tuning table and the path delays that `blocks` measures, and every other block in transistors,
+- ten reference cycles on transistors alone, started in lock from the settled run's band, vctrl and phase, which must show the right divider count and a pump correction of the right sign.
 
 ## Whole CI run
 
-CI_TIME
+The whole of `.ci/run` on a clean clone with an empty HOME took 46 minutes on 8 cores: about 1 minute for the Python environment, the netlists and the tests, 33 minutes for the specification rows (12 bench runs side by side) and 10 minutes for the planted fault (the block bench at three corners). This is inside the 120 minutes that CI allows, and above the 30 minutes that the project aims at.
