@@ -15,6 +15,8 @@ FREF = 312.5e6
 TARGETS = {10: 3.125e9, 12: 3.75e9}
 WINDOW = (0.20, 0.35, 0.50)
 TRIM_CODES = (0, 1, 127, 128, 129, 254, 255)
+# Every carry of the binary trim, where a step is largest, measured at the higher frequency where a step is most degrees.
+CARRY_CODES = (2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64)
 OSCILLATOR = ["clk_i", "clk_q", "clk_ib", "clk_qb", "vring", "isupply", "icontrol"]
 
 
@@ -80,7 +82,7 @@ def trim(run, table, target):
     """Q-against-I phase at each trim code, in degrees of the output period, and the ring frequency."""
     band, vcontrol = operating_point(table, target)
     phases, frequencies, vring = {}, {}, None
-    for code in TRIM_CODES:
+    for code in sorted(TRIM_CODES + (CARRY_CODES if target == max(TARGETS.values()) else ())):
         params = {"band": band, "vlow": vcontrol, "vmid": vcontrol, "vhigh": vcontrol, "plateau": "2n", "code": code}
         (t, waves), _ = run.deck("osc_tuning", params, OSCILLATOR, f"trim{code}_{target / 1e6:.0f}")
         keep = t > 2.5e-9
@@ -93,8 +95,8 @@ def trim(run, table, target):
 
 
 def trim_figures(phases, frequencies):
-    """Largest step (at both ends and across the middle carry), reach in the weaker direction, and ring pull."""
-    steps = [abs(phases[b] - phases[a]) for a, b in ((0, 1), (127, 128), (128, 129), (254, 255))]
+    """Largest step between neighbouring codes that were measured, reach in the weaker direction, and ring pull."""
+    steps = [abs(phases[code + 1] - phases[code]) for code in phases if code + 1 in phases]
     if (phases[255] - phases[128]) * (phases[0] - phases[128]) >= 0:
         raise MeasureError("the trim does not move Q in opposite directions from the middle code")
     reach = min(abs(phases[0] - phases[128]), abs(phases[255] - phases[128]))

@@ -74,6 +74,14 @@ def test_trim_step_reach_and_pull():
     assert figures["pull_ppm"] == pytest.approx(300.0)
 
 
+def test_trim_step_at_an_inner_carry():
+    phases = phases_of(0.2, -25.0, 18.0) | {63: -12.8, 64: -12.1}
+    frequencies = dict.fromkeys(phases, 3.75 * GHZ)
+    assert trim_figures(phases, frequencies)["step"] == pytest.approx(0.7)
+    del phases[64]
+    assert trim_figures(phases, frequencies)["step"] == pytest.approx(0.2)
+
+
 def test_trim_reach_weaker_side_either_order():
     frequencies = dict.fromkeys(range(256), 3.75 * GHZ)
     assert trim_figures(phases_of(0.2, -9.0, 20.0), frequencies)["reach"] == pytest.approx(9.0)
