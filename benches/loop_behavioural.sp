@@ -1,4 +1,4 @@
-* crux-quadrant loop with behavioural PFD, CP, VCO and divider at the plan's values
+* crux-quadrant loop with behavioural PFD, CP, VCO and divider at the loop's design values
 .include header.spice
 
 .param fref=312.5e6 nratio=12 icp=32u kvco=3.0e9 vmid=0.35 fcentre=3.75e9 foffset=0

@@ -60,7 +60,7 @@ Other targets: `make blocks CORNER=ss` (the block measurements and the model's l
 |---|---|
 | `xschem/` | leaf cells, one schematic each, with the project's FinFET symbols and xschemrc |
 | `spice/` | levels above the leaves: ring, filter, oscillator with its loads, the analog core `quadrant` |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, among them `loop_behavioural.sp`, the loop with behavioural PFD, pump, oscillator and divider that came before the transistor loop |
 | `quadrant/` | Python: run helpers, measurements, bench driver, device tables and design map |
 | `tests/` | pytest, with inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

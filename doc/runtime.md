@@ -14,14 +14,14 @@ The loop deck is faster per device than the oscillator deck because most of its 
 
 ## Bench CPU time at tt
 
-| Bench | Measured | Plan's budget |
+| Bench | Measured | Budget |
 |---|---|---|
 | `blocks` | 11.0 min (CI run, every core busy), 9.1 min (development run, machine half loaded) | 6 min |
 | `loop` | 22.5 min (CI run, every core busy), 19.2 min (development run, machine half loaded) | 15 min |
 
-`blocks` is above its budget because it carries runs that the plan put elsewhere (the pump current at both ratios, the loop path delays, the tail noise), and the oscillator deck holds every block that loads the ring. `loop` measures the eight bands again before it closes the loop, because benches share no results.
+`blocks` is above its budget because it carries runs that were budgeted elsewhere (the pump current at both ratios, the loop path delays, the tail noise), and the oscillator deck holds every block that loads the ring. `loop` measures the eight bands again before it closes the loop, because benches share no results.
 
-The transistor loop passes the plan's 15 minutes. It stays inside the 30 minutes a corner that the specification allows for one closed-loop run in transistors, so the whole loop is still simulated in transistors at every corner and no run is shortened below settling. If a later block pushes it past 30 minutes, the loop bench will split into the two runs that the specification allows:
+The transistor loop passes its 15-minute budget. It stays inside the 30 minutes a corner that the specification allows for one closed-loop run in transistors, so the whole loop is still simulated in transistors at every corner and no run is shortened below settling. If a later block pushes it past 30 minutes, the loop bench will split into the two runs that the specification allows:
 
 - a settling run with the oscillator and dividers behavioural, fitted at that corner to the tuning table and the path delays that `blocks` measures, and every other block in transistors,
 - ten reference cycles on transistors alone, started in lock from the settled run's band, vctrl and phase, which must show the right divider count and a pump correction of the right sign.
