@@ -56,3 +56,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Tail noise near the jitter limit.** A `.noise` run of the tail into a held ring node, referred to vctrl and shaped by the loop's error transfer, gives about 4.9 ps rms of jitter at tt from the tail alone (model estimate). The 10 µA bias diode's noise is copied into the tail with the fixed current.
 - **Filter on the fixed-current mirror gate stopped the benches' start-up.** A 1 MΩ and 2 pF low-pass on the mirror gate cut the tail's share to about 3.2 ps, but its capacitor charges from the 10 µA diode in about 30 ns, even with a bypass switch under preset. The oscillator benches start from zero under `uic` and measure within 15 ns, so the ring ran at a fraction of its frequency. The filter was taken out again. It needs a start-up path that charges the capacitor from a stronger source, and the benches need the bias's initial conditions, before it can come back.
+
+## Integration
+
+- **3.75 GHz at the edge of band 0 at ss.** The V2I gave 0.85 mA at mid-window where the ring was sized for 1 mA, and the top band reached only 3.78 GHz at ss. The tail's output mirror went from 384 to 428 fins (0.95 mA), which put 3.75 GHz near the middle of band 0 at ss and kept 3.125 GHz inside band 7 at ff (CI run of `blocks`).
+- **Loop bandwidth of about 12 MHz.** The ring's frequency follows its current as f ∝ I^0.6, so the oscillator gain was about 0.7 of the design value. The filter resistor went from 10 kΩ to 16 kΩ, which gives 19.3 MHz and 64° at tt in the first-cut model.
+- **Down current read too low.** The pump's matching amplifier settles for several nanoseconds after a start under `uic`, and the first measurement read 87 % mismatch. The pump runs now measure each current after 3 ns and through a 200 fF bench capacitor.
+- **Lock error close to its limit.** With the phase step at 150 ns and the run ending at 400 ns, the slow settling tail of the filter zero (about 100 ns) left 18 ps in the last 16 cycles at tt. The step now comes at 120 ns and the run ends at 520 ns (8.4 ps at tt).
