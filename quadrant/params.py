@@ -1,0 +1,123 @@
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+WINDOW = (0.20, 0.35, 0.50)
+FREF = 312.5e6
+TARGETS = {10: 3.125e9, 12: 3.75e9}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass
+class CoreFigures:
+    """The analog core at one corner, as the loop model and the plant for the logic see it.
+
+    Band code 0 is the fastest. Each band holds the ring frequency (Hz) at the three WINDOW control voltages.
+    trim_step is the change of the Q-against-I phase per trim code (degrees, signed), iq_skew that phase's
+    departure from 90 degrees at code 128, and qpd_gain the detector's differential output per degree of it.
+    """
+
+    bands: dict
+    icp: float                      # A, pump current at the operating point
+    resistance: float               # ohm
+    c1: float                       # F, in series with the resistor
+    c2: float                       # F, across vctrl
+    divider_delay: float            # s, ring edge to fb
+    pfd_delay: float                # s, PFD input to pump switch
+    vpreset: float                  # V, vctrl under preset
+    vlow: float = 0.05              # V, lowest vctrl the pump can reach
+    vhigh: float = 0.65             # V, highest vctrl the pump can reach
+    preset_resistance: float = 500.0  # ohm, Thevenin resistance of the preset divider
+    pump_mismatch: float = 0.0      # (down - up) / up
+    qpd_gain: float = 8.0e-3        # V per degree
+    qpd_tau: tuple = (2.0e-9, 1.8e-9)  # s, the detector's two RC sections
+    trim_step: float = 0.2          # degrees per code
+    iq_skew: float = 0.0            # degrees at code 128
+    fref: float = FREF
+    source: str = "design"
+    extra: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.bands = {int(band): tuple(float(value) for value in row) for band, row in self.bands.items()}
+        self.qpd_tau = tuple(float(value) for value in self.qpd_tau)
+        if sorted(self.bands) != list(range(8)) or any(len(row) != 3 for row in self.bands.values()):
+            raise ParameterError("the band table needs bands 0 to 7, each at the three window voltages")
+        for name in ("icp", "resistance", "c1", "c2", "fref", "preset_resistance", "qpd_gain"):
+            value = getattr(self, name)
+            if not np.isfinite(value) or value <= 0:
+                raise ParameterError(f"{name} must be positive, not {value}")
+        if not all(np.isfinite(value) and value > 0 for row in self.bands.values() for value in row):
+            raise ParameterError("band frequencies must be positive")
+        if self.divider_delay < 0 or self.pfd_delay < 0 or not 0 < self.vlow < self.vpreset < self.vhigh:
+            raise ParameterError("delays must not be negative, and vlow < vpreset < vhigh")
+        if self.trim_step == 0 or len(self.qpd_tau) != 2 or min(self.qpd_tau) <= 0:
+            raise ParameterError("the trim step must not be zero, and the detector needs two positive time constants")
+
+    # OSCILLATOR
+
+    def frequency(self, band, vctrl):
+        """Ring frequency (Hz), piecewise linear through the window points and extended by the end segments."""
+        row = self.bands[band]
+        if vctrl <= WINDOW[1]:
+            slope = (row[1] - row[0]) / (WINDOW[1] - WINDOW[0])
+            return row[1] + slope * (vctrl - WINDOW[1])
+        slope = (row[2] - row[1]) / (WINDOW[2] - WINDOW[1])
+        return row[1] + slope * (vctrl - WINDOW[1])
+
+    def kvco(self, band, vctrl):
+        """Local oscillator gain (Hz/V)."""
+        row = self.bands[band]
+        if vctrl <= WINDOW[1]:
+            return (row[1] - row[0]) / (WINDOW[1] - WINDOW[0])
+        return (row[2] - row[1]) / (WINDOW[2] - WINDOW[1])
+
+    def operating_point(self, target):
+        """The band whose window centre lies nearest the target among those that reach it, and its vctrl."""
+        inside = [band for band, row in self.bands.items() if min(row) <= target <= max(row)]
+        if not inside:
+            raise ParameterError(f"no band reaches {target / 1e9:.3f} GHz")
+        band = min(inside, key=lambda band: abs(self.bands[band][1] - target))
+        row = np.array(self.bands[band])
+        order = np.argsort(row)
+        return band, float(np.interp(target, row[order], np.array(WINDOW)[order]))
+
+    @property
+    def loop_delay(self):
+        return self.divider_delay + self.pfd_delay
+
+    # FILES
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ParameterError(f"can't read core figures from {path}: {error}") from None
+        try:
+            return cls(**data)
+        except TypeError as error:
+            raise ParameterError(f"{path}: {error}") from None
+
+
+def design(rscale=1.0, cscale=1.0):
+    """Nominal figures for the logic bench, which runs with no transistor corner: the schematic's tt figures
+    rounded (bands from 4.27 GHz down by 6.2 % a code at mid-window, each tuning ±8.5 % across the window,
+    a 28 uA pump, the 16 kOhm, 6 pF and 250 fF filter, 82 ps of loop delay, 8.7 mV/deg at the detector
+    and 0.17 deg a trim code at 3.75 GHz).
+    """
+    bands = {}
+    for band in range(8):
+        middle = 4.27e9 / 1.062 ** band
+        bands[band] = tuple(middle * (1 + 0.085 * (v - WINDOW[1]) / (WINDOW[2] - WINDOW[1])) for v in WINDOW)
+    return CoreFigures(bands=bands, icp=28e-6, resistance=16e3 * rscale, c1=6e-12 * cscale, c2=250e-15 * cscale,
+                       divider_delay=40e-12, pfd_delay=42e-12, vpreset=0.35, qpd_gain=8.7e-3,
+                       qpd_tau=(2.0e-9 * rscale * cscale, 1.8e-9 * rscale * cscale), trim_step=0.17, iq_skew=0.0,
+                       source="nominal tt figures of the schematic, rounded")
