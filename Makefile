@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist tables map blocks lock cells test signoff clean
+.PHONY: all venv netlist tables map blocks lock logic cells test signoff clean
 
 all: netlist
 
@@ -38,6 +38,9 @@ blocks: venv netlist
 lock: venv netlist
 	$(PYTHON) -m quadrant.bench loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
+logic: venv
+	$(PYTHON) -m quadrant.logic
+
 # One run of each block's own testbench at CORNER
 CELL_BENCHES := vco_tuning vco_startup v2i_tail pfd_cp dividers outbuf_trim qpd_comp
 cells: venv netlist
@@ -51,3 +54,13 @@ signoff: venv netlist
 
 clean:
 	rm -rf build
+
+# LOGIC
+RTL := $(sort $(wildcard rtl/*.sv))
+RTL_LATCHES := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*
+
+.PHONY: rtl-check
+rtl-check:
+	verilator --lint-only -Wall --top-module quadrant_ctrl $(RTL)
+	yosys -q -p 'read_slang $(RTL) --top quadrant_ctrl; synth -top quadrant_ctrl; check -assert; select -assert-none $(RTL_LATCHES); tee -o /dev/stdout stat'
+	iverilog -g2012 -o /dev/null $(RTL)

@@ -1,25 +1,157 @@
 # Control logic
 
-The control logic (`quadrant_ctrl`, SystemVerilog, not built yet) runs on ref_clk and drives the analog core's band, trim, ratio, preset, kick and swap inputs. This note holds the rules that the logic must keep. Each rule comes from a failing case of the design review, and each has a bench case that the logic's self-checking bench must carry.
+The control logic `quadrant_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. It starts the ring, chooses its band, closes the loop, judges lock and loss of lock, and calibrates and tracks the Q trim. Every register runs on the rising edge of ref_clk (312.5 MHz, 3.2 ns a cycle), except the feedback counter, which runs on fb_clk, and its capture on the falling edge of ref_clk. All outputs to the analog core come straight from flip-flops, and trimi is the bitwise complement of the trimq register.
 
-## Start-up and band search
+`rst_n` asserts every flip-flop asynchronously. Its release reaches the ref_clk domain through a two-flop synchroniser, so the sequence starts two rising edges after the pin rises. The feedback counter takes `rst_n` directly.
 
-- After reset the sequencer holds `preset` high, which sets vctrl to mid-window and shorts the filter on the fixed-current mirror gate, so the bias settles within 0.3 µs. It then counts the feedback clock. A ring that gives no count gets a kick (ph0 pulled to vss for one reference cycle) and a retry, and `dead_ring` is set if it stays dead. Bench case: a dead ring.
-- The band is chosen by a binary search with the loop open, counting the feedback clock over 64 reference cycles for each bit. Band code 0 is the fastest band. The two bands that bracket the target are counted once more and the nearer is kept. Bench case: the target in the far part of a band step.
+## Sequence
+
+After reset the sequencer is in BIAS with `preset` high. It steps through the states below and stays in LOCKED while the loop holds. The state code is readable in STATUS.
+
+| Code | State | preset | What happens |
+|---|---|---|---|
+| 0 | IDLE | high | enable is low. kick and locked are low, and band, trim, swap and ratio are held |
+| 1 | BIAS | high | bias settle, activity check, kicks |
+| 2 | SEARCH | high | binary band search with the loop open, then the nearer-band count |
+| 3 | ACQUIRE | low | loop closed, waiting for frequency lock |
+| 4 | CAL | low | trim search in both comparator input orders |
+| 5 | LOCKED | low | locked pin high, trim tracking |
+| 6 | CAL_FAIL | low | frequency lock held, trim out of range, tracking off |
+| 7 | DEAD | high | no feedback edges after every kick |
+
+Each step takes a fixed number of cycles, so the lock time from the release of `rst_n` is fixed once the loop settles within its first lock window.
+
+| Step | Cycles | µs |
+|---|---|---|
+| Reset synchroniser | 2 | 0.006 |
+| Bias settle (80) and activity check (16) | 96 | 0.31 |
+| Band search, 5 counts of 16 + 64 cycles | 400 | 1.28 |
+| Acquisition, four 64-cycle windows | 256 | 0.82 |
+| Trim, 2 orders × 9 decisions × 12 cycles | 216 | 0.69 |
+| locked pin register | 1 | 0.003 |
+| Total, release of `rst_n` to the rising edge of `locked` | 971 | 3.11 |
+
+The specification allows 5 µs. Every window that the acquisition spends settling adds 64 cycles (0.2 µs). When the search ends on band 7 only one band is recounted, which saves 80 cycles.
+
+## Start-up and activity check
+
+- `preset` holds vctrl at mid-window through a stiff divider while the bias settles. The activity check starts after 80 cycles (0.26 µs) and needs only a toggling ring, not a settled one.
+- The feedback edges are then counted over 16 cycles. Four or more edges send the sequencer to SEARCH.
+- Fewer edges give a kick (ph0 pulled to vss) that lasts exactly one ref_clk cycle. After 16 cycles of settling the edges are counted again.
+- When the check still fails after the third kick, `dead_ring` is set and the state is DEAD, 195 cycles (0.62 µs) after the sequence started. `preset` stays high until a restart, a disable or a reset.
+
+## Band search
+
+Band code 0 is the fastest band and 7 the slowest. With the loop open, the search sets one bit at a time from the MSB. For each bit the trial band is the result so far with that bit set. The band is applied, 16 cycles are allowed for settling, and the feedback edges are counted over one window of W cycles (W = 64 by default, from LOCKCFG). A count of W or more means that the trial band is at least as fast as the target, and the bit is kept. The result c is therefore the slowest band that still reaches the target.
+
+Bands c and c + 1 bracket the target. Each is counted once more, with the same 16 + W cycles, and the band whose count lies nearer to W is kept, with c winning a tie. When c is 7, band 7 alone is counted. The chosen band is applied on the edge that closes the loop.
+
+With `freeze_band` set the search is skipped and the loop closes on the band in the BAND register. If `freeze_band` is set while a search is running, the band does not move again, the remaining counts run to their end, and the loop then closes on the frozen band.
 
 ## Lock and loss of lock
 
-- The feedback counter is Gray-coded and captured on the falling edge of ref_clk, away from both clocks' edges. Bench case: feedback edges ±30 ps around the reference, in random order.
-- Frequency lock is an internal flag, declared when the reference and feedback counts agree within one over two consecutive 64-cycle windows.
-- Once frequency lock is declared, the count difference is accumulated across windows without clearing, and loss of lock is declared when its magnitude reaches two. A band that cannot reach the target (feedback 1.33 % slow, a difference of 0 or 1 in every window) then trips loss of lock within two windows. Loss of lock restarts the band search unless the band is frozen. Bench case: the feedback 1.33 % slow after lock.
+A 64-cycle window reads any frequency error under 1/64 (1.56 %) as a count difference of 0 or 1, so lock and loss are judged on free-running counters rather than on windows alone.
+
+- A 10-bit reference counter runs on ref_clk. The difference D is the reference count minus the feedback count, modulo 1024, compared as a signed 10-bit number.
+- When the loop closes, D is taken as the start value Dstart and the lock windows begin. At the end of each window the window is good if |D − Dstart| ≤ 1. Otherwise Dstart takes the present D and the count of good windows starts again.
+- Frequency lock is declared when the good windows reach the count in LOCKCFG (4 by default, an error under 0.4 % at W = 64). D at that moment is held as Dlock.
+- From then on, D is compared with Dlock on every cycle, and loss of lock is declared as soon as |D − Dlock| reaches 2. A loop whose vctrl has railed with a 1 % error slips one count every 100 cycles, so it is caught within about 200 cycles (0.64 µs).
+- Without frequency lock after 16 windows of ACQUIRE (1024 cycles at W = 64), `lost` is set and the band search starts again. With `freeze_band` set, the sequencer stays in ACQUIRE and starts the lock windows again.
+- Loss of lock in CAL, LOCKED or CAL_FAIL sets `lost`, drops `locked` on the same edge, and goes to SEARCH, or with `freeze_band` set to ACQUIRE on the same band. After the new frequency lock the trim is calibrated again unless `freeze_trim` is set.
 
 ## Quadrature trim
 
-- The trim code of the Q buffers is searched in each comparator input order (`swap` low, then high), and the mean of the two trip codes is applied, so the comparator's offset cancels. The I buffers take the bitwise complement of the code.
-- The detector's slowest pole is about 6 ns, so each decision waits at least 40 ns after a trim change.
-- `cal_fail` is set when either trip code or their mean lies outside the code range. Bench cases: a comparator offset, and a mismatch beyond the trim range.
-- While locked, the trim is tracked in alternate windows of each input order.
+The Q buffers take trimq, the I buffers its complement, and code 128 is mid-scale. A higher code raises Q's lag, and the detector's output rises with it. The comparator decides on the rising edge of ref_clk, and its output is sampled on the next rising edge. The decision is d = cmp_out XOR swap, and d = 1 means Q is late, so the code must go down.
+
+### Calibration
+
+- The search runs first with `swap` low (order 0), then with `swap` high (order 1). In each order the result starts at 0. For bits 7 down to 0 the trial code is the result with that bit set. It is applied, and the decision taken 12 cycles later keeps the bit when d = 0. The decision used was made by the comparator 11 cycles (35 ns) after the code moved, against about 17 ns of detector settling at ss.
+- One more decision is taken at the end code r. The order is out of range when r = 255 and d = 0, or when r = 0 and d = 1, because a binary search always ends inside the range. The order's trip code is r, readable in TRIP0 or TRIP1.
+- The comparator's offset moves the two trip codes apart in opposite directions, so the applied code is their mean, (c0 + c1 + 1) >> 1, and the offset cancels. `cal_done` is then set.
+- `cal_fail` is set when either order is out of range. The mean of two codes inside the range always lies inside it, so this is the whole test. On a failure the mean is still applied, the state is CAL_FAIL, tracking stays off and `locked` stays low until `freeze_trim` is set.
+- During the search trimq and the TRIM register follow the trial code.
+
+### Tracking
+
+While LOCKED with a calibration that did not fail, the trim is tracked in windows of W cycles that alternate between the two orders. At the start of a window of order k, `swap` is set to k and trimq to the trip code ck. Twelve cycles later ck moves by one code (down when d = 1, up when d = 0, saturating at 0 and 255), and trimq returns to the new mean for the rest of the window. Each order thus keeps its own trip code, and a drift smaller than the comparator offset is still followed. Note that `locked` stays high while Q sits at a trip code for these 12 cycles of every window, which moves the Q edge by about half the spread of the two trip codes.
+
+With `freeze_trim` set the integrator is idle and trimq is the TRIM register.
 
 ## The locked pin
 
-- The `locked` pin stays low until the trim calibration has finished or the trim is frozen, so the chip never starts its receivers on clocks whose phase is still being searched. The lock time is measured to the rising edge of this pin. Bench case: `locked` low whenever the trim code moves.
+`locked` is high when frequency lock holds and the trim has been calibrated without failure, or when `freeze_trim` is set. It rises one cycle after the sequencer enters LOCKED (or after `freeze_trim` is set in CAL_FAIL), and never during the calibration search, so the chip never starts its receivers on clocks whose phase is still being searched. It falls on the same edge on which the sequencer leaves LOCKED or CAL_FAIL. The lock time is measured to its rising edge.
+
+## Mode changes
+
+| Event | Result |
+|---|---|
+| enable written low | IDLE from the next cycle, from any state |
+| enable written high, or restart | BIAS. cal_done, cal_fail and dead_ring are cleared, and lost is kept |
+| ratio changed in SEARCH, ACQUIRE, CAL, LOCKED or CAL_FAIL | SEARCH with `preset` high, or ACQUIRE with `freeze_band`. locked falls on the write edge, and lost is not set |
+| ratio changed in IDLE, BIAS or DEAD | the ratio pin follows, and the state does not change |
+| freeze_band set | BAND already holds the band in use, so nothing moves. Later writes to BAND take effect |
+| freeze_band cleared | no change until the next search |
+| freeze_trim set | the integrator stops and trimq holds the applied code. In CAL the search stops on its present trial code and the sequencer goes to LOCKED |
+| freeze_trim cleared | tracking resumes in LOCKED if a calibration without failure is held. Otherwise the integrator stays idle and locked stays low until the next calibration |
+
+Neither freeze bit changes the state except to end CAL. A ratio change while the trim is frozen keeps the frozen code after the new lock.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_clk | in | 312.5 MHz reference |
+| rst_n | in | asynchronous reset, active low |
+| fb_clk | in | divider output (ring / N), about fref in lock and anything from 0 to 1.5·fref while the loop is open |
+| cmp_out | in | quadrature comparator decision, clocked on the rising edge of ref_clk and settled half a cycle later |
+| reg_addr[3:0] | in | register address |
+| reg_wdata[7:0] | in | write data |
+| reg_we | in | write strobe, sampled on the rising edge of ref_clk |
+| reg_rdata[7:0] | out | read data of reg_addr, combinational, 0 for unused addresses |
+| band[2:0] | out | ring band, 0 fastest, 7 slowest |
+| trimq[7:0] | out | Q trim code, 128 mid-scale |
+| trimi[7:0] | out | bitwise complement of trimq |
+| ratio | out | 1 selects N = 12, 0 selects N = 10 |
+| preset | out | holds vctrl at mid-window with the loop open |
+| kick | out | restarts a dead ring, high for one ref_clk cycle per kick |
+| swap | out | crosses the comparator inputs |
+| locked | out | frequency lock with a good or frozen trim |
+| cal_fail | out | trim calibration failed |
+
+## Registers
+
+Writes take effect on the rising edge of ref_clk with reg_we high.
+
+| Addr | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | rw | [0] enable, [1] ratio (1 for N = 12), [2] freeze_band, [3] freeze_trim, [4] restart (write 1 with enable, reads 0) | 0x03 |
+| 1 | BAND | rw | [2:0] band in use, writable while freeze_band is set | 0x00 |
+| 2 | TRIM | rw | [7:0] applied Q code (the mean while calibrated), writable while freeze_trim is set | 0x80 |
+| 3 | STATUS | ro | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_done, [3] cal_fail, [4] dead_ring, [7:5] state | 0x20 |
+| 4 | LOCKCFG | rw | [3:0] windows to declare lock (0 acts as 1), [5:4] window length 32 << value cycles, [7:6] read 0 | 0x14 |
+| 5 | TRIP0 | ro | trip code of order 0 | 0x00 |
+| 6 | TRIP1 | ro | trip code of order 1 | 0x00 |
+| 7 to 15 | | ro | read 0 | 0x00 |
+
+When a write clearing `lost` meets a new loss of lock on the same edge, `lost` stays set.
+
+## Parameters
+
+| Parameter | Default | Meaning (cycles of ref_clk) |
+|---|---|---|
+| BIAS_CYCLES | 80 | bias settle with `preset` high |
+| CHECK_CYCLES | 16 | activity check |
+| ALIVE_COUNT | 4 | feedback edges for a live ring |
+| KICKS | 3 | kicks before DEAD |
+| SETTLE_CYCLES | 16 | wait after a kick or a band change |
+| DECISION_CYCLES | 12 | trim change to decision |
+| ACQUIRE_WINDOWS | 16 | windows before the acquisition gives up |
+| LOSS_COUNT | 2 | change of D from Dlock that declares loss |
+
+## Clock-domain crossing of the feedback counter
+
+The feedback counter is a 10-bit Gray counter on the rising edge of fb_clk, reset by `rst_n` directly. Its release is asynchronous to fb_clk and may cost or add one count, which does no harm because every count is a difference.
+
+The counter is captured on the falling edge of ref_clk. In lock the feedback edges lie within a few tens of picoseconds of the rising edges of ref_clk, so the capture is half a cycle (1.6 ns) from any change and sees a settled value. While the loop is open the two clocks are asynchronous, and a capture can meet a changing bit. Only one Gray bit changes per feedback edge, so the capture reads either the old or the new count, and a capture flip-flop that goes metastable has half a cycle to resolve before the next stage. The captured value is converted to binary and registered on the next rising edge. A count used at a rising edge therefore holds the feedback edges up to the falling edge 1.5 cycles earlier. This delay is the same at both ends of a window, so window counts are exact, and the settling after a band change is in effect 1.5 cycles shorter than SETTLE_CYCLES.
+
+For the crossing to hold, the Gray bits must reach the capture flip-flops within one feedback period of each other. The flow must constrain this path with a maximum delay (one ref_clk half-period covers it) rather than cut it as a false path.
