@@ -1,0 +1,538 @@
+import dataclasses
+import os
+import traceback
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, Timer
+from cocotb.types import Logic, LogicArray
+
+from quadrant.logic import CASES, RESET, RESULTS_VARIABLE, record
+from quadrant.params import TARGETS
+from quadrant.plant import Plant
+from tb.harness import (ACQUIRE, BAND, BIAS, CAL, CAL_FAIL, CTRL, DEAD, ENABLE, FREEZE_BAND, FREEZE_TRIM, KICKS,
+                        OUTPUTS, RESTART, SEARCH, STATE_NAMES, STATUS, TRIM, TRIP0, TRIP1, WINDOW, CaseFailure,
+                        Harness, core_figures)
+
+LOCK_LIMIT = 2500              # cycles from reset release to locked in cases that only need a lock
+START_LOCK_US = 5.0
+AVERAGE_CYCLES = 512
+QUADRATURE_REACH = 4.0         # deg, half the specified trim reach of 8 deg
+RAMP_CYCLES = 200
+JITTER_PS = 30
+INPUTS = ("ref_clk", "fb_clk", "cmp_out", "reg_addr", "reg_wdata", "reg_we")
+
+
+def report(name, passed, reason, cycles, lock_time=None):
+    path = os.environ.get(RESULTS_VARIABLE)
+    if not path:
+        raise RuntimeError(f"{RESULTS_VARIABLE} is not set, so no result can be recorded")
+    record(path, {"case": name, "passed": passed, "reason": reason, "cycles": cycles, "lock_time_s": lock_time})
+
+
+async def run_case(name, harness, body, part=False):
+    """Run one case to its end and record it, whatever happens inside."""
+    assert name in CASES
+    start, failure = harness.cycle, None
+    try:
+        await body(harness)
+    except CaseFailure as error:
+        failure = str(error)
+    except Exception as error:
+        frame = traceback.extract_tb(error.__traceback__)[-1]
+        failure = f"bench error {type(error).__name__}: {error} ({os.path.basename(frame.filename)}:{frame.lineno})"
+    reasons = ([failure] if failure else []) + harness.failures + list(harness.violations.values())
+    report(name, not reasons, "; ".join(reasons), harness.cycle - start, None if part else harness.lock_time)
+    return reasons
+
+
+async def case(dut, name, body, plant=None, core=None):
+    harness = Harness(dut, core=core, plant=plant)
+    try:
+        reasons = await run_case(name, harness, body)
+    finally:
+        harness.finish()
+    assert not reasons, f"{name}: {'; '.join(reasons)}"
+
+
+# HELPERS
+
+def target(ratio):
+    return TARGETS[10 if ratio == 0 else 12]
+
+
+async def start_at(harness, ratio):
+    """Reset, and for N = 10 disable, set the ratio and enable again before the first search."""
+    await harness.reset()
+    if ratio == 0:
+        await harness.run(3)
+        await harness.write(CTRL, 0)
+        await harness.write(CTRL, ENABLE)
+
+
+async def lock_at(harness, ratio, limit=LOCK_LIMIT):
+    await start_at(harness, ratio)
+    return await harness.lock(limit)
+
+
+async def average_frequency(harness, cycles):
+    """Relative error of the mean fb frequency against the reference over some cycles, with locked held high."""
+    plant = harness.plant
+    lag = plant.phase_lag
+    falls = []
+    await harness.run(cycles, watch=lambda sample: falls.append(sample.cycle) if not sample.locked else None)
+    if falls:
+        harness.fail(f"locked fell at cycle {falls[0]} while the loop held its lock")
+    return -(plant.phase_lag - lag) / cycles
+
+
+async def applied_code_check(harness):
+    code = await harness.read(TRIM)
+    true = harness.plant.true_code
+    harness.note(f"applied code {code}, true code {true:.2f}")
+    if abs(code - true) > 1:
+        harness.fail(f"applied code {code} is more than one step from the true code {true:.2f}")
+    return code
+
+
+# RESET
+
+@cocotb.test()
+async def reset_outputs(dut):
+    dut.rst_n.value = 0
+    for name in INPUTS:
+        handle = getattr(dut, name)
+        width = len(handle)
+        handle.value = LogicArray("X" * width) if width > 1 else Logic("X")
+    await Timer(10 * 3200, unit="ps")
+
+    reference = Clock(dut.ref_clk, 3200, unit="ps")
+    feedback = Clock(dut.fb_clk, 3300, unit="ps")
+    reference.start()
+    feedback.start()
+    for name in INPUTS[2:]:
+        getattr(dut, name).value = 0
+    await ClockCycles(dut.ref_clk, 5)
+    await FallingEdge(dut.ref_clk)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.ref_clk, 5)
+    await ReadOnly()
+
+    unknown = sum(str(getattr(dut, name).value).upper().count("X") + str(getattr(dut, name).value).upper().count("Z")
+                  for name in OUTPUTS)
+    path = os.environ.get(RESULTS_VARIABLE)
+    if not path:
+        raise RuntimeError(f"{RESULTS_VARIABLE} is not set, so no result can be recorded")
+    record(path, {"case": RESET, "unknown_outputs": unknown})
+    await Timer(1, unit="ps")
+    reference.stop()
+    feedback.stop()
+    assert unknown == 0, f"{unknown} output bits X or Z after reset"
+
+
+# START
+
+async def start_body(harness, ratio):
+    await start_at(harness, ratio)
+    await harness.lock(LOCK_LIMIT)
+    if harness.lock_time * 1e6 > START_LOCK_US:
+        harness.fail(f"locked rose {harness.lock_time * 1e6:.2f} us after reset, over {START_LOCK_US} us")
+    lock_cycle = harness.last.cycle
+    for state in (SEARCH, CAL):
+        if harness.seen(state) is None or harness.seen(state) > lock_cycle:
+            harness.fail(f"no {STATE_NAMES[state]} state before lock")
+    if harness.last.ratio != ratio:
+        harness.fail(f"ratio pin {harness.last.ratio}, not {ratio}")
+    harness.note(f"locked after {harness.lock_time * 1e6:.3f} us on band {harness.last.band}")
+    error = await average_frequency(harness, AVERAGE_CYCLES)
+    if abs(error) > 1e-5:
+        harness.fail(f"mean fb frequency {error:+.2e} from the reference after lock")
+    harness.note(f"mean fb frequency {error:+.2e} from the reference")
+    await applied_code_check(harness)
+
+
+@cocotb.test()
+async def start_n10(dut):
+    await case(dut, "start_n10", lambda harness: start_body(harness, 0))
+
+
+@cocotb.test()
+async def start_n12(dut):
+    await case(dut, "start_n12", lambda harness: start_body(harness, 1))
+
+
+# COMPARATOR OFFSET (R3)
+
+async def offset_body(harness, sign):
+    harness.plant.offset = sign * QUADRATURE_REACH * harness.core.qpd_gain
+    await lock_at(harness, 1)
+    await applied_code_check(harness)
+    trips = [await harness.read(TRIP0), await harness.read(TRIP1)]
+    true = harness.plant.true_code
+    harness.note(f"TRIP0 {trips[0]}, TRIP1 {trips[1]}")
+    # With a positive offset the comparator trips early in order 0, so TRIP0 lies below the true code.
+    below, above = trips if sign > 0 else trips[::-1]
+    if not below < true < above:
+        harness.fail(f"TRIP0 {trips[0]} and TRIP1 {trips[1]} are not on the expected sides of the true code {true:.2f}")
+
+
+@cocotb.test()
+async def offset_plus(dut):
+    await case(dut, "offset_plus", lambda harness: offset_body(harness, +1))
+
+
+@cocotb.test()
+async def offset_minus(dut):
+    await case(dut, "offset_minus", lambda harness: offset_body(harness, -1))
+
+
+# MISMATCH BEYOND THE TRIM RANGE
+
+async def beyond_body(harness):
+    core = harness.core
+    # true code -30, out of reach of code 0
+    harness.plant.drift = (128 + 30) * core.trim_step - core.iq_skew
+    highs = []
+    await start_at(harness, 1)
+    watch = lambda sample: highs.append(sample.cycle) if sample.locked else None
+    for _ in range(LOCK_LIMIT):
+        sample = await harness.step()
+        watch(sample)
+        if sample.cal_fail:
+            break
+    else:
+        raise CaseFailure(f"cal_fail did not rise within {LOCK_LIMIT} cycles (last state {harness.state_name()})")
+    harness.note("cal_fail rose")
+    await harness.run(100, watch=watch)
+    status = await harness.read(STATUS)
+    if status >> 5 != CAL_FAIL or not status & 0x08:
+        harness.fail(f"STATUS reads {status:#04x}, not CAL_FAIL with cal_fail")
+    if not harness.last.cal_fail:
+        harness.fail("cal_fail pin fell again")
+    if highs:
+        harness.fail(f"locked high at cycle {highs[0]} with the trim out of range")
+
+
+@cocotb.test()
+async def beyond_range(dut):
+    await case(dut, "beyond_range", beyond_body)
+
+
+# DEAD RING (R6)
+
+async def dead_body(harness):
+    await start_at(harness, 1)
+    await harness.run(600)
+    harness.note(f"kicks at cycles {harness.kicks}")
+    if len(harness.kicks) != KICKS:
+        harness.fail(f"{len(harness.kicks)} kicks, not {KICKS}")
+    status = await harness.read(STATUS)
+    if status >> 5 != DEAD or not status & 0x10:
+        harness.fail(f"STATUS reads {status:#04x}, not DEAD with dead_ring")
+    flagged = next((sample.cycle for sample in harness.samples if sample.bit(4)), None)
+    if harness.kicks and flagged is not None and flagged < harness.kicks[-1]:
+        harness.fail(f"dead_ring set at cycle {flagged}, before the last kick at cycle {harness.kicks[-1]}")
+    if not harness.last.preset:
+        harness.fail("preset low on a dead ring")
+    if any(sample.locked for sample in harness.samples):
+        harness.fail("locked high on a dead ring")
+
+
+@cocotb.test()
+async def dead_ring(dut):
+    core = core_figures()
+    await case(dut, "dead_ring", dead_body, core=core, plant=Plant(core, dead=True))
+
+
+async def kick_body(harness):
+    await lock_at(harness, 1)
+    harness.note(f"kicks at cycles {harness.kicks}, locked after {harness.lock_time * 1e6:.3f} us")
+    if len(harness.kicks) != 1:
+        harness.fail(f"{len(harness.kicks)} kicks before lock, not one")
+    if any(sample.bit(4) for sample in harness.samples):
+        harness.fail("dead_ring set on a ring that started after its kick")
+
+
+@cocotb.test()
+async def kick_start(dut):
+    core = core_figures()
+    await case(dut, "kick_start", kick_body, core=core, plant=Plant(core, needs_kick=True))
+
+
+# FB EDGES AROUND THE REFERENCE EDGE (R7)
+
+async def jitter_body(harness):
+    await lock_at(harness, 1)
+    generator = np.random.default_rng(7)
+    period = harness.period_ps * 1e-12
+    harness.fb_override = lambda: [period + generator.uniform(-JITTER_PS, JITTER_PS) * 1e-12]
+    start = harness.cycle
+    problems = []
+
+    def watch(sample):
+        if not sample.locked or sample.bit(1):
+            problems.append(sample)
+
+    await harness.run(17 * WINDOW, watch=watch)
+    if problems:
+        sample = problems[0]
+        harness.fail(f"lock lost at cycle {sample.cycle}, {sample.cycle - start} cycles into the jittered edges "
+                     f"(locked {sample.locked}, state {harness.state_name(sample)})")
+
+
+@cocotb.test()
+async def edge_jitter(dut):
+    await case(dut, "edge_jitter", jitter_body)
+
+
+# TARGET IN THE FAR PART OF A BAND STEP (R2)
+
+def far_band_core(core):
+    """3.75 GHz 6 % below one band's preset frequency and 1.5 % above the next slower band's."""
+    goal = TARGETS[12]
+    fast = max(band for band in range(8) if core.frequency(band, core.vpreset) >= goal)
+    if fast == 7:
+        raise CaseFailure("the design table has no band slower than 3.75 GHz")
+    bands = dict(core.bands)
+    for band, ratio in ((fast, 1.06), (fast + 1, 0.985)):
+        factor = goal * ratio / core.frequency(band, core.vpreset)
+        bands[band] = tuple(value * factor for value in core.bands[band])
+    middles = [bands[band][1] for band in range(8)]
+    if any(later >= earlier for earlier, later in zip(middles, middles[1:])):
+        raise CaseFailure("the far-band table is not in band order")
+    return dataclasses.replace(core, bands=bands), fast + 1
+
+
+async def far_body(harness, nearer):
+    await lock_at(harness, 1)
+    harness.note(f"locked on band {harness.last.band}, nearer band {nearer}")
+    if harness.last.band != nearer:
+        harness.fail(f"locked on band {harness.last.band}, not the nearer band {nearer}")
+    if harness.seen(SEARCH) is None:
+        harness.fail("no SEARCH state before lock")
+
+
+@cocotb.test()
+async def far_band(dut):
+    try:
+        core, nearer = far_band_core(core_figures())
+    except CaseFailure as error:
+        report("far_band", False, str(error), 0)
+        raise AssertionError(str(error)) from None
+    await case(dut, "far_band", lambda harness: far_body(harness, nearer), core=core)
+
+
+# BAND TOO SLOW AFTER LOCK (S1) AND VCTRL RAILED (P4)
+
+async def ramp_to_rail(harness, error, after):
+    """Lock, then slow the band in use until even vhigh leaves it `error` below the target.
+
+    The rail is taken as reached on the first cycle in which the band at vhigh runs below the target, because from
+    then on the loop has no range left and must slip. after(sample, rail, band, slip) is called on every cycle from
+    the start of the ramp, with the rail cycle (None before it) and the cycles slipped since the ramp began, until
+    it returns True.
+    """
+    await lock_at(harness, 1)
+    plant, core, band = harness.plant, harness.core, harness.last.band
+    goal = target(plant.ratio)
+    final = goal * (1 - error) / core.frequency(band, core.vhigh)
+    scales = [1 + (final - 1) * (step + 1) / RAMP_CYCLES for step in range(RAMP_CYCLES)]
+    start_lag, rail = plant.phase_lag, None
+    for index in range(RAMP_CYCLES + 1000):
+        if index < len(scales):
+            plant.scale[band] = scales[index]
+        sample = await harness.step()
+        if rail is None and plant.ring_frequency(band, core.vhigh) < goal:
+            rail = sample.cycle
+        if after(sample, rail, band, plant.phase_lag - start_lag):
+            return band, rail
+    raise CaseFailure(f"the case ran {RAMP_CYCLES + 1000} cycles into the ramp without an end "
+                      f"(rail {'reached' if rail else 'not reached'}, state {harness.state_name()})")
+
+
+def early_fall(fall, rail):
+    if rail is None or fall < rail:
+        raise CaseFailure(f"locked fell at cycle {fall}, while the band could still reach the target")
+
+
+async def slow_body(harness):
+    fall = []
+
+    def after(sample, rail, band, slip):
+        if not fall and not sample.locked:
+            fall.append(sample.cycle)
+        return bool(fall)
+
+    band, rail = await ramp_to_rail(harness, 0.0133, after)
+    harness.note(f"band {band} out of range from cycle {rail}, locked fell at cycle {fall[0]}")
+    early_fall(fall[0], rail)
+    if fall[0] > rail + 3 * WINDOW:
+        harness.fail(f"locked fell {fall[0] - rail} cycles after vctrl reached the rail, over {3 * WINDOW}")
+    relock = await harness.until(lambda sample: sample.locked, LOCK_LIMIT)
+    if harness.seen(SEARCH, after=fall[0] - 1) is None:
+        harness.fail("no SEARCH state after the loss of lock")
+    if relock is None:
+        raise CaseFailure(f"no lock within {LOCK_LIMIT} cycles after the loss (state {harness.state_name()})")
+    harness.note(f"locked again on band {relock.band}")
+    if relock.band == band:
+        harness.fail(f"locked again on the same band {band}")
+
+
+@cocotb.test()
+async def band_slow(dut):
+    await case(dut, "band_slow", slow_body)
+
+
+async def railed_body(harness):
+    fall, high = [], []
+
+    def after(sample, rail, band, slip):
+        if not fall and not sample.locked:
+            fall.append((sample.cycle, slip))
+        if fall and sample.locked and sample.band == band:
+            high.append((sample.cycle, slip))
+        return bool(fall) and sample.cycle > fall[0][0] + 200 or not fall and slip > 4
+
+    band, rail = await ramp_to_rail(harness, 0.01, after)
+    if not fall:
+        raise CaseFailure("locked still high after the plant slipped 4 cycles")
+    harness.note(f"band {band} out of range from cycle {rail}, locked fell at cycle {fall[0][0]} "
+                 f"after {fall[0][1]:.2f} cycles slipped")
+    early_fall(fall[0][0], rail)
+    if fall[0][1] >= 3:
+        harness.fail(f"locked fell after the plant slipped {fall[0][1]:.2f} cycles")
+    if high:
+        harness.fail(f"locked high again at cycle {high[0][0]} on band {band}, which cannot reach the target, "
+                     f"{high[0][1]:.2f} cycles slipped")
+
+
+@cocotb.test()
+async def railed_slip(dut):
+    await case(dut, "railed_slip", railed_body)
+
+
+# Q DRIFT UNDER THE COMPARATOR OFFSET (P5)
+
+async def drift_body(harness):
+    core, plant = harness.core, harness.plant
+    plant.offset = 2.0 * core.qpd_gain
+    await lock_at(harness, 1)
+    await applied_code_check(harness)
+    falls = []
+    watch = lambda sample: falls.append(sample.cycle) if not sample.locked else None
+    for _ in range(15):
+        plant.drift += 0.1
+        await harness.run(2 * WINDOW, watch=watch)
+    await harness.run(8 * WINDOW, watch=watch)
+    if falls:
+        harness.fail(f"locked fell at cycle {falls[0]} during the drift")
+    await applied_code_check(harness)
+
+
+@cocotb.test()
+async def q_drift(dut):
+    await case(dut, "q_drift", drift_body)
+
+
+# MODE CHANGES
+
+async def locked_at(harness, ratio):
+    """Start a part from lock at the given ratio, resetting only when the part before left no lock."""
+    if harness.last is not None and harness.last.locked and harness.last.ratio == ratio:
+        return
+    try:
+        await lock_at(harness, ratio)
+    except CaseFailure as error:
+        raise CaseFailure(f"no lock to start the part from, even after a reset: {error}") from None
+
+
+async def ratio_part(harness):
+    await locked_at(harness, 1)
+    start = (await harness.write(CTRL, ENABLE)).cycle
+    fell = await harness.until(lambda sample: not sample.locked, 4)
+    if fell is None:
+        harness.fail("locked still high four cycles after the ratio change")
+    if harness.seen(SEARCH, after=start - 1) is None and not await harness.until(lambda sample: sample.state == SEARCH, 8):
+        harness.fail("no SEARCH state after the ratio change")
+    await harness.lock(LOCK_LIMIT)
+    if harness.last.ratio != 0:
+        harness.fail("ratio pin still high after the change to N = 10")
+    error = await average_frequency(harness, 256)
+    if abs(error) > 1e-5:
+        harness.fail(f"mean fb frequency {error:+.2e} from the reference at N = 10")
+
+
+async def restart_part(harness):
+    await locked_at(harness, 0)
+    start = (await harness.write(CTRL, ENABLE | RESTART)).cycle
+    await harness.lock(LOCK_LIMIT)
+    if harness.seen(BIAS, after=start - 1) is None:
+        harness.fail("no BIAS state after restart")
+    cleared = [sample for sample in harness.samples if sample.cycle >= start and sample.bit(2) == 0]
+    if not cleared:
+        harness.fail("cal_done never cleared by restart")
+
+
+async def freeze_trim_part(harness):
+    await locked_at(harness, 0)
+    await harness.write(CTRL, ENABLE | FREEZE_TRIM)
+    await harness.run(2)
+    held = await harness.read(TRIM)
+    sample = await harness.step()
+    if sample.trimq != held:
+        harness.fail(f"trimq {sample.trimq} is not the TRIM register {held} after freeze_trim")
+    code = (held + 90) % 256
+    await harness.write(TRIM, code)
+    wrong = []
+    await harness.run(32, watch=lambda sample: wrong.append(sample) if sample.trimq != code else None)
+    if wrong:
+        harness.fail(f"trimq {wrong[0].trimq} at cycle {wrong[0].cycle}, not the written {code}")
+
+
+async def freeze_band_part(harness):
+    await locked_at(harness, 0)
+    core = harness.core
+    before = harness.last.band
+    await harness.write(CTRL, ENABLE | FREEZE_BAND | (harness.control & FREEZE_TRIM))
+    held = await harness.read(BAND)
+    sample = await harness.step()
+    if held != before or sample.band != before:
+        harness.fail(f"band {sample.band} and BAND {held} after freeze_band, not the band in use {before}")
+
+    # the band that misses the target by most even at the nearer rail, so the loop must lose lock
+    goal = target(0)
+    misses = {band: max(core.frequency(band, core.vlow) / goal - 1, 1 - core.frequency(band, core.vhigh) / goal)
+              for band in range(8)}
+    written = max(misses, key=misses.get)
+    if misses[written] <= 0:
+        raise CaseFailure("every band reaches 3.125 GHz, so no write can force a loss of lock")
+    start = (await harness.write(BAND, written)).cycle
+    await harness.run(800)
+    samples = [sample for sample in harness.samples if sample.cycle > start]
+    wrong = [sample for sample in samples if sample.band != written]
+    if wrong:
+        harness.fail(f"band {wrong[0].band} at cycle {wrong[0].cycle}, not the written {written}")
+    fall = next((sample.cycle for sample in samples if not sample.locked), None)
+    if fall is None:
+        harness.fail(f"locked held on band {written}, which cannot reach the target")
+    if any(sample.state == SEARCH for sample in samples):
+        harness.fail("SEARCH state after a loss with freeze_band set")
+    if fall is not None and harness.seen(ACQUIRE, after=fall - 1) is None:
+        harness.fail("no ACQUIRE state after the loss with freeze_band set")
+
+
+@cocotb.test()
+async def mode_changes(dut):
+    harness = Harness(dut)
+    reasons = []
+    try:
+        for name, body in (("mode_ratio", ratio_part), ("mode_restart", restart_part),
+                           ("mode_freeze_trim", freeze_trim_part), ("mode_freeze_band", freeze_band_part)):
+            # each part is reported on its own, with its own checks
+            harness.failures, harness.violations = [], {}
+            part = await run_case(name, harness, body, part=True)
+            reasons += [f"{name}: {reason}" for reason in part]
+    finally:
+        harness.finish()
+    assert not reasons, "; ".join(reasons)

@@ -1,0 +1,272 @@
+import os
+from dataclasses import dataclass
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from quadrant.logic import CORE_VARIABLE
+from quadrant.params import CoreFigures, design
+from quadrant.plant import Plant
+
+# REGISTER MAP
+CTRL, BAND, TRIM, STATUS, LOCKCFG, TRIP0, TRIP1 = range(7)
+ENABLE, RATIO, FREEZE_BAND, FREEZE_TRIM, RESTART = 0x01, 0x02, 0x04, 0x08, 0x10
+IDLE, BIAS, SEARCH, ACQUIRE, CAL, LOCKED, CAL_FAIL, DEAD = range(8)
+STATE_NAMES = ("IDLE", "BIAS", "SEARCH", "ACQUIRE", "CAL", "LOCKED", "CAL_FAIL", "DEAD")
+
+# SEQUENCE DEFAULTS
+KICKS = 3
+WINDOW = 64
+
+CMP_DELAY_PS = 300
+OUTPUTS = ("reg_rdata", "band", "trimq", "trimi", "ratio", "preset", "kick", "swap", "locked", "cal_fail")
+
+
+class CaseFailure(Exception):
+    pass
+
+
+def core_figures():
+    path = os.environ.get(CORE_VARIABLE)
+    return CoreFigures.load(path) if path else design()
+
+
+def resolved(handle):
+    """Integer value of a port, or None when any bit is X or Z."""
+    value = handle.value
+    if not value.is_resolvable:
+        return None
+    return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
+
+
+@dataclass
+class Sample:
+    """The outputs read after one ref_clk rising edge."""
+
+    cycle: int
+    time_ps: int
+    band: int
+    trimq: int
+    trimi: int
+    ratio: int
+    preset: int
+    kick: int
+    swap: int
+    locked: int
+    cal_fail: int
+    status: int | None          # None while the register port is busy
+
+    @property
+    def state(self):
+        return None if self.status is None else self.status >> 5
+
+    def bit(self, index):
+        return None if self.status is None else (self.status >> index) & 1
+
+
+class Harness:
+    """Closes the RTL around the plant, one plant step per ref_clk rising edge."""
+
+    def __init__(self, dut, core=None, plant=None, seed=1):
+        self.dut = dut
+        self.core = core or core_figures()
+        self.plant = plant or Plant(self.core, seed=seed)
+        self.period_ps = round(1e12 / self.core.fref)
+        # The simulator clock runs on whole picoseconds, so the plant takes the same rounded period.
+        self.plant.period = self.period_ps * 1e-12
+        self.cycle = 0
+        self.samples = []
+        self.violations = {}
+        self.failures = []
+        self.fb_override = None          # replaces the plant's fb edges with its own times when set
+        self.control = ENABLE | RATIO
+        self.release_ps = None
+        self.lock_time = None
+        self.kicks = []
+        self.mid_cycle = False
+        self.busy = False
+        self.tasks = []
+        self.last = None
+        self.clock = None
+
+    # START AND RESET
+
+    def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.fb_clk.value = 0
+        dut.cmp_out.value = 0
+        dut.reg_we.value = 0
+        dut.reg_addr.value = STATUS
+        dut.reg_wdata.value = 0
+        self.clock = Clock(dut.ref_clk, self.period_ps, unit="ps")
+        self.clock.start(start_high=False)
+
+    async def reset(self, cycles=4):
+        """Hold rst_n low for some cycles and release it between two rising edges."""
+        if self.clock is None:
+            self.start()
+        else:
+            await self._between_edges()
+            self.dut.rst_n.value = 0
+        for _ in range(cycles):
+            await self.step()
+        await self._between_edges()
+        self.dut.rst_n.value = 1
+        self.release_ps = get_sim_time("ps")
+        self.lock_time = None
+        self.control = ENABLE | RATIO
+
+    def finish(self):
+        for task in self.tasks:
+            task.cancel()
+        if self.clock is not None:
+            self.clock.stop()
+
+    # ONE CYCLE
+
+    async def step(self):
+        """Advance to the next rising edge, read the outputs, check them and advance the plant."""
+        dut = self.dut
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        self.mid_cycle = False
+        self.cycle += 1
+        now = get_sim_time("ps")
+
+        values = {name: resolved(getattr(dut, name)) for name in OUTPUTS}
+        if self.release_ps is not None and now > self.release_ps + 3 * self.period_ps:
+            for name in OUTPUTS:
+                if values[name] is None:
+                    self.violation(f"unknown {name}", f"{name} is X or Z")
+        previous = self.last
+        status = values.pop("reg_rdata")
+        for name, value in values.items():
+            if value is None:
+                values[name] = getattr(previous, name, 0)
+        if self.busy:
+            status = None
+        sample = Sample(cycle=self.cycle, time_ps=now, status=status, **values)
+        self._check(sample, previous)
+        self.samples.append(sample)
+        self.last = sample
+
+        edges, decision = self.plant.step(sample.band, sample.trimq, sample.ratio, sample.preset, sample.kick,
+                                          sample.swap)
+        if self.fb_override is not None:
+            edges = self.fb_override()
+        events = [(CMP_DELAY_PS, dut.cmp_out, decision)]
+        half = round(self.plant.fb_period * 5e11) if self.plant.running else self.period_ps // 2
+        for edge in edges:
+            rise = max(1, round(edge * 1e12))
+            events += [(rise, dut.fb_clk, 1), (rise + half, dut.fb_clk, 0)]
+        events.sort(key=lambda event: event[0])
+        self.tasks = [task for task in self.tasks if not task.done()]
+        self.tasks.append(cocotb.start_soon(self._drive(events)))
+        return sample
+
+    async def _drive(self, events):
+        elapsed = 0
+        for delay, handle, value in events:
+            if delay > elapsed:
+                await Timer(delay - elapsed, unit="ps")
+                elapsed = delay
+            handle.value = value
+
+    def _check(self, sample, previous):
+        if sample.trimi != (~sample.trimq & 0xFF):
+            self.violation("trimi", f"trimi {sample.trimi} is not the complement of trimq {sample.trimq}")
+        if sample.kick:
+            if previous is not None and previous.kick:
+                self.violation("kick width", "kick high for more than one cycle")
+            else:
+                self.kicks.append(sample.cycle)
+        frozen = self.control & FREEZE_TRIM
+        if sample.locked and not frozen and sample.status is not None and not sample.bit(2):
+            self.violation("locked early", "locked high while STATUS.cal_done is low")
+        if sample.locked and not frozen and sample.cal_fail:
+            self.violation("locked with cal_fail", "locked high together with cal_fail")
+        if sample.locked and (previous is None or not previous.locked) and self.lock_time is None \
+                and self.release_ps is not None:
+            self.lock_time = (sample.time_ps - self.release_ps) * 1e-12
+
+    def violation(self, kind, message):
+        if kind not in self.violations:
+            self.violations[kind] = f"{message} at cycle {self.cycle}"
+
+    def fail(self, message):
+        self.failures.append(message)
+
+    def note(self, message):
+        cocotb.log.info(f"cycle {self.cycle}: {message}")
+
+    # WAITING
+
+    async def run(self, cycles, watch=None):
+        sample = self.last
+        for _ in range(cycles):
+            sample = await self.step()
+            if watch is not None:
+                watch(sample)
+        return sample
+
+    async def until(self, condition, limit):
+        """Step until condition(sample) holds; the sample, or None after limit cycles."""
+        for _ in range(limit):
+            sample = await self.step()
+            if condition(sample):
+                return sample
+        return None
+
+    async def lock(self, limit):
+        sample = await self.until(lambda sample: sample.locked, limit)
+        if sample is None:
+            raise CaseFailure(f"locked did not rise within {limit} cycles (last state {self.state_name()}, "
+                              f"band {self.last.band})")
+        return sample
+
+    def state_name(self, sample=None):
+        sample = sample or self.last
+        return "unknown" if sample is None or sample.state is None else STATE_NAMES[sample.state]
+
+    def seen(self, state, after=0):
+        """First cycle after the given one in which STATUS.state read state, or None."""
+        return next((sample.cycle for sample in self.samples if sample.cycle > after and sample.state == state), None)
+
+    # REGISTER PORT
+
+    async def _between_edges(self):
+        if not self.mid_cycle:
+            await FallingEdge(self.dut.ref_clk)
+            self.mid_cycle = True
+
+    async def write(self, address, data):
+        """Write on the next rising edge. Returns the sample of that edge."""
+        dut = self.dut
+        await self._between_edges()
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_we.value = 1
+        self.busy = True
+        sample = await self.step()
+        await self._between_edges()
+        dut.reg_we.value = 0
+        dut.reg_addr.value = STATUS
+        self.busy = False
+        if address == CTRL:
+            self.control = data & ~RESTART
+        return sample
+
+    async def read(self, address):
+        dut = self.dut
+        await self._between_edges()
+        dut.reg_addr.value = address
+        await ReadOnly()
+        value = resolved(dut.reg_rdata)
+        await Timer(1, unit="ps")
+        dut.reg_addr.value = STATUS
+        if value is None:
+            raise CaseFailure(f"register {address} reads X or Z")
+        return value

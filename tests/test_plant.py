@@ -1,0 +1,299 @@
+import dataclasses
+import json
+
+import numpy as np
+import pytest
+
+from quadrant.params import TARGETS, CoreFigures, ParameterError, design
+from quadrant.plant import Filter, Plant, PlantError
+
+PERIOD = 1 / 312.5e6
+STEP = 50e-12
+
+
+def quiet(**changes):
+    """Design figures with a pump too weak to move vctrl, so the ring runs at its preset frequency."""
+    return dataclasses.replace(design(), icp=1e-15, **changes)
+
+
+def run(plant, cycles, band, ratio=1, preset=0, trimq=128, swap=0, kick=0):
+    edges, decisions = [], []
+    for _ in range(cycles):
+        start = plant.now
+        times, decision = plant.step(band, trimq, ratio, preset, kick, swap)
+        edges += [start + time for time in times]
+        decisions.append(decision)
+    return np.array(edges), decisions
+
+
+def edge_errors(edges, reference):
+    """Each fb edge against its nearest reference edge (s)."""
+    nearest = np.round((edges - reference) / PERIOD)
+    return edges - reference - nearest * PERIOD
+
+
+def locked_plant(core, ratio=1, cycles=1500):
+    band, _ = core.operating_point(TARGETS[12 if ratio else 10])
+    plant = Plant(core, seed=5)
+    run(plant, 100, band, ratio, preset=1)
+    run(plant, cycles, band, ratio)
+    return plant, band
+
+
+# RING AND DIVIDER
+
+@pytest.mark.parametrize("ratio, scale", [(1, 1.0), (0, 1.0), (1, 0.93)])
+def test_open_loop_feedback_period(ratio, scale):
+    core = quiet()
+    plant = Plant(core, seed=2)
+    plant.scale[3] = scale
+    edges, _ = run(plant, 300, band=3, ratio=ratio, preset=1)
+    expected = (12 if ratio else 10) / (core.frequency(3, core.vpreset) * scale)
+    assert len(edges) > 250
+    assert np.max(np.abs(np.diff(edges) - expected)) < 0.1e-12
+    # edges stay on one grid across the whole run, so no error accumulates
+    assert np.max(np.abs(edges - edges[0] - expected * np.arange(len(edges)))) < 0.1e-12
+
+
+def test_first_edge_from_the_start_phase_and_divider_delay():
+    core = quiet()
+    plant = Plant(core, phase=4.0)
+    edges, _ = run(plant, 5, band=2, ratio=0, preset=1)
+    assert edges[0] == pytest.approx(6.0 / core.frequency(2, core.vpreset) + core.divider_delay, abs=0.1e-12)
+
+
+def test_ring_phase_follows_a_moving_vctrl():
+    """Pump held on from below the knee of a tuning curve with unequal segments: the fb edge must come where a fine
+    trapezoid sum of f(vctrl) over the closed-form vctrl reaches N turns."""
+    design_bands = design().bands
+    core = dataclasses.replace(design(), bands={band: (row[1] * 0.85, row[1], row[1] * 1.05)
+                                                for band, row in design_bands.items()})
+    plant = Plant(core, phase=0.0)
+    plant.vctrl = plant.vc1 = 0.25
+    plant.pfd, plant.band, plant.ratio = 1, 4, 1
+    network = plant.filters[False]
+    modes = network.modes(plant.vctrl, plant.vc1, core.icp)
+    times = np.linspace(0, 3e-9, 30001)
+    vctrl = np.array([network.vctrl(modes, t) for t in times])
+    assert vctrl[0] < 0.35 < vctrl[-1]
+    assert network.state(modes, 3e-9)[2] == pytest.approx(np.sum((vctrl[1:] + vctrl[:-1]) / 2 * np.diff(times)), rel=1e-9)
+    frequency = np.array([core.frequency(4, v) for v in vctrl])
+    turns = np.sum((frequency[1:] + frequency[:-1]) / 2 * np.diff(times))
+    plant.phase = 12 - turns + 1e-6
+
+    t = 0.0
+    while t < 3e-9:
+        t = plant._advance(network, t, 3e-9)
+    assert len(plant.edges) == 1 and plant.edges[0] == pytest.approx(3e-9 + core.divider_delay, abs=0.1e-12)
+    # the upper segment alone would move the edge by more than a picosecond, so the knee is really crossed
+    upper = core.frequency(4, 0.35) + core.kvco(4, 0.4) * (vctrl - 0.35)
+    error = np.sum((upper[1:] + upper[:-1]) / 2 * np.diff(times)) - turns
+    assert abs(error) / frequency[-1] > 1e-12
+
+
+def test_filter_under_preset_settles_to_vpreset():
+    core = design()
+    network = Filter(core.resistance, core.c1, core.c2, 1 / core.preset_resistance, core.vpreset)
+    modes = network.modes(0.5, 0.2, 0.0)
+    vctrl, vc1, _ = network.state(modes, 5e-6)
+    assert vctrl == pytest.approx(core.vpreset, abs=1e-9)
+    assert vc1 == pytest.approx(core.vpreset, abs=1e-9)
+    # with the pump on the divider sees Icp through the preset resistance
+    vctrl, _, _ = network.state(network.modes(core.vpreset, core.vpreset, 32e-6), 5e-6)
+    assert vctrl == pytest.approx(core.vpreset + 32e-6 * core.preset_resistance, rel=1e-6)
+
+
+def test_dead_ring_gives_no_edge():
+    plant = Plant(design(), dead=True)
+    edges, _ = run(plant, 200, band=2, preset=1)
+    assert len(edges) == 0
+    edges, _ = run(plant, 50, band=2, preset=1, kick=1)
+    assert len(edges) == 0
+
+
+def test_ring_that_needs_a_kick():
+    plant = Plant(design(), needs_kick=True)
+    edges, _ = run(plant, 100, band=2, preset=1)
+    assert len(edges) == 0
+    run(plant, 1, band=2, preset=1, kick=1)
+    edges, _ = run(plant, 100, band=2, preset=1)
+    assert len(edges) > 90
+
+
+# PUMP AND LOOP
+
+def two_edges(late, mismatch=0.0):
+    """fb edges at 100 ps and one ring period later, with the second reference edge placed 500 ps before or after
+    the second fb edge. Returns the plant, the edge times and the charge that the pump should have delivered."""
+    core = dataclasses.replace(design(), pump_mismatch=mismatch)
+    phase = 12 - core.frequency(2, core.vpreset) * (100e-12 - core.divider_delay)
+    probe = Plant(core, phase=phase)
+    _, second = probe.step(2, 128, 1, 0, 0, 0, period=2 * probe.period)[0]
+    plant = Plant(core, phase=phase)
+    reference = second + (-500e-12 if late else 500e-12)
+    times, _ = plant.step(2, 128, 1, 0, 0, 0, period=reference)
+    later, _ = plant.step(2, 128, 1, 0, 0, 0, period=1e-9)
+    edges = times + [reference + time for time in later]
+    up = edges[0] + (edges[1] - reference if late else 0.0)
+    down = 0.0 if late else reference - edges[1]
+    return plant, edges, core.icp * (up - (1 + mismatch) * down)
+
+
+@pytest.mark.parametrize("late", [True, False])
+def test_pump_sign(late):
+    plant, edges, charge = two_edges(late)
+    core = plant.core
+    assert len(edges) == 2
+    assert edges[0] == pytest.approx(100e-12, abs=0.1e-12)
+    # a late fb edge raises vctrl, an early one lowers it
+    assert (plant.vctrl > core.vpreset) == late
+    assert abs(plant.vctrl - core.vpreset) > 1e-3
+    stored = core.c1 * (plant.vc1 - core.vpreset) + core.c2 * (plant.vctrl - core.vpreset)
+    assert stored == pytest.approx(charge, rel=1e-3)
+
+
+@pytest.mark.parametrize("mismatch", [0.0, -0.5, 0.3])
+def test_pump_mismatch_scales_the_down_current(mismatch):
+    plant, _, charge = two_edges(False, mismatch)
+    core = plant.core
+    stored = core.c1 * (plant.vc1 - core.vpreset) + core.c2 * (plant.vctrl - core.vpreset)
+    assert stored == pytest.approx(charge, rel=1e-3)
+
+
+@pytest.mark.parametrize("ratio", [1, 0])
+def test_loop_locks_at_a_fixed_band(ratio):
+    core = design()
+    plant, band = locked_plant(core, ratio)
+    start_lag, start_count = plant.phase_lag, plant.feedback_edges
+    edges, _ = run(plant, 512, band, ratio)
+    reference = plant.now - 512 * PERIOD
+    assert plant.feedback_edges - start_count == 512
+    assert (plant.phase_lag - start_lag) / 512 == pytest.approx(0, abs=1e-5)
+    assert np.max(np.abs(edge_errors(edges[-64:], reference))) < 1e-12
+    assert not plant.railed
+
+
+def test_rail_holds_vctrl_and_the_loop_slips():
+    core = design()
+    plant, band = locked_plant(core)
+    plant.scale[band] = 0.99 * TARGETS[12] / core.frequency(band, core.vhigh)
+    run(plant, 300, band)
+    assert plant.vctrl == pytest.approx(core.vhigh, abs=1e-9)
+    assert plant.railed
+    lag = plant.phase_lag
+    run(plant, 300, band)
+    # 1 % slow at the rail: a cycle slipped every 100
+    assert plant.phase_lag - lag == pytest.approx(3.0, abs=0.01)
+
+
+def test_phase_step_matches_the_model():
+    from quadrant.model import loop_from_core, phase_step_response
+
+    core = design()
+    plant, band = locked_plant(core, cycles=2000)
+    before = edge_errors(run(plant, 20, band)[0], plant.now - 20 * PERIOD)
+    start = plant.now
+    times, _ = plant.step(band, 128, 1, 0, 0, 0, period=PERIOD + STEP)
+    edges = np.array([start + time for time in times])
+    after, _ = run(plant, 300, band)
+    edges = np.concatenate([edges, after])
+    errors = edge_errors(edges, start + STEP)
+    # pair every delayed reference edge k with its nearest fb edge
+    references = start + STEP + PERIOD * np.arange(1, 300)
+    measured = np.array([errors[np.argmin(np.abs(edges - reference))] for reference in references])
+    expected = phase_step_response(loop_from_core(core, 12), STEP, len(references))
+    assert np.max(np.abs(before)) < 1e-12
+    assert measured[0] == pytest.approx(-STEP, abs=0.1 * STEP)
+    assert np.max(np.abs(measured - expected)) < 0.1 * STEP
+
+
+# QUADRATURE DETECTOR AND COMPARATOR
+
+def test_detector_sections_after_one_period():
+    core = design()
+    plant = Plant(core)
+    plant.drift = 1.0
+    plant.step(2, 128, 1, 1, 0, 0)
+    tau1, tau2 = core.qpd_tau
+    settled = core.qpd_gain * 1.0
+    expected = settled * (1 - (tau1 * np.exp(-PERIOD / tau1) - tau2 * np.exp(-PERIOD / tau2)) / (tau1 - tau2))
+    assert plant.detector[1] == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("swap", [0, 1])
+@pytest.mark.parametrize("offset", [12e-3, -7e-3])
+def test_comparator_flips_at_the_offset(swap, offset):
+    core = design()
+    # order 0 trips where the detector reads -offset, order 1 where it reads +offset
+    trip = -offset if swap == 0 else offset
+    decisions = {}
+    for margin in (-1e-3, 1e-3):
+        plant = Plant(core)
+        plant.offset = offset
+        plant.drift = (trip + margin) / core.qpd_gain
+        _, taken = run(plant, 20, band=2, preset=1, swap=swap)
+        assert plant.detector[1] == pytest.approx(trip + margin, abs=1e-6)
+        decisions[margin] = taken[-1]
+    low, high = (0, 1) if swap == 0 else (1, 0)
+    assert decisions == {-1e-3: low, 1e-3: high}
+
+
+def test_comparator_uses_the_swap_held_over_the_last_period():
+    plant = Plant(design())
+    plant.drift = 2.0
+    _, taken = run(plant, 20, band=2, preset=1, swap=0)
+    assert taken[-1] == 1
+    _, flipped = plant.step(2, 128, 1, 1, 0, 1)
+    assert flipped == 1
+    _, flipped = plant.step(2, 128, 1, 1, 0, 1)
+    assert flipped == 0
+
+
+def test_true_code():
+    core = dataclasses.replace(design(), iq_skew=-3.0, trim_step=0.25)
+    plant = Plant(core)
+    plant.drift = 1.0
+    assert plant.true_code == pytest.approx(136.0)
+    assert plant.quadrature_error(136) == pytest.approx(0.0)
+
+
+# GARBLED FIGURES AND INPUTS
+
+def test_garbled_figures_fail(tmp_path):
+    with pytest.raises(PlantError):
+        Plant({"icp": 32e-6})
+    core = design()
+    core.icp = float("nan")
+    with pytest.raises(PlantError):
+        Plant(core)
+    core = design()
+    core.vpreset = 0.8
+    with pytest.raises(PlantError):
+        Plant(core)
+    core = design()
+    core.bands[4] = (3.0e9, float("inf"), 3.4e9)
+    with pytest.raises(PlantError):
+        Plant(core)
+    broken = tmp_path / "core.json"
+    data = json.loads(json.dumps(dataclasses.asdict(design())))
+    del data["icp"]
+    broken.write_text(json.dumps(data))
+    with pytest.raises(ParameterError):
+        CoreFigures.load(broken)
+    broken.write_text("{\"bands\": ")
+    with pytest.raises(ParameterError):
+        CoreFigures.load(broken)
+
+
+def test_curved_tuning_fails(monkeypatch):
+    core = design()
+    monkeypatch.setattr(CoreFigures, "frequency", lambda self, band, v: 3e9 * (1 + v * v))
+    with pytest.raises(PlantError):
+        Plant(core)
+
+
+@pytest.mark.parametrize("inputs", [(8, 128, 1, 0, 0, 0), (2, 256, 1, 0, 0, 0), (2, 128, 2, 0, 0, 0),
+                                    (2, 128, 1, 0, None, 0), (2, 12.5, 1, 0, 0, 0)])
+def test_bad_controls_fail(inputs):
+    with pytest.raises(PlantError):
+        Plant(design()).step(*inputs)
