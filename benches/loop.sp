@@ -6,7 +6,9 @@
 .include $ROOT/spice/oscillator.spice
 .include $ROOT/spice/quadrant.spice
 
-.param fref=312.5e6 band=0 vstart=0.35 tstep=150n phasestep=100p tstop=400n
+.param fref=312.5e6 band=0 vstart=0.35 tswitch=0 tref0=3n tstep=35n phasestep=50p tstop=260n
+.param tprint=5p snapshot=0
+.csparam snapshot={snapshot}
 .param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
 
 * SUPPLY AND BIAS
@@ -15,9 +17,11 @@ ibias vdd ibias 10u
 
 * REFERENCE
 * The reference is a pulse source through 1 kOhm and two inverters, with its phase stepped at tstep.
-vrefa refa 0 pulse(0 {vdd} 0.2n 20p 20p {0.5/fref-20p} {1/fref})
-vrefb refb 0 pulse(0 {vdd} {0.2n+phasestep} 20p 20p {0.5/fref-20p} {1/fref})
-bref refsrc 0 v = time < {tstep} ? v(refa) : v(refb)
+* Until tswitch the source copies fb, so the dividers' irregular first edges from power-up meet a
+* reference edge and pump nothing; its first own edge then lands on the next feedback edge.
+vrefa refa 0 pulse(0 {vdd} {tref0} 20p 20p {0.5/fref-20p} {1/fref})
+vrefb refb 0 pulse(0 {vdd} {tref0+phasestep} 20p 20p {0.5/fref-20p} {1/fref})
+bref refsrc 0 v = time < {tswitch} ? v(fb) : (time < {tstep} ? v(refa) : v(refb))
 rref refsrc refin 1k
 Nrp1 refmid refin vdd vdd pmos_rvt nfin=4
 Nrn1 refmid refin 0 0 nmos_rvt nfin=3
@@ -48,13 +52,28 @@ clib clk_ib 0 25f
 clq clk_q 0 25f
 clqb clk_qb 0 25f
 
-.ic v(xq.vctrl)={vstart} v(xq.xlpf.zero)={vstart} v(xq.xosc.ph0)=0 v(xq.xosc.ph4)=0.3
+* START NEAR LOCK
+* The filter sits at its lock voltage, the reference chain and the PFD start idle, and
+* state.spice holds the settled bias of the tail and the pump from their own benches at this
+* operating point, with either a start for the ring or a running state of the oscillator and
+* the dividers taken from an earlier run.
+.ic v(xq.vctrl)={vstart} v(xq.xlpf.zero)={vstart} v(refin)=0 v(refmid)={vdd} v(ref)=0
+.ic v(xq.xpfd.up_arm)={vdd} v(xq.xpfd.up_armb)=0 v(xq.xpfd.up_setb)={vdd} v(xq.xpfd.up_q)=0
++ v(xq.xpfd.up_qb)={vdd} v(xq.xpfd.up_n)={vdd} v(xq.up)=0 v(xq.upb)={vdd}
++ v(xq.xpfd.dn_arm)={vdd} v(xq.xpfd.dn_armb)=0 v(xq.xpfd.dn_setb)={vdd} v(xq.xpfd.dn_q)=0
++ v(xq.xpfd.dn_qb)={vdd} v(xq.xpfd.dn_n)={vdd} v(xq.dn)=0 v(xq.dnb)={vdd} v(xq.xpfd.rstb)={vdd}
+.include state.spice
 
 .options method=trap
-.tran 5p {tstop} uic
+.tran {tprint} {tstop} 0 5p uic
 .control
 run
-wrdata loop.txt v(ref) v(fb) v(xq.vctrl) i(vsupply)
+wrdata loop.txt v(ref) v(fb) v(xq.vctrl) i(vsupply) v(xq.divclk) v(xq.up) v(xq.dn)
+if snapshot > 0
+  linearize
+  set wr_vecnames
+  wrdata snapshot.txt all
+end
 rusage totiter time
 .endc
 .end

@@ -39,7 +39,7 @@ cwdn dn 0 {cwire}
 cwdnb dnb 0 {cwire}
 
 .options method=trap
-.tran 2p 20n uic
+.tran 2p 10n uic
 .control
 run
 wrdata path_delay.txt v(divclk) v(fb) v(ref) v(up) v(dn)

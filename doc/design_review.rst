@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and again later by a second reading of the plan. Each finding below was shown with a failing case. The table keeps the case, its severity, the fix that went into the design, and the test or run that covers it. A row whose part is not built yet names the bench case that will cover it, and that part stands on the pending list in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and again later by a second reading of the plan. The first transistor loop was then reviewed by reading its netlists and benches and by rerunning it (F1 to F6), and the plan as revised from those findings was reviewed once more (P1 to P5). Each finding below was shown with a failing case. The table keeps the case, its severity, the fix that went into the design, and the test or run that covers it. A row whose part is not built yet names the bench case that will cover it, and that part stands on the pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A band plan of wide binary units left 16.7 % overlap at ss, and a sign-only search with 32-cycle counts chose a band that needed −12.1 % of a −12 % window.
      - blocks
      - The band unit is about a tenth of the fixed node capacitance. The search counts 64 cycles a bit and keeps the nearer of the two bracketing bands.
-     - ``range_*`` and ``band_overlap`` rows from ``blocks`` at every corner, with the overlap taken between adjacent codes. Worst overlap 40 % (ss) in the CI run. The planted fault ``band_weights_swapped`` drives the switches from the wrong bits and fails the overlap row. The logic bench case with the target in the far part of a step is not built yet.
+     - ``range_*`` and ``band_overlap`` rows from ``blocks`` at every corner, with the overlap taken between adjacent codes. The planted fault ``band_weights_swapped`` drives the switches from the wrong bits and fails the overlap row. The logic bench case ``far_band`` puts the target nearer the slower of two bracketing bands and checks that it is kept.
    * - R3
      - With the comparator offset inside the signal, the two input orders disagree, so the trim stops anywhere within ±2.6° and ``cal_fail`` never rises at the end stop.
      - blocks
      - The trim is searched in each input order and the mean of the two trip codes is applied. ``cal_fail`` rises when either trip code or the mean is out of range.
-     - Not built yet: ``iq_error`` rows of the mismatch bench, and logic bench cases with an offset and with a mismatch beyond the trim range.
+     - Logic bench cases ``offset_plus`` and ``offset_minus`` (an offset of 4° each way, the applied code within one step of the true code) and ``beyond_range`` (``cal_fail`` set, ``locked`` low). The planted fault ``integrator_ignores_swap`` fails the logic bench. The ``iq_error`` rows wait for the mismatch bench.
    * - R4
      - A single 2 ns RC after the XOR left ±1.5° to ±2.8° of ripple, sampled at a fixed phase because twice the output frequency is an exact multiple of the reference.
      - blocks
@@ -41,12 +41,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A weak cross-coupled pair lets the ring settle latched in common mode from a supply ramp. The count reads zero and the sequence waits forever.
      - blocks
      - The cross-coupled pair is strong enough that the common-mode latch is unstable at every corner. The sequencer checks activity, kicks and flags a dead ring.
-     - ``blocks`` prints the start-up time from a ramp and from the latched state, held by the project's row ``startup``. Worst 1.24 ns (ff) in the CI run. The logic's dead-ring case is not built yet.
+     - ``blocks`` prints the start-up time from a ramp and from the latched state, held by the project's row ``startup``. Logic bench cases ``dead_ring`` (three kicks, then ``dead_ring``) and ``kick_start`` (a ring that starts after a kick locks).
    * - R7
      - A binary feedback count sampled by the reference reads 63 to 65 or a mid-carry value while locked, so loss of lock fires in a locked loop.
      - blocks
      - A Gray-coded feedback counter, captured on the falling reference edge. Lock within one count, loss after two windows off by two.
-     - Not built yet: logic bench case with feedback edges ±30 ps around the reference.
+     - Logic bench case ``edge_jitter``: feedback edges moved to the reference edge plus a seeded offset within ±30 ps for 16 windows after lock, with no loss of lock. A zero-delay RTL simulation cannot show a capture in the middle of a carry, so the case checks ordering only.
    * - R8
      - With a fixed charge-pump current, the loop gain spread across the control window moved the bandwidth to 18.4 to 24.1 MHz.
      - blocks
@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - About 150 ps of divider and PFD delay on the noisy rail adds 2 to 2.8 ps peak-to-peak in band.
      - margin
      - The model takes the supply sensitivity of both path delays from the transistor benches.
-     - Not built yet: ``supply_jitter`` rows of the model.
+     - Not built yet: ``supply_jitter`` rows of the model, listed in ``signoff/pending``.
    * - R10
      - A naive trim search over 16 seeds costs about 160 CPU-minutes a corner.
      - blocks
      - Mismatch seeds use the detector's response at two codes and one verifying run. The simulator's rate is measured first and the bench lengths are set from it.
-     - The run-time note records the measured rate and each bench's CPU time. The loop bench takes 22.5 CPU minutes at tt, past the plan's 15, and the two-run form is planned there.
+     - The run-time note records each bench's CPU time from the CI run. See F1 and P1.
    * - R11
      - A binary search ends up to one step from the target, so the quantisation is one step, not half.
      - margin
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Locked at 3.75 GHz, a band that tops out at 3.70 GHz leaves the feedback 1.33 % slow. Each 64-cycle window differs by 0 or 1, so loss of lock never fires and ``locked`` stays high while the loop slips a cycle every 75.
      - logic
      - Once lock is declared, the count difference is accumulated across windows without clearing, and loss of lock is declared when its magnitude reaches two.
-     - Not built yet: a logic bench case with the feedback 1.33 % slow after lock.
+     - Logic bench case ``band_slow``: after lock the band runs 1.33 % slow even at the top of the window, loss of lock within three windows of the moment it rails, then a new search and lock on another band. The logic judges lock on free-running counters (see P4) rather than on an accumulated window difference.
    * - S2
      - The 10 µA bias mirror carries a relative current noise of about 1.7e-14 /Hz, which the ring turns into about 5.9 ps rms in the loop, past the 5 ps limit on its own.
      - jitter
@@ -81,9 +81,65 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ``locked`` rises before the quadrature search, which then steps Q by up to 12.8° on the live clock.
      - logic
      - The ``locked`` pin stays low until trim calibration is done or trim is frozen. Frequency lock is an internal flag, and the lock time is measured to the pin's edge.
-     - Not built yet: logic bench checks that ``locked`` is low while the trim code moves.
+     - Every logic bench case checks on each cycle that ``locked`` is never high before ``cal_done`` (unless the trim is frozen) nor together with ``cal_fail``.
    * - S4
      - The supply-jitter figure leaves out the restoring stages, trim loads and output inverters, so 10.3 ps at the pins reads as 8.3 ps.
      - jitter
      - The supply sensitivity of the delay from ring node to loaded clock pin, at the worst trim code, is measured and added to the model's supply jitter at the pins.
      - ``blocks`` prints the buffer's delay sensitivity. The model's ``supply_jitter`` rows are not built yet.
+   * - F1
+     - The whole CI took about 234 CPU-minutes alone and 390 beside other runs, and the bench driver's 30-minute wall-clock limit stopped four of the six loop runs, so the lock and power rows gave no value.
+     - blocks
+     - Every limit inside a bench is a count. ``blocks`` takes each figure from the smallest deck that loads its block with the next stage: the tuning table from the tail and ring with their restoring stages, the band stepped mid-run; the ring pull from one run with the I and Q buffers; the trim steps and the detector from the buffers driven by the recorded ring waveform; the pump current from operating points. ``loop`` measures only its own operating point and starts from a snapshot of the running oscillator and dividers with the filter, tail and pump at their operating points.
+     - The run-time note gives each bench's CPU time from the CI run on a clean clone.
+   * - F2
+     - The tail's current noise alone gives 4.86, 5.57 and 4.72 ps rms at tt, ss and ff (model estimate from ``.noise``).
+     - jitter
+     - Not built yet: the split tail with a filtered I0 gate.
+     - ``blocks`` prints ``tail_jitter_ps``. Listed in ``signoff/pending`` as ``review_s2_bias_noise``.
+   * - F3
+     - The lock error is mostly a static phase offset (8.4, 14.2 and 4.6 ps at tt, ss and ff).
+     - margin
+     - Not built yet: the split of the offset into pump charge and path asymmetry, and the switch-charge cancellation.
+     - ``loop`` prints ``static_offset_ps`` beside the lock error at every corner.
+   * - F4
+     - The leaf schematics place devices on a grid joined by labels, with no wire.
+     - review
+     - Not built yet: the redraw in signal-flow order with an unchanged netlist.
+     - Waits for the redraw and its netlist comparison.
+   * - F5
+     - The tail rejects 26 to 28 dB, so the supply-induced jitter reaches about 8.6 ps at ss before the path delays.
+     - jitter
+     - Not built yet: more loop gain in the regulated cascode, buffers with less delay sensitivity. The rejection measurement was found to read about 3 dB low (see the design failures); on the corrected measurement the tail rejects 30.5 dB at tt.
+     - ``tail_rejection`` rows. The ``supply_jitter`` rows wait for the model's supply jitter.
+   * - F6
+     - The loop gain follows the corner (Icp·Kvco from 0.68 to 1.40 of its tt value).
+     - margin
+     - None to the loop. The model takes each corner's own pump current, oscillator gain, filter and delays from the same run.
+     - ``phase_margin`` rows at every corner. The jitter rows wait for the model's jitter.
+   * - P1
+     - Loaded, a 100 ps step settled within 2 ps only after 200 to 250 ns, about 16 CPU-minutes of loop.
+     - blocks
+     - A 50 ps step after ten reference cycles, then 170 ns (the slowest closed-loop pole at ss, about 121 ns, carrying 16 % of the step) and the 16 measured cycles.
+     - ``loop`` at every corner; the run-time note. The mismatch budget waits for the mismatch bench.
+   * - P2
+     - A mirror ratio of 8 leaves about 2.5 ps of tail jitter at ss.
+     - margin
+     - Not built yet (see F2).
+     - ``review_s2_bias_noise`` in ``signoff/pending``.
+   * - P3
+     - The path line of the supply-jitter budget was 1.5 ps where 2.2 ps follows, and nothing raised the rejection.
+     - blocks
+     - Not built yet (see F5).
+     - The ``supply_jitter`` rows in ``signoff/pending``.
+   * - P4
+     - A 64-cycle window reads errors under 1.56 % as 0 or 1, so a loop railed with a 1 % error stays locked while it slips.
+     - blocks
+     - Lock and loss of lock are judged on free-running reference and feedback counters: lock when their difference has stayed within one of its start value for four windows, loss when it moves by two from its value at lock.
+     - Logic bench case ``railed_slip`` (``locked`` falls before the plant has slipped three cycles) and ``band_slow``.
+   * - P5
+     - A binary search always ends inside the range, so ``cal_fail`` never rose, and with the mean applied a drift smaller than the comparator offset was not followed.
+     - blocks
+     - One more decision at each order's end code marks it out of range. While locked, each order tracks its own trip code, one step a decision in alternate windows, and the mean is applied.
+     - Logic bench cases ``beyond_range`` and ``q_drift`` (offset 2°, drift 1.5°, the applied code within one step of the new true code).
+

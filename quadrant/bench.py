@@ -1,23 +1,35 @@
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, model, spice
 from .measure import MeasureError
+from .params import FREF, TARGETS, WINDOW, CoreFigures
 from .spice import SimulationError
 
 BENCHES = spice.ROOT / "benches"
-FREF = 312.5e6
-TARGETS = {10: 3.125e9, 12: 3.75e9}
-WINDOW = (0.20, 0.35, 0.50)
 TRIM_CODES = (0, 1, 127, 128, 129, 254, 255)
 # Every carry of the binary trim, where a step is largest, measured at the higher frequency where a step is most degrees.
 CARRY_CODES = (2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64)
-OSCILLATOR = ["clk_i", "clk_q", "clk_ib", "clk_qb", "vring", "isupply", "icontrol"]
+DETECTOR_CODES = (128, 144)
+TUNING_FIRST, TUNING_DWELL = 3.5e-9, 1.4e-9
+PULL_WINDOWS = ((3.3e-9, 5.0e-9), (5.3e-9, 7.0e-9), (7.3e-9, 9.0e-9))
+PULL_OFFSET = 7e-9
+HARMONICS = 7
+RIPPLE = 20e6
+PHASE_STEP = 50e-12
+LEAD_CYCLES = 10
+# The slowest closed-loop pole, at ss, takes 170 ns to bring a 50 ps step within 2 ps.
+SETTLE = 170e-9
+MEASURED_CYCLES = 16
+PHASES = ("ph0", "ph2", "ph4", "ph6")
+LOOP_VECTORS = ["ref", "fb", "vctrl", "isupply", "divclk", "up", "dn"]
+SNAPSHOT_STEP = 0.1e-9
 
 
 class Run:
@@ -28,10 +40,11 @@ class Run:
 
     def deck_log(self, name, params):
         start = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = spice.run(BENCHES / f"{name}.sp", self.folder, params)
-        end = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.seconds[name] = self.seconds.get(name, 0) + end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
-        return log
+        try:
+            return spice.run(BENCHES / f"{name}.sp", self.folder, params)
+        finally:
+            end = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.seconds[name] = self.seconds.get(name, 0) + end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
 
     def deck(self, name, params, vectors, tag=None):
         log = self.deck_log(name, params)
@@ -40,20 +53,37 @@ class Run:
             output = output.rename(self.folder / f"{name}_{tag}.txt")
         return measure.read_wrdata(output, vectors), log
 
+    def scale(self, name):
+        return float(os.environ.get(f"SIGNOFF_{name.upper()}") or spice.CORNERS[self.corner][name])
+
 
 # OSCILLATOR
 
-def tuning(run):
-    """Frequency of each band at the bottom, middle and top of the control window (Hz)."""
-    table = {}
-    for band in range(8):
-        (t, waves), _ = run.deck("osc_tuning", {"band": band}, OSCILLATOR, f"band{band}")
-        plateau = 5e-9
-        row = []
-        for k in range(3):
-            keep = (t > k * plateau + 2e-9) & (t < (k + 1) * plateau)
-            row.append(measure.frequency(measure.edges(t[keep], waves["clk_i"][keep], run.vdd / 2, "rise")))
-        table[band] = row
+def plateau_frequencies(time, differential, first, dwell, count=8, settle=0.3e-9):
+    """Ring frequency on each plateau of a run whose first plateau ends at first and the others last dwell.
+    Each is taken over the whole periods between settle after the plateau starts and its end."""
+    rises = measure.edges(time, differential, 0.0, "rise")
+    if time[-1] < first + (count - 1) * dwell * 0.999:
+        raise MeasureError("the run ends before its last plateau")
+    result = []
+    for k in range(count):
+        stop = first + k * dwell
+        start = max(stop - dwell + settle, 0.0) if k else stop - dwell
+        inside = rises[(rises > start) & (rises < stop)]
+        if len(inside) < 2:
+            raise MeasureError(f"plateau {k} holds {len(inside)} ring edges, too few for a frequency")
+        result.append(measure.frequency(inside))
+    return result
+
+
+def tuning(run, levels=WINDOW):
+    """Frequency of each band at each control voltage (Hz), band code 0 the fastest."""
+    table = {band: [] for band in range(8)}
+    for vcontrol in levels:
+        (t, waves), _ = run.deck("ring_tuning", {"vcontrol": vcontrol, "first": TUNING_FIRST, "dwell": TUNING_DWELL},
+                                 ["ph0", "ph4", "vring"], f"{vcontrol * 1e3:.0f}mv")
+        for band, frequency in enumerate(plateau_frequencies(t, waves["ph0"] - waves["ph4"], TUNING_FIRST, TUNING_DWELL)):
+            table[band].append(frequency)
     return table
 
 
@@ -78,62 +108,261 @@ def operating_point(table, target):
     return band, float(np.interp(target, np.array(row)[order], np.array(WINDOW)[order]))
 
 
-def trim(run, table, target):
-    """Q-against-I phase at each trim code, in degrees of the output period, and the ring frequency."""
-    band, vcontrol = operating_point(table, target)
-    phases, frequencies, vring = {}, {}, None
-    for code in sorted(TRIM_CODES + (CARRY_CODES if target == max(TARGETS.values()) else ())):
-        params = {"band": band, "vlow": vcontrol, "vmid": vcontrol, "vhigh": vcontrol, "plateau": "2n", "code": code}
-        (t, waves), _ = run.deck("osc_tuning", params, OSCILLATOR, f"trim{code}_{target / 1e6:.0f}")
-        keep = t > 2.5e-9
-        error = measure.iq_error_deg(t[keep], waves["clk_i"][keep], waves["clk_q"][keep], run.vdd / 2)
+def window_frequency(rises, start, stop):
+    inside = rises[(rises > start) & (rises < stop)]
+    if len(inside) < 3:
+        raise MeasureError(f"too few ring edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return measure.frequency(inside)
+
+
+def pull_ppm(frequencies):
+    """Ring frequency change at Q code 255 against code 0, from windows at codes 0, 255 and 0, so a linear drift cancels."""
+    before, during, after = frequencies
+    return (during - (before + after) / 2) / during * 1e6
+
+
+def one_period(time, waves, stop):
+    """The ring phases over the last whole period before stop, from a ph0-ph4 rising crossing to the next."""
+    rises = measure.edges(time, waves["ph0"] - waves["ph4"], 0.0, "rise")
+    rises = rises[rises < stop]
+    if len(rises) < 2:
+        raise MeasureError("no whole ring period before the end of the window")
+    start, end = rises[-2], rises[-1]
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    return end - start, {name: (grid - start, np.interp(grid, time, waves[name])) for name in PHASES}
+
+
+def harmonics(time, value, period, count=HARMONICS):
+    """DC and the first count harmonics of one period of a waveform: (harmonic, amplitude, phase in degrees) of
+    amplitude * sin(2 pi h t / period + phase)."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if len(time) < 4 * count or not np.all(np.isfinite(value)) or not np.all(np.diff(time) > 0):
+        raise MeasureError("the period is garbled or too coarse for its harmonics")
+    if abs(time[0]) > 1e-15 or abs(time[-1] - period) > 1e-3 * period:
+        raise MeasureError("the samples do not span exactly one period")
+    grid = np.linspace(0, period, 1024, endpoint=False)
+    spectrum = np.fft.rfft(np.interp(grid, time, value)) / len(grid)
+    terms = [(0, float(spectrum[0].real), 0.0)]
+    for harmonic in range(1, count + 1):
+        terms.append((harmonic, 2 * float(abs(spectrum[harmonic])), float(np.degrees(np.angle(spectrum[harmonic]))) + 90))
+    return terms
+
+
+def synthesis(terms, period, time):
+    """The waveform that a list of harmonics gives, for checking a drive against its recording."""
+    return sum(amplitude * np.sin(2 * np.pi * harmonic * np.asarray(time) / period + np.radians(phase)) if harmonic else
+               amplitude + 0 * np.asarray(time) for harmonic, amplitude, phase in terms)
+
+
+def code_sources(sequence, vdd):
+    """One PWL source a trim bit, Q bits on tq0..7 and their complements on ti0..7, for (start, code) steps."""
+    lines = []
+    for bit in range(8):
+        for prefix, invert in (("tq", 0), ("ti", 1)):
+            level, points = None, []
+            for start, code in sequence:
+                value = ((code >> bit) & 1) ^ invert
+                if level is None:
+                    points.append(f"0 {value * vdd:g}")
+                elif value != level:
+                    points.append(f"{start:.6e} {level * vdd:g} {start + 10e-12:.6e} {value * vdd:g}")
+                level = value
+            lines.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def drive_lines(drive, period, sequence, vdd):
+    """Ring phases as series sine sources of their harmonics (no breakpoints, unlike a PWL), then the trim bits."""
+    lines = []
+    for index, name in enumerate(PHASES):
+        node = f"src{2 * index}"
+        terms = harmonics(*drive[name], period)
+        previous = "0"
+        for harmonic, amplitude, phase in terms:
+            following = node if harmonic == terms[-1][0] else f"{node}_{harmonic}"
+            if harmonic == 0:
+                lines.append(f"v{node}_dc {following} {previous} {amplitude:.6f}")
+            else:
+                lines.append(f"v{node}_{harmonic} {following} {previous} sin(0 {amplitude:.6f} {harmonic / period:.8e} 0 0 {phase:.4f})")
+            previous = following
+    return lines + code_sources(sequence, vdd)
+
+
+def ring_points(run, table):
+    """Both operating points in one run of the ring with its I and Q buffers: the ring pull of the trim, the ring
+    voltage, and one recorded period of the ring phases for the buffer bench."""
+    points = {ratio: operating_point(table, target) for ratio, target in TARGETS.items()}
+    params = {"banda": points[12][0], "vcontrola": points[12][1], "bandb": points[10][0], "vcontrolb": points[10][1]}
+    (t, waves), _ = run.deck("osc_trim", params, ["ph0", "ph2", "ph4", "ph6", "vring"])
+    rises = measure.edges(t, waves["ph0"] - waves["ph4"], 0.0, "rise")
+    result = {}
+    for ratio, offset in ((12, 0.0), (10, PULL_OFFSET)):
+        frequencies = [window_frequency(rises, start + offset, stop + offset) for start, stop in PULL_WINDOWS]
+        start, stop = (value + offset for value in PULL_WINDOWS[2])
+        period, drive = one_period(t, waves, stop)
+        inside = (t > start) & (t < stop)
+        result[ratio] = {"band": points[ratio][0], "vcontrol": points[ratio][1], "pull_ppm": pull_ppm(frequencies),
+                         "frequency": frequencies[2], "vring": float(np.mean(waves["vring"][inside])),
+                         "period": period, "drive": drive}
+    return result
+
+
+def buffer_sequence(period, codes, first, hold=()):
+    """(start, code) steps: each held code for its own time, then each code for three ring periods."""
+    sequence, now = [], 0.0
+    for code, length in hold:
+        sequence.append((now, code))
+        now += length
+    if not hold:
+        sequence.append((0.0, codes[0]))
+        now = first
+        codes = codes[1:]
+    for code in codes:
+        sequence.append((now, code))
+        now += 3 * period
+    return sequence, now
+
+
+def segment_phases(time, waves, sequence, stop, period, vdd):
+    """Q-against-I phase error (mean of rising and falling edges) over the last two periods of each step."""
+    ends = [start for start, _ in sequence[1:]] + [stop]
+    phases = {}
+    for (start, code), end in zip(sequence, ends):
+        inside = (time > max(start + period * 0.95, end - 2.05 * period)) & (time <= end)
+        error = measure.iq_error_deg(time[inside], waves["clk_i"][inside], waves["clk_q"][inside], vdd / 2)
         phases[code] = (error.rising_deg + error.falling_deg) / 2
-        frequencies[code] = measure.frequency(measure.edges(t[keep], waves["clk_i"][keep], run.vdd / 2, "rise"))
-        if code == 128:
-            vring = float(np.mean(waves["vring"][keep]))
-    return trim_figures(phases, frequencies) | {"band": band, "vcontrol": vcontrol, "vring": vring}
+    return phases
 
 
-def trim_figures(phases, frequencies):
-    """Largest step between neighbouring codes that were measured, reach in the weaker direction, and ring pull."""
+def span_mean(time, value, start, stop):
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def settled_value(time, value, start, stop, period):
+    """Final value of an output settling on one slow pole: Aitken's extrapolation from its means over three
+    equal spans of whole ring periods between start and stop. The detector's slowest pole is about 4 ns at tt,
+    too slow to wait out on every run."""
+    span = max(round((stop - start) / 3 / period), 1) * period
+    if time[0] > stop - 3 * span or time[-1] < stop:
+        raise MeasureError("the run does not cover the settling window")
+    first, second, third = (span_mean(time, value, stop - (3 - k) * span, stop - (2 - k) * span) for k in range(3))
+    if abs(third - second) < 1e-6:
+        return third
+    ratio = (third - second) / (second - first) if second != first else np.inf
+    # A ratio of 0.8 between spans is a time constant of about 4.5 spans, twice the slowest corner's.
+    if not 0 < ratio < 0.8:
+        raise MeasureError(f"the output is not settling on one pole (ratio {ratio:.3g} between spans)")
+    return third + (third - second) * ratio / (1 - ratio)
+
+
+def detector_output(time, difference, start, stop, period, length=2e-9):
+    """Settled mean of the detector's differential output from a hold between start and stop, and its peak
+    ripple (half the peak-to-peak over the last whole ring periods, after a quadratic trend of the settling
+    is taken out)."""
+    inside = (time > stop - round(length / period) * period) & (time <= stop)
+    if np.count_nonzero(inside) < 20:
+        raise MeasureError("too few detector samples in the window")
+    trend = np.polyval(np.polyfit(time[inside], difference[inside], 2), time[inside])
+    mean = settled_value(time, difference, start + 0.4 * (stop - start), stop, period)
+    return mean, float(np.ptp(difference[inside] - trend) / 2)
+
+
+def detector_figures(first, second):
+    """Each of first and second is (mean output V, peak ripple V, phase deg) at one trim code."""
+    if first[2] == second[2]:
+        raise MeasureError("the two trim codes give the same phase")
+    gain = (second[0] - first[0]) / (second[2] - first[2])
+    if gain == 0:
+        raise MeasureError("the detector output does not move with the trim")
+    return {"qpd_gain_mv_per_deg": gain * 1e3, "qpd_ripple_deg": first[1] / abs(gain)}
+
+
+def buffers(run, point, codes, detector=False):
+    """The I and Q output buffers with the detector, driven by the recorded ring phases, trim code stepped."""
+    period = point["period"]
+    if detector:
+        hold = ((DETECTOR_CODES[0], 12e-9), (DETECTOR_CODES[1], 12e-9))
+        sequence, stop = buffer_sequence(period, codes, 0.0, hold)
+    else:
+        sequence, stop = buffer_sequence(period, (128,) + tuple(codes), 3e-9)
+    lines = drive_lines(point["drive"], period, sequence, run.vdd)
+    (run.folder / "drive.spice").write_text("\n".join(lines) + "\n")
+    tag = f"{1e-6 / period:.0f}mhz"
+    names = ["clk_i", "clk_q", "clk_ib", "clk_qb", "avg_x", "avg_xn"]
+    (t, waves), _ = run.deck("buffers", {"tstop": stop}, names, tag)
+    if t[-1] < 0.999 * stop:
+        raise SimulationError(f"the buffer run ended at {t[-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
+    phases = segment_phases(t, waves, sequence, stop, period, run.vdd)
+    duty_i = measure.duty(t[t > stop / 2], waves["clk_i"][t > stop / 2], run.vdd / 2).percent
+    result = {"phases": phases, "duty_i_pct": duty_i}
+    if detector:
+        difference = waves["avg_x"] - waves["avg_xn"]
+        outputs = []
+        for (start, code), length in zip(sequence, (hold[0][1], hold[1][1])):
+            mean, ripple = detector_output(t, difference, start, start + length, period)
+            inside = (t > start + length - 3 * period) & (t <= start + length)
+            error = measure.iq_error_deg(t[inside], waves["clk_i"][inside], waves["clk_q"][inside], run.vdd / 2)
+            outputs.append((mean, ripple, (error.rising_deg + error.falling_deg) / 2))
+        result |= detector_figures(*outputs) | {"qpd_offset_mv": outputs[0][0] * 1e3}
+    return result
+
+
+def trim_figures(phases, frequency_pull=None):
+    """Largest step between neighbouring codes that were measured, reach in the weaker direction, skew at 128."""
     steps = [abs(phases[code + 1] - phases[code]) for code in phases if code + 1 in phases]
+    if not steps:
+        raise MeasureError("no two neighbouring trim codes were measured")
     if (phases[255] - phases[128]) * (phases[0] - phases[128]) >= 0:
         raise MeasureError("the trim does not move Q in opposite directions from the middle code")
     reach = min(abs(phases[0] - phases[128]), abs(phases[255] - phases[128]))
-    pull = (frequencies[255] - frequencies[0]) / frequencies[128] * 1e6
-    return {"step": max(steps), "reach": reach, "pull_ppm": pull, "skew": phases[128]}
+    slope = (phases[255] - phases[0]) / 255
+    return {"step": max(steps), "reach": reach, "skew": phases[128], "slope": slope}
 
 
-def tone(time, value, frequency, start):
-    """Amplitude and mean of one sine tone over exactly one of its periods from start."""
-    grid = np.linspace(start, start + 1 / frequency, 4001)[:-1]
-    if grid[-1] > time[-1]:
-        raise MeasureError("the run is shorter than one period of the tone")
-    sample = np.interp(grid, time, value)
-    angle = 2 * np.pi * frequency * (grid - start)
-    return 2 * np.hypot(np.mean(sample * np.sin(angle)), np.mean(sample * np.cos(angle))), float(np.mean(sample))
+def cycle_tone(time, value, rises, frequency, start):
+    """Amplitude and mean of one sine tone in a signal that also carries the ring's ripple. The signal is
+    averaged over each ring period first, and the tone is fitted over exactly one of its periods from start."""
+    time, value = measure._check(time, value)
+    stop = start + 1 / frequency
+    rises = np.asarray(rises)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 20 or rises[0] - start > 0.02 / frequency or stop - rises[-1] > 0.02 / frequency:
+        raise MeasureError("the ring edges do not cover one period of the tone")
+    centres, means = [], []
+    for left, right in zip(rises[:-1], rises[1:]):
+        inside = (time > left) & (time < right)
+        grid = np.concatenate(([left], time[inside], [right]))
+        samples = np.interp(grid, time, value)
+        centres.append((left + right) / 2)
+        means.append(np.trapezoid(samples, grid) / (right - left))
+    angle = 2 * np.pi * frequency * (np.array(centres) - start)
+    basis = np.column_stack([np.ones_like(angle), np.sin(angle), np.cos(angle)])
+    (mean, sine, cosine), *_ = np.linalg.lstsq(basis, np.array(means), rcond=None)
+    return float(np.hypot(sine, cosine)), float(mean)
 
 
-def tail_rejection(run, table):
+def tail_rejection(run, point):
     """20 log10 of (dVDD/VDD) / (dI/I) for the tail current into the running ring, 5 mV at 20 MHz."""
-    band, vcontrol = operating_point(table, TARGETS[12])
-    settle, ripple = 6e-9, 20e6
-    (t, waves), _ = run.deck("tail_rejection", {"band": band, "vcontrol": vcontrol, "settle": settle, "fripple": ripple},
-                             ["itail", "vdd", "out0"])
-    current, mean_current = tone(t, waves["itail"], ripple, settle)
-    supply, mean_supply = tone(t, waves["vdd"], ripple, settle)
-    if mean_current <= 0:
+    settle = 3e-9
+    (t, waves), _ = run.deck("tail_rejection", {"band": point["band"], "vcontrol": point["vcontrol"], "settle": settle,
+                                                "fripple": RIPPLE}, ["itail", "vdd", "ph0", "ph4"])
+    rises = measure.edges(t, waves["ph0"] - waves["ph4"], 0.0, "rise")
+    current, mean_current = cycle_tone(t, waves["itail"], rises, RIPPLE, settle)
+    supply, mean_supply = cycle_tone(t, waves["vdd"], rises, RIPPLE, settle)
+    if mean_current <= 0 or current <= 0:
         raise MeasureError("the tail current does not flow into the ring")
     return 20 * np.log10((supply / mean_supply) / (current / mean_current))
 
 
-def startup(run, table, latched):
-    """Time from the start of the supply ramp (or from the latched state) to the first of a run of full-swing edges."""
-    band, vcontrol = operating_point(table, TARGETS[12])
-    stop = 8e-9
-    (t, waves), _ = run.deck("osc_startup", {"band": band, "vcontrol": vcontrol, "latched": latched, "tstop": stop},
-                             ["clk_i", "clk_q", "clk_ib", "clk_qb", "vring", "isupply"], f"latched{latched}")
-    return start_time(t, waves["clk_i"], run.vdd)
+def startup(run, point, latched):
+    """Time from the start of the supply ramp (or from the latched state) to the first of a run of full-swing
+    edges at a restoring stage's output."""
+    (t, waves), _ = run.deck("ring_startup", {"band": point["band"], "vcontrol": point["vcontrol"], "latched": latched,
+                                              "tstop": 5e-9}, ["s0", "ph0", "ph4"], f"latched{latched}")
+    return start_time(t, waves["s0"], run.vdd)
 
 
 def start_time(time, clock, vdd):
@@ -154,41 +383,22 @@ def start_time(time, clock, vdd):
     return float(rises[first])
 
 
-def detector(run, table):
-    """Gain and ripple of the averaged XOR at 3.75 GHz, from trim codes 128 and 144."""
-    band, vcontrol = operating_point(table, TARGETS[12])
-    stop, outputs = 30e-9, {}
-    for code in (128, 144):
-        (t, waves), _ = run.deck("qpd_ripple", {"band": band, "vcontrol": vcontrol, "code": code, "tstop": stop},
-                                 ["clk_i", "clk_q", "avg_x", "avg_xn"], f"code{code}")
-        keep = t > stop - 10e-9
-        difference = waves["avg_x"][keep] - waves["avg_xn"][keep]
-        error = measure.iq_error_deg(t[keep], waves["clk_i"][keep], waves["clk_q"][keep], run.vdd / 2)
-        outputs[code] = (float(np.mean(difference)), float(np.ptp(difference)), (error.rising_deg + error.falling_deg) / 2)
-    return detector_figures(outputs[128], outputs[144])
+# LOOP INPUTS
+
+def pump(run, vcontrol, vring):
+    """Pump currents at the operating point from their operating points, and the idle bias of the tail and pump."""
+    log = run.deck_log("pump", {"vcontrol": vcontrol, "vringbias": vring})
+    values = node_values(log)
+    missing = {"pump_up", "pump_down"} - set(values)
+    if missing:
+        raise MeasureError(f"the pump bench printed no {', '.join(sorted(missing))}")
+    return pump_figures(values["pump_up"], values["pump_down"]) | {"bias": bias_voltages(values)}
 
 
-def detector_figures(first, second):
-    """Each of first and second is (mean output, peak-to-peak ripple, phase in degrees) at one trim code."""
-    if first[2] == second[2]:
-        raise MeasureError("the two trim codes give the same phase")
-    gain = (second[0] - first[0]) / (second[2] - first[2])
-    if gain == 0:
-        raise MeasureError("the detector output does not move with the trim")
-    return {"qpd_gain_mv_per_deg": gain * 1e3, "qpd_ripple_deg": first[1] / 2 / abs(gain)}
-
-
-# MODEL INPUTS
-
-def pump_current(run, table, target):
-    """Up and down pump currents into the filter with the ring running at the target frequency (A)."""
-    band, vcontrol = operating_point(table, target)
-    start = 6e-9
-    params = {"band": band, "vlow": vcontrol, "vmid": vcontrol, "vhigh": vcontrol, "plateau": "6n", "tpump": start}
-    (t, waves), _ = run.deck("osc_tuning", params, OSCILLATOR, f"pump_{target / 1e6:.0f}")
-    up = (t > start + 3e-9) & (t < start + 5e-9)
-    down = (t > start + 9e-9) & (t < start + 11e-9)
-    return pump_figures(float(np.mean(waves["icontrol"][up])), float(np.mean(waves["icontrol"][down])))
+def node_values(log):
+    """Every 'name = number' line of an operating point, hierarchical names included."""
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    return {match[1].lower(): float(match[2]) for match in re.finditer(rf"(?m)^\s*([A-Za-z_][\w.#]*)\s*=\s*({number})\s*$", log)}
 
 
 def pump_figures(up, down):
@@ -196,6 +406,22 @@ def pump_figures(up, down):
     if up <= 0 or down >= 0:
         raise MeasureError(f"pump currents of the wrong sign: up {up:.3g} A, down {down:.3g} A")
     return {"icp": (up - down) / 2, "mismatch_pct": 100 * (up + down) / ((up - down) / 2)}
+
+
+def bias_voltages(values):
+    """Node voltages of the idle tail and pump, named as they sit in the analog core."""
+    mapping = {"xv2ii.": "xq.xosc.xv2i.", "xcpi.": "xq.xcp."}
+    found = {}
+    for name, value in values.items():
+        for prefix, target in mapping.items():
+            if name.startswith(prefix) and "#" not in name:
+                found[target + name[len(prefix):]] = value
+    for name, target in (("ibiasi", "ibias"), ("itaili", "xq.itail"), ("vringi", "xq.xosc.vring")):
+        if name in values:
+            found[target] = values[name]
+    if len(found) < 20 or "ibias" not in found:
+        raise MeasureError(f"the pump bench gave {len(found)} bias voltages, too few to start the loop from")
+    return found
 
 
 def path_delays(run):
@@ -211,6 +437,18 @@ def path_delays(run):
     down = measure.edges(t, waves["dn"][keep], level, "rise")
     return {"divider_delay": following_delay(clock, feedback, 150e-12, before=True),
             "pfd_delay": np.mean([following_delay(reference, up, 150e-12), following_delay(feedback, down, 150e-12)])}
+
+
+def loop_delays(time, waves, ref, fb, start, vdd):
+    """Divider and PFD delays in lock, from the loop's own waveforms after start (s)."""
+    keep = time > start
+    level = vdd / 2
+    clock = measure.edges(time[keep], waves["divclk"][keep], level, "rise")
+    up = measure.edges(time[keep], waves["up"][keep], level, "rise")
+    down = measure.edges(time[keep], waves["dn"][keep], level, "rise")
+    ref, fb = ref[ref > start], fb[fb > start]
+    return {"divider_delay": following_delay(clock, fb, 150e-12, before=True),
+            "pfd_delay": np.mean([following_delay(ref, up, 150e-12), following_delay(fb, down, 150e-12)])}
 
 
 def following_delay(causes, effects, window, before=False):
@@ -245,37 +483,238 @@ def tail_jitter(run, loop, vcontrol, vring):
     data = np.loadtxt(run.folder / "tail_noise.txt", ndmin=2)
     if data.shape[1] != 4:
         raise MeasureError("tail_noise.txt does not hold two noise spectra")
-    from . import model
-
     return model.vco_jitter(loop, data[:, 0], data[:, 1], TARGETS[loop.ratio])
 
 
-def loop_model(run, table, vring=None):
-    """Phase margin and bandwidth of the sampled loop at both ratios, from this corner's block figures."""
-    from . import model
+def filter_of(run):
+    return model.filter_values(spice.ROOT / "spice" / "lpf.spice", run.scale("rscale"), run.scale("cscale"))
 
-    delays = path_delays(run)
-    rscale, cscale = (float(os.environ.get(f"SIGNOFF_{name}") or spice.CORNERS[run.corner][name.lower()]) for name in ("RSCALE", "CSCALE"))
-    resistance, c1, c2 = model.filter_values(spice.ROOT / "spice" / "lpf.spice", rscale, cscale)
-    figures = {"divider_delay_ps": delays["divider_delay"] * 1e12, "pfd_delay_ps": delays["pfd_delay"] * 1e12}
-    for ratio, target in TARGETS.items():
-        band, vcontrol = operating_point(table, target)
-        pump = pump_current(run, table, target)
-        loop = model.Loop(icp=pump["icp"], kvco=slope_at(table[band], vcontrol), resistance=resistance,
-                          c1=c1, c2=c2, ratio=ratio, fref=FREF,
-                          delay=delays["divider_delay"] + delays["pfd_delay"])
+
+# MODEL
+
+def core_figures(run, table, point, pumped, delays, trim, detector):
+    """The corner's figures for the model and the plant, every one measured in this run."""
+    resistance, c1, c2 = filter_of(run)
+    scale = run.scale("rscale") * run.scale("cscale")
+    return CoreFigures(bands=table, icp=pumped["icp"], resistance=resistance, c1=c1, c2=c2,
+                       divider_delay=delays["divider_delay"], pfd_delay=delays["pfd_delay"], vpreset=run.vdd / 2,
+                       vhigh=run.vdd - 0.05, pump_mismatch=-pumped["mismatch_pct"] / 100,
+                       qpd_gain=detector["qpd_gain_mv_per_deg"] * 1e-3, qpd_tau=(2.0e-9 * scale, 1.8e-9 * scale),
+                       trim_step=trim["slope"], iq_skew=trim["skew"],
+                       source=f"schematic, block bench at {run.corner}", extra={"vring": point["vring"]})
+
+
+def loop_figures(core):
+    """Phase margin and bandwidth of the sampled loop at both ratios."""
+    figures = {}
+    for ratio in TARGETS:
+        loop = model.loop_from_core(core, ratio)
         result = model.margins(loop)
-        if ratio == 12 and vring is not None:
-            figures["tail_jitter_ps"] = tail_jitter(run, loop, vcontrol, vring) * 1e12
-        figures |= {f"icp_ua_n{ratio}": pump["icp"] * 1e6, f"pump_mismatch_pct_n{ratio}": pump["mismatch_pct"],
-                    f"kvco_ghz_per_v_n{ratio}": loop.kvco / 1e9, f"phase_margin_deg_n{ratio}": result["phase_margin_deg"],
+        figures |= {f"kvco_ghz_per_v_n{ratio}": loop.kvco / 1e9, f"phase_margin_deg_n{ratio}": result["phase_margin_deg"],
                     f"bandwidth_mhz_n{ratio}": result["bandwidth_hz"] / 1e6, f"crossover_mhz_n{ratio}": result["crossover_hz"] / 1e6}
     figures["phase_margin_deg"] = min(figures["phase_margin_deg_n10"], figures["phase_margin_deg_n12"])
     figures["bandwidth_mhz"] = max((figures["bandwidth_mhz_n10"], figures["bandwidth_mhz_n12"]), key=lambda value: abs(value - 20))
     return figures
 
 
+def lock_time(run, core):
+    """Reset to the locked pin, the RTL closed around the plant at this corner's figures, worse ratio (s)."""
+    from . import logic
+
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        return logic.lock_time(core, run.folder / "logic")
+    except logic.LogicError as error:
+        print(f"lock time: {error}", file=sys.stderr)
+        return float("nan")
+    finally:
+        end = resource.getrusage(resource.RUSAGE_CHILDREN)
+        run.seconds["logic"] = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+
+
 # LOOP
+
+def loop_point(run, ratio):
+    """Band and control voltage that give the target, from the ring with its real loads: the band whose
+    mid-window frequency lies nearest, then a secant step from two control voltages in that band."""
+    target = TARGETS[ratio]
+    (t, waves), _ = run.deck("ring_tuning", {"vcontrol": WINDOW[1], "first": TUNING_FIRST, "dwell": TUNING_DWELL},
+                             ["ph0", "ph4", "vring"])
+    middles = plateau_frequencies(t, waves["ph0"] - waves["ph4"], TUNING_FIRST, TUNING_DWELL)
+    band = int(np.argmin([abs(value - target) for value in middles]))
+    first, switch, stop = WINDOW[1], 4e-9, 6.5e-9
+    second = float(np.clip(first + (target - middles[band]) / 2.2e9, WINDOW[0], WINDOW[2]))
+    if abs(second - first) < 0.01:
+        second = first + 0.02
+    (t, waves), _ = run.deck("ring_point", {"band": band, "vcontrola": first, "vcontrolb": second, "tswitch": switch,
+                                            "tstop": stop}, ["ph0", "ph4", "vring"])
+    rises = measure.edges(t, waves["ph0"] - waves["ph4"], 0.0, "rise")
+    low, high = window_frequency(rises, switch - 1.2e-9, switch), window_frequency(rises, switch + 1.0e-9, stop)
+    kvco = (high - low) / (second - first)
+    if kvco <= 0:
+        raise MeasureError("the ring frequency does not rise with the control voltage")
+    vstart = second + (target - high) / kvco
+    inside = t > switch + 1.0e-9
+    return {"band": band, "vstart": vstart, "kvco": kvco, "vring": float(np.mean(waves["vring"][inside])),
+            "middles": middles}
+
+
+def first_edges(run, point, bias, length=8e-9):
+    """The oscillator and dividers running regularly, with the filter at vstart and nothing pumped.
+
+    A first run from power-up, whose reference copies fb so that the dividers' irregular first edges pump
+    nothing, gives a snapshot of every node in the low half of a regular feedback period. A second run from
+    that snapshot, with the reference held, gives the next feedback edge and the delay of the reference chain.
+    Returns the time of that edge in the second run's time, and the chain delay.
+    """
+    cold = bias_lines(bias) + [".ic v(xq.xosc.ph0)=0 v(xq.xosc.ph4)=0.3"]
+    (run.folder / "state.spice").write_text("\n".join(cold) + "\n")
+    params = {"band": point["band"], "vstart": point["vstart"], "tswitch": 1, "tref0": 1, "tstep": 1, "tstop": length,
+              "tprint": SNAPSHOT_STEP, "snapshot": 1}
+    (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, "start")
+    level, hysteresis = run.vdd / 2, 0.1 * run.vdd
+    start = divider_start(measure.edges(t, waves["fb"], level, "rise", hysteresis),
+                          measure.edges(t, waves["fb"], level, "fall", hysteresis),
+                          measure.edges(t, waves["ref"], level, "fall", hysteresis), 1 / FREF)
+    times, state = read_snapshot(run.folder / "snapshot.txt")
+    index = int(np.searchsorted(times, start["quiet"]))
+    if index >= len(times) or times[index] > start["next"] - 0.3e-9:
+        raise MeasureError("no snapshot time falls in the low half of the regular feedback period")
+    warm = bias_lines(bias) + snapshot_lines(state, index, bias)
+    (run.folder / "state.spice").write_text("\n".join(warm) + "\n")
+
+    # A snapshot restarts the ring and the dividers within a cycle or two of where they were, so the
+    # second run finds the edge anew, with its reference test edge well after it.
+    expected = start["next"] - times[index]
+    test = expected + 0.5 / FREF
+    params = {"band": point["band"], "vstart": point["vstart"], "tswitch": 0, "tref0": test, "tstep": 1,
+              "tstop": test + 0.2e-9}
+    (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, "first")
+    feedback = measure.edges(t, waves["fb"], level, "rise", hysteresis)
+    reference = measure.edges(t, waves["ref"], level, "rise", hysteresis)
+    feedback = feedback[feedback < test]
+    if len(feedback) != 1 or abs(feedback[0] - expected) > 0.4 / FREF or not len(reference):
+        raise MeasureError("the run from the snapshot does not give one feedback edge near the expected time")
+    return float(feedback[0]), float(reference[0] - test)
+
+
+def divider_start(rises, falls, reference_falls, period):
+    """The first regular feedback period after power-up (two rising edges within 2 % of the reference period
+    apart), the time from which both fb and its copy at the reference input have been low for 0.15 ns, and the
+    rising edge that ends the period."""
+    rises, falls, reference_falls = (np.asarray(edges) for edges in (rises, falls, reference_falls))
+    regular = np.flatnonzero(np.abs(np.diff(rises) / period - 1) < 0.02)
+    if not len(regular):
+        raise MeasureError("the divider gave no regular period after power-up")
+    first, following = rises[regular[0]], rises[regular[0] + 1]
+    low = falls[(falls > first) & (falls < following)]
+    copy = reference_falls[(reference_falls > first) & (reference_falls < following)]
+    if not len(low) or not len(copy):
+        raise MeasureError("fb or its copy does not fall inside the regular period")
+    return {"first": float(first), "next": float(following), "quiet": float(max(low[0], copy[0]) + 0.15e-9)}
+
+
+def read_snapshot(path):
+    """Every node voltage of a linearized run written by wrdata with vector names: times and {node: values}."""
+    try:
+        with open(path) as file:
+            names = file.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read the snapshot {path}: {error}") from None
+    if len(names) < 4 or len(names) % 2 or data.shape[1] != len(names) or names[0] != "time":
+        raise MeasureError(f"{path} is not a snapshot of named vectors")
+    return data[:, 0], {name.lower(): data[:, column] for column, name in enumerate(names) if column % 2}
+
+
+SNAPSHOT_SKIP = ("xq.vctrl", "xq.xlpf.zero", "ref", "refin", "refmid", "refsrc", "refa", "refb", "xq.up", "xq.upb",
+                 "xq.dn", "xq.dnb")
+
+
+def snapshot_lines(state, index, bias):
+    """.ic lines for the snapshot's node voltages at one time, leaving out device-internal nodes, branch currents,
+    the bench's sources, the filter, the PFD and every node that the settled bias sets."""
+    lines = []
+    for name, values in sorted(state.items()):
+        if "#" in name or name.startswith(("xq.xpfd.", "v(")) or name in SNAPSHOT_SKIP or name in bias:
+            continue
+        if not re.fullmatch(r"[a-z_][\w.]*", name):
+            continue
+        lines.append(f".ic v({name})={values[index]:.6g}")
+    if len(lines) < 100:
+        raise MeasureError(f"the snapshot holds {len(lines)} node voltages, too few for the whole core")
+    return lines
+
+
+def step_comparison(ref, fb, begin, step_at, period, loop):
+    """The transistor loop's edge errors against the model's, for a reference phase step at step_at.
+
+    The errors are taken from the first reference edge after begin. The start leaves a residual on the loop's
+    slowest closed-loop mode, so that mode's amplitude is fitted on the last three cycles before the step and
+    carried through it, and the static offset is what the model leaves unexplained over the last 16 cycles.
+    Returns the largest difference after the step as a share of the step.
+    """
+    errors = measure.edge_error(ref, fb, period)[int(np.searchsorted(ref, begin)):]
+    lead = int(np.searchsorted(ref[int(np.searchsorted(ref, begin)):], step_at))
+    if lead < 4 or len(errors) - lead < MEASURED_CYCLES + 10 or np.any(np.isnan(errors)):
+        raise MeasureError("the loop slipped a cycle, or ran too short before or after the phase step")
+    predicted = np.concatenate([np.zeros(lead), model.phase_step_response(loop, PHASE_STEP, len(errors) - lead)])
+    pole = model.slowest_mode(loop)["pole"]
+    if abs(pole.imag) > 1e-9:
+        raise MeasureError("the loop's slowest mode is not a real pole")
+    mode = pole.real ** np.arange(len(errors))
+    before = slice(lead - 3, lead)
+    offset, amplitude = float(np.mean(errors[-MEASURED_CYCLES:])), 0.0
+    for _ in range(4):
+        amplitude = float((errors[before] - offset) @ mode[before] / (mode[before] @ mode[before]))
+        offset = float(np.mean((errors - predicted - amplitude * mode)[-MEASURED_CYCLES:]))
+    difference = (errors - offset - amplitude * mode - predicted)[lead:]
+    return {"model_error_pct": 100 * float(np.max(np.abs(difference))) / PHASE_STEP, "static_offset_ps": offset * 1e12,
+            "lead_residual_ps": amplitude * mode[lead] * 1e12, "expected": offset + amplitude * mode + predicted,
+            "begin": int(np.searchsorted(ref, begin))}
+
+
+def bias_lines(bias):
+    return ["* settled bias of the tail and the pump, from the pump bench's operating point"] + [
+        f".ic v({name})={value:.9g}" for name, value in sorted(bias.items())]
+
+
+def loop(run, ratio=12, plot=None):
+    point = loop_point(run, ratio)
+    pumped = pump(run, point["vstart"], point["vring"])
+    feedback, chain = first_edges(run, point, pumped["bias"])
+
+    period = 1 / FREF
+    start = feedback - chain
+    step_at = start + (LEAD_CYCLES - 0.5) * period
+    stop = start + LEAD_CYCLES * period + SETTLE + (MEASURED_CYCLES + 0.5) * period
+    params = {"band": point["band"], "vstart": point["vstart"], "tswitch": 0, "tref0": start, "tstep": step_at,
+              "phasestep": PHASE_STEP, "tstop": stop}
+    (t, waves), log = run.deck("loop", params, LOOP_VECTORS)
+    if t[-1] < 0.999 * stop:
+        raise SimulationError(f"the loop run ended at {t[-1] * 1e9:.1f} ns of {stop * 1e9:.0f} ns")
+    ref = measure.edges(t, waves["ref"], run.vdd / 2, "rise")
+    fb = measure.edges(t, waves["fb"], run.vdd / 2, "rise", hysteresis=0.1 * run.vdd)
+    error = measure.lock_error(ref, fb, period, last=MEASURED_CYCLES)
+    delays = loop_delays(t, waves, ref, fb, stop - (MEASURED_CYCLES + 0.5) * period, run.vdd)
+
+    resistance, c1, c2 = filter_of(run)
+    loop_model = model.Loop(icp=pumped["icp"], kvco=point["kvco"], resistance=resistance, c1=c1, c2=c2, ratio=ratio,
+                            fref=FREF, delay=delays["divider_delay"] + delays["pfd_delay"])
+    comparison = step_comparison(ref, fb, start - 0.25 * period, step_at, period, loop_model)
+    if plot:
+        plot_lock(plot, t, waves, ref, fb, step_at, comparison, run.corner)
+    power = measure.average_power(t, waves["isupply"], run.vdd, ref[-MEASURED_CYCLES - 1], ref[-1])
+    return {"lock_error_ps": error * 1e12, "power_mw": power * 1e3, "model_error_pct": comparison["model_error_pct"],
+            "static_offset_ps": comparison["static_offset_ps"], "lead_residual_ps": comparison["lead_residual_ps"],
+            "loop_band": point["band"], "loop_vstart": point["vstart"], "loop_kvco_ghz_per_v": point["kvco"] / 1e9,
+            "loop_icp_ua": pumped["icp"] * 1e6, "reference_start_ns": start * 1e9,
+            "divider_delay_ps": delays["divider_delay"] * 1e12, "pfd_delay_ps": delays["pfd_delay"] * 1e12,
+            "vctrl_final": float(np.interp(ref[-1], t, waves["vctrl"])),
+            "output_ghz": ratio * measure.frequency(fb[-MEASURED_CYCLES:]) / 1e9}
+
+
+# PLOTS
 
 def plot_tuning(path, table, corner):
     import matplotlib
@@ -296,7 +735,7 @@ def plot_tuning(path, table, corner):
     plt.close(figure)
 
 
-def plot_lock(path, t, waves, ref, fb, step_at, corner):
+def plot_lock(path, t, waves, ref, fb, step_at, comparison, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -305,34 +744,18 @@ def plot_lock(path, t, waves, ref, fb, step_at, corner):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=90)
     top.plot(t * 1e9, waves["vctrl"], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
-    bottom.plot(ref * 1e9, error * 1e12, ".", markersize=3)
+    bottom.plot(ref * 1e9, error * 1e12, ".", markersize=3, label="transistors")
+    begin = comparison["begin"]
+    bottom.plot(ref[begin:begin + len(comparison["expected"])] * 1e9, comparison["expected"] * 1e12, linewidth=0.8,
+                label="model, with the static offset and the start's residual")
     bottom.axvline(step_at * 1e9, color="grey", linewidth=0.6)
     bottom.set_ylabel("fb - ref edge (ps)")
     bottom.set_xlabel("time (ns)")
-    top.set_title(f"Closed loop in transistors at {corner}, N = 12, schematic", fontsize=10)
+    bottom.legend(fontsize=7)
+    top.set_title(f"Closed loop in transistors at {corner}, N = 12, 50 ps reference step, schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
-
-
-def loop(run, table, ratio=12, plot=None):
-    band, vcontrol = operating_point(table, TARGETS[ratio])
-    stop, step_at = 520e-9, 120e-9
-    (t, waves), log = run.deck("loop", {"band": band, "vstart": vcontrol, "tstop": stop, "tstep": step_at},
-                               ["ref", "fb", "vctrl", "isupply"])
-    if t[-1] < 0.999 * stop:
-        raise SimulationError(f"the loop run ended at {t[-1] * 1e9:.1f} ns of {stop * 1e9:.0f} ns")
-    ref = measure.edges(t, waves["ref"], run.vdd / 2, "rise")
-    fb = measure.edges(t, waves["fb"], run.vdd / 2, "rise", hysteresis=0.1 * run.vdd)
-    error = measure.lock_error(ref, fb, 1 / FREF, last=16)
-    tail = measure.edge_error(ref, fb, 1 / FREF)[-16:]
-    if plot:
-        plot_lock(plot, t, waves, ref, fb, step_at, run.corner)
-    start = ref[-17]
-    power = measure.average_power(t, waves["isupply"], run.vdd, start, ref[-1])
-    return {"lock_error_ps": error * 1e12, "lock_drift_ps": float(np.mean(tail[:8]) - np.mean(tail[8:])) * 1e12,
-            "power_mw": power * 1e3, "loop_band": band, "loop_vstart": vcontrol,
-            "vctrl_final": float(np.interp(ref[-1], t, waves["vctrl"]))}
 
 
 # DRIVER
@@ -352,23 +775,37 @@ def blocks(run, plot=None):
     if plot:
         plot_tuning(plot, table, run.corner)
     figures = tuning_figures(table)
-    vring = None
-    for ratio, target in TARGETS.items():
-        result = trim(run, table, target)
-        vring = result["vring"] if ratio == 12 else vring
-        tag = f"{target / 1e9:.3f}".replace(".", "p")
+
+    points = ring_points(run, table)
+    figures["trim_pull_ppm"] = max(abs(points[ratio]["pull_ppm"]) for ratio in TARGETS)
+    fast = buffers(run, points[12], TRIM_CODES + CARRY_CODES, detector=True)
+    slow = buffers(run, points[10], TRIM_CODES)
+    trims = {12: trim_figures(fast["phases"]), 10: trim_figures(slow["phases"])}
+    for ratio, result in trims.items():
+        tag = f"{TARGETS[ratio] / 1e9:.3f}".replace(".", "p")
         figures |= {f"trim_step_deg_{tag}": result["step"], f"trim_range_deg_{tag}": result["reach"],
-                    f"trim_pull_ppm_{tag}": result["pull_ppm"], f"iq_skew_deg_{tag}": result["skew"]}
-    figures["trim_step_deg"] = max(figures[key] for key in figures if key.startswith("trim_step_deg_"))
-    figures["trim_range_deg"] = min(figures[key] for key in figures if key.startswith("trim_range_deg_"))
-    figures["trim_pull_ppm"] = max(abs(figures[key]) for key in figures if key.startswith("trim_pull_ppm_"))
-    figures["tail_rejection_db"] = tail_rejection(run, table)
-    figures["startup_ramp_ns"] = startup(run, table, 0) * 1e9
-    figures["startup_latched_ns"] = startup(run, table, 1) * 1e9
+                    f"iq_skew_deg_{tag}": result["skew"], f"trim_pull_ppm_{tag}": points[ratio]["pull_ppm"]}
+    figures["trim_step_deg"] = max(result["step"] for result in trims.values())
+    figures["trim_range_deg"] = min(result["reach"] for result in trims.values())
+    figures |= {name: fast[name] for name in ("qpd_gain_mv_per_deg", "qpd_ripple_deg", "qpd_offset_mv")}
+    figures["duty_i_pct_3p750"] = fast["duty_i_pct"]
+
+    figures["tail_rejection_db"] = tail_rejection(run, points[12])
+    figures["startup_ramp_ns"] = startup(run, points[12], 0) * 1e9
+    figures["startup_latched_ns"] = startup(run, points[12], 1) * 1e9
     times = (figures["startup_ramp_ns"], figures["startup_latched_ns"])
     figures["startup_ns"] = float("nan") if any(map(np.isnan, times)) else max(times)
-    figures |= detector(run, table)
-    figures |= loop_model(run, table, vring)
+
+    pumped = pump(run, points[12]["vcontrol"], points[12]["vring"])
+    delays = path_delays(run)
+    figures |= {"icp_ua": pumped["icp"] * 1e6, "pump_mismatch_pct": pumped["mismatch_pct"],
+                "divider_delay_ps": delays["divider_delay"] * 1e12, "pfd_delay_ps": delays["pfd_delay"] * 1e12}
+    core = core_figures(run, table, points[12], pumped, delays, trims[12], fast)
+    core.save(run.folder / "core.json")
+    figures |= loop_figures(core)
+    figures["tail_jitter_ps"] = tail_jitter(run, model.loop_from_core(core, 12), points[12]["vcontrol"],
+                                            points[12]["vring"]) * 1e12
+    figures["lock_time_us"] = lock_time(run, core) * 1e6
     return figures
 
 
@@ -387,16 +824,13 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner]["vdd"])
     run = Run(folder, vdd, args.corner)
     try:
-        if args.bench == "blocks":
-            figures = blocks(run, plot=args.plot)
-        else:
-            table = tuning(run)
-            figures = tuning_figures(table) | loop(run, table, plot=args.plot)
-    except (SimulationError, MeasureError) as error:
+        figures = blocks(run, plot=args.plot) if args.bench == "blocks" else loop(run, plot=args.plot)
+    except (SimulationError, MeasureError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, seconds in run.seconds.items():
         figures[f"cpu_{name}_s"] = seconds
+    figures["cpu_total_s"] = sum(run.seconds.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

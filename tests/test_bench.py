@@ -1,25 +1,13 @@
 import numpy as np
 import pytest
 
-from quadrant.bench import (band_figures, detector_figures, following_delay, operating_point, pump_figures, slope_at, start_time,
-                            tone, trim_figures)
+from quadrant import model
+from quadrant.bench import (band_figures, bias_voltages, buffer_sequence, code_sources, cycle_tone, detector_figures,
+                            detector_output, divider_start, following_delay, harmonics, one_period, operating_point, plateau_frequencies,
+                            pull_ppm, pump_figures, slope_at, start_time, step_comparison, synthesis, trim_figures)
 from quadrant.measure import MeasureError
 
 GHZ = 1e9
-
-
-def test_tone_amplitude_and_mean():
-    time = np.linspace(0, 60e-9, 30001)
-    value = 850e-6 + 3e-6 * np.sin(2 * np.pi * 20e6 * (time - 6e-9) + 0.4) + 40e-6 * np.sin(2 * np.pi * 3.75e9 * time)
-    amplitude, mean = tone(time, value, 20e6, 6e-9)
-    assert amplitude == pytest.approx(3e-6, rel=0.02)
-    assert mean == pytest.approx(850e-6, rel=1e-3)
-
-
-def test_tone_needs_a_whole_period():
-    time = np.linspace(0, 30e-9, 1001)
-    with pytest.raises(MeasureError):
-        tone(time, np.ones_like(time), 20e6, 6e-9)
 
 
 def test_band_overlap_in_code_order():
@@ -64,40 +52,45 @@ def phases_of(step, end_low, end_high):
     return {0: end_low, 1: end_low + step, 127: -step, 128: 0.0, 129: step, 254: end_high - step, 255: end_high}
 
 
-def test_trim_step_reach_and_pull():
+def test_trim_step_reach_and_skew():
     phases = phases_of(0.2, -25.0, 18.0)
-    phases[128], phases[129] = 0.0, 0.45
-    frequencies = dict.fromkeys(phases, 3.75 * GHZ) | {0: 3.75 * GHZ - 750e3, 255: 3.75 * GHZ + 375e3}
-    figures = trim_figures(phases, frequencies)
+    phases[128], phases[129] = 0.1, 0.55
+    figures = trim_figures(phases)
     assert figures["step"] == pytest.approx(0.45)
-    assert figures["reach"] == pytest.approx(18.0)
-    assert figures["pull_ppm"] == pytest.approx(300.0)
+    assert figures["reach"] == pytest.approx(17.9)
+    assert figures["skew"] == pytest.approx(0.1)
+    assert figures["slope"] == pytest.approx(43.0 / 255)
 
 
 def test_trim_step_at_an_inner_carry():
     phases = phases_of(0.2, -25.0, 18.0) | {63: -12.8, 64: -12.1}
-    frequencies = dict.fromkeys(phases, 3.75 * GHZ)
-    assert trim_figures(phases, frequencies)["step"] == pytest.approx(0.7)
+    assert trim_figures(phases)["step"] == pytest.approx(0.7)
     del phases[64]
-    assert trim_figures(phases, frequencies)["step"] == pytest.approx(0.2)
+    assert trim_figures(phases)["step"] == pytest.approx(0.2)
 
 
 def test_trim_reach_weaker_side_either_order():
-    frequencies = dict.fromkeys(range(256), 3.75 * GHZ)
-    assert trim_figures(phases_of(0.2, -9.0, 20.0), frequencies)["reach"] == pytest.approx(9.0)
-    assert trim_figures(phases_of(0.2, -20.0, 9.0), frequencies)["reach"] == pytest.approx(9.0)
+    assert trim_figures(phases_of(0.2, -9.0, 20.0))["reach"] == pytest.approx(9.0)
+    assert trim_figures(phases_of(0.2, -20.0, 9.0))["reach"] == pytest.approx(9.0)
+    assert trim_figures(phases_of(-0.2, 20.0, -9.0))["slope"] < 0
 
 
 def test_trim_that_does_not_cross_fails():
-    frequencies = dict.fromkeys(range(256), 3.75 * GHZ)
     with pytest.raises(MeasureError):
-        trim_figures(phases_of(0.2, 5.0, 20.0), frequencies)
+        trim_figures(phases_of(0.2, 5.0, 20.0))
+
+
+def test_pull_cancels_a_linear_drift():
+    assert pull_ppm((3.75e9, 3.75e9 * (1 + 300e-6), 3.75e9)) == pytest.approx(300, rel=1e-3)
+    drift = 3.75e9 * 100e-6
+    assert pull_ppm((3.75e9 - drift, 3.75e9, 3.75e9 + drift)) == pytest.approx(0, abs=1e-6)
+    assert pull_ppm((3.75e9, 3.75e9 * (1 - 300e-6), 3.75e9)) == pytest.approx(-300, rel=1e-3)
 
 
 def test_detector_gain_and_ripple():
     figures = detector_figures((0.010, 0.0009, 0.5), (0.150, 0.0009, 4.5))
     assert figures["qpd_gain_mv_per_deg"] == pytest.approx(35.0)
-    assert figures["qpd_ripple_deg"] == pytest.approx(0.45 / 35.0)
+    assert figures["qpd_ripple_deg"] == pytest.approx(0.9 / 35.0)
 
 
 def test_detector_with_negative_gain_keeps_sign():
@@ -109,6 +102,165 @@ def test_detector_with_negative_gain_keeps_sign():
 def test_detector_without_a_phase_change_fails():
     with pytest.raises(MeasureError):
         detector_figures((0.01, 0.001, 1.0), (0.02, 0.001, 1.0))
+
+
+def detector_hold(final, start, slow=4e-9, fast=0.9e-9, stop=12e-9):
+    period = 1 / 3.75e9
+    time = np.arange(0, stop + 0.5e-12, 1e-12)
+    settling = (start - final) * (1.1 * np.exp(-time / slow) - 0.1 * np.exp(-time / fast))
+    return period, time, final + settling + 0.0003 * np.sin(2 * np.pi * 2 * time / period)
+
+
+def test_detector_output_extrapolates_the_settling():
+    period, time, difference = detector_hold(0.025, 0.002)
+    mean, ripple = detector_output(time, difference, 0.0, 12e-9, period)
+    assert ripple == pytest.approx(0.0003, rel=0.1)
+    assert mean == pytest.approx(0.025, abs=0.0002)
+    period, time, difference = detector_hold(-0.010, 0.012)
+    assert detector_output(time, difference, 0.0, 12e-9, period)[0] == pytest.approx(-0.010, abs=0.0002)
+    with pytest.raises(MeasureError):
+        detector_output(time[:10], difference[:10], 0.0, 12e-9, period)
+
+
+def test_detector_output_that_does_not_settle_fails():
+    period, time, difference = detector_hold(0.025, 0.002)
+    ramp = difference + 2e6 * time
+    with pytest.raises(MeasureError):
+        detector_output(time, ramp, 0.0, 12e-9, period)
+
+
+def plateau_run(frequencies, first, dwell, step=2e-12):
+    stop = first + (len(frequencies) - 1) * dwell
+    time = np.arange(0, stop, step)
+    index = np.clip(np.ceil((time - first) / dwell).astype(int), 0, len(frequencies) - 1)
+    phase = 2 * np.pi * np.cumsum(np.array(frequencies)[index]) * step
+    return time, 0.3 * np.sin(phase)
+
+
+def test_plateau_frequencies_known_answer():
+    frequencies = [4.2e9, 3.9e9, 3.7e9, 3.45e9, 3.3e9, 3.1e9, 2.95e9, 2.8e9]
+    time, wave = plateau_run(frequencies, 3.5e-9, 1.4e-9)
+    measured = plateau_frequencies(time, wave, 3.5e-9, 1.4e-9)
+    assert measured == pytest.approx(frequencies, rel=2e-4)
+
+
+def test_plateau_frequencies_of_a_short_run_fail():
+    time, wave = plateau_run([4e9] * 8, 3.5e-9, 1.2e-9)
+    keep = time < 6e-9
+    with pytest.raises(MeasureError):
+        plateau_frequencies(time[keep], wave[keep], 3.5e-9, 1.2e-9)
+
+
+def test_harmonics_rebuild_the_recorded_period():
+    period = 1 / 3.75e9
+    time = np.arange(0, 6e-9, 1e-12)
+    waves = {"ph0": 0.35 + 0.2 * np.sin(2 * np.pi * time / period) + 0.03 * np.sin(6 * np.pi * time / period + 0.5)}
+    waves["ph4"] = 0.7 - waves["ph0"]
+    waves["ph2"] = 0.35 + 0.2 * np.sin(2 * np.pi * time / period - np.pi / 2)
+    waves["ph6"] = 0.7 - waves["ph2"]
+    measured, drive = one_period(time, waves, 5e-9)
+    assert measured == pytest.approx(period, rel=1e-4)
+    terms = harmonics(*drive["ph0"], measured)
+    assert terms[0][1] == pytest.approx(0.35, abs=1e-3)
+    assert terms[1][1] == pytest.approx(0.2, rel=0.01)
+    assert terms[3][1] == pytest.approx(0.03, rel=0.05)
+    grid = np.linspace(0, measured, 50)
+    assert np.max(np.abs(synthesis(terms, measured, grid) - np.interp(grid, *drive["ph0"]))) < 2e-3
+    quadrature = harmonics(*drive["ph2"], measured)
+    assert (quadrature[1][2] - terms[1][2]) % 360 == pytest.approx(270, abs=1)
+
+
+def test_harmonics_of_a_garbled_period_fail():
+    time = np.linspace(0, 266e-12, 100)
+    value = np.sin(2 * np.pi * time / 266e-12)
+    value[40] = np.nan
+    with pytest.raises(MeasureError):
+        harmonics(time, value, 266e-12)
+    with pytest.raises(MeasureError):
+        harmonics(time[:50], value[:50] * 0, 266e-12)
+
+
+def test_code_sources_drive_each_bit_and_its_complement():
+    lines = code_sources([(0.0, 128), (1e-9, 129), (2e-9, 0)], 0.7)
+    source = {line.split()[0]: line for line in lines}
+    assert source["vtq7"] == "vtq7 tq7 0 pwl(0 0.7 2.000000e-09 0.7 2.010000e-09 0)"
+    assert source["vti7"] == "vti7 ti7 0 pwl(0 0 2.000000e-09 0 2.010000e-09 0.7)"
+    assert source["vtq0"] == "vtq0 tq0 0 pwl(0 0 1.000000e-09 0 1.010000e-09 0.7 2.000000e-09 0.7 2.010000e-09 0)"
+    assert len(lines) == 16
+
+
+def test_buffer_sequence_holds_then_steps():
+    sequence, stop = buffer_sequence(250e-12, (0, 1, 255), 0.0, ((128, 14e-9), (144, 12e-9)))
+    assert sequence == [(0.0, 128), (14e-9, 144), (26e-9, 0), (pytest.approx(26.75e-9), 1), (pytest.approx(27.5e-9), 255)]
+    assert stop == pytest.approx(28.25e-9)
+    sequence, stop = buffer_sequence(250e-12, (128, 0, 255), 3e-9)
+    assert sequence == [(0.0, 128), (3e-9, 0), (pytest.approx(3.75e-9), 255)]
+    assert stop == pytest.approx(4.5e-9)
+
+
+def test_cycle_tone_ignores_the_ring_ripple():
+    step, ring, tone_frequency, start = 1e-12, 3.75e9, 20e6, 3e-9
+    time = np.arange(0, start + 1 / tone_frequency + 0.1e-9, step)
+    value = 960e-6 + 0.2e-6 * np.sin(2 * np.pi * tone_frequency * (time - start) + 1.0) + 100e-6 * np.sin(2 * np.pi * 8 * ring * time)
+    rises = np.arange(0, time[-1], 1 / ring)
+    amplitude, mean = cycle_tone(time, value, rises, tone_frequency, start)
+    assert amplitude == pytest.approx(0.2e-6, rel=0.02)
+    assert mean == pytest.approx(960e-6, rel=1e-4)
+    with pytest.raises(MeasureError):
+        cycle_tone(time, value, rises[rises < 30e-9], tone_frequency, start)
+
+
+def test_bias_voltages_renamed_into_the_core():
+    values = {f"xv2ii.n{k}": 0.1 * k for k in range(15)} | {f"xcpi.m{k}": 0.2 for k in range(10)}
+    values |= {"ibiasi": 0.4, "itaili": 0.3, "xcpi.n1#di": 0.7, "i(vpumpu)": 2e-5}
+    found = bias_voltages(values)
+    assert found["xq.xosc.xv2i.n3"] == pytest.approx(0.3)
+    assert found["xq.xcp.m2"] == pytest.approx(0.2)
+    assert found["ibias"] == pytest.approx(0.4) and found["xq.itail"] == pytest.approx(0.3)
+    assert not any("#" in name for name in found)
+    with pytest.raises(MeasureError):
+        bias_voltages({"ibiasi": 0.4})
+
+
+def stepped_edges(loop, scale=1.0, offset=5e-12, cycles=80, step_index=10, slip=False, residual=0.0):
+    period = 1 / loop.fref
+    ref = 1e-9 + np.arange(cycles) * period
+    ref[step_index:] += 50e-12
+    response = model.phase_step_response(loop, 50e-12, cycles - step_index)
+    pole = model.slowest_mode(loop)["pole"].real
+    errors = np.concatenate([np.zeros(step_index), scale * response]) + offset + residual * pole ** np.arange(cycles)
+    fb = ref + errors
+    if slip:
+        fb = np.delete(fb, cycles - 5)
+    return ref, fb, ref[0] - period / 4, ref[step_index] - period / 2
+
+
+LOOP = model.Loop(icp=28e-6, kvco=2.2e9, resistance=16e3, c1=6e-12, c2=250e-15, ratio=12, delay=82e-12)
+
+
+def test_step_comparison_known_answers():
+    ref, fb, begin, step_at = stepped_edges(LOOP)
+    result = step_comparison(ref, fb, begin, step_at, 1 / LOOP.fref, LOOP)
+    assert result["model_error_pct"] == pytest.approx(0, abs=0.5)
+    assert result["static_offset_ps"] == pytest.approx(5, abs=0.1)
+    ref, fb, begin, step_at = stepped_edges(LOOP, scale=1.2)
+    assert step_comparison(ref, fb, begin, step_at, 1 / LOOP.fref, LOOP)["model_error_pct"] == pytest.approx(20, abs=1)
+    ref, fb, begin, step_at = stepped_edges(LOOP, scale=-1.0)
+    assert step_comparison(ref, fb, begin, step_at, 1 / LOOP.fref, LOOP)["model_error_pct"] > 150
+
+
+def test_step_comparison_carries_the_start_residual_on_the_slowest_mode():
+    for residual in (8e-12, -8e-12):
+        ref, fb, begin, step_at = stepped_edges(LOOP, residual=residual)
+        result = step_comparison(ref, fb, begin, step_at, 1 / LOOP.fref, LOOP)
+        assert result["model_error_pct"] == pytest.approx(0, abs=0.5)
+        assert result["lead_residual_ps"] == pytest.approx(residual * 1e12 * model.slowest_mode(LOOP)["pole"].real ** 10, abs=0.1)
+
+
+def test_step_comparison_with_a_slip_fails():
+    ref, fb, begin, step_at = stepped_edges(LOOP, slip=True)
+    with pytest.raises(MeasureError):
+        step_comparison(ref, fb, begin, step_at, 1 / LOOP.fref, LOOP)
 
 
 def clock_from(start, period=266.7e-12, stop=8e-9, vdd=0.7):
@@ -158,3 +310,23 @@ def test_slope_at_picks_its_segment():
     row = [3.4e9, 3.7e9, 4.1e9]
     assert slope_at(row, 0.25) == pytest.approx(0.3e9 / 0.15)
     assert slope_at(row, 0.45) == pytest.approx(0.4e9 / 0.15)
+
+
+def test_divider_start_after_irregular_power_up():
+    rises = np.array([0.414, 1.497, 3.630, 6.836]) * 1e-9
+    falls = np.array([0.978, 2.041, 5.246]) * 1e-9
+    start = divider_start(rises, falls, falls + 13e-12, 3.2e-9)
+    assert start["first"] == pytest.approx(3.630e-9)
+    assert start["next"] == pytest.approx(6.836e-9)
+    assert start["quiet"] == pytest.approx(5.259e-9 + 0.15e-9)
+
+
+def test_divider_start_not_yet_regular_or_without_its_copy_fails():
+    rises = np.array([0.414, 1.497, 3.630]) * 1e-9
+    falls = np.array([0.978, 2.041]) * 1e-9
+    with pytest.raises(MeasureError):
+        divider_start(rises, falls, falls + 13e-12, 3.2e-9)
+    rises = np.array([0.414, 1.497, 3.630, 6.836]) * 1e-9
+    falls = np.array([0.978, 2.041, 5.246]) * 1e-9
+    with pytest.raises(MeasureError):
+        divider_start(rises, falls, falls[:2] + 13e-12, 3.2e-9)

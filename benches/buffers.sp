@@ -1,0 +1,44 @@
+* crux-quadrant output buffers and quadrature detector, driven by the ring's own node waveforms, trim code stepped
+.include header.spice
+.include cells.spice
+
+.param tstop=30n
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* RING NODES AND TRIM BITS
+* drive.spice holds one recorded period of ph0, ph2, ph4 and ph6, repeated, and the trim
+* code sequence as one source per bit. The ring's 184-fin stages leave about 100 Ohm at the node.
+.include drive.spice
+rph0 src0 ph0 100
+rph2 src2 ph2 100
+rph4 src4 ph4 100
+rph6 src6 ph6 100
+
+* BUFFERS AND THEIR LOADS
+xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_i vdd 0 outbuf
+xbufib ph4 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_ib vdd 0 outbuf
+xbufq ph2 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 clk_q vdd 0 outbuf
+xbufqb ph6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 clk_qb vdd 0 outbuf
+cli clk_i 0 25f
+clib clk_ib 0 25f
+clq clk_q 0 25f
+clqb clk_qb 0 25f
+
+* DETECTOR AND COMPARATOR INPUTS
+xqpd clk_i clk_ib clk_q clk_qb avg_x avg_xn vdd 0 qpd
+xcomp avg_x avg_xn 0 0 cmp_out vdd 0 comp
+
+* The restoring stages start at their switching point and the detector at mid-supply, near where each settles.
+.ic v(xbufi.xrestore.gate)={vdd/2} v(xbufi.xrestore.rest)={vdd/2} v(xbufib.xrestore.gate)={vdd/2} v(xbufib.xrestore.rest)={vdd/2}
++ v(xbufq.xrestore.gate)={vdd/2} v(xbufq.xrestore.rest)={vdd/2} v(xbufqb.xrestore.gate)={vdd/2} v(xbufqb.xrestore.rest)={vdd/2}
++ v(avg_x)={vdd/2} v(avg_xn)={vdd/2} v(xqpd.mx)={vdd/2} v(xqpd.mxn)={vdd/2}
+
+.options method=trap
+.tran 4p {tstop} uic
+.control
+run
+wrdata buffers.txt v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(avg_x) v(avg_xn)
+.endc
+.end

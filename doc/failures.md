@@ -63,3 +63,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Loop bandwidth of about 12 MHz.** The ring's frequency follows its current as f ∝ I^0.6, so the oscillator gain was about 0.7 of the design value. The filter resistor went from 10 kΩ to 16 kΩ, which gives 19.3 MHz and 64° at tt in the first-cut model.
 - **Down current read too low.** The pump's matching amplifier settles for several nanoseconds after a start under `uic`, and the first measurement read 87 % mismatch. The pump runs now measure each current after 3 ns and through a 200 fF bench capacitor.
 - **Lock error close to its limit.** With the phase step at 150 ns and the run ending at 400 ns, the slow settling tail of the filter zero (about 100 ns) left 18 ps in the last 16 cycles at tt. The step now comes at 120 ns and the run ends at 520 ns (8.4 ps at tt).
+
+## Benches within their budget
+
+- **Tail rejection read 3 dB low.** The tail current was resampled on a uniform grid over one period of the 20 MHz tone, and the ring's current ripple at several GHz aliased into the tone. On the same waveform (tt) the old reading was 27.7 dB. The current is now averaged over each ring period before the tone is fitted, which gives 30.5 dB, and a test holds the fit against a ripple forty times the tone.
+- **Buffer bench slower than the oscillator.** The recorded ring waveforms first drove the buffers as repeating PWL sources, whose breakpoint every 4 ps forced the time step, so 31 ns took 101 CPU-seconds. Seven harmonics as series sine sources reproduce the waveform within 4 mV and took 21 CPU-seconds. The trim figures agree within 0.01° between the two.
+- **Detector gain read from the XOR nodes.** The mean of the XOR outputs over whole periods gave 10.1 mV/°. The XOR gate's output resistance is not small against the 20 kΩ of the first RC section, so that mean is not the filter's DC output. The gain is read at the filter output.
+- **Detector gain read 14 % low.** The two RC sections load each other, and the slowest pole is about 4 ns at tt. A 12 ns hold read 7.5 mV/° against about 8.8 mV/°. The settled value is now extrapolated from the means over three equal spans of whole ring periods (Aitken's rule), which is exact for one decaying pole, and the bench fails when the spans do not shrink as one pole would.
+- **Band plateaus too short at the slow bands.** With 1.2 ns plateaus, 0.85 ns remained after settling, and band 7 at 0.2 V held only two ring edges. The plateaus are 1.4 ns.
+
+## Loop start
+
+- **Divider edges at power-up.** From power-up the dividers gave feedback edges at 0.41, 1.50 and 3.63 ns at tt before the regular 3.2 ns period began, and the PFD pumped vctrl down on each. A run that aligned the reference with the first edge ended with 70 ps of lock error after 255 ns. The loop bench now starts in two short runs: one whose reference copies fb, so the irregular edges pump nothing, which gives a snapshot of every node in a regular feedback period, and one from that snapshot, which gives the next feedback edge.
+- **The copied reference pumped too.** The reference chain delays the copy by about 13 ps, so each copied edge left a down pulse, and four of them pulled vctrl 6 mV below the filter's other node. The snapshot restores the filter, the tail and the pump to their operating points, so the copy's charge does not reach the loop run.
+- **PFD latched by the snapshot.** A snapshot 0.3 ns after a feedback edge caught fb high, while the PFD was started idle for fb low, so the PFD took the first instants as a feedback edge and held dn. The snapshot is taken in the low half of a regular feedback period.
+- **Start residual in the model comparison.** The reference is placed on the feedback edge, but the loop's static offset is about 6.5 ps at tt, so the loop is still moving towards it when the step comes (about 5 ps left after ten cycles). Compared as it was, this read as 14 % of disagreement. The residual on the slowest closed-loop mode is now fitted on the three cycles before the step and carried through it, which gives 6.8 % at tt on the same run.
