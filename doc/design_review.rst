@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - P1
      - Loaded, a 100 ps step settled within 2 ps only after 200 to 250 ns, about 16 CPU-minutes of loop.
      - blocks
-     - A 50 ps step after ten reference cycles, then 170 ns (the slowest closed-loop pole at ss, about 121 ns, carrying 16 % of the step) and the 16 measured cycles.
+     - A 50 ps step after six reference cycles, then 170 ns (the slowest closed-loop pole at ss, about 121 ns, carrying 16 % of the step) and the 16 measured cycles.
      - ``loop`` at every corner; the run-time note. The mismatch budget waits for the mismatch bench.
    * - P2
      - A mirror ratio of 8 leaves about 2.5 ps of tail jitter at ss.

@@ -23,7 +23,7 @@ PULL_OFFSET = 7e-9
 HARMONICS = 7
 RIPPLE = 20e6
 PHASE_STEP = 50e-12
-LEAD_CYCLES = 10
+LEAD_CYCLES = 6
 # The slowest closed-loop pole, at ss, takes 170 ns to bring a 50 ps step within 2 ps.
 SETTLE = 170e-9
 MEASURED_CYCLES = 16
@@ -155,18 +155,21 @@ def synthesis(terms, period, time):
                amplitude + 0 * np.asarray(time) for harmonic, amplitude, phase in terms)
 
 
-def code_sources(sequence, vdd):
-    """One PWL source a trim bit, Q bits on tq0..7 and their complements on ti0..7, for (start, code) steps."""
+def code_sources(sequence, vdd, edge=30e-12):
+    """One PWL source a trim bit, Q bits on tq0..7 and their complements on ti0..7, for (start, code) steps.
+    The bits move in 30 ps, 2 ps apart from bit to bit (1 ps between Q and I), because coincident edges of
+    several sources stopped the ss run on its time step."""
     lines = []
     for bit in range(8):
         for prefix, invert in (("tq", 0), ("ti", 1)):
+            skew = 2e-12 * bit + 1e-12 * invert
             level, points = None, []
             for start, code in sequence:
                 value = ((code >> bit) & 1) ^ invert
                 if level is None:
                     points.append(f"0 {value * vdd:g}")
                 elif value != level:
-                    points.append(f"{start:.6e} {level * vdd:g} {start + 10e-12:.6e} {value * vdd:g}")
+                    points.append(f"{start + skew:.6e} {level * vdd:g} {start + skew + edge:.6e} {value * vdd:g}")
                 level = value
             lines.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl({' '.join(points)})")
     return lines
@@ -209,7 +212,9 @@ def ring_points(run, table):
 
 
 def buffer_sequence(period, codes, first, hold=()):
-    """(start, code) steps: each held code for its own time, then each code for three ring periods."""
+    """(start, code) steps: each held code for its own time, then each code for six ring periods. A code step
+    settles in about 0.5 ns at ss, so the phase is read over the last four periods of each, which also averages
+    the edges' interpolation error of a few hundredths of a degree."""
     sequence, now = [], 0.0
     for code, length in hold:
         sequence.append((now, code))
@@ -220,16 +225,16 @@ def buffer_sequence(period, codes, first, hold=()):
         codes = codes[1:]
     for code in codes:
         sequence.append((now, code))
-        now += 3 * period
+        now += 6 * period
     return sequence, now
 
 
 def segment_phases(time, waves, sequence, stop, period, vdd):
-    """Q-against-I phase error (mean of rising and falling edges) over the last two periods of each step."""
+    """Q-against-I phase error (mean of rising and falling edges) over the last four periods of each step."""
     ends = [start for start, _ in sequence[1:]] + [stop]
     phases = {}
     for (start, code), end in zip(sequence, ends):
-        inside = (time > max(start + period * 0.95, end - 2.05 * period)) & (time <= end)
+        inside = (time > max(start + period * 1.95, end - 4.05 * period)) & (time <= end)
         error = measure.iq_error_deg(time[inside], waves["clk_i"][inside], waves["clk_q"][inside], vdd / 2)
         phases[code] = (error.rising_deg + error.falling_deg) / 2
     return phases
@@ -242,20 +247,20 @@ def span_mean(time, value, start, stop):
 
 
 def settled_value(time, value, start, stop, period):
-    """Final value of an output settling on one slow pole: Aitken's extrapolation from its means over three
-    equal spans of whole ring periods between start and stop. The detector's slowest pole is about 4 ns at tt,
-    too slow to wait out on every run."""
+    """Final value of an output settling on one slow pole, and that pole's time constant: Aitken's extrapolation
+    from its means over three equal spans of whole ring periods between start and stop. The detector's slowest
+    pole is about 4 ns at tt and 9 ns at ss, too slow to wait out on every run."""
     span = max(round((stop - start) / 3 / period), 1) * period
     if time[0] > stop - 3 * span or time[-1] < stop:
         raise MeasureError("the run does not cover the settling window")
     first, second, third = (span_mean(time, value, stop - (3 - k) * span, stop - (2 - k) * span) for k in range(3))
     if abs(third - second) < 1e-6:
-        return third
+        return third, 0.0
     ratio = (third - second) / (second - first) if second != first else np.inf
-    # A ratio of 0.8 between spans is a time constant of about 4.5 spans, twice the slowest corner's.
-    if not 0 < ratio < 0.8:
+    # A ratio of 0.9 between spans is a time constant of about 9.5 spans.
+    if not 0 < ratio < 0.9:
         raise MeasureError(f"the output is not settling on one pole (ratio {ratio:.3g} between spans)")
-    return third + (third - second) * ratio / (1 - ratio)
+    return third + (third - second) * ratio / (1 - ratio), span / np.log(1 / ratio)
 
 
 def detector_output(time, difference, start, stop, period, length=2e-9):
@@ -266,8 +271,8 @@ def detector_output(time, difference, start, stop, period, length=2e-9):
     if np.count_nonzero(inside) < 20:
         raise MeasureError("too few detector samples in the window")
     trend = np.polyval(np.polyfit(time[inside], difference[inside], 2), time[inside])
-    mean = settled_value(time, difference, start + 0.4 * (stop - start), stop, period)
-    return mean, float(np.ptp(difference[inside] - trend) / 2)
+    mean, constant = settled_value(time, difference, start + 0.4 * (stop - start), stop, period)
+    return mean, float(np.ptp(difference[inside] - trend) / 2), constant
 
 
 def detector_figures(first, second):
@@ -284,7 +289,7 @@ def buffers(run, point, codes, detector=False):
     """The I and Q output buffers with the detector, driven by the recorded ring phases, trim code stepped."""
     period = point["period"]
     if detector:
-        hold = ((DETECTOR_CODES[0], 12e-9), (DETECTOR_CODES[1], 12e-9))
+        hold = ((DETECTOR_CODES[0], 20e-9), (DETECTOR_CODES[1], 16e-9))
         sequence, stop = buffer_sequence(period, codes, 0.0, hold)
     else:
         sequence, stop = buffer_sequence(period, (128,) + tuple(codes), 3e-9)
@@ -302,11 +307,12 @@ def buffers(run, point, codes, detector=False):
         difference = waves["avg_x"] - waves["avg_xn"]
         outputs = []
         for (start, code), length in zip(sequence, (hold[0][1], hold[1][1])):
-            mean, ripple = detector_output(t, difference, start, start + length, period)
+            mean, ripple, constant = detector_output(t, difference, start, start + length, period)
             inside = (t > start + length - 3 * period) & (t <= start + length)
             error = measure.iq_error_deg(t[inside], waves["clk_i"][inside], waves["clk_q"][inside], run.vdd / 2)
             outputs.append((mean, ripple, (error.rising_deg + error.falling_deg) / 2))
-        result |= detector_figures(*outputs) | {"qpd_offset_mv": outputs[0][0] * 1e3}
+        # The step from the first code to the second settles on the detector's slowest pole alone.
+        result |= detector_figures(*outputs) | {"qpd_offset_mv": outputs[0][0] * 1e3, "qpd_tau_ns": constant * 1e9}
     return result
 
 
@@ -493,13 +499,15 @@ def filter_of(run):
 # MODEL
 
 def core_figures(run, table, point, pumped, delays, trim, detector):
-    """The corner's figures for the model and the plant, every one measured in this run."""
+    """The corner's figures for the model and the plant, every one measured in this run but the detector's fast
+    pole, which is the first RC section's design value."""
     resistance, c1, c2 = filter_of(run)
     scale = run.scale("rscale") * run.scale("cscale")
     return CoreFigures(bands=table, icp=pumped["icp"], resistance=resistance, c1=c1, c2=c2,
                        divider_delay=delays["divider_delay"], pfd_delay=delays["pfd_delay"], vpreset=run.vdd / 2,
                        vhigh=run.vdd - 0.05, pump_mismatch=-pumped["mismatch_pct"] / 100,
-                       qpd_gain=detector["qpd_gain_mv_per_deg"] * 1e-3, qpd_tau=(2.0e-9 * scale, 1.8e-9 * scale),
+                       qpd_gain=detector["qpd_gain_mv_per_deg"] * 1e-3,
+                       qpd_tau=(max(detector["qpd_tau_ns"] * 1e-9, 0.1e-9), 0.9e-9 * scale),
                        trim_step=trim["slope"], iq_skew=trim["skew"],
                        source=f"schematic, block bench at {run.corner}", extra={"vring": point["vring"]})
 
@@ -646,32 +654,40 @@ def snapshot_lines(state, index, bias):
     return lines
 
 
+def free_response(loop, cycles):
+    """Edge error of the closed sampled loop from each state alone, one column a state, with no reference change."""
+    system = model.sampled_states(loop)
+    closed = np.asarray(system.A) - np.asarray(system.B) @ np.asarray(system.C)
+    rows, power = [], np.eye(len(closed))
+    for _ in range(cycles):
+        rows.append(-(np.asarray(system.C) @ power).ravel())
+        power = closed @ power
+    return np.array(rows)
+
+
 def step_comparison(ref, fb, begin, step_at, period, loop):
     """The transistor loop's edge errors against the model's, for a reference phase step at step_at.
 
-    The errors are taken from the first reference edge after begin. The start leaves a residual on the loop's
-    slowest closed-loop mode, so that mode's amplitude is fitted on the last three cycles before the step and
-    carried through it, and the static offset is what the model leaves unexplained over the last 16 cycles.
-    Returns the largest difference after the step as a share of the step.
+    The errors are taken from the first reference edge after begin. The loop is still moving from its start to
+    its static offset when the step comes, so the model's state at that first edge is fitted on the cycles before
+    the step and carried through it, and the static offset is what the model leaves unexplained over the last
+    16 cycles. Returns the largest difference after the step as a share of the step.
     """
-    errors = measure.edge_error(ref, fb, period)[int(np.searchsorted(ref, begin)):]
-    lead = int(np.searchsorted(ref[int(np.searchsorted(ref, begin)):], step_at))
+    first = int(np.searchsorted(ref, begin))
+    errors = measure.edge_error(ref, fb, period)[first:]
+    lead = int(np.searchsorted(ref[first:], step_at))
     if lead < 4 or len(errors) - lead < MEASURED_CYCLES + 10 or np.any(np.isnan(errors)):
         raise MeasureError("the loop slipped a cycle, or ran too short before or after the phase step")
     predicted = np.concatenate([np.zeros(lead), model.phase_step_response(loop, PHASE_STEP, len(errors) - lead)])
-    pole = model.slowest_mode(loop)["pole"]
-    if abs(pole.imag) > 1e-9:
-        raise MeasureError("the loop's slowest mode is not a real pole")
-    mode = pole.real ** np.arange(len(errors))
-    before = slice(lead - 3, lead)
-    offset, amplitude = float(np.mean(errors[-MEASURED_CYCLES:])), 0.0
-    for _ in range(4):
-        amplitude = float((errors[before] - offset) @ mode[before] / (mode[before] @ mode[before]))
-        offset = float(np.mean((errors - predicted - amplitude * mode)[-MEASURED_CYCLES:]))
-    difference = (errors - offset - amplitude * mode - predicted)[lead:]
+    free = free_response(loop, len(errors))
+    offset, start = float(np.mean(errors[-MEASURED_CYCLES:])), np.zeros(len(errors))
+    for _ in range(6):
+        state, *_ = np.linalg.lstsq(free[:lead], errors[:lead] - offset, rcond=None)
+        start = free @ state
+        offset = float(np.mean((errors - predicted - start)[-MEASURED_CYCLES:]))
+    difference = (errors - offset - start - predicted)[lead:]
     return {"model_error_pct": 100 * float(np.max(np.abs(difference))) / PHASE_STEP, "static_offset_ps": offset * 1e12,
-            "lead_residual_ps": amplitude * mode[lead] * 1e12, "expected": offset + amplitude * mode + predicted,
-            "begin": int(np.searchsorted(ref, begin))}
+            "lead_residual_ps": start[lead] * 1e12, "expected": offset + start + predicted, "begin": first}
 
 
 def bias_lines(bias):
@@ -787,7 +803,7 @@ def blocks(run, plot=None):
                     f"iq_skew_deg_{tag}": result["skew"], f"trim_pull_ppm_{tag}": points[ratio]["pull_ppm"]}
     figures["trim_step_deg"] = max(result["step"] for result in trims.values())
     figures["trim_range_deg"] = min(result["reach"] for result in trims.values())
-    figures |= {name: fast[name] for name in ("qpd_gain_mv_per_deg", "qpd_ripple_deg", "qpd_offset_mv")}
+    figures |= {name: fast[name] for name in ("qpd_gain_mv_per_deg", "qpd_ripple_deg", "qpd_offset_mv", "qpd_tau_ns")}
     figures["duty_i_pct_3p750"] = fast["duty_i_pct"]
 
     figures["tail_rejection_db"] = tail_rejection(run, points[12])

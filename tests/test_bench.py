@@ -3,7 +3,7 @@ import pytest
 
 from quadrant import model
 from quadrant.bench import (band_figures, bias_voltages, buffer_sequence, code_sources, cycle_tone, detector_figures,
-                            detector_output, divider_start, following_delay, harmonics, one_period, operating_point, plateau_frequencies,
+                            detector_output, divider_start, free_response, following_delay, harmonics, one_period, operating_point, plateau_frequencies,
                             pull_ppm, pump_figures, slope_at, start_time, step_comparison, synthesis, trim_figures)
 from quadrant.measure import MeasureError
 
@@ -113,9 +113,14 @@ def detector_hold(final, start, slow=4e-9, fast=0.9e-9, stop=12e-9):
 
 def test_detector_output_extrapolates_the_settling():
     period, time, difference = detector_hold(0.025, 0.002)
-    mean, ripple = detector_output(time, difference, 0.0, 12e-9, period)
+    mean, ripple, constant = detector_output(time, difference, 0.0, 12e-9, period)
     assert ripple == pytest.approx(0.0003, rel=0.1)
     assert mean == pytest.approx(0.025, abs=0.0002)
+    assert constant == pytest.approx(4e-9, rel=0.05)
+    period, time, difference = detector_hold(0.025, 0.002, slow=9e-9, stop=16e-9)
+    mean, _, constant = detector_output(time, difference, 0.0, 16e-9, period)
+    assert mean == pytest.approx(0.025, abs=0.0003)
+    assert constant == pytest.approx(9e-9, rel=0.05)
     period, time, difference = detector_hold(-0.010, 0.012)
     assert detector_output(time, difference, 0.0, 12e-9, period)[0] == pytest.approx(-0.010, abs=0.0002)
     with pytest.raises(MeasureError):
@@ -124,7 +129,7 @@ def test_detector_output_extrapolates_the_settling():
 
 def test_detector_output_that_does_not_settle_fails():
     period, time, difference = detector_hold(0.025, 0.002)
-    ramp = difference + 2e6 * time
+    ramp = difference + 4e6 * time
     with pytest.raises(MeasureError):
         detector_output(time, ramp, 0.0, 12e-9, period)
 
@@ -183,19 +188,19 @@ def test_harmonics_of_a_garbled_period_fail():
 def test_code_sources_drive_each_bit_and_its_complement():
     lines = code_sources([(0.0, 128), (1e-9, 129), (2e-9, 0)], 0.7)
     source = {line.split()[0]: line for line in lines}
-    assert source["vtq7"] == "vtq7 tq7 0 pwl(0 0.7 2.000000e-09 0.7 2.010000e-09 0)"
-    assert source["vti7"] == "vti7 ti7 0 pwl(0 0 2.000000e-09 0 2.010000e-09 0.7)"
-    assert source["vtq0"] == "vtq0 tq0 0 pwl(0 0 1.000000e-09 0 1.010000e-09 0.7 2.000000e-09 0.7 2.010000e-09 0)"
+    assert source["vtq7"] == "vtq7 tq7 0 pwl(0 0.7 2.014000e-09 0.7 2.044000e-09 0)"
+    assert source["vti7"] == "vti7 ti7 0 pwl(0 0 2.015000e-09 0 2.045000e-09 0.7)"
+    assert source["vtq0"] == "vtq0 tq0 0 pwl(0 0 1.000000e-09 0 1.030000e-09 0.7 2.000000e-09 0.7 2.030000e-09 0)"
     assert len(lines) == 16
 
 
 def test_buffer_sequence_holds_then_steps():
     sequence, stop = buffer_sequence(250e-12, (0, 1, 255), 0.0, ((128, 14e-9), (144, 12e-9)))
-    assert sequence == [(0.0, 128), (14e-9, 144), (26e-9, 0), (pytest.approx(26.75e-9), 1), (pytest.approx(27.5e-9), 255)]
-    assert stop == pytest.approx(28.25e-9)
+    assert sequence == [(0.0, 128), (14e-9, 144), (26e-9, 0), (pytest.approx(27.5e-9), 1), (pytest.approx(29e-9), 255)]
+    assert stop == pytest.approx(30.5e-9)
     sequence, stop = buffer_sequence(250e-12, (128, 0, 255), 3e-9)
-    assert sequence == [(0.0, 128), (3e-9, 0), (pytest.approx(3.75e-9), 255)]
-    assert stop == pytest.approx(4.5e-9)
+    assert sequence == [(0.0, 128), (3e-9, 0), (pytest.approx(4.5e-9), 255)]
+    assert stop == pytest.approx(6e-9)
 
 
 def test_cycle_tone_ignores_the_ring_ripple():
@@ -249,7 +254,7 @@ def test_step_comparison_known_answers():
     assert step_comparison(ref, fb, begin, step_at, 1 / LOOP.fref, LOOP)["model_error_pct"] > 150
 
 
-def test_step_comparison_carries_the_start_residual_on_the_slowest_mode():
+def test_step_comparison_carries_the_start_residual():
     for residual in (8e-12, -8e-12):
         ref, fb, begin, step_at = stepped_edges(LOOP, residual=residual)
         result = step_comparison(ref, fb, begin, step_at, 1 / LOOP.fref, LOOP)
@@ -330,3 +335,10 @@ def test_divider_start_not_yet_regular_or_without_its_copy_fails():
     falls = np.array([0.978, 2.041, 5.246]) * 1e-9
     with pytest.raises(MeasureError):
         divider_start(rises, falls, falls[:2] + 13e-12, 3.2e-9)
+
+
+def test_free_response_of_the_closed_loop_decays_from_each_state():
+    free = free_response(LOOP, 200)
+    assert free.shape == (200, 3)
+    assert np.all(np.abs(free[-1]) < 0.02 * np.max(np.abs(free), axis=0))
+    assert free[0] == pytest.approx([0, 0, -1])

@@ -1,31 +1,45 @@
 # Simulation run time
 
-Every figure here is CPU time of ngspice 45 on one thread, measured on this project's 8-core machine while other runs shared it, so a figure can be 10 to 20 % above what an idle machine gives.
+Every figure here is CPU time of ngspice 45 on one thread (and of Icarus with cocotb for the logic), as the benches print it in their `cpu_*_s` figures. A figure from a CI run was taken with every core busy, which costs up to half again over a run alone.
+
+Every limit inside a bench is a count: plateaus, holds and run lengths in simulated time, cycles in the logic bench. signoff's own `minutes` on each bench is the only time guard.
 
 ## Simulator rate
 
-| Deck | Devices | Maximum step | Simulated time per CPU minute |
+| Deck | Devices | Maximum step | Simulated time per CPU minute (tt, development run) |
 |---|---|---|---|
-| Ring alone, ideal current into vring (`vco_tuning`) | 80 | 4 ps | about 190 ns |
-| Oscillator with tail, buffers, pump and div2 (`osc_tuning`) | 315 | 4 ps | about 21 ns |
-| Whole transistor loop (`loop`) | 469 | 5 ps | about 34 ns |
-
-The loop deck is faster per device than the oscillator deck because most of its time is spent in lock, where the dividers and the PFD switch once a reference cycle and the step control takes longer steps between ring edges. The rates set the benches' lengths: tuning plateaus of 5 ns, trim runs of 6 ns and a loop run of 520 ns.
+| Tail, ring and restoring stages (`ring_tuning`, `ring_point`, `ring_startup`) | 153 | 4 ps | about 90 ns |
+| Tail, ring and the I and Q buffers (`osc_trim`) | 289 | 4 ps | about 60 ns |
+| I and Q buffers with the detector, driven by seven harmonics of the recorded ring nodes (`buffers`) | 211 | 4 ps | about 85 ns |
+| Whole transistor loop (`loop`) | 469 | 5 ps | about 31 ns |
 
 ## Bench CPU time at tt
 
-| Bench | Measured | Budget |
-|---|---|---|
-| `blocks` | 11.0 min (CI run, every core busy), 9.1 min (development run, machine half loaded) | 6 min |
-| `loop` | 22.5 min (CI run, every core busy), 19.2 min (development run, machine half loaded) | 15 min |
+| Bench | Before (CI run of the first loop) | Development run alone | CI run | Budget |
+|---|---|---|---|---|
+| `blocks` | 11.0 min | 2.2 min | see below | 5 min |
+| `loop` | 22.5 min | 8.6 min | see below | 14 min |
+| `logic` | none | 0.2 min | see below | 3 min |
 
-`blocks` is above its budget because it carries runs that were budgeted elsewhere (the pump current at both ratios, the loop path delays, the tail noise), and the oscillator deck holds every block that loads the ring. `loop` measures the eight bands again before it closes the loop, because benches share no results.
+`blocks` was cut by taking each figure from the smallest deck that loads its block with the next stage. The tuning table comes from the tail and ring with their restoring stages, the band stepped mid-run (three runs of 14.7 ns against eight runs of 15 ns of the whole oscillator). The trim steps and the detector come from the I and Q buffers driven by the ring's own waveform, recorded in the one run that also gives the ring pull (one run at each frequency, six ring periods a code, against 25 runs of the oscillator). The pump current comes from operating points.
 
-The transistor loop passes its 15-minute budget. It stays inside the 30 minutes a corner that the specification allows for one closed-loop run in transistors, so the whole loop is still simulated in transistors at every corner and no run is shortened below settling. If a later block pushes it past 30 minutes, the loop bench will split into the two runs that the specification allows:
+`loop` no longer measures the eight-band table. It finds its band from one run at mid-window, and its control voltage from two plateaus of that band. It starts from a snapshot of the running oscillator and dividers with the filter, tail and pump at their operating points, so a lead-in of six reference cycles is enough before the 50 ps step. The run then lasts 170 ns, the settling of the slowest closed-loop pole at ss, plus the 16 measured cycles, about 243 ns of simulated time.
 
-- a settling run with the oscillator and dividers behavioural, fitted at that corner to the tuning table and the path delays that `blocks` measures, and every other block in transistors,
-- ten reference cycles on transistors alone, started in lock from the settled run's band, vctrl and phase, which must show the right divider count and a pump correction of the right sign.
+Breakdown of the tt development runs, CPU seconds:
+
+| blocks | s | loop | s |
+|---|---|---|---|
+| `ring_tuning`, three runs | 29 | `ring_tuning`, one run | 9 |
+| `osc_trim` | 16 | `ring_point` | 4 |
+| `buffers`, two runs | 32 | `pump` | 0.2 |
+| `tail_rejection` | 34 | `loop`, two short start runs and the closed loop | 503 |
+| `ring_startup`, two runs | 6 | | |
+| `path_delay`, `pump`, `tail_noise` | 10 | | |
+| logic lock time (cocotb, two start cases) | 5 | | |
+| total | 132 | total | 517 |
+
+The whole transistor loop stays well inside the 30 minutes a corner that the specification allows for one closed-loop run, so the two-run form (a behavioural settling run and ten cycles on transistors) is not used.
 
 ## Whole CI run
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 46 minutes on 8 cores: about 1 minute for the Python environment, the netlists and the tests, 33 minutes for the specification rows (12 bench runs side by side) and 10 minutes for the planted fault (the block bench at three corners). This is inside the 120 minutes that CI allows, and above the 30 minutes that the project aims at.
+To be filled from the CI run on a clean clone.
