@@ -64,7 +64,9 @@ clqb clk_qb 0 25f
 + v(xq.xpfd.dn_qb)={vdd} v(xq.xpfd.dn_n)={vdd} v(xq.dn)=0 v(xq.dnb)={vdd} v(xq.xpfd.rstb)={vdd}
 .include state.spice
 
-.options method=trap
+* A 1 TOhm shunt on every node gives the dividers' dynamic nodes a DC path: without it the ff run
+* stopped on "timestep too small" at fb, 120 ns in.
+.options method=trap rshunt=1e12
 .tran {tprint} {tstop} 0 5p uic
 .control
 run
