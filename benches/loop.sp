@@ -6,7 +6,7 @@
 .include $ROOT/spice/oscillator.spice
 .include $ROOT/spice/quadrant.spice
 
-.param fref=312.5e6 band=0 vstart=0.35 tswitch=0 tref0=3n tstep=35n phasestep=50p tstop=260n
+.param fref=312.5e6 band=0 vstart=0.35 copy=0 tref0=3n tstep=35n phasestep=50p tstop=260n
 .param tprint=5p snapshot=0
 .csparam snapshot={snapshot}
 .param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
@@ -17,11 +17,16 @@ ibias vdd ibias 10u
 
 * REFERENCE
 * The reference is a pulse source through 1 kOhm and two inverters, with its phase stepped at tstep.
-* Until tswitch the source copies fb, so the dividers' irregular first edges from power-up meet a
-* reference edge and pump nothing; its first own edge then lands on the next feedback edge.
+* With copy set the source copies fb instead, so the dividers' irregular first edges from power-up
+* meet a reference edge and pump nothing. A copying source is left out of the loop run itself,
+* where its dependence on fb stopped the ff run on its time step.
 vrefa refa 0 pulse(0 {vdd} {tref0} 20p 20p {0.5/fref-20p} {1/fref})
 vrefb refb 0 pulse(0 {vdd} {tref0+phasestep} 20p 20p {0.5/fref-20p} {1/fref})
-bref refsrc 0 v = time < {tswitch} ? v(fb) : (time < {tstep} ? v(refa) : v(refb))
+.if (copy == 1)
+bref refsrc 0 v = v(fb)
+.else
+bref refsrc 0 v = time < {tstep} ? v(refa) : v(refb)
+.endif
 rref refsrc refin 1k
 Nrp1 refmid refin vdd vdd pmos_rvt nfin=4
 Nrn1 refmid refin 0 0 nmos_rvt nfin=3
@@ -64,9 +69,7 @@ clqb clk_qb 0 25f
 + v(xq.xpfd.dn_qb)={vdd} v(xq.xpfd.dn_n)={vdd} v(xq.dn)=0 v(xq.dnb)={vdd} v(xq.xpfd.rstb)={vdd}
 .include state.spice
 
-* A 1 TOhm shunt on every node gives the dividers' dynamic nodes a DC path: without it the ff run
-* stopped on "timestep too small" at fb, 120 ns in.
-.options method=trap rshunt=1e12
+.options method=trap
 .tran {tprint} {tstop} 0 5p uic
 .control
 run

@@ -577,7 +577,7 @@ def first_edges(run, point, bias, length=8e-9):
     """
     cold = bias_lines(bias) + [".ic v(xq.xosc.ph0)=0 v(xq.xosc.ph4)=0.3"]
     (run.folder / "state.spice").write_text("\n".join(cold) + "\n")
-    params = {"band": point["band"], "vstart": point["vstart"], "tswitch": 1, "tref0": 1, "tstep": 1, "tstop": length,
+    params = {"band": point["band"], "vstart": point["vstart"], "copy": 1, "tref0": 1, "tstep": 1, "tstop": length,
               "tprint": SNAPSHOT_STEP, "snapshot": 1}
     (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, "start")
     level, hysteresis = run.vdd / 2, 0.1 * run.vdd
@@ -595,7 +595,7 @@ def first_edges(run, point, bias, length=8e-9):
     # second run finds the edge anew, with its reference test edge well after it.
     expected = start["next"] - times[index]
     test = expected + 0.5 / FREF
-    params = {"band": point["band"], "vstart": point["vstart"], "tswitch": 0, "tref0": test, "tstep": 1,
+    params = {"band": point["band"], "vstart": point["vstart"], "copy": 0, "tref0": test, "tstep": 1,
               "tstop": test + 0.2e-9}
     (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, "first")
     feedback = measure.edges(t, waves["fb"], level, "rise", hysteresis)
@@ -704,7 +704,7 @@ def loop(run, ratio=12, plot=None):
     start = feedback - chain
     step_at = start + (LEAD_CYCLES - 0.5) * period
     stop = start + LEAD_CYCLES * period + SETTLE + (MEASURED_CYCLES + 0.5) * period
-    params = {"band": point["band"], "vstart": point["vstart"], "tswitch": 0, "tref0": start, "tstep": step_at,
+    params = {"band": point["band"], "vstart": point["vstart"], "copy": 0, "tref0": start, "tstep": step_at,
               "phasestep": PHASE_STEP, "tstop": stop}
     (t, waves), log = run.deck("loop", params, LOOP_VECTORS)
     if t[-1] < 0.999 * stop:

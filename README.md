@@ -1,6 +1,6 @@
 # crux-quadrant
 
-crux-quadrant is a quadrature clock generator for the fabric of a network-switch chip. It is an integer-N charge-pump PLL that makes 3.125 GHz (N = 10) or 3.75 GHz (N = 12) from a 312.5 MHz reference, and takes I and Q straight from a four-stage pseudo-differential ring, so no divide-by-two stands between the oscillator and the link receivers. It is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V ±5 %, from −40 to 125 °C. Leaf cells are xschem schematics, the levels above them are SPICE, and the benches are plain ngspice decks driven by one Python script.
+crux-quadrant is a quadrature clock generator for the fabric of a network-switch chip. It is an integer-N charge-pump PLL that makes 3.125 GHz (N = 10) or 3.75 GHz (N = 12) from a 312.5 MHz reference, and takes I and Q straight from a four-stage pseudo-differential ring, so no divide-by-two stands between the oscillator and the link receivers. It is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V ±5 %, from −40 to 125 °C. Leaf cells are xschem schematics, the levels above them are SPICE, and the benches are plain ngspice decks driven by one Python script. The control logic is SystemVerilog, and a sampled z-domain model of the loop in Python, fed by the block benches at each corner, gives the loop figures and closes the logic's loops in a cocotb bench.
 
 ```
  ref_clk ─► PFD ─up/dn─► CP ─► LPF ─vctrl─► V2I + tail ─vring─► RING (4 stages, band[2:0]) ── ph0..ph7
@@ -9,7 +9,7 @@ crux-quadrant is a quadrature clock generator for the fabric of a network-switch
    │         └─ DIV56 ◄─ DIV2 ◄─ OUTBUF(ph1) ◄─────────────────────────┤ ph2/ph6 ─► OUTBUF (trim = code) ─► clk_q, clk_qb
    │               ▲ ratio                                             └─ ph3, ph5, ph7 ─► restoring stages as dummy loads
    │                            clk_i, clk_ib, clk_q, clk_qb ─► QPD (XOR/XNOR, two RC sections) ─► COMP (input swap)
-   └─ control logic (not built yet) ─► band, trim, ratio, preset, swap, kick
+   └─ quadrant_ctrl (sequencer, band search, lock detector, quadrature integrator, registers) ─► band, trim, ratio, preset, swap, kick
 ```
 
 ## Results

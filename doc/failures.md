@@ -77,7 +77,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Divider edges at power-up.** From power-up the dividers gave feedback edges at 0.41, 1.50 and 3.63 ns at tt before the regular 3.2 ns period began, and the PFD pumped vctrl down on each. A run that aligned the reference with the first edge ended with 70 ps of lock error after 255 ns. The loop bench now starts in two short runs: one whose reference copies fb, so the irregular edges pump nothing, which gives a snapshot of every node in a regular feedback period, and one from that snapshot, which gives the next feedback edge.
 - **The copied reference pumped too.** The reference chain delays the copy by about 13 ps, so each copied edge left a down pulse, and four of them pulled vctrl 6 mV below the filter's other node. The snapshot restores the filter, the tail and the pump to their operating points, so the copy's charge does not reach the loop run.
 - **PFD latched by the snapshot.** A snapshot 0.3 ns after a feedback edge caught fb high, while the PFD was started idle for fb low, so the PFD took the first instants as a feedback edge and held dn. The snapshot is taken in the low half of a regular feedback period.
-- **Loop run stopped at ff.** The closed loop at ff (wire loads as drawn) stopped on "timestep too small" at node fb, 120 ns in, on a divider clock edge, and did so again when rerun alone. The run with the gear method stopped earlier, at 33 ns. A 1 TΩ shunt from every node to ground (`rshunt`), which gives the dividers' dynamic nodes a DC path and draws under 1 pA, let the same run go through.
+- **Loop run stopped at ff.** The closed loop at ff (wire loads as drawn) stopped on "timestep too small" at node fb, 120 ns in, on a divider clock edge, and did so again when rerun alone. The gear method stopped earlier, at 33 ns, and a 1 TΩ shunt on every node moved the stop to 50 ns in the next CI run. The cause was the bench's reference source, a B-source whose expression still held v(fb) for the copying start run, though the loop run never took that branch. The copying source is now a separate B-source chosen with `.if`, so the loop run does not depend on fb, and the same ff run completes without the shunt.
 - **Start residual in the model comparison.** The reference is placed on the feedback edge, but the loop's static offset is about 6.5 ps at tt, so the loop is still moving towards it when the step comes (about 5 ps left after ten cycles at tt). Compared as it was, this read as 14 % of disagreement. The model's state at the first reference edge is now fitted on the cycles before the step and carried through it, which gives 6.8 % at tt on the same run with ten cycles before the step, and 7.5 % with six.
 - **Buffer run stopped at ss.** With every trim bit moving at the same instant in 10 ps, the buffer run at ss stopped on "timestep too small" at a code step (27.2 ns, wire loads as drawn), while the run with the wire loads doubled went through. With 30 ps edges it completed, but the simulator still took steps of about 1e-23 s at the ends of the edges, and the output held repeated times, which the waveform reader rejects. The edges of the sixteen sources all fell at one time, and ngspice handles such coincident breakpoints badly. The bits now move 2 ps apart, and the ss run has no repeated time (smallest step 11 fs).
 - **Trim bit lines follow the node through a resistive driver.** Each trim load ties its devices' channels to the bit line, so the bit line carries the load's charge at the clock frequency. Driven through 1 kOhm, about a register's output or less, the bit lines move with the node, the larger bits switch less than their weight, and the carry from code 127 to 128 grew from 0.226° to 0.505° at ss (buffer bench at 3.75 GHz, the codes held 6 ns each). The benches still drive the trim bits from stiff sources, as they drive every static control. The bit lines need decoupling or a local driver before the logic drives them, and the part stands in the pending list.
