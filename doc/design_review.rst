@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A trim load on the ring nodes pulled the ring by 0.39 % a step. The search's first trial moved it 12.4 %, past the control window, so the loop lost lock.
      - blocks
      - The trim load sits in each output buffer after the restoring stage, and the I buffer takes the complement code. Every ring phase sees one identical restoring-stage input.
-     - ``blocks`` prints ``trim_pull_ppm``, the ring frequency change between trim codes 0 and 255, held by the project's row ``trim_pull``. Worst 103 ppm (ff) in the CI run.
+     - ``blocks`` prints ``trim_pull_ppm``, the ring frequency change between trim codes 0 and 255, held by the project's row ``trim_pull``. Worst 27 ppm (ss) in the CI run on commit 8a94483.
    * - R2
      - A band plan of wide binary units left 16.7 % overlap at ss, and a sign-only search with 32-cycle counts chose a band that needed −12.1 % of a −12 % window.
      - blocks
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A single 2 ns RC after the XOR left ±1.5° to ±2.8° of ripple, sampled at a fixed phase because twice the output frequency is an exact multiple of the reference.
      - blocks
      - Two RC sections of about 1.5 ns each.
-     - ``blocks`` prints ``qpd_ripple_deg``, held by the project's row ``qpd_ripple``. Worst 0.027° (tt) in the CI run.
+     - ``blocks`` prints ``qpd_ripple_deg``, held by the project's row ``qpd_ripple``. Worst 0.026° (ff) in the CI run on commit 8a94483.
    * - R5
      - I at 50.5 % and Q at 49.5 % duty leave Q's rising edge 1.8° late and its falling edge 1.8° early after a perfect XOR trim.
      - blocks
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With a fixed charge-pump current, the loop gain spread across the control window moved the bandwidth to 18.4 to 24.1 MHz.
      - blocks
      - The charge-pump current is a scaled copy of the running tail current, so the loop gain does not follow the control voltage. The tail targets 34 dB of supply rejection.
-     - ``tail_rejection`` rows from ``blocks``, worst 25.9 dB (ff) in the CI run. The first-cut model gives the bandwidth from the measured pump current and oscillator gain, 19.3 MHz at tt.
+     - ``tail_rejection`` rows from ``blocks``, worst 27.3 dB (ss, wire loads doubled) in the CI run on commit 8a94483. The sampled model gives the bandwidth from the pump current and oscillator gain measured at tt, 19.3 MHz.
    * - R9
      - About 150 ps of divider and PFD delay on the noisy rail adds 2 to 2.8 ps peak-to-peak in band.
      - margin
@@ -61,12 +61,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A naive trim search over 16 seeds costs about 160 CPU-minutes a corner.
      - blocks
      - Mismatch seeds use the detector's response at two codes and one verifying run. The simulator's rate is measured first and the bench lengths are set from it.
-     - The run-time note records each bench's CPU time from the CI run. See F1 and P1.
+     - The run-time note records each bench's CPU time from the CI run on commit 8a94483. See F1 and P1.
    * - R11
      - A binary search ends up to one step from the target, so the quantisation is one step, not half.
      - margin
      - An 8-bit trim of about 0.2° a step, with one full step in the I/Q budget.
-     - ``trim_step`` rows from ``blocks``. Worst 0.23° (ss) in the CI run, about 0.2° at tt.
+     - ``trim_step`` rows from ``blocks``. Worst 0.24° (ss) in the CI run on commit 8a94483, 0.16 to 0.17° at tt.
    * - S1
      - Locked at 3.75 GHz, a band that tops out at 3.70 GHz leaves the feedback 1.33 % slow. Each 64-cycle window differs by 0 or 1, so loss of lock never fires and ``locked`` stays high while the loop slips a cycle every 75.
      - logic
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The whole CI took about 234 CPU-minutes alone and 390 beside other runs, and the bench driver's 30-minute wall-clock limit stopped four of the six loop runs, so the lock and power rows gave no value.
      - blocks
      - Every limit inside a bench is a count. ``blocks`` takes each figure from the smallest deck that loads its block with the next stage: the tuning table from the tail and ring with their restoring stages, the band stepped mid-run; the ring pull from one run with the I and Q buffers; the trim steps and the detector from the buffers driven by the recorded ring waveform; the pump current from operating points. ``loop`` measures only its own operating point and starts from a snapshot of the running oscillator and dividers with the filter, tail and pump at their operating points.
-     - The run-time note gives each bench's CPU time from the CI run on a clean clone.
+     - The run-time note gives each bench's CPU time from the CI run on a clean clone of commit 8a94483 (blocks 2.8, loop 8.3 CPU-minutes at tt, 77.9 for the whole run).
    * - F2
      - The tail's current noise alone gives 4.86, 5.57 and 4.72 ps rms at tt, ss and ff (model estimate from ``.noise``).
      - jitter
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The lock error is mostly a static phase offset (8.4, 14.2 and 4.6 ps at tt, ss and ff).
      - margin
      - Not built yet: the split of the offset into pump charge and path asymmetry, and the switch-charge cancellation.
-     - ``loop`` prints ``static_offset_ps`` beside the lock error at every corner.
+     - ``loop`` prints ``static_offset_ps`` beside the lock error at every corner: 6.1, 6.0 and 4.2 ps at tt, ss and ff, against lock errors of 8.1, 8.9 and 4.7 ps, in the CI run on commit 8a94483. The earlier 14.2 ps at ss held settling left over from the loop's start, which the new start removes.
    * - F4
      - The leaf schematics place devices on a grid joined by labels, with no wire.
      - review

@@ -149,12 +149,6 @@ def harmonics(time, value, period, count=HARMONICS):
     return terms
 
 
-def synthesis(terms, period, time):
-    """The waveform that a list of harmonics gives, for checking a drive against its recording."""
-    return sum(amplitude * np.sin(2 * np.pi * harmonic * np.asarray(time) / period + np.radians(phase)) if harmonic else
-               amplitude + 0 * np.asarray(time) for harmonic, amplitude, phase in terms)
-
-
 def code_sources(sequence, vdd, edge=30e-12):
     """One PWL source a trim bit, Q bits on tq0..7 and their complements on ti0..7, for (start, code) steps.
     The bits move in 30 ps, 2 ps apart from bit to bit (1 ps between Q and I), because coincident edges of
@@ -477,12 +471,6 @@ def following_delay(causes, effects, window, before=False):
     return float(np.mean(delays))
 
 
-def slope_at(row, vcontrol):
-    """Local oscillator gain (Hz/V) of one band at a control voltage, from its three points."""
-    segment = 0 if vcontrol <= WINDOW[1] else 1
-    return (row[segment + 1] - row[segment]) / (WINDOW[segment + 1] - WINDOW[segment])
-
-
 def tail_jitter(run, loop, vcontrol, vring):
     """Jitter from the tail current's noise alone, referred to the control voltage by .noise and shaped by the loop."""
     run.deck_log("tail_noise", {"vcontrol": vcontrol, "vringbias": vring})
@@ -706,7 +694,7 @@ def loop(run, ratio=12, plot=None):
     stop = start + LEAD_CYCLES * period + SETTLE + (MEASURED_CYCLES + 0.5) * period
     params = {"band": point["band"], "vstart": point["vstart"], "copy": 0, "tref0": start, "tstep": step_at,
               "phasestep": PHASE_STEP, "tstop": stop}
-    (t, waves), log = run.deck("loop", params, LOOP_VECTORS)
+    (t, waves), _ = run.deck("loop", params, LOOP_VECTORS)
     if t[-1] < 0.999 * stop:
         raise SimulationError(f"the loop run ended at {t[-1] * 1e9:.1f} ns of {stop * 1e9:.0f} ns")
     ref = measure.edges(t, waves["ref"], run.vdd / 2, "rise")

@@ -3,8 +3,9 @@ import pytest
 
 from quadrant import model
 from quadrant.bench import (band_figures, bias_voltages, buffer_sequence, code_sources, cycle_tone, detector_figures,
-                            detector_output, divider_start, free_response, following_delay, harmonics, one_period, operating_point, plateau_frequencies,
-                            pull_ppm, pump_figures, slope_at, start_time, step_comparison, synthesis, trim_figures)
+                            detector_output, divider_start, following_delay, free_response, harmonics, one_period,
+                            operating_point, plateau_frequencies, pull_ppm, pump_figures, start_time, step_comparison,
+                            trim_figures)
 from quadrant.measure import MeasureError
 
 GHZ = 1e9
@@ -170,7 +171,9 @@ def test_harmonics_rebuild_the_recorded_period():
     assert terms[1][1] == pytest.approx(0.2, rel=0.01)
     assert terms[3][1] == pytest.approx(0.03, rel=0.05)
     grid = np.linspace(0, measured, 50)
-    assert np.max(np.abs(synthesis(terms, measured, grid) - np.interp(grid, *drive["ph0"]))) < 2e-3
+    rebuilt = sum(amplitude * np.sin(2 * np.pi * harmonic * grid / measured + np.radians(phase)) if harmonic else amplitude
+                  for harmonic, amplitude, phase in terms)
+    assert np.max(np.abs(rebuilt - np.interp(grid, *drive["ph0"]))) < 2e-3
     quadrature = harmonics(*drive["ph2"], measured)
     assert (quadrature[1][2] - terms[1][2]) % 360 == pytest.approx(270, abs=1)
 
@@ -309,12 +312,6 @@ def test_following_delay_both_ways():
     assert following_delay(causes, causes[2::12] + 43e-12, 150e-12, before=True) == pytest.approx(43e-12)
     with pytest.raises(MeasureError):
         following_delay(causes, causes + 200e-12, 150e-12)
-
-
-def test_slope_at_picks_its_segment():
-    row = [3.4e9, 3.7e9, 4.1e9]
-    assert slope_at(row, 0.25) == pytest.approx(0.3e9 / 0.15)
-    assert slope_at(row, 0.45) == pytest.approx(0.4e9 / 0.15)
 
 
 def test_divider_start_after_irregular_power_up():

@@ -14,28 +14,32 @@ crux-quadrant is a quadrature clock generator for the fabric of a network-switch
 
 ## Results
 
-The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C) or from the first-cut loop model fed by those benches. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named. They were made by `.ci/run` on a clean clone of the commit that added them, on 2026-12-22, and read from `build/signoff/quadrant/spec/table.md`.
+The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C), from the sampled loop model fed by the block benches of the same corner, or from the logic's bench. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named, as drawn and with the wire loads doubled. They were made by `.ci/run` on a clean clone of commit 8a94483 on 2026-12-22, and read from `build/signoff/quadrant/spec/table.md`.
 
-| Figure | Limit | Result | Source | Bench |
-|---|---|---|---|---|
-| Lowest band at the bottom of the control window | at most 3.125 GHz | 2.90 GHz (ff) | schematic | blocks |
-| Highest band at the top of the control window | at least 3.75 GHz | 4.03 GHz (ss) | schematic | blocks |
-| Band overlap with the next code's band | at least 20 % | 40.2 % (ss) | schematic | blocks |
-| Tail supply rejection at 20 MHz | at least 23 dB | 25.9 dB (ff) | schematic | blocks |
-| Largest Q trim step | at most 0.5° | 0.23° (ss) | schematic | blocks |
-| Trim reach, weaker direction | at least 8° | 15.1° (ff) | schematic | blocks |
-| Ring pull between trim codes 0 and 255 | at most 1000 ppm (own row) | 103 ppm (ff) | schematic | blocks |
-| Ring start-up without a kick | at most 10 ns (own row) | 1.24 ns (ff) | schematic | blocks |
-| Quadrature detector ripple | at most 0.1° (own row) | 0.027° (tt) | schematic | blocks |
-| Phase margin of the sampled loop, both ratios | at least 55° | 63.2° (ss) | model from this corner's block figures | blocks |
-| Closed-loop bandwidth at tt | 18 to 22 MHz | 19.3 MHz | model from the tt block figures | blocks |
-| Reference-to-feedback edge error, last 16 cycles | at most 20 ps | 8.4 ps (tt), 14.2 ps (ss), 4.6 ps (ff) | schematic, whole transistor loop | loop |
-| Power in lock at 3.75 GHz, tt | at most 14 mW | 1.44 mW | schematic, whole transistor loop | loop |
-| Tail current noise, jitter share at tt | none (part of the 5 ps jitter limit) | 4.86 ps rms | model estimate from `.noise` and the loop | blocks |
+| Figure | Limit | Result | Wire loads doubled | Source | Bench |
+|---|---|---|---|---|---|
+| Lowest band at the bottom of the control window | at most 3.125 GHz | 2.90 GHz (ff) | 2.89 GHz (ff) | schematic | blocks |
+| Highest band at the top of the control window | at least 3.75 GHz | 4.03 GHz (ss) | 3.99 GHz (ss) | schematic | blocks |
+| Band overlap with the next code's band | at least 20 % | 40.5 % (ss) | 42.5 % (ss) | schematic | blocks |
+| Tail supply rejection at 20 MHz | at least 23 dB | 27.5 dB (ss) | 27.3 dB (ss) | schematic | blocks |
+| Largest Q trim step | at most 0.5° | 0.24° (ss) | 0.23° (ss) | schematic | blocks |
+| Trim reach, weaker direction | at least 8° | 15.1° (ff) | 15.1° (ff) | schematic | blocks |
+| Ring pull between trim codes 0 and 255 | at most 1000 ppm (own row) | 27 ppm (ss) | 8 ppm (tt) | schematic | blocks |
+| Ring start-up without a kick | at most 10 ns (own row) | 1.09 ns (ff) | 1.17 ns (tt) | schematic | blocks |
+| Quadrature detector ripple | at most 0.1° (own row) | 0.026° (ff) | 0.026° (ff, printed, no row) | schematic | blocks |
+| Lock from reset, with band search and trim | at most 5 µs | 3.12 µs (tt) | 3.12 µs | RTL closed around the model at this corner's block figures | blocks |
+| Phase margin of the sampled loop, both ratios | at least 55° | 62.9° (ss) | 62.9° (ss) | model from this corner's block figures | blocks |
+| Closed-loop bandwidth at tt | 18 to 22 MHz | 19.3 MHz | none | model from the tt block figures | blocks |
+| Reference-to-feedback edge error, last 16 cycles | at most 20 ps | 8.1 ps (tt), 8.9 ps (ss), 4.7 ps (ff) | 9.6 ps (ss) | schematic, whole transistor loop | loop |
+| Model against transistors on a 50 ps reference step | at most 20 % of the step | 13.0 % (ss), 7.5 % (tt), 3.6 % (ff) | 13.7 % (ss) | model and schematic | loop |
+| Power in lock at 3.75 GHz, tt | at most 14 mW | 1.44 mW | 1.46 mW | schematic, whole transistor loop | loop |
+| Failed cases of the logic bench (16 cases) | none | 0 | none | RTL in Icarus around the model, nominal figures | logic |
+| Outputs unknown after reset | none | 0 | none | RTL in Icarus | logic |
+| Tail current noise, jitter share | none (part of the 5 ps jitter limit) | 4.86 ps rms (tt), 5.61 ps rms (ss) | 5.48 ps rms (ss) | model estimate from `.noise` and the loop | blocks |
 
-Every twin row with the wire loads doubled is met too. The worst of them are a lock error of 15.5 ps and a tail rejection of 27.1 dB, both at ss.
+The static phase offset that the loop settles to is 6.1, 6.0 and 4.2 ps at tt, ss and ff (loop bench, `static_offset_ps`).
 
-Rows of the specification that are not met yet, and the parts not built yet, stand in `signoff/pending`, which CI prints. The control logic, the mismatch bench, the model's lock time, jitter and supply-jitter figures, the model's agreement with the transistors and the flow are among them.
+Rows of the specification that are not met yet, and the parts not built yet, stand in `signoff/pending`, which CI prints. The jitter and supply-jitter figures of the model, the mismatch bench, the flow and the datasheet are among them.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -43,16 +47,16 @@ Rows of the specification that are not met yet, and the parts not built yet, sta
 
 ## Set-up and use
 
-The project needs these tools on the machine: ngspice 45 with OSDI, xschem, GNU make, Python 3.11 with `venv`, the ASAP7 models under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command that judges every row of the specification. Only a run of `signoff run signoff/quadrant.toml` whose last line is `SIGNOFF PASS` is signed off. While rows stand on the pending list, the last line is `SIGNOFF OPEN`.
+The project needs these tools on the machine: ngspice 45 with OSDI, xschem, GNU make, Python 3.11 with `venv`, Icarus Verilog, Verilator and Yosys with `read_slang`, the ASAP7 models under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command that judges every row of the specification. The Python environment (numpy, scipy, matplotlib, python-control, cocotb and pytest) is made from `requirements.txt`. Only a run of `signoff run signoff/quadrant.toml` whose last line is `SIGNOFF PASS` is signed off. While rows stand on the pending list, the last line is `SIGNOFF OPEN`.
 
 On a fresh machine, two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make lock` | makes the Python environment and the netlists, measures the oscillator's bands at tt, closes the transistor loop at N = 12 from the band and vctrl that give 3.75 GHz, and draws `doc/plots/lock_tt.png` (about 20 CPU minutes) |
-| `make test` | makes the Python environment and the netlists, and runs the tests |
+| `make lock` | makes the Python environment and the netlists, finds the band and vctrl that give 3.75 GHz at tt, closes the transistor loop at N = 12 with a 50 ps reference step, compares it with the model, and draws `doc/plots/lock_tt.png` (about 9 CPU minutes) |
+| `make test` | makes the Python environment and the netlists, and runs the tests, among them the RTL's lint and synthesis checks |
 
-Other targets: `make blocks CORNER=ss` (the block measurements and the model's loop figures at one corner, with the tuning plot), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make signoff` (the whole sign-off run, about 50 minutes on 8 cores). `.ci/run` is what CI runs on every landing.
+Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop figures and the lock time at one corner, with the tuning plot), `make logic` (the logic's cocotb bench), `make rtl-check` (Verilator lint, Yosys synthesis with no latches, Icarus compile), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make signoff` (the whole sign-off run, about 17 minutes on 8 cores). `.ci/run` is what CI runs on every landing.
 
 ## Repository
 
@@ -61,7 +65,9 @@ Other targets: `make blocks CORNER=ss` (the block measurements and the model's l
 | `xschem/` | leaf cells, one schematic each, with the project's FinFET symbols and xschemrc |
 | `spice/` | levels above the leaves: ring, filter, oscillator with its loads, the analog core `quadrant` |
 | `benches/` | ngspice decks, among them `loop_behavioural.sp`, the loop with behavioural PFD, pump, oscillator and divider that came before the transistor loop |
-| `quadrant/` | Python: run helpers, measurements, bench driver, device tables and design map |
-| `tests/` | pytest, with inputs in `tests/cases/` |
+| `rtl/` | the control logic `quadrant_ctrl`, one SystemVerilog module a file |
+| `quadrant/` | Python: run helpers, measurements, bench driver, the sampled loop model and the plant that the logic runs against, the logic bench's runner, device tables and design map |
+| `tb/` | the cocotb bench of the logic |
+| `tests/` | pytest, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the design review, failures and plots |
+| `doc/` | design notes (the control logic, the model, the design map), the design review, failures, run time and plots |
