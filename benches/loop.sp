@@ -73,7 +73,7 @@ clqb clk_qb 0 25f
 .tran {tprint} {tstop} 0 5p uic
 .control
 run
-wrdata loop.txt v(ref) v(fb) v(xq.vctrl) i(vsupply) v(xq.divclk) v(xq.up) v(xq.dn)
+wrdata loop.txt v(ref) v(fb) v(xq.vctrl) i(vsupply) v(xq.divclk) v(xq.up) v(xq.dn) v(xq.xosc.xv2i.pgate0)
 if snapshot > 0
   linearize
   set wr_vecnames

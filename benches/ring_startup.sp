@@ -19,7 +19,8 @@ ccontrol vctrl 0 200f
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
 vband2 band2 0 {b2*vdd}
-vpreset preset 0 0
+* The sequencer holds preset high from reset until the loop closes, so the I0 gate filter is bypassed in both starts.
+vpreset preset 0 pwl(0 {latched*vdd} {ramp} {vdd})
 vkick kick 0 0
 
 * TAIL AND RING
@@ -50,6 +51,7 @@ cws7 s7 0 {cwire}
 .ic v(ph0)={latched*0.2} v(ph4)={latched*0.2} v(ph1)={latched*0.2} v(ph5)={latched*0.2}
 + v(ph2)={latched*0.2} v(ph6)={latched*0.2} v(ph3)={latched*0.2} v(ph7)={latched*0.2}
 + v(vring)={latched*0.35} v(vctrl)={vcontrol}
++ v(xv2i.pgate0)={latched*pgate0} v(xv2i.pgate0d)={latched*pgate0} v(vdd)={latched*vdd}
 
 .options method=trap
 .tran 4p {tstop} uic

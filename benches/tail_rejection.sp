@@ -17,7 +17,9 @@ ccontrol vctrl 0 200f
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
 vband2 band2 0 {b2*vdd}
-vpreset preset 0 0
+* Preset is held for the first 2 ns, as the sequencer holds it while the bias settles. Its filter bypass
+* settles the I0 gate, which the simulator's start under uic moves by about 10 mV.
+vpreset preset 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)
 vkick kick 0 0
 
 * TAIL, AMMETER AND RING
@@ -48,11 +50,16 @@ cws6 s6 0 {cwire}
 cws7 s7 0 {cwire}
 
 .ic v(ph0)=0 v(ph4)=0.3 v(vctrl)={vcontrol}
+* The I0 gate settles through its filter in microseconds, so it starts near its operating point. The start
+* under uic moves it by several millivolts, which a 1 ns run (tkick) measures and gate0 allows for.
+.ic v(vdd)={vdd} v(xv2i.pgate0)={gate0}
 
 .options method=trap
-.tran 4p {settle + 1/fripple} uic
+.param tkick=0
+.tran 4p {tkick > 0 ? tkick : settle + 1/fripple} uic
 .control
 run
+meas tran gate_start avg v(xv2i.pgate0) from=0.5n to=1n
 wrdata tail_rejection.txt i(vmeter) v(vdd) v(ph0) v(ph4)
 .endc
 .end

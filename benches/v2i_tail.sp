@@ -9,7 +9,9 @@ Vdd vdd 0 dc {vdd} ac 1 sin({vdd} 1m 20meg 300n 0)
 * TUNING AND REJECTION INTO THE STAND-IN RING
 Vctrl vc 0 0.35
 Ibias_a vdd ibias_a 10u
-Vpreset_a preset_a 0 0
+* Preset is pulsed early in the transient so the I0 gate's filter bypass settles it from the start under uic.
+* It reads 0 V in the sweeps and the .ac, where the filter must be in.
+Vpreset_a preset_a 0 pwl(0 0 1n 0 1.1n {vdd} 100n {vdd} 100.1n 0)
 Xa vc ibias_a preset_a 0 vring_a copy_a vdd 0 v2i
 Vring_a vring_a load_a 0
 Rload_a load_a 0 {ring_load}

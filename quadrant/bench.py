@@ -17,7 +17,7 @@ TRIM_CODES = (0, 1, 127, 128, 129, 254, 255)
 # Every carry of the binary trim, where a step is largest, measured at the higher frequency where a step is most degrees.
 CARRY_CODES = (2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64)
 DETECTOR_CODES = (128, 144)
-TUNING_FIRST, TUNING_DWELL = 3.5e-9, 1.4e-9
+TUNING_FIRST, TUNING_DWELL = 4.5e-9, 1.4e-9
 PULL_WINDOWS = ((3.3e-9, 5.0e-9), (5.3e-9, 7.0e-9), (7.3e-9, 9.0e-9))
 PULL_OFFSET = 7e-9
 HARMONICS = 7
@@ -28,20 +28,45 @@ LEAD_CYCLES = 6
 SETTLE = 170e-9
 MEASURED_CYCLES = 16
 PHASES = ("ph0", "ph2", "ph4", "ph6")
-LOOP_VECTORS = ["ref", "fb", "vctrl", "isupply", "divclk", "up", "dn"]
+LOOP_VECTORS = ["ref", "fb", "vctrl", "isupply", "divclk", "up", "dn", "pgate0"]
+I0_GATE = "xq.xosc.xv2i.pgate0"
 SNAPSHOT_STEP = 0.1e-9
+# Oscillator decks whose start under uic moves the I0 gate. The devices start with their zero-bias charge, and
+# the gate's filter holds the move for microseconds, so a 1 ns run measures it and the deck's run allows for it.
+GATED_DECKS = ("ring_tuning", "ring_point", "osc_trim", "tail_rejection")
 
 
 class Run:
     """One bench run at one corner: a folder, the corner's supply, and the CPU time spent."""
 
     def __init__(self, folder, vdd, corner):
-        self.folder, self.vdd, self.corner, self.seconds = Path(folder), vdd, corner, {}
+        self.folder, self.vdd, self.corner, self.seconds, self.fixed = Path(folder), vdd, corner, {}, {}
 
     def deck_log(self, name, params):
+        if name not in GATED_DECKS:
+            return self.simulate(name, params)
+        # The gate's start follows its initial value by about half, so the initial value comes by secant steps.
+        target = start = self.fixed["pgate0"]
+        previous = None
+        for _ in range(4):
+            error = deck_value(self.simulate(name, params | {"gate0": start, "tkick": 1e-9}), "gate_start") - target
+            if abs(error) < 0.1e-3:
+                break
+            slope = 1.0 if previous is None else (error - previous[1]) / (start - previous[0])
+            if not 0.1 < slope < 2:
+                raise MeasureError(f"{name}: the I0 gate's start does not follow its initial value (slope {slope:.3g})")
+            previous = (start, error)
+            start -= error / slope
+        log = self.simulate(name, params | {"gate0": start})
+        error = deck_value(log, "gate_start") - target
+        if abs(error) > 0.5e-3:
+            raise MeasureError(f"{name}: the I0 gate starts {error * 1e3:.2f} mV from its operating point")
+        return log
+
+    def simulate(self, name, params):
         start = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            return spice.run(BENCHES / f"{name}.sp", self.folder, params)
+            return spice.run(BENCHES / f"{name}.sp", self.folder, self.fixed | params)
         finally:
             end = resource.getrusage(resource.RUSAGE_CHILDREN)
             self.seconds[name] = self.seconds.get(name, 0) + end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
@@ -53,8 +78,23 @@ class Run:
             output = output.rename(self.folder / f"{name}_{tag}.txt")
         return measure.read_wrdata(output, vectors), log
 
+    def settle_bias(self):
+        """The operating point of the tail's filtered I0 gate. The gate settles through its filter in
+        microseconds, too slow to wait out in a bench, so every oscillator deck starts it there."""
+        values = node_values(self.deck_log("bias", {}))
+        if "pgate0" not in values:
+            raise MeasureError("the bias bench printed no I0 gate voltage")
+        self.fixed["pgate0"] = values["pgate0"]
+
     def scale(self, name):
         return float(os.environ.get(f"SIGNOFF_{name.upper()}") or spice.CORNERS[self.corner][name])
+
+
+def deck_value(log, name):
+    values = spice.values(log)
+    if name not in values:
+        raise MeasureError(f"the deck printed no {name}")
+    return values[name]
 
 
 # OSCILLATOR
@@ -538,7 +578,7 @@ def loop_point(run, ratio):
                              ["ph0", "ph4", "vring"])
     middles = plateau_frequencies(t, waves["ph0"] - waves["ph4"], TUNING_FIRST, TUNING_DWELL)
     band = int(np.argmin([abs(value - target) for value in middles]))
-    first, switch, stop = WINDOW[1], 4e-9, 6.5e-9
+    first, switch, stop = WINDOW[1], 4.5e-9, 7e-9
     second = float(np.clip(first + (target - middles[band]) / 2.2e9, WINDOW[0], WINDOW[2]))
     if abs(second - first) < 0.01:
         second = first + 0.02
@@ -563,11 +603,17 @@ def first_edges(run, point, bias, length=8e-9):
     that snapshot, with the reference held, gives the next feedback edge and the delay of the reference chain.
     Returns the time of that edge in the second run's time, and the chain delay.
     """
-    cold = bias_lines(bias) + [".ic v(xq.xosc.ph0)=0 v(xq.xosc.ph4)=0.3"]
-    (run.folder / "state.spice").write_text("\n".join(cold) + "\n")
     params = {"band": point["band"], "vstart": point["vstart"], "copy": 1, "tref0": 1, "tstep": 1, "tstop": length,
               "tprint": SNAPSHOT_STEP, "snapshot": 1}
-    (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, "start")
+
+    # The I0 gate's move at the start is measured in a 1 ns run first, so that the start run's ring runs at its
+    # settled current, and again in the start run for the runs from the snapshot.
+    settled = bias[I0_GATE]
+    for tag, stop in (("kick", 1e-9), ("start", length)):
+        cold = bias_lines(bias, run.vdd) + [".ic v(xq.xosc.ph0)=0 v(xq.xosc.ph4)=0.3"]
+        (run.folder / "state.spice").write_text("\n".join(cold) + "\n")
+        (t, waves), _ = run.deck("loop", params | {"tstop": stop, "snapshot": int(tag == "start")}, LOOP_VECTORS, tag)
+        bias[I0_GATE] -= i0_gate_kick(t, waves["pgate0"], settled)
     level, hysteresis = run.vdd / 2, 0.1 * run.vdd
     start = divider_start(measure.edges(t, waves["fb"], level, "rise", hysteresis),
                           measure.edges(t, waves["fb"], level, "fall", hysteresis),
@@ -576,7 +622,7 @@ def first_edges(run, point, bias, length=8e-9):
     index = int(np.searchsorted(times, start["quiet"]))
     if index >= len(times) or times[index] > start["next"] - 0.3e-9:
         raise MeasureError("no snapshot time falls in the low half of the regular feedback period")
-    warm = bias_lines(bias) + snapshot_lines(state, index, bias)
+    warm = bias_lines(bias, run.vdd) + snapshot_lines(state, index, bias)
     (run.folder / "state.spice").write_text("\n".join(warm) + "\n")
 
     # A snapshot restarts the ring and the dividers within a cycle or two of where they were, so the
@@ -592,6 +638,16 @@ def first_edges(run, point, bias, length=8e-9):
     if len(feedback) != 1 or abs(feedback[0] - expected) > 0.4 / FREF or not len(reference):
         raise MeasureError("the run from the snapshot does not give one feedback edge near the expected time")
     return float(feedback[0]), float(reference[0] - test)
+
+
+def i0_gate_kick(time, gate, settled, start=0.5e-9):
+    """How far the start of a run under uic moves the filtered I0 gate from its initial value (V). The devices
+    start with their zero-bias charge, and the gate's filter holds the move for microseconds, so later runs
+    start the gate that much lower."""
+    after = np.asarray(gate)[np.asarray(time) > start]
+    if len(after) < 10 or not np.all(np.isfinite(after)):
+        raise MeasureError("the run holds too few I0 gate samples")
+    return float(np.mean(after)) - settled
 
 
 def divider_start(rises, falls, reference_falls, period):
@@ -678,15 +734,18 @@ def step_comparison(ref, fb, begin, step_at, period, loop):
             "lead_residual_ps": start[lead] * 1e12, "expected": offset + start + predicted, "begin": first}
 
 
-def bias_lines(bias):
-    return ["* settled bias of the tail and the pump, from the pump bench's operating point"] + [
+def bias_lines(bias, vdd):
+    """The supply node is set too, so the I0 gate filter's capacitor to vdd starts with its settled voltage."""
+    return ["* settled bias of the tail and the pump, from the pump bench's operating point", f".ic v(vdd)={vdd:.6g}"] + [
         f".ic v({name})={value:.9g}" for name, value in sorted(bias.items())]
 
 
 def loop(run, ratio=12, plot=None):
+    run.settle_bias()
     point = loop_point(run, ratio)
     pumped = pump(run, point["vstart"], point["vring"])
-    feedback, chain = first_edges(run, point, pumped["bias"])
+    settled = pumped["bias"][I0_GATE]
+    feedback, chain = first_edges(run, point, dict(pumped["bias"]))
 
     period = 1 / FREF
     start = feedback - chain
@@ -700,6 +759,9 @@ def loop(run, ratio=12, plot=None):
     ref = measure.edges(t, waves["ref"], run.vdd / 2, "rise")
     fb = measure.edges(t, waves["fb"], run.vdd / 2, "rise", hysteresis=0.1 * run.vdd)
     error = measure.lock_error(ref, fb, period, last=MEASURED_CYCLES)
+    gate_error = i0_gate_kick(t, waves["pgate0"], settled, ref[-MEASURED_CYCLES - 1])
+    if abs(gate_error) > 1e-3:
+        raise MeasureError(f"the I0 gate sits {gate_error * 1e3:.2f} mV from its operating point in the measured cycles")
     delays = loop_delays(t, waves, ref, fb, stop - (MEASURED_CYCLES + 0.5) * period, run.vdd)
 
     resistance, c1, c2 = filter_of(run)
@@ -711,6 +773,7 @@ def loop(run, ratio=12, plot=None):
     power = measure.average_power(t, waves["isupply"], run.vdd, ref[-MEASURED_CYCLES - 1], ref[-1])
     return {"lock_error_ps": error * 1e12, "power_mw": power * 1e3, "model_error_pct": comparison["model_error_pct"],
             "static_offset_ps": comparison["static_offset_ps"], "lead_residual_ps": comparison["lead_residual_ps"],
+            "i0_gate_error_mv": gate_error * 1e3,
             "loop_band": point["band"], "loop_vstart": point["vstart"], "loop_kvco_ghz_per_v": point["kvco"] / 1e9,
             "loop_icp_ua": pumped["icp"] * 1e6, "reference_start_ns": start * 1e9,
             "divider_delay_ps": delays["divider_delay"] * 1e12, "pfd_delay_ps": delays["pfd_delay"] * 1e12,
@@ -775,6 +838,7 @@ def tuning_figures(table):
 
 
 def blocks(run, plot=None):
+    run.settle_bias()
     table = tuning(run)
     if plot:
         plot_tuning(plot, table, run.corner)

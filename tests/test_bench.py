@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from quadrant import model
+from quadrant import bench, model
 from quadrant.bench import (band_figures, bias_voltages, buffer_sequence, code_sources, cycle_tone, detector_figures,
                             detector_output, divider_start, following_delay, free_response, harmonics, one_period,
                             operating_point, plateau_frequencies, pull_ppm, pump_figures, start_time, step_comparison,
@@ -339,3 +339,25 @@ def test_free_response_of_the_closed_loop_decays_from_each_state():
     assert free.shape == (200, 3)
     assert np.all(np.abs(free[-1]) < 0.02 * np.max(np.abs(free), axis=0))
     assert free[0] == pytest.approx([0, 0, -1])
+
+
+def test_i0_gate_kick_after_the_start():
+    time = np.linspace(0, 2e-9, 201)
+    gate = np.where(time < 0.1e-9, 0.4620, 0.4725)
+    assert bench.i0_gate_kick(time, gate, 0.4620) == pytest.approx(0.0105, abs=1e-6)
+    assert bench.i0_gate_kick(time, 0.9 - gate, 0.4620) == pytest.approx(-0.0345, abs=1e-6)
+
+
+def test_i0_gate_kick_without_samples_fails():
+    time = np.linspace(0, 0.4e-9, 50)
+    with pytest.raises(MeasureError):
+        bench.i0_gate_kick(time, np.full_like(time, 0.46), 0.46)
+    time = np.linspace(0, 2e-9, 50)
+    with pytest.raises(MeasureError):
+        bench.i0_gate_kick(time, np.full_like(time, np.nan), 0.46)
+
+
+def test_bias_lines_set_the_supply_first():
+    lines = bench.bias_lines({"xq.xosc.xv2i.pgate0": 0.4612, "ibias": 0.34}, 0.665)
+    assert lines[1] == ".ic v(vdd)=0.665"
+    assert ".ic v(xq.xosc.xv2i.pgate0)=0.4612" in lines and ".ic v(ibias)=0.34" in lines
