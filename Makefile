@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist tables map blocks lock logic cells test signoff clean
+.PHONY: all venv netlist tables map blocks lock logic cells crossings crossings-report test signoff clean
 
 all: netlist
 
@@ -45,6 +45,22 @@ logic: venv
 CELL_BENCHES := vco_tuning vco_startup v2i_tail pfd_cp dividers outbuf_trim qpd_comp
 cells: venv netlist
 	@for bench in $(CELL_BENCHES); do echo "== $$bench"; $(PYTHON) -m quadrant.spice benches/$$bench.sp --corner $(CORNER) || exit 1; done
+
+# Each block's shortest deck once at every crossing corner, outside CI; make -j2 runs two at once
+CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+CROSSING_BLOCKS := qpd_comp outbuf pump dividers ring tail startup
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BLOCKS:%=build/crossings/$(corner)/%.json))
+
+crossings: venv netlist
+	rm -rf build/crossings
+	$(MAKE) crossings-report
+
+crossings-report: $(CROSSING_RUNS)
+	$(PYTHON) -m quadrant.crossings report --corners $(CROSSING_CORNERS)
+
+build/crossings/%.json:
+	@mkdir -p $(@D)
+	$(PYTHON) -m quadrant.crossings run $(*D) $(*F)
 
 test: venv netlist
 	$(PYTHON) -m pytest -q

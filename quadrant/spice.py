@@ -13,6 +13,16 @@ CORNERS = {
     "ff": {"process": "ff", "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.8, "cwire": 1.5e-16},
 }
 
+# CROSSINGS
+# Run once outside CI, never by signoff: each pairs one end of a range with the other end of another.
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 0.665, "temp": -40, "rscale": 1.2, "cscale": 1.2, "cwire": 1.5e-16},
+    "ff_hot_low": {"process": "ff", "vdd": 0.665, "temp": 125, "rscale": 0.8, "cscale": 0.8, "cwire": 1.5e-16},
+    "ss_fast_passives": {"process": "ss", "vdd": 0.665, "temp": 125, "rscale": 0.8, "cscale": 0.8, "cwire": 1.5e-16},
+    "ff_slow_passives": {"process": "ff", "vdd": 0.735, "temp": -40, "rscale": 1.2, "cscale": 1.2, "cwire": 1.5e-16},
+}
+CORNERS |= CROSSINGS
+
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
                    r"no such command|Unable to open input file|Too (few|many) parameters for subcircuit|unknown subckt", re.M)
 
@@ -87,7 +97,7 @@ def run(deck, folder, params=None, minutes=30):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERROR.search(log):
         found = ERROR.search(log)
-        raise SimulationError(f"{name}: ngspice failed ({found[0] if found else f'exit {done.returncode}'}); see {folder / name}.log")
+        raise SimulationError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {folder / name}.log")
     return log
 
 
