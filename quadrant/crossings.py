@@ -130,12 +130,14 @@ def run_deck(run, deck):
 
 
 def run_ring(run):
+    run.settle_bias()
     return bench.band_figures(bench.tuning(run))
 
 
 def run_startup(run):
     # Band 0 with vctrl at the preset's mid-supply is where the sequencer checks the ring for activity.
     point = {"band": 0, "vcontrol": run.vdd / 2}
+    run.settle_bias()
     ramp, latched = (bench.startup(run, point, state) * 1e9 for state in (0, 1))
     later = math.nan if math.isnan(ramp) or math.isnan(latched) else max(ramp, latched)
     return {"startup_ramp_ns": ramp, "startup_latched_ns": latched, "startup_ns": later}
