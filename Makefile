@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist tables map blocks lock logic cells test signoff clean
+.PHONY: all venv netlist tables map blocks lock logic cells test signoff clean supply-plot rejection
 
 all: netlist
 
@@ -40,6 +40,21 @@ lock: venv netlist
 
 logic: venv
 	$(PYTHON) -m quadrant.logic
+
+# SUPPLY-INDUCED JITTER
+# The plot shows tt and the corner where the model gives the most supply-induced jitter.
+SUPPLY_WORST ?= ss
+SUPPLY_RUNS := build/bench/blocks
+
+$(SUPPLY_RUNS)/%/supply_jitter.json: venv netlist
+	$(PYTHON) -m quadrant.bench blocks --corner $* --folder $(SUPPLY_RUNS)/$*
+
+supply-plot: $(SUPPLY_RUNS)/tt/supply_jitter.json $(SUPPLY_RUNS)/$(SUPPLY_WORST)/supply_jitter.json
+	$(PYTHON) -m quadrant.supply plot $(SUPPLY_RUNS)/tt $(SUPPLY_RUNS)/$(SUPPLY_WORST) --output doc/plots/supply_jitter.png
+
+# Tail rejection from .ac against transients of the running ring at CORNER
+rejection: $(SUPPLY_RUNS)/$(CORNER)/supply_jitter.json
+	$(PYTHON) -m quadrant.supply rejection --corner $(CORNER) --core $(SUPPLY_RUNS)/$(CORNER)/core.json --folder build/bench/rejection/$(CORNER)
 
 # One run of each block's own testbench at CORNER
 CELL_BENCHES := vco_tuning vco_startup v2i_tail pfd_cp dividers outbuf_trim qpd_comp

@@ -3,7 +3,7 @@
 .include cells.spice
 .include $ROOT/spice/ring.spice
 
-.param band=0 vcontrol=0.35 ripple=5m fripple=20meg settle=3n
+.param band=0 vcontrol=0.35 ripple=5m fripple=20meg settle=3n periods=1
 .param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
 
 * SUPPLY WITH RIPPLE
@@ -50,7 +50,7 @@ cws7 s7 0 {cwire}
 .ic v(ph0)=0 v(ph4)=0.3 v(vctrl)={vcontrol}
 
 .options method=trap
-.tran 4p {settle + 1/fripple} uic
+.tran 4p {settle + periods/fripple} uic
 .control
 run
 wrdata tail_rejection.txt i(vmeter) v(vdd) v(ph0) v(ph4)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, spice
+from . import measure, model, spice, supply
 from .measure import MeasureError
 from .params import FREF, TARGETS, WINDOW, CoreFigures
 from .spice import SimulationError
@@ -322,11 +322,11 @@ def trim_figures(phases, frequency_pull=None):
     return {"step": max(steps), "reach": reach, "skew": phases[128], "slope": slope}
 
 
-def cycle_tone(time, value, rises, frequency, start):
+def cycle_tone(time, value, rises, frequency, start, periods=1.0):
     """Amplitude and mean of one sine tone in a signal that also carries the ring's ripple. The signal is
-    averaged over each ring period first, and the tone is fitted over exactly one of its periods from start."""
+    averaged over each ring period first, and the tone is fitted over the given periods of it from start."""
     time, value = measure._check(time, value)
-    stop = start + 1 / frequency
+    stop = start + periods / frequency
     rises = np.asarray(rises)
     rises = rises[(rises >= start) & (rises <= stop)]
     if len(rises) < 20 or rises[0] - start > 0.02 / frequency or stop - rises[-1] > 0.02 / frequency:
@@ -344,17 +344,18 @@ def cycle_tone(time, value, rises, frequency, start):
     return float(np.hypot(sine, cosine)), float(mean)
 
 
-def tail_rejection(run, point):
-    """20 log10 of (dVDD/VDD) / (dI/I) for the tail current into the running ring, 5 mV at 20 MHz."""
+def tail_rejection(run, point, ripple=RIPPLE, periods=1.0):
+    """20 log10 of (dVDD/VDD) / (dI/I) for the tail current into the running ring, 5 mV at 20 MHz unless told."""
     settle = 3e-9
     (t, waves), _ = run.deck("tail_rejection", {"band": point["band"], "vcontrol": point["vcontrol"], "settle": settle,
-                                                "fripple": RIPPLE}, ["itail", "vdd", "ph0", "ph4"])
+                                                "fripple": ripple, "periods": periods}, ["itail", "vdd", "ph0", "ph4"],
+                             None if ripple == RIPPLE else f"{ripple / 1e6:.0f}mhz")
     rises = measure.edges(t, waves["ph0"] - waves["ph4"], 0.0, "rise")
-    current, mean_current = cycle_tone(t, waves["itail"], rises, RIPPLE, settle)
-    supply, mean_supply = cycle_tone(t, waves["vdd"], rises, RIPPLE, settle)
+    current, mean_current = cycle_tone(t, waves["itail"], rises, ripple, settle, periods)
+    rail, mean_rail = cycle_tone(t, waves["vdd"], rises, ripple, settle, periods)
     if mean_current <= 0 or current <= 0:
         raise MeasureError("the tail current does not flow into the ring")
-    return 20 * np.log10((supply / mean_supply) / (current / mean_current))
+    return 20 * np.log10((rail / mean_rail) / (current / mean_current))
 
 
 def startup(run, point, latched):
@@ -810,6 +811,11 @@ def blocks(run, plot=None):
     figures["tail_jitter_ps"] = tail_jitter(run, model.loop_from_core(core, 12), points[12]["vcontrol"],
                                             points[12]["vring"]) * 1e12
     figures["lock_time_us"] = lock_time(run, core) * 1e6
+
+    # SUPPLY-INDUCED JITTER
+    rejection, curves = supply.figures(run, core, points)
+    figures |= rejection
+    supply.save_curve(run.folder / "supply_jitter.json", curves[rejection["supply_worst_ratio"]], run.corner)
     return figures
 
 

@@ -218,6 +218,18 @@ def test_cycle_tone_ignores_the_ring_ripple():
         cycle_tone(time, value, rises[rises < 30e-9], tone_frequency, start)
 
 
+def test_cycle_tone_over_half_a_period():
+    step, ring, tone_frequency, start = 1e-12, 3.75e9, 6e6, 3e-9
+    time = np.arange(0, start + 0.5 / tone_frequency + 0.1e-9, step)
+    value = 960e-6 + 0.3e-6 * np.sin(2 * np.pi * tone_frequency * (time - start) + 2.0) + 100e-6 * np.sin(2 * np.pi * 8 * ring * time)
+    rises = np.arange(0, time[-1], 1 / ring)
+    amplitude, mean = cycle_tone(time, value, rises, tone_frequency, start, periods=0.5)
+    assert amplitude == pytest.approx(0.3e-6, rel=0.02)
+    assert mean == pytest.approx(960e-6, rel=1e-4)
+    with pytest.raises(MeasureError):
+        cycle_tone(time, value, rises, tone_frequency, start, periods=1.0)
+
+
 def test_bias_voltages_renamed_into_the_core():
     values = {f"xv2ii.n{k}": 0.1 * k for k in range(15)} | {f"xcpi.m{k}": 0.2 for k in range(10)}
     values |= {"ibiasi": 0.4, "itaili": 0.3, "xcpi.n1#di": 0.7, "i(vpumpu)": 2e-5}
