@@ -22,46 +22,46 @@ C {lab_pin.sym} 460 0 0 0 {name=l14 lab=stage1}
 C {lab_pin.sym} 360 40 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 360 60 0 0 {name=l16 lab=vss}
 T {self-biased restoring stage, the only load on the ring node} 340 90 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1200 0 0 0 {name=N5 model=nmos_rvt nfin=13}
+C {sym/nfet.sym} 1200 0 0 0 {name=N5 model=nmos_lvt nfin=13}
 C {lab_pin.sym} 1220 -30 0 0 {name=l33 lab=stage2}
 C {lab_pin.sym} 1220 30 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l35 lab=stage1}
 C {lab_pin.sym} 1220 0 0 0 {name=l36 lab=vss}
-T {drive strength sets the trim step (about 0.17 deg at tt)} 1140 50 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1400 0 0 0 {name=N6 model=pmos_rvt nfin=13}
+T {drive strength sets the trim step (about 0.15 deg at tt), low Vt like every inverter here to cut the delay change with the supply} 1140 50 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1400 0 0 0 {name=N6 model=pmos_lvt nfin=13}
 C {lab_pin.sym} 1420 30 0 0 {name=l37 lab=stage2}
 C {lab_pin.sym} 1420 -30 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 1380 0 0 0 {name=l39 lab=stage1}
 C {lab_pin.sym} 1420 0 0 0 {name=l40 lab=vdd}
-C {sym/nfet.sym} 0 260 0 0 {name=N7 model=nmos_rvt nfin=16}
+C {sym/nfet.sym} 0 260 0 0 {name=N7 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 20 230 0 0 {name=l41 lab=stage3}
 C {lab_pin.sym} 20 290 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} -20 260 0 0 {name=l43 lab=stage2}
 C {lab_pin.sym} 20 260 0 0 {name=l44 lab=vss}
 T {a little stronger than N5/N6 because its input edge is slower, so both edges trim alike} -60 310 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 200 260 0 0 {name=N8 model=pmos_rvt nfin=16}
+C {sym/pfet.sym} 200 260 0 0 {name=N8 model=pmos_lvt nfin=16}
 C {lab_pin.sym} 220 290 0 0 {name=l45 lab=stage3}
 C {lab_pin.sym} 220 230 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 180 260 0 0 {name=l47 lab=stage2}
 C {lab_pin.sym} 220 260 0 0 {name=l48 lab=vdd}
-C {sym/nfet.sym} 400 260 0 0 {name=N9 model=nmos_rvt nfin=8}
+C {sym/nfet.sym} 400 260 0 0 {name=N9 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 420 230 0 0 {name=l49 lab=stage4}
 C {lab_pin.sym} 420 290 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 380 260 0 0 {name=l51 lab=stage3}
 C {lab_pin.sym} 420 260 0 0 {name=l52 lab=vss}
 T {fanout of four into the output stage} 340 310 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 600 260 0 0 {name=N10 model=pmos_rvt nfin=8}
+C {sym/pfet.sym} 600 260 0 0 {name=N10 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 620 290 0 0 {name=l53 lab=stage4}
 C {lab_pin.sym} 620 230 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 580 260 0 0 {name=l55 lab=stage3}
 C {lab_pin.sym} 620 260 0 0 {name=l56 lab=vdd}
-C {sym/nfet.sym} 800 260 0 0 {name=N11 model=nmos_rvt nfin=32}
+C {sym/nfet.sym} 800 260 0 0 {name=N11 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 820 230 0 0 {name=l57 lab=out}
 C {lab_pin.sym} 820 290 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 780 260 0 0 {name=l59 lab=stage4}
 C {lab_pin.sym} 820 260 0 0 {name=l60 lab=vss}
 T {drives 25 fF, PMOS one fin short to centre the duty over corners} 740 310 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1000 260 0 0 {name=N12 model=pmos_rvt nfin=31}
+C {sym/pfet.sym} 1000 260 0 0 {name=N12 model=pmos_lvt nfin=31}
 C {lab_pin.sym} 1020 290 0 0 {name=l61 lab=out}
 C {lab_pin.sym} 1020 230 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 980 260 0 0 {name=l63 lab=stage4}
