@@ -815,7 +815,8 @@ def blocks(run, plot=None):
     # SUPPLY-INDUCED JITTER
     rejection, curves = supply.figures(run, core, points)
     figures |= rejection
-    supply.save_curve(run.folder / "supply_jitter.json", curves[rejection["supply_worst_ratio"]], run.corner)
+    worse = rejection["supply_worst_ratio"]
+    supply.save_curve(run.folder / "supply_jitter.json", curves[worse], run.corner, worse)
     return figures
 
 

@@ -20,11 +20,12 @@ CHECK_TONES = (2e6, 6e6, 60e6)
 
 
 def tones(low=1e6, high=200e6, per_decade=10):
-    """Supply tones from low to high: every 10^(1/per_decade) step from low, and high itself."""
+    """Supply tones from low to high, every 10^(1/per_decade) step from low, ending on high itself."""
     count = int(np.floor(per_decade * np.log10(high / low) + 1e-9))
     grid = low * 10 ** (np.arange(count + 1) / per_decade)
-    if high / grid[-1] > 1.001:
-        grid = np.append(grid, high)
+    if high / grid[-1] > 1.02:
+        return np.append(grid, high)
+    grid[-1] = high
     return grid
 
 
@@ -334,16 +335,16 @@ def rejection_check(run, core):
 
 # CURVES AND PLOT
 
-def save_curve(path, jitter, corner):
+def save_curve(path, jitter, corner, ratio):
     parts = {name: list(values * 1e12) for name, values in jitter["parts"].items()}
-    Path(path).write_text(json.dumps({"corner": corner, "tone_hz": list(jitter["frequency"]),
+    Path(path).write_text(json.dumps({"corner": corner, "ratio": ratio, "tone_hz": list(jitter["frequency"]),
                                       "total_ps": list(jitter["total"] * 1e12), "parts_ps": parts}, indent=1) + "\n")
 
 
 def load_curve(path):
     try:
         data = json.loads(Path(path).read_text())
-        curve = {"corner": str(data["corner"]), "tone_hz": np.array(data["tone_hz"], dtype=float),
+        curve = {"corner": str(data["corner"]), "ratio": int(data["ratio"]), "tone_hz": np.array(data["tone_hz"], dtype=float),
                  "total_ps": np.array(data["total_ps"], dtype=float)}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise MeasureError(f"can't read a supply-jitter curve from {path}: {error}") from None
@@ -359,9 +360,10 @@ def plot(path, curves, runs):
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=90)
     for curve in curves:
-        axes.semilogx(curve["tone_hz"] / 1e6, curve["total_ps"], "o-", markersize=3, label=curve["corner"])
-    axes.axhline(10, color="grey", linewidth=0.6, linestyle="--")
-    axes.axhline(6, color="grey", linewidth=0.6, linestyle=":")
+        axes.semilogx(curve["tone_hz"] / 1e6, curve["total_ps"], "o-", markersize=3,
+                      label=f"{curve['corner']}, N = {curve['ratio']}")
+    axes.axhline(10, color="grey", linewidth=0.6, linestyle="--", label="limit")
+    axes.axhline(6, color="grey", linewidth=0.6, linestyle=":", label="stretch")
     axes.set_xlabel("supply tone (MHz), 5 mV")
     axes.set_ylabel("time error at the pins (ps p-p)")
     axes.set_title("Supply-induced jitter, model with schematic sensitivities", fontsize=9)

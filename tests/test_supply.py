@@ -23,6 +23,7 @@ def test_tones_cover_the_band_log_spaced():
     assert grid[0] == pytest.approx(1e6)
     assert grid[-1] == pytest.approx(200e6)
     assert np.allclose(np.diff(np.log10(grid[:-1])), 0.1)
+    assert len({supply.tone_name(tone) for tone in grid}) == len(grid)
     assert supply.tone_name(6.30957e6) == "6p31mhz"
 
 
@@ -229,11 +230,11 @@ def test_curve_round_trip_and_garbled(tmp_path):
     loop = measured_tt()
     grid = supply.tones()
     jitter = supply.supply_jitter(loop, grid, 80e6 * np.ones(len(grid)), 0.25e-9, 0.2e-9)
-    supply.save_curve(tmp_path / "curve.json", jitter, "tt")
+    supply.save_curve(tmp_path / "curve.json", jitter, "tt", 12)
     curve = supply.load_curve(tmp_path / "curve.json")
-    assert curve["corner"] == "tt"
+    assert curve["corner"] == "tt" and curve["ratio"] == 12
     assert curve["total_ps"] == pytest.approx(jitter["total"] * 1e12)
-    (tmp_path / "bad.json").write_text(json.dumps({"corner": "tt", "tone_hz": [1e6, 2e6], "total_ps": [1.0]}))
+    (tmp_path / "bad.json").write_text(json.dumps({"corner": "tt", "ratio": 12, "tone_hz": [1e6, 2e6], "total_ps": [1.0]}))
     with pytest.raises(MeasureError):
         supply.load_curve(tmp_path / "bad.json")
     with pytest.raises(MeasureError):
