@@ -16,7 +16,6 @@ REFERENCE_STEP = 7e-9
 FEEDBACK_STEP = 10e-9
 BUFFER_STEP = 6e-9
 RESETTLE = 0.3e-9           # after a supply step, before the first measured edge
-CHECK_TONES = (2e6, 6e6, 60e6)
 
 
 def tones(low=1e6, high=200e6, per_decade=10):

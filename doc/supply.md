@@ -26,6 +26,8 @@ The reference and feedback delays respond to the same rail within a path delay (
 pins p-p = 2·|Kvdd|·A/(2π·f0·fm)·Tring(fm) + 2·|S_ref − S_fb|·A·Tpath(fm) + 2·|S_buf|·A
 ```
 
+Tring and Tpath are the two shapes above, and the worst tone is the one where the sum is largest.
+
 ## Benches
 
 | Deck | What it holds | Result | CPU at tt (s) |
@@ -41,21 +43,25 @@ The four decks add about 15 CPU-seconds to `blocks` at tt (17 s with the machine
 
 ## Results
 
-Runs: `python -m quadrant.bench blocks --corner <corner> --folder build/run/final_<corner>` (and `--cwire 3e-16` in `build/run/e_ss_w2`), schematic sensitivities and the model. The ratio is the worse of the two at that corner.
+Runs: `python -m quadrant.bench blocks --corner <corner> --folder build/run/final_<corner>` (and `--cwire 3e-16` in `build/run/final_tt_w2`, `build/run/e_ss_w2` and `build/run/final_ff_w2`), schematic sensitivities and the model. The ratio is the worse of the two at that corner.
 
 | Corner | N | Jitter (ps p-p) | Worst tone (MHz) | Ring (ps) | Paths (ps) | Buffer (ps) | α | Kvdd at 1 MHz (MHz/V) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 12 | 5.55 | 6.3 | 3.08 | 1.53 | 0.94 | 0.60 | 85.0 |
 | ss | 12 | 8.24 | 5.0 | 4.97 | 1.89 | 1.37 | 0.55 | 112.9 |
 | ff | 10 | 4.19 | 7.9 | 2.50 | 1.04 | 0.64 | 0.65 | 66.9 |
+| tt, wire loads doubled | 12 | 5.66 | 6.3 | 3.09 | 1.57 | 0.99 | 0.60 | 85.1 |
 | ss, wire loads doubled | 12 | 8.80 | 5.0 | 5.14 | 2.22 | 1.44 | 0.54 | 114.5 |
+| ff, wire loads doubled | 10 | 4.40 | 7.9 | 2.49 | 1.22 | 0.69 | 0.65 | 66.7 |
 
 | Corner | Buffer (ps/mV) | Reference path (ps/mV) | Feedback path (ps/mV) | Divider buffer alone (ps/mV) | Net path (ps/mV) |
 |---|---|---|---|---|---|
 | tt | −0.094 | −0.064 | −0.204 | −0.064 | 0.139 |
 | ss | −0.137 | −0.100 | −0.274 | −0.083 | 0.174 |
 | ff | −0.064 | −0.035 | −0.128 | −0.042 | 0.093 |
+| tt, wire loads doubled | −0.099 | −0.079 | −0.223 | −0.068 | 0.143 |
 | ss, wire loads doubled | −0.144 | −0.118 | −0.322 | −0.086 | 0.204 |
+| ff, wire loads doubled | −0.069 | −0.041 | −0.150 | −0.044 | 0.109 |
 
 The figure below shows the model's estimate against tone frequency at tt and at ss, the worst corner. It was made by `python -m quadrant.supply plot build/run/final_tt build/run/final_ss --output doc/plots/supply_jitter.png`, and `make supply-plot` makes it again from blocks runs of its own.
 
@@ -93,6 +99,9 @@ The stronger drivers make the trim loads relatively lighter:
 | tt | 0.146 | 13.8 | 49.67 |
 | ss | 0.178 | 18.1 | 49.87 |
 | ff | 0.134 | 11.8 | 49.38 |
+| tt, wire loads doubled | 0.137 | 13.8 | 49.67 |
+| ss, wire loads doubled | 0.176 | 18.1 | 49.89 |
+| ff, wire loads doubled | 0.133 | 11.8 | 49.38 |
 
 The buffer's own testbench (`python -m quadrant.spice benches/outbuf_trim.sp --corner <corner>`, a sine of the ring's swing through 2 kΩ) gives:
 
