@@ -3,7 +3,7 @@
 .include cells.spice
 .include $ROOT/spice/ring.spice
 
-.param band=0 vcontrol=0.35 ripple=5m fripple=20meg settle=3n
+.param band=0 vcontrol=0.35 ripple=5m fripple=20meg settle=3n periods=1
 .param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
 
 * SUPPLY WITH RIPPLE
@@ -56,7 +56,7 @@ cws7 s7 0 {cwire}
 
 .options method=trap
 .param tkick=0
-.tran 4p {tkick > 0 ? tkick : settle + 1/fripple} uic
+.tran 4p {tkick > 0 ? tkick : settle + periods/fripple} uic
 .control
 run
 meas tran gate_start avg v(xv2i.pgate0) from=0.5n to=1n
