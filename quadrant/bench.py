@@ -821,23 +821,31 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--plot", help="PNG of the tuning curves (blocks) or of the lock transient (loop)")
     args = parser.parse_args(argv)
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.BUILD / "bench" / args.bench / args.corner)
-    changes = {"cwire": args.cwire} if args.cwire else {}
-    spice.prepare(folder, args.corner, header, netlist, **changes)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner]["vdd"])
-    run = Run(folder, vdd, args.corner)
+    run = Run(*prepared(args, args.bench), args.corner)
     try:
         figures = blocks(run, plot=args.plot) if args.bench == "blocks" else loop(run, plot=args.plot)
     except (SimulationError, MeasureError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, seconds in run.seconds.items():
-        figures[f"cpu_{name}_s"] = seconds
-    figures["cpu_total_s"] = sum(run.seconds.values())
+    report(figures, run.seconds)
+    return 0
+
+
+def prepared(args, name):
+    """The bench's folder, prepared from signoff's files where it runs the bench, and the corner's supply."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.BUILD / "bench" / name / args.corner)
+    changes = {"cwire": args.cwire} if args.cwire else {}
+    spice.prepare(folder, args.corner, header, netlist, **changes)
+    return folder, float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner]["vdd"])
+
+
+def report(figures, seconds):
+    """Print the figures and the CPU seconds of each deck, one 'name = value' a line."""
+    figures = figures | {f"cpu_{name}_s": value for name, value in seconds.items()}
+    figures["cpu_total_s"] = sum(seconds.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,69 @@
+* crux-quadrant mismatch: tail, ring, I and Q buffers and the detector with one seed's threshold offsets, trim code stepped
+.include header.spice
+.include seed_cells.spice
+
+.param band=0 vcontrol=0.35 tstop=9n
+.param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+ibias vdd ibias 10u
+
+* CONTROL VOLTAGE AND BAND
+* A stiff bench source through 1 kOhm stands in for the loop filter's output.
+vcontrol vsource 0 {vcontrol}
+rcontrol vsource vctrl 1k
+ccontrol vctrl 0 200f
+vband0 band0 0 {b0*vdd}
+vband1 band1 0 {b1*vdd}
+vband2 band2 0 {b2*vdd}
+vpreset preset 0 0
+vkick kick 0 0
+
+* TRIM CODE
+* trim.spice holds one source a bit, Q bits on tq0 to tq7 and their complements on ti0 to ti7.
+.include trim.spice
+
+* TAIL AND RING
+xv2i vctrl ibias preset kick vring itail vdd 0 v2i
+vcopy itail 0 {vdd/2}
+xring vring band0 band1 band2 kick ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring
+cwvring vring 0 {cwire}
+
+* I AND Q BUFFERS, OTHER PHASES WITH THEIR RESTORING STAGES
+xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_i vdd 0 outbuf
+xbufib ph4 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_ib vdd 0 outbuf
+xbufq ph2 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 clk_q vdd 0 outbuf
+xbufqb ph6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 clk_qb vdd 0 outbuf
+cli clk_i 0 25f
+clib clk_ib 0 25f
+clq clk_q 0 25f
+clqb clk_qb 0 25f
+xr1 ph1 s1 vdd 0 restore
+xr3 ph3 s3 vdd 0 restore
+xr5 ph5 s5 vdd 0 restore
+xr7 ph7 s7 vdd 0 restore
+cws1 s1 0 {cwire}
+cws3 s3 0 {cwire}
+cws5 s5 0 {cwire}
+cws7 s7 0 {cwire}
+
+* DETECTOR AND COMPARATOR INPUTS
+xqpd clk_i clk_ib clk_q clk_qb avg_x avg_xn vdd 0 qpd
+xcomp avg_x avg_xn 0 0 cmp_out vdd 0 comp
+cwavgx avg_x 0 {cwire}
+cwavgxn avg_xn 0 {cwire}
+
+* The restoring stages start at their switching point and the detector at mid-supply, near where each settles.
+.ic v(ph0)=0 v(ph4)=0.3 v(vctrl)={vcontrol}
++ v(xbufi.xrestore.gate)={vdd/2} v(xbufi.xrestore.rest)={vdd/2} v(xbufib.xrestore.gate)={vdd/2} v(xbufib.xrestore.rest)={vdd/2}
++ v(xbufq.xrestore.gate)={vdd/2} v(xbufq.xrestore.rest)={vdd/2} v(xbufqb.xrestore.gate)={vdd/2} v(xbufqb.xrestore.rest)={vdd/2}
++ v(avg_x)={vdd/2} v(avg_xn)={vdd/2} v(xqpd.mx)={vdd/2} v(xqpd.mxn)={vdd/2}
+
+.options method=trap
+.tran 4p {tstop} uic
+.control
+run
+wrdata mismatch_osc.txt v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(xqpd.x) v(xqpd.xb)
+.endc
+.end

@@ -1,0 +1,520 @@
+import argparse
+import hashlib
+import math
+import os
+import re
+import resource
+import struct
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, measure, spice
+from .measure import MeasureError
+from .params import TARGETS
+from .spice import SimulationError
+
+BENCHES = spice.ROOT / "benches"
+RING = spice.ROOT / "spice" / "ring.spice"
+
+# Threshold offset of a one-fin device (1 sigma), scaled by 1/sqrt(nfin).
+SIGMA_ONE_FIN = 20e-3
+SEEDS = {f"seed{number}": number for number in range(1, 9)}
+
+UNTRIMMED = 128
+SECOND_CODE = 160
+# Hold times at tt, scaled by rscale * cscale because the restoring stages' RC sets the settling. The duty
+# at the pins is within 0.02 % of its final value 4.5 ns after start-up at tt, and a code step settles in 0.5 ns.
+FIRST_HOLD = 6.0e-9
+SECOND_HOLD = 2.0e-9
+VERIFY_HOLD = 5.0e-9
+WINDOW_PERIODS = 4
+COMPARATOR_SPAN = 48e-3
+COMPARATOR_TRIALS = 9
+PINS = ("clk_i", "clk_q", "clk_ib", "clk_qb")
+RING_STOP, RING_WINDOW = 4e-9, 1.2e-9
+RING_LOADS = {"xr0": "xbufi.xrestore", "xr2": "xbufq.xrestore", "xr4": "xbufib.xrestore", "xr6": "xbufqb.xrestore"}
+
+
+class MismatchError(ValueError):
+    pass
+
+
+# NETLIST
+
+@dataclass
+class Subcircuit:
+    name: str
+    header: str
+    lines: list
+
+
+@dataclass
+class Device:
+    path: str
+    model: str
+    nfin: int
+    delvtrand: float
+
+
+def logical_lines(text):
+    """The lines of a SPICE text with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.split("\n"):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MismatchError("a continuation line opens the text")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(*texts):
+    """Every .subckt of the texts by lower-case name. The first definition wins, as in ngspice."""
+    found, current = {}, None
+    for text in texts:
+        for line in logical_lines(text):
+            word = line.split()[0].lower()
+            if word == ".subckt":
+                if current:
+                    raise MismatchError(f"a .subckt opens inside {current.name}")
+                name = line.split()[1].lower()
+                current = Subcircuit(name, line, [])
+            elif word == ".ends":
+                if not current:
+                    raise MismatchError(".ends without .subckt")
+                found.setdefault(current.name, current)
+                current = None
+            elif current:
+                current.lines.append(line)
+    if current:
+        raise MismatchError(f"{current.name} has no .ends")
+    return found
+
+
+def _head(line):
+    """Element name, nodes and model (or subcircuit) of an instance line, before its parameters."""
+    words = line.split("=")[0].split()
+    return words[:-1] if "=" in line else words
+
+
+def device_of(line):
+    """Model and fin count of a FinFET instance line."""
+    head = _head(line)
+    if len(head) < 6:
+        raise MismatchError(f"not a four-terminal device: {line}")
+    found = re.search(r"(?i)\bnfin\s*=\s*\{?\s*([0-9.eE+-]+)\s*\}?", line)
+    if not found:
+        raise MismatchError(f"device without nfin: {line}")
+    nfin = float(found[1])
+    if nfin < 1 or nfin != int(nfin):
+        raise MismatchError(f"nfin is not a positive whole number: {line}")
+    if re.search(r"(?i)\bdelvtrand\s*=", line):
+        raise MismatchError(f"device already carries a threshold offset: {line}")
+    return head[-1].lower(), int(nfin)
+
+
+def sigma(nfin):
+    return SIGMA_ONE_FIN / math.sqrt(nfin)
+
+
+def draw(seed, key, nfin):
+    """Threshold offset (V) of one device: sigma(nfin) times a normal deviate that depends only on the seed
+    and the device's key, so a device keeps its draw whatever else the netlist holds."""
+    digest = hashlib.sha256(key.encode()).digest()
+    generator = np.random.default_rng([seed, *struct.unpack("<4I", digest[:16])])
+    return sigma(nfin) * float(generator.standard_normal())
+
+
+def personalize(deck, library, seed, alias=None):
+    """One seed's copy of a deck: every subcircuit instance that the deck reaches gets a subcircuit of its own,
+    and every FinFET in it its own delvtrand. Returns the deck with its instances renamed, the subcircuits'
+    text, and the devices.
+
+    A device's key is its instance path (xbufi.xrestore.n1), with the first name mapped through alias, so
+    that two copies of one block in a bench can carry the same draw.
+    """
+    alias = {name.lower(): target.lower() for name, target in (alias or {}).items()}
+    cells = subcircuits(library)
+    local = subcircuits(deck)
+    known = cells | local
+    devices, copies = [], []
+
+    def element(line, path):
+        first = line[0].lower()
+        if first == "n":
+            model, nfin = device_of(line)
+            name = _head(line)[0].lower()
+            full = f"{path}.{name}" if path else name
+            parts = full.split(".")
+            key = ".".join([alias.get(parts[0], parts[0])] + parts[1:])
+            value = draw(seed, key, nfin)
+            devices.append(Device(full, model, nfin, value))
+            return f"{line} delvtrand={value:.6e}"
+        if first == "x":
+            head = _head(line)
+            cell = head[-1].lower()
+            if cell not in known:
+                raise MismatchError(f"unknown subcircuit {cell} in: {line}")
+            name = head[0].lower()
+            full = f"{path}.{name}" if path else name
+            copy = expand(known[cell], full)
+            words = line.split()
+            words[len(head) - 1] = copy
+            return " ".join(words)
+        return line
+
+    def expand(cell, path):
+        copy = f"{cell.name}__{path.replace('.', '__')}"
+        header = cell.header.split()
+        header[1] = copy
+        body = [element(line, path) for line in cell.lines]
+        copies.append("\n".join([" ".join(header), *body, ".ends"]))
+        return copy
+
+    title, _, body = deck.partition("\n")
+    lines, inside, control = [title], False, False
+    for line in logical_lines(body):
+        word = line.split()[0].lower()
+        if control:
+            lines.append(line)
+            control = word != ".endc"
+        elif word == ".control":
+            lines.append(line)
+            control = True
+        elif inside:
+            inside = word != ".ends"
+        elif word == ".subckt":
+            inside = True
+        elif word.startswith("."):
+            lines.append(line)
+        else:
+            lines.append(element(line, ""))
+    if not devices:
+        raise MismatchError("the deck reaches no device")
+    paths = [device.path for device in devices]
+    if len(set(paths)) != len(paths):
+        raise MismatchError("two devices share one instance path")
+    return "\n".join(lines) + "\n", "\n\n".join(copies) + "\n", devices
+
+
+# INTEGRATOR
+
+def trip_code(decide):
+    """The integrator's search in one comparator order, as quadrant_integrator does it: bits from the MSB,
+    each kept when the decision at the trial code is 0 (Q not late), then one more decision at the end code.
+    Returns the trip code and whether the order is out of range."""
+    result = 0
+    for bit in range(7, -1, -1):
+        trial = result | (1 << bit)
+        if not decide(trial):
+            result = trial
+    out = (result == 255 and not decide(255)) or (result == 0 and decide(0))
+    return result, out
+
+
+def applied_code(first, second):
+    return (first + second + 1) >> 1
+
+
+def calibrate(detector, slope, trips):
+    """Trip codes in both orders and the code applied, for a detector whose output (V) is detector at code
+    128 and moves by slope a code, and a comparator whose decision d (Q late) turns to 1 above trips[order]
+    (V) of detector output."""
+    if not all(np.isfinite(value) for value in (detector, slope, *trips)) or len(trips) != 2:
+        raise MeasureError("a calibration input is missing or not a finite number")
+    codes, outs = [], []
+    for trip in trips:
+        code, out = trip_code(lambda trial: detector + slope * (trial - UNTRIMMED) > trip)
+        codes.append(code)
+        outs.append(out)
+    return {"trip0": codes[0], "trip1": codes[1], "code": applied_code(*codes), "out_of_range": any(outs)}
+
+
+# MEASUREMENTS
+
+def edge_errors(time, waves, vdd):
+    """Q against I and Qb against Ib, rising and falling edges (deg, positive for Q late)."""
+    first = measure.iq_error_deg(time, waves["clk_i"], waves["clk_q"], vdd / 2)
+    second = measure.iq_error_deg(time, waves["clk_ib"], waves["clk_qb"], vdd / 2)
+    return {"q_rise": first.rising_deg, "q_fall": first.falling_deg,
+            "qb_rise": second.rising_deg, "qb_fall": second.falling_deg}
+
+
+def window(time, waves, stop, vdd, periods=WINDOW_PERIODS):
+    """The waveforms over the last whole periods of clk_i before stop, from one rising edge to another, with
+    a few samples to spare on each side for the edge search."""
+    rises = measure.edges(time, waves["clk_i"], vdd / 2, "rise")
+    rises = rises[rises < stop]
+    if len(rises) < periods + 1:
+        raise MeasureError("too few clk_i periods before the end of the window")
+    start, end = rises[-periods - 1], rises[-1]
+    period = (end - start) / periods
+    inside = (time > start - 0.1 * period) & (time < end + 0.1 * period)
+    if np.count_nonzero(inside) < 40 * periods:
+        raise MeasureError("too few samples in the window")
+    return start, end, time[inside], {name: values[inside] for name, values in waves.items()}
+
+
+def detector_mean(time, waves, start, end):
+    """The detector's settled output: the mean of its XOR and XNOR outputs' difference over whole periods.
+    Its RC sections are linear and pass no DC current, so their output settles to exactly this."""
+    return bench.span_mean(time, waves["x"] - waves["xb"], start, end)
+
+
+def skew_of(errors):
+    """The skew that the XOR detector nulls: the mean of the four edge errors."""
+    return float(np.mean(list(errors.values())))
+
+
+def worst_error(errors):
+    """The edge error of largest magnitude, signed."""
+    if set(errors) != {"q_rise", "q_fall", "qb_rise", "qb_fall"}:
+        raise MeasureError("an edge error is missing")
+    values = list(errors.values())
+    if not all(np.isfinite(values)):
+        raise MeasureError("an edge error is not a finite number")
+    return max(values, key=abs)
+
+
+def duties(time, waves, vdd):
+    return {name: measure.duty(time, waves[name], vdd / 2).percent for name in PINS}
+
+
+def farthest(values, centre=50.0):
+    values = list(values)
+    if not values or not all(np.isfinite(values)):
+        raise MeasureError("no duty to judge, or one that is not a finite number")
+    return max(values, key=lambda value: abs(value - centre))
+
+
+# RUNS
+
+class Run:
+    """One corner: a prepared folder, the corner's supply and scales, and the CPU seconds of each deck."""
+
+    def __init__(self, folder, vdd, corner):
+        self.folder, self.vdd, self.corner, self.seconds = Path(folder), vdd, corner, {}
+        self.cells = (self.folder / "cells.spice").read_text() + "\n" + RING.read_text()
+
+    def deck_log(self, name, seed, params=None, alias=None, tag=None, extra=None):
+        text = (BENCHES / f"{name}.sp").read_text().replace("$ROOT", str(spice.ROOT))
+        deck, cells, devices = personalize(text, self.cells, SEEDS[seed], alias)
+        stem = f"{name}_{seed}" + (f"_{tag}" if tag else "")
+        (self.folder / f"{stem}_cells.spice").write_text(cells)
+        for file, content in (extra or {}).items():
+            (self.folder / file).write_text(content)
+        path = self.folder / f"{stem}.sp"
+        path.write_text(deck.replace("seed_cells.spice", f"{stem}_cells.spice"))
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            return spice.run(path, self.folder, params), devices
+        finally:
+            end = resource.getrusage(resource.RUSAGE_CHILDREN)
+            used = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+            self.seconds[name] = self.seconds.get(name, 0.0) + used
+
+    def scale(self, name):
+        return float(os.environ.get(f"SIGNOFF_{name.upper()}") or spice.CORNERS[self.corner][name])
+
+    def hold(self, length):
+        return length * self.scale("rscale") * self.scale("cscale")
+
+
+def trim_lines(sequence, vdd):
+    return "\n".join(bench.code_sources(sequence, vdd)) + "\n"
+
+
+def oscillator(run, seed, point, sequence, stop, tag):
+    """The tail, ring, buffers and detector at the seed's draw, trim codes as given: the pins and the XOR outputs."""
+    _, devices = run.deck_log("mismatch_osc", seed, {"band": point["band"], "vcontrol": point["vcontrol"],
+                                                     "tstop": stop}, tag=tag,
+                              extra={"trim.spice": trim_lines(sequence, run.vdd)})
+    output = run.folder / "mismatch_osc.txt"
+    time, waves = measure.read_wrdata(output, list(PINS) + ["x", "xb"])
+    output.rename(run.folder / f"mismatch_osc_{seed}_{tag}.txt")
+    if time[-1] < 0.999 * stop:
+        raise SimulationError(f"{seed}: the oscillator run ended at {time[-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
+    return time, waves, devices
+
+
+def at_code(time, waves, stop, vdd):
+    start, end, inside, pins = window(time, waves, stop, vdd)
+    return {"period": (end - start) / WINDOW_PERIODS, "errors": edge_errors(inside, pins, vdd),
+            "duty": duties(inside, pins, vdd), "detector": detector_mean(time, waves, start, end)}
+
+
+def first_run(run, seed, point):
+    """Skew, duty and detector output at code 128, then skew and detector output at the second code."""
+    first_hold, second_hold = run.hold(FIRST_HOLD), run.hold(SECOND_HOLD)
+    stop = first_hold + second_hold
+    time, waves, devices = oscillator(run, seed, point, [(0.0, UNTRIMMED), (first_hold, SECOND_CODE)], stop, "first")
+    first, second = at_code(time, waves, first_hold, run.vdd), at_code(time, waves, stop, run.vdd)
+    skews = skew_of(first["errors"]), skew_of(second["errors"])
+    if skews[1] == skews[0]:
+        raise MeasureError(f"{seed}: the trim does not move Q")
+    return {"period": first["period"], "errors": first["errors"], "duty": first["duty"], "skew": skews[0],
+            "step": (skews[1] - skews[0]) / (SECOND_CODE - UNTRIMMED), "detector": first["detector"],
+            "detector_step": (second["detector"] - first["detector"]) / (SECOND_CODE - UNTRIMMED),
+            "detector_gain": (second["detector"] - first["detector"]) / (skews[1] - skews[0]),
+            "devices": len(devices)}
+
+
+def comparator(run, seed):
+    """Detector output (V) above which the decision d = cmp_out xor swap turns to 1 (Q late), in each order,
+    by a binary search over single decisions."""
+    trips = []
+    for swap in (0, 1):
+        low, high = -COMPARATOR_SPAN, COMPARATOR_SPAN
+        for _ in range(COMPARATOR_TRIALS):
+            middle = (low + high) / 2
+            log, _ = run.deck_log("mismatch_comp", seed, {"vd": middle, "swap": swap}, tag=f"swap{swap}")
+            found = spice.values(log)
+            if "decision" not in found:
+                raise MeasureError(f"{seed}: the comparator run printed no decision")
+            out = found["decision"]
+            if 0.2 * run.vdd < out < 0.8 * run.vdd:
+                raise MeasureError(f"{seed}: the comparator output sits at {out:.3f} V, between the rails")
+            if (out > run.vdd / 2) != bool(swap):
+                high = middle
+            else:
+                low = middle
+        if high == COMPARATOR_SPAN or low == -COMPARATOR_SPAN:
+            raise MeasureError(f"{seed}: the comparator trips outside +/-{COMPARATOR_SPAN * 1e3:.0f} mV")
+        trips.append((low + high) / 2)
+    return trips
+
+
+def verify(run, seed, point, code):
+    """The pins at the applied code: the four edge errors and the four duties."""
+    stop = run.hold(VERIFY_HOLD)
+    time, waves, _ = oscillator(run, seed, point, [(0.0, code)], stop, "verify")
+    return at_code(time, waves, stop, run.vdd)
+
+
+def offset_check(values):
+    """delvtrand must move a device's current exactly as the same rise of its gate-source voltage does, so a
+    positive draw lowers the threshold of either polarity. Returns the current ratio of the offset device."""
+    names = ("n_plain", "n_offset", "n_gate", "p_plain", "p_offset", "p_gate")
+    if any(name not in values or not values[name] > 0 for name in names):
+        raise MismatchError("the threshold offset check printed no current, or one of the wrong sign")
+    ratios = {}
+    for polarity in "np":
+        plain, offset, gate = (values[f"{polarity}_{name}"] for name in ("plain", "offset", "gate"))
+        if abs(offset / gate - 1) > 0.01 or offset / plain < 1.1:
+            raise MismatchError(f"delvtrand does not act as a threshold offset on the {polarity}-channel device "
+                                f"({plain:.4g}, {offset:.4g} and {gate:.4g} A)")
+        ratios[polarity] = offset / plain
+    return ratios
+
+
+def threshold_check(run):
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        log = spice.run(BENCHES / "delvtrand.sp", run.folder, {"offset": SIGMA_ONE_FIN})
+    finally:
+        end = resource.getrusage(resource.RUSAGE_CHILDREN)
+        run.seconds["delvtrand"] = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+    return offset_check(spice.values(log))
+
+
+def operating_point(run):
+    """Band and control voltage for 3.75 GHz on the ring without mismatch, and the ring's gain there."""
+    nominal = bench.Run(run.folder, run.vdd, run.corner)
+    point = bench.loop_point(nominal, 12)
+    for name, seconds in nominal.seconds.items():
+        run.seconds[name] = run.seconds.get(name, 0.0) + seconds
+    return {"band": point["band"], "vcontrol": point["vstart"], "kvco": point["kvco"]}
+
+
+def ring_frequency(run, seed, point):
+    """The seed's ring frequency at the nominal operating point, from the tail and ring alone."""
+    run.deck_log("mismatch_ring", seed, {"band": point["band"], "vcontrol": point["vcontrol"], "tstop": RING_STOP},
+                 alias=RING_LOADS)
+    output = run.folder / "mismatch_ring.txt"
+    time, waves = measure.read_wrdata(output, ["ph0", "ph4"])
+    output.rename(run.folder / f"mismatch_ring_{seed}.txt")
+    rises = measure.edges(time, waves["ph0"] - waves["ph4"], 0.0, "rise")
+    return bench.window_frequency(rises, RING_STOP - RING_WINDOW, RING_STOP)
+
+
+def seed_figures(run, seed, point):
+    """Every figure of one seed, and the duties seen. A seed whose trim search ends out of range has no
+    error after trim."""
+    # The loop would hold the ring at 3.75 GHz, so the control voltage is moved by the seed's frequency error
+    # over the ring's gain, once from the ring alone and once more from the first run.
+    ring = ring_frequency(run, seed, point)
+    point = point | {"vcontrol": point["vcontrol"] + (TARGETS[12] - ring) / point["kvco"]}
+    first = first_run(run, seed, point)
+    trips = comparator(run, seed)
+    result = calibrate(first["detector"], first["detector_step"], trips)
+    gain = first["detector_gain"]
+    figures = {"ring_ghz": ring / 1e9, "vcontrol": point["vcontrol"], "frequency_ghz": 1e-9 / first["period"],
+               "skew_deg": first["skew"], "trim_step_deg": first["step"], "qpd_gain_mv_per_deg": gain * 1e3, "qpd_offset_deg": first["detector"] / gain - first["skew"],
+               "comp_offset_deg": (trips[0] - trips[1]) / 2 / gain, "comp_trip0_mv": trips[0] * 1e3,
+               "comp_trip1_mv": trips[1] * 1e3, "trip0": result["trip0"],
+               "trip1": result["trip1"], "code": result["code"], "cal_fail": int(result["out_of_range"]),
+               "devices": first["devices"]}
+    figures |= {f"untrimmed_{name}_deg": value for name, value in first["errors"].items()}
+    figures |= {f"duty_{name}_pct": value for name, value in first["duty"].items()}
+    seen = list(first["duty"].values())
+    if result["out_of_range"]:
+        figures["iq_error_deg"] = float("nan")
+        return figures, seen
+
+    corrected = point | {"vcontrol": point["vcontrol"] + (TARGETS[12] - 1 / first["period"]) / point["kvco"]}
+    checked = verify(run, seed, corrected, result["code"])
+    figures["trimmed_frequency_ghz"] = 1e-9 / checked["period"]
+    figures["trimmed_detector_mv"] = checked["detector"] * 1e3
+    figures["trimmed_detector_deg"] = (checked["detector"] - (trips[0] + trips[1]) / 2) / gain
+    figures |= {f"trimmed_{name}_deg": value for name, value in checked["errors"].items()}
+    figures |= {f"trimmed_duty_{name}_pct": value for name, value in checked["duty"].items()}
+    figures["iq_error_deg"] = abs(worst_error(checked["errors"]))
+    return figures, seen + list(checked["duty"].values())
+
+
+def mismatch(run, seeds=SEEDS):
+    ratios = threshold_check(run)
+    point = operating_point(run)
+    figures = {"sigma_one_fin_mv": SIGMA_ONE_FIN * 1e3, "offset_current_ratio_n": ratios["n"],
+               "offset_current_ratio_p": ratios["p"], "band": point["band"], "vcontrol": point["vcontrol"]}
+    errors, every_duty, failed = [], [], 0
+    for seed in seeds:
+        own, seen = seed_figures(run, seed, point)
+        figures |= {f"{seed}_{name}": value for name, value in own.items()}
+        errors.append(own["iq_error_deg"])
+        every_duty += seen
+        failed += own["cal_fail"]
+    # A seed out of the trim's reach has no error after trim, so the worst is not a number and the row fails.
+    figures["iq_error_deg"] = float("nan") if failed else max(errors)
+    figures["seeds_out_of_range"] = failed
+    figures["duty_pct"] = farthest(every_duty)
+    figures["duty_min_pct"] = min(every_duty)
+    figures["duty_max_pct"] = max(every_duty)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m quadrant.mismatch")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--cwire", type=float)
+    parser.add_argument("--folder")
+    parser.add_argument("--seeds", nargs="+", choices=list(SEEDS), default=list(SEEDS), help="a subset, while designing")
+    args = parser.parse_args(argv)
+    run = Run(*bench.prepared(args, "mismatch"), args.corner)
+    try:
+        figures = mismatch(run, args.seeds)
+    except (SimulationError, MeasureError, MismatchError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    bench.report(figures, run.seconds)
+    return 0
+
+if __name__ == "__main__":
+    sys.exit(main())

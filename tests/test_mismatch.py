@@ -1,0 +1,274 @@
+import math
+
+import numpy as np
+import pytest
+
+from quadrant import mismatch
+from quadrant.measure import MeasureError
+from quadrant.mismatch import (MismatchError, applied_code, calibrate, detector_mean, draw, edge_errors,
+                               farthest, personalize, sigma, subcircuits, trip_code, window, worst_error)
+
+LIBRARY = """
+* a two-level library
+.subckt inner a b vss
+N1 a b vss vss nmos_lvt nfin=4 asej={ 4 * 8.1e-16 }
++ adej={ 4 * 8.1e-16 }
+R1 a b {1k*rscale}
+.ends
+.subckt outer in out vdd vss
+xone in mid vss inner
+xtwo mid out vss inner
+N1 out in vdd vdd pmos_rvt nfin=1
+N2 out in vss vss nmos_rvt nfin=16
+C1 mid vss {cwire}
+.ends
+.subckt inner a b vss
+N9 a b vss vss nmos_lvt nfin=99
+.ends
+"""
+
+DECK = """* bench title
+.include header.spice
+vsup vdd 0 0.7
+xa in out1 vdd 0 outer
+xb in out2 vdd 0 outer
+.control
+run
+.endc
+.end
+"""
+
+
+def test_personalize_gives_every_device_its_own_draw():
+    deck, cells, devices = personalize(DECK, LIBRARY, 1)
+    assert len(devices) == 2 * (2 + 2)
+    paths = [device.path for device in devices]
+    assert len(set(paths)) == len(paths)
+    assert set(paths) == {f"{top}.{rest}" for top in ("xa", "xb")
+                          for rest in ("xone.n1", "xtwo.n1", "n1", "n2")}
+    assert len({device.delvtrand for device in devices}) == len(devices)
+    # every device line of the copies carries its draw, and every copy is used once
+    lines = [line for line in cells.split("\n") if line[:1].lower() == "n"]
+    assert len(lines) == len(devices) and all("delvtrand=" in line for line in lines)
+    assert cells.count(".subckt inner__") == 4 and cells.count(".subckt outer__") == 2
+    assert "xa in out1 vdd 0 outer__xa" in deck and "xb in out2 vdd 0 outer__xb" in deck
+
+
+def test_personalize_keeps_title_control_and_parameters():
+    deck, cells, devices = personalize(DECK, LIBRARY, 1)
+    assert deck.startswith("* bench title\n.include header.spice\n")
+    assert ".control\nrun\n.endc" in deck
+    # the first definition of inner wins, and a continuation line stays with its device
+    inner = [device for device in devices if device.path == "xa.xone.n1"][0]
+    assert inner.model == "nmos_lvt" and inner.nfin == 4
+    line = [line for line in cells.split("\n") if line.startswith("N1 a b vss vss nmos_lvt")][0]
+    assert "adej={ 4 * 8.1e-16 }" in line and line.endswith(f"delvtrand={inner.delvtrand:.6e}")
+    assert "R1 a b {1k*rscale}" in cells
+    models = {device.path.split(".", 1)[1]: (device.model, device.nfin) for device in devices}
+    assert models["n1"] == ("pmos_rvt", 1) and models["n2"] == ("nmos_rvt", 16)
+
+
+def test_same_seed_same_draw_and_other_seed_another():
+    _, _, first = personalize(DECK, LIBRARY, 3)
+    _, _, again = personalize(DECK, LIBRARY, 3)
+    _, _, other = personalize(DECK, LIBRARY, 4)
+    assert [device.delvtrand for device in first] == [device.delvtrand for device in again]
+    assert all(a.delvtrand != b.delvtrand for a, b in zip(first, other))
+
+
+def test_alias_gives_two_copies_one_draw():
+    _, _, devices = personalize(DECK, LIBRARY, 2, alias={"xb": "xa"})
+    by_path = {device.path: device.delvtrand for device in devices}
+    assert by_path["xa.xone.n1"] == by_path["xb.xone.n1"]
+    assert by_path["xa.n2"] == by_path["xb.n2"] and by_path["xa.n1"] != by_path["xa.n2"]
+
+
+def test_draw_does_not_depend_on_the_rest_of_the_netlist():
+    _, _, devices = personalize(DECK, LIBRARY, 5)
+    alone = [device for device in devices if device.path == "xb.xtwo.n1"][0]
+    assert alone.delvtrand == draw(5, "xb.xtwo.n1", 4)
+
+
+def test_sigma_scales_with_the_inverse_root_of_the_fins():
+    assert sigma(1) == pytest.approx(20e-3)
+    assert sigma(4) == pytest.approx(10e-3)
+    assert sigma(184) == pytest.approx(20e-3 / math.sqrt(184))
+    # the deviates behind the draws are standard normal
+    ones = np.array([draw(7, f"x{k}.n1", 1) for k in range(4000)])
+    fours = np.array([draw(7, f"x{k}.n1", 4) for k in range(4000)])
+    assert np.std(ones) == pytest.approx(20e-3, rel=0.05) and abs(np.mean(ones)) < 1.5e-3
+    assert np.allclose(fours, ones / 2)
+
+
+@pytest.mark.parametrize("library, message", [
+    (".subckt outer in out vdd vss\nN1 out in vdd vdd pmos_rvt\n.ends\n", "nfin"),
+    (".subckt outer in out vdd vss\nN1 out in vdd vdd pmos_rvt nfin=2.5\n.ends\n", "whole"),
+    (".subckt outer in out vdd vss\nN1 out in vdd vdd pmos_rvt nfin=2 delvtrand=0.01\n.ends\n", "already"),
+    (".subckt outer in out vdd vss\nxone in out vss missing\n.ends\n", "unknown"),
+    (".subckt outer in out vdd vss\nN1 out in vdd vdd pmos_rvt nfin=2\n", "no .ends"),
+])
+def test_garbled_netlists_fail(library, message):
+    with pytest.raises(MismatchError, match=message):
+        personalize(DECK, library, 1)
+
+
+def test_a_deck_without_devices_fails():
+    with pytest.raises(MismatchError):
+        personalize("* title\nr1 a 0 1k\n.end\n", LIBRARY, 1)
+
+
+def test_subcircuits_first_definition_wins():
+    found = subcircuits(LIBRARY)
+    assert set(found) == {"inner", "outer"} and "nfin=4" in found["inner"].lines[0]
+
+
+# INTEGRATOR
+
+def test_trip_code_is_the_last_code_that_reads_q_early():
+    for trip in (0.5, 37.2, 127.9, 128.0, 200.5, 254.5):
+        code, out = trip_code(lambda trial: trial > trip)
+        assert code == math.floor(trip) and not out
+
+
+def test_trip_code_out_of_range_at_either_end():
+    assert trip_code(lambda trial: True) == (0, True)
+    assert trip_code(lambda trial: False) == (255, True)
+    # one code inside each end is still in range
+    assert trip_code(lambda trial: trial > 254) == (254, False)
+    assert trip_code(lambda trial: trial > 0) == (0, False)
+
+
+def test_applied_code_rounds_the_mean_up():
+    assert applied_code(100, 110) == 105
+    assert applied_code(100, 111) == 106
+    assert applied_code(111, 100) == 106
+
+
+def test_calibrate_cancels_the_comparator_offset():
+    # detector reads 2 mV at code 128 and 1 mV more a code; the comparator trips 5 mV off in each order
+    result = calibrate(2e-3, 1e-3, [5e-3, -5e-3])
+    assert result["trip0"] == 131 and result["trip1"] == 121
+    assert result["code"] == 126 and not result["out_of_range"]
+    swapped = calibrate(2e-3, 1e-3, [-5e-3, 5e-3])
+    assert swapped["code"] == 126 and (swapped["trip0"], swapped["trip1"]) == (121, 131)
+
+
+def test_calibrate_flags_a_skew_out_of_reach():
+    assert calibrate(0.2, 1e-3, [5e-3, -5e-3])["out_of_range"]
+    assert calibrate(-0.2, 1e-3, [5e-3, -5e-3])["out_of_range"]
+    # out of reach in one order only is still a failure
+    assert calibrate(-0.126, 1e-3, [5e-3, -5e-3])["out_of_range"]
+
+
+def test_calibrate_with_a_missing_input_fails():
+    with pytest.raises(MeasureError):
+        calibrate(float("nan"), 1e-3, [0.0, 0.0])
+    with pytest.raises(MeasureError):
+        calibrate(0.0, 1e-3, [0.0])
+
+
+# MEASUREMENTS
+
+VDD, FREQUENCY, STEP = 0.7, 3.75e9, 0.5e-12
+
+
+def clock(delay_deg, duty, time, edge=20e-12):
+    period = 1 / FREQUENCY
+    points_t, points_v = [], []
+    for cycle in range(-1, int(time[-1] * FREQUENCY) + 2):
+        rise = cycle * period + delay_deg / 360 * period
+        fall = rise + duty * period
+        points_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        points_v += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, points_t, points_v)
+
+
+def pins(q_rise=0.0, q_fall=0.0, qb_rise=0.0, qb_fall=0.0, duty_i=0.5, duty_ib=0.5, cycles=12):
+    time = np.arange(0, cycles / FREQUENCY, STEP)
+    waves = {"clk_i": clock(0, duty_i, time), "clk_ib": clock(180, duty_ib, time),
+             "clk_q": clock(90 + q_rise, duty_i + (q_fall - q_rise) / 360, time),
+             "clk_qb": clock(270 + qb_rise, duty_ib + (qb_fall - qb_rise) / 360, time)}
+    return time, waves
+
+
+def test_edge_errors_on_both_edges_of_both_pairs():
+    time, waves = pins(q_rise=1.0, q_fall=-0.5, qb_rise=0.25, qb_fall=2.0)
+    errors = edge_errors(time, waves, VDD)
+    assert errors["q_rise"] == pytest.approx(1.0, abs=0.01)
+    assert errors["q_fall"] == pytest.approx(-0.5, abs=0.01)
+    assert errors["qb_rise"] == pytest.approx(0.25, abs=0.01)
+    assert errors["qb_fall"] == pytest.approx(2.0, abs=0.01)
+    assert worst_error(errors) == pytest.approx(2.0, abs=0.01)
+
+
+def test_worst_error_keeps_the_sign_in_both_orders():
+    assert worst_error({"q_rise": -2.5, "q_fall": 1.0, "qb_rise": 0.0, "qb_fall": 2.0}) == -2.5
+    assert worst_error({"q_rise": 2.0, "q_fall": 1.0, "qb_rise": 0.0, "qb_fall": -2.5}) == -2.5
+
+
+def test_worst_error_of_a_missing_or_garbled_edge_fails():
+    with pytest.raises(MeasureError):
+        worst_error({"q_rise": 0.1, "q_fall": 0.2, "qb_rise": 0.3})
+    with pytest.raises(MeasureError):
+        worst_error({"q_rise": 0.1, "q_fall": float("nan"), "qb_rise": 0.3, "qb_fall": 0.0})
+
+
+def test_window_and_duty_of_each_pin():
+    time, waves = pins(duty_i=0.49, duty_ib=0.515)
+    start, end, inside, cut = window(time, waves, time[-1] - 0.3 / FREQUENCY, VDD)
+    assert (end - start) * FREQUENCY == pytest.approx(mismatch.WINDOW_PERIODS, abs=1e-6)
+    duties = mismatch.duties(inside, cut, VDD)
+    assert duties["clk_i"] == pytest.approx(49.0, abs=0.02)
+    assert duties["clk_ib"] == pytest.approx(51.5, abs=0.02)
+    assert duties["clk_q"] == pytest.approx(49.0, abs=0.02)
+
+
+def test_window_of_a_short_run_fails():
+    time, waves = pins(cycles=3)
+    with pytest.raises(MeasureError):
+        window(time, waves, time[-1], VDD)
+
+
+def test_farthest_duty_from_either_side():
+    assert farthest([49.0, 51.5, 50.2]) == 51.5
+    assert farthest([51.5, 48.0, 50.2]) == 48.0
+    with pytest.raises(MeasureError):
+        farthest([])
+    with pytest.raises(MeasureError):
+        farthest([50.0, float("nan")])
+
+
+def test_detector_mean_is_the_xor_difference_over_whole_periods():
+    period = 1 / FREQUENCY
+    time = np.arange(0, 8 * period, STEP)
+    # XOR high 55 % of each period, XNOR 45 %: the settled output is 0.1 * vdd
+    waves = {"x": clock(0, 0.55, time), "xb": clock(0, 0.45, time)}
+    value = detector_mean(time, waves, 2 * period, 6 * period)
+    assert value == pytest.approx(0.1 * VDD, abs=1e-4)
+    waves = {"x": clock(0, 0.45, time), "xb": clock(0, 0.55, time)}
+    assert detector_mean(time, waves, 2 * period, 6 * period) == pytest.approx(-0.1 * VDD, abs=1e-4)
+
+
+# THRESHOLD OFFSET CHECK
+
+CURRENTS = {"n_plain": 2.0e-6, "n_offset": 2.97e-6, "n_gate": 2.97e-6,
+            "p_plain": 1.9e-6, "p_offset": 2.65e-6, "p_gate": 2.65e-6}
+
+
+def test_offset_check_passes_a_threshold_shift():
+    ratios = mismatch.offset_check(CURRENTS)
+    assert ratios["n"] == pytest.approx(1.485) and ratios["p"] == pytest.approx(2.65 / 1.9)
+
+
+@pytest.mark.parametrize("changes", [
+    {"n_offset": 1.35e-6},                      # raises the threshold instead
+    {"p_offset": 1.9e-6},                       # ignored
+    {"p_offset": 3.3e-6},                       # twice the shift
+    {"n_gate": -2.97e-6},                       # wrong sign
+])
+def test_offset_check_fails_a_wrong_or_missing_shift(changes):
+    with pytest.raises(MismatchError):
+        mismatch.offset_check(CURRENTS | changes)
+    missing = {name: value for name, value in CURRENTS.items() if name != "p_gate"}
+    with pytest.raises(MismatchError):
+        mismatch.offset_check(missing)
