@@ -1,0 +1,94 @@
+# Mismatch bench
+
+The mismatch bench gives the I/Q phase error after trim and the untrimmed duty cycle at the four clock pins with random threshold offsets on every transistor. It is a command bench, `python -m quadrant.mismatch`, run by signoff as `mismatch` at each corner and again with the wire loads doubled. signoff takes no mismatch samples on ASAP7, so the bench loops over its own eight fixed seeds and judges every one. All of its figures come from the schematic.
+
+## Mismatch model
+
+Every FinFET in every deck of the bench carries its own `delvtrand`, the BSIM-CMG instance parameter for a threshold offset. Each draw is normal with zero mean and
+
+    sigma = 20 mV / sqrt(nfin)
+
+so a one-fin device has 20 mV, the 4-fin bias diode 10 mV and a 184-fin ring inverter 1.5 mV. A stacked pair (two gates in series for a longer channel) is two devices with two draws.
+
+We checked the parameter on one-fin devices at tt, 0.35 V of gate drive and 0.7 V on the drain (`benches/delvtrand.sp`). In this build of BSIM-CMG a `delvtrand` of d moves the current exactly as raising the gate-source voltage by d does, for either polarity, so a positive draw lowers the threshold magnitude. The sign does not matter for a symmetric draw, but the size does, and it is exact.
+
+| Device | Plain | delvtrand = 20 mV | Gate moved by 20 mV |
+|---|---|---|---|
+| nmos_rvt, 1 fin | 2.00 µA | 2.97 µA | 2.97 µA |
+| pmos_rvt, 1 fin | 1.90 µA | 2.65 µA | 2.65 µA |
+
+The bench repeats this check at the start of every run and stops with an error if the offset device does not match the moved gate within 1 % or moves the current by less than 10 %.
+
+## Seeds and flattening
+
+The seeds are named `seed1` to `seed8` and use the numbers 1 to 8. A device's draw depends only on its seed and its instance path (for example `xbufq.xrestore.n3`), through a SHA-256 of the path, so a device keeps its draw at every corner, in every deck of the bench, and when another part of a schematic changes.
+
+ngspice gives every instance of a subcircuit the same parameters, so the bench gives each instance its own copy of its subcircuit (`restore__xbufq__xrestore`) with a draw on each device line, down the whole hierarchy. Node names are unchanged, so `.ic` and probes reach `xbufi.xrestore.gate` as in the schematic. The copies are written beside each deck as `<deck>_<seed>_cells.spice` and can be read there. The oscillator deck holds 292 devices. A deck that needs one block twice with the same draw, such as the ring deck's restoring stages standing in for the buffers' own, maps the instance names to one path.
+
+## Method
+
+Each seed goes through the steps below at the corner's band and control voltage for 3.75 GHz, which the bench first finds on the ring without mismatch (`ring_tuning` and `ring_point`, as the loop bench does). The ratio of 12 is used because a given delay is the most degrees there.
+
+| Step | Deck | What it gives |
+|---|---|---|
+| Ring | `mismatch_ring`: tail and ring with a restoring stage on every phase, 4 ns | the seed's ring frequency, from which the control voltage is moved to give 3.75 GHz, as the loop would |
+| First run | `mismatch_osc`: tail, ring, the four output buffers with their trim loads and 25 fF, the other phases' restoring stages, the detector and the comparator's inputs | code 128 for 6 ns, then code 160 for 2 ns (both scaled by rscale · cscale). Over four whole periods at the end of each: the four edge errors, the duty of every pin (untrimmed, at 128), and the detector's output |
+| Comparator | `mismatch_comp`: the comparator fed through the detector's two RC sections | the detector output at which the decision turns, in each swap state, by a binary search of nine single decisions over ±48 mV |
+| Calibration | none | the integrator's search in both orders and the code it applies |
+| Check run | `mismatch_osc` at the applied code, control voltage moved again by the first run's frequency error, 5 ns | the four edge errors and four duties at the pins after trim |
+
+The detector's output is taken as the mean of its XOR and XNOR outputs' difference over whole periods. Its RC sections are ideal and carry no DC current, so their output settles to exactly that mean, and the mean is available within a few periods, where the filter itself would need four time constants (4 ns at tt, 9 ns at ss). Its gain (mV/deg) comes from the two codes. In a 40 ns run of seed 1 at tt the mean read 16.3 mV at 5.7 ns against 17.1 to 17.2 mV of the settled filter output, which is 0.1° of phase.
+
+The calibration follows the integrator as the Control logic note describes it (section Quadrature trim), step for step. In each order the trial codes set bits from the MSB, a bit is kept when the decision d (Q late) is 0, and one more decision at the end code marks the order out of range when it still points outward. The applied code is (c0 + c1 + 1) >> 1. The decisions come from the detector output, linear in the code through the two measured codes, against the comparator's measured trip in that order.
+
+A seed whose search ends out of range in either order is a calibration failure, as the integrator would flag it with `cal_fail`. No check run is made for it, its `iq_error_deg` is printed as `nan`, and the worst `iq_error_deg` is `nan` too, so the row fails as having no value. `seeds_out_of_range` counts them. Its untrimmed duty still counts towards the duty figures.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `iq_error_deg` | the worst magnitude over the eight seeds of the four edge errors after trim: clk_q against clk_i and clk_qb against clk_ib, rising and falling, each the departure of Q's lag from 90° |
+| `duty_pct` | the duty farthest from 50 % over every pin and seed, untrimmed in the first run and at the applied code in the check run |
+| `duty_min_pct`, `duty_max_pct` | the lowest and highest of those duties |
+| `seeds_out_of_range` | seeds whose calibration fails |
+| `seedN_*` | each seed: ring and run frequencies, untrimmed skew (mean of the four edge errors) and its edge errors, trim step, detector gain and offset, comparator trips and offset, trip codes and applied code, `cal_fail`, the detector's reading at the applied code against the mean of the two trips (`trimmed_detector_deg`), the edge errors and duties after trim |
+| `cpu_<deck>_s` | CPU seconds of each deck over the run |
+
+`trimmed_detector_deg` shows how far the applied code lands from where the real integrator would settle. It comes from the linear model of the detector through codes 128 and 160 and from the detector mean read before the restoring stages have fully settled. It stayed within ±0.7° in the runs below, mostly negative, and the tracking in lock would move the code by that much towards the detector's true balance.
+
+## Results
+
+Runs on the schematic at commit cf7a52e, with the ring frequency correction, beside other simulations on the machine. The tt, ss and ff rows are development runs (`python -m quadrant.mismatch --corner <corner> --folder build/run/mismatch2_<corner>`). The two ss rows marked signoff come from `signoff sim signoff/quadrant.toml mismatch --corner ss` (folders under `build/signoff/quadrant.sim.mismatch/spec/mismatch/`).
+
+| Corner | Run | iq_error_deg (seed) | duty_pct | Duty range | Out of range | CPU |
+|---|---|---|---|---|---|---|
+| tt | development | 3.76 (seed2) | 48.67 | 48.67 to 50.65 % | 0 | 233 s |
+| ss | development | 4.70 (seed5) | 48.09 | 48.09 to 50.57 % | 0 | 291 s |
+| ff | development | 3.15 (seed2) | 48.78 | 48.78 to 50.48 % | 0 | 186 s |
+| ss | signoff | 4.70 (seed5) | 48.09 | 48.09 to 50.57 % | 0 | 309 s |
+| ss, cwire 0.3 fF | signoff | 4.90 (seed5) | 48.09 | 48.09 to 50.72 % | 0 | 305 s |
+
+The duty row is met at every corner, with ss the closest (48.09 % against 48 %). The I/Q error row is missed at every corner: seven of the eight seeds exceed 2° at tt, and all eight at ss. No seed came near the end of the trim range (applied codes 113 to 139).
+
+Most of the CPU goes to the two oscillator runs of each seed (138 s of the 233 s at tt), then the 18 comparator decisions of each seed (62 s), the ring runs (20 s) and the operating point (13 s).
+
+The error after trim is not the trim's. Each applied code puts the detector within 0.7° of its balance, and the step is 0.14° to 0.23°. Two things remain.
+
+- The spread of the four edges around their mean, which the XOR cannot see, comes from the duty difference between the I, Ib, Q and Qb chains. In seed2 at tt clk_i runs at 50.62 % and clk_q at 49.25 %, which puts Q's falling edge 3.8° early while its rising edge is 1.2° late. The budget allows 0.45 % between the chains, and the draws give up to 1.7 % at ss.
+- The detector's own offset under mismatch moves the mean of the four edges, up to 1.9° at ss with the wires doubled (seed6) against 0.5° in the budget.
+
+We traced the duty spread of seed2 at tt by keeping the draws of one group of devices and zeroing the rest, in the check run's deck held at code 128 with the seed's control voltage (development runs in `build/dev/sens`):
+
+| Draws kept | clk_i | clk_q | clk_ib | clk_qb | Worst edge error |
+|---|---|---|---|---|---|
+| none | 49.52 % | 49.53 % | 49.47 % | 49.53 % | 0.17° |
+| every device | 50.65 % | 49.29 % | 49.32 % | 49.59 % | 5.48° |
+| tail and ring | 49.54 % | 49.44 % | 49.52 % | 49.60 % | 0.43° |
+| restoring stages of the buffers | 50.62 % | 50.00 % | 49.53 % | 49.95 % | 3.62° |
+| their self-biased inverter alone (4 fins) | 50.58 % | 49.89 % | 49.63 % | 50.02 % | 3.26° |
+| their second inverter alone (6 fins) | 49.55 % | 49.64 % | 49.38 % | 49.46 % | 0.54° |
+| buffer inverter chains | 49.52 % | 48.93 % | 49.22 % | 49.10 % | 1.13° |
+| trim loads | 49.53 % | 49.53 % | 49.47 % | 49.53 % | 0.21° |
+| detector and comparator | 49.52 % | 49.53 % | 49.47 % | 49.53 % | 0.17° |
+
+The self-biased inverter of the restoring stage holds its output at its own switching point, and the next inverter switches at another, so the threshold offsets of its two 4-fin devices (10 mV each) shift the duty of the whole chain. The fix belongs in the restoring stage: devices large enough that the two switching points match within the budget (about nine times the fins for a third of the spread), or a second inverter inside the self-bias loop so that the feedback also sets the point at which the next stage switches.
