@@ -32,8 +32,8 @@ Each seed goes through the steps below at the corner's band and control voltage 
 | Step | Deck | What it gives |
 |---|---|---|
 | Ring | `mismatch_ring`: tail and ring with a restoring stage on every phase, 4 ns | the seed's ring frequency, from which the control voltage is moved to give 3.75 GHz, as the loop would |
-| First run | `mismatch_osc`: tail, ring, the four output buffers with their trim loads and 25 fF, the other phases' restoring stages, the detector and the comparator's inputs | code 128 for 6 ns, then code 160 for 2 ns (both scaled by rscale · cscale). Over four whole periods at the end of each: the four edge errors, the duty of every pin (untrimmed, at 128), and the detector's output |
-| Comparator | `mismatch_comp`: the comparator fed through the detector's two RC sections | the detector output at which the decision turns, in each swap state, by a binary search of nine single decisions over ±48 mV |
+| First run | `mismatch_osc`: tail, ring, the four output buffers with their trim loads and 25 fF, the other phases' restoring stages, the detector, and the comparator with its clock held low as the detector's load | code 128 for 6 ns, then code 160 for 2 ns (both scaled by rscale · cscale). Over four whole periods at the end of each: the four edge errors, the duty of every pin (untrimmed, at 128), and the detector's output |
+| Comparator | `mismatch_comp`: the comparator fed through the detector's two RC sections | the detector output at which the decision turns, in each swap state, by a binary search over ±48 mV. Each of its nine trials reads the second of two clocked decisions, after the first has kicked the inputs |
 | Calibration | none | the integrator's search in both orders and the code it applies |
 | Check run | `mismatch_osc` at the applied code, control voltage moved again by the first run's frequency error, 5 ns | the four edge errors and four duties at the pins after trim |
 
@@ -58,17 +58,21 @@ A seed whose search ends out of range in either order is a calibration failure, 
 
 ## Results
 
-Runs on the schematic at commit cf7a52e, with the ring frequency correction, beside other simulations on the machine. The tt, ss and ff rows are development runs (`python -m quadrant.mismatch --corner <corner> --folder build/run/mismatch2_<corner>`). The two ss rows marked signoff come from `signoff sim signoff/quadrant.toml mismatch --corner ss` (folders under `build/signoff/quadrant.sim.mismatch/spec/mismatch/`).
+Runs on the schematic at commit cf7a52e, with the ring frequency correction, beside other simulations on the machine. The tt, ss and ff rows are development runs (`python -m quadrant.mismatch --corner <corner> --folder build/run/mismatch2_<corner>`). The rows marked signoff come from `signoff sim signoff/quadrant.toml mismatch --corner <corner>` (folders under `build/signoff/quadrant.sim.mismatch/spec/mismatch/`, which each such run empties first). The signoff runs of a corner ran its two wire loads side by side.
 
 | Corner | Run | iq_error_deg (seed) | duty_pct | Duty range | Out of range | CPU |
 |---|---|---|---|---|---|---|
 | tt | development | 3.76 (seed2) | 48.67 | 48.67 to 50.65 % | 0 | 233 s |
 | ss | development | 4.70 (seed5) | 48.09 | 48.09 to 50.57 % | 0 | 291 s |
 | ff | development | 3.15 (seed2) | 48.78 | 48.78 to 50.48 % | 0 | 186 s |
+| tt | signoff | 3.76 (seed2) | 48.67 | 48.67 to 50.65 % | 0 | 225 s |
+| tt, cwire 0.3 fF | signoff | 4.18 (seed2) | 48.74 | 48.74 to 50.85 % | 0 | 227 s |
 | ss | signoff | 4.70 (seed5) | 48.09 | 48.09 to 50.57 % | 0 | 309 s |
 | ss, cwire 0.3 fF | signoff | 4.90 (seed5) | 48.09 | 48.09 to 50.72 % | 0 | 305 s |
+| ff | signoff | 3.15 (seed2) | 48.78 | 48.78 to 50.48 % | 0 | 179 s |
+| ff, cwire 0.3 fF | signoff | 3.37 (seed2) | 48.84 | 48.84 to 50.69 % | 0 | 177 s |
 
-The duty row is met at every corner, with ss the closest (48.09 % against 48 %). The I/Q error row is missed at every corner: seven of the eight seeds exceed 2° at tt, and all eight at ss. No seed came near the end of the trim range (applied codes 113 to 139).
+The duty row is met at every corner and wire load, with ss the closest (48.09 % against 48 %). The I/Q error row is missed at every corner: seven of the eight seeds exceed 2° at tt, and all eight at ss. No seed came near the end of the trim range (applied codes 113 to 139).
 
 Most of the CPU goes to the two oscillator runs of each seed (138 s of the 233 s at tt), then the 18 comparator decisions of each seed (62 s), the ring runs (20 s) and the operating point (13 s).
 
