@@ -60,10 +60,15 @@ cwavgxn avg_xn 0 {cwire}
 + v(xbufq.xrestore.gate)={vdd/2} v(xbufq.xrestore.rest)={vdd/2} v(xbufqb.xrestore.gate)={vdd/2} v(xbufqb.xrestore.rest)={vdd/2}
 + v(avg_x)={vdd/2} v(avg_xn)={vdd/2} v(xqpd.mx)={vdd/2} v(xqpd.mxn)={vdd/2}
 
+* The I0 gate settles through its filter in microseconds, so it starts near its operating point. The start
+* under uic moves it by several millivolts, which short runs measure and gate0 allows for.
+.ic v(vdd)={vdd} v(xv2i.pgate0)={gate0}
+
 .options method=trap
 .tran 4p {tstop} uic
 .control
 run
+meas tran gate_start avg v(xv2i.pgate0) from=0.5n to=1n
 wrdata mismatch_osc.txt v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(xqpd.x) v(xqpd.xb)
 .endc
 .end

@@ -46,10 +46,15 @@ cws7 s7 0 {cwire}
 
 .ic v(ph0)=0 v(ph4)=0.3 v(vctrl)={vcontrol}
 
+* The I0 gate settles through its filter in microseconds, so it starts near its operating point. The start
+* under uic moves it by several millivolts, which short runs measure and gate0 allows for.
+.ic v(vdd)={vdd} v(xv2i.pgate0)={gate0}
+
 .options method=trap
 .tran 4p {tstop} uic
 .control
 run
+meas tran gate_start avg v(xv2i.pgate0) from=0.5n to=1n
 wrdata mismatch_ring.txt v(ph0) v(ph4)
 .endc
 .end

@@ -45,18 +45,9 @@ class Run:
     def deck_log(self, name, params):
         if name not in GATED_DECKS:
             return self.simulate(name, params)
-        # The gate's start follows its initial value by about half, so the initial value comes by secant steps.
-        target = start = self.fixed["pgate0"]
-        previous = None
-        for _ in range(4):
-            error = deck_value(self.simulate(name, params | {"gate0": start, "tkick": 1e-9}), "gate_start") - target
-            if abs(error) < 0.1e-3:
-                break
-            slope = 1.0 if previous is None else (error - previous[1]) / (start - previous[0])
-            if not 0.1 < slope < 2:
-                raise MeasureError(f"{name}: the I0 gate's start does not follow its initial value (slope {slope:.3g})")
-            previous = (start, error)
-            start -= error / slope
+        target = self.fixed["pgate0"]
+        start = gate_start(lambda gate: deck_value(self.simulate(name, params | {"gate0": gate, "tkick": 1e-9}),
+                                                   "gate_start"), target, name)
         log = self.simulate(name, params | {"gate0": start})
         error = deck_value(log, "gate_start") - target
         if abs(error) > 0.5e-3:
@@ -88,6 +79,22 @@ class Run:
 
     def scale(self, name):
         return float(os.environ.get(f"SIGNOFF_{name.upper()}") or spice.CORNERS[self.corner][name])
+
+
+def gate_start(started, target, name, runs=4):
+    """The initial value of the I0 gate that makes it start at target, from short runs: started(initial) gives
+    where the gate sits after the start. It follows its initial value by about half, so secant steps."""
+    start, previous = target, None
+    for _ in range(runs):
+        error = started(start) - target
+        if abs(error) < 0.1e-3:
+            return start
+        slope = 1.0 if previous is None else (error - previous[1]) / (start - previous[0])
+        if not 0.1 < slope < 2:
+            raise MeasureError(f"{name}: the I0 gate's start does not follow its initial value (slope {slope:.3g})")
+        previous = (start, error)
+        start -= error / slope
+    return start
 
 
 def deck_value(log, name):

@@ -333,9 +333,12 @@ def trim_lines(sequence, vdd):
 
 def oscillator(run, seed, point, sequence, stop, tag):
     """The tail, ring, buffers and detector at the seed's draw, trim codes as given: the pins and the XOR outputs."""
-    _, devices = run.deck_log("mismatch_osc", seed, {"band": point["band"], "vcontrol": point["vcontrol"],
-                                                     "tstop": stop}, tag=tag,
-                              extra={"trim.spice": trim_lines(sequence, run.vdd)})
+    log, devices = run.deck_log("mismatch_osc", seed, {"band": point["band"], "vcontrol": point["vcontrol"],
+                                                       "tstop": stop, "gate0": point["gate0"]}, tag=tag,
+                                extra={"trim.spice": trim_lines(sequence, run.vdd)})
+    error = bench.deck_value(log, "gate_start") - point["gate"]
+    if abs(error) > 1e-3:
+        raise MeasureError(f"{seed}: the I0 gate starts {error * 1e3:.2f} mV from its operating point")
     output = run.folder / "mismatch_osc.txt"
     time, waves = measure.read_wrdata(output, list(PINS) + ["x", "xb"])
     output.rename(run.folder / f"mismatch_osc_{seed}_{tag}.txt")
@@ -427,21 +430,27 @@ def threshold_check(run):
 def operating_point(run):
     """Band and control voltage for 3.75 GHz on the ring without mismatch, and the ring's gain there."""
     nominal = bench.Run(run.folder, run.vdd, run.corner)
+    nominal.settle_bias()
     point = bench.loop_point(nominal, 12)
     for name, seconds in nominal.seconds.items():
         run.seconds[name] = run.seconds.get(name, 0.0) + seconds
-    return {"band": point["band"], "vcontrol": point["vstart"], "kvco": point["kvco"]}
+    return {"band": point["band"], "vcontrol": point["vstart"], "kvco": point["kvco"], "gate": nominal.fixed["pgate0"]}
 
 
 def ring_frequency(run, seed, point):
     """The seed's ring frequency at the nominal operating point, from the tail and ring alone."""
-    run.deck_log("mismatch_ring", seed, {"band": point["band"], "vcontrol": point["vcontrol"], "tstop": RING_STOP},
-                 alias=RING_LOADS)
+    # The I0 gate starts at the nominal operating point. The tail's own mismatch then only moves the ring's
+    # frequency, which the control voltage takes up as the loop would.
+    params = {"band": point["band"], "vcontrol": point["vcontrol"]}
+    gate = bench.gate_start(lambda start: bench.deck_value(run.deck_log(
+        "mismatch_ring", seed, params | {"tstop": 1e-9, "gate0": start}, alias=RING_LOADS)[0], "gate_start"),
+        point["gate"], f"{seed} ring")
+    run.deck_log("mismatch_ring", seed, params | {"tstop": RING_STOP, "gate0": gate}, alias=RING_LOADS)
     output = run.folder / "mismatch_ring.txt"
     time, waves = measure.read_wrdata(output, ["ph0", "ph4"])
     output.rename(run.folder / f"mismatch_ring_{seed}.txt")
     rises = measure.edges(time, waves["ph0"] - waves["ph4"], 0.0, "rise")
-    return bench.window_frequency(rises, RING_STOP - RING_WINDOW, RING_STOP)
+    return bench.window_frequency(rises, RING_STOP - RING_WINDOW, RING_STOP), gate
 
 
 def seed_figures(run, seed, point):
@@ -449,8 +458,8 @@ def seed_figures(run, seed, point):
     error after trim."""
     # The loop would hold the ring at 3.75 GHz, so the control voltage is moved by the seed's frequency error
     # over the ring's gain, once from the ring alone and once more from the first run.
-    ring = ring_frequency(run, seed, point)
-    point = point | {"vcontrol": point["vcontrol"] + (TARGETS[12] - ring) / point["kvco"]}
+    ring, gate = ring_frequency(run, seed, point)
+    point = point | {"vcontrol": point["vcontrol"] + (TARGETS[12] - ring) / point["kvco"], "gate0": gate}
     first = first_run(run, seed, point)
     trips = comparator(run, seed)
     result = calibrate(first["detector"], first["detector_step"], trips)
