@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist tables map blocks lock logic cells test signoff clean
+.PHONY: all venv netlist tables map blocks lock logic cells test signoff clean jitter-check jitter-plots
 
 all: netlist
 
@@ -37,6 +37,18 @@ blocks: venv netlist
 
 lock: venv netlist
 	$(PYTHON) -m quadrant.bench loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+
+# Ring ISF estimate against a transient with seeded noise currents, outside CI
+jitter-check: venv netlist
+	$(PYTHON) -m quadrant.jitter check --corner $(CORNER)
+
+# Phase noise by source (estimate) at tt and at the corner with the most jitter
+JITTER_CORNERS := tt ss
+jitter-plots: venv netlist
+	@for corner in $(JITTER_CORNERS); do \
+	  $(PYTHON) -m quadrant.bench blocks --corner $$corner --folder build/jitter/$$corner || exit 1; \
+	  $(PYTHON) -m quadrant.jitter plot build/jitter/$$corner/jitter.json doc/plots/phase_noise_$$corner.png || exit 1; \
+	done
 
 logic: venv
 	$(PYTHON) -m quadrant.logic

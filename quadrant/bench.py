@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, spice
+from . import jitter, measure, model, spice
 from .measure import MeasureError
 from .params import FREF, TARGETS, WINDOW, CoreFigures
 from .spice import SimulationError
@@ -471,13 +471,18 @@ def following_delay(causes, effects, window, before=False):
     return float(np.mean(delays))
 
 
-def tail_jitter(run, loop, vcontrol, vring):
-    """Jitter from the tail current's noise alone, referred to the control voltage by .noise and shaped by the loop."""
+def tail_noise(run, vcontrol, vring):
+    """The tail current's noise referred to the control voltage by .noise: frequency (Hz) and density (V/sqrt(Hz))."""
     run.deck_log("tail_noise", {"vcontrol": vcontrol, "vringbias": vring})
     data = np.loadtxt(run.folder / "tail_noise.txt", ndmin=2)
     if data.shape[1] != 4:
         raise MeasureError("tail_noise.txt does not hold two noise spectra")
-    return model.vco_jitter(loop, data[:, 0], data[:, 1], TARGETS[loop.ratio])
+    return data[:, 0], data[:, 1]
+
+
+def tail_jitter(run, loop, vcontrol, vring):
+    """Jitter from the tail current's noise alone, shaped by the loop."""
+    return model.vco_jitter(loop, *tail_noise(run, vcontrol, vring), TARGETS[loop.ratio])
 
 
 def filter_of(run):
@@ -810,6 +815,15 @@ def blocks(run, plot=None):
     figures["tail_jitter_ps"] = tail_jitter(run, model.loop_from_core(core, 12), points[12]["vcontrol"],
                                             points[12]["vring"]) * 1e12
     figures["lock_time_us"] = lock_time(run, core) * 1e6
+
+    # INTEGRATED JITTER
+    tails = {}
+    for ratio in TARGETS:
+        frequency, density = tail_noise(run, points[ratio]["vcontrol"], points[ratio]["vring"])
+        tails[ratio] = (frequency, density ** 2)
+    estimate = jitter.estimate(run, core, points, tails)
+    jitter.save(estimate, run.folder / "jitter.json")
+    figures |= jitter.figures(estimate)
     return figures
 
 

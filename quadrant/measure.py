@@ -103,13 +103,18 @@ def edges(time, signal, threshold, direction, hysteresis=0.0):
     return t[k] + (threshold - s[k]) * (t[k + 1] - t[k]) / (s[k + 1] - s[k])
 
 
-def period(edge_times):
-    """Mean period over the given edges (first to last / number of cycles)."""
+def _edge_times(edge_times, least, purpose):
     e = np.asarray(edge_times, dtype=float)
-    if e.ndim != 1 or e.size < 2:
-        raise MeasureError(f"need at least 2 edges for a period, got {e.size}")
+    if e.ndim != 1 or e.size < least:
+        raise MeasureError(f"need at least {least} edges for {purpose}, got {e.size}")
     if not np.all(np.isfinite(e)) or not np.all(np.diff(e) > 0):
         raise MeasureError("edge times must be finite and strictly increasing")
+    return e
+
+
+def period(edge_times):
+    """Mean period over the given edges (first to last / number of cycles)."""
+    e = _edge_times(edge_times, 2, "a period")
     return (e[-1] - e[0]) / (e.size - 1)
 
 
@@ -247,3 +252,40 @@ def settling_time(time, value, final, tolerance):
         raise MeasureError(f"never settles within {tolerance} of {final}")
     edge = math.copysign(tolerance, err[k])
     return float(t[k] + (err[k] - edge) / (err[k] - err[k + 1]) * (t[k + 1] - t[k]))
+
+
+def time_interval_error(edge_times):
+    """Each edge's departure from the straight line fitted through all edges (s), and that line's period."""
+    e = _edge_times(edge_times, 16, "a time-interval error")
+    intervals = np.diff(e)
+    typical = np.median(intervals)
+    if np.any(np.abs(intervals / typical - 1) > 0.25):
+        raise MeasureError("an interval differs from the median period by more than 25 %: a missing or extra edge")
+    count = np.arange(e.size)
+    slope, offset = np.polyfit(count, e, 1)
+    return e - (offset + slope * count), float(slope)
+
+
+def integrated_jitter(edge_times, low, high):
+    """Rms jitter (s) between offsets low and high (Hz), from the edges of one clock, one edge a period.
+
+    The time-interval error is Hann-windowed and its periodogram summed over the band. The record must hold
+    at least four cycles of the lowest offset, and the band must stay below half the clock frequency.
+    """
+    error, spacing = time_interval_error(edge_times)
+    rate = 1 / spacing
+    if not 0 < low < high or not np.isfinite(high):
+        raise MeasureError(f"the band {low:g} to {high:g} Hz is not an interval of positive offsets")
+    if low < 4 * rate / error.size:
+        raise MeasureError(f"the record of {error.size} edges is too short for offsets down to {low:g} Hz")
+    if high > rate / 2:
+        raise MeasureError(f"the band reaches past half the clock frequency ({rate / 2:g} Hz)")
+
+    # ONE-SIDED PERIODOGRAM
+    window = np.hanning(error.size)
+    spectrum = np.fft.rfft(error * window)
+    density = 2 * np.abs(spectrum) ** 2 / (rate * np.sum(window ** 2))
+    offsets = np.fft.rfftfreq(error.size, spacing)
+
+    inside = (offsets >= low) & (offsets <= high)
+    return float(np.sqrt(np.sum(density[inside]) * rate / error.size))

@@ -278,3 +278,66 @@ def test_garbled_waveforms_fail():
     with pytest.raises(MeasureError):
         duty(*clock(3.75e9, 0.5, cycles=2), THR)           # fewer than 2 whole periods
     assert isinstance(MeasureError("x"), ValueError)
+
+
+# --- integrated jitter from edge times ------------------------------------
+
+from quadrant.measure import integrated_jitter, time_interval_error
+
+JITTER_RATE = 3.75e9
+
+
+def jittered_edges(count=8192, sine=(0.0, 40e6), white=0.0, seed=1, drift=0.0):
+    """Edges of a 3.75 GHz clock with a sinusoidal jitter (amplitude s, frequency Hz), seeded white jitter
+    (rms s) and a frequency offset (relative)."""
+    n = np.arange(count)
+    ideal = n / JITTER_RATE * (1 + drift)
+    amplitude, tone = sine
+    noise = np.random.default_rng(seed).standard_normal(count) * white
+    return ideal + amplitude * np.sin(2 * np.pi * tone * ideal) + noise
+
+
+def test_sinusoidal_jitter_in_band_is_its_rms():
+    edges = jittered_edges(sine=(2e-12, 40e6), drift=1e-4)
+    assert integrated_jitter(edges, 10e6, 100e6) == pytest.approx(2e-12 / np.sqrt(2), rel=0.01)
+    # a tone outside the band is left out
+    assert integrated_jitter(edges, 60e6, 400e6) < 0.02e-12
+
+
+def test_white_jitter_takes_its_share_of_the_band():
+    edges = jittered_edges(white=1e-12, seed=7)
+    share = np.sqrt(2 * (500e6 - 20e6) / JITTER_RATE)
+    assert integrated_jitter(edges, 20e6, 500e6) == pytest.approx(1e-12 * share, rel=0.08)
+    # the two kinds add as powers
+    both = jittered_edges(sine=(2e-12, 100e6), white=1e-12, seed=7)
+    expected = np.hypot(2e-12 / np.sqrt(2), 1e-12 * share)
+    assert integrated_jitter(both, 20e6, 500e6) == pytest.approx(expected, rel=0.05)
+
+
+def test_time_interval_error_removes_a_frequency_offset():
+    error, spacing = time_interval_error(jittered_edges(count=64, drift=3e-3))
+    assert np.max(np.abs(error)) < 1e-18
+    assert spacing == pytest.approx(1.003 / JITTER_RATE, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["missing", "extra", "nan", "order", "short"])
+def test_garbled_edges_fail(garble):
+    edges = jittered_edges(count=4096, white=0.2e-12)
+    if garble == "missing":
+        edges = np.delete(edges, 1000)
+    elif garble == "extra":
+        edges = np.sort(np.append(edges, edges[1000] + 0.5 / JITTER_RATE))
+    elif garble == "nan":
+        edges[17] = np.nan
+    elif garble == "order":
+        edges[[100, 101]] = edges[[101, 100]]
+    else:
+        edges = edges[:10]
+    with pytest.raises(MeasureError):
+        integrated_jitter(edges, 10e6, 100e6)
+
+
+@pytest.mark.parametrize("band", [(1e6, 100e6), (10e6, 2.5e9), (100e6, 10e6), (-1.0, 100e6)])
+def test_a_band_the_record_cannot_resolve_fails(band):
+    with pytest.raises(MeasureError):
+        integrated_jitter(jittered_edges(count=4096, white=0.2e-12), *band)
