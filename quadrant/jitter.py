@@ -187,7 +187,8 @@ def kick_steps(series, kicks, start, stop, settle=SETTLE_PERIODS):
     """Delay step of the ring edges at each kick (s), and the free-running period.
 
     Every edge between start and stop, except those inside a kick's settling window, is fitted as
-    offset of its series + count·period + the sum of the steps of the kicks before it.
+    offset of its series + count·period + drift·count² + the sum of the steps of the kicks before it. The
+    drift term takes up a tail that is still settling slowly.
     """
     kicks = np.asarray(kicks, dtype=float)
     edges = [np.asarray(one)[(one > start) & (one < stop)] for one in series]
@@ -202,15 +203,15 @@ def kick_steps(series, kicks, start, stop, settle=SETTLE_PERIODS):
         for time, number in zip(one, count):
             if np.any((time > kicks - 0.1 * period) & (time < kicks + settle * period)):
                 continue
-            row = np.zeros(len(edges) + 1 + len(kicks))
-            row[index], row[len(edges)] = 1.0, number
-            row[len(edges) + 1:] = time > kicks
+            row = np.zeros(len(edges) + 2 + len(kicks))
+            row[index], row[len(edges)], row[len(edges) + 1] = 1.0, number, number ** 2
+            row[len(edges) + 2:] = time > kicks
             rows.append(row)
             times.append(time)
     rows, times = np.array(rows), np.array(times)
     solution, *_ = np.linalg.lstsq(rows, times, rcond=None)
     residual = times - rows @ solution
-    return solution[len(edges) + 1:], float(solution[len(edges)]), float(np.sqrt(np.mean(residual ** 2)))
+    return solution[len(edges) + 2:], float(solution[len(edges)]), float(np.sqrt(np.mean(residual ** 2)))
 
 
 def kick_phases(reference, kicks, period):

@@ -138,12 +138,13 @@ def test_ring_noise_with_a_wrong_count_of_points_fails():
         jitter.ring_derivative(np.ones(16), np.full((15, FREQUENCY.size), 1e-22), FREQUENCY)
 
 
-def test_kick_steps_are_recovered_from_the_edges():
+def test_kick_steps_are_recovered_from_the_edges_of_a_drifting_ring():
     period, kicks = 1 / 3.75e9, 3e-9 + 3.382 / 3.75e9 * np.arange(12)
     steps = np.linspace(-0.4e-12, 0.6e-12, 12)
     series = []
     for offset in np.arange(8) * period / 8:
-        edges = offset + np.arange(200) * period
+        count = np.arange(200)
+        edges = offset + count * period + 2e-18 * count ** 2
         series.append(edges + np.array([steps[kicks < edge].sum() for edge in edges]))
     found, fitted, residual = jitter.kick_steps(series, kicks, 1e-9, 50e-9)
     assert np.allclose(found, steps, atol=1e-16)

@@ -22,7 +22,7 @@ The bench also prints `jitter_ps_n10`, `jitter_ps_n12`, `jitter_worst_ratio`, th
 
 ## Ring
 
-The ring's impulse sensitivity comes from charge kicks in `benches/ring_kicks.sp`. The tail, the ring and its eight restoring stages run at the operating point of N = 12 and then of N = 10 (band and vctrl from the tuning table), and 16 kicks of 0.5 fC (about 2 % of the node charge) land on ph0 at each point. The kicks are 3.382 periods apart, so they step through the cycle by the golden fraction. The rising and falling crossings of all four differential pairs are fitted together as a straight line per crossing plus a delay step at each kick, leaving out the two periods after each kick while the swing settles. The step gives the ISF per unit charge, h(θ) = −2π·Δt/(T·q), with the phase taken from the last ph0−ph4 rising crossing before the kick. The eight nodes are alike by symmetry, so ph0 stands for all of them.
+The ring's impulse sensitivity comes from charge kicks in `benches/ring_kicks.sp`. The tail, the ring and its eight restoring stages run at the operating point of N = 12 and then of N = 10 (band and vctrl from the tuning table), and 16 kicks of 0.5 fC (about 2 % of the node charge) land on ph0 at each point. The kicks are 3.382 periods apart, so they step through the cycle by the golden fraction. The rising and falling crossings of all four differential pairs are fitted together as a straight line per crossing, a common slow drift of the period and a delay step at each kick, leaving out the two periods after each kick while the swing settles. The step gives the ISF per unit charge, h(θ) = −2π·Δt/(T·q), with the phase taken from the last ph0−ph4 rising crossing before the kick. The eight nodes are alike by symmetry, so ph0 stands for all of them.
 
 `benches/ring_noise.sp` then holds vring and the eight phases at the voltages of 16 evenly spaced points of one cycle, taken from the same run just before the first kick, and `.noise` gives the noise current into ph0 at each point. This is the short-circuit noise current of every device on the node at its bias of that moment, thermal and flicker together. At each point the white floor W(θ) is the median density from 100 MHz to 1 GHz, and the excess above it is the flicker part F(θ, f). The noise is cyclostationary, so its modulation is folded into an effective ISF:
 
@@ -53,7 +53,7 @@ The PFD, divider and reference paths are referred to the PFD input at fref and p
 
 ## Results
 
-Every figure below is a model estimate from the ISF and `.noise`, from one `blocks` run a corner on commit 4d7d296, with the V2I of the first loop (`python -m quadrant.bench blocks --corner CORNER --folder build/run/blocks-CORNER`, and `--cwire 3e-16` for the doubled wire loads). Shares are in ps rms from 10 kHz to 100 MHz at the worse ratio, which was N = 10 in every run.
+Every figure below is a model estimate from the ISF and `.noise`, from one `blocks` run a corner on commit 4d7d296, with the V2I of the first loop (`python -m quadrant.bench blocks --corner CORNER --folder build/run/blocks-CORNER`, and `--cwire 3e-16` for the doubled wire loads). Shares are in ps rms from 10 kHz to 100 MHz at the worse ratio, which was N = 10 in every run. The drift term of the kick fit came after these runs. On the tt kick run it moves the ISF rms by less than 0.1 %.
 
 | Run | Ring | Tail | Pump and R | Paths | Buffer | Total, N = 10 | Total, N = 12 | Free ring at 1 MHz |
 |---|---|---|---|---|---|---|---|---|
@@ -61,6 +61,8 @@ Every figure below is a model estimate from the ISF and `.noise`, from one `bloc
 | ss, `blocks-ss` | 1.50 | 5.89 | 0.69 | 0.36 | 0.06 | 6.13 | 5.83 | −86.6 dBc/Hz |
 | ff, `blocks-ff` | 1.08 | 5.07 | 0.58 | 0.18 | 0.03 | 5.22 | 4.88 | −87.6 dBc/Hz |
 | tt, cwire 0.3 fF, `blocks-tt-wire2x` | 1.19 | 4.92 | 0.61 | 0.24 | 0.04 | 5.11 | 5.03 | −87.6 dBc/Hz |
+| ss, cwire 0.3 fF, `blocks-ss-wire2x` | 1.46 | 5.82 | 0.70 | 0.42 | 0.07 | 6.06 | 5.72 | −86.8 dBc/Hz |
+| ff, cwire 0.3 fF, `blocks-ff-wire2x` | 1.07 | 5.03 | 0.58 | 0.19 | 0.03 | 5.18 | 4.84 | −87.6 dBc/Hz |
 
 | Intermediate figure (model estimate) | tt | ss |
 |---|---|---|
