@@ -117,7 +117,7 @@ check_noiseless_cpu_s = 860.641
 | ISF estimate for the same sources | 2.92 ps |
 | Transient over estimate | 1.32 |
 
-The transient reads 32 % above the estimate. That is inside a factor of 2, but about twice the scatter expected of one seed. The 1/f² density puts most of the band's power in its lowest bins (about 18 bins' worth, fewer after the window), so one seed of 600 edges scatters by roughly 17 % in rms. A single run of `ring_kicks` with 48 kicks at the same point gave an ISF rms of 0.0142 rad/fC, as the 16 kicks do, so the ISF's sampling is not the cause. Until more seeds are run, the ring's share should be read as possibly 30 % low. The cyclostationary estimate (2.50 ps against 2.92 ps for stationary sources of the mean density) shows that the noise's modulation through the cycle lowers the ring's share by about 14 %.
+The transient reads 32 % above the estimate. That is inside a factor of 2, but about twice the scatter expected of one seed. The 1/f² density puts most of the band's power in its lowest bins (about 18 bins' worth, fewer after the window), so one seed of 600 edges scatters by roughly 17 % in rms. The same deck with the seed changed to 7, run once by hand with the same sources, gave 3.29 ps (1.13 times the estimate), and the two seeds together give 3.58 ps rms (1.23 times). A single run of `ring_kicks` with 48 kicks at the same point gave an ISF rms of 0.0142 rad/fC, as the 16 kicks do, so the ISF's sampling is not the cause. The ring's share may therefore be up to about 20 % low, and more seeds would settle it. The cyclostationary estimate (2.50 ps against 2.92 ps for stationary sources of the mean density) shows that the noise's modulation through the cycle lowers the ring's share by about 14 %.
 
 Each transient took about 14 CPU-minutes, because every 2 ps sample of the sources is a breakpoint.
 
