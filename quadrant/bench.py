@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, spice, supply
+from . import jitter, measure, model, spice, supply
 from .measure import MeasureError
 from .params import FREF, TARGETS, WINDOW, CoreFigures
 from .spice import SimulationError
@@ -33,7 +33,7 @@ I0_GATE = "xq.xosc.xv2i.pgate0"
 SNAPSHOT_STEP = 0.1e-9
 # Oscillator decks whose start under uic moves the I0 gate. The devices start with their zero-bias charge, and
 # the gate's filter holds the move for microseconds, so a 1 ns run measures it and the deck's run allows for it.
-GATED_DECKS = ("ring_tuning", "ring_point", "osc_trim", "tail_rejection")
+GATED_DECKS = ("ring_tuning", "ring_point", "osc_trim", "tail_rejection", "ring_kicks")
 
 
 class Run:
@@ -519,13 +519,18 @@ def following_delay(causes, effects, window, before=False):
     return float(np.mean(delays))
 
 
-def tail_jitter(run, loop, vcontrol, vring):
-    """Jitter from the tail current's noise alone, referred to the control voltage by .noise and shaped by the loop."""
+def tail_noise(run, vcontrol, vring):
+    """The tail current's noise referred to the control voltage by .noise: frequency (Hz) and density (V/sqrt(Hz))."""
     run.deck_log("tail_noise", {"vcontrol": vcontrol, "vringbias": vring})
     data = np.loadtxt(run.folder / "tail_noise.txt", ndmin=2)
     if data.shape[1] != 4:
         raise MeasureError("tail_noise.txt does not hold two noise spectra")
-    return model.vco_jitter(loop, data[:, 0], data[:, 1], TARGETS[loop.ratio])
+    return data[:, 0], data[:, 1]
+
+
+def tail_jitter(run, loop, vcontrol, vring):
+    """Jitter from the tail current's noise alone, shaped by the loop."""
+    return model.vco_jitter(loop, *tail_noise(run, vcontrol, vring), TARGETS[loop.ratio])
 
 
 def filter_of(run):
@@ -888,6 +893,15 @@ def blocks(run, plot=None):
     figures |= rejection
     worse = rejection["supply_worst_ratio"]
     supply.save_curve(run.folder / "supply_jitter.json", curves[worse], run.corner, worse)
+
+    # INTEGRATED JITTER
+    tails = {}
+    for ratio in TARGETS:
+        frequency, density = tail_noise(run, points[ratio]["vcontrol"], points[ratio]["vring"])
+        tails[ratio] = (frequency, density ** 2)
+    estimate = jitter.estimate(run, core, points, tails)
+    jitter.save(estimate, run.folder / "jitter.json")
+    figures |= jitter.figures(estimate)
     return figures
 
 
