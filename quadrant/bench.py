@@ -409,7 +409,7 @@ def startup(run, point, latched):
     """Time from the start of the supply ramp (or from the latched state) to the first of a run of full-swing
     edges at a restoring stage's output."""
     (t, waves), _ = run.deck("ring_startup", {"band": point["band"], "vcontrol": point["vcontrol"], "latched": latched,
-                                              "tstop": 5e-9}, ["s0", "ph0", "ph4"], f"latched{latched}")
+                                              "tstop": 10e-9}, ["s0", "ph0", "ph4"], f"latched{latched}")
     return start_time(t, waves["s0"], run.vdd)
 
 
