@@ -2,7 +2,7 @@ pfd and charge pump, static currents, reset pulse, dead zone and pfd delay
 .include header.spice
 .include cells.spice
 .options method=trap rshunt=1e12
-.param icp=32u period=3.2n edge=15p
+.param icp=32u period=3.2n edge=15p vcontrol=0.35
 .csparam pump={icp} cycle={period}
 
 Vdd vdd 0 {vdd}
@@ -32,7 +32,7 @@ Xpfd ref fb up upb dn dnb vpfd vss pfd
 Xcp up upb dn dnb tail vout vdd vss cp
 Itail tail vss {icp}
 Vhold vout hold 0
-Vmid hold vss 0.35
+Vmid hold vss {vcontrol}
 Cref ref vss {cwire}
 Cfb fb vss {cwire}
 Cup up vss {cwire}
@@ -182,5 +182,9 @@ let gain_10 = (qp10 - qm10) / 20p / pump
 echo "gain_2ps = $&gain_2"
 echo "gain_5ps = $&gain_5"
 echo "gain_10ps = $&gain_10"
+
+* The loop settles where the pump's net charge is zero, fb later than ref by this much.
+let offset_ps = -q0 / (gain_5 * pump) * 1e12
+echo "offset_ps = $&offset_ps"
 .endc
 .end

@@ -125,23 +125,23 @@ C {lab_pin.sym} 1520 370 0 0 {name=l85 lab=up_m5}
 C {lab_pin.sym} 1480 400 0 0 {name=l86 lab=rstb}
 C {lab_pin.sym} 1520 430 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1520 400 0 0 {name=l88 lab=vss}
-C {sym/pfet.sym} 1760 400 0 0 {name=N23 model=pmos_lvt nfin=3}
+C {sym/pfet.sym} 1760 400 0 0 {name=N23 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1780 430 0 0 {name=l89 lab=up_n}
 C {lab_pin.sym} 1740 400 0 0 {name=l90 lab=up_q}
 C {lab_pin.sym} 1780 370 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 1780 400 0 0 {name=l92 lab=vdd}
-T {output drivers} 1790 440 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2020 400 0 0 {name=N24 model=nmos_lvt nfin=3}
+T {UP drivers pull down hard and up weakly, so the PMOS steering pair in the pump makes before it breaks} 1790 440 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2020 400 0 0 {name=N24 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2040 370 0 0 {name=l93 lab=up_n}
 C {lab_pin.sym} 2000 400 0 0 {name=l94 lab=up_q}
 C {lab_pin.sym} 2040 430 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 2040 400 0 0 {name=l96 lab=vss}
-C {sym/pfet.sym} 200 600 0 0 {name=N25 model=pmos_lvt nfin=2}
+C {sym/pfet.sym} 200 600 0 0 {name=N25 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 220 630 0 0 {name=l97 lab=up}
 C {lab_pin.sym} 180 600 0 0 {name=l98 lab=up_n}
 C {lab_pin.sym} 220 570 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 220 600 0 0 {name=l100 lab=vdd}
-C {sym/nfet.sym} 460 600 0 0 {name=N26 model=nmos_lvt nfin=2}
+C {sym/nfet.sym} 460 600 0 0 {name=N26 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 480 570 0 0 {name=l101 lab=up}
 C {lab_pin.sym} 440 600 0 0 {name=l102 lab=up_n}
 C {lab_pin.sym} 480 630 0 0 {name=l103 lab=vss}
@@ -270,23 +270,23 @@ C {lab_pin.sym} 480 1170 0 0 {name=l197 lab=dn_m5}
 C {lab_pin.sym} 440 1200 0 0 {name=l198 lab=rstb}
 C {lab_pin.sym} 480 1230 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 480 1200 0 0 {name=l200 lab=vss}
-C {sym/pfet.sym} 720 1200 0 0 {name=N51 model=pmos_lvt nfin=3}
+C {sym/pfet.sym} 720 1200 0 0 {name=N51 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 740 1230 0 0 {name=l201 lab=dn_n}
 C {lab_pin.sym} 700 1200 0 0 {name=l202 lab=dn_q}
 C {lab_pin.sym} 740 1170 0 0 {name=l203 lab=vdd}
 C {lab_pin.sym} 740 1200 0 0 {name=l204 lab=vdd}
-T {output drivers} 750 1240 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 980 1200 0 0 {name=N52 model=nmos_lvt nfin=3}
+T {DOWN drivers pull up hard and down weakly, so the NMOS steering pair makes before it breaks} 750 1240 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 980 1200 0 0 {name=N52 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1000 1170 0 0 {name=l205 lab=dn_n}
 C {lab_pin.sym} 960 1200 0 0 {name=l206 lab=dn_q}
 C {lab_pin.sym} 1000 1230 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 1000 1200 0 0 {name=l208 lab=vss}
-C {sym/pfet.sym} 1240 1200 0 0 {name=N53 model=pmos_lvt nfin=2}
+C {sym/pfet.sym} 1240 1200 0 0 {name=N53 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 1260 1230 0 0 {name=l209 lab=dn}
 C {lab_pin.sym} 1220 1200 0 0 {name=l210 lab=dn_n}
 C {lab_pin.sym} 1260 1170 0 0 {name=l211 lab=vdd}
 C {lab_pin.sym} 1260 1200 0 0 {name=l212 lab=vdd}
-C {sym/nfet.sym} 1500 1200 0 0 {name=N54 model=nmos_lvt nfin=2}
+C {sym/nfet.sym} 1500 1200 0 0 {name=N54 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 1520 1170 0 0 {name=l213 lab=dn}
 C {lab_pin.sym} 1480 1200 0 0 {name=l214 lab=dn_n}
 C {lab_pin.sym} 1520 1230 0 0 {name=l215 lab=vss}
