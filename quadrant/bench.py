@@ -709,7 +709,9 @@ def loop(run, ratio=12, plot=None):
     if plot:
         plot_lock(plot, t, waves, ref, fb, step_at, comparison, run.corner)
     power = measure.average_power(t, waves["isupply"], run.vdd, ref[-MEASURED_CYCLES - 1], ref[-1])
+    spur = measure.reference_spur_dbc(t, waves["vctrl"], ref[-MEASURED_CYCLES - 1], MEASURED_CYCLES, FREF, point["kvco"])
     return {"lock_error_ps": error * 1e12, "power_mw": power * 1e3, "model_error_pct": comparison["model_error_pct"],
+            "spur_dbc": spur,
             "static_offset_ps": comparison["static_offset_ps"], "lead_residual_ps": comparison["lead_residual_ps"],
             "loop_band": point["band"], "loop_vstart": point["vstart"], "loop_kvco_ghz_per_v": point["kvco"] / 1e9,
             "loop_icp_ua": pumped["icp"] * 1e6, "reference_start_ns": start * 1e9,

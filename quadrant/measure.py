@@ -232,6 +232,39 @@ def average_power(time, current, vdd, start, stop):
     return float(-vdd * charge / (stop - start))
 
 
+def reference_spur_dbc(time, vctrl, start, cycles, fref, kvco):
+    """Reference spur (dBc) from the control-voltage ripple over `cycles` whole reference periods from `start`.
+
+    The ripple's component at fref is fitted together with a line, so a slow drift of vctrl does not leak into it,
+    and is taken as narrow-band FM of the oscillator: a deviation kvco * A at fref gives each sideband
+    kvco * A / (2 * fref) of the carrier. The fit weighs each sample by its trapezoid share of the window, so the
+    simulator's uneven time steps count by their length.
+    """
+    t, v = _check(time, vctrl)
+    if not (fref > 0 and kvco > 0):
+        raise MeasureError(f"fref and kvco must be > 0, got {fref} and {kvco}")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"need a whole number of reference cycles, got {cycles}")
+    stop = start + cycles / fref
+    if not (t[0] <= start and stop <= t[-1]):
+        raise MeasureError(f"window [{start}, {stop}] outside data [{t[0]}, {t[-1]}]")
+    inner = (t > start) & (t < stop)
+    if np.count_nonzero(inner) < 8 * cycles:
+        raise MeasureError("too few samples in the window to resolve the reference ripple")
+    tw = np.concatenate(([start], t[inner], [stop]))
+    vw = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(stop, t, v)]))
+    if np.ptp(vw) == 0:
+        raise MeasureError("the control voltage is flat, with no ripple to measure")
+
+    steps = np.diff(tw)
+    weights = np.concatenate((steps, [0])) / 2 + np.concatenate(([0], steps)) / 2
+    phase = 2 * np.pi * fref * (tw - start)
+    basis = np.column_stack([np.ones_like(tw), (tw - start) * fref, np.cos(phase), np.sin(phase)])
+    gram = basis.T @ (basis * weights[:, None])
+    fit = np.linalg.solve(gram, basis.T @ (vw * weights))
+    return 20 * math.log10(kvco * math.hypot(fit[2], fit[3]) / (2 * fref))
+
+
 def settling_time(time, value, final, tolerance):
     """First time after which |value - final| stays below `tolerance`
     (interpolated entry into the band for the last time)."""

@@ -5,7 +5,7 @@ import pytest
 
 from quadrant.measure import (MeasureError, average_power, duty, edge_error, edges,
                               frequency, iq_error_deg, lock_error, period, read_wrdata,
-                              settling_time)
+                              reference_spur_dbc, settling_time)
 
 CASES = Path(__file__).parent / "cases"
 VDD, THR, STEP, TR = 0.7, 0.35, 1e-12, 20e-12
@@ -203,6 +203,58 @@ def test_settling_time():
     assert settling_time(t, v, 1.0, 2.0) == 0.0            # always within
     with pytest.raises(MeasureError):
         settling_time(t, v, 1.5, 0.1)
+
+
+# --- reference spur ----------------------------------------------------
+
+FREF, KVCO = 312.5e6, 2.2e9
+
+
+def ripple(amplitude, cycles=20, drift=0.0, harmonic=0.0):
+    """vctrl with a tone at fref, a slow drift and a second harmonic, on an uneven time grid."""
+    t = np.sort(np.random.default_rng(1).uniform(0, cycles / FREF, 40 * cycles * 20))
+    phase = 2 * np.pi * FREF * t
+    return t, 0.35 + drift * t * FREF + amplitude * np.cos(phase + 0.7) + harmonic * np.sin(2 * phase)
+
+
+def test_spur_known_tone():
+    t, v = ripple(1e-3, drift=2e-4, harmonic=3e-3)
+    expected = 20 * np.log10(KVCO * 1e-3 / (2 * FREF))     # -49.1 dBc
+    assert reference_spur_dbc(t, v, 2 / FREF, 16, FREF, KVCO) == pytest.approx(expected, abs=0.05)
+
+
+def test_spur_doubles_by_6db():
+    low = reference_spur_dbc(*ripple(0.5e-3), 1 / FREF, 16, FREF, KVCO)
+    high = reference_spur_dbc(*ripple(1e-3), 1 / FREF, 16, FREF, KVCO)
+    assert high - low == pytest.approx(20 * np.log10(2), abs=0.05)
+
+
+def test_spur_pulse_train():
+    """Narrow pulses of area q each period: the fundamental is 2 q fref."""
+    t = np.arange(0, 20 / FREF, 0.5e-12)
+    pulse = 1e-3 * ((t * FREF) % 1 < 40e-12 * FREF)
+    expected = 20 * np.log10(KVCO * 2 * 1e-3 * 40e-12 * FREF * np.sinc(40e-12 * FREF) / (2 * FREF))
+    assert reference_spur_dbc(t, 0.35 + pulse, 2 / FREF, 16, FREF, KVCO) == pytest.approx(expected, abs=0.1)
+
+
+def test_spur_garbled_fails():
+    t, v = ripple(1e-3)
+    bad = v.copy()
+    bad[40] = np.nan
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(t, bad, 1 / FREF, 16, FREF, KVCO)
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(t[::-1], v, 1 / FREF, 16, FREF, KVCO)
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(t, v, 10 / FREF, 16, FREF, KVCO)     # past the end
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(t, v, 1 / FREF, 15.5, FREF, KVCO)
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(t, v, 1 / FREF, 16, FREF, 0.0)
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(t, np.full(t.size, 0.35), 1 / FREF, 16, FREF, KVCO)
+    with pytest.raises(MeasureError):
+        reference_spur_dbc(t[::400], v[::400], 1 / FREF, 16, FREF, KVCO)   # too sparse
 
 
 # --- wrdata -------------------------------------------------------------
