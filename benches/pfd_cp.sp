@@ -104,6 +104,8 @@ let low_half = v(xlow.vpfd)[length(time) - 1] / 2
 let high_half = v(xhigh.vpfd)[length(time) - 1] / 2
 
 * every measure starts from a value it cannot return, so a failed one shows
+* Edges count from 0.5 ns, after the PFD supply ramp. The DOWN output, with its strong pull-up, can glitch past
+* half supply during the ramp.
 let t_reset_up = -1
 let t_reset_dn = -1
 let t_delay_up = -1
@@ -111,13 +113,13 @@ let t_delay_dn = -1
 let t_delay_low = -1
 let t_delay_high = -1
 let t_check = -1
-meas tran t_reset_up trig v(x0.up) val=$&half rise=3 targ v(x0.up) val=$&half fall=3
-meas tran t_reset_dn trig v(x0.dn) val=$&half rise=3 targ v(x0.dn) val=$&half fall=3
-meas tran t_delay_up trig v(x0.ref) val=$&half rise=3 targ v(x0.up) val=$&half rise=3
-meas tran t_delay_dn trig v(x0.fb) val=$&half rise=3 targ v(x0.dn) val=$&half rise=3
-meas tran t_delay_low trig v(xlow.ref) val=$&low_half rise=3 targ v(xlow.up) val=$&low_half rise=3
-meas tran t_delay_high trig v(xhigh.ref) val=$&high_half rise=3 targ v(xhigh.up) val=$&high_half rise=3
-meas tran t_check trig v(x0.ref_src) val=$&half rise=3 targ v(check_edge) val=$&half rise=1
+meas tran t_reset_up trig v(x0.up) val=$&half td=0.5n rise=3 targ v(x0.up) val=$&half td=0.5n fall=3
+meas tran t_reset_dn trig v(x0.dn) val=$&half td=0.5n rise=3 targ v(x0.dn) val=$&half td=0.5n fall=3
+meas tran t_delay_up trig v(x0.ref) val=$&half td=0.5n rise=3 targ v(x0.up) val=$&half td=0.5n rise=3
+meas tran t_delay_dn trig v(x0.fb) val=$&half td=0.5n rise=3 targ v(x0.dn) val=$&half td=0.5n rise=3
+meas tran t_delay_low trig v(xlow.ref) val=$&low_half td=0.5n rise=3 targ v(xlow.up) val=$&low_half td=0.5n rise=3
+meas tran t_delay_high trig v(xhigh.ref) val=$&high_half td=0.5n rise=3 targ v(xhigh.up) val=$&high_half td=0.5n rise=3
+meas tran t_check trig v(x0.ref_src) val=$&half td=0.5n rise=3 targ v(check_edge) val=$&half td=0.5n rise=1
 let failed = 0
 if t_reset_up <= 0 | t_reset_dn <= 0 | t_delay_up <= 0 | t_delay_dn <= 0
   let failed = 1
@@ -145,8 +147,9 @@ meas tran qp10 integ i(v.xp10.vhold) from=$&from to=$&to
 if abs(t_check - 25p) > 1p
   echo "Error: the delay measure read $&t_check s for a 25 ps edge"
 end
-if abs(q_check - 320e-18) > 6e-18
-  echo "Error: the charge window read $&q_check C for 0.32 fC"
+let q_known = pump * 10p
+if abs(q_check - q_known) > 0.02 * q_known
+  echo "Error: the charge window read $&q_check C for $&q_known C"
 end
 
 * FIGURES

@@ -151,7 +151,7 @@ C {lab_pin.sym} 740 570 0 0 {name=l105 lab=upb}
 C {lab_pin.sym} 700 600 0 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 740 630 0 0 {name=l107 lab=up_n}
 C {lab_pin.sym} 740 600 0 0 {name=l108 lab=vss}
-T {always-on pass gate matches the two output delays} 750 640 0 0 0.2 0.2 {}
+T {always-on pass gate, upb falls ahead of the weak rise of up} 750 640 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 980 600 0 0 {name=N28 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1000 630 0 0 {name=l109 lab=upb}
 C {lab_pin.sym} 960 600 0 0 {name=l110 lab=vss}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 1780 1170 0 0 {name=l217 lab=dnb}
 C {lab_pin.sym} 1740 1200 0 0 {name=l218 lab=vdd}
 C {lab_pin.sym} 1780 1230 0 0 {name=l219 lab=dn_n}
 C {lab_pin.sym} 1780 1200 0 0 {name=l220 lab=vss}
-T {always-on pass gate matches the two output delays} 1790 1240 0 0 0.2 0.2 {}
+T {always-on pass gate, dnb rises ahead of the weak fall of dn} 1790 1240 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 2020 1200 0 0 {name=N56 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 2040 1230 0 0 {name=l221 lab=dnb}
 C {lab_pin.sym} 2000 1200 0 0 {name=l222 lab=vss}
