@@ -55,7 +55,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Bias noise
 
 - **Tail noise near the jitter limit.** A `.noise` run of the tail into a held ring node, referred to vctrl and shaped by the loop's error transfer, gives about 4.9 ps rms of jitter at tt from the tail alone (model estimate). The 10 µA bias diode's noise is copied into the tail with the fixed current.
-- **Filter on the fixed-current mirror gate stopped the benches' start-up.** A 1 MΩ and 2 pF low-pass on the mirror gate cut the tail's share to about 3.2 ps, but its capacitor charges from the 10 µA diode in about 30 ns, even with a bypass switch under preset. The oscillator benches start from zero under `uic` and measure within 15 ns, so the ring ran at a fraction of its frequency. The filter was taken out again. It needs a start-up path that charges the capacitor from a stronger source, and the benches need the bias's initial conditions, before it can come back.
+- **Filter on the fixed-current mirror gate stopped the benches' start-up.** A 1 MΩ and 2 pF low-pass on the mirror gate cut the tail's share to about 3.2 ps, but its capacitor charges from the 10 µA diode in about 30 ns, even with a bypass switch under preset. The oscillator benches start from zero under `uic` and measure within 15 ns, so the ring ran at a fraction of its frequency. The filter was taken out then, and came back with the split tail below.
 
 ## Integration
 
@@ -82,3 +82,32 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Buffer run stopped at ss.** With every trim bit moving at the same instant in 10 ps, the buffer run at ss stopped on "timestep too small" at a code step (27.2 ns, wire loads as drawn), while the run with the wire loads doubled went through. With 30 ps edges it completed, but the simulator still took steps of about 1e-23 s at the ends of the edges, and the output held repeated times, which the waveform reader rejects. The edges of the sixteen sources all fell at one time, and ngspice handles such coincident breakpoints badly. The bits now move 2 ps apart, and the ss run has no repeated time (smallest step 11 fs).
 - **Trim bit lines follow the node through a resistive driver.** Each trim load ties its devices' channels to the bit line, so the bit line carries the load's charge at the clock frequency. Driven through 1 kOhm, about a register's output or less, the bit lines move with the node, the larger bits switch less than their weight, and the carry from code 127 to 128 grew from 0.226° to 0.505° at ss (buffer bench at 3.75 GHz, the codes held 6 ns each). The benches still drive the trim bits from stiff sources, as they drive every static control. The bit lines need decoupling or a local driver before the logic drives them, and the part stands in the pending list.
 - **Trim steps read high at ss.** With each code held for three ring periods and read over the last two, neighbouring steps alternated between 0.21° and 0.29° at ss, where the held codes gave 0.226°. A code step settles in about 0.5 ns at ss, and single edges carry ±0.04° of interpolation error at the 4 ps step. Each code is now held six periods and read over the last four.
+
+## Split tail
+
+- **Bias chain noise through an unfiltered mirror.** The ibias diode, the I0 mirror and the 24-fin reference diode reached the ring through a mirror of 17.8, and `.noise` of the tail into a held ring node put them first between 5 and 50 MHz (4.9 ps at tt). I0 now has its own tail device, whose gate is filtered at 27 kHz (6 MΩ, 1 pF to vdd), and only the Gm share passes through an unfiltered mirror, at a ratio of 4.5 with the degeneration cut from 16 kΩ to 4.2 kΩ so that the tail's Gm stays the same. The tail's share is 1.2 to 1.4 ps (model estimate, `blocks`).
+- **Every oscillator deck ran slow after the split.** Under `uic` the BSIM-CMG devices start with their zero-bias charge, so the first time step moves every node, and `.ic` on a node with no linear capacitor is not held at all. The filtered I0 gate kept a move of 6 to 14 mV for microseconds, about 15 % of the tail current. A 1 ns run of each oscillator deck now measures where the gate starts, the deck's run sets its initial value against that by secant steps (the gate follows its initial value by about half), and the run fails when the gate starts more than 0.5 mV from its operating point. The loop bench does the same from a 1 ns run and its start run, and checks the gate in the measured cycles.
+- **A preset pulse left the gate off its operating point.** Settling the gate through its bypass during a 2 ns preset pulse left it at the reference diode's voltage, up to 1 mV from the operating point because gate leakage flows through the filter resistor. The loop then started 2 % off frequency and the divider gave no regular period. The measured start above replaced it.
+- **Start-up of about 11 ns with a 2 pF filter capacitor.** At power-up the capacitor holds the gate at vdd and only I0 (50 µA) pulls it down. With 1 pF the ring runs steadily 4 to 8 ns after the ramp (`startup` row, at most 10 ns), and the start-up runs last 10 ns.
+- **Filter resistor noise with a small capacitor.** Above the corner the resistor's noise on the gate falls as 1/(C·√R). With 0.5 pF and 8 MΩ it gave 2.0 ps at tt. 1 pF and 6 MΩ give 1.2 ps.
+- **Supply rejection lost through the bypass switch.** An NMOS half in the bypass put its capacitance to vss on the filtered gate, which then followed vdd only to 99.8 % at 7 MHz, worth 3.6 dB at ss. The bypass is a PMOS alone, whose capacitance goes to vdd and to its gate driver.
+- **Regulated cascode amplifier noise at ss.** At ss the tail's amplifier and its load were the largest sources between 5 and 50 MHz. Their current went from 10 to 40 µA, which cut that band's noise by a quarter. More current did not raise the rejection, which is set by the cascode devices' own output conductance below 20 MHz, not by the amplifier's gain.
+
+## Supply sensitivity of the buffers
+
+- **Buffer delay moved 0.24 ps/mV with the supply.** The regular-Vt restoring inverter is biased at half the supply with little overdrive and gave about a third of it. The restoring inverter is super-low Vt and the inverters after it low Vt, which gives 0.09 ps/mV at tt.
+- **`buffer_supply` stopped with "time is not strictly increasing".** ngspice wrote the stop time twice when it fell on a whole number of periods of the sine drive. The run stops 50 ps later.
+
+## Static phase offset
+
+- **Static offset of 4 to 7 ps.** The pump's steering pairs were driven by complementary signals that crossed near mid-supply, where both devices of a pair are off, so every transition broke before it made and UP delivered 1.13 fC against 1.36 fC for DOWN at tt. The PFD's output drivers are skewed so that each switch turns on before its dump switch turns off. The offset is under 1.2 ps at every corner. It depends on the drivers' strong device (+6.7, +1.25 and −1.6 ps at tt for 3, 4 and 5 fins), and it has not been run under mismatch.
+- **`pfd_cp` caught a glitch as an edge.** With the stronger pull-up, the DOWN output glitched past half supply while the bench ramped the PFD supply. Edges are counted after 0.5 ns.
+
+## Mismatch
+
+- **I/Q error of 3 to 5° after trim under mismatch.** The four output chains end with different duties, which the XOR detector cannot see, and the detector's own offset reached 1.9°. The self-biased restoring inverter, at 4 fins, gave the largest part of the duty spread, because its bias holds its output at its own switching point while the next stage switches at another. Three attempts, each run on the mismatch bench: the restoring stage four times wider with a 4 fF coupling capacitor (2.48° at tt against 2.71°), nine times wider (2.44°), and the detector's gates on 16 fins on top of the fourfold stage (2.11° at tt, 2.33° at ss). The row stays missed, and what remains is the duty spread of the chains and a part of the comparator's offset that the input swap does not cancel (about 0.5° in the worst seed).
+- **Ring frequency under mismatch.** At a fixed control voltage the seeds' rings ran from 3.38 to 3.99 GHz. The bench moves the control voltage to 3.75 GHz by the ring's gain, as the loop would.
+
+## Crossing corners
+
+- **Pump mismatch of 7 % fast and hot at 0.665 V.** The pump's matching amplifier had a super-low-Vt input pair whose tail node sat at 0.30 V at vctrl 0.5 V, so its output device was in triode and the replica settled at 0.449 V. The pair is regular Vt, which gives 2.0 % there and 0.85 % at tt.
