@@ -1,7 +1,7 @@
 pfd and charge pump, static currents, reset pulse, dead zone and pfd delay
 .include header.spice
 .include cells.spice
-.options method=trap rshunt=1e12
+.options method=trap rshunt=1e9
 .param icp=32u period=3.2n edge=15p vcontrol=0.35
 .csparam pump={icp} cycle={period}
 

@@ -88,13 +88,13 @@ C {lab_pin.sym} 480 370 0 0 {name=l53 lab=rep_nmid}
 C {lab_pin.sym} 440 400 0 0 {name=l54 lab=nctl}
 C {lab_pin.sym} 480 430 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 480 400 0 0 {name=l56 lab=vss}
-C {sym/nfet.sym} 720 400 0 0 {name=N15 model=nmos_slvt nfin=8}
+C {sym/nfet.sym} 720 400 0 0 {name=N15 model=nmos_rvt nfin=8}
 C {lab_pin.sym} 740 370 0 0 {name=l57 lab=match_x}
 C {lab_pin.sym} 700 400 0 0 {name=l58 lab=rep}
 C {lab_pin.sym} 740 430 0 0 {name=l59 lab=match_tail}
 C {lab_pin.sym} 740 400 0 0 {name=l60 lab=vss}
-T {sets the DOWN sink so that the replica node sits at vctrl} 750 440 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 980 400 0 0 {name=N16 model=nmos_slvt nfin=8}
+T {sets the DOWN sink so that the replica node sits at vctrl; regular Vt keeps its tail node high enough for the output at vctrl 0.5 V when fast and hot} 750 440 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 980 400 0 0 {name=N16 model=nmos_rvt nfin=8}
 C {lab_pin.sym} 1000 370 0 0 {name=l61 lab=nctl}
 C {lab_pin.sym} 960 400 0 0 {name=l62 lab=vctrl}
 C {lab_pin.sym} 1000 430 0 0 {name=l63 lab=match_tail}
