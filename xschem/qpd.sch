@@ -12,84 +12,84 @@ C {opin.sym} -400 200 0 0 {name=p5 lab=avg_x}
 C {opin.sym} -400 240 0 0 {name=p6 lab=avg_xn}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 320 0 0 {name=p8 lab=vss}
-C {sym/nfet.sym} 0 0 0 0 {name=N1 model=nmos_rvt nfin=4}
+C {sym/nfet.sym} 0 0 0 0 {name=N1 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=x}
 C {lab_pin.sym} 20 30 0 0 {name=l10 lab=xn1}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=i}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
 T {each clock drives one output-side and one rail-side device in each polarity, so all four see the same load and delay} -60 50 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 200 0 0 0 {name=N2 model=nmos_rvt nfin=4}
+C {sym/nfet.sym} 200 0 0 0 {name=N2 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=xn1}
 C {lab_pin.sym} 220 30 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 180 0 0 0 {name=l15 lab=q}
 C {lab_pin.sym} 220 0 0 0 {name=l16 lab=vss}
-C {sym/nfet.sym} 400 0 0 0 {name=N3 model=nmos_rvt nfin=4}
+C {sym/nfet.sym} 400 0 0 0 {name=N3 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=x}
 C {lab_pin.sym} 420 30 0 0 {name=l18 lab=xn2}
 C {lab_pin.sym} 380 0 0 0 {name=l19 lab=ib}
 C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
-C {sym/nfet.sym} 600 0 0 0 {name=N4 model=nmos_rvt nfin=4}
+C {sym/nfet.sym} 600 0 0 0 {name=N4 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 620 -30 0 0 {name=l21 lab=xn2}
 C {lab_pin.sym} 620 30 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l23 lab=qb}
 C {lab_pin.sym} 620 0 0 0 {name=l24 lab=vss}
-C {sym/pfet.sym} 800 0 0 0 {name=N5 model=pmos_rvt nfin=4}
+C {sym/pfet.sym} 800 0 0 0 {name=N5 model=pmos_rvt nfin=16}
 C {lab_pin.sym} 820 30 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 820 -30 0 0 {name=l26 lab=xp1}
 C {lab_pin.sym} 780 0 0 0 {name=l27 lab=ib}
 C {lab_pin.sym} 820 0 0 0 {name=l28 lab=vdd}
-T {4 fins keep the gate resistance small against 20k} 740 50 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1000 0 0 0 {name=N6 model=pmos_rvt nfin=4}
+T {16 fins keep the gate resistance small against 20k and the offset under mismatch near half a degree} 740 50 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1000 0 0 0 {name=N6 model=pmos_rvt nfin=16}
 C {lab_pin.sym} 1020 30 0 0 {name=l29 lab=xp1}
 C {lab_pin.sym} 1020 -30 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l31 lab=q}
 C {lab_pin.sym} 1020 0 0 0 {name=l32 lab=vdd}
-C {sym/pfet.sym} 1200 0 0 0 {name=N7 model=pmos_rvt nfin=4}
+C {sym/pfet.sym} 1200 0 0 0 {name=N7 model=pmos_rvt nfin=16}
 C {lab_pin.sym} 1220 30 0 0 {name=l33 lab=x}
 C {lab_pin.sym} 1220 -30 0 0 {name=l34 lab=xp2}
 C {lab_pin.sym} 1180 0 0 0 {name=l35 lab=i}
 C {lab_pin.sym} 1220 0 0 0 {name=l36 lab=vdd}
-C {sym/pfet.sym} 1400 0 0 0 {name=N8 model=pmos_rvt nfin=4}
+C {sym/pfet.sym} 1400 0 0 0 {name=N8 model=pmos_rvt nfin=16}
 C {lab_pin.sym} 1420 30 0 0 {name=l37 lab=xp2}
 C {lab_pin.sym} 1420 -30 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 1380 0 0 0 {name=l39 lab=qb}
 C {lab_pin.sym} 1420 0 0 0 {name=l40 lab=vdd}
-C {sym/nfet.sym} 0 260 0 0 {name=N9 model=nmos_rvt nfin=4}
+C {sym/nfet.sym} 0 260 0 0 {name=N9 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 20 230 0 0 {name=l41 lab=xb}
 C {lab_pin.sym} 20 290 0 0 {name=l42 lab=yn1}
 C {lab_pin.sym} -20 260 0 0 {name=l43 lab=qb}
 C {lab_pin.sym} 20 260 0 0 {name=l44 lab=vss}
-C {sym/nfet.sym} 200 260 0 0 {name=N10 model=nmos_rvt nfin=4}
+C {sym/nfet.sym} 200 260 0 0 {name=N10 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 220 230 0 0 {name=l45 lab=yn1}
 C {lab_pin.sym} 220 290 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 180 260 0 0 {name=l47 lab=i}
 C {lab_pin.sym} 220 260 0 0 {name=l48 lab=vss}
-C {sym/nfet.sym} 400 260 0 0 {name=N11 model=nmos_rvt nfin=4}
+C {sym/nfet.sym} 400 260 0 0 {name=N11 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 420 230 0 0 {name=l49 lab=xb}
 C {lab_pin.sym} 420 290 0 0 {name=l50 lab=yn2}
 C {lab_pin.sym} 380 260 0 0 {name=l51 lab=q}
 C {lab_pin.sym} 420 260 0 0 {name=l52 lab=vss}
-C {sym/nfet.sym} 600 260 0 0 {name=N12 model=nmos_rvt nfin=4}
+C {sym/nfet.sym} 600 260 0 0 {name=N12 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 620 230 0 0 {name=l53 lab=yn2}
 C {lab_pin.sym} 620 290 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 580 260 0 0 {name=l55 lab=ib}
 C {lab_pin.sym} 620 260 0 0 {name=l56 lab=vss}
-C {sym/pfet.sym} 800 260 0 0 {name=N13 model=pmos_rvt nfin=4}
+C {sym/pfet.sym} 800 260 0 0 {name=N13 model=pmos_rvt nfin=16}
 C {lab_pin.sym} 820 290 0 0 {name=l57 lab=xb}
 C {lab_pin.sym} 820 230 0 0 {name=l58 lab=yp1}
 C {lab_pin.sym} 780 260 0 0 {name=l59 lab=qb}
 C {lab_pin.sym} 820 260 0 0 {name=l60 lab=vdd}
-C {sym/pfet.sym} 1000 260 0 0 {name=N14 model=pmos_rvt nfin=4}
+C {sym/pfet.sym} 1000 260 0 0 {name=N14 model=pmos_rvt nfin=16}
 C {lab_pin.sym} 1020 290 0 0 {name=l61 lab=yp1}
 C {lab_pin.sym} 1020 230 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 980 260 0 0 {name=l63 lab=ib}
 C {lab_pin.sym} 1020 260 0 0 {name=l64 lab=vdd}
-C {sym/pfet.sym} 1200 260 0 0 {name=N15 model=pmos_rvt nfin=4}
+C {sym/pfet.sym} 1200 260 0 0 {name=N15 model=pmos_rvt nfin=16}
 C {lab_pin.sym} 1220 290 0 0 {name=l65 lab=xb}
 C {lab_pin.sym} 1220 230 0 0 {name=l66 lab=yp2}
 C {lab_pin.sym} 1180 260 0 0 {name=l67 lab=q}
 C {lab_pin.sym} 1220 260 0 0 {name=l68 lab=vdd}
-C {sym/pfet.sym} 1400 260 0 0 {name=N16 model=pmos_rvt nfin=4}
+C {sym/pfet.sym} 1400 260 0 0 {name=N16 model=pmos_rvt nfin=16}
 C {lab_pin.sym} 1420 290 0 0 {name=l69 lab=yp2}
 C {lab_pin.sym} 1420 230 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 1380 260 0 0 {name=l71 lab=i}
