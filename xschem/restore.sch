@@ -11,17 +11,17 @@ C {iopin.sym} -400 160 0 0 {name=p4 lab=vss}
 C {sym/cap.sym} 0 0 0 0 {name=C1 value=\{4f*cscale\}}
 C {lab_pin.sym} 0 -30 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l14 lab=gate}
-T {keeps the ring node load near 0.5 fF} -60 50 0 0 0.2 0.2 {}
+T {in series with the stage's gate, about 1.2 fF on the ring node} -60 50 0 0 0.2 0.2 {}
 C {sym/res.sym} 200 0 0 0 {name=R1 value=\{250k*rscale\}}
 C {lab_pin.sym} 200 -30 0 0 {name=l15 lab=rest}
 C {lab_pin.sym} 200 30 0 0 {name=l16 lab=gate}
-T {bias settles in about 3 ns, high-pass corner far below 3 GHz} 140 50 0 0 0.2 0.2 {}
+T {bias settles in a few ns, high-pass corner far below 3 GHz} 140 50 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 400 0 0 0 {name=N1 model=nmos_slvt nfin=16}
 C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=rest}
 C {lab_pin.sym} 420 30 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l19 lab=gate}
 C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
-T {restoring stage, small to keep the ring load light, super-low Vt for overdrive at its mid-supply bias (halves its delay change with the supply)} 340 50 0 0 0.2 0.2 {}
+T {restoring stage, 16 fins so that its switching point matches the next stage's under mismatch, super-low Vt for overdrive at its mid-supply bias (halves its delay change with the supply)} 340 50 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 600 0 0 0 {name=N2 model=pmos_slvt nfin=16}
 C {lab_pin.sym} 620 30 0 0 {name=l21 lab=rest}
 C {lab_pin.sym} 620 -30 0 0 {name=l22 lab=vdd}
