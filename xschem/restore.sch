@@ -11,7 +11,7 @@ C {iopin.sym} -400 160 0 0 {name=p4 lab=vss}
 C {sym/cap.sym} 0 0 0 0 {name=C1 value=\{4f*cscale\}}
 C {lab_pin.sym} 0 -30 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l14 lab=gate}
-T {in series with the stage's gate, about 1.2 fF on the ring node} -60 50 0 0 0.2 0.2 {}
+T {in series with the stage's gate, scaled with the stage so the gate keeps its swing} -60 50 0 0 0.2 0.2 {}
 C {sym/res.sym} 200 0 0 0 {name=R1 value=\{250k*rscale\}}
 C {lab_pin.sym} 200 -30 0 0 {name=l15 lab=rest}
 C {lab_pin.sym} 200 30 0 0 {name=l16 lab=gate}
