@@ -56,7 +56,7 @@ C {lab_pin.sym} 480 170 0 0 {name=l29 lab=pgm}
 C {lab_pin.sym} 440 200 0 0 {name=l30 lab=vctrl}
 C {lab_pin.sym} 480 230 0 0 {name=l31 lab=gm_mid}
 C {lab_pin.sym} 480 200 0 0 {name=l32 lab=vss}
-C {sym/res.sym} 720 200 0 0 {name=R1 value=\{4.2k*rscale\}}
+C {sym/res.sym} 720 200 0 0 {name=R1 value=\{4.1k*rscale\}}
 C {lab_pin.sym} 720 170 0 0 {name=l33 lab=gm_src}
 C {lab_pin.sym} 720 230 0 0 {name=l34 lab=vss}
 T {degeneration sets Gm, same kind as the filter resistor; low so the Gm mirror ratio can be 4.5} 750 240 0 0 0.2 0.2 {}

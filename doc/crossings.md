@@ -27,34 +27,34 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 
 | Block | Corner | Figure | Value | Limit | Result |
 |---|---|---|---|---|---|
-| ring | ss_cold | fmin_ghz | 2.268 | <= 3.125 GHz | pass |
-| ring | ss_cold | fmax_ghz | 4.528 | >= 3.75 GHz | pass |
-| ring | ss_cold | overlap_pct | 43.97 | >= 20 % | pass |
-| ring | ff_hot_low | fmin_ghz | 2.855 | <= 3.125 GHz | pass |
-| ring | ff_hot_low | fmax_ghz | 4.67 | >= 3.75 GHz | pass |
-| ring | ff_hot_low | overlap_pct | 74.61 | >= 20 % | pass |
-| ring | ss_fast_passives | fmin_ghz | 2.542 | <= 3.125 GHz | pass |
+| ring | ss_cold | fmin_ghz | 2.225 | <= 3.125 GHz | pass |
+| ring | ss_cold | fmax_ghz | 4.395 | >= 3.75 GHz | pass |
+| ring | ss_cold | overlap_pct | 44.26 | >= 20 % | pass |
+| ring | ff_hot_low | fmin_ghz | 2.801 | <= 3.125 GHz | pass |
+| ring | ff_hot_low | fmax_ghz | 4.798 | >= 3.75 GHz | pass |
+| ring | ff_hot_low | overlap_pct | 80.97 | >= 20 % | pass |
+| ring | ss_fast_passives | fmin_ghz | 2.491 | <= 3.125 GHz | pass |
 | ring | ss_fast_passives | fmax_ghz | 4.301 | >= 3.75 GHz | pass |
-| ring | ss_fast_passives | overlap_pct | 71.37 | >= 20 % | pass |
-| ring | ff_slow_passives | fmin_ghz | 2.474 | <= 3.125 GHz | pass |
-| ring | ff_slow_passives | fmax_ghz | 4.757 | >= 3.75 GHz | pass |
-| ring | ff_slow_passives | overlap_pct | 50.5 | >= 20 % | pass |
-| startup | ss_cold | startup_ns | 1.082 | <= 10 ns | pass |
-| startup | ff_hot_low | startup_ns | 1.018 | <= 10 ns | pass |
-| startup | ss_fast_passives | startup_ns | 0.9921 | <= 10 ns | pass |
-| startup | ff_slow_passives | startup_ns | 1.266 | <= 10 ns | pass |
-| tail | ss_cold | tail_rejection_db | 29.63 | >= 23 dB | pass |
-| tail | ff_hot_low | tail_rejection_db | 25.04 | >= 23 dB | pass |
-| tail | ss_fast_passives | tail_rejection_db | 24.18 | >= 23 dB | pass |
-| tail | ff_slow_passives | tail_rejection_db | 31.46 | >= 23 dB | pass |
-| pump | ss_cold | pump_mismatch_pct | none | <= 5 % | FAIL |
-| pump | ss_cold | pump_gain_min | none | >= 0.5 | FAIL |
-| pump | ff_hot_low | pump_mismatch_pct | 7.047 | <= 5 % | FAIL |
-| pump | ff_hot_low | pump_gain_min | 0.9703 | >= 0.5 | pass |
-| pump | ss_fast_passives | pump_mismatch_pct | 3.547 | <= 5 % | pass |
-| pump | ss_fast_passives | pump_gain_min | 1.024 | >= 0.5 | pass |
-| pump | ff_slow_passives | pump_mismatch_pct | 0.3563 | <= 5 % | pass |
-| pump | ff_slow_passives | pump_gain_min | 0.9678 | >= 0.5 | pass |
+| ring | ss_fast_passives | overlap_pct | 75.6 | >= 20 % | pass |
+| ring | ff_slow_passives | fmin_ghz | 2.424 | <= 3.125 GHz | pass |
+| ring | ff_slow_passives | fmax_ghz | 4.612 | >= 3.75 GHz | pass |
+| ring | ff_slow_passives | overlap_pct | 51.04 | >= 20 % | pass |
+| startup | ss_cold | startup_ns | 8.677 | <= 10 ns | pass |
+| startup | ff_hot_low | startup_ns | 5.262 | <= 10 ns | pass |
+| startup | ss_fast_passives | startup_ns | 6.494 | <= 10 ns | pass |
+| startup | ff_slow_passives | startup_ns | 8.536 | <= 10 ns | pass |
+| tail | ss_cold | tail_rejection_db | none | >= 23 dB | FAIL |
+| tail | ff_hot_low | tail_rejection_db | 27.22 | >= 23 dB | pass |
+| tail | ss_fast_passives | tail_rejection_db | 25.24 | >= 23 dB | pass |
+| tail | ff_slow_passives | tail_rejection_db | none | >= 23 dB | FAIL |
+| pump | ss_cold | pump_mismatch_pct | 0.5084 | <= 5 % | pass |
+| pump | ss_cold | pump_gain_min | 1.048 | >= 0.5 | pass |
+| pump | ff_hot_low | pump_mismatch_pct | 2.01 | <= 5 % | pass |
+| pump | ff_hot_low | pump_gain_min | 0.9265 | >= 0.5 | pass |
+| pump | ss_fast_passives | pump_mismatch_pct | 1.681 | <= 5 % | pass |
+| pump | ss_fast_passives | pump_gain_min | 0.968 | >= 0.5 | pass |
+| pump | ff_slow_passives | pump_mismatch_pct | 0.7651 | <= 5 % | pass |
+| pump | ff_slow_passives | pump_gain_min | 0.9123 | >= 0.5 | pass |
 | dividers | ss_cold | ratio_n12 | 12 | 11.95 to 12.05 | pass |
 | dividers | ss_cold | ratio_n10 | 10 | 9.95 to 10.05 | pass |
 | dividers | ss_cold | div2_ratio | 2 | 1.99 to 2.01 | pass |
@@ -71,25 +71,25 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | dividers | ff_slow_passives | ratio_n10 | 10 | 9.95 to 10.05 | pass |
 | dividers | ff_slow_passives | div2_ratio | 2 | 1.99 to 2.01 | pass |
 | dividers | ff_slow_passives | fmax_ghz | 6 | >= 5 GHz | pass |
-| outbuf | ss_cold | duty_pct | 50.43 | 48 to 52 % | pass |
-| outbuf | ss_cold | trim_step_deg | 0.1628 | <= 0.5 deg | pass |
-| outbuf | ss_cold | trim_range_deg | 17.21 | >= 8 deg | pass |
-| outbuf | ff_hot_low | duty_pct | 49.91 | 48 to 52 % | pass |
-| outbuf | ff_hot_low | trim_step_deg | 0.2025 | <= 0.5 deg | pass |
-| outbuf | ff_hot_low | trim_range_deg | 21.36 | >= 8 deg | pass |
-| outbuf | ss_fast_passives | duty_pct | 49.55 | 48 to 52 % | pass |
-| outbuf | ss_fast_passives | trim_step_deg | 0.2267 | <= 0.5 deg | pass |
-| outbuf | ss_fast_passives | trim_range_deg | 23.98 | >= 8 deg | pass |
-| outbuf | ff_slow_passives | duty_pct | 50.63 | 48 to 52 % | pass |
-| outbuf | ff_slow_passives | trim_step_deg | 0.1438 | <= 0.5 deg | pass |
-| outbuf | ff_slow_passives | trim_range_deg | 15.19 | >= 8 deg | pass |
-| qpd_comp | ss_cold | qpd_gain_mv_per_deg | 7.99 | >= 2 mV/deg | pass |
+| outbuf | ss_cold | duty_pct | 50.93 | 48 to 52 % | pass |
+| outbuf | ss_cold | trim_step_deg | 0.1203 | <= 0.5 deg | pass |
+| outbuf | ss_cold | trim_range_deg | 12.71 | >= 8 deg | pass |
+| outbuf | ff_hot_low | duty_pct | 50.9 | 48 to 52 % | pass |
+| outbuf | ff_hot_low | trim_step_deg | 0.1555 | <= 0.5 deg | pass |
+| outbuf | ff_hot_low | trim_range_deg | 16.43 | >= 8 deg | pass |
+| outbuf | ss_fast_passives | duty_pct | 50.8 | 48 to 52 % | pass |
+| outbuf | ss_fast_passives | trim_step_deg | 0.1712 | <= 0.5 deg | pass |
+| outbuf | ss_fast_passives | trim_range_deg | 18.14 | >= 8 deg | pass |
+| outbuf | ff_slow_passives | duty_pct | 51.09 | 48 to 52 % | pass |
+| outbuf | ff_slow_passives | trim_step_deg | 0.1136 | <= 0.5 deg | pass |
+| outbuf | ff_slow_passives | trim_range_deg | 11.97 | >= 8 deg | pass |
+| qpd_comp | ss_cold | qpd_gain_mv_per_deg | 7.502 | >= 2 mV/deg | pass |
 | qpd_comp | ss_cold | comp_errors | 0 | <= 0 | pass |
-| qpd_comp | ff_hot_low | qpd_gain_mv_per_deg | 8.02 | >= 2 mV/deg | pass |
+| qpd_comp | ff_hot_low | qpd_gain_mv_per_deg | 7.566 | >= 2 mV/deg | pass |
 | qpd_comp | ff_hot_low | comp_errors | 0 | <= 0 | pass |
-| qpd_comp | ss_fast_passives | qpd_gain_mv_per_deg | 8.609 | >= 2 mV/deg | pass |
+| qpd_comp | ss_fast_passives | qpd_gain_mv_per_deg | 7.728 | >= 2 mV/deg | pass |
 | qpd_comp | ss_fast_passives | comp_errors | 0 | <= 0 | pass |
-| qpd_comp | ff_slow_passives | qpd_gain_mv_per_deg | 8.352 | >= 2 mV/deg | pass |
+| qpd_comp | ff_slow_passives | qpd_gain_mv_per_deg | 8.157 | >= 2 mV/deg | pass |
 | qpd_comp | ff_slow_passives | comp_errors | 0 | <= 0 | pass |
 
 Rows served:
@@ -115,7 +115,8 @@ Rows served:
 
 Each row of a failed run counts as a fail.
 
-- pump at ss_cold: SimulationError: pfd_cp: ngspice failed (Error); see build/crossings/ss_cold/pump/pfd_cp.log
+- tail at ss_cold: SimulationError: v2i_tail: ngspice failed (Error); see build/crossings/ss_cold/tail/v2i_tail.log
+- tail at ff_slow_passives: SimulationError: v2i_tail: ngspice failed (Error); see build/crossings/ff_slow_passives/tail/v2i_tail.log
 
 ## CPU time
 
@@ -123,10 +124,10 @@ ngspice CPU seconds on one thread, summed over each corner's runs.
 
 | Corner | CPU (s) |
 |---|---|
-| ss_cold | 948 |
-| ff_hot_low | 892 |
-| ss_fast_passives | 871 |
-| ff_slow_passives | 1401 |
-| all | 4112 |
+| ss_cold | 1156 |
+| ff_hot_low | 985 |
+| ss_fast_passives | 982 |
+| ff_slow_passives | 1098 |
+| all | 4221 |
 
-3 of 64 rows fail.
+2 of 64 rows fail.
