@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With the comparator offset inside the signal, the two input orders disagree, so the trim stops anywhere within ±2.6° and ``cal_fail`` never rises at the end stop.
      - blocks
      - The trim is searched in each input order and the mean of the two trip codes is applied. ``cal_fail`` rises when either trip code or the mean is out of range.
-     - Logic bench cases ``offset_plus`` and ``offset_minus`` (an offset of 4° each way, the applied code within one step of the true code) and ``beyond_range`` (``cal_fail`` set, ``locked`` low). The planted fault ``integrator_ignores_swap`` fails the logic bench. The ``iq_error`` rows wait for the mismatch bench.
+     - Logic bench cases ``offset_plus`` and ``offset_minus`` (an offset of 4° each way, the applied code within one step of the true code) and ``beyond_range`` (``cal_fail`` set, ``locked`` low). The planted fault ``integrator_ignores_swap`` fails the logic bench. The ``iq_error`` rows on the mismatch bench are missed: 2.32° at ss (2.37° with the wires doubled) in the CI run on a clean clone of commit f165232, after three attempts, and stand in ``signoff/pending``. What remains is the duty spread of the four chains and a part of the comparator's offset that the swap does not cancel.
    * - R4
      - A single 2 ns RC after the XOR left ±1.5° to ±2.8° of ripple, sampled at a fixed phase because twice the output frequency is an exact multiple of the reference.
      - blocks
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - I at 50.5 % and Q at 49.5 % duty leave Q's rising edge 1.8° late and its falling edge 1.8° early after a perfect XOR trim.
      - blocks
      - The I/Q error is measured on the edges at the pins, the worse of rising and falling. The I and Q chains are identical and self-biased.
-     - ``tests/test_measure.py`` (synthetic edges with unequal duty, both orders); ``iq_error`` rows once the mismatch bench exists.
+     - ``tests/test_measure.py`` (synthetic edges with unequal duty, both orders); the ``iq_error`` rows on the mismatch bench, which takes the worse of rising and falling edges at the pins (missed, see R3).
    * - R6
      - A weak cross-coupled pair lets the ring settle latched in common mode from a supply ramp. The count reads zero and the sequence waits forever.
      - blocks
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A naive trim search over 16 seeds costs about 160 CPU-minutes a corner.
      - blocks
      - Mismatch seeds use the detector's response at two codes and one verifying run. The simulator's rate is measured first and the bench lengths are set from it.
-     - The run-time note records each bench's CPU time from the CI run on commit 8a94483. See F1 and P1.
+     - The run-time note records each bench's CPU time from the CI runs on commits 8a94483 and f165232. See F1 and P1.
    * - R11
      - A binary search ends up to one step from the target, so the quantisation is one step, not half.
      - margin
@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S2
      - The 10 µA bias mirror carries a relative current noise of about 1.7e-14 /Hz, which the ring turns into about 5.9 ps rms in the loop, past the 5 ps limit on its own.
      - jitter
-     - The case holds in part. Our ring follows f ∝ I^0.6, not f ∝ I, and a ``.noise`` run of the tail referred to vctrl and shaped by the loop gives about 4.9 ps rms at tt from the tail alone, which leaves no room for the other sources. A 1 MΩ and 2 pF filter on the mirror gate cut it to about 3.2 ps, but its capacitor charged too slowly at start-up, so it was taken out until it has a fast start-up path. Still open.
-     - ``blocks`` prints ``tail_jitter_ps`` (model estimate). The jitter rows wait for the model.
+     - The case held in part (4.9 ps at tt from the tail alone). I0 now has its own tail device whose gate is filtered at 27 kHz (6 MΩ, 1 pF to vdd, bypassed under preset), and only the Gm share passes through an unfiltered mirror, at a ratio of 4.5.
+     - ``blocks`` prints ``tail_jitter_ps``, held by the project's rows ``tail_jitter`` and ``tail_jitter_wire2x`` (at most 1.5 ps): 1.15, 1.32 and 1.28 ps at tt, ss and ff, and 1.36 ps at worst with the wires doubled (ff), in the CI run on a clean clone of commit f165232.
    * - S3
      - ``locked`` rises before the quadrature search, which then steps Q by up to 12.8° on the live clock.
      - logic
@@ -85,23 +85,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S4
      - The supply-jitter figure leaves out the restoring stages, trim loads and output inverters, so 10.3 ps at the pins reads as 8.3 ps.
      - jitter
-     - The supply sensitivity of the delay from ring node to loaded clock pin, at the worst trim code, is measured and added to the model's supply jitter at the pins.
-     - ``blocks`` prints the buffer's delay sensitivity. The model's ``supply_jitter`` rows are not built yet.
+     - The delay sensitivity from ring node to loaded pin, at the worse of trim codes 0 and 255 and of both edges, is measured on its own deck and added at the pins in the model's supply jitter. The buffers moved to low- and super-low-Vt devices, which cut it from about −0.24 to −0.09 ps/mV at tt.
+     - ``blocks`` prints ``buffer_delay_ps_per_mv`` and ``supply_buffer_ps``: −0.090, −0.134 and −0.060 ps/mV at tt, ss and ff in the CI run on a clean clone of commit f165232. The ``supply_jitter`` rows.
    * - F1
      - The whole CI took about 234 CPU-minutes alone and 390 beside other runs, and the bench driver's 30-minute wall-clock limit stopped four of the six loop runs, so the lock and power rows gave no value.
      - blocks
      - Every limit inside a bench is a count. ``blocks`` takes each figure from the smallest deck that loads its block with the next stage: the tuning table from the tail and ring with their restoring stages, the band stepped mid-run; the ring pull from one run with the I and Q buffers; the trim steps and the detector from the buffers driven by the recorded ring waveform; the pump current from operating points. ``loop`` measures only its own operating point and starts from a snapshot of the running oscillator and dividers with the filter, tail and pump at their operating points.
-     - The run-time note gives each bench's CPU time from the CI run on a clean clone of commit 8a94483 (blocks 2.8, loop 8.3 CPU-minutes at tt, 77.9 for the whole run).
+     - The run-time note gives each bench's CPU time from the CI runs on clean clones of commit 8a94483 (blocks 2.8, loop 8.3 CPU-minutes at tt, 77.9 for the whole run) and of commit f165232, with the jitter, supply-jitter and mismatch benches in it (blocks 4.2, loop 9.2, mismatch 4.5 CPU-minutes at tt, worst corners 4.9, 14.0 and 5.4, and 139.7 for the whole run).
    * - F2
      - The tail's current noise alone gives 4.86, 5.57 and 4.72 ps rms at tt, ss and ff (model estimate from ``.noise``).
      - jitter
-     - Not built yet: the split tail with a filtered I0 gate.
-     - ``blocks`` prints ``tail_jitter_ps``. Listed in ``signoff/pending`` as ``review_s2_bias_noise``.
+     - I0 has its own tail device with its gate filtered below 100 kHz at every corner (27 kHz at tt) and a PMOS bypass under preset. The Gm share is mirrored 4.5 times, with its degeneration cut to 4.1 kΩ, and the regulated cascode's amplifiers run at 40 µA for less noise on the cascode gate. The oscillator decks and the loop bench start the filtered gate at its operating point.
+     - ``tail_jitter`` rows (at most 1.5 ps) and the ``jitter`` rows: the tail's share is 1.15, 1.32 and 1.28 ps at tt, ss and ff, and the integrated jitter 1.77, 2.09 and 1.83 ps (2.12 ps at worst with the wires doubled, ss), model estimates in the CI run on a clean clone of commit f165232.
    * - F3
      - The lock error is mostly a static phase offset (8.4, 14.2 and 4.6 ps at tt, ss and ff).
      - margin
-     - Not built yet: the split of the offset into pump charge and path asymmetry, and the switch-charge cancellation.
-     - ``loop`` prints ``static_offset_ps`` beside the lock error at every corner: 6.1, 6.0 and 4.2 ps at tt, ss and ff, against lock errors of 8.1, 8.9 and 4.7 ps, in the CI run on commit 8a94483. The earlier 14.2 ps at ss held settling left over from the loop's start, which the new start removes.
+     - The offset was nearly all pump charge: the steering pairs broke before they made, so UP delivered 1.13 fC against 1.36 fC for DOWN at tt. The path asymmetry is under 1 ps. The PFD's output drivers are skewed so that each switch makes before its dump switch breaks.
+     - ``loop`` prints ``static_offset_ps``: −0.09 ps at tt and −2.6 ps at ss in the CI run on a clean clone of commit f165232, against lock errors of 1.1 and 1.3 ps. The spur estimate from the vctrl ripple, ``spur_dbc``, is −77 and −80 dBc there.
    * - F4
      - The leaf schematics place devices on a grid joined by labels, with no wire.
      - review
@@ -110,28 +110,28 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - F5
      - The tail rejects 26 to 28 dB, so the supply-induced jitter reaches about 8.6 ps at ss before the path delays.
      - jitter
-     - Not built yet: more loop gain in the regulated cascode, buffers with less delay sensitivity. The rejection measurement was found to read about 3 dB low (see the design failures); on the corrected measurement the tail rejects 30.5 dB at tt.
-     - ``tail_rejection`` rows. The ``supply_jitter`` rows wait for the model's supply jitter.
+     - The tail's I0 gate follows vdd through its filter capacitor, and the Gm share passes through a mirror of 4.5, which raised the rejection at 20 MHz into the ring to 37.8, 31.1 and 42.3 dB at tt, ss and ff. The rejection against tone comes from ``.ac`` of the tail into the held ring node, checked against the transient at 2, 6, 20 and 60 MHz (within 0.11 dB, before the split). The buffers' delay sensitivity was cut to about 0.09 ps/mV at tt.
+     - ``supply_jitter`` rows: 2.98, 5.36 and 2.42 ps at tt, ss and ff, and 6.19 ps at worst with the wires doubled (ss), with the worst tone at 5 to 8 MHz, model estimates with the transistor sensitivities in the CI run on a clean clone of commit f165232. The stretch row of 6 ps is met at every corner as drawn and missed at ss with the wires doubled.
    * - F6
      - The loop gain follows the corner (Icp·Kvco from 0.68 to 1.40 of its tt value).
      - margin
-     - None to the loop. The model takes each corner's own pump current, oscillator gain, filter and delays from the same run.
-     - ``phase_margin`` rows at every corner. The jitter rows wait for the model's jitter.
+     - None to the loop. The model takes each corner's own pump current, oscillator gain, filter and delays from the same run, and the jitter and supply jitter are taken at each corner's own loop gain, at both ratios, the worse kept.
+     - ``phase_margin``, ``jitter`` and ``supply_jitter`` rows at every corner, in the CI run on a clean clone of commit f165232.
    * - P1
      - Loaded, a 100 ps step settled within 2 ps only after 200 to 250 ns, about 16 CPU-minutes of loop.
      - blocks
      - A 50 ps step after six reference cycles, then 170 ns (the slowest closed-loop pole at ss, about 121 ns, carrying 16 % of the step) and the 16 measured cycles.
-     - ``loop`` at every corner; the run-time note. The mismatch budget waits for the mismatch bench.
+     - ``loop`` at every corner; the run-time note. The mismatch bench runs one oscillator run a seed with the code stepped mid-run and one verifying run, 5.4 CPU-minutes at worst (ss) in the CI run on commit f165232 against its 8.
    * - P2
      - A mirror ratio of 8 leaves about 2.5 ps of tail jitter at ss.
      - margin
-     - Not built yet (see F2).
-     - ``review_s2_bias_noise`` in ``signoff/pending``.
+     - The Gm share alone passes through an unfiltered mirror, at a ratio of 4.5 (see F2).
+     - ``tail_jitter`` rows, see F2.
    * - P3
      - The path line of the supply-jitter budget was 1.5 ps where 2.2 ps follows, and nothing raised the rejection.
      - blocks
-     - Not built yet (see F5).
-     - The ``supply_jitter`` rows in ``signoff/pending``.
+     - The path line is taken from the measured delay sensitivities of the reference and feedback paths, with their signs, shaped by the closed loop. The rejection rose with the split tail (see F5) rather than with the amplifier's gain, which was found not to set it below 20 MHz.
+     - ``supply_jitter`` rows, see F5. ``blocks`` prints ``supply_paths_ps`` (0.91 ps at ss in the CI run on a clean clone of commit f165232).
    * - P4
      - A 64-cycle window reads errors under 1.56 % as 0 or 1, so a loop railed with a 1 % error stays locked while it slips.
      - blocks

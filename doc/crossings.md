@@ -27,25 +27,25 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 
 | Block | Corner | Figure | Value | Limit | Result |
 |---|---|---|---|---|---|
-| ring | ss_cold | fmin_ghz | 2.225 | <= 3.125 GHz | pass |
-| ring | ss_cold | fmax_ghz | 4.395 | >= 3.75 GHz | pass |
-| ring | ss_cold | overlap_pct | 44.26 | >= 20 % | pass |
-| ring | ff_hot_low | fmin_ghz | 2.801 | <= 3.125 GHz | pass |
-| ring | ff_hot_low | fmax_ghz | 4.798 | >= 3.75 GHz | pass |
-| ring | ff_hot_low | overlap_pct | 80.97 | >= 20 % | pass |
-| ring | ss_fast_passives | fmin_ghz | 2.491 | <= 3.125 GHz | pass |
-| ring | ss_fast_passives | fmax_ghz | 4.301 | >= 3.75 GHz | pass |
-| ring | ss_fast_passives | overlap_pct | 75.6 | >= 20 % | pass |
-| ring | ff_slow_passives | fmin_ghz | 2.424 | <= 3.125 GHz | pass |
-| ring | ff_slow_passives | fmax_ghz | 4.612 | >= 3.75 GHz | pass |
-| ring | ff_slow_passives | overlap_pct | 51.04 | >= 20 % | pass |
-| startup | ss_cold | startup_ns | 8.677 | <= 10 ns | pass |
-| startup | ff_hot_low | startup_ns | 5.262 | <= 10 ns | pass |
-| startup | ss_fast_passives | startup_ns | 6.494 | <= 10 ns | pass |
-| startup | ff_slow_passives | startup_ns | 8.536 | <= 10 ns | pass |
+| ring | ss_cold | fmin_ghz | 2.226 | <= 3.125 GHz | pass |
+| ring | ss_cold | fmax_ghz | 4.411 | >= 3.75 GHz | pass |
+| ring | ss_cold | overlap_pct | 45.43 | >= 20 % | pass |
+| ring | ff_hot_low | fmin_ghz | 2.806 | <= 3.125 GHz | pass |
+| ring | ff_hot_low | fmax_ghz | 4.827 | >= 3.75 GHz | pass |
+| ring | ff_hot_low | overlap_pct | 81.39 | >= 20 % | pass |
+| ring | ss_fast_passives | fmin_ghz | 2.494 | <= 3.125 GHz | pass |
+| ring | ss_fast_passives | fmax_ghz | 4.321 | >= 3.75 GHz | pass |
+| ring | ss_fast_passives | overlap_pct | 76.03 | >= 20 % | pass |
+| ring | ff_slow_passives | fmin_ghz | 2.426 | <= 3.125 GHz | pass |
+| ring | ff_slow_passives | fmax_ghz | 4.629 | >= 3.75 GHz | pass |
+| ring | ff_slow_passives | overlap_pct | 52.07 | >= 20 % | pass |
+| startup | ss_cold | startup_ns | 8.631 | <= 10 ns | pass |
+| startup | ff_hot_low | startup_ns | 5.25 | <= 10 ns | pass |
+| startup | ss_fast_passives | startup_ns | 6.174 | <= 10 ns | pass |
+| startup | ff_slow_passives | startup_ns | 8.514 | <= 10 ns | pass |
 | tail | ss_cold | tail_rejection_db | none | >= 23 dB | FAIL |
-| tail | ff_hot_low | tail_rejection_db | 27.22 | >= 23 dB | pass |
-| tail | ss_fast_passives | tail_rejection_db | 25.24 | >= 23 dB | pass |
+| tail | ff_hot_low | tail_rejection_db | 26.69 | >= 23 dB | pass |
+| tail | ss_fast_passives | tail_rejection_db | 24.85 | >= 23 dB | pass |
 | tail | ff_slow_passives | tail_rejection_db | none | >= 23 dB | FAIL |
 | pump | ss_cold | pump_mismatch_pct | 0.5084 | <= 5 % | pass |
 | pump | ss_cold | pump_gain_min | 1.048 | >= 0.5 | pass |
@@ -124,10 +124,10 @@ ngspice CPU seconds on one thread, summed over each corner's runs.
 
 | Corner | CPU (s) |
 |---|---|
-| ss_cold | 1156 |
-| ff_hot_low | 985 |
-| ss_fast_passives | 982 |
-| ff_slow_passives | 1098 |
-| all | 4221 |
+| ss_cold | 1202 |
+| ff_hot_low | 1104 |
+| ss_fast_passives | 1126 |
+| ff_slow_passives | 1161 |
+| all | 4592 |
 
 2 of 64 rows fail.

@@ -111,3 +111,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Crossing corners
 
 - **Pump mismatch of 7 % fast and hot at 0.665 V.** The pump's matching amplifier had a super-low-Vt input pair whose tail node sat at 0.30 V at vctrl 0.5 V, so its output device was in triode and the replica settled at 0.449 V. The pair is regular Vt, which gives 2.0 % there and 0.85 % at tt.
+- **The tail's own bench found no operating point at −40 °C.** Since the split tail, `v2i_tail` fails its operating point at ss_cold, ff_slow_passives and ff, while every block-bench deck that holds the tail solves it at ff. A 1 GΩ node shunt let it solve but pulled the 6 MΩ filter node by about 3 mV, more iterations and a starting guess for the filtered gates did not help. The two crossing rows stand as fails in `doc/crossings.md` and the part is in the pending list.
+
+## Loop after the merge
+
+- **Bandwidth of 17.9 MHz at tt.** The fourfold restoring stages slowed the ring by about 2 %, so the tt operating point moved to a point with 5 % less pump current and 6 % less oscillator gain. The Gm degeneration went from 4.2 to 4.1 kΩ (21.6 MHz). 4.0 kΩ gave 22.2 MHz at N = 10, so the row's window is about ±3 % of this resistor, because the chosen band and the pump current step with it.
+- **ff loop run stopped on its time step at ibias.** 13 ns into the loop run at ff the simulator stopped with "timestep too small" at the bias node, which the 10 µA bench source fed with nothing but the mirror gates. The bench's bias line carries 20 fF, as a line from the chip's bias generator would, and the run completes.
+

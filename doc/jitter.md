@@ -53,6 +53,18 @@ The PFD, divider and reference paths are referred to the PFD input at fref and p
 
 ## Results
 
+The design as it stands, with the split tail, gave these figures in the CI run on a clean clone of commit f165232 (`.ci/run`, the benches' folders under `build/signoff/quadrant/spec/`). Every figure is a model estimate from the ISF and `.noise`, in ps rms from 10 kHz to 100 MHz at the worse ratio. The development runs after this table came before the split tail, when the tail alone gave about 5 ps.
+
+| Corner | Wire loads | Total | Ring | Tail | Pump and R | Paths | Buffer | Free ring at 1 MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | as drawn | 1.77 | 1.15 | 1.17 | 0.61 | 0.29 | 0.04 | −87.7 dBc/Hz |
+| tt | doubled | 1.97 | 1.34 | 1.25 | 0.64 | 0.31 | 0.04 | −86.8 dBc/Hz |
+| ss | as drawn | 2.09 | 1.40 | 1.33 | 0.65 | 0.44 | 0.06 | −87.2 dBc/Hz |
+| ss | doubled | 2.12 | 1.31 | 1.41 | 0.72 | 0.50 | 0.06 | −87.3 dBc/Hz |
+| ff | as drawn | 1.83 | 1.10 | 1.32 | 0.58 | 0.22 | 0.05 | −87.5 dBc/Hz |
+| ff | doubled | 1.91 | 1.15 | 1.37 | 0.60 | 0.24 | 0.04 | −87.2 dBc/Hz |
+
+
 Every figure below is a model estimate from the ISF and `.noise`, from one `blocks` run a corner on commit 4d7d296, with the V2I of the first loop (`python -m quadrant.bench blocks --corner CORNER --folder build/run/blocks-CORNER`, and `--cwire 3e-16` for the doubled wire loads). Shares are in ps rms from 10 kHz to 100 MHz at the worse ratio, which was N = 10 in every run. The drift term of the kick fit came after these runs. On the tt kick run it moves the ISF rms by less than 0.1 %.
 
 | Run | Ring | Tail | Pump and R | Paths | Buffer | Total, N = 10 | Total, N = 12 | Free ring at 1 MHz |

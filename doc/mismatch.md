@@ -58,6 +58,18 @@ A seed whose search ends out of range in either order is a calibration failure, 
 
 ## Results
 
+The design as it stands, with the split tail, the fourfold restoring stage, the 16-fin detector gates and the pump's regular-Vt matching pair, gave these figures in the CI run on a clean clone of commit f165232 (`.ci/run`, the benches' folders under `build/signoff/quadrant/spec/`). The I/Q error row is missed at ss and listed in `signoff/pending`. The development runs after this table came before those changes.
+
+| Corner | Wire loads | iq_error_deg (worst seed) | duty_pct (farthest from 50 %) | CPU (s) |
+|---|---|---|---|---|
+| tt | as drawn | 1.98 (seed6) | 49.09 | 270 |
+| tt | doubled | 2.00 (seed6) | 49.06 | 254 |
+| ss | as drawn | 2.32 (seed2) | 49.14 | 321 |
+| ss | doubled | 2.37 (seed2) | 49.12 | 300 |
+| ff | as drawn | 2.12 (seed6) | 48.85 | 247 |
+| ff | doubled | 1.97 (seed6) | 48.79 | 230 |
+
+
 Runs on the schematic at commit cf7a52e, with the ring frequency correction, beside other simulations on the machine. The tt, ss and ff rows are development runs (`python -m quadrant.mismatch --corner <corner> --folder build/run/mismatch2_<corner>`). The rows marked signoff come from `signoff sim signoff/quadrant.toml mismatch --corner <corner>` (folders under `build/signoff/quadrant.sim.mismatch/spec/mismatch/`, which each such run empties first). The signoff runs of a corner ran its two wire loads side by side.
 
 | Corner | Run | iq_error_deg (seed) | duty_pct | Duty range | Out of range | CPU |

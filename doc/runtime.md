@@ -6,49 +6,53 @@ Every limit inside a bench is a count: plateaus, holds and run lengths in simula
 
 ## Simulator rate
 
-| Deck | Devices | Maximum step | Simulated time per CPU minute (tt, development run) |
+| Deck | Devices | Maximum step | Simulated time per CPU minute (tt, development runs before the split tail) |
 |---|---|---|---|
-| Tail, ring and restoring stages (`ring_tuning`, `ring_point`, `ring_startup`) | 153 | 4 ps | about 90 ns |
-| Tail, ring and the I and Q buffers (`osc_trim`) | 289 | 4 ps | about 60 ns |
+| Tail, ring and restoring stages (`ring_tuning`, `ring_point`, `ring_startup`) | 158 | 4 ps | about 90 ns |
+| Tail, ring and the I and Q buffers (`osc_trim`) | 294 | 4 ps | about 60 ns |
 | I and Q buffers with the detector, driven by seven harmonics of the recorded ring nodes (`buffers`) | 211 | 4 ps | about 85 ns |
-| Whole transistor loop (`loop`) | 469 | 5 ps | about 31 ns |
+| Whole transistor loop (`loop`) | 474 | 5 ps | about 31 ns |
 
 ## Bench CPU time at tt
 
-| Bench | Before (CI run of the first loop) | CI run on commit 8a94483, tt | Worst corner in that run | Budget |
+| Bench | CI run on commit 8a94483, tt | CI run on commit f165232, tt | Worst corner in that run | Budget |
 |---|---|---|---|---|
-| `blocks` | 11.0 min | 2.8 min | 3.1 min (ff) | 5 min |
-| `loop` | 22.5 min | 8.3 min | 9.5 min (ff) | 14 min |
-| `logic` | none | about 0.2 min (13 CPU-seconds in a development run; the bench prints cycles, not CPU) | one run | 3 min |
+| `blocks` | 2.8 min | 4.2 min | 4.9 min (ff) | 5 min |
+| `loop` | 8.3 min | 9.2 min | 14.0 min (ff) | 14 min |
+| `mismatch` | none | 4.5 min | 5.4 min (ss) | 8 min |
+| `logic` | about 0.2 min (13 CPU-seconds in a development run; the bench prints cycles, not CPU) | the same | one run | 3 min |
 
-`blocks` was cut by taking each figure from the smallest deck that loads its block with the next stage. The tuning table comes from the tail and ring with their restoring stages, the band stepped mid-run (three runs of 14.7 ns against eight runs of 15 ns of the whole oscillator). The trim steps and the detector come from the I and Q buffers driven by the ring's own waveform, recorded in the one run that also gives the ring pull (one run at each frequency, six ring periods a code, against 25 runs of the oscillator). The pump current comes from operating points.
+`blocks` grew by the supply-jitter decks (17 s at tt), the jitter estimate (47 s) and the short runs that start the tail's filtered I0 gate at its operating point. The ff run sits 0.1 min under its budget. `loop` at ff took 14.0 CPU-minutes against 9.5 in the earlier run: the ring's restoring stages are four times wider and the PFD's drivers are skewed, and the ff run now takes smaller time steps. It has no margin left, and a lighter deck for ff is the next step if the design grows.
 
-`loop` no longer measures the eight-band table. It finds its band from one run at mid-window, and its control voltage from two plateaus of that band. It starts from a snapshot of the running oscillator and dividers with the filter, tail and pump at their operating points, so a lead-in of six reference cycles is enough before the 50 ps step. The run then lasts 170 ns, the settling of the slowest closed-loop pole at ss, plus the 16 measured cycles, about 243 ns of simulated time.
+CPU seconds of the decks of each bench at tt in the CI run on commit f165232 (the machine loaded by the other benches of that run):
 
-Breakdown of tt development runs alone on the machine, CPU seconds (the buffer bench was lengthened afterwards to six ring periods a code and 36 ns of detector holds, which brought `blocks` to 171 s):
-
-| blocks | s | loop | s |
+| blocks | s | mismatch | s |
 |---|---|---|---|
-| `ring_tuning`, three runs | 29 | `ring_tuning`, one run | 9 |
-| `osc_trim` | 16 | `ring_point` | 4 |
-| `buffers`, two runs | 32 | `pump` | 0.2 |
-| `tail_rejection` | 34 | `loop`, two short start runs and the closed loop | 503 |
-| `ring_startup`, two runs | 6 | | |
-| `path_delay`, `pump`, `tail_noise` | 10 | | |
-| logic lock time (cocotb, two start cases) | 5 | | |
-| total | 132 | total | 517 |
+| `ring_tuning`, three runs with their 1 ns start runs | 36.4 | `ring_tuning` and `ring_point` for the operating point | 18.6 |
+| `osc_trim` | 20.4 | `mismatch_ring`, eight seeds with their start runs | 34.8 |
+| `buffers`, two runs | 66.1 | `mismatch_osc`, sixteen runs | 151.4 |
+| `tail_rejection` | 39.3 | `mismatch_comp`, 144 single decisions | 65.6 |
+| `ring_startup`, two runs of 10 ns | 12.6 | `delvtrand` and `bias` | 0.1 |
+| `path_delay`, `pump`, `tail_noise`, `bias` | 12.1 | | |
+| supply jitter: `reference_supply`, `feedback_supply`, `buffer_supply`, `tail_ac` | 16.7 | | |
+| jitter: `ring_kicks`, `edges`, `edges_noise`, `ring_noise`, `pump_noise` | 47.3 | | |
+| logic lock time (cocotb, two start cases) | 2.4 | | |
+| total | 253.3 | total | 270.4 |
 
-The whole transistor loop stays well inside the 30 minutes a corner that the specification allows for one closed-loop run, so the two-run form (a behavioural settling run and ten cycles on transistors) is not used.
+The whole transistor loop stays inside the 30 minutes a corner that the specification allows for one closed-loop run, so the two-run form (a behavioural settling run and ten cycles on transistors) is not used.
 
 ## Whole CI run
 
-The whole of `.ci/run` on a clean clone of commit 8a94483 with an empty HOME took 16 minutes 45 seconds on 8 cores and 77.9 CPU-minutes (4650 s user and 22 s system, `/usr/bin/time`): the Python environment, the netlists and the tests, then the 13 bench runs of the specification rows (six `blocks`, six `loop`, one `logic`), then the three planted faults (`band_weights_swapped` reruns `blocks` at three corners, `filter_c2_large` at tt, `integrator_ignores_swap` reruns `logic`), which took 297 s of the run's wall time. The run used about 4.6 cores on average, so the machine was not full, and a loaded run will cost more a bench.
+The whole of `.ci/run` on a clean clone of commit f165232 with an empty HOME took 35 minutes 11 seconds on 8 cores and 139.7 CPU-minutes (8330 s user and 50 s system, `/usr/bin/time`), with SIGNOFF OPEN and exit 0: the Python environment, the netlists and the tests, then the 19 bench runs of the specification rows (six `blocks`, six `loop`, six `mismatch`, one `logic`), then the three planted faults, which took 625 s of the run's wall time. The crossing target ran on the same machine beside the second half of that run, so the machine was busier than in a CI run alone.
 
 | Part | CPU-minutes in that run |
 |---|---|
-| `blocks`, six runs | 16.7 |
-| `loop`, six runs | 49.8 |
-| `logic` and the faults (four `blocks` runs and one `logic` run) | about 11.5 |
-| Whole run | 77.9 |
+| `blocks`, six runs | 25.7 |
+| `loop`, six runs | 65.0 |
+| `mismatch`, six runs | 27.0 |
+| `logic`, the faults (four `blocks` runs and one `logic` run), the set-up and the tests | about 22 |
+| Whole run | 139.7 |
 
-The budget for the whole run is 210 CPU-minutes with every bench of the specification in it. The mismatch bench (six runs of at most 8) and the flow (10, and 10 again for its fault) are not built yet, which leaves about 60 CPU-minutes of margin when they come.
+The budget for the whole run is 210 CPU-minutes with every bench of the specification in it. The flow (10 CPU-minutes, and 10 again for its fault) is not built yet, which leaves about 50 CPU-minutes of margin when it comes.
+
+The crossing corners are a make target outside CI. `make -j3 crossings` ran every block's shortest deck at the four crossings in 76.5 CPU-minutes (4592 CPU-seconds of ngspice), beside the CI run above.

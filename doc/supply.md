@@ -43,6 +43,18 @@ The four decks add about 15 CPU-seconds to `blocks` at tt (17 s with the machine
 
 ## Results
 
+The design as it stands, with the split tail and the low-Vt buffers, gave these figures in the CI run on a clean clone of commit f165232 (`.ci/run`, the benches' folders under `build/signoff/quadrant/spec/`) (model estimates with the transistor sensitivities). The development runs after this table came before the split tail.
+
+| Corner | Wire loads | Jitter (ps p-p) | Worst tone (MHz) | Ring (ps) | Paths (ps) | Buffer (ps) | Tail rejection at 20 MHz (dB) | Buffer (ps/mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | as drawn | 2.98 | 6.3 | 1.40 | 0.69 | 0.90 | 37.8 | −0.090 |
+| tt | doubled | 3.31 | 5.0 | 1.44 | 0.94 | 0.93 | 37.9 | −0.093 |
+| ss | as drawn | 5.36 | 6.3 | 3.11 | 0.91 | 1.34 | 31.1 | −0.134 |
+| ss | doubled | 6.19 | 6.3 | 3.67 | 1.12 | 1.39 | 29.5 | −0.139 |
+| ff | as drawn | 2.42 | 7.9 | 1.22 | 0.60 | 0.60 | 42.3 | −0.060 |
+| ff | doubled | 3.07 | 6.3 | 1.46 | 0.99 | 0.63 | 40.8 | −0.063 |
+
+
 Runs: `python -m quadrant.bench blocks --corner <corner> --folder build/run/final_<corner>` (and `--cwire 3e-16` in `build/run/final_tt_w2`, `build/run/e_ss_w2` and `build/run/final_ff_w2`), schematic sensitivities and the model. The ratio is the worse of the two at that corner.
 
 | Corner | N | Jitter (ps p-p) | Worst tone (MHz) | Ring (ps) | Paths (ps) | Buffer (ps) | α | Kvdd at 1 MHz (MHz/V) |
