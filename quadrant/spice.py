@@ -78,8 +78,10 @@ def prepare(folder, corner="tt", header_file=None, netlist_file=None, **changes)
     return folder
 
 
-def run(deck, folder, params=None, minutes=30):
-    """Run a bench deck in a prepared folder. $ROOT in the deck is the project's root. Returns the log's text."""
+def run(deck, folder, params=None):
+    """Run a bench deck in a prepared folder. $ROOT in the deck is the project's root. Returns the log's text.
+    The run has no time limit of its own: signoff's limit on each bench is the only one, since a wall-clock limit
+    here would follow the machine's load."""
     folder = Path(folder)
     text = Path(deck).read_text().replace("$ROOT", str(ROOT))
     lines = text.rstrip().split("\n")
@@ -88,11 +90,8 @@ def run(deck, folder, params=None, minutes=30):
     lines += [f".param {name}={value}" for name, value in (params or {}).items()] + [".end"]
     name = Path(deck).stem
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERROR.search(log):
