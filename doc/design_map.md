@@ -127,7 +127,7 @@ Times are to the first differential edge on ph0/ph4 that exceeds 0.7·vring, and
 | Γrms, Γdc | 0.272, 0.153 |
 | Drain noise at 10 GHz, NMOS / PMOS | 4.41 / 3.92 pA/√Hz |
 | Device flicker corner, NMOS / PMOS | 29 kHz / 9 kHz |
-| L(1 MHz) from the ISF and `.noise` | −92.6 dBc/Hz |
+| L(1 MHz) from the ISF and `.noise` | −92.6 dBc/Hz (one inverter pair at the trip point; the block bench, which counts every device on the node through the cycle, gives about −87 dBc/Hz, see the jitter note) |
 
 This is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It uses the trip-point noise for the whole cycle, which overstates the noise away from the edges. The large devices put the flicker corner of the phase noise at about 9 kHz, far below the loop bandwidth.
 
