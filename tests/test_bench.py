@@ -373,3 +373,26 @@ def test_bias_lines_set_the_supply_first():
     lines = bench.bias_lines({"xq.xosc.xv2i.pgate0": 0.4612, "ibias": 0.34}, 0.665)
     assert lines[1] == ".ic v(vdd)=0.665"
     assert ".ic v(xq.xosc.xv2i.pgate0)=0.4612" in lines and ".ic v(ibias)=0.34" in lines
+
+
+def test_gate_start_finds_the_initial_value_by_secant():
+    target = 0.4620
+
+    def started(initial):
+        return 0.4620 + 0.5 * (initial - 0.4620) + 0.0108
+
+    start = bench.gate_start(started, target, "deck")
+    assert started(start) == pytest.approx(target, abs=1e-4)
+    assert start == pytest.approx(target - 0.0216, abs=2e-4)
+
+
+def test_gate_start_that_does_not_follow_fails():
+    with pytest.raises(MeasureError):
+        bench.gate_start(lambda initial: 0.4728, 0.4620, "deck")
+
+
+def test_deck_value_reads_a_measure_and_fails_without_it():
+    log = "gate_start          =  4.619895e-01 from=  5.000000e-10 to=  1.003114e-09\n"
+    assert bench.deck_value(log, "gate_start") == pytest.approx(0.4619895)
+    with pytest.raises(MeasureError):
+        bench.deck_value("gate_start = \n", "gate_start")
