@@ -133,6 +133,27 @@ The transient reads 32 % above the estimate. That is inside a factor of 2, but a
 
 Each transient took about 14 CPU-minutes, because every 2 ps sample of the sources is a breakpoint.
 
+The same target on commit 99bf02d, the design as it stands (split tail, fourfold restoring stages), run beside a CI run, gave:
+
+```
+check_band = 2
+check_vcontrol = 0.403071
+check_white_a2_per_hz = 1.96603e-22
+check_source_sigma_ua = 35.0538
+check_isf_rms_rad_per_fc = 0.0127161
+check_transient_ps = 2.82969
+check_noiseless_ps = 0.00919956
+check_measured_ps = 2.82967
+check_isf_estimate_ps = 2.63866
+check_ratio = 1.07239
+check_cyclostationary_estimate_ps = 2.22272
+check_kick_cpu_s = 17.4264
+check_transient_cpu_s = 975.526
+check_noiseless_cpu_s = 991.714
+```
+
+The transient reads 7 % above the ISF estimate for the same sources (2.83 against 2.64 ps, one seed). The wider restoring stages load the ring nodes more, which lowers the ISF rms from 0.0142 to 0.0127 rad/fC.
+
 ## Cost
 
 The jitter estimate adds these decks to `blocks`, in CPU seconds of ngspice at tt in the `blocks-tt` run above. The Python side adds about 3 s, most of it reading the edge run's 39 MB of node voltages.
