@@ -53,6 +53,8 @@ The whole of `.ci/run` on a clean clone of commit f165232 with an empty HOME too
 | `logic`, the faults (four `blocks` runs and one `logic` run), the set-up and the tests | about 22 |
 | Whole run | 139.7 |
 
+A second run of `.ci/run` on a clean clone of commit 99bf02d (the same circuits and benches, with the decks' wall-clock limit removed) took 34 minutes 48 seconds and 137.7 CPU-minutes (8212 s user and 51 s system), SIGNOFF OPEN and exit 0, with the same figures. Three other simulations ran beside it for most of its length, and there `blocks` at ff took 5.3 CPU-minutes, over its budget of 5, and `loop` at ff 13.3. `blocks` at ff has no margin on a loaded machine, and its decks are the next to trim.
+
 The budget for the whole run is 210 CPU-minutes with every bench of the specification in it. The flow (10 CPU-minutes, and 10 again for its fault) is not built yet, which leaves about 50 CPU-minutes of margin when it comes.
 
 The crossing corners are a make target outside CI. `make -j3 crossings` ran every block's shortest deck at the four crossings in 76.5 CPU-minutes (4592 CPU-seconds of ngspice), beside the CI run above.
