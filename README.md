@@ -44,7 +44,7 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 
 The supply-induced jitter's stretch bound of 6 ps is met as drawn and missed at ss with the wire loads doubled (6.19 ps). The static phase offset that the loop settles to is −0.09, −2.6 and 1.4 ps at tt, ss and ff (loop bench, `static_offset_ps`).
 
-Rows of the specification that are not met, and the parts not built yet, stand in `signoff/pending`, which CI prints. The I/Q error after trim misses its 2° limit at ss under mismatch after three recorded attempts (see `doc/failures.md`), and the flow and the datasheet are not built yet. The crossing corners of the specification's ranges were run outside CI with `make crossings`, and `doc/crossings.md` holds the result.
+Rows of the specification that are not met, and the parts not built yet, stand in `signoff/pending`, which CI prints. The I/Q error after trim misses its 2° limit at ss under mismatch after three recorded attempts (see `doc/failures.md`), and the flow and the datasheet are not built yet. The crossing corners of the specification's ranges were run outside CI with `make crossings` on the circuits of commit f165232, and `doc/crossings.md` holds the result (schematic).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
