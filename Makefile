@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist tables map blocks lock logic cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots
+.PHONY: all venv netlist reference-netlists tables map blocks lock logic cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots
 
 all: netlist
 
@@ -91,6 +91,11 @@ build/crossings/%.json:
 
 test: venv netlist
 	$(PYTHON) -m pytest -q
+
+# The netlists that tests/test_schematics.py holds each redrawn schematic to
+reference-netlists: netlist
+	@mkdir -p tests/cases/netlists
+	@for cell in $(CELLS); do sed 's#^\*\* sch_path: .*/xschem/#** sch_path: xschem/#' build/xschem/$$cell.spice > tests/cases/netlists/$$cell.spice; done
 
 signoff: venv netlist
 	signoff run signoff/quadrant.toml
