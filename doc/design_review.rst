@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - P1
      - Loaded, a 100 ps step settled within 2 ps only after 200 to 250 ns, about 16 CPU-minutes of loop.
      - blocks
-     - A 50 ps step after six reference cycles, then 170 ns (the slowest closed-loop pole at ss, about 121 ns, carrying 16 % of the step) and the 16 measured cycles.
+     - A 50 ps step after six reference cycles, then the 16 measured cycles once the model of the corner's own loop (its pump current, oscillator gain and filter from the same run) has brought the step within 2 ps: about 128, 144 and 106 ns at tt, ss and ff. A fixed 170 ns had sized every corner by the slowest, and left the ff run at 14.0 CPU-minutes against its 14; the corner's own length brought it to 9.0 CPU-minutes in a development run of ``quadrant.bench loop --corner ff`` (lock error 2.6 ps, model agreement 4.8 %, schematic).
      - ``loop`` at every corner; the run-time note. The mismatch bench runs one oscillator run a seed with the code stepped mid-run and one verifying run, 5.4 CPU-minutes at worst (ss) in the CI run on commit f165232 against its 8.
    * - P2
      - A mirror ratio of 8 leaves about 2.5 ps of tail jitter at ss.

@@ -24,8 +24,9 @@ HARMONICS = 7
 RIPPLE = 20e6
 PHASE_STEP = 50e-12
 LEAD_CYCLES = 6
-# The slowest closed-loop pole, at ss, takes 170 ns to bring a 50 ps step within 2 ps.
-SETTLE = 170e-9
+# The run after the step lasts until the model of this corner's loop has brought the step within 2 ps
+SETTLED_WITHIN = 2e-12
+SETTLE_CYCLES_MAX = 128
 MEASURED_CYCLES = 16
 PHASES = ("ph0", "ph2", "ph4", "ph6")
 LOOP_VECTORS = ["ref", "fb", "vctrl", "isupply", "divclk", "up", "dn", "pgate0"]
@@ -753,17 +754,30 @@ def bias_lines(bias, vdd):
         f".ic v({name})={value:.9g}" for name, value in sorted(bias.items())]
 
 
+def settle_time(loop_model):
+    """Time after the step from which the model's phase-step error stays within SETTLED_WITHIN."""
+    error = np.abs(model.phase_step_response(loop_model, PHASE_STEP, SETTLE_CYCLES_MAX))
+    outside = np.flatnonzero(error > SETTLED_WITHIN)
+    if outside.size and outside[-1] == SETTLE_CYCLES_MAX - 1:
+        raise MeasureError(f"the model's loop does not settle within {SETTLE_CYCLES_MAX} reference cycles")
+    return (outside[-1] + 1 if outside.size else 0) / loop_model.fref
+
+
 def loop(run, ratio=12, plot=None):
     run.settle_bias()
     point = loop_point(run, ratio)
     pumped = pump(run, point["vstart"], point["vring"])
     settled = pumped["bias"][I0_GATE]
     feedback, chain = first_edges(run, point, dict(pumped["bias"]))
+    resistance, c1, c2 = filter_of(run)
 
+    # The delays are not known before the run; they move the slowest pole by well under a cycle.
+    settle = settle_time(model.Loop(icp=pumped["icp"], kvco=point["kvco"], resistance=resistance, c1=c1, c2=c2,
+                                    ratio=ratio, fref=FREF, delay=0.0))
     period = 1 / FREF
     start = feedback - chain
     step_at = start + (LEAD_CYCLES - 0.5) * period
-    stop = start + LEAD_CYCLES * period + SETTLE + (MEASURED_CYCLES + 0.5) * period
+    stop = start + LEAD_CYCLES * period + settle + (MEASURED_CYCLES + 0.5) * period
     params = {"band": point["band"], "vstart": point["vstart"], "copy": 0, "tref0": start, "tstep": step_at,
               "phasestep": PHASE_STEP, "tstop": stop}
     (t, waves), _ = run.deck("loop", params, LOOP_VECTORS)
@@ -777,7 +791,6 @@ def loop(run, ratio=12, plot=None):
         raise MeasureError(f"the I0 gate sits {gate_error * 1e3:.2f} mV from its operating point in the measured cycles")
     delays = loop_delays(t, waves, ref, fb, stop - (MEASURED_CYCLES + 0.5) * period, run.vdd)
 
-    resistance, c1, c2 = filter_of(run)
     loop_model = model.Loop(icp=pumped["icp"], kvco=point["kvco"], resistance=resistance, c1=c1, c2=c2, ratio=ratio,
                             fref=FREF, delay=delays["divider_delay"] + delays["pfd_delay"])
     comparison = step_comparison(ref, fb, start - 0.25 * period, step_at, period, loop_model)
@@ -788,7 +801,7 @@ def loop(run, ratio=12, plot=None):
     return {"lock_error_ps": error * 1e12, "power_mw": power * 1e3, "model_error_pct": comparison["model_error_pct"],
             "spur_dbc": spur,
             "static_offset_ps": comparison["static_offset_ps"], "lead_residual_ps": comparison["lead_residual_ps"],
-            "i0_gate_error_mv": gate_error * 1e3,
+            "i0_gate_error_mv": gate_error * 1e3, "loop_settle_ns": settle * 1e9,
             "loop_band": point["band"], "loop_vstart": point["vstart"], "loop_kvco_ghz_per_v": point["kvco"] / 1e9,
             "loop_icp_ua": pumped["icp"] * 1e6, "reference_start_ns": start * 1e9,
             "divider_delay_ps": delays["divider_delay"] * 1e12, "pfd_delay_ps": delays["pfd_delay"] * 1e12,

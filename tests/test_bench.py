@@ -396,3 +396,24 @@ def test_deck_value_reads_a_measure_and_fails_without_it():
     assert bench.deck_value(log, "gate_start") == pytest.approx(0.4619895)
     with pytest.raises(MeasureError):
         bench.deck_value("gate_start = \n", "gate_start")
+
+
+def test_settle_time_follows_the_slowest_mode():
+    mode = model.slowest_mode(LOOP)
+    expected = mode["time_constant_s"] * np.log(mode["weight"] * bench.PHASE_STEP / bench.SETTLED_WITHIN)
+    settle = bench.settle_time(LOOP)
+    assert settle == pytest.approx(expected, abs=2 / LOOP.fref)
+    error = model.phase_step_response(LOOP, bench.PHASE_STEP, bench.SETTLE_CYCLES_MAX)
+    first = round(settle * LOOP.fref)
+    assert np.all(np.abs(error[first:]) <= bench.SETTLED_WITHIN) and abs(error[first - 1]) > bench.SETTLED_WITHIN
+
+
+def test_settle_time_is_shorter_for_the_faster_loop():
+    faster = model.Loop(icp=2 * 28e-6, kvco=2.2e9, resistance=16e3, c1=6e-12, c2=250e-15, ratio=12, delay=82e-12)
+    assert bench.settle_time(faster) < bench.settle_time(LOOP)
+
+
+def test_loop_that_never_settles_fails():
+    slow = model.Loop(icp=28e-6 / 50, kvco=2.2e9, resistance=16e3, c1=6e-12, c2=250e-15, ratio=12, delay=82e-12)
+    with pytest.raises(MeasureError):
+        bench.settle_time(slow)
