@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist reference-netlists tables map blocks lock logic cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots
+.PHONY: all venv netlist reference-netlists tables map blocks lock logic cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots plots datasheet
 
 all: netlist
 
@@ -88,6 +88,17 @@ crossings-report: $(CROSSING_RUNS)
 build/crossings/%.json:
 	@mkdir -p $(@D)
 	$(PYTHON) -m quadrant.crossings run $(*D) $(*F)
+
+# DATASHEET
+# Plots and the figures table from a finished sign-off run, with no simulation. RUN names the run in both.
+SIGNOFF_RUN ?= build/signoff/quadrant
+RUN ?= sign-off run $(SIGNOFF_RUN)
+
+plots: venv
+	$(PYTHON) -m quadrant.plots --run $(SIGNOFF_RUN) --label "$(RUN)" --output doc/plots
+
+datasheet: venv
+	$(PYTHON) -m quadrant.datasheet --run $(SIGNOFF_RUN) --label "$(RUN)" --document doc/datasheet.md
 
 test: venv netlist
 	$(PYTHON) -m pytest -q

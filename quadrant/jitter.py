@@ -614,7 +614,7 @@ def save(result, path):
 
 # PLOT
 
-def plot(result, path):
+def plot(result, path, run=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -636,7 +636,11 @@ def plot(result, path):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     axes.set_title(f"Phase noise by source at {result['corner']}, N = {worst}, estimate (model from ISF and .noise)", fontsize=9)
-    figure.tight_layout()
+    if run:
+        figure.text(0.01, 0.01, run, fontsize=6)
+        figure.tight_layout(rect=(0, 0.03, 1, 1))
+    else:
+        figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
 

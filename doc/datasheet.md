@@ -1,0 +1,239 @@
+# crux-quadrant datasheet
+
+crux-quadrant is a hard quadrature clock generator for the fabric of a network-switch chip. An integer-N charge-pump PLL locks a four-stage pseudo-differential ring to a 312.5 MHz reference at N = 10 (3.125 GHz) or N = 12 (3.75 GHz), and I and Q are taken straight from ring stages 0 and 2, so there is no divide-by-two between the oscillator and the link receivers. A switched-load trim on Q, closed by an XOR detector and a comparator with swapped inputs, holds the quadrature after lock. The control logic `quadrant_ctrl` starts the ring, chooses one of eight bands, judges lock and calibrates the trim. The design is pre-layout, on the ASAP7 predictive FinFET models, and every figure below comes from the schematic or from the loop model fed by the schematic's block benches.
+
+## Block diagram
+
+```
+                       ┌──────────────────────────────────────── crux-quadrant ─────────────────────────────────────────┐
+ ref_clk ─────────────►│ PFD ─up/dn─► CP ─► LPF ─vctrl─► V2I + tail ─vring─► RING (4 stages, band[2:0]) ── ph0..ph7    │
+ ibias ───────────────►│  ▲ fb          ▲ tail copy                             │                                      │
+                       │  └ DIV56 ◄ DIV2 ◄ OUTBUF(ph1) ◄───────────────────────┤ ph0/ph4 ─► OUTBUF (trimi) ─────────────┼─► clk_i, clk_ib
+                       │      ▲ ratio                                          │ ph2/ph6 ─► OUTBUF (trimq) ─────────────┼─► clk_q, clk_qb
+                       │                                                       └ ph3, ph5, ph7 ─► dummy restoring stages │
+                       │  clk_i, clk_ib, clk_q, clk_qb ─► QPD (XOR/XNOR, two RC sections) ─► COMP (swap) ─► cmp_out      │
+ rst_n ───────────────►│                                                                                               │
+ reg_* ◄──────────────►│ quadrant_ctrl: sequencer, band search, lock detector, quadrature integrator, registers         ├─► locked, cal_fail
+                       └───────────────────────────────────────────────────────────────────────────────────────────────┘
+```
+
+The analog core is the SPICE subcircuit `quadrant` and the logic is the SystemVerilog module `quadrant_ctrl`. They are joined by name as listed under the internal nets below.
+
+## Ports
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| vdd | supply | | 0.7 V ±5 %, shared with switching logic |
+| vss | supply | | ground |
+| ref_clk | input | ref_clk | 312.5 MHz reference, CMOS levels. It also clocks the logic and the comparator |
+| ibias | input | analog | 10 µA sourced into the pin from the chip's bias generator, into an NMOS diode to vss |
+| rst_n | input | asynchronous | reset, active low. Assertion is asynchronous and release passes a two-flop synchroniser on ref_clk |
+| reg_addr[3:0] | input | ref_clk | register address |
+| reg_wdata[7:0] | input | ref_clk | register write data |
+| reg_we | input | ref_clk | write strobe, sampled on the rising edge of ref_clk |
+| reg_rdata[7:0] | output | ref_clk | read data of reg_addr, combinational, 0 for unused addresses |
+| clk_i, clk_ib | output | 3.125 or 3.75 GHz | in-phase clock and its complement, each for 25 fF of fabric clock input |
+| clk_q, clk_qb | output | 3.125 or 3.75 GHz | quadrature clock and its complement, 90° after clk_i, each for 25 fF |
+| locked | output | ref_clk | frequency lock with a calibrated or frozen trim |
+| cal_fail | output | ref_clk | the trim calibration found the quadrature error beyond the trim's reach |
+
+Internal nets between the analog core and the logic:
+
+| Core pin | Logic port | Direction | Description |
+|---|---|---|---|
+| fb | fb_clk | core to logic | divider output, ring frequency / N |
+| cmp_out | cmp_out | core to logic | comparator decision, clocked on the rising edge of ref_clk |
+| cmp_clk | ref_clk | | the comparator's clock is ref_clk |
+| band0 to band2 | band[2:0] | logic to core | ring band, 0 fastest, 7 slowest |
+| trimq0 to trimq7 | trimq[7:0] | logic to core | Q trim code, 128 mid-scale |
+| trimi0 to trimi7 | trimi[7:0] | logic to core | bitwise complement of trimq, for the I buffers |
+| ratio | ratio | logic to core | 1 selects N = 12, 0 selects N = 10 |
+| preset | preset | logic to core | holds vctrl at mid-window with the loop open, and bypasses the I0 gate filter |
+| kick | kick | logic to core | restarts a dead ring, one ref_clk cycle per kick |
+| swap | swap | logic to core | crosses the comparator inputs |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 0.665 to 0.735 V (0.70 V typical) |
+| Junction temperature | −40 to 125 °C |
+| Reference | 312.5 MHz, CMOS levels |
+| Bias | 10 µA into ibias |
+| Ratios | N = 10 gives 3.125 GHz, N = 12 gives 3.75 GHz |
+| Output load | 25 fF on each of clk_i, clk_ib, clk_q and clk_qb |
+| Loop bandwidth | 18 to 22 MHz at tt (closed-loop −3 dB) |
+| Models | ASAP7 predictive FinFET, schematic with junction areas and 0.15 fF on every local net |
+
+The sign-off corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, resistors and capacitors +20 %) and ff (0.735 V, −40 °C, resistors and capacitors −20 %). Every row is run again with the wire loads doubled (0.3 fF a net), which stands in for extraction until a layout exists.
+
+## Registers
+
+Writes take effect on the rising edge of ref_clk with reg_we high.
+
+| Addr | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | rw | [0] enable, [1] ratio (1 for N = 12), [2] freeze_band, [3] freeze_trim, [4] restart (write 1 with enable, reads 0) | 0x03 |
+| 1 | BAND | rw | [2:0] band in use, writable while freeze_band is set | 0x00 |
+| 2 | TRIM | rw | [7:0] applied Q code, writable while freeze_trim is set | 0x80 |
+| 3 | STATUS | ro | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_done, [3] cal_fail, [4] dead_ring, [7:5] state | 0x20 |
+| 4 | LOCKCFG | rw | [3:0] windows to declare lock (0 acts as 1), [5:4] window length 32 << value cycles | 0x14 |
+| 5 | TRIP0 | ro | trip code of comparator order 0 | 0x00 |
+| 6 | TRIP1 | ro | trip code of comparator order 1 | 0x00 |
+| 7 to 15 | | ro | read 0 | 0x00 |
+
+The state field reads 0 IDLE, 1 BIAS, 2 SEARCH, 3 ACQUIRE, 4 CAL, 5 LOCKED, 6 CAL_FAIL and 7 DEAD. The [Control logic](logic.md) note gives every transition, the lock and loss-of-lock rules and the trim search in detail.
+
+## Start-up and modes
+
+CTRL resets to enable high and N = 12, so the sequence starts by itself two ref_clk edges after rst_n rises. Each step takes a fixed number of cycles:
+
+| Step | Cycles | µs |
+|---|---|---|
+| Reset synchroniser | 2 | 0.006 |
+| Bias settle with preset high, and activity check | 96 | 0.31 |
+| Band search with the loop open, and the nearer-band count | 400 | 1.28 |
+| Acquisition, four 64-cycle lock windows | 256 | 0.82 |
+| Trim search in both comparator orders | 216 | 0.69 |
+| locked pin register | 1 | 0.003 |
+| Total, release of rst_n to the rising edge of locked | 971 | 3.11 |
+
+Every further window that the acquisition needs adds 64 cycles. A ring that does not start gets up to three kicks, after which dead_ring is set and the state is DEAD. A trim search that ends outside the code range sets cal_fail, applies the mean code anyway and keeps locked low. After lock, loss of lock (a count difference of 2 from the value held at lock) sets lost, drops locked and starts the band search again.
+
+The modes are set in CTRL:
+
+- **Ratio.** Writing ratio during IDLE, BIAS or DEAD only moves the divider. Writing it later drops locked on the write edge and starts the band search again without setting lost.
+- **Band freeze.** With freeze_band set the search is skipped and the loop closes on the BAND register. A loss of lock then restarts the lock windows on the same band.
+- **Trim freeze.** With freeze_trim set the integrator stops and trimq is the TRIM register. Setting it during calibration ends the search on its present code, and setting it in CAL_FAIL raises locked.
+- **Disable and restart.** Writing enable low sends the logic to IDLE from any state. Writing enable high, or restart with enable, runs the whole sequence again and clears cal_done, cal_fail and dead_ring.
+
+## Figures
+
+The table holds every row of the specification and the project's own rows, from the sign-off run that it names. Integrated jitter, supply-induced jitter and phase noise are estimates of the model from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. They are not measured random jitter.
+
+<!-- figures block, generated by quadrant/datasheet.py (make datasheet) from a sign-off run; do not edit -->
+Figures of the CI run on a clean clone of commit f165232, verdict OPEN. Each result is the worst over the corners with its corner, and a positive margin is met. Limits marked own are the project's rows, and the others are the specification's.
+
+| Figure | Limit | Result | Margin | Wire loads doubled | Margin | Source | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| Lowest band at the bottom of the control window | at most 3.125 GHz | 2.85 GHz (ff) | 0.272 GHz | 2.85 GHz (ff) | 0.278 GHz | schematic | blocks | met |
+| Highest band at the top of the control window | at least 3.75 GHz | 3.98 GHz (ss) | 0.227 GHz | 3.94 GHz (ss) | 0.189 GHz | schematic | blocks | met |
+| Overlap of each band with its neighbour, share of its tuning range | at least 20 % | 47.7 % (ss) | 27.7 % | 49.5 % (ss) | 29.5 % | schematic | blocks | met |
+| Supply ripple rejection of the oscillator tail near the loop bandwidth | at least 23 dB | 31.1 dB (ss) | 8.09 dB | 29.5 dB (ss) | 6.55 dB | schematic | blocks | met |
+| Largest step of the Q phase trim | at most 0.5° | 0.179° (ss) | 0.321° | 0.318° (ff) | 0.182° | schematic | blocks | met |
+| Reach of the Q phase trim in the weaker direction | at least 8° | 11.8° (ff) | 3.81° | 11.8° (ff) | 3.83° | schematic | blocks | met |
+| Lock from reset, with band search and quadrature trim | at most 5 µs | 3.12 µs (tt) | 1.88 µs | 3.12 µs (tt) | 1.88 µs | model | blocks | met |
+| Phase margin of the sampled loop, worst band and ratio | at least 55° | 61.5° (ss) | 6.53° | 60.8° (ss) | 5.79° | model | blocks | met |
+| Closed-loop bandwidth | 18 to 22 MHz | 21.6 MHz (tt) | 0.426 MHz | none |  | model | blocks | met |
+| Integrated jitter from 10 kHz to 100 MHz, estimated from the ISF and .noise | at most 5 ps | 2.09 ps (ss) | 2.91 ps | 2.12 ps (ss) | 2.88 ps | model | blocks | met |
+| Peak-to-peak jitter for a 5 mV supply sine from 1 to 200 MHz | at most 10 ps | 5.36 ps (ss) | 4.64 ps | 6.19 ps (ss) | 3.81 ps | model, transistor sensitivity | blocks | met |
+| Supply-induced jitter, stretch bound | at most 6 ps | 5.36 ps (ss) | 0.643 ps | none |  | model | blocks | stretch, met |
+| I/Q phase error after trim, each mismatch sample | at most 2° | 2.32° (ss) | −0.325° | 2.37° (ss) | −0.373° | schematic | mismatch | unmet, pending |
+| Duty cycle of every output untrimmed, each mismatch sample | 48 to 52 % | 48.9 % (ff) | 0.852 % | 48.8 % (ff) | 0.788 % | schematic | mismatch | met |
+| Supply power in lock at 3.75 GHz | at most 14 mW | 1.99 mW (tt) | 12 mW | 1.93 mW (tt) | 12.1 mW | schematic | loop | met |
+| Largest reference-to-feedback edge error over the last 16 reference cycles, typical corner | at most 20 ps | 1.07 ps (tt) | 18.9 ps | none |  | schematic | loop | met |
+| Largest reference-to-feedback edge error over the last 16 reference cycles | at most 20 ps | 1.89 ps (ff) | 18.1 ps | 4.15 ps (tt) | 15.9 ps | schematic | loop | met |
+| Largest difference between model and transistor phase-step responses, share of the step | at most 20 % | 6.05 % (ff) | 13.9 % | 6.08 % (ss) | 13.9 % | model against schematic | loop | met |
+| Reference spur estimated from the control-voltage ripple in lock | at most −35 dBc | −77 dBc (tt) | 42 dB | none |  | schematic | loop | stretch, met |
+| Failed cases of the self-checking logic bench around the model | at most 0 | 0 (tt) | 0 | none |  | RTL in Icarus | logic | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 (tt) | 0 | none |  | RTL in Icarus | logic | met |
+| Routing violations of the logic after the stock flow | at most 0 | not in this run |  | none |  | routed logic | flow | not in this run |
+| Worst setup slack at the slow and fast corners with 5 % derate | at least 0 ns | not in this run |  | none |  | routed logic | flow | not in this run |
+| Worst hold slack at the slow and fast corners with 5 % derate | at least 0 ns | not in this run |  | none |  | routed logic | flow | not in this run |
+| Ring start-up without a kick, the later of a supply ramp and the common-mode latched state | at most 10 ns (own) | 7.64 ns (ss) | 2.36 ns | 7.73 ns (tt) | 2.27 ns | schematic | blocks | met |
+| Ring frequency change between trim codes 0 and 255, at 3.125 and 3.75 GHz | at most 1000 ppm (own) | 10.3 ppm (ff) | 990 ppm | 33.1 ppm (ss) | 967 ppm | schematic | blocks | met |
+| Integrated jitter from the tail's current noise alone, 10 kHz to 100 MHz, estimated from .noise | at most 1.5 ps (own) | 1.32 ps (ss) | 0.178 ps | 1.36 ps (ff) | 0.142 ps | model | blocks | met |
+| Peak ripple of the averaged quadrature detector output at 3.75 GHz, in degrees of phase | at most 0.1° (own) | 0.0351° (ff) | 0.0649° | none |  | schematic | blocks | met |
+
+Rows on the pending list, with their reasons:
+
+- iq_error: missed: best 2.33 deg at ss (limit 2) after three attempts on the restoring stage and the detector gates; the chains' duty spread and a comparator offset that the input swap does not cancel remain
+- iq_error_wire2x: missed with the wire loads doubled, for the same causes as iq_error
+- route: the script that takes the logic through the OpenROAD flow is not built yet
+- setup_slack: the script that takes the logic through the OpenROAD flow is not built yet
+- hold_slack: the script that takes the logic through the OpenROAD flow is not built yet
+<!-- end of the figures block -->
+
+The I/Q error after trim misses its limit at ss under mismatch, as drawn and with the wire loads doubled. The spread of duty between the I and Q chains and a comparator offset that the input swap does not cancel remain after three recorded attempts, and the row stays on the pending list. A row whose bench is missing from the run reads not in this run, and never counts as met.
+
+## Plots
+
+Every plot is drawn by `make plots` from the files of the sign-off run, with no simulation, and names that run in its bottom line.
+
+![Tuning curves at tt, ss and ff](plots/signoff_tuning.png)
+
+Tuning curves of every band at tt, ss and ff (schematic, blocks bench). The dashed lines are the two output frequencies and the dotted lines the control window.
+
+![Lock transient at tt](plots/signoff_lock_tt.png)
+
+Lock transient of the whole transistor loop at tt and N = 12 (schematic, loop bench). The loop starts near lock from preset codes, and the reference steps by 50 ps at the dashed line.
+
+![Phase noise by source at tt](plots/signoff_phase_noise_tt.png)
+
+![Phase noise by source at the corner with the most jitter](plots/signoff_phase_noise_worst.png)
+
+Phase noise by source at tt and at the corner with the most integrated jitter (estimate of the model from the ISF and .noise of the schematic, blocks bench).
+
+![Supply-induced jitter against tone](plots/signoff_supply_jitter.png)
+
+Supply-induced jitter against the frequency of a 5 mV supply tone at tt and at the corner with the most of it (model with the schematic's sensitivities, blocks bench).
+
+![I/Q error and duty over the mismatch seeds](plots/signoff_mismatch.png)
+
+I/Q error after trim (the edge error of largest magnitude, with its sign) and untrimmed duty of each pin over the eight fixed seeds at tt, ss and ff (schematic, mismatch bench). Hollow markers have the wire loads doubled.
+
+## Integration
+
+### Reset and bias
+
+- The chip's power-on reset must hold rst_n low while vdd ramps and until ibias has reached 10 µA. Assertion is asynchronous and clears every flip-flop.
+- ref_clk must run before rst_n is released, because the release reaches the logic through a two-flop synchroniser on ref_clk. The feedback counter takes rst_n directly, which costs at most one count and does no harm.
+- During BIAS, preset holds vctrl at mid-window and bypasses the filter of the I0 gate, so the tail settles within the 80 bias cycles. Outside preset the filter's corner is about 27 kHz (6 MΩ and 1 pF), so ibias must be steady while the loop is locked, because a step of it takes several microseconds to reach the ring.
+- ibias is sourced into the pin. Its line should carry some capacitance to vss (the loop bench uses 20 fF).
+
+### Registers
+
+The register port is synchronous to ref_clk, and reg_rdata is combinational from reg_addr. After reset nothing needs to be written for 3.75 GHz. For 3.125 GHz, CTRL is written with 0x01 while STATUS still reads BIAS (the first 96 cycles) to avoid a second band search. The chip then waits for locked, or polls STATUS, and treats cal_fail or dead_ring as a failed start.
+
+While LOCKED, the trim is tracked in alternate windows, and for 12 cycles of every window Q sits at one trip code, which moves the Q edge by about half the spread of TRIP0 and TRIP1. A chip that cannot accept that step during traffic sets freeze_trim once locked is high, which keeps the calibrated code.
+
+### Python model
+
+The loop model is `quadrant/model.py`. The chip team builds the loop at a corner from the block figures of that corner's sign-off run, which the blocks bench writes as `core.json`:
+
+```python
+from quadrant import model, params
+
+core = params.CoreFigures.load("build/signoff/quadrant/spec/blocks/ss/core.json")
+loop = model.loop_from_core(core, 12)          # N = 12, the band and vctrl that give 3.75 GHz
+model.margins(loop)                            # crossover_hz, phase_margin_deg, bandwidth_hz
+model.phase_step_response(loop, 50e-12, 200)   # fb - ref edge error (s) per reference cycle
+```
+
+`loop_from_core` returns a `Loop` (pump current, oscillator gain at the operating point, filter, ratio, reference and loop delay), and `discrete_loop`, `frequency_step_response` and `slowest_mode` take the same `Loop`. For logic simulation, `quadrant.plant.Plant(core)` is the analog core stepped one reference period at a time. Its `step(band, trimq, ratio, preset, kick, swap)` returns the feedback edges inside the period and the comparator decision, and the project's cocotb bench closes `quadrant_ctrl` around it. The [Loop model](model.md) note derives the sampled loop and states its limits.
+
+### Logic implementation
+
+<!-- flow block, generated by quadrant/datasheet.py (make datasheet) from a sign-off run; do not edit -->
+From the CI run on a clean clone of commit f165232, which holds no flow bench.
+
+| Figure | Value | Unit |
+|---|---|---|
+| Area of the logic | not in this run | µm² |
+| Standard cells | not in this run |  |
+| Power of the logic | not in this run | mW |
+| Routing violations | not in this run |  |
+| Worst setup slack, slow and fast corners, 5 % derate | not in this run | ns |
+| Worst hold slack, slow and fast corners, 5 % derate | not in this run | ns |
+<!-- end of the flow block -->
+
+## Regenerating this document
+
+The figures table, the table of the logic and the plots are generated from a finished sign-off run, with no simulation:
+
+```
+make datasheet SIGNOFF_RUN=build/signoff/quadrant RUN="sign-off run of commit ..."
+make plots SIGNOFF_RUN=build/signoff/quadrant RUN="sign-off run of commit ..."
+```
+
+The rest of this document is written by hand.
