@@ -154,7 +154,7 @@ Rows on the pending list, with their reasons:
 - hold_slack: the script that takes the logic through the OpenROAD flow is not built yet
 <!-- end of the figures block -->
 
-The I/Q error after trim misses its limit at ss under mismatch, as drawn and with the wire loads doubled. The spread of duty between the I and Q chains and a comparator offset that the input swap does not cancel remain after three recorded attempts, and the row stays on the pending list. A row whose bench is missing from the run reads not in this run, and never counts as met.
+The I/Q error after trim misses its limit at the worst mismatch seeds. The spread of duty between the I and Q chains and a comparator offset that the input swap does not cancel remain after three recorded attempts, and the row stays on the pending list. A row whose bench is missing from the run reads not in this run, and never counts as met.
 
 ## Plots
 
