@@ -4,45 +4,58 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -160 0 0 {name=p1 lab=node}
-C {ipin.sym} -400 -120 0 0 {name=p2 lab=b0}
-C {ipin.sym} -400 -80 0 0 {name=p3 lab=b1}
-C {ipin.sym} -400 -40 0 0 {name=p4 lab=b2}
-C {iopin.sym} -400 0 0 0 {name=p5 lab=vss}
-C {sym/cap.sym} 0 -200 0 0 {name=C1 value=\{1*5.1f*cscale\}}
-C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=node}
-C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=sw0}
-T {1 unit} 40 -210 0 0 0.2 0.2 {}
-C {sym/nfet.sym} -20 -110 0 0 {name=N1 model=nmos_lvt nfin=8}
-C {lab_pin.sym} 0 -140 0 0 {name=l3 lab=sw0}
-C {lab_pin.sym} -40 -110 0 0 {name=l4 lab=b0}
-C {lab_pin.sym} 0 -80 0 0 {name=l5 lab=vss}
-C {lab_pin.sym} 0 -110 0 0 {name=l6 lab=vss}
-T {fins scale with the unit, on-resistance a tenth of its reactance} 40 -120 0 0 0.2 0.2 {}
-C {sym/cap.sym} 100 -40 0 0 {name=C4 value=\{cwire\}}
-C {lab_pin.sym} 100 -70 0 0 {name=l7 lab=sw0}
-C {lab_pin.sym} 100 -10 0 0 {name=l8 lab=vss}
-C {sym/cap.sym} 250 -200 0 0 {name=C2 value=\{2*5.1f*cscale\}}
-C {lab_pin.sym} 250 -230 0 0 {name=l9 lab=node}
-C {lab_pin.sym} 250 -170 0 0 {name=l10 lab=sw1}
-T {2 units} 290 -210 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 230 -110 0 0 {name=N2 model=nmos_lvt nfin=16}
-C {lab_pin.sym} 250 -140 0 0 {name=l11 lab=sw1}
-C {lab_pin.sym} 210 -110 0 0 {name=l12 lab=b1}
-C {lab_pin.sym} 250 -80 0 0 {name=l13 lab=vss}
-C {lab_pin.sym} 250 -110 0 0 {name=l14 lab=vss}
-C {sym/cap.sym} 350 -40 0 0 {name=C5 value=\{cwire\}}
-C {lab_pin.sym} 350 -70 0 0 {name=l15 lab=sw1}
-C {lab_pin.sym} 350 -10 0 0 {name=l16 lab=vss}
-C {sym/cap.sym} 500 -200 0 0 {name=C3 value=\{4*5.1f*cscale\}}
-C {lab_pin.sym} 500 -230 0 0 {name=l17 lab=node}
-C {lab_pin.sym} 500 -170 0 0 {name=l18 lab=sw2}
-T {4 units} 540 -210 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 480 -110 0 0 {name=N3 model=nmos_lvt nfin=32}
-C {lab_pin.sym} 500 -140 0 0 {name=l19 lab=sw2}
-C {lab_pin.sym} 460 -110 0 0 {name=l20 lab=b2}
-C {lab_pin.sym} 500 -80 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} 500 -110 0 0 {name=l22 lab=vss}
-C {sym/cap.sym} 600 -40 0 0 {name=C6 value=\{cwire\}}
-C {lab_pin.sym} 600 -70 0 0 {name=l23 lab=sw2}
-C {lab_pin.sym} 600 -10 0 0 {name=l24 lab=vss}
+C {iopin.sym} -480 -220 0 1 {name=p1 lab=node}
+C {ipin.sym} -480 -70 0 0 {name=p2 lab=b0}
+C {ipin.sym} -480 -20 0 0 {name=p3 lab=b1}
+C {ipin.sym} -480 10 0 0 {name=p4 lab=b2}
+C {iopin.sym} -480 40 0 1 {name=p5 lab=vss}
+N -480 -220 0 -220 {lab=node}
+N -480 40 0 40 {lab=vss}
+N 0 40 70 40 {lab=vss}
+C {sym/cap.sym} 0 -160 0 0 {name=C1 value=\{1*5.1f*cscale\}}
+T {1 unit} 15 -152 0 0 0.2 0.2 {}
+N 0 -220 0 -190 {lab=node}
+C {sym/nfet.sym} -20 -70 0 0 {name=N1 model=nmos_lvt nfin=8}
+T {fins scale with the unit, on-resistance a tenth of its reactance} -430 -100 0 0 0.2 0.2 {}
+N 0 -130 0 -115 {lab=sw0}
+N 0 -115 0 -100 {lab=sw0}
+N 0 -70 0 -40 {lab=vss}
+N 0 -40 0 40 {lab=vss}
+C {sym/cap.sym} 70 -85 0 0 {name=C4 value=\{cwire\}}
+N 0 -115 70 -115 {lab=sw0}
+N 70 -55 70 40 {lab=vss}
+N -480 -70 -40 -70 {lab=b0}
+N 0 -220 260 -220 {lab=node}
+N 70 40 260 40 {lab=vss}
+N 260 40 330 40 {lab=vss}
+C {sym/cap.sym} 260 -160 0 0 {name=C2 value=\{2*5.1f*cscale\}}
+T {2 units} 275 -152 0 0 0.2 0.2 {}
+N 260 -220 260 -190 {lab=node}
+C {sym/nfet.sym} 240 -70 0 0 {name=N2 model=nmos_lvt nfin=16}
+N 260 -130 260 -115 {lab=sw1}
+N 260 -115 260 -100 {lab=sw1}
+N 260 -70 260 -40 {lab=vss}
+N 260 -40 260 40 {lab=vss}
+C {sym/cap.sym} 330 -85 0 0 {name=C5 value=\{cwire\}}
+N 260 -115 330 -115 {lab=sw1}
+N 330 -55 330 40 {lab=vss}
+N 220 -70 200 -70 {lab=b1}
+N 200 -70 200 -20 {lab=b1}
+N 200 -20 -480 -20 {lab=b1}
+N 260 -220 520 -220 {lab=node}
+N 330 40 520 40 {lab=vss}
+N 520 40 590 40 {lab=vss}
+C {sym/cap.sym} 520 -160 0 0 {name=C3 value=\{4*5.1f*cscale\}}
+T {4 units} 535 -152 0 0 0.2 0.2 {}
+N 520 -220 520 -190 {lab=node}
+C {sym/nfet.sym} 500 -70 0 0 {name=N3 model=nmos_lvt nfin=32}
+N 520 -130 520 -115 {lab=sw2}
+N 520 -115 520 -100 {lab=sw2}
+N 520 -70 520 -40 {lab=vss}
+N 520 -40 520 40 {lab=vss}
+C {sym/cap.sym} 590 -85 0 0 {name=C6 value=\{cwire\}}
+N 520 -115 590 -115 {lab=sw2}
+N 590 -55 590 40 {lab=vss}
+N 480 -70 460 -70 {lab=b2}
+N 460 -70 460 10 {lab=b2}
+N 460 10 -480 10 {lab=b2}
