@@ -4,43 +4,72 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 40 0 0 {name=p1 lab=in}
-C {opin.sym} -400 80 0 0 {name=p2 lab=stage1}
-C {iopin.sym} -400 120 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -400 160 0 0 {name=p4 lab=vss}
-C {sym/cap.sym} 0 0 0 0 {name=C1 value=\{4f*cscale\}}
-C {lab_pin.sym} 0 -30 0 0 {name=l13 lab=in}
-C {lab_pin.sym} 0 30 0 0 {name=l14 lab=gate}
-T {in series with the stage's gate, scaled with the stage so the gate keeps its swing} -60 50 0 0 0.2 0.2 {}
-C {sym/res.sym} 200 0 0 0 {name=R1 value=\{250k*rscale\}}
-C {lab_pin.sym} 200 -30 0 0 {name=l15 lab=rest}
-C {lab_pin.sym} 200 30 0 0 {name=l16 lab=gate}
-T {bias settles in a few ns, high-pass corner far below 3 GHz} 140 50 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 400 0 0 0 {name=N1 model=nmos_slvt nfin=16}
-C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=rest}
-C {lab_pin.sym} 420 30 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 380 0 0 0 {name=l19 lab=gate}
-C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
-T {restoring stage, 16 fins so that its switching point matches the next stage's under mismatch, super-low Vt for overdrive at its mid-supply bias (halves its delay change with the supply)} 340 50 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 600 0 0 0 {name=N2 model=pmos_slvt nfin=16}
-C {lab_pin.sym} 620 30 0 0 {name=l21 lab=rest}
-C {lab_pin.sym} 620 -30 0 0 {name=l22 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l23 lab=gate}
-C {lab_pin.sym} 620 0 0 0 {name=l24 lab=vdd}
-C {sym/nfet.sym} 800 0 0 0 {name=N3 model=nmos_lvt nfin=12}
-C {lab_pin.sym} 820 -30 0 0 {name=l25 lab=stage1}
-C {lab_pin.sym} 820 30 0 0 {name=l26 lab=vss}
-C {lab_pin.sym} 780 0 0 0 {name=l27 lab=rest}
-C {lab_pin.sym} 820 0 0 0 {name=l28 lab=vss}
-T {isolates the restoring stage from the trim drivers, low Vt for a smaller delay change with the supply} 740 50 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1000 0 0 0 {name=N4 model=pmos_lvt nfin=12}
-C {lab_pin.sym} 1020 30 0 0 {name=l29 lab=stage1}
-C {lab_pin.sym} 1020 -30 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} 980 0 0 0 {name=l31 lab=rest}
-C {lab_pin.sym} 1020 0 0 0 {name=l32 lab=vdd}
-C {sym/cap.sym} 0 520 0 0 {name=Cgate value=\{cwire\}}
-C {lab_pin.sym} 0 490 0 0 {name=l85 lab=gate}
-C {lab_pin.sym} 0 550 0 0 {name=l86 lab=vss}
-C {sym/cap.sym} 200 520 0 0 {name=Crest value=\{cwire\}}
-C {lab_pin.sym} 200 490 0 0 {name=l87 lab=rest}
-C {lab_pin.sym} 200 550 0 0 {name=l88 lab=vss}
+C {ipin.sym} -560 -60 0 0 {name=p1 lab=in}
+C {opin.sym} 840 0 0 0 {name=p2 lab=stage1}
+C {iopin.sym} -560 -300 0 1 {name=p3 lab=vdd}
+C {iopin.sym} -560 200 0 1 {name=p4 lab=vss}
+C {sym/cap.sym} -430 -30 0 0 {name=C1 value=\{4f*cscale\}}
+T {in series with the stage's gate,
+scaled with the stage so the
+gate keeps its swing} -500 30 0 0 0.2 0.2 {}
+N -560 -60 -430 -60 {lab=in}
+N -430 0 -260 0 {lab=gate}
+N -260 0 -100 0 {lab=gate}
+N -100 0 -40 0 {lab=gate}
+C {lab_wire.sym} -150 0 0 0 {name=l1 lab=gate}
+C {sym/cap.sym} -260 70 0 0 {name=Cgate value=\{cwire\}}
+N -260 0 -260 40 {lab=gate}
+N -260 100 -260 200 {lab=vss}
+C {sym/pfet.sym} 0 -60 0 0 {name=N2 model=pmos_slvt nfin=16}
+C {sym/nfet.sym} 0 60 0 0 {name=N1 model=nmos_slvt nfin=16}
+T {restoring stage, 16 fins so that its
+switching point matches the next stage's
+under mismatch, super-low Vt for overdrive
+at its mid-supply bias (halves its delay
+change with the supply)} 40 110 0 0 0.2 0.2 {}
+N -20 -60 -40 -60 {lab=gate}
+N -40 -60 -40 0 {lab=gate}
+N -40 0 -40 60 {lab=gate}
+N -40 60 -20 60 {lab=gate}
+N 20 -30 20 0 {lab=rest}
+N 20 0 20 30 {lab=rest}
+N 20 -60 20 -90 {lab=vdd}
+N 20 -90 20 -110 {lab=vdd}
+C {lab_pin.sym} 20 -110 0 1 {name=l2 lab=vdd}
+N 20 60 20 90 {lab=vss}
+N 20 90 20 200 {lab=vss}
+C {sym/res.sym} -100 -100 0 0 {name=R1 value=\{250k*rscale\}}
+T {bias settles in a few ns,
+high-pass corner far below 3 GHz} -90 -215 0 0 0.2 0.2 {}
+N -100 -70 -100 0 {lab=gate}
+N -100 -130 -100 -160 {lab=rest}
+N -100 -160 140 -160 {lab=rest}
+N 140 -160 140 0 {lab=rest}
+N 20 0 140 0 {lab=rest}
+N 140 0 400 0 {lab=rest}
+N 400 0 460 0 {lab=rest}
+C {lab_wire.sym} 300 0 0 0 {name=l3 lab=rest}
+C {sym/cap.sym} 400 70 0 0 {name=Crest value=\{cwire\}}
+N 400 0 400 40 {lab=rest}
+N 400 100 400 200 {lab=vss}
+C {sym/pfet.sym} 500 -60 0 0 {name=N4 model=pmos_lvt nfin=12}
+C {sym/nfet.sym} 500 60 0 0 {name=N3 model=nmos_lvt nfin=12}
+T {isolates the restoring stage from
+the trim drivers, low Vt for a smaller
+delay change with the supply} 560 50 0 0 0.2 0.2 {}
+N 480 -60 460 -60 {lab=rest}
+N 460 -60 460 0 {lab=rest}
+N 460 0 460 60 {lab=rest}
+N 460 60 480 60 {lab=rest}
+N 520 -30 520 0 {lab=stage1}
+N 520 0 520 30 {lab=stage1}
+N 520 0 840 0 {lab=stage1}
+N 520 -60 520 -90 {lab=vdd}
+N 520 60 520 90 {lab=vss}
+N -560 -300 520 -300 {lab=vdd}
+N 520 -300 520 -90 {lab=vdd}
+N -560 200 -260 200 {lab=vss}
+N -260 200 20 200 {lab=vss}
+N 20 200 400 200 {lab=vss}
+N 400 200 520 200 {lab=vss}
+N 520 200 520 90 {lab=vss}
