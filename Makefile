@@ -33,10 +33,12 @@ map: tables netlist
 
 # BENCHES
 blocks: venv netlist
-	$(PYTHON) -m quadrant.bench blocks --corner $(CORNER) --plot doc/plots/tuning_$(CORNER).png
+	@mkdir -p build/plots
+	$(PYTHON) -m quadrant.bench blocks --corner $(CORNER) --plot build/plots/tuning_$(CORNER).png
 
 lock: venv netlist
-	$(PYTHON) -m quadrant.bench loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+	@mkdir -p build/plots
+	$(PYTHON) -m quadrant.bench loop --corner $(CORNER) --plot build/plots/lock_$(CORNER).png
 
 # Ring ISF estimate against a transient with seeded noise currents, outside CI
 jitter-check: venv netlist
@@ -45,9 +47,10 @@ jitter-check: venv netlist
 # Phase noise by source (estimate) at tt and at the corner with the most jitter
 JITTER_CORNERS := tt ss
 jitter-plots: venv netlist
+	@mkdir -p build/plots
 	@for corner in $(JITTER_CORNERS); do \
 	  $(PYTHON) -m quadrant.bench blocks --corner $$corner --folder build/jitter/$$corner || exit 1; \
-	  $(PYTHON) -m quadrant.jitter plot build/jitter/$$corner/jitter.json doc/plots/phase_noise_$$corner.png || exit 1; \
+	  $(PYTHON) -m quadrant.jitter plot build/jitter/$$corner/jitter.json build/plots/phase_noise_$$corner.png || exit 1; \
 	done
 
 logic: venv
@@ -62,7 +65,8 @@ $(SUPPLY_RUNS)/%/supply_jitter.json: venv netlist
 	$(PYTHON) -m quadrant.bench blocks --corner $* --folder $(SUPPLY_RUNS)/$*
 
 supply-plot: $(SUPPLY_RUNS)/tt/supply_jitter.json $(SUPPLY_RUNS)/$(SUPPLY_WORST)/supply_jitter.json
-	$(PYTHON) -m quadrant.supply plot $(SUPPLY_RUNS)/tt $(SUPPLY_RUNS)/$(SUPPLY_WORST) --output doc/plots/supply_jitter.png
+	@mkdir -p build/plots
+	$(PYTHON) -m quadrant.supply plot $(SUPPLY_RUNS)/tt $(SUPPLY_RUNS)/$(SUPPLY_WORST) --output build/plots/supply_jitter.png
 
 # Tail rejection from .ac against transients of the running ring at CORNER
 rejection: $(SUPPLY_RUNS)/$(CORNER)/supply_jitter.json

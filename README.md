@@ -46,13 +46,13 @@ The supply-induced jitter's stretch bound of 6 ps is met as drawn and missed at 
 
 Rows of the specification that are not met, and the parts not built yet, stand in `signoff/pending`, which CI prints. The I/Q error after trim misses its 2° limit at ss under mismatch after three recorded attempts (see `doc/failures.md`), and the flow and the datasheet are not built yet. The crossing corners of the specification's ranges were run outside CI with `make crossings` on the circuits of commit f165232, and `doc/crossings.md` holds the result (schematic).
 
-![Lock transient at tt](doc/plots/lock_tt.png)
+![Lock transient at tt](doc/plots/signoff_lock_tt.png)
 
-![Tuning curves at tt](doc/plots/tuning_tt.png)
+![Tuning curves at tt, ss and ff](doc/plots/signoff_tuning.png)
 
-![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
+![Phase noise by source at the corner with the most jitter](doc/plots/signoff_phase_noise_worst.png)
 
-![Supply-induced jitter against tone](doc/plots/supply_jitter.png)
+![Supply-induced jitter against tone](doc/plots/signoff_supply_jitter.png)
 
 ## Set-up and use
 
@@ -62,7 +62,7 @@ On a fresh machine, two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make lock` | makes the Python environment and the netlists, finds the band and vctrl that give 3.75 GHz at tt, closes the transistor loop at N = 12 with a 50 ps reference step, compares it with the model, and draws `doc/plots/lock_tt.png` (about 9 CPU minutes) |
+| `make lock` | makes the Python environment and the netlists, finds the band and vctrl that give 3.75 GHz at tt, closes the transistor loop at N = 12 with a 50 ps reference step, compares it with the model, and draws `build/plots/lock_tt.png` (about 9 CPU minutes) |
 | `make test` | makes the Python environment and the netlists, and runs the tests, among them the RTL's lint and synthesis checks |
 
 Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop figures, jitter and supply jitter and the lock time at one corner, with the tuning plot), `make logic` (the logic's cocotb bench), `make crossings` (each block's shortest deck at the crossing corners, written to `doc/crossings.md`), `make jitter-check` (the ring's ISF estimate against a transient with seeded noise), `make jitter-plots` and `make supply-plot` (the phase-noise and supply-jitter plots), `make rtl-check` (Verilator lint, Yosys synthesis with no latches, Icarus compile), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make signoff` (the whole sign-off run, about 35 minutes on 8 cores). The mismatch bench runs alone with `.venv/bin/python -m quadrant.mismatch --corner ss`. `.ci/run` is what CI runs on every landing.

@@ -89,11 +89,11 @@ The free ring's −87.2 dBc/Hz at 1 MHz is about 5 dB above the design map's −
 
 The ring's share is larger at ss because the loop gain there is 0.68 of tt (design review, finding F6), so the loop suppresses less of the ring's noise around 10 MHz. The paths grow at ss because the slow, hot logic has slower edges with the same noise.
 
-![Phase noise by source at tt](plots/phase_noise_tt.png)
+![Phase noise by source at tt](plots/signoff_phase_noise_tt.png)
 
-![Phase noise by source at ss](plots/phase_noise_ss.png)
+![Phase noise by source at the corner with the most jitter](plots/signoff_phase_noise_worst.png)
 
-The plots are drawn by `python -m quadrant.jitter plot RUN/jitter.json PNG` from the tt and ss runs above (model estimate), and `make jitter-plots` runs both again. ss is the corner with the most jitter.
+The plots are model estimates drawn by `make plots` from the sign-off run that the datasheet names, at tt and at the corner with the most jitter. `make jitter-plots` draws the same from blocks runs of its own into build/plots.
 
 ## Cross-check in transient
 

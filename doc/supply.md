@@ -75,9 +75,9 @@ Runs: `python -m quadrant.bench blocks --corner <corner> --folder build/run/fina
 | ss, wire loads doubled | −0.144 | −0.118 | −0.322 | −0.086 | 0.204 |
 | ff, wire loads doubled | −0.069 | −0.041 | −0.150 | −0.044 | 0.109 |
 
-The figure below shows the model's estimate against tone frequency at tt and at ss, the worst corner. It was made by `python -m quadrant.supply plot build/run/final_tt build/run/final_ss --output doc/plots/supply_jitter.png`, and `make supply-plot` makes it again from blocks runs of its own.
+The figure below shows the model's estimate against tone frequency at tt and at the worst corner. `make plots` draws it from the sign-off run that the datasheet names, and `make supply-plot` draws the same from blocks runs of its own into build/plots.
 
-![Supply-induced jitter against tone frequency](plots/supply_jitter.png)
+![Supply-induced jitter against tone frequency](plots/signoff_supply_jitter.png)
 
 The specification's limit of 10 ps holds at every corner, and the 6 ps stretch row holds at tt and ff but not at ss, where the ring alone gives 5.0 ps. At the worst tone the tail's rejection is the ring's whole lever, because the loop's error transfer is about 0.5 there.
 
