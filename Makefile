@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist reference-netlists tables map blocks lock logic cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots
+.PHONY: all venv netlist reference-netlists tables map blocks lock logic flow cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots
 
 all: netlist
 
@@ -52,6 +52,10 @@ jitter-plots: venv netlist
 
 logic: venv
 	$(PYTHON) -m quadrant.logic
+
+# The logic through the stock OpenROAD flow, then its slack at the slow and fast Liberty
+flow: venv
+	$(PYTHON) -m quadrant.flow
 
 # SUPPLY-INDUCED JITTER
 # The plot shows tt and the corner where the model gives the most supply-induced jitter.
