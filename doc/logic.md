@@ -155,3 +155,42 @@ The feedback counter is a 10-bit Gray counter on the rising edge of fb_clk, rese
 The counter is captured on the falling edge of ref_clk. In lock the feedback edges lie within a few tens of picoseconds of the rising edges of ref_clk, so the capture is half a cycle (1.6 ns) from any change and sees a settled value. While the loop is open the two clocks are asynchronous, and a capture can meet a changing bit. Only one Gray bit changes per feedback edge, so the capture reads either the old or the new count, and a capture flip-flop that goes metastable has half a cycle to resolve before the next stage. The captured value is converted to binary and registered on the next rising edge. A count used at a rising edge therefore holds the feedback edges up to the falling edge 1.5 cycles earlier. This delay is the same at both ends of a window, so window counts are exact, and the settling after a band change is in effect 1.5 cycles shorter than SETTLE_CYCLES.
 
 For the crossing to hold, the Gray bits must reach the capture flip-flops within one feedback period of each other. The flow must constrain this path with a maximum delay (one ref_clk half-period covers it) rather than cut it as a false path.
+
+## Physical design
+
+We take quadrant_ctrl from the RTL through the stock OpenROAD flow on the ASAP7 platform with `make flow`, which runs `flow/run.sh` in a folder under build/ and then times the routed design. Synthesis reads the SystemVerilog with Yosys's slang frontend and maps to the slow Liberty. Placement, clock-tree synthesis and global routing repair timing at the slow and fast Liberty together, with 20 ps of setup and hold margin. The repair after the clock tree is run from `flow/post_cts.tcl`, which reads the constraints again so that the port budgets count from the built tree. The core is placed at 40 % utilisation with a placement density of 0.60.
+
+The constraints are in `flow/quadrant_ctrl.sdc`, in ps and fF.
+
+| Item | Constraint |
+|---|---|
+| ref_clk | 3200 ps, 20 ps setup uncertainty |
+| fb_clk | 1750 ps, the highest band at the fast corner at the top of the control window divided by 10 |
+| reg_addr, reg_wdata, reg_we | 1000 ps input delay from the mean clock arrival, 0 ps for hold |
+| cmp_out | 1600 ps input delay, 0 ps for hold |
+| outputs | 1000 ps output delay, 0 ps for hold, 5 fF load |
+| fb_clk to ref_clk | Gray crossing, 1600 ps maximum delay without clock latency, no hold check |
+| rst_n | 1000 ps maximum delay without clock latency, no hold check |
+| derate | 0.95 early, 1.05 late, on cells and nets |
+
+The bench opens the final database with one Liberty corner loaded at a time, reads the flow's extracted parasitics and the constraints, propagates the clocks and applies the 5 % derate. It takes the worst setup and hold slack at each corner, the routing violations from the detailed router's report, and the area, cell count and power at the typical Liberty. Power is for an input activity of 0.1 with both clocks at their constrained periods, so fb_clk runs faster than in lock.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack | 0.428 ns | 0.986 ns |
+| Worst hold slack | 0.047 ns | 0.021 ns |
+
+| Figure | Value |
+|---|---|
+| Routing violations | 0 |
+| Standard-cell area, without fill and taps | 250.4 µm² |
+| Cells, without fill and taps | 2069 |
+| Power, typical Liberty | 0.237 mW |
+
+These figures come from the `flow` bench run by `signoff run` on commit 76b3598. That run and the planted fault's rerun took 14.4 CPU-minutes together on two cores (862 s of user and system time), about 7.2 each, most of it in detailed routing.
+
+Note that 222 of the cells are tie cells. The flow gives the unused set or reset pin of each of the 221 flip-flops its own tie cell.
+
+### Planted fault
+
+The planted fault `flow_no_fast_hold` loads only the slow Liberty in the flow, so no repair step sees the fast corner. It is not caught. In the same signoff run the fast hold slack fell from 21.1 to 8.9 ps, on the register write inputs, and stayed positive. The hold repair at the slow corner with its 20 ps margin already covers the fast corner on this design, so the fast corner's own repair adds only about 12 ps.
