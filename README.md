@@ -56,7 +56,7 @@ Rows of the specification that are not met, and the parts not built yet, stand i
 
 ## Set-up and use
 
-The project needs these tools on the machine: ngspice 45 with OSDI, xschem, GNU make, Python 3.11 with `venv`, Icarus Verilog, Verilator and Yosys with `read_slang`, the ASAP7 models under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command that judges every row of the specification. The Python environment (numpy, scipy, matplotlib, python-control, cocotb and pytest) is made from `requirements.txt`. Only a run of `signoff run signoff/quadrant.toml` whose last line is `SIGNOFF PASS` is signed off. While rows stand on the pending list, the last line is `SIGNOFF OPEN`.
+The project needs these tools on the machine: ngspice 45 with OSDI, xschem, GNU make, Python 3.11 with `venv`, Icarus Verilog, Verilator, Yosys with `read_slang`, OpenROAD and OpenROAD-flow-scripts with its asap7 platform (under `$FLOW_HOME`, by default /opt/orfs/flow), the ASAP7 models under `$PDK_ROOT/asap7`, and `signoff`, the sign-off command that judges every row of the specification. The Python environment (numpy, scipy, matplotlib, python-control, cocotb and pytest) is made from `requirements.txt`. Only a run of `signoff run signoff/quadrant.toml` whose last line is `SIGNOFF PASS` is signed off. While rows stand on the pending list, the last line is `SIGNOFF OPEN`.
 
 On a fresh machine, two commands do all the set-up and the work:
 
