@@ -39,18 +39,39 @@ Vring_c vring_c load_c 0
 Rload_c load_c 0 {ring_load}
 Xcp_c 0 vdd 0 vdd copy_c vc_c vdd 0 cp
 Xlpf_c vc_c 0 lpf
-Rleak_c vc_c 0 1g
+* The filter's DC return goes to mid-supply through 1 MOhm, so the sweeps and the .ac find this part at a
+* working pump bias. At -40 C the pump's output leaks only tens of pA: through 1 GOhm to ground it sat near
+* 0 V, where the pump's amplifiers are cut off, and through 1 GOhm to mid-supply the solver still found no
+* operating point at ff. 1 MOhm moves the preset level by under 0.1 mV against the preset's 0.3 kOhm.
+Rleak_c vc_c mid_c 1meg
+Vmid_c mid_c 0 {vdd/2}
+.nodeset v(vc_c)={vdd/2}
 .include $ROOT/spice/lpf.spice
 .ic v(vc_c)=0 v(xlpf_c.zero)=0
 
+* The bias diodes start near their operating point, so the transient gets past the preset edge (1 ns) at ff
+* with slow passives. At ff with its own passives the same edge then stops the transient, which runs there
+* without this nodeset.
+.nodeset v(ibias_a)=0.4 v(ibias_b)=0.4 v(ibias_c)=0.4
+
 .control
-dc Vctrl 0.2 0.5 0.01
+* Each sweep starts at its nominal point and runs outwards from there. Started at either end, the solver finds
+* no operating point at -40 C.
+dc Vctrl 0.35 0.2 -0.01
 let itail = i(Vring_a)
 let icopy = -i(Vcopy_a)
 meas dc tail_020_ua find itail at=0.2
 meas dc tail_035_ua find itail at=0.35
-meas dc tail_050_ua find itail at=0.5
 meas dc copy_035 find icopy at=0.35
+set low_text = "$&tail_020_ua"
+set nominal_text = "$&tail_035_ua"
+set copy_text = "$&copy_035"
+dc Vctrl 0.35 0.5 0.01
+let itail = i(Vring_a)
+meas dc tail_050_ua find itail at=0.5
+let tail_020_ua = $low_text
+let tail_035_ua = $nominal_text
+let copy_035 = $copy_text
 let gm_a_per_v = (tail_050_ua - tail_020_ua) / 0.3
 let gm_over_i = gm_a_per_v / tail_035_ua
 let swing_pct = 100 * (tail_050_ua - tail_020_ua) / (2 * tail_035_ua)
@@ -68,9 +89,13 @@ echo "tail_swing_pct = $&swing_pct"
 echo "copy_035_ua = $&copy_035_ua"
 echo "copy_ratio = $&copy_ratio"
 
-dc Vforce 0.1 0.65 0.002
+dc Vforce 0.2 0.1 -0.002
 let iforce = i(Vforce)
-let keep = 0.9 * iforce[25]
+meas dc saturated find iforce at=0.15
+set saturated_text = "$&saturated"
+dc Vforce 0.2 0.65 0.002
+let iforce = i(Vforce)
+let keep = 0.9 * $saturated_text
 meas dc headroom_v when iforce=$&keep fall=1
 echo "headroom_v = $&headroom_v"
 
