@@ -45,13 +45,30 @@ vband2 band2 0 {b2*vdd}
 vratio ratio 0 {vdd}
 vtrimq tq 0 {vdd}
 vtrimlow tl 0 0
+* Q at code 128 and I at its complement, each bit through the 1 kOhm of its register output
+rtrimq0 tl trimq0 1k
+rtrimq1 tl trimq1 1k
+rtrimq2 tl trimq2 1k
+rtrimq3 tl trimq3 1k
+rtrimq4 tl trimq4 1k
+rtrimq5 tl trimq5 1k
+rtrimq6 tl trimq6 1k
+rtrimq7 tq trimq7 1k
+rtrimi0 tq trimi0 1k
+rtrimi1 tq trimi1 1k
+rtrimi2 tq trimi2 1k
+rtrimi3 tq trimi3 1k
+rtrimi4 tq trimi4 1k
+rtrimi5 tq trimi5 1k
+rtrimi6 tq trimi6 1k
+rtrimi7 tl trimi7 1k
 vpreset preset 0 0
 vkick kick 0 0
 vswap swap 0 0
 
 * CORE
 xq vdd 0 ref ibias clk_i clk_ib clk_q clk_qb fb band0 band1 band2
-+ tl tl tl tl tl tl tl tq tq tq tq tq tq tq tq tl
++ trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimi6 trimi7
 + ratio preset kick swap ref cmp_out quadrant
 
 * FABRIC LOADS

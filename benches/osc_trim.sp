@@ -26,6 +26,23 @@ vkick kick 0 0
 * Q at code 0, 255, then 0 again at each point; the I buffers take the complement.
 vtrimq tq 0 pwl(0 0 5n 0 5.02n {vdd} 7n {vdd} 7.02n 0 12n 0 12.02n {vdd} 14n {vdd} 14.02n 0)
 vtrimi ti 0 pwl(0 {vdd} 5n {vdd} 5.02n 0 7n 0 7.02n {vdd} 12n {vdd} 12.02n 0 14n 0 14.02n {vdd})
+* Each bit reaches the buffers through the 1 kOhm of its own register output.
+rtq0 tq tq0 1k
+rtq1 tq tq1 1k
+rtq2 tq tq2 1k
+rtq3 tq tq3 1k
+rtq4 tq tq4 1k
+rtq5 tq tq5 1k
+rtq6 tq tq6 1k
+rtq7 tq tq7 1k
+rti0 ti ti0 1k
+rti1 ti ti1 1k
+rti2 ti ti2 1k
+rti3 ti ti3 1k
+rti4 ti ti4 1k
+rti5 ti ti5 1k
+rti6 ti ti6 1k
+rti7 ti ti7 1k
 
 * TAIL AND RING
 xv2i vctrl ibias preset kick vring itail vdd 0 v2i
@@ -34,10 +51,10 @@ xring vring band0 band1 band2 kick ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring
 cwvring vring 0 {cwire}
 
 * I AND Q BUFFERS, OTHER PHASES WITH THEIR RESTORING STAGES
-xbufi ph0 ti ti ti ti ti ti ti ti clk_i vdd 0 outbuf
-xbufib ph4 ti ti ti ti ti ti ti ti clk_ib vdd 0 outbuf
-xbufq ph2 tq tq tq tq tq tq tq tq clk_q vdd 0 outbuf
-xbufqb ph6 tq tq tq tq tq tq tq tq clk_qb vdd 0 outbuf
+xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_i vdd 0 outbuf
+xbufib ph4 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_ib vdd 0 outbuf
+xbufq ph2 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 clk_q vdd 0 outbuf
+xbufqb ph6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 clk_qb vdd 0 outbuf
 cli clk_i 0 25f
 clib clk_ib 0 25f
 clq clk_q 0 25f

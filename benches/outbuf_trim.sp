@@ -29,22 +29,39 @@ rsi rawi ini 2k
 rsq rawq inq 2k
 
 * TRIM CODES
-vq0 q0 0 {vdd*qbit0}
-vq1 q1 0 {vdd*qbit1}
-vq2 q2 0 {vdd*qbit2}
-vq3 q3 0 {vdd*qbit3}
-vq4 q4 0 {vdd*qbit4}
-vq5 q5 0 {vdd*qbit5}
-vq6 q6 0 {vdd*qbit6}
-vq7 q7 0 {vdd*qbit7}
-vi0 i0 0 {vdd*(1-qbit0)}
-vi1 i1 0 {vdd*(1-qbit1)}
-vi2 i2 0 {vdd*(1-qbit2)}
-vi3 i3 0 {vdd*(1-qbit3)}
-vi4 i4 0 {vdd*(1-qbit4)}
-vi5 i5 0 {vdd*(1-qbit5)}
-vi6 i6 0 {vdd*(1-qbit6)}
-vi7 i7 0 {vdd*(1-qbit7)}
+* Each bit comes from a register output of about 1 kOhm on the same rail.
+vq0 q0s 0 {vdd*qbit0}
+vq1 q1s 0 {vdd*qbit1}
+vq2 q2s 0 {vdd*qbit2}
+vq3 q3s 0 {vdd*qbit3}
+vq4 q4s 0 {vdd*qbit4}
+vq5 q5s 0 {vdd*qbit5}
+vq6 q6s 0 {vdd*qbit6}
+vq7 q7s 0 {vdd*qbit7}
+vi0 i0s 0 {vdd*(1-qbit0)}
+vi1 i1s 0 {vdd*(1-qbit1)}
+vi2 i2s 0 {vdd*(1-qbit2)}
+vi3 i3s 0 {vdd*(1-qbit3)}
+vi4 i4s 0 {vdd*(1-qbit4)}
+vi5 i5s 0 {vdd*(1-qbit5)}
+vi6 i6s 0 {vdd*(1-qbit6)}
+vi7 i7s 0 {vdd*(1-qbit7)}
+rq0 q0s q0 1k
+rq1 q1s q1 1k
+rq2 q2s q2 1k
+rq3 q3s q3 1k
+rq4 q4s q4 1k
+rq5 q5s q5 1k
+rq6 q6s q6 1k
+rq7 q7s q7 1k
+ri0 i0s i0 1k
+ri1 i1s i1 1k
+ri2 i2s i2 1k
+ri3 i3s i3 1k
+ri4 i4s i4 1k
+ri5 i5s i5 1k
+ri6 i6s i6 1k
+ri7 i7s i7 1k
 
 * BUFFERS
 xi ini i0 i1 i2 i3 i4 i5 i6 i7 outi vddi 0 outbuf

@@ -196,10 +196,11 @@ def harmonics(time, value, period, count=HARMONICS):
     return terms
 
 
-def code_sources(sequence, vdd, edge=30e-12):
+def code_sources(sequence, vdd, edge=30e-12, resistance=1e3):
     """One PWL source a trim bit, Q bits on tq0..7 and their complements on ti0..7, for (start, code) steps.
-    The bits move in 30 ps, 2 ps apart from bit to bit (1 ps between Q and I), because coincident edges of
-    several sources stopped the ss run on its time step."""
+    Each bit reaches its pin through the resistance of a register output. The bits move in 30 ps, 2 ps apart
+    from bit to bit (1 ps between Q and I), because coincident edges of several sources stopped the ss run on
+    its time step."""
     lines = []
     for bit in range(8):
         for prefix, invert in (("tq", 0), ("ti", 1)):
@@ -212,7 +213,8 @@ def code_sources(sequence, vdd, edge=30e-12):
                 elif value != level:
                     points.append(f"{start + skew:.6e} {level * vdd:g} {start + skew + edge:.6e} {value * vdd:g}")
                 level = value
-            lines.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl({' '.join(points)})")
+            lines.append(f"v{prefix}{bit} {prefix}{bit}s 0 pwl({' '.join(points)})")
+            lines.append(f"r{prefix}{bit} {prefix}{bit}s {prefix}{bit} {resistance:g}")
     return lines
 
 

@@ -191,10 +191,12 @@ def test_harmonics_of_a_garbled_period_fail():
 def test_code_sources_drive_each_bit_and_its_complement():
     lines = code_sources([(0.0, 128), (1e-9, 129), (2e-9, 0)], 0.7)
     source = {line.split()[0]: line for line in lines}
-    assert source["vtq7"] == "vtq7 tq7 0 pwl(0 0.7 2.014000e-09 0.7 2.044000e-09 0)"
-    assert source["vti7"] == "vti7 ti7 0 pwl(0 0 2.015000e-09 0 2.045000e-09 0.7)"
-    assert source["vtq0"] == "vtq0 tq0 0 pwl(0 0 1.000000e-09 0 1.030000e-09 0.7 2.000000e-09 0.7 2.030000e-09 0)"
-    assert len(lines) == 16
+    assert source["vtq7"] == "vtq7 tq7s 0 pwl(0 0.7 2.014000e-09 0.7 2.044000e-09 0)"
+    assert source["vti7"] == "vti7 ti7s 0 pwl(0 0 2.015000e-09 0 2.045000e-09 0.7)"
+    assert source["vtq0"] == "vtq0 tq0s 0 pwl(0 0 1.000000e-09 0 1.030000e-09 0.7 2.000000e-09 0.7 2.030000e-09 0)"
+    assert source["rtq0"] == "rtq0 tq0s tq0 1000"
+    assert source["rti7"] == "rti7 ti7s ti7 1000"
+    assert len(lines) == 32
 
 
 def test_buffer_sequence_holds_then_steps():
