@@ -105,8 +105,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - F4
      - The leaf schematics place devices on a grid joined by labels, with no wire.
      - review
-     - Not built yet: the redraw in signal-flow order with an unchanged netlist.
-     - Waits for the redraw and its netlist comparison.
+     - Every leaf cell is drawn with wires in signal-flow order, supplies at top and bottom, inputs on the left and outputs on the right. Labels remain on ports, on long nets (clocks, bias lines, the divider's count bits) and on internal nets that a bench or an upper level reaches by name. The size comments stay beside their devices or their group.
+     - ``tests/test_schematics.py`` holds each netlist to the one written before the redraw (``make reference-netlists``): the same devices, models, sizes and ports, and the same connections up to the names of internal nets that nothing reaches. Every cell passes, the new ``trim_driver`` with it. ``outbuf`` changed after its redraw when the trim driver went in, and its reference was written again in that change. The drawings were checked by eye as PNG exports, not opened in the xschem window.
    * - F5
      - The tail rejects 26 to 28 dB, so the supply-induced jitter reaches about 8.6 ps at ss before the path delays.
      - jitter

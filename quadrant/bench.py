@@ -333,7 +333,7 @@ def buffers(run, point, codes, detector=False):
     """The I and Q output buffers with the detector, driven by the recorded ring phases, trim code stepped."""
     period = point["period"]
     if detector:
-        hold = ((DETECTOR_CODES[0], 20e-9), (DETECTOR_CODES[1], 16e-9))
+        hold = ((DETECTOR_CODES[0], 16e-9), (DETECTOR_CODES[1], 12e-9))
         sequence, stop = buffer_sequence(period, codes, 0.0, hold)
     else:
         sequence, stop = buffer_sequence(period, (128,) + tuple(codes), 3e-9)

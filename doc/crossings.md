@@ -20,7 +20,7 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | tail | v2i with the pump's copy load | `v2i_tail` |
 | pump | pfd, cp | `pfd_cp` |
 | dividers | div2, div56 | `dividers` |
-| outbuf | outbuf, restore, trim_load | `outbuf_trim` |
+| outbuf | outbuf, restore, trim_driver, trim_load | `outbuf_trim` |
 | qpd_comp | qpd, comp | `qpd_comp` |
 
 ## Results
@@ -43,10 +43,10 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | startup | ff_hot_low | startup_ns | 5.25 | <= 10 ns | pass |
 | startup | ss_fast_passives | startup_ns | 6.174 | <= 10 ns | pass |
 | startup | ff_slow_passives | startup_ns | 8.514 | <= 10 ns | pass |
-| tail | ss_cold | tail_rejection_db | none | >= 23 dB | FAIL |
+| tail | ss_cold | tail_rejection_db | 29.19 | >= 23 dB | pass |
 | tail | ff_hot_low | tail_rejection_db | 26.69 | >= 23 dB | pass |
 | tail | ss_fast_passives | tail_rejection_db | 24.85 | >= 23 dB | pass |
-| tail | ff_slow_passives | tail_rejection_db | none | >= 23 dB | FAIL |
+| tail | ff_slow_passives | tail_rejection_db | 39.51 | >= 23 dB | pass |
 | pump | ss_cold | pump_mismatch_pct | 0.5084 | <= 5 % | pass |
 | pump | ss_cold | pump_gain_min | 1.048 | >= 0.5 | pass |
 | pump | ff_hot_low | pump_mismatch_pct | 2.01 | <= 5 % | pass |
@@ -72,17 +72,17 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | dividers | ff_slow_passives | div2_ratio | 2 | 1.99 to 2.01 | pass |
 | dividers | ff_slow_passives | fmax_ghz | 6 | >= 5 GHz | pass |
 | outbuf | ss_cold | duty_pct | 50.93 | 48 to 52 % | pass |
-| outbuf | ss_cold | trim_step_deg | 0.1203 | <= 0.5 deg | pass |
-| outbuf | ss_cold | trim_range_deg | 12.71 | >= 8 deg | pass |
+| outbuf | ss_cold | trim_step_deg | 0.1218 | <= 0.5 deg | pass |
+| outbuf | ss_cold | trim_range_deg | 12.6 | >= 8 deg | pass |
 | outbuf | ff_hot_low | duty_pct | 50.9 | 48 to 52 % | pass |
-| outbuf | ff_hot_low | trim_step_deg | 0.1555 | <= 0.5 deg | pass |
-| outbuf | ff_hot_low | trim_range_deg | 16.43 | >= 8 deg | pass |
-| outbuf | ss_fast_passives | duty_pct | 50.8 | 48 to 52 % | pass |
-| outbuf | ss_fast_passives | trim_step_deg | 0.1712 | <= 0.5 deg | pass |
-| outbuf | ss_fast_passives | trim_range_deg | 18.14 | >= 8 deg | pass |
-| outbuf | ff_slow_passives | duty_pct | 51.09 | 48 to 52 % | pass |
-| outbuf | ff_slow_passives | trim_step_deg | 0.1136 | <= 0.5 deg | pass |
-| outbuf | ff_slow_passives | trim_range_deg | 11.97 | >= 8 deg | pass |
+| outbuf | ff_hot_low | trim_step_deg | 0.1576 | <= 0.5 deg | pass |
+| outbuf | ff_hot_low | trim_range_deg | 16.18 | >= 8 deg | pass |
+| outbuf | ss_fast_passives | duty_pct | 50.86 | 48 to 52 % | pass |
+| outbuf | ss_fast_passives | trim_step_deg | 0.1738 | <= 0.5 deg | pass |
+| outbuf | ss_fast_passives | trim_range_deg | 17.83 | >= 8 deg | pass |
+| outbuf | ff_slow_passives | duty_pct | 51.05 | 48 to 52 % | pass |
+| outbuf | ff_slow_passives | trim_step_deg | 0.115 | <= 0.5 deg | pass |
+| outbuf | ff_slow_passives | trim_range_deg | 11.83 | >= 8 deg | pass |
 | qpd_comp | ss_cold | qpd_gain_mv_per_deg | 7.502 | >= 2 mV/deg | pass |
 | qpd_comp | ss_cold | comp_errors | 0 | <= 0 | pass |
 | qpd_comp | ff_hot_low | qpd_gain_mv_per_deg | 7.566 | >= 2 mV/deg | pass |
@@ -111,23 +111,16 @@ Rows served:
 - `qpd_gain_mv_per_deg` (qpd_comp): detector sign and gain.
 - `comp_errors` (qpd_comp): wrong comparator decisions of 32, both swap states.
 
-## Runs that failed
-
-Each row of a failed run counts as a fail.
-
-- tail at ss_cold: SimulationError: v2i_tail: ngspice failed (Error); see build/crossings/ss_cold/tail/v2i_tail.log
-- tail at ff_slow_passives: SimulationError: v2i_tail: ngspice failed (Error); see build/crossings/ff_slow_passives/tail/v2i_tail.log
-
 ## CPU time
 
 ngspice CPU seconds on one thread, summed over each corner's runs.
 
 | Corner | CPU (s) |
 |---|---|
-| ss_cold | 1202 |
-| ff_hot_low | 1104 |
-| ss_fast_passives | 1126 |
-| ff_slow_passives | 1161 |
-| all | 4592 |
+| ss_cold | 1183 |
+| ff_hot_low | 1202 |
+| ss_fast_passives | 1193 |
+| ff_slow_passives | 1130 |
+| all | 4709 |
 
-2 of 64 rows fail.
+0 of 64 rows fail.

@@ -80,7 +80,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Loop run stopped at ff.** The closed loop at ff (wire loads as drawn) stopped on "timestep too small" at node fb, 120 ns in, on a divider clock edge, and did so again when rerun alone. The gear method stopped earlier, at 33 ns, and a 1 TΩ shunt on every node moved the stop to 50 ns in the next CI run. The cause was the bench's reference source, a B-source whose expression still held v(fb) for the copying start run, though the loop run never took that branch. The copying source is now a separate B-source chosen with `.if`, so the loop run does not depend on fb, and the same ff run completes without the shunt.
 - **Start residual in the model comparison.** The reference is placed on the feedback edge, but the loop's static offset is about 6.5 ps at tt, so the loop is still moving towards it when the step comes (about 5 ps left after ten cycles at tt). Compared as it was, this read as 14 % of disagreement. The model's state at the first reference edge is now fitted on the cycles before the step and carried through it, which gives 6.8 % at tt on the same run with ten cycles before the step, and 7.5 % with six.
 - **Buffer run stopped at ss.** With every trim bit moving at the same instant in 10 ps, the buffer run at ss stopped on "timestep too small" at a code step (27.2 ns, wire loads as drawn), while the run with the wire loads doubled went through. With 30 ps edges it completed, but the simulator still took steps of about 1e-23 s at the ends of the edges, and the output held repeated times, which the waveform reader rejects. The edges of the sixteen sources all fell at one time, and ngspice handles such coincident breakpoints badly. The bits now move 2 ps apart, and the ss run has no repeated time (smallest step 11 fs).
-- **Trim bit lines follow the node through a resistive driver.** Each trim load ties its devices' channels to the bit line, so the bit line carries the load's charge at the clock frequency. Driven through 1 kOhm, about a register's output or less, the bit lines move with the node, the larger bits switch less than their weight, and the carry from code 127 to 128 grew from 0.226° to 0.505° at ss (buffer bench at 3.75 GHz, the codes held 6 ns each). The benches still drive the trim bits from stiff sources, as they drive every static control. The bit lines need decoupling or a local driver before the logic drives them, and the part stands in the pending list.
+- **Trim bit lines follow the node through a resistive driver.** Each trim load ties its devices' channels to the bit line, so the bit line carries the load's charge at the clock frequency. With the benches driving the bits through 1 kOhm, as a register output would, the large bits lost weight and the trim was no longer monotonic: at ss the carry from 127 to 128 was −2.05° and from 63 to 64 −0.40° (`outbuf_trim`, 3.75 GHz). The loss of a bit goes as the square of its fins, so bits 6 and 7 carry nearly all of it. They now have a local driver of two inverters in each buffer (`trim_driver`), whose output PMOS is a quarter of the fins it holds high. The largest step is 0.28° at ss and 0.30° at ff with the wire loads doubled (development runs of `blocks`, schematic).
+- **The first trim driver cost the blocks bench its budget.** A driver on bits 4 to 7 gave steps of 0.175° at ss, but its sixteen devices in each buffer cost about 16 % of the `blocks` bench, whose ff run then took 5.7 to 7.0 CPU-minutes against its 5 (on all eight bits, `outbuf_trim` alone went from 285 to 628 CPU-s). Bits 4 and 5 lose 0.03° and 0.13° of their weight through 1 kOhm, which the step row takes easily, so the driver holds bits 6 and 7 alone. The detector's two holds in the buffer run were also cut from 20 and 16 ns to 16 and 12 ns, which still gives three spans of at least 2.4 ns for the settling fit against a slowest pole of 6.7 ns at ss.
 - **Trim steps read high at ss.** With each code held for three ring periods and read over the last two, neighbouring steps alternated between 0.21° and 0.29° at ss, where the held codes gave 0.226°. A code step settles in about 0.5 ns at ss, and single edges carry ±0.04° of interpolation error at the 4 ps step. Each code is now held six periods and read over the last four.
 
 ## Split tail
@@ -111,10 +112,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Crossing corners
 
 - **Pump mismatch of 7 % fast and hot at 0.665 V.** The pump's matching amplifier had a super-low-Vt input pair whose tail node sat at 0.30 V at vctrl 0.5 V, so its output device was in triode and the replica settled at 0.449 V. The pair is regular Vt, which gives 2.0 % there and 0.85 % at tt.
-- **The tail's own bench found no operating point at −40 °C.** Since the split tail, `v2i_tail` fails its operating point at ss_cold, ff_slow_passives and ff, while every block-bench deck that holds the tail solves it at ff. A 1 GΩ node shunt let it solve but pulled the 6 MΩ filter node by about 3 mV, more iterations and a starting guess for the filtered gates did not help. The two crossing rows stand as fails in `doc/crossings.md` and the part is in the pending list.
+- **The tail's own bench found no operating point at −40 °C.** The preset test's filter node had only 1 GΩ to ground as its DC return, and at −40 °C the pump's output leaks only tens of pA, so the sweeps and the `.ac` held that node near 0 V, where the pump's amplifiers are cut off and the pump has no solution at ss_cold. The circuit has its solutions: continuing from the nominal point reaches them. The node returns to mid-supply through 1 MΩ with a `.nodeset` there, each sweep starts at its nominal point and runs outwards, and the bias diodes have a `.nodeset`. The tail rejects 29.2 and 39.5 dB at ss_cold and ff_slow_passives (limit 23). The transient start of the same deck under `uic` is still fragile: at ff it stops at the preset edge (1.05 ns) with the bias nodesets in, and runs without them, while ff_slow_passives needs them. The deck as committed passes the four crossings and fails `make cells CORNER=ff`. The rejection row itself comes from the block bench, which solves the tail at ff.
 
 ## Loop after the merge
 
 - **Bandwidth of 17.9 MHz at tt.** The fourfold restoring stages slowed the ring by about 2 %, so the tt operating point moved to a point with 5 % less pump current and 6 % less oscillator gain. The Gm degeneration went from 4.2 to 4.1 kΩ (21.6 MHz). 4.0 kΩ gave 22.2 MHz at N = 10, so the row's window is about ±3 % of this resistor, because the chosen band and the pump current step with it.
 - **ff loop run stopped on its time step at ibias.** 13 ns into the loop run at ff the simulator stopped with "timestep too small" at the bias node, which the 10 µA bench source fed with nothing but the mirror gates. The bench's bias line carries 20 fF, as a line from the chip's bias generator would, and the run completes.
 
+
+## Flow
+
+- **The planted hold fault is not caught.** With the slow Liberty alone in the flow's repair, the fast corner's hold slack fell from 21.1 to 8.9 ps and stayed positive, and with hold repair switched off at both corners it was still 7.7 ps. The logic meets hold at the fast corner without repair, so the fault cannot fail `hold_slack` on this design, and the design was not changed to make it. It stays in as a listed miss in the pending list.
+- **Floorplan and routing time.** At 30 % utilisation (density 0.45) and at 55 % (0.70) the detailed router took 494 and 556 CPU-s against 415 s at 40 % and 0.60, which the flow keeps.

@@ -194,3 +194,5 @@ Note that 222 of the cells are tie cells. The flow gives the unused set or reset
 ### Planted fault
 
 The planted fault `flow_no_fast_hold` loads only the slow Liberty in the flow, so no repair step sees the fast corner. It is not caught. In the same signoff run the fast hold slack fell from 21.1 to 8.9 ps, on the register write inputs, and stayed positive. The hold repair at the slow corner with its 20 ps margin already covers the fast corner on this design, so the fast corner's own repair adds only about 12 ps.
+
+With hold repair switched off at both corners (a negative hold margin, run once outside CI with `python -m quadrant.flow` on a copy of the flow branch) the hold slack is still 19.6 ps at the slow corner and 7.7 ps at the fast one, with the 5 % derate. The logic meets its hold times at the fast corner without any repair in that run, so no slip in the fast corner's repair can show on this design, and the fault stands in the pending list as a listed miss.
