@@ -72,17 +72,17 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | dividers | ff_slow_passives | div2_ratio | 2 | 1.99 to 2.01 | pass |
 | dividers | ff_slow_passives | fmax_ghz | 6 | >= 5 GHz | pass |
 | outbuf | ss_cold | duty_pct | 50.93 | 48 to 52 % | pass |
-| outbuf | ss_cold | trim_step_deg | 0.1218 | <= 0.5 deg | pass |
-| outbuf | ss_cold | trim_range_deg | 12.6 | >= 8 deg | pass |
+| outbuf | ss_cold | trim_step_deg | 0.2105 | <= 0.5 deg | pass |
+| outbuf | ss_cold | trim_range_deg | 12.51 | >= 8 deg | pass |
 | outbuf | ff_hot_low | duty_pct | 50.9 | 48 to 52 % | pass |
-| outbuf | ff_hot_low | trim_step_deg | 0.1576 | <= 0.5 deg | pass |
-| outbuf | ff_hot_low | trim_range_deg | 16.18 | >= 8 deg | pass |
+| outbuf | ff_hot_low | trim_step_deg | 0.337 | <= 0.5 deg | pass |
+| outbuf | ff_hot_low | trim_range_deg | 16.02 | >= 8 deg | pass |
 | outbuf | ss_fast_passives | duty_pct | 50.86 | 48 to 52 % | pass |
-| outbuf | ss_fast_passives | trim_step_deg | 0.1738 | <= 0.5 deg | pass |
-| outbuf | ss_fast_passives | trim_range_deg | 17.83 | >= 8 deg | pass |
-| outbuf | ff_slow_passives | duty_pct | 51.05 | 48 to 52 % | pass |
-| outbuf | ff_slow_passives | trim_step_deg | 0.115 | <= 0.5 deg | pass |
-| outbuf | ff_slow_passives | trim_range_deg | 11.83 | >= 8 deg | pass |
+| outbuf | ss_fast_passives | trim_step_deg | 0.1739 | <= 0.5 deg | pass |
+| outbuf | ss_fast_passives | trim_range_deg | 17.8 | >= 8 deg | pass |
+| outbuf | ff_slow_passives | duty_pct | 51.06 | 48 to 52 % | pass |
+| outbuf | ff_slow_passives | trim_step_deg | 0.4278 | <= 0.5 deg | pass |
+| outbuf | ff_slow_passives | trim_range_deg | 11.6 | >= 8 deg | pass |
 | qpd_comp | ss_cold | qpd_gain_mv_per_deg | 7.502 | >= 2 mV/deg | pass |
 | qpd_comp | ss_cold | comp_errors | 0 | <= 0 | pass |
 | qpd_comp | ff_hot_low | qpd_gain_mv_per_deg | 7.566 | >= 2 mV/deg | pass |
@@ -117,10 +117,10 @@ ngspice CPU seconds on one thread, summed over each corner's runs.
 
 | Corner | CPU (s) |
 |---|---|
-| ss_cold | 1183 |
-| ff_hot_low | 1202 |
-| ss_fast_passives | 1193 |
-| ff_slow_passives | 1130 |
-| all | 4709 |
+| ss_cold | 1151 |
+| ff_hot_low | 1173 |
+| ss_fast_passives | 1181 |
+| ff_slow_passives | 1117 |
+| all | 4623 |
 
 0 of 64 rows fail.

@@ -197,6 +197,10 @@ The register port is synchronous to ref_clk, and reg_rdata is combinational from
 
 While LOCKED, the trim is tracked in alternate windows, and for 12 cycles of every window Q sits at one trip code, which moves the Q edge by about half the spread of TRIP0 and TRIP1. A chip that cannot accept that step during traffic sets freeze_trim once locked is high, which keeps the calibrated code.
 
+### Trim bits
+
+The trim bits (trimq and trimi) can come straight from the logic's register outputs. Each output buffer has a local driver on bits 6 and 7, whose trim loads would otherwise move their lines at the clock frequency, so those two pins see only a small gate load. Bits 0 to 5 go to the loads directly and are characterised through 1 kΩ with real edges, which a register output meets.
+
 ### Python model
 
 The loop model is `quadrant/model.py`. The chip team builds the loop at a corner from the block figures of that corner's sign-off run, which the blocks bench writes as `core.json`:
