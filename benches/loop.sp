@@ -13,10 +13,10 @@
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
-* The bias line from the chip's generator carries 20 fF. Without it the ff run stopped on its time step at
-* ibias, 13 ns into the loop run.
+* The bias line from the chip's generator carries 200 fF. With nothing, and again with 20 fF once the trim
+* drivers were in, the ff run stopped on its time step at ibias.
 ibias vdd ibias 10u
-cbias ibias 0 20f
+cbias ibias 0 200f
 
 * REFERENCE
 * The reference is a pulse source through 1 kOhm and two inverters, with its phase stepped at tstep.
