@@ -143,3 +143,36 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - One more decision at each order's end code marks it out of range. While locked, each order tracks its own trip code, one step a decision in alternate windows, and the mean is applied.
      - Logic bench cases ``beyond_range`` and ``q_drift`` (offset 2°, drift 1.5°, the applied code within one step of the new true code).
 
+Findings while completing the design
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The trim loads' bit lines carry the loads' charge at the clock. Driven through 1 kOhm, as a register output would, the carry from code 127 to 128 was −2.05° at ss, so the trim was not monotonic.
+     - blocks
+     - A local driver of two inverters on bits 6 and 7 in each output buffer (``trim_driver``), whose output PMOS is a quarter of the fins it holds high. Every bench drives the trim bits through 1 kOhm with real edges.
+     - ``trim_step`` rows on ``blocks``: 0.276° at worst (ss) and 0.317° with the wire loads doubled (tt) in the CI run on a clean clone of commit 7817a64. The crossing runs give 0.428° at worst (ff with slow passives).
+   * - C2
+     - The planted fault that leaves the fast corner out of the flow's repair leaves the fast hold slack at +8.9 ps, and with no hold repair at all it is still +7.7 ps.
+     - review
+     - None to the design. The fault stays in as a listed miss.
+     - ``flow`` bench: hold slack 21.1 ps (fast) and 46.8 ps (slow) in the CI run on a clean clone of commit 7817a64, where the fault was run and not caught.
+   * - C3
+     - A fixed 170 ns of settling sized every corner's loop run by the slowest one, and the ff run took 14.0 CPU-minutes against its 14.
+     - blocks
+     - The run after the step lasts until the model of the corner's own loop has brought the step within 2 ps.
+     - ``loop`` at every corner, lock error 2.69 ps at worst as drawn (ff), 12.4 and 13.0 CPU-minutes at ff in the CI run on a clean clone of commit 7817a64; ``tests/test_bench.py`` for the settling time.
+   * - C4
+     - The tail's own bench found no operating point at −40 °C after the tail was split.
+     - review
+     - The preset test's filter node returns to mid-supply, each sweep starts at its nominal point, and the bias diodes have a ``.nodeset``.
+     - ``make crossings``: the tail rejects 29.2 and 39.5 dB at ss_cold and ff_slow_passives, and every crossing row passes (schematic). ``make cells CORNER=ff`` still fails on this deck's transient start.
+

@@ -14,37 +14,42 @@ crux-quadrant is a quadrature clock generator for the fabric of a network-switch
 
 ## Results
 
-The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C), from the sampled loop model fed by the block benches of the same corner, or from the logic's bench. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named, as drawn and with the wire loads doubled, each with its margin to the limit. They were made by `.ci/run` on a clean clone of commit f165232 on 2026-12-22, and read from `build/signoff/quadrant/report.json`. Jitter, supply jitter and phase noise are estimates of the model from simulated sensitivities and device noise, not measured random jitter.
+The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C), from the sampled loop model fed by the block benches of the same corner, or from the logic's bench. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named, as drawn and with the wire loads doubled, each with its margin to the limit. They were made by `.ci/run` on a clean clone of commit 7817a64 on 2026-12-22, and read from `build/signoff/quadrant/report.json`; the [datasheet](doc/datasheet.md) holds the same table with the IP's ports, registers, start-up and integration. Jitter, supply jitter and phase noise are estimates of the model from simulated sensitivities and device noise, not measured random jitter.
 
-| Figure | Limit | Result, margin | Wire loads doubled, margin | Source | Bench |
-|---|---|---|---|---|---|
-| Lowest band at the bottom of the control window | at most 3.125 GHz | 2.85 GHz (ff), margin 0.272 GHz | 2.85 GHz (ff), margin 0.278 GHz | schematic | blocks |
-| Highest band at the top of the control window | at least 3.75 GHz | 3.98 GHz (ss), margin 0.227 GHz | 3.94 GHz (ss), margin 0.189 GHz | schematic | blocks |
-| Band overlap with the next code's band | at least 20 % | 47.7% (ss), margin 27.7% | 49.5% (ss), margin 29.5% | schematic | blocks |
-| Tail supply rejection at 20 MHz | at least 23 dB | 31.1 dB (ss), margin 8.09 dB | 29.5 dB (ss), margin 6.55 dB | schematic | blocks |
-| Largest Q trim step | at most 0.5° | 0.179° (ss), margin 0.321° | 0.318° (ff), margin 0.182° | schematic | blocks |
-| Trim reach, weaker direction | at least 8° | 11.8° (ff), margin 3.81° | 11.8° (ff), margin 3.83° | schematic | blocks |
-| Ring pull between trim codes 0 and 255 | at most 1000 ppm (own row) | 10.3 ppm (ff), margin 990 ppm | 33.1 ppm (ss), margin 967 ppm | schematic | blocks |
-| Ring start-up without a kick | at most 10 ns (own row) | 7.64 ns (ss), margin 2.36 ns | 7.73 ns (tt), margin 2.27 ns | schematic | blocks |
-| Quadrature detector ripple | at most 0.1° (own row) | 0.0351° (ff), margin 0.0649° | none | schematic | blocks |
-| Lock from reset, with band search and trim | at most 5 µs | 3.12 µs (tt), margin 1.88 µs | 3.12 µs (tt), margin 1.88 µs | RTL closed around the model at this corner's block figures | blocks |
-| Phase margin of the sampled loop, both ratios | at least 55° | 61.5° (ss), margin 6.53° | 60.8° (ss), margin 5.79° | model from this corner's block figures | blocks |
-| Closed-loop bandwidth at tt | 18 to 22 MHz | 21.6 MHz (tt), margin 0.426 MHz | none | model from the tt block figures | blocks |
-| Integrated jitter, 10 kHz to 100 MHz | at most 5 ps rms | 2.09 ps (ss), margin 2.91 ps | 2.12 ps (ss), margin 2.88 ps | model estimate from the ISF and .noise | blocks |
-| Tail's share of the integrated jitter | at most 1.5 ps rms (own row) | 1.32 ps (ss), margin 0.178 ps | 1.36 ps (ff), margin 0.142 ps | model estimate from .noise | blocks |
-| Supply-induced jitter, 5 mV from 1 to 200 MHz | at most 10 ps p-p (stretch 6 ps) | 5.36 ps (ss), margin 4.64 ps | 6.19 ps (ss), margin 3.81 ps | model with transistor sensitivities | blocks |
-| I/Q phase error after trim, 8 mismatch seeds | at most 2° | 2.32° (ss), margin -0.325°, missed | 2.37° (ss), margin -0.373°, missed | schematic | mismatch |
-| Duty cycle untrimmed, 8 mismatch seeds | 48 to 52 % | 48.9% (ff), margin 0.852% | 48.8% (ff), margin 0.788% | schematic | mismatch |
-| Reference-to-feedback edge error, last 16 cycles | at most 20 ps | 1.89 ps (ff), margin 18.1 ps | 4.15 ps (tt), margin 15.9 ps | schematic, whole transistor loop | loop |
-| Model against transistors on a 50 ps reference step | at most 20 % of the step | 6.05% (ff), margin 13.9% | 6.08% (ss), margin 13.9% | model and schematic | loop |
-| Power in lock at 3.75 GHz, tt | at most 14 mW | 1.99 mW (tt), margin 12 mW | 1.93 mW (tt), margin 12.1 mW | schematic, whole transistor loop | loop |
-| Failed cases of the logic bench (16 cases) | none | 0 (tt), margin 0 | none | RTL in Icarus around the model, nominal figures | logic |
-| Outputs unknown after reset | none | 0 (tt), margin 0 | none | RTL in Icarus | logic |
-| Reference spur from the vctrl ripple in lock (stretch) | at most −35 dBc | −77.0 dBc (tt), margin 42.0 dB | not printed by signoff for the twin | schematic, whole transistor loop | loop |
+| Figure | Limit | Result | Margin | Wire loads doubled | Margin | Source | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| Lowest band at the bottom of the control window | at most 3.125 GHz | 2.85 GHz (ff) | 0.272 GHz | 2.85 GHz (ff) | 0.278 GHz | schematic | blocks | met |
+| Highest band at the top of the control window | at least 3.75 GHz | 3.98 GHz (ss) | 0.227 GHz | 3.94 GHz (ss) | 0.189 GHz | schematic | blocks | met |
+| Overlap of each band with its neighbour, share of its tuning range | at least 20 % | 47.7 % (ss) | 27.7 % | 49.5 % (ss) | 29.5 % | schematic | blocks | met |
+| Supply ripple rejection of the oscillator tail near the loop bandwidth | at least 23 dB | 31.1 dB (ss) | 8.09 dB | 29.5 dB (ss) | 6.54 dB | schematic | blocks | met |
+| Largest step of the Q phase trim | at most 0.5° | 0.276° (ss) | 0.224° | 0.317° (tt) | 0.183° | schematic | blocks | met |
+| Reach of the Q phase trim in the weaker direction | at least 8° | 11.6° (ff) | 3.65° | 11.7° (ff) | 3.68° | schematic | blocks | met |
+| Lock from reset, with band search and quadrature trim | at most 5 µs | 3.12 µs (tt) | 1.88 µs | 3.12 µs (tt) | 1.88 µs | model | blocks | met |
+| Phase margin of the sampled loop, worst band and ratio | at least 55° | 61.5° (ss) | 6.53° | 60.8° (ss) | 5.79° | model | blocks | met |
+| Closed-loop bandwidth | 18 to 22 MHz | 21.6 MHz (tt) | 0.425 MHz | none |  | model | blocks | met |
+| Integrated jitter from 10 kHz to 100 MHz, estimated from the ISF and .noise | at most 5 ps | 2.09 ps (ss) | 2.91 ps | 2.12 ps (ss) | 2.88 ps | model | blocks | met |
+| Peak-to-peak jitter for a 5 mV supply sine from 1 to 200 MHz | at most 10 ps | 5.25 ps (ss) | 4.75 ps | 6.31 ps (ss) | 3.69 ps | model, transistor sensitivity | blocks | met |
+| Supply-induced jitter, stretch bound | at most 6 ps | 5.25 ps (ss) | 0.754 ps | none |  | model | blocks | stretch, met |
+| I/Q phase error after trim, each mismatch sample | at most 2° | 2.06° (ss) | −0.0594° | 2.15° (ss) | −0.152° | schematic | mismatch | unmet, pending |
+| Duty cycle of every output untrimmed, each mismatch sample | 48 to 52 % | 48.7 % (ff) | 0.748 % | 48.7 % (ff) | 0.688 % | schematic | mismatch | met |
+| Supply power in lock at 3.75 GHz | at most 14 mW | 1.99 mW (tt) | 12 mW | 1.93 mW (tt) | 12.1 mW | schematic | loop | met |
+| Largest reference-to-feedback edge error over the last 16 reference cycles, typical corner | at most 20 ps | 1.67 ps (tt) | 18.3 ps | none |  | schematic | loop | met |
+| Largest reference-to-feedback edge error over the last 16 reference cycles | at most 20 ps | 2.69 ps (ff) | 17.3 ps | 4.74 ps (tt) | 15.3 ps | schematic | loop | met |
+| Largest difference between model and transistor phase-step responses, share of the step | at most 20 % | 5.5 % (ff) | 14.5 % | 5.64 % (ff) | 14.4 % | model against schematic | loop | met |
+| Reference spur estimated from the control-voltage ripple in lock | at most −35 dBc | −71.6 dBc (ff) | 36.6 dB | none |  | schematic | loop | stretch, met |
+| Failed cases of the self-checking logic bench around the model | at most 0 | 0 (tt) | 0 | none |  | RTL in Icarus | logic | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 (tt) | 0 | none |  | RTL in Icarus | logic | met |
+| Routing violations of the logic after the stock flow | at most 0 | 0 (tt) | 0 | none |  | routed logic | flow | met |
+| Worst setup slack at the slow and fast corners with 5 % derate | at least 0 ns | 0.428 ns (tt) | 0.428 ns | none |  | routed logic | flow | met |
+| Worst hold slack at the slow and fast corners with 5 % derate | at least 0 ns | 0.0211 ns (tt) | 0.0211 ns | none |  | routed logic | flow | met |
+| Ring start-up without a kick, the later of a supply ramp and the common-mode latched state | at most 10 ns (own) | 7.63 ns (ss) | 2.37 ns | 7.63 ns (tt) | 2.37 ns | schematic | blocks | met |
+| Ring frequency change between trim codes 0 and 255, at 3.125 and 3.75 GHz | at most 1000 ppm (own) | 19.5 ppm (ff) | 980 ppm | 33.2 ppm (ss) | 967 ppm | schematic | blocks | met |
+| Integrated jitter from the tail's current noise alone, 10 kHz to 100 MHz, estimated from .noise | at most 1.5 ps (own) | 1.32 ps (ss) | 0.178 ps | 1.36 ps (ff) | 0.142 ps | model | blocks | met |
+| Peak ripple of the averaged quadrature detector output at 3.75 GHz, in degrees of phase | at most 0.1° (own) | 0.0275° (ff) | 0.0725° | none |  | schematic | blocks | met |
 
-The supply-induced jitter's stretch bound of 6 ps is met as drawn and missed at ss with the wire loads doubled (6.19 ps). The static phase offset that the loop settles to is −0.09, −2.6 and 1.4 ps at tt, ss and ff (loop bench, `static_offset_ps`).
+The supply-induced jitter's stretch bound of 6 ps is met as drawn and missed at ss with the wire loads doubled (6.31 ps). The static phase offset that the loop settles to is −0.23, −3.0 and 0.77 ps at tt, ss and ff (loop bench, `static_offset_ps`).
 
-Rows of the specification that are not met, and the parts not built yet, stand in `signoff/pending`, which CI prints. The I/Q error after trim misses its 2° limit at ss under mismatch after three recorded attempts (see `doc/failures.md`), and the flow and the datasheet are not built yet. The crossing corners of the specification's ranges were run outside CI with `make crossings` on the circuits of commit f165232, and `doc/crossings.md` holds the result (schematic).
+What is not met stands in `signoff/pending`, which CI prints. The I/Q error after trim misses its 2° limit at ss under mismatch (2.06°, and 2.15° with the wire loads doubled) after three recorded attempts (see `doc/failures.md`). The planted fault that leaves the fast corner out of the flow's hold repair is not caught, because the logic meets hold at the fast corner without any repair (`doc/logic.md`). The `blocks` bench at ff runs over its CPU budget (`doc/runtime.md`). The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic), and `doc/crossings.md` holds the result: every row passes.
 
 ![Lock transient at tt](doc/plots/signoff_lock_tt.png)
 

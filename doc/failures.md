@@ -117,7 +117,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Loop after the merge
 
 - **Bandwidth of 17.9 MHz at tt.** The fourfold restoring stages slowed the ring by about 2 %, so the tt operating point moved to a point with 5 % less pump current and 6 % less oscillator gain. The Gm degeneration went from 4.2 to 4.1 kΩ (21.6 MHz). 4.0 kΩ gave 22.2 MHz at N = 10, so the row's window is about ±3 % of this resistor, because the chosen band and the pump current step with it.
-- **ff loop run stopped on its time step at ibias.** 13 ns into the loop run at ff the simulator stopped with "timestep too small" at the bias node, which the 10 µA bench source fed with nothing but the mirror gates. The bench's bias line carries 20 fF, as a line from the chip's bias generator would, and the run completes.
+- **ff loop run stopped on its time step at ibias.** 13 ns into the loop run at ff the simulator stopped with "timestep too small" at the bias node, which the 10 µA bench source fed with nothing but the mirror gates. The bench's bias line carries capacitance, as a line from the chip's bias generator would. 20 fF was enough until the trim drivers came in, after which the ff run stopped at the same node 87 ns into the loop run (CI run on a clean clone of commit 7edcc60). With 200 fF it completes.
 
 
 ## Flow

@@ -58,7 +58,9 @@ A seed whose search ends out of range in either order is a calibration failure, 
 
 ## Results
 
-The design as it stands, with the split tail, the fourfold restoring stage, the 16-fin detector gates and the pump's regular-Vt matching pair, gave these figures in the CI run on a clean clone of commit f165232 (`.ci/run`, the benches' folders under `build/signoff/quadrant/spec/`). The I/Q error row is missed at ss and listed in `signoff/pending`. The development runs after this table came before those changes.
+With the trim driver on bits 6 and 7 and the trim bits driven through 1 kOhm, the CI run on a clean clone of commit 7817a64 gives an I/Q error of 2.06° at worst (ss) and 2.15° with the wire loads doubled, 1.53° at best over the corners, so the row is still missed and stays in `signoff/pending`. The datasheet's table and plot carry that run's figures. The table below is the run before the driver.
+
+The design before the trim driver, with the split tail, the fourfold restoring stage, the 16-fin detector gates and the pump's regular-Vt matching pair, gave these figures in the CI run on a clean clone of commit f165232 (`.ci/run`, the benches' folders under `build/signoff/quadrant/spec/`). The I/Q error row is missed at ss and listed in `signoff/pending`. The development runs after this table came before those changes.
 
 | Corner | Wire loads | iq_error_deg (worst seed) | duty_pct (farthest from 50 %) | CPU (s) |
 |---|---|---|---|---|

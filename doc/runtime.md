@@ -15,14 +15,17 @@ Every limit inside a bench is a count: plateaus, holds and run lengths in simula
 
 ## Bench CPU time at tt
 
-| Bench | CI run on commit 8a94483, tt | CI run on commit f165232, tt | Worst corner in that run | Budget |
+| Bench | CI run on commit f165232, tt | CI run on commit 7817a64, tt | Worst run in that run | Budget |
 |---|---|---|---|---|
-| `blocks` | 2.8 min | 4.2 min | 4.9 min (ff) | 5 min |
-| `loop` | 8.3 min | 9.2 min | 14.0 min (ff) | 14 min |
-| `mismatch` | none | 4.5 min | 5.4 min (ss) | 8 min |
-| `logic` | about 0.2 min (13 CPU-seconds in a development run; the bench prints cycles, not CPU) | the same | one run | 3 min |
+| `blocks` | 4.2 min | 4.6 min | 5.6 min (ff, wire loads doubled), 5.5 min (ff) | 5 min |
+| `loop` | 9.2 min | 10.2 min | 13.0 min (ff, wire loads doubled) | 14 min |
+| `mismatch` | 4.5 min | 5.1 min | 6.6 min (ss) | 8 min |
+| `logic` | about 0.2 min | the same | one run | 3 min |
+| `flow` | none | about 7.1 min (424 CPU-s of the whole bench with every child, `/usr/bin/time`, in a development run on two cores) | one run | 10 min |
 
-`blocks` grew by the supply-jitter decks (17 s at tt), the jitter estimate (47 s) and the short runs that start the tail's filtered I0 gate at its operating point. The ff run sits 0.1 min under its budget. `loop` at ff took 14.0 CPU-minutes against 9.5 in the earlier run: the ring's restoring stages are four times wider and the PFD's drivers are skewed, and the ff run now takes smaller time steps. It has no margin left, and a lighter deck for ff is the next step if the design grows.
+The trim driver (two inverters on bits 6 and 7 in every output buffer) and the benches' 1 kOhm trim sources made every deck with a buffer slower, and `blocks` at ff runs over its budget: 5.49 and 5.62 CPU-minutes as drawn and with the wire loads doubled. A first driver on bits 4 to 7 cost more still (the ff run took 5.7 to 7.0 CPU-minutes in development runs); halving it and cutting the detector's holds in the buffer run from 20 and 16 ns to 16 and 12 ns did not bring ff under 5. The overrun stands in `signoff/pending`. The decks to trim next are `buffers` (73 CPU-s at ff in a development run), `ring_tuning` (53) and `tail_rejection` (50).
+
+`loop` now runs after the step until the model of that corner's own loop has brought the step within 2 ps (about 128, 144 and 106 ns at tt, ss and ff) instead of a fixed 170 ns, which took the ff run from 14.0 to 9.0 CPU-minutes in a development run before the trim drivers, and to 12.4 and 13.0 in this CI run with them.
 
 CPU seconds of the decks of each bench at tt in the CI run on commit f165232 (the machine loaded by the other benches of that run):
 
@@ -43,18 +46,16 @@ The whole transistor loop stays inside the 30 minutes a corner that the specific
 
 ## Whole CI run
 
-The whole of `.ci/run` on a clean clone of commit f165232 with an empty HOME took 35 minutes 11 seconds on 8 cores and 139.7 CPU-minutes (8330 s user and 50 s system, `/usr/bin/time`), with SIGNOFF OPEN and exit 0: the Python environment, the netlists and the tests, then the 19 bench runs of the specification rows (six `blocks`, six `loop`, six `mismatch`, one `logic`), then the three planted faults, which took 625 s of the run's wall time. The crossing target ran on the same machine beside the second half of that run, so the machine was busier than in a CI run alone.
+The whole of `.ci/run` on a clean clone of commit 7817a64 with an empty HOME took 35 minutes 20 seconds on 8 cores and 163.8 CPU-minutes (9726 s user and 102 s system, `/usr/bin/time`), with SIGNOFF OPEN and exit 0: the Python environment, the netlists and the tests, then the 20 bench runs of the specification rows (six `blocks`, six `loop`, six `mismatch`, one `logic`, one `flow`), then the four planted faults, which took 674 s of the run's wall time. The whole run stays inside its budget of 210 CPU-minutes. A run on a 2-core machine, where each bench has a core to itself, would take about 164 / 2 = 82 minutes plus the waits on the longest runs.
 
 | Part | CPU-minutes in that run |
 |---|---|
-| `blocks`, six runs | 25.7 |
-| `loop`, six runs | 65.0 |
-| `mismatch`, six runs | 27.0 |
-| `logic`, the faults (four `blocks` runs and one `logic` run), the set-up and the tests | about 22 |
-| Whole run | 139.7 |
+| `blocks`, six runs | 29.9 |
+| `loop`, six runs | 64.4 |
+| `mismatch`, six runs | 31.9 |
+| `flow` and its fault, `logic`, the other faults (four `blocks` runs and one `logic` run), the set-up and the tests | about 37.7 |
+| Whole run | 163.8 |
 
-A second run of `.ci/run` on a clean clone of commit 99bf02d (the same circuits and benches, with the decks' wall-clock limit removed) took 34 minutes 48 seconds and 137.7 CPU-minutes (8212 s user and 51 s system), SIGNOFF OPEN and exit 0, with the same figures. Three other simulations ran beside it for most of its length, and there `blocks` at ff took 5.3 CPU-minutes, over its budget of 5, and `loop` at ff 13.3. `blocks` at ff has no margin on a loaded machine, and its decks are the next to trim.
+The bench figures above are ngspice's own CPU seconds as each bench prints them. An earlier CI run on a clean clone of commit 7edcc60 (the same circuits with the loop bench's bias line at 20 fF and the band-weights fault not yet redrawn) failed: the ff loop run stopped on its time step at ibias, and the fault's patch no longer applied to the redrawn band capacitor.
 
-The budget for the whole run is 210 CPU-minutes with every bench of the specification in it. The flow (10 CPU-minutes, and 10 again for its fault) is not built yet, which leaves about 50 CPU-minutes of margin when it comes.
-
-The crossing corners are a make target outside CI. `make -j3 crossings` ran every block's shortest deck at the four crossings in 76.5 CPU-minutes (4592 CPU-seconds of ngspice), beside the CI run above.
+The crossing corners are a make target outside CI. `make -j3 crossings` ran every block's shortest deck at the four crossings in 76.5 CPU-minutes (4592 CPU-seconds of ngspice), beside the CI run of commit f165232. The tail and output-buffer rows were run again on the circuits of commit 7817a64, and the crossing note's table counts 4623 CPU-seconds for the whole set as it stands.
