@@ -5,12 +5,10 @@ foreach library $::env(QUADRANT_LIBERTY) {
 read_db $::env(QUADRANT_ODB)
 read_spef $::env(QUADRANT_SPEF)
 
-# The port budgets count from the built tree
+# The port budgets count from the built tree, and the constraints carry the 5 % derate
 set ::clock_tree_built 1
 source $::env(QUADRANT_SDC)
 set_propagated_clock [all_clocks]
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
 
 # TIMING
 report_units

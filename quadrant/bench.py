@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import os
 import re
 import resource
@@ -774,8 +775,9 @@ def loop(run, ratio=12, plot=None):
     resistance, c1, c2 = filter_of(run)
 
     # The delays are not known before the run; they move the slowest pole by well under a cycle.
-    settle = settle_time(model.Loop(icp=pumped["icp"], kvco=point["kvco"], resistance=resistance, c1=c1, c2=c2,
-                                    ratio=ratio, fref=FREF, delay=0.0))
+    undelayed = model.Loop(icp=pumped["icp"], kvco=point["kvco"], resistance=resistance, c1=c1, c2=c2, ratio=ratio,
+                           fref=FREF, delay=0.0)
+    settle = settle_time(undelayed)
     period = 1 / FREF
     start = feedback - chain
     step_at = start + (LEAD_CYCLES - 0.5) * period
@@ -793,8 +795,7 @@ def loop(run, ratio=12, plot=None):
         raise MeasureError(f"the I0 gate sits {gate_error * 1e3:.2f} mV from its operating point in the measured cycles")
     delays = loop_delays(t, waves, ref, fb, stop - (MEASURED_CYCLES + 0.5) * period, run.vdd)
 
-    loop_model = model.Loop(icp=pumped["icp"], kvco=point["kvco"], resistance=resistance, c1=c1, c2=c2, ratio=ratio,
-                            fref=FREF, delay=delays["divider_delay"] + delays["pfd_delay"])
+    loop_model = dataclasses.replace(undelayed, delay=delays["divider_delay"] + delays["pfd_delay"])
     comparison = step_comparison(ref, fb, start - 0.25 * period, step_at, period, loop_model)
     if plot:
         plot_lock(plot, t, waves, ref, fb, step_at, comparison, run.corner)
@@ -814,22 +815,9 @@ def loop(run, ratio=12, plot=None):
 # PLOTS
 
 def plot_tuning(path, table, corner):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    from .plots import plot_tuning as draw
 
-    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=90)
-    for band in sorted(table):
-        axes.plot(WINDOW, np.array(table[band]) / 1e9, "o-", markersize=3, label=f"band {band}")
-    for target in TARGETS.values():
-        axes.axhline(target / 1e9, color="grey", linewidth=0.6, linestyle="--")
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Oscillator tuning at {corner}, schematic", fontsize=10)
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    draw(path, {corner: table}, f"development run at {corner}")
 
 
 def plot_lock(path, t, waves, ref, fb, step_at, comparison, corner):

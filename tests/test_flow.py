@@ -21,32 +21,32 @@ def edited(name, old, new):
 # SLACK
 
 def test_slack_known_answer():
-    text = case("measure_slow.log")
+    text = case("measure_slow.txt")
     assert read_worst_slack(text, "max") == pytest.approx(0.428339)
     assert read_worst_slack(text, "min") == pytest.approx(0.046842)
 
 
 def test_slack_follows_time_unit():
-    text = edited("measure_slow.log", " time 1ps", " time 1ns")
+    text = edited("measure_slow.txt", " time 1ps", " time 1ns")
     assert read_worst_slack(text, "min") == pytest.approx(46.842)
     assert read_time_unit(" time 10ps\n") == pytest.approx(0.01)
 
 
 def test_negative_slack_keeps_sign():
-    assert read_worst_slack(case("measure_hold_miss.log"), "min") == pytest.approx(-0.00825)
+    assert read_worst_slack(case("measure_hold_miss.txt"), "min") == pytest.approx(-0.00825)
 
 
-@pytest.mark.parametrize("first, second", [("measure_slow.log", "measure_fast.log"),
-                                           ("measure_fast.log", "measure_slow.log")])
+@pytest.mark.parametrize("first, second", [("measure_slow.txt", "measure_fast.txt"),
+                                           ("measure_fast.txt", "measure_slow.txt")])
 def test_worse_corner_in_either_order(first, second):
     figures = slack_figures({"slow": case(first), "fast": case(second)})
     assert figures["setup_slack_ns"] == pytest.approx(0.428339)
     assert figures["hold_slack_ns"] == pytest.approx(0.021067)
-    assert figures["hold_slack_slow_ns"] == pytest.approx(0.046842 if first == "measure_slow.log" else 0.021067)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(0.046842 if first == "measure_slow.txt" else 0.021067)
 
 
-@pytest.mark.parametrize("first, second", [("measure_hold_miss.log", "measure_fast.log"),
-                                           ("measure_fast.log", "measure_hold_miss.log")])
+@pytest.mark.parametrize("first, second", [("measure_hold_miss.txt", "measure_fast.txt"),
+                                           ("measure_fast.txt", "measure_hold_miss.txt")])
 def test_negative_corner_is_the_worse(first, second):
     figures = slack_figures({"slow": case(first), "fast": case(second)})
     assert figures["hold_slack_ns"] == pytest.approx(-0.00825)
@@ -61,7 +61,7 @@ def test_negative_corner_is_the_worse(first, second):
                                       (" time 1ps", " time 1pF")])
 def test_garbled_or_missing_slack_fails(old, new):
     with pytest.raises(FlowError):
-        slack_figures({"slow": edited("measure_slow.log", old, new), "fast": case("measure_fast.log")})
+        slack_figures({"slow": edited("measure_slow.txt", old, new), "fast": case("measure_fast.txt")})
 
 
 def test_no_corner_fails():
@@ -72,11 +72,11 @@ def test_no_corner_fails():
 # ROUTING
 
 def test_violations_known_answer():
-    assert read_violations(case("route_drc.rpt"), case("route.log")) == 3
+    assert read_violations(case("route_drc.rpt"), case("route.txt")) == 3
 
 
 def test_clean_route():
-    log = edited("route.log", "Number of violations = 3.", "Number of violations = 0.")
+    log = edited("route.txt", "Number of violations = 3.", "Number of violations = 0.")
     assert read_violations("", log) == 0
 
 
@@ -88,13 +88,13 @@ def test_missing_or_garbled_count_fails(log):
 
 def test_report_and_log_must_agree():
     with pytest.raises(FlowError):
-        read_violations("", case("route.log"))
+        read_violations("", case("route.txt"))
 
 
 # AREA AND POWER
 
 def test_cell_usage_known_answer():
-    cells, area = read_cell_usage(case("measure_typical.log"))
+    cells, area = read_cell_usage(case("measure_typical.txt"))
     assert cells == 5031 - 2784 - 178
     assert area == pytest.approx(582.63 - 327.03 - 5.19)
 
@@ -106,11 +106,11 @@ def test_cell_usage_known_answer():
                                       ("Cell type report:", "Cell usage:")])
 def test_garbled_or_missing_cell_usage_fails(old, new):
     with pytest.raises(FlowError):
-        read_cell_usage(edited("measure_typical.log", old, new))
+        read_cell_usage(edited("measure_typical.txt", old, new))
 
 
 def test_power_known_answer():
-    assert read_power(case("measure_typical.log")) == pytest.approx(0.3095)
+    assert read_power(case("measure_typical.txt")) == pytest.approx(0.3095)
 
 
 @pytest.mark.parametrize("old, new", [("3.0950e-04 100.0%", "3.09#0e-04 100.0%"),
@@ -119,4 +119,4 @@ def test_power_known_answer():
                                       ("Group                  Internal", "Groups")])
 def test_garbled_or_missing_power_fails(old, new):
     with pytest.raises(FlowError):
-        read_power(edited("measure_typical.log", old, new))
+        read_power(edited("measure_typical.txt", old, new))

@@ -120,7 +120,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **ff loop run stopped on its time step at ibias.** 13 ns into the loop run at ff the simulator stopped with "timestep too small" at the bias node, which the 10 µA bench source fed with nothing but the mirror gates. The bench's bias line carries capacitance, as a line from the chip's bias generator would. 20 fF was enough until the trim drivers came in, after which the ff run stopped at the same node 87 ns into the loop run (CI run on a clean clone of commit 7edcc60). With 200 fF it completes.
 
 
-## Flow
+## Flow and planted faults
 
 - **The planted hold fault is not caught.** With the slow Liberty alone in the flow's repair, the fast corner's hold slack fell from 21.1 to 8.9 ps and stayed positive, and with hold repair switched off at both corners it was still 7.7 ps. The logic meets hold at the fast corner without repair, so the fault cannot fail `hold_slack` on this design, and the design was not changed to make it. It stays in as a listed miss in the pending list.
+- **The band-weights fault stopped applying.** Its patch swapped two labels in the old band capacitor schematic, and the redraw replaced those labels with wires, so the CI run on a clean clone of commit 7edcc60 could not apply it. Swapping the two input pins' labels in the new drawing would have done nothing, because xschem orders a cell's ports as its pins appear, so the swap would have been undone at the cell's boundary. The patch now reroutes the two gate wires, and the fault is caught again.
 - **Floorplan and routing time.** At 30 % utilisation (density 0.45) and at 55 % (0.70) the detailed router took 494 and 556 CPU-s against 415 s at 40 % and 0.60, which the flow keeps.
