@@ -58,7 +58,7 @@ cws7 s7 0 {cwire}
 
 .options method=trap
 .param tkick=0
-.tran 4p {tkick > 0 ? tkick : first+8*dwell} uic
+.tran 4p {tkick > 0 ? tkick : first+7*dwell} uic
 .control
 run
 meas tran gate_start avg v(xv2i.pgate0) from=0.5n to=1n

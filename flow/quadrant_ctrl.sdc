@@ -8,7 +8,8 @@ create_clock -name ref_clk -period 3200 [get_ports ref_clk]
 # about 5.6 GHz at the top of the control window, and N = 10 divides that to about 560 MHz.
 create_clock -name fb_clk -period 1750 [get_ports fb_clk]
 
-set_clock_uncertainty -setup 20 [all_clocks]
+# The same allowance holds setup and hold, because the flow times neither crosstalk nor an extracted layout
+set_clock_uncertainty 20 [all_clocks]
 
 # DERATE
 set_timing_derate -early 0.95

@@ -43,13 +43,17 @@ class Run:
 
     def __init__(self, folder, vdd, corner):
         self.folder, self.vdd, self.corner, self.seconds, self.fixed = Path(folder), vdd, corner, {}, {}
+        self.gate_offset = 0.0
 
     def deck_log(self, name, params):
         if name not in GATED_DECKS:
             return self.simulate(name, params)
+        # The start moves the gate by nearly the same amount in every oscillator deck, so the search begins
+        # from the last deck's answer.
         target = self.fixed["pgate0"]
         start = gate_start(lambda gate: deck_value(self.simulate(name, params | {"gate0": gate, "tkick": 1e-9}),
-                                                   "gate_start"), target, name)
+                                                   "gate_start"), target, name, first=target + self.gate_offset)
+        self.gate_offset = start - target
         log = self.simulate(name, params | {"gate0": start})
         error = deck_value(log, "gate_start") - target
         if abs(error) > 0.5e-3:
@@ -83,10 +87,11 @@ class Run:
         return float(os.environ.get(f"SIGNOFF_{name.upper()}") or spice.CORNERS[self.corner][name])
 
 
-def gate_start(started, target, name, runs=4):
-    """The initial value of the I0 gate that makes it start at target, from short runs: started(initial) gives
-    where the gate sits after the start. It follows its initial value by about half, so secant steps."""
-    start, previous = target, None
+def gate_start(started, target, name, runs=4, first=None):
+    """The initial value of the I0 gate that makes it start at target, from short runs beginning at first
+    (target unless given): started(initial) gives where the gate sits after the start. It follows its initial
+    value by about half, so secant steps."""
+    start, previous = target if first is None else first, None
     for _ in range(runs):
         error = started(start) - target
         if abs(error) < 0.1e-3:
@@ -395,8 +400,9 @@ def cycle_tone(time, value, rises, frequency, start, periods=1.0):
     return float(np.hypot(sine, cosine)), float(mean)
 
 
-def tail_rejection(run, point, ripple=RIPPLE, periods=1.0):
-    """20 log10 of (dVDD/VDD) / (dI/I) for the tail current into the running ring, 5 mV at 20 MHz unless told."""
+def tail_rejection(run, point, ripple=RIPPLE, periods=0.5):
+    """20 log10 of (dVDD/VDD) / (dI/I) for the tail current into the running ring, 5 mV at 20 MHz unless told.
+    Half a period of the tone holds about a hundred ring periods, enough for the fit."""
     settle = 3e-9
     (t, waves), _ = run.deck("tail_rejection", {"band": point["band"], "vcontrol": point["vcontrol"], "settle": settle,
                                                 "fripple": ripple, "periods": periods}, ["itail", "vdd", "ph0", "ph4"],
@@ -530,11 +536,6 @@ def tail_noise(run, vcontrol, vring):
     if data.shape[1] != 4:
         raise MeasureError("tail_noise.txt does not hold two noise spectra")
     return data[:, 0], data[:, 1]
-
-
-def tail_jitter(run, loop, vcontrol, vring):
-    """Jitter from the tail current's noise alone, shaped by the loop."""
-    return model.vco_jitter(loop, *tail_noise(run, vcontrol, vring), TARGETS[loop.ratio])
 
 
 def filter_of(run):
@@ -889,8 +890,10 @@ def blocks(run, plot=None):
     core = core_figures(run, table, points[12], pumped, delays, trims[12], fast)
     core.save(run.folder / "core.json")
     figures |= loop_figures(core)
-    figures["tail_jitter_ps"] = tail_jitter(run, model.loop_from_core(core, 12), points[12]["vcontrol"],
-                                            points[12]["vring"]) * 1e12
+    tails = {}
+    for ratio in TARGETS:
+        tails[ratio] = tail_noise(run, points[ratio]["vcontrol"], points[ratio]["vring"])
+    figures["tail_jitter_ps"] = model.vco_jitter(model.loop_from_core(core, 12), *tails[12], TARGETS[12]) * 1e12
     figures["lock_time_us"] = lock_time(run, core) * 1e6
 
     # SUPPLY-INDUCED JITTER
@@ -900,11 +903,8 @@ def blocks(run, plot=None):
     supply.save_curve(run.folder / "supply_jitter.json", curves[worse], run.corner, worse)
 
     # INTEGRATED JITTER
-    tails = {}
-    for ratio in TARGETS:
-        frequency, density = tail_noise(run, points[ratio]["vcontrol"], points[ratio]["vring"])
-        tails[ratio] = (frequency, density ** 2)
-    estimate = jitter.estimate(run, core, points, tails)
+    estimate = jitter.estimate(run, core, points, {ratio: (frequency, density ** 2)
+                                                   for ratio, (frequency, density) in tails.items()})
     jitter.save(estimate, run.folder / "jitter.json")
     figures |= jitter.figures(estimate)
     return figures
