@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -225,6 +226,8 @@ def main(argv=None):
     for name in order:
         value = figures[name]
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_total_s = {used.ru_utime + used.ru_stime:.1f}")
     print(f"power at the {POWER_CORNER[0]} Liberty corner, input activity {INPUT_ACTIVITY}, clocks at their periods")
     print(f"run folder {work}")
     return 0
