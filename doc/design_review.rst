@@ -161,10 +161,10 @@ Findings while completing the design
      - A local driver of two inverters on bits 6 and 7 in each output buffer (``trim_driver``), whose output PMOS is a quarter of the fins it holds high. Every bench drives the trim bits through 1 kOhm with real edges.
      - ``trim_step`` rows on ``blocks``: 0.276° at worst (ss) and 0.317° with the wire loads doubled (tt) in the CI run on a clean clone of commit 7817a64. The crossing runs give 0.428° at worst (ff with slow passives).
    * - C2
-     - The planted fault that leaves the fast corner out of the flow's repair leaves the fast hold slack at +8.9 ps, and with no hold repair at all it is still +7.7 ps.
+     - The planted fault that leaves the fast corner out of the flow's repair left the fast hold slack at +8.9 ps, and with no hold repair at all it was still +7.7 ps, so no slip in the fast repair could show.
      - review
-     - None to the design. The fault stays in as a listed miss.
-     - ``flow`` bench: hold slack 21.1 ps (fast) and 46.8 ps (slow) in the CI run on a clean clone of commit 7817a64, where the fault was run and not caught.
+     - The constraints carry a 20 ps clock uncertainty for hold as for setup, because the flow times neither crosstalk nor an extracted layout. The fast corner's hold paths now need their own repair (29 hold buffers).
+     - ``flow`` bench: hold slack 19.6 ps (fast) and 64.2 ps (slow) with the uncertainty, and the planted fault ``flow_no_fast_hold`` caught at −2.7 ps, in the CI run on a clean clone of commit 6c387ba.
    * - C3
      - A fixed 170 ns of settling sized every corner's loop run by the slowest one, and the ff run took 14.0 CPU-minutes against its 14.
      - blocks

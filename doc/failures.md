@@ -122,6 +122,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Flow and planted faults
 
-- **The planted hold fault is not caught.** With the slow Liberty alone in the flow's repair, the fast corner's hold slack fell from 21.1 to 8.9 ps and stayed positive, and with hold repair switched off at both corners it was still 7.7 ps. The logic meets hold at the fast corner without repair, so the fault cannot fail `hold_slack` on this design, and the design was not changed to make it. It stays in as a listed miss in the pending list.
+- **The planted hold fault was not caught.** With the slow Liberty alone in the flow's repair, the fast corner's hold slack fell from 21.1 to 8.9 ps and stayed positive, and with hold repair switched off at both corners it was still 7.7 ps. The logic passed hold at the fast corner by about two gate delays with no allowance for crosstalk or extraction, which the flow does not time. The constraints now carry a 20 ps hold uncertainty beside the setup one, the fast corner needs its own repair, and the fault fails `hold_slack` at −2.7 ps (CI run on a clean clone of commit 6c387ba).
 - **The band-weights fault stopped applying.** Its patch swapped two labels in the old band capacitor schematic, and the redraw replaced those labels with wires, so the CI run on a clean clone of commit 7edcc60 could not apply it. Swapping the two input pins' labels in the new drawing would have done nothing, because xschem orders a cell's ports as its pins appear, so the swap would have been undone at the cell's boundary. The patch now reroutes the two gate wires, and the fault is caught again.
+- **The flow over its CPU budget.** In the CI run on a clean clone of commit 6c387ba the flow bench took 13.2 CPU-minutes against its 10, 7 of them in detailed routing. One routing thread instead of two, and 30 % utilisation, took as long in development runs, so the budget stays missed for now.
 - **Floorplan and routing time.** At 30 % utilisation (density 0.45) and at 55 % (0.70) the detailed router took 494 and 556 CPU-s against 415 s at 40 % and 0.60, which the flow keeps.

@@ -158,14 +158,14 @@ For the crossing to hold, the Gray bits must reach the capture flip-flops within
 
 ## Physical design
 
-We take quadrant_ctrl from the RTL through the stock OpenROAD flow on the ASAP7 platform with `make flow`, which runs `flow/run.sh` in a folder under build/ and then times the routed design. Synthesis reads the SystemVerilog with Yosys's slang frontend and maps to the slow Liberty. Placement, clock-tree synthesis and global routing repair timing at the slow and fast Liberty together, with 20 ps of setup and hold margin. The repair after the clock tree is run from `flow/post_cts.tcl`, which reads the constraints again so that the port budgets count from the built tree. The core is placed at 40 % utilisation with a placement density of 0.60.
+We take quadrant_ctrl from the RTL through the stock OpenROAD flow on the ASAP7 platform with `make flow`, which runs `flow/run.sh` in a folder under build/ and then times the routed design. Synthesis reads the SystemVerilog with Yosys's slang frontend and maps to the slow Liberty. Placement, clock-tree synthesis and global routing repair timing at the slow and fast Liberty together, with 20 ps of setup and hold margin. The constraints carry a clock uncertainty of 20 ps for hold as well as setup, because the flow times neither crosstalk nor an extracted layout, and without it the fast corner's shortest paths passed hold by 7.7 ps, about two gate delays, before any repair. The repair after the clock tree is run from `flow/post_cts.tcl`, which reads the constraints again so that the port budgets count from the built tree. The core is placed at 40 % utilisation with a placement density of 0.60.
 
 The constraints are in `flow/quadrant_ctrl.sdc`, in ps and fF.
 
 | Item | Constraint |
 |---|---|
-| ref_clk | 3200 ps, 20 ps setup uncertainty |
-| fb_clk | 1750 ps, the highest band at the fast corner at the top of the control window divided by 10 |
+| ref_clk | 3200 ps, 20 ps uncertainty for setup and hold |
+| fb_clk | 1750 ps, 20 ps uncertainty, the highest band at the fast corner at the top of the control window divided by 10 |
 | reg_addr, reg_wdata, reg_we | 1000 ps input delay from the mean clock arrival, 0 ps for hold |
 | cmp_out | 1600 ps input delay, 0 ps for hold |
 | outputs | 1000 ps output delay, 0 ps for hold, 5 fF load |
@@ -177,22 +177,22 @@ The bench opens the final database with one Liberty corner loaded at a time, rea
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 0.428 ns | 0.986 ns |
-| Worst hold slack | 0.047 ns | 0.021 ns |
+| Worst setup slack | 0.430 ns | 0.986 ns |
+| Worst hold slack | 0.064 ns | 0.020 ns |
 
 | Figure | Value |
 |---|---|
 | Routing violations | 0 |
-| Standard-cell area, without fill and taps | 250.4 µm² |
-| Cells, without fill and taps | 2069 |
-| Power, typical Liberty | 0.237 mW |
+| Standard-cell area, without fill and taps | 252.0 µm² |
+| Cells, without fill and taps | 2091 |
+| Power, typical Liberty | 0.239 mW |
 
-These figures come from the `flow` bench run by `signoff run` on commit 76b3598. That run and the planted fault's rerun took 14.4 CPU-minutes together on two cores (862 s of user and system time), about 7.2 each, most of it in detailed routing.
+These figures come from the `flow` bench in the CI run on a clean clone of commit 6c387ba. The hold slack is taken with the 20 ps uncertainty, so the fast corner's shortest path passes by 40 ps in all. The repair after the clock tree put in 29 hold buffers for it. The bench took 13.2 CPU-minutes in that run (791.6 s, every child of the bench), over its budget of 10, and about 7 of them went to detailed routing. Running the flow on one thread or at 30 % utilisation took as long (development runs).
 
 Note that 222 of the cells are tie cells. The flow gives the unused set or reset pin of each of the 221 flip-flops its own tie cell.
 
 ### Planted fault
 
-The planted fault `flow_no_fast_hold` loads only the slow Liberty in the flow, so no repair step sees the fast corner. It is not caught. In the same signoff run the fast hold slack fell from 21.1 to 8.9 ps, on the register write inputs, and stayed positive. The hold repair at the slow corner with its 20 ps margin already covers the fast corner on this design, so the fast corner's own repair adds only about 12 ps.
+The planted fault `flow_no_fast_hold` loads only the slow Liberty in the flow, so no repair step sees the fast corner. It is caught. In the CI run on a clean clone of commit 6c387ba the fast corner's hold slack fell from 19.6 to −2.7 ps, and `hold_slack` failed.
 
-With hold repair switched off at both corners (a negative hold margin, run once outside CI with `python -m quadrant.flow` on a copy of the flow branch) the hold slack is still 19.6 ps at the slow corner and 7.7 ps at the fast one, with the 5 % derate. The logic meets its hold times at the fast corner without any repair in that run, so no slip in the fast corner's repair can show on this design, and the fault stands in the pending list as a listed miss.
+Before the hold uncertainty went into the constraints the same fault was not caught (fast hold slack 8.9 ps in the CI run on commit 7817a64), because the logic met hold at the fast corner by 7.7 ps with no repair at all. The flow's log after the clock tree now shows the fast corner's hold paths at −13.1 ps before repair, and the slow corner's repair alone lifts them only part of the way.

@@ -15,13 +15,22 @@ Every limit inside a bench is a count: plateaus, holds and run lengths in simula
 
 ## Bench CPU time at tt
 
-| Bench | CI run on commit f165232, tt | CI run on commit 7817a64, tt | Worst run in that run | Budget |
-|---|---|---|---|---|
-| `blocks` | 4.2 min | 4.6 min | 5.6 min (ff, wire loads doubled), 5.5 min (ff) | 5 min |
-| `loop` | 9.2 min | 10.2 min | 13.0 min (ff, wire loads doubled) | 14 min |
-| `mismatch` | 4.5 min | 5.1 min | 6.6 min (ss) | 8 min |
-| `logic` | about 0.2 min | the same | one run | 3 min |
-| `flow` | none | about 7.1 min (424 CPU-s of the whole bench with every child, `/usr/bin/time`, in a development run on two cores) | one run | 10 min |
+| Bench | CI run on commit f165232, tt | CI run on commit 7817a64, tt | CI run on commit 6c387ba, tt | Worst run in that run | Budget |
+|---|---|---|---|---|---|
+| `blocks` | 4.2 min | 4.6 min | 5.9 min | 7.3 min (ff, wire loads doubled), 6.7 min (ff) | 5 min |
+| `loop` | 9.2 min | 10.2 min | 14.1 min | 19.4 min (ff), 19.0 min (ff, wire loads doubled) | 14 min |
+| `mismatch` | 4.5 min | 5.1 min | 7.0 min | 10.0 min (ss, wire loads doubled), 8.7 min (ss) | 8 min |
+| `logic` | about 0.2 min | the same | the same | one run | 3 min |
+| `flow` | none | about 7.1 min (424 CPU-s of the whole bench with every child, `/usr/bin/time`, in a development run on two cores) | 13.2 min (791.6 s, printed by the bench as `cpu_total_s`) | one run | 10 min |
+
+The run on commit 6c387ba was made on a slower machine than the two before it. Its loop and mismatch decks are the same as in the run on commit 7817a64, and they took 35 to 38 % more CPU (loop at tt 847 s against 612 s). Every budget is missed in that run, and the misses stand in `signoff/pending`. The `blocks` bench lost about a tenth of its decks' work before that run, all of it without changing what is measured but for the tail's tone fit:
+
+- each oscillator deck starts the search for its I0 gate's initial value from the last deck's answer, which takes 11 short runs of 1 ns instead of 18;
+- `ring_tuning` stops at the end of its eighth plateau instead of one dwell later;
+- the tail rejection is fitted over half a period of the 20 MHz tone (about a hundred ring periods) instead of a whole one, which halves the `tail_rejection` deck (31.3 against 31.1 dB at ss);
+- the tail's `.noise` runs once a ratio.
+
+In development runs at ff on this machine these took the bench from 429 to 401 CPU-s under the same load.
 
 The trim driver (two inverters on bits 6 and 7 in every output buffer) and the benches' 1 kOhm trim sources made every deck with a buffer slower, and `blocks` at ff runs over its budget: 5.49 and 5.62 CPU-minutes as drawn and with the wire loads doubled. A first driver on bits 4 to 7 cost more still (the ff run took 5.7 to 7.0 CPU-minutes in development runs); halving it and cutting the detector's holds in the buffer run from 20 and 16 ns to 16 and 12 ns did not bring ff under 5. The overrun stands in `signoff/pending`. The decks to trim next are `buffers` (73 CPU-s at ff in a development run), `ring_tuning` (53) and `tail_rejection` (50).
 
@@ -45,6 +54,21 @@ CPU seconds of the decks of each bench at tt in the CI run on commit f165232 (th
 The whole transistor loop stays inside the 30 minutes a corner that the specification allows for one closed-loop run, so the two-run form (a behavioural settling run and ten cycles on transistors) is not used.
 
 ## Whole CI run
+
+The whole of `.ci/run` on a clean clone of commit 6c387ba with an empty HOME took 46 minutes 26 seconds on 8 cores and 229 CPU-minutes (13653 s user and 93 s system, `/usr/bin/time`), with SIGNOFF OPEN and exit 0, over the budget of 210. The four planted faults took 680 s of its wall time, and all four were caught.
+
+| Part | CPU-minutes in that run |
+|---|---|
+| `blocks`, six runs | 38.4 |
+| `loop`, six runs | 95.9 |
+| `mismatch`, six runs | 46.8 |
+| `flow`, one run | 13.2 |
+| the faults' reruns (four `blocks`, one `logic`, one `flow`), `logic`, the set-up and the tests | about 34.8 |
+| Whole run | 229.1 |
+
+On a 2-core machine of this rate the run would take about 229 / 2 = 115 minutes and the waits on the longest runs, close to CI's limit of two hours, so the loop runs, which take two fifths of it, come first in the budget work.
+
+The run on commit 7817a64 before it:
 
 The whole of `.ci/run` on a clean clone of commit 7817a64 with an empty HOME took 35 minutes 20 seconds on 8 cores and 163.8 CPU-minutes (9726 s user and 102 s system, `/usr/bin/time`), with SIGNOFF OPEN and exit 0: the Python environment, the netlists and the tests, then the 20 bench runs of the specification rows (six `blocks`, six `loop`, six `mismatch`, one `logic`, one `flow`), then the four planted faults, which took 674 s of the run's wall time. The whole run stays inside its budget of 210 CPU-minutes. A run on a 2-core machine, where each bench has a core to itself, would take about 164 / 2 = 82 minutes plus the waits on the longest runs.
 
