@@ -4,16 +4,15 @@ import os
 import re
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import jitter, measure, model, spice, supply
 from .measure import MeasureError
 from .params import FREF, TARGETS, WINDOW, CoreFigures
+from .run import I0_GATE, PHASES, Run, drive_lines, node_values, prepared, read_snapshot, report
 from .spice import SimulationError
 
-BENCHES = spice.ROOT / "benches"
 TRIM_CODES = (0, 1, 127, 128, 129, 254, 255)
 # Every carry of the binary trim, where a step is largest, measured at the higher frequency where a step is most degrees.
 CARRY_CODES = (2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64)
@@ -21,7 +20,6 @@ DETECTOR_CODES = (128, 144)
 TUNING_FIRST, TUNING_DWELL = 4.5e-9, 1.4e-9
 PULL_WINDOWS = ((3.3e-9, 5.0e-9), (5.3e-9, 7.0e-9), (7.3e-9, 9.0e-9))
 PULL_OFFSET = 7e-9
-HARMONICS = 7
 RIPPLE = 20e6
 PHASE_STEP = 50e-12
 LEAD_CYCLES = 6
@@ -29,86 +27,8 @@ LEAD_CYCLES = 6
 SETTLED_WITHIN = 2e-12
 SETTLE_CYCLES_MAX = 128
 MEASURED_CYCLES = 16
-PHASES = ("ph0", "ph2", "ph4", "ph6")
 LOOP_VECTORS = ["ref", "fb", "vctrl", "isupply", "divclk", "up", "dn", "pgate0"]
-I0_GATE = "xq.xosc.xv2i.pgate0"
 SNAPSHOT_STEP = 0.1e-9
-# Oscillator decks whose start under uic moves the I0 gate. The devices start with their zero-bias charge, and
-# the gate's filter holds the move for microseconds, so a 1 ns run measures it and the deck's run allows for it.
-GATED_DECKS = ("ring_tuning", "ring_point", "osc_trim", "tail_rejection", "ring_kicks")
-
-
-class Run:
-    """One bench run at one corner: a folder, the corner's supply, and the CPU time spent."""
-
-    def __init__(self, folder, vdd, corner):
-        self.folder, self.vdd, self.corner, self.seconds, self.fixed = Path(folder), vdd, corner, {}, {}
-        self.gate_offset = 0.0
-
-    def deck_log(self, name, params):
-        if name not in GATED_DECKS:
-            return self.simulate(name, params)
-        # The start moves the gate by nearly the same amount in every oscillator deck, so the search begins
-        # from the last deck's answer.
-        target = self.fixed["pgate0"]
-        start = gate_start(lambda gate: deck_value(self.simulate(name, params | {"gate0": gate, "tkick": 1e-9}),
-                                                   "gate_start"), target, name, first=target + self.gate_offset)
-        self.gate_offset = start - target
-        log = self.simulate(name, params | {"gate0": start})
-        error = deck_value(log, "gate_start") - target
-        if abs(error) > 0.5e-3:
-            raise MeasureError(f"{name}: the I0 gate starts {error * 1e3:.2f} mV from its operating point")
-        return log
-
-    def simulate(self, name, params):
-        start = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            return spice.run(BENCHES / f"{name}.sp", self.folder, self.fixed | params)
-        finally:
-            end = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.seconds[name] = self.seconds.get(name, 0) + end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
-
-    def deck(self, name, params, vectors, tag=None):
-        log = self.deck_log(name, params)
-        output = self.folder / f"{name}.txt"
-        if tag:
-            output = output.rename(self.folder / f"{name}_{tag}.txt")
-        return measure.read_wrdata(output, vectors), log
-
-    def settle_bias(self):
-        """The operating point of the tail's filtered I0 gate. The gate settles through its filter in
-        microseconds, too slow to wait out in a bench, so every oscillator deck starts it there."""
-        values = node_values(self.deck_log("bias", {}))
-        if "pgate0" not in values:
-            raise MeasureError("the bias bench printed no I0 gate voltage")
-        self.fixed["pgate0"] = values["pgate0"]
-
-    def scale(self, name):
-        return float(os.environ.get(f"SIGNOFF_{name.upper()}") or spice.CORNERS[self.corner][name])
-
-
-def gate_start(started, target, name, runs=4, first=None):
-    """The initial value of the I0 gate that makes it start at target, from short runs beginning at first
-    (target unless given): started(initial) gives where the gate sits after the start. It follows its initial
-    value by about half, so secant steps."""
-    start, previous = target if first is None else first, None
-    for _ in range(runs):
-        error = started(start) - target
-        if abs(error) < 0.1e-3:
-            return start
-        slope = 1.0 if previous is None else (error - previous[1]) / (start - previous[0])
-        if not 0.1 < slope < 2:
-            raise MeasureError(f"{name}: the I0 gate's start does not follow its initial value (slope {slope:.3g})")
-        previous = (start, error)
-        start -= error / slope
-    return start
-
-
-def deck_value(log, name):
-    values = spice.values(log)
-    if name not in values:
-        raise MeasureError(f"the deck printed no {name}")
-    return values[name]
 
 
 # OSCILLATOR
@@ -185,61 +105,6 @@ def one_period(time, waves, stop):
     inside = (time > start) & (time < end)
     grid = np.concatenate(([start], time[inside], [end]))
     return end - start, {name: (grid - start, np.interp(grid, time, waves[name])) for name in PHASES}
-
-
-def harmonics(time, value, period, count=HARMONICS):
-    """DC and the first count harmonics of one period of a waveform: (harmonic, amplitude, phase in degrees) of
-    amplitude * sin(2 pi h t / period + phase)."""
-    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    if len(time) < 4 * count or not np.all(np.isfinite(value)) or not np.all(np.diff(time) > 0):
-        raise MeasureError("the period is garbled or too coarse for its harmonics")
-    if abs(time[0]) > 1e-15 or abs(time[-1] - period) > 1e-3 * period:
-        raise MeasureError("the samples do not span exactly one period")
-    grid = np.linspace(0, period, 1024, endpoint=False)
-    spectrum = np.fft.rfft(np.interp(grid, time, value)) / len(grid)
-    terms = [(0, float(spectrum[0].real), 0.0)]
-    for harmonic in range(1, count + 1):
-        terms.append((harmonic, 2 * float(abs(spectrum[harmonic])), float(np.degrees(np.angle(spectrum[harmonic]))) + 90))
-    return terms
-
-
-def code_sources(sequence, vdd, edge=30e-12, resistance=1e3):
-    """One PWL source a trim bit, Q bits on tq0..7 and their complements on ti0..7, for (start, code) steps.
-    Each bit reaches its pin through the resistance of a register output. The bits move in 30 ps, 2 ps apart
-    from bit to bit (1 ps between Q and I), because coincident edges of several sources stopped the ss run on
-    its time step."""
-    lines = []
-    for bit in range(8):
-        for prefix, invert in (("tq", 0), ("ti", 1)):
-            skew = 2e-12 * bit + 1e-12 * invert
-            level, points = None, []
-            for start, code in sequence:
-                value = ((code >> bit) & 1) ^ invert
-                if level is None:
-                    points.append(f"0 {value * vdd:g}")
-                elif value != level:
-                    points.append(f"{start + skew:.6e} {level * vdd:g} {start + skew + edge:.6e} {value * vdd:g}")
-                level = value
-            lines.append(f"v{prefix}{bit} {prefix}{bit}s 0 pwl({' '.join(points)})")
-            lines.append(f"r{prefix}{bit} {prefix}{bit}s {prefix}{bit} {resistance:g}")
-    return lines
-
-
-def drive_lines(drive, period, sequence, vdd):
-    """Ring phases as series sine sources of their harmonics (no breakpoints, unlike a PWL), then the trim bits."""
-    lines = []
-    for index, name in enumerate(PHASES):
-        node = f"src{2 * index}"
-        terms = harmonics(*drive[name], period)
-        previous = "0"
-        for harmonic, amplitude, phase in terms:
-            following = node if harmonic == terms[-1][0] else f"{node}_{harmonic}"
-            if harmonic == 0:
-                lines.append(f"v{node}_dc {following} {previous} {amplitude:.6f}")
-            else:
-                lines.append(f"v{node}_{harmonic} {following} {previous} sin(0 {amplitude:.6f} {harmonic / period:.8e} 0 0 {phase:.4f})")
-            previous = following
-    return lines + code_sources(sequence, vdd)
 
 
 def ring_points(run, table):
@@ -451,12 +316,6 @@ def pump(run, vcontrol, vring):
     if missing:
         raise MeasureError(f"the pump bench printed no {', '.join(sorted(missing))}")
     return pump_figures(values["pump_up"], values["pump_down"]) | {"bias": bias_voltages(values)}
-
-
-def node_values(log):
-    """Every 'name = number' line of an operating point, hierarchical names included."""
-    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-    return {match[1].lower(): float(match[2]) for match in re.finditer(rf"(?m)^\s*([A-Za-z_][\w.#]*)\s*=\s*({number})\s*$", log)}
 
 
 def pump_figures(up, down):
@@ -682,19 +541,6 @@ def divider_start(rises, falls, reference_falls, period):
     if not len(low) or not len(copy):
         raise MeasureError("fb or its copy does not fall inside the regular period")
     return {"first": float(first), "next": float(following), "quiet": float(max(low[0], copy[0]) + 0.15e-9)}
-
-
-def read_snapshot(path):
-    """Every node voltage of a linearized run written by wrdata with vector names: times and {node: values}."""
-    try:
-        with open(path) as file:
-            names = file.readline().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"can't read the snapshot {path}: {error}") from None
-    if len(names) < 4 or len(names) % 2 or data.shape[1] != len(names) or names[0] != "time":
-        raise MeasureError(f"{path} is not a snapshot of named vectors")
-    return data[:, 0], {name.lower(): data[:, column] for column, name in enumerate(names) if column % 2}
 
 
 SNAPSHOT_SKIP = ("xq.vctrl", "xq.xlpf.zero", "ref", "refin", "refmid", "refsrc", "refa", "refb", "xq.up", "xq.upb",
@@ -926,23 +772,6 @@ def main(argv=None):
         return 1
     report(figures, run.seconds)
     return 0
-
-
-def prepared(args, name):
-    """The bench's folder, prepared from signoff's files where it runs the bench, and the corner's supply."""
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.BUILD / "bench" / name / args.corner)
-    changes = {"cwire": args.cwire} if args.cwire else {}
-    spice.prepare(folder, args.corner, header, netlist, **changes)
-    return folder, float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner]["vdd"])
-
-
-def report(figures, seconds):
-    """Print the figures and the CPU seconds of each deck, one 'name = value' a line."""
-    figures = figures | {f"cpu_{name}_s": value for name, value in seconds.items()}
-    figures["cpu_total_s"] = sum(seconds.values())
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

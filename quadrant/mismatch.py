@@ -1,26 +1,18 @@
 import argparse
-import hashlib
-import math
 import os
-import re
-import resource
-import struct
 import sys
-from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from . import bench, measure, spice
+from . import measure, spice
 from .measure import MeasureError
 from .params import TARGETS
+from .bench import loop_point, span_mean, window_frequency
+from .run import BENCHES, Run, code_sources, deck_value, gate_start, prepared, report
+from .seeds import SIGMA_ONE_FIN, MismatchError, personalize
 from .spice import SimulationError
 
-BENCHES = spice.ROOT / "benches"
 RING = spice.ROOT / "spice" / "ring.spice"
-
-# Threshold offset of a one-fin device (1 sigma), scaled by 1/sqrt(nfin).
-SIGMA_ONE_FIN = 20e-3
 SEEDS = {f"seed{number}": number for number in range(1, 9)}
 
 UNTRIMMED = 128
@@ -36,172 +28,6 @@ COMPARATOR_TRIALS = 9
 PINS = ("clk_i", "clk_q", "clk_ib", "clk_qb")
 RING_STOP, RING_WINDOW = 4e-9, 1.2e-9
 RING_LOADS = {"xr0": "xbufi.xrestore", "xr2": "xbufq.xrestore", "xr4": "xbufib.xrestore", "xr6": "xbufqb.xrestore"}
-
-
-class MismatchError(ValueError):
-    pass
-
-
-# NETLIST
-
-@dataclass
-class Subcircuit:
-    name: str
-    header: str
-    lines: list
-
-
-@dataclass
-class Device:
-    path: str
-    model: str
-    nfin: int
-    delvtrand: float
-
-
-def logical_lines(text):
-    """The lines of a SPICE text with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.split("\n"):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MismatchError("a continuation line opens the text")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(*texts):
-    """Every .subckt of the texts by lower-case name. The first definition wins, as in ngspice."""
-    found, current = {}, None
-    for text in texts:
-        for line in logical_lines(text):
-            word = line.split()[0].lower()
-            if word == ".subckt":
-                if current:
-                    raise MismatchError(f"a .subckt opens inside {current.name}")
-                name = line.split()[1].lower()
-                current = Subcircuit(name, line, [])
-            elif word == ".ends":
-                if not current:
-                    raise MismatchError(".ends without .subckt")
-                found.setdefault(current.name, current)
-                current = None
-            elif current:
-                current.lines.append(line)
-    if current:
-        raise MismatchError(f"{current.name} has no .ends")
-    return found
-
-
-def _head(line):
-    """Element name, nodes and model (or subcircuit) of an instance line, before its parameters."""
-    words = line.split("=")[0].split()
-    return words[:-1] if "=" in line else words
-
-
-def device_of(line):
-    """Model and fin count of a FinFET instance line."""
-    head = _head(line)
-    if len(head) < 6:
-        raise MismatchError(f"not a four-terminal device: {line}")
-    found = re.search(r"(?i)\bnfin\s*=\s*\{?\s*([0-9.eE+-]+)\s*\}?", line)
-    if not found:
-        raise MismatchError(f"device without nfin: {line}")
-    nfin = float(found[1])
-    if nfin < 1 or nfin != int(nfin):
-        raise MismatchError(f"nfin is not a positive whole number: {line}")
-    if re.search(r"(?i)\bdelvtrand\s*=", line):
-        raise MismatchError(f"device already carries a threshold offset: {line}")
-    return head[-1].lower(), int(nfin)
-
-
-def sigma(nfin):
-    return SIGMA_ONE_FIN / math.sqrt(nfin)
-
-
-def draw(seed, key, nfin):
-    """Threshold offset (V) of one device: sigma(nfin) times a normal deviate that depends only on the seed
-    and the device's key, so a device keeps its draw whatever else the netlist holds."""
-    digest = hashlib.sha256(key.encode()).digest()
-    generator = np.random.default_rng([seed, *struct.unpack("<4I", digest[:16])])
-    return sigma(nfin) * float(generator.standard_normal())
-
-
-def personalize(deck, library, seed, alias=None):
-    """One seed's copy of a deck: every subcircuit instance that the deck reaches gets a subcircuit of its own,
-    and every FinFET in it its own delvtrand. Returns the deck with its instances renamed, the subcircuits'
-    text, and the devices.
-
-    A device's key is its instance path (xbufi.xrestore.n1), with the first name mapped through alias, so
-    that two copies of one block in a bench can carry the same draw.
-    """
-    alias = {name.lower(): target.lower() for name, target in (alias or {}).items()}
-    cells = subcircuits(library)
-    local = subcircuits(deck)
-    known = cells | local
-    devices, copies = [], []
-
-    def element(line, path):
-        first = line[0].lower()
-        if first == "n":
-            model, nfin = device_of(line)
-            name = _head(line)[0].lower()
-            full = f"{path}.{name}" if path else name
-            parts = full.split(".")
-            key = ".".join([alias.get(parts[0], parts[0])] + parts[1:])
-            value = draw(seed, key, nfin)
-            devices.append(Device(full, model, nfin, value))
-            return f"{line} delvtrand={value:.6e}"
-        if first == "x":
-            head = _head(line)
-            cell = head[-1].lower()
-            if cell not in known:
-                raise MismatchError(f"unknown subcircuit {cell} in: {line}")
-            name = head[0].lower()
-            full = f"{path}.{name}" if path else name
-            copy = expand(known[cell], full)
-            words = line.split()
-            words[len(head) - 1] = copy
-            return " ".join(words)
-        return line
-
-    def expand(cell, path):
-        copy = f"{cell.name}__{path.replace('.', '__')}"
-        header = cell.header.split()
-        header[1] = copy
-        body = [element(line, path) for line in cell.lines]
-        copies.append("\n".join([" ".join(header), *body, ".ends"]))
-        return copy
-
-    title, _, body = deck.partition("\n")
-    lines, inside, control = [title], False, False
-    for line in logical_lines(body):
-        word = line.split()[0].lower()
-        if control:
-            lines.append(line)
-            control = word != ".endc"
-        elif word == ".control":
-            lines.append(line)
-            control = True
-        elif inside:
-            inside = word != ".ends"
-        elif word == ".subckt":
-            inside = True
-        elif word.startswith("."):
-            lines.append(line)
-        else:
-            lines.append(element(line, ""))
-    if not devices:
-        raise MismatchError("the deck reaches no device")
-    paths = [device.path for device in devices]
-    if len(set(paths)) != len(paths):
-        raise MismatchError("two devices share one instance path")
-    return "\n".join(lines) + "\n", "\n\n".join(copies) + "\n", devices
 
 
 # INTEGRATOR
@@ -265,7 +91,7 @@ def window(time, waves, stop, vdd, periods=WINDOW_PERIODS):
 def detector_mean(time, waves, start, end):
     """The detector's settled output: the mean of its XOR and XNOR outputs' difference over whole periods.
     Its RC sections are linear and pass no DC current, so their output settles to exactly this."""
-    return bench.span_mean(time, waves["x"] - waves["xb"], start, end)
+    return span_mean(time, waves["x"] - waves["xb"], start, end)
 
 
 def skew_of(errors):
@@ -296,47 +122,30 @@ def farthest(values, centre=50.0):
 
 # RUNS
 
-class Run:
-    """One corner: a prepared folder, the corner's supply and scales, and the CPU seconds of each deck."""
-
-    def __init__(self, folder, vdd, corner):
-        self.folder, self.vdd, self.corner, self.seconds = Path(folder), vdd, corner, {}
-        self.cells = (self.folder / "cells.spice").read_text() + "\n" + RING.read_text()
-
-    def deck_log(self, name, seed, params=None, alias=None, tag=None, extra=None):
-        text = (BENCHES / f"{name}.sp").read_text().replace("$ROOT", str(spice.ROOT))
-        deck, cells, devices = personalize(text, self.cells, SEEDS[seed], alias)
-        stem = f"{name}_{seed}" + (f"_{tag}" if tag else "")
-        (self.folder / f"{stem}_cells.spice").write_text(cells)
-        for file, content in (extra or {}).items():
-            (self.folder / file).write_text(content)
-        path = self.folder / f"{stem}.sp"
-        path.write_text(deck.replace("seed_cells.spice", f"{stem}_cells.spice"))
-        start = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            return spice.run(path, self.folder, params), devices
-        finally:
-            end = resource.getrusage(resource.RUSAGE_CHILDREN)
-            used = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
-            self.seconds[name] = self.seconds.get(name, 0.0) + used
-
-    def scale(self, name):
-        return float(os.environ.get(f"SIGNOFF_{name.upper()}") or spice.CORNERS[self.corner][name])
-
-    def hold(self, length):
-        return length * self.scale("rscale") * self.scale("cscale")
+def seeded_log(run, name, seed, params=None, alias=None, tag=None, extra=None):
+    """Run the seed's own copy of a bench deck, with its cells written beside it. Returns the log and the devices."""
+    text = (BENCHES / f"{name}.sp").read_text().replace("$ROOT", str(spice.ROOT))
+    library = (run.folder / "cells.spice").read_text() + "\n" + RING.read_text()
+    deck, cells, devices = personalize(text, library, SEEDS[seed], alias)
+    stem = f"{name}_{seed}" + (f"_{tag}" if tag else "")
+    (run.folder / f"{stem}_cells.spice").write_text(cells)
+    for file, content in (extra or {}).items():
+        (run.folder / file).write_text(content)
+    path = run.folder / f"{stem}.sp"
+    path.write_text(deck.replace("seed_cells.spice", f"{stem}_cells.spice"))
+    return run.simulate(name, params, deck=path), devices
 
 
 def trim_lines(sequence, vdd):
-    return "\n".join(bench.code_sources(sequence, vdd)) + "\n"
+    return "\n".join(code_sources(sequence, vdd)) + "\n"
 
 
 def oscillator(run, seed, point, sequence, stop, tag):
     """The tail, ring, buffers and detector at the seed's draw, trim codes as given: the pins and the XOR outputs."""
-    log, devices = run.deck_log("mismatch_osc", seed, {"band": point["band"], "vcontrol": point["vcontrol"],
-                                                       "tstop": stop, "gate0": point["gate0"]}, tag=tag,
-                                extra={"trim.spice": trim_lines(sequence, run.vdd)})
-    error = bench.deck_value(log, "gate_start") - point["gate"]
+    log, devices = seeded_log(run, "mismatch_osc", seed, {"band": point["band"], "vcontrol": point["vcontrol"],
+                                                          "tstop": stop, "gate0": point["gate0"]}, tag=tag,
+                              extra={"trim.spice": trim_lines(sequence, run.vdd)})
+    error = deck_value(log, "gate_start") - point["gate"]
     if abs(error) > 1e-3:
         raise MeasureError(f"{seed}: the I0 gate starts {error * 1e3:.2f} mV from its operating point")
     output = run.folder / "mismatch_osc.txt"
@@ -377,7 +186,7 @@ def comparator(run, seed):
         low, high = -COMPARATOR_SPAN, COMPARATOR_SPAN
         for _ in range(COMPARATOR_TRIALS):
             middle = (low + high) / 2
-            log, _ = run.deck_log("mismatch_comp", seed, {"vd": middle, "swap": swap}, tag=f"swap{swap}")
+            log, _ = seeded_log(run, "mismatch_comp", seed, {"vd": middle, "swap": swap}, tag=f"swap{swap}")
             found = spice.values(log)
             if "decision" not in found:
                 raise MeasureError(f"{seed}: the comparator run printed no decision")
@@ -418,20 +227,14 @@ def offset_check(values):
 
 
 def threshold_check(run):
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        log = spice.run(BENCHES / "delvtrand.sp", run.folder, {"offset": SIGMA_ONE_FIN})
-    finally:
-        end = resource.getrusage(resource.RUSAGE_CHILDREN)
-        run.seconds["delvtrand"] = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
-    return offset_check(spice.values(log))
+    return offset_check(spice.values(run.simulate("delvtrand", {"offset": SIGMA_ONE_FIN})))
 
 
 def operating_point(run):
     """Band and control voltage for 3.75 GHz on the ring without mismatch, and the ring's gain there."""
-    nominal = bench.Run(run.folder, run.vdd, run.corner)
+    nominal = Run(run.folder, run.vdd, run.corner)
     nominal.settle_bias()
-    point = bench.loop_point(nominal, 12)
+    point = loop_point(nominal, 12)
     for name, seconds in nominal.seconds.items():
         run.seconds[name] = run.seconds.get(name, 0.0) + seconds
     return {"band": point["band"], "vcontrol": point["vstart"], "kvco": point["kvco"], "gate": nominal.fixed["pgate0"]}
@@ -442,15 +245,15 @@ def ring_frequency(run, seed, point):
     # The I0 gate starts at the nominal operating point. The tail's own mismatch then only moves the ring's
     # frequency, which the control voltage takes up as the loop would.
     params = {"band": point["band"], "vcontrol": point["vcontrol"]}
-    gate = bench.gate_start(lambda start: bench.deck_value(run.deck_log(
-        "mismatch_ring", seed, params | {"tstop": 1e-9, "gate0": start}, alias=RING_LOADS)[0], "gate_start"),
+    gate = gate_start(lambda start: deck_value(seeded_log(
+        run, "mismatch_ring", seed, params | {"tstop": 1e-9, "gate0": start}, alias=RING_LOADS)[0], "gate_start"),
         point["gate"], f"{seed} ring")
-    run.deck_log("mismatch_ring", seed, params | {"tstop": RING_STOP, "gate0": gate}, alias=RING_LOADS)
+    seeded_log(run, "mismatch_ring", seed, params | {"tstop": RING_STOP, "gate0": gate}, alias=RING_LOADS)
     output = run.folder / "mismatch_ring.txt"
     time, waves = measure.read_wrdata(output, ["ph0", "ph4"])
     output.rename(run.folder / f"mismatch_ring_{seed}.txt")
     rises = measure.edges(time, waves["ph0"] - waves["ph4"], 0.0, "rise")
-    return bench.window_frequency(rises, RING_STOP - RING_WINDOW, RING_STOP), gate
+    return window_frequency(rises, RING_STOP - RING_WINDOW, RING_STOP), gate
 
 
 def seed_figures(run, seed, point):
@@ -516,13 +319,13 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--seeds", nargs="+", choices=list(SEEDS), default=list(SEEDS), help="a subset, while designing")
     args = parser.parse_args(argv)
-    run = Run(*bench.prepared(args, "mismatch"), args.corner)
+    run = Run(*prepared(args, "mismatch"), args.corner)
     try:
         figures = mismatch(run, args.seeds)
     except (SimulationError, MeasureError, MismatchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    bench.report(figures, run.seconds)
+    report(figures, run.seconds)
     return 0
 
 if __name__ == "__main__":

@@ -2,10 +2,9 @@ import numpy as np
 import pytest
 
 from quadrant import bench, model
-from quadrant.bench import (band_figures, bias_voltages, buffer_sequence, code_sources, cycle_tone, detector_figures,
-                            detector_output, divider_start, following_delay, free_response, harmonics, one_period,
-                            operating_point, plateau_frequencies, pull_ppm, pump_figures, start_time, step_comparison,
-                            trim_figures)
+from quadrant.bench import (band_figures, bias_voltages, buffer_sequence, cycle_tone, detector_figures, detector_output,
+                            divider_start, following_delay, free_response, operating_point, plateau_frequencies, pull_ppm,
+                            pump_figures, start_time, step_comparison, trim_figures)
 from quadrant.measure import MeasureError
 
 GHZ = 1e9
@@ -155,48 +154,6 @@ def test_plateau_frequencies_of_a_short_run_fail():
     keep = time < 6e-9
     with pytest.raises(MeasureError):
         plateau_frequencies(time[keep], wave[keep], 3.5e-9, 1.2e-9)
-
-
-def test_harmonics_rebuild_the_recorded_period():
-    period = 1 / 3.75e9
-    time = np.arange(0, 6e-9, 1e-12)
-    waves = {"ph0": 0.35 + 0.2 * np.sin(2 * np.pi * time / period) + 0.03 * np.sin(6 * np.pi * time / period + 0.5)}
-    waves["ph4"] = 0.7 - waves["ph0"]
-    waves["ph2"] = 0.35 + 0.2 * np.sin(2 * np.pi * time / period - np.pi / 2)
-    waves["ph6"] = 0.7 - waves["ph2"]
-    measured, drive = one_period(time, waves, 5e-9)
-    assert measured == pytest.approx(period, rel=1e-4)
-    terms = harmonics(*drive["ph0"], measured)
-    assert terms[0][1] == pytest.approx(0.35, abs=1e-3)
-    assert terms[1][1] == pytest.approx(0.2, rel=0.01)
-    assert terms[3][1] == pytest.approx(0.03, rel=0.05)
-    grid = np.linspace(0, measured, 50)
-    rebuilt = sum(amplitude * np.sin(2 * np.pi * harmonic * grid / measured + np.radians(phase)) if harmonic else amplitude
-                  for harmonic, amplitude, phase in terms)
-    assert np.max(np.abs(rebuilt - np.interp(grid, *drive["ph0"]))) < 2e-3
-    quadrature = harmonics(*drive["ph2"], measured)
-    assert (quadrature[1][2] - terms[1][2]) % 360 == pytest.approx(270, abs=1)
-
-
-def test_harmonics_of_a_garbled_period_fail():
-    time = np.linspace(0, 266e-12, 100)
-    value = np.sin(2 * np.pi * time / 266e-12)
-    value[40] = np.nan
-    with pytest.raises(MeasureError):
-        harmonics(time, value, 266e-12)
-    with pytest.raises(MeasureError):
-        harmonics(time[:50], value[:50] * 0, 266e-12)
-
-
-def test_code_sources_drive_each_bit_and_its_complement():
-    lines = code_sources([(0.0, 128), (1e-9, 129), (2e-9, 0)], 0.7)
-    source = {line.split()[0]: line for line in lines}
-    assert source["vtq7"] == "vtq7 tq7s 0 pwl(0 0.7 2.014000e-09 0.7 2.044000e-09 0)"
-    assert source["vti7"] == "vti7 ti7s 0 pwl(0 0 2.015000e-09 0 2.045000e-09 0.7)"
-    assert source["vtq0"] == "vtq0 tq0s 0 pwl(0 0 1.000000e-09 0 1.030000e-09 0.7 2.000000e-09 0.7 2.030000e-09 0)"
-    assert source["rtq0"] == "rtq0 tq0s tq0 1000"
-    assert source["rti7"] == "rti7 ti7s ti7 1000"
-    assert len(lines) == 32
 
 
 def test_buffer_sequence_holds_then_steps():
@@ -375,29 +332,6 @@ def test_bias_lines_set_the_supply_first():
     lines = bench.bias_lines({"xq.xosc.xv2i.pgate0": 0.4612, "ibias": 0.34}, 0.665)
     assert lines[1] == ".ic v(vdd)=0.665"
     assert ".ic v(xq.xosc.xv2i.pgate0)=0.4612" in lines and ".ic v(ibias)=0.34" in lines
-
-
-def test_gate_start_finds_the_initial_value_by_secant():
-    target = 0.4620
-
-    def started(initial):
-        return 0.4620 + 0.5 * (initial - 0.4620) + 0.0108
-
-    start = bench.gate_start(started, target, "deck")
-    assert started(start) == pytest.approx(target, abs=1e-4)
-    assert start == pytest.approx(target - 0.0216, abs=2e-4)
-
-
-def test_gate_start_that_does_not_follow_fails():
-    with pytest.raises(MeasureError):
-        bench.gate_start(lambda initial: 0.4728, 0.4620, "deck")
-
-
-def test_deck_value_reads_a_measure_and_fails_without_it():
-    log = "gate_start          =  4.619895e-01 from=  5.000000e-10 to=  1.003114e-09\n"
-    assert bench.deck_value(log, "gate_start") == pytest.approx(0.4619895)
-    with pytest.raises(MeasureError):
-        bench.deck_value("gate_start = \n", "gate_start")
 
 
 def test_settle_time_follows_the_slowest_mode():
