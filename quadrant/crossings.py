@@ -5,8 +5,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, spice
+from . import spice
 from .measure import MeasureError
+from .ring import band_figures, startup, tuning
+from .run import Run
 from .spice import SimulationError
 
 FOLDER = spice.BUILD / "crossings"
@@ -131,14 +133,14 @@ def run_deck(run, deck):
 
 def run_ring(run):
     run.settle_bias()
-    return bench.band_figures(bench.tuning(run))
+    return band_figures(tuning(run))
 
 
 def run_startup(run):
     # Band 0 with vctrl at the preset's mid-supply is where the sequencer checks the ring for activity.
     point = {"band": 0, "vcontrol": run.vdd / 2}
     run.settle_bias()
-    ramp, latched = (bench.startup(run, point, state) * 1e9 for state in (0, 1))
+    ramp, latched = (startup(run, point, state) * 1e9 for state in (0, 1))
     later = math.nan if math.isnan(ramp) or math.isnan(latched) else max(ramp, latched)
     return {"startup_ramp_ns": ramp, "startup_latched_ns": latched, "startup_ns": later}
 
@@ -155,7 +157,7 @@ def run_block(block, corner, folder):
     """One block's deck at one corner. Every failure is kept in the result, never raised, so that the table
     shows it as a fail."""
     folder = spice.prepare(folder, corner)
-    run = bench.Run(folder, spice.CORNERS[corner]["vdd"], corner)
+    run = Run(folder, spice.CORNERS[corner]["vdd"], corner)
     result = {"block": block, "corner": corner, "figures": {}, "error": None}
     try:
         result["figures"] = RUNNERS[block](run)

@@ -10,6 +10,8 @@ import numpy as np
 from . import measure, model, spice
 from .measure import MeasureError
 from .params import FREF, TARGETS
+from .ring import loop_point
+from .run import Run, drive_lines, read_snapshot
 
 BOLTZMANN = 1.380649e-23
 LOW, HIGH = 1e4, 1e8
@@ -489,14 +491,12 @@ def pulse_overlap(time, state, vdd):
 def edge_sources(run, point):
     """Edge-time noise of the I buffer (at the pins) and of the feedback and PFD paths (at the PFD input),
     from the edge chains driven by the ring's recorded node, each switching node held in turn."""
-    from . import bench
-
     period = point["period"]
-    lines = bench.drive_lines(point["drive"], period, [(0.0, 128)], run.vdd)
+    lines = drive_lines(point["drive"], period, [(0.0, 128)], run.vdd)
     (run.folder / "drive.spice").write_text("\n".join(lines) + "\n")
     stop = 8e-9
     run.deck_log("edges", {"tstop": stop, "tstart": stop - EDGE_WINDOW})
-    time, state = bench.read_snapshot(run.folder / "edges.txt")
+    time, state = read_snapshot(run.folder / "edges.txt")
     if time[-1] < 0.999 * stop:
         raise spice.SimulationError("the edge run ended early")
     netlist = (run.folder / "cells.spice").read_text() + (spice.ROOT / "benches" / "edges_noise.sp").read_text()
@@ -659,13 +659,11 @@ def check(corner, folder, cwire=None):
     nodes, both at N = 12 and this corner, over a band that the transient's length resolves."""
     from concurrent.futures import ThreadPoolExecutor
 
-    from . import bench
-
     folder = Path(folder)
     changes = {"cwire": cwire} if cwire else {}
-    run = bench.Run(spice.prepare(folder / "estimate", corner, **changes), spice.CORNERS[corner]["vdd"], corner)
+    run = Run(spice.prepare(folder / "estimate", corner, **changes), spice.CORNERS[corner]["vdd"], corner)
     run.settle_bias()
-    point = bench.loop_point(run, 12)
+    point = loop_point(run, 12)
     operating = {"band": point["band"], "vcontrol": point["vstart"], "period": 1 / TARGETS[12]}
     sensitivity = ring_sensitivity(run, [operating])[0]
     ring = ring_source(run, sensitivity, point["band"])

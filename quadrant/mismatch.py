@@ -7,10 +7,11 @@ import numpy as np
 from . import measure, spice
 from .measure import MeasureError
 from .params import TARGETS
-from .bench import loop_point, span_mean, window_frequency
+from .ring import loop_point, window_frequency
 from .run import BENCHES, Run, code_sources, deck_value, gate_start, prepared, report
 from .seeds import SIGMA_ONE_FIN, MismatchError, personalize
 from .spice import SimulationError
+from .trim import span_mean
 
 RING = spice.ROOT / "spice" / "ring.spice"
 SEEDS = {f"seed{number}": number for number in range(1, 9)}

@@ -8,6 +8,10 @@ WINDOW = (0.20, 0.35, 0.50)
 FREF = 312.5e6
 TARGETS = {10: 3.125e9, 12: 3.75e9}
 
+# LOOP BENCH
+LEAD_CYCLES = 6
+LOOP_VECTORS = ["ref", "fb", "vctrl", "isupply", "divclk", "up", "dn", "pgate0"]
+
 
 class ParameterError(ValueError):
     pass

@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import jitter, measure, supply
-from .bench import LEAD_CYCLES, LOOP_VECTORS
 from .measure import MeasureError
-from .params import FREF, TARGETS, WINDOW
+from .params import FREF, LEAD_CYCLES, LOOP_VECTORS, TARGETS, WINDOW
 
 CORNERS = ("tt", "ss", "ff")
 WIRE2X = "_cwire_3e-16"
@@ -176,6 +175,26 @@ def plot_lock(path, lock, label, corner="tt"):
     bottom.set_xlabel("time (ns), 50 ps reference step dashed")
     top.set_title(f"Lock transient of the transistor loop at {corner}, N = 12, schematic", fontsize=9)
     _save(figure, path, f"{label}, loop bench, loop.txt at {corner}")
+
+
+def plot_lock_comparison(path, t, waves, ref, fb, step_at, comparison, corner):
+    plt = _pyplot()
+    error = measure.edge_error(ref, fb, 1 / FREF)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=90)
+    top.plot(t * 1e9, waves["vctrl"], linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    bottom.plot(ref * 1e9, error * 1e12, ".", markersize=3, label="transistors")
+    begin = comparison["begin"]
+    bottom.plot(ref[begin:begin + len(comparison["expected"])] * 1e9, comparison["expected"] * 1e12, linewidth=0.8,
+                label="model, with the static offset and the start's residual")
+    bottom.axvline(step_at * 1e9, color="grey", linewidth=0.6)
+    bottom.set_ylabel("fb - ref edge (ps)")
+    bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=7)
+    top.set_title(f"Closed loop in transistors at {corner}, N = 12, 50 ps reference step, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def plot_mismatch(path, seeds, label):

@@ -6,8 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model, spice
+from . import tail as tail_block
 from .measure import MeasureError
 from .params import TARGETS, CoreFigures, ParameterError
+from .run import Run
 
 AMPLITUDE = 5e-3
 STEP = 10e-3                # V, each way from the nominal supply in the delay benches
@@ -64,27 +66,6 @@ def current_gain(kvco, carrier, gm, current):
     if not all(np.isfinite(value) and value > 0 for value in (kvco, carrier, gm, current)):
         raise MeasureError("alpha needs a positive oscillator gain, carrier, Gm and tail current")
     return (kvco / carrier) / (gm / current)
-
-
-def read_tail_ac(folder):
-    """Tail current, Gm and the supply admittance against frequency from the tail_ac run."""
-    log = (Path(folder) / "tail_ac.log").read_text()
-    values = spice.values(log)
-    if "tail_current" not in values or "tail_gm" not in values:
-        raise MeasureError("the tail bench printed no tail current or Gm")
-    try:
-        data = np.loadtxt(Path(folder) / "tail_ac.txt", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"can't read tail_ac.txt: {error}") from None
-    if data.shape[1] != 4 or not np.array_equal(data[:, 0], data[:, 2]):
-        raise MeasureError("tail_ac.txt does not hold one complex response")
-    return {"current": values["tail_current"], "gm": values["tail_gm"], "frequency": data[:, 0],
-            "admittance": data[:, 1] + 1j * data[:, 3]}
-
-
-def tail_response(run, point):
-    run.deck_log("tail_ac", {"vcontrol": point["vcontrol"], "vringbias": point["vring"]})
-    return read_tail_ac(run.folder)
 
 
 # DELAY SENSITIVITIES
@@ -258,7 +239,7 @@ def figures(run, core, points):
     result, curves = {}, {}
     for ratio in TARGETS:
         loop = model.loop_from_core(core, ratio)
-        tail = tail_response(run, points[ratio])
+        tail = tail_block.tail_response(run, points[ratio])
         alpha, kvdd = ring_sensitivity(tail, grid, loop.kvco, TARGETS[ratio])
         jitter = supply_jitter(loop, grid, kvdd, paths, buffer["buffer"], carrier=TARGETS[ratio])
         curves[ratio] = jitter
@@ -312,19 +293,17 @@ def ring_kvdd(time, differential, rail, tone, start, periods):
 def rejection_check(run, core):
     """Tail rejection from .ac and from transients of the running ring at a few tones, at N = 12, and the
     ring's supply sensitivity that the model takes from them against the one its edges show."""
-    from .bench import RIPPLE, tail_rejection
-
     band, vcontrol = core.operating_point(TARGETS[12])
     if "vring" not in core.extra:
         raise MeasureError("the core figures hold no ring voltage")
     point = {"band": band, "vcontrol": vcontrol, "vring": core.extra["vring"]}
-    tail = tail_response(run, point)
+    tail = tail_block.tail_response(run, point)
     _, kvdd = ring_sensitivity(tail, list(CHECK_PERIODS), core.kvco(band, vcontrol), TARGETS[12])
     rows = []
     for (tone, periods), model_kvdd in zip(CHECK_PERIODS.items(), kvdd):
         admittance = interpolate_response(tail["frequency"], tail["admittance"], tone)
-        transient = tail_rejection(run, point, tone, periods)
-        name = "tail_rejection.txt" if tone == RIPPLE else f"tail_rejection_{tone / 1e6:.0f}mhz.txt"
+        transient = tail_block.tail_rejection(run, point, tone, periods)
+        name = "tail_rejection.txt" if tone == tail_block.RIPPLE else f"tail_rejection_{tone / 1e6:.0f}mhz.txt"
         time, waves = measure.read_wrdata(run.folder / name, ["itail", "vdd", "ph0", "ph4"])
         edges = ring_kvdd(time, waves["ph0"] - waves["ph4"], waves["vdd"], tone, 3e-9, periods)
         rows.append((tone, float(rejection_db(tail["current"], admittance, run.vdd)[0]), transient,
@@ -374,8 +353,6 @@ def plot(path, curves, runs):
 
 
 def main(argv=None):
-    from .bench import Run
-
     parser = argparse.ArgumentParser(prog="python -m quadrant.supply")
     commands = parser.add_subparsers(dest="command", required=True)
     check = commands.add_parser("rejection", help="tail rejection from .ac against transients of the running ring")

@@ -3,7 +3,7 @@ import pytest
 
 from quadrant import spice
 from quadrant.measure import MeasureError
-from quadrant.bench import one_period
+from quadrant.ring import one_period
 from quadrant.run import BENCHES, Run, code_sources, deck_value, gate_start, harmonics
 
 

@@ -148,24 +148,6 @@ def test_interpolated_response_known_answer_and_garbled():
         supply.interpolate_response(frequency[:-1], response, 3e7)
 
 
-def test_read_tail_ac(tmp_path):
-    frequency = np.logspace(6, 8, 5)
-    rows = np.column_stack([frequency, 4e-5 * np.ones(5), frequency, 1e-6 * np.ones(5)])
-    np.savetxt(tmp_path / "tail_ac.txt", rows)
-    (tmp_path / "tail_ac.log").write_text("tail_current = 9.6e-04\ntail_gm = 9.4e-04\n")
-    tail = supply.read_tail_ac(tmp_path)
-    assert tail["current"] == pytest.approx(9.6e-4)
-    assert tail["gm"] == pytest.approx(9.4e-4)
-    assert tail["admittance"][2] == pytest.approx(4e-5 + 1e-6j)
-    (tmp_path / "tail_ac.log").write_text("tail_current = 9.6e-04\n")
-    with pytest.raises(MeasureError):
-        supply.read_tail_ac(tmp_path)
-    (tmp_path / "tail_ac.log").write_text("tail_current = 9.6e-04\ntail_gm = 9.4e-04\n")
-    np.savetxt(tmp_path / "tail_ac.txt", rows[:, :3])
-    with pytest.raises(MeasureError):
-        supply.read_tail_ac(tmp_path)
-
-
 # DELAY SENSITIVITIES
 
 def stepped_edges(sensitivity, step=6e-9, swing=20e-3, delay=80e-12, period=1 / 3.75e9, stop=12e-9):

@@ -1,0 +1,209 @@
+import dataclasses
+import re
+
+import numpy as np
+
+from . import measure, model, plots
+from .measure import MeasureError
+from .params import FREF, LEAD_CYCLES, LOOP_VECTORS
+from .paths import loop_delays
+from .pump import filter_of, pump
+from .ring import loop_point
+from .run import I0_GATE, read_snapshot
+from .spice import SimulationError
+
+PHASE_STEP = 50e-12
+# The run after the step lasts until the model of this corner's loop has brought the step within 2 ps
+SETTLED_WITHIN = 2e-12
+SETTLE_CYCLES_MAX = 128
+MEASURED_CYCLES = 16
+SNAPSHOT_STEP = 0.1e-9
+SNAPSHOT_SKIP = ("xq.vctrl", "xq.xlpf.zero", "ref", "refin", "refmid", "refsrc", "refa", "refb", "xq.up", "xq.upb",
+                 "xq.dn", "xq.dnb")
+
+
+def loop(run, ratio=12, plot=None):
+    run.settle_bias()
+    point = loop_point(run, ratio)
+    pumped = pump(run, point["vstart"], point["vring"])
+    settled = pumped["bias"][I0_GATE]
+    feedback, chain = first_edges(run, point, dict(pumped["bias"]))
+    resistance, c1, c2 = filter_of(run)
+
+    # The delays are not known before the run; they move the slowest pole by well under a cycle.
+    undelayed = model.Loop(icp=pumped["icp"], kvco=point["kvco"], resistance=resistance, c1=c1, c2=c2, ratio=ratio,
+                           fref=FREF, delay=0.0)
+    settle = settle_time(undelayed)
+    period = 1 / FREF
+    start = feedback - chain
+    step_at = start + (LEAD_CYCLES - 0.5) * period
+    stop = start + LEAD_CYCLES * period + settle + (MEASURED_CYCLES + 0.5) * period
+    params = {"band": point["band"], "vstart": point["vstart"], "copy": 0, "tref0": start, "tstep": step_at,
+              "phasestep": PHASE_STEP, "tstop": stop}
+    (t, waves), _ = run.deck("loop", params, LOOP_VECTORS)
+    if t[-1] < 0.999 * stop:
+        raise SimulationError(f"the loop run ended at {t[-1] * 1e9:.1f} ns of {stop * 1e9:.0f} ns")
+    ref = measure.edges(t, waves["ref"], run.vdd / 2, "rise")
+    fb = measure.edges(t, waves["fb"], run.vdd / 2, "rise", hysteresis=0.1 * run.vdd)
+    error = measure.lock_error(ref, fb, period, last=MEASURED_CYCLES)
+    gate_error = i0_gate_kick(t, waves["pgate0"], settled, ref[-MEASURED_CYCLES - 1])
+    if abs(gate_error) > 1e-3:
+        raise MeasureError(f"the I0 gate sits {gate_error * 1e3:.2f} mV from its operating point in the measured cycles")
+    delays = loop_delays(t, waves, ref, fb, stop - (MEASURED_CYCLES + 0.5) * period, run.vdd)
+
+    loop_model = dataclasses.replace(undelayed, delay=delays["divider_delay"] + delays["pfd_delay"])
+    comparison = step_comparison(ref, fb, start - 0.25 * period, step_at, period, loop_model)
+    if plot:
+        plots.plot_lock_comparison(plot, t, waves, ref, fb, step_at, comparison, run.corner)
+    power = measure.average_power(t, waves["isupply"], run.vdd, ref[-MEASURED_CYCLES - 1], ref[-1])
+    spur = measure.reference_spur_dbc(t, waves["vctrl"], ref[-MEASURED_CYCLES - 1], MEASURED_CYCLES, FREF, point["kvco"])
+    return {"lock_error_ps": error * 1e12, "power_mw": power * 1e3, "model_error_pct": comparison["model_error_pct"],
+            "spur_dbc": spur,
+            "static_offset_ps": comparison["static_offset_ps"], "lead_residual_ps": comparison["lead_residual_ps"],
+            "i0_gate_error_mv": gate_error * 1e3, "loop_settle_ns": settle * 1e9,
+            "loop_band": point["band"], "loop_vstart": point["vstart"], "loop_kvco_ghz_per_v": point["kvco"] / 1e9,
+            "loop_icp_ua": pumped["icp"] * 1e6, "reference_start_ns": start * 1e9,
+            "divider_delay_ps": delays["divider_delay"] * 1e12, "pfd_delay_ps": delays["pfd_delay"] * 1e12,
+            "vctrl_final": float(np.interp(ref[-1], t, waves["vctrl"])),
+            "output_ghz": ratio * measure.frequency(fb[-MEASURED_CYCLES:]) / 1e9}
+
+
+# START FROM A SNAPSHOT
+
+def first_edges(run, point, bias, length=8e-9):
+    """The oscillator and dividers running regularly, with the filter at vstart and nothing pumped.
+
+    A first run from power-up, whose reference copies fb so that the dividers' irregular first edges pump
+    nothing, gives a snapshot of every node in the low half of a regular feedback period. A second run from
+    that snapshot, with the reference held, gives the next feedback edge and the delay of the reference chain.
+    Returns the time of that edge in the second run's time, and the chain delay.
+    """
+    params = {"band": point["band"], "vstart": point["vstart"], "copy": 1, "tref0": 1, "tstep": 1, "tstop": length,
+              "tprint": SNAPSHOT_STEP, "snapshot": 1}
+
+    # The I0 gate's move at the start is measured in a 1 ns run first, so that the start run's ring runs at its
+    # settled current, and again in the start run for the runs from the snapshot.
+    settled = bias[I0_GATE]
+    for tag, stop in (("kick", 1e-9), ("start", length)):
+        cold = bias_lines(bias, run.vdd) + [".ic v(xq.xosc.ph0)=0 v(xq.xosc.ph4)=0.3"]
+        (run.folder / "state.spice").write_text("\n".join(cold) + "\n")
+        (t, waves), _ = run.deck("loop", params | {"tstop": stop, "snapshot": int(tag == "start")}, LOOP_VECTORS, tag)
+        bias[I0_GATE] -= i0_gate_kick(t, waves["pgate0"], settled)
+    level, hysteresis = run.vdd / 2, 0.1 * run.vdd
+    start = divider_start(measure.edges(t, waves["fb"], level, "rise", hysteresis),
+                          measure.edges(t, waves["fb"], level, "fall", hysteresis),
+                          measure.edges(t, waves["ref"], level, "fall", hysteresis), 1 / FREF)
+    times, state = read_snapshot(run.folder / "snapshot.txt")
+    index = int(np.searchsorted(times, start["quiet"]))
+    if index >= len(times) or times[index] > start["next"] - 0.3e-9:
+        raise MeasureError("no snapshot time falls in the low half of the regular feedback period")
+    warm = bias_lines(bias, run.vdd) + snapshot_lines(state, index, bias)
+    (run.folder / "state.spice").write_text("\n".join(warm) + "\n")
+
+    # A snapshot restarts the ring and the dividers within a cycle or two of where they were, so the
+    # second run finds the edge anew, with its reference test edge well after it.
+    expected = start["next"] - times[index]
+    test = expected + 0.5 / FREF
+    params = {"band": point["band"], "vstart": point["vstart"], "copy": 0, "tref0": test, "tstep": 1,
+              "tstop": test + 0.2e-9}
+    (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, "first")
+    feedback = measure.edges(t, waves["fb"], level, "rise", hysteresis)
+    reference = measure.edges(t, waves["ref"], level, "rise", hysteresis)
+    feedback = feedback[feedback < test]
+    if len(feedback) != 1 or abs(feedback[0] - expected) > 0.4 / FREF or not len(reference):
+        raise MeasureError("the run from the snapshot does not give one feedback edge near the expected time")
+    return float(feedback[0]), float(reference[0] - test)
+
+
+def i0_gate_kick(time, gate, settled, start=0.5e-9):
+    """How far the start of a run under uic moves the filtered I0 gate from its initial value (V). The devices
+    start with their zero-bias charge, and the gate's filter holds the move for microseconds, so later runs
+    start the gate that much lower."""
+    after = np.asarray(gate)[np.asarray(time) > start]
+    if len(after) < 10 or not np.all(np.isfinite(after)):
+        raise MeasureError("the run holds too few I0 gate samples")
+    return float(np.mean(after)) - settled
+
+
+def divider_start(rises, falls, reference_falls, period):
+    """The first regular feedback period after power-up (two rising edges within 2 % of the reference period
+    apart), the time from which both fb and its copy at the reference input have been low for 0.15 ns, and the
+    rising edge that ends the period."""
+    rises, falls, reference_falls = (np.asarray(edges) for edges in (rises, falls, reference_falls))
+    regular = np.flatnonzero(np.abs(np.diff(rises) / period - 1) < 0.02)
+    if not len(regular):
+        raise MeasureError("the divider gave no regular period after power-up")
+    first, following = rises[regular[0]], rises[regular[0] + 1]
+    low = falls[(falls > first) & (falls < following)]
+    copy = reference_falls[(reference_falls > first) & (reference_falls < following)]
+    if not len(low) or not len(copy):
+        raise MeasureError("fb or its copy does not fall inside the regular period")
+    return {"first": float(first), "next": float(following), "quiet": float(max(low[0], copy[0]) + 0.15e-9)}
+
+
+def snapshot_lines(state, index, bias):
+    """.ic lines for the snapshot's node voltages at one time, leaving out device-internal nodes, branch currents,
+    the bench's sources, the filter, the PFD and every node that the settled bias sets."""
+    lines = []
+    for name, values in sorted(state.items()):
+        if "#" in name or name.startswith(("xq.xpfd.", "v(")) or name in SNAPSHOT_SKIP or name in bias:
+            continue
+        if not re.fullmatch(r"[a-z_][\w.]*", name):
+            continue
+        lines.append(f".ic v({name})={values[index]:.6g}")
+    if len(lines) < 100:
+        raise MeasureError(f"the snapshot holds {len(lines)} node voltages, too few for the whole core")
+    return lines
+
+
+def bias_lines(bias, vdd):
+    """The supply node is set too, so the I0 gate filter's capacitor to vdd starts with its settled voltage."""
+    return ["* settled bias of the tail and the pump, from the pump bench's operating point", f".ic v(vdd)={vdd:.6g}"] + [
+        f".ic v({name})={value:.9g}" for name, value in sorted(bias.items())]
+
+
+# MODEL
+
+def free_response(loop, cycles):
+    """Edge error of the closed sampled loop from each state alone, one column a state, with no reference change."""
+    system = model.sampled_states(loop)
+    closed = np.asarray(system.A) - np.asarray(system.B) @ np.asarray(system.C)
+    rows, power = [], np.eye(len(closed))
+    for _ in range(cycles):
+        rows.append(-(np.asarray(system.C) @ power).ravel())
+        power = closed @ power
+    return np.array(rows)
+
+
+def step_comparison(ref, fb, begin, step_at, period, loop):
+    """The transistor loop's edge errors against the model's, for a reference phase step at step_at.
+
+    The errors are taken from the first reference edge after begin. The loop is still moving from its start to
+    its static offset when the step comes, so the model's state at that first edge is fitted on the cycles before
+    the step and carried through it, and the static offset is what the model leaves unexplained over the last
+    16 cycles. Returns the largest difference after the step as a share of the step.
+    """
+    first = int(np.searchsorted(ref, begin))
+    errors = measure.edge_error(ref, fb, period)[first:]
+    lead = int(np.searchsorted(ref[first:], step_at))
+    if lead < 4 or len(errors) - lead < MEASURED_CYCLES + 10 or np.any(np.isnan(errors)):
+        raise MeasureError("the loop slipped a cycle, or ran too short before or after the phase step")
+    predicted = np.concatenate([np.zeros(lead), model.phase_step_response(loop, PHASE_STEP, len(errors) - lead)])
+    free = free_response(loop, len(errors))
+    offset, start = float(np.mean(errors[-MEASURED_CYCLES:])), np.zeros(len(errors))
+    for _ in range(6):
+        state, *_ = np.linalg.lstsq(free[:lead], errors[:lead] - offset, rcond=None)
+        start = free @ state
+        offset = float(np.mean((errors - predicted - start)[-MEASURED_CYCLES:]))
+    difference = (errors - offset - start - predicted)[lead:]
+    return {"model_error_pct": 100 * float(np.max(np.abs(difference))) / PHASE_STEP, "static_offset_ps": offset * 1e12,
+            "lead_residual_ps": start[lead] * 1e12, "expected": offset + start + predicted, "begin": first}
+
+
+def settle_time(loop_model):
+    """Time after the step from which the model's phase-step error stays within SETTLED_WITHIN."""
+    error = np.abs(model.phase_step_response(loop_model, PHASE_STEP, SETTLE_CYCLES_MAX))
+    outside = np.flatnonzero(error > SETTLED_WITHIN)
+    if outside.size and outside[-1] == SETTLE_CYCLES_MAX - 1:
+        raise MeasureError(f"the model's loop does not settle within {SETTLE_CYCLES_MAX} reference cycles")
+    return (outside[-1] + 1 if outside.size else 0) / loop_model.fref

@@ -1,0 +1,117 @@
+import numpy as np
+import pytest
+
+from quadrant import loop, model
+from quadrant.loop import divider_start, free_response, step_comparison
+from quadrant.measure import MeasureError
+
+
+def stepped_edges(loop, scale=1.0, offset=5e-12, cycles=80, step_index=10, slip=False, residual=0.0):
+    period = 1 / loop.fref
+    ref = 1e-9 + np.arange(cycles) * period
+    ref[step_index:] += 50e-12
+    response = model.phase_step_response(loop, 50e-12, cycles - step_index)
+    pole = model.slowest_mode(loop)["pole"].real
+    errors = np.concatenate([np.zeros(step_index), scale * response]) + offset + residual * pole ** np.arange(cycles)
+    fb = ref + errors
+    if slip:
+        fb = np.delete(fb, cycles - 5)
+    return ref, fb, ref[0] - period / 4, ref[step_index] - period / 2
+
+
+LOOP = model.Loop(icp=28e-6, kvco=2.2e9, resistance=16e3, c1=6e-12, c2=250e-15, ratio=12, delay=82e-12)
+
+
+def test_step_comparison_known_answers():
+    ref, fb, begin, step_at = stepped_edges(LOOP)
+    result = step_comparison(ref, fb, begin, step_at, 1 / LOOP.fref, LOOP)
+    assert result["model_error_pct"] == pytest.approx(0, abs=0.5)
+    assert result["static_offset_ps"] == pytest.approx(5, abs=0.1)
+    ref, fb, begin, step_at = stepped_edges(LOOP, scale=1.2)
+    assert step_comparison(ref, fb, begin, step_at, 1 / LOOP.fref, LOOP)["model_error_pct"] == pytest.approx(20, abs=1)
+    ref, fb, begin, step_at = stepped_edges(LOOP, scale=-1.0)
+    assert step_comparison(ref, fb, begin, step_at, 1 / LOOP.fref, LOOP)["model_error_pct"] > 150
+
+
+def test_step_comparison_carries_the_start_residual():
+    for residual in (8e-12, -8e-12):
+        ref, fb, begin, step_at = stepped_edges(LOOP, residual=residual)
+        result = step_comparison(ref, fb, begin, step_at, 1 / LOOP.fref, LOOP)
+        assert result["model_error_pct"] == pytest.approx(0, abs=0.5)
+        assert result["lead_residual_ps"] == pytest.approx(residual * 1e12 * model.slowest_mode(LOOP)["pole"].real ** 10, abs=0.1)
+
+
+def test_step_comparison_with_a_slip_fails():
+    ref, fb, begin, step_at = stepped_edges(LOOP, slip=True)
+    with pytest.raises(MeasureError):
+        step_comparison(ref, fb, begin, step_at, 1 / LOOP.fref, LOOP)
+
+
+def test_divider_start_after_irregular_power_up():
+    rises = np.array([0.414, 1.497, 3.630, 6.836]) * 1e-9
+    falls = np.array([0.978, 2.041, 5.246]) * 1e-9
+    start = divider_start(rises, falls, falls + 13e-12, 3.2e-9)
+    assert start["first"] == pytest.approx(3.630e-9)
+    assert start["next"] == pytest.approx(6.836e-9)
+    assert start["quiet"] == pytest.approx(5.259e-9 + 0.15e-9)
+
+
+def test_divider_start_not_yet_regular_or_without_its_copy_fails():
+    rises = np.array([0.414, 1.497, 3.630]) * 1e-9
+    falls = np.array([0.978, 2.041]) * 1e-9
+    with pytest.raises(MeasureError):
+        divider_start(rises, falls, falls + 13e-12, 3.2e-9)
+    rises = np.array([0.414, 1.497, 3.630, 6.836]) * 1e-9
+    falls = np.array([0.978, 2.041, 5.246]) * 1e-9
+    with pytest.raises(MeasureError):
+        divider_start(rises, falls, falls[:2] + 13e-12, 3.2e-9)
+
+
+def test_free_response_of_the_closed_loop_decays_from_each_state():
+    free = free_response(LOOP, 200)
+    assert free.shape == (200, 3)
+    assert np.all(np.abs(free[-1]) < 0.02 * np.max(np.abs(free), axis=0))
+    assert free[0] == pytest.approx([0, 0, -1])
+
+
+def test_i0_gate_kick_after_the_start():
+    time = np.linspace(0, 2e-9, 201)
+    gate = np.where(time < 0.1e-9, 0.4620, 0.4725)
+    assert loop.i0_gate_kick(time, gate, 0.4620) == pytest.approx(0.0105, abs=1e-6)
+    assert loop.i0_gate_kick(time, 0.9 - gate, 0.4620) == pytest.approx(-0.0345, abs=1e-6)
+
+
+def test_i0_gate_kick_without_samples_fails():
+    time = np.linspace(0, 0.4e-9, 50)
+    with pytest.raises(MeasureError):
+        loop.i0_gate_kick(time, np.full_like(time, 0.46), 0.46)
+    time = np.linspace(0, 2e-9, 50)
+    with pytest.raises(MeasureError):
+        loop.i0_gate_kick(time, np.full_like(time, np.nan), 0.46)
+
+
+def test_bias_lines_set_the_supply_first():
+    lines = loop.bias_lines({"xq.xosc.xv2i.pgate0": 0.4612, "ibias": 0.34}, 0.665)
+    assert lines[1] == ".ic v(vdd)=0.665"
+    assert ".ic v(xq.xosc.xv2i.pgate0)=0.4612" in lines and ".ic v(ibias)=0.34" in lines
+
+
+def test_settle_time_follows_the_slowest_mode():
+    mode = model.slowest_mode(LOOP)
+    expected = mode["time_constant_s"] * np.log(mode["weight"] * loop.PHASE_STEP / loop.SETTLED_WITHIN)
+    settle = loop.settle_time(LOOP)
+    assert settle == pytest.approx(expected, abs=2 / LOOP.fref)
+    error = model.phase_step_response(LOOP, loop.PHASE_STEP, loop.SETTLE_CYCLES_MAX)
+    first = round(settle * LOOP.fref)
+    assert np.all(np.abs(error[first:]) <= loop.SETTLED_WITHIN) and abs(error[first - 1]) > loop.SETTLED_WITHIN
+
+
+def test_settle_time_is_shorter_for_the_faster_loop():
+    faster = model.Loop(icp=2 * 28e-6, kvco=2.2e9, resistance=16e3, c1=6e-12, c2=250e-15, ratio=12, delay=82e-12)
+    assert loop.settle_time(faster) < loop.settle_time(LOOP)
+
+
+def test_loop_that_never_settles_fails():
+    slow = model.Loop(icp=28e-6 / 50, kvco=2.2e9, resistance=16e3, c1=6e-12, c2=250e-15, ratio=12, delay=82e-12)
+    with pytest.raises(MeasureError):
+        loop.settle_time(slow)
