@@ -126,14 +126,12 @@ def table_path(polarity, flavour, stack, corner="tt", output=OUTPUT):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="per-fin device tables and the ring design map")
+    parser = argparse.ArgumentParser(description="per-fin device tables")
     parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     arguments = parser.parse_args()
     for corner in arguments.corners:
         for name in run(corner):
             print(f"build/tables/{name}")
-    from quadrant import design_map
-    design_map.main([])
 
 
 if __name__ == "__main__":
