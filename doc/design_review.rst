@@ -169,7 +169,7 @@ Findings while completing the design
      - A fixed 170 ns of settling sized every corner's loop run by the slowest one, and the ff run took 14.0 CPU-minutes against its 14.
      - blocks
      - The run after the step lasts until the model of the corner's own loop has brought the step within 2 ps.
-     - ``loop`` at every corner, lock error 2.69 ps at worst as drawn (ff), 12.4 and 13.0 CPU-minutes at ff in the CI run on a clean clone of commit 7817a64; ``tests/test_bench.py`` for the settling time.
+     - ``loop`` at every corner, lock error 2.69 ps at worst as drawn (ff), 12.4 and 13.0 CPU-minutes at ff in the CI run on a clean clone of commit 7817a64; ``tests/test_loop.py`` for the settling time.
    * - C4
      - The tail's own bench found no operating point at −40 °C after the tail was split.
      - review

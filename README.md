@@ -81,8 +81,17 @@ Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop
 | `benches/` | ngspice decks, among them `loop_behavioural.sp`, the loop with behavioural PFD, pump, oscillator and divider that came before the transistor loop |
 | `rtl/` | the control logic `quadrant_ctrl`, one SystemVerilog module a file |
 | `flow/` | the script, settings and constraints that take the logic through the stock OpenROAD flow on the asap7 platform |
-| `quadrant/` | Python: run helpers, measurements, bench driver, the sampled loop model and the plant that the logic runs against, the logic bench's runner, device tables and design map |
+| `quadrant/` | Python: the run class and deck helpers (`run.py`), the measurements of each block (`ring.py`, `trim.py`, `tail.py`, `pump.py`, `paths.py`), the jitter and supply estimates, the sampled loop model and the plant that the logic runs against, the seeded netlists of the mismatch bench (`seeds.py`), one module for each sign-off command (`blocks.py`, `loop.py`, `mismatch.py`, `logic.py`, `flow.py`, with `bench.py` as the command line of the first two), the plots and datasheet, device tables and design map |
 | `tb/` | the cocotb bench of the logic |
 | `tests/` | pytest, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, design notes (the control logic, the model, the design map, jitter, supply jitter, mismatch, crossings), the design review, failures, run time and plots |
+
+## How the benches are built
+
+The Python package is built in layers, and no module imports from a layer above its own. `tests/test_layers.py` fails on any import circle.
+
+- At the bottom, `run.py` holds the one run class that every bench, the crossings and the mismatch bench use. It runs each deck in the bench's folder, starts the oscillator decks with the I0 gate at its operating point and counts the CPU time of each deck. The deck helpers beside it read printed values and snapshots and write the drive and trim sources. `spice.py`, `measure.py` and `params.py` sit at the same level.
+- Above it are the block measurements, one module per block (`ring.py`, `trim.py`, `tail.py`, `pump.py`, `paths.py`). The jitter and supply estimates (`jitter.py`, `supply.py`), the loop model (`model.py`), the plant (`plant.py`) and the seeded netlists (`seeds.py`) stand beside them.
+- At the top is one module for each sign-off command (`blocks.py`, `loop.py`, `mismatch.py`, `logic.py`, `flow.py`). Each is a short sequence of calls in the order of its bench, and `bench.py` is the command line of the blocks and loop benches.
+- `plots.py` and `datasheet.py` read the results of a finished run and import no bench.
