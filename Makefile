@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist reference-netlists tables map blocks lock logic flow cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots plots datasheet
+.PHONY: all venv netlist reference-netlists tables map blocks lock logic flow cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots plots datasheet iq-split
 
 all: netlist
 
@@ -107,6 +107,10 @@ plots: venv
 
 datasheet: venv
 	$(PYTHON) -m quadrant.datasheet --run $(SIGNOFF_RUN) --label "$(RUN)" --document doc/datasheet.md
+
+# The worst edge after trim of each seed at ss and tt, taken apart
+iq-split: venv
+	$(PYTHON) -m quadrant.iq_split --run $(SIGNOFF_RUN) --label "$(RUN)" --corners ss tt --document doc/mismatch.md
 
 test: venv netlist
 	$(PYTHON) -m pytest -q

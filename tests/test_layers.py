@@ -105,6 +105,6 @@ def test_the_package_has_no_import_cycle():
 
 def test_plots_estimates_and_blocks_reach_no_bench():
     graph = package_graph()
-    for name in ("plots", "datasheet", "jitter", "supply", "run", "ring", "trim", "tail", "pump", "paths"):
+    for name in ("plots", "datasheet", "iq_split", "jitter", "supply", "run", "ring", "trim", "tail", "pump", "paths"):
         assert not reached(graph, name) & BENCHES, name
     assert reached(graph, "run") <= {"spice", "measure"}

@@ -70,7 +70,7 @@ On a fresh machine, two commands do all the set-up and the work:
 | `make lock` | makes the Python environment and the netlists, finds the band and vctrl that give 3.75 GHz at tt, closes the transistor loop at N = 12 with a 50 ps reference step, compares it with the model, and draws `build/plots/lock_tt.png` (about 9 CPU minutes) |
 | `make test` | makes the Python environment and the netlists, and runs the tests, among them the RTL's lint and synthesis checks |
 
-Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop figures, jitter and supply jitter and the lock time at one corner, with the tuning plot), `make logic` (the logic's cocotb bench), `make crossings` (each block's shortest deck at the crossing corners, written to `doc/crossings.md`), `make jitter-check` (the ring's ISF estimate against a transient with seeded noise), `make jitter-plots` and `make supply-plot` (the phase-noise and supply-jitter plots), `make rtl-check` (Verilator lint, Yosys synthesis with no latches, Icarus compile), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make flow` (the logic through the stock OpenROAD flow and its slack at the slow and fast Liberty), `make plots datasheet RUN="..."` (the datasheet's plots and figures table from a sign-off run in `build/signoff/quadrant`), `make reference-netlists` (the netlists that the schematic test holds each cell to), `make signoff` (the whole sign-off run, about 35 minutes on 8 cores). The mismatch bench runs alone with `.venv/bin/python -m quadrant.mismatch --corner ss`. `.ci/run` is what CI runs on every landing.
+Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop figures, jitter and supply jitter and the lock time at one corner, with the tuning plot), `make logic` (the logic's cocotb bench), `make crossings` (each block's shortest deck at the crossing corners, written to `doc/crossings.md`), `make jitter-check` (the ring's ISF estimate against a transient with seeded noise), `make jitter-plots` and `make supply-plot` (the phase-noise and supply-jitter plots), `make rtl-check` (Verilator lint, Yosys synthesis with no latches, Icarus compile), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make flow` (the logic through the stock OpenROAD flow and its slack at the slow and fast Liberty), `make plots datasheet RUN="..."` (the datasheet's plots and figures table from a sign-off run in `build/signoff/quadrant`), `make iq-split RUN="..."` (the worst edge after trim of each seed taken apart, into `doc/mismatch.md`), `make reference-netlists` (the netlists that the schematic test holds each cell to), `make signoff` (the whole sign-off run, about 35 minutes on 8 cores). The mismatch bench runs alone with `.venv/bin/python -m quadrant.mismatch --corner ss`. `.ci/run` is what CI runs on every landing.
 
 ## Repository
 
@@ -94,4 +94,4 @@ The Python package is built in layers, and no module imports from a layer above 
 - At the bottom, `run.py` holds the one run class that every bench, the crossings and the mismatch bench use. It runs each deck in the bench's folder, starts the oscillator decks with the I0 gate at its operating point and counts the CPU time of each deck. The deck helpers beside it read printed values and snapshots and write the drive and trim sources. `spice.py`, `measure.py` and `params.py` sit at the same level.
 - Above it are the block measurements, one module per block (`ring.py`, `trim.py`, `tail.py`, `pump.py`, `paths.py`). The jitter and supply estimates (`jitter.py`, `supply.py`), the loop model (`model.py`), the plant (`plant.py`) and the seeded netlists (`seeds.py`) stand beside them.
 - At the top is one module for each sign-off command (`blocks.py`, `loop.py`, `mismatch.py`, `logic.py`, `flow.py`). Each is a short sequence of calls in the order of its bench, and `bench.py` is the command line of the blocks and loop benches.
-- `plots.py` and `datasheet.py` read the results of a finished run and import no bench.
+- `plots.py`, `datasheet.py` and `iq_split.py` read the results of a finished run and import no bench.

@@ -1,6 +1,6 @@
 # Simulation run time
 
-Every figure here is CPU time of ngspice 45 on one thread (and of Icarus with cocotb for the logic), as the benches print it in their `cpu_*_s` figures. A figure from a CI run was taken with every core busy, which costs up to half again over a run alone.
+Every figure here is CPU time of ngspice 45 on one thread (and of Icarus with cocotb for the logic), as the benches print it in their `cpu_*_s` figures, counted deck by deck by the run class in `quadrant/run.py`. A figure from a CI run was taken with every core busy, which costs up to half again over a run alone.
 
 Every limit inside a bench is a count: plateaus, holds and run lengths in simulated time, cycles in the logic bench. signoff's own `minutes` on each bench is the only time guard.
 
@@ -17,11 +17,11 @@ Every limit inside a bench is a count: plateaus, holds and run lengths in simula
 
 | Bench | CI run on commit f165232, tt | CI run on commit 7817a64, tt | CI run on commit 6c387ba, tt | Worst run in that run | Budget |
 |---|---|---|---|---|---|
-| `blocks` | 4.2 min | 4.6 min | 5.9 min | 7.3 min (ff, wire loads doubled), 6.7 min (ff) | 5 min |
-| `loop` | 9.2 min | 10.2 min | 14.1 min | 19.4 min (ff), 19.0 min (ff, wire loads doubled) | 14 min |
-| `mismatch` | 4.5 min | 5.1 min | 7.0 min | 10.0 min (ss, wire loads doubled), 8.7 min (ss) | 8 min |
-| `logic` | about 0.2 min | the same | the same | one run | 3 min |
-| `flow` | none | about 7.1 min (424 CPU-s of the whole bench with every child, `/usr/bin/time`, in a development run on two cores) | 13.2 min (791.6 s, printed by the bench as `cpu_total_s`) | one run | 10 min |
+| `blocks` (`quadrant/blocks.py`) | 4.2 min | 4.6 min | 5.9 min | 7.3 min (ff, wire loads doubled), 6.7 min (ff) | 5 min |
+| `loop` (`quadrant/loop.py`) | 9.2 min | 10.2 min | 14.1 min | 19.4 min (ff), 19.0 min (ff, wire loads doubled) | 14 min |
+| `mismatch` (`quadrant/mismatch.py`) | 4.5 min | 5.1 min | 7.0 min | 10.0 min (ss, wire loads doubled), 8.7 min (ss) | 8 min |
+| `logic` (`quadrant/logic.py`) | about 0.2 min | the same | the same | one run | 3 min |
+| `flow` (`quadrant/flow.py`) | none | about 7.1 min (424 CPU-s of the whole bench with every child, `/usr/bin/time`, in a development run on two cores) | 13.2 min (791.6 s, printed by the bench as `cpu_total_s`) | one run | 10 min |
 
 The run on commit 6c387ba was made on a slower machine than the two before it. Its loop and mismatch decks are the same as in the run on commit 7817a64, and they took 35 to 38 % more CPU (loop at tt 847 s against 612 s). Every budget is missed in that run, and the misses stand in `signoff/pending`. The `blocks` bench lost about a tenth of its decks' work before that run, all of it without changing what is measured but for the tail's tone fit:
 
