@@ -70,6 +70,8 @@ On a 2-core machine of this rate the run would take about 229 / 2 = 115 minutes 
 
 The run on a clean clone of commit 447e1f3, where the benches moved into their own modules with no deck changed, printed every figure of every bench as the run on commit 6c387ba did, to the last digit. It took 55 minutes 45 seconds and 262 CPU-minutes (15597 s user and 122 s system), with three development benches at tt running beside it for its first 20 minutes, so its CPU figures are higher than that run's and are not taken as the design's (`blocks` 48.5, `loop` 101.5, `mismatch` 53.9 and `flow` 15.4 CPU-minutes).
 
+The run on a clean clone of commit 1064a8d, with nothing else on the machine, printed the same figures again and took 54 minutes 21 seconds and 282 CPU-minutes (16772 s user and 128 s system): `blocks` 55.0, `loop` 107.3, `mismatch` 59.3 and `flow` 16.6 CPU-minutes, and `loop` at tt 1001 s against 847 s in the run on commit 6c387ba. The same decks therefore vary by up to a fifth from run to run on this machine, and every budget is missed in all three runs.
+
 The run on commit 7817a64 before it:
 
 The whole of `.ci/run` on a clean clone of commit 7817a64 with an empty HOME took 35 minutes 20 seconds on 8 cores and 163.8 CPU-minutes (9726 s user and 102 s system, `/usr/bin/time`), with SIGNOFF OPEN and exit 0: the Python environment, the netlists and the tests, then the 20 bench runs of the specification rows (six `blocks`, six `loop`, six `mismatch`, one `logic`, one `flow`), then the four planted faults, which took 674 s of the run's wall time. The whole run stays inside its budget of 210 CPU-minutes. A run on a 2-core machine, where each bench has a core to itself, would take about 164 / 2 = 82 minutes plus the waits on the longest runs.
