@@ -70,7 +70,7 @@ On a 2-core machine of this rate the run would take about 229 / 2 = 115 minutes 
 
 The run on a clean clone of commit 447e1f3, where the benches moved into their own modules with no deck changed, printed every figure of every bench as the run on commit 6c387ba did, to the last digit. It took 55 minutes 45 seconds and 262 CPU-minutes (15597 s user and 122 s system), with three development benches at tt running beside it for its first 20 minutes, so its CPU figures are higher than that run's and are not taken as the design's (`blocks` 48.5, `loop` 101.5, `mismatch` 53.9 and `flow` 15.4 CPU-minutes).
 
-The run on a clean clone of commit 1064a8d, with nothing else on the machine, printed the same figures again and took 54 minutes 21 seconds and 282 CPU-minutes (16772 s user and 128 s system): `blocks` 55.0, `loop` 107.3, `mismatch` 59.3 and `flow` 16.6 CPU-minutes, and `loop` at tt 1001 s against 847 s in the run on commit 6c387ba. The same decks therefore vary by up to a fifth from run to run on this machine, and every budget is missed in all three runs.
+The run on a clean clone of commit 1064a8d, with nothing else on the machine, printed the same figures again and took 54 minutes 21 seconds and 282 CPU-minutes (16772 s user and 128 s system): `blocks` 55.0, `loop` 107.3, `mismatch` 59.3 and `flow` 16.6 CPU-minutes, and `loop` at tt 1179 s against 847 s in the run on commit 6c387ba. The same decks therefore vary by up to two fifths from run to run on this machine, and every budget is missed in all three runs.
 
 The run on commit 7817a64 before it:
 
