@@ -7,7 +7,7 @@
 .include $ROOT/spice/quadrant.spice
 
 .param fref=312.5e6 band=0 vstart=0.35 copy=0 tref0=3n tstep=35n phasestep=50p tstop=260n
-.param tprint=5p snapshot=0
+.param tprint=5p snapshot=0 ctlkick=0
 .csparam snapshot={snapshot}
 .param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
 
@@ -78,11 +78,12 @@ clq clk_q 0 25f
 clqb clk_qb 0 25f
 
 * START NEAR LOCK
-* The filter sits at its lock voltage, the reference chain and the PFD start idle, and
+* The filter sits at its lock voltage, vctrl lower by the kick that the start under uic gives it,
+* the reference chain and the PFD start idle, and
 * state.spice holds the settled bias of the tail and the pump from their own benches at this
 * operating point, with either a start for the ring or a running state of the oscillator and
 * the dividers taken from an earlier run.
-.ic v(xq.vctrl)={vstart} v(xq.xlpf.zero)={vstart} v(refin)=0 v(refmid)={vdd} v(ref)=0
+.ic v(xq.vctrl)={vstart-ctlkick} v(xq.xlpf.zero)={vstart} v(refin)=0 v(refmid)={vdd} v(ref)=0
 .ic v(xq.xpfd.up_arm)={vdd} v(xq.xpfd.up_armb)=0 v(xq.xpfd.up_setb)={vdd} v(xq.xpfd.up_q)=0
 + v(xq.xpfd.up_qb)={vdd} v(xq.xpfd.up_n)={vdd} v(xq.up)=0 v(xq.upb)={vdd}
 + v(xq.xpfd.dn_arm)={vdd} v(xq.xpfd.dn_armb)=0 v(xq.xpfd.dn_setb)={vdd} v(xq.xpfd.dn_q)=0

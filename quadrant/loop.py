@@ -5,19 +5,20 @@ import numpy as np
 
 from . import measure, model, plots
 from .measure import MeasureError
-from .params import FREF, LEAD_CYCLES, LOOP_VECTORS
+from .params import FREF, LEAD_CYCLES, LOOP_VECTORS, PHASE_STEP
 from .paths import loop_delays
 from .pump import filter_of, pump
 from .ring import loop_point
 from .run import I0_GATE, read_snapshot
 from .spice import SimulationError
 
-PHASE_STEP = 50e-12
 # The run after the step lasts until the model of this corner's loop has brought the step within 2 ps
 SETTLED_WITHIN = 2e-12
 SETTLE_CYCLES_MAX = 128
 MEASURED_CYCLES = 16
 SNAPSHOT_STEP = 0.1e-9
+KICK_RUN = 0.25e-9
+KICK_WINDOW = (0.1e-9, 0.2e-9)
 SNAPSHOT_SKIP = ("xq.vctrl", "xq.xlpf.zero", "ref", "refin", "refmid", "refsrc", "refa", "refb", "xq.up", "xq.upb",
                  "xq.dn", "xq.dnb")
 
@@ -27,7 +28,7 @@ def loop(run, ratio=12, plot=None):
     point = loop_point(run, ratio)
     pumped = pump(run, point["vstart"], point["vring"])
     settled = pumped["bias"][I0_GATE]
-    feedback, chain = first_edges(run, point, dict(pumped["bias"]))
+    feedback, chain, vkick = first_edges(run, point, dict(pumped["bias"]))
     resistance, c1, c2 = filter_of(run)
 
     # The delays are not known before the run; they move the slowest pole by well under a cycle.
@@ -38,8 +39,8 @@ def loop(run, ratio=12, plot=None):
     start = feedback - chain
     step_at = start + (LEAD_CYCLES - 0.5) * period
     stop = start + LEAD_CYCLES * period + settle + (MEASURED_CYCLES + 0.5) * period
-    params = {"band": point["band"], "vstart": point["vstart"], "copy": 0, "tref0": start, "tstep": step_at,
-              "phasestep": PHASE_STEP, "tstop": stop}
+    params = {"band": point["band"], "vstart": point["vstart"], "ctlkick": vkick, "copy": 0, "tref0": start,
+              "tstep": step_at, "phasestep": PHASE_STEP, "tstop": stop}
     (t, waves), _ = run.deck("loop", params, LOOP_VECTORS)
     if t[-1] < 0.999 * stop:
         raise SimulationError(f"the loop run ended at {t[-1] * 1e9:.1f} ns of {stop * 1e9:.0f} ns")
@@ -47,6 +48,7 @@ def loop(run, ratio=12, plot=None):
     fb = measure.edges(t, waves["fb"], run.vdd / 2, "rise", hysteresis=0.1 * run.vdd)
     error = measure.lock_error(ref, fb, period, last=MEASURED_CYCLES)
     gate_error = i0_gate_kick(t, waves["pgate0"], settled, ref[-MEASURED_CYCLES - 1])
+    kick_left = vctrl_kick(t, waves["vctrl"], point["vstart"])
     if abs(gate_error) > 1e-3:
         raise MeasureError(f"the I0 gate sits {gate_error * 1e3:.2f} mV from its operating point in the measured cycles")
     delays = loop_delays(t, waves, ref, fb, stop - (MEASURED_CYCLES + 0.5) * period, run.vdd)
@@ -60,7 +62,8 @@ def loop(run, ratio=12, plot=None):
     return {"lock_error_ps": error * 1e12, "power_mw": power * 1e3, "model_error_pct": comparison["model_error_pct"],
             "spur_dbc": spur,
             "static_offset_ps": comparison["static_offset_ps"], "lead_residual_ps": comparison["lead_residual_ps"],
-            "i0_gate_error_mv": gate_error * 1e3, "loop_settle_ns": settle * 1e9,
+            "i0_gate_error_mv": gate_error * 1e3, "vctrl_kick_mv": vkick * 1e3, "vctrl_kick_left_mv": kick_left * 1e3,
+            "loop_settle_ns": settle * 1e9,
             "loop_band": point["band"], "loop_vstart": point["vstart"], "loop_kvco_ghz_per_v": point["kvco"] / 1e9,
             "loop_icp_ua": pumped["icp"] * 1e6, "reference_start_ns": start * 1e9,
             "divider_delay_ps": delays["divider_delay"] * 1e12, "pfd_delay_ps": delays["pfd_delay"] * 1e12,
@@ -76,7 +79,9 @@ def first_edges(run, point, bias, length=8e-9):
     A first run from power-up, whose reference copies fb so that the dividers' irregular first edges pump
     nothing, gives a snapshot of every node in the low half of a regular feedback period. A second run from
     that snapshot, with the reference held, gives the next feedback edge and the delay of the reference chain.
-    Returns the time of that edge in the second run's time, and the chain delay.
+    Two runs of KICK_RUN from the snapshot before it measure how far the start under uic kicks vctrl, and the
+    second run and the loop run start vctrl that much lower. Returns the time of that edge in the second run's
+    time, the chain delay and the kick.
     """
     params = {"band": point["band"], "vstart": point["vstart"], "copy": 1, "tref0": 1, "tstep": 1, "tstop": length,
               "tprint": SNAPSHOT_STEP, "snapshot": 1}
@@ -100,19 +105,40 @@ def first_edges(run, point, bias, length=8e-9):
     warm = bias_lines(bias, run.vdd) + snapshot_lines(state, index, bias)
     (run.folder / "state.spice").write_text("\n".join(warm) + "\n")
 
+    # The devices' charges start from zero under uic, and within 50 ps the devices on vctrl put charge on the
+    # filter's 250 fF, about 15 mV at tt. Left there, it runs the ring fast for the few nanoseconds that the
+    # filter's zero takes to spread it, and the feedback edges start about 20 ps early. The kick changes with the
+    # start voltage, so a second run from the lowered start corrects it.
+    vkick = 0.0
+    for tag in ("vkick", "vkick2"):
+        params = {"band": point["band"], "vstart": point["vstart"], "ctlkick": vkick, "copy": 0, "tref0": 1,
+                  "tstep": 1, "tstop": KICK_RUN}
+        (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, tag)
+        vkick += vctrl_kick(t, waves["vctrl"], point["vstart"])
+
     # A snapshot restarts the ring and the dividers within a cycle or two of where they were, so the
     # second run finds the edge anew, with its reference test edge well after it.
     expected = start["next"] - times[index]
     test = expected + 0.5 / FREF
-    params = {"band": point["band"], "vstart": point["vstart"], "copy": 0, "tref0": test, "tstep": 1,
-              "tstop": test + 0.2e-9}
+    params = {"band": point["band"], "vstart": point["vstart"], "ctlkick": vkick, "copy": 0, "tref0": test,
+              "tstep": 1, "tstop": test + 0.2e-9}
     (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, "first")
     feedback = measure.edges(t, waves["fb"], level, "rise", hysteresis)
     reference = measure.edges(t, waves["ref"], level, "rise", hysteresis)
     feedback = feedback[feedback < test]
     if len(feedback) != 1 or abs(feedback[0] - expected) > 0.4 / FREF or not len(reference):
         raise MeasureError("the run from the snapshot does not give one feedback edge near the expected time")
-    return float(feedback[0]), float(reference[0] - test)
+    return float(feedback[0]), float(reference[0] - test), vkick
+
+
+def vctrl_kick(time, vctrl, initial, window=KICK_WINDOW):
+    """How far vctrl stands above its initial value (V) once the start's kick is over, from its mean over the
+    window (s). The filter's zero spreads the kick over nanoseconds, so the window comes early."""
+    time, vctrl = np.asarray(time), np.asarray(vctrl)
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 10 or not np.all(np.isfinite(vctrl[inside])):
+        raise MeasureError("the run holds too few vctrl samples in the kick window")
+    return float(np.mean(vctrl[inside])) - initial
 
 
 def i0_gate_kick(time, gate, settled, start=0.5e-9):

@@ -8,7 +8,7 @@ import numpy as np
 
 from . import jitter, measure, supply
 from .measure import MeasureError
-from .params import FREF, LEAD_CYCLES, LOOP_VECTORS, TARGETS, WINDOW
+from .params import FREF, LEAD_CYCLES, LOOP_VECTORS, PHASE_STEP, TARGETS, WINDOW
 
 CORNERS = ("tt", "ss", "ff")
 WIRE2X = "_cwire_3e-16"
@@ -172,7 +172,7 @@ def plot_lock(path, lock, label, corner="tt"):
     bottom.plot(lock["ref"] * 1e9, lock["error"] * 1e12, ".", markersize=3)
     bottom.axvline(lock["step_at"] * 1e9, color="grey", linewidth=0.6, linestyle="--")
     bottom.set_ylabel("fb - ref edge (ps)")
-    bottom.set_xlabel("time (ns), 50 ps reference step dashed")
+    bottom.set_xlabel(f"time (ns), {PHASE_STEP * 1e12:.0f} ps reference step dashed")
     top.set_title(f"Lock transient of the transistor loop at {corner}, N = 12, schematic", fontsize=9)
     _save(figure, path, f"{label}, loop bench, loop.txt at {corner}")
 
@@ -191,7 +191,7 @@ def plot_lock_comparison(path, t, waves, ref, fb, step_at, comparison, corner):
     bottom.set_ylabel("fb - ref edge (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.legend(fontsize=7)
-    top.set_title(f"Closed loop in transistors at {corner}, N = 12, 50 ps reference step, schematic", fontsize=9)
+    top.set_title(f"Closed loop in transistors at {corner}, N = 12, {PHASE_STEP * 1e12:.0f} ps reference step, schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

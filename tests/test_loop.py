@@ -2,15 +2,15 @@ import numpy as np
 import pytest
 
 from quadrant import loop, model
-from quadrant.loop import divider_start, free_response, step_comparison
+from quadrant.loop import PHASE_STEP, divider_start, free_response, step_comparison
 from quadrant.measure import MeasureError
 
 
 def stepped_edges(loop, scale=1.0, offset=5e-12, cycles=80, step_index=10, slip=False, residual=0.0):
     period = 1 / loop.fref
     ref = 1e-9 + np.arange(cycles) * period
-    ref[step_index:] += 50e-12
-    response = model.phase_step_response(loop, 50e-12, cycles - step_index)
+    ref[step_index:] += PHASE_STEP
+    response = model.phase_step_response(loop, PHASE_STEP, cycles - step_index)
     pole = model.slowest_mode(loop)["pole"].real
     errors = np.concatenate([np.zeros(step_index), scale * response]) + offset + residual * pole ** np.arange(cycles)
     fb = ref + errors
@@ -74,20 +74,26 @@ def test_free_response_of_the_closed_loop_decays_from_each_state():
     assert free[0] == pytest.approx([0, 0, -1])
 
 
-def test_i0_gate_kick_after_the_start():
-    time = np.linspace(0, 2e-9, 201)
-    gate = np.where(time < 0.1e-9, 0.4620, 0.4725)
-    assert loop.i0_gate_kick(time, gate, 0.4620) == pytest.approx(0.0105, abs=1e-6)
-    assert loop.i0_gate_kick(time, 0.9 - gate, 0.4620) == pytest.approx(-0.0345, abs=1e-6)
+# kick reader, run length, time of the jump, value before and after it
+KICKS = [(loop.i0_gate_kick, 2e-9, 0.1e-9, 0.4620, 0.4725), (loop.vctrl_kick, 0.25e-9, 0.05e-9, 0.4031, 0.4184)]
 
 
-def test_i0_gate_kick_without_samples_fails():
-    time = np.linspace(0, 0.4e-9, 50)
+@pytest.mark.parametrize("reader, length, jump, before, after", KICKS)
+def test_start_kick_read_after_the_jump(reader, length, jump, before, after):
+    time = np.linspace(0, length, 201)
+    value = np.where(time < jump, before, after)
+    assert reader(time, value, before) == pytest.approx(after - before, abs=1e-6)
+    assert reader(time, 0.9 - value, before) == pytest.approx(0.9 - after - before, abs=1e-6)
+
+
+@pytest.mark.parametrize("reader, length, jump, before, after", KICKS)
+def test_start_kick_without_samples_fails(reader, length, jump, before, after):
+    short = np.linspace(0, jump, 40)
     with pytest.raises(MeasureError):
-        loop.i0_gate_kick(time, np.full_like(time, 0.46), 0.46)
-    time = np.linspace(0, 2e-9, 50)
+        reader(short, np.full_like(short, before), before)
+    time = np.linspace(0, length, 50)
     with pytest.raises(MeasureError):
-        loop.i0_gate_kick(time, np.full_like(time, np.nan), 0.46)
+        reader(time, np.full_like(time, np.nan), before)
 
 
 def test_bias_lines_set_the_supply_first():

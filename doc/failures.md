@@ -79,6 +79,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **PFD latched by the snapshot.** A snapshot 0.3 ns after a feedback edge caught fb high, while the PFD was started idle for fb low, so the PFD took the first instants as a feedback edge and held dn. The snapshot is taken in the low half of a regular feedback period.
 - **Loop run stopped at ff.** The closed loop at ff (wire loads as drawn) stopped on "timestep too small" at node fb, 120 ns in, on a divider clock edge, and did so again when rerun alone. The gear method stopped earlier, at 33 ns, and a 1 TΩ shunt on every node moved the stop to 50 ns in the next CI run. The cause was the bench's reference source, a B-source whose expression still held v(fb) for the copying start run, though the loop run never took that branch. The copying source is now a separate B-source chosen with `.if`, so the loop run does not depend on fb, and the same ff run completes without the shunt.
 - **Start residual in the model comparison.** The reference is placed on the feedback edge, but the loop's static offset is about 6.5 ps at tt, so the loop is still moving towards it when the step comes (about 5 ps left after ten cycles at tt). Compared as it was, this read as 14 % of disagreement. The model's state at the first reference edge is now fitted on the cycles before the step and carried through it, which gives 6.8 % at tt on the same run with ten cycles before the step, and 7.5 % with six.
+- **Feedback edges 20 ps early after the restart.** In every run from the snapshot the first feedback edge came on time, and the next three came 16 to 22 ps early at tt, a disturbance as large as the phase step, which the model then had to fit on the cycles before the step. Under uic the devices' own charges start from zero, and within 50 ps the devices on vctrl (the tail's input pair of two 192-fin gates, the pump's output and the preset switches) put 15.3 mV on the filter's 250 fF (10.9 mV at ss). Which of them gives most of it was not separated. The filter's zero spreads that over about 4 ns, and meanwhile the ring ran 0.7 % fast. A run of 0.25 ns from the snapshot now measures the kick, and the later runs start vctrl that much lower. The edges before the step then stay within 1.3 ps at tt, and the kick left in the loop run is 0.4 mV.
 - **Buffer run stopped at ss.** With every trim bit moving at the same instant in 10 ps, the buffer run at ss stopped on "timestep too small" at a code step (27.2 ns, wire loads as drawn), while the run with the wire loads doubled went through. With 30 ps edges it completed, but the simulator still took steps of about 1e-23 s at the ends of the edges, and the output held repeated times, which the waveform reader rejects. The edges of the sixteen sources all fell at one time, and ngspice handles such coincident breakpoints badly. The bits now move 2 ps apart, and the ss run has no repeated time (smallest step 11 fs).
 - **Trim bit lines follow the node through a resistive driver.** Each trim load ties its devices' channels to the bit line, so the bit line carries the load's charge at the clock frequency. With the benches driving the bits through 1 kOhm, as a register output would, the large bits lost weight and the trim was no longer monotonic: at ss the carry from 127 to 128 was −2.05° and from 63 to 64 −0.40° (`outbuf_trim`, 3.75 GHz). The loss of a bit goes as the square of its fins, so bits 6 and 7 carry nearly all of it. They now have a local driver of two inverters in each buffer (`trim_driver`), whose output PMOS is a quarter of the fins it holds high. The largest step is 0.28° at ss and 0.30° at ff with the wire loads doubled (development runs of `blocks`, schematic).
 - **The first trim driver cost the blocks bench its budget.** A driver on bits 4 to 7 gave steps of 0.175° at ss, but its sixteen devices in each buffer cost about 16 % of the `blocks` bench, whose ff run then took 5.7 to 7.0 CPU-minutes against its 5 (on all eight bits, `outbuf_trim` alone went from 285 to 628 CPU-s). Bits 4 and 5 lose 0.03° and 0.13° of their weight through 1 kOhm, which the step row takes easily, so the driver holds bits 6 and 7 alone. The detector's two holds in the buffer run were also cut from 20 and 16 ns to 16 and 12 ns, which still gives three spans of at least 2.4 ns for the settling fit against a slowest pole of 6.7 ns at ss.
