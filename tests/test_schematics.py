@@ -1,7 +1,9 @@
 """Each leaf schematic's netlist against the reference in tests/cases/netlists.
 
 The references were written by `make reference-netlists` from the schematics as they stood before they were
-redrawn with wires. A redraw keeps every device, its model and sizes, and its connections. An internal net may take
+redrawn with wires, and a design change writes its own cell's reference again (`make reference-netlists
+CELLS=comp` after the comparator's swap gates were resized). A redraw keeps every device, its model and sizes, and
+its connections. An internal net may take
 a new name only where no bench, upper level or script reaches it by name.
 """
 import re

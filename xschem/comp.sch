@@ -224,14 +224,14 @@ C {iopin.sym} -720 -400 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -720 300 0 1 {name=p7 lab=vss}
 C {sym/nfet.sym} -600 -90 0 0 {name=N1 model=nmos_rvt nfin=2}
 C {sym/pfet.sym} -600 -180 0 0 {name=N2 model=pmos_rvt nfin=2}
-C {sym/nfet.sym} -180 -250 0 0 {name=N3 model=nmos_rvt nfin=2}
-C {sym/pfet.sym} 40 -250 2 1 {name=N4 model=pmos_rvt nfin=2}
-C {sym/nfet.sym} -180 -100 0 0 {name=N5 model=nmos_rvt nfin=2}
-C {sym/pfet.sym} 40 -100 2 1 {name=N6 model=pmos_rvt nfin=2}
-C {sym/nfet.sym} -180 50 0 0 {name=N7 model=nmos_rvt nfin=2}
-C {sym/pfet.sym} 40 50 2 1 {name=N8 model=pmos_rvt nfin=2}
-C {sym/nfet.sym} -180 200 0 0 {name=N9 model=nmos_rvt nfin=2}
-C {sym/pfet.sym} 40 200 2 1 {name=N10 model=pmos_rvt nfin=2}
+C {sym/nfet.sym} -180 -250 0 0 {name=N3 model=nmos_slvt nfin=8}
+C {sym/pfet.sym} 40 -250 2 1 {name=N4 model=pmos_slvt nfin=8}
+C {sym/nfet.sym} -180 -100 0 0 {name=N5 model=nmos_slvt nfin=8}
+C {sym/pfet.sym} 40 -100 2 1 {name=N6 model=pmos_slvt nfin=8}
+C {sym/nfet.sym} -180 50 0 0 {name=N7 model=nmos_slvt nfin=8}
+C {sym/pfet.sym} 40 50 2 1 {name=N8 model=pmos_slvt nfin=8}
+C {sym/nfet.sym} -180 200 0 0 {name=N9 model=nmos_slvt nfin=8}
+C {sym/pfet.sym} 40 200 2 1 {name=N10 model=pmos_slvt nfin=8}
 C {sym/nfet.sym} 780 220 0 0 {name=N11 model=nmos_rvt nfin=6}
 C {sym/nfet.sym} 680 60 0 0 {name=N12 model=nmos_lvt nfin=8}
 C {sym/nfet.sym} 920 60 0 1 {name=N13 model=nmos_lvt nfin=8}
@@ -296,6 +296,8 @@ C {lab_pin.sym} 80 200 0 1 {name=l22 lab=vdd}
 C {lab_wire.sym} 180 5 3 0 {name=l23 lab=gn}
 T {straight path when swap is low} -180 -195 0 0 0.2 0.2 {}
 T {crossed path when swap is high} -180 105 0 0 0.2 0.2 {}
+T {swap gates 8-fin slvt: in strong inversion at mid-supply, so a threshold draw barely moves the} -180 280 0 0 0.2 0.2 {}
+T {resistance through which the pair's gates recover from the clock's kick, and the swap cancels the offset} -180 300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 -320 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 920 -320 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 680 -140 0 0 {name=l26 lab=vss}

@@ -108,6 +108,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Mismatch
 
 - **I/Q error of 3 to 5° after trim under mismatch.** The four output chains end with different duties, which the XOR detector cannot see, and the detector's own offset reached 1.9°. The self-biased restoring inverter, at 4 fins, gave the largest part of the duty spread, because its bias holds its output at its own switching point while the next stage switches at another. Three attempts, each run on the mismatch bench: the restoring stage four times wider with a 4 fF coupling capacitor (2.48° at tt against 2.71°), nine times wider (2.44°), and the detector's gates on 16 fins on top of the fourfold stage (2.11° at tt, 2.33° at ss). The row stays missed, and what remains is the duty spread of the chains and a part of the comparator's offset that the input swap does not cancel (about 0.5° in the worst seed).
+- **Comparator offset that the swap did not cancel.** Under mismatch the comparator's two trip points did not average to zero, by up to 4.05 mV at ss (seed4 tripped at −10.0 and +18.3 mV), about 0.55° of phase. The clock edge pulls the pair's gates 20 to 24 mV down, and they recover through the swap gates inside the 80 ps in which the latch decides. The swap gates were 2-fin regular-Vt devices near threshold at mid-supply (10.7 kΩ at ss), and the two swap states recover through four different gates, so their resistance mismatch left a bias that does not flip with the swap (−1.4 to −1.8 mV per kΩ over the eight seeds at ss). With the draws of the swap gates alone set to zero the residual vanished, and with them alone kept it came back in full. The first decision shows it too, and neither a longer gap nor ten times the input capacitance moved it, so kickback left on the detector's filter is not the cause. The swap gates are 8-fin super-low-Vt devices (1.0 kΩ at ss), which leaves at most 0.12 mV over the eight seeds at ss and four at tt in development runs of the comparator deck, and the decision comes about 5 ps sooner.
 - **Ring frequency under mismatch.** At a fixed control voltage the seeds' rings ran from 3.38 to 3.99 GHz. The bench moves the control voltage to 3.75 GHz by the ring's gain, as the loop would.
 
 ## Crossing corners
