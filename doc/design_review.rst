@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With the comparator offset inside the signal, the two input orders disagree, so the trim stops anywhere within ±2.6° and ``cal_fail`` never rises at the end stop.
      - blocks
      - The trim is searched in each input order and the mean of the two trip codes is applied. ``cal_fail`` rises when either trip code or the mean is out of range.
-     - Logic bench cases ``offset_plus`` and ``offset_minus`` (an offset of 4° each way, the applied code within one step of the true code) and ``beyond_range`` (``cal_fail`` set, ``locked`` low). The planted fault ``integrator_ignores_swap`` fails the logic bench. The ``iq_error`` rows on the mismatch bench are missed: 2.32° at ss (2.37° with the wires doubled) in the CI run on a clean clone of commit f165232, after three attempts, and stand in ``signoff/pending``. What remains is the duty spread of the four chains and a part of the comparator's offset that the swap does not cancel.
+     - Logic bench cases ``offset_plus`` and ``offset_minus`` (an offset of 4° each way, the applied code within one step of the true code) and ``beyond_range`` (``cal_fail`` set, ``locked`` low). The planted fault ``integrator_ignores_swap`` fails the logic bench. The ``iq_error`` rows on the mismatch bench are missed: 2.32° at ss (2.37° with the wires doubled) in the CI run on a clean clone of commit f165232, after three attempts, and stand in ``signoff/pending``. What remains is the duty spread of the four chains. The part of the comparator's offset that the swap did not cancel (up to 4.05 mV at ss) came from the mismatch of its 2-fin regular-Vt swap gates, through which the pair's gates recover from the clock's kick. On 8-fin super-low-Vt gates it is at most 0.01° of phase in the CI run on a clean clone of commit 7510e4c, where the worst error is 2.06° (ss), 2.11° with the wire loads doubled.
    * - R4
      - A single 2 ns RC after the XOR left ±1.5° to ±2.8° of ripple, sampled at a fixed phase because twice the output frequency is an exact multiple of the reference.
      - blocks
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - P1
      - Loaded, a 100 ps step settled within 2 ps only after 200 to 250 ns, about 16 CPU-minutes of loop.
      - blocks
-     - A 50 ps step after six reference cycles, then the 16 measured cycles once the model of the corner's own loop (its pump current, oscillator gain and filter from the same run) has brought the step within 2 ps: about 128, 144 and 106 ns at tt, ss and ff. A fixed 170 ns had sized every corner by the slowest, and left the ff run at 14.0 CPU-minutes against its 14; the corner's own length brought it to 9.0 CPU-minutes in a development run of ``quadrant.bench loop --corner ff`` (lock error 2.6 ps, model agreement 4.8 %, schematic).
+     - The 16 measured cycles come once the model of the corner's own loop (its pump current, oscillator gain and filter from the same run) has brought the step within 2 ps. A fixed 170 ns had sized every corner by the slowest, and left the ff run at 14.0 CPU-minutes against its 14. Every run from the snapshot also kicked vctrl by 11 to 19 mV under uic, so the edges ran about 20 ps early before the step. Two short runs now measure the kick and the later runs start vctrl below it, and the step is 25 ps after four reference cycles, which settles in 64 to 77 ns instead of 106 to 144 ns. In the CI run on a clean clone of commit 7510e4c the six loop runs took 0.88 million ngspice iterations against 1.26 million before (71 against 96 to 107 CPU-minutes), with model agreement 3.3 to 10 % of the step (schematic). The ff runs still take 15.2 and 15.3 CPU-minutes against the 14, and the plan's 8 a run for both ratios is not reached.
      - ``loop`` at every corner; the run-time note. The mismatch bench runs one oscillator run a seed with the code stepped mid-run and one verifying run, 5.4 CPU-minutes at worst (ss) in the CI run on commit f165232 against its 8.
    * - P2
      - A mirror ratio of 8 leaves about 2.5 ps of tail jitter at ss.

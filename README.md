@@ -14,7 +14,7 @@ crux-quadrant is a quadrature clock generator for the fabric of a network-switch
 
 ## Results
 
-The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C), from the sampled loop model fed by the block benches of the same corner, or from the logic's bench. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named, as drawn and with the wire loads doubled, each with its margin to the limit. They were made by `.ci/run` on a clean clone of commit 6c387ba on 2026-12-23, and read from `build/signoff/quadrant/report.json`; the [datasheet](doc/datasheet.md) holds the same table with the IP's ports, registers, start-up and integration. Jitter, supply jitter and phase noise are estimates of the model from simulated sensitivities and device noise, not measured random jitter.
+The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C), from the sampled loop model fed by the block benches of the same corner, or from the logic's bench. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named, as drawn and with the wire loads doubled, each with its margin to the limit. They were made by `.ci/run` on a clean clone of commit 7510e4c on 2026-12-23, and read from `build/signoff/quadrant/report.json`; the [datasheet](doc/datasheet.md) holds the same table with the IP's ports, registers, start-up and integration. Jitter, supply jitter and phase noise are estimates of the model from simulated sensitivities and device noise, not measured random jitter.
 
 | Figure | Limit | Result | Margin | Wire loads doubled | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -30,13 +30,13 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 | Integrated jitter from 10 kHz to 100 MHz, estimated from the ISF and .noise | at most 5 ps | 2.1 ps (ss) | 2.9 ps | 2.12 ps (ss) | 2.88 ps | model | blocks | met |
 | Peak-to-peak jitter for a 5 mV supply sine from 1 to 200 MHz | at most 10 ps | 5.25 ps (ss) | 4.75 ps | 6.32 ps (ss) | 3.68 ps | model, transistor sensitivity | blocks | met |
 | Supply-induced jitter, stretch bound | at most 6 ps | 5.25 ps (ss) | 0.752 ps | none |  | model | blocks | stretch, met |
-| I/Q phase error after trim, each mismatch sample | at most 2° | 2.06° (ss) | −0.0594° | 2.15° (ss) | −0.152° | schematic | mismatch | unmet, pending |
+| I/Q phase error after trim, each mismatch sample | at most 2° | 2.06° (ss) | −0.0594° | 2.11° (ss) | −0.107° | schematic | mismatch | unmet, pending |
 | Duty cycle of every output untrimmed, each mismatch sample | 48 to 52 % | 48.7 % (ff) | 0.748 % | 48.7 % (ff) | 0.688 % | schematic | mismatch | met |
 | Supply power in lock at 3.75 GHz | at most 14 mW | 1.99 mW (tt) | 12 mW | 1.93 mW (tt) | 12.1 mW | schematic | loop | met |
-| Largest reference-to-feedback edge error over the last 16 reference cycles, typical corner | at most 20 ps | 1.67 ps (tt) | 18.3 ps | none |  | schematic | loop | met |
-| Largest reference-to-feedback edge error over the last 16 reference cycles | at most 20 ps | 2.41 ps (ff) | 17.6 ps | 4.74 ps (tt) | 15.3 ps | schematic | loop | met |
-| Largest difference between model and transistor phase-step responses, share of the step | at most 20 % | 5.52 % (ff) | 14.5 % | 5.26 % (ff) | 14.7 % | model against schematic | loop | met |
-| Reference spur estimated from the control-voltage ripple in lock | at most −35 dBc | −72 dBc (ff) | 37 dB | none |  | schematic | loop | stretch, met |
+| Largest reference-to-feedback edge error over the last 16 reference cycles, typical corner | at most 20 ps | 2.31 ps (tt) | 17.7 ps | none |  | schematic | loop | met |
+| Largest reference-to-feedback edge error over the last 16 reference cycles | at most 20 ps | 2.72 ps (ss) | 17.3 ps | 5.16 ps (ff) | 14.8 ps | schematic | loop | met |
+| Largest difference between model and transistor phase-step responses, share of the step | at most 20 % | 7.59 % (ff) | 12.4 % | 10 % (ff) | 9.99 % | model against schematic | loop | met |
+| Reference spur estimated from the control-voltage ripple in lock | at most −35 dBc | −66.5 dBc (ff) | 31.5 dB | none |  | schematic | loop | stretch, met |
 | Failed cases of the self-checking logic bench around the model | at most 0 | 0 (tt) | 0 | none |  | RTL in Icarus | logic | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 (tt) | 0 | none |  | RTL in Icarus | logic | met |
 | Routing violations of the logic after the stock flow | at most 0 | 0 (tt) | 0 | none |  | routed logic | flow | met |
@@ -45,11 +45,11 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 | Ring start-up without a kick, the later of a supply ramp and the common-mode latched state | at most 10 ns (own) | 7.62 ns (tt) | 2.38 ns | 7.62 ns (ss) | 2.38 ns | schematic | blocks | met |
 | Ring frequency change between trim codes 0 and 255, at 3.125 and 3.75 GHz | at most 1000 ppm (own) | 12.1 ppm (ff) | 988 ppm | 34.1 ppm (ss) | 966 ppm | schematic | blocks | met |
 | Integrated jitter from the tail's current noise alone, 10 kHz to 100 MHz, estimated from .noise | at most 1.5 ps (own) | 1.32 ps (ss) | 0.178 ps | 1.36 ps (ff) | 0.142 ps | model | blocks | met |
-| Peak ripple of the averaged quadrature detector output at 3.75 GHz, in degrees of phase | at most 0.1° (own) | 0.0273° (ff) | 0.0727° | none |  | schematic | blocks | met |
+| Peak ripple of the averaged quadrature detector output at 3.75 GHz, in degrees of phase | at most 0.1° (own) | 0.026° (ff) | 0.074° | none |  | schematic | blocks | met |
 
-The supply-induced jitter's stretch bound of 6 ps is met as drawn and missed at ss with the wire loads doubled (6.32 ps). The static phase offset that the loop settles to is −0.23, −3.0 and 0.74 ps at tt, ss and ff (loop bench, `static_offset_ps`).
+The supply-induced jitter's stretch bound of 6 ps is met as drawn and missed at ss with the wire loads doubled (6.32 ps). The static phase offset that the loop settles to is −0.02, −4.1 and 0.07 ps at tt, ss and ff (loop bench, `static_offset_ps`).
 
-What is not met stands in `signoff/pending`, which CI prints. The I/Q error after trim misses its 2° limit at ss under mismatch (2.06°, and 2.15° with the wire loads doubled), because the XOR detector cannot see the duty difference between the I and Q chains, which stays on the edges (see `doc/failures.md` and `doc/mismatch.md`). Every bench and the whole run are over their CPU budgets on the machine of that run, which ran the same decks about 35 % slower than the one before it (`doc/runtime.md`). All four planted faults are caught. The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic), and `doc/crossings.md` holds the result: every row passes.
+What is not met stands in `signoff/pending`, which CI prints. The I/Q error after trim misses its 2° limit at ss under mismatch (2.06°, and 2.11° with the wire loads doubled), because the XOR detector cannot see the duty difference between the I and Q chains, which stays on the edges (see `doc/failures.md` and `doc/mismatch.md`). The whole run took 232 CPU-minutes against its budget of 210, and every bench is over its own budget at its worst corner (the loop at ff only) on this machine, whose rate varies by up to two fifths from run to run (`doc/runtime.md`). All four planted faults are caught. The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic), and `doc/crossings.md` holds the result: every row passes.
 
 ![Lock transient at tt](doc/plots/signoff_lock_tt.png)
 

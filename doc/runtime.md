@@ -15,13 +15,13 @@ Every limit inside a bench is a count: plateaus, holds and run lengths in simula
 
 ## Bench CPU time at tt
 
-| Bench | CI run on commit f165232, tt | CI run on commit 7817a64, tt | CI run on commit 6c387ba, tt | Worst run in that run | Budget |
-|---|---|---|---|---|---|
-| `blocks` (`quadrant/blocks.py`) | 4.2 min | 4.6 min | 5.9 min | 7.3 min (ff, wire loads doubled), 6.7 min (ff) | 5 min |
-| `loop` (`quadrant/loop.py`) | 9.2 min | 10.2 min | 14.1 min | 19.4 min (ff), 19.0 min (ff, wire loads doubled) | 14 min |
-| `mismatch` (`quadrant/mismatch.py`) | 4.5 min | 5.1 min | 7.0 min | 10.0 min (ss, wire loads doubled), 8.7 min (ss) | 8 min |
-| `logic` (`quadrant/logic.py`) | about 0.2 min | the same | the same | one run | 3 min |
-| `flow` (`quadrant/flow.py`) | none | about 7.1 min (424 CPU-s of the whole bench with every child, `/usr/bin/time`, in a development run on two cores) | 13.2 min (791.6 s, printed by the bench as `cpu_total_s`) | one run | 10 min |
+| Bench | CI run on commit f165232, tt | CI run on commit 7817a64, tt | CI run on commit 6c387ba, tt | CI run on commit 7510e4c, tt | Worst run in that run | Budget |
+|---|---|---|---|---|---|---|
+| `blocks` (`quadrant/blocks.py`) | 4.2 min | 4.6 min | 5.9 min | 7.5 min | 9.7 min (ff), 7.6 min (ff, wire loads doubled) | 5 min |
+| `loop` (`quadrant/loop.py`) | 9.2 min | 10.2 min | 14.1 min | 11.9 min | 15.3 min (ff), 15.2 min (ff, wire loads doubled) | 14 min |
+| `mismatch` (`quadrant/mismatch.py`) | 4.5 min | 5.1 min | 7.0 min | 9.3 min | 10.9 min (ss), 9.7 min (ss, wire loads doubled) | 8 min |
+| `logic` (`quadrant/logic.py`) | about 0.2 min | the same | the same | the same | one run | 3 min |
+| `flow` (`quadrant/flow.py`) | none | about 7.1 min (424 CPU-s of the whole bench with every child, `/usr/bin/time`, in a development run on two cores) | 13.2 min (791.6 s, printed by the bench as `cpu_total_s`) | 13.7 min (820.7 s) | one run | 10 min |
 
 The run on commit 6c387ba was made on a slower machine than the two before it. Its loop and mismatch decks are the same as in the run on commit 7817a64, and they took 35 to 38 % more CPU (loop at tt 847 s against 612 s). Every budget is missed in that run, and the misses stand in `signoff/pending`. The `blocks` bench lost about a tenth of its decks' work before that run, all of it without changing what is measured but for the tail's tone fit:
 
@@ -33,6 +33,8 @@ The run on commit 6c387ba was made on a slower machine than the two before it. I
 In development runs at ff on this machine these took the bench from 429 to 401 CPU-s under the same load.
 
 The trim driver (two inverters on bits 6 and 7 in every output buffer) and the benches' 1 kOhm trim sources made every deck with a buffer slower, and `blocks` at ff runs over its budget: 5.49 and 5.62 CPU-minutes as drawn and with the wire loads doubled. A first driver on bits 4 to 7 cost more still (the ff run took 5.7 to 7.0 CPU-minutes in development runs); halving it and cutting the detector's holds in the buffer run from 20 and 16 ns to 16 and 12 ns did not bring ff under 5. The overrun stands in `signoff/pending`. The decks to trim next are `buffers` (73 CPU-s at ff in a development run), `ring_tuning` (53) and `tail_rejection` (50).
+
+The loop bench was cut before the run on commit 7510e4c. Every run from the snapshot had put 11 to 19 mV on vctrl within 50 ps of its start under uic, so the feedback edges ran about 20 ps early for the first cycles, as large a disturbance as the step itself. Two runs of 0.25 ns from the snapshot now measure that kick and the later runs start vctrl lower by it, so the edges before the step stay within 2.4 ps at tt and 6 ps at ss and ff. With a clean lead-in the step is 25 ps after four cycles instead of 50 ps after six, and it settles within 2 ps in 64 to 77 ns instead of 106 to 144 ns, so a main run is about 137 ns instead of 179 to 217 ns. The model agreement row still resolves the model's error at that step: 3.3 to 10 % of the step against the row's 20 % (5.5 % at worst with the 50 ps step). The lock rows read the end of the step's slow tail more than before (1.4 to 5.2 ps against 0.7 to 4.7 ps), far inside their 20 ps. Counted in ngspice's iterations, which do not depend on the machine, the six main runs took 0.88 million against 1.26 million in the run on commit 1064a8d, 30 % fewer.
 
 `loop` now runs after the step until the model of that corner's own loop has brought the step within 2 ps (about 128, 144 and 106 ns at tt, ss and ff) instead of a fixed 170 ns, which took the ff run from 14.0 to 9.0 CPU-minutes in a development run before the trim drivers, and to 12.4 and 13.0 in this CI run with them.
 
@@ -54,6 +56,21 @@ CPU seconds of the decks of each bench at tt in the CI run on commit f165232 (th
 The whole transistor loop stays inside the 30 minutes a corner that the specification allows for one closed-loop run, so the two-run form (a behavioural settling run and ten cycles on transistors) is not used.
 
 ## Whole CI run
+
+The whole of `.ci/run` on a clean clone of commit 7510e4c with an empty HOME took 49 minutes 0 seconds on 8 cores and 232 CPU-minutes (13776 s user and 121 s system, `/usr/bin/time`), with SIGNOFF OPEN and exit 0, over the budget of 210. The four planted faults took 917 s of its wall time, and all four were caught.
+
+| Part | CPU-minutes in that run | In the run on commit 6c387ba |
+|---|---|---|
+| `blocks`, six runs | 45.6 | 38.4 |
+| `loop`, six runs | 71.2 | 95.9 |
+| `mismatch`, six runs | 54.5 | 46.8 |
+| `flow`, one run | 13.7 | 13.2 |
+| the faults' reruns, `logic`, the set-up and the tests | about 46.6 | about 34.8 |
+| Whole run | 231.6 | 229.1 |
+
+The loop's share fell by a quarter, and the blocks and mismatch decks, which did not change but for the comparator's swap gates, took 19 and 16 % more CPU than in the run on commit 6c387ba, so the host was slower again. On a 2-core machine of this rate the run would take about 232 / 2 = 116 minutes and the waits on the longest runs, close to CI's limit of two hours.
+
+The run on a clean clone of commit 6c387ba before it:
 
 The whole of `.ci/run` on a clean clone of commit 6c387ba with an empty HOME took 46 minutes 26 seconds on 8 cores and 229 CPU-minutes (13653 s user and 93 s system, `/usr/bin/time`), with SIGNOFF OPEN and exit 0, over the budget of 210. The four planted faults took 680 s of its wall time, and all four were caught.
 
