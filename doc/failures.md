@@ -78,8 +78,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The copied reference pumped too.** The reference chain delays the copy by about 13 ps, so each copied edge left a down pulse, and four of them pulled vctrl 6 mV below the filter's other node. The snapshot restores the filter, the tail and the pump to their operating points, so the copy's charge does not reach the loop run.
 - **PFD latched by the snapshot.** A snapshot 0.3 ns after a feedback edge caught fb high, while the PFD was started idle for fb low, so the PFD took the first instants as a feedback edge and held dn. The snapshot is taken in the low half of a regular feedback period.
 - **Loop run stopped at ff.** The closed loop at ff (wire loads as drawn) stopped on "timestep too small" at node fb, 120 ns in, on a divider clock edge, and did so again when rerun alone. The gear method stopped earlier, at 33 ns, and a 1 TΩ shunt on every node moved the stop to 50 ns in the next CI run. The cause was the bench's reference source, a B-source whose expression still held v(fb) for the copying start run, though the loop run never took that branch. The copying source is now a separate B-source chosen with `.if`, so the loop run does not depend on fb, and the same ff run completes without the shunt.
+- **Loop run stopped at ibias at ff.** A development run of the loop bench at ff with four lead cycles and no kick correction stopped on "timestep too small" at node ibias, 21.5 ns in, and did so again in a rerun of the same deck. The same deck saving ibias up to the stop shows the node quiet (0.01 mV peak-to-peak over its last nanosecond), so the stop is numerical, not a ringing of the bias node. The deck went through with a 100 MΩ source resistance on ibias, with a 1 TΩ shunt on every node and with the gear method, which moves the time steps. Every loop run of the CI run on a clean clone of commit 7510e4c went through. Not mended yet, so it stands in the pending list.
 - **Start residual in the model comparison.** The reference is placed on the feedback edge, but the loop's static offset is about 6.5 ps at tt, so the loop is still moving towards it when the step comes (about 5 ps left after ten cycles at tt). Compared as it was, this read as 14 % of disagreement. The model's state at the first reference edge is now fitted on the cycles before the step and carried through it, which gives 6.8 % at tt on the same run with ten cycles before the step, and 7.5 % with six.
-- **Feedback edges 20 ps early after the restart.** In every run from the snapshot the first feedback edge came on time, and the next three came 16 to 22 ps early at tt, a disturbance as large as the phase step, which the model then had to fit on the cycles before the step. Under uic the devices' own charges start from zero, and within 50 ps the devices on vctrl (the tail's input pair of two 192-fin gates, the pump's output and the preset switches) put 15.3 mV on the filter's 250 fF (10.9 mV at ss). Which of them gives most of it was not separated. The filter's zero spreads that over about 4 ns, and meanwhile the ring ran 0.7 % fast. A run of 0.25 ns from the snapshot now measures the kick, and the later runs start vctrl that much lower. The edges before the step then stay within 1.3 ps at tt, and the kick left in the loop run is 0.4 mV.
+- **Feedback edges 20 ps early after the restart.** In every run from the snapshot the first feedback edge came on time, and the next three came 16 to 22 ps early at tt, a disturbance as large as the phase step, which the model then had to fit on the cycles before the step. Under uic the devices' own charges start from zero, and within 50 ps the devices on vctrl (the tail's input pair of two 192-fin gates, the pump's output and the preset switches) put 15.3 mV on the filter's 250 fF (10.9 mV at ss) in development runs of the loop bench (schematic), and 10.7 to 18.4 mV over the corners in the CI run on a clean clone of commit 7510e4c. Which of them gives most of it was not separated. The filter's zero spreads that over about 4 ns, and meanwhile the ring ran 0.7 % fast. A run of 0.25 ns from the snapshot now measures the kick, and the later runs start vctrl that much lower. In that CI run the edges before the step stay within 2.4 ps at tt and 6 ps at ss and ff, and the kick left in the loop run is under 0.05 mV, after a second short run from the lowered start (one run alone left up to 0.9 mV at ff).
 - **Buffer run stopped at ss.** With every trim bit moving at the same instant in 10 ps, the buffer run at ss stopped on "timestep too small" at a code step (27.2 ns, wire loads as drawn), while the run with the wire loads doubled went through. With 30 ps edges it completed, but the simulator still took steps of about 1e-23 s at the ends of the edges, and the output held repeated times, which the waveform reader rejects. The edges of the sixteen sources all fell at one time, and ngspice handles such coincident breakpoints badly. The bits now move 2 ps apart, and the ss run has no repeated time (smallest step 11 fs).
 - **Trim bit lines follow the node through a resistive driver.** Each trim load ties its devices' channels to the bit line, so the bit line carries the load's charge at the clock frequency. With the benches driving the bits through 1 kOhm, as a register output would, the large bits lost weight and the trim was no longer monotonic: at ss the carry from 127 to 128 was −2.05° and from 63 to 64 −0.40° (`outbuf_trim`, 3.75 GHz). The loss of a bit goes as the square of its fins, so bits 6 and 7 carry nearly all of it. They now have a local driver of two inverters in each buffer (`trim_driver`), whose output PMOS is a quarter of the fins it holds high. The largest step is 0.28° at ss and 0.30° at ff with the wire loads doubled (development runs of `blocks`, schematic).
 - **The first trim driver cost the blocks bench its budget.** A driver on bits 4 to 7 gave steps of 0.175° at ss, but its sixteen devices in each buffer cost about 16 % of the `blocks` bench, whose ff run then took 5.7 to 7.0 CPU-minutes against its 5 (on all eight bits, `outbuf_trim` alone went from 285 to 628 CPU-s). Bits 4 and 5 lose 0.03° and 0.13° of their weight through 1 kOhm, which the step row takes easily, so the driver holds bits 6 and 7 alone. The detector's two holds in the buffer run were also cut from 20 and 16 ns to 16 and 12 ns, which still gives three spans of at least 2.4 ns for the settling fit against a slowest pole of 6.7 ns at ss.
@@ -108,7 +109,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Mismatch
 
 - **I/Q error of 3 to 5° after trim under mismatch.** The four output chains end with different duties, which the XOR detector cannot see, and the detector's own offset reached 1.9°. The self-biased restoring inverter, at 4 fins, gave the largest part of the duty spread, because its bias holds its output at its own switching point while the next stage switches at another. Three attempts, each run on the mismatch bench: the restoring stage four times wider with a 4 fF coupling capacitor (2.48° at tt against 2.71°), nine times wider (2.44°), and the detector's gates on 16 fins on top of the fourfold stage (2.11° at tt, 2.33° at ss). The row stays missed, and what remains is the duty spread of the chains and a part of the comparator's offset that the input swap does not cancel (about 0.5° in the worst seed).
-- **Comparator offset that the swap did not cancel.** Under mismatch the comparator's two trip points did not average to zero, by up to 4.05 mV at ss (seed4 tripped at −10.0 and +18.3 mV), about 0.55° of phase. The clock edge pulls the pair's gates 20 to 24 mV down, and they recover through the swap gates inside the 80 ps in which the latch decides. The swap gates were 2-fin regular-Vt devices near threshold at mid-supply (10.7 kΩ at ss), and the two swap states recover through four different gates, so their resistance mismatch left a bias that does not flip with the swap (−1.4 to −1.8 mV per kΩ over the eight seeds at ss). With the draws of the swap gates alone set to zero the residual vanished, and with them alone kept it came back in full. The first decision shows it too, and neither a longer gap nor ten times the input capacitance moved it, so kickback left on the detector's filter is not the cause. The swap gates are 8-fin super-low-Vt devices (1.0 kΩ at ss), which leaves at most 0.12 mV over the eight seeds at ss and four at tt in development runs of the comparator deck, and the decision comes about 5 ps sooner.
+- **Comparator offset that the swap did not cancel.** Under mismatch the comparator's two trip points did not average to zero, by up to 4.05 mV at ss (seed4 tripped at −10.0 and +18.3 mV), about 0.55° of phase. The clock edge pulls the pair's gates 20 to 24 mV down, and they recover through the swap gates inside the 80 ps in which the latch decides. The swap gates were 2-fin regular-Vt devices near threshold at mid-supply (10.7 kΩ at ss), and the two swap states recover through four different gates, so their resistance mismatch left a bias that does not flip with the swap (−1.4 to −1.8 mV per kΩ over the eight seeds at ss). With the draws of the swap gates alone set to zero the residual vanished, and with them alone kept it came back in full. The first decision shows it too, and neither a longer gap nor ten times the input capacitance moved it, so kickback left on the detector's filter is not the cause. The swap gates are 8-fin super-low-Vt devices (1.0 kΩ at ss), which leaves at most 0.12 mV over the eight seeds at ss and four at tt in development runs of the comparator deck (schematic), and the decision comes about 5 ps sooner. In the CI run on a clean clone of commit 7510e4c the residual is at most 0.01° of phase in every seed at ss and tt.
 - **Ring frequency under mismatch.** At a fixed control voltage the seeds' rings ran from 3.38 to 3.99 GHz. The bench moves the control voltage to 3.75 GHz by the ring's gain, as the loop would.
 
 ## Crossing corners

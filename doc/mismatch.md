@@ -146,7 +146,7 @@ The self-biased inverter of the restoring stage holds its output at its own swit
 
 ## Duty trim for the calibration
 
-The split shows that the duty difference between the chains must be calibrated, so we compared duty trims for one output buffer in development runs (one buffer driven as `benches/outbuf_trim.sp` drives it, each duty code a separate transient measured over eight periods after 4.5 ns, at tt, ss and ff and at both frequencies). None of these is built yet. Codes are 5 bits, centre 16.
+The split shows that the duty difference between the chains must be calibrated, so we compared duty trims for one output buffer in development runs on the schematic (one buffer driven as `benches/outbuf_trim.sp` drives it, each duty code a separate transient measured over eight periods after 4.5 ns, at tt, ss and ff and at both frequencies). None of these is built yet. Codes are 5 bits, centre 16.
 
 | Duty trim | FinFETs added per buffer | Smallest reach | Largest step | Monotonic | Mean edge move over the range | Delay and power at the centre |
 |---|---|---|---|---|---|---|
