@@ -14,8 +14,8 @@ rnode nodesource node 100
 
 * BUFFERS AT CODES 0 AND 255
 * The trim bits come from register outputs of about 1 kOhm on the same rail, so the high bits follow it.
-xlow node low0 low1 low2 low3 low4 low5 low6 low7 pinlow vdd 0 outbuf
-xhigh node high0 high1 high2 high3 high4 high5 high6 high7 pinhigh vdd 0 outbuf
+xlow node low0 low1 low2 low3 low4 low5 low6 low7 0 0 0 0 vdd pinlow vdd 0 outbuf
+xhigh node high0 high1 high2 high3 high4 high5 high6 high7 0 0 0 0 vdd pinhigh vdd 0 outbuf
 rlow0 low0 0 1k
 rlow1 low1 0 1k
 rlow2 low2 0 1k
@@ -35,7 +35,7 @@ rhigh7 high7 vdd 1k
 clow pinlow 0 25f
 chigh pinhigh 0 25f
 
-.ic v(xlow.xrestore.gate)={vdd/2} v(xlow.xrestore.rest)={vdd/2} v(xhigh.xrestore.gate)={vdd/2} v(xhigh.xrestore.rest)={vdd/2}
+.ic v(xlow.bias)={vdd/2} v(xlow.xrestore.rest)={vdd/2} v(xhigh.bias)={vdd/2} v(xhigh.xrestore.rest)={vdd/2}
 
 .options method=trap
 .tran 4p {2*tstep+50p} uic

@@ -17,23 +17,28 @@ rph4 src4 ph4 100
 rph6 src6 ph6 100
 
 * BUFFERS AND THEIR LOADS
-xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_i vdd 0 outbuf
-xbufib ph4 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_ib vdd 0 outbuf
-xbufq ph2 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 clk_q vdd 0 outbuf
-xbufqb ph6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 clk_qb vdd 0 outbuf
+xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 0 0 0 0 vdd clk_i vdd 0 outbuf
+xbufib ph4 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 0 0 0 0 vdd clk_ib vdd 0 outbuf
+xbufq ph2 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 0 0 0 0 vdd clk_q vdd 0 outbuf
+xbufqb ph6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 0 0 0 0 vdd clk_qb vdd 0 outbuf
 cli clk_i 0 25f
 clib clk_ib 0 25f
 clq clk_q 0 25f
 clqb clk_qb 0 25f
 
-* DETECTOR AND COMPARATOR INPUTS
+* DETECTORS AND COMPARATOR INPUTS
 xqpd clk_i clk_ib clk_q clk_qb avg_x avg_xn vdd 0 qpd
-xcomp avg_x avg_xn 0 0 cmp_out vdd 0 comp
+xmux clk_i clk_ib clk_q clk_qb avg_x avg_xn vdd 0 0 0 0 inp inn vdd 0 cal_mux
+xcomp inp inn 0 0 cmp_out vdd 0 comp
+cwinp inp 0 {cwire}
+cwinn inn 0 {cwire}
 
 * The restoring stages start at their switching point and the detector at mid-supply, near where each settles.
-.ic v(xbufi.xrestore.gate)={vdd/2} v(xbufi.xrestore.rest)={vdd/2} v(xbufib.xrestore.gate)={vdd/2} v(xbufib.xrestore.rest)={vdd/2}
-+ v(xbufq.xrestore.gate)={vdd/2} v(xbufq.xrestore.rest)={vdd/2} v(xbufqb.xrestore.gate)={vdd/2} v(xbufqb.xrestore.rest)={vdd/2}
-+ v(avg_x)={vdd/2} v(avg_xn)={vdd/2} v(xqpd.mx)={vdd/2} v(xqpd.mxn)={vdd/2}
+.ic v(xbufi.bias)={vdd/2} v(xbufi.xrestore.rest)={vdd/2} v(xbufib.bias)={vdd/2} v(xbufib.xrestore.rest)={vdd/2}
++ v(xbufq.bias)={vdd/2} v(xbufq.xrestore.rest)={vdd/2} v(xbufqb.bias)={vdd/2} v(xbufqb.xrestore.rest)={vdd/2}
++ v(avg_x)={vdd/2} v(avg_xn)={vdd/2} v(xqpd.mx)={vdd/2} v(xqpd.mxn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
++ v(xmux.mi)={vdd/2} v(xmux.avg_i)={vdd/2} v(xmux.mib)={vdd/2} v(xmux.avg_ib)={vdd/2} v(xmux.mq)={vdd/2}
++ v(xmux.avg_q)={vdd/2} v(xmux.mqb)={vdd/2} v(xmux.avg_qb)={vdd/2} v(xmux.half)={vdd/2} v(xmux.mid)={vdd/2}
 
 .options method=trap
 .tran 4p {tstop} uic

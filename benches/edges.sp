@@ -14,8 +14,8 @@ vsupply vdd 0 pwl(0 0 100p {vdd})
 rph0 src0 ph0 100
 
 * I BUFFER AND DIVIDER BUFFER
-xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_i vdd 0 outbuf
-xbufdiv ph0 0 0 0 0 0 0 0 0 divclk vdd 0 outbuf
+xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 0 0 0 0 vdd clk_i vdd 0 outbuf
+xbufdiv ph0 0 0 0 0 0 0 0 0 0 0 0 0 vdd divclk vdd 0 outbuf
 cli clk_i 0 25f
 
 * DIVIDERS
@@ -43,7 +43,7 @@ cwupb upb 0 {cwire}
 cwdn dn 0 {cwire}
 cwdnb dnb 0 {cwire}
 
-.ic v(xbufi.xrestore.gate)={vdd/2} v(xbufi.xrestore.rest)={vdd/2} v(xbufdiv.xrestore.gate)={vdd/2} v(xbufdiv.xrestore.rest)={vdd/2}
+.ic v(xbufi.bias)={vdd/2} v(xbufi.xrestore.rest)={vdd/2} v(xbufdiv.bias)={vdd/2} v(xbufdiv.xrestore.rest)={vdd/2}
 
 .options method=trap
 .tran 2p {tstop} {tstart} uic

@@ -16,7 +16,7 @@ vnode nodesource 0 sin({vring/2} {vring/2} {fout})
 rnode nodesource ph1 100
 
 * DIVIDER BUFFER, DIVIDERS AND THE PFD INPUT
-xbufdiv ph1 0 0 0 0 0 0 0 0 divclk vdd 0 outbuf
+xbufdiv ph1 0 0 0 0 0 0 0 0 0 0 0 0 vdd divclk vdd 0 outbuf
 xdiv2 divclk half halfb vdd 0 div2
 xdiv56 half vdd fb vdd 0 div56
 xpfd 0 fb up upb dn dnb vdd 0 pfd
@@ -25,7 +25,7 @@ cwhalf half 0 {cwire}
 cwhalfb halfb 0 {cwire}
 cwfb fb 0 {cwire}
 
-.ic v(xbufdiv.xrestore.gate)={vdd/2} v(xbufdiv.xrestore.rest)={vdd/2}
+.ic v(xbufdiv.bias)={vdd/2} v(xbufdiv.xrestore.rest)={vdd/2}
 
 .options method=trap
 .tran 4p {tstep+6.5n} uic

@@ -6,7 +6,7 @@
 .include $ROOT/spice/oscillator.spice
 .include $ROOT/spice/quadrant.spice
 
-.param fref=312.5e6 band=0 vstart=0.35 copy=0 tref0=3n tstep=35n phasestep=50p tstop=260n
+.param fref=312.5e6 band=0 vstart=0.35 copy=0 tref0=3n tstep=35n phasestep=25p tstop=260n
 .param tprint=5p snapshot=0 ctlkick=0
 .csparam snapshot={snapshot}
 .param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
@@ -62,6 +62,32 @@ rtrimi4 tq trimi4 1k
 rtrimi5 tq trimi5 1k
 rtrimi6 tq trimi6 1k
 rtrimi7 tl trimi7 1k
+* Every duty code at 16, its middle, and the comparator on the phase detector
+rdutyi0 tl dutyi0 1k
+rdutyi1 tl dutyi1 1k
+rdutyi2 tl dutyi2 1k
+rdutyi3 tl dutyi3 1k
+rdutyi4 tq dutyi4 1k
+rdutyib0 tl dutyib0 1k
+rdutyib1 tl dutyib1 1k
+rdutyib2 tl dutyib2 1k
+rdutyib3 tl dutyib3 1k
+rdutyib4 tq dutyib4 1k
+rdutyq0 tl dutyq0 1k
+rdutyq1 tl dutyq1 1k
+rdutyq2 tl dutyq2 1k
+rdutyq3 tl dutyq3 1k
+rdutyq4 tq dutyq4 1k
+rdutyqb0 tl dutyqb0 1k
+rdutyqb1 tl dutyqb1 1k
+rdutyqb2 tl dutyqb2 1k
+rdutyqb3 tl dutyqb3 1k
+rdutyqb4 tq dutyqb4 1k
+rsense0 tq sense0 1k
+rsense1 tl sense1 1k
+rsense2 tl sense2 1k
+rsense3 tl sense3 1k
+rsense4 tl sense4 1k
 vpreset preset 0 0
 vkick kick 0 0
 vswap swap 0 0
@@ -69,7 +95,9 @@ vswap swap 0 0
 * CORE
 xq vdd 0 ref ibias clk_i clk_ib clk_q clk_qb fb band0 band1 band2
 + trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimi6 trimi7
-+ ratio preset kick swap ref cmp_out quadrant
++ dutyi0 dutyi1 dutyi2 dutyi3 dutyi4 dutyib0 dutyib1 dutyib2 dutyib3 dutyib4
++ dutyq0 dutyq1 dutyq2 dutyq3 dutyq4 dutyqb0 dutyqb1 dutyqb2 dutyqb3 dutyqb4
++ ratio preset kick swap ref cmp_out sense0 sense1 sense2 sense3 sense4 quadrant
 
 * FABRIC LOADS
 cli clk_i 0 25f
@@ -84,6 +112,8 @@ clqb clk_qb 0 25f
 * operating point, with either a start for the ring or a running state of the oscillator and
 * the dividers taken from an earlier run.
 .ic v(xq.vctrl)={vstart-ctlkick} v(xq.xlpf.zero)={vstart} v(refin)=0 v(refmid)={vdd} v(ref)=0
+* The blocks' supply nodes behind the core's monitors start at the supply, as vdd itself does.
+.ic v(xq.vdd_osc)={vdd} v(xq.vdd_buf)={vdd} v(xq.vdd_pump)={vdd} v(xq.vdd_div)={vdd} v(xq.vdd_cal)={vdd}
 .ic v(xq.xpfd.up_arm)={vdd} v(xq.xpfd.up_armb)=0 v(xq.xpfd.up_setb)={vdd} v(xq.xpfd.up_q)=0
 + v(xq.xpfd.up_qb)={vdd} v(xq.xpfd.up_n)={vdd} v(xq.up)=0 v(xq.upb)={vdd}
 + v(xq.xpfd.dn_arm)={vdd} v(xq.xpfd.dn_armb)=0 v(xq.xpfd.dn_setb)={vdd} v(xq.xpfd.dn_q)=0
@@ -95,6 +125,7 @@ clqb clk_qb 0 25f
 .control
 run
 wrdata loop.txt v(ref) v(fb) v(xq.vctrl) i(vsupply) v(xq.divclk) v(xq.up) v(xq.dn) v(xq.xosc.xv2i.pgate0)
++ i(v.xq.vmosc) i(v.xq.vmbuf) i(v.xq.vmpump) i(v.xq.vmdiv) i(v.xq.vmcal)
 if snapshot > 0
   linearize
   set wr_vecnames

@@ -26,7 +26,11 @@ rref cref clk 1k
 vsw csw 0 {vdd*swap}
 rsw csw sw 1k
 
-xcomp inp inn sw clk out vdd 0 comp
+* The phase detector's channel of the comparator's input selector
+xch inp inn vdd cinp cinn vdd 0 mux_channel
+cwinp cinp 0 {cwire}
+cwinn cinn 0 {cwire}
+xcomp cinp cinn sw clk out vdd 0 comp
 xload out load vdd 0 flop_input
 
 * A logic gate input stands in for the flip-flop that samples the comparator.
@@ -37,6 +41,7 @@ c1 y vss 0.5f
 .ends
 
 .ic v(mp)={vdd/2+vd/2} v(inp)={vdd/2+vd/2} v(mn)={vdd/2-vd/2} v(inn)={vdd/2-vd/2}
++ v(cinp)={vdd/2+vd/2} v(cinn)={vdd/2-vd/2}
 + v(xcomp.q)=0 v(xcomp.qb)={vdd}
 
 .options method=trap

@@ -20,8 +20,9 @@ vband2 band2 0 {b2*vdd}
 vpreset preset 0 0
 vkick kick 0 0
 
-* TRIM CODE
-* trim.spice holds one source a bit, Q bits on tq0 to tq7 and their complements on ti0 to ti7.
+* TRIM AND DUTY CODES
+* trim.spice holds one source a bit, Q bits on tq0 to tq7 and their complements on ti0 to ti7,
+* and the duty bits of each output on di0 to di4, dib0 to dib4, dq0 to dq4 and dqb0 to dqb4.
 .include trim.spice
 
 * TAIL AND RING
@@ -31,34 +32,39 @@ xring vring band0 band1 band2 kick ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring
 cwvring vring 0 {cwire}
 
 * I AND Q BUFFERS, OTHER PHASES WITH THEIR RESTORING STAGES
-xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_i vdd 0 outbuf
-xbufib ph4 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_ib vdd 0 outbuf
-xbufq ph2 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 clk_q vdd 0 outbuf
-xbufqb ph6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 clk_qb vdd 0 outbuf
+xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 di0 di1 di2 di3 di4 clk_i vdd 0 outbuf
+xbufib ph4 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 dib0 dib1 dib2 dib3 dib4 clk_ib vdd 0 outbuf
+xbufq ph2 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 dq0 dq1 dq2 dq3 dq4 clk_q vdd 0 outbuf
+xbufqb ph6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 dqb0 dqb1 dqb2 dqb3 dqb4 clk_qb vdd 0 outbuf
 cli clk_i 0 25f
 clib clk_ib 0 25f
 clq clk_q 0 25f
 clqb clk_qb 0 25f
-xr1 ph1 s1 vdd 0 restore
-xr3 ph3 s3 vdd 0 restore
-xr5 ph5 s5 vdd 0 restore
-xr7 ph7 s7 vdd 0 restore
+xr1 ph1 g1 s1 vdd 0 restore
+xr3 ph3 g3 s3 vdd 0 restore
+xr5 ph5 g5 s5 vdd 0 restore
+xr7 ph7 g7 s7 vdd 0 restore
 cws1 s1 0 {cwire}
 cws3 s3 0 {cwire}
 cws5 s5 0 {cwire}
 cws7 s7 0 {cwire}
 
-* DETECTOR AND COMPARATOR INPUTS
+* DETECTORS AND COMPARATOR INPUTS
 xqpd clk_i clk_ib clk_q clk_qb avg_x avg_xn vdd 0 qpd
-xcomp avg_x avg_xn 0 0 cmp_out vdd 0 comp
+xmux clk_i clk_ib clk_q clk_qb avg_x avg_xn vdd 0 0 0 0 inp inn vdd 0 cal_mux
+xcomp inp inn 0 0 cmp_out vdd 0 comp
+cwinp inp 0 {cwire}
+cwinn inn 0 {cwire}
 cwavgx avg_x 0 {cwire}
 cwavgxn avg_xn 0 {cwire}
 
 * The restoring stages start at their switching point and the detector at mid-supply, near where each settles.
 .ic v(ph0)=0 v(ph4)=0.3 v(vctrl)={vcontrol}
-+ v(xbufi.xrestore.gate)={vdd/2} v(xbufi.xrestore.rest)={vdd/2} v(xbufib.xrestore.gate)={vdd/2} v(xbufib.xrestore.rest)={vdd/2}
-+ v(xbufq.xrestore.gate)={vdd/2} v(xbufq.xrestore.rest)={vdd/2} v(xbufqb.xrestore.gate)={vdd/2} v(xbufqb.xrestore.rest)={vdd/2}
-+ v(avg_x)={vdd/2} v(avg_xn)={vdd/2} v(xqpd.mx)={vdd/2} v(xqpd.mxn)={vdd/2}
++ v(xbufi.bias)={vdd/2} v(xbufi.xrestore.rest)={vdd/2} v(xbufib.bias)={vdd/2} v(xbufib.xrestore.rest)={vdd/2}
++ v(xbufq.bias)={vdd/2} v(xbufq.xrestore.rest)={vdd/2} v(xbufqb.bias)={vdd/2} v(xbufqb.xrestore.rest)={vdd/2}
++ v(avg_x)={vdd/2} v(avg_xn)={vdd/2} v(xqpd.mx)={vdd/2} v(xqpd.mxn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
++ v(xmux.mi)={vdd/2} v(xmux.avg_i)={vdd/2} v(xmux.mib)={vdd/2} v(xmux.avg_ib)={vdd/2} v(xmux.mq)={vdd/2}
++ v(xmux.avg_q)={vdd/2} v(xmux.mqb)={vdd/2} v(xmux.avg_qb)={vdd/2} v(xmux.half)={vdd/2} v(xmux.mid)={vdd/2}
 
 * The I0 gate settles through its filter in microseconds, so it starts near its operating point. The start
 * under uic moves it by several millivolts, which short runs measure and gate0 allows for.

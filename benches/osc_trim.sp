@@ -51,18 +51,18 @@ xring vring band0 band1 band2 kick ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring
 cwvring vring 0 {cwire}
 
 * I AND Q BUFFERS, OTHER PHASES WITH THEIR RESTORING STAGES
-xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_i vdd 0 outbuf
-xbufib ph4 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 clk_ib vdd 0 outbuf
-xbufq ph2 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 clk_q vdd 0 outbuf
-xbufqb ph6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 clk_qb vdd 0 outbuf
+xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 0 0 0 0 vdd clk_i vdd 0 outbuf
+xbufib ph4 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 0 0 0 0 vdd clk_ib vdd 0 outbuf
+xbufq ph2 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 0 0 0 0 vdd clk_q vdd 0 outbuf
+xbufqb ph6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 0 0 0 0 vdd clk_qb vdd 0 outbuf
 cli clk_i 0 25f
 clib clk_ib 0 25f
 clq clk_q 0 25f
 clqb clk_qb 0 25f
-xr1 ph1 s1 vdd 0 restore
-xr3 ph3 s3 vdd 0 restore
-xr5 ph5 s5 vdd 0 restore
-xr7 ph7 s7 vdd 0 restore
+xr1 ph1 g1 s1 vdd 0 restore
+xr3 ph3 g3 s3 vdd 0 restore
+xr5 ph5 g5 s5 vdd 0 restore
+xr7 ph7 g7 s7 vdd 0 restore
 cws1 s1 0 {cwire}
 cws3 s3 0 {cwire}
 cws5 s5 0 {cwire}

@@ -29,7 +29,7 @@ rsi rawi ini 2k
 rsq rawq inq 2k
 
 * TRIM CODES
-* Each bit comes from a register output of about 1 kOhm on the same rail.
+* Each bit comes from a register output of about 1 kOhm on the same rail. The duty codes sit at 16.
 vq0 q0s 0 {vdd*qbit0}
 vq1 q1s 0 {vdd*qbit1}
 vq2 q2s 0 {vdd*qbit2}
@@ -64,8 +64,8 @@ ri6 i6s i6 1k
 ri7 i7s i7 1k
 
 * BUFFERS
-xi ini i0 i1 i2 i3 i4 i5 i6 i7 outi vddi 0 outbuf
-xq inq q0 q1 q2 q3 q4 q5 q6 q7 outq vddq 0 outbuf
+xi ini i0 i1 i2 i3 i4 i5 i6 i7 0 0 0 0 vddi outi vddi 0 outbuf
+xq inq q0 q1 q2 q3 q4 q5 q6 q7 0 0 0 0 vddq outq vddq 0 outbuf
 cli outi 0 25f
 clq outq 0 25f
 

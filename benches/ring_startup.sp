@@ -30,14 +30,14 @@ xring vring band0 band1 band2 kick ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring
 cwvring vring 0 {cwire}
 
 * RING LOADS
-xr0 ph0 s0 vdd 0 restore
-xr1 ph1 s1 vdd 0 restore
-xr2 ph2 s2 vdd 0 restore
-xr3 ph3 s3 vdd 0 restore
-xr4 ph4 s4 vdd 0 restore
-xr5 ph5 s5 vdd 0 restore
-xr6 ph6 s6 vdd 0 restore
-xr7 ph7 s7 vdd 0 restore
+xr0 ph0 g0 s0 vdd 0 restore
+xr1 ph1 g1 s1 vdd 0 restore
+xr2 ph2 g2 s2 vdd 0 restore
+xr3 ph3 g3 s3 vdd 0 restore
+xr4 ph4 g4 s4 vdd 0 restore
+xr5 ph5 g5 s5 vdd 0 restore
+xr6 ph6 g6 s6 vdd 0 restore
+xr7 ph7 g7 s7 vdd 0 restore
 cws0 s0 0 {cwire}
 cws1 s1 0 {cwire}
 cws2 s2 0 {cwire}

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With the comparator offset inside the signal, the two input orders disagree, so the trim stops anywhere within ±2.6° and ``cal_fail`` never rises at the end stop.
      - blocks
      - The trim is searched in each input order and the mean of the two trip codes is applied. ``cal_fail`` rises when either trip code or the mean is out of range.
-     - Logic bench cases ``offset_plus`` and ``offset_minus`` (an offset of 4° each way, the applied code within one step of the true code) and ``beyond_range`` (``cal_fail`` set, ``locked`` low). The planted fault ``integrator_ignores_swap`` fails the logic bench. The ``iq_error`` rows on the mismatch bench are missed: 2.32° at ss (2.37° with the wires doubled) in the CI run on a clean clone of commit f165232, after three attempts, and stand in ``signoff/pending``. What remains is the duty spread of the four chains. The part of the comparator's offset that the swap did not cancel (up to 4.05 mV at ss) came from the mismatch of its 2-fin regular-Vt swap gates, through which the pair's gates recover from the clock's kick. On 8-fin super-low-Vt gates it is at most 0.01° of phase in the CI run on a clean clone of commit 7510e4c, where the worst error is 2.06° (ss), 2.11° with the wire loads doubled.
+     - Logic bench cases ``offset_plus`` and ``offset_minus`` (an offset of 4° each way, the applied code within one step of the true code) and ``beyond_range`` (``cal_fail`` set, ``locked`` low). A 4° offset (35 mV) lies beyond the duty trim's reach in each order, so these two cases run with ``freeze_duty`` set and judge the phase search alone, and ``duty_offset`` runs the whole calibration with 10 mV. The planted fault ``integrator_ignores_swap`` fails the logic bench. The ``iq_error`` rows on the mismatch bench were missed, 2.32° at ss (2.37° with the wires doubled) in the CI run on a clean clone of commit f165232 after three attempts. What remained was the duty spread of the four chains, which the duty calibration of G2 now takes out. The part of the comparator's offset that the swap did not cancel (up to 4.05 mV at ss) came from the mismatch of its 2-fin regular-Vt swap gates, through which the pair's gates recover from the clock's kick. On 8-fin super-low-Vt gates it is at most 0.01° of phase in the CI run on a clean clone of commit 7510e4c, where the worst error is 2.06° (ss), 2.11° with the wire loads doubled.
    * - R4
      - A single 2 ns RC after the XOR left ±1.5° to ±2.8° of ripple, sampled at a fixed phase because twice the output frequency is an exact multiple of the reference.
      - blocks
@@ -176,3 +176,28 @@ Findings while completing the design
      - The preset test's filter node returns to mid-supply, each sweep starts at its nominal point, and the bias diodes have a ``.nodeset``.
      - ``make crossings``: the tail rejects 29.2 and 39.5 dB at ss_cold and ff_slow_passives, and every crossing row passes (schematic). ``make cells CORNER=ff`` still fails on this deck's transient start.
 
+
+Review of the release candidate
+-------------------------------
+
+The release candidate was reviewed by reading its benches and reports (G1 to G7, with the plan's answers H1 to H5). The rows below are the ones built so far. The others stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G2
+     - The XOR detector nulls the mean of the four edge errors, so a duty difference between I and Q stays on the edges. In seed 2 at ss, I was 0.96 % longer than Q, and the worst edge after trim was 2.06° (limit 2°) with a trim step of 0.28°. The bench's phase code also came from a straight line through two codes, up to 0.7° from the logic's own.
+     - blocks
+     - Each output buffer has a 5-bit resistor trim into its restoring stage's self-bias node, a pure duty change of about 0.2 % a code. A selector (``cal_mux``) puts each output's filtered mean on the comparator, I and Ib against a reference divider, Q against I and Qb against Ib, and the logic searches the four duty codes in both comparator orders before the phase search (384 cycles, lock in 4.35 µs). The mismatch bench takes the codes from the logic's search on the seed's transistor comparator and the pins' means, and takes the phase search again from the detector read at the applied code. The plan's duty codes on the phase trim's two loads were not built, because in development runs they were not monotonic at ff and lost a sixth of their reach at 3.125 GHz (mismatch note, Duty trim for the calibration).
+     - ``iq_error`` and ``iq_error_wire2x`` on ``mismatch``, the project's ``iq_error_stretch`` and ``duty_calibrated`` rows, and the logic bench's ``duty_trim``, ``duty_offset``, ``duty_beyond_range`` and ``mode_freeze_duty`` cases. In development runs of the eight seeds (schematic) the worst edge after calibration was 0.87° (tt), about 1.0° (ss) and 0.83° (ff), and ``--duty-curve`` on seed 3 at tt gave the two-code line's duty codes on the measured 32-code curve.
+   * - H3
+     - Edges that follow the ring's crossing exactly can still differ by 0.7 to 1.0 % of duty between I and Q, because the ring's own crossing duty differs by up to ±0.5 % between the stages that give them, so coupling the complementary outputs cannot hold the 0.3 % that the I/Q row needs.
+     - blocks
+     - The duty is calibrated as in G2, each output with its own code, because the two pairs' differences are unrelated. The duty that the comparison reads is the output's mean, which sits 0.23 to 0.65 % below the crossing duty over the corners, so the reference divider sits 0.44 % below mid-supply. The phase search then pulls Q's duty by up to 0.3 %, which a duty search of Q and Qb after the phase search would remove (not built, see the design failures).
+     - ``duty_calibrated`` and ``duty_calibrated_wire2x`` (50 ± 0.5 %) on ``mismatch``: 49.56 to 50.40 % over the seeds in development runs at ff and ss (schematic).

@@ -11,9 +11,9 @@ TEST_MODULE = "tb.cases"
 CORE_VARIABLE = "QUADRANT_CORE"
 RESULTS_VARIABLE = "QUADRANT_RESULTS"
 
-CASES = ("start_n10", "start_n12", "offset_plus", "offset_minus", "beyond_range", "dead_ring", "kick_start",
-         "edge_jitter", "far_band", "band_slow", "railed_slip", "q_drift", "mode_ratio", "mode_restart",
-         "mode_freeze_trim", "mode_freeze_band")
+CASES = ("start_n10", "start_n12", "offset_plus", "offset_minus", "beyond_range", "duty_trim", "duty_offset",
+         "duty_beyond_range", "dead_ring", "kick_start", "edge_jitter", "far_band", "band_slow", "railed_slip", "q_drift", "mode_ratio",
+         "mode_restart", "mode_freeze_trim", "mode_freeze_band", "mode_freeze_duty")
 START_CASES = ("start_n10", "start_n12")
 RESET = "reset"
 

@@ -19,6 +19,9 @@ MEASURED_CYCLES = 16
 SNAPSHOT_STEP = 0.1e-9
 KICK_RUN = 0.25e-9
 KICK_WINDOW = (0.1e-9, 0.2e-9)
+# Supply branches of the core, as spice/quadrant.spice names them: tail, output buffers with their dummies,
+# phase detector and pump, dividers, and the quadrature and duty detectors with the comparator
+POWER_BLOCKS = ("osc", "buf", "pump", "div", "cal")
 SNAPSHOT_SKIP = ("xq.vctrl", "xq.xlpf.zero", "ref", "refin", "refmid", "refsrc", "refa", "refb", "xq.up", "xq.upb",
                  "xq.dn", "xq.dnb")
 
@@ -57,9 +60,14 @@ def loop(run, ratio=12, plot=None):
     comparison = step_comparison(ref, fb, start - 0.25 * period, step_at, period, loop_model)
     if plot:
         plots.plot_lock_comparison(plot, t, waves, ref, fb, step_at, comparison, run.corner)
-    power = measure.average_power(t, waves["isupply"], run.vdd, ref[-MEASURED_CYCLES - 1], ref[-1])
+    window = ref[-MEASURED_CYCLES - 1], ref[-1]
+    power = measure.average_power(t, waves["isupply"], run.vdd, *window)
+    # The core's supply monitors carry current into the core, the opposite sign of the bench's supply.
+    blocks = {name: measure.average_power(t, -waves[f"i{name}"], run.vdd, *window) for name in POWER_BLOCKS}
     spur = measure.reference_spur_dbc(t, waves["vctrl"], ref[-MEASURED_CYCLES - 1], MEASURED_CYCLES, FREF, point["kvco"])
     return {"lock_error_ps": error * 1e12, "power_mw": power * 1e3, "model_error_pct": comparison["model_error_pct"],
+            **{f"power_{name}_mw": value * 1e3 for name, value in blocks.items()},
+            "power_bias_mw": (power - sum(blocks.values())) * 1e3,
             "spur_dbc": spur,
             "static_offset_ps": comparison["static_offset_ps"], "lead_residual_ps": comparison["lead_residual_ps"],
             "i0_gate_error_mv": gate_error * 1e3, "vctrl_kick_mv": vkick * 1e3, "vctrl_kick_left_mv": kick_left * 1e3,

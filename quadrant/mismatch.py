@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -8,7 +9,7 @@ from . import measure, spice
 from .measure import MeasureError
 from .params import TARGETS
 from .ring import loop_point, window_frequency
-from .run import BENCHES, Run, code_sources, deck_value, gate_start, prepared, report
+from .run import BENCHES, DUTY_OUTPUTS, Run, code_sources, deck_value, duty_sources, gate_start, prepared, report
 from .seeds import SIGMA_ONE_FIN, MismatchError, personalize
 from .spice import SimulationError
 from .trim import span_mean
@@ -18,31 +19,41 @@ SEEDS = {f"seed{number}": number for number in range(1, 9)}
 
 UNTRIMMED = 128
 SECOND_CODE = 160
+DUTY_CENTRE = 16
+DUTY_SECOND = 24
+DUTY_BITS = 5
+# The duty search compares I and Ib with mid-supply, then Q with I and Qb with Ib at their applied codes.
+DUTY_REFERENCES = {"i": None, "ib": None, "q": "i", "qb": "ib"}
 # Hold times at tt, scaled by rscale * cscale because the restoring stages' RC sets the settling. The duty
-# at the pins is within 0.02 % of its final value 4.5 ns after start-up at tt, and a code step settles in 0.5 ns.
+# at the pins is within 0.02 % of its final value 4.5 ns after start-up at tt, a duty code step settles with a
+# time constant of about 0.8 ns through the restoring stage's feedback, and a phase code step in 0.5 ns.
 FIRST_HOLD = 6.0e-9
-SECOND_HOLD = 2.0e-9
+SECOND_HOLD = 4.0e-9
+THIRD_HOLD = 2.0e-9
+CURVE_HOLD = 3.0e-9
 VERIFY_HOLD = 5.0e-9
 WINDOW_PERIODS = 4
 COMPARATOR_SPAN = 48e-3
 COMPARATOR_TRIALS = 9
 PINS = ("clk_i", "clk_q", "clk_ib", "clk_qb")
+PINS_BY_OUTPUT = ("clk_i", "clk_ib", "clk_q", "clk_qb")
 RING_STOP, RING_WINDOW = 4e-9, 1.2e-9
 RING_LOADS = {"xr0": "xbufi.xrestore", "xr2": "xbufq.xrestore", "xr4": "xbufib.xrestore", "xr6": "xbufqb.xrestore"}
 
 
 # INTEGRATOR
 
-def trip_code(decide):
-    """The integrator's search in one comparator order, as quadrant_integrator does it: bits from the MSB,
-    each kept when the decision at the trial code is 0 (Q not late), then one more decision at the end code.
-    Returns the trip code and whether the order is out of range."""
+def trip_code(decide, bits=8):
+    """The integrator's search in one comparator order, as the logic does it for the phase and for each duty:
+    bits from the MSB, each kept when the decision at the trial code is 0 (Q not late, or the output's duty not
+    long), then one more decision at the end code. Returns the trip code and whether the order is out of range."""
+    top = (1 << bits) - 1
     result = 0
-    for bit in range(7, -1, -1):
+    for bit in range(bits - 1, -1, -1):
         trial = result | (1 << bit)
         if not decide(trial):
             result = trial
-    out = (result == 255 and not decide(255)) or (result == 0 and decide(0))
+    out = (result == top and not decide(top)) or (result == 0 and decide(0))
     return result, out
 
 
@@ -62,6 +73,48 @@ def calibrate(detector, slope, trips):
         codes.append(code)
         outs.append(out)
     return {"trip0": codes[0], "trip1": codes[1], "code": applied_code(*codes), "out_of_range": any(outs)}
+
+
+def reference_fraction(library):
+    """The duty reference divider's share of the supply, read from cal_mux in the netlist."""
+    match = re.search(r"(?ims)^\.subckt\s+cal_mux\b(.*?)^\.ends", library)
+    if not match:
+        raise MeasureError("the netlist holds no cal_mux")
+    values = {}
+    for name in ("Rtop", "Rbottom"):
+        found = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{?([0-9.]+)k\*rscale\}}?\s*$", match[1])
+        if not found:
+            raise MeasureError(f"cal_mux has no {name} of the form value k*rscale")
+        values[name] = float(found[1])
+    return values["Rbottom"] / (values["Rtop"] + values["Rbottom"])
+
+
+def duty_calibrate(levels, slopes, trips, reference):
+    """Duty codes that the logic's search finds in both orders. levels[name] is the mean of that output's pin
+    (V) at code 16 and slopes[name] its change a code; the comparator's positive input is the output's filtered
+    mean, and its negative input the divider's reference (V) for I and Ib, or the reference output's mean at its
+    applied code for Q and Qb."""
+    values = [*levels.values(), *slopes.values(), *trips, reference]
+    if set(levels) != set(DUTY_OUTPUTS) or set(slopes) != set(DUTY_OUTPUTS) or len(trips) != 2:
+        raise MeasureError("a duty level, slope or comparator trip is missing")
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError("a duty calibration input is not a finite number")
+    results = {}
+    for name in DUTY_OUTPUTS:
+        if DUTY_REFERENCES[name] is None:
+            other = reference
+        else:
+            output = DUTY_REFERENCES[name]
+            other = levels[output] + slopes[output] * (results[output]["code"] - DUTY_CENTRE)
+        codes, outs = [], []
+        for trip in trips:
+            code, out = trip_code(lambda trial: levels[name] + slopes[name] * (trial - DUTY_CENTRE) - other > trip,
+                                  DUTY_BITS)
+            codes.append(code)
+            outs.append(out)
+        results[name] = {"trip0": codes[0], "trip1": codes[1], "code": applied_code(*codes),
+                         "out_of_range": any(outs), "input": other}
+    return results
 
 
 # MEASUREMENTS
@@ -138,7 +191,10 @@ def seeded_log(run, name, seed, params=None, alias=None, tag=None, extra=None):
 
 
 def trim_lines(sequence, vdd):
-    return "\n".join(code_sources(sequence, vdd)) + "\n"
+    """Sources for (start, phase code, {output: duty code}) steps."""
+    phase = [(start, code) for start, code, _ in sequence]
+    duty = [(start, codes) for start, _, codes in sequence]
+    return "\n".join(code_sources(phase, vdd) + duty_sources(duty, vdd)) + "\n"
 
 
 def oscillator(run, seed, point, sequence, stop, tag):
@@ -157,25 +213,45 @@ def oscillator(run, seed, point, sequence, stop, tag):
     return time, waves, devices
 
 
+def pin_means(time, waves, start, end):
+    """Each pin's mean over whole periods (V), which its duty filter settles to."""
+    return {name: span_mean(time, waves[pin], start, end) for name, pin in zip(DUTY_OUTPUTS, PINS_BY_OUTPUT)}
+
+
 def at_code(time, waves, stop, vdd):
     start, end, inside, pins = window(time, waves, stop, vdd)
     return {"period": (end - start) / WINDOW_PERIODS, "errors": edge_errors(inside, pins, vdd),
-            "duty": duties(inside, pins, vdd), "detector": detector_mean(time, waves, start, end)}
+            "duty": duties(inside, pins, vdd), "detector": detector_mean(time, waves, start, end),
+            "means": pin_means(time, waves, start, end)}
+
+
+def every(code):
+    return dict.fromkeys(DUTY_OUTPUTS, code)
 
 
 def first_run(run, seed, point):
-    """Skew, duty and detector output at code 128, then skew and detector output at the second code."""
-    first_hold, second_hold = run.hold(FIRST_HOLD), run.hold(SECOND_HOLD)
-    stop = first_hold + second_hold
-    time, waves, devices = oscillator(run, seed, point, [(0.0, UNTRIMMED), (first_hold, SECOND_CODE)], stop, "first")
-    first, second = at_code(time, waves, first_hold, run.vdd), at_code(time, waves, stop, run.vdd)
-    skews = skew_of(first["errors"]), skew_of(second["errors"])
-    if skews[1] == skews[0]:
+    """Skew, duty, pin means and detector output at phase code 128 and duty code 16, then with every duty code
+    at 24, then with the phase code at 160 as well."""
+    holds = [run.hold(FIRST_HOLD), run.hold(SECOND_HOLD), run.hold(THIRD_HOLD)]
+    ends = np.cumsum(holds)
+    sequence = [(0.0, UNTRIMMED, every(DUTY_CENTRE)), (ends[0], UNTRIMMED, every(DUTY_SECOND)),
+                (ends[1], SECOND_CODE, every(DUTY_SECOND))]
+    time, waves, devices = oscillator(run, seed, point, sequence, ends[2], "first")
+    first, second, third = (at_code(time, waves, end, run.vdd) for end in ends)
+    skews = skew_of(first["errors"]), skew_of(second["errors"]), skew_of(third["errors"])
+    if skews[2] == skews[1]:
         raise MeasureError(f"{seed}: the trim does not move Q")
+    steps = {name: (second["means"][name] - first["means"][name]) / (DUTY_SECOND - DUTY_CENTRE) for name in DUTY_OUTPUTS}
+    if not all(step > 0 for step in steps.values()):
+        raise MeasureError(f"{seed}: a duty code does not lengthen its output")
     return {"period": first["period"], "errors": first["errors"], "duty": first["duty"], "skew": skews[0],
-            "step": (skews[1] - skews[0]) / (SECOND_CODE - UNTRIMMED), "detector": first["detector"],
-            "detector_step": (second["detector"] - first["detector"]) / (SECOND_CODE - UNTRIMMED),
-            "detector_gain": (second["detector"] - first["detector"]) / (skews[1] - skews[0]),
+            "step": (skews[2] - skews[1]) / (SECOND_CODE - UNTRIMMED), "detector": first["detector"],
+            "detector_step": (third["detector"] - second["detector"]) / (SECOND_CODE - UNTRIMMED),
+            "detector_duty_step": (second["detector"] - first["detector"]) / (DUTY_SECOND - DUTY_CENTRE),
+            "detector_gain": (third["detector"] - second["detector"]) / (skews[2] - skews[1]),
+            "means": first["means"], "mean_steps": steps,
+            "duty_steps": {name: (second["duty"][pin] - first["duty"][pin]) / (DUTY_SECOND - DUTY_CENTRE)
+                           for name, pin in zip(DUTY_OUTPUTS, PINS_BY_OUTPUT)},
             "devices": len(devices)}
 
 
@@ -204,10 +280,10 @@ def comparator(run, seed):
     return trips
 
 
-def verify(run, seed, point, code):
-    """The pins at the applied code: the four edge errors and the four duties."""
+def verify(run, seed, point, code, duty):
+    """The pins at the applied codes: the four edge errors, the four duties and the pin means."""
     stop = run.hold(VERIFY_HOLD)
-    time, waves, _ = oscillator(run, seed, point, [(0.0, code)], stop, "verify")
+    time, waves, _ = oscillator(run, seed, point, [(0.0, code, duty)], stop, "verify")
     return at_code(time, waves, stop, run.vdd)
 
 
@@ -257,39 +333,108 @@ def ring_frequency(run, seed, point):
     return window_frequency(rises, RING_STOP - RING_WINDOW, RING_STOP), gate
 
 
-def seed_figures(run, seed, point):
-    """Every figure of one seed, and the duties seen. A seed whose trim search ends out of range has no
-    error after trim."""
+def seed_start(run, seed, point):
+    """The seed's ring frequency, its operating point, the first run, the comparator's trips and the duty
+    reference (V)."""
     # The loop would hold the ring at 3.75 GHz, so the control voltage is moved by the seed's frequency error
     # over the ring's gain, once from the ring alone and once more from the first run.
     ring, gate = ring_frequency(run, seed, point)
     point = point | {"vcontrol": point["vcontrol"] + (TARGETS[12] - ring) / point["kvco"], "gate0": gate}
     first = first_run(run, seed, point)
     trips = comparator(run, seed)
-    result = calibrate(first["detector"], first["detector_step"], trips)
+    reference = run.vdd * reference_fraction((run.folder / "cells.spice").read_text())
+    return ring, point, first, trips, reference
+
+
+def seed_figures(run, seed, point):
+    """Every figure of one seed, the untrimmed duties and the calibrated duties. A seed whose duty or phase search
+    ends out of range has no error after trim."""
+    ring, point, first, trips, reference = seed_start(run, seed, point)
+    duty = duty_calibrate(first["means"], first["mean_steps"], trips, reference)
+    duty_codes = {name: duty[name]["code"] for name in DUTY_OUTPUTS}
+    # The detector at the duty codes found, from its move with all four duty codes together
+    shift = np.mean([code - DUTY_CENTRE for code in duty_codes.values()])
+    result = calibrate(first["detector"] + first["detector_duty_step"] * shift, first["detector_step"], trips)
     gain = first["detector_gain"]
     figures = {"ring_ghz": ring / 1e9, "vcontrol": point["vcontrol"], "frequency_ghz": 1e-9 / first["period"],
-               "skew_deg": first["skew"], "trim_step_deg": first["step"], "qpd_gain_mv_per_deg": gain * 1e3, "qpd_offset_deg": first["detector"] / gain - first["skew"],
+               "skew_deg": first["skew"], "trim_step_deg": first["step"], "qpd_gain_mv_per_deg": gain * 1e3,
+               "qpd_offset_deg": first["detector"] / gain - first["skew"],
                "comp_offset_deg": (trips[0] - trips[1]) / 2 / gain, "comp_trip0_mv": trips[0] * 1e3,
-               "comp_trip1_mv": trips[1] * 1e3, "trip0": result["trip0"],
-               "trip1": result["trip1"], "code": result["code"], "cal_fail": int(result["out_of_range"]),
-               "devices": first["devices"]}
+               "comp_trip1_mv": trips[1] * 1e3, "trip0": result["trip0"], "trip1": result["trip1"],
+               "code": result["code"], "devices": first["devices"]}
     figures |= {f"untrimmed_{name}_deg": value for name, value in first["errors"].items()}
     figures |= {f"duty_{name}_pct": value for name, value in first["duty"].items()}
-    seen = list(first["duty"].values())
-    if result["out_of_range"]:
+    for name in DUTY_OUTPUTS:
+        figures |= {f"duty_step_{name}_pct": first["duty_steps"][name], f"duty_trip0_{name}": duty[name]["trip0"],
+                    f"duty_trip1_{name}": duty[name]["trip1"], f"duty_code_{name}": duty[name]["code"]}
+    failed = result["out_of_range"] or any(duty[name]["out_of_range"] for name in DUTY_OUTPUTS)
+    figures["cal_fail"] = int(failed)
+    if failed:
         figures["iq_error_deg"] = float("nan")
-        return figures, seen
+        return figures, list(first["duty"].values()), []
 
     corrected = point | {"vcontrol": point["vcontrol"] + (TARGETS[12] - 1 / first["period"]) / point["kvco"]}
-    checked = verify(run, seed, corrected, result["code"])
+    checked = verify(run, seed, corrected, result["code"], duty_codes)
+    # The line through codes 128 and 160 can miss the detector's balance by a few codes. The search's result is
+    # set by its decisions next to the trip, so it is taken again from the detector read at the applied code
+    # with the measured slope, and the pins are read once more where that moves the code.
+    anchored = checked["detector"] - first["detector_step"] * (result["code"] - UNTRIMMED)
+    again = calibrate(anchored, first["detector_step"], trips)
+    figures["model_code"] = result["code"]
+    figures["code"] = again["code"]
+    figures["trip0"], figures["trip1"] = again["trip0"], again["trip1"]
+    if again["out_of_range"]:
+        figures["cal_fail"] = 1
+        figures["iq_error_deg"] = float("nan")
+        return figures, list(first["duty"].values()), []
+    if again["code"] != result["code"]:
+        checked = verify(run, seed, corrected, again["code"], duty_codes)
     figures["trimmed_frequency_ghz"] = 1e-9 / checked["period"]
     figures["trimmed_detector_mv"] = checked["detector"] * 1e3
     figures["trimmed_detector_deg"] = (checked["detector"] - (trips[0] + trips[1]) / 2) / gain
+    # How far each search's own decisions at the applied code lie from the trip, in codes: within one code, the
+    # applied code is the one the logic finds on these transistors.
+    figures["trimmed_detector_codes"] = (checked["detector"] - (trips[0] + trips[1]) / 2) / first["detector_step"]
+    # The duty search runs at phase code 128, so this reading at the applied codes also holds the phase code's
+    # pull on each output's duty.
+    for name in DUTY_OUTPUTS:
+        output = DUTY_REFERENCES[name]
+        other = reference if output is None else checked["means"][output]
+        figures[f"duty_offset_codes_{name}"] = ((checked["means"][name] - other - (trips[0] + trips[1]) / 2)
+                                                / first["mean_steps"][name])
     figures |= {f"trimmed_{name}_deg": value for name, value in checked["errors"].items()}
     figures |= {f"trimmed_duty_{name}_pct": value for name, value in checked["duty"].items()}
+    figures |= {f"trimmed_mean_{name}_pct": 100 * value / run.vdd for name, value in checked["means"].items()}
     figures["iq_error_deg"] = abs(worst_error(checked["errors"]))
-    return figures, seen + list(checked["duty"].values())
+    return figures, list(first["duty"].values()), list(checked["duty"].values())
+
+
+def duty_curve(run, seed):
+    """A check of the bench's duty codes on one seed: every duty code held in turn on all four outputs at phase
+    code 128, and the logic's search run on that measured curve, against the codes from the two-code line."""
+    _, point, first, trips, reference = seed_start(run, seed, operating_point(run))
+    line = duty_calibrate(first["means"], first["mean_steps"], trips, reference)
+
+    start, hold = run.hold(FIRST_HOLD), run.hold(CURVE_HOLD)
+    codes = range(1 << DUTY_BITS)
+    sequence = [(0.0, UNTRIMMED, every(0))] + [(start + hold * (code - 1), UNTRIMMED, every(code)) for code in codes[1:]]
+    stop = start + hold * (len(codes) - 1)
+    time, waves, _ = oscillator(run, seed, point, sequence, stop, "curve")
+    means = [at_code(time, waves, end, run.vdd)["means"] for end in [start + hold * k for k in range(len(codes))]]
+
+    figures = {}
+    found = {}
+    for name in DUTY_OUTPUTS:
+        output = DUTY_REFERENCES[name]
+        other = (lambda trial: reference) if output is None else (lambda trial, output=output: means[found[output]][output])
+        results = [trip_code(lambda trial: means[trial][name] - other(trial) > trip, DUTY_BITS)[0] for trip in trips]
+        found[name] = applied_code(*results)
+        figures |= {f"curve_code_{name}": found[name], f"line_code_{name}": line[name]["code"],
+                    f"curve_step_min_{name}_pct": 100 * min(np.diff([m[name] for m in means])) / run.vdd,
+                    f"curve_step_max_{name}_pct": 100 * max(np.diff([m[name] for m in means])) / run.vdd}
+    figures["largest_difference_codes"] = max(abs(figures[f"curve_code_{name}"] - figures[f"line_code_{name}"])
+                                              for name in DUTY_OUTPUTS)
+    return figures
 
 
 def mismatch(run, seeds=SEEDS):
@@ -297,19 +442,26 @@ def mismatch(run, seeds=SEEDS):
     point = operating_point(run)
     figures = {"sigma_one_fin_mv": SIGMA_ONE_FIN * 1e3, "offset_current_ratio_n": ratios["n"],
                "offset_current_ratio_p": ratios["p"], "band": point["band"], "vcontrol": point["vcontrol"]}
-    errors, every_duty, failed = [], [], 0
+    errors, untrimmed, trimmed, steps, code_errors, failed = [], [], [], [], [], 0
     for seed in seeds:
-        own, seen = seed_figures(run, seed, point)
+        own, seen, calibrated = seed_figures(run, seed, point)
         figures |= {f"{seed}_{name}": value for name, value in own.items()}
         errors.append(own["iq_error_deg"])
-        every_duty += seen
+        untrimmed += seen
+        trimmed += calibrated
+        steps += [own[f"duty_step_{name}_pct"] for name in DUTY_OUTPUTS]
+        code_errors += [own[key] for key in own if key == "trimmed_detector_codes"]
         failed += own["cal_fail"]
     # A seed out of the trim's reach has no error after trim, so the worst is not a number and the row fails.
     figures["iq_error_deg"] = float("nan") if failed else max(errors)
     figures["seeds_out_of_range"] = failed
-    figures["duty_pct"] = farthest(every_duty)
-    figures["duty_min_pct"] = min(every_duty)
-    figures["duty_max_pct"] = max(every_duty)
+    figures["duty_pct"] = farthest(untrimmed)
+    figures["duty_min_pct"] = min(untrimmed)
+    figures["duty_max_pct"] = max(untrimmed)
+    figures["duty_trimmed_pct"] = farthest(trimmed) if not failed else float("nan")
+    figures["duty_step_max_pct"] = max(steps)
+    figures["duty_step_min_pct"] = min(steps)
+    figures["code_error_max"] = max(code_errors, key=abs) if code_errors else float("nan")
     return figures
 
 
@@ -319,10 +471,11 @@ def main(argv=None):
     parser.add_argument("--cwire", type=float)
     parser.add_argument("--folder")
     parser.add_argument("--seeds", nargs="+", choices=list(SEEDS), default=list(SEEDS), help="a subset, while designing")
+    parser.add_argument("--duty-curve", choices=list(SEEDS), help="check the duty codes on one seed's measured curve")
     args = parser.parse_args(argv)
     run = Run(*prepared(args, "mismatch"), args.corner)
     try:
-        figures = mismatch(run, args.seeds)
+        figures = duty_curve(run, args.duty_curve) if args.duty_curve else mismatch(run, args.seeds)
     except (SimulationError, MeasureError, MismatchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

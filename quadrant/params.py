@@ -11,7 +11,7 @@ TARGETS = {10: 3.125e9, 12: 3.75e9}
 # LOOP BENCH
 LEAD_CYCLES = 4
 PHASE_STEP = 25e-12
-LOOP_VECTORS = ["ref", "fb", "vctrl", "isupply", "divclk", "up", "dn", "pgate0"]
+LOOP_VECTORS = ["ref", "fb", "vctrl", "isupply", "divclk", "up", "dn", "pgate0", "iosc", "ibuf", "ipump", "idiv", "ical"]
 
 
 class ParameterError(ValueError):
@@ -25,6 +25,7 @@ class CoreFigures:
     Band code 0 is the fastest. Each band holds the ring frequency (Hz) at the three WINDOW control voltages.
     trim_step is the change of the Q-against-I phase per trim code (degrees, signed), iq_skew that phase's
     departure from 90 degrees at code 128, and qpd_gain the detector's differential output per degree of it.
+    duty_step is the change of an output's duty per duty code, as a share of the period.
     """
 
     bands: dict
@@ -43,6 +44,7 @@ class CoreFigures:
     qpd_tau: tuple = (2.0e-9, 1.8e-9)  # s, the detector's two RC sections
     trim_step: float = 0.2          # degrees per code
     iq_skew: float = 0.0            # degrees at code 128
+    duty_step: float = 0.0020       # share of a period per duty code
     fref: float = FREF
     source: str = "design"
     extra: dict = field(default_factory=dict)
@@ -52,7 +54,7 @@ class CoreFigures:
         self.qpd_tau = tuple(float(value) for value in self.qpd_tau)
         if sorted(self.bands) != list(range(8)) or any(len(row) != 3 for row in self.bands.values()):
             raise ParameterError("the band table needs bands 0 to 7, each at the three window voltages")
-        for name in ("icp", "resistance", "c1", "c2", "fref", "preset_resistance", "qpd_gain"):
+        for name in ("icp", "resistance", "c1", "c2", "fref", "preset_resistance", "qpd_gain", "duty_step"):
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise ParameterError(f"{name} must be positive, not {value}")
@@ -116,7 +118,8 @@ def design(rscale=1.0, cscale=1.0):
     """Nominal figures for the logic bench, which runs with no transistor corner: the schematic's tt figures
     rounded (bands from 4.27 GHz down by 6.2 % a code at mid-window, each tuning ±8.5 % across the window,
     a 28 uA pump, the 16 kOhm, 6 pF and 250 fF filter, 82 ps of loop delay, 8.7 mV/deg at the detector
-    and 0.17 deg a trim code at 3.75 GHz).
+    and 0.17 deg a trim code at 3.75 GHz). The duty step of 0.20 % a code comes from development runs of the
+    mismatch bench on the oscillator, which gave 0.198 to 0.207 % a code at tt, ss and ff.
     """
     bands = {}
     for band in range(8):
@@ -125,4 +128,4 @@ def design(rscale=1.0, cscale=1.0):
     return CoreFigures(bands=bands, icp=28e-6, resistance=16e3 * rscale, c1=6e-12 * cscale, c2=250e-15 * cscale,
                        divider_delay=40e-12, pfd_delay=42e-12, vpreset=0.35, qpd_gain=8.7e-3,
                        qpd_tau=(2.0e-9 * rscale * cscale, 1.8e-9 * rscale * cscale), trim_step=0.17, iq_skew=0.0,
-                       source="nominal tt figures of the schematic, rounded")
+                       duty_step=0.0020, source="nominal tt figures of the schematic, rounded")

@@ -9,6 +9,11 @@ from quadrant.params import WINDOW, CoreFigures
 
 KNEE = WINDOW[1]
 MIDSCALE = 128
+DUTY_MIDDLE = 16
+DUTY_TOP = 31
+SUPPLY = 0.7             # V, the duty comparisons are against mid-supply
+OUTPUTS = ("i", "ib", "q", "qb")
+SOURCES = ("phase",) + OUTPUTS  # in the order of the sense bits
 ROOT_TOLERANCE = 1e-17  # s, well under the 0.1 ps that an edge must be right to
 
 
@@ -102,6 +107,7 @@ class Plant:
         self.scale = {}          # band: factor on the ring frequency
         self.drift = 0.0         # deg, added to the Q-against-I phase error
         self.offset = 0.0        # V, comparator input offset
+        self.untrimmed = dict.fromkeys(OUTPUTS, 0.5)  # share of the period high at duty code 16
         self.dead = dead
         self.running = not dead and not needs_kick
 
@@ -119,10 +125,12 @@ class Plant:
         generator = np.random.default_rng(seed)
         self.vctrl = self.vc1 = core.vpreset
         self.phase = float(generator.uniform(0, 10)) if phase is None else float(phase)  # ring cycles since the last fb
-        self.detector = [0.0, 0.0]
+        self.sources = {source: [0.0, 0.0] for source in SOURCES}
         self.now = 0.0
         self.band, self.ratio = 0, None
         self.swap = 0
+        self.sense = 1
+        self.codes = dict.fromkeys(OUTPUTS, DUTY_MIDDLE)
         self.pfd = 0
         self.events = []         # (time, count, +1 reference or -1 feedback) at the pump
         self.edges = []          # fb rising edges not yet reported
@@ -134,15 +142,16 @@ class Plant:
         core = self.core
         values = [core.icp, core.resistance, core.c1, core.c2, core.divider_delay, core.pfd_delay, core.vpreset,
                   core.vlow, core.vhigh, core.preset_resistance, core.pump_mismatch, core.qpd_gain, core.trim_step,
-                  core.iq_skew, core.fref, *core.qpd_tau]
+                  core.iq_skew, core.duty_step, core.fref, *core.qpd_tau]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
             raise PlantError("the core figures hold a value that is not a finite number")
         if min(core.icp, core.resistance, core.c1, core.c2, core.fref, core.preset_resistance, *core.qpd_tau) <= 0:
             raise PlantError("pump current, filter, reference and detector figures must be positive")
         if not 0 < core.vlow < core.vpreset < core.vhigh or core.pump_mismatch <= -1:
             raise PlantError("the plant needs vlow < vpreset < vhigh and a down current above zero")
-        if core.divider_delay < 0 or core.pfd_delay < 0 or core.trim_step == 0:
-            raise PlantError("delays must not be negative and the trim step must not be zero")
+        if core.divider_delay < 0 or core.pfd_delay < 0 or core.trim_step == 0 or core.duty_step <= 0:
+            raise PlantError("delays must not be negative, the trim step must not be zero and the duty step must be "
+                             "positive")
         # The ring phase is integrated in closed form on two straight segments, so any other tuning curve must fail here.
         self.curves = {}
         for band in range(8):
@@ -197,32 +206,67 @@ class Plant:
     def quadrature_error(self, trimq):
         return self.core.iq_skew + self.drift + self.core.trim_step * (trimq - MIDSCALE)
 
+    @property
+    def detector(self):
+        """The quadrature detector's two sections."""
+        return self.sources["phase"]
+
+    # DUTY
+
+    def duty(self, output, code=None):
+        """Share of the period for which an output is high, at its present code or at the one given."""
+        code = self.codes[output] if code is None else code
+        return self.untrimmed[output] + self.core.duty_step * (code - DUTY_MIDDLE)
+
+    @property
+    def duties(self):
+        return {output: self.duty(output) for output in OUTPUTS}
+
+    def settled_inputs(self, trimq):
+        """The comparator's differential input from each source once its filter has settled (V)."""
+        duty = self.duties
+        return {"phase": self.core.qpd_gain * self.quadrature_error(trimq),
+                "i": SUPPLY * (duty["i"] - 0.5), "ib": SUPPLY * (duty["ib"] - 0.5),
+                "q": SUPPLY * (duty["q"] - duty["i"]), "qb": SUPPLY * (duty["qb"] - duty["ib"])}
+
+    # COMPARATOR
+
     def decision(self):
-        difference = -self.detector[1] if self.swap else self.detector[1]
+        source = self.sources[SOURCES[self.sense.bit_length() - 1]]
+        difference = -source[1] if self.swap else source[1]
         return int(difference + self.offset > 0)
 
     # STEP
 
-    def step(self, band, trimq, ratio, preset, kick, swap, period=None):
+    def step(self, band, trimq, ratio, preset, kick, swap, duty, sense, period=None):
         """Advance one reference period from a reference edge with the controls held.
 
-        Returns the fb rising edges inside the period (s after the reference edge) and the comparator decision
-        taken at the reference edge.
+        duty holds the codes of clk_i, clk_ib, clk_q and clk_qb, and sense is the one-hot choice of the comparator's
+        source (bit 0 the detector, bits 1 to 4 the outputs in that order). Returns the fb rising edges inside the
+        period (s after the reference edge) and the comparator decision taken at the reference edge.
         """
+        if not isinstance(duty, (tuple, list)) or len(duty) != len(OUTPUTS):
+            raise PlantError(f"duty must hold {len(OUTPUTS)} codes, not {duty!r}")
         for name, value, top in (("band", band, 7), ("trimq", trimq, 255), ("ratio", ratio, 1), ("preset", preset, 1),
-                                 ("kick", kick, 1), ("swap", swap, 1)):
+                                 ("kick", kick, 1), ("swap", swap, 1), ("sense", sense, 31),
+                                 *((f"duty{output}", code, DUTY_TOP) for output, code in zip(OUTPUTS, duty))):
             if not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
                 raise PlantError(f"{name} must be an integer from 0 to {top}, not {value!r}")
+        if sense & (sense - 1) or not sense:
+            raise PlantError(f"sense must have exactly one bit set, not {sense:#07b}")
+        if not all(isinstance(value, (int, float)) and 0 < value < 1 for value in self.untrimmed.values()):
+            raise PlantError(f"untrimmed duties must lie between 0 and 1, not {self.untrimmed}")
         period = self.period if period is None else period
         if not period > 0:
             raise PlantError("the period must be positive")
 
-        # The comparator latches at this edge with the swap that was held over the period just ended.
+        # The comparator latches at this edge with the swap and sense that were held over the period just ended.
         decision = self.decision()
 
         if self.ratio is not None and ratio != self.ratio:
             self.phase %= 12 if ratio else 10
-        self.band, self.ratio, self.swap = int(band), int(ratio), int(swap)
+        self.band, self.ratio, self.swap, self.sense = int(band), int(ratio), int(swap), int(sense)
+        self.codes = {output: int(code) for output, code in zip(OUTPUTS, duty)}
         self.reference_edges += 1
 
         start, end = self.now, self.now + period
@@ -237,10 +281,11 @@ class Plant:
             t = self._advance(network, t, stop)
         self.now = end
 
-        # detector with trimq held
-        target = self.core.qpd_gain * self.quadrature_error(trimq)
-        self.detector = [row[0] * self.detector[0] + row[1] * self.detector[1] + row[2] * target
-                         for row in self.detector_step]
+        # every source's filter with the codes held
+        for source, target in self.settled_inputs(trimq).items():
+            state = self.sources[source]
+            self.sources[source] = [row[0] * state[0] + row[1] * state[1] + row[2] * target
+                                    for row in self.detector_step]
 
         if kick and not self.dead:
             self.running = True

@@ -88,8 +88,9 @@ def worst_corner(totals):
 
 
 def seed_figures(printed, source=""):
-    """Each seed's I/Q error after trim (the edge error of largest magnitude, signed) and its four untrimmed
-    duties. A seed whose calibration failed has no error after trim (NaN)."""
+    """Each seed's I/Q error after trim (the edge error of largest magnitude, signed), its four untrimmed duties
+    and its four duties after the duty calibration. A seed whose calibration failed has no error and no duty after
+    trim (NaN)."""
     seeds = {}
     for seed in SEEDS:
         prefix = f"seed{seed}_"
@@ -98,16 +99,18 @@ def seed_figures(printed, source=""):
             failed = printed[f"{prefix}cal_fail"]
             if failed:
                 error = float("nan")
+                calibrated = [float("nan")] * len(PINS)
             else:
+                calibrated = [printed[f"{prefix}trimmed_duty_{pin}_pct"] for pin in PINS]
                 edges = [printed[f"{prefix}trimmed_{edge}_deg"] for edge in EDGES]
                 error = max(edges, key=abs)
                 if not math.isclose(abs(error), printed[f"{prefix}iq_error_deg"], rel_tol=1e-4):
                     raise PlotError(f"{source}: seed {seed}'s edge errors do not give its printed I/Q error")
         except KeyError as error:
             raise PlotError(f"{source}: seed {seed} has no figure {error}") from None
-        if not all(math.isfinite(value) for value in duties):
+        if not all(math.isfinite(value) for value in duties) or not (failed or all(map(math.isfinite, calibrated))):
             raise PlotError(f"{source}: a duty of seed {seed} is not a number")
-        seeds[seed] = {"iq_error_deg": error, "duty_pct": duties}
+        seeds[seed] = {"iq_error_deg": error, "duty_pct": duties, "calibrated_pct": calibrated}
     return seeds
 
 
@@ -200,7 +203,7 @@ def plot_lock_comparison(path, t, waves, ref, fb, step_at, comparison, corner):
 def plot_mismatch(path, seeds, label):
     """seeds maps a case name ('tt', 'ss wire loads doubled', ...) to seed_figures()."""
     plt = _pyplot()
-    figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 3.6), dpi=80)
+    figure, (left, right, after) = plt.subplots(1, 3, figsize=(9.0, 3.6), dpi=80)
     for index, (case, figures) in enumerate(seeds.items()):
         corner, doubled = case.split()[0], "doubled" in case
         shift = (index - (len(seeds) - 1) / 2) * 0.07
@@ -211,7 +214,9 @@ def plot_mismatch(path, seeds, label):
         for pin, marker in zip(range(len(PINS)), "o^sv"):
             right.plot(numbers + shift, [figures[seed]["duty_pct"][pin] for seed in figures], marker,
                        label=PINS[pin] if index == 0 else None, **(style | {"markersize": 3}))
-    for axes, limits in ((left, (-2, 2)), (right, (48, 52))):
+            after.plot(numbers + shift, [figures[seed]["calibrated_pct"][pin] for seed in figures], marker,
+                       **(style | {"markersize": 3}))
+    for axes, limits in ((left, (-2, 2)), (right, (48, 52)), (after, (49.5, 50.5))):
         for limit in limits:
             axes.axhline(limit, color="grey", linewidth=0.7, linestyle="--")
         axes.set_xlabel("seed")
@@ -220,6 +225,8 @@ def plot_mismatch(path, seeds, label):
     left.set_title("I/Q error after trim", fontsize=9)
     right.set_ylabel("untrimmed duty (%)")
     right.set_title("Duty of each pin, untrimmed", fontsize=9)
+    after.set_ylabel("calibrated duty (%)")
+    after.set_title("Duty of each pin after calibration", fontsize=9)
     left.legend(fontsize=6)
     right.legend(fontsize=6, ncol=2)
     figure.suptitle("Mismatch over 8 fixed seeds, schematic (hollow: wire loads doubled)", fontsize=9)

@@ -11,6 +11,7 @@ from .measure import MeasureError
 BENCHES = spice.ROOT / "benches"
 HARMONICS = 7
 PHASES = ("ph0", "ph2", "ph4", "ph6")
+DUTY_OUTPUTS = ("i", "ib", "q", "qb")
 I0_GATE = "xq.xosc.xv2i.pgate0"
 # Oscillator decks whose start under uic moves the I0 gate. The devices start with their zero-bias charge, and
 # the gate's filter holds the move for microseconds, so a 1 ns run measures it and the deck's run allows for it.
@@ -133,6 +134,18 @@ def harmonics(time, value, period, count=HARMONICS):
     return terms
 
 
+def bit_source(pin, steps, skew, vdd, edge, resistance):
+    """A PWL source for one code bit through the resistance of a register output, from (start, 0 or 1) steps."""
+    level, points = None, []
+    for start, value in steps:
+        if level is None:
+            points.append(f"0 {value * vdd:g}")
+        elif value != level:
+            points.append(f"{start + skew:.6e} {level * vdd:g} {start + skew + edge:.6e} {value * vdd:g}")
+        level = value
+    return [f"v{pin} {pin}s 0 pwl({' '.join(points)})", f"r{pin} {pin}s {pin} {resistance:g}"]
+
+
 def code_sources(sequence, vdd, edge=30e-12, resistance=1e3):
     """One PWL source a trim bit, Q bits on tq0..7 and their complements on ti0..7, for (start, code) steps.
     Each bit reaches its pin through the resistance of a register output. The bits move in 30 ps, 2 ps apart
@@ -141,17 +154,19 @@ def code_sources(sequence, vdd, edge=30e-12, resistance=1e3):
     lines = []
     for bit in range(8):
         for prefix, invert in (("tq", 0), ("ti", 1)):
-            skew = 2e-12 * bit + 1e-12 * invert
-            level, points = None, []
-            for start, code in sequence:
-                value = ((code >> bit) & 1) ^ invert
-                if level is None:
-                    points.append(f"0 {value * vdd:g}")
-                elif value != level:
-                    points.append(f"{start + skew:.6e} {level * vdd:g} {start + skew + edge:.6e} {value * vdd:g}")
-                level = value
-            lines.append(f"v{prefix}{bit} {prefix}{bit}s 0 pwl({' '.join(points)})")
-            lines.append(f"r{prefix}{bit} {prefix}{bit}s {prefix}{bit} {resistance:g}")
+            steps = [(start, ((code >> bit) & 1) ^ invert) for start, code in sequence]
+            lines += bit_source(f"{prefix}{bit}", steps, 2e-12 * bit + 1e-12 * invert, vdd, edge, resistance)
+    return lines
+
+
+def duty_sources(sequence, vdd, edge=30e-12, resistance=1e3):
+    """One PWL source a duty bit, on di0..4, dib0..4, dq0..4 and dqb0..4, for (start, {output: code}) steps.
+    The bits move 20 ps after the trim bits, 4 ps apart from bit to bit and 1 ps from output to output."""
+    lines = []
+    for index, name in enumerate(DUTY_OUTPUTS):
+        for bit in range(5):
+            steps = [(start, (codes[name] >> bit) & 1) for start, codes in sequence]
+            lines += bit_source(f"d{name}{bit}", steps, 20e-12 + 4e-12 * bit + 1e-12 * index, vdd, edge, resistance)
     return lines
 
 

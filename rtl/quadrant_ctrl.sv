@@ -1,4 +1,4 @@
-// Control logic of crux-quadrant: sequencer, band search, lock detection, trim and registers.
+// Control logic of crux-quadrant: sequencer, band search, lock detection, duty and phase trim, and registers.
 
 module quadrant_ctrl #(
     parameter int BIAS_CYCLES     = 80,
@@ -6,9 +6,10 @@ module quadrant_ctrl #(
     parameter int ALIVE_COUNT     = 4,
     parameter int KICKS           = 3,
     parameter int SETTLE_CYCLES   = 16,
-    parameter int DECISION_CYCLES = 12,
-    parameter int ACQUIRE_WINDOWS = 16,
-    parameter int LOSS_COUNT      = 2
+    parameter int DECISION_CYCLES      = 12,
+    parameter int DUTY_DECISION_CYCLES = 8,
+    parameter int ACQUIRE_WINDOWS      = 16,
+    parameter int LOSS_COUNT           = 2
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -21,6 +22,11 @@ module quadrant_ctrl #(
     output logic [2:0] band,
     output logic [7:0] trimq,
     output logic [7:0] trimi,
+    output logic [4:0] dutyi,
+    output logic [4:0] dutyib,
+    output logic [4:0] dutyq,
+    output logic [4:0] dutyqb,
+    output logic [4:0] sense,
     output logic       ratio,
     output logic       preset,
     output logic       kick,
@@ -35,10 +41,12 @@ module quadrant_ctrl #(
     logic       enable;
     logic       freeze_band;
     logic       freeze_trim;
+    logic       freeze_duty;
     logic       restart;
     logic       ratio_change;
     logic       band_write;
     logic       trim_write;
+    logic [3:0] duty_write;
     logic [7:0] write_data;
     logic [3:0] lock_windows;
     logic [8:0] window;
@@ -68,6 +76,8 @@ module quadrant_ctrl #(
     logic       cal_done;
     logic       cal_end;
     logic       cal_end_fail;
+    logic [3:0][4:0] duty;
+    logic [4:0] calstat;
 
     // RESET SYNCHRONISER
     always_ff @(posedge ref_clk or negedge rst_n)
@@ -96,14 +106,21 @@ module quadrant_ctrl #(
         .trim         (applied),
         .trip0        (trip0),
         .trip1        (trip1),
+        .dutyi        (dutyi),
+        .dutyib       (dutyib),
+        .dutyq        (dutyq),
+        .dutyqb       (dutyqb),
+        .calstat      (calstat),
         .enable       (enable),
         .ratio        (ratio),
         .freeze_band  (freeze_band),
         .freeze_trim  (freeze_trim),
+        .freeze_duty  (freeze_duty),
         .restart      (restart),
         .ratio_change (ratio_change),
         .band_write   (band_write),
         .trim_write   (trim_write),
+        .duty_write   (duty_write),
         .write_data   (write_data),
         .lock_windows (lock_windows),
         .window       (window)
@@ -196,7 +213,8 @@ module quadrant_ctrl #(
 
     // QUADRATURE INTEGRATOR
     quadrant_integrator #(
-        .DECISION_CYCLES (DECISION_CYCLES)
+        .DECISION_CYCLES      (DECISION_CYCLES),
+        .DUTY_DECISION_CYCLES (DUTY_DECISION_CYCLES)
     ) integrator (
         .clk          (ref_clk),
         .rst_n        (rst_sync_n),
@@ -209,6 +227,9 @@ module quadrant_ctrl #(
         .trim_write   (trim_write),
         .trim_wdata   (write_data),
         .window       (window),
+        .freeze_duty  (freeze_duty),
+        .duty_write   (duty_write),
+        .duty_wdata   (write_data[4:0]),
         .trimq        (trimq),
         .swap         (swap),
         .applied      (applied),
@@ -217,9 +238,16 @@ module quadrant_ctrl #(
         .cal_done     (cal_done),
         .cal_fail     (cal_fail),
         .cal_end      (cal_end),
-        .cal_end_fail (cal_end_fail)
+        .cal_end_fail (cal_end_fail),
+        .duty         (duty),
+        .sense        (sense),
+        .calstat      (calstat)
     );
 
-    assign trimi = ~trimq;
+    assign trimi  = ~trimq;
+    assign dutyi  = duty[0];
+    assign dutyib = duty[1];
+    assign dutyq  = duty[2];
+    assign dutyqb = duty[3];
 
 endmodule

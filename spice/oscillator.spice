@@ -1,8 +1,10 @@
 * Oscillator with its real loads: tail, ring, output and divider buffers, dummy loads
 
-.subckt oscillator vdd vss vctrl ibias preset kick band0 band1 band2
+.subckt oscillator vdd vddbuf vss vctrl ibias preset kick band0 band1 band2
 + trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7
 + trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimi6 trimi7
++ dutyi0 dutyi1 dutyi2 dutyi3 dutyi4 dutyib0 dutyib1 dutyib2 dutyib3 dutyib4
++ dutyq0 dutyq1 dutyq2 dutyq3 dutyq4 dutyqb0 dutyqb1 dutyqb2 dutyqb3 dutyqb4
 + clk_i clk_ib clk_q clk_qb divclk itail
 
 * TAIL AND RING
@@ -11,18 +13,18 @@ xring vring band0 band1 band2 kick ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss ring
 
 * OUTPUT BUFFERS
 * The I pair takes the complement of the Q code, so the sum of the trim loads stays constant.
-xbufi ph0 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimi6 trimi7 clk_i vdd vss outbuf
-xbufib ph4 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimi6 trimi7 clk_ib vdd vss outbuf
-xbufq ph2 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7 clk_q vdd vss outbuf
-xbufqb ph6 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7 clk_qb vdd vss outbuf
+xbufi ph0 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimi6 trimi7 dutyi0 dutyi1 dutyi2 dutyi3 dutyi4 clk_i vddbuf vss outbuf
+xbufib ph4 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimi6 trimi7 dutyib0 dutyib1 dutyib2 dutyib3 dutyib4 clk_ib vddbuf vss outbuf
+xbufq ph2 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7 dutyq0 dutyq1 dutyq2 dutyq3 dutyq4 clk_q vddbuf vss outbuf
+xbufqb ph6 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7 dutyqb0 dutyqb1 dutyqb2 dutyqb3 dutyqb4 clk_qb vddbuf vss outbuf
 
 * DIVIDER BUFFER AND DUMMY LOADS
-* The divider buffer sits at the middle trim code, where the I and Q buffers sit on average.
+* The divider buffer sits at the middle trim and duty codes, where the I and Q buffers sit on average.
 * The other phases carry a restoring stage alone, the same load that every buffer puts on its ring node.
-xbufdiv ph1 vss vss vss vss vss vss vss vdd divclk vdd vss outbuf
-xdummy3 ph3 spare3 vdd vss restore
-xdummy5 ph5 spare5 vdd vss restore
-xdummy7 ph7 spare7 vdd vss restore
+xbufdiv ph1 vss vss vss vss vss vss vss vddbuf vss vss vss vss vddbuf divclk vddbuf vss outbuf
+xdummy3 ph3 gate3 spare3 vddbuf vss restore
+xdummy5 ph5 gate5 spare5 vddbuf vss restore
+xdummy7 ph7 gate7 spare7 vddbuf vss restore
 
 * WIRING
 cw_vring vring vss {cwire}

@@ -10,10 +10,11 @@ from cocotb.types import Logic, LogicArray
 
 from quadrant.logic import CASES, RESET, RESULTS_VARIABLE, record
 from quadrant.params import TARGETS
+from quadrant.plant import OUTPUTS as DUTY_OUTPUTS
 from quadrant.plant import Plant
-from tb.harness import (ACQUIRE, BAND, BIAS, CAL, CAL_FAIL, CTRL, DEAD, ENABLE, FREEZE_BAND, FREEZE_TRIM, KICKS,
-                        OUTPUTS, RESTART, SEARCH, STATE_NAMES, STATUS, TRIM, TRIP0, TRIP1, WINDOW, CaseFailure,
-                        Harness, core_figures)
+from tb.harness import (ACQUIRE, BAND, BIAS, CAL, CAL_FAIL, CALSTAT, CTRL, DEAD, DUTY_REGISTERS, ENABLE, FREEZE_BAND,
+                        FREEZE_DUTY, FREEZE_TRIM, KICKS, OUTPUTS, PHASE_OUT, Q_OUT, RESTART, SEARCH, STATE_NAMES,
+                        STATUS, TRIM, TRIP0, TRIP1, WINDOW, CaseFailure, Harness, core_figures)
 
 LOCK_LIMIT = 2500              # cycles from reset release to locked in cases that only need a lock
 START_LOCK_US = 5.0
@@ -21,6 +22,10 @@ AVERAGE_CYCLES = 512
 QUADRATURE_REACH = 4.0         # deg, half the specified trim reach of 8 deg
 RAMP_CYCLES = 200
 JITTER_PS = 30
+DUTY_TOLERANCE = 0.005         # share of the period either side of 50 % after the duty search
+DUTY_OFFSET = 2e-3             # V at the comparator
+DUTY_LARGE_OFFSET = 10e-3
+SENSE_ORDER = [1, 2, 4, 8, 16, 1]  # phase, then I, Ib, Q and Qb, then phase
 INPUTS = ("ref_clk", "fb_clk", "cmp_out", "reg_addr", "reg_wdata", "reg_we")
 
 
@@ -62,17 +67,21 @@ def target(ratio):
     return TARGETS[10 if ratio == 0 else 12]
 
 
-async def start_at(harness, ratio):
-    """Reset, and for N = 10 disable, set the ratio and enable again before the first search."""
+async def start_at(harness, ratio, freeze_duty=False):
+    """Reset, and for N = 10 disable, set the ratio and enable again before the first search. freeze_duty is set
+    in BIAS when asked for."""
     await harness.reset()
-    if ratio == 0:
+    if ratio == 0 or freeze_duty:
         await harness.run(3)
+    if ratio == 0:
         await harness.write(CTRL, 0)
         await harness.write(CTRL, ENABLE)
+    if freeze_duty:
+        await harness.write(CTRL, harness.control | FREEZE_DUTY)
 
 
-async def lock_at(harness, ratio, limit=LOCK_LIMIT):
-    await start_at(harness, ratio)
+async def lock_at(harness, ratio, limit=LOCK_LIMIT, freeze_duty=False):
+    await start_at(harness, ratio, freeze_duty)
     return await harness.lock(limit)
 
 
@@ -165,8 +174,10 @@ async def start_n12(dut):
 # COMPARATOR OFFSET (R3)
 
 async def offset_body(harness, sign):
+    # The offset lies beyond the duty trim's reach of about 21 mV, so the duty search is frozen and the case judges
+    # the phase search alone.
     harness.plant.offset = sign * QUADRATURE_REACH * harness.core.qpd_gain
-    await lock_at(harness, 1)
+    await lock_at(harness, 1, freeze_duty=True)
     await applied_code_check(harness)
     trips = [await harness.read(TRIP0), await harness.read(TRIP1)]
     true = harness.plant.true_code
@@ -189,10 +200,8 @@ async def offset_minus(dut):
 
 # MISMATCH BEYOND THE TRIM RANGE
 
-async def beyond_body(harness):
-    core = harness.core
-    # true code -30, out of reach of code 0
-    harness.plant.drift = (128 + 30) * core.trim_step - core.iq_skew
+async def calibration_failure(harness, reason):
+    """Run from reset at N = 12 until cal_fail rises, then check the state, the pins and the reason in CALSTAT."""
     highs = []
     await start_at(harness, 1)
     watch = lambda sample: highs.append(sample.cycle) if sample.locked else None
@@ -212,11 +221,96 @@ async def beyond_body(harness):
         harness.fail("cal_fail pin fell again")
     if highs:
         harness.fail(f"locked high at cycle {highs[0]} with the trim out of range")
+    calstat = await harness.read(CALSTAT)
+    if calstat != reason:
+        harness.fail(f"CALSTAT reads {calstat:#04x}, not {reason:#04x}")
+
+
+async def beyond_body(harness):
+    core = harness.core
+    # true code -30, out of reach of code 0
+    harness.plant.drift = (128 + 30) * core.trim_step - core.iq_skew
+    await calibration_failure(harness, PHASE_OUT)
 
 
 @cocotb.test()
 async def beyond_range(dut):
     await case(dut, "beyond_range", beyond_body)
+
+
+# DUTY SEARCH
+
+async def duty_codes(harness):
+    """The DUTYI to DUTYQB registers, which must match the pins."""
+    codes = tuple([await harness.read(address) for address in DUTY_REGISTERS])
+    if codes != harness.last.duty:
+        harness.fail(f"duty registers {codes} differ from the pins {harness.last.duty}")
+    return codes
+
+
+def duty_check(harness, outputs):
+    """Each given output within the tolerance of 50 %, and each Q output within one step of its I output."""
+    duties, step = harness.plant.duties, harness.core.duty_step
+    for output in outputs:
+        if not abs(duties[output] - 0.5) <= DUTY_TOLERANCE:
+            harness.fail(f"clk_{output} duty {duties[output] * 100:.2f} % after the search")
+    for first, second in (("q", "i"), ("qb", "ib")):
+        difference = duties[first] - duties[second]
+        if {first, second} <= set(outputs) and not abs(difference) <= step * (1 + 1e-9):
+            harness.fail(f"clk_{first} and clk_{second} duties differ by {difference * 100:+.3f} %, over one step")
+
+
+async def duty_body(harness, offset=DUTY_OFFSET):
+    plant = harness.plant
+    plant.untrimmed.update(i=0.509, ib=0.494, q=0.488, qb=0.506)
+    plant.offset = offset
+    senses = []
+
+    await lock_at(harness, 1)
+    for sample in harness.samples:
+        if not senses or sample.sense != senses[-1]:
+            senses.append(sample.sense)
+    codes = await duty_codes(harness)
+    duties = ", ".join(f"{output} {duty * 100:.2f} %" for output, duty in plant.duties.items())
+    harness.note(f"duty codes {codes}, duties {duties}, sense {senses}")
+    if senses != SENSE_ORDER:
+        harness.fail(f"sense went through {senses}, not {SENSE_ORDER}")
+    duty_check(harness, DUTY_OUTPUTS)
+    if harness.last.cal_fail or await harness.read(CALSTAT):
+        harness.fail("cal_fail or CALSTAT set with every duty inside the trim's reach")
+
+    moved = []
+    await harness.run(4 * WINDOW, watch=lambda sample: moved.append(sample) if sample.duty != codes else None)
+    if moved:
+        harness.fail(f"duty codes moved to {moved[0].duty} at cycle {moved[0].cycle} in LOCKED")
+
+
+@cocotb.test()
+async def duty_trim(dut):
+    await case(dut, "duty_trim", duty_body)
+
+
+@cocotb.test()
+async def duty_offset(dut):
+    # twice the largest comparator offset of the mismatch bench's seeds, less than the duty trim's reach in
+    # each order once the largest duty error of these outputs is taken off
+    await case(dut, "duty_offset", lambda harness: duty_body(harness, DUTY_LARGE_OFFSET))
+
+
+async def duty_beyond_body(harness):
+    # Q needs 23 codes above the middle, and the trim reaches 15
+    harness.plant.untrimmed["q"] = 0.470
+    await calibration_failure(harness, Q_OUT)
+    codes = await duty_codes(harness)
+    harness.note(f"duty codes {codes}")
+    if codes[2] != 31:
+        harness.fail(f"DUTYQ reads {codes[2]}, not the top code 31 that both orders ended on")
+    duty_check(harness, ("i", "ib", "qb"))
+
+
+@cocotb.test()
+async def duty_beyond_range(dut):
+    await case(dut, "duty_beyond_range", duty_beyond_body)
 
 
 # DEAD RING (R6)
@@ -490,6 +584,49 @@ async def freeze_trim_part(harness):
         harness.fail(f"trimq {wrong[0].trimq} at cycle {wrong[0].cycle}, not the written {code}")
 
 
+async def freeze_duty_part(harness):
+    await locked_at(harness, 0)
+    held = harness.last.duty
+    for address, code in zip(DUTY_REGISTERS, held):
+        await harness.write(address, (code + 7) % 32)
+    await harness.run(2)
+    if harness.last.duty != held or await duty_codes(harness) != held:
+        harness.fail(f"duty pins {harness.last.duty} after writes without freeze_duty, not the held {held}")
+
+    await harness.write(CTRL, harness.control | FREEZE_DUTY)
+    written = tuple((code + 11) % 32 for code in held)
+    for address, code, index in zip(DUTY_REGISTERS, written, range(4)):
+        sample = await harness.write(address, code)
+        if sample.duty[index] != code:
+            harness.fail(f"duty pin {index} reads {sample.duty[index]} on the edge that wrote {code}")
+    if await duty_codes(harness) != written:
+        harness.fail(f"duty registers do not hold the written codes {written}")
+
+    # a restart with freeze_duty set runs no duty search
+    start = (await harness.write(CTRL, harness.control | RESTART)).cycle
+    await harness.lock(LOCK_LIMIT)
+    samples = [sample for sample in harness.samples if sample.cycle >= start]
+    wrong = [sample for sample in samples if sample.duty != written or sample.sense != 1]
+    if wrong:
+        harness.fail(f"duty pins {wrong[0].duty} and sense {wrong[0].sense} at cycle {wrong[0].cycle} after the "
+                     f"restart with freeze_duty set")
+
+    # freeze_duty set during the search of Q ends it on the present codes
+    await harness.write(CTRL, harness.control & ~FREEZE_DUTY)
+    await harness.write(CTRL, harness.control | RESTART)
+    if await harness.until(lambda sample: sample.sense == 8, LOCK_LIMIT) is None:
+        raise CaseFailure(f"no search of clk_q after the restart (state {harness.state_name()})")
+    start = (await harness.write(CTRL, harness.control | FREEZE_DUTY)).cycle
+    await harness.run(2)
+    present = harness.last.duty
+    await harness.lock(LOCK_LIMIT)
+    samples = [sample for sample in harness.samples if sample.cycle > start + 1]
+    wrong = [sample for sample in samples if sample.duty != present or sample.sense != 1]
+    if wrong:
+        harness.fail(f"duty pins {wrong[0].duty} and sense {wrong[0].sense} at cycle {wrong[0].cycle}, after "
+                     f"freeze_duty ended the search on {present}")
+
+
 async def freeze_band_part(harness):
     await locked_at(harness, 0)
     core = harness.core
@@ -528,7 +665,8 @@ async def mode_changes(dut):
     reasons = []
     try:
         for name, body in (("mode_ratio", ratio_part), ("mode_restart", restart_part),
-                           ("mode_freeze_trim", freeze_trim_part), ("mode_freeze_band", freeze_band_part)):
+                           ("mode_freeze_trim", freeze_trim_part), ("mode_freeze_band", freeze_band_part),
+                           ("mode_freeze_duty", freeze_duty_part)):
             # each part is reported on its own, with its own checks
             harness.failures, harness.violations = [], {}
             part = await run_case(name, harness, body, part=True)

@@ -11,8 +11,10 @@ from quadrant.params import CoreFigures, design
 from quadrant.plant import Plant
 
 # REGISTER MAP
-CTRL, BAND, TRIM, STATUS, LOCKCFG, TRIP0, TRIP1 = range(7)
-ENABLE, RATIO, FREEZE_BAND, FREEZE_TRIM, RESTART = 0x01, 0x02, 0x04, 0x08, 0x10
+CTRL, BAND, TRIM, STATUS, LOCKCFG, TRIP0, TRIP1, DUTYI, DUTYIB, DUTYQ, DUTYQB, CALSTAT = range(12)
+DUTY_REGISTERS = (DUTYI, DUTYIB, DUTYQ, DUTYQB)
+ENABLE, RATIO, FREEZE_BAND, FREEZE_TRIM, RESTART, FREEZE_DUTY = 0x01, 0x02, 0x04, 0x08, 0x10, 0x20
+PHASE_OUT, I_OUT, IB_OUT, Q_OUT, QB_OUT = 0x01, 0x02, 0x04, 0x08, 0x10
 IDLE, BIAS, SEARCH, ACQUIRE, CAL, LOCKED, CAL_FAIL, DEAD = range(8)
 STATE_NAMES = ("IDLE", "BIAS", "SEARCH", "ACQUIRE", "CAL", "LOCKED", "CAL_FAIL", "DEAD")
 
@@ -21,7 +23,10 @@ KICKS = 3
 WINDOW = 64
 
 CMP_DELAY_PS = 300
-OUTPUTS = ("reg_rdata", "band", "trimq", "trimi", "ratio", "preset", "kick", "swap", "locked", "cal_fail")
+DUTY_PINS = ("dutyi", "dutyib", "dutyq", "dutyqb")
+OUTPUTS = ("reg_rdata", "band", "trimq", "trimi", *DUTY_PINS, "sense", "ratio", "preset", "kick", "swap", "locked",
+           "cal_fail")
+SENSE_RESET = 1
 
 
 class CaseFailure(Exception):
@@ -50,6 +55,11 @@ class Sample:
     band: int
     trimq: int
     trimi: int
+    dutyi: int
+    dutyib: int
+    dutyq: int
+    dutyqb: int
+    sense: int
     ratio: int
     preset: int
     kick: int
@@ -64,6 +74,10 @@ class Sample:
 
     def bit(self, index):
         return None if self.status is None else (self.status >> index) & 1
+
+    @property
+    def duty(self):
+        return tuple(getattr(self, pin) for pin in DUTY_PINS)
 
 
 class Harness:
@@ -145,7 +159,7 @@ class Harness:
         status = values.pop("reg_rdata")
         for name, value in values.items():
             if value is None:
-                values[name] = getattr(previous, name, 0)
+                values[name] = getattr(previous, name, SENSE_RESET if name == "sense" else 0)
         if self.busy:
             status = None
         sample = Sample(cycle=self.cycle, time_ps=now, status=status, **values)
@@ -154,7 +168,7 @@ class Harness:
         self.last = sample
 
         edges, decision = self.plant.step(sample.band, sample.trimq, sample.ratio, sample.preset, sample.kick,
-                                          sample.swap)
+                                          sample.swap, sample.duty, sample.sense)
         if self.fb_override is not None:
             edges = self.fb_override()
         events = [(CMP_DELAY_PS, dut.cmp_out, decision)]
@@ -178,6 +192,8 @@ class Harness:
     def _check(self, sample, previous):
         if sample.trimi != (~sample.trimq & 0xFF):
             self.violation("trimi", f"trimi {sample.trimi} is not the complement of trimq {sample.trimq}")
+        if sample.sense not in (1, 2, 4, 8, 16):
+            self.violation("sense", f"sense {sample.sense:#07b} is not one-hot")
         if sample.kick:
             if previous is not None and previous.kick:
                 self.violation("kick width", "kick high for more than one cycle")

@@ -1,9 +1,12 @@
 import json
 import math
+from types import SimpleNamespace
 
 import pytest
 
 from quadrant.logic import CASES, RESET, LogicError, read_results, record, summary
+from quadrant.params import design
+from tb.cases import duty_check
 
 
 def entry(name, passed=True, reason="", cycles=900, lock=None):
@@ -63,3 +66,46 @@ def test_a_case_twice_fails(results):
     record(results, entry("far_band"))
     with pytest.raises(LogicError):
         read_results(results)
+
+
+def test_a_failed_duty_case_counts(results):
+    assert {"duty_trim", "duty_beyond_range", "mode_freeze_duty"} <= set(CASES)
+    lines = [line for line in results.read_text().splitlines() if json.loads(line)["case"] != "duty_beyond_range"]
+    lines.append(json.dumps(entry("duty_beyond_range", passed=False, reason="CALSTAT reads 0x00, not 0x08")))
+    results.write_text("\n".join(lines) + "\n")
+    figures, reasons, missing = summary(read_results(results))
+    figures = dict(figures)
+    assert figures["failures"] == 1 and figures["case_duty_beyond_range"] == 1 and figures["case_duty_trim"] == 0
+    assert reasons == ["FAIL duty_beyond_range: CALSTAT reads 0x00, not 0x08"] and not missing
+
+
+# DUTY CHECK OF THE CASES
+
+def duty_failures(**duties):
+    harness = SimpleNamespace(plant=SimpleNamespace(duties=dict(dict.fromkeys(("i", "ib", "q", "qb"), 0.5), **duties)),
+                              core=design(), failures=[])
+    harness.fail = harness.failures.append
+    duty_check(harness, ("i", "ib", "q", "qb"))
+    return harness.failures
+
+
+def test_duty_check_passes_centred_outputs_one_step_apart():
+    assert duty_failures() == []
+    assert duty_failures(i=0.5046, q=0.5046 - 0.0020, ib=0.4955, qb=0.4955 + 0.0020) == []
+
+
+@pytest.mark.parametrize("duties", [{"i": 0.5051, "q": 0.5051}, {"ib": 0.4949, "qb": 0.4949}])
+def test_duty_check_fails_an_output_off_centre(duties):
+    assert len(duty_failures(**duties)) == 2
+
+
+@pytest.mark.parametrize("first, second", [("q", "i"), ("i", "q"), ("qb", "ib"), ("ib", "qb")])
+def test_duty_check_fails_a_pair_more_than_a_step_apart(first, second):
+    failures = duty_failures(**{first: 0.5011, second: 0.4989})
+    assert len(failures) == 1 and "over one step" in failures[0]
+
+
+def test_duty_check_fails_a_garbled_duty():
+    assert duty_failures(qb=float("nan"))
+    with pytest.raises(KeyError):
+        duty_check(SimpleNamespace(plant=SimpleNamespace(duties={"i": 0.5}), core=design(), fail=[].append), ("i", "q"))

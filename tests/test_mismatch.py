@@ -5,8 +5,8 @@ import pytest
 
 from quadrant import mismatch, spice
 from quadrant.measure import MeasureError
-from quadrant.mismatch import (MismatchError, applied_code, calibrate, detector_mean, edge_errors, farthest, trip_code,
-                               window, worst_error)
+from quadrant.mismatch import (MismatchError, applied_code, calibrate, detector_mean, duty_calibrate, edge_errors,
+                               farthest, reference_fraction, trip_code, window, worst_error)
 from quadrant.run import Run
 
 
@@ -46,6 +46,72 @@ def test_calibrate_flags_a_skew_out_of_reach():
     assert calibrate(-0.2, 1e-3, [5e-3, -5e-3])["out_of_range"]
     # out of reach in one order only is still a failure
     assert calibrate(-0.126, 1e-3, [5e-3, -5e-3])["out_of_range"]
+
+
+def test_trip_code_of_five_bits():
+    for trip in (0.5, 15.5, 16.0, 30.5):
+        assert trip_code(lambda trial: trial > trip, 5) == (math.floor(trip), False)
+    assert trip_code(lambda trial: False, 5) == (31, True)
+    assert trip_code(lambda trial: True, 5) == (0, True)
+
+
+def duty_inputs(**offsets):
+    """Pin means (V) at code 16 that are offsets (codes) from mid-supply, 1 mV a code."""
+    levels = {name: 0.35 + 1e-3 * offsets.get(name, 0) for name in ("i", "ib", "q", "qb")}
+    return levels, dict.fromkeys(levels, 1e-3)
+
+
+def test_duty_search_centres_i_and_ib_and_matches_q_to_i():
+    # I 3 codes long, Ib 2 short, Q 5 short of mid-supply, Qb level with it; the comparator trips 4.5 mV off
+    levels, slopes = duty_inputs(i=3, ib=-2, q=-5)
+    result = duty_calibrate(levels, slopes, [4.5e-3, -4.5e-3], 0.35)
+    assert result["i"]["code"] == 13 and result["ib"]["code"] == 18
+    # Q is compared with I at code 13, which sits at mid-supply, so Q takes 5 codes more than 16
+    assert result["q"]["code"] == 21 and result["qb"]["code"] == 16
+    assert (result["i"]["trip0"], result["i"]["trip1"]) == (17, 8)
+    assert not any(result[name]["out_of_range"] for name in result)
+    # the other order of the comparator's offset gives the same codes
+    swapped = duty_calibrate(levels, slopes, [-4.5e-3, 4.5e-3], 0.35)
+    assert {name: swapped[name]["code"] for name in swapped} == {name: result[name]["code"] for name in result}
+
+
+def test_duty_search_follows_the_reference_output():
+    # Q is level with mid-supply, but I is 4 codes long and trimmed down, so Q is compared with the trimmed I
+    levels, slopes = duty_inputs(i=4)
+    result = duty_calibrate(levels, slopes, [0.5e-3, -0.5e-3], 0.35)
+    assert result["i"]["code"] == 12 and result["q"]["code"] == 16
+    assert result["q"]["input"] == pytest.approx(0.35)
+
+
+def test_duty_search_flags_each_output_out_of_reach():
+    levels, slopes = duty_inputs(q=-20)
+    result = duty_calibrate(levels, slopes, [4e-3, -4e-3], 0.35)
+    assert result["q"]["out_of_range"] and not result["i"]["out_of_range"] and not result["qb"]["out_of_range"]
+    # out of reach in one order only is still a failure
+    levels, slopes = duty_inputs(ib=13)
+    assert duty_calibrate(levels, slopes, [4e-3, -4e-3], 0.35)["ib"]["out_of_range"]
+
+
+def test_duty_search_with_a_missing_input_fails():
+    levels, slopes = duty_inputs()
+    with pytest.raises(MeasureError):
+        duty_calibrate({**levels, "q": float("nan")}, slopes, [0.0, 0.0], 0.35)
+    with pytest.raises(MeasureError):
+        duty_calibrate({name: levels[name] for name in ("i", "ib", "q")}, slopes, [0.0, 0.0], 0.35)
+    with pytest.raises(MeasureError):
+        duty_calibrate(levels, slopes, [0.0], 0.35)
+
+
+def test_reference_fraction_of_the_divider():
+    library = ".subckt other a b\nRtop a b {10k*rscale}\n.ends\n.subckt cal_mux i ib\nRtop vdd half {40.35k*rscale}\n" \
+              "Rbottom half vss {39.65k*rscale}\n.ends\n"
+    assert reference_fraction(library) == pytest.approx(39.65 / 80)
+    swapped = library.replace("40.35k", "39.65X").replace("39.65k", "40.35k").replace("39.65X", "39.65k")
+    assert reference_fraction(swapped) == pytest.approx(40.35 / 80)
+    with pytest.raises(MeasureError):
+        reference_fraction(library.replace("Rbottom", "Rlow"))
+    with pytest.raises(MeasureError):
+        reference_fraction(".subckt other a b\n.ends\n")
 
 
 def test_calibrate_with_a_missing_input_fails():

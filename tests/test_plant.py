@@ -5,10 +5,12 @@ import numpy as np
 import pytest
 
 from quadrant.params import TARGETS, CoreFigures, ParameterError, design
-from quadrant.plant import Filter, Plant, PlantError
+from quadrant.plant import SUPPLY, Filter, Plant, PlantError
 
 PERIOD = 1 / 312.5e6
 STEP = 50e-12
+MIDDLE = (16, 16, 16, 16)
+PHASE, SENSE_I, SENSE_IB, SENSE_Q, SENSE_QB = 1, 2, 4, 8, 16
 
 
 def quiet(**changes):
@@ -16,11 +18,11 @@ def quiet(**changes):
     return dataclasses.replace(design(), icp=1e-15, **changes)
 
 
-def run(plant, cycles, band, ratio=1, preset=0, trimq=128, swap=0, kick=0):
+def run(plant, cycles, band, ratio=1, preset=0, trimq=128, swap=0, kick=0, duty=MIDDLE, sense=PHASE):
     edges, decisions = [], []
     for _ in range(cycles):
         start = plant.now
-        times, decision = plant.step(band, trimq, ratio, preset, kick, swap)
+        times, decision = plant.step(band, trimq, ratio, preset, kick, swap, duty, sense)
         edges += [start + time for time in times]
         decisions.append(decision)
     return np.array(edges), decisions
@@ -128,11 +130,11 @@ def two_edges(late, mismatch=0.0):
     core = dataclasses.replace(design(), pump_mismatch=mismatch)
     phase = 12 - core.frequency(2, core.vpreset) * (100e-12 - core.divider_delay)
     probe = Plant(core, phase=phase)
-    _, second = probe.step(2, 128, 1, 0, 0, 0, period=2 * probe.period)[0]
+    _, second = probe.step(2, 128, 1, 0, 0, 0, MIDDLE, PHASE, period=2 * probe.period)[0]
     plant = Plant(core, phase=phase)
     reference = second + (-500e-12 if late else 500e-12)
-    times, _ = plant.step(2, 128, 1, 0, 0, 0, period=reference)
-    later, _ = plant.step(2, 128, 1, 0, 0, 0, period=1e-9)
+    times, _ = plant.step(2, 128, 1, 0, 0, 0, MIDDLE, PHASE, period=reference)
+    later, _ = plant.step(2, 128, 1, 0, 0, 0, MIDDLE, PHASE, period=1e-9)
     edges = times + [reference + time for time in later]
     up = edges[0] + (edges[1] - reference if late else 0.0)
     down = 0.0 if late else reference - edges[1]
@@ -193,7 +195,7 @@ def test_phase_step_matches_the_model():
     plant, band = locked_plant(core, cycles=2000)
     before = edge_errors(run(plant, 20, band)[0], plant.now - 20 * PERIOD)
     start = plant.now
-    times, _ = plant.step(band, 128, 1, 0, 0, 0, period=PERIOD + STEP)
+    times, _ = plant.step(band, 128, 1, 0, 0, 0, MIDDLE, PHASE, period=PERIOD + STEP)
     edges = np.array([start + time for time in times])
     after, _ = run(plant, 300, band)
     edges = np.concatenate([edges, after])
@@ -213,7 +215,7 @@ def test_detector_sections_after_one_period():
     core = design()
     plant = Plant(core)
     plant.drift = 1.0
-    plant.step(2, 128, 1, 1, 0, 0)
+    plant.step(2, 128, 1, 1, 0, 0, MIDDLE, PHASE)
     tau1, tau2 = core.qpd_tau
     settled = core.qpd_gain * 1.0
     expected = settled * (1 - (tau1 * np.exp(-PERIOD / tau1) - tau2 * np.exp(-PERIOD / tau2)) / (tau1 - tau2))
@@ -243,9 +245,9 @@ def test_comparator_uses_the_swap_held_over_the_last_period():
     plant.drift = 2.0
     _, taken = run(plant, 20, band=2, preset=1, swap=0)
     assert taken[-1] == 1
-    _, flipped = plant.step(2, 128, 1, 1, 0, 1)
+    _, flipped = plant.step(2, 128, 1, 1, 0, 1, MIDDLE, PHASE)
     assert flipped == 1
-    _, flipped = plant.step(2, 128, 1, 1, 0, 1)
+    _, flipped = plant.step(2, 128, 1, 1, 0, 1, MIDDLE, PHASE)
     assert flipped == 0
 
 
@@ -255,6 +257,82 @@ def test_true_code():
     plant.drift = 1.0
     assert plant.true_code == pytest.approx(136.0)
     assert plant.quadrature_error(136) == pytest.approx(0.0)
+
+
+# DUTY SOURCES
+
+def test_duty_of_an_output():
+    plant = Plant(dataclasses.replace(design(), duty_step=0.0013))
+    plant.untrimmed["i"] = 0.509
+    assert plant.duty("i", 9) == pytest.approx(0.4999)
+    assert plant.duty("i") == pytest.approx(0.509)
+    plant.step(2, 128, 1, 1, 0, 0, (9, 20, 25, 31), PHASE)
+    assert plant.duties == pytest.approx({"i": 0.4999, "ib": 0.5052, "q": 0.5117, "qb": 0.5195})
+
+
+def test_every_source_settles_to_its_input():
+    plant = Plant(dataclasses.replace(design(), duty_step=0.0013))
+    plant.untrimmed.update(i=0.509, ib=0.494, q=0.488, qb=0.506)
+    plant.drift = 1.0
+    run(plant, 30, band=2, preset=1, duty=(12, 16, 20, 16))
+    duty = plant.duties
+    expected = {"phase": design().qpd_gain * 1.0, "i": SUPPLY * (duty["i"] - 0.5), "ib": SUPPLY * (duty["ib"] - 0.5),
+                "q": SUPPLY * (duty["q"] - duty["i"]), "qb": SUPPLY * (duty["qb"] - duty["ib"])}
+    assert expected["q"] == pytest.approx(0.7 * (0.488 + 0.0052 - 0.509 + 0.0052))
+    for source, value in expected.items():
+        assert plant.sources[source][1] == pytest.approx(value, abs=1e-9)
+
+
+def test_phase_error_does_not_follow_the_duty():
+    plants = [Plant(design()) for _ in range(2)]
+    plants[1].untrimmed.update(q=0.47, qb=0.53)
+    run(plants[0], 20, band=2, preset=1, trimq=140)
+    run(plants[1], 20, band=2, preset=1, trimq=140, duty=(0, 31, 5, 27))
+    assert plants[0].detector == plants[1].detector
+    assert plants[0].quadrature_error(140) == plants[1].quadrature_error(140)
+
+
+@pytest.mark.parametrize("swap", [0, 1])
+@pytest.mark.parametrize("offset", [2e-3, -3e-3])
+@pytest.mark.parametrize("output, sense", [("i", SENSE_I), ("q", SENSE_Q)])
+def test_duty_comparator_flips_at_the_offset(output, sense, swap, offset):
+    # order 0 trips where the output's input reads -offset, order 1 where it reads +offset
+    trip = -offset if swap == 0 else offset
+    decisions = {}
+    for margin in (-0.5e-3, 0.5e-3):
+        plant = Plant(design())
+        plant.offset = offset
+        plant.untrimmed[output] = 0.5 + (trip + margin) / SUPPLY
+        _, taken = run(plant, 20, band=2, preset=1, swap=swap, sense=sense)
+        decisions[margin] = taken[-1]
+    low, high = (0, 1) if swap == 0 else (1, 0)
+    assert decisions == {-0.5e-3: low, 0.5e-3: high}
+
+
+@pytest.mark.parametrize("first, second", [(PHASE, SENSE_IB), (SENSE_IB, PHASE)])
+def test_comparator_uses_the_sense_held_over_the_last_period(first, second):
+    # Q late reads 1 at the detector, and clk_ib short reads 0
+    readings = {PHASE: 1, SENSE_IB: 0}
+    plant = Plant(design())
+    plant.drift = 2.0
+    plant.untrimmed["ib"] = 0.49
+    _, taken = run(plant, 20, band=2, preset=1, sense=first)
+    assert taken[-1] == readings[first]
+    _, kept = plant.step(2, 128, 1, 1, 0, 0, MIDDLE, second)
+    assert kept == readings[first]
+    _, moved = plant.step(2, 128, 1, 1, 0, 0, MIDDLE, second)
+    assert moved == readings[second]
+
+
+def test_figures_without_a_duty_step_load_with_the_design_value(tmp_path):
+    path = tmp_path / "core.json"
+    data = json.loads(json.dumps(dataclasses.asdict(design())))
+    data["duty_step"] = 0.002
+    path.write_text(json.dumps(data))
+    assert CoreFigures.load(path).duty_step == 0.002
+    del data["duty_step"]
+    path.write_text(json.dumps(data))
+    assert CoreFigures.load(path).duty_step == 0.0020
 
 
 # GARBLED FIGURES AND INPUTS
@@ -283,6 +361,9 @@ def test_garbled_figures_fail(tmp_path):
     broken.write_text("{\"bands\": ")
     with pytest.raises(ParameterError):
         CoreFigures.load(broken)
+    for step in (0.0, -0.0013, float("nan")):
+        with pytest.raises(ParameterError):
+            dataclasses.replace(design(), duty_step=step)
 
 
 def test_curved_tuning_fails(monkeypatch):
@@ -292,8 +373,23 @@ def test_curved_tuning_fails(monkeypatch):
         Plant(core)
 
 
-@pytest.mark.parametrize("inputs", [(8, 128, 1, 0, 0, 0), (2, 256, 1, 0, 0, 0), (2, 128, 2, 0, 0, 0),
-                                    (2, 128, 1, 0, None, 0), (2, 12.5, 1, 0, 0, 0)])
+@pytest.mark.parametrize("inputs", [(8, 128, 1, 0, 0, 0, MIDDLE, PHASE), (2, 256, 1, 0, 0, 0, MIDDLE, PHASE),
+                                    (2, 128, 2, 0, 0, 0, MIDDLE, PHASE), (2, 128, 1, 0, None, 0, MIDDLE, PHASE),
+                                    (2, 12.5, 1, 0, 0, 0, MIDDLE, PHASE), (2, 128, 1, 0, 0, 0, (16, 32, 16, 16), PHASE),
+                                    (2, 128, 1, 0, 0, 0, (16, 16, -1, 16), PHASE),
+                                    (2, 128, 1, 0, 0, 0, (16, 16, 16.0, 16), PHASE),
+                                    (2, 128, 1, 0, 0, 0, (16, 16, 16), PHASE),
+                                    (2, 128, 1, 0, 0, 0, None, PHASE), (2, 128, 1, 0, 0, 0, MIDDLE, 0),
+                                    (2, 128, 1, 0, 0, 0, MIDDLE, 3), (2, 128, 1, 0, 0, 0, MIDDLE, 32),
+                                    (2, 128, 1, 0, 0, 0, MIDDLE, 24), (2, 128, 1, 0, 0, 0, MIDDLE, None)])
 def test_bad_controls_fail(inputs):
     with pytest.raises(PlantError):
         Plant(design()).step(*inputs)
+
+
+@pytest.mark.parametrize("duty", [1.2, 0.0, float("nan"), "0.5"])
+def test_garbled_untrimmed_duty_fails(duty):
+    plant = Plant(design())
+    plant.untrimmed["qb"] = duty
+    with pytest.raises(PlantError):
+        plant.step(2, 128, 1, 0, 0, 0, MIDDLE, PHASE)

@@ -18,11 +18,20 @@ def test_each_seed_keeps_the_sign_of_its_worst_edge():
     assert seeds[2]["iq_error_deg"] == pytest.approx(1.2)
     assert seeds[5]["iq_error_deg"] == pytest.approx(-1.9)
     assert seeds[1]["duty_pct"] == pytest.approx([49.1, 50.5, 49.5, 50.0])
+    assert seeds[1]["calibrated_pct"] == pytest.approx([49.935, 49.985, 50.035, 50.085])
 
 
 def test_a_seed_that_failed_calibration_has_no_error_after_trim():
     seeds = plots.seed_figures(plots.read_printed(f"{CASES}/mismatch_printed.txt"))
     assert math.isnan(seeds[8]["iq_error_deg"])
+    assert all(math.isnan(value) for value in seeds[8]["calibrated_pct"])
+
+
+def test_a_garbled_calibrated_duty_fails():
+    printed = plots.read_printed(f"{CASES}/mismatch_printed.txt")
+    printed["seed4_trimmed_duty_clk_qb_pct"] = float("nan")
+    with pytest.raises(PlotError, match="seed 4"):
+        plots.seed_figures(printed)
 
 
 def test_a_seed_without_its_figures_fails():

@@ -4,7 +4,7 @@ import pytest
 from quadrant import spice
 from quadrant.measure import MeasureError
 from quadrant.ring import one_period
-from quadrant.run import BENCHES, Run, code_sources, deck_value, gate_start, harmonics
+from quadrant.run import BENCHES, Run, code_sources, deck_value, duty_sources, gate_start, harmonics
 
 
 def test_harmonics_rebuild_the_recorded_period():
@@ -47,6 +47,20 @@ def test_code_sources_drive_each_bit_and_its_complement():
     assert source["rtq0"] == "rtq0 tq0s tq0 1000"
     assert source["rti7"] == "rti7 ti7s ti7 1000"
     assert len(lines) == 32
+
+
+def test_duty_sources_drive_each_output_on_its_own_bits():
+    codes = ({"i": 16, "ib": 16, "q": 16, "qb": 16}, {"i": 17, "ib": 16, "q": 15, "qb": 16})
+    lines = duty_sources([(0.0, codes[0]), (1e-9, codes[1])], 0.7)
+    source = {line.split()[0]: line for line in lines}
+    assert source["vdi0"] == "vdi0 di0s 0 pwl(0 0 1.020000e-09 0 1.050000e-09 0.7)"
+    assert source["vdi4"] == "vdi4 di4s 0 pwl(0 0.7)"
+    # Q goes from 16 to 15: bit 4 falls and bits 0 to 3 rise, 2 ps after I's bits
+    assert source["vdq4"] == "vdq4 dq4s 0 pwl(0 0.7 1.038000e-09 0.7 1.068000e-09 0)"
+    assert source["vdq3"] == "vdq3 dq3s 0 pwl(0 0 1.034000e-09 0 1.064000e-09 0.7)"
+    assert source["vdqb2"] == "vdqb2 dqb2s 0 pwl(0 0)"
+    assert source["rdib1"] == "rdib1 dib1s dib1 1000"
+    assert len(lines) == 40
 
 
 def test_gate_start_finds_the_initial_value_by_secant():

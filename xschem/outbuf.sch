@@ -125,3 +125,43 @@ C {sym/cap.sym} 560 550 0 0 {name=Cbit7 value=\{cwire\}}
 N 560 580 560 620 {lab=vss}
 N 500 620 600 620 {lab=vss}
 C {lab_pin.sym} 600 620 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 60 20 0 0 {name=lg lab=bias}
+T {duty trim: binary resistors sum the code into tune,
+and 3.9M from tune moves the restoring stage's
+switching point, a pure duty change of about 0.16 %
+a code with no FinFET in the path} 700 600 0 0 0.2 0.2 {}
+C {ipin.sym} -100 700 0 0 {name=p13 lab=duty0}
+C {lab_pin.sym} 730 720 0 0 {name=ld0 lab=duty0}
+C {sym/res.sym} 760 720 1 0 {name=Rduty0 value=\{3.2e6*rscale\}}
+N 790 720 850 720 {lab=tune}
+C {ipin.sym} -100 720 0 0 {name=p14 lab=duty1}
+C {lab_pin.sym} 730 770 0 0 {name=ld1 lab=duty1}
+C {sym/res.sym} 760 770 1 0 {name=Rduty1 value=\{1.6e6*rscale\}}
+N 790 770 850 770 {lab=tune}
+C {ipin.sym} -100 740 0 0 {name=p15 lab=duty2}
+C {lab_pin.sym} 730 820 0 0 {name=ld2 lab=duty2}
+C {sym/res.sym} 760 820 1 0 {name=Rduty2 value=\{800k*rscale\}}
+N 790 820 850 820 {lab=tune}
+C {ipin.sym} -100 760 0 0 {name=p16 lab=duty3}
+C {lab_pin.sym} 730 870 0 0 {name=ld3 lab=duty3}
+C {sym/res.sym} 760 870 1 0 {name=Rduty3 value=\{400k*rscale\}}
+N 790 870 850 870 {lab=tune}
+C {ipin.sym} -100 780 0 0 {name=p17 lab=duty4}
+C {lab_pin.sym} 730 920 0 0 {name=ld4 lab=duty4}
+C {sym/res.sym} 760 920 1 0 {name=Rduty4 value=\{200k*rscale\}}
+N 790 920 850 920 {lab=tune}
+N 850 720 850 940 {lab=tune}
+T {binary weights from 200k, so the 1k of a
+register output is 0.5 % of the largest
+and the steps stay equal} 880 780 0 0 0.2 0.2 {}
+C {sym/res.sym} 850 690 0 0 {name=Rtune value=\{1.2e6*rscale\}}
+C {lab_pin.sym} 850 660 0 0 {name=lg2 lab=bias}
+T {about five times the stage's own 250k:
+the code range gives about ±2.5 % of duty
+in the ring, and the node's AC load is still
+set by R1 and the stage's gain} 880 670 0 0 0.2 0.2 {}
+N 850 940 850 960 {lab=tune}
+C {sym/cap.sym} 850 990 0 0 {name=Ctune value=\{cwire\}}
+N 850 1020 850 1040 {lab=vss}
+C {lab_pin.sym} 850 1040 0 0 {name=l6 lab=vss}
+C {lab_wire.sym} 850 830 3 0 {name=l7 lab=tune}

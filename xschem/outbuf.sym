@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -20 -10 60 -10 {}
-L 4 60 -10 60 190 {}
-L 4 60 190 -20 190 {}
-L 4 -20 190 -20 -10 {}
+L 4 60 -10 60 270 {}
+L 4 60 270 -20 270 {}
+L 4 -20 270 -20 -10 {}
 L 4 -40 0 -20 0 {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=in dir=in}
 T {in} -15 -5 0 0 0.15 0.15 {}
@@ -38,6 +38,21 @@ T {trim6} -15 135 0 0 0.15 0.15 {}
 L 4 -40 160 -20 160 {}
 B 5 -42.5 157.5 -37.5 162.5 {name=trim7 dir=in}
 T {trim7} -15 155 0 0 0.15 0.15 {}
+L 4 -40 180 -20 180 {}
+B 5 -42.5 177.5 -37.5 182.5 {name=duty0 dir=in}
+T {duty0} -15 175 0 0 0.15 0.15 {}
+L 4 -40 200 -20 200 {}
+B 5 -42.5 197.5 -37.5 202.5 {name=duty1 dir=in}
+T {duty1} -15 195 0 0 0.15 0.15 {}
+L 4 -40 220 -20 220 {}
+B 5 -42.5 217.5 -37.5 222.5 {name=duty2 dir=in}
+T {duty2} -15 215 0 0 0.15 0.15 {}
+L 4 -40 240 -20 240 {}
+B 5 -42.5 237.5 -37.5 242.5 {name=duty3 dir=in}
+T {duty3} -15 235 0 0 0.15 0.15 {}
+L 4 -40 260 -20 260 {}
+B 5 -42.5 257.5 -37.5 262.5 {name=duty4 dir=in}
+T {duty4} -15 255 0 0 0.15 0.15 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 T {out} 55 -5 0 1 0.15 0.15 {}
@@ -48,4 +63,4 @@ L 4 60 40 80 40 {}
 B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
 T {vss} 55 35 0 1 0.15 0.15 {}
 T {@name} -15 -30 0 0 0.2 0.2 {}
-T {outbuf} -15 195 0 0 0.2 0.2 {}
+T {outbuf} -15 275 0 0 0.2 0.2 {}

@@ -8,13 +8,18 @@ C {ipin.sym} -560 -60 0 0 {name=p1 lab=in}
 C {opin.sym} 840 0 0 0 {name=p2 lab=stage1}
 C {iopin.sym} -560 -300 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -560 200 0 1 {name=p4 lab=vss}
+C {iopin.sym} -180 150 0 1 {name=p5 lab=gate}
+T {self-bias node, brought out
+for the duty trim} -170 130 0 0 0.2 0.2 {}
 C {sym/cap.sym} -430 -30 0 0 {name=C1 value=\{4f*cscale\}}
 T {in series with the stage's gate,
 scaled with the stage so the
 gate keeps its swing} -500 30 0 0 0.2 0.2 {}
 N -560 -60 -430 -60 {lab=in}
 N -430 0 -260 0 {lab=gate}
-N -260 0 -100 0 {lab=gate}
+N -260 0 -180 0 {lab=gate}
+N -180 0 -100 0 {lab=gate}
+N -180 0 -180 150 {lab=gate}
 N -100 0 -40 0 {lab=gate}
 C {lab_wire.sym} -150 0 0 0 {name=l1 lab=gate}
 C {sym/cap.sym} -260 70 0 0 {name=Cgate value=\{cwire\}}

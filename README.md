@@ -5,11 +5,12 @@ crux-quadrant is a quadrature clock generator for the fabric of a network-switch
 ```
  ref_clk ─► PFD ─up/dn─► CP ─► LPF ─vctrl─► V2I + tail ─vring─► RING (4 stages, band[2:0]) ── ph0..ph7
    ▲         ▲           ▲ tail current / 33                        │
-   │         │ fb        └──────────────────────────────┘            ├─ ph0/ph4 ─► OUTBUF (trim = complement) ─► clk_i, clk_ib
-   │         └─ DIV56 ◄─ DIV2 ◄─ OUTBUF(ph1) ◄─────────────────────────┤ ph2/ph6 ─► OUTBUF (trim = code) ─► clk_q, clk_qb
+   │         │ fb        └──────────────────────────────┘            ├─ ph0/ph4 ─► OUTBUF (trim = complement, duty) ─► clk_i, clk_ib
+   │         └─ DIV56 ◄─ DIV2 ◄─ OUTBUF(ph1) ◄─────────────────────────┤ ph2/ph6 ─► OUTBUF (trim = code, duty) ─► clk_q, clk_qb
    │               ▲ ratio                                             └─ ph3, ph5, ph7 ─► restoring stages as dummy loads
-   │                            clk_i, clk_ib, clk_q, clk_qb ─► QPD (XOR/XNOR, two RC sections) ─► COMP (input swap)
-   └─ quadrant_ctrl (sequencer, band search, lock detector, quadrature integrator, registers) ─► band, trim, ratio, preset, swap, kick
+   │                            clk_i, clk_ib, clk_q, clk_qb ─► QPD (XOR/XNOR, two RC sections) ─┐
+   │                            clk_i, clk_ib, clk_q, clk_qb ─► CAL_MUX (RC means, duty reference, sense) ─► COMP (input swap)
+   └─ quadrant_ctrl (sequencer, band search, lock detector, duty and quadrature integrator, registers) ─► band, trim, duty, sense, ratio, preset, swap, kick
 ```
 
 ## Results

@@ -1,6 +1,6 @@
 # crux-quadrant datasheet
 
-crux-quadrant is a hard quadrature clock generator for the fabric of a network-switch chip. An integer-N charge-pump PLL locks a four-stage pseudo-differential ring to a 312.5 MHz reference at N = 10 (3.125 GHz) or N = 12 (3.75 GHz), and I and Q are taken straight from ring stages 0 and 2, so there is no divide-by-two between the oscillator and the link receivers. A switched-load trim on Q, closed by an XOR detector and a comparator with swapped inputs, holds the quadrature after lock. The control logic `quadrant_ctrl` starts the ring, chooses one of eight bands, judges lock and calibrates the trim. The design is pre-layout, on the ASAP7 predictive FinFET models, and every figure below comes from the schematic or from the loop model fed by the schematic's block benches.
+crux-quadrant is a hard quadrature clock generator for the fabric of a network-switch chip. An integer-N charge-pump PLL locks a four-stage pseudo-differential ring to a 312.5 MHz reference at N = 10 (3.125 GHz) or N = 12 (3.75 GHz), and I and Q are taken straight from ring stages 0 and 2, so there is no divide-by-two between the oscillator and the link receivers. A switched-load trim on Q, closed by an XOR detector and a comparator with swapped inputs, holds the quadrature after lock. Before it, a resistor trim on each output's restoring stage sets that output's duty, so that the rising and falling edges both hold the quadrature: I and Ib are brought to the duty reference, and Q and Qb to I and Ib, through the same comparator. The control logic `quadrant_ctrl` starts the ring, chooses one of eight bands, judges lock and calibrates the duty and the trim. The design is pre-layout, on the ASAP7 predictive FinFET models, and every figure below comes from the schematic or from the loop model fed by the schematic's block benches.
 
 ## Block diagram
 
@@ -8,12 +8,13 @@ crux-quadrant is a hard quadrature clock generator for the fabric of a network-s
                        ┌──────────────────────────────────────── crux-quadrant ─────────────────────────────────────────┐
  ref_clk ─────────────►│ PFD ─up/dn─► CP ─► LPF ─vctrl─► V2I + tail ─vring─► RING (4 stages, band[2:0]) ── ph0..ph7    │
  ibias ───────────────►│  ▲ fb          ▲ tail copy                             │                                      │
-                       │  └ DIV56 ◄ DIV2 ◄ OUTBUF(ph1) ◄───────────────────────┤ ph0/ph4 ─► OUTBUF (trimi) ─────────────┼─► clk_i, clk_ib
-                       │      ▲ ratio                                          │ ph2/ph6 ─► OUTBUF (trimq) ─────────────┼─► clk_q, clk_qb
+                       │  └ DIV56 ◄ DIV2 ◄ OUTBUF(ph1) ◄───────────────────────┤ ph0/ph4 ─► OUTBUF (trimi, dutyi/ib) ──┼─► clk_i, clk_ib
+                       │      ▲ ratio                                          │ ph2/ph6 ─► OUTBUF (trimq, dutyq/qb) ──┼─► clk_q, clk_qb
                        │                                                       └ ph3, ph5, ph7 ─► dummy restoring stages │
-                       │  clk_i, clk_ib, clk_q, clk_qb ─► QPD (XOR/XNOR, two RC sections) ─► COMP (swap) ─► cmp_out      │
+                       │  clk_i, clk_ib, clk_q, clk_qb ─► QPD (XOR/XNOR, two RC sections) ─┐                             │
+                       │  clk_i, clk_ib, clk_q, clk_qb ─► CAL_MUX (RC means, reference, sense) ─► COMP (swap) ─► cmp_out │
  rst_n ───────────────►│                                                                                               │
- reg_* ◄──────────────►│ quadrant_ctrl: sequencer, band search, lock detector, quadrature integrator, registers         ├─► locked, cal_fail
+ reg_* ◄──────────────►│ quadrant_ctrl: sequencer, band search, lock detector, duty and quadrature integrator, registers├─► locked, cal_fail
                        └───────────────────────────────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -35,7 +36,7 @@ The analog core is the SPICE subcircuit `quadrant` and the logic is the SystemVe
 | clk_i, clk_ib | output | 3.125 or 3.75 GHz | in-phase clock and its complement, each for 25 fF of fabric clock input |
 | clk_q, clk_qb | output | 3.125 or 3.75 GHz | quadrature clock and its complement, 90° after clk_i, each for 25 fF |
 | locked | output | ref_clk | frequency lock with a calibrated or frozen trim |
-| cal_fail | output | ref_clk | the trim calibration found the quadrature error beyond the trim's reach |
+| cal_fail | output | ref_clk | the duty or phase calibration ended beyond its trim's reach (the reason is in CALSTAT) |
 
 Internal nets between the analog core and the logic:
 
@@ -51,6 +52,9 @@ Internal nets between the analog core and the logic:
 | preset | preset | logic to core | holds vctrl at mid-window with the loop open, and bypasses the I0 gate filter |
 | kick | kick | logic to core | restarts a dead ring, one ref_clk cycle per kick |
 | swap | swap | logic to core | crosses the comparator inputs |
+| dutyi0 to dutyi4, dutyib0 to dutyib4 | dutyi[4:0], dutyib[4:0] | logic to core | duty codes of clk_i and clk_ib, 16 mid-scale, a higher code a longer high time |
+| dutyq0 to dutyq4, dutyqb0 to dutyqb4 | dutyq[4:0], dutyqb[4:0] | logic to core | duty codes of clk_q and clk_qb |
+| sense0 to sense4 | sense[4:0] | logic to core | one-hot choice of the comparator's inputs: the phase detector, clk_i or clk_ib against the duty reference, clk_q against clk_i, clk_qb against clk_ib |
 
 ## Operating conditions
 
@@ -73,14 +77,19 @@ Writes take effect on the rising edge of ref_clk with reg_we high.
 
 | Addr | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0 | CTRL | rw | [0] enable, [1] ratio (1 for N = 12), [2] freeze_band, [3] freeze_trim, [4] restart (write 1 with enable, reads 0) | 0x03 |
+| 0 | CTRL | rw | [0] enable, [1] ratio (1 for N = 12), [2] freeze_band, [3] freeze_trim, [4] restart (write 1 with enable, reads 0), [5] freeze_duty | 0x03 |
 | 1 | BAND | rw | [2:0] band in use, writable while freeze_band is set | 0x00 |
 | 2 | TRIM | rw | [7:0] applied Q code, writable while freeze_trim is set | 0x80 |
-| 3 | STATUS | ro | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_done, [3] cal_fail, [4] dead_ring, [7:5] state | 0x20 |
+| 3 | STATUS | ro | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_done, [3] cal_fail (reason in CALSTAT), [4] dead_ring, [7:5] state | 0x20 |
 | 4 | LOCKCFG | rw | [3:0] windows to declare lock (0 acts as 1), [5:4] window length 32 << value cycles | 0x14 |
 | 5 | TRIP0 | ro | trip code of comparator order 0 | 0x00 |
 | 6 | TRIP1 | ro | trip code of comparator order 1 | 0x00 |
-| 7 to 15 | | ro | read 0 | 0x00 |
+| 7 | DUTYI | rw | [4:0] applied duty code of clk_i (higher for a longer high time), writable while freeze_duty is set | 0x10 |
+| 8 | DUTYIB | rw | [4:0] applied duty code of clk_ib, as DUTYI | 0x10 |
+| 9 | DUTYQ | rw | [4:0] applied duty code of clk_q, as DUTYI | 0x10 |
+| 10 | DUTYQB | rw | [4:0] applied duty code of clk_qb, as DUTYI | 0x10 |
+| 11 | CALSTAT | ro | search out of range in the last calibration: [0] phase, [1] duty of clk_i, [2] clk_ib, [3] clk_q, [4] clk_qb | 0x00 |
+| 12 to 15 | | ro | read 0 | 0x00 |
 
 The state field reads 0 IDLE, 1 BIAS, 2 SEARCH, 3 ACQUIRE, 4 CAL, 5 LOCKED, 6 CAL_FAIL and 7 DEAD. The [Control logic](logic.md) note gives every transition, the lock and loss-of-lock rules and the trim search in detail.
 
@@ -94,17 +103,19 @@ CTRL resets to enable high and N = 12, so the sequence starts by itself two ref_
 | Bias settle with preset high, and activity check | 96 | 0.31 |
 | Band search with the loop open, and the nearer-band count | 400 | 1.28 |
 | Acquisition, four 64-cycle lock windows | 256 | 0.82 |
+| Duty search of the four outputs in both comparator orders | 384 | 1.23 |
 | Trim search in both comparator orders | 216 | 0.69 |
 | locked pin register | 1 | 0.003 |
-| Total, release of rst_n to the rising edge of locked | 971 | 3.11 |
+| Total, release of rst_n to the rising edge of locked | 1355 | 4.34 |
 
-Every further window that the acquisition needs adds 64 cycles. A ring that does not start gets up to three kicks, after which dead_ring is set and the state is DEAD. A trim search that ends outside the code range sets cal_fail, applies the mean code anyway and keeps locked low. After lock, loss of lock (a count difference of 2 from the value held at lock) sets lost, drops locked and starts the band search again.
+Every further window that the acquisition needs adds 64 cycles. A ring that does not start gets up to three kicks, after which dead_ring is set and the state is DEAD. A duty or trim search that ends outside its code range sets cal_fail and its bit in CALSTAT, applies the mean code anyway and keeps locked low. After lock, loss of lock (a count difference of 2 from the value held at lock) sets lost, drops locked and starts the band search again.
 
 The modes are set in CTRL:
 
 - **Ratio.** Writing ratio during IDLE, BIAS or DEAD only moves the divider. Writing it later drops locked on the write edge and starts the band search again without setting lost.
 - **Band freeze.** With freeze_band set the search is skipped and the loop closes on the BAND register. A loss of lock then restarts the lock windows on the same band.
 - **Trim freeze.** With freeze_trim set the integrator stops and trimq is the TRIM register. Setting it during calibration ends the search on its present code, and setting it in CAL_FAIL raises locked.
+- **Duty freeze.** With freeze_duty set no duty search runs, and the duty codes are the DUTYI to DUTYQB registers. Setting it during the duty search ends that search on its present codes, and the phase search follows.
 - **Disable and restart.** Writing enable low sends the logic to IDLE from any state. Writing enable high, or restart with enable, runs the whole sequence again and clears cal_done, cal_fail and dead_ring.
 
 ## Figures
@@ -198,6 +209,10 @@ While LOCKED, the trim is tracked in alternate windows, and for 12 cycles of eve
 
 The trim bits (trimq and trimi) can come straight from the logic's register outputs. Each output buffer has a local driver on bits 6 and 7, whose trim loads would otherwise move their lines at the clock frequency, so those two pins see only a small gate load. Bits 0 to 5 go to the loads directly and are characterised through 1 kΩ with real edges, which a register output meets.
 
+### Duty bits
+
+The duty bits (dutyi to dutyqb) can also come straight from register outputs. Each bit drives only a resistor of 200 kΩ to 3.2 MΩ into its buffer's tune node, so a register output's 1 kΩ is at most 0.5 % of its weight and the codes draw under 2 µA in all. The codes hold in LOCKED and move only during the duty search or on a write with freeze_duty set.
+
 ### Python model
 
 The loop model is `quadrant/model.py`. The chip team builds the loop at a corner from the block figures of that corner's sign-off run, which the blocks bench writes as `core.json`:
@@ -211,7 +226,7 @@ model.margins(loop)                            # crossover_hz, phase_margin_deg,
 model.phase_step_response(loop, 50e-12, 200)   # fb - ref edge error (s) per reference cycle
 ```
 
-`loop_from_core` returns a `Loop` (pump current, oscillator gain at the operating point, filter, ratio, reference and loop delay), and `discrete_loop`, `frequency_step_response` and `slowest_mode` take the same `Loop`. For logic simulation, `quadrant.plant.Plant(core)` is the analog core stepped one reference period at a time. Its `step(band, trimq, ratio, preset, kick, swap)` returns the feedback edges inside the period and the comparator decision, and the project's cocotb bench closes `quadrant_ctrl` around it. The [Loop model](model.md) note derives the sampled loop and states its limits.
+`loop_from_core` returns a `Loop` (pump current, oscillator gain at the operating point, filter, ratio, reference and loop delay), and `discrete_loop`, `frequency_step_response` and `slowest_mode` take the same `Loop`. For logic simulation, `quadrant.plant.Plant(core)` is the analog core stepped one reference period at a time. Its `step(band, trimq, ratio, preset, kick, swap, duty, sense)` returns the feedback edges inside the period and the comparator decision (`duty` holds the four duty codes and `sense` the one-hot choice of the comparator's inputs), and the project's cocotb bench closes `quadrant_ctrl` around it. The [Loop model](model.md) note derives the sampled loop and states its limits.
 
 ### Logic implementation
 

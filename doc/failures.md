@@ -110,6 +110,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **I/Q error of 3 to 5° after trim under mismatch.** The four output chains end with different duties, which the XOR detector cannot see, and the detector's own offset reached 1.9°. The self-biased restoring inverter, at 4 fins, gave the largest part of the duty spread, because its bias holds its output at its own switching point while the next stage switches at another. Three attempts, each run on the mismatch bench: the restoring stage four times wider with a 4 fF coupling capacitor (2.48° at tt against 2.71°), nine times wider (2.44°), and the detector's gates on 16 fins on top of the fourfold stage (2.11° at tt, 2.33° at ss). The row stays missed, and what remains is the duty spread of the chains and a part of the comparator's offset that the input swap does not cancel (about 0.5° in the worst seed).
 - **Comparator offset that the swap did not cancel.** Under mismatch the comparator's two trip points did not average to zero, by up to 4.05 mV at ss (seed4 tripped at −10.0 and +18.3 mV), about 0.55° of phase. The clock edge pulls the pair's gates 20 to 24 mV down, and they recover through the swap gates inside the 80 ps in which the latch decides. The swap gates were 2-fin regular-Vt devices near threshold at mid-supply (10.7 kΩ at ss), and the two swap states recover through four different gates, so their resistance mismatch left a bias that does not flip with the swap (−1.4 to −1.8 mV per kΩ over the eight seeds at ss). With the draws of the swap gates alone set to zero the residual vanished, and with them alone kept it came back in full. The first decision shows it too, and neither a longer gap nor ten times the input capacitance moved it, so kickback left on the detector's filter is not the cause. The swap gates are 8-fin super-low-Vt devices (1.0 kΩ at ss), which leaves at most 0.12 mV over the eight seeds at ss and four at tt in development runs of the comparator deck (schematic), and the decision comes about 5 ps sooner. In the CI run on a clean clone of commit 7510e4c the residual is at most 0.01° of phase in every seed at ss and tt.
+- **Duty trim a third as strong in the ring as in its study.** The resistor trim was sized in development runs of one buffer driven by a sine (`outbuf_trim` style), where 3.9 MΩ from the tune node gave 0.13 % of duty a code. In the oscillator deck of the mismatch bench it gave 0.053 % a code (seed 2 at tt), so 16 codes reached 0.85 % where the untrimmed spread needs 1.3 % and each comparator order another 0.7 %, and every seed's search ended out of range in one order. The ring's node crosses the restoring stage's switching point faster than the sine did, so a shift of that point moves the duty less. The tune resistor is 1.2 MΩ, which gives 0.198 to 0.207 % a code at tt, ss and ff (development runs of seed 2, schematic).
+- **Duty steps read short.** The first duty slope of the mismatch bench came from a 2 ns hold after the step from code 16 to 24. A duty code settles with a time constant of about 0.8 ns through the restoring stage's feedback, so the slope read about a fifth short, and the codes went past their target (Q 0.22 % long after trim in seed 2 at tt). The hold after the duty step is 4 ns (scaled by rscale · cscale).
+- **An output's mean is not its crossing duty.** The duty comparison reads each output's mean through an RC filter, and the mean sat 0.23 % (ff), 0.37 % (tt) and 0.65 % (ss) of a period below the duty at half supply in seed 2, because the output's rising edge is the slower one and its tail holds less area. I and Ib centred on mid-supply would have ended at 50.3 to 50.6 %. The divider of the duty reference sits 0.44 % below mid-supply (39.65 and 40.35 kΩ), which centres the crossing duty over the corners. Q and Qb are compared with I and Ib, whose edges have the same shape, so the I/Q error does not depend on it.
+- **The bench's phase code was not the logic's.** With the duty calibrated, the phase code from the straight line through codes 128 and 160 sat up to 2.7 codes (0.45°) from the detector's balance at ss (seeds 1, 5 and 6), and the same seeds read the same with a 12 ns check run, so it was not settling. The code is found again from the detector read at the applied code with the measured slope, and the pins are read once more where that moves it. The code error at the check run is then within 0.4 codes. The logic's own code gave a larger edge error in those seeds (seed 6 at ss: 1.02° against 0.68°), because what the detector nulls is the four-edge mean.
+- **The phase code pulls the duty.** The duty search runs at phase code 128, and the phase search then moves the Q code by up to 8 codes and the I code the other way. The trim loads moved Q's duty by up to 1.5 duty codes (0.3 %) in development runs at ss, which leaves up to 0.5° on one edge after trim. A duty search of Q and Qb after the phase search would remove it, at 192 cycles (0.61 µs) of lock time. Not built.
 - **Ring frequency under mismatch.** At a fixed control voltage the seeds' rings ran from 3.38 to 3.99 GHz. The bench moves the control voltage to 3.75 GHz by the ring's gain, as the loop would.
 
 ## Crossing corners
@@ -122,6 +127,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Bandwidth of 17.9 MHz at tt.** The fourfold restoring stages slowed the ring by about 2 %, so the tt operating point moved to a point with 5 % less pump current and 6 % less oscillator gain. The Gm degeneration went from 4.2 to 4.1 kΩ (21.6 MHz). 4.0 kΩ gave 22.2 MHz at N = 10, so the row's window is about ±3 % of this resistor, because the chosen band and the pump current step with it.
 - **ff loop run stopped on its time step at ibias.** 13 ns into the loop run at ff the simulator stopped with "timestep too small" at the bias node, which the 10 µA bench source fed with nothing but the mirror gates. The bench's bias line carries capacitance, as a line from the chip's bias generator would. 20 fF was enough until the trim drivers came in, after which the ff run stopped at the same node 87 ns into the loop run (CI run on a clean clone of commit 7edcc60). With 200 fF it completes.
 
+- **The loop's start run found no regular feedback period.** The core's blocks now draw their supply through zero-volt monitors, so that the loop bench reads each block's power. Under `uic` the nodes behind the monitors started at 0 V while the bench's vdd started at the supply, and the ring ran at 2.7 GHz through the start run (development run at tt). The loop deck starts those nodes at the supply as well, and the start run's edges are the same as before to the picosecond.
 
 ## Flow and planted faults
 

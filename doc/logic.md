@@ -1,6 +1,6 @@
 # Control logic
 
-The control logic `quadrant_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. It starts the ring, chooses its band, closes the loop, judges lock and loss of lock, and calibrates and tracks the Q trim. Every register runs on the rising edge of ref_clk (312.5 MHz, 3.2 ns a cycle), except the feedback counter, which runs on fb_clk, and its capture on the falling edge of ref_clk. All outputs to the analog core come straight from flip-flops, and trimi is the bitwise complement of the trimq register.
+The control logic `quadrant_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. It starts the ring, chooses its band, closes the loop, judges lock and loss of lock, calibrates the duty of the four outputs, and calibrates and tracks the Q trim. Every register runs on the rising edge of ref_clk (312.5 MHz, 3.2 ns a cycle), except the feedback counter, which runs on fb_clk, and its capture on the falling edge of ref_clk. All outputs to the analog core come straight from flip-flops, and trimi is the bitwise complement of the trimq register.
 
 `rst_n` asserts every flip-flop asynchronously. Its release reaches the ref_clk domain through a two-flop synchroniser, so the sequence starts two rising edges after the pin rises. The feedback counter takes `rst_n` directly.
 
@@ -10,13 +10,13 @@ After reset the sequencer is in BIAS with `preset` high. It steps through the st
 
 | Code | State | preset | What happens |
 |---|---|---|---|
-| 0 | IDLE | high | enable is low. kick and locked are low, and band, trim, swap and ratio are held |
+| 0 | IDLE | high | enable is low. kick and locked are low, and band, trim, duty codes, swap and ratio are held |
 | 1 | BIAS | high | bias settle, activity check, kicks |
 | 2 | SEARCH | high | binary band search with the loop open, then the nearer-band count |
 | 3 | ACQUIRE | low | loop closed, waiting for frequency lock |
-| 4 | CAL | low | trim search in both comparator input orders |
+| 4 | CAL | low | duty search of each output, then trim search, each in both comparator input orders |
 | 5 | LOCKED | low | locked pin high, trim tracking |
-| 6 | CAL_FAIL | low | frequency lock held, trim out of range, tracking off |
+| 6 | CAL_FAIL | low | frequency lock held, a duty or trim search out of range, tracking off |
 | 7 | DEAD | high | no feedback edges after every kick |
 
 Each step takes a fixed number of cycles, so the lock time from the release of `rst_n` is fixed once the loop settles within its first lock window.
@@ -27,11 +27,12 @@ Each step takes a fixed number of cycles, so the lock time from the release of `
 | Bias settle (80) and activity check (16) | 96 | 0.31 |
 | Band search, 5 counts of 16 + 64 cycles | 400 | 1.28 |
 | Acquisition, four 64-cycle windows | 256 | 0.82 |
+| Duty, 4 outputs × 2 orders × 6 decisions × 8 cycles | 384 | 1.23 |
 | Trim, 2 orders × 9 decisions × 12 cycles | 216 | 0.69 |
 | locked pin register | 1 | 0.003 |
-| Total, release of `rst_n` to the rising edge of `locked` | 971 | 3.11 |
+| Total, release of `rst_n` to the rising edge of `locked` | 1355 | 4.34 |
 
-The specification allows 5 µs. Every window that the acquisition spends settling adds 64 cycles (0.2 µs). When the search ends on band 7 only one band is recounted, which saves 80 cycles.
+The specification allows 5 µs. Every window that the acquisition spends settling adds 64 cycles (0.2 µs), so at most three such windows fit. When the search ends on band 7 only one band is recounted, which saves 80 cycles. With `freeze_duty` set the duty search is skipped, which saves 384 cycles.
 
 ## Start-up and activity check
 
@@ -57,7 +58,7 @@ A 64-cycle window reads any frequency error under 1/64 (1.56 %) as a count diffe
 - Frequency lock is declared when the good windows reach the count in LOCKCFG (4 by default, an error under 0.4 % at W = 64). D at that moment is held as Dlock.
 - From then on, D is compared with Dlock on every cycle, and loss of lock is declared as soon as |D − Dlock| reaches 2. A loop whose vctrl has railed with a 1 % error slips one count every 100 cycles, so it is caught within about 200 cycles (0.64 µs).
 - Without frequency lock after 16 windows of ACQUIRE (1024 cycles at W = 64), `lost` is set and the band search starts again. With `freeze_band` set, the sequencer stays in ACQUIRE and starts the lock windows again.
-- Loss of lock in CAL, LOCKED or CAL_FAIL sets `lost`, drops `locked` on the same edge, and goes to SEARCH, or with `freeze_band` set to ACQUIRE on the same band. After the new frequency lock the trim is calibrated again unless `freeze_trim` is set.
+- Loss of lock in CAL, LOCKED or CAL_FAIL sets `lost`, drops `locked` on the same edge, and goes to SEARCH, or with `freeze_band` set to ACQUIRE on the same band. After the new frequency lock the duty and the trim are calibrated again unless they are frozen.
 
 ## Quadrature trim
 
@@ -68,14 +69,41 @@ The Q buffers take trimq, the I buffers its complement, and code 128 is mid-scal
 - The search runs first with `swap` low (order 0), then with `swap` high (order 1). In each order the result starts at 0. For bits 7 down to 0 the trial code is the result with that bit set. It is applied, and the decision taken 12 cycles later keeps the bit when d = 0. The decision used was made by the comparator 11 cycles (35 ns) after the code moved, against about 17 ns of detector settling at ss.
 - One more decision is taken at the end code r. The order is out of range when r = 255 and d = 0, or when r = 0 and d = 1, because a binary search always ends inside the range. The order's trip code is r, readable in TRIP0 or TRIP1.
 - The comparator's offset moves the two trip codes apart in opposite directions, so the applied code is their mean, (c0 + c1 + 1) >> 1, and the offset cancels. `cal_done` is then set.
-- `cal_fail` is set when either order is out of range. The mean of two codes inside the range always lies inside it, so this is the whole test. On a failure the mean is still applied, the state is CAL_FAIL, tracking stays off and `locked` stays low until `freeze_trim` is set.
-- During the search trimq and the TRIM register follow the trial code.
+- `cal_fail` is set when either order is out of range, or when a duty search was out of range. The mean of two codes inside the range always lies inside it, so this is the whole test. On a failure the mean is still applied, the state is CAL_FAIL, tracking stays off and `locked` stays low until `freeze_trim` is set. The reason is kept in CALSTAT.
+- During the search trimq and the TRIM register follow the trial code. Before it, while the duty search runs, trimq is 128.
 
 ### Tracking
 
 While LOCKED with a calibration that did not fail, the trim is tracked in windows of W cycles that alternate between the two orders. At the start of a window of order k, `swap` is set to k and trimq to the trip code ck. Twelve cycles later ck moves by one code (down when d = 1, up when d = 0, saturating at 0 and 255), and trimq returns to the new mean for the rest of the window. Each order thus keeps its own trip code, and a drift smaller than the comparator offset is still followed. Note that `locked` stays high while Q sits at a trip code for these 12 cycles of every window, which moves the Q edge by about half the spread of the two trip codes.
 
 With `freeze_trim` set the integrator is idle and trimq is the TRIM register.
+
+## Duty trim
+
+Each output buffer takes a 5-bit duty code (dutyi, dutyib, dutyq and dutyqb for clk_i, clk_ib, clk_q and clk_qb). A higher code gives a longer high time, and code 16 is the middle and the reset value. The duty is judged by the same comparator as the phase, and `sense` (one-hot, exactly one bit high) chooses what it compares:
+
+| sense | Positive input | Negative input |
+|---|---|---|
+| bit 0 | avg_x, the phase detector | avg_xn |
+| bit 1 | average of clk_i | mid-supply |
+| bit 2 | average of clk_ib | mid-supply |
+| bit 3 | average of clk_q | average of clk_i |
+| bit 4 | average of clk_qb | average of clk_ib |
+
+The output being trimmed is always on the positive input, so with d = cmp_out XOR swap as for the phase, d = 1 reads its duty as too long and its code must go down. `sense` is bit 0 at all times outside the duty search.
+
+### Search
+
+- Every entry to CAL runs the duty search before the phase search, unless `freeze_duty` is set. The four outputs are searched one after the other in the order I, Ib, Q, Qb. Q is compared with clk_i at its new code and Qb with clk_ib, which is why I and Ib come first.
+- Each output is searched exactly as the phase is, with 5 trial bits. Order 0 has `swap` low and order 1 `swap` high. In each order the result starts at 0, and for bits 4 down to 0 the trial code is the result with that bit set. The decision taken 8 cycles later (DUTY_DECISION_CYCLES) keeps the bit when d = 0. That decision was made by the comparator 7 cycles (22 ns) after the code moved.
+- One end decision follows at the end code r. The order is out of range when r = 31 and d = 0, or when r = 0 and d = 1.
+- The applied code is the rounded mean of the two trip codes, (c0 + c1 + 1) >> 1. The code being searched, and its DUTY register, follow the trial code. The other outputs keep their applied codes.
+- A search out of range in either order still applies its mean and sets the output's bit in CALSTAT. The phase search then runs as usual, and the calibration ends in CAL_FAIL with `cal_fail` set and `locked` low, as for a phase search out of range.
+- CALSTAT is cleared when CAL is entered. It keeps the reason of the last calibration through a restart.
+
+The duty codes do not move outside the search, so there is no duty tracking in LOCKED. Only a register write with `freeze_duty` set changes them.
+
+At about 0.20 % of the period a code, the duty trim reaches −3.2 % and +3.0 % from code 16, which is about ±21 mV at the comparator at 0.7 V. Each order must trip inside that reach, so the comparator's offset and the untrimmed duty error together must stay below it. A larger offset ends in `cal_fail` even when the mean would lie inside the range. The comparator's offset in the mismatch bench's seeds is at most about 5 mV. The logic bench's `duty_offset` case runs the duty search with 10 mV of offset and duty errors up to 1.2 %. Its two phase offset cases (4° of phase, 35 mV) lie beyond the duty trim's reach and run with `freeze_duty` set, so they judge the phase search alone, while `q_drift` (2°, 17 mV) runs the whole calibration.
 
 ## The locked pin
 
@@ -91,10 +119,13 @@ With `freeze_trim` set the integrator is idle and trimq is the TRIM register.
 | ratio changed in IDLE, BIAS or DEAD | the ratio pin follows, and the state does not change |
 | freeze_band set | BAND already holds the band in use, so nothing moves. Later writes to BAND take effect |
 | freeze_band cleared | no change until the next search |
-| freeze_trim set | the integrator stops and trimq holds the applied code. In CAL the search stops on its present trial code and the sequencer goes to LOCKED |
+| freeze_trim set | the integrator stops and trimq holds the applied code. In CAL the search stops on its present trial code and the sequencer goes to LOCKED. A duty search that is running stops on its present codes as well |
 | freeze_trim cleared | tracking resumes in LOCKED if a calibration without failure is held. Otherwise the integrator stays idle and locked stays low until the next calibration |
 
-Neither freeze bit changes the state except to end CAL. A ratio change while the trim is frozen keeps the frozen code after the new lock.
+| freeze_duty set | the duty codes hold, and later writes to DUTYI to DUTYQB go straight to the pins. A running duty search stops on its present codes, and the phase search follows on the next cycle |
+| freeze_duty cleared | no change until the next entry to CAL |
+
+Only `freeze_trim` changes the state, by ending CAL. With `freeze_trim` set at frequency lock the sequencer goes from ACQUIRE straight to LOCKED, so no duty search runs either. A ratio change while the trim or the duty is frozen keeps the frozen codes after the new lock.
 
 ## Ports
 
@@ -111,12 +142,14 @@ Neither freeze bit changes the state except to end CAL. A ratio change while the
 | band[2:0] | out | ring band, 0 fastest, 7 slowest |
 | trimq[7:0] | out | Q trim code, 128 mid-scale |
 | trimi[7:0] | out | bitwise complement of trimq |
+| dutyi[4:0], dutyib[4:0], dutyq[4:0], dutyqb[4:0] | out | duty codes of clk_i, clk_ib, clk_q and clk_qb, 16 mid-scale, higher for a longer high time |
+| sense[4:0] | out | comparator input choice, one-hot, bit 0 the phase detector |
 | ratio | out | 1 selects N = 12, 0 selects N = 10 |
 | preset | out | holds vctrl at mid-window with the loop open |
 | kick | out | restarts a dead ring, high for one ref_clk cycle per kick |
 | swap | out | crosses the comparator inputs |
 | locked | out | frequency lock with a good or frozen trim |
-| cal_fail | out | trim calibration failed |
+| cal_fail | out | duty or trim calibration failed |
 
 ## Registers
 
@@ -124,14 +157,19 @@ Writes take effect on the rising edge of ref_clk with reg_we high.
 
 | Addr | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0 | CTRL | rw | [0] enable, [1] ratio (1 for N = 12), [2] freeze_band, [3] freeze_trim, [4] restart (write 1 with enable, reads 0) | 0x03 |
+| 0 | CTRL | rw | [0] enable, [1] ratio (1 for N = 12), [2] freeze_band, [3] freeze_trim, [4] restart (write 1 with enable, reads 0), [5] freeze_duty, [7:6] read 0 | 0x03 |
 | 1 | BAND | rw | [2:0] band in use, writable while freeze_band is set | 0x00 |
 | 2 | TRIM | rw | [7:0] applied Q code (the mean while calibrated), writable while freeze_trim is set | 0x80 |
-| 3 | STATUS | ro | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_done, [3] cal_fail, [4] dead_ring, [7:5] state | 0x20 |
+| 3 | STATUS | ro | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_done, [3] cal_fail (reason in CALSTAT), [4] dead_ring, [7:5] state | 0x20 |
 | 4 | LOCKCFG | rw | [3:0] windows to declare lock (0 acts as 1), [5:4] window length 32 << value cycles, [7:6] read 0 | 0x14 |
 | 5 | TRIP0 | ro | trip code of order 0 | 0x00 |
 | 6 | TRIP1 | ro | trip code of order 1 | 0x00 |
-| 7 to 15 | | ro | read 0 | 0x00 |
+| 7 | DUTYI | rw | [4:0] applied duty code of clk_i, writable while freeze_duty is set, [7:5] read 0 | 0x10 |
+| 8 | DUTYIB | rw | [4:0] applied duty code of clk_ib, as DUTYI | 0x10 |
+| 9 | DUTYQ | rw | [4:0] applied duty code of clk_q, as DUTYI | 0x10 |
+| 10 | DUTYQB | rw | [4:0] applied duty code of clk_qb, as DUTYI | 0x10 |
+| 11 | CALSTAT | ro | out of range in the last calibration: [0] phase search, [1] duty of I, [2] Ib, [3] Q, [4] Qb, [7:5] read 0 | 0x00 |
+| 12 to 15 | | ro | read 0 | 0x00 |
 
 When a write clearing `lost` meets a new loss of lock on the same edge, `lost` stays set.
 
@@ -145,6 +183,7 @@ When a write clearing `lost` meets a new loss of lock on the same edge, `lost` s
 | KICKS | 3 | kicks before DEAD |
 | SETTLE_CYCLES | 16 | wait after a kick or a band change |
 | DECISION_CYCLES | 12 | trim change to decision |
+| DUTY_DECISION_CYCLES | 8 | duty code change to decision |
 | ACQUIRE_WINDOWS | 16 | windows before the acquisition gives up |
 | LOSS_COUNT | 2 | change of D from Dlock that declares loss |
 

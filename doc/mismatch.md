@@ -1,6 +1,6 @@
 # Mismatch bench
 
-The mismatch bench gives the I/Q phase error after trim and the untrimmed duty cycle at the four clock pins with random threshold offsets on every transistor. It is a command bench, `python -m quadrant.mismatch`, run by signoff as `mismatch` at each corner and again with the wire loads doubled. signoff takes no mismatch samples on ASAP7, so the bench loops over its own eight fixed seeds and judges every one. All of its figures come from the schematic.
+The mismatch bench gives the I/Q phase error after the duty and phase calibration, and the untrimmed and calibrated duty cycle at the four clock pins, with random threshold offsets on every transistor. It is a command bench, `python -m quadrant.mismatch`, run by signoff as `mismatch` at each corner and again with the wire loads doubled. signoff takes no mismatch samples on ASAP7, so the bench loops over its own eight fixed seeds and judges every one. All of its figures come from the schematic.
 
 ## Mismatch model
 
@@ -32,29 +32,35 @@ Each seed goes through the steps below at the corner's band and control voltage 
 | Step | Deck | What it gives |
 |---|---|---|
 | Ring | `mismatch_ring`: tail and ring with a restoring stage on every phase, 4 ns | the seed's ring frequency, from which the control voltage is moved to give 3.75 GHz, as the loop would |
-| First run | `mismatch_osc`: tail, ring, the four output buffers with their trim loads and 25 fF, the other phases' restoring stages, the detector, and the comparator with its clock held low as the detector's load | code 128 for 6 ns, then code 160 for 2 ns (both scaled by rscale · cscale). Over four whole periods at the end of each: the four edge errors, the duty of every pin (untrimmed, at 128), and the detector's output |
-| Comparator | `mismatch_comp`: the comparator fed through the detector's two RC sections | the detector output at which the decision turns, in each swap state, by a binary search over ±48 mV. Each of its nine trials reads the second of two clocked decisions, after the first has kicked the inputs |
-| Calibration | none | the integrator's search in both orders and the code it applies |
-| Check run | `mismatch_osc` at the applied code, control voltage moved again by the first run's frequency error, 5 ns | the four edge errors and four duties at the pins after trim |
+| First run | `mismatch_osc`: tail, ring, the four output buffers with their trim loads, duty trims and 25 fF, the other phases' restoring stages, the detector, the comparator's input selector (`cal_mux`) and the comparator with its clock held low | phase code 128 and every duty code 16 for 6 ns, then every duty code 24 for 4 ns, then phase code 160 for 2 ns (all scaled by rscale · cscale). Over four whole periods at the end of each: the four edge errors, the duty of every pin (untrimmed, at 128 and 16), each pin's mean and the detector's output |
+| Comparator | `mismatch_comp`: the comparator fed through the detector's two RC sections and the phase detector's channel of the selector | the differential input at which the decision turns, in each swap state, by a binary search over ±48 mV. Each of its nine trials reads the second of two clocked decisions, after the first has kicked the inputs |
+| Duty calibration | none | the logic's duty search in both orders for I, Ib, Q and Qb in turn, and the codes it applies |
+| Phase calibration | none | the logic's phase search in both orders and the code it applies |
+| Check run | `mismatch_osc` at the applied codes, control voltage moved again by the first run's frequency error, 5 ns | the four edge errors, four duties and four means at the pins after trim, and the detector's output. Where the detector read there moves the phase code, a second check run at the new code |
 
-The detector's output is taken as the mean of its XOR and XNOR outputs' difference over whole periods. Its RC sections are ideal and carry no DC current, so their output settles to exactly that mean, and the mean is available within a few periods, where the filter itself would need four time constants (4 ns at tt, 9 ns at ss). Its gain (mV/deg) comes from the two codes. In a 40 ns run of seed 1 at tt the mean read 16.3 mV at 5.7 ns against 17.1 to 17.2 mV of the settled filter output, which is 0.1° of phase.
+The detector's output is taken as the mean of its XOR and XNOR outputs' difference over whole periods. Its RC sections are ideal and carry no DC current, so their output settles to exactly that mean, and the mean is available within a few periods, where the filter itself would need four time constants (4 ns at tt, 9 ns at ss). Its gain (mV/deg) comes from the two phase codes. In a 40 ns run of seed 1 at tt the mean read 16.3 mV at 5.7 ns against 17.1 to 17.2 mV of the settled filter output, which is 0.1° of phase. The duty comparisons read each pin's mean the same way, since their filters are the same RC sections.
 
-The calibration follows the integrator as the Control logic note describes it (section Quadrature trim), step for step. In each order the trial codes set bits from the MSB, a bit is kept when the decision d (Q late) is 0, and one more decision at the end code marks the order out of range when it still points outward. The applied code is (c0 + c1 + 1) >> 1. The decisions come from the detector output, linear in the code through the two measured codes, against the comparator's measured trip in that order.
+The duty calibration follows the logic as the Control logic note describes it. The comparator's positive input is the output being trimmed. I and Ib are compared with the duty reference, the divider in `cal_mux` at 39.65/80 of the supply, which the bench reads from the netlist, and Q and Qb with I and Ib at their applied codes. Each output's mean is a straight line through duty codes 16 and 24, and in each order the trial codes set bits from the MSB, a bit is kept when the decision (duty long) is 0, and one more decision at the end code marks the order out of range. The applied code is (c0 + c1 + 1) >> 1.
 
-A seed whose search ends out of range in either order is a calibration failure, as the integrator would flag it with `cal_fail`. No check run is made for it, its `iq_error_deg` is printed as `nan`, and the worst `iq_error_deg` is `nan` too, so the row fails as having no value. `seeds_out_of_range` counts them. Its untrimmed duty still counts towards the duty figures.
+The phase calibration then follows the integrator as the Control logic note describes it (section Quadrature trim), step for step, with the decision d (Q late) from the detector output against the comparator's measured trip in that order. The detector output is a straight line through phase codes 128 and 160, moved by its change with the duty codes (from codes 16 to 24, taken on their mean). That line missed the detector's balance at the applied code by up to 2.7 codes at ss in development runs, so the search is run once more on the detector read in the check run, with the same slope, and the pins are read again at the new code where it moves. The search's result is set by its decisions next to the trip, which that reading gives.
+
+We checked the duty codes on a measured curve: `python -m quadrant.mismatch --duty-curve seed3` holds every duty code from 0 to 31 in turn for 3 ns on all four outputs and runs the logic's search on the 32 measured means. In a development run at tt (schematic) it gave the same code as the two-code line for every output (I 15, Ib 17, Q 17, Qb 16). Single steps read 0.15 to 0.24 % on that curve, against 0.198 to 0.207 % for the line.
+
+A seed whose duty or phase search ends out of range in either order is a calibration failure, as the logic would flag it with `cal_fail`. No check run is made for it, its `iq_error_deg` is printed as `nan`, and the worst `iq_error_deg` and calibrated duty are `nan` too, so their rows fail as having no value. `seeds_out_of_range` counts them. Its untrimmed duty still counts towards the duty figures.
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| `iq_error_deg` | the worst magnitude over the eight seeds of the four edge errors after trim: clk_q against clk_i and clk_qb against clk_ib, rising and falling, each the departure of Q's lag from 90° |
-| `duty_pct` | the duty farthest from 50 % over every pin and seed, untrimmed in the first run and at the applied code in the check run |
+| `iq_error_deg` | the worst magnitude over the eight seeds of the four edge errors after calibration: clk_q against clk_i and clk_qb against clk_ib, rising and falling, each the departure of Q's lag from 90° |
+| `duty_pct` | the untrimmed duty farthest from 50 % over every pin and seed, at duty code 16 and phase code 128 |
 | `duty_min_pct`, `duty_max_pct` | the lowest and highest of those duties |
+| `duty_trimmed_pct` | the duty farthest from 50 % over every pin and seed after calibration |
+| `duty_step_min_pct`, `duty_step_max_pct` | the smallest and largest duty change a code, between codes 16 and 24, over the pins and seeds |
+| `code_error_max` | the phase detector's reading at the applied code against the mean trip, in codes, largest over the seeds |
 | `seeds_out_of_range` | seeds whose calibration fails |
-| `seedN_*` | each seed: ring and run frequencies, untrimmed skew (mean of the four edge errors) and its edge errors, trim step, detector gain and offset, comparator trips and offset, trip codes and applied code, `cal_fail`, the detector's reading at the applied code against the mean of the two trips (`trimmed_detector_deg`), the edge errors and duties after trim |
+| `seedN_*` | each seed: ring and run frequencies, untrimmed skew and edge errors, trim step, detector gain and offset, comparator trips and offset, the duty step, trip codes and applied code of each output, the phase trip codes, the code of the straight line (`model_code`) and the applied code, `cal_fail`, the detector's reading at the applied code against the mean trip (`trimmed_detector_deg`, `trimmed_detector_codes`), each output's comparison at the applied codes against the mean trip in duty codes (`duty_offset_codes_*`, which holds the phase code's pull on the duty), and the edge errors, duties and means after calibration |
 | `cpu_<deck>_s` | CPU seconds of each deck over the run |
-
-`trimmed_detector_deg` shows how far the applied code lands from where the real integrator would settle. It comes from the linear model of the detector through codes 128 and 160 and from the detector mean read before the restoring stages have fully settled. It stayed within ±0.7° in the runs below, mostly negative, and the tracking in lock would move the code by that much towards the detector's true balance.
 
 ## Results
 
@@ -146,7 +152,7 @@ The self-biased inverter of the restoring stage holds its output at its own swit
 
 ## Duty trim for the calibration
 
-The split shows that the duty difference between the chains must be calibrated, so we compared duty trims for one output buffer in development runs on the schematic (one buffer driven as `benches/outbuf_trim.sp` drives it, each duty code a separate transient measured over eight periods after 4.5 ns, at tt, ss and ff and at both frequencies). None of these is built yet. Codes are 5 bits, centre 16.
+The split above showed that the duty difference between the chains had to be calibrated, so we compared duty trims for one output buffer in development runs on the schematic (one buffer driven as `benches/outbuf_trim.sp` drives it, each duty code a separate transient measured over eight periods after 4.5 ns, at tt, ss and ff and at both frequencies). Codes are 5 bits, centre 16.
 
 | Duty trim | FinFETs added per buffer | Smallest reach | Largest step | Monotonic | Mean edge move over the range | Delay and power at the centre |
 |---|---|---|---|---|---|---|
@@ -155,16 +161,8 @@ The split shows that the duty difference between the chains must be calibrated, 
 | One offset-binary PMOS load of 10 to 160 fins on the fourth stage | 5, 13 with a driver | 1.51 % | 0.34 % | no at ff | 9 to 19° | +9 to +19 ps |
 | Binary resistors from the code lines into the restoring stage's self-bias node | none | 1.88 % (ss) | 0.146 % (ff) | yes | at most 0.08° | the same within 0.4 ps and 0.1 µW |
 
-The capacitor loads fail for the reason the phase trim needed its driver. The 1 kOhm register outputs weight the large bits differently at each corner, too heavy at tt and ss and too light at ff. A capacitor or a leg also gives a fixed time shift, so its duty reach falls by 3.125/3.75 at the lower frequency.
+The capacitor loads fail for the reason the phase trim needed its driver. The 1 kOhm register outputs weight the large bits differently at each corner, too heavy at tt and ss and too light at ff. A capacitor or a leg also gives a fixed time shift, so its duty reach falls by 3.125/3.75 at the lower frequency. The plan had put the duty on the phase trim's two loads with codes of their own, which is the first row, so the resistor trim was built instead.
 
-The resistor trim moves the restoring stage's operating point, and so the threshold at which its output crosses, which is a pure duty change. Binary resistors of 200 kOhm to 3.2 MOhm (scaled with rscale as the stage's own 250 kOhm) sum the five code lines into a 3.9 MOhm resistor on the stage's gate node. The network is linear, so the steps are equal, and the 1 kOhm of a register output is 0.5 % of the largest resistor. Its duty at codes 0, 16 and 31 in those runs:
+The resistor trim moves the restoring stage's operating point, and so the threshold at which its output crosses, which is a pure duty change. Binary resistors of 200 kOhm to 3.2 MOhm (scaled with rscale as the stage's own 250 kOhm) sum the five code lines into the tune node, which reaches the stage's self-bias node through one more resistor. The network is linear, so the steps are equal, and the 1 kOhm of a register output is 0.5 % of the largest resistor. The study's 3.9 MOhm gave 0.13 % a code with the sine drive, but only 0.053 % a code in the oscillator deck, whose ring node crosses faster (see the design failures). The built trim has 1.2 MOhm, which gives 0.198 to 0.207 % a code at tt, ss and ff in development runs of the mismatch bench (seed 2), about −3.2 to +3.0 % over the codes, and the duty is the same at both frequencies within 0.02 % in the study's runs.
 
-| Corner | Codes 0 / 16 / 31 | Step |
-|---|---|---|
-| tt | 48.97 / 51.08 / 53.08 % | 0.126 to 0.133 % |
-| ss | 49.09 / 51.09 / 52.97 % | 0.120 to 0.126 % |
-| ff | 48.78 / 51.09 / 53.27 % | 0.136 to 0.146 % |
-
-Code 15 gives the present buffer's duty within 0.04 % at every corner and crossing. The duty is the same at both frequencies within 0.02 %, and the phase trim's step and reach with the duty at codes 0, 16 and 31 match the present buffer's within 0.007°. A step of 0.146 % leaves at most 0.13° on an edge. The code lines draw at most 1.7 µA. Not yet run: the trim under mismatch, its settling after a code step inside one transient, resistor noise and mismatch, and the oscillator and loop decks with it.
-
-The duty comparison goes through the same comparator, at about half the phase comparison's gain per degree of edge error (3.9 against 7.3 mV/°). The comparator's offset left a residual of up to 4.05 mV after the two orders (0.55° of phase, about 1° of duty-borne edge error), which would have undone the duty trim. The swap gates were resized for it (see the design failures), and development runs of the comparator deck leave at most 0.12 mV over eight seeds at ss.
+The comparison reads each output's mean through two RC sections like the phase detector's, and a one-hot selector (`cal_mux`, one channel of two 8-fin super-low-Vt pass gates for each comparison) puts one pair on the comparator. The mean sits 0.23 to 0.65 % of a period below the duty at half supply over the corners, because the output's rising edge is the slower one, so the reference divider sits 0.44 % below mid-supply. At 0.7 V a duty code moves the comparator's input by about 1.4 mV, so the comparator's offset (at most about 5 mV in the seeds) shifts each order's trip by three or four codes, and the two orders cancel it.
