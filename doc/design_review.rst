@@ -194,10 +194,10 @@ The release candidate was reviewed by reading its benches and reports (G1 to G7,
    * - G2
      - The XOR detector nulls the mean of the four edge errors, so a duty difference between I and Q stays on the edges. In seed 2 at ss, I was 0.96 % longer than Q, and the worst edge after trim was 2.06° (limit 2°) with a trim step of 0.28°. The bench's phase code also came from a straight line through two codes, up to 0.7° from the logic's own.
      - blocks
-     - Each output buffer has a 5-bit resistor trim into its restoring stage's self-bias node, a pure duty change of about 0.2 % a code. A selector (``cal_mux``) puts each output's filtered mean on the comparator, I and Ib against a reference divider, Q against I and Qb against Ib, and the logic searches the four duty codes in both comparator orders before the phase search (384 cycles, lock in 4.35 µs). The mismatch bench takes the codes from the logic's search on the seed's transistor comparator and the pins' means, and takes the phase search again from the detector read at the applied code. The plan's duty codes on the phase trim's two loads were not built, because in development runs they were not monotonic at ff and lost a sixth of their reach at 3.125 GHz (mismatch note, Duty trim for the calibration).
-     - ``iq_error`` and ``iq_error_wire2x`` on ``mismatch``, the project's ``iq_error_stretch`` and ``duty_calibrated`` rows, and the logic bench's ``duty_trim``, ``duty_offset``, ``duty_beyond_range`` and ``mode_freeze_duty`` cases. In development runs of the eight seeds (schematic) the worst edge after calibration was 0.87° (tt), about 1.0° (ss) and 0.83° (ff), and ``--duty-curve`` on seed 3 at tt gave the two-code line's duty codes on the measured 32-code curve.
+     - Each output buffer has a 5-bit resistor trim into its restoring stage's self-bias node, a pure duty change of about 0.2 % a code. A selector (``cal_mux``) puts each output's filtered mean on the comparator, I and Ib against a reference divider, Q against I and Qb against Ib, and the logic searches the four duty codes in both comparator orders before the phase search (384 cycles, lock in 4.35 µs in the logic bench). The mismatch bench takes the codes from the logic's search on the seed's transistor comparator and the pins' means, and takes the phase search again from the detector read at the applied code. The plan's duty codes on the phase trim's two loads were not built, because in development runs they were not monotonic at ff and lost a sixth of their reach at 3.125 GHz (mismatch note, Duty trim for the calibration).
+     - ``iq_error`` and ``iq_error_wire2x`` on ``mismatch``, the project's ``iq_error_stretch`` and ``duty_calibrated`` rows, and the logic bench's ``duty_trim``, ``duty_offset``, ``duty_beyond_range`` and ``mode_freeze_duty`` cases. In the CI run on a clean clone of commit 8107083 (schematic) the worst edge after calibration is 0.87° (tt), 1.02° (ss) and 0.83° (ff), and 1.57° at ss with the wire loads doubled, and the phase code lies within 0.99 codes of the detector's balance in every seed. ``--duty-curve`` on seed 3 at tt, a development run, gave the two-code line's duty codes on the measured 32-code curve. The 0.5° stretch row is missed and listed.
    * - H3
      - Edges that follow the ring's crossing exactly can still differ by 0.7 to 1.0 % of duty between I and Q, because the ring's own crossing duty differs by up to ±0.5 % between the stages that give them, so coupling the complementary outputs cannot hold the 0.3 % that the I/Q row needs.
      - blocks
      - The duty is calibrated as in G2, each output with its own code, because the two pairs' differences are unrelated. The duty that the comparison reads is the output's mean, which sits 0.23 to 0.65 % below the crossing duty over the corners, so the reference divider sits 0.44 % below mid-supply. The phase search then pulls Q's duty by up to 0.3 %, which a duty search of Q and Qb after the phase search would remove (not built, see the design failures).
-     - ``duty_calibrated`` and ``duty_calibrated_wire2x`` (50 ± 0.5 %) on ``mismatch``: 49.56 to 50.40 % over the seeds in development runs at ff and ss (schematic).
+     - ``duty_calibrated`` and ``duty_calibrated_wire2x`` (50 ± 0.5 %) on ``mismatch``: 49.51 % (ff, wire loads doubled) to 50.40 % (ss) over the seeds in the CI run on a clean clone of commit 8107083 (schematic), met with 0.01 % to spare.

@@ -19,6 +19,13 @@ FLOW_FIGURES = (("area_um2", "Area of the logic", "µm²"), ("cells", "Standard 
                 ("power_mw", "Power of the logic", "mW"), ("violations", "Routing violations", ""),
                 ("setup_slack_ns", "Worst setup slack, slow and fast corners, 5 % derate", "ns"),
                 ("hold_slack_ns", "Worst hold slack, slow and fast corners, 5 % derate", "ns"))
+POWER_BLOCKS = (("power_osc_mw", "V2I, tail and ring"),
+                ("power_buf_mw", "Output buffers, divider buffer and dummy restoring stages"),
+                ("power_pump_mw", "Phase detector and charge pump"), ("power_div_mw", "Dividers"),
+                ("power_cal_mw", "Quadrature and duty detectors, input selector and comparator"),
+                ("power_bias_mw", "Bias input, 10 µA from the supply"))
+DUTY_CORNERS = ("tt", "ss", "ff")
+DUTY_CODES_DOWN, DUTY_CODES_UP = 16, 15
 
 
 class DatasheetError(ValueError):
@@ -93,6 +100,17 @@ def load_flow(run):
         return None
     try:
         return read_printed(logs[0])
+    except PlotError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def load_bench(run, bench, corner):
+    """A bench's printed figures at one corner as drawn, or None when the run holds no such log."""
+    log = Path(run) / "spec" / bench / corner / "command.log"
+    if not log.is_file():
+        return None
+    try:
+        return read_printed(log)
     except PlotError as error:
         raise DatasheetError(str(error)) from None
 
@@ -238,6 +256,38 @@ def flow_table(flow, label):
     return [f"From {where}.", ""] + lines
 
 
+def power_table(loop, label):
+    """Supply power of each block in lock at 3.75 GHz, tt, from the loop bench's supply monitors."""
+    if loop is None:
+        return [f"The {label} holds no loop bench at tt."]
+    missing = [name for name, _ in POWER_BLOCKS + (("power_mw", ""),) if name not in loop]
+    if missing:
+        raise DatasheetError(f"the loop bench printed no {', '.join(missing)}")
+    total = loop["power_mw"]
+    lines = [f"From the loop bench of the {label}, tt, schematic.", "", "| Block | mW | Share |", "|---|---|---|"]
+    for name, title in POWER_BLOCKS:
+        lines.append(f"| {title} | {loop[name]:.3f} | {100 * loop[name] / total:.1f} % |")
+    return lines + [f"| Total | {total:.3f} | |"]
+
+
+def duty_table(benches, label):
+    """The duty trim's step and reach at each corner, from the mismatch bench's steps between codes 16 and 24."""
+    lines = [f"From the mismatch bench of the {label}, schematic, over the four outputs of the eight seeds. The reach "
+             f"is {DUTY_CODES_DOWN} codes down and {DUTY_CODES_UP} codes up from code 16 at the smallest step.", "",
+             "| Corner | Smallest step | Largest step | Reach down | Reach up |", "|---|---|---|---|---|"]
+    for corner in DUTY_CORNERS:
+        figures = benches.get(corner)
+        if figures is None:
+            lines.append(f"| {corner} | not in this run | | | |")
+            continue
+        if "duty_step_min_pct" not in figures or "duty_step_max_pct" not in figures:
+            raise DatasheetError(f"the mismatch bench at {corner} printed no duty step")
+        low, high = figures["duty_step_min_pct"], figures["duty_step_max_pct"]
+        lines.append(f"| {corner} | {low:.3f} % | {high:.3f} % | {DUTY_CODES_DOWN * low:.2f} % | "
+                     f"{DUTY_CODES_UP * low:.2f} % |")
+    return lines
+
+
 # DOCUMENT
 
 def marker(block, end=False):
@@ -266,6 +316,9 @@ def generate(run, label, config=CONFIG, document=DOCUMENT):
         raise DatasheetError(f"missing document: {path}")
     text = replace_block(path.read_text(), "figures", table(rows, report, values, label))
     text = replace_block(text, "flow", flow_table(flow, label))
+    text = replace_block(text, "power", power_table(load_bench(run, "loop", "tt"), label))
+    text = replace_block(text, "duty", duty_table({corner: load_bench(run, "mismatch", corner)
+                                                   for corner in DUTY_CORNERS}, label))
     path.write_text(text)
     return text
 

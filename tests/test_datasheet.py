@@ -67,6 +67,7 @@ def test_table_from_a_made_up_run(tmp_path):
     assert "at most 10 ns (own) | 7.6 ns (ss)" in lines["Ring start-up"]
     assert "at most 5 ps | 2.1 ps" in lines["Integrated jitter"]
     assert "| Area of the logic | not in this run | µm² |" in text
+    assert "The case run holds no loop bench at tt." in text
     assert "case run" in text
 
 
@@ -78,6 +79,28 @@ def test_flow_figures_when_the_run_holds_them(tmp_path):
     assert "| Area of the logic | 1234.5 | µm² |" in text
     assert "| Standard cells | 812 |  |" in text
     assert "| Worst hold slack, slow and fast corners, 5 % derate | not in this run | ns |" in text
+
+
+def test_power_and_duty_trim_when_the_run_holds_them(tmp_path):
+    run, document = copy_run(tmp_path)
+    (run / "spec" / "loop" / "tt").mkdir(parents=True)
+    blocks = "power_osc_mw = 0.8\npower_buf_mw = 1.0\npower_pump_mw = 0.1\npower_div_mw = 0.02\npower_cal_mw = 0.05\n"
+    (run / "spec" / "loop" / "tt" / "command.log").write_text(blocks + "power_bias_mw = 0.03\npower_mw = 2.0\n")
+    (run / "spec" / "mismatch" / "ss").mkdir(parents=True)
+    (run / "spec" / "mismatch" / "ss" / "command.log").write_text("duty_step_min_pct = 0.2\nduty_step_max_pct = 0.21\n")
+    text = datasheet.generate(run, "case run", CONFIG, document)
+    assert "| Output buffers, divider buffer and dummy restoring stages | 1.000 | 50.0 % |" in text
+    assert "| Total | 2.000 | |" in text
+    assert "| ss | 0.200 % | 0.210 % | 3.20 % | 3.00 % |" in text
+    assert "| tt | not in this run | | | |" in text
+
+
+def test_power_without_a_block_fails(tmp_path):
+    run, document = copy_run(tmp_path)
+    (run / "spec" / "loop" / "tt").mkdir(parents=True)
+    (run / "spec" / "loop" / "tt" / "command.log").write_text("power_osc_mw = 0.8\npower_mw = 2.0\n")
+    with pytest.raises(DatasheetError, match="power_buf_mw"):
+        datasheet.generate(run, "case run", CONFIG, document)
 
 
 def test_regeneration_keeps_the_hand_written_text(tmp_path):

@@ -15,7 +15,7 @@ crux-quadrant is a quadrature clock generator for the fabric of a network-switch
 
 ## Results
 
-The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C), from the sampled loop model fed by the block benches of the same corner, or from the logic's bench. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named, as drawn and with the wire loads doubled, each with its margin to the limit. They were made by `.ci/run` on a clean clone of commit 7510e4c on 2026-12-23, and read from `build/signoff/quadrant/report.json`; the [datasheet](doc/datasheet.md) holds the same table with the IP's ports, registers, start-up and integration. Jitter, supply jitter and phase noise are estimates of the model from simulated sensitivities and device noise, not measured random jitter.
+The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C), from the sampled loop model fed by the block benches of the same corner, or from the logic's bench. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named, as drawn and with the wire loads doubled, each with its margin to the limit. They were made by `.ci/run` on a clean clone of commit 8107083 on 2026-12-23, and read from `build/signoff/quadrant/report.json`; the [datasheet](doc/datasheet.md) holds the same table with the IP's ports, registers, start-up and integration. Jitter, supply jitter and phase noise are estimates of the model from simulated sensitivities and device noise, not measured random jitter.
 
 | Figure | Limit | Result | Margin | Wire loads doubled | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -23,30 +23,33 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 | Highest band at the top of the control window | at least 3.75 GHz | 3.98 GHz (ss) | 0.226 GHz | 3.94 GHz (ss) | 0.189 GHz | schematic | blocks | met |
 | Overlap of each band with its neighbour, share of its tuning range | at least 20 % | 47.7 % (ss) | 27.7 % | 49.4 % (ss) | 29.4 % | schematic | blocks | met |
 | Supply ripple rejection of the oscillator tail near the loop bandwidth | at least 23 dB | 31.3 dB (ss) | 8.26 dB | 29.7 dB (ss) | 6.72 dB | schematic | blocks | met |
-| Largest step of the Q phase trim | at most 0.5° | 0.276° (ss) | 0.224° | 0.325° (tt) | 0.175° | schematic | blocks | met |
-| Reach of the Q phase trim in the weaker direction | at least 8° | 11.6° (ff) | 3.65° | 11.7° (ff) | 3.68° | schematic | blocks | met |
-| Lock from reset, with band search and quadrature trim | at most 5 µs | 3.12 µs (tt) | 1.88 µs | 3.12 µs (tt) | 1.88 µs | model | blocks | met |
+| Largest step of the Q phase trim | at most 0.5° | 0.271° (ss) | 0.229° | 0.351° (ff) | 0.149° | schematic | blocks | met |
+| Reach of the Q phase trim in the weaker direction | at least 8° | 11.6° (ff) | 3.64° | 11.6° (ff) | 3.63° | schematic | blocks | met |
+| Lock from reset, with band search and quadrature trim | at most 5 µs | 4.35 µs (tt) | 0.653 µs | 4.35 µs (tt) | 0.653 µs | model | blocks | met |
 | Phase margin of the sampled loop, worst band and ratio | at least 55° | 61.5° (ss) | 6.54° | 60.8° (ss) | 5.8° | model | blocks | met |
 | Closed-loop bandwidth | 18 to 22 MHz | 21.6 MHz (tt) | 0.427 MHz | none |  | model | blocks | met |
-| Integrated jitter from 10 kHz to 100 MHz, estimated from the ISF and .noise | at most 5 ps | 2.1 ps (ss) | 2.9 ps | 2.12 ps (ss) | 2.88 ps | model | blocks | met |
-| Peak-to-peak jitter for a 5 mV supply sine from 1 to 200 MHz | at most 10 ps | 5.25 ps (ss) | 4.75 ps | 6.32 ps (ss) | 3.68 ps | model, transistor sensitivity | blocks | met |
-| Supply-induced jitter, stretch bound | at most 6 ps | 5.25 ps (ss) | 0.752 ps | none |  | model | blocks | stretch, met |
-| I/Q phase error after trim, each mismatch sample | at most 2° | 2.06° (ss) | −0.0594° | 2.11° (ss) | −0.107° | schematic | mismatch | unmet, pending |
-| Duty cycle of every output untrimmed, each mismatch sample | 48 to 52 % | 48.7 % (ff) | 0.748 % | 48.7 % (ff) | 0.688 % | schematic | mismatch | met |
-| Supply power in lock at 3.75 GHz | at most 14 mW | 1.99 mW (tt) | 12 mW | 1.93 mW (tt) | 12.1 mW | schematic | loop | met |
-| Largest reference-to-feedback edge error over the last 16 reference cycles, typical corner | at most 20 ps | 2.31 ps (tt) | 17.7 ps | none |  | schematic | loop | met |
-| Largest reference-to-feedback edge error over the last 16 reference cycles | at most 20 ps | 2.72 ps (ss) | 17.3 ps | 5.16 ps (ff) | 14.8 ps | schematic | loop | met |
-| Largest difference between model and transistor phase-step responses, share of the step | at most 20 % | 7.59 % (ff) | 12.4 % | 10 % (ff) | 9.99 % | model against schematic | loop | met |
-| Reference spur estimated from the control-voltage ripple in lock | at most −35 dBc | −66.5 dBc (ff) | 31.5 dB | none |  | schematic | loop | stretch, met |
+| Integrated jitter from 10 kHz to 100 MHz, estimated from the ISF and .noise | at most 5 ps | 2.09 ps (ss) | 2.91 ps | 2.12 ps (ss) | 2.88 ps | model | blocks | met |
+| Peak-to-peak jitter for a 5 mV supply sine from 1 to 200 MHz | at most 10 ps | 5.19 ps (ss) | 4.81 ps | 6.3 ps (ss) | 3.7 ps | model, transistor sensitivity | blocks | met |
+| Supply-induced jitter, stretch bound | at most 6 ps | 5.19 ps (ss) | 0.814 ps | none |  | model | blocks | stretch, met |
+| I/Q phase error after trim, each mismatch sample | at most 2° | 1.02° (ss) | 0.978° | 1.57° (ss) | 0.426° | schematic | mismatch | met |
+| Duty cycle of every output untrimmed, each mismatch sample | 48 to 52 % | 48.9 % (ff) | 0.926 % | 48.9 % (ff) | 0.871 % | schematic | mismatch | met |
+| Supply power in lock at 3.75 GHz | at most 14 mW | 2.01 mW (tt) | 12 mW | 1.95 mW (tt) | 12.1 mW | schematic | loop | met |
+| Largest reference-to-feedback edge error over the last 16 reference cycles, typical corner | at most 20 ps | 2.5 ps (tt) | 17.5 ps | none |  | schematic | loop | met |
+| Largest reference-to-feedback edge error over the last 16 reference cycles | at most 20 ps | 3.1 ps (ss) | 16.9 ps | 5.16 ps (tt) | 14.8 ps | schematic | loop | met |
+| Largest difference between model and transistor phase-step responses, share of the step | at most 20 % | 5.5 % (ss) | 14.5 % | 7.48 % (ff) | 12.5 % | model against schematic | loop | met |
+| Reference spur estimated from the control-voltage ripple in lock | at most −35 dBc | −66.3 dBc (ff) | 31.3 dB | none |  | schematic | loop | stretch, met |
 | Failed cases of the self-checking logic bench around the model | at most 0 | 0 (tt) | 0 | none |  | RTL in Icarus | logic | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 (tt) | 0 | none |  | RTL in Icarus | logic | met |
 | Routing violations of the logic after the stock flow | at most 0 | 0 (tt) | 0 | none |  | routed logic | flow | met |
-| Worst setup slack at the slow and fast corners with 5 % derate | at least 0 ns | 0.43 ns (tt) | 0.43 ns | none |  | routed logic | flow | met |
-| Worst hold slack at the slow and fast corners with 5 % derate | at least 0 ns | 0.0196 ns (tt) | 0.0196 ns | none |  | routed logic | flow | met |
+| Worst setup slack at the slow and fast corners with 5 % derate | at least 0 ns | 0.494 ns (tt) | 0.494 ns | none |  | routed logic | flow | met |
+| Worst hold slack at the slow and fast corners with 5 % derate | at least 0 ns | 0.0195 ns (tt) | 0.0195 ns | none |  | routed logic | flow | met |
 | Ring start-up without a kick, the later of a supply ramp and the common-mode latched state | at most 10 ns (own) | 7.62 ns (tt) | 2.38 ns | 7.62 ns (ss) | 2.38 ns | schematic | blocks | met |
-| Ring frequency change between trim codes 0 and 255, at 3.125 and 3.75 GHz | at most 1000 ppm (own) | 12.1 ppm (ff) | 988 ppm | 34.1 ppm (ss) | 966 ppm | schematic | blocks | met |
+| Ring frequency change between trim codes 0 and 255, at 3.125 and 3.75 GHz | at most 1000 ppm (own) | 16.4 ppm (ff) | 984 ppm | 25.1 ppm (ss) | 975 ppm | schematic | blocks | met |
 | Integrated jitter from the tail's current noise alone, 10 kHz to 100 MHz, estimated from .noise | at most 1.5 ps (own) | 1.32 ps (ss) | 0.178 ps | 1.36 ps (ff) | 0.142 ps | model | blocks | met |
-| Peak ripple of the averaged quadrature detector output at 3.75 GHz, in degrees of phase | at most 0.1° (own) | 0.026° (ff) | 0.074° | none |  | schematic | blocks | met |
+| Peak ripple of the averaged quadrature detector output at 3.75 GHz, in degrees of phase | at most 0.1° (own) | 0.0246° (ff) | 0.0754° | none |  | schematic | blocks | met |
+| I/Q phase error after duty and phase calibration, each mismatch sample, stretch bound | at most 0.5° (own) | 1.02° (ss) | −0.522° | none |  | schematic | mismatch | stretch, missed |
+| Duty cycle of every output after the duty calibration, each mismatch sample | 49.5 to 50.5 % (own) | 49.6 % (ff) | 0.0557 % | 49.5 % (ff) | 0.009 % | schematic | mismatch | met |
+<!-- end of the figures block -->
 
 The supply-induced jitter's stretch bound of 6 ps is met as drawn and missed at ss with the wire loads doubled (6.32 ps). The static phase offset that the loop settles to is −0.02, −4.1 and 0.07 ps at tt, ss and ff (loop bench, `static_offset_ps`).
 

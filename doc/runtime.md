@@ -15,13 +15,15 @@ Every limit inside a bench is a count: plateaus, holds and run lengths in simula
 
 ## Bench CPU time at tt
 
-| Bench | CI run on commit f165232, tt | CI run on commit 7817a64, tt | CI run on commit 6c387ba, tt | CI run on commit 7510e4c, tt | Worst run in that run | Budget |
-|---|---|---|---|---|---|---|
-| `blocks` (`quadrant/blocks.py`) | 4.2 min | 4.6 min | 5.9 min | 7.5 min | 9.7 min (ff), 7.6 min (ff, wire loads doubled) | 5 min |
-| `loop` (`quadrant/loop.py`) | 9.2 min | 10.2 min | 14.1 min | 11.9 min | 15.3 min (ff), 15.2 min (ff, wire loads doubled) | 14 min |
-| `mismatch` (`quadrant/mismatch.py`) | 4.5 min | 5.1 min | 7.0 min | 9.3 min | 10.9 min (ss), 9.7 min (ss, wire loads doubled) | 8 min |
-| `logic` (`quadrant/logic.py`) | about 0.2 min | the same | the same | the same | one run | 3 min |
-| `flow` (`quadrant/flow.py`) | none | about 7.1 min (424 CPU-s of the whole bench with every child, `/usr/bin/time`, in a development run on two cores) | 13.2 min (791.6 s, printed by the bench as `cpu_total_s`) | 13.7 min (820.7 s) | one run | 10 min |
+| Bench | CI run on commit f165232, tt | CI run on commit 7817a64, tt | CI run on commit 6c387ba, tt | CI run on commit 7510e4c, tt | CI run on commit 8107083, tt | Worst run in that run | Budget |
+|---|---|---|---|---|---|---|---|
+| `blocks` (`quadrant/blocks.py`) | 4.2 min | 4.6 min | 5.9 min | 7.5 min | 7.5 min | 8.8 min (ff), 7.1 min (ff, wire loads doubled) | 5 min |
+| `loop` (`quadrant/loop.py`) | 9.2 min | 10.2 min | 14.1 min | 11.9 min | 11.6 min | 14.6 min (ff), 13.8 min (ff, wire loads doubled) | 14 min |
+| `mismatch` (`quadrant/mismatch.py`) | 4.5 min | 5.1 min | 7.0 min | 9.3 min | 12.3 min | 14.5 min (ss), 12.2 min (ss, wire loads doubled) | 8 min |
+| `logic` (`quadrant/logic.py`) | about 0.2 min | the same | the same | the same | about 0.3 min | one run | 3 min |
+| `flow` (`quadrant/flow.py`) | none | about 7.1 min (424 CPU-s of the whole bench with every child, `/usr/bin/time`, in a development run on two cores) | 13.2 min (791.6 s, printed by the bench as `cpu_total_s`) | 13.7 min (820.7 s) | 20.1 min (1206.4 s) | one run | 10 min |
+
+The duty calibration came in before the run on commit 8107083. The mismatch bench's first run of each seed holds a duty step for 4 ns and a phase step for 2 ns after its 6 ns start (12 ns against 8 ns, scaled by rscale · cscale), and three seeds at ss needed a second check run, so the bench took 12.3 CPU-minutes at tt and 14.5 at ss against 9.3 and 10.9. The logic grew by the duty search (2585 cells against 2091), and the flow took 20.1 CPU-minutes against 13.7, most of it in detailed routing. The loop and blocks benches took about as long as before, with the loop at ff 14.6 CPU-minutes against 15.3.
 
 The run on commit 6c387ba was made on a slower machine than the two before it. Its loop and mismatch decks are the same as in the run on commit 7817a64, and they took 35 to 38 % more CPU (loop at tt 847 s against 612 s). Every budget is missed in that run, and the misses stand in `signoff/pending`. The `blocks` bench lost about a tenth of its decks' work before that run, all of it without changing what is measured but for the tail's tone fit:
 
@@ -56,6 +58,21 @@ CPU seconds of the decks of each bench at tt in the CI run on commit f165232 (th
 The whole transistor loop stays inside the 30 minutes a corner that the specification allows for one closed-loop run, so the two-run form (a behavioural settling run and ten cycles on transistors) is not used.
 
 ## Whole CI run
+
+The whole of `.ci/run` on a clean clone of commit 8107083 with an empty HOME took 46 minutes 12 seconds on 8 cores and 247 CPU-minutes (14670 s user and 136 s system, `/usr/bin/time`), with SIGNOFF PASS and exit 0, over the budget of 210. The four planted faults took 789 s of its wall time, and all four were caught.
+
+| Part | CPU-minutes in that run | In the run on commit 7510e4c |
+|---|---|---|
+| `blocks`, six runs | 43.9 | 45.6 |
+| `loop`, six runs | 68.7 | 71.2 |
+| `mismatch`, six runs | 67.9 | 54.5 |
+| `flow`, one run | 20.1 | 13.7 |
+| the faults' reruns, `logic`, the set-up and the tests | about 46.2 | about 46.6 |
+| Whole run | 246.8 | 231.6 |
+
+The mismatch bench and the flow took 19.8 CPU-minutes more, for the duty calibration. On a 2-core machine of this rate the run would take about 247 / 2 = 124 minutes, over CI's limit of two hours.
+
+The run on a clean clone of commit 7510e4c before it:
 
 The whole of `.ci/run` on a clean clone of commit 7510e4c with an empty HOME took 49 minutes 0 seconds on 8 cores and 232 CPU-minutes (13776 s user and 121 s system, `/usr/bin/time`), with SIGNOFF OPEN and exit 0, over the budget of 210. The four planted faults took 917 s of its wall time, and all four were caught.
 
