@@ -216,19 +216,19 @@ The bench opens the final database with one Liberty corner loaded at a time, rea
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 0.430 ns | 0.986 ns |
+| Worst setup slack | 0.494 ns | 0.930 ns |
 | Worst hold slack | 0.064 ns | 0.020 ns |
 
 | Figure | Value |
 |---|---|
 | Routing violations | 0 |
-| Standard-cell area, without fill and taps | 252.0 µm² |
-| Cells, without fill and taps | 2091 |
-| Power, typical Liberty | 0.239 mW |
+| Standard-cell area, without fill and taps | 312.7 µm² |
+| Cells, without fill and taps | 2585 |
+| Power, typical Liberty | 0.306 mW |
 
-These figures come from the `flow` bench in the CI run on a clean clone of commit 6c387ba. The hold slack is taken with the 20 ps uncertainty, so the fast corner's shortest path passes by 40 ps in all. The repair after the clock tree put in 29 hold buffers for it. The bench took 13.2 CPU-minutes in that run (791.6 s, every child of the bench), over its budget of 10, and about 7 of them went to detailed routing. Running the flow on one thread or at 30 % utilisation took as long (development runs).
+These figures come from the `flow` bench in the CI run on a clean clone of commit 8107083, with the duty search in. The hold slack is taken with the 20 ps uncertainty, so the fast corner's shortest path passes by 40 ps in all. The repair after the clock tree put in 31 hold buffers for it. The bench took 20.1 CPU-minutes in that run (1206.4 s, every child of the bench), over its budget of 10, and 14.5 of them went to the routing step (12.8 in the detailed router, of which 8.6 in its first three iterations and 3.5 in its post-processing). Before the duty search the bench took 13.2 CPU-minutes (CI run on a clean clone of commit 6c387ba), and running the flow on one thread or at 30 % utilisation took as long (development runs).
 
-Note that 222 of the cells are tie cells. The flow gives the unused set or reset pin of each of the 221 flip-flops its own tie cell.
+Note that 270 of the cells are tie cells. The flow gives the unused set or reset pin of each of the 269 flip-flops its own tie cell.
 
 ### Planted fault
 

@@ -25,6 +25,8 @@ Every limit inside a bench is a count: plateaus, holds and run lengths in simula
 
 The duty calibration came in before the run on commit 8107083. The mismatch bench's first run of each seed holds a duty step for 4 ns and a phase step for 2 ns after its 6 ns start (12 ns against 8 ns, scaled by rscale · cscale), and three seeds at ss needed a second check run, so the bench took 12.3 CPU-minutes at tt and 14.5 at ss against 9.3 and 10.9. The logic grew by the duty search (2585 cells against 2091), and the flow took 20.1 CPU-minutes against 13.7, most of it in detailed routing. The loop and blocks benches took about as long as before, with the loop at ff 14.6 CPU-minutes against 15.3.
 
+A larger time step was tried for the mismatch bench's oscillator deck in a development run at ss (all eight seeds, schematic): a 6 ps step instead of 4 ps took the deck from 668 to 500 CPU-s, but moved the worst I/Q error from 1.02° to 1.59°, so the 4 ps step stays.
+
 The run on commit 6c387ba was made on a slower machine than the two before it. Its loop and mismatch decks are the same as in the run on commit 7817a64, and they took 35 to 38 % more CPU (loop at tt 847 s against 612 s). Every budget is missed in that run, and the misses stand in `signoff/pending`. The `blocks` bench lost about a tenth of its decks' work before that run, all of it without changing what is measured but for the tail's tone fit:
 
 - each oscillator deck starts the search for its I0 gate's initial value from the last deck's answer, which takes 11 short runs of 1 ns instead of 18;
