@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import blocks, loop, model
+from . import blocks, loop, model, tuning
 from .measure import MeasureError
 from .run import Run, prepared, report
 from .spice import SimulationError
@@ -10,7 +10,7 @@ from .spice import SimulationError
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m quadrant.bench")
-    parser.add_argument("bench", choices=("blocks", "loop"))
+    parser.add_argument("bench", choices=("blocks", "loop", "tuning"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--cwire", type=float)
     parser.add_argument("--folder")
@@ -18,7 +18,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     run = Run(*prepared(args, args.bench), args.corner)
     try:
-        figures = blocks.blocks(run, plot=args.plot) if args.bench == "blocks" else loop.loop(run, plot=args.plot)
+        if args.bench == "tuning":
+            figures = tuning.tuning_bench(run)
+        elif args.bench == "blocks":
+            figures = blocks.blocks(run, plot=args.plot)
+        else:
+            figures = loop.loop(run, plot=args.plot)
     except (SimulationError, MeasureError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

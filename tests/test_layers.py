@@ -2,7 +2,7 @@ import ast
 from pathlib import Path
 
 PACKAGE = Path(__file__).resolve().parent.parent / "quadrant"
-BENCHES = {"bench", "blocks", "loop", "mismatch"}
+BENCHES = {"bench", "blocks", "loop", "mismatch", "tuning"}
 
 
 def imported(source, modules):
