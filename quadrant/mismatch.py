@@ -33,8 +33,13 @@ THIRD_HOLD = 2.0e-9
 CURVE_HOLD = 3.0e-9
 VERIFY_HOLD = 5.0e-9
 WINDOW_PERIODS = 4
-COMPARATOR_SPAN = 48e-3
-COMPARATOR_TRIALS = 9
+# Every trip lies within 15 mV at every corner and wire load in the CI run on a clean clone of commit ad35f2c,
+# so the search covers +/-24 mV in 256 cells, the 0.1875 mV cell of nine decisions over +/-48 mV. The trip in
+# the second order lay within a cell of the first one's negative in all of that run's 48 seeds and corners.
+COMPARATOR_SPAN = 24e-3
+COMPARATOR_CELLS = 128
+COMPARATOR_CELL = COMPARATOR_SPAN / COMPARATOR_CELLS
+COMPARATOR_WALK = 2
 PINS = ("clk_i", "clk_q", "clk_ib", "clk_qb")
 PINS_BY_OUTPUT = ("clk_i", "clk_ib", "clk_q", "clk_qb")
 RING_STOP, RING_WINDOW = 4e-9, 1.2e-9
@@ -257,26 +262,72 @@ def first_run(run, seed, point):
 
 def comparator(run, seed):
     """Detector output (V) above which the decision d = cmp_out xor swap turns to 1 (Q late), in each order,
-    by a binary search over single decisions."""
-    trips = []
-    for swap in (0, 1):
-        low, high = -COMPARATOR_SPAN, COMPARATOR_SPAN
-        for _ in range(COMPARATOR_TRIALS):
-            middle = (low + high) / 2
-            log, _ = seeded_log(run, "mismatch_comp", seed, {"vd": middle, "swap": swap}, tag=f"swap{swap}")
-            found = spice.values(log)
-            if "decision" not in found:
-                raise MeasureError(f"{seed}: the comparator run printed no decision")
-            out = found["decision"]
-            if 0.2 * run.vdd < out < 0.8 * run.vdd:
+    by a search over single decisions in one ngspice run."""
+    log, _ = seeded_log(run, "mismatch_comp", seed, {"cell": COMPARATOR_CELL, "cells": COMPARATOR_CELLS,
+                                                     "walk": COMPARATOR_WALK})
+    return comparator_trips(log, run.vdd, seed)
+
+
+def trip_search(decide, guess=None, walk=COMPARATOR_WALK, bound=COMPARATOR_CELLS):
+    """The comparator deck's search in one order, in whole cells of input: decide(step) is the decision (Q late)
+    at step cells. Without a guess it halves the span each time. From a guess it steps one cell at a time the
+    way the first decision points, up to walk steps, then halves what is left. Returns the cell (low, high)
+    holding the trip."""
+    low, high, direction = -bound, bound, None
+    step, moves = (0, walk) if guess is None else (guess, 0)
+    while True:
+        late = decide(step)
+        low, high = (low, step) if late else (step, high)
+        if high - low <= 1:
+            return low, high
+        direction = late if direction is None else direction
+        if moves < walk and late == direction:
+            moves += 1
+            step = high - 1 if late else low + 1
+        else:
+            moves = walk
+            step = (low + high) // 2
+
+
+def comparator_trips(log, vdd, seed=""):
+    """The trips from the decisions that the comparator deck printed, each line 'decision order step input out'.
+    The search is replayed here, and every decision must sit where the replay puts it."""
+    printed = {0: [], 1: []}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != "decision":
+            continue
+        try:
+            order, step, given, out = int(words[1]), float(words[2]), float(words[3]), float(words[4])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{seed}: a garbled comparator decision: {line.strip()}") from None
+        if len(words) != 5 or order not in printed or step != round(step):
+            raise MeasureError(f"{seed}: a garbled comparator decision: {line.strip()}")
+        printed[order].append((int(step), given, out))
+
+    trips, guess = [], None
+    for order in (0, 1):
+        decisions = iter(printed[order])
+
+        def decide(step):
+            found = next(decisions, None)
+            if found is None:
+                raise MeasureError(f"{seed}: the comparator run stopped before its search in order {order} ended")
+            shown, given, out = found
+            if shown != step or abs(given - step * COMPARATOR_CELL) > 0.01 * COMPARATOR_CELL:
+                raise MeasureError(f"{seed}: comparator decision in order {order} ran at {given * 1e3:.4f} mV "
+                                   f"instead of {step * COMPARATOR_CELL * 1e3:.4f} mV")
+            if 0.2 * vdd < out < 0.8 * vdd:
                 raise MeasureError(f"{seed}: the comparator output sits at {out:.3f} V, between the rails")
-            if (out > run.vdd / 2) != bool(swap):
-                high = middle
-            else:
-                low = middle
-        if high == COMPARATOR_SPAN or low == -COMPARATOR_SPAN:
+            return (out > vdd / 2) != bool(order)
+
+        low, high = trip_search(decide, guess)
+        if next(decisions, None) is not None:
+            raise MeasureError(f"{seed}: the comparator run made more decisions in order {order} than its search")
+        if high == COMPARATOR_CELLS or low == -COMPARATOR_CELLS:
             raise MeasureError(f"{seed}: the comparator trips outside +/-{COMPARATOR_SPAN * 1e3:.0f} mV")
-        trips.append((low + high) / 2)
+        trips.append((low + high) / 2 * COMPARATOR_CELL)
+        guess = -low
     return trips
 
 

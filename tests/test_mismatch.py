@@ -228,6 +228,82 @@ def test_offset_check_fails_a_wrong_or_missing_shift(changes):
         mismatch.offset_check(missing)
 
 
+# COMPARATOR SEARCH
+
+CELL = mismatch.COMPARATOR_CELL
+
+
+def counted(trip):
+    """A decision (Q late) above trip (V), and the inputs it was asked at."""
+    asked = []
+
+    def decide(step):
+        asked.append(step)
+        return step * CELL > trip
+    return decide, asked
+
+
+def test_trip_search_halves_the_span_to_the_cell_holding_the_trip():
+    for trip in (5.5e-3, -14.2e-3, 0.05e-3, -0.05e-3, 23.0e-3):
+        decide, asked = counted(trip)
+        low, high = mismatch.trip_search(decide)
+        assert high - low == 1 and low * CELL < trip < high * CELL
+        assert len(asked) == 8
+
+
+def test_trip_search_from_a_guess_steps_to_the_neighbouring_cells():
+    # the guess is the top of the cell (3, 4); the trip in that cell, one above and one below
+    for trip, cell, count in ((3.5 * CELL, (3, 4), 2), (4.5 * CELL, (4, 5), 2), (2.5 * CELL, (2, 3), 3)):
+        decide, asked = counted(trip)
+        assert mismatch.trip_search(decide, guess=4) == cell
+        assert len(asked) == count
+
+
+def test_trip_search_from_a_wrong_guess_still_finds_the_cell():
+    for trip in (-20.1 * CELL, 40.5 * CELL):
+        decide, asked = counted(trip)
+        assert mismatch.trip_search(decide, guess=4) == (math.floor(trip / CELL), math.floor(trip / CELL) + 1)
+        assert len(asked) < 12
+
+
+def comparator_log(trips, vdd=0.7, change=None):
+    """The lines that the comparator deck prints for a comparator with these trips (V) in each order."""
+    lines, guess = ["output              =  6.999e-01"], None
+    for order, trip in enumerate(trips):
+        def decide(step):
+            late = step * CELL > trip
+            lines.append(f"decision {order} {step} {step * CELL:.6g} {vdd if late != bool(order) else 1e-5:.6g}")
+            return late
+        low, _ = mismatch.trip_search(decide, guess)
+        guess = -low
+    return "\n".join(change(lines) if change else lines) + "\n"
+
+
+def test_comparator_trips_replay_the_printed_search():
+    trips = mismatch.comparator_trips(comparator_log([5.5e-3, -5.8e-3]), 0.7)
+    assert trips == pytest.approx([5.53125e-3, -5.53125e-3 - CELL])
+    swapped = mismatch.comparator_trips(comparator_log([-5.8e-3, 5.5e-3]), 0.7)
+    assert swapped == pytest.approx([-5.53125e-3 - CELL, 5.53125e-3])
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[:-1],
+    lambda lines: lines + [lines[-1]],
+    lambda lines: lines[:3] + [lines[3].replace("decision 0 ", "decision 0 x")] + lines[4:],
+    lambda lines: lines[:3] + [" ".join(lines[3].split()[:4] + ["0.35"])] + lines[4:],
+    lambda lines: lines[:3] + [" ".join(lines[3].split()[:3] + ["0.0123", lines[3].split()[4]])] + lines[4:],
+    lambda lines: [line for line in lines if not line.startswith("decision 1")],
+])
+def test_comparator_trips_of_a_garbled_or_short_log_fail(change):
+    with pytest.raises(MeasureError):
+        mismatch.comparator_trips(comparator_log([5.5e-3, -5.6e-3], change=change), 0.7)
+
+
+def test_comparator_trip_beyond_the_span_fails():
+    with pytest.raises(MeasureError):
+        mismatch.comparator_trips(comparator_log([30e-3, -30e-3]), 0.7)
+
+
 # SEEDED RUNS
 
 def test_seeded_run_writes_its_own_deck_and_counts_it_under_the_bench(tmp_path, monkeypatch):
@@ -237,10 +313,10 @@ def test_seeded_run_writes_its_own_deck_and_counts_it_under_the_bench(tmp_path, 
                         lambda text, library, seed, alias: (f"* seed {seed}\n.include seed_cells.spice\n", "cells", ["n1"]))
     (tmp_path / "cells.spice").write_text("* leaf cells\n")
     run = Run(tmp_path, 0.7, "tt")
-    log, devices = mismatch.seeded_log(run, "mismatch_comp", "seed3", {"vd": 0.01, "swap": 1}, tag="swap1")
+    log, devices = mismatch.seeded_log(run, "mismatch_comp", "seed3", {"step": 3, "swap": 1}, tag="swap1")
     deck = tmp_path / "mismatch_comp_seed3_swap1.sp"
     assert (log, devices) == ("log", ["n1"])
-    assert calls == [(deck, tmp_path, {"vd": 0.01, "swap": 1})]
+    assert calls == [(deck, tmp_path, {"step": 3, "swap": 1})]
     assert deck.read_text() == "* seed 3\n.include mismatch_comp_seed3_swap1_cells.spice\n"
     assert (tmp_path / "mismatch_comp_seed3_swap1_cells.spice").read_text() == "cells"
     assert list(run.seconds) == ["mismatch_comp"]
