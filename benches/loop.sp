@@ -120,9 +120,17 @@ clqb clk_qb 0 25f
 + v(xq.xpfd.dn_qb)={vdd} v(xq.xpfd.dn_n)={vdd} v(xq.dn)=0 v(xq.dnb)={vdd} v(xq.xpfd.rstb)={vdd}
 .include state.spice
 
+* Sparse 1.3 stays, though KLU factors faster: with KLU the ff run warned of a singular matrix at a
+* buffer transistor's internal drain and stopped on its time step at ibias, 68 ns in.
 .options method=trap
 .tran {tprint} {tstop} 0 5p uic
 .control
+* Only the start run needs every node, for its snapshot. The other runs keep the vectors that
+* the bench reads, which leaves the solution unchanged.
+if snapshot = 0
+  save v(ref) v(fb) v(xq.vctrl) i(vsupply) v(xq.divclk) v(xq.up) v(xq.dn) v(xq.xosc.xv2i.pgate0)
+  + i(v.xq.vmosc) i(v.xq.vmbuf) i(v.xq.vmpump) i(v.xq.vmdiv) i(v.xq.vmcal)
+end
 run
 wrdata loop.txt v(ref) v(fb) v(xq.vctrl) i(vsupply) v(xq.divclk) v(xq.up) v(xq.dn) v(xq.xosc.xv2i.pgate0)
 + i(v.xq.vmosc) i(v.xq.vmbuf) i(v.xq.vmpump) i(v.xq.vmdiv) i(v.xq.vmcal)
@@ -131,6 +139,6 @@ if snapshot > 0
   set wr_vecnames
   wrdata snapshot.txt all
 end
-rusage totiter time
+rusage totiter tranpoints accept rejected time
 .endc
 .end

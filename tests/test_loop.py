@@ -4,6 +4,8 @@ import pytest
 from quadrant import loop, model
 from quadrant.loop import PHASE_STEP, divider_start, free_response, step_comparison
 from quadrant.measure import MeasureError
+from quadrant.params import LOOP_VECTORS
+from quadrant.run import BENCHES
 
 
 def stepped_edges(loop, scale=1.0, offset=5e-12, cycles=80, step_index=10, slip=False, residual=0.0):
@@ -121,3 +123,22 @@ def test_loop_that_never_settles_fails():
     slow = model.Loop(icp=28e-6 / 50, kvco=2.2e9, resistance=16e3, c1=6e-12, c2=250e-15, ratio=12, delay=82e-12)
     with pytest.raises(MeasureError):
         loop.settle_time(slow)
+
+
+def deck_vectors(text, command):
+    """The vectors of the first control-section line that starts with command, continuation lines included."""
+    lines = text.split("\n")
+    first = next(index for index, line in enumerate(lines) if line.strip().startswith(command + " "))
+    words = lines[first].split()[1:]
+    for line in lines[first + 1:]:
+        if not line.strip().startswith("+"):
+            break
+        words += line.split()[1:]
+    return words
+
+
+def test_loop_deck_saves_what_it_writes():
+    text = (BENCHES / "loop.sp").read_text()
+    saved, written = deck_vectors(text, "save"), deck_vectors(text, "wrdata")
+    assert written[0] == "loop.txt"
+    assert saved == written[1:] and len(saved) == len(LOOP_VECTORS)
