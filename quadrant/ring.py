@@ -8,6 +8,9 @@ from .run import PHASES
 TUNING_FIRST, TUNING_DWELL = 4.5e-9, 1.4e-9
 PULL_WINDOWS = ((3.3e-9, 5.0e-9), (5.3e-9, 7.0e-9), (7.3e-9, 9.0e-9))
 PULL_OFFSET = 7e-9
+# Every latched start, the slowest 0.79 ns at tt with the wire loads doubled, gave the same start time from a
+# 3 ns run as from a 10 ns run, so that run stops at 4 ns.
+LATCHED_STOP = 4e-9
 
 
 # TUNING
@@ -149,8 +152,9 @@ def loop_point(run, ratio):
 def startup(run, point, latched):
     """Time from the start of the supply ramp (or from the latched state) to the first of a run of full-swing
     edges at a restoring stage's output."""
+    stop = LATCHED_STOP if latched else 10e-9
     (t, waves), _ = run.deck("ring_startup", {"band": point["band"], "vcontrol": point["vcontrol"], "latched": latched,
-                                              "tstop": 10e-9}, ["s0", "ph0", "ph4"], f"latched{latched}")
+                                              "tstop": stop}, ["s0", "ph0", "ph4"], f"latched{latched}")
     return start_time(t, waves["s0"], run.vdd)
 
 
