@@ -13,9 +13,14 @@ HARMONICS = 7
 PHASES = ("ph0", "ph2", "ph4", "ph6")
 DUTY_OUTPUTS = ("i", "ib", "q", "qb")
 I0_GATE = "xq.xosc.xv2i.pgate0"
-# Oscillator decks whose start under uic moves the I0 gate. The devices start with their zero-bias charge, and
-# the gate's filter holds the move for microseconds, so a 1 ns run measures it and the deck's run allows for it.
-GATED_DECKS = ("ring_tuning", "ring_point", "osc_trim", "tail_rejection", "ring_kicks")
+# Oscillator decks whose start under uic moves the I0 gate, by how they start. The devices start with their
+# zero-bias charge, and the gate's filter holds the move for microseconds, so a 1 ns run measures it and the deck's
+# run allows for it. The tail rejection deck holds preset for its first 2 ns. The kick deck keeps its own search
+# from the last deck's answer, because its ring noise figures moved by up to 3 dB at ff between two starts that
+# were both within the search's tolerance.
+GATED_DECKS = {"ring_tuning": "free", "ring_point": "free", "osc_trim": "free", "ring_kicks": "kicks",
+               "tail_rejection": "preset"}
+GATE_TOLERANCE = 0.1e-3     # V, where the search stops
 
 
 class Run:
@@ -23,17 +28,28 @@ class Run:
 
     def __init__(self, folder, vdd, corner):
         self.folder, self.vdd, self.corner, self.seconds, self.fixed = Path(folder), vdd, corner, {}, {}
-        self.gate_offset = 0.0
+        self.gate_offset, self.gate_offsets = 0.0, {}
 
     def deck_log(self, name, params):
         if name not in GATED_DECKS:
             return self.simulate(name, params)
-        # The start moves the gate by nearly the same amount in every oscillator deck, so the search begins
-        # from the last deck's answer.
-        target = self.fixed["pgate0"]
+        target, kind = self.fixed["pgate0"], GATED_DECKS[name]
+
+        # KNOWN START
+        # Decks that start alike move the gate by the same amount to within the search's tolerance: at ff, tt and
+        # ss every such deck after the first needed one short run. Once the offset is known the whole deck runs
+        # from it, and its first nanosecond is that short run's.
+        known = self.gate_offsets.get(kind)
+        if known is not None:
+            log = self.simulate(name, params | {"gate0": target + known})
+            if abs(deck_value(log, "gate_start") - target) < GATE_TOLERANCE:
+                return log
+
+        # SEARCH
+        first = target + (self.gate_offset if known is None else known)
         start = gate_start(lambda gate: deck_value(self.simulate(name, params | {"gate0": gate, "tkick": 1e-9}),
-                                                   "gate_start"), target, name, first=target + self.gate_offset)
-        self.gate_offset = start - target
+                                                   "gate_start"), target, name, first=first)
+        self.gate_offset = self.gate_offsets[kind] = start - target
         log = self.simulate(name, params | {"gate0": start})
         error = deck_value(log, "gate_start") - target
         if abs(error) > 0.5e-3:
@@ -78,7 +94,7 @@ def gate_start(started, target, name, runs=4, first=None):
     start, previous = target if first is None else first, None
     for _ in range(runs):
         error = started(start) - target
-        if abs(error) < 0.1e-3:
+        if abs(error) < GATE_TOLERANCE:
             return start
         slope = 1.0 if previous is None else (error - previous[1]) / (start - previous[0])
         if not 0.1 < slope < 2:

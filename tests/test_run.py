@@ -105,3 +105,25 @@ def test_hold_scales_with_the_corner_passives(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CSCALE", raising=False)
     assert Run(".", 0.665, "ss").hold(5e-9) == pytest.approx(5e-9 * 1.2 * 1.2)
     assert Run(".", 0.7, "tt").hold(5e-9) == pytest.approx(5e-9)
+
+
+def test_known_start_runs_alike_decks_once_and_falls_back_to_the_search(tmp_path, monkeypatch):
+    # The gate starts half way to its initial value, moved by each deck's own start.
+    moves = {"ring_tuning": 0.0084, "osc_trim": 0.0087, "ring_kicks": 0.0084, "tail_rejection": 0.0040}
+    calls = []
+
+    def simulate(deck, folder, params):
+        calls.append((deck.stem, "tkick" in params))
+        started = 0.4804 + 0.5 * (params["gate0"] - 0.4804) - moves[deck.stem]
+        return f"gate_start = {started:.9f} from= 5.0e-10 to= 1.0e-09\n"
+
+    monkeypatch.setattr(spice, "run", simulate)
+    run = Run(tmp_path, 0.735, "ff")
+    run.fixed["pgate0"] = 0.4804
+    for name in ("ring_tuning", "ring_tuning", "osc_trim", "tail_rejection", "ring_kicks"):
+        assert deck_value(run.deck_log(name, {}), "gate_start") == pytest.approx(0.4804, abs=1e-4)
+    whole = [name for name, short in calls if not short]
+    assert whole == ["ring_tuning", "ring_tuning", "osc_trim", "osc_trim", "tail_rejection", "ring_kicks"]
+    short = [name for name, short in calls if short]
+    assert short.count("ring_tuning") >= 2 and short.count("osc_trim") >= 1
+    assert short.count("tail_rejection") >= 2 and short.count("ring_kicks") >= 1
