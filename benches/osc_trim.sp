@@ -3,8 +3,7 @@
 .include cells.spice
 .include $ROOT/spice/ring.spice
 
-.param banda=0 vcontrola=0.35 bandb=7 vcontrolb=0.35 tswitch=9n tstop=16n
-.param tcodea=5n tbacka=7n tcodeb=12n tbackb=14n
+.param banda=0 vcontrola=0.35 bandb=7 vcontrolb=0.35 tswitch=9n
 .param a0={banda - 2*floor(banda/2)} a1={floor(banda/2) - 2*floor(banda/4)} a2={floor(banda/4)}
 .param c0={bandb - 2*floor(bandb/2)} c1={floor(bandb/2) - 2*floor(bandb/4)} c2={floor(bandb/4)}
 
@@ -25,8 +24,8 @@ vkick kick 0 0
 
 * TRIM CODE
 * Q at code 0, 255, then 0 again at each point; the I buffers take the complement.
-vtrimq tq 0 pwl(0 0 {tcodea} 0 {tcodea+20p} {vdd} {tbacka} {vdd} {tbacka+20p} 0 {tcodeb} 0 {tcodeb+20p} {vdd} {tbackb} {vdd} {tbackb+20p} 0)
-vtrimi ti 0 pwl(0 {vdd} {tcodea} {vdd} {tcodea+20p} 0 {tbacka} 0 {tbacka+20p} {vdd} {tcodeb} {vdd} {tcodeb+20p} 0 {tbackb} 0 {tbackb+20p} {vdd})
+vtrimq tq 0 pwl(0 0 5n 0 5.02n {vdd} 7n {vdd} 7.02n 0 12n 0 12.02n {vdd} 14n {vdd} 14.02n 0)
+vtrimi ti 0 pwl(0 {vdd} 5n {vdd} 5.02n 0 7n 0 7.02n {vdd} 12n {vdd} 12.02n 0 14n 0 14.02n {vdd})
 * Each bit reaches the buffers through the 1 kOhm of its own register output.
 rtq0 tq tq0 1k
 rtq1 tq tq1 1k
@@ -76,7 +75,7 @@ cws7 s7 0 {cwire}
 
 .options method=trap
 .param tkick=0
-.tran 4p {tkick > 0 ? tkick : tstop} uic
+.tran 4p {tkick > 0 ? tkick : 16n} uic
 .control
 run
 meas tran gate_start avg v(xv2i.pgate0) from=0.5n to=1n

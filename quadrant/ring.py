@@ -6,14 +6,8 @@ from .params import TARGETS, WINDOW
 from .run import PHASES
 
 TUNING_FIRST, TUNING_DWELL = 4.5e-9, 1.4e-9
-# The band table's first plateau ends at 3 ns. In runs with a 4.5 ns first plateau at every corner and wire load,
-# band 0 read at 1.6 to 3.0 ns came within 150 ppm (0.54 MHz) of its value at 3.1 to 4.5 ns.
-BAND_FIRST = 3.0e-9
-# Code 0, 255 and 0 again at each point, about four ring periods a window. In the band runs the ring was within
-# 150 ppm of its settled frequency from 1.6 ns on, and the pull takes out a linear drift. The pull resolves about
-# 20 ppm, because windows shortened by 0.3 ns in one run of the earlier 16 ns deck read it up to 16 ppm apart.
-PULL_WINDOWS = ((2.3e-9, 3.5e-9), (3.8e-9, 5.0e-9), (5.3e-9, 6.5e-9))
-PULL_OFFSET = 5.5e-9
+PULL_WINDOWS = ((3.3e-9, 5.0e-9), (5.3e-9, 7.0e-9), (7.3e-9, 9.0e-9))
+PULL_OFFSET = 7e-9
 # Every latched start, the slowest 0.79 ns at tt with the wire loads doubled, gave the same start time from a
 # 3 ns run as from a 10 ns run, so that run stops at 4 ns.
 LATCHED_STOP = 4e-9
@@ -42,9 +36,9 @@ def tuning(run, levels=WINDOW):
     """Frequency of each band at each control voltage (Hz), band code 0 the fastest."""
     table = {band: [] for band in range(8)}
     for vcontrol in levels:
-        (t, waves), _ = run.deck("ring_tuning", {"vcontrol": vcontrol, "first": BAND_FIRST, "dwell": TUNING_DWELL},
+        (t, waves), _ = run.deck("ring_tuning", {"vcontrol": vcontrol, "first": TUNING_FIRST, "dwell": TUNING_DWELL},
                                  ["ph0", "ph4", "vring"], f"{vcontrol * 1e3:.0f}mv")
-        for band, frequency in enumerate(plateau_frequencies(t, waves["ph0"] - waves["ph4"], BAND_FIRST, TUNING_DWELL)):
+        for band, frequency in enumerate(plateau_frequencies(t, waves["ph0"] - waves["ph4"], TUNING_FIRST, TUNING_DWELL)):
             table[band].append(frequency)
     return table
 
@@ -112,9 +106,6 @@ def ring_points(run, table):
     voltage, and one recorded period of the ring phases for the buffer bench."""
     points = {ratio: operating_point(table, target) for ratio, target in TARGETS.items()}
     params = {"banda": points[12][0], "vcontrola": points[12][1], "bandb": points[10][0], "vcontrolb": points[10][1]}
-    code, back, switch = (stop for _, stop in PULL_WINDOWS)
-    params |= {"tcodea": code, "tbacka": back, "tswitch": switch, "tcodeb": code + PULL_OFFSET,
-               "tbackb": back + PULL_OFFSET, "tstop": switch + PULL_OFFSET}
     (t, waves), _ = run.deck("osc_trim", params, ["ph0", "ph2", "ph4", "ph6", "vring"])
     rises = measure.edges(t, waves["ph0"] - waves["ph4"], 0.0, "rise")
     result = {}
