@@ -9,26 +9,15 @@ TRIM_CODES = (0, 1, 127, 128, 129, 254, 255)
 # Every carry of the binary trim, where a step is largest, measured at the higher frequency where a step is most degrees.
 CARRY_CODES = (2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64)
 DETECTOR_CODES = (128, 144)
-DETECTOR_HOLDS = ((16e-9, 15), (12e-9, 8))     # (length, ring periods taken off)
 
 
 # BUFFER RUN
 
-def detector_holds(period):
-    """(code, length) of the detector's holds: 16 and 12 ns less 15 and 8 ring periods, 12.0 and 9.9 ns at 3.75 GHz.
-    Against the full holds at ff with the same drive, the extrapolated offset at code 128 moved by 0.6 % and the
-    gain by 2.3 %, and no trim code's phase by more than 0.0015 deg. At ss, where the slowest pole is 7 ns, the
-    offset read over the shorter holds of a full run moved by 0.14 mV. The cut is whole periods so that every later
-    code step meets the drive at the phase it did with the full holds, because the edges' interpolation error
-    repeats every few periods (see buffer_sequence)."""
-    return tuple((code, length - cut * period) for code, (length, cut) in zip(DETECTOR_CODES, DETECTOR_HOLDS))
-
-
 def buffer_sequence(period, codes, first, hold=()):
     """(start, code) steps: each held code for its own time, then each code for six ring periods. A code step
     settles in about 0.5 ns at ss, so the phase is read over the last four periods of each. Single edges carry an
-    interpolation error of up to 0.4 deg at 3.75 GHz on the 4 ps step, repeating every few periods, and a step
-    between two codes read over other windows moved by up to 0.3 deg at ff."""
+    interpolation error of up to 0.4 deg at 3.75 GHz on the 4 ps step, repeating every few periods, so moving the
+    code steps against the drive moves a step between two codes by up to 0.3 deg at ff."""
     sequence, now = [], 0.0
     for code, length in hold:
         sequence.append((now, code))
@@ -107,7 +96,7 @@ def buffers(run, point, codes, detector=False):
     """The I and Q output buffers with the detector, driven by the recorded ring phases, trim code stepped."""
     period = point["period"]
     if detector:
-        hold = detector_holds(period)
+        hold = ((DETECTOR_CODES[0], 16e-9), (DETECTOR_CODES[1], 12e-9))
         sequence, stop = buffer_sequence(period, codes, 0.0, hold)
     else:
         sequence, stop = buffer_sequence(period, (128,) + tuple(codes), 3e-9)

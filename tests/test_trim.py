@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from quadrant.measure import MeasureError
-from quadrant.trim import buffer_sequence, detector_figures, detector_holds, detector_output, trim_figures
+from quadrant.trim import buffer_sequence, detector_figures, detector_output, trim_figures
 
 
 def phases_of(step, end_low, end_high):
@@ -91,13 +91,3 @@ def test_buffer_sequence_holds_then_steps():
     sequence, stop = buffer_sequence(250e-12, (128, 0, 255), 3e-9)
     assert sequence == [(0.0, 128), (3e-9, 0), (pytest.approx(4.5e-9), 255)]
     assert stop == pytest.approx(6e-9)
-
-
-def test_detector_holds_keep_the_drive_phase():
-    period = 1 / 3.75e9
-    (first, length), (second, following) = detector_holds(period)
-    assert (first, second) == (128, 144)
-    assert length == pytest.approx(12e-9) and following == pytest.approx(12e-9 - 8 * period)
-    for period in (266.6555e-12, 320.6e-12):
-        cut = (28e-9 - sum(length for _, length in detector_holds(period))) / period
-        assert cut == pytest.approx(23)
