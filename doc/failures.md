@@ -84,7 +84,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Buffer run stopped at ss.** With every trim bit moving at the same instant in 10 ps, the buffer run at ss stopped on "timestep too small" at a code step (27.2 ns, wire loads as drawn), while the run with the wire loads doubled went through. With 30 ps edges it completed, but the simulator still took steps of about 1e-23 s at the ends of the edges, and the output held repeated times, which the waveform reader rejects. The edges of the sixteen sources all fell at one time, and ngspice handles such coincident breakpoints badly. The bits now move 2 ps apart, and the ss run has no repeated time (smallest step 11 fs).
 - **Trim bit lines follow the node through a resistive driver.** Each trim load ties its devices' channels to the bit line, so the bit line carries the load's charge at the clock frequency. With the benches driving the bits through 1 kOhm, as a register output would, the large bits lost weight and the trim was no longer monotonic: at ss the carry from 127 to 128 was −2.05° and from 63 to 64 −0.40° (`outbuf_trim`, 3.75 GHz). The loss of a bit goes as the square of its fins, so bits 6 and 7 carry nearly all of it. They now have a local driver of two inverters in each buffer (`trim_driver`), whose output PMOS is a quarter of the fins it holds high. The largest step is 0.28° at ss and 0.30° at ff with the wire loads doubled (development runs of `blocks`, schematic).
 - **The first trim driver cost the blocks bench its budget.** A driver on bits 4 to 7 gave steps of 0.175° at ss, but its sixteen devices in each buffer cost about 16 % of the `blocks` bench, whose ff run then took 5.7 to 7.0 CPU-minutes against its 5 (on all eight bits, `outbuf_trim` alone went from 285 to 628 CPU-s). Bits 4 and 5 lose 0.03° and 0.13° of their weight through 1 kOhm, which the step row takes easily, so the driver holds bits 6 and 7 alone. The detector's two holds in the buffer run were also cut from 20 and 16 ns to 16 and 12 ns, which still gives three spans of at least 2.4 ns for the settling fit against a slowest pole of 6.7 ns at ss.
-- **Trim steps read high at ss.** With each code held for three ring periods and read over the last two, neighbouring steps alternated between 0.21° and 0.29° at ss, where the held codes gave 0.226°. A code step settles in about 0.5 ns at ss, and single edges carry ±0.04° of interpolation error at the 4 ps step. Each code is now held six periods and read over the last four.
+- **Trim steps read high at ss.** With each code held for three ring periods and read over the last two, neighbouring steps alternated between 0.21° and 0.29° at ss, where the held codes gave 0.226°. A code step settles in about 0.5 ns at ss, and single edges carry interpolation error at the 4 ps step, about ±0.04° at ss and up to 0.37° at ff and 3.75 GHz, where it repeats every three ring periods. Each code is now held six periods and read over the last four.
 
 ## Split tail
 
@@ -134,4 +134,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The planted hold fault was not caught.** With the slow Liberty alone in the flow's repair, the fast corner's hold slack fell from 21.1 to 8.9 ps and stayed positive, and with hold repair switched off at both corners it was still 7.7 ps. The logic passed hold at the fast corner by about two gate delays with no allowance for crosstalk or extraction, which the flow does not time. The constraints now carry a 20 ps hold uncertainty beside the setup one, the fast corner needs its own repair, and the fault fails `hold_slack` at −2.7 ps (CI run on a clean clone of commit 6c387ba).
 - **The band-weights fault stopped applying.** Its patch swapped two labels in the old band capacitor schematic, and the redraw replaced those labels with wires, so the CI run on a clean clone of commit 7edcc60 could not apply it. Swapping the two input pins' labels in the new drawing would have done nothing, because xschem orders a cell's ports as its pins appear, so the swap would have been undone at the cell's boundary. The patch now reroutes the two gate wires, and the fault is caught again.
 - **The flow over its CPU budget.** In the CI run on a clean clone of commit 6c387ba the flow bench took 13.2 CPU-minutes against its 10, 7 of them in detailed routing. One routing thread instead of two, and 30 % utilisation, took as long in development runs, so the budget stays missed for now.
-- **Floorplan and routing time.** At 30 % utilisation (density 0.45) and at 55 % (0.70) the detailed router took 494 and 556 CPU-s against 415 s at 40 % and 0.60, which the flow keeps.
+- **Floorplan and routing time.** At 30 % utilisation (density 0.45) and at 55 % (0.70) the detailed router took 494 and 556 CPU-s against 415 s at 40 % and 0.60, which the flow keeps. One free site of padding on each side of every cell alone took the detailed router's first pass from 636 to 551 violations, and two of them still reached its costly last pass. With the padding, clock nets from M2, no routing above M5 and M2 derated to 0.8 in global routing, the first pass leaves 364 and the router ends in four iterations (development runs). A derate of 0.9 needed more global-routing iterations and left 408 violations after the first pass, and 0.6 left 403.
+
+## Run time
+
+- **Comparator search in one ngspice run.** The first control-language loop for the comparator's decisions could not run, because ngspice reads `>` in `let` as an output redirection ("RHS ... invalid"). The deck compares with `gt` and `lt`. Its printed decisions also clashed with a `meas` of the same name, which is now called `output`.
+- **Warm starts and shorter holds in the mismatch bench.** Starting the seeds' oscillator runs from a settled oscillator without mismatch, and shortening the holds, would have moved the rows. At ss (seed6) Qb's duty is still 0.010 % above its settled value at the first read and drifts about 0.001 % a nanosecond after 12 ns, the worst edge reads −1.022° at the check run against −1.025° at 16 ns, and the pin means are 0.03 to 0.05 % off a 1.6 % duty step at 4.5 ns against 0.012 % at 5.76 ns, enough to change duty codes. The calibrated duty at ff with the wire loads doubled sits 0.009 % inside its limit, so the holds stay as they were.
+- **KLU in the loop run at ff.** `.options klu` took about 7 % off a 20 ns slice of the loop run at ff, but the whole ff run then reported a singular matrix at a buffer node and stopped with "timestep too small" at ibias, 67.9 ns in. The deck keeps ngspice's default sparse solver.
+- **Time grid of the loop run.** A maximum step of exactly a fiftieth of the 3.75 GHz period took 6 % off the time points, and one reference pulse train instead of two took 2 %, but both moved the feedback edges by 1 to 2.5 ps, about 4 % of the model agreement. The tolerances do not set the cost (`vntol` ten times larger gave 0.7 % fewer iterations, `reltol` 2e-3 gave more), so the grid stays as it was.
+- **A shared I0-gate start for every oscillator deck.** Reusing the first deck's gate start in the tail-rejection and kick decks, which start differently, wasted a whole run of each when the start missed. In the kick deck a start still within the 0.1 mV tolerance moved the ring's phase noise at 1 MHz by 2.7 dB, so the tail-rejection and kick decks keep their own search, and only the tuning, operating-point and trim decks share a start.
+- **Shorter band plateaus and trim pull windows.** A first plateau of 3 ns in the band table and 1.2 ns pull windows moved the operating point by a few microvolts, and in the CI run that followed the trim step with the wire loads doubled moved from 0.217 to 0.284° at tt and from 0.351 to 0.308° at ff, with the trim pull 3 to 10 ppm away. Both went back to their earlier lengths. The detector's holds in the buffer run, cut by whole ring periods to 12.0 and 9.9 ns, moved the detector's gain by 12 to 17 % and its ripple by 14 %, and the trim step at ff with the wire loads doubled from 0.351 to 0.364° (development run), so they stay 16 and 12 ns.
+

@@ -33,7 +33,7 @@ Each seed goes through the steps below at the corner's band and control voltage 
 |---|---|---|
 | Ring | `mismatch_ring`: tail and ring with a restoring stage on every phase, 4 ns | the seed's ring frequency, from which the control voltage is moved to give 3.75 GHz, as the loop would |
 | First run | `mismatch_osc`: tail, ring, the four output buffers with their trim loads, duty trims and 25 fF, the other phases' restoring stages, the detector, the comparator's input selector (`cal_mux`) and the comparator with its clock held low | phase code 128 and every duty code 16 for 6 ns, then every duty code 24 for 4 ns, then phase code 160 for 2 ns (all scaled by rscale · cscale). Over four whole periods at the end of each: the four edge errors, the duty of every pin (untrimmed, at 128 and 16), each pin's mean and the detector's output |
-| Comparator | `mismatch_comp`: the comparator fed through the detector's two RC sections and the phase detector's channel of the selector | the differential input at which the decision turns, in each swap state, by a binary search over ±48 mV. Each of its nine trials reads the second of two clocked decisions, after the first has kicked the inputs |
+| Comparator | `mismatch_comp`: the comparator fed through the detector's two RC sections and the phase detector's channel of the selector | the differential input at which the decision turns, in each swap state, found in one ngspice run a seed. The first order is searched by halving over ±24 mV down to cells of 0.1875 mV (eight decisions), and the second starts from the negative of the first order's trip and steps one cell at a time, halving only if two steps do not find it (two or three decisions). Every trip of the CI run on a clean clone of commit ad35f2c lay within 15 mV, and the second order's within one cell of that start. Each decision reads the second of two clocked decisions, after the first has kicked the inputs |
 | Duty calibration | none | the logic's duty search in both orders for I, Ib, Q and Qb in turn, and the codes it applies |
 | Phase calibration | none | the logic's phase search in both orders and the code it applies |
 | Check run | `mismatch_osc` at the applied codes, control voltage moved again by the first run's frequency error, 5 ns | the four edge errors, four duties and four means at the pins after trim, and the detector's output. Where the detector read there moves the phase code, a second check run at the new code |
