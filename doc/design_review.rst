@@ -201,3 +201,29 @@ The release candidate was reviewed by reading its benches and reports (G1 to G7,
      - blocks
      - The duty is calibrated as in G2, each output with its own code, because the two pairs' differences are unrelated. The duty that the comparison reads is the output's mean, which sits 0.23 to 0.65 % below the crossing duty over the corners, so the reference divider sits 0.44 % below mid-supply. The phase search then pulls Q's duty by up to 0.3 %, which a duty search of Q and Qb after the phase search would remove (not built, see the design failures).
      - ``duty_calibrated`` and ``duty_calibrated_wire2x`` (50 ± 0.5 %) on ``mismatch``: 49.51 % (ff, wire loads doubled) to 50.40 % (ss) over the seeds in the CI run on a clean clone of commit 8107083 (schematic), met with 0.01 % to spare.
+
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was reviewed by reading its benches, reports and run times (J1 to J8, with the plan's answers K1 to K5). The rows below are the ones built so far. The others stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J7
+     - The whole CI run took 247 CPU-minutes on one host and 165 on another, over two hours on a 2-core machine against CI's limit, with the N = 10 and drift rows still to come. The flow's detailed router did 9 of its 13 CPU-minutes, and the band-weights and filter faults reran the whole blocks bench four times.
+     - fails in use
+     - The two faults rerun a short tuning bench that holds only the blocks bench's band, operating-point, pump and path decks, with overlap and bandwidth rows at tt. The flow pads every cell by one site, routes clocks from M2 and nothing above M5, and derates M2 in global routing, so the detailed router ends in four iterations. The comparator's trips come from one ngspice run a seed with 81 decisions instead of 144. The blocks bench shares the I0-gate start between its tuning, operating-point and trim decks and shortens its latched start-up and path-delay runs. Cuts that moved figures were undone (failures note, Run time).
+     - ``.ci/run`` under ``/usr/bin/time`` on clean clones in one session on one host: 159.4 CPU-minutes on commit ad35f2c, 138.2 on commit 969ba6a (within 140), every figure of the loop, mismatch and logic benches the same to its last printed digit, and the blocks bench's PFD delay within 0.11 ps (run-time note). The loop, mismatch and blocks benches are still over their budgets a run, and the flow at its budget, and stand on the pending list.
+   * - K4
+     - A 5 CPU-minute loop run cannot settle its 25 ps step, because the run needs its lead, about 70 ns of settling and the 16 measured cycles, about 135 ns at 17 to 21 ns a CPU-minute.
+     - blocks a row
+     - The N = 12 run keeps its 25 ps step and is budgeted at 8 CPU-minutes. The ff run costs half again over tt because it takes 6.4 Newton iterations a time point against 4.6 and rejects about 50 points in 20 ns against one, at the same cost an iteration, and no tolerance, solver or time grid cut the iterations without moving the edges.
+     - The loop bench's own counts (186156 iterations at ff and 130442 at tt, the same in the CI runs on commits ad35f2c, 4f1a281 and 969ba6a) and its run times in the run-time note. The ff run took 10.7 CPU-minutes in the CI run on commit 969ba6a, and stands on the pending list.

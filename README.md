@@ -15,7 +15,7 @@ crux-quadrant is a quadrature clock generator for the fabric of a network-switch
 
 ## Results
 
-The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C), from the sampled loop model fed by the block benches of the same corner, or from the logic's bench. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named, as drawn and with the wire loads doubled, each with its margin to the limit. They were made by `.ci/run` on a clean clone of commit 8107083 on 2026-12-23, and read from `build/signoff/quadrant/report.json`; the [datasheet](doc/datasheet.md) holds the same table with the IP's ports, registers, start-up and integration. Jitter, supply jitter and phase noise are estimates of the model from simulated sensitivities and device noise, not measured random jitter.
+The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C), from the sampled loop model fed by the block benches of the same corner, or from the logic's bench. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named, as drawn and with the wire loads doubled, each with its margin to the limit. They were made by `.ci/run` on a clean clone of commit 969ba6a on 2026-12-23, and read from `build/signoff/quadrant/report.json`; the [datasheet](doc/datasheet.md) holds the same table with the IP's ports, registers, start-up and integration. Jitter, supply jitter and phase noise are estimates of the model from simulated sensitivities and device noise, not measured random jitter.
 
 | Figure | Limit | Result | Margin | Wire loads doubled | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -26,7 +26,7 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 | Largest step of the Q phase trim | at most 0.5° | 0.271° (ss) | 0.229° | 0.351° (ff) | 0.149° | schematic | blocks | met |
 | Reach of the Q phase trim in the weaker direction | at least 8° | 11.6° (ff) | 3.64° | 11.6° (ff) | 3.63° | schematic | blocks | met |
 | Lock from reset, with band search and quadrature trim | at most 5 µs | 4.35 µs (tt) | 0.653 µs | 4.35 µs (tt) | 0.653 µs | model | blocks | met |
-| Phase margin of the sampled loop, worst band and ratio | at least 55° | 61.5° (ss) | 6.54° | 60.8° (ss) | 5.8° | model | blocks | met |
+| Phase margin of the sampled loop, worst band and ratio | at least 55° | 61.5° (ss) | 6.54° | 60.8° (ss) | 5.81° | model | blocks | met |
 | Closed-loop bandwidth | 18 to 22 MHz | 21.6 MHz (tt) | 0.427 MHz | none |  | model | blocks | met |
 | Integrated jitter from 10 kHz to 100 MHz, estimated from the ISF and .noise | at most 5 ps | 2.09 ps (ss) | 2.91 ps | 2.12 ps (ss) | 2.88 ps | model | blocks | met |
 | Peak-to-peak jitter for a 5 mV supply sine from 1 to 200 MHz | at most 10 ps | 5.19 ps (ss) | 4.81 ps | 6.3 ps (ss) | 3.7 ps | model, transistor sensitivity | blocks | met |
@@ -41,19 +41,22 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 | Failed cases of the self-checking logic bench around the model | at most 0 | 0 (tt) | 0 | none |  | RTL in Icarus | logic | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 (tt) | 0 | none |  | RTL in Icarus | logic | met |
 | Routing violations of the logic after the stock flow | at most 0 | 0 (tt) | 0 | none |  | routed logic | flow | met |
-| Worst setup slack at the slow and fast corners with 5 % derate | at least 0 ns | 0.494 ns (tt) | 0.494 ns | none |  | routed logic | flow | met |
-| Worst hold slack at the slow and fast corners with 5 % derate | at least 0 ns | 0.0195 ns (tt) | 0.0195 ns | none |  | routed logic | flow | met |
+| Worst setup slack at the slow and fast corners with 5 % derate | at least 0 ns | 0.437 ns (tt) | 0.437 ns | none |  | routed logic | flow | met |
+| Worst hold slack at the slow and fast corners with 5 % derate | at least 0 ns | 0.018 ns (tt) | 0.018 ns | none |  | routed logic | flow | met |
 | Ring start-up without a kick, the later of a supply ramp and the common-mode latched state | at most 10 ns (own) | 7.62 ns (tt) | 2.38 ns | 7.62 ns (ss) | 2.38 ns | schematic | blocks | met |
 | Ring frequency change between trim codes 0 and 255, at 3.125 and 3.75 GHz | at most 1000 ppm (own) | 16.4 ppm (ff) | 984 ppm | 25.1 ppm (ss) | 975 ppm | schematic | blocks | met |
 | Integrated jitter from the tail's current noise alone, 10 kHz to 100 MHz, estimated from .noise | at most 1.5 ps (own) | 1.32 ps (ss) | 0.178 ps | 1.36 ps (ff) | 0.142 ps | model | blocks | met |
 | Peak ripple of the averaged quadrature detector output at 3.75 GHz, in degrees of phase | at most 0.1° (own) | 0.0246° (ff) | 0.0754° | none |  | schematic | blocks | met |
 | I/Q phase error after duty and phase calibration, each mismatch sample, stretch bound | at most 0.5° (own) | 1.02° (ss) | −0.522° | none |  | schematic | mismatch | stretch, missed |
 | Duty cycle of every output after the duty calibration, each mismatch sample | 49.5 to 50.5 % (own) | 49.6 % (ff) | 0.0557 % | 49.5 % (ff) | 0.009 % | schematic | mismatch | met |
+| Band overlap on the short tuning bench, which the band-weights fault reruns, from the blocks bench's own tuning decks | at least 20 % (own) | 63.4 % (tt) | 43.4 % | none |  | schematic | tuning | met |
+| Closed-loop bandwidth from the short tuning bench's pump, filter, bands and delays, which the filter fault reruns | 18 to 22 MHz (own) | 21.6 MHz (tt) | 0.427 MHz | none |  | model | tuning | met |
+<!-- end of the figures block -->
 <!-- end of the figures block -->
 
 The supply-induced jitter's stretch bound of 6 ps is met as drawn and missed at ss with the wire loads doubled (6.32 ps). The static phase offset that the loop settles to is −0.02, −4.1 and 0.07 ps at tt, ss and ff (loop bench, `static_offset_ps`).
 
-What is not met stands in `signoff/pending`, which CI prints. The I/Q error after trim misses its 2° limit at ss under mismatch (2.06°, and 2.11° with the wire loads doubled), because the XOR detector cannot see the duty difference between the I and Q chains, which stays on the edges (see `doc/failures.md` and `doc/mismatch.md`). The whole run took 232 CPU-minutes against its budget of 210, and every bench is over its own budget at its worst corner (the loop at ff only) on this machine, whose rate varies by up to two fifths from run to run (`doc/runtime.md`). All four planted faults are caught. The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic), and `doc/crossings.md` holds the result: every row passes.
+What is not met stands in `signoff/pending`, which CI prints. Every row of the specification is met. The project's stretch row of 0.5° for the I/Q error after calibration is missed (1.02° at ss, 1.57° with the wire loads doubled), and the calibrated duty meets its own row at ff with the wire loads doubled by 0.009 % (`doc/mismatch.md`). The whole run took 138.2 CPU-minutes (25 min 39 s on 8 cores), within the 140 that the plan leaves for today's rows, against 159.4 for the signed-off commit ad35f2c on the same host in the same session. The loop, mismatch and blocks benches are still over their own budgets a run at their worst corners, and the flow sits at its budget, so those rows stay listed with the attempts made (`doc/runtime.md`). All four planted faults are caught. The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic), and `doc/crossings.md` holds the result: every row passes.
 
 ![Lock transient at tt](doc/plots/signoff_lock_tt.png)
 
@@ -74,7 +77,7 @@ On a fresh machine, two commands do all the set-up and the work:
 | `make lock` | makes the Python environment and the netlists, finds the band and vctrl that give 3.75 GHz at tt, closes the transistor loop at N = 12 with a 25 ps reference step, compares it with the model, and draws `build/plots/lock_tt.png` (about 11 CPU minutes) |
 | `make test` | makes the Python environment and the netlists, and runs the tests, among them the RTL's lint and synthesis checks |
 
-Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop figures, jitter and supply jitter and the lock time at one corner, with the tuning plot), `make logic` (the logic's cocotb bench), `make crossings` (each block's shortest deck at the crossing corners, written to `doc/crossings.md`), `make jitter-check` (the ring's ISF estimate against a transient with seeded noise), `make jitter-plots` and `make supply-plot` (the phase-noise and supply-jitter plots), `make rtl-check` (Verilator lint, Yosys synthesis with no latches, Icarus compile), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make flow` (the logic through the stock OpenROAD flow and its slack at the slow and fast Liberty), `make plots datasheet RUN="..."` (the datasheet's plots and figures table from a sign-off run in `build/signoff/quadrant`), `make iq-split RUN="..."` (the worst edge after trim of each seed taken apart, into `doc/mismatch.md`), `make reference-netlists` (the netlists that the schematic test holds each cell to), `make signoff` (the whole sign-off run, about 35 minutes on 8 cores). The mismatch bench runs alone with `.venv/bin/python -m quadrant.mismatch --corner ss`. `.ci/run` is what CI runs on every landing.
+Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop figures, jitter and supply jitter and the lock time at one corner, with the tuning plot), `make logic` (the logic's cocotb bench), `make crossings` (each block's shortest deck at the crossing corners, written to `doc/crossings.md`), `make jitter-check` (the ring's ISF estimate against a transient with seeded noise), `make jitter-plots` and `make supply-plot` (the phase-noise and supply-jitter plots), `make rtl-check` (Verilator lint, Yosys synthesis with no latches, Icarus compile), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make flow` (the logic through the stock OpenROAD flow and its slack at the slow and fast Liberty), `make plots datasheet RUN="..."` (the datasheet's plots and figures table from a sign-off run in `build/signoff/quadrant`), `make iq-split RUN="..."` (the worst edge after trim of each seed taken apart, into `doc/mismatch.md`), `make reference-netlists` (the netlists that the schematic test holds each cell to), `make signoff` (the whole sign-off run, about 25 minutes on 8 cores). The mismatch bench runs alone with `.venv/bin/python -m quadrant.mismatch --corner ss`. `.ci/run` is what CI runs on every landing.
 
 ## Repository
 
@@ -97,5 +100,5 @@ The Python package is built in layers, and no module imports from a layer above 
 
 - At the bottom, `run.py` holds the one run class that every bench, the crossings and the mismatch bench use. It runs each deck in the bench's folder, starts the oscillator decks with the I0 gate at its operating point and counts the CPU time of each deck. The deck helpers beside it read printed values and snapshots and write the drive and trim sources. `spice.py`, `measure.py` and `params.py` sit at the same level.
 - Above it are the block measurements, one module per block (`ring.py`, `trim.py`, `tail.py`, `pump.py`, `paths.py`). The jitter and supply estimates (`jitter.py`, `supply.py`), the loop model (`model.py`), the plant (`plant.py`) and the seeded netlists (`seeds.py`) stand beside them.
-- At the top is one module for each sign-off command (`blocks.py`, `loop.py`, `mismatch.py`, `logic.py`, `flow.py`). Each is a short sequence of calls in the order of its bench, and `bench.py` is the command line of the blocks and loop benches.
+- At the top is one module for each sign-off command (`blocks.py`, `tuning.py`, `loop.py`, `mismatch.py`, `logic.py`, `flow.py`). Each is a short sequence of calls in the order of its bench, and `bench.py` is the command line of the blocks, tuning and loop benches. The tuning bench runs the blocks bench's own band, operating-point, pump and path decks and nothing else, so that the band-weights and filter faults rerun a bench of about one CPU-minute.
 - `plots.py`, `datasheet.py` and `iq_split.py` read the results of a finished run and import no bench.

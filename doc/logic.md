@@ -197,7 +197,7 @@ For the crossing to hold, the Gray bits must reach the capture flip-flops within
 
 ## Physical design
 
-We take quadrant_ctrl from the RTL through the stock OpenROAD flow on the ASAP7 platform with `make flow`, which runs `flow/run.sh` in a folder under build/ and then times the routed design. Synthesis reads the SystemVerilog with Yosys's slang frontend and maps to the slow Liberty. Placement, clock-tree synthesis and global routing repair timing at the slow and fast Liberty together, with 20 ps of setup and hold margin. The constraints carry a clock uncertainty of 20 ps for hold as well as setup, because the flow times neither crosstalk nor an extracted layout, and without it the fast corner's shortest paths passed hold by 7.7 ps, about two gate delays, before any repair. The repair after the clock tree is run from `flow/post_cts.tcl`, which reads the constraints again so that the port budgets count from the built tree. The core is placed at 40 % utilisation with a placement density of 0.60.
+We take quadrant_ctrl from the RTL through the stock OpenROAD flow on the ASAP7 platform with `make flow`, which runs `flow/run.sh` in a folder under build/ and then times the routed design. Synthesis reads the SystemVerilog with Yosys's slang frontend and maps to the slow Liberty. Placement, clock-tree synthesis and global routing repair timing at the slow and fast Liberty together, with 20 ps of setup and hold margin. The constraints carry a clock uncertainty of 20 ps for hold as well as setup, because the flow times neither crosstalk nor an extracted layout, and without it the fast corner's shortest paths passed hold by 7.7 ps, about two gate delays, before any repair. The repair after the clock tree is run from `flow/post_cts.tcl`, which reads the constraints again so that the port budgets count from the built tree. The core is placed at 40 % utilisation with a placement density of 0.60, and every cell is padded by one site on each side in global and detailed placement. Clock nets route from M2 and no net above M5, and `flow/pre_global_route.tcl` derates M2 to 0.8 for the global router, so that its wires keep clear of the pins' access shapes on M2. With these the detailed router's first pass leaves 364 violations instead of 636, mostly M2 end-of-line rules, and it ends in four iterations instead of six.
 
 The constraints are in `flow/quadrant_ctrl.sdc`, in ps and fF.
 
@@ -216,22 +216,22 @@ The bench opens the final database with one Liberty corner loaded at a time, rea
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 0.494 ns | 0.930 ns |
-| Worst hold slack | 0.064 ns | 0.020 ns |
+| Worst setup slack | 0.437 ns | 0.922 ns |
+| Worst hold slack | 0.062 ns | 0.018 ns |
 
 | Figure | Value |
 |---|---|
 | Routing violations | 0 |
-| Standard-cell area, without fill and taps | 312.7 µm² |
-| Cells, without fill and taps | 2585 |
-| Power, typical Liberty | 0.306 mW |
+| Standard-cell area, without fill and taps | 314.1 µm² |
+| Cells, without fill and taps | 2594 |
+| Power, typical Liberty | 0.307 mW |
 
-These figures come from the `flow` bench in the CI run on a clean clone of commit 8107083, with the duty search in. The hold slack is taken with the 20 ps uncertainty, so the fast corner's shortest path passes by 40 ps in all. The repair after the clock tree put in 31 hold buffers for it. The bench took 20.1 CPU-minutes in that run (1206.4 s, every child of the bench), over its budget of 10, and 14.5 of them went to the routing step (12.8 in the detailed router, of which 8.6 in its first three iterations and 3.5 in its post-processing). Before the duty search the bench took 13.2 CPU-minutes (CI run on a clean clone of commit 6c387ba), and running the flow on one thread or at 30 % utilisation took as long (development runs).
+These figures come from the `flow` bench in the CI run on a clean clone of commit 969ba6a. The hold slack is taken with the 20 ps uncertainty, so the fast corner's shortest path passes by 38 ps in all. The bench took 8.15 CPU-minutes in that run (488.9 s, every child of the bench) and 6.99 in the run on commit 4f1a281 with the same flow, against its budget of 8 and 11.3 in the run on commit ad35f2c before the padding and layer settings. The routed wire is about 9 % longer than before (7792 against 7131 µm in development runs), which took 58 ps of setup slack at the slow corner. Running the flow on one thread, at 30 % utilisation or at 55 % took as long as before or longer (development runs).
 
-Note that 270 of the cells are tie cells. The flow gives the unused set or reset pin of each of the 269 flip-flops its own tie cell.
+Note that about 270 of the cells are tie cells. The flow gives the unused set or reset pin of each flip-flop its own tie cell.
 
 ### Planted fault
 
-The planted fault `flow_no_fast_hold` loads only the slow Liberty in the flow, so no repair step sees the fast corner. It is caught. In the CI run on a clean clone of commit 6c387ba the fast corner's hold slack fell from 19.6 to −2.7 ps, and `hold_slack` failed.
+The planted fault `flow_no_fast_hold` loads only the slow Liberty in the flow, so no repair step sees the fast corner. It is caught. In the CI run on a clean clone of commit 969ba6a the hold slack fell from 18.0 to −4.5 ps, and `hold_slack` failed.
 
 Before the hold uncertainty went into the constraints the same fault was not caught (fast hold slack 8.9 ps in the CI run on commit 7817a64), because the logic met hold at the fast corner by 7.7 ps with no repair at all. The flow's log after the clock tree now shows the fast corner's hold paths at −13.1 ps before repair, and the slow corner's repair alone lifts them only part of the way.

@@ -1,8 +1,128 @@
 # Simulation run time
 
-Every figure here is CPU time of ngspice 45 on one thread (and of Icarus with cocotb for the logic), as the benches print it in their `cpu_*_s` figures, counted deck by deck by the run class in `quadrant/run.py`. A figure from a CI run was taken with every core busy, which costs up to half again over a run alone.
+Every figure here is CPU time of ngspice 45 on one thread, of Icarus with cocotb for the logic, and of the OpenROAD flow with every child for `flow`, as the benches print it in their `cpu_*_s` figures, counted deck by deck by the run class in `quadrant/run.py`. A figure from a CI run was taken with every core busy. The same decks cost up to a third more from one CI run to the next on this host, because its rate per Newton iteration moves with the load: the loop run at tt did the same 130442 iterations in 294 s of analysis in the CI run on commit ad35f2c and in 342 s in the run on commit 4f1a281. So a cut is judged on the work it removes (time points, decisions, router iterations), and a whole run on two clean clones of this session on the same host.
 
-Every limit inside a bench is a count: plateaus, holds and run lengths in simulated time, cycles in the logic bench. signoff's own `minutes` on each bench is the only time guard.
+Every limit inside a bench is a count: plateaus, holds and run lengths in simulated time, decisions in the comparator search, cycles in the logic bench. signoff's own `minutes` on each bench is the only time guard.
+
+## Whole CI run
+
+We ran `.ci/run` under `/usr/bin/time` on clean clones with an empty HOME, one after another on the same 8-core host in the same session: commit ad35f2c, the signed-off design, then commit 4f1a281 with every cut below, then commit 969ba6a, where two of the blocks bench's cuts were undone because they moved its figures. Each ended SIGNOFF PASS with exit 0, every row met and all four planted faults caught.
+
+| | Commit ad35f2c | Commit 4f1a281 | Commit 969ba6a |
+|---|---|---|---|
+| CPU, user and system | 159.4 CPU-minutes (9425.0 s and 137.9 s) | 129.6 CPU-minutes (7689.7 s and 88.7 s) | 138.2 CPU-minutes (8196.3 s and 97.6 s) |
+| Wall time on 8 cores | 34 min 10 s | 25 min 33 s | 25 min 39 s |
+| Rows, faults | 46 of 46, 4 of 4 | 48 of 48, 4 of 4 | 48 of 48, 4 of 4 |
+
+The run on commit 969ba6a took 0.867 of the run on commit ad35f2c (138.2 against 159.4 CPU-minutes), within the 140 that the plan leaves for today's rows inside its 170. Its loop runs did exactly the iterations of the runs on commit ad35f2c in 7 % more CPU, so at the first run's rate it would have taken about 129 CPU-minutes. The margin to 140 is under 2 CPU-minutes at the rate of that run. On a 2-core machine of this rate the whole run would take about 70 minutes.
+
+| Part | ad35f2c | 4f1a281 | 969ba6a |
+|---|---|---|---|
+| `blocks`, six runs | 23.8 | 23.9 | 27.9 |
+| `tuning`, one run at tt | none | 0.9 | 1.0 |
+| `loop`, six runs | 44.9 | 46.0 | 48.2 |
+| `mismatch`, six runs | 40.8 | 39.6 | 42.6 |
+| `flow`, one run | 11.3 | 7.0 | 8.1 |
+| Fault reruns: blocks three times and once (ad35f2c) or tuning twice (after), and the flow once | 35.9 | 9.7 | 7.9 |
+| `logic` and its fault's rerun, set-up, netlists and tests | about 2.6 | about 2.6 | about 2.4 |
+| Whole run (CPU-minutes) | 159.4 | 129.6 | 138.2 |
+
+Most of the saving is in the faults and the flow. The band-weights and filter faults reran the whole blocks bench four times (23.2 CPU-minutes). They now rerun the tuning bench, which holds only the blocks bench's band table, operating point, pump and path decks and gives the same figures to the last digit (overlap 63.4112 % and bandwidth 21.5732 MHz at tt in a development run against the blocks bench of the CI run on commit ad35f2c), once each at tt. The flow and its fault rerun took 24.1 CPU-minutes and now take 14.1 in the last run.
+
+## Budgets a run
+
+| Bench | Budget a run (plan, Verification) | ad35f2c | 969ba6a | Status |
+|---|---|---|---|---|
+| `blocks` | 4 | 3.72 to 4.36 (ff the longest) | 4.20 to 5.05 (ff the longest) | missed, listed in `signoff/pending` |
+| `loop`, N = 12 | 8 | 5.05 to 11.40 (ff with the wire loads doubled the longest) | 6.25 to 10.71 (ff the longest) | missed, listed |
+| `mismatch` | 5 | 5.28 to 8.69 (ss with the wire loads doubled the longest) | 5.58 to 8.88 (ss the longest) | missed, listed |
+| `flow` | 8 | 11.34, and 12.75 for its fault | 8.15, and 5.93 for its fault (6.99 and 7.31 in the run on commit 4f1a281) | at its budget, listed |
+| `logic` | 2 | about 0.4 | about 0.4 (24.3 CPU-s in a development run) | met |
+| `tuning` | none of its own | none | 0.99 | |
+
+The benches' decks did less work after the cuts, but the host ran slower in the last run, so the per-run figures of that run are not below those of the first. Counted in work, the comparator decks took 81 decisions a run instead of 144, the flow's detailed router four iterations instead of six, and the blocks bench's start-up and path-delay decks 4 and 7 ns instead of 10 ns. The loop and the seeds' oscillator runs, which are most of the loop and mismatch benches, did exactly the work they did before.
+
+## What was cut
+
+- Faults: the tuning bench above. Its overlap and bandwidth rows stand at tt only, because `band_overlap`, `bandwidth` and their twins judge every corner on the blocks bench.
+- Flow: one free site of padding on each side of every cell, clock nets from M2, no routing above M5, and M2 derated to 0.8 in global routing, so that the detailed router's first pass leaves 364 violations instead of 636 and it ends in four iterations instead of six (the last a cheap pass on the guides instead of a costly pass on stubborn tiles). The metrics and IR-drop reports, which no row reads, are not made. The routed design is a different one, so every flow figure moved (below).
+- Mismatch: each seed's comparator search runs in one ngspice process, over ±24 mV in the same 0.1875 mV cells, with the second order started from the negative of the first order's trip. Every trip of the CI run on commit ad35f2c lay within 15 mV, and the second order's within one cell of that start. The search ends in the same cell as before, so every trip and code is the same.
+- Blocks: the tuning, operating-point and trim decks reuse the I0-gate start that the first of them found, and fall back to the search when it misses its 0.1 mV. In every run of the CI run on commit ad35f2c each of them after the first had needed exactly one short run, which is the first nanosecond of the deck itself. The latched start-up run is 4 ns instead of 10 (every run of the CI run on commit ad35f2c gave the same start time from 3 ns), and the path-delay deck reads one reference cycle after 3 ns instead of 10 ns of run.
+- Loop: the runs after the start run keep only the 13 vectors that the bench reads instead of 1446, which saves memory and no CPU, and the deck prints ngspice's accepted and rejected time points.
+
+Tried and undone, each in `doc/failures.md`: shorter band plateaus and trim pull windows, and shorter detector holds in the blocks bench (they moved the trim step at ff with the wire loads doubled from 0.351 to 0.308° or 0.364°); warm starts and shorter holds in the mismatch bench (the rows read the runs' own settling, and the calibrated duty at ff is 0.009 % inside its limit); KLU, a coarser time grid and one reference pulse train in the loop (KLU stopped the ff run, and the grid moved the feedback edges by 1 to 2.5 ps). The loop's tolerances do not set its cost: `vntol` ten times larger gave 0.7 % fewer iterations, and `reltol` 2e-3 gave more.
+
+## Why the loop costs half again at ff
+
+The loop run at ff does as many time points as at tt (29176 against 28522 accepted, 27500 of them set by the 5 ps maximum step), but 6.4 Newton iterations a point against 4.6 (186156 against 130442 iterations) and about 50 rejected points in 20 ns against one. Each rejection cuts the step to an eighth, and they fall on edges that repeat with the 3.75 GHz ring cycle, not on the reference source's edges. An iteration costs the same at both corners (3.4 to 3.5 ms in slices run side by side), 93 % of it in device evaluation and 5 % in factoring and solving. The N = 12 run needs its lead, about 70 ns of settling and the 16 measured cycles, about 135 ns at 50 steps a cycle, so at this host's rate the ff run stays near 10 CPU-minutes.
+
+## Same figures
+
+Every figure of the loop, mismatch and logic benches in the run on commit 969ba6a equals that of the run on commit ad35f2c to its last printed digit, at every corner and wire load (25, 502 and 45 figures a run). In the blocks bench only the PFD delay moved, by 0.0002 to 0.105 ps, because the path-delay deck reads an earlier reference cycle, and with it the phase margin by 0.0003° and the pump's jitter share by 0.000003 ps, at tt, and at tt and ss with the wire loads doubled. The flow's figures moved with the routed design: setup slack 0.4944 to 0.4366 ns, hold slack 0.0195 to 0.0180 ns (fast corner), slow-corner hold 0.0638 to 0.0617 ns, fast-corner setup 0.9300 to 0.9215 ns, area 312.68 to 314.13 µm², cells 2585 to 2594 and power 0.3056 to 0.3074 mW. The routed wire is 7792 µm against 7131 µm, and hold repair put in 146 buffers against 139 (development runs). The planted hold fault fails `hold_slack` as before.
+
+## Deck by deck
+
+CPU-s a run in the CI run on a clean clone of commit ad35f2c, then in the CI run on a clean clone of commit 969ba6a (×2: wire loads doubled). The `logic` deck of the blocks bench is the logic's lock time on Icarus.
+
+**blocks** (CPU-s a run, before → after)
+
+| Deck | tt | tt ×2 | ss | ss ×2 | ff | ff ×2 |
+|---|---|---|---|---|---|---|
+| `bias` | 0.1 → 0.1 | 0.0 → 0.1 | 0.1 → 0.1 | 0.0 → 0.1 | 0.0 → 0.0 | 0.0 → 0.0 |
+| `ring_tuning` | 36.7 → 32.7 | 30.4 → 36.3 | 34.8 → 31.8 | 29.1 → 31.6 | 44.3 → 43.4 | 35.3 → 42.9 |
+| `osc_trim` | 19.6 → 21.4 | 21.4 → 23.6 | 19.9 → 20.1 | 19.3 → 24.2 | 22.0 → 22.6 | 20.9 → 29.2 |
+| `buffers` | 72.1 → 85.6 | 72.4 → 98.0 | 70.9 → 77.0 | 69.7 → 93.8 | 77.3 → 84.9 | 76.5 → 102.4 |
+| `tail_rejection` | 19.8 → 23.8 | 19.0 → 25.6 | 18.7 → 20.4 | 18.4 → 24.2 | 22.3 → 29.6 | 22.7 → 30.4 |
+| `ring_startup` | 11.6 → 9.3 | 12.0 → 13.7 | 10.9 → 8.0 | 11.3 → 9.3 | 13.7 → 11.9 | 13.5 → 11.0 |
+| `pump` | 0.4 → 0.7 | 0.4 → 0.5 | 0.4 → 0.4 | 0.4 → 0.4 | 0.4 → 0.4 | 0.4 → 0.4 |
+| `path_delay` | 9.2 → 13.6 | 9.3 → 7.9 | 9.1 → 6.9 | 9.9 → 8.2 | 8.9 → 7.4 | 9.6 → 7.4 |
+| `tail_noise` | 0.4 → 1.1 | 0.4 → 0.5 | 0.3 → 0.4 | 0.5 → 0.8 | 0.5 → 0.5 | 0.7 → 0.6 |
+| `logic` | 3.7 → 6.1 | 3.6 → 5.3 | 3.4 → 4.3 | 3.6 → 4.7 | 3.4 → 4.5 | 4.4 → 4.3 |
+| `reference_supply` | 3.5 → 6.1 | 3.4 → 5.0 | 3.4 → 4.4 | 3.5 → 4.4 | 3.4 → 3.9 | 3.6 → 4.3 |
+| `feedback_supply` | 8.7 → 17.4 | 8.7 → 9.9 | 8.6 → 12.2 | 8.4 → 10.9 | 8.7 → 10.5 | 9.4 → 11.6 |
+| `buffer_supply` | 2.9 → 4.1 | 2.9 → 3.9 | 2.8 → 3.6 | 2.9 → 3.4 | 2.9 → 4.3 | 3.3 → 3.4 |
+| `tail_ac` | 0.7 → 0.8 | 0.7 → 0.8 | 0.5 → 0.5 | 0.6 → 0.7 | 0.7 → 1.1 | 0.7 → 0.8 |
+| `ring_kicks` | 25.9 → 33.9 | 26.9 → 31.6 | 24.0 → 33.0 | 26.2 → 29.1 | 29.7 → 42.6 | 30.4 → 30.4 |
+| `edges` | 12.3 → 13.7 | 12.3 → 16.6 | 12.2 → 22.8 | 13.3 → 14.7 | 12.7 → 14.9 | 13.1 → 12.9 |
+| `edges_noise` | 2.8 → 3.0 | 3.0 → 3.2 | 3.1 → 4.0 | 3.8 → 3.3 | 3.0 → 3.0 | 3.5 → 2.8 |
+| `ring_noise` | 1.3 → 1.4 | 1.3 → 1.4 | 1.1 → 1.3 | 1.3 → 1.4 | 6.9 → 7.1 | 6.5 → 6.9 |
+| `pump_noise` | 1.1 → 1.0 | 0.9 → 1.0 | 0.7 → 0.7 | 1.1 → 1.1 | 1.0 → 1.1 | 0.9 → 1.0 |
+| **total** | 232.6 → 275.9 | 229.1 → 284.7 | 224.8 → 251.9 | 223.3 → 266.2 | 261.8 → 293.7 | 255.4 → 302.7 |
+
+**tuning** (CPU-s a run, before → after)
+
+| Deck | tt |
+|---|---|
+| `bias` | — → 0.0 |
+| `ring_tuning` | — → 30.8 |
+| `osc_trim` | — → 20.3 |
+| `pump` | — → 0.4 |
+| `path_delay` | — → 7.9 |
+| **total** | — → 59.4 |
+
+**loop** (CPU-s a run, before → after)
+
+| Deck | tt | tt ×2 | ss | ss ×2 | ff | ff ×2 |
+|---|---|---|---|---|---|---|
+| `bias` | 0.1 → 0.1 | 0.0 → 0.1 | 0.1 → 0.1 | 0.1 → 0.1 | 0.0 → 0.1 | 0.0 → 0.0 |
+| `ring_tuning` | 13.2 → 12.5 | 10.8 → 14.0 | 16.8 → 15.5 | 9.8 → 11.7 | 14.3 → 21.6 | 13.3 → 16.7 |
+| `ring_point` | 7.5 → 4.7 | 5.5 → 5.1 | 6.6 → 4.6 | 5.3 → 5.4 | 5.9 → 6.4 | 6.8 → 5.5 |
+| `pump` | 0.4 → 0.3 | 0.4 → 0.4 | 0.5 → 0.4 | 0.4 → 0.5 | 0.4 → 0.4 | 0.4 → 0.4 |
+| `loop` | 320.5 → 421.9 | 425.2 → 414.6 | 278.8 → 357.6 | 376.5 → 357.1 | 508.5 → 614.4 | 663.3 → 599.7 |
+| **total** | 341.7 → 439.5 | 441.9 → 434.2 | 302.8 → 378.2 | 392.0 → 374.8 | 529.1 → 642.8 | 683.9 → 622.3 |
+
+**mismatch** (CPU-s a run, before → after)
+
+| Deck | tt | tt ×2 | ss | ss ×2 | ff | ff ×2 |
+|---|---|---|---|---|---|---|
+| `delvtrand` | 0.0 → 0.0 | 0.0 → 0.0 | 0.0 → 0.0 | 0.0 → 0.0 | 0.0 → 0.0 | 0.0 → 0.0 |
+| `bias` | 0.1 → 0.1 | 0.1 → 0.1 | 0.1 → 0.1 | 0.1 → 0.1 | 0.0 → 0.1 | 0.0 → 0.0 |
+| `ring_tuning` | 13.5 → 14.9 | 10.3 → 19.4 | 12.2 → 11.3 | 9.4 → 14.3 | 22.1 → 16.3 | 13.0 → 17.0 |
+| `ring_point` | 7.4 → 4.5 | 5.1 → 6.7 | 6.9 → 4.5 | 4.7 → 6.1 | 6.5 → 5.3 | 5.7 → 5.6 |
+| `mismatch_ring` | 31.2 → 34.2 | 32.4 → 37.4 | 29.7 → 32.1 | 35.2 → 34.8 | 42.8 → 50.1 | 44.6 → 47.2 |
+| `mismatch_osc` | 258.0 → 314.3 | 283.4 → 328.2 | 341.8 → 440.5 | 393.5 → 407.4 | 178.4 → 220.3 | 222.7 → 224.3 |
+| `mismatch_comp` | 66.6 → 42.2 | 76.4 → 44.9 | 67.3 → 44.2 | 78.7 → 41.5 | 66.9 → 42.5 | 82.3 → 44.3 |
+| **total** | 376.8 → 410.2 | 407.7 → 436.7 | 458.0 → 532.7 | 521.5 → 504.2 | 316.6 → 334.5 | 368.3 → 338.5 |
 
 ## Simulator rate
 
@@ -13,7 +133,7 @@ Every limit inside a bench is a count: plateaus, holds and run lengths in simula
 | I and Q buffers with the detector, driven by seven harmonics of the recorded ring nodes (`buffers`) | 211 | 4 ps | about 85 ns |
 | Whole transistor loop (`loop`) | 474 | 5 ps | about 31 ns |
 
-## Bench CPU time at tt
+## Earlier runs, bench by bench at tt
 
 | Bench | CI run on commit f165232, tt | CI run on commit 7817a64, tt | CI run on commit 6c387ba, tt | CI run on commit 7510e4c, tt | CI run on commit 8107083, tt | Worst run in that run | Budget |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +179,7 @@ CPU seconds of the decks of each bench at tt in the CI run on commit f165232 (th
 
 The whole transistor loop stays inside the 30 minutes a corner that the specification allows for one closed-loop run, so the two-run form (a behavioural settling run and ten cycles on transistors) is not used.
 
-## Whole CI run
+## Earlier whole runs
 
 The whole of `.ci/run` on a clean clone of commit 8107083 with an empty HOME took 46 minutes 12 seconds on 8 cores and 247 CPU-minutes (14670 s user and 136 s system, `/usr/bin/time`), with SIGNOFF PASS and exit 0, over the budget of 210. The four planted faults took 789 s of its wall time, and all four were caught.
 
