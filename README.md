@@ -56,7 +56,7 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 
 The supply-induced jitter's stretch bound of 6 ps is met as drawn and missed at ss with the wire loads doubled (6.32 ps). The static phase offset that the loop settles to is −0.02, −4.1 and 0.07 ps at tt, ss and ff (loop bench, `static_offset_ps`).
 
-What is not met stands in `signoff/pending`, which CI prints. Every row of the specification is met. The project's stretch row of 0.5° for the I/Q error after calibration is missed (1.02° at ss, 1.57° with the wire loads doubled), and the calibrated duty meets its own row at ff with the wire loads doubled by 0.009 % (`doc/mismatch.md`). The whole run took 138.2 CPU-minutes (25 min 39 s on 8 cores), within the 140 that the plan leaves for today's rows, against 159.4 for the signed-off commit ad35f2c on the same host in the same session. The loop, mismatch and blocks benches are still over their own budgets a run at their worst corners, and the flow sits at its budget, so those rows stay listed with the attempts made (`doc/runtime.md`). All four planted faults are caught. The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic), and `doc/crossings.md` holds the result: every row passes.
+What is not met stands in `signoff/pending`, which CI prints. Every row of the specification is met. The project's stretch row of 0.5° for the I/Q error after calibration is missed (1.02° at ss, 1.57° with the wire loads doubled), and the calibrated duty meets its own row at ff with the wire loads doubled by 0.009 % (`doc/mismatch.md`). The whole run took 138.2 CPU-minutes (25 min 39 s on 8 cores), within the 140 that the plan leaves for today's rows, against 159.4 for the signed-off commit ad35f2c on the same host in the same session, but the next run of the same code took 148.3 on that host as it ran slower, so the whole-run row stays listed. The loop, mismatch and blocks benches are still over their own budgets a run at their worst corners, and the flow sits at its budget, so those rows stay listed with the attempts made (`doc/runtime.md`). All four planted faults are caught. The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic), and `doc/crossings.md` holds the result: every row passes.
 
 ![Lock transient at tt](doc/plots/signoff_lock_tt.png)
 

@@ -14,7 +14,9 @@ We ran `.ci/run` under `/usr/bin/time` on clean clones with an empty HOME, one a
 | Wall time on 8 cores | 34 min 10 s | 25 min 33 s | 25 min 39 s |
 | Rows, faults | 46 of 46, 4 of 4 | 48 of 48, 4 of 4 | 48 of 48, 4 of 4 |
 
-The run on commit 969ba6a took 0.867 of the run on commit ad35f2c (138.2 against 159.4 CPU-minutes), within the 140 that the plan leaves for today's rows inside its 170. Its loop runs did exactly the iterations of the runs on commit ad35f2c in 7 % more CPU, so at the first run's rate it would have taken about 129 CPU-minutes. The margin to 140 is under 2 CPU-minutes at the rate of that run. On a 2-core machine of this rate the whole run would take about 70 minutes.
+The run on commit 969ba6a took 0.867 of the run on commit ad35f2c (138.2 against 159.4 CPU-minutes), within the 140 that the plan leaves for today's rows inside its 170, though the next run of the same code was not (below). Its loop runs did exactly the iterations of the runs on commit ad35f2c in 7 % more CPU, so at the first run's rate it would have taken about 129 CPU-minutes. The margin to 140 is under 2 CPU-minutes at the rate of that run. On a 2-core machine of this rate the whole run would take about 70 minutes.
+
+A last run on a clean clone of commit ba88241, the same code as commit 969ba6a with the notes and the pending list, ended SIGNOFF PASS with exit 0, every figure the same as in the run on commit 969ba6a to its last printed digit, and took 148.3 CPU-minutes (8803.7 s and 95.7 s, 27 min 19 s on 8 cores), over the 140. Its loop runs did the same iterations as in the run on commit ad35f2c in 15 % more CPU (3096 against 2691 CPU-s), so the host ran slower through the session, and whether the whole run meets 140 is set by the host's rate as much as by the decks. We then ran commit ad35f2c once more on a clean clone, right after: 204.3 CPU-minutes (40 min 58 s on 8 cores), so the commit after the cuts took 0.726 of the commit before at the same hour's rate. The whole-run row stays in `signoff/pending`.
 
 | Part | ad35f2c | 4f1a281 | 969ba6a |
 |---|---|---|---|
