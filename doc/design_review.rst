@@ -194,13 +194,19 @@ The release candidate was reviewed by reading its benches and reports (G1 to G7,
    * - G2
      - The XOR detector nulls the mean of the four edge errors, so a duty difference between I and Q stays on the edges. In seed 2 at ss, I was 0.96 % longer than Q, and the worst edge after trim was 2.06° (limit 2°) with a trim step of 0.28°. The bench's phase code also came from a straight line through two codes, up to 0.7° from the logic's own.
      - blocks
-     - Each output buffer has a 5-bit resistor trim into its restoring stage's self-bias node, a pure duty change of about 0.2 % a code. A selector (``cal_mux``) puts each output's filtered mean on the comparator, I and Ib against a reference divider, Q against I and Qb against Ib, and the logic searches the four duty codes in both comparator orders before the phase search (384 cycles, lock in 4.35 µs in the logic bench). The mismatch bench takes the codes from the logic's search on the seed's transistor comparator and the pins' means, and takes the phase search again from the detector read at the applied code. The plan's duty codes on the phase trim's two loads were not built, because in development runs they were not monotonic at ff and lost a sixth of their reach at 3.125 GHz (mismatch note, Duty trim for the calibration).
+     - Each output buffer has a 5-bit resistor trim into its restoring stage's self-bias node, a pure duty change of about 0.2 % a code. A selector (``cal_mux``) puts each output's filtered mean on the comparator, I and Ib against a reference divider, Q against I and Qb against Ib, and the logic searches the four duty codes in both comparator orders after the phase search, at the phase code that it found (384 cycles, J3 below). The mismatch bench takes the codes from the logic's search on the seed's transistor comparator and the pins' means, and takes the phase search again from the detector read at the applied code. The plan's duty codes on the phase trim's two loads were not built, because in development runs they were not monotonic at ff and lost a sixth of their reach at 3.125 GHz (mismatch note, Duty trim for the calibration).
      - ``iq_error`` and ``iq_error_wire2x`` on ``mismatch``, the project's ``iq_error_stretch`` and ``duty_calibrated`` rows, and the logic bench's ``duty_trim``, ``duty_offset``, ``duty_beyond_range`` and ``mode_freeze_duty`` cases. In the CI run on a clean clone of commit 8107083 (schematic) the worst edge after calibration is 0.87° (tt), 1.02° (ss) and 0.83° (ff), and 1.57° at ss with the wire loads doubled, and the phase code lies within 0.99 codes of the detector's balance in every seed. ``--duty-curve`` on seed 3 at tt, a development run, gave the two-code line's duty codes on the measured 32-code curve. The 0.5° stretch row is missed and listed.
    * - H3
      - Edges that follow the ring's crossing exactly can still differ by 0.7 to 1.0 % of duty between I and Q, because the ring's own crossing duty differs by up to ±0.5 % between the stages that give them, so coupling the complementary outputs cannot hold the 0.3 % that the I/Q row needs.
      - blocks
-     - The duty is calibrated as in G2, each output with its own code, because the two pairs' differences are unrelated. The duty that the comparison reads is the output's mean, which sits 0.23 to 0.65 % below the crossing duty over the corners, so the reference divider sits 0.44 % below mid-supply. The phase search then pulls Q's duty by up to 0.3 %, which a duty search of Q and Qb after the phase search would remove (not built, see the design failures).
+     - The duty is calibrated as in G2, each output with its own code, because the two pairs' differences are unrelated. The duty that the comparison reads is the output's mean, which sits 0.23 to 0.65 % below the crossing duty over the corners, so the reference divider sits 0.44 % below mid-supply. The phase code pulls each output's duty, so the duty is searched after the phase (J3 below).
      - ``duty_calibrated`` and ``duty_calibrated_wire2x`` (50 ± 0.5 %) on ``mismatch``: 49.51 % (ff, wire loads doubled) to 50.40 % (ss) over the seeds in the CI run on a clean clone of commit 8107083 (schematic), met with 0.01 % to spare.
+
+   * - G7
+     - A CTRL write of ratio 10 in the two synchroniser cycles after the release of ``rst_n``, while STATUS already read BIAS, was dropped, and the loop locked at 3.75 GHz.
+     - costs integration
+     - The register block leaves reset on ``rst_n`` itself. Its registers hold their value while ``reg_we`` is low, so a release near a clock edge cannot upset them, and a CTRL or LOCKCFG write on the first edge after the release is kept for the sequencer. The datasheet states from which edge each write is taken.
+     - The logic bench's start cases write CTRL on the first rising edge after the release (``start_n10`` sets N = 10 there, ``start_freeze_duty`` sets ``freeze_duty``), and ``cal_before_lock`` writes LOCKCFG there. Each checks the ratio pin or the written setting, and all pass in a development run of the bench.
 
 
 Review of the signed-off design
@@ -217,13 +223,38 @@ The signed-off design was reviewed by reading its benches, reports and run times
      - Severity
      - Fix
      - Covered by
+   * - J2
+     - The duty search added 1.23 µs after the four lock windows, and the lock row read 4.35 µs of 5 at every corner, so no other calibration step fitted.
+     - costs margin
+     - The calibration starts on the first 64-cycle lock window whose count lies within one of its target, and the other three windows run beside it. ``locked`` still waits for frequency lock, and the sequencer stays in CAL until both are reached. Without frequency lock after 16 windows of ACQUIRE and CAL the band search starts again. The decision times stay parameters (``DECISION_CYCLES`` 12, ``DUTY_DECISION_CYCLES`` 8), and the lock time is 564 + 18 · ``DECISION_CYCLES`` + 48 · ``DUTY_DECISION_CYCLES`` cycles.
+     - The logic bench's start cases read 3.723 µs at N = 10 and N = 12, and ``start_freeze_duty`` 2.494 µs. ``cal_before_lock`` asks for 15 lock windows and checks that CAL starts one window after the loop closes and that ``locked`` waits for the fifteenth. Builds with the decisions at 16 and 10 cycles and at 6 and 6 read 4.261 and 3.070 µs with every case passing (development runs of the cocotb bench on Icarus). The decisions' final cycles wait for the settling of the detector and the duty averaging measured at ss.
+   * - J3
+     - The duty search ran at phase code 128, and the phase search then pulled the duty by up to 0.96 codes on Q and Qb (seed1, ff, wire loads doubled), up to 0.59° of the worst edge.
+     - costs margin
+     - The phase is searched first and the duty after it, whether or not the phase search ended in range. trimq stays on the applied phase code through the duty search.
+     - The logic bench checks in every start case, in ``duty_trim``, ``duty_offset`` and in ``beyond_range`` (a phase search out of range) that ``sense`` went through the phase and then I, Ib, Q and Qb, and that trimq held the applied code through every duty decision. The mismatch bench's copy of the searches still takes the duty codes at phase code 128, so its figures do not follow this order yet.
+   * - J6
+     - After a duty search out of range, setting ``freeze_trim`` raised ``locked`` with ``cal_fail`` high while clk_q was 1 % off.
+     - fails in use
+     - ``locked`` rises only when frequency lock holds and the trim and the duty have each been calibrated in range or frozen. A code written by the host, or a search cut short by a freeze, counts only while its freeze is set.
+     - The logic bench's ``duty_fail_freeze_trim`` (``locked`` stays low), ``duty_fail_freeze_duty`` (``locked`` rises within two cycles) and ``duty_fail_freeze_both`` cases, ``trim_freeze_mid_search`` (``locked`` falls when ``freeze_trim`` is cleared after a search cut short), and the bench's own check on every cycle that ``locked`` is low outside LOCKED and CAL_FAIL and never high with ``cal_done`` low.
    * - J7
      - The whole CI run took 247 CPU-minutes on one host and 165 on another, over two hours on a 2-core machine against CI's limit, with the N = 10 and drift rows still to come. The flow's detailed router did 9 of its 13 CPU-minutes, and the band-weights and filter faults reran the whole blocks bench four times.
      - fails in use
      - The two faults rerun a short tuning bench that holds only the blocks bench's band, operating-point, pump and path decks, with overlap and bandwidth rows at tt. The flow pads every cell by one site, routes clocks from M2 and nothing above M5, and derates M2 in global routing, so the detailed router ends in four iterations. The comparator's trips come from one ngspice run a seed with 81 decisions instead of 144. The blocks bench shares the I0-gate start between its tuning, operating-point and trim decks and shortens its latched start-up and path-delay runs. Cuts that moved figures were undone (failures note, Run time).
      - ``.ci/run`` under ``/usr/bin/time`` on clean clones in one session on one host: 159.4 CPU-minutes on commit ad35f2c, 138.2 on commit 969ba6a (within 140), every figure of the loop, mismatch and logic benches the same to its last printed digit, and the blocks bench's PFD delay within 0.11 ps (run-time note). The loop, mismatch and blocks benches are still over their budgets a run, and the flow at its budget, and stand on the pending list.
+   * - J8
+     - An integrator had to guess the order and polarity of the comparisons, the decision times, the lock time with ``freeze_duty``, which freeze releases which failure, whether ``cal_done`` is set in CAL_FAIL, when CALSTAT clears and when a CTRL write after reset is taken.
+     - costs integration
+     - The datasheet states each of these for the logic. The duty trim's edges and the detector's gains belong to the circuits' part of the datasheet.
+     - The datasheet's start-up and calibration sections, from the logic bench's development run.
    * - K4
      - A 5 CPU-minute loop run cannot settle its 25 ps step, because the run needs its lead, about 70 ns of settling and the 16 measured cycles, about 135 ns at 17 to 21 ns a CPU-minute.
      - blocks a row
      - The N = 12 run keeps its 25 ps step and is budgeted at 8 CPU-minutes. The ff run costs half again over tt because it takes 6.4 Newton iterations a time point against 4.6 and rejects about 50 points in 20 ns against one, at the same cost an iteration, and no tolerance, solver or time grid cut the iterations without moving the edges.
      - The loop bench's own counts (186156 iterations at ff and 130442 at tt, the same in the CI runs on commits ad35f2c, 4f1a281 and 969ba6a) and its run times in the run-time note. The ff run took 10.7 CPU-minutes in the CI run on commit 969ba6a, and stands on the pending list.
+   * - K5
+     - A TRIM written under ``freeze_trim`` after the duty search left the duty calibrated at another code, up to 0.36° more on the worst edge, and nothing searched it again.
+     - costs margin
+     - A TRIM write with ``freeze_trim`` set, while ``freeze_duty`` is clear, runs the duty search again at the written code in CAL, with ``locked`` low until it ends. The trim is not searched again. With ``freeze_duty`` set a TRIM write only moves the code.
+     - The logic bench's ``trim_write_rerun`` case (``locked`` low and the state CAL through the search, trimq on the written code, each output searched again and within one step of 50 %, the trip codes unchanged, ``locked`` high again after it, and no search with ``freeze_duty`` set) and ``mode_freeze_trim``.

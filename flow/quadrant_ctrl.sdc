@@ -39,7 +39,7 @@ set_output_delay {*}$reference -min 0 [all_outputs]
 set_max_delay -ignore_clock_latency 1600 -from [get_clocks fb_clk] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks fb_clk] -to [get_clocks ref_clk]
 
-# rst_n clears the reset synchroniser and the feedback counter at any time, so its delay is bounded and has no
-# hold check.
+# rst_n clears the reset synchroniser, the register block and the feedback counter at any time, so its delay is
+# bounded and has no hold check.
 set_max_delay -ignore_clock_latency 1000 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -11,9 +11,11 @@ TEST_MODULE = "tb.cases"
 CORE_VARIABLE = "QUADRANT_CORE"
 RESULTS_VARIABLE = "QUADRANT_RESULTS"
 
-CASES = ("start_n10", "start_n12", "offset_plus", "offset_minus", "beyond_range", "duty_trim", "duty_offset",
-         "duty_beyond_range", "dead_ring", "kick_start", "edge_jitter", "far_band", "band_slow", "railed_slip", "q_drift", "mode_ratio",
-         "mode_restart", "mode_freeze_trim", "mode_freeze_band", "mode_freeze_duty")
+CASES = ("start_n10", "start_n12", "start_freeze_duty", "cal_before_lock", "offset_plus", "offset_minus",
+         "beyond_range", "duty_trim", "duty_offset", "duty_beyond_range", "duty_fail_freeze_trim",
+         "duty_fail_freeze_duty", "duty_fail_freeze_both", "trim_write_rerun", "trim_freeze_mid_search", "dead_ring",
+         "kick_start", "edge_jitter", "far_band", "band_slow", "railed_slip", "q_drift", "mode_ratio", "mode_restart",
+         "mode_freeze_trim", "mode_freeze_band", "mode_freeze_duty")
 START_CASES = ("start_n10", "start_n12")
 RESET = "reset"
 
@@ -66,7 +68,8 @@ def summary(results, cases=CASES):
     figures = [("failures", len(failed) + len(missing))]
     if RESET in results:
         figures.append(("unknown_outputs", results[RESET]["unknown_outputs"]))
-    for name, figure in (("start_n10", "lock_time_n10_us"), ("start_n12", "lock_time_n12_us")):
+    for name, figure in (("start_n10", "lock_time_n10_us"), ("start_n12", "lock_time_n12_us"),
+                         ("start_freeze_duty", "lock_time_freeze_duty_us")):
         lock = results.get(name, {}).get("lock_time_s")
         figures.append((figure, lock * 1e6 if lock is not None else math.nan))
     for name in cases:

@@ -57,6 +57,7 @@ module quadrant_ctrl #(
     logic       band_start;
     logic       lock_start;
     logic       cal_start;
+    logic       rerun;
     logic       lost_set;
     logic       searching;
     logic       closed;
@@ -66,7 +67,7 @@ module quadrant_ctrl #(
     logic [9:0] fb_count;
     logic       band_done;
     logic       window_end;
-    logic       lock_event;
+    logic       on_target;
     logic       freq_lock;
     logic       loss;
 
@@ -74,8 +75,9 @@ module quadrant_ctrl #(
     logic [7:0] trip0;
     logic [7:0] trip1;
     logic       cal_done;
-    logic       cal_end;
-    logic       cal_end_fail;
+    logic       cal_busy;
+    logic       trim_good;
+    logic       duty_good;
     logic [3:0][4:0] duty;
     logic [4:0] calstat;
 
@@ -89,9 +91,11 @@ module quadrant_ctrl #(
     assign rst_sync_n = reset_sync[1];
 
     // REGISTERS
+    // The registers hold their value while reg_we is low, so they leave reset on the pin itself. A CTRL write on
+    // the first edge after the release is then kept for the sequencer, which starts two edges later.
     quadrant_regs regs (
         .clk          (ref_clk),
-        .rst_n        (rst_sync_n),
+        .rst_n        (rst_n),
         .reg_addr     (reg_addr),
         .reg_wdata    (reg_wdata),
         .reg_we       (reg_we),
@@ -142,16 +146,18 @@ module quadrant_ctrl #(
         .ratio_change (ratio_change),
         .freeze_band  (freeze_band),
         .freeze_trim  (freeze_trim),
+        .freeze_duty  (freeze_duty),
+        .trim_write   (trim_write),
         .fb_count     (fb_count),
         .band_done    (band_done),
         .window_end   (window_end),
-        .lock_event   (lock_event),
+        .on_target    (on_target),
         .freq_lock    (freq_lock),
         .loss         (loss),
-        .cal_end      (cal_end),
-        .cal_end_fail (cal_end_fail),
-        .cal_done     (cal_done),
+        .cal_busy     (cal_busy),
         .cal_fail     (cal_fail),
+        .trim_good    (trim_good),
+        .duty_good    (duty_good),
         .state_code   (state_code),
         .preset       (preset),
         .kick         (kick),
@@ -161,6 +167,7 @@ module quadrant_ctrl #(
         .band_start   (band_start),
         .lock_start   (lock_start),
         .cal_start    (cal_start),
+        .rerun        (rerun),
         .lost_set     (lost_set),
         .searching    (searching),
         .closed       (closed),
@@ -206,7 +213,7 @@ module quadrant_ctrl #(
         .window       (window),
         .lock_windows (lock_windows),
         .window_end   (window_end),
-        .lock_event   (lock_event),
+        .on_target    (on_target),
         .freq_lock    (freq_lock),
         .loss         (loss)
     );
@@ -220,6 +227,7 @@ module quadrant_ctrl #(
         .rst_n        (rst_sync_n),
         .cmp_out      (cmp_out),
         .start        (cal_start),
+        .rerun        (rerun),
         .calibrating  (calibrating),
         .locked_state (locked_state),
         .freeze       (freeze_trim),
@@ -235,10 +243,11 @@ module quadrant_ctrl #(
         .applied      (applied),
         .trip0        (trip0),
         .trip1        (trip1),
+        .busy         (cal_busy),
         .cal_done     (cal_done),
         .cal_fail     (cal_fail),
-        .cal_end      (cal_end),
-        .cal_end_fail (cal_end_fail),
+        .trim_good    (trim_good),
+        .duty_good    (duty_good),
         .duty         (duty),
         .sense        (sense),
         .calstat      (calstat)

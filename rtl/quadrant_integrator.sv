@@ -1,4 +1,4 @@
-// Quadrature integrator: duty and phase trim searches in both comparator input orders, then tracking of the phase.
+// Quadrature integrator: phase and duty trim searches in both comparator input orders, then tracking of the phase.
 
 module quadrant_integrator #(
     parameter int DECISION_CYCLES      = 12,
@@ -7,7 +7,8 @@ module quadrant_integrator #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp_out,
-    input  logic       start,
+    input  logic       start,         // entry to CAL from ACQUIRE
+    input  logic       rerun,         // duty search again at a written trim code
     input  logic       calibrating,
     input  logic       locked_state,
     input  logic       freeze,
@@ -23,10 +24,11 @@ module quadrant_integrator #(
     output logic [7:0] applied,
     output logic [7:0] trip0,
     output logic [7:0] trip1,
+    output logic       busy,
     output logic       cal_done,
     output logic       cal_fail,
-    output logic       cal_end,
-    output logic       cal_end_fail,
+    output logic       trim_good,     // last phase search ended in range
+    output logic       duty_good,     // last duty search ended in range on all four outputs
     output logic [3:0][4:0] duty,     // I, Ib, Q, Qb
     output logic [4:0] sense,
     output logic [4:0] calstat
@@ -39,6 +41,13 @@ module quadrant_integrator #(
     localparam logic [4:0] SENSE_PHASE    = 5'b00001;
     localparam logic [4:0] SENSE_I        = 5'b00010;
 
+    typedef enum logic [1:0] {
+        IDLE,
+        PHASE,
+        DUTY
+    } part_t;
+
+    part_t      part;
     logic       order;
     logic [3:0] step;            // 0 to 7 trial bits from the MSB, 8 the end decision
     logic [8:0] count;
@@ -53,8 +62,10 @@ module quadrant_integrator #(
     logic       decide;
     logic       tracking;
     logic       phase_out;
+    logic       phase_last;
+    logic       phase_stop;
+    logic       phase_fail;
 
-    logic       duty_busy;
     logic [1:0] duty_index;       // I, Ib, Q, Qb
     logic [2:0] duty_step;        // 0 to 4 trial bits from the MSB, 5 the end decision
     logic [4:0] duty_result;
@@ -64,10 +75,15 @@ module quadrant_integrator #(
     logic [4:0] duty_next_trial;
     logic [4:0] duty_mean;
     logic [3:0] duty_out;
+    logic [3:0] duty_out_next;
     logic       duty_order0_out;
     logic       duty_out_of_range;
     logic       duty_decide;
+    logic       duty_last;
     logic       duty_stop;
+    logic       duty_begin;
+    logic       abort;
+    logic       finish;
 
     function automatic logic [7:0] average(input logic [7:0] first, input logic [7:0] second);
         return 8'(({1'b0, first} + {1'b0, second} + 9'd1) >> 1);
@@ -77,25 +93,41 @@ module quadrant_integrator #(
     // d = 1 reads Q late, so the code goes down
     assign decision = cmp_out ^ swap;
     assign decide   = count == DECIDE_AT - 9'd1;
-    assign tracking = locked_state && cal_done && !cal_fail && !freeze;
+    assign tracking = locked_state && trim_good && !freeze;
+    assign busy     = part != IDLE;
 
     // SEARCH STEP
     assign kept         = decision ? result : trimq;
     assign next_trial   = (step < 4'd7) ? (kept | (8'h80 >> (step + 4'd1))) : kept;
     assign out_of_range = (result == 8'hff && !decision) || (result == 8'h00 && decision);
-    assign cal_end      = calibrating && !freeze && decide && step == 4'd8 && order;
-    assign cal_end_fail = order0_out || out_of_range || |duty_out;
+    assign phase_fail   = order0_out || out_of_range;
+    assign phase_last   = decide && step == 4'd8 && order;
     assign calstat      = {duty_out, phase_out};
 
     // DUTY SEARCH STEP
     // The searched output is on the comparator's positive input, so d = 1 reads its duty as too long
     assign duty_present      = duty[duty_index];
     assign duty_decide       = count == DUTY_DECIDE_AT - 9'd1;
-    assign duty_stop         = !calibrating || freeze || freeze_duty;
     assign duty_kept         = decision ? duty_result : duty_present;
     assign duty_next_trial   = (duty_step < 3'd4) ? (duty_kept | (5'h10 >> (duty_step + 3'd1))) : duty_kept;
     assign duty_out_of_range = (duty_result == 5'h1f && !decision) || (duty_result == 5'h00 && decision);
     assign duty_mean         = 5'(({1'b0, duty_trip0} + {1'b0, duty_result} + 6'd1) >> 1);
+    assign duty_last         = duty_decide && duty_step == DUTY_END && order;
+
+    always_comb begin
+        duty_out_next = duty_out;
+        if (part == DUTY && duty_last && !freeze_duty)
+            duty_out_next[duty_index] = duty_order0_out || duty_out_of_range;
+    end
+
+    // PARTS OF THE CALIBRATION
+    // The phase is searched first and the duty at the phase code that it leaves. freeze ends the phase search on
+    // its present code and freeze_duty ends the duty search on its present codes.
+    assign phase_stop = part == PHASE && calibrating && (freeze || phase_last);
+    assign duty_stop  = part == DUTY && calibrating && (freeze_duty || (duty_last && duty_index == 2'd3));
+    assign abort      = busy && !calibrating;
+    assign duty_begin = !freeze_duty && (rerun || (start && freeze) || phase_stop);
+    assign finish     = !rerun && (start ? freeze && freeze_duty : (phase_stop && freeze_duty) || duty_stop);
 
     // TRACKING STEP
     always_comb begin
@@ -112,7 +144,7 @@ module quadrant_integrator #(
     // One adder serves the end of the search (order 1, result) and each tracking step
     assign mean = order ? average(trip0, calibrating ? result : tracked) : average(tracked, trip1);
 
-    // CODES
+    // PHASE CODE AND DECISION TIMER
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             trimq      <= 8'd128;
@@ -126,36 +158,32 @@ module quadrant_integrator #(
             result     <= '0;
             order0_out <= 1'b0;
             phase_out  <= 1'b0;
-            cal_done   <= 1'b0;
-            cal_fail   <= 1'b0;
         end else begin
-            if (freeze) begin
-                if (trim_write) begin
-                    trimq   <= trim_wdata;
-                    applied <= trim_wdata;
-                end else begin
-                    trimq <= applied;
-                end
-                count <= '0;
-                order <= 1'b0;
-            end else if (start) begin
-                trimq     <= 8'd128;
-                applied   <= 8'd128;
+            if (start) begin
                 swap      <= 1'b0;
                 order     <= 1'b0;
-                step      <= '0;
                 count     <= '0;
+                step      <= '0;
                 result    <= '0;
                 phase_out <= 1'b0;
-                cal_done  <= 1'b0;
-                cal_fail  <= 1'b0;
-            end else if (duty_busy && calibrating) begin
+                if (!freeze) begin
+                    trimq   <= 8'd128;
+                    applied <= 8'd128;
+                end
+            end else if (rerun || phase_stop || duty_stop || abort) begin
+                // Each part starts its timer and its order afresh
+                swap  <= 1'b0;
+                order <= 1'b0;
+                count <= '0;
+                if (phase_stop && !freeze) begin
+                    trip1     <= result;
+                    trimq     <= mean;
+                    applied   <= mean;
+                    phase_out <= phase_fail;
+                end
+            end else if (part == DUTY) begin
                 // The duty search shares the decision timer and the comparator order
-                if (freeze_duty) begin
-                    count <= '0;
-                    order <= 1'b0;
-                    swap  <= 1'b0;
-                end else if (!duty_decide) begin
+                if (!duty_decide) begin
                     count <= count + 9'd1;
                 end else begin
                     count <= '0;
@@ -164,7 +192,7 @@ module quadrant_integrator #(
                         swap  <= !order;
                     end
                 end
-            end else if (calibrating) begin
+            end else if (part == PHASE) begin
                 if (!decide) begin
                     count <= count + 9'd1;
                 end else if (step != 4'd8) begin
@@ -173,7 +201,7 @@ module quadrant_integrator #(
                     applied <= next_trial;
                     step    <= step + 4'd1;
                     count   <= '0;
-                end else if (!order) begin
+                end else begin
                     trip0      <= result;
                     order0_out <= out_of_range;
                     order      <= 1'b1;
@@ -183,16 +211,6 @@ module quadrant_integrator #(
                     trimq      <= 8'd128;
                     applied    <= 8'd128;
                     count      <= '0;
-                end else begin
-                    trip1     <= result;
-                    trimq     <= mean;
-                    applied   <= mean;
-                    phase_out <= order0_out || out_of_range;
-                    cal_done  <= 1'b1;
-                    cal_fail  <= cal_end_fail;
-                    order     <= 1'b0;
-                    swap      <= 1'b0;
-                    count     <= '0;
                 end
             end else if (tracking) begin
                 // Q sits at this order's trip code for the decision, then returns to the mean
@@ -220,9 +238,14 @@ module quadrant_integrator #(
                 order <= 1'b0;
             end
 
-            if (clear) begin
-                cal_done <= 1'b0;
-                cal_fail <= 1'b0;
+            // A frozen trim takes host writes only
+            if (freeze) begin
+                if (trim_write) begin
+                    trimq   <= trim_wdata;
+                    applied <= trim_wdata;
+                end else begin
+                    trimq <= applied;
+                end
             end
         end
 
@@ -231,7 +254,6 @@ module quadrant_integrator #(
         if (!rst_n) begin
             duty            <= {4{DUTY_MIDDLE}};
             sense           <= SENSE_PHASE;
-            duty_busy       <= 1'b0;
             duty_index      <= '0;
             duty_step       <= '0;
             duty_result     <= '0;
@@ -239,20 +261,20 @@ module quadrant_integrator #(
             duty_order0_out <= 1'b0;
             duty_out        <= '0;
         end else begin
-            if (start) begin
-                duty_busy   <= !freeze_duty;
-                sense       <= freeze_duty ? SENSE_PHASE : SENSE_I;
+            if (start)
+                duty_out <= '0;
+
+            if (duty_begin) begin
+                sense       <= SENSE_I;
                 duty_index  <= '0;
                 duty_step   <= '0;
                 duty_result <= '0;
                 duty_out    <= '0;
-                if (!freeze_duty)
-                    duty[0] <= DUTY_MIDDLE;
-            end else if (duty_busy && duty_stop) begin
+                duty[0]     <= DUTY_MIDDLE;
+            end else if (part == DUTY && (abort || freeze_duty)) begin
                 // Leaving CAL or a freeze ends the search on the present codes
-                duty_busy <= 1'b0;
-                sense     <= SENSE_PHASE;
-            end else if (duty_busy && duty_decide) begin
+                sense <= SENSE_PHASE;
+            end else if (part == DUTY && duty_decide) begin
                 if (duty_step != DUTY_END) begin
                     duty_result      <= duty_kept;
                     duty[duty_index] <= duty_next_trial;
@@ -264,13 +286,12 @@ module quadrant_integrator #(
                     duty_result      <= '0;
                     duty[duty_index] <= DUTY_MIDDLE;
                 end else begin
-                    duty[duty_index]     <= duty_mean;
-                    duty_out[duty_index] <= duty_order0_out || duty_out_of_range;
-                    duty_step            <= '0;
-                    duty_result          <= '0;
+                    duty[duty_index] <= duty_mean;
+                    duty_out         <= duty_out_next;
+                    duty_step        <= '0;
+                    duty_result      <= '0;
                     if (duty_index == 2'd3) begin
-                        duty_busy <= 1'b0;
-                        sense     <= SENSE_PHASE;
+                        sense <= SENSE_PHASE;
                     end else begin
                         duty_index              <= duty_index + 2'd1;
                         duty[duty_index + 2'd1] <= DUTY_MIDDLE;
@@ -282,6 +303,56 @@ module quadrant_integrator #(
             for (int output_index = 0; output_index < 4; output_index++)
                 if (duty_write[output_index])
                     duty[output_index] <= duty_wdata;
+        end
+
+    // CALIBRATION STATUS
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            part      <= IDLE;
+            cal_done  <= 1'b0;
+            cal_fail  <= 1'b0;
+            trim_good <= 1'b0;
+            duty_good <= 1'b0;
+        end else begin
+            if (start || rerun) begin
+                cal_done <= 1'b0;
+                cal_fail <= 1'b0;
+            end
+
+            if (start && !freeze)
+                part <= PHASE;
+            else if (duty_begin)
+                part <= DUTY;
+            else if (finish || abort)
+                part <= IDLE;
+
+            if (start && !freeze)
+                trim_good <= 1'b0;
+            else if (phase_stop && !freeze)
+                trim_good <= !phase_fail;
+
+            if (duty_begin)
+                duty_good <= 1'b0;
+            else if (duty_stop && !freeze_duty)
+                duty_good <= duty_out_next == 4'd0;
+
+            if (finish) begin
+                cal_done <= 1'b1;
+                cal_fail <= !start && (((phase_stop && !freeze) ? phase_fail : phase_out) || |duty_out_next);
+            end
+
+            // A code written by the host is vouched for only by its freeze
+            if (trim_write)
+                trim_good <= 1'b0;
+            if (|duty_write)
+                duty_good <= 1'b0;
+
+            if (clear) begin
+                cal_done  <= 1'b0;
+                cal_fail  <= 1'b0;
+                trim_good <= 1'b0;
+                duty_good <= 1'b0;
+            end
         end
 
 endmodule

@@ -11,7 +11,7 @@ module quadrant_lock_detector #(
     input  logic [8:0] window,        // cycles
     input  logic [3:0] lock_windows,
     output logic       window_end,
-    output logic       lock_event,
+    output logic       on_target,     // a window whose count lies within one of its target
     output logic       freq_lock,
     output logic       loss
 );
@@ -24,6 +24,7 @@ module quadrant_lock_detector #(
     logic [3:0] good;
     logic [3:0] needed;
     logic       steady;
+    logic       lock_event;
 
     // Magnitude of a signed 10-bit value, read as unsigned so that -512 gives 512
     function automatic logic [9:0] magnitude(input logic [9:0] value);
@@ -35,6 +36,7 @@ module quadrant_lock_detector #(
     assign steady     = magnitude(difference - start_difference) <= 10'd1;
     assign needed     = (lock_windows == 4'd0) ? 4'd1 : lock_windows;
     assign window_end = closed && (count >= window - 9'd1);
+    assign on_target  = window_end && steady;
     assign lock_event = window_end && steady && !freq_lock && ({1'b0, good} + 5'd1 >= {1'b0, needed});
     assign loss       = freq_lock && (magnitude(difference - lock_difference) >= 10'(LOSS_COUNT));
 

@@ -15,16 +15,18 @@ module quadrant_sequencer #(
     input  logic       ratio_change,
     input  logic       freeze_band,
     input  logic       freeze_trim,
+    input  logic       freeze_duty,
+    input  logic       trim_write,
     input  logic [9:0] fb_count,
     input  logic       band_done,
     input  logic       window_end,
-    input  logic       lock_event,
+    input  logic       on_target,
     input  logic       freq_lock,
     input  logic       loss,
-    input  logic       cal_end,
-    input  logic       cal_end_fail,
-    input  logic       cal_done,
+    input  logic       cal_busy,
     input  logic       cal_fail,
+    input  logic       trim_good,
+    input  logic       duty_good,
     output logic [2:0] state_code,
     output logic       preset,
     output logic       kick,
@@ -34,6 +36,7 @@ module quadrant_sequencer #(
     output logic       band_start,
     output logic       lock_start,
     output logic       cal_start,
+    output logic       rerun,
     output logic       lost_set,
     output logic       searching,
     output logic       closed,
@@ -81,7 +84,7 @@ module quadrant_sequencer #(
     assign locked_state = state == LOCKED;
     assign closed       = state == ACQUIRE || state == CAL || state == LOCKED || state == CAL_FAIL;
     assign edges        = fb_count - snapshot;
-    assign timeout      = window_end && windows == WINDOWS_WIDTH'(ACQUIRE_WINDOWS - 1);
+    assign timeout      = window_end && !freq_lock && windows == WINDOWS_WIDTH'(ACQUIRE_WINDOWS - 1);
     assign closed_next  = state_next == ACQUIRE || state_next == CAL || state_next == LOCKED ||
                           state_next == CAL_FAIL;
 
@@ -99,6 +102,7 @@ module quadrant_sequencer #(
         band_start    = 1'b0;
         lock_start    = 1'b0;
         cal_start     = 1'b0;
+        rerun         = 1'b0;
         lost_set      = 1'b0;
 
         if (!enable) begin
@@ -155,15 +159,13 @@ module quadrant_sequencer #(
                     else if (band_done)
                         state_next = ACQUIRE;
 
+                // The calibration starts on the first window whose count is within one of its target and runs
+                // beside the remaining lock windows, because the I/Q phase and the duty do not depend on the
+                // loop's phase. Frequency lock is awaited in CAL.
                 ACQUIRE:
-                    if (loss) begin
-                        lost_set   = 1'b1;
+                    if (ratio_change) begin
                         state_next = SEARCH;
-                    end else if (ratio_change) begin
-                        state_next = SEARCH;
-                    end else if (lock_event && freeze_trim) begin
-                        state_next = LOCKED;
-                    end else if (lock_event) begin
+                    end else if (on_target) begin
                         state_next = CAL;
                     end else if (timeout) begin
                         lost_set   = 1'b1;
@@ -171,15 +173,17 @@ module quadrant_sequencer #(
                     end
 
                 CAL:
-                    if (loss) begin
+                    if (loss || timeout) begin
                         lost_set   = 1'b1;
                         state_next = SEARCH;
                     end else if (ratio_change) begin
                         state_next = SEARCH;
-                    end else if (freeze_trim || (cal_end && !cal_end_fail)) begin
-                        state_next = LOCKED;
-                    end else if (cal_end) begin
+                    end else if (trim_write && !freeze_duty) begin
+                        rerun = 1'b1;
+                    end else if (!cal_busy && freq_lock && cal_fail) begin
                         state_next = CAL_FAIL;
+                    end else if (!cal_busy && freq_lock) begin
+                        state_next = LOCKED;
                     end
 
                 LOCKED, CAL_FAIL:
@@ -188,6 +192,9 @@ module quadrant_sequencer #(
                         state_next = SEARCH;
                     end else if (ratio_change) begin
                         state_next = SEARCH;
+                    end else if (trim_write && !freeze_duty) begin
+                        rerun      = 1'b1;
+                        state_next = CAL;
                     end
 
                 default: ;
@@ -205,13 +212,13 @@ module quadrant_sequencer #(
 
             if (state_next == ACQUIRE && state != ACQUIRE)
                 lock_start = 1'b1;
-            if (state_next == CAL && state != CAL)
+            if (state_next == CAL && state == ACQUIRE)
                 cal_start = 1'b1;
         end
 
         if (lock_start)
             windows_next = '0;
-        else if (state == ACQUIRE && window_end)
+        else if ((state == ACQUIRE || state == CAL) && window_end && !freq_lock)
             windows_next = windows + WINDOWS_WIDTH'(1);
     end
 
@@ -239,10 +246,10 @@ module quadrant_sequencer #(
             kick      <= kick_next;
             dead_ring <= dead_next;
 
-            // The pin falls on the edge that leaves LOCKED or CAL_FAIL, and rises a cycle after
-            // calibration has ended or the trim is frozen
+            // The pin falls on the edge that leaves LOCKED or CAL_FAIL. It rises a cycle after the trim and the
+            // duty have each been calibrated in range or frozen.
             locked <= freq_lock && (state == LOCKED || state == CAL_FAIL) && state_next == state &&
-                      ((cal_done && !cal_fail) || freeze_trim);
+                      (trim_good || freeze_trim) && (duty_good || freeze_duty);
         end
 
 endmodule

@@ -13,8 +13,8 @@ from quadrant.params import TARGETS
 from quadrant.plant import OUTPUTS as DUTY_OUTPUTS
 from quadrant.plant import Plant
 from tb.harness import (ACQUIRE, BAND, BIAS, CAL, CAL_FAIL, CALSTAT, CTRL, DEAD, DUTY_REGISTERS, ENABLE, FREEZE_BAND,
-                        FREEZE_DUTY, FREEZE_TRIM, KICKS, OUTPUTS, PHASE_OUT, Q_OUT, RESTART, SEARCH, STATE_NAMES,
-                        STATUS, TRIM, TRIP0, TRIP1, WINDOW, CaseFailure, Harness, core_figures)
+                        FREEZE_DUTY, FREEZE_TRIM, KICKS, LOCKCFG, LOCKED, OUTPUTS, PHASE_OUT, Q_OUT, RATIO, RESTART,
+                        SEARCH, STATE_NAMES, STATUS, TRIM, TRIP0, TRIP1, WINDOW, CaseFailure, Harness, core_figures)
 
 LOCK_LIMIT = 2500              # cycles from reset release to locked in cases that only need a lock
 START_LOCK_US = 5.0
@@ -26,6 +26,8 @@ DUTY_TOLERANCE = 0.005         # share of the period either side of 50 % after t
 DUTY_OFFSET = 2e-3             # V at the comparator
 DUTY_LARGE_OFFSET = 10e-3
 SENSE_ORDER = [1, 2, 4, 8, 16, 1]  # phase, then I, Ib, Q and Qb, then phase
+DUTY_SENSES = [2, 4, 8, 16]
+LONG_LOCK_WINDOWS = 15
 INPUTS = ("ref_clk", "fb_clk", "cmp_out", "reg_addr", "reg_wdata", "reg_we")
 
 
@@ -68,16 +70,12 @@ def target(ratio):
 
 
 async def start_at(harness, ratio, freeze_duty=False):
-    """Reset, and for N = 10 disable, set the ratio and enable again before the first search. freeze_duty is set
-    in BIAS when asked for."""
+    """Reset, and write CTRL on the first rising edge after the release when N = 10 or freeze_duty is asked for,
+    which is the earliest write the register block must keep."""
     await harness.reset()
-    if ratio == 0 or freeze_duty:
-        await harness.run(3)
-    if ratio == 0:
-        await harness.write(CTRL, 0)
-        await harness.write(CTRL, ENABLE)
-    if freeze_duty:
-        await harness.write(CTRL, harness.control | FREEZE_DUTY)
+    control = ENABLE | (RATIO if ratio else 0) | (FREEZE_DUTY if freeze_duty else 0)
+    if control != harness.control:
+        await harness.write(CTRL, control)
 
 
 async def lock_at(harness, ratio, limit=LOCK_LIMIT, freeze_duty=False):
@@ -94,6 +92,51 @@ async def average_frequency(harness, cycles):
     if falls:
         harness.fail(f"locked fell at cycle {falls[0]} while the loop held its lock")
     return -(plant.phase_lag - lag) / cycles
+
+
+def senses(samples):
+    """The sense values in the order they were held, each once per stretch."""
+    order = []
+    for sample in samples:
+        if not order or sample.sense != order[-1]:
+            order.append(sample.sense)
+    return order
+
+
+def calibration_samples(harness, after=0):
+    """The samples of the first calibration after the given cycle, from the entry to CAL to the first sample in
+    LOCKED or CAL_FAIL."""
+    samples = [sample for sample in harness.samples if sample.cycle > after]
+    entry = next((index for index, sample in enumerate(samples) if sample.state == CAL), None)
+    if entry is None:
+        raise CaseFailure(f"no CAL state after cycle {after}")
+    end = next((index for index in range(entry, len(samples)) if samples[index].state in (LOCKED, CAL_FAIL)), None)
+    if end is None:
+        raise CaseFailure(f"the calibration that started at cycle {samples[entry].cycle} did not end")
+    return samples[entry:end + 1]
+
+
+def calibration_check(harness, after=0, duty=True):
+    """The first calibration after the given cycle: the phase searched first and then the duty of each output,
+    every duty decision at the phase code that the phase search left. Returns that code."""
+    calibration = calibration_samples(harness, after)
+    searching = [index for index, sample in enumerate(calibration) if sample.sense != 1]
+    code = calibration[-1].trimq
+    if len({sample.trimq for sample in calibration[:searching[0] if searching else None]}) < 2:
+        harness.fail("no phase search before the duty search")
+    if not duty:
+        if searching:
+            harness.fail(f"sense {calibration[searching[0]].sense} at cycle {calibration[searching[0]].cycle} "
+                         f"with freeze_duty set")
+        return code
+    order = senses(calibration[searching[0]:]) if searching else []
+    if order != DUTY_SENSES + [1]:
+        harness.fail(f"sense went through {order} after the phase search, not {DUTY_SENSES + [1]}")
+    moved = [sample for sample in calibration[searching[0]:] if sample.trimq != code] if searching else []
+    if moved:
+        harness.fail(f"trimq {moved[0].trimq} at cycle {moved[0].cycle} during the duty search, not the applied "
+                     f"code {code}")
+    return code
 
 
 async def applied_code_check(harness):
@@ -153,7 +196,15 @@ async def start_body(harness, ratio):
             harness.fail(f"no {STATE_NAMES[state]} state before lock")
     if harness.last.ratio != ratio:
         harness.fail(f"ratio pin {harness.last.ratio}, not {ratio}")
-    harness.note(f"locked after {harness.lock_time * 1e6:.3f} us on band {harness.last.band}")
+    closed, calibration = harness.seen(ACQUIRE), harness.seen(CAL)
+    if closed is not None and calibration is not None and calibration - closed > WINDOW + 2:
+        harness.fail(f"the calibration started {calibration - closed} cycles after the loop closed, not after the "
+                     f"first window of {WINDOW}")
+    code = calibration_check(harness)
+    harness.note(f"locked after {harness.lock_time * 1e6:.3f} us on band {harness.last.band}, calibration from "
+                 f"cycle {calibration}, {calibration - closed} cycles after the loop closed")
+    if await applied_code_check(harness) != code:
+        harness.fail(f"TRIM reads another code than the {code} of the duty search")
     error = await average_frequency(harness, AVERAGE_CYCLES)
     if abs(error) > 1e-5:
         harness.fail(f"mean fb frequency {error:+.2e} from the reference after lock")
@@ -169,6 +220,56 @@ async def start_n10(dut):
 @cocotb.test()
 async def start_n12(dut):
     await case(dut, "start_n12", lambda harness: start_body(harness, 1))
+
+
+async def start_frozen_duty_body(harness):
+    await start_at(harness, 1, freeze_duty=True)
+    await harness.lock(LOCK_LIMIT)
+    harness.note(f"locked after {harness.lock_time * 1e6:.3f} us with freeze_duty set")
+    if harness.lock_time * 1e6 > START_LOCK_US:
+        harness.fail(f"locked rose {harness.lock_time * 1e6:.2f} us after reset, over {START_LOCK_US} us")
+    calibration_check(harness, duty=False)
+    moved = [sample for sample in harness.samples if sample.duty != (16,) * 4]
+    if moved:
+        harness.fail(f"duty pins {moved[0].duty} at cycle {moved[0].cycle} with freeze_duty set")
+    await applied_code_check(harness)
+
+
+@cocotb.test()
+async def start_freeze_duty(dut):
+    await case(dut, "start_freeze_duty", start_frozen_duty_body)
+
+
+# CALIBRATION BEFORE FREQUENCY LOCK (J2)
+
+async def early_body(harness):
+    """Fifteen lock windows, so the calibration ends long before frequency lock, which locked must still wait for."""
+    await harness.reset()
+    await harness.write(LOCKCFG, (1 << 4) | LONG_LOCK_WINDOWS)
+    await harness.lock(LOCK_LIMIT + LONG_LOCK_WINDOWS * WINDOW)
+    closed, calibration = harness.seen(ACQUIRE), harness.seen(CAL)
+    if closed is None or calibration is None:
+        raise CaseFailure("no ACQUIRE or no CAL state before lock")
+    lock_cycle = harness.last.cycle
+    ended = max((sample.cycle for sample in harness.samples if sample.sense == 16), default=None)
+    harness.note(f"loop closed at cycle {closed}, calibration from cycle {calibration}, Qb searched until cycle "
+                 f"{ended}, locked at cycle {lock_cycle}")
+    if calibration - closed > WINDOW + 2:
+        harness.fail(f"the calibration started {calibration - closed} cycles after the loop closed")
+    if ended is None or ended > closed + LONG_LOCK_WINDOWS * WINDOW:
+        harness.fail("the duty search did not end before the lock windows")
+    if lock_cycle < closed + LONG_LOCK_WINDOWS * WINDOW:
+        harness.fail(f"locked rose {lock_cycle - closed} cycles after the loop closed, before "
+                     f"{LONG_LOCK_WINDOWS} windows of {WINDOW}")
+    early = [sample for sample in harness.samples if sample.cycle < lock_cycle - 1 and sample.state == LOCKED]
+    if early:
+        harness.fail(f"LOCKED at cycle {early[0].cycle}, before frequency lock")
+    calibration_check(harness)
+
+
+@cocotb.test()
+async def cal_before_lock(dut):
+    await case(dut, "cal_before_lock", early_body)
 
 
 # COMPARATOR OFFSET (R3)
@@ -231,6 +332,10 @@ async def beyond_body(harness):
     # true code -30, out of reach of code 0
     harness.plant.drift = (128 + 30) * core.trim_step - core.iq_skew
     await calibration_failure(harness, PHASE_OUT)
+    # The duty is searched after the phase search even though that ended out of range
+    calibration_check(harness)
+    await duty_codes(harness)
+    duty_check(harness, DUTY_OUTPUTS)
 
 
 @cocotb.test()
@@ -264,17 +369,15 @@ async def duty_body(harness, offset=DUTY_OFFSET):
     plant = harness.plant
     plant.untrimmed.update(i=0.509, ib=0.494, q=0.488, qb=0.506)
     plant.offset = offset
-    senses = []
 
     await lock_at(harness, 1)
-    for sample in harness.samples:
-        if not senses or sample.sense != senses[-1]:
-            senses.append(sample.sense)
+    held = senses(harness.samples)
     codes = await duty_codes(harness)
     duties = ", ".join(f"{output} {duty * 100:.2f} %" for output, duty in plant.duties.items())
-    harness.note(f"duty codes {codes}, duties {duties}, sense {senses}")
-    if senses != SENSE_ORDER:
-        harness.fail(f"sense went through {senses}, not {SENSE_ORDER}")
+    harness.note(f"duty codes {codes}, duties {duties}, sense {held}")
+    if held != SENSE_ORDER:
+        harness.fail(f"sense went through {held}, not {SENSE_ORDER}")
+    calibration_check(harness)
     duty_check(harness, DUTY_OUTPUTS)
     if harness.last.cal_fail or await harness.read(CALSTAT):
         harness.fail("cal_fail or CALSTAT set with every duty inside the trim's reach")
@@ -311,6 +414,150 @@ async def duty_beyond_body(harness):
 @cocotb.test()
 async def duty_beyond_range(dut):
     await case(dut, "duty_beyond_range", duty_beyond_body)
+
+
+# A DUTY FAILURE UNDER EACH FREEZE (J6)
+
+async def duty_freeze_body(harness, freezes):
+    """Q beyond the duty trim's reach, then each freeze in turn. The trim is calibrated in range, so locked must
+    rise exactly when freeze_duty is set, whatever freeze_trim is."""
+    harness.plant.untrimmed["q"] = 0.470
+    await calibration_failure(harness, Q_OUT)
+    for freeze in freezes:
+        written = (await harness.write(CTRL, harness.control | freeze)).cycle
+        highs = []
+        await harness.run(2 * WINDOW, watch=lambda sample: highs.append(sample.cycle) if sample.locked else None)
+        expected = bool(harness.control & FREEZE_DUTY)
+        name = "freeze_duty" if freeze == FREEZE_DUTY else "freeze_trim"
+        harness.note(f"{name} set at cycle {written}, locked high from cycle {highs[0] if highs else None}")
+        if expected and (not highs or highs[0] > written + 2 or not harness.last.locked):
+            harness.fail(f"locked not high within two cycles of {name} with the duty failure frozen")
+        if not expected and highs:
+            harness.fail(f"locked high at cycle {highs[0]} after {name} with the duty failure not frozen")
+    status = await harness.read(STATUS)
+    if status >> 5 != CAL_FAIL or not harness.last.cal_fail:
+        harness.fail(f"STATUS reads {status:#04x} and cal_fail {harness.last.cal_fail}, not CAL_FAIL with cal_fail")
+    if await harness.read(CALSTAT) != Q_OUT:
+        harness.fail("CALSTAT lost the duty failure of clk_q under the freezes")
+
+
+@cocotb.test()
+async def duty_fail_freeze_trim(dut):
+    await case(dut, "duty_fail_freeze_trim", lambda harness: duty_freeze_body(harness, [FREEZE_TRIM]))
+
+
+@cocotb.test()
+async def duty_fail_freeze_duty(dut):
+    await case(dut, "duty_fail_freeze_duty", lambda harness: duty_freeze_body(harness, [FREEZE_DUTY]))
+
+
+@cocotb.test()
+async def duty_fail_freeze_both(dut):
+    await case(dut, "duty_fail_freeze_both", lambda harness: duty_freeze_body(harness, [FREEZE_TRIM, FREEZE_DUTY]))
+
+
+# TRIM WRITE UNDER FREEZE_TRIM (K5)
+
+async def trim_write_body(harness):
+    plant = harness.plant
+    await lock_at(harness, 1)
+    search = sum(1 for sample in calibration_samples(harness) if sample.sense != 1)
+    before = await duty_codes(harness)
+    trips = (await harness.read(TRIP0), await harness.read(TRIP1))
+    await harness.write(CTRL, harness.control | FREEZE_TRIM)
+    await harness.run(2)
+    if not harness.last.locked:
+        harness.fail("locked fell when freeze_trim was set")
+
+    # The written code's pull on each output's duty stands in the plant as new untrimmed duties
+    plant.untrimmed.update(i=0.506, ib=0.495, q=0.492, qb=0.507)
+    code = (await harness.read(TRIM) + 24) % 256
+    written = (await harness.write(TRIM, code)).cycle
+    relock = await harness.until(lambda sample: sample.locked, search + 8)
+    rerun = [sample for sample in harness.samples if sample.cycle >= written]
+    if relock is None:
+        raise CaseFailure(f"locked not high again within {search + 8} cycles of the TRIM write "
+                          f"(state {harness.state_name()})")
+    ended = next(index for index, sample in enumerate(rerun) if sample.state not in (None, CAL))
+    harness.note(f"TRIM {code} written at cycle {written}, {harness.state_name(rerun[ended])} at cycle "
+                 f"{rerun[ended].cycle}, locked again at cycle {relock.cycle} ({relock.cycle - written} cycles, the "
+                 f"first duty search took {search})")
+    if rerun[ended].state != LOCKED or relock.cycle != rerun[ended].cycle + 1:
+        harness.fail(f"{harness.state_name(rerun[ended])} at cycle {rerun[ended].cycle} after the duty search, not "
+                     f"LOCKED a cycle before locked rose")
+    rerun = rerun[:ended]
+    if any(sample.locked for sample in rerun):
+        harness.fail("locked high during the duty search after the TRIM write")
+    moved = [sample for sample in rerun + [relock] if sample.trimq != code]
+    if moved:
+        harness.fail(f"trimq {moved[0].trimq} at cycle {moved[0].cycle}, not the written {code}")
+    if senses(rerun + [relock]) != DUTY_SENSES + [1]:
+        harness.fail(f"sense went through {senses(rerun + [relock])} after the TRIM write, not {DUTY_SENSES + [1]}")
+    for index, output in enumerate(DUTY_OUTPUTS):
+        if not any(sample.duty[index] == 16 for sample in rerun):
+            harness.fail(f"clk_{output} never took its first trial code 16 after the TRIM write")
+    codes = await duty_codes(harness)
+    harness.note(f"duty codes {before} before the write, {codes} after it")
+    duty_check(harness, DUTY_OUTPUTS)
+    if codes == before:
+        harness.fail(f"duty codes {codes} unchanged by the search at the written code")
+    if (await harness.read(TRIP0), await harness.read(TRIP1)) != trips:
+        harness.fail("TRIP0 or TRIP1 moved, so the phase was searched again")
+
+    # With the duty frozen as well a TRIM write only moves the code
+    await harness.write(CTRL, harness.control | FREEZE_DUTY)
+    held = harness.last.duty
+    code = (code + 5) % 256
+    written = (await harness.write(TRIM, code)).cycle
+    await harness.run(WINDOW)
+    after = [sample for sample in harness.samples if sample.cycle >= written]
+    wrong = [sample for sample in after if not sample.locked or sample.sense != 1 or sample.duty != held
+             or sample.trimq != code]
+    if wrong:
+        harness.fail(f"locked {wrong[0].locked}, sense {wrong[0].sense}, duty {wrong[0].duty} and trimq "
+                     f"{wrong[0].trimq} at cycle {wrong[0].cycle} after a TRIM write with both codes frozen")
+
+
+@cocotb.test()
+async def trim_write_rerun(dut):
+    await case(dut, "trim_write_rerun", trim_write_body)
+
+
+async def freeze_mid_body(harness):
+    """freeze_trim set during the phase search: the duty is searched at the code it left, and once freeze_trim is
+    cleared nothing vouches for that code."""
+    await start_at(harness, 1)
+    if await harness.until(lambda sample: sample.state == CAL, LOCK_LIMIT) is None:
+        raise CaseFailure(f"no CAL state (state {harness.state_name()})")
+    # a few cycles into the second trial code of the phase search
+    if await harness.until(lambda sample: sample.trimq != 128, LOCK_LIMIT) is None:
+        raise CaseFailure("trimq never left its first trial code 128")
+    await harness.run(3)
+    if harness.last.sense != 1 or harness.last.state != CAL:
+        raise CaseFailure(f"sense {harness.last.sense} in {harness.state_name()}, not the phase search")
+    written = (await harness.write(CTRL, harness.control | FREEZE_TRIM)).cycle
+    await harness.lock(LOCK_LIMIT)
+    code = await harness.read(TRIM)
+    after = [sample for sample in harness.samples if sample.cycle > written]
+    moved = [sample for sample in after if sample.trimq != code]
+    harness.note(f"freeze_trim set at cycle {written} on code {code}, locked at cycle {harness.last.cycle}")
+    if moved:
+        harness.fail(f"trimq {moved[0].trimq} at cycle {moved[0].cycle}, not the frozen code {code}")
+    if senses(after) != DUTY_SENSES + [1]:
+        harness.fail(f"sense went through {senses(after)} after freeze_trim, not {DUTY_SENSES + [1]}")
+    if harness.last.cal_fail or await harness.read(CALSTAT):
+        harness.fail("cal_fail or CALSTAT set by a phase search cut short")
+
+    await harness.write(CTRL, harness.control & ~FREEZE_TRIM)
+    highs = []
+    await harness.run(2 * WINDOW, watch=lambda sample: highs.append(sample.cycle) if sample.locked else None)
+    if highs:
+        harness.fail(f"locked high at cycle {highs[0]} with freeze_trim cleared after a phase search cut short")
+
+
+@cocotb.test()
+async def trim_freeze_mid_search(dut):
+    await case(dut, "trim_freeze_mid_search", freeze_mid_body)
 
 
 # DEAD RING (R6)
@@ -582,6 +829,11 @@ async def freeze_trim_part(harness):
     await harness.run(32, watch=lambda sample: wrong.append(sample) if sample.trimq != code else None)
     if wrong:
         harness.fail(f"trimq {wrong[0].trimq} at cycle {wrong[0].cycle}, not the written {code}")
+    if harness.last.locked:
+        harness.fail("locked high 32 cycles after a TRIM write that reruns the duty search")
+    await harness.lock(LOCK_LIMIT)
+    if harness.last.trimq != code:
+        harness.fail(f"trimq {harness.last.trimq} after the duty search, not the written {code}")
 
 
 async def freeze_duty_part(harness):

@@ -199,11 +199,12 @@ class Harness:
                 self.violation("kick width", "kick high for more than one cycle")
             else:
                 self.kicks.append(sample.cycle)
-        frozen = self.control & FREEZE_TRIM
-        if sample.locked and not frozen and sample.status is not None and not sample.bit(2):
+        if sample.locked and sample.status is not None and not sample.bit(2):
             self.violation("locked early", "locked high while STATUS.cal_done is low")
-        if sample.locked and not frozen and sample.cal_fail:
-            self.violation("locked with cal_fail", "locked high together with cal_fail")
+        if sample.locked and sample.state is not None and sample.state not in (LOCKED, CAL_FAIL):
+            self.violation("locked outside lock", f"locked high in {STATE_NAMES[sample.state]}")
+        if sample.locked and sample.cal_fail and not self.control & (FREEZE_TRIM | FREEZE_DUTY):
+            self.violation("locked with cal_fail", "locked high together with cal_fail and nothing frozen")
         if sample.locked and (previous is None or not previous.locked) and self.lock_time is None \
                 and self.release_ps is not None:
             self.lock_time = (sample.time_ps - self.release_ps) * 1e-12

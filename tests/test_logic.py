@@ -6,7 +6,8 @@ import pytest
 
 from quadrant.logic import CASES, RESET, LogicError, read_results, record, summary
 from quadrant.params import design
-from tb.cases import duty_check
+from tb.cases import calibration_check, duty_check, senses
+from tb.harness import ACQUIRE, CAL, CAL_FAIL, LOCKED, CaseFailure
 
 
 def entry(name, passed=True, reason="", cycles=900, lock=None):
@@ -27,6 +28,7 @@ def test_all_passed(results):
     figures = dict(figures)
     assert figures["failures"] == 0 and figures["unknown_outputs"] == 0
     assert figures["lock_time_n10_us"] == pytest.approx(3.1)
+    assert figures["lock_time_freeze_duty_us"] == pytest.approx(3.1)
     assert figures["cycles_total"] == 900 * len(CASES)
     assert not reasons and not missing
 
@@ -109,3 +111,55 @@ def test_duty_check_fails_a_garbled_duty():
     assert duty_failures(qb=float("nan"))
     with pytest.raises(KeyError):
         duty_check(SimpleNamespace(plant=SimpleNamespace(duties={"i": 0.5}), core=design(), fail=[].append), ("i", "q"))
+
+
+# CALIBRATION ORDER CHECK OF THE CASES
+
+def calibration(*parts):
+    """Samples from (state, sense, trimq, cycles) parts, one sample a cycle."""
+    samples, cycle = [], 0
+    for state, sense, trimq, cycles in parts:
+        for _ in range(cycles):
+            cycle += 1
+            samples.append(SimpleNamespace(cycle=cycle, state=state, sense=sense, trimq=trimq))
+    harness = SimpleNamespace(samples=samples, failures=[])
+    harness.fail = harness.failures.append
+    return harness
+
+
+PHASE_FIRST = [(ACQUIRE, 1, 128, 4), (CAL, 1, 128, 3), (CAL, 1, 192, 3), (CAL, 1, 131, 2), (CAL, 2, 131, 4),
+               (CAL, 4, 131, 4), (CAL, 8, 131, 4), (CAL, 16, 131, 4), (CAL, 1, 131, 1), (LOCKED, 1, 131, 3)]
+
+
+def test_calibration_check_passes_the_phase_then_the_duty():
+    harness = calibration(*PHASE_FIRST)
+    assert calibration_check(harness) == 131 and harness.failures == []
+    assert senses(harness.samples) == [1, 2, 4, 8, 16, 1]
+
+
+def test_calibration_check_fails_the_duty_first():
+    harness = calibration((CAL, 2, 128, 4), (CAL, 4, 128, 4), (CAL, 8, 128, 4), (CAL, 16, 128, 4),
+                          (CAL, 1, 128, 3), (CAL, 1, 140, 3), (CAL, 1, 131, 1), (CAL_FAIL, 1, 131, 2))
+    calibration_check(harness)
+    assert len(harness.failures) == 2
+
+
+def test_calibration_check_fails_a_moving_phase_code_during_the_duty():
+    parts = list(PHASE_FIRST)
+    parts[5] = (CAL, 4, 132, 4)
+    harness = calibration(*parts)
+    calibration_check(harness)
+    assert len(harness.failures) == 1 and "during the duty search" in harness.failures[0]
+
+
+def test_calibration_check_fails_a_duty_search_under_freeze_duty():
+    harness = calibration(*PHASE_FIRST)
+    calibration_check(harness, duty=False)
+    assert len(harness.failures) == 1 and "freeze_duty" in harness.failures[0]
+
+
+def test_calibration_check_needs_a_calibration():
+    with pytest.raises(CaseFailure):
+        calibration_check(calibration((ACQUIRE, 1, 128, 5)))
+    with pytest.raises(CaseFailure):
+        calibration_check(calibration((CAL, 1, 128, 5)))

@@ -1,6 +1,6 @@
 # crux-quadrant datasheet
 
-crux-quadrant is a hard quadrature clock generator for the fabric of a network-switch chip. An integer-N charge-pump PLL locks a four-stage pseudo-differential ring to a 312.5 MHz reference at N = 10 (3.125 GHz) or N = 12 (3.75 GHz), and I and Q are taken straight from ring stages 0 and 2, so there is no divide-by-two between the oscillator and the link receivers. A switched-load trim on Q, closed by an XOR detector and a comparator with swapped inputs, holds the quadrature after lock. Before it, a resistor trim on each output's restoring stage sets that output's duty, so that the rising and falling edges both hold the quadrature: I and Ib are brought to the duty reference, and Q and Qb to I and Ib, through the same comparator. The control logic `quadrant_ctrl` starts the ring, chooses one of eight bands, judges lock and calibrates the duty and the trim. The design is pre-layout, on the ASAP7 predictive FinFET models, and every figure below comes from the schematic or from the loop model fed by the schematic's block benches.
+crux-quadrant is a hard quadrature clock generator for the fabric of a network-switch chip. An integer-N charge-pump PLL locks a four-stage pseudo-differential ring to a 312.5 MHz reference at N = 10 (3.125 GHz) or N = 12 (3.75 GHz), and I and Q are taken straight from ring stages 0 and 2, so there is no divide-by-two between the oscillator and the link receivers. A switched-load trim on Q, closed by an XOR detector and a comparator with swapped inputs, holds the quadrature after lock. After its search, a resistor trim on each output's restoring stage sets that output's duty at the phase code found, so that the rising and falling edges both hold the quadrature: I and Ib are brought to the duty reference, and Q and Qb to I and Ib, through the same comparator. The control logic `quadrant_ctrl` starts the ring, chooses one of eight bands, judges lock and calibrates the duty and the trim. The design is pre-layout, on the ASAP7 predictive FinFET models, and every figure below comes from the schematic or from the loop model fed by the schematic's block benches.
 
 ## Block diagram
 
@@ -35,7 +35,7 @@ The analog core is the SPICE subcircuit `quadrant` and the logic is the SystemVe
 | reg_rdata[7:0] | output | ref_clk | read data of reg_addr, combinational, 0 for unused addresses |
 | clk_i, clk_ib | output | 3.125 or 3.75 GHz | in-phase clock and its complement, each for 25 fF of fabric clock input |
 | clk_q, clk_qb | output | 3.125 or 3.75 GHz | quadrature clock and its complement, 90° after clk_i, each for 25 fF |
-| locked | output | ref_clk | frequency lock with a calibrated or frozen trim |
+| locked | output | ref_clk | frequency lock with the trim and the duty each calibrated in range or frozen |
 | cal_fail | output | ref_clk | the duty or phase calibration ended beyond its trim's reach (the reason is in CALSTAT) |
 
 Internal nets between the analog core and the logic:
@@ -79,7 +79,7 @@ Writes take effect on the rising edge of ref_clk with reg_we high.
 |---|---|---|---|---|
 | 0 | CTRL | rw | [0] enable, [1] ratio (1 for N = 12), [2] freeze_band, [3] freeze_trim, [4] restart (write 1 with enable, reads 0), [5] freeze_duty | 0x03 |
 | 1 | BAND | rw | [2:0] band in use, writable while freeze_band is set | 0x00 |
-| 2 | TRIM | rw | [7:0] applied Q code, writable while freeze_trim is set | 0x80 |
+| 2 | TRIM | rw | [7:0] applied Q code, writable while freeze_trim is set. A write searches the duty again at the written code unless freeze_duty is set | 0x80 |
 | 3 | STATUS | ro | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_done, [3] cal_fail (reason in CALSTAT), [4] dead_ring, [7:5] state | 0x20 |
 | 4 | LOCKCFG | rw | [3:0] windows to declare lock (0 acts as 1), [5:4] window length 32 << value cycles | 0x14 |
 | 5 | TRIP0 | ro | trip code of comparator order 0 | 0x00 |
@@ -95,27 +95,28 @@ The state field reads 0 IDLE, 1 BIAS, 2 SEARCH, 3 ACQUIRE, 4 CAL, 5 LOCKED, 6 CA
 
 ## Start-up and modes
 
-CTRL resets to enable high and N = 12, so the sequence starts by itself two ref_clk edges after rst_n rises. Each step takes a fixed number of cycles:
+CTRL resets to enable high and N = 12, so the sequence starts by itself two ref_clk edges after rst_n rises. Each step takes a fixed number of cycles. The calibration starts as soon as one 64-cycle lock window counts within one of its target, and the other three lock windows run beside it, so locked still needs frequency lock.
 
 | Step | Cycles | µs |
 |---|---|---|
 | Reset synchroniser | 2 | 0.006 |
 | Bias settle with preset high, and activity check | 96 | 0.31 |
 | Band search with the loop open, and the nearer-band count | 400 | 1.28 |
-| Acquisition, four 64-cycle lock windows | 256 | 0.82 |
-| Duty search of the four outputs in both comparator orders | 384 | 1.23 |
+| Acquisition, first 64-cycle lock window | 64 | 0.20 |
 | Trim search in both comparator orders | 216 | 0.69 |
-| locked pin register | 1 | 0.003 |
-| Total, release of rst_n to the rising edge of locked | 1355 | 4.34 |
+| Duty search of the four outputs in both comparator orders, at the trim code found | 384 | 1.23 |
+| Lock windows 2 to 4, beside the trim search | 0 | 0 |
+| End of calibration and locked pin register | 2 | 0.006 |
+| Total, release of rst_n to the rising edge of locked | 1164 | 3.72 |
 
-Every further window that the acquisition needs adds 64 cycles. A ring that does not start gets up to three kicks, after which dead_ring is set and the state is DEAD. A duty or trim search that ends outside its code range sets cal_fail and its bit in CALSTAT, applies the mean code anyway and keeps locked low. After lock, loss of lock (a count difference of 2 from the value held at lock) sets lost, drops locked and starts the band search again.
+The logic bench reads 3.723 µs at N = 10 and at N = 12, and 2.494 µs with freeze_duty set, where the trim search alone runs and ends after the fourth lock window (780 cycles). These times come from the cocotb bench on Icarus around the model, development run. With both freeze_trim and freeze_duty set nothing is searched, and locked rises two cycles after the fourth lock window ends, 756 cycles after the release by the count above (2.42 µs). Every window that the acquisition needs before the calibration starts adds 64 cycles. A ring that does not start gets up to three kicks, after which dead_ring is set and the state is DEAD. A duty or trim search that ends outside its code range sets its bit in CALSTAT, applies the mean code anyway, and the calibration goes on. At its end cal_fail is set and the state is CAL_FAIL, with locked low until the failure is released by a freeze. After lock, loss of lock (a count difference of 2 from the value held at lock) sets lost, drops locked and starts the band search again.
 
 The modes are set in CTRL:
 
 - **Ratio.** Writing ratio during IDLE, BIAS or DEAD only moves the divider. Writing it later drops locked on the write edge and starts the band search again without setting lost.
 - **Band freeze.** With freeze_band set the search is skipped and the loop closes on the BAND register. A loss of lock then restarts the lock windows on the same band.
-- **Trim freeze.** With freeze_trim set the integrator stops and trimq is the TRIM register. Setting it during calibration ends the search on its present code, and setting it in CAL_FAIL raises locked.
-- **Duty freeze.** With freeze_duty set no duty search runs, and the duty codes are the DUTYI to DUTYQB registers. Setting it during the duty search ends that search on its present codes, and the phase search follows.
+- **Trim freeze.** With freeze_trim set no trim search or tracking runs and trimq is the TRIM register. Setting it during the trim search ends that search on its present code, and the duty search follows at it. Every TRIM write with freeze_duty clear searches the duty again at the written code, which takes 384 cycles with locked low, because the phase loads pull each output's duty.
+- **Duty freeze.** With freeze_duty set no duty search runs, and the duty codes are the DUTYI to DUTYQB registers. Setting it during the duty search ends that search on its present codes and with it the calibration.
 - **Disable and restart.** Writing enable low sends the logic to IDLE from any state. Writing enable high, or restart with enable, runs the whole sequence again and clears cal_done, cal_fail and dead_ring.
 
 ## Figures
@@ -230,9 +231,34 @@ I/Q error after trim (the edge error of largest magnitude, with its sign) and un
 
 ### Registers
 
-The register port is synchronous to ref_clk, and reg_rdata is combinational from reg_addr. After reset nothing needs to be written for 3.75 GHz. For 3.125 GHz, CTRL is written with 0x01 while STATUS still reads BIAS (the first 96 cycles) to avoid a second band search. The chip then waits for locked, or polls STATUS, and treats cal_fail or dead_ring as a failed start.
+The register port is synchronous to ref_clk, and reg_rdata is combinational from reg_addr. The register block leaves reset on rst_n itself, so a CTRL or LOCKCFG write is kept from the first rising edge of ref_clk after rst_n rises, while the rest of the logic still waits for its synchroniser. reg_we must be low on the edge at which rst_n rises. After reset nothing needs to be written for 3.75 GHz. For 3.125 GHz, CTRL is written with 0x01 on any edge from the first after the release to the last of BIAS (the 98th when the ring needs no kick), and the band search then runs at N = 10 from its start. A ratio written later starts the band search again. STATUS reads BIAS during reset as well, so it does not show when a write is safe. BAND, TRIM and DUTY writes reach their codes from the third edge. The chip then waits for locked, or polls STATUS, and treats cal_fail or dead_ring as a failed start.
 
 While LOCKED, the trim is tracked in alternate windows, and for 12 cycles of every window Q sits at one trip code, which moves the Q edge by about half the spread of TRIP0 and TRIP1. A chip that cannot accept that step during traffic sets freeze_trim once locked is high, which keeps the calibrated code.
+
+### Calibration
+
+The comparator is clocked by ref_clk and sense chooses what it compares. The searched side is always its positive input, and with swap low cmp_out is 1 when the positive input is the higher. The logic takes d = cmp_out XOR swap, and d = 1 moves the code being searched down.
+
+| sense | Compared (positive against negative) | d = 1 means | Searched after |
+|---|---|---|---|
+| bit 0 | the phase detector's avg_x against avg_xn | clk_q late against clk_i, trimq goes down | frequency count within one of its target |
+| bit 1 | clk_i against the duty reference | clk_i high too long, dutyi goes down | the trim search |
+| bit 2 | clk_ib against the duty reference | clk_ib high too long, dutyib goes down | clk_i |
+| bit 3 | clk_q against clk_i | clk_q high longer than clk_i, dutyq goes down | clk_ib |
+| bit 4 | clk_qb against clk_ib | clk_qb high longer than clk_ib, dutyqb goes down | clk_q |
+
+sense is bit 0 outside the duty search. Each search runs in both comparator orders (swap low, then high) and applies the rounded mean of the two trip codes, which cancels the comparator's offset. Each order returns the last code below the decision's flip, so the applied code lies within one code of the balance, a quarter code low on average with an offset and half a code without one (about 0.07° of phase and 0.05 % of duty). A phase decision is read 12 ref_clk cycles after the trim code moves (the comparator decides 11 cycles, 35 ns, after it), and a duty decision 8 cycles after the duty code moves (7 cycles, 22 ns). Both are parameters of the logic (DECISION_CYCLES and DUTY_DECISION_CYCLES), and the lock time is 564 + 18 · DECISION_CYCLES + 48 · DUTY_DECISION_CYCLES cycles.
+
+locked rises only when frequency lock holds and the trim and the duty have each been calibrated in range or frozen. A frozen trim does not vouch for a failed duty search.
+
+| CALSTAT after the calibration | STATUS | locked | Released by |
+|---|---|---|---|
+| 0x00 | LOCKED, cal_done 1, cal_fail 0 | high | |
+| bit 0, the trim search out of range | CAL_FAIL, cal_done 1, cal_fail 1 | low | freeze_trim |
+| bits 1 to 4, a duty search out of range | CAL_FAIL, cal_done 1, cal_fail 1 | low | freeze_duty |
+| bit 0 and a duty bit | CAL_FAIL, cal_done 1, cal_fail 1 | low | freeze_trim and freeze_duty |
+
+cal_done and cal_fail are cleared when a calibration starts and by a restart. When it ends cal_done is set, and cal_fail with it if a bit of CALSTAT is set, so cal_done reads 1 in CAL_FAIL. CALSTAT is cleared when the calibration starts after the loop closes, and its duty bits again when a TRIM write searches the duty anew. A restart keeps it until the next calibration. A code written by the host counts as calibrated only while its freeze bit is set, so clearing freeze_trim after a TRIM write, or freeze_duty after a DUTY write, drops locked until the next calibration.
 
 ### Trim bits
 

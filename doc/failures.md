@@ -114,7 +114,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Duty steps read short.** The first duty slope of the mismatch bench came from a 2 ns hold after the step from code 16 to 24. A duty code settles with a time constant of about 0.8 ns through the restoring stage's feedback, so the slope read about a fifth short, and the codes went past their target (Q 0.22 % long after trim in seed 2 at tt). The hold after the duty step is 4 ns (scaled by rscale · cscale).
 - **An output's mean is not its crossing duty.** The duty comparison reads each output's mean through an RC filter, and the mean sat 0.23 % (ff), 0.37 % (tt) and 0.65 % (ss) of a period below the duty at half supply in seed 2, because the output's rising edge is the slower one and its tail holds less area. I and Ib centred on mid-supply would have ended at 50.3 to 50.6 %. The divider of the duty reference sits 0.44 % below mid-supply (39.65 and 40.35 kΩ), which centres the crossing duty over the corners. Q and Qb are compared with I and Ib, whose edges have the same shape, so the I/Q error does not depend on it.
 - **The bench's phase code was not the logic's.** With the duty calibrated, the phase code from the straight line through codes 128 and 160 sat up to 2.7 codes (0.45°) from the detector's balance at ss (seeds 1, 5 and 6), and the same seeds read the same with a 12 ns check run, so it was not settling. The code is found again from the detector read at the applied code with the measured slope, and the pins are read once more where that moves it. The code error at the check run is then within 0.4 codes. The logic's own code gave a larger edge error in those seeds (seed 6 at ss: 1.02° against 0.68°), because what the detector nulls is the four-edge mean.
-- **The phase code pulls the duty.** The duty search runs at phase code 128, and the phase search then moves the Q code by up to 8 codes and the I code the other way. The trim loads moved Q's duty by up to 1.5 duty codes (0.3 %) in development runs at ss, which leaves up to 0.5° on one edge after trim. A duty search of Q and Qb after the phase search would remove it, at 192 cycles (0.61 µs) of lock time. Not built.
+- **The phase code pulls the duty.** The duty search runs at phase code 128, and the phase search then moves the Q code by up to 8 codes and the I code the other way. The trim loads moved Q's duty by up to 1.5 duty codes (0.3 %) in development runs at ss, which leaves up to 0.5° on one edge after trim. The logic now searches the phase first and the duty of all four outputs after it, at the applied phase code, and starts the calibration beside the lock windows, so the lock time fell from 4.34 to 3.72 µs (cocotb bench on Icarus, development run). A TRIM written under freeze_trim runs the duty search again at the written code. The mismatch bench's copy of the searches still runs the duty at phase code 128, so its figures do not show the change yet.
 - **Ring frequency under mismatch.** At a fixed control voltage the seeds' rings ran from 3.38 to 3.99 GHz. The bench moves the control voltage to 3.75 GHz by the ring's gain, as the loop would.
 
 ## Crossing corners

@@ -1,8 +1,8 @@
 # Control logic
 
-The control logic `quadrant_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. It starts the ring, chooses its band, closes the loop, judges lock and loss of lock, calibrates the duty of the four outputs, and calibrates and tracks the Q trim. Every register runs on the rising edge of ref_clk (312.5 MHz, 3.2 ns a cycle), except the feedback counter, which runs on fb_clk, and its capture on the falling edge of ref_clk. All outputs to the analog core come straight from flip-flops, and trimi is the bitwise complement of the trimq register.
+The control logic `quadrant_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. It starts the ring, chooses its band, closes the loop, judges lock and loss of lock, calibrates the Q trim and then the duty of the four outputs, and tracks the Q trim. Every register runs on the rising edge of ref_clk (312.5 MHz, 3.2 ns a cycle), except the feedback counter, which runs on fb_clk, and its capture on the falling edge of ref_clk. All outputs to the analog core come straight from flip-flops, and trimi is the bitwise complement of the trimq register.
 
-`rst_n` asserts every flip-flop asynchronously. Its release reaches the ref_clk domain through a two-flop synchroniser, so the sequence starts two rising edges after the pin rises. The feedback counter takes `rst_n` directly.
+`rst_n` asserts every flip-flop asynchronously. Its release reaches the ref_clk domain through a two-flop synchroniser, so the sequence starts two rising edges after the pin rises. The feedback counter and the register block take `rst_n` directly. Every register of the block holds its value while reg_we is low, so a release close to a clock edge cannot upset it, and a CTRL or LOCKCFG write on the first rising edge after the release is kept. The sequencer then starts from BIAS with the written values. A write of BAND, TRIM or a DUTY register reaches its code from the third rising edge, because those codes sit behind the synchroniser.
 
 ## Sequence
 
@@ -13,26 +13,31 @@ After reset the sequencer is in BIAS with `preset` high. It steps through the st
 | 0 | IDLE | high | enable is low. kick and locked are low, and band, trim, duty codes, swap and ratio are held |
 | 1 | BIAS | high | bias settle, activity check, kicks |
 | 2 | SEARCH | high | binary band search with the loop open, then the nearer-band count |
-| 3 | ACQUIRE | low | loop closed, waiting for frequency lock |
-| 4 | CAL | low | duty search of each output, then trim search, each in both comparator input orders |
-| 5 | LOCKED | low | locked pin high, trim tracking |
+| 3 | ACQUIRE | low | loop closed, waiting for a lock window whose count is within one of its target |
+| 4 | CAL | low | trim search, then duty search of each output, each in both comparator input orders, beside the remaining lock windows. Also a duty search alone after a TRIM write |
+| 5 | LOCKED | low | frequency lock held and the calibration in range, locked pin high by the rule below, trim tracking |
 | 6 | CAL_FAIL | low | frequency lock held, a duty or trim search out of range, tracking off |
 | 7 | DEAD | high | no feedback edges after every kick |
 
-Each step takes a fixed number of cycles, so the lock time from the release of `rst_n` is fixed once the loop settles within its first lock window.
+Each step takes a fixed number of cycles, so the lock time from the release of `rst_n` is fixed once the loop settles within its first lock window. The calibration starts after that window and runs beside the other three, so only the first window adds to the lock time.
 
 | Step | Cycles | µs |
 |---|---|---|
 | Reset synchroniser | 2 | 0.006 |
 | Bias settle (80) and activity check (16) | 96 | 0.31 |
 | Band search, 5 counts of 16 + 64 cycles | 400 | 1.28 |
-| Acquisition, four 64-cycle windows | 256 | 0.82 |
-| Duty, 4 outputs × 2 orders × 6 decisions × 8 cycles | 384 | 1.23 |
-| Trim, 2 orders × 9 decisions × 12 cycles | 216 | 0.69 |
-| locked pin register | 1 | 0.003 |
-| Total, release of `rst_n` to the rising edge of `locked` | 1355 | 4.34 |
+| Acquisition, first 64-cycle window | 64 | 0.20 |
+| Trim, 2 orders × 9 decisions × DECISION_CYCLES (12) | 216 | 0.69 |
+| Duty, 4 outputs × 2 orders × 6 decisions × DUTY_DECISION_CYCLES (8) | 384 | 1.23 |
+| Lock windows 2 to 4 (192 cycles), beside the trim search | 0 | 0 |
+| End of calibration to LOCKED, and the locked pin register | 2 | 0.006 |
+| Total, rising edges from the release of `rst_n` to the one that raises `locked` | 1164 | 3.72 |
 
-The specification allows 5 µs. Every window that the acquisition spends settling adds 64 cycles (0.2 µs), so at most three such windows fit. When the search ends on band 7 only one band is recounted, which saves 80 cycles. With `freeze_duty` set the duty search is skipped, which saves 384 cycles.
+In general the lock time is 564 + 18·DECISION_CYCLES + 48·DUTY_DECISION_CYCLES cycles, as long as the calibration outlasts the three windows beside it. The release of `rst_n` falls half a cycle before the first edge, so the logic bench reads 3.723 µs at both start cases, N = 10 and N = 12 (cocotb bench on Icarus, development run). Builds of the same bench with the decisions at 16 and 10 cycles and at 6 and 6 cycles passed every case and read 4.261 and 3.070 µs, as the sum gives (development runs). The lock row aims at 4 µs, which leaves 686 cycles for the two searches, and the specification's 5 µs leaves 998.
+
+Every window that the acquisition spends settling before the calibration starts adds 64 cycles (0.2 µs), so at most six such windows fit in 5 µs. A window that fails later restarts the count of good windows, which costs nothing while the four good windows still end before the calibration does. When the band search ends on band 7 only one band is recounted, which saves 80 cycles.
+
+With `freeze_duty` set the duty search is skipped, and the trim search ends 280 cycles after the loop closed, after the fourth window. The lock time is then 780 cycles, 2.494 µs in the bench's `start_freeze_duty` case (development run). With both `freeze_trim` and `freeze_duty` set nothing is searched, and locked rises two cycles after the fourth window ends, 756 cycles from the release.
 
 ## Start-up and activity check
 
@@ -57,7 +62,8 @@ A 64-cycle window reads any frequency error under 1/64 (1.56 %) as a count diffe
 - When the loop closes, D is taken as the start value Dstart and the lock windows begin. At the end of each window the window is good if |D − Dstart| ≤ 1. Otherwise Dstart takes the present D and the count of good windows starts again.
 - Frequency lock is declared when the good windows reach the count in LOCKCFG (4 by default, an error under 0.4 % at W = 64). D at that moment is held as Dlock.
 - From then on, D is compared with Dlock on every cycle, and loss of lock is declared as soon as |D − Dlock| reaches 2. A loop whose vctrl has railed with a 1 % error slips one count every 100 cycles, so it is caught within about 200 cycles (0.64 µs).
-- Without frequency lock after 16 windows of ACQUIRE (1024 cycles at W = 64), `lost` is set and the band search starts again. With `freeze_band` set, the sequencer stays in ACQUIRE and starts the lock windows again.
+- The first window that is good starts the calibration (CAL), and the windows go on being judged beside it. `locked` still waits for frequency lock, and the sequencer stays in CAL until both the calibration and frequency lock are reached. The bench's `cal_before_lock` case asks for 15 windows in LOCKCFG, so the calibration ends long before frequency lock, and checks that the sequencer stays in CAL and `locked` low until the fifteenth window.
+- Without frequency lock after 16 windows of ACQUIRE and CAL together (1024 cycles at W = 64), `lost` is set and the band search starts again. A calibration that is running is dropped. With `freeze_band` set, the sequencer goes back to ACQUIRE and starts the lock windows again.
 - Loss of lock in CAL, LOCKED or CAL_FAIL sets `lost`, drops `locked` on the same edge, and goes to SEARCH, or with `freeze_band` set to ACQUIRE on the same band. After the new frequency lock the duty and the trim are calibrated again unless they are frozen.
 
 ## Quadrature trim
@@ -66,48 +72,79 @@ The Q buffers take trimq, the I buffers its complement, and code 128 is mid-scal
 
 ### Calibration
 
-- The search runs first with `swap` low (order 0), then with `swap` high (order 1). In each order the result starts at 0. For bits 7 down to 0 the trial code is the result with that bit set. It is applied, and the decision taken 12 cycles later keeps the bit when d = 0. The decision used was made by the comparator 11 cycles (35 ns) after the code moved, against about 17 ns of detector settling at ss.
+Every entry to CAL from ACQUIRE searches the trim first and the duty of the four outputs after it. The phase trim loads sit in the same buffers as the duty trim and pull each pin's duty, while a duty code moves a pin's two edges in opposite directions and leaves the four-edge mean that the detector nulls nearly where it was. Searching the duty last therefore leaves both codes where their own search put them.
+
+- The search runs first with `swap` low (order 0), then with `swap` high (order 1). In each order the result starts at 0. For bits 7 down to 0 the trial code is the result with that bit set. It is applied, and the decision taken DECISION_CYCLES (12) cycles later keeps the bit when d = 0. The decision used was made by the comparator 11 cycles (35 ns) after the code moved, against about 17 ns of detector settling at ss.
 - One more decision is taken at the end code r. The order is out of range when r = 255 and d = 0, or when r = 0 and d = 1, because a binary search always ends inside the range. The order's trip code is r, readable in TRIP0 or TRIP1.
-- The comparator's offset moves the two trip codes apart in opposite directions, so the applied code is their mean, (c0 + c1 + 1) >> 1, and the offset cancels. `cal_done` is then set.
-- `cal_fail` is set when either order is out of range, or when a duty search was out of range. The mean of two codes inside the range always lies inside it, so this is the whole test. On a failure the mean is still applied, the state is CAL_FAIL, tracking stays off and `locked` stays low until `freeze_trim` is set. The reason is kept in CALSTAT.
-- During the search trimq and the TRIM register follow the trial code. Before it, while the duty search runs, trimq is 128.
+- The comparator's offset moves the two trip codes apart in opposite directions, so the applied code is their mean, (c0 + c1 + 1) >> 1, and the offset cancels.
+- Each order keeps a bit when d = 0, so it returns the last code below the decision's flip. The applied code is therefore within one code of the balance, on average a quarter code low when the comparator has an offset and half a code low without one. The budgets count this bias (about 0.07° of phase and 0.05 % of duty).
+- An order out of range sets the phase bit of CALSTAT. The mean is still applied, and the duty search follows at it as usual. The mean of two codes inside the range always lies inside it, so this is the whole test.
+- During the search trimq and the TRIM register follow the trial code.
+- With `freeze_trim` set at the entry to CAL no trim search runs, and the duty is searched at the TRIM register's code. Setting `freeze_trim` during the trim search stops it on its present trial code, and the duty search follows at that code.
 
 ### Tracking
 
-While LOCKED with a calibration that did not fail, the trim is tracked in windows of W cycles that alternate between the two orders. At the start of a window of order k, `swap` is set to k and trimq to the trip code ck. Twelve cycles later ck moves by one code (down when d = 1, up when d = 0, saturating at 0 and 255), and trimq returns to the new mean for the rest of the window. Each order thus keeps its own trip code, and a drift smaller than the comparator offset is still followed. Note that `locked` stays high while Q sits at a trip code for these 12 cycles of every window, which moves the Q edge by about half the spread of the two trip codes.
+While LOCKED with a trim search that ended in range, the trim is tracked in windows of W cycles that alternate between the two orders. At the start of a window of order k, `swap` is set to k and trimq to the trip code ck. Twelve cycles later ck moves by one code (down when d = 1, up when d = 0, saturating at 0 and 255), and trimq returns to the new mean for the rest of the window. Each order thus keeps its own trip code, and a drift smaller than the comparator offset is still followed. Note that `locked` stays high while Q sits at a trip code for these 12 cycles of every window, which moves the Q edge by about half the spread of the two trip codes.
 
-With `freeze_trim` set the integrator is idle and trimq is the TRIM register.
+With `freeze_trim` set no tracking runs and trimq is the TRIM register.
 
 ## Duty trim
 
 Each output buffer takes a 5-bit duty code (dutyi, dutyib, dutyq and dutyqb for clk_i, clk_ib, clk_q and clk_qb). A higher code gives a longer high time, and code 16 is the middle and the reset value. The duty is judged by the same comparator as the phase, and `sense` (one-hot, exactly one bit high) chooses what it compares:
 
-| sense | Positive input | Negative input |
-|---|---|---|
-| bit 0 | avg_x, the phase detector | avg_xn |
-| bit 1 | average of clk_i | mid-supply |
-| bit 2 | average of clk_ib | mid-supply |
-| bit 3 | average of clk_q | average of clk_i |
-| bit 4 | average of clk_qb | average of clk_ib |
+| sense | Positive input | Negative input | d = 1 (swap low: cmp_out = 1) means |
+|---|---|---|---|
+| bit 0 | avg_x, the phase detector | avg_xn | Q late, trimq goes down |
+| bit 1 | clk_i | the duty reference | clk_i high too long, dutyi goes down |
+| bit 2 | clk_ib | the duty reference | clk_ib high too long, dutyib goes down |
+| bit 3 | clk_q | clk_i | clk_q high longer than clk_i, dutyq goes down |
+| bit 4 | clk_qb | clk_ib | clk_qb high longer than clk_ib, dutyqb goes down |
 
 The output being trimmed is always on the positive input, so with d = cmp_out XOR swap as for the phase, d = 1 reads its duty as too long and its code must go down. `sense` is bit 0 at all times outside the duty search.
 
 ### Search
 
-- Every entry to CAL runs the duty search before the phase search, unless `freeze_duty` is set. The four outputs are searched one after the other in the order I, Ib, Q, Qb. Q is compared with clk_i at its new code and Qb with clk_ib, which is why I and Ib come first.
-- Each output is searched exactly as the phase is, with 5 trial bits. Order 0 has `swap` low and order 1 `swap` high. In each order the result starts at 0, and for bits 4 down to 0 the trial code is the result with that bit set. The decision taken 8 cycles later (DUTY_DECISION_CYCLES) keeps the bit when d = 0. That decision was made by the comparator 7 cycles (22 ns) after the code moved.
+- The duty search follows the trim search in every calibration, whether or not that search ended in range, unless `freeze_duty` is set. trimq stays on the applied code throughout it. The four outputs are searched one after the other in the order I, Ib, Q, Qb. Q is compared with clk_i at its new code and Qb with clk_ib, which is why I and Ib come first.
+- Each output is searched exactly as the phase is, with 5 trial bits. Order 0 has `swap` low and order 1 `swap` high. In each order the result starts at 0, and for bits 4 down to 0 the trial code is the result with that bit set. The decision taken DUTY_DECISION_CYCLES (8) cycles later keeps the bit when d = 0. That decision was made by the comparator 7 cycles (22 ns) after the code moved.
 - One end decision follows at the end code r. The order is out of range when r = 31 and d = 0, or when r = 0 and d = 1.
-- The applied code is the rounded mean of the two trip codes, (c0 + c1 + 1) >> 1. The code being searched, and its DUTY register, follow the trial code. The other outputs keep their applied codes.
-- A search out of range in either order still applies its mean and sets the output's bit in CALSTAT. The phase search then runs as usual, and the calibration ends in CAL_FAIL with `cal_fail` set and `locked` low, as for a phase search out of range.
-- CALSTAT is cleared when CAL is entered. It keeps the reason of the last calibration through a restart.
+- The applied code is the rounded mean of the two trip codes, (c0 + c1 + 1) >> 1, with the rounding of the trim search. The code being searched, and its DUTY register, follow the trial code. The other outputs keep their applied codes.
+- A search out of range in either order still applies its mean, sets the output's bit in CALSTAT, and the next output is searched.
+- Setting `freeze_duty` during the search stops it on its present codes and ends the calibration.
 
 The duty codes do not move outside the search, so there is no duty tracking in LOCKED. Only a register write with `freeze_duty` set changes them.
+
+### Search again after a TRIM write
+
+The phase loads pull each pin's duty by up to about a duty code, so a duty calibrated at one trim code no longer holds at another. A TRIM write with `freeze_trim` set, while `freeze_duty` is clear, therefore runs the duty search again at the written code. In LOCKED or CAL_FAIL the sequencer goes to CAL on the write edge, `locked` falls on that edge, and the search of all four outputs follows as above, 384 cycles at the default decision time. The trim is not searched again, so TRIP0, TRIP1 and the phase bit of CALSTAT keep their values, and the duty bits of CALSTAT are cleared. When the search ends the sequencer returns to LOCKED or CAL_FAIL, and `locked` rises by the rule below two cycles later. A TRIM write during a duty search starts that search again from clk_i, and one in ACQUIRE only sets the code, at which the coming calibration searches the duty. With `freeze_duty` set a TRIM write only moves the code.
+
+The bench's `trim_write_rerun` case holds the trim, moves the plant's untrimmed duties as the written code's pull would, and writes TRIM. It checks that `locked` is low and the state CAL through the search, that trimq stays on the written code, that each output takes its first trial code and ends within one step of 50 %, that the trip codes do not move, and that `locked` is high again a cycle after LOCKED. A second write with `freeze_duty` set must leave `locked`, `sense` and the duty codes alone. `trim_freeze_mid_search` sets `freeze_trim` during the trim search and checks the duty search at the code it left.
+
+### Status
+
+- `cal_done` and `cal_fail` are cleared when a calibration starts (an entry to CAL from ACQUIRE, or a TRIM write that runs the duty search again) and by BIAS. Both are set when the calibration ends, so `cal_done` reads 1 in CAL_FAIL as well as in LOCKED. `cal_fail` is set when a bit of CALSTAT is set.
+- CALSTAT is cleared when CAL is entered from ACQUIRE, and its duty bits again when a TRIM write runs the duty search. It keeps the reason of the last calibration through a restart.
+- A calibration ends with CAL_FAIL when `cal_fail` is set and with LOCKED otherwise, once frequency lock is held. Tracking runs only in LOCKED.
 
 At about 0.20 % of the period a code, the duty trim reaches −3.2 % and +3.0 % from code 16, which is about ±21 mV at the comparator at 0.7 V. Each order must trip inside that reach, so the comparator's offset and the untrimmed duty error together must stay below it. A larger offset ends in `cal_fail` even when the mean would lie inside the range. The comparator's offset in the mismatch bench's seeds is at most about 5 mV. The logic bench's `duty_offset` case runs the duty search with 10 mV of offset and duty errors up to 1.2 %. Its two phase offset cases (4° of phase, 35 mV) lie beyond the duty trim's reach and run with `freeze_duty` set, so they judge the phase search alone, while `q_drift` (2°, 17 mV) runs the whole calibration.
 
 ## The locked pin
 
-`locked` is high when frequency lock holds and the trim has been calibrated without failure, or when `freeze_trim` is set. It rises one cycle after the sequencer enters LOCKED (or after `freeze_trim` is set in CAL_FAIL), and never during the calibration search, so the chip never starts its receivers on clocks whose phase is still being searched. It falls on the same edge on which the sequencer leaves LOCKED or CAL_FAIL. The lock time is measured to its rising edge.
+`locked` is high in LOCKED and CAL_FAIL when frequency lock holds and the trim and the duty have each been calibrated or frozen:
+
+- the trim counts as calibrated when its last search ended in range, or when `freeze_trim` is set;
+- the duty counts as calibrated when its last search ended in range on all four outputs, or when `freeze_duty` is set.
+
+A frozen trim therefore does not vouch for a failed duty search, nor a frozen duty for a failed trim search. A search stopped by a freeze, or a code written by the host, counts only while its freeze is set, so clearing `freeze_trim` after a TRIM write or a trim search cut short drops `locked` until the next calibration, and the same holds for `freeze_duty` and the DUTY registers.
+
+| Failure | Released by |
+|---|---|
+| Trim search out of range (CALSTAT bit 0) | freeze_trim |
+| Duty search out of range (CALSTAT bits 1 to 4) | freeze_duty |
+| Both | freeze_trim and freeze_duty |
+
+The bench's `duty_fail_freeze_trim`, `duty_fail_freeze_duty` and `duty_fail_freeze_both` cases run a duty search of clk_q beyond the trim's reach with the trim calibrated in range, and then set the freezes in turn. `locked` must stay low under `freeze_trim` alone and rise within two cycles of `freeze_duty`, with CAL_FAIL, `cal_fail` and CALSTAT kept.
+
+`locked` rises one cycle after the sequencer enters LOCKED, or one cycle after the freeze that releases a failure in CAL_FAIL, and never in CAL, so the chip never starts its receivers on clocks whose phase or duty is still being searched. It falls on the same edge on which the sequencer leaves LOCKED or CAL_FAIL, a TRIM write that runs the duty search included. The lock time is measured to its rising edge.
 
 ## Mode changes
 
@@ -119,13 +156,13 @@ At about 0.20 % of the period a code, the duty trim reaches −3.2 % and +3.0 % 
 | ratio changed in IDLE, BIAS or DEAD | the ratio pin follows, and the state does not change |
 | freeze_band set | BAND already holds the band in use, so nothing moves. Later writes to BAND take effect |
 | freeze_band cleared | no change until the next search |
-| freeze_trim set | the integrator stops and trimq holds the applied code. In CAL the search stops on its present trial code and the sequencer goes to LOCKED. A duty search that is running stops on its present codes as well |
-| freeze_trim cleared | tracking resumes in LOCKED if a calibration without failure is held. Otherwise the integrator stays idle and locked stays low until the next calibration |
+| freeze_trim set | tracking stops and trimq holds the applied code. A trim search stops on its present trial code and the duty search follows at it. A duty search that is running goes on. In CAL_FAIL after a trim failure, locked rises if the duty is calibrated or frozen |
+| freeze_trim cleared | tracking resumes in LOCKED if the last trim search ended in range and no TRIM write followed. Otherwise locked falls and stays low until the next calibration |
+| TRIM written with freeze_trim set | trimq takes the code. With freeze_duty clear, the duty search runs again at it in CAL with locked low |
+| freeze_duty set | the duty codes hold, and later writes to DUTYI to DUTYQB go straight to the pins. A running duty search stops on its present codes and the calibration ends. In CAL_FAIL after a duty failure, locked rises if the trim is calibrated or frozen |
+| freeze_duty cleared | no change until the next calibration. locked falls unless the last duty search ended in range and no DUTY register was written since |
 
-| freeze_duty set | the duty codes hold, and later writes to DUTYI to DUTYQB go straight to the pins. A running duty search stops on its present codes, and the phase search follows on the next cycle |
-| freeze_duty cleared | no change until the next entry to CAL |
-
-Only `freeze_trim` changes the state, by ending CAL. With `freeze_trim` set at frequency lock the sequencer goes from ACQUIRE straight to LOCKED, so no duty search runs either. A ratio change while the trim or the duty is frozen keeps the frozen codes after the new lock.
+A TRIM write is the only register write that starts a calibration. With both freezes set nothing is searched, and the sequencer waits in CAL for frequency lock and then goes to LOCKED. A ratio change while the trim or the duty is frozen keeps the frozen codes after the new lock, and the duty is searched at the frozen trim code unless it is frozen too.
 
 ## Ports
 
@@ -148,7 +185,7 @@ Only `freeze_trim` changes the state, by ending CAL. With `freeze_trim` set at f
 | preset | out | holds vctrl at mid-window with the loop open |
 | kick | out | restarts a dead ring, high for one ref_clk cycle per kick |
 | swap | out | crosses the comparator inputs |
-| locked | out | frequency lock with a good or frozen trim |
+| locked | out | frequency lock with the trim and the duty each calibrated in range or frozen |
 | cal_fail | out | duty or trim calibration failed |
 
 ## Registers
@@ -227,6 +264,8 @@ The bench opens the final database with one Liberty corner loaded at a time, rea
 | Power, typical Liberty | 0.307 mW |
 
 These figures come from the `flow` bench in the CI run on a clean clone of commit 969ba6a. The hold slack is taken with the 20 ps uncertainty, so the fast corner's shortest path passes by 38 ps in all. The bench took 8.15 CPU-minutes in that run (488.9 s, every child of the bench) and 6.99 in the run on commit 4f1a281 with the same flow, against its budget of 8 and 11.3 in the run on commit ad35f2c before the padding and layer settings. The routed wire is about 9 % longer than before (7792 against 7131 µm in development runs), which took 58 ps of setup slack at the slow corner. Running the flow on one thread, at 30 % utilisation or at 55 % took as long as before or longer (development runs).
+
+With the trim searched before the duty, the calibration beside the lock windows and the register block on `rst_n`, a development run of `make flow` routed the logic with no violation, 0.448 ns of setup slack and 0.065 ns of hold slack at the slow corner and 0.926 and 0.0195 ns at the fast corner, with 2686 cells (321.4 µm²) and 0.320 mW. It took 8.33 CPU-minutes (499.9 s, every child of the bench) on a host shared with other runs.
 
 Note that about 270 of the cells are tie cells. The flow gives the unused set or reset pin of each flip-flop its own tie cell.
 
