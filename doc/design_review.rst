@@ -194,7 +194,7 @@ The release candidate was reviewed by reading its benches and reports (G1 to G7,
    * - G2
      - The XOR detector nulls the mean of the four edge errors, so a duty difference between I and Q stays on the edges. In seed 2 at ss, I was 0.96 % longer than Q, and the worst edge after trim was 2.06° (limit 2°) with a trim step of 0.28°. The bench's phase code also came from a straight line through two codes, up to 0.7° from the logic's own.
      - blocks
-     - Each output buffer has a 5-bit resistor trim into its restoring stage's self-bias node, a pure duty change of about 0.2 % a code. A selector (``cal_mux``) puts each output's filtered mean on the comparator, I and Ib against a reference divider, Q against I and Qb against Ib, and the logic searches the four duty codes in both comparator orders after the phase search, at the phase code that it found (384 cycles, J3 below). The mismatch bench takes the codes from the logic's search on the seed's transistor comparator and the pins' means, and takes the phase search again from the detector read at the applied code. The plan's duty codes on the phase trim's two loads were not built, because in development runs they were not monotonic at ff and lost a sixth of their reach at 3.125 GHz (mismatch note, Duty trim for the calibration).
+     - Each output buffer has a 5-bit resistor trim into its restoring stage's self-bias node, a pure duty change of about 0.2 % a code. A selector (``cal_mux``) puts each output's filtered mean on the comparator, I and Ib against a reference divider, Q against I and Qb against Ib, and the logic searches the four duty codes in both comparator orders after the phase search, at the phase code that it found (360 cycles, J3 below). The mismatch bench takes the codes from the logic's search on the seed's transistor comparator and the pins' means, and takes the phase search again from the detector read at the applied code. The plan's duty codes on the phase trim's two loads were not built, because in development runs they were not monotonic at ff and lost a sixth of their reach at 3.125 GHz (mismatch note, Duty trim for the calibration).
      - ``iq_error`` and ``iq_error_wire2x`` on ``mismatch``, the project's ``iq_error_stretch`` and ``duty_calibrated`` rows, and the logic bench's ``duty_trim``, ``duty_offset``, ``duty_beyond_range`` and ``mode_freeze_duty`` cases. In the CI run on a clean clone of commit 8107083 (schematic) the worst edge after calibration is 0.87° (tt), 1.02° (ss) and 0.83° (ff), and 1.57° at ss with the wire loads doubled, and the phase code lies within 0.99 codes of the detector's balance in every seed. ``--duty-curve`` on seed 3 at tt, a development run, gave the two-code line's duty codes on the measured 32-code curve. The 0.5° stretch row is missed and listed.
    * - H3
      - Edges that follow the ring's crossing exactly can still differ by 0.7 to 1.0 % of duty between I and Q, because the ring's own crossing duty differs by up to ±0.5 % between the stages that give them, so coupling the complementary outputs cannot hold the 0.3 % that the I/Q row needs.
@@ -226,8 +226,8 @@ The signed-off design was reviewed by reading its benches, reports and run times
    * - J2
      - The duty search added 1.23 µs after the four lock windows, and the lock row read 4.35 µs of 5 at every corner, so no other calibration step fitted.
      - costs margin
-     - The calibration starts on the first 64-cycle lock window whose count lies within one of its target, and the other three windows run beside it. ``locked`` still waits for frequency lock, and the sequencer stays in CAL until both are reached. Without frequency lock after 16 windows of ACQUIRE and CAL the band search starts again. The decision times stay parameters (``DECISION_CYCLES`` 12, ``DUTY_DECISION_CYCLES`` 8), and the lock time is 564 + 18 · ``DECISION_CYCLES`` + 48 · ``DUTY_DECISION_CYCLES`` cycles.
-     - The logic bench's start cases read 3.723 µs at N = 10 and N = 12, and ``start_freeze_duty`` 2.494 µs. ``cal_before_lock`` asks for 15 lock windows and checks that CAL starts one window after the loop closes and that ``locked`` waits for the fifteenth. Builds with the decisions at 16 and 10 cycles and at 6 and 6 read 4.261 and 3.070 µs with every case passing (development runs of the cocotb bench on Icarus). The decisions' final cycles wait for the settling of the detector and the duty averaging measured at ss.
+     - The calibration starts on the first 64-cycle lock window whose count lies within one of its target, and the other three windows run beside it. ``locked`` still waits for frequency lock, and the sequencer stays in CAL until both are reached. Without frequency lock after 16 windows of ACQUIRE and CAL the band search starts again. Each search decision waits for the settling of the code step before it, measured at ss on the schematic, and one more cycle because cmp_out is read an edge after the comparator latches. A phase order takes 86 cycles and a duty order 45, so the lock time is 564 + 2 · 86 + 8 · 45 = 1096 cycles.
+     - The logic bench's start cases read 3.506 µs at N = 10 and N = 12, and ``start_freeze_duty`` 2.418 µs, where the fourth lock window ends after the trim search (development runs of the cocotb bench on Icarus). ``cal_before_lock`` asks for 15 lock windows and checks that CAL starts one window after the loop closes and that ``locked`` waits for the fifteenth. The start cases, ``cal_before_lock``, ``beyond_range``, ``duty_trim`` and ``duty_offset`` check each order's hold times against the settling (logic note, Decision times).
    * - J3
      - The duty search ran at phase code 128, and the phase search then pulled the duty by up to 0.96 codes on Q and Qb (seed1, ff, wire loads doubled), up to 0.59° of the worst edge.
      - costs margin
@@ -246,7 +246,7 @@ The signed-off design was reviewed by reading its benches, reports and run times
    * - J8
      - An integrator had to guess the order and polarity of the comparisons, the decision times, the lock time with ``freeze_duty``, which freeze releases which failure, whether ``cal_done`` is set in CAL_FAIL, when CALSTAT clears and when a CTRL write after reset is taken.
      - costs integration
-     - The datasheet states each of these for the logic. The duty trim's edges and the detector's gains belong to the circuits' part of the datasheet.
+     - The datasheet states each of these for the logic, with the decision times step by step and the lock time of 1096 cycles (3.51 µs). The duty trim's edges and the detector's gains belong to the circuits' part of the datasheet.
      - The datasheet's start-up and calibration sections, from the logic bench's development run.
    * - K4
      - A 5 CPU-minute loop run cannot settle its 25 ps step, because the run needs its lead, about 70 ns of settling and the 16 measured cycles, about 135 ns at 17 to 21 ns a CPU-minute.

@@ -6,10 +6,9 @@ module quadrant_ctrl #(
     parameter int ALIVE_COUNT     = 4,
     parameter int KICKS           = 3,
     parameter int SETTLE_CYCLES   = 16,
-    parameter int DECISION_CYCLES      = 12,
-    parameter int DUTY_DECISION_CYCLES = 8,
-    parameter int ACQUIRE_WINDOWS      = 16,
-    parameter int LOSS_COUNT           = 2
+    parameter int DECISION_CYCLES = 12,
+    parameter int ACQUIRE_WINDOWS = 16,
+    parameter int LOSS_COUNT      = 2
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -220,8 +219,7 @@ module quadrant_ctrl #(
 
     // QUADRATURE INTEGRATOR
     quadrant_integrator #(
-        .DECISION_CYCLES      (DECISION_CYCLES),
-        .DUTY_DECISION_CYCLES (DUTY_DECISION_CYCLES)
+        .DECISION_CYCLES (DECISION_CYCLES)
     ) integrator (
         .clk          (ref_clk),
         .rst_n        (rst_sync_n),

@@ -1,8 +1,7 @@
 // Quadrature integrator: phase and duty trim searches in both comparator input orders, then tracking of the phase.
 
 module quadrant_integrator #(
-    parameter int DECISION_CYCLES      = 12,
-    parameter int DUTY_DECISION_CYCLES = 8
+    parameter int DECISION_CYCLES = 12  // trip code moved to tracking decision
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -35,7 +34,6 @@ module quadrant_integrator #(
 );
 
     localparam logic [8:0] DECIDE_AT      = 9'(DECISION_CYCLES);
-    localparam logic [8:0] DUTY_DECIDE_AT = 9'(DUTY_DECISION_CYCLES);
     localparam logic [2:0] DUTY_END       = 3'd5;
     localparam logic [4:0] DUTY_MIDDLE    = 5'd16;
     localparam logic [4:0] SENSE_PHASE    = 5'b00001;
@@ -89,10 +87,37 @@ module quadrant_integrator #(
         return 8'(({1'b0, first} + {1'b0, second} + 9'd1) >> 1);
     endfunction
 
+    // SETTLING
+    // Cycles from the code step before each decision until the comparator's input stays within a quarter code of
+    // its final value, rounded up (settling measured at ss on the schematic, development run)
+    function automatic logic [8:0] phase_settle(input logic [3:0] trial);
+        case (trial)
+            4'd0:    return 9'd14;  // back to 128 from the other order's trip, up to 128 codes
+            4'd1:    return 9'd13;  // 64 codes
+            4'd2:    return 9'd11;  // 32
+            4'd3:    return 9'd10;  // 16
+            4'd4:    return 9'd8;   // 8
+            4'd5:    return 9'd7;   // 4
+            4'd6:    return 9'd6;   // 2
+            default: return 9'd4;   // 1, and the end decision
+        endcase
+    endfunction
+
+    function automatic logic [8:0] duty_settle(input logic [2:0] trial);
+        case (trial)
+            3'd0:    return 9'd10;  // back to 16 from the applied code or the other order's trip, up to 16 codes
+            3'd1:    return 9'd8;   // 8 codes
+            3'd2:    return 9'd7;   // 4
+            3'd3:    return 9'd6;   // 2
+            default: return 9'd4;   // 1, and the end decision
+        endcase
+    endfunction
+
     // DECISION
-    // d = 1 reads Q late, so the code goes down
+    // d = 1 reads Q late, so the code goes down. The comparator latches its input on the edge that ends the
+    // settling, and cmp_out is read one edge later, so every search decision takes its settling plus one cycle.
     assign decision = cmp_out ^ swap;
-    assign decide   = count == DECIDE_AT - 9'd1;
+    assign decide   = count == phase_settle(step);
     assign tracking = locked_state && trim_good && !freeze;
     assign busy     = part != IDLE;
 
@@ -107,7 +132,7 @@ module quadrant_integrator #(
     // DUTY SEARCH STEP
     // The searched output is on the comparator's positive input, so d = 1 reads its duty as too long
     assign duty_present      = duty[duty_index];
-    assign duty_decide       = count == DUTY_DECIDE_AT - 9'd1;
+    assign duty_decide       = count == duty_settle(duty_step);
     assign duty_kept         = decision ? duty_result : duty_present;
     assign duty_next_trial   = (duty_step < 3'd4) ? (duty_kept | (5'h10 >> (duty_step + 3'd1))) : duty_kept;
     assign duty_out_of_range = (duty_result == 5'h1f && !decision) || (duty_result == 5'h00 && decision);

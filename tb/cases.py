@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 import os
 import traceback
 
@@ -27,6 +28,10 @@ DUTY_OFFSET = 2e-3             # V at the comparator
 DUTY_LARGE_OFFSET = 10e-3
 SENSE_ORDER = [1, 2, 4, 8, 16, 1]  # phase, then I, Ib, Q and Qb, then phase
 DUTY_SENSES = [2, 4, 8, 16]
+# Cycles that each trial code of one search order is held, the end decision last. Each is the settling of the
+# step before it at ss, rounded up, and one more because cmp_out is read an edge after the comparator latches.
+PHASE_HOLDS = (15, 14, 12, 11, 9, 8, 7, 5, 5)
+DUTY_HOLDS = (11, 9, 8, 7, 5, 5)
 LONG_LOCK_WINDOWS = 15
 INPUTS = ("ref_clk", "fb_clk", "cmp_out", "reg_addr", "reg_wdata", "reg_we")
 
@@ -116,6 +121,26 @@ def calibration_samples(harness, after=0):
     return samples[entry:end + 1]
 
 
+def holds_check(harness, after=0, duty=True):
+    """Each search order of the first calibration after the given cycle holds its trial codes for their decision
+    times. The last trial code can equal the end code, so it is judged with the end decision through the sum."""
+    calibration = calibration_samples(harness, after)
+    stretches = [(key, list(group)) for key, group in itertools.groupby(calibration,
+                                                                        lambda sample: (sample.sense, sample.swap))]
+    searched = [(1, 0), (1, 1)] + ([(sense, swap) for sense in DUTY_SENSES for swap in (0, 1)] if duty else [])
+    if [key for key, _ in stretches[:len(searched)]] != searched:
+        harness.fail(f"sense and swap went through {[key for key, _ in stretches]}, not {searched} and then phase")
+        return
+    for (sense, swap), stretch in stretches[:len(searched)]:
+        table = PHASE_HOLDS if sense == 1 else DUTY_HOLDS
+        codes = [sample.trimq if sense == 1 else sample.duty[DUTY_SENSES.index(sense)] for sample in stretch]
+        holds = [len(list(group)) for _, group in itertools.groupby(codes)]
+        if holds[:len(table) - 2] != list(table[:-2]) or len(stretch) != sum(table):
+            harness.fail(f"sense {sense} with swap {swap} held its trial codes {holds} cycles, {len(stretch)} in "
+                         f"all, not {list(table)} ({sum(table)})")
+            return
+
+
 def calibration_check(harness, after=0, duty=True):
     """The first calibration after the given cycle: the phase searched first and then the duty of each output,
     every duty decision at the phase code that the phase search left. Returns that code."""
@@ -201,6 +226,7 @@ async def start_body(harness, ratio):
         harness.fail(f"the calibration started {calibration - closed} cycles after the loop closed, not after the "
                      f"first window of {WINDOW}")
     code = calibration_check(harness)
+    holds_check(harness)
     harness.note(f"locked after {harness.lock_time * 1e6:.3f} us on band {harness.last.band}, calibration from "
                  f"cycle {calibration}, {calibration - closed} cycles after the loop closed")
     if await applied_code_check(harness) != code:
@@ -229,6 +255,7 @@ async def start_frozen_duty_body(harness):
     if harness.lock_time * 1e6 > START_LOCK_US:
         harness.fail(f"locked rose {harness.lock_time * 1e6:.2f} us after reset, over {START_LOCK_US} us")
     calibration_check(harness, duty=False)
+    holds_check(harness, duty=False)
     moved = [sample for sample in harness.samples if sample.duty != (16,) * 4]
     if moved:
         harness.fail(f"duty pins {moved[0].duty} at cycle {moved[0].cycle} with freeze_duty set")
@@ -265,6 +292,7 @@ async def early_body(harness):
     if early:
         harness.fail(f"LOCKED at cycle {early[0].cycle}, before frequency lock")
     calibration_check(harness)
+    holds_check(harness)
 
 
 @cocotb.test()
@@ -334,6 +362,7 @@ async def beyond_body(harness):
     await calibration_failure(harness, PHASE_OUT)
     # The duty is searched after the phase search even though that ended out of range
     calibration_check(harness)
+    holds_check(harness)
     await duty_codes(harness)
     duty_check(harness, DUTY_OUTPUTS)
 
@@ -378,6 +407,7 @@ async def duty_body(harness, offset=DUTY_OFFSET):
     if held != SENSE_ORDER:
         harness.fail(f"sense went through {held}, not {SENSE_ORDER}")
     calibration_check(harness)
+    holds_check(harness)
     duty_check(harness, DUTY_OUTPUTS)
     if harness.last.cal_fail or await harness.read(CALSTAT):
         harness.fail("cal_fail or CALSTAT set with every duty inside the trim's reach")

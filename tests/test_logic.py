@@ -6,7 +6,7 @@ import pytest
 
 from quadrant.logic import CASES, RESET, LogicError, read_results, record, summary
 from quadrant.params import design
-from tb.cases import calibration_check, duty_check, senses
+from tb.cases import DUTY_HOLDS, PHASE_HOLDS, calibration_check, duty_check, holds_check, senses
 from tb.harness import ACQUIRE, CAL, CAL_FAIL, LOCKED, CaseFailure
 
 
@@ -163,3 +163,70 @@ def test_calibration_check_needs_a_calibration():
         calibration_check(calibration((ACQUIRE, 1, 128, 5)))
     with pytest.raises(CaseFailure):
         calibration_check(calibration((CAL, 1, 128, 5)))
+
+
+# DECISION TIMES OF THE CASES
+
+PHASE_TRIALS = (128, 192, 160, 176, 168, 172, 174, 173, 173)  # the last trial kept, so the end code equals it
+DUTY_TRIALS = (16, 8, 12, 14, 15, 14)
+
+
+def searches(phase=PHASE_HOLDS, duty=DUTY_HOLDS, outputs=4):
+    """Samples of a calibration whose orders hold their trial codes for the given cycles, then LOCKED."""
+    samples, codes = [], [16] * 4
+
+    def hold(sense, swap, trimq, cycles):
+        for _ in range(cycles):
+            samples.append(SimpleNamespace(cycle=len(samples) + 1, state=CAL, sense=sense, swap=swap, trimq=trimq,
+                                           duty=tuple(codes)))
+
+    for swap in (0, 1):
+        for code, cycles in zip(PHASE_TRIALS, phase):
+            hold(1, swap, code, cycles)
+    for index in range(outputs):
+        for swap in (0, 1):
+            for code, cycles in zip(DUTY_TRIALS, duty):
+                codes[index] = code
+                hold(2 << index, swap, 173, cycles)
+    hold(1, 0, 173, 3)
+    samples[-1].state = LOCKED
+    harness = SimpleNamespace(samples=samples, failures=[])
+    harness.fail = harness.failures.append
+    return harness
+
+
+def test_holds_check_passes_the_settling_table():
+    assert sum(PHASE_HOLDS) == 86 and sum(DUTY_HOLDS) == 45
+    harness = searches()
+    holds_check(harness)
+    assert harness.failures == []
+
+
+def test_holds_check_passes_the_phase_alone_under_freeze_duty():
+    harness = searches(outputs=0)
+    holds_check(harness, duty=False)
+    assert harness.failures == []
+
+
+@pytest.mark.parametrize("phase, duty", [
+    (PHASE_HOLDS[:2] + (11, 12) + PHASE_HOLDS[4:], DUTY_HOLDS),    # two phase steps in the wrong order
+    (PHASE_HOLDS, (9, 11) + DUTY_HOLDS[2:]),                       # two duty steps in the wrong order
+    (tuple(cycles - 1 for cycles in PHASE_HOLDS), DUTY_HOLDS),     # read as the comparator latches
+    (PHASE_HOLDS[:-1] + (4,), DUTY_HOLDS),                         # a short end decision
+    (PHASE_HOLDS, DUTY_HOLDS[:-1] + (6,)),                         # a long end decision
+])
+def test_holds_check_fails_other_decision_times(phase, duty):
+    harness = searches(phase, duty)
+    holds_check(harness)
+    assert len(harness.failures) == 1 and "held its trial codes" in harness.failures[0]
+
+
+def test_holds_check_fails_a_missing_duty_search():
+    harness = searches(outputs=3)
+    holds_check(harness)
+    assert len(harness.failures) == 1 and "sense and swap went through" in harness.failures[0]
+
+
+def test_holds_check_needs_a_calibration():
+    with pytest.raises(CaseFailure):
+        holds_check(calibration((ACQUIRE, 1, 128, 5)))

@@ -103,19 +103,19 @@ CTRL resets to enable high and N = 12, so the sequence starts by itself two ref_
 | Bias settle with preset high, and activity check | 96 | 0.31 |
 | Band search with the loop open, and the nearer-band count | 400 | 1.28 |
 | Acquisition, first 64-cycle lock window | 64 | 0.20 |
-| Trim search in both comparator orders | 216 | 0.69 |
-| Duty search of the four outputs in both comparator orders, at the trim code found | 384 | 1.23 |
-| Lock windows 2 to 4, beside the trim search | 0 | 0 |
+| Trim search in both comparator orders | 172 | 0.55 |
+| Duty search of the four outputs in both comparator orders, at the trim code found | 360 | 1.15 |
+| Lock windows 2 to 4, beside the calibration | 0 | 0 |
 | End of calibration and locked pin register | 2 | 0.006 |
-| Total, release of rst_n to the rising edge of locked | 1164 | 3.72 |
+| Total, release of rst_n to the rising edge of locked | 1096 | 3.51 |
 
-The logic bench reads 3.723 µs at N = 10 and at N = 12, and 2.494 µs with freeze_duty set, where the trim search alone runs and ends after the fourth lock window (780 cycles). These times come from the cocotb bench on Icarus around the model, development run. With both freeze_trim and freeze_duty set nothing is searched, and locked rises two cycles after the fourth lock window ends, 756 cycles after the release by the count above (2.42 µs). Every window that the acquisition needs before the calibration starts adds 64 cycles. A ring that does not start gets up to three kicks, after which dead_ring is set and the state is DEAD. A duty or trim search that ends outside its code range sets its bit in CALSTAT, applies the mean code anyway, and the calibration goes on. At its end cal_fail is set and the state is CAL_FAIL, with locked low until the failure is released by a freeze. After lock, loss of lock (a count difference of 2 from the value held at lock) sets lost, drops locked and starts the band search again.
+The logic bench reads 3.506 µs at N = 10 and at N = 12. With freeze_duty set the trim search alone runs and ends before the fourth lock window, so locked rises two cycles after that window, 756 cycles after the release, and the bench reads 2.418 µs. These times come from the cocotb bench on Icarus around the model, development run. With both freeze_trim and freeze_duty set nothing is searched, and locked rises at the same cycle. Every window that the acquisition needs before the calibration starts adds 64 cycles. A ring that does not start gets up to three kicks, after which dead_ring is set and the state is DEAD. A duty or trim search that ends outside its code range sets its bit in CALSTAT, applies the mean code anyway, and the calibration goes on. At its end cal_fail is set and the state is CAL_FAIL, with locked low until the failure is released by a freeze. After lock, loss of lock (a count difference of 2 from the value held at lock) sets lost, drops locked and starts the band search again.
 
 The modes are set in CTRL:
 
 - **Ratio.** Writing ratio during IDLE, BIAS or DEAD only moves the divider. Writing it later drops locked on the write edge and starts the band search again without setting lost.
 - **Band freeze.** With freeze_band set the search is skipped and the loop closes on the BAND register. A loss of lock then restarts the lock windows on the same band.
-- **Trim freeze.** With freeze_trim set no trim search or tracking runs and trimq is the TRIM register. Setting it during the trim search ends that search on its present code, and the duty search follows at it. Every TRIM write with freeze_duty clear searches the duty again at the written code, which takes 384 cycles with locked low, because the phase loads pull each output's duty.
+- **Trim freeze.** With freeze_trim set no trim search or tracking runs and trimq is the TRIM register. Setting it during the trim search ends that search on its present code, and the duty search follows at it. Every TRIM write with freeze_duty clear searches the duty again at the written code, which takes 360 cycles with locked low, because the phase loads pull each output's duty.
 - **Duty freeze.** With freeze_duty set no duty search runs, and the duty codes are the DUTYI to DUTYQB registers. Setting it during the duty search ends that search on its present codes and with it the calibration.
 - **Disable and restart.** Writing enable low sends the logic to IDLE from any state. Writing enable high, or restart with enable, runs the whole sequence again and clears cal_done, cal_fail and dead_ring.
 
@@ -247,7 +247,14 @@ The comparator is clocked by ref_clk and sense chooses what it compares. The sea
 | bit 3 | clk_q against clk_i | clk_q high longer than clk_i, dutyq goes down | clk_ib |
 | bit 4 | clk_qb against clk_ib | clk_qb high longer than clk_ib, dutyqb goes down | clk_q |
 
-sense is bit 0 outside the duty search. Each search runs in both comparator orders (swap low, then high) and applies the rounded mean of the two trip codes, which cancels the comparator's offset. Each order returns the last code below the decision's flip, so the applied code lies within one code of the balance, a quarter code low on average with an offset and half a code without one (about 0.07° of phase and 0.05 % of duty). A phase decision is read 12 ref_clk cycles after the trim code moves (the comparator decides 11 cycles, 35 ns, after it), and a duty decision 8 cycles after the duty code moves (7 cycles, 22 ns). Both are parameters of the logic (DECISION_CYCLES and DUTY_DECISION_CYCLES), and the lock time is 564 + 18 · DECISION_CYCLES + 48 · DUTY_DECISION_CYCLES cycles.
+sense is bit 0 outside the duty search. Each search runs in both comparator orders (swap low, then high) and applies the rounded mean of the two trip codes, which cancels the comparator's offset. Each order returns the last code below the decision's flip, so the applied code lies within one code of the balance, a quarter code low on average with an offset and half a code without one (about 0.07° of phase and 0.05 % of duty). Each decision waits for the settling of the code step before it, measured at ss on the schematic (development run), and the comparator decides one ref_clk cycle before the logic reads cmp_out. The table gives the cycles from each code step to the decision that reads it.
+
+| Search | Steps before the decisions (codes) | Cycles from the step to the decision | One order |
+|---|---|---|---|
+| Phase | up to 128, 64, 32, 16, 8, 4, 2, 1, at most 1 | 15, 14, 12, 11, 9, 8, 7, 5, 5 | 86 |
+| Duty | up to 16, 8, 4, 2, 1, at most 1 | 11, 9, 8, 7, 5, 5 | 45 |
+
+The lock time is therefore 564 + 2 · 86 + 8 · 45 = 1096 cycles. While locked, each tracking decision is read 12 cycles (DECISION_CYCLES) after Q moves to a trip code.
 
 locked rises only when frequency lock holds and the trim and the duty have each been calibrated in range or frozen. A frozen trim does not vouch for a failed duty search.
 

@@ -27,17 +27,17 @@ Each step takes a fixed number of cycles, so the lock time from the release of `
 | Bias settle (80) and activity check (16) | 96 | 0.31 |
 | Band search, 5 counts of 16 + 64 cycles | 400 | 1.28 |
 | Acquisition, first 64-cycle window | 64 | 0.20 |
-| Trim, 2 orders × 9 decisions × DECISION_CYCLES (12) | 216 | 0.69 |
-| Duty, 4 outputs × 2 orders × 6 decisions × DUTY_DECISION_CYCLES (8) | 384 | 1.23 |
-| Lock windows 2 to 4 (192 cycles), beside the trim search | 0 | 0 |
+| Trim, 2 orders of 86 cycles (see Decision times) | 172 | 0.55 |
+| Duty, 4 outputs × 2 orders of 45 cycles | 360 | 1.15 |
+| Lock windows 2 to 4 (192 cycles), beside the calibration | 0 | 0 |
 | End of calibration to LOCKED, and the locked pin register | 2 | 0.006 |
-| Total, rising edges from the release of `rst_n` to the one that raises `locked` | 1164 | 3.72 |
+| Total, rising edges from the release of `rst_n` to the one that raises `locked` | 1096 | 3.51 |
 
-In general the lock time is 564 + 18·DECISION_CYCLES + 48·DUTY_DECISION_CYCLES cycles, as long as the calibration outlasts the three windows beside it. The release of `rst_n` falls half a cycle before the first edge, so the logic bench reads 3.723 µs at both start cases, N = 10 and N = 12 (cocotb bench on Icarus, development run). Builds of the same bench with the decisions at 16 and 10 cycles and at 6 and 6 cycles passed every case and read 4.261 and 3.070 µs, as the sum gives (development runs). The lock row aims at 4 µs, which leaves 686 cycles for the two searches, and the specification's 5 µs leaves 998.
+The lock time is 564 + 2·86 + 8·45 = 1096 cycles, as long as the calibration (532 cycles) outlasts the three windows beside it. The release of `rst_n` falls half a cycle before the first edge, so the logic bench reads 3.506 µs at both start cases, N = 10 and N = 12 (cocotb bench on Icarus, development run). The lock row aims at 4 µs, which leaves 686 cycles for the two searches, and the specification's 5 µs leaves 998.
 
 Every window that the acquisition spends settling before the calibration starts adds 64 cycles (0.2 µs), so at most six such windows fit in 5 µs. A window that fails later restarts the count of good windows, which costs nothing while the four good windows still end before the calibration does. When the band search ends on band 7 only one band is recounted, which saves 80 cycles.
 
-With `freeze_duty` set the duty search is skipped, and the trim search ends 280 cycles after the loop closed, after the fourth window. The lock time is then 780 cycles, 2.494 µs in the bench's `start_freeze_duty` case (development run). With both `freeze_trim` and `freeze_duty` set nothing is searched, and locked rises two cycles after the fourth window ends, 756 cycles from the release.
+With `freeze_duty` set the duty search is skipped, and the trim search ends 236 cycles after the loop closed, before the fourth window ends at 256. `locked` then rises two cycles after that window, 756 cycles from the release, as it does with both `freeze_trim` and `freeze_duty` set. The bench's `start_freeze_duty` case reads 2.418 µs (development run).
 
 ## Start-up and activity check
 
@@ -74,7 +74,7 @@ The Q buffers take trimq, the I buffers its complement, and code 128 is mid-scal
 
 Every entry to CAL from ACQUIRE searches the trim first and the duty of the four outputs after it. The phase trim loads sit in the same buffers as the duty trim and pull each pin's duty, while a duty code moves a pin's two edges in opposite directions and leaves the four-edge mean that the detector nulls nearly where it was. Searching the duty last therefore leaves both codes where their own search put them.
 
-- The search runs first with `swap` low (order 0), then with `swap` high (order 1). In each order the result starts at 0. For bits 7 down to 0 the trial code is the result with that bit set. It is applied, and the decision taken DECISION_CYCLES (12) cycles later keeps the bit when d = 0. The decision used was made by the comparator 11 cycles (35 ns) after the code moved, against about 17 ns of detector settling at ss.
+- The search runs first with `swap` low (order 0), then with `swap` high (order 1). In each order the result starts at 0. For bits 7 down to 0 the trial code is the result with that bit set. It is applied, and the decision taken once the detector has settled from that step (see Decision times) keeps the bit when d = 0.
 - One more decision is taken at the end code r. The order is out of range when r = 255 and d = 0, or when r = 0 and d = 1, because a binary search always ends inside the range. The order's trip code is r, readable in TRIP0 or TRIP1.
 - The comparator's offset moves the two trip codes apart in opposite directions, so the applied code is their mean, (c0 + c1 + 1) >> 1, and the offset cancels.
 - Each order keeps a bit when d = 0, so it returns the last code below the decision's flip. The applied code is therefore within one code of the balance, on average a quarter code low when the comparator has an offset and half a code low without one. The budgets count this bias (about 0.07° of phase and 0.05 % of duty).
@@ -84,7 +84,7 @@ Every entry to CAL from ACQUIRE searches the trim first and the duty of the four
 
 ### Tracking
 
-While LOCKED with a trim search that ended in range, the trim is tracked in windows of W cycles that alternate between the two orders. At the start of a window of order k, `swap` is set to k and trimq to the trip code ck. Twelve cycles later ck moves by one code (down when d = 1, up when d = 0, saturating at 0 and 255), and trimq returns to the new mean for the rest of the window. Each order thus keeps its own trip code, and a drift smaller than the comparator offset is still followed. Note that `locked` stays high while Q sits at a trip code for these 12 cycles of every window, which moves the Q edge by about half the spread of the two trip codes.
+While LOCKED with a trim search that ended in range, the trim is tracked in windows of W cycles that alternate between the two orders. At the start of a window of order k, `swap` is set to k and trimq to the trip code ck. DECISION_CYCLES (12) cycles later ck moves by one code (down when d = 1, up when d = 0, saturating at 0 and 255), and trimq returns to the new mean for the rest of the window. Each order thus keeps its own trip code, and a drift smaller than the comparator offset is still followed. Note that `locked` stays high while Q sits at a trip code for these 12 cycles of every window, which moves the Q edge by about half the spread of the two trip codes.
 
 With `freeze_trim` set no tracking runs and trimq is the TRIM register.
 
@@ -105,7 +105,7 @@ The output being trimmed is always on the positive input, so with d = cmp_out XO
 ### Search
 
 - The duty search follows the trim search in every calibration, whether or not that search ended in range, unless `freeze_duty` is set. trimq stays on the applied code throughout it. The four outputs are searched one after the other in the order I, Ib, Q, Qb. Q is compared with clk_i at its new code and Qb with clk_ib, which is why I and Ib come first.
-- Each output is searched exactly as the phase is, with 5 trial bits. Order 0 has `swap` low and order 1 `swap` high. In each order the result starts at 0, and for bits 4 down to 0 the trial code is the result with that bit set. The decision taken DUTY_DECISION_CYCLES (8) cycles later keeps the bit when d = 0. That decision was made by the comparator 7 cycles (22 ns) after the code moved.
+- Each output is searched exactly as the phase is, with 5 trial bits. Order 0 has `swap` low and order 1 `swap` high. In each order the result starts at 0, and for bits 4 down to 0 the trial code is the result with that bit set. The decision taken once the output's averaging has settled from that step (see Decision times) keeps the bit when d = 0.
 - One end decision follows at the end code r. The order is out of range when r = 31 and d = 0, or when r = 0 and d = 1.
 - The applied code is the rounded mean of the two trip codes, (c0 + c1 + 1) >> 1, with the rounding of the trim search. The code being searched, and its DUTY register, follow the trial code. The other outputs keep their applied codes.
 - A search out of range in either order still applies its mean, sets the output's bit in CALSTAT, and the next output is searched.
@@ -115,7 +115,7 @@ The duty codes do not move outside the search, so there is no duty tracking in L
 
 ### Search again after a TRIM write
 
-The phase loads pull each pin's duty by up to about a duty code, so a duty calibrated at one trim code no longer holds at another. A TRIM write with `freeze_trim` set, while `freeze_duty` is clear, therefore runs the duty search again at the written code. In LOCKED or CAL_FAIL the sequencer goes to CAL on the write edge, `locked` falls on that edge, and the search of all four outputs follows as above, 384 cycles at the default decision time. The trim is not searched again, so TRIP0, TRIP1 and the phase bit of CALSTAT keep their values, and the duty bits of CALSTAT are cleared. When the search ends the sequencer returns to LOCKED or CAL_FAIL, and `locked` rises by the rule below two cycles later. A TRIM write during a duty search starts that search again from clk_i, and one in ACQUIRE only sets the code, at which the coming calibration searches the duty. With `freeze_duty` set a TRIM write only moves the code.
+The phase loads pull each pin's duty by up to about a duty code, so a duty calibrated at one trim code no longer holds at another. A TRIM write with `freeze_trim` set, while `freeze_duty` is clear, therefore runs the duty search again at the written code. In LOCKED or CAL_FAIL the sequencer goes to CAL on the write edge, `locked` falls on that edge, and the search of all four outputs follows as above, 360 cycles. The trim is not searched again, so TRIP0, TRIP1 and the phase bit of CALSTAT keep their values, and the duty bits of CALSTAT are cleared. When the search ends the sequencer returns to LOCKED or CAL_FAIL, and `locked` rises by the rule below two cycles later. A TRIM write during a duty search starts that search again from clk_i, and one in ACQUIRE only sets the code, at which the coming calibration searches the duty. With `freeze_duty` set a TRIM write only moves the code.
 
 The bench's `trim_write_rerun` case holds the trim, moves the plant's untrimmed duties as the written code's pull would, and writes TRIM. It checks that `locked` is low and the state CAL through the search, that trimq stays on the written code, that each output takes its first trial code and ends within one step of 50 %, that the trip codes do not move, and that `locked` is high again a cycle after LOCKED. A second write with `freeze_duty` set must leave `locked`, `sense` and the duty codes alone. `trim_freeze_mid_search` sets `freeze_trim` during the trim search and checks the duty search at the code it left.
 
@@ -126,6 +126,31 @@ The bench's `trim_write_rerun` case holds the trim, moves the plant's untrimmed 
 - A calibration ends with CAL_FAIL when `cal_fail` is set and with LOCKED otherwise, once frequency lock is held. Tracking runs only in LOCKED.
 
 At about 0.20 % of the period a code, the duty trim reaches −3.2 % and +3.0 % from code 16, which is about ±21 mV at the comparator at 0.7 V. Each order must trip inside that reach, so the comparator's offset and the untrimmed duty error together must stay below it. A larger offset ends in `cal_fail` even when the mean would lie inside the range. The comparator's offset in the mismatch bench's seeds is at most about 5 mV. The logic bench's `duty_offset` case runs the duty search with 10 mV of offset and duty errors up to 1.2 %. Its two phase offset cases (4° of phase, 35 mV) lie beyond the duty trim's reach and run with `freeze_duty` set, so they judge the phase search alone, while `q_drift` (2°, 17 mV) runs the whole calibration.
+
+## Decision times
+
+Each search decision waits until the code step before it has settled at the comparator's input. The comparator latches on the rising edge that ends the settling, and cmp_out is read on the next edge, so every code is held one cycle longer than its settling rounded up to whole cycles. The cycles are two fixed tables in `quadrant_integrator`, not parameters.
+
+We measured the settling on the schematic at ss with rscale = cscale = 1.2 (development run of the duty_sense deck). It is the time from a code step until the comparator's input difference, averaged over a ring period, stays within a quarter code of its final value. The detector and the duty averaging are linear RC networks, so a step of s codes settles when s times the normalised residual falls under a quarter code. The phase column comes from one 64-code step and the duty column from one 16-code step.
+
+| Step before the decision (codes) | Phase settling (cycles) | Phase code held (cycles) | Duty settling (cycles) | Duty code held (cycles) |
+|---|---|---|---|---|
+| up to 128, to the first trial | 13.7, extrapolated | 15 | | |
+| 64 | 12.3 | 14 | | |
+| 32 | 10.9 | 12 | | |
+| 16 | 9.4 | 11 | 9.2, to the first trial | 11 |
+| 8 | 8.0 | 9 | 7.8 | 9 |
+| 4 | 6.5 | 8 | 6.5 | 8 |
+| 2 | 5.0 | 7 | 5.1 | 7 |
+| 1, to the last trial | 3.5 | 5 | 3.7 | 5 |
+| at most 1, to the end decision | 3.5 | 5 | 3.7 | 5 |
+| One order | | 86 | | 45 |
+
+- The phase settling falls by about 1.45 cycles a halving of the step. The 128-code row is extrapolated at that rate, and the same rate puts the 2-code and 8-code steps near 5.05 and 7.95 cycles, which round up to 6 and 8.
+- The first phase trial, 128, follows the return from the other order's trip, or from the applied code at the entry to CAL. The first duty trial, 16, follows a move of up to 16 codes, from the output's applied code or from the other order's trip.
+- Tracking in LOCKED keeps its single decision time, DECISION_CYCLES.
+
+The model's detector has time constants of 2.0 and 1.8 ns and settles well within these times, so the logic bench cannot judge the settling itself. Instead the start cases, `cal_before_lock`, `beyond_range`, `duty_trim` and `duty_offset` check that each order of the phase and duty searches holds its trial codes for the cycles above and takes 86 or 45 cycles in all. The last trial is judged together with the end decision through that sum, because the end code can equal it. A build that read each decision one cycle earlier, with the comparator latching one cycle before the settling ends, read 3.294 µs (1030 cycles) and failed only that check (development run).
 
 ## The locked pin
 
@@ -219,8 +244,7 @@ When a write clearing `lost` meets a new loss of lock on the same edge, `lost` s
 | ALIVE_COUNT | 4 | feedback edges for a live ring |
 | KICKS | 3 | kicks before DEAD |
 | SETTLE_CYCLES | 16 | wait after a kick or a band change |
-| DECISION_CYCLES | 12 | trim change to decision |
-| DUTY_DECISION_CYCLES | 8 | duty code change to decision |
+| DECISION_CYCLES | 12 | trip code applied to tracking decision |
 | ACQUIRE_WINDOWS | 16 | windows before the acquisition gives up |
 | LOSS_COUNT | 2 | change of D from Dlock that declares loss |
 
