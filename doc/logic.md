@@ -289,7 +289,7 @@ The bench opens the final database with one Liberty corner loaded at a time, rea
 
 These figures come from the `flow` bench in the CI run on a clean clone of commit 969ba6a. The hold slack is taken with the 20 ps uncertainty, so the fast corner's shortest path passes by 38 ps in all. The bench took 8.15 CPU-minutes in that run (488.9 s, every child of the bench) and 6.99 in the run on commit 4f1a281 with the same flow, against its budget of 8 and 11.3 in the run on commit ad35f2c before the padding and layer settings. The routed wire is about 9 % longer than before (7792 against 7131 µm in development runs), which took 58 ps of setup slack at the slow corner. Running the flow on one thread, at 30 % utilisation or at 55 % took as long as before or longer (development runs).
 
-With the trim searched before the duty, the calibration beside the lock windows and the register block on `rst_n`, a development run of `make flow` routed the logic with no violation, 0.448 ns of setup slack and 0.065 ns of hold slack at the slow corner and 0.926 and 0.0195 ns at the fast corner, with 2686 cells (321.4 µm²) and 0.320 mW. It took 8.33 CPU-minutes (499.9 s, every child of the bench) on a host shared with other runs.
+With the trim searched before the duty, the calibration beside the lock windows, the register block on `rst_n` and the decision times from the settling, a development run of `make flow` routed the logic with no violation, 0.417 ns of setup slack and 0.064 ns of hold slack at the slow corner and 0.930 and 0.0194 ns at the fast corner, with 2828 cells (335.5 µm²) and 0.382 mW. It took 8.24 CPU-minutes (494.1 s, every child of the bench) on a host shared with other runs. The run before the decision times read 2686 cells, 321.4 µm² and 0.320 mW.
 
 Note that about 270 of the cells are tie cells. The flow gives the unused set or reset pin of each flip-flop its own tie cell.
 
