@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist reference-netlists tables map blocks lock logic flow cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots plots datasheet iq-split
+.PHONY: all venv netlist reference-netlists tables map blocks lock logic flow cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots plots datasheet iq-split duty-sense duty-settling
 
 all: netlist
 
@@ -39,6 +39,15 @@ blocks: venv netlist
 lock: venv netlist
 	@mkdir -p build/plots
 	$(PYTHON) -m quadrant.bench loop --corner $(CORNER) --plot build/plots/lock_$(CORNER).png
+
+# Each duty comparison's balance against the pins' crossing duty at CORNER, outside CI. SENSE adds options, for
+# example "--cwire 3e-16" for the wire loads doubled or "--seeds" for the mismatch bench's eight seeds.
+duty-sense: venv netlist
+	$(PYTHON) -m quadrant.sense balance --corner $(CORNER) $(SENSE)
+
+# Settling of the comparator's inputs after the searches' first duty and phase steps at CORNER, outside CI
+duty-settling: venv netlist
+	$(PYTHON) -m quadrant.sense settling --corner $(CORNER)
 
 # Ring ISF estimate against a transient with seeded noise currents, outside CI
 jitter-check: venv netlist

@@ -33,12 +33,14 @@ xcomp inp inn 0 0 cmp_out vdd 0 comp
 cwinp inp 0 {cwire}
 cwinn inn 0 {cwire}
 
-* The restoring stages start at their switching point and the detector at mid-supply, near where each settles.
+* The restoring stages start at their switching point and the detector and the averaging at mid-supply, near where each settles.
 .ic v(xbufi.bias)={vdd/2} v(xbufi.xrestore.rest)={vdd/2} v(xbufib.bias)={vdd/2} v(xbufib.xrestore.rest)={vdd/2}
 + v(xbufq.bias)={vdd/2} v(xbufq.xrestore.rest)={vdd/2} v(xbufqb.bias)={vdd/2} v(xbufqb.xrestore.rest)={vdd/2}
 + v(avg_x)={vdd/2} v(avg_xn)={vdd/2} v(xqpd.mx)={vdd/2} v(xqpd.mxn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
-+ v(xmux.mi)={vdd/2} v(xmux.avg_i)={vdd/2} v(xmux.mib)={vdd/2} v(xmux.avg_ib)={vdd/2} v(xmux.mq)={vdd/2}
-+ v(xmux.avg_q)={vdd/2} v(xmux.mqb)={vdd/2} v(xmux.avg_qb)={vdd/2} v(xmux.half)={vdd/2} v(xmux.mid)={vdd/2}
++ v(xmux.xsensei.m)={vdd/2} v(xmux.avg_i)={vdd/2} v(xmux.xsensei.mn)={vdd/2} v(xmux.avg_ni)={vdd/2}
++ v(xmux.xsenseib.m)={vdd/2} v(xmux.avg_ib)={vdd/2} v(xmux.xsenseib.mn)={vdd/2} v(xmux.avg_nib)={vdd/2}
++ v(xmux.xsenseq.m)={vdd/2} v(xmux.avg_q)={vdd/2} v(xmux.xsenseq.mn)={vdd/2} v(xmux.avg_nq)={vdd/2}
++ v(xmux.xsenseqb.m)={vdd/2} v(xmux.avg_qb)={vdd/2} v(xmux.xsenseqb.mn)={vdd/2} v(xmux.avg_nqb)={vdd/2}
 
 .options method=trap
 .tran 4p {tstop} uic

@@ -58,13 +58,15 @@ cwinn inn 0 {cwire}
 cwavgx avg_x 0 {cwire}
 cwavgxn avg_xn 0 {cwire}
 
-* The restoring stages start at their switching point and the detector at mid-supply, near where each settles.
+* The restoring stages start at their switching point and the detector and the averaging at mid-supply, near where each settles.
 .ic v(ph0)=0 v(ph4)=0.3 v(vctrl)={vcontrol}
 + v(xbufi.bias)={vdd/2} v(xbufi.xrestore.rest)={vdd/2} v(xbufib.bias)={vdd/2} v(xbufib.xrestore.rest)={vdd/2}
 + v(xbufq.bias)={vdd/2} v(xbufq.xrestore.rest)={vdd/2} v(xbufqb.bias)={vdd/2} v(xbufqb.xrestore.rest)={vdd/2}
 + v(avg_x)={vdd/2} v(avg_xn)={vdd/2} v(xqpd.mx)={vdd/2} v(xqpd.mxn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
-+ v(xmux.mi)={vdd/2} v(xmux.avg_i)={vdd/2} v(xmux.mib)={vdd/2} v(xmux.avg_ib)={vdd/2} v(xmux.mq)={vdd/2}
-+ v(xmux.avg_q)={vdd/2} v(xmux.mqb)={vdd/2} v(xmux.avg_qb)={vdd/2} v(xmux.half)={vdd/2} v(xmux.mid)={vdd/2}
++ v(xmux.xsensei.m)={vdd/2} v(xmux.avg_i)={vdd/2} v(xmux.xsensei.mn)={vdd/2} v(xmux.avg_ni)={vdd/2}
++ v(xmux.xsenseib.m)={vdd/2} v(xmux.avg_ib)={vdd/2} v(xmux.xsenseib.mn)={vdd/2} v(xmux.avg_nib)={vdd/2}
++ v(xmux.xsenseq.m)={vdd/2} v(xmux.avg_q)={vdd/2} v(xmux.xsenseq.mn)={vdd/2} v(xmux.avg_nq)={vdd/2}
++ v(xmux.xsenseqb.m)={vdd/2} v(xmux.avg_qb)={vdd/2} v(xmux.xsenseqb.mn)={vdd/2} v(xmux.avg_nqb)={vdd/2}
 
 * The I0 gate settles through its filter in microseconds, so it starts near its operating point. The start
 * under uic moves it by several millivolts, which short runs measure and gate0 allows for.

@@ -9,7 +9,7 @@ crux-quadrant is a quadrature clock generator for the fabric of a network-switch
    │         └─ DIV56 ◄─ DIV2 ◄─ OUTBUF(ph1) ◄─────────────────────────┤ ph2/ph6 ─► OUTBUF (trim = code, duty) ─► clk_q, clk_qb
    │               ▲ ratio                                             └─ ph3, ph5, ph7 ─► restoring stages as dummy loads
    │                            clk_i, clk_ib, clk_q, clk_qb ─► QPD (XOR/XNOR, two RC sections) ─┐
-   │                            clk_i, clk_ib, clk_q, clk_qb ─► CAL_MUX (RC means, duty reference, sense) ─► COMP (input swap)
+   │                            clk_i, clk_ib, clk_q, clk_qb ─► CAL_MUX (RC means of each pin and its inverse, sense) ─► COMP (input swap)
    └─ quadrant_ctrl (sequencer, band search, lock detector, duty and quadrature integrator, registers) ─► band, trim, duty, sense, ratio, preset, swap, kick
 ```
 
@@ -77,7 +77,7 @@ On a fresh machine, two commands do all the set-up and the work:
 | `make lock` | makes the Python environment and the netlists, finds the band and vctrl that give 3.75 GHz at tt, closes the transistor loop at N = 12 with a 25 ps reference step, compares it with the model, and draws `build/plots/lock_tt.png` (about 11 CPU minutes) |
 | `make test` | makes the Python environment and the netlists, and runs the tests, among them the RTL's lint and synthesis checks |
 
-Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop figures, jitter and supply jitter and the lock time at one corner, with the tuning plot), `make logic` (the logic's cocotb bench), `make crossings` (each block's shortest deck at the crossing corners, written to `doc/crossings.md`), `make jitter-check` (the ring's ISF estimate against a transient with seeded noise), `make jitter-plots` and `make supply-plot` (the phase-noise and supply-jitter plots), `make rtl-check` (Verilator lint, Yosys synthesis with no latches, Icarus compile), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make flow` (the logic through the stock OpenROAD flow and its slack at the slow and fast Liberty), `make plots datasheet RUN="..."` (the datasheet's plots and figures table from a sign-off run in `build/signoff/quadrant`), `make iq-split RUN="..."` (the worst edge after trim of each seed taken apart, into `doc/mismatch.md`), `make reference-netlists` (the netlists that the schematic test holds each cell to), `make signoff` (the whole sign-off run, about 25 minutes on 8 cores). The mismatch bench runs alone with `.venv/bin/python -m quadrant.mismatch --corner ss`. `.ci/run` is what CI runs on every landing.
+Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop figures, jitter and supply jitter and the lock time at one corner, with the tuning plot), `make logic` (the logic's cocotb bench), `make crossings` (each block's shortest deck at the crossing corners, written to `doc/crossings.md`), `make jitter-check` (the ring's ISF estimate against a transient with seeded noise), `make jitter-plots` and `make supply-plot` (the phase-noise and supply-jitter plots), `make rtl-check` (Verilator lint, Yosys synthesis with no latches, Icarus compile), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make flow` (the logic through the stock OpenROAD flow and its slack at the slow and fast Liberty), `make plots datasheet RUN="..."` (the datasheet's plots and figures table from a sign-off run in `build/signoff/quadrant`), `make iq-split RUN="..."` (the worst edge after trim of each seed taken apart, into `doc/mismatch.md`), `make duty-sense` and `make duty-settling` (where each duty comparison balances against the pins' crossing duty, and how fast the comparator's inputs settle after a code step, at one corner), `make reference-netlists` (the netlists that the schematic test holds each cell to), `make signoff` (the whole sign-off run, about 25 minutes on 8 cores). The mismatch bench runs alone with `.venv/bin/python -m quadrant.mismatch --corner ss`. `.ci/run` is what CI runs on every landing.
 
 ## Repository
 
@@ -88,7 +88,7 @@ Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop
 | `benches/` | ngspice decks, among them `loop_behavioural.sp`, the loop with behavioural PFD, pump, oscillator and divider that came before the transistor loop |
 | `rtl/` | the control logic `quadrant_ctrl`, one SystemVerilog module a file |
 | `flow/` | the script, settings and constraints that take the logic through the stock OpenROAD flow on the asap7 platform |
-| `quadrant/` | Python: the run class and deck helpers (`run.py`), the measurements of each block (`ring.py`, `trim.py`, `tail.py`, `pump.py`, `paths.py`), the jitter and supply estimates, the sampled loop model and the plant that the logic runs against, the seeded netlists of the mismatch bench (`seeds.py`), one module for each sign-off command (`blocks.py`, `loop.py`, `mismatch.py`, `logic.py`, `flow.py`, with `bench.py` as the command line of the first two), the plots and datasheet, device tables and design map |
+| `quadrant/` | Python: the run class and deck helpers (`run.py`), the measurements of each block (`ring.py`, `trim.py`, `tail.py`, `pump.py`, `paths.py`), the jitter and supply estimates, the sampled loop model and the plant that the logic runs against, the seeded netlists of the mismatch bench (`seeds.py`), one module for each sign-off command (`blocks.py`, `loop.py`, `mismatch.py`, `logic.py`, `flow.py`, with `bench.py` as the command line of the first two), the duty sensing's balance and settling measurements outside CI (`sense.py`), the plots and datasheet, device tables and design map |
 | `tb/` | the cocotb bench of the logic |
 | `tests/` | pytest, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

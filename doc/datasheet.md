@@ -1,6 +1,6 @@
 # crux-quadrant datasheet
 
-crux-quadrant is a hard quadrature clock generator for the fabric of a network-switch chip. An integer-N charge-pump PLL locks a four-stage pseudo-differential ring to a 312.5 MHz reference at N = 10 (3.125 GHz) or N = 12 (3.75 GHz), and I and Q are taken straight from ring stages 0 and 2, so there is no divide-by-two between the oscillator and the link receivers. A switched-load trim on Q, closed by an XOR detector and a comparator with swapped inputs, holds the quadrature after lock. Before it, a resistor trim on each output's restoring stage sets that output's duty, so that the rising and falling edges both hold the quadrature: I and Ib are brought to the duty reference, and Q and Qb to I and Ib, through the same comparator. The control logic `quadrant_ctrl` starts the ring, chooses one of eight bands, judges lock and calibrates the duty and the trim. The design is pre-layout, on the ASAP7 predictive FinFET models, and every figure below comes from the schematic or from the loop model fed by the schematic's block benches.
+crux-quadrant is a hard quadrature clock generator for the fabric of a network-switch chip. An integer-N charge-pump PLL locks a four-stage pseudo-differential ring to a 312.5 MHz reference at N = 10 (3.125 GHz) or N = 12 (3.75 GHz), and I and Q are taken straight from ring stages 0 and 2, so there is no divide-by-two between the oscillator and the link receivers. A switched-load trim on Q, closed by an XOR detector and a comparator with swapped inputs, holds the quadrature after lock. Before it, a resistor trim on each output's restoring stage sets that output's duty, so that the rising and falling edges both hold the quadrature: I and Ib are each brought level with the mean of an inverting stage that they drive, which puts their crossing duty at 50 %, and Q and Qb are brought to I and Ib, through the same comparator. The control logic `quadrant_ctrl` starts the ring, chooses one of eight bands, judges lock and calibrates the duty and the trim. The design is pre-layout, on the ASAP7 predictive FinFET models, and every figure below comes from the schematic or from the loop model fed by the schematic's block benches.
 
 ## Block diagram
 
@@ -54,7 +54,7 @@ Internal nets between the analog core and the logic:
 | swap | swap | logic to core | crosses the comparator inputs |
 | dutyi0 to dutyi4, dutyib0 to dutyib4 | dutyi[4:0], dutyib[4:0] | logic to core | duty codes of clk_i and clk_ib, 16 mid-scale, a higher code a longer high time |
 | dutyq0 to dutyq4, dutyqb0 to dutyqb4 | dutyq[4:0], dutyqb[4:0] | logic to core | duty codes of clk_q and clk_qb |
-| sense0 to sense4 | sense[4:0] | logic to core | one-hot choice of the comparator's inputs: the phase detector, clk_i or clk_ib against the duty reference, clk_q against clk_i, clk_qb against clk_ib |
+| sense0 to sense4 | sense[4:0] | logic to core | one-hot choice of the comparator's inputs: the phase detector, clk_i or clk_ib against its own inverse, clk_q against clk_i, clk_qb against clk_ib |
 
 ## Operating conditions
 

@@ -113,6 +113,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Duty trim a third as strong in the ring as in its study.** The resistor trim was sized in development runs of one buffer driven by a sine (`outbuf_trim` style), where 3.9 MΩ from the tune node gave 0.13 % of duty a code. In the oscillator deck of the mismatch bench it gave 0.053 % a code (seed 2 at tt), so 16 codes reached 0.85 % where the untrimmed spread needs 1.3 % and each comparator order another 0.7 %, and every seed's search ended out of range in one order. The ring's node crosses the restoring stage's switching point faster than the sine did, so a shift of that point moves the duty less. The tune resistor is 1.2 MΩ, which gives 0.198 to 0.207 % a code at tt, ss and ff (development runs of seed 2, schematic).
 - **Duty steps read short.** The first duty slope of the mismatch bench came from a 2 ns hold after the step from code 16 to 24. A duty code settles with a time constant of about 0.8 ns through the restoring stage's feedback, so the slope read about a fifth short, and the codes went past their target (Q 0.22 % long after trim in seed 2 at tt). The hold after the duty step is 4 ns (scaled by rscale · cscale).
 - **An output's mean is not its crossing duty.** The duty comparison reads each output's mean through an RC filter, and the mean sat 0.23 % (ff), 0.37 % (tt) and 0.65 % (ss) of a period below the duty at half supply in seed 2, because the output's rising edge is the slower one and its tail holds less area. I and Ib centred on mid-supply would have ended at 50.3 to 50.6 %. The divider of the duty reference sits 0.44 % below mid-supply (39.65 and 40.35 kΩ), which centres the crossing duty over the corners. Q and Qb are compared with I and Ib, whose edges have the same shape, so the I/Q error does not depend on it.
+- **The calibrated duty followed the corner.** The divider of the duty reference centred the crossing duty over the corners but could not follow the edge-shape term, which runs from 0.27 % of a period at ff to 0.71 % at ss, so I and Ib balanced 0.18 % short at ff and 0.24 % long at ss, and the CI run on a clean clone of commit 969ba6a calibrated the duty to 49.509 % at ff with the wire loads doubled, 0.009 % inside its row. Each pin's mean is now compared with the mean of an inverting stage that the pin drives, whose switching point reads the pin's edges so that the term cancels, and a pull-up ratio takes out the stage's own offset of 0.17 %, which is the same at every corner. Every comparison balances within 0.023 % of a 50 % crossing duty at tt, ss and ff with either wire load (development runs, schematic, in the mismatch bench note under Duty sensing).
 - **The bench's phase code was not the logic's.** With the duty calibrated, the phase code from the straight line through codes 128 and 160 sat up to 2.7 codes (0.45°) from the detector's balance at ss (seeds 1, 5 and 6), and the same seeds read the same with a 12 ns check run, so it was not settling. The code is found again from the detector read at the applied code with the measured slope, and the pins are read once more where that moves it. The code error at the check run is then within 0.4 codes. The logic's own code gave a larger edge error in those seeds (seed 6 at ss: 1.02° against 0.68°), because what the detector nulls is the four-edge mean.
 - **The phase code pulls the duty.** The duty search runs at phase code 128, and the phase search then moves the Q code by up to 8 codes and the I code the other way. The trim loads moved Q's duty by up to 1.5 duty codes (0.3 %) in development runs at ss, which leaves up to 0.5° on one edge after trim. A duty search of Q and Qb after the phase search would remove it, at 192 cycles (0.61 µs) of lock time. Not built.
 - **Ring frequency under mismatch.** At a fixed control voltage the seeds' rings ran from 3.38 to 3.99 GHz. The bench moves the control voltage to 3.75 GHz by the ring's gain, as the loop would.

@@ -167,4 +167,66 @@ The capacitor loads fail for the reason the phase trim needed its driver. The 1 
 
 The resistor trim moves the restoring stage's operating point, and so the threshold at which its output crosses, which is a pure duty change. Binary resistors of 200 kOhm to 3.2 MOhm (scaled with rscale as the stage's own 250 kOhm) sum the five code lines into the tune node, which reaches the stage's self-bias node through one more resistor. The network is linear, so the steps are equal, and the 1 kOhm of a register output is 0.5 % of the largest resistor. The study's 3.9 MOhm gave 0.13 % a code with the sine drive, but only 0.053 % a code in the oscillator deck, whose ring node crosses faster (see the design failures). The built trim has 1.2 MOhm, which gives 0.198 to 0.207 % a code at tt, ss and ff in development runs of the mismatch bench (seed 2), about −3.2 to +3.0 % over the codes, and the duty is the same at both frequencies within 0.02 % in the study's runs.
 
-The comparison reads each output's mean through two RC sections like the phase detector's, and a one-hot selector (`cal_mux`, one channel of two 8-fin super-low-Vt pass gates for each comparison) puts one pair on the comparator. The mean sits 0.23 to 0.65 % of a period below the duty at half supply over the corners, because the output's rising edge is the slower one, so the reference divider sits 0.44 % below mid-supply. At 0.7 V a duty code moves the comparator's input by about 1.4 mV, so the comparator's offset (at most about 5 mV in the seeds) shifts each order's trip by three or four codes, and the two orders cancel it.
+The comparison reads each output's mean through two RC sections like the phase detector's, and a one-hot selector (`cal_mux`, one channel of two 8-fin super-low-Vt pass gates for each comparison) puts one pair on the comparator. The mean sits 0.23 to 0.65 % of a period below the duty at half supply over the corners, because the output's rising edge is the slower one. A reference divider 0.44 % below mid-supply first stood in for that, which left the calibrated duty set by the corner, and the duty sensing below has replaced it. The comparator's offset (at most about 5 mV in the seeds) shifts each order's trip by a few codes, and the two orders cancel it.
+
+## Duty sensing
+
+The duty row judges each output at its crossing of half supply, but the comparator can only be given means. A pin's mean departs from its crossing duty by an edge-shape term: the rising edge into 25 fF is the slower one, and its tail near the rail holds less area than the falling edge's. In development runs without mismatch (schematic) the term is −0.27 % of a period at ff, −0.42 % at tt and −0.71 % at ss, and doubling the wire loads moves it by less than 0.01 %. A fixed reference cannot follow it. The divider 0.44 % below mid-supply that stood in `cal_mux` before left I and Ib balancing 0.18 % short at ff and 0.24 % long at ss.
+
+Each pin now drives a `duty_sense` cell inside `cal_mux`. The cell averages the pin through the two RC sections of the phase detector, and drives an inverting stage, 20 P and 22 N fins of super-low Vt, whose output is averaged through the same two sections. I and Ib are compared with their own inverse, and Q and Qb with I and Ib as before. The Q and Qb cells are loads only, there so that all four pins carry the same load, which the phase detector and the I/Q edges need.
+
+| Comparison (sense bit) | Comparator's positive input | Negative input | Change of the difference a duty code at tt |
+|---|---|---|---|
+| I (sense1) | mean of clk_i | mean of the stage driven by clk_i, raised by the pull-up | about 2.8 mV |
+| Ib (sense2) | mean of clk_ib | mean of the stage driven by clk_ib, raised by the pull-up | about 2.8 mV |
+| Q against I (sense3) | mean of clk_q | mean of clk_i | about 1.4 mV |
+| Qb against Ib (sense4) | mean of clk_qb | mean of clk_ib | about 1.4 mV |
+
+The stage's switching point sits below mid-supply, so the pin's slow edges cross it early on the way up and late on the way down, and the stage's output is high for less than the pin's low time. That shortfall grows with the pin's edge time, as the pin's own edge-shape term does, so both means read low by about the same share and their difference balances near the crossing duty at every corner. What is left is an offset of −0.17 % of duty that stays within ±0.02 % at ff, tt and ss with either wire load. We could not move that offset with the stage itself. Every change that raised the stage's switching point also tilted the error over the corners by about as much, because a shift of the switching point counts in proportion to the pin's edge time. The table shows the error of the pin's mean against the stage's mean, with no pull-up, in development runs with two trial stages on every pin (schematic, read at duty code 20).
+
+| Stage, P and N fins | ff | tt | ss |
+|---|---|---|---|
+| super-low Vt, 6 and 6 | −0.19 % | −0.21 % | −0.22 % |
+| super-low Vt, 8 and 8 | −0.16 % | −0.16 % | −0.15 % |
+| super-low Vt, 12 and 12 | −0.12 % | −0.12 % | −0.07 % |
+| super-low Vt, 24 and 24 | −0.10 % | −0.08 % | 0.00 % |
+| super-low Vt, 13 and 12 | −0.06 % | −0.03 % | +0.07 % |
+| super-low Vt, 20 and 22 | −0.17 % | −0.18 % | −0.17 % |
+| super-low Vt, 24 and 26 | −0.14 % | −0.16 % | −0.14 % |
+| super-low Vt P and low Vt N, 16 and 16 | +0.20 % | +0.39 % | +0.74 % |
+
+So the offset is taken out by a ratio instead. Roff, 2.9 MΩ from the supply to the inverse's first averaging node, raises that side's mean by Rinv1/(Rinv1 + Roff) = 0.68 % of its distance below the supply, 0.35 % of the supply at balance, which is 0.17 % of duty. All resistors scale together, so the ratio is the same at every corner. A small N-heavy skew (22 against 20 fins) flattens the error over the corners, and 20 fins keep the stage's own mismatch small. The stage adds 42 fins of gate to each pin.
+
+### Balance
+
+`make duty-sense` (quadrant/sense.py, `benches/duty_sense.sp`) measures where each comparison balances, without mismatch. The deck holds the tail, ring, four buffers with their trims and 25 fF, the detector, `cal_mux` and the comparator with its clock held low. The duty codes go through three holds of 6 ns (8.6 ns at ss), every output at code 10, every output at code 22, then Q and Qb back at 10. Over the last 12 periods of each hold the bench reads every pin's crossing duty and the mean of every compared node over the same periods, and the comparator's difference is taken after the averaging's DC ratio, which it reads from the netlist. I and Ib balance where the line through their three reads crosses zero. Q and Qb balance where a plane in their own duty and I's or Ib's crosses zero, with I or Ib at its own balance. A difference that falls as the searched output's duty rises stops the bench, since that comparison would be swapped.
+
+The balance error against 50 % of duty, for the design before (divider at 39.65/80 of the supply, development runs on the schematic of commit f95b780 measured the same way) and for the duty sensing (development runs of `python -m quadrant.sense balance`, schematic):
+
+| Corner, wire loads | I before | Ib before | Q before | Qb before | I | Ib | Q | Qb |
+|---|---|---|---|---|---|---|---|---|
+| tt, as drawn | −0.047 % | −0.037 % | −0.035 % | −0.045 % | −0.006 % | +0.008 % | +0.005 % | −0.001 % |
+| ss, as drawn | +0.235 % | +0.246 % | +0.237 % | +0.234 % | +0.002 % | +0.022 % | +0.004 % | +0.009 % |
+| ff, as drawn | −0.181 % | −0.179 % | −0.179 % | −0.181 % | +0.019 % | +0.021 % | +0.023 % | +0.022 % |
+| tt, doubled | −0.047 % | −0.037 % | −0.037 % | −0.045 % | −0.006 % | +0.007 % | +0.004 % | +0.000 % |
+| ss, doubled | +0.236 % | +0.248 % | +0.238 % | +0.236 % | +0.002 % | +0.022 % | +0.005 % | +0.010 % |
+| ff, doubled | −0.183 % | −0.181 % | −0.183 % | −0.182 % | +0.017 % | +0.019 % | +0.020 % | +0.020 % |
+
+Every balance lies within 0.023 % of a 50 % crossing duty. A 1 ps time step instead of 4 ps moved the stage's error by about 0.01 % in a development run at tt.
+
+With the eight seeds of the mismatch bench at ss (`make duty-sense CORNER=ss SENSE=--seeds`, development run, schematic), I and Ib balance between −0.065 % and +0.079 %, with a standard deviation of 0.044 % and 0.051 % over the seeds. The pins' own edge-shape term moves by 0.01 % (one standard deviation) over the same seeds, so nearly all of that spread is the stage's, its switching point's mismatch reaching the balance through the pin's edge. Q and Qb follow I and Ib within −0.041 % to +0.022 %, the difference of the two pins' edge-shape terms, and end between −0.085 % and +0.072 %.
+
+### Settling
+
+`make duty-settling CORNER=ss` steps a code after a hold of 46 ns and follows the comparator's input difference (clock held low) for 58 ns, averaged over a ring period. The code is the whole move divided by the codes stepped, and the settling time ends where the difference stays within a quarter code of its final value. Both steps were run at ss (development run, schematic).
+
+| Step | Comparison | A code at the comparator | Within a quarter code | Reference cycles of 3.2 ns | Ripple |
+|---|---|---|---|---|---|
+| I's duty code, 16 to 0 | sense1 | 2.73 mV | 29.6 ns | 9.3 | 0.06 of a code |
+| phase code, 128 to 192 | sense0 | 1.30 mV | 39.9 ns | 12.5 | 0.03 of a code |
+
+Both settle on the averaging's slowest pole, about 6.6 ns at ss. The logic's present counts, 8 reference cycles a duty decision and 12 a phase decision, leave 0.47 and 0.31 of a code of these steps at ss, against 0.29 and 0.19 at 9 and 13 cycles and 0.17 at 10 cycles a duty decision. The ripple is the largest departure of the difference from its average over a ring period. In lock a reference period holds a whole number of ring periods, so a decision sees the ripple at the same phase every time.
+
+### Nodes for the mismatch bench
+
+The means compared, before the RC sections, are those of clk_i and `xmux.xsensei.inverted` for I, of clk_ib and `xmux.xsenseib.inverted` for Ib, of clk_q and clk_i for Q, and of clk_qb and clk_ib for Qb. The inverse's side reaches the comparator as (1 − k) times its mean plus k times the supply, with k = Rinv1/(Rinv1 + Roff) from `duty_sense` in the netlist (0.685 %). The stage's own output resistance of a few hundred ohms in series with Rinv1 moves k by about 2 %, which is under 0.004 % of duty.
