@@ -78,5 +78,6 @@ cwavgxn avg_xn 0 {cwire}
 run
 meas tran gate_start avg v(xv2i.pgate0) from=0.5n to=1n
 wrdata mismatch_osc.txt v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(xqpd.x) v(xqpd.xb)
++ v(xmux.xsensei.inverted) v(xmux.xsenseib.inverted)
 .endc
 .end

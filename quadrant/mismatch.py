@@ -22,7 +22,8 @@ SECOND_CODE = 160
 DUTY_CENTRE = 16
 DUTY_SECOND = 24
 DUTY_BITS = 5
-# The duty search compares I and Ib with mid-supply, then Q with I and Qb with Ib at their applied codes.
+# The duty search compares I and Ib each with an inverting stage on its own pin, then Q with I and Qb with Ib at
+# their applied codes.
 DUTY_REFERENCES = {"i": None, "ib": None, "q": "i", "qb": "ib"}
 # Hold times at tt, scaled by rscale * cscale because the restoring stages' RC sets the settling. The duty
 # at the pins is within 0.02 % of its final value 4.5 ns after start-up at tt, a duty code step settles with a
@@ -42,6 +43,8 @@ COMPARATOR_CELL = COMPARATOR_SPAN / COMPARATOR_CELLS
 COMPARATOR_WALK = 2
 PINS = ("clk_i", "clk_q", "clk_ib", "clk_qb")
 PINS_BY_OUTPUT = ("clk_i", "clk_ib", "clk_q", "clk_qb")
+# The inverting stages on I and Ib, as the oscillator deck writes them
+SENSED_NODES = {"inverted_i": "i", "inverted_ib": "ib"}
 RING_STOP, RING_WINDOW = 4e-9, 1.2e-9
 RING_LOADS = {"xr0": "xbufi.xrestore", "xr2": "xbufq.xrestore", "xr4": "xbufib.xrestore", "xr6": "xbufqb.xrestore"}
 
@@ -80,45 +83,53 @@ def calibrate(detector, slope, trips):
     return {"trip0": codes[0], "trip1": codes[1], "code": applied_code(*codes), "out_of_range": any(outs)}
 
 
-def reference_fraction(library):
-    """The duty reference divider's share of the supply, read from cal_mux in the netlist."""
-    match = re.search(r"(?ims)^\.subckt\s+cal_mux\b(.*?)^\.ends", library)
+def sense_share(library):
+    """The inverting stage's share of its comparison input: its filter's first node sits between the stage's output
+    through Rinv1 and the supply through Roff, read from duty_sense in the netlist."""
+    match = re.search(r"(?ims)^\.subckt\s+duty_sense\b(.*?)^\.ends", library)
     if not match:
-        raise MeasureError("the netlist holds no cal_mux")
+        raise MeasureError("the netlist holds no duty_sense")
     values = {}
-    for name in ("Rtop", "Rbottom"):
-        found = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{?([0-9.]+)k\*rscale\}}?\s*$", match[1])
+    for name in ("Rinv1", "Roff"):
+        found = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{?([0-9.e+-]+)(k?)\*rscale\}}?\s*$", match[1])
         if not found:
-            raise MeasureError(f"cal_mux has no {name} of the form value k*rscale")
-        values[name] = float(found[1])
-    return values["Rbottom"] / (values["Rtop"] + values["Rbottom"])
+            raise MeasureError(f"duty_sense has no {name} of the form value*rscale")
+        values[name] = float(found[1]) * (1e3 if found[2] else 1.0)
+    return values["Roff"] / (values["Rinv1"] + values["Roff"])
 
 
-def duty_calibrate(levels, slopes, trips, reference):
+def duty_calibrate(levels, slopes, trips, references):
     """Duty codes that the logic's search finds in both orders. levels[name] is the mean of that output's pin
     (V) at code 16 and slopes[name] its change a code; the comparator's positive input is the output's filtered
-    mean, and its negative input the divider's reference (V) for I and Ib, or the reference output's mean at its
-    applied code for Q and Qb."""
-    values = [*levels.values(), *slopes.values(), *trips, reference]
-    if set(levels) != set(DUTY_OUTPUTS) or set(slopes) != set(DUTY_OUTPUTS) or len(trips) != 2:
-        raise MeasureError("a duty level, slope or comparator trip is missing")
+    mean. Its negative input is, for I and Ib, the filtered output of the inverting stage on the same pin, whose
+    level at code 16 and change a code are references[name], and for Q and Qb the reference output's mean at
+    its applied code."""
+    sensed = [value for name in DUTY_OUTPUTS if DUTY_REFERENCES[name] is None for value in references.get(name, ())]
+    values = [*levels.values(), *slopes.values(), *trips, *sensed]
+    own = [name for name in DUTY_OUTPUTS if DUTY_REFERENCES[name] is None]
+    if (set(levels) != set(DUTY_OUTPUTS) or set(slopes) != set(DUTY_OUTPUTS) or len(trips) != 2
+            or any(len(references.get(name, ())) != 2 for name in own)):
+        raise MeasureError("a duty level, slope, sensed reference or comparator trip is missing")
     if not all(np.isfinite(value) for value in values):
         raise MeasureError("a duty calibration input is not a finite number")
     results = {}
     for name in DUTY_OUTPUTS:
-        if DUTY_REFERENCES[name] is None:
-            other = reference
+        output = DUTY_REFERENCES[name]
+        if output is None:
+            level, slope = references[name]
+            other = lambda trial, level=level, slope=slope: level + slope * (trial - DUTY_CENTRE)
         else:
-            output = DUTY_REFERENCES[name]
-            other = levels[output] + slopes[output] * (results[output]["code"] - DUTY_CENTRE)
+            fixed = levels[output] + slopes[output] * (results[output]["code"] - DUTY_CENTRE)
+            other = lambda trial, fixed=fixed: fixed
         codes, outs = [], []
         for trip in trips:
-            code, out = trip_code(lambda trial: levels[name] + slopes[name] * (trial - DUTY_CENTRE) - other > trip,
-                                  DUTY_BITS)
+            code, out = trip_code(
+                lambda trial: levels[name] + slopes[name] * (trial - DUTY_CENTRE) - other(trial) > trip, DUTY_BITS)
             codes.append(code)
             outs.append(out)
-        results[name] = {"trip0": codes[0], "trip1": codes[1], "code": applied_code(*codes),
-                         "out_of_range": any(outs), "input": other}
+        code = applied_code(*codes)
+        results[name] = {"trip0": codes[0], "trip1": codes[1], "code": code, "out_of_range": any(outs),
+                         "input": other(code)}
     return results
 
 
@@ -211,7 +222,7 @@ def oscillator(run, seed, point, sequence, stop, tag):
     if abs(error) > 1e-3:
         raise MeasureError(f"{seed}: the I0 gate starts {error * 1e3:.2f} mV from its operating point")
     output = run.folder / "mismatch_osc.txt"
-    time, waves = measure.read_wrdata(output, list(PINS) + ["x", "xb"])
+    time, waves = measure.read_wrdata(output, list(PINS) + ["x", "xb"] + list(SENSED_NODES))
     output.rename(run.folder / f"mismatch_osc_{seed}_{tag}.txt")
     if time[-1] < 0.999 * stop:
         raise SimulationError(f"{seed}: the oscillator run ended at {time[-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
@@ -223,18 +234,25 @@ def pin_means(time, waves, start, end):
     return {name: span_mean(time, waves[pin], start, end) for name, pin in zip(DUTY_OUTPUTS, PINS_BY_OUTPUT)}
 
 
-def at_code(time, waves, stop, vdd):
+def sensed_means(time, waves, start, end, share, vdd):
+    """The DC level of each inverting stage's comparison input (V), from the stage's mean output over whole
+    periods and its filter's pull to the supply."""
+    return {name: share * span_mean(time, waves[node], start, end) + (1 - share) * vdd
+            for node, name in SENSED_NODES.items()}
+
+
+def at_code(time, waves, stop, vdd, share):
     start, end, inside, pins = window(time, waves, stop, vdd)
     return {"period": (end - start) / WINDOW_PERIODS, "errors": edge_errors(inside, pins, vdd),
             "duty": duties(inside, pins, vdd), "detector": detector_mean(time, waves, start, end),
-            "means": pin_means(time, waves, start, end)}
+            "means": pin_means(time, waves, start, end), "sensed": sensed_means(time, waves, start, end, share, vdd)}
 
 
 def every(code):
     return dict.fromkeys(DUTY_OUTPUTS, code)
 
 
-def first_run(run, seed, point):
+def first_run(run, seed, point, share):
     """Skew, duty, pin means and detector output at phase code 128 and duty code 16, then with every duty code
     at 24, then with the phase code at 160 as well."""
     holds = [run.hold(FIRST_HOLD), run.hold(SECOND_HOLD), run.hold(THIRD_HOLD)]
@@ -242,19 +260,28 @@ def first_run(run, seed, point):
     sequence = [(0.0, UNTRIMMED, every(DUTY_CENTRE)), (ends[0], UNTRIMMED, every(DUTY_SECOND)),
                 (ends[1], SECOND_CODE, every(DUTY_SECOND))]
     time, waves, devices = oscillator(run, seed, point, sequence, ends[2], "first")
-    first, second, third = (at_code(time, waves, end, run.vdd) for end in ends)
+    first, second, third = (at_code(time, waves, end, run.vdd, share) for end in ends)
     skews = skew_of(first["errors"]), skew_of(second["errors"]), skew_of(third["errors"])
     if skews[2] == skews[1]:
         raise MeasureError(f"{seed}: the trim does not move Q")
     steps = {name: (second["means"][name] - first["means"][name]) / (DUTY_SECOND - DUTY_CENTRE) for name in DUTY_OUTPUTS}
     if not all(step > 0 for step in steps.values()):
         raise MeasureError(f"{seed}: a duty code does not lengthen its output")
+    pulls = {name: (third["means"][name] - second["means"][name]) / (SECOND_CODE - UNTRIMMED) for name in DUTY_OUTPUTS}
+    sensed_steps = {name: (second["sensed"][name] - first["sensed"][name]) / (DUTY_SECOND - DUTY_CENTRE)
+                    for name in first["sensed"]}
+    sensed_pulls = {name: (third["sensed"][name] - second["sensed"][name]) / (SECOND_CODE - UNTRIMMED)
+                    for name in first["sensed"]}
+    if not all(step < 0 for step in sensed_steps.values()):
+        raise MeasureError(f"{seed}: a duty code does not lower its inverting stage's mean")
     return {"period": first["period"], "errors": first["errors"], "duty": first["duty"], "skew": skews[0],
             "step": (skews[2] - skews[1]) / (SECOND_CODE - UNTRIMMED), "detector": first["detector"],
             "detector_step": (third["detector"] - second["detector"]) / (SECOND_CODE - UNTRIMMED),
             "detector_duty_step": (second["detector"] - first["detector"]) / (DUTY_SECOND - DUTY_CENTRE),
             "detector_gain": (third["detector"] - second["detector"]) / (skews[2] - skews[1]),
-            "means": first["means"], "mean_steps": steps,
+            "means": first["means"], "mean_steps": steps, "phase_pulls": pulls,
+            "sensed": first["sensed"], "sensed_steps": sensed_steps, "sensed_pulls": sensed_pulls,
+            "skew_duty_step": (skews[1] - skews[0]) / (DUTY_SECOND - DUTY_CENTRE),
             "duty_steps": {name: (second["duty"][pin] - first["duty"][pin]) / (DUTY_SECOND - DUTY_CENTRE)
                            for name, pin in zip(DUTY_OUTPUTS, PINS_BY_OUTPUT)},
             "devices": len(devices)}
@@ -331,11 +358,11 @@ def comparator_trips(log, vdd, seed=""):
     return trips
 
 
-def verify(run, seed, point, code, duty):
-    """The pins at the applied codes: the four edge errors, the four duties and the pin means."""
+def verify(run, seed, point, code, duty, share):
+    """The pins at the applied codes: the four edge errors, the four duties, the pin means and the sensed levels."""
     stop = run.hold(VERIFY_HOLD)
     time, waves, _ = oscillator(run, seed, point, [(0.0, code, duty)], stop, "verify")
-    return at_code(time, waves, stop, run.vdd)
+    return at_code(time, waves, stop, run.vdd, share)
 
 
 def offset_check(values):
@@ -385,74 +412,105 @@ def ring_frequency(run, seed, point):
 
 
 def seed_start(run, seed, point):
-    """The seed's ring frequency, its operating point, the first run, the comparator's trips and the duty
-    reference (V)."""
+    """The seed's ring frequency, its operating point, the first run, the comparator's trips and the inverting
+    stages' share of their comparison inputs."""
     # The loop would hold the ring at 3.75 GHz, so the control voltage is moved by the seed's frequency error
     # over the ring's gain, once from the ring alone and once more from the first run.
     ring, gate = ring_frequency(run, seed, point)
     point = point | {"vcontrol": point["vcontrol"] + (TARGETS[12] - ring) / point["kvco"], "gate0": gate}
-    first = first_run(run, seed, point)
+    share = sense_share((run.folder / "cells.spice").read_text())
+    first = first_run(run, seed, point, share)
     trips = comparator(run, seed)
-    reference = run.vdd * reference_fraction((run.folder / "cells.spice").read_text())
-    return ring, point, first, trips, reference
+    return ring, point, first, trips, share
+
+
+def phase_then_duty(first, trips, detector):
+    """The logic's order: the phase search at duty code 16 on the detector read at code 128, then the duty search
+    of each output at the applied phase code, whose trim loads pull each pin's mean and each sensed level along
+    the measured line."""
+    result = calibrate(detector, first["detector_step"], trips)
+    moved = result["code"] - UNTRIMMED
+    levels = {name: first["means"][name] + first["phase_pulls"][name] * moved for name in DUTY_OUTPUTS}
+    references = {name: (first["sensed"][name] + first["sensed_pulls"][name] * moved, first["sensed_steps"][name])
+                  for name in first["sensed"]}
+    return result, duty_calibrate(levels, first["mean_steps"], trips, references)
 
 
 def seed_figures(run, seed, point):
     """Every figure of one seed, the untrimmed duties and the calibrated duties. A seed whose duty or phase search
     ends out of range has no error after trim."""
-    ring, point, first, trips, reference = seed_start(run, seed, point)
-    duty = duty_calibrate(first["means"], first["mean_steps"], trips, reference)
+    ring, point, first, trips, share = seed_start(run, seed, point)
+    result, duty = phase_then_duty(first, trips, first["detector"])
     duty_codes = {name: duty[name]["code"] for name in DUTY_OUTPUTS}
-    # The detector at the duty codes found, from its move with all four duty codes together
-    shift = np.mean([code - DUTY_CENTRE for code in duty_codes.values()])
-    result = calibrate(first["detector"] + first["detector_duty_step"] * shift, first["detector_step"], trips)
     gain = first["detector_gain"]
     figures = {"ring_ghz": ring / 1e9, "vcontrol": point["vcontrol"], "frequency_ghz": 1e-9 / first["period"],
                "skew_deg": first["skew"], "trim_step_deg": first["step"], "qpd_gain_mv_per_deg": gain * 1e3,
                "qpd_offset_deg": first["detector"] / gain - first["skew"],
+               "skew_duty_step_deg": first["skew_duty_step"],
                "comp_offset_deg": (trips[0] - trips[1]) / 2 / gain, "comp_trip0_mv": trips[0] * 1e3,
                "comp_trip1_mv": trips[1] * 1e3, "trip0": result["trip0"], "trip1": result["trip1"],
                "code": result["code"], "devices": first["devices"]}
     figures |= {f"untrimmed_{name}_deg": value for name, value in first["errors"].items()}
     figures |= {f"duty_{name}_pct": value for name, value in first["duty"].items()}
-    for name in DUTY_OUTPUTS:
-        figures |= {f"duty_step_{name}_pct": first["duty_steps"][name], f"duty_trip0_{name}": duty[name]["trip0"],
-                    f"duty_trip1_{name}": duty[name]["trip1"], f"duty_code_{name}": duty[name]["code"]}
-    failed = result["out_of_range"] or any(duty[name]["out_of_range"] for name in DUTY_OUTPUTS)
-    figures["cal_fail"] = int(failed)
-    if failed:
-        figures["iq_error_deg"] = float("nan")
+    # The duty codes that the applied phase code's trim loads are worth on each output, which a duty search
+    # before the phase search would have left on the pins
+    figures |= {f"phase_pull_{name}_codes": first["phase_pulls"][name] / first["mean_steps"][name]
+                * (result["code"] - UNTRIMMED) for name in DUTY_OUTPUTS}
+
+    def search_figures(result, duty):
+        for name in DUTY_OUTPUTS:
+            figures.update({f"duty_step_{name}_pct": first["duty_steps"][name],
+                            f"duty_trip0_{name}": duty[name]["trip0"], f"duty_trip1_{name}": duty[name]["trip1"],
+                            f"duty_code_{name}": duty[name]["code"]})
+        failed = result["out_of_range"] or any(duty[name]["out_of_range"] for name in DUTY_OUTPUTS)
+        figures["cal_fail"] = int(failed)
+        if failed:
+            figures["iq_error_deg"] = float("nan")
+        return failed
+
+    if search_figures(result, duty):
         return figures, list(first["duty"].values()), []
 
     corrected = point | {"vcontrol": point["vcontrol"] + (TARGETS[12] - 1 / first["period"]) / point["kvco"]}
-    checked = verify(run, seed, corrected, result["code"], duty_codes)
-    # The line through codes 128 and 160 can miss the detector's balance by a few codes. The search's result is
-    # set by its decisions next to the trip, so it is taken again from the detector read at the applied code
-    # with the measured slope, and the pins are read once more where that moves the code.
-    anchored = checked["detector"] - first["detector_step"] * (result["code"] - UNTRIMMED)
-    again = calibrate(anchored, first["detector_step"], trips)
+    checked = verify(run, seed, corrected, result["code"], duty_codes, share)
+    # The lines through codes 128 and 160 and through duty codes 16 and 24 can miss a balance by a code or more,
+    # because the trim's and the duty's binary weights are not exact. Each search's result is set by its decisions
+    # next to the trip, so both are taken again from the detector and the pin means read at the applied codes,
+    # with the measured slopes: the detector less the duty codes' pull on it, since the phase search runs at duty
+    # code 16, and each pin's mean less its own duty code's and the phase code's moves.
+    shift = np.mean([code - DUTY_CENTRE for code in duty_codes.values()])
+    at_centre = checked["detector"] - first["detector_step"] * (result["code"] - UNTRIMMED)
+    anchored = at_centre - first["detector_duty_step"] * shift
+    moved = result["code"] - UNTRIMMED
+    means = {name: checked["means"][name] - first["mean_steps"][name] * (duty_codes[name] - DUTY_CENTRE)
+             - first["phase_pulls"][name] * moved for name in DUTY_OUTPUTS}
+    sensed = {name: checked["sensed"][name] - first["sensed_steps"][name] * (duty_codes[name] - DUTY_CENTRE)
+              - first["sensed_pulls"][name] * moved for name in first["sensed"]}
+    again, duty = phase_then_duty(first | {"means": means, "sensed": sensed}, trips, anchored)
     figures["model_code"] = result["code"]
     figures["code"] = again["code"]
     figures["trip0"], figures["trip1"] = again["trip0"], again["trip1"]
-    if again["out_of_range"]:
-        figures["cal_fail"] = 1
-        figures["iq_error_deg"] = float("nan")
+    if search_figures(again, duty):
         return figures, list(first["duty"].values()), []
-    if again["code"] != result["code"]:
-        checked = verify(run, seed, corrected, again["code"], duty_codes)
+    new_codes = {name: duty[name]["code"] for name in DUTY_OUTPUTS}
+    if again["code"] != result["code"] or new_codes != duty_codes:
+        duty_codes = new_codes
+        checked = verify(run, seed, corrected, again["code"], duty_codes, share)
+    shift = np.mean([code - DUTY_CENTRE for code in duty_codes.values()])
+    at_phase = checked["detector"] - first["detector_duty_step"] * shift
     figures["trimmed_frequency_ghz"] = 1e-9 / checked["period"]
     figures["trimmed_detector_mv"] = checked["detector"] * 1e3
     figures["trimmed_detector_deg"] = (checked["detector"] - (trips[0] + trips[1]) / 2) / gain
-    # How far each search's own decisions at the applied code lie from the trip, in codes: within one code, the
-    # applied code is the one the logic finds on these transistors.
-    figures["trimmed_detector_codes"] = (checked["detector"] - (trips[0] + trips[1]) / 2) / first["detector_step"]
-    # The duty search runs at phase code 128, so this reading at the applied codes also holds the phase code's
-    # pull on each output's duty.
+    # How far the phase search's own decisions at the applied code, made at duty code 16, lie from the trip, in
+    # codes: within one code, the applied code is the one the logic finds on these transistors.
+    figures["trimmed_detector_codes"] = (at_phase - (trips[0] + trips[1]) / 2) / first["detector_step"]
+    # The duty search runs at the applied phase code, so this reading at the applied codes is where its own
+    # decisions at the applied duty codes fall.
     for name in DUTY_OUTPUTS:
         output = DUTY_REFERENCES[name]
-        other = reference if output is None else checked["means"][output]
-        figures[f"duty_offset_codes_{name}"] = ((checked["means"][name] - other - (trips[0] + trips[1]) / 2)
-                                                / first["mean_steps"][name])
+        other = checked["sensed"][name] if output is None else checked["means"][output]
+        slope = first["mean_steps"][name] - (first["sensed_steps"][name] if output is None else 0.0)
+        figures[f"duty_offset_codes_{name}"] = (checked["means"][name] - other - (trips[0] + trips[1]) / 2) / slope
     figures |= {f"trimmed_{name}_deg": value for name, value in checked["errors"].items()}
     figures |= {f"trimmed_duty_{name}_pct": value for name, value in checked["duty"].items()}
     figures |= {f"trimmed_mean_{name}_pct": 100 * value / run.vdd for name, value in checked["means"].items()}
@@ -463,21 +521,27 @@ def seed_figures(run, seed, point):
 def duty_curve(run, seed):
     """A check of the bench's duty codes on one seed: every duty code held in turn on all four outputs at phase
     code 128, and the logic's search run on that measured curve, against the codes from the two-code line."""
-    _, point, first, trips, reference = seed_start(run, seed, operating_point(run))
-    line = duty_calibrate(first["means"], first["mean_steps"], trips, reference)
-
+    _, point, first, trips, share = seed_start(run, seed, operating_point(run))
     start, hold = run.hold(FIRST_HOLD), run.hold(CURVE_HOLD)
     codes = range(1 << DUTY_BITS)
     sequence = [(0.0, UNTRIMMED, every(0))] + [(start + hold * (code - 1), UNTRIMMED, every(code)) for code in codes[1:]]
     stop = start + hold * (len(codes) - 1)
     time, waves, _ = oscillator(run, seed, point, sequence, stop, "curve")
-    means = [at_code(time, waves, end, run.vdd)["means"] for end in [start + hold * k for k in range(len(codes))]]
+    readings = [at_code(time, waves, end, run.vdd, share) for end in [start + hold * k for k in range(len(codes))]]
+    means = [reading["means"] for reading in readings]
+    sensed = [reading["sensed"] for reading in readings]
 
+    # The curve is held at phase code 128, so the line's codes are taken there too
+    line = duty_calibrate(first["means"], first["mean_steps"], trips,
+                          {name: (first["sensed"][name], first["sensed_steps"][name]) for name in first["sensed"]})
     figures = {}
     found = {}
     for name in DUTY_OUTPUTS:
         output = DUTY_REFERENCES[name]
-        other = (lambda trial: reference) if output is None else (lambda trial, output=output: means[found[output]][output])
+        if output is None:
+            other = lambda trial, name=name: sensed[trial][name]
+        else:
+            other = lambda trial, output=output: means[found[output]][output]
         results = [trip_code(lambda trial: means[trial][name] - other(trial) > trip, DUTY_BITS)[0] for trip in trips]
         found[name] = applied_code(*results)
         figures |= {f"curve_code_{name}": found[name], f"line_code_{name}": line[name]["code"],
@@ -494,6 +558,7 @@ def mismatch(run, seeds=SEEDS):
     figures = {"sigma_one_fin_mv": SIGMA_ONE_FIN * 1e3, "offset_current_ratio_n": ratios["n"],
                "offset_current_ratio_p": ratios["p"], "band": point["band"], "vcontrol": point["vcontrol"]}
     errors, untrimmed, trimmed, steps, code_errors, failed = [], [], [], [], [], 0
+    skew_steps, pulls = [], []
     for seed in seeds:
         own, seen, calibrated = seed_figures(run, seed, point)
         figures |= {f"{seed}_{name}": value for name, value in own.items()}
@@ -502,6 +567,8 @@ def mismatch(run, seeds=SEEDS):
         trimmed += calibrated
         steps += [own[f"duty_step_{name}_pct"] for name in DUTY_OUTPUTS]
         code_errors += [own[key] for key in own if key == "trimmed_detector_codes"]
+        skew_steps.append(own["skew_duty_step_deg"])
+        pulls += [own[f"phase_pull_{name}_codes"] for name in DUTY_OUTPUTS]
         failed += own["cal_fail"]
     # A seed out of the trim's reach has no error after trim, so the worst is not a number and the row fails.
     figures["iq_error_deg"] = float("nan") if failed else max(errors)
@@ -513,6 +580,8 @@ def mismatch(run, seeds=SEEDS):
     figures["duty_step_max_pct"] = max(steps)
     figures["duty_step_min_pct"] = min(steps)
     figures["code_error_max"] = max(code_errors, key=abs) if code_errors else float("nan")
+    figures["skew_duty_step_max_deg"] = max(skew_steps, key=abs)
+    figures["phase_pull_max_codes"] = max(pulls, key=abs)
     return figures
 
 

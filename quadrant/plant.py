@@ -11,7 +11,10 @@ KNEE = WINDOW[1]
 MIDSCALE = 128
 DUTY_MIDDLE = 16
 DUTY_TOP = 31
-SUPPLY = 0.7             # V, the duty comparisons are against mid-supply
+SUPPLY = 0.7             # V
+# I and Ib are compared with an inverting stage on their own pin, whose mean falls as theirs rises, so their
+# comparison moves twice as far a duty step as Q's and Qb's against I and Ib
+SENSED_GAIN = 2.0
 OUTPUTS = ("i", "ib", "q", "qb")
 SOURCES = ("phase",) + OUTPUTS  # in the order of the sense bits
 ROOT_TOLERANCE = 1e-17  # s, well under the 0.1 ps that an edge must be right to
@@ -226,7 +229,7 @@ class Plant:
         """The comparator's differential input from each source once its filter has settled (V)."""
         duty = self.duties
         return {"phase": self.core.qpd_gain * self.quadrature_error(trimq),
-                "i": SUPPLY * (duty["i"] - 0.5), "ib": SUPPLY * (duty["ib"] - 0.5),
+                "i": SENSED_GAIN * SUPPLY * (duty["i"] - 0.5), "ib": SENSED_GAIN * SUPPLY * (duty["ib"] - 0.5),
                 "q": SUPPLY * (duty["q"] - duty["i"]), "qb": SUPPLY * (duty["qb"] - duty["ib"])}
 
     # COMPARATOR

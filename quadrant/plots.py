@@ -219,6 +219,9 @@ def plot_mismatch(path, seeds, label):
     for axes, limits in ((left, (-2, 2)), (right, (48, 52)), (after, (49.5, 50.5))):
         for limit in limits:
             axes.axhline(limit, color="grey", linewidth=0.7, linestyle="--")
+    # the calibrated duty's aim, 0.2 % inside each limit of its row
+    for aim in (49.7, 50.3):
+        after.axhline(aim, color="grey", linewidth=0.7, linestyle=":")
         axes.set_xlabel("seed")
         axes.set_xticks(SEEDS)
     left.set_ylabel("worst edge error after trim (deg)")

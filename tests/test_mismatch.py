@@ -6,7 +6,7 @@ import pytest
 from quadrant import mismatch, spice
 from quadrant.measure import MeasureError
 from quadrant.mismatch import (MismatchError, applied_code, calibrate, detector_mean, duty_calibrate, edge_errors,
-                               farthest, reference_fraction, trip_code, window, worst_error)
+                               farthest, phase_then_duty, sense_share, trip_code, window, worst_error)
 from quadrant.run import Run
 
 
@@ -61,58 +61,105 @@ def duty_inputs(**offsets):
     return levels, dict.fromkeys(levels, 1e-3)
 
 
+# a sensed reference that stays at mid-supply whatever the code
+MIDDLE = {"i": (0.35, 0.0), "ib": (0.35, 0.0)}
+
+
 def test_duty_search_centres_i_and_ib_and_matches_q_to_i():
     # I 3 codes long, Ib 2 short, Q 5 short of mid-supply, Qb level with it; the comparator trips 4.5 mV off
     levels, slopes = duty_inputs(i=3, ib=-2, q=-5)
-    result = duty_calibrate(levels, slopes, [4.5e-3, -4.5e-3], 0.35)
+    result = duty_calibrate(levels, slopes, [4.5e-3, -4.5e-3], MIDDLE)
     assert result["i"]["code"] == 13 and result["ib"]["code"] == 18
     # Q is compared with I at code 13, which sits at mid-supply, so Q takes 5 codes more than 16
     assert result["q"]["code"] == 21 and result["qb"]["code"] == 16
     assert (result["i"]["trip0"], result["i"]["trip1"]) == (17, 8)
     assert not any(result[name]["out_of_range"] for name in result)
     # the other order of the comparator's offset gives the same codes
-    swapped = duty_calibrate(levels, slopes, [-4.5e-3, 4.5e-3], 0.35)
+    swapped = duty_calibrate(levels, slopes, [-4.5e-3, 4.5e-3], MIDDLE)
     assert {name: swapped[name]["code"] for name in swapped} == {name: result[name]["code"] for name in result}
 
 
 def test_duty_search_follows_the_reference_output():
     # Q is level with mid-supply, but I is 4 codes long and trimmed down, so Q is compared with the trimmed I
     levels, slopes = duty_inputs(i=4)
-    result = duty_calibrate(levels, slopes, [0.5e-3, -0.5e-3], 0.35)
+    result = duty_calibrate(levels, slopes, [0.5e-3, -0.5e-3], MIDDLE)
     assert result["i"]["code"] == 12 and result["q"]["code"] == 16
     assert result["q"]["input"] == pytest.approx(0.35)
 
 
 def test_duty_search_flags_each_output_out_of_reach():
     levels, slopes = duty_inputs(q=-20)
-    result = duty_calibrate(levels, slopes, [4e-3, -4e-3], 0.35)
+    result = duty_calibrate(levels, slopes, [4e-3, -4e-3], MIDDLE)
     assert result["q"]["out_of_range"] and not result["i"]["out_of_range"] and not result["qb"]["out_of_range"]
     # out of reach in one order only is still a failure
     levels, slopes = duty_inputs(ib=13)
-    assert duty_calibrate(levels, slopes, [4e-3, -4e-3], 0.35)["ib"]["out_of_range"]
+    assert duty_calibrate(levels, slopes, [4e-3, -4e-3], MIDDLE)["ib"]["out_of_range"]
 
 
 def test_duty_search_with_a_missing_input_fails():
     levels, slopes = duty_inputs()
     with pytest.raises(MeasureError):
-        duty_calibrate({**levels, "q": float("nan")}, slopes, [0.0, 0.0], 0.35)
+        duty_calibrate({**levels, "q": float("nan")}, slopes, [0.0, 0.0], MIDDLE)
     with pytest.raises(MeasureError):
-        duty_calibrate({name: levels[name] for name in ("i", "ib", "q")}, slopes, [0.0, 0.0], 0.35)
+        duty_calibrate({name: levels[name] for name in ("i", "ib", "q")}, slopes, [0.0, 0.0], MIDDLE)
     with pytest.raises(MeasureError):
-        duty_calibrate(levels, slopes, [0.0], 0.35)
+        duty_calibrate(levels, slopes, [0.0], MIDDLE)
 
 
-def test_reference_fraction_of_the_divider():
-    library = ".subckt other a b\nRtop a b {10k*rscale}\n.ends\n.subckt cal_mux i ib\nRtop vdd half {40.35k*rscale}\n" \
-              "Rbottom half vss {39.65k*rscale}\n.ends\n"
-    assert reference_fraction(library) == pytest.approx(39.65 / 80)
-    swapped = library.replace("40.35k", "39.65X").replace("39.65k", "40.35k").replace("39.65X", "39.65k")
-    assert reference_fraction(swapped) == pytest.approx(40.35 / 80)
-    with pytest.raises(MeasureError):
-        reference_fraction(library.replace("Rbottom", "Rlow"))
-    with pytest.raises(MeasureError):
-        reference_fraction(".subckt other a b\n.ends\n")
+def test_phase_search_comes_first_and_the_duty_follows_its_code():
+    # the detector balances 20 codes above 128; the phase loads lengthen Q by 0.1 duty code a phase code and
+    # shorten I by as much, so at code 148 Q is 2 codes long and I 2 codes short
+    levels, slopes = duty_inputs()
+    first = {"detector_step": 1e-3, "means": levels, "mean_steps": slopes,
+             "phase_pulls": {"i": -1e-4, "ib": 0.0, "q": 1e-4, "qb": 0.0},
+             "sensed": {"i": 0.35, "ib": 0.35}, "sensed_steps": {"i": 0.0, "ib": 0.0},
+             "sensed_pulls": {"i": 0.0, "ib": 0.0}}
+    phase, duty = phase_then_duty(first, [0.5e-3, -0.5e-3], -20e-3)
+    assert phase["code"] == 148 and not phase["out_of_range"]
+    assert duty["i"]["code"] == 18 and duty["ib"]["code"] == 16
+    # Q is compared with I at code 18, where I is level with mid-supply again
+    assert duty["q"]["code"] == 14 and duty["qb"]["code"] == 16
+    # a detector balance below 128 pulls the other way
+    phase, duty = phase_then_duty(first, [0.5e-3, -0.5e-3], 20e-3)
+    assert phase["code"] == 108
+    assert duty["i"]["code"] == 14 and duty["q"]["code"] == 18
 
+
+def test_duty_search_runs_after_a_phase_search_out_of_range():
+    levels, slopes = duty_inputs(i=3)
+    first = {"detector_step": 1e-3, "means": levels, "mean_steps": slopes, "phase_pulls": dict.fromkeys(levels, 0.0),
+             "sensed": {"i": 0.35, "ib": 0.35}, "sensed_steps": {"i": 0.0, "ib": 0.0},
+             "sensed_pulls": {"i": 0.0, "ib": 0.0}}
+    phase, duty = phase_then_duty(first, [0.5e-3, -0.5e-3], 0.2)
+    assert phase["out_of_range"] and duty["i"]["code"] == 13 and not duty["i"]["out_of_range"]
+
+
+def test_sense_share_of_the_filter_pull():
+    library = (".subckt duty_sense in avg avg_n vdd vss\nRinv1 inverted mn {20k*rscale}\n"
+               "Roff vdd mn {2.9e6*rscale}\n.ends\n")
+    assert sense_share(library) == pytest.approx(2.9e6 / 2.92e6)
+    swapped = library.replace("20k", "2.9e6", 1).replace("{2.9e6*rscale}\n.ends", "{20k*rscale}\n.ends")
+    assert sense_share(swapped) == pytest.approx(20e3 / 2.92e6)
+    with pytest.raises(MeasureError):
+        sense_share(library.replace("Roff", "Rpull"))
+    with pytest.raises(MeasureError):
+        sense_share(".subckt other a b\n.ends\n")
+
+
+def test_duty_search_against_a_stage_on_the_same_pin():
+    # the inverting stage's level falls by as much as the pin's rises, so the difference moves 2 mV a code; I's pin
+    # sits 3 mV above the stage's level at code 16, so I takes 1.5 codes less and the mean rounds up
+    levels, slopes = duty_inputs(i=3)
+    references = {"i": (0.35, -1e-3), "ib": (0.35, -1e-3)}
+    result = duty_calibrate(levels, slopes, [0.5e-3, -0.5e-3], references)
+    assert (result["i"]["trip0"], result["i"]["trip1"]) == (14, 14)
+    assert result["i"]["code"] == 14 and result["ib"]["code"] == 16
+    assert result["i"]["input"] == pytest.approx(0.352)
+    # a stage that reads high, with the pin at mid-supply, lengthens the output
+    result = duty_calibrate(duty_inputs()[0], slopes, [0.5e-3, -0.5e-3], {"i": (0.354, -1e-3), "ib": (0.35, -1e-3)})
+    assert result["i"]["code"] == 18
+    with pytest.raises(MeasureError):
+        duty_calibrate(levels, slopes, [0.0, 0.0], {"i": (0.35, -1e-3)})
 
 def test_calibrate_with_a_missing_input_fails():
     with pytest.raises(MeasureError):

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from quadrant.params import TARGETS, CoreFigures, ParameterError, design
-from quadrant.plant import SUPPLY, Filter, Plant, PlantError
+from quadrant.plant import SENSED_GAIN, SUPPLY, Filter, Plant, PlantError
 
 PERIOD = 1 / 312.5e6
 STEP = 50e-12
@@ -276,7 +276,7 @@ def test_every_source_settles_to_its_input():
     plant.drift = 1.0
     run(plant, 30, band=2, preset=1, duty=(12, 16, 20, 16))
     duty = plant.duties
-    expected = {"phase": design().qpd_gain * 1.0, "i": SUPPLY * (duty["i"] - 0.5), "ib": SUPPLY * (duty["ib"] - 0.5),
+    expected = {"phase": design().qpd_gain * 1.0, "i": 2 * SUPPLY * (duty["i"] - 0.5), "ib": 2 * SUPPLY * (duty["ib"] - 0.5),
                 "q": SUPPLY * (duty["q"] - duty["i"]), "qb": SUPPLY * (duty["qb"] - duty["ib"])}
     assert expected["q"] == pytest.approx(0.7 * (0.488 + 0.0052 - 0.509 + 0.0052))
     for source, value in expected.items():
@@ -302,7 +302,7 @@ def test_duty_comparator_flips_at_the_offset(output, sense, swap, offset):
     for margin in (-0.5e-3, 0.5e-3):
         plant = Plant(design())
         plant.offset = offset
-        plant.untrimmed[output] = 0.5 + (trip + margin) / SUPPLY
+        plant.untrimmed[output] = 0.5 + (trip + margin) / (SUPPLY * (SENSED_GAIN if output == "i" else 1.0))
         _, taken = run(plant, 20, band=2, preset=1, swap=swap, sense=sense)
         decisions[margin] = taken[-1]
     low, high = (0, 1) if swap == 0 else (1, 0)

@@ -32,17 +32,19 @@ Each seed goes through the steps below at the corner's band and control voltage 
 | Step | Deck | What it gives |
 |---|---|---|
 | Ring | `mismatch_ring`: tail and ring with a restoring stage on every phase, 4 ns | the seed's ring frequency, from which the control voltage is moved to give 3.75 GHz, as the loop would |
-| First run | `mismatch_osc`: tail, ring, the four output buffers with their trim loads, duty trims and 25 fF, the other phases' restoring stages, the detector, the comparator's input selector (`cal_mux`) and the comparator with its clock held low | phase code 128 and every duty code 16 for 6 ns, then every duty code 24 for 4 ns, then phase code 160 for 2 ns (all scaled by rscale · cscale). Over four whole periods at the end of each: the four edge errors, the duty of every pin (untrimmed, at 128 and 16), each pin's mean and the detector's output |
+| First run | `mismatch_osc`: tail, ring, the four output buffers with their trim loads, duty trims and 25 fF, the other phases' restoring stages, the detector, the comparator's input selector (`cal_mux`) and the comparator with its clock held low | phase code 128 and every duty code 16 for 6 ns, then every duty code 24 for 4 ns, then phase code 160 for 2 ns (all scaled by rscale · cscale). Over four whole periods at the end of each: the four edge errors, the duty of every pin (untrimmed, at 128 and 16), each pin's mean, the mean of the inverting stage on I and on Ib, and the detector's output |
 | Comparator | `mismatch_comp`: the comparator fed through the detector's two RC sections and the phase detector's channel of the selector | the differential input at which the decision turns, in each swap state, found in one ngspice run a seed. The first order is searched by halving over ±24 mV down to cells of 0.1875 mV (eight decisions), and the second starts from the negative of the first order's trip and steps one cell at a time, halving only if two steps do not find it (two or three decisions). Every trip of the CI run on a clean clone of commit ad35f2c lay within 15 mV, and the second order's within one cell of that start. Each decision reads the second of two clocked decisions, after the first has kicked the inputs |
-| Duty calibration | none | the logic's duty search in both orders for I, Ib, Q and Qb in turn, and the codes it applies |
-| Phase calibration | none | the logic's phase search in both orders and the code it applies |
-| Check run | `mismatch_osc` at the applied codes, control voltage moved again by the first run's frequency error, 5 ns | the four edge errors, four duties and four means at the pins after trim, and the detector's output. Where the detector read there moves the phase code, a second check run at the new code |
+| Phase calibration | none | the logic's phase search in both orders at duty code 16 and the code it applies |
+| Duty calibration | none | the logic's duty search in both orders for I, Ib, Q and Qb in turn at the applied phase code, and the codes it applies |
+| Check run | `mismatch_osc` at the applied codes, control voltage moved again by the first run's frequency error, 5 ns | the four edge errors, four duties and four means at the pins after trim, the sensed levels and the detector's output. Where the readings there move a code, a second check run at the new codes |
 
 The detector's output is taken as the mean of its XOR and XNOR outputs' difference over whole periods. Its RC sections are ideal and carry no DC current, so their output settles to exactly that mean, and the mean is available within a few periods, where the filter itself would need four time constants (4 ns at tt, 9 ns at ss). Its gain (mV/deg) comes from the two phase codes. In a 40 ns run of seed 1 at tt the mean read 16.3 mV at 5.7 ns against 17.1 to 17.2 mV of the settled filter output, which is 0.1° of phase. The duty comparisons read each pin's mean the same way, since their filters are the same RC sections.
 
-The duty calibration follows the logic as the Control logic note describes it. The comparator's positive input is the output being trimmed. I and Ib are compared with the duty reference, the divider in `cal_mux` at 39.65/80 of the supply, which the bench reads from the netlist, and Q and Qb with I and Ib at their applied codes. Each output's mean is a straight line through duty codes 16 and 24, and in each order the trial codes set bits from the MSB, a bit is kept when the decision (duty long) is 0, and one more decision at the end code marks the order out of range. The applied code is (c0 + c1 + 1) >> 1.
+The phase calibration follows the integrator as the Control logic note describes it (section Quadrature trim), step for step, with the decision d (Q late) from the detector output against the comparator's measured trip in that order. The detector output is a straight line through phase codes 128 and 160 at duty code 16, where the logic searches it.
 
-The phase calibration then follows the integrator as the Control logic note describes it (section Quadrature trim), step for step, with the decision d (Q late) from the detector output against the comparator's measured trip in that order. The detector output is a straight line through phase codes 128 and 160, moved by its change with the duty codes (from codes 16 to 24, taken on their mean). That line missed the detector's balance at the applied code by up to 2.7 codes at ss in development runs, so the search is run once more on the detector read in the check run, with the same slope, and the pins are read again at the new code where it moves. The search's result is set by its decisions next to the trip, which that reading gives.
+The duty calibration then runs at the applied phase code, as the logic does. The comparator's positive input is the output being trimmed. I and Ib are compared with the inverting stage that each drives (section Duty sensing below), whose filtered level is the stage's mean pulled towards the supply by the filter's resistor ratio, which the bench reads from `duty_sense` in the netlist. Q and Qb are compared with I and Ib at their applied codes. Each pin's mean and each sensed level is a straight line through duty codes 16 and 24, moved by the phase code along the line through phase codes 128 and 160. In each order the trial codes set bits from the MSB, a bit is kept when the decision (duty long) is 0, and one more decision at the end code marks the order out of range. The applied code is (c0 + c1 + 1) >> 1.
+
+Neither line is exact, because the trim's and the duty's binary weights are not. The straight phase line missed the detector's balance by up to 2.7 codes at ss, and the duty line a pin's by up to 0.96 codes (Q in seed 1 at ff with the wire loads doubled), always where it favoured the row. Both searches are therefore run once more on the readings of the check run, each line anchored at the applied codes with its measured slope: the detector less the duty codes' pull on it, and each pin's mean and sensed level less their own duty code's and the phase code's moves. Where that moves a code the pins are read again. A search's result is set by its decisions next to the trip, which those readings give.
 
 We checked the duty codes on a measured curve: `python -m quadrant.mismatch --duty-curve seed3` holds every duty code from 0 to 31 in turn for 3 ns on all four outputs and runs the logic's search on the 32 measured means. In a development run at tt (schematic) it gave the same code as the two-code line for every output (I 15, Ib 17, Q 17, Qb 16). Single steps read 0.15 to 0.24 % on that curve, against 0.198 to 0.207 % for the line.
 
