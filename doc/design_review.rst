@@ -194,12 +194,12 @@ The release candidate was reviewed by reading its benches and reports (G1 to G7,
    * - G2
      - The XOR detector nulls the mean of the four edge errors, so a duty difference between I and Q stays on the edges. In seed 2 at ss, I was 0.96 % longer than Q, and the worst edge after trim was 2.06° (limit 2°) with a trim step of 0.28°. The bench's phase code also came from a straight line through two codes, up to 0.7° from the logic's own.
      - blocks
-     - Each output buffer has a 5-bit resistor trim into its restoring stage's self-bias node, a pure duty change of about 0.2 % a code. A selector (``cal_mux``) puts each output's filtered mean on the comparator, I and Ib against a reference divider, Q against I and Qb against Ib, and the logic searches the four duty codes in both comparator orders after the phase search, at the phase code that it found (360 cycles, J3 below). The mismatch bench takes the codes from the logic's search on the seed's transistor comparator and the pins' means, and takes the phase search again from the detector read at the applied code. The plan's duty codes on the phase trim's two loads were not built, because in development runs they were not monotonic at ff and lost a sixth of their reach at 3.125 GHz (mismatch note, Duty trim for the calibration).
+     - Each output buffer has a 5-bit resistor trim into its restoring stage's self-bias node, a pure duty change of about 0.2 % a code. A selector (``cal_mux``) puts each output's filtered mean on the comparator, I and Ib against the filtered mean of an inverting stage that each drives (J1 below), Q against I and Qb against Ib, and the logic searches the four duty codes in both comparator orders after the phase search, at the phase code that it found (360 cycles, J3 below). The mismatch bench takes the codes from the logic's search on the seed's transistor comparator and the pins' means, and takes the phase search again from the detector read at the applied code. The plan's duty codes on the phase trim's two loads were not built, because in development runs they were not monotonic at ff and lost a sixth of their reach at 3.125 GHz (mismatch note, Duty trim for the calibration).
      - ``iq_error`` and ``iq_error_wire2x`` on ``mismatch``, the project's ``iq_error_stretch`` and ``duty_calibrated`` rows, and the logic bench's ``duty_trim``, ``duty_offset``, ``duty_beyond_range`` and ``mode_freeze_duty`` cases. In the CI run on a clean clone of commit 8107083 (schematic) the worst edge after calibration is 0.87° (tt), 1.02° (ss) and 0.83° (ff), and 1.57° at ss with the wire loads doubled, and the phase code lies within 0.99 codes of the detector's balance in every seed. ``--duty-curve`` on seed 3 at tt, a development run, gave the two-code line's duty codes on the measured 32-code curve. The 0.5° stretch row is missed and listed.
    * - H3
      - Edges that follow the ring's crossing exactly can still differ by 0.7 to 1.0 % of duty between I and Q, because the ring's own crossing duty differs by up to ±0.5 % between the stages that give them, so coupling the complementary outputs cannot hold the 0.3 % that the I/Q row needs.
      - blocks
-     - The duty is calibrated as in G2, each output with its own code, because the two pairs' differences are unrelated. The duty that the comparison reads is the output's mean, which sits 0.23 to 0.65 % below the crossing duty over the corners, so the reference divider sits 0.44 % below mid-supply. The phase code pulls each output's duty, so the duty is searched after the phase (J3 below).
+     - The duty is calibrated as in G2, each output with its own code, because the two pairs' differences are unrelated. The duty that the comparison reads is the output's mean, which sits 0.23 to 0.65 % below the crossing duty over the corners, and a fixed reference divider 0.44 % below mid-supply first stood in for that (J1 below). The phase code pulls each output's duty, so the duty is searched after the phase (J3 below).
      - ``duty_calibrated`` and ``duty_calibrated_wire2x`` (50 ± 0.5 %) on ``mismatch``: 49.51 % (ff, wire loads doubled) to 50.40 % (ss) over the seeds in the CI run on a clean clone of commit 8107083 (schematic), met with 0.01 % to spare.
 
    * - G7
@@ -223,6 +223,11 @@ The signed-off design was reviewed by reading its benches, reports and run times
      - Severity
      - Fix
      - Covered by
+   * - J1
+     - The calibrated duty met its 50 ± 0.5 % row at 49.509 % (ff, wire loads doubled), and its error followed the corner: each pin's mean sits 0.23 to 0.65 % of a period below its crossing duty, and the reference divider was fixed 0.44 % below mid-supply.
+     - costs margin
+     - I and Ib are each compared with an inverting stage that the pin itself drives (``duty_sense``, super-low-Vt 20 P and 22 N fins, four in ``cal_mux`` so that every pin carries the same load), whose output is averaged by the same two RC sections. A resistor ratio to the supply on the stage's side (2.9 MΩ against 20 kΩ, the same at every corner because the resistors scale together) takes out the stage's own offset of −0.17 %. The divider is gone. The mismatch bench takes the duty codes again from the pins read at the applied codes, because its two-code line had hidden up to 0.96 codes on the favourable side (failures note).
+     - Balance against a 50 % crossing duty within 0.023 % at tt, ss and ff with the wire loads as drawn and doubled, against −0.18 to +0.24 % before, and −0.065 to +0.079 % over the eight seeds at ss (development runs of ``make duty-sense``, schematic). ``duty_calibrated`` and ``duty_calibrated_wire2x`` in the mismatch bench: 49.73 to 50.15 % over the seeds at ss, tt, and ff and ss with the wire loads doubled (development runs, schematic), and in the CI run the datasheet names.
    * - J2
      - The duty search added 1.23 µs after the four lock windows, and the lock row read 4.35 µs of 5 at every corner, so no other calibration step fitted.
      - costs margin
@@ -232,7 +237,12 @@ The signed-off design was reviewed by reading its benches, reports and run times
      - The duty search ran at phase code 128, and the phase search then pulled the duty by up to 0.96 codes on Q and Qb (seed1, ff, wire loads doubled), up to 0.59° of the worst edge.
      - costs margin
      - The phase is searched first and the duty after it, whether or not the phase search ended in range. trimq stays on the applied phase code through the duty search.
-     - The logic bench checks in every start case, in ``duty_trim``, ``duty_offset`` and in ``beyond_range`` (a phase search out of range) that ``sense`` went through the phase and then I, Ib, Q and Qb, and that trimq held the applied code through every duty decision. The mismatch bench's copy of the searches still takes the duty codes at phase code 128, so its figures do not follow this order yet.
+     - The logic bench checks in every start case, in ``duty_trim``, ``duty_offset`` and in ``beyond_range`` (a phase search out of range) that ``sense`` went through the phase and then I, Ib, Q and Qb, and that trimq held the applied code through every duty decision. The mismatch bench searches in the same order. In its development runs (schematic, eight seeds) the applied phase code pulls a pin's duty by at most 0.12 duty codes (ff with the wire loads doubled), and a duty code of all four outputs moves the four-edge mean by at most 0.018°.
+   * - J4
+     - Both searches keep a bit on decision 0, so each order returns the last code below the flip and the mean of two orders sits on average half a code below the balance.
+     - costs margin
+     - None in the logic (K1). A binary search resolves the flip to one code, so the applied code is within one code of the balance, a quarter code low on average with an offset, about 0.05 % of duty and 0.07° of phase, and the budgets count it. The datasheet states the rounding.
+     - The mismatch bench's ``code_error_max`` and ``duty_offset_codes`` of each output at every corner, taken from the readings at the applied codes: −0.95 to +0.42 codes in development runs (schematic).
    * - J6
      - After a duty search out of range, setting ``freeze_trim`` raised ``locked`` with ``cal_fail`` high while clk_q was 1 % off.
      - fails in use
@@ -246,8 +256,13 @@ The signed-off design was reviewed by reading its benches, reports and run times
    * - J8
      - An integrator had to guess the order and polarity of the comparisons, the decision times, the lock time with ``freeze_duty``, which freeze releases which failure, whether ``cal_done`` is set in CAL_FAIL, when CALSTAT clears and when a CTRL write after reset is taken.
      - costs integration
-     - The datasheet states each of these for the logic, with the decision times step by step and the lock time of 1096 cycles (3.51 µs). The duty trim's edges and the detector's gains belong to the circuits' part of the datasheet.
-     - The datasheet's start-up and calibration sections, from the logic bench's development run.
+     - The datasheet states each of these for the logic, with the decision times step by step and the lock time of 1096 cycles (3.51 µs). Its power and duty trim section states that a duty code moves both edges of its output, how far it moves the four-edge mean, and the phase and duty detectors' gains.
+     - The datasheet's start-up and calibration sections, from the logic bench's development run, and its duty trim section, from development runs of the mismatch bench and of the duty sensing (schematic).
+   * - K3
+     - A replica of the output stage with an input of its own crosses at its own duty under mismatch, so I and Ib trimmed to it would carry its mismatch to all four pins.
+     - blocks a row
+     - No replica: the sensing stage is driven by the pin itself, and its own mismatch enters at half weight, since the pin's mean and the stage's move in opposite directions with the pin's duty.
+     - The eight seeds of ``make duty-sense`` at ss spread the balance of I and Ib by −0.065 to +0.079 % (development run, schematic), and the calibrated duty rows above.
    * - K4
      - A 5 CPU-minute loop run cannot settle its 25 ps step, because the run needs its lead, about 70 ns of settling and the 16 measured cycles, about 135 ns at 17 to 21 ns a CPU-minute.
      - blocks a row

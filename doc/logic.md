@@ -95,8 +95,8 @@ Each output buffer takes a 5-bit duty code (dutyi, dutyib, dutyq and dutyqb for 
 | sense | Positive input | Negative input | d = 1 (swap low: cmp_out = 1) means |
 |---|---|---|---|
 | bit 0 | avg_x, the phase detector | avg_xn | Q late, trimq goes down |
-| bit 1 | clk_i | the duty reference | clk_i high too long, dutyi goes down |
-| bit 2 | clk_ib | the duty reference | clk_ib high too long, dutyib goes down |
+| bit 1 | clk_i | an inverting stage driven by clk_i | clk_i high too long, dutyi goes down |
+| bit 2 | clk_ib | an inverting stage driven by clk_ib | clk_ib high too long, dutyib goes down |
 | bit 3 | clk_q | clk_i | clk_q high longer than clk_i, dutyq goes down |
 | bit 4 | clk_qb | clk_ib | clk_qb high longer than clk_ib, dutyqb goes down |
 

@@ -227,8 +227,8 @@ With the eight seeds of the mismatch bench at ss (`make duty-sense CORNER=ss SEN
 | I's duty code, 16 to 0 | sense1 | 2.73 mV | 29.6 ns | 9.3 | 0.06 of a code |
 | phase code, 128 to 192 | sense0 | 1.30 mV | 39.9 ns | 12.5 | 0.03 of a code |
 
-Both settle on the averaging's slowest pole, about 6.6 ns at ss. The logic's present counts, 8 reference cycles a duty decision and 12 a phase decision, leave 0.47 and 0.31 of a code of these steps at ss, against 0.29 and 0.19 at 9 and 13 cycles and 0.17 at 10 cycles a duty decision. The ripple is the largest departure of the difference from its average over a ring period. In lock a reference period holds a whole number of ring periods, so a decision sees the ripple at the same phase every time.
+Both settle on the averaging's slowest pole, about 6.6 ns at ss. The networks are linear, so a step of fewer codes settles to a quarter code sooner, by about 1.45 cycles a halving, and the logic gives each decision the cycles of the step before it (Control logic note, Decision times). The earlier fixed counts, 8 reference cycles a duty decision and 12 a phase decision, left 0.47 and 0.31 of a code of these steps at ss. The ripple is the largest departure of the difference from its average over a ring period. In lock a reference period holds a whole number of ring periods, so a decision sees the ripple at the same phase every time.
 
 ### Nodes for the mismatch bench
 
-The means compared, before the RC sections, are those of clk_i and `xmux.xsensei.inverted` for I, of clk_ib and `xmux.xsenseib.inverted` for Ib, of clk_q and clk_i for Q, and of clk_qb and clk_ib for Qb. The inverse's side reaches the comparator as (1 − k) times its mean plus k times the supply, with k = Rinv1/(Rinv1 + Roff) from `duty_sense` in the netlist (0.685 %). The stage's own output resistance of a few hundred ohms in series with Rinv1 moves k by about 2 %, which is under 0.004 % of duty.
+The mismatch bench reads these nodes. The means compared, before the RC sections, are those of clk_i and `xmux.xsensei.inverted` for I, of clk_ib and `xmux.xsenseib.inverted` for Ib, of clk_q and clk_i for Q, and of clk_qb and clk_ib for Qb. The inverse's side reaches the comparator as (1 − k) times its mean plus k times the supply, with k = Rinv1/(Rinv1 + Roff) from `duty_sense` in the netlist (0.685 %). The stage's own output resistance of a few hundred ohms in series with Rinv1 moves k by about 2 %, which is under 0.004 % of duty.
