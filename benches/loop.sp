@@ -122,7 +122,10 @@ clqb clk_qb 0 25f
 
 * Sparse 1.3 stays, though KLU factors faster: with KLU the ff run warned of a singular matrix at a
 * buffer transistor's internal drain and stopped on its time step at ibias, 68 ns in.
-.options method=trap
+* Every node gets 1 TOhm to ground, at most 0.7 pA. Without it the ff run stopped on its time step at
+* ibias, 16.7 ns in, once the duty sensing was added, and neither itl4 = 40 nor gmin = 1e-10 moved the
+* stop. With it the ff run goes through, and the tt run's feedback edges moved by under 5 fs.
+.options method=trap rshunt=1e12
 .tran {tprint} {tstop} 0 5p uic
 .control
 * Only the start run needs every node, for its snapshot. The other runs keep the vectors that

@@ -128,6 +128,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Bandwidth of 17.9 MHz at tt.** The fourfold restoring stages slowed the ring by about 2 %, so the tt operating point moved to a point with 5 % less pump current and 6 % less oscillator gain. The Gm degeneration went from 4.2 to 4.1 kΩ (21.6 MHz). 4.0 kΩ gave 22.2 MHz at N = 10, so the row's window is about ±3 % of this resistor, because the chosen band and the pump current step with it.
 - **ff loop run stopped on its time step at ibias.** 13 ns into the loop run at ff the simulator stopped with "timestep too small" at the bias node, which the 10 µA bench source fed with nothing but the mirror gates. The bench's bias line carries capacitance, as a line from the chip's bias generator would. 20 fF was enough until the trim drivers came in, after which the ff run stopped at the same node 87 ns into the loop run (CI run on a clean clone of commit 7edcc60). With 200 fF it completes.
+- **The ff loop stopped at ibias again.** With the duty sensing's four inverting stages in the core, the loop run at ff stopped 16.7 ns in with a time step of 6e-24 s at ibias (CI run on a clean clone of commit 3cbcf9a). A transient iteration limit of 40 and gmin = 1e-10 gave the same stop at the same point and time step, so Newton's iteration limit is not what stops it. The loop deck now puts 1 TΩ from every node to ground (`rshunt`), at most 0.7 pA against the 10 µA bias, which takes the ff run through, and the tt run's feedback edges moved by under 5 fs against the run without it (development runs from that CI run's own start files). The cause at ibias is not found yet and stays on the pending list.
 
 - **The loop's start run found no regular feedback period.** The core's blocks now draw their supply through zero-volt monitors, so that the loop bench reads each block's power. Under `uic` the nodes behind the monitors started at 0 V while the bench's vdd started at the supply, and the ring ran at 2.7 GHz through the start run (development run at tt). The loop deck starts those nodes at the supply as well, and the start run's edges are the same as before to the picosecond.
 
