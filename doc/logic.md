@@ -277,24 +277,22 @@ The bench opens the final database with one Liberty corner loaded at a time, rea
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 0.437 ns | 0.922 ns |
-| Worst hold slack | 0.062 ns | 0.018 ns |
+| Worst setup slack | 0.417 ns | 0.930 ns |
+| Worst hold slack | 0.064 ns | 0.019 ns |
 
 | Figure | Value |
 |---|---|
 | Routing violations | 0 |
-| Standard-cell area, without fill and taps | 314.1 µm² |
-| Cells, without fill and taps | 2594 |
-| Power, typical Liberty | 0.307 mW |
+| Standard-cell area, without fill and taps | 335.5 µm² |
+| Cells, without fill and taps | 2828 |
+| Power, typical Liberty | 0.382 mW |
 
-These figures come from the `flow` bench in the CI run on a clean clone of commit 969ba6a. The hold slack is taken with the 20 ps uncertainty, so the fast corner's shortest path passes by 38 ps in all. The bench took 8.15 CPU-minutes in that run (488.9 s, every child of the bench) and 6.99 in the run on commit 4f1a281 with the same flow, against its budget of 8 and 11.3 in the run on commit ad35f2c before the padding and layer settings. The routed wire is about 9 % longer than before (7792 against 7131 µm in development runs), which took 58 ps of setup slack at the slow corner. Running the flow on one thread, at 30 % utilisation or at 55 % took as long as before or longer (development runs).
-
-With the trim searched before the duty, the calibration beside the lock windows, the register block on `rst_n` and the decision times from the settling, a development run of `make flow` routed the logic with no violation, 0.417 ns of setup slack and 0.064 ns of hold slack at the slow corner and 0.930 and 0.0194 ns at the fast corner, with 2828 cells (335.5 µm²) and 0.382 mW. It took 8.24 CPU-minutes (494.1 s, every child of the bench) on a host shared with other runs. The run before the decision times read 2686 cells, 321.4 µm² and 0.320 mW.
+These figures come from the `flow` bench in the CI run on a clean clone of commit d4a54f9, with the trim searched before the duty, the calibration beside the lock windows, the register block on `rst_n` and the decision times from the settling. The hold slack is taken with the 20 ps uncertainty, so the fast corner's shortest path passes by 39 ps in all. The bench took 7.48 CPU-minutes in that run (448.7 s, every child of the bench) against its budget of 8. The logic before these changes had 2594 cells, 314.1 µm² and 0.307 mW, with 0.437 and 0.018 ns of setup and hold slack (CI run on a clean clone of commit 969ba6a). Its power at the typical Liberty rose by about a quarter against 9 % more cells, which we have not looked into. The routed wire of the logic before was about 9 % longer than before the padding and layer settings (7792 against 7131 µm in development runs), which took 58 ps of setup slack at the slow corner. Running the flow on one thread, at 30 % utilisation or at 55 % took as long as before or longer (development runs).
 
 Note that about 270 of the cells are tie cells. The flow gives the unused set or reset pin of each flip-flop its own tie cell.
 
 ### Planted fault
 
-The planted fault `flow_no_fast_hold` loads only the slow Liberty in the flow, so no repair step sees the fast corner. It is caught. In the CI run on a clean clone of commit 969ba6a the hold slack fell from 18.0 to −4.5 ps, and `hold_slack` failed.
+The planted fault `flow_no_fast_hold` loads only the slow Liberty in the flow, so no repair step sees the fast corner. It is caught. In the CI run on a clean clone of commit d4a54f9 the hold slack fell from 19.4 to −2.0 ps, and `hold_slack` failed.
 
 Before the hold uncertainty went into the constraints the same fault was not caught (fast hold slack 8.9 ps in the CI run on commit 7817a64), because the logic met hold at the fast corner by 7.7 ps with no repair at all. The flow's log after the clock tree now shows the fast corner's hold paths at −13.1 ps before repair, and the slow corner's repair alone lifts them only part of the way.

@@ -18,29 +18,33 @@ The run on commit 969ba6a took 0.867 of the run on commit ad35f2c (138.2 against
 
 A last run on a clean clone of commit ba88241, the same code as commit 969ba6a with the notes and the pending list, ended SIGNOFF PASS with exit 0, every figure the same as in the run on commit 969ba6a to its last printed digit, and took 148.3 CPU-minutes (8803.7 s and 95.7 s, 27 min 19 s on 8 cores), over the 140. Its loop runs did the same iterations as in the run on commit ad35f2c in 15 % more CPU (3096 against 2691 CPU-s), so the host ran slower through the session, and whether the whole run meets 140 is set by the host's rate as much as by the decks. We then ran commit ad35f2c once more on a clean clone, right after: 204.3 CPU-minutes (40 min 58 s on 8 cores), so the commit after the cuts took 0.726 of the commit before at the same hour's rate. The whole-run row stays in `signoff/pending`.
 
-| Part | ad35f2c | 4f1a281 | 969ba6a |
-|---|---|---|---|
-| `blocks`, six runs | 23.8 | 23.9 | 27.9 |
-| `tuning`, one run at tt | none | 0.9 | 1.0 |
-| `loop`, six runs | 44.9 | 46.0 | 48.2 |
-| `mismatch`, six runs | 40.8 | 39.6 | 42.6 |
-| `flow`, one run | 11.3 | 7.0 | 8.1 |
-| Fault reruns: blocks three times and once (ad35f2c) or tuning twice (after), and the flow once | 35.9 | 9.7 | 7.9 |
-| `logic` and its fault's rerun, set-up, netlists and tests | about 2.6 | about 2.6 | about 2.4 |
-| Whole run (CPU-minutes) | 159.4 | 129.6 | 138.2 |
+| Part | ad35f2c | 4f1a281 | 969ba6a | d4a54f9 |
+|---|---|---|---|---|
+| `blocks`, six runs | 23.8 | 23.9 | 27.9 | 24.8 |
+| `tuning`, one run at tt | none | 0.9 | 1.0 | 0.9 |
+| `loop`, six runs | 44.9 | 46.0 | 48.2 | 47.8 |
+| `mismatch`, six runs | 40.8 | 39.6 | 42.6 | 40.4 |
+| `flow`, one run | 11.3 | 7.0 | 8.1 | 7.5 |
+| Fault reruns: blocks three times and once (ad35f2c) or tuning twice (after), and the flow once | 35.9 | 9.7 | 7.9 | 8.8 |
+| `logic` and its fault's rerun, set-up, netlists and tests | about 2.6 | about 2.6 | about 2.4 | about 2.2 |
+| Whole run (CPU-minutes) | 159.4 | 129.6 | 138.2 | 132.4 |
 
 Most of the saving is in the faults and the flow. The band-weights and filter faults reran the whole blocks bench four times (23.2 CPU-minutes). They now rerun the tuning bench, which holds only the blocks bench's band table, operating point, pump and path decks and gives the same figures to the last digit (overlap 63.4112 % and bandwidth 21.5732 MHz at tt in a development run against the blocks bench of the CI run on commit ad35f2c), once each at tt. The flow and its fault rerun took 24.1 CPU-minutes and now take 14.1 in the last run.
 
+### With the duty sensing and the logic's new order
+
+The CI run on a clean clone of commit d4a54f9, which adds the duty sensing (four inverting stages with their filters in `cal_mux`), the logic's order of phase before duty with decision times from the measured settling, the mismatch bench's searches taken again at the applied codes and 1 TΩ from every node of the loop deck to ground, ended SIGNOFF PASS with exit 0, 48 of 48 rows and 4 of 4 faults. It took 132.4 CPU-minutes (7853.2 s user and 90.3 s system, 26 min 57 s on 8 cores), within the 140 that the plan leaves for today's rows, with nothing else running on the host. The column d4a54f9 above holds its parts. The loop's ff runs took 647 and 709 CPU-s in their main run against 614 and 600 in the run on commit 969ba6a, and the other loop runs 314 to 410 against 357 to 422. The mismatch bench's oscillator runs took about as long as before (222 to 419 CPU-s against 220 to 441), although the searches are now taken again at the applied codes, with a second check run where that moves a code.
+
 ## Budgets a run
 
-| Bench | Budget a run (plan, Verification) | ad35f2c | 969ba6a | Status |
-|---|---|---|---|---|
-| `blocks` | 4 | 3.72 to 4.36 (ff the longest) | 4.20 to 5.05 (ff the longest) | missed, listed in `signoff/pending` |
-| `loop`, N = 12 | 8 | 5.05 to 11.40 (ff with the wire loads doubled the longest) | 6.25 to 10.71 (ff the longest) | missed, listed |
-| `mismatch` | 5 | 5.28 to 8.69 (ss with the wire loads doubled the longest) | 5.58 to 8.88 (ss the longest) | missed, listed |
-| `flow` | 8 | 11.34, and 12.75 for its fault | 8.15, and 5.93 for its fault (6.99 and 7.31 in the run on commit 4f1a281) | at its budget, listed |
-| `logic` | 2 | about 0.4 | about 0.4 (24.3 CPU-s in a development run) | met |
-| `tuning` | none of its own | none | 0.99 | |
+| Bench | Budget a run (plan, Verification) | ad35f2c | 969ba6a | d4a54f9 | Status |
+|---|---|---|---|---|---|
+| `blocks` | 4 | 3.72 to 4.36 (ff the longest) | 4.20 to 5.05 (ff the longest) | 3.78 to 4.64 (ff the longest) | missed, listed in `signoff/pending` |
+| `loop`, N = 12 | 8 | 5.05 to 11.40 (ff with the wire loads doubled the longest) | 6.25 to 10.71 (ff the longest) | 5.52 to 12.12 (ff with the wire loads doubled the longest) | missed, listed |
+| `mismatch` | 5 | 5.28 to 8.69 (ss with the wire loads doubled the longest) | 5.58 to 8.88 (ss the longest) | 5.45 to 8.38 (ss the longest) | missed, listed |
+| `flow` | 8 | 11.34, and 12.75 for its fault | 8.15, and 5.93 for its fault (6.99 and 7.31 in the run on commit 4f1a281) | 7.48, and 6.87 for its fault | met in the last run |
+| `logic` | 2 | about 0.4 | about 0.4 (24.3 CPU-s in a development run) | about 0.4 (24.1 CPU-s in a development run) | met |
+| `tuning` | none of its own | none | 0.99 | 0.90 | |
 
 The benches' decks did less work after the cuts, but the host ran slower in the last run, so the per-run figures of that run are not below those of the first. Counted in work, the comparator decks took 81 decisions a run instead of 144, the flow's detailed router four iterations instead of six, and the blocks bench's start-up and path-delay decks 4 and 7 ns instead of 10 ns. The loop and the seeds' oscillator runs, which are most of the loop and mismatch benches, did exactly the work they did before.
 
@@ -125,6 +129,70 @@ CPU-s a run in the CI run on a clean clone of commit ad35f2c, then in the CI run
 | `mismatch_osc` | 258.0 → 314.3 | 283.4 → 328.2 | 341.8 → 440.5 | 393.5 → 407.4 | 178.4 → 220.3 | 222.7 → 224.3 |
 | `mismatch_comp` | 66.6 → 42.2 | 76.4 → 44.9 | 67.3 → 44.2 | 78.7 → 41.5 | 66.9 → 42.5 | 82.3 → 44.3 |
 | **total** | 376.8 → 410.2 | 407.7 → 436.7 | 458.0 → 532.7 | 521.5 → 504.2 | 316.6 → 334.5 | 368.3 → 338.5 |
+
+### Deck by deck with the duty sensing
+
+CPU-s a run in the CI run on a clean clone of commit 969ba6a, then in the CI run on a clean clone of commit d4a54f9 (×2: wire loads doubled).
+
+**blocks** (CPU-s a run, before → after)
+
+| Deck | tt | tt ×2 | ss | ss ×2 | ff | ff ×2 |
+|---|---|---|---|---|---|---|
+| `bias` | 0.1 → 0.0 | 0.1 → 0.0 | 0.1 → 0.1 | 0.1 → 0.0 | 0.0 → 0.1 | 0.0 → 0.0 |
+| `ring_tuning` | 32.7 → 30.1 | 36.3 → 28.0 | 31.8 → 28.7 | 31.6 → 25.8 | 43.4 → 45.9 | 42.9 → 33.6 |
+| `osc_trim` | 21.4 → 21.9 | 23.6 → 18.9 | 20.1 → 18.6 | 24.2 → 18.3 | 22.6 → 24.3 | 29.2 → 20.6 |
+| `buffers` | 85.6 → 83.2 | 98.0 → 77.4 | 77.0 → 80.6 | 93.8 → 82.2 | 84.9 → 92.0 | 102.4 → 96.3 |
+| `tail_rejection` | 23.8 → 21.3 | 25.6 → 21.6 | 20.4 → 20.2 | 24.2 → 21.2 | 29.6 → 22.8 | 30.4 → 26.4 |
+| `ring_startup` | 9.3 → 8.0 | 13.7 → 10.2 | 8.0 → 7.7 | 9.3 → 8.4 | 11.9 → 9.8 | 11.0 → 11.1 |
+| `pump` | 0.7 → 0.4 | 0.5 → 0.3 | 0.4 → 0.4 | 0.4 → 0.4 | 0.4 → 0.4 | 0.4 → 0.5 |
+| `path_delay` | 13.6 → 6.4 | 7.9 → 9.5 | 6.9 → 6.5 | 8.2 → 8.5 | 7.4 → 6.7 | 7.4 → 8.0 |
+| `tail_noise` | 1.1 → 0.4 | 0.5 → 0.4 | 0.4 → 0.3 | 0.8 → 1.0 | 0.5 → 0.5 | 0.6 → 0.7 |
+| `logic` | 6.1 → 2.0 | 5.3 → 2.2 | 4.3 → 3.3 | 4.7 → 2.9 | 4.5 → 2.0 | 4.3 → 2.1 |
+| `reference_supply` | 6.1 → 3.4 | 5.0 → 3.9 | 4.4 → 3.4 | 4.4 → 4.1 | 3.9 → 3.6 | 4.3 → 3.9 |
+| `feedback_supply` | 17.4 → 8.8 | 9.9 → 10.7 | 12.2 → 8.5 | 10.9 → 12.5 | 10.5 → 9.2 | 11.6 → 9.9 |
+| `buffer_supply` | 4.1 → 3.3 | 3.9 → 3.2 | 3.6 → 2.9 | 3.4 → 4.4 | 4.3 → 3.0 | 3.4 → 6.9 |
+| `tail_ac` | 0.8 → 0.6 | 0.8 → 0.8 | 0.5 → 0.5 | 0.7 → 0.8 | 1.1 → 0.7 | 0.8 → 0.8 |
+| `ring_kicks` | 33.9 → 26.7 | 31.6 → 29.7 | 33.0 → 26.4 | 29.1 → 29.0 | 42.6 → 31.3 | 30.4 → 30.4 |
+| `edges` | 13.7 → 12.7 | 16.6 → 15.0 | 22.8 → 13.4 | 14.7 → 13.7 | 14.9 → 15.5 | 12.9 → 12.4 |
+| `edges_noise` | 3.0 → 2.7 | 3.2 → 3.4 | 4.0 → 3.1 | 3.3 → 3.7 | 3.0 → 3.0 | 2.8 → 2.7 |
+| `ring_noise` | 1.4 → 1.3 | 1.4 → 1.6 | 1.3 → 1.6 | 1.4 → 1.2 | 7.1 → 7.0 | 6.9 → 6.5 |
+| `pump_noise` | 1.0 → 1.0 | 1.0 → 1.0 | 0.7 → 0.7 | 1.1 → 1.0 | 1.1 → 1.0 | 1.0 → 1.0 |
+| **total** | 275.9 → 234.2 | 284.7 → 237.8 | 251.9 → 226.9 | 266.2 → 239.2 | 293.7 → 278.6 | 302.7 → 273.8 |
+
+**tuning** (CPU-s a run, before → after)
+
+| Deck | tt |
+|---|---|
+| `bias` | 0.0 → 0.0 |
+| `ring_tuning` | 30.8 → 28.2 |
+| `osc_trim` | 20.3 → 19.1 |
+| `pump` | 0.4 → 0.4 |
+| `path_delay` | 7.9 → 6.4 |
+| **total** | 59.4 → 54.1 |
+
+**loop** (CPU-s a run, before → after)
+
+| Deck | tt | tt ×2 | ss | ss ×2 | ff | ff ×2 |
+|---|---|---|---|---|---|---|
+| `bias` | 0.1 → 0.0 | 0.1 → 0.1 | 0.1 → 0.1 | 0.1 → 0.1 | 0.1 → 0.0 | 0.0 → 0.0 |
+| `ring_tuning` | 12.5 → 10.8 | 14.0 → 13.1 | 15.5 → 11.6 | 11.7 → 10.3 | 21.6 → 14.6 | 16.7 → 13.1 |
+| `ring_point` | 4.7 → 4.4 | 5.1 → 5.0 | 4.6 → 4.5 | 5.4 → 4.5 | 6.4 → 5.3 | 5.5 → 4.8 |
+| `pump` | 0.3 → 0.4 | 0.4 → 0.4 | 0.4 → 0.4 | 0.5 → 0.5 | 0.4 → 0.3 | 0.4 → 0.5 |
+| `loop` | 421.9 → 363.4 | 414.6 → 410.3 | 357.6 → 314.4 | 357.1 → 316.7 | 614.4 → 646.7 | 599.7 → 708.9 |
+| **total** | 439.5 → 378.9 | 434.2 → 428.9 | 378.2 → 331.0 | 374.8 → 332.1 | 642.8 → 667.0 | 622.3 → 727.4 |
+
+**mismatch** (CPU-s a run, before → after)
+
+| Deck | tt | tt ×2 | ss | ss ×2 | ff | ff ×2 |
+|---|---|---|---|---|---|---|
+| `delvtrand` | 0.0 → 0.0 | 0.0 → 0.0 | 0.0 → 0.0 | 0.0 → 0.0 | 0.0 → 0.0 | 0.0 → 0.0 |
+| `bias` | 0.1 → 0.1 | 0.1 → 0.0 | 0.1 → 0.1 | 0.1 → 0.0 | 0.1 → 0.1 | 0.0 → 0.0 |
+| `ring_tuning` | 14.9 → 10.6 | 19.4 → 10.6 | 11.3 → 10.6 | 14.3 → 9.5 | 16.3 → 15.8 | 17.0 → 16.6 |
+| `ring_point` | 4.5 → 4.5 | 6.7 → 4.5 | 4.5 → 4.3 | 6.1 → 4.1 | 5.3 → 5.3 | 5.6 → 5.8 |
+| `mismatch_ring` | 34.2 → 31.6 | 37.4 → 32.7 | 32.1 → 30.5 | 34.8 → 34.7 | 50.1 → 42.0 | 47.2 → 41.9 |
+| `mismatch_osc` | 314.3 → 307.5 | 328.2 → 286.9 | 440.5 → 419.0 | 407.4 → 404.9 | 220.3 → 227.1 | 224.3 → 221.8 |
+| `mismatch_comp` | 42.2 → 38.7 | 44.9 → 41.0 | 44.2 → 38.4 | 41.5 → 41.2 | 42.5 → 40.6 | 44.3 → 40.7 |
+| **total** | 410.2 → 393.0 | 436.7 → 375.8 | 532.7 → 502.8 | 504.2 → 494.4 | 334.5 → 330.9 | 338.5 → 326.9 |
 
 ## Simulator rate
 
