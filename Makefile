@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist reference-netlists tables map blocks lock logic flow cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots plots datasheet iq-split duty-sense duty-settling
+.PHONY: all venv netlist reference-netlists tables map blocks lock logic flow cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots plots datasheet cores iq-split duty-sense duty-settling
 
 all: netlist
 
@@ -116,6 +116,10 @@ plots: venv
 
 datasheet: venv
 	$(PYTHON) -m quadrant.datasheet --run $(SIGNOFF_RUN) --label "$(RUN)" --document doc/datasheet.md
+
+# The core figures of tt, ss and ff that the loop model loads from a checkout, copied into quadrant/cores
+cores: venv
+	$(PYTHON) -m quadrant.core_figures --run $(SIGNOFF_RUN) --label "$(RUN)"
 
 # The worst edge after trim of each seed at ss and tt, taken apart
 iq-split: venv

@@ -237,6 +237,10 @@ The register port is synchronous to ref_clk, and reg_rdata is combinational from
 
 While LOCKED, the trim is tracked in alternate windows, and for 12 cycles of every window Q sits at one trip code, which moves the Q edge by about half the spread of TRIP0 and TRIP1. A chip that cannot accept that step during traffic sets freeze_trim once locked is high, which keeps the calibrated code.
 
+### Loss of lock
+
+Once frequency lock is declared, the logic holds the difference D between its reference and feedback counts and compares the running D with it on every ref_clk cycle. The rising edge of ref_clk after the one at which |D − Dlock| reaches 2 sets lost in STATUS, drops locked, sets preset and starts the band search, one cycle (3.2 ns) after the counts show the slip. The feedback count is captured on the falling edge of ref_clk and registered on the next rising edge, so it trails its own edges by 0.5 to 1.5 cycles. A feedback clock that stops is therefore caught on the third rising edge after its first missing edge (9.6 ns), and a loop that runs 1 % off frequency slips a count every 100 cycles and is caught within about 200 cycles (0.64 µs). These cycle counts come from the logic as written and a simulation of the counter and the lock detector in Icarus (development run). With freeze_band set the lock windows start again on the same band instead of the search.
+
 ### Calibration
 
 The comparator is clocked by ref_clk and sense chooses what it compares. The searched side is always its positive input, and with swap low cmp_out is 1 when the positive input is the higher. The logic takes d = cmp_out XOR swap, and d = 1 moves the code being searched down.
@@ -257,6 +261,34 @@ sense is bit 0 outside the duty search. Each search runs in both comparator orde
 | Duty | up to 16, 8, 4, 2, 1, at most 1 | 11, 9, 8, 7, 5, 5 | 45 |
 
 The lock time is therefore 564 + 2 · 86 + 8 · 45 = 1096 cycles. While locked, each tracking decision is read 12 cycles (DECISION_CYCLES) after Q moves to a trip code.
+
+#### Phase trim
+
+A higher trimq code delays clk_q against clk_i, and clk_qb against clk_ib, because the Q buffers take trimq and the I buffers its complement. The table gives the mean step over codes 0 to 255, the largest step between neighbouring codes, the reach from code 128 toward each end and the skew at code 128, as drawn, from the blocks bench of the CI run on a clean clone of commit d4a54f9 (schematic). The reach toward code 0, which corrects a late Q, is the smaller one at every corner. That run records the largest step, the smaller reach and the 3.75 GHz mean step, and the other columns were read from the same run's buffer waveforms with the bench's own measurement, which gives the printed figures again to every digit.
+
+| Corner | Frequency | Mean step (° a code) | Largest step (°) | Reach to code 0 (°) | Reach to code 255 (°) | Skew at 128 (°) |
+|---|---|---|---|---|---|---|
+| tt | 3.125 GHz | 0.107 | 0.165 | −13.6 | +13.8 | −0.08 |
+| tt | 3.75 GHz | 0.129 | 0.254 | −16.3 | +16.6 | −0.13 |
+| ss | 3.125 GHz | 0.140 | 0.205 | −17.7 | +18.0 | −0.11 |
+| ss | 3.75 GHz | 0.168 | 0.268 | −21.3 | +21.5 | −0.13 |
+| ff | 3.125 GHz | 0.092 | 0.226 | −11.6 | +11.9 | −0.10 |
+| ff | 3.75 GHz | 0.111 | 0.251 | −14.0 | +14.3 | −0.12 |
+
+With the wire loads doubled the reaches move by less than 0.2°, and the largest step reaches 0.379° (ff, 3.75 GHz).
+
+The curve is not monotonic at the carries into bits 6 and 7. The step from code 127 to 128 measures backwards at every corner and frequency, by 0.17 to 0.25° as drawn and up to 0.38° with the wire loads doubled (ff, 3.75 GHz), and so does the step from 63 to 64 (0.21 to 0.27°, measured at 3.75 GHz only). Every other measured step is forward, and bit 7 is worth 1 to 2 % less than bits 0 to 6 together. The largest step row counts these backward steps by their size, and the mismatch bench's I/Q rows include their effect on the search.
+
+#### Comparator offset and usable mismatch range
+
+Each search runs in both comparator orders, and each order trips where the error it sees, plus or minus the comparator's offset, changes sign. The mean of the two cancels the offset, but both orders must trip inside the code range. The figures below come from the mismatch bench of the CI run on a clean clone of commit d4a54f9 (schematic, eight seeds at 3.75 GHz, tt, ss and ff, as drawn and with the wire loads doubled).
+
+- The comparator's offset at the phase detector's output lies between −14.8 and +7.1 mV over the seeds (seed4 at ff with the wire loads doubled, seed8 at ss). With the detector's gain of 7.3 to 8.2 mV a degree this is −1.94 to +0.97° of phase (seed4 and seed8 at ss), and it puts TRIP0 and TRIP1 up to 33 codes apart (seed4 at ff, codes 113 and 146).
+- The untrimmed I/Q skew at code 128 lies between −0.73° (seed2 at ff) and +0.35° (seed3 at ss with the wire loads doubled). The skew and the offset together take at most 2.1° of the trim's reach (seed4 at ss), and the phase trip codes lie between 110 and 146. The smallest reach, 11.6° toward code 0 at ff and 3.125 GHz, therefore leaves room for a skew and offset about five times those of the seeds.
+- The untrimmed duty of the outputs lies between 48.84 % (ff) and 50.95 % (ss), both with the wire loads doubled. The duty trim reaches 16 codes down and 15 up from code 16, 2.9 to 3.2 % of duty (duty block above). In the duty comparisons the largest offset is worth about 5 codes for clk_i and clk_ib (2.8 mV a code) and 10.5 codes for clk_q and clk_qb (1.4 mV a code). The duty trip codes of the seeds lie between 2 (clk_qb, seed6 at ss) and 29 (clk_q, seed4 at ff), so the duty search of clk_q and clk_qb is the tighter range. At the largest offset of the seeds about 4.5 codes up and 5.5 codes down (0.9 and 1.1 % of duty) are left for the difference between clk_q or clk_qb and clk_i or clk_ib.
+- No seed ends a search out of range at any corner or wire load.
+
+A search whose order ends at code 0 with d = 1, or at its top code with d = 0, is beyond its trim's reach. Its mean code is applied anyway, the search's bit in CALSTAT is set (bit 0 for the phase, bits 1 to 4 for the duty of clk_i, clk_ib, clk_q and clk_qb), and the calibration goes on. At its end cal_fail is set and the state is CAL_FAIL, with locked low until the matching freeze is set, as in the table below.
 
 locked rises only when frequency lock holds and the trim and the duty have each been calibrated in range or frozen. A frozen trim does not vouch for a failed duty search.
 
@@ -279,16 +311,18 @@ The duty bits (dutyi to dutyqb) can also come straight from register outputs. Ea
 
 ### Python model
 
-The loop model is `quadrant/model.py`. The chip team builds the loop at a corner from the block figures of that corner's sign-off run, which the blocks bench writes as `core.json`:
+The loop model is `quadrant/model.py`. The block figures that it needs at tt, ss and ff are kept in the checkout as `quadrant/cores/tt.json`, `ss.json` and `ff.json`, generated by `make cores` from the blocks bench of the CI run on a clean clone of commit d4a54f9, and each file names that run. From the root of a checkout:
 
 ```python
 from quadrant import model, params
 
-core = params.CoreFigures.load("build/signoff/quadrant/spec/blocks/ss/core.json")
-loop = model.loop_from_core(core, 12)          # N = 12, the band and vctrl that give 3.75 GHz
-model.margins(loop)                            # crossover_hz, phase_margin_deg, bandwidth_hz
-model.phase_step_response(loop, 50e-12, 200)   # fb - ref edge error (s) per reference cycle
+core = params.CoreFigures.load("quadrant/cores/ss.json")
+loop = model.loop_from_core(core, 12)                  # N = 12, the band and vctrl that give 3.75 GHz
+figures = model.margins(loop)                          # crossover_hz, phase_margin_deg, bandwidth_hz
+error = model.phase_step_response(loop, 50e-12, 200)   # fb - ref edge error (s) per reference cycle
 ```
+
+At ss and N = 12 this gives a phase margin of 61.5° and a bandwidth of 18.6 MHz, the phase margin row of the figures table. `make cores SIGNOFF_RUN=... RUN="..."` takes the files from another sign-off run's folder, and it fails, leaving the committed files alone, when a corner's file is missing or garbled.
 
 `loop_from_core` returns a `Loop` (pump current, oscillator gain at the operating point, filter, ratio, reference and loop delay), and `discrete_loop`, `frequency_step_response` and `slowest_mode` take the same `Loop`. For logic simulation, `quadrant.plant.Plant(core)` is the analog core stepped one reference period at a time. Its `step(band, trimq, ratio, preset, kick, swap, duty, sense)` returns the feedback edges inside the period and the comparator decision (`duty` holds the four duty codes and `sense` the one-hot choice of the comparator's inputs), and the project's cocotb bench closes `quadrant_ctrl` around it. The [Loop model](model.md) note derives the sampled loop and states its limits.
 

@@ -125,7 +125,7 @@ The bench's `trim_write_rerun` case holds the trim, moves the plant's untrimmed 
 - CALSTAT is cleared when CAL is entered from ACQUIRE, and its duty bits again when a TRIM write runs the duty search. It keeps the reason of the last calibration through a restart.
 - A calibration ends with CAL_FAIL when `cal_fail` is set and with LOCKED otherwise, once frequency lock is held. Tracking runs only in LOCKED.
 
-At about 0.20 % of the period a code, the duty trim reaches −3.2 % and +3.0 % from code 16, which is about ±21 mV at the comparator at 0.7 V. Each order must trip inside that reach, so the comparator's offset and the untrimmed duty error together must stay below it. A larger offset ends in `cal_fail` even when the mean would lie inside the range. The comparator's offset in the mismatch bench's seeds is at most about 5 mV. The logic bench's `duty_offset` case runs the duty search with 10 mV of offset and duty errors up to 1.2 %. Its two phase offset cases (4° of phase, 35 mV) lie beyond the duty trim's reach and run with `freeze_duty` set, so they judge the phase search alone, while `q_drift` (2°, 17 mV) runs the whole calibration.
+At about 0.20 % of the period a code, the duty trim reaches −3.2 % and +3.0 % from code 16, which is about ±21 mV at the comparator at 0.7 V. Each order must trip inside that reach, so the comparator's offset and the untrimmed duty error together must stay below it. A larger offset ends in `cal_fail` even when the mean would lie inside the range. The comparator's offset over the mismatch bench's eight seeds reaches 14.8 mV (seed4, CI run on a clean clone of commit d4a54f9, schematic), about 5 duty codes for clk_i and clk_ib and 10.5 for clk_q and clk_qb. The logic bench's `duty_offset` case runs the duty search with 10 mV of offset and duty errors up to 1.2 %. Its two phase offset cases (4° of phase, 35 mV) lie beyond the duty trim's reach and run with `freeze_duty` set, so they judge the phase search alone, while `q_drift` (2°, 17 mV) runs the whole calibration.
 
 ## Decision times
 
