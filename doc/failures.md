@@ -51,6 +51,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Comparator memory.** A NAND latch on the StrongARM outputs loaded them unequally after each decision (about 2 mV of memory, wrong decisions at ±1 mV). Inverters and a NOR latch now follow the StrongARM.
 - **Stale plot after a failed transient.** A later measure read the previous run's waveforms. The bench destroys old plots and checks the end time before each measure.
 - **Detector filter from the rail.** Started at a rail, it did not settle in 30 ns. It starts at mid-supply.
+- **The phase trim is not monotonic at its top carries.** Read again code by code from the blocks bench's buffer waveforms of the CI run on a clean clone of commit d4a54f9, the step from trimq 127 to 128 moves clk_q earlier at every corner and frequency, by up to 0.38° (ff, 3.75 GHz, wire loads doubled), and the step from 63 to 64 by up to 0.27°, because bit 7 is worth 1 to 2 % less than bits 0 to 6 together. The step row reads the largest step by size and is met. The cause is not established (bits 6 and 7 are the two bits behind the trim driver), and no fix is built yet, so it stands on the pending list.
 
 ## Bias noise
 
