@@ -277,7 +277,7 @@ A higher trimq code delays clk_q against clk_i, and clk_qb against clk_ib, becau
 
 With the wire loads doubled the reaches move by less than 0.2°, and the largest step reaches 0.379° (ff, 3.75 GHz).
 
-The curve is not monotonic at the carries into bits 6 and 7. The step from code 127 to 128 measures backwards at every corner and frequency, by 0.17 to 0.25° as drawn and up to 0.38° with the wire loads doubled (ff, 3.75 GHz), and so does the step from 63 to 64 (0.21 to 0.27°, measured at 3.75 GHz only). Every other measured step is forward, and bit 7 is worth 1 to 2 % less than bits 0 to 6 together. The largest step row counts these backward steps by their size, and the mismatch bench's I/Q rows include their effect on the search.
+The curve is not monotonic at the carries into bits 6 and 7. The step from code 127 to 128 measures backwards at every corner and frequency, by 0.17 to 0.25° as drawn and up to 0.38° with the wire loads doubled (ff, 3.75 GHz), and so does the step from 63 to 64 (0.21 to 0.27°, measured at 3.75 GHz only). Every other measured step is forward, and bit 7 is worth 1 to 2 % less than bits 0 to 6 together. The largest step row counts these backward steps by their size. The mismatch bench reads the I/Q error on the transistors at the applied code, but it takes that code from a straight line through codes 128 and 160 anchored at the applied code, so a search whose decisions fall on either side of the carry at 128 is not modelled; this stands on the pending list.
 
 #### Comparator offset and usable mismatch range
 
