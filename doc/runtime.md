@@ -33,7 +33,7 @@ Most of the saving is in the faults and the flow. The band-weights and filter fa
 
 ### With the duty sensing and the logic's new order
 
-The CI run on a clean clone of commit d4a54f9, which adds the duty sensing (four inverting stages with their filters in `cal_mux`), the logic's order of phase before duty with decision times from the measured settling, the mismatch bench's searches taken again at the applied codes and 1 TΩ from every node of the loop deck to ground, ended SIGNOFF PASS with exit 0, 48 of 48 rows and 4 of 4 faults. It took 132.4 CPU-minutes (7853.2 s user and 90.3 s system, 26 min 57 s on 8 cores), within the 140 that the plan leaves for today's rows, with nothing else running on the host. The column d4a54f9 above holds its parts. The loop's ff runs took 647 and 709 CPU-s in their main run against 614 and 600 in the run on commit 969ba6a, and the other loop runs 314 to 410 against 357 to 422. The mismatch bench's oscillator runs took about as long as before (222 to 419 CPU-s against 220 to 441), although the searches are now taken again at the applied codes, with a second check run where that moves a code.
+The CI run on a clean clone of commit d4a54f9, which adds the duty sensing (four inverting stages with their filters in `cal_mux`), the logic's order of phase before duty with decision times from the measured settling, the mismatch bench's searches taken again at the applied codes and 1 TΩ from every node of the loop deck to ground, ended SIGNOFF PASS with exit 0, 48 of 48 rows and 4 of 4 faults. It took 132.4 CPU-minutes (7853.2 s user and 90.3 s system, 26 min 57 s on 8 cores), within the 140 that the plan leaves for today's rows, with nothing else running on the host. Commit ad35f2c, the signed-off design before the cuts, run on a clean clone right after it on the same host took 161.9 CPU-minutes (9585.1 s and 131.1 s, 31 min 28 s) and ended SIGNOFF PASS, so the design as it stands takes 0.818 of the design before the cuts at the same hour's rate, with the duty sensing's devices in every deck that holds the core. The column d4a54f9 above holds its parts. The loop's ff runs took 647 and 709 CPU-s in their main run against 614 and 600 in the run on commit 969ba6a, and the other loop runs 314 to 410 against 357 to 422. The mismatch bench's oscillator runs took about as long as before (222 to 419 CPU-s against 220 to 441), although the searches are now taken again at the applied codes, with a second check run where that moves a code.
 
 ## Budgets a run
 
