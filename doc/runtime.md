@@ -35,6 +35,8 @@ Most of the saving is in the faults and the flow. The band-weights and filter fa
 
 The CI run on a clean clone of commit d4a54f9, which adds the duty sensing (four inverting stages with their filters in `cal_mux`), the logic's order of phase before duty with decision times from the measured settling, the mismatch bench's searches taken again at the applied codes and 1 TΩ from every node of the loop deck to ground, ended SIGNOFF PASS with exit 0, 48 of 48 rows and 4 of 4 faults. It took 132.4 CPU-minutes (7853.2 s user and 90.3 s system, 26 min 57 s on 8 cores), within the 140 that the plan leaves for today's rows, with nothing else running on the host. Commit ad35f2c, the signed-off design before the cuts, run on a clean clone right after it on the same host took 161.9 CPU-minutes (9585.1 s and 131.1 s, 31 min 28 s) and ended SIGNOFF PASS, so the design as it stands takes 0.818 of the design before the cuts at the same hour's rate, with the duty sensing's devices in every deck that holds the core. The column d4a54f9 above holds its parts. The loop's ff runs took 647 and 709 CPU-s in their main run against 614 and 600 in the run on commit 969ba6a, and the other loop runs 314 to 410 against 357 to 422. The mismatch bench's oscillator runs took about as long as before (222 to 419 CPU-s against 220 to 441), although the searches are now taken again at the applied codes, with a second check run where that moves a code.
 
+The last CI run, on a clean clone of commit 35da4be (the same benches, decks, circuits and logic as commit d4a54f9, with the notes, the pending list and the committed core figures), ended SIGNOFF PASS with exit 0, 48 of 48 rows and 4 of 4 faults, and took 125.7 CPU-minutes (7452.6 s user and 88.0 s system, 27 min 7 s on 8 cores). Its benches took, in CPU-minutes a run: `blocks` 3.46 to 4.22 (ff the longest), `tuning` 0.99, `loop` 5.09 to 12.84 (ff with the wire loads doubled the longest), `mismatch` 5.05 to 7.80 (ss the longest) and `flow` 6.80, with 7.63 for its fault's rerun. So `blocks` at ff, `loop` at ff and `mismatch` at tt and ss stay over their budgets a run in that run too.
+
 ## Budgets a run
 
 | Bench | Budget a run (plan, Verification) | ad35f2c | 969ba6a | d4a54f9 | Status |
