@@ -117,6 +117,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The calibrated duty followed the corner.** The divider of the duty reference centred the crossing duty over the corners but could not follow the edge-shape term, which runs from 0.27 % of a period at ff to 0.71 % at ss, so I and Ib balanced 0.18 % short at ff and 0.24 % long at ss, and the CI run on a clean clone of commit 969ba6a calibrated the duty to 49.509 % at ff with the wire loads doubled, 0.009 % inside its row. Each pin's mean is now compared with the mean of an inverting stage that the pin drives, whose switching point reads the pin's edges so that the term cancels, and a pull-up ratio takes out the stage's own offset of 0.17 %, which is the same at every corner. Every comparison balances within 0.023 % of a 50 % crossing duty at tt, ss and ff with either wire load (development runs, schematic, in the mismatch bench note under Duty sensing).
 - **The bench's phase code was not the logic's.** With the duty calibrated, the phase code from the straight line through codes 128 and 160 sat up to 2.7 codes (0.45°) from the detector's balance at ss (seeds 1, 5 and 6), and the same seeds read the same with a 12 ns check run, so it was not settling. The code is found again from the detector read at the applied code with the measured slope, and the pins are read once more where that moves it. The code error at the check run is then within 0.4 codes. The logic's own code gave a larger edge error in those seeds (seed 6 at ss: 1.02° against 0.68°), because what the detector nulls is the four-edge mean.
 - **The phase code pulls the duty.** The duty search runs at phase code 128, and the phase search then moves the Q code by up to 8 codes and the I code the other way. The trim loads moved Q's duty by up to 1.5 duty codes (0.3 %) in development runs at ss, which leaves up to 0.5° on one edge after trim. The logic now searches the phase first and the duty of all four outputs after it, at the applied phase code, and starts the calibration beside the lock windows, so the lock time fell from 4.34 to 3.72 µs (cocotb bench on Icarus, development run). A TRIM written under freeze_trim runs the duty search again at the written code. The mismatch bench follows the same order, and in its development runs the applied phase code pulls a pin's duty by at most 0.12 duty codes (ff with the wire loads doubled) and 0.04 at ss (schematic).
+- **Decisions taken before the comparator's inputs had settled.** Every phase decision waited 12 reference cycles and every duty decision 8, chosen before the settling was measured. At ss the averaging's slowest pole is about 6.6 ns, and the first steps of each search (64 phase codes, 16 duty codes) leave 0.31 and 0.47 of a code on the comparator's inputs at those counts (development run of `make duty-settling`, schematic), while the last steps of one code settled in about 4 cycles. Each decision now waits the settling of the step before it, rounded up, plus the cycle in which cmp_out is registered (Control logic note, Decision times), and the lock time fell to 3.51 µs as well.
 - **The bench's duty codes were not the logic's.** The duty codes came from a straight line through duty codes 16 and 24, and the duty resistors' binary weights are not exact, so the bench's code sat up to 0.96 codes from where the logic's own decisions at the pins would put it, on the side that favoured the row. Found again from the pin means read at the applied codes, as the phase code already was, the codes moved in five of the eight seeds at ff with the wire loads doubled, and the calibrated duty went from 49.509 to 49.473 %, below its row (development run, schematic, with the reference divider still in place). The bench now takes both searches again from the readings at the applied codes, and the duty sensing holds the row.
 - **Ring frequency under mismatch.** At a fixed control voltage the seeds' rings ran from 3.38 to 3.99 GHz. The bench moves the control voltage to 3.75 GHz by the ring's gain, as the loop would.
 
