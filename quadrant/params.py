@@ -25,6 +25,7 @@ class CoreFigures:
     Band code 0 is the fastest. Each band holds the ring frequency (Hz) at the three WINDOW control voltages.
     trim_step is the change of the Q-against-I phase per trim code (degrees, signed), iq_skew that phase's
     departure from 90 degrees at code 128, and qpd_gain the detector's differential output per degree of it.
+    thr_step is the threshold DAC's shift of that output per code, which tracking searches with Q held.
     duty_step is the change of an output's duty per duty code, as a share of the period.
     """
 
@@ -42,6 +43,7 @@ class CoreFigures:
     pump_mismatch: float = 0.0      # (down - up) / up
     qpd_gain: float = 8.0e-3        # V per degree
     qpd_tau: tuple = (2.0e-9, 1.8e-9)  # s, the detector's two RC sections
+    thr_step: float = 0.75e-3       # V at the comparator per threshold code, zero at code 32
     trim_step: float = 0.2          # degrees per code
     iq_skew: float = 0.0            # degrees at code 128
     duty_step: float = 0.0020       # share of a period per duty code
@@ -54,7 +56,7 @@ class CoreFigures:
         self.qpd_tau = tuple(float(value) for value in self.qpd_tau)
         if sorted(self.bands) != list(range(8)) or any(len(row) != 3 for row in self.bands.values()):
             raise ParameterError("the band table needs bands 0 to 7, each at the three window voltages")
-        for name in ("icp", "resistance", "c1", "c2", "fref", "preset_resistance", "qpd_gain", "duty_step"):
+        for name in ("icp", "resistance", "c1", "c2", "fref", "preset_resistance", "qpd_gain", "duty_step", "thr_step"):
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise ParameterError(f"{name} must be positive, not {value}")
