@@ -11,6 +11,8 @@ KNEE = WINDOW[1]
 MIDSCALE = 128
 DUTY_MIDDLE = 16
 DUTY_TOP = 31
+THR_MIDDLE = 32          # threshold DAC code with no shift
+THR_TOP = 63
 SUPPLY = 0.7             # V
 # I and Ib are compared with an inverting stage on their own pin, whose mean falls as theirs rises, so their
 # comparison moves twice as far a duty step as Q's and Qb's against I and Ib
@@ -145,11 +147,12 @@ class Plant:
         core = self.core
         values = [core.icp, core.resistance, core.c1, core.c2, core.divider_delay, core.pfd_delay, core.vpreset,
                   core.vlow, core.vhigh, core.preset_resistance, core.pump_mismatch, core.qpd_gain, core.trim_step,
-                  core.iq_skew, core.duty_step, core.fref, *core.qpd_tau]
+                  core.iq_skew, core.duty_step, core.thr_step, core.fref, *core.qpd_tau]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
             raise PlantError("the core figures hold a value that is not a finite number")
-        if min(core.icp, core.resistance, core.c1, core.c2, core.fref, core.preset_resistance, *core.qpd_tau) <= 0:
-            raise PlantError("pump current, filter, reference and detector figures must be positive")
+        if min(core.icp, core.resistance, core.c1, core.c2, core.fref, core.preset_resistance, core.thr_step,
+               *core.qpd_tau) <= 0:
+            raise PlantError("pump current, filter, reference, detector and threshold figures must be positive")
         if not 0 < core.vlow < core.vpreset < core.vhigh or core.pump_mismatch <= -1:
             raise PlantError("the plant needs vlow < vpreset < vhigh and a down current above zero")
         if core.divider_delay < 0 or core.pfd_delay < 0 or core.trim_step == 0 or core.duty_step <= 0:
@@ -225,10 +228,11 @@ class Plant:
     def duties(self):
         return {output: self.duty(output) for output in OUTPUTS}
 
-    def settled_inputs(self, trimq):
-        """The comparator's differential input from each source once its filter has settled (V)."""
-        duty = self.duties
-        return {"phase": self.core.qpd_gain * self.quadrature_error(trimq),
+    def settled_inputs(self, trimq, thr):
+        """The comparator's differential input from each source once its filter has settled (V). The threshold DAC
+        shifts the detector's output ahead of its two sections, a higher code as a later Q would."""
+        duty, core = self.duties, self.core
+        return {"phase": core.qpd_gain * self.quadrature_error(trimq) + core.thr_step * (thr - THR_MIDDLE),
                 "i": SENSED_GAIN * SUPPLY * (duty["i"] - 0.5), "ib": SENSED_GAIN * SUPPLY * (duty["ib"] - 0.5),
                 "q": SUPPLY * (duty["q"] - duty["i"]), "qb": SUPPLY * (duty["qb"] - duty["ib"])}
 
@@ -241,17 +245,18 @@ class Plant:
 
     # STEP
 
-    def step(self, band, trimq, ratio, preset, kick, swap, duty, sense, period=None):
+    def step(self, band, trimq, ratio, preset, kick, swap, duty, sense, thr, period=None):
         """Advance one reference period from a reference edge with the controls held.
 
-        duty holds the codes of clk_i, clk_ib, clk_q and clk_qb, and sense is the one-hot choice of the comparator's
-        source (bit 0 the detector, bits 1 to 4 the outputs in that order). Returns the fb rising edges inside the
-        period (s after the reference edge) and the comparator decision taken at the reference edge.
+        duty holds the codes of clk_i, clk_ib, clk_q and clk_qb, sense is the one-hot choice of the comparator's
+        source (bit 0 the detector, bits 1 to 4 the outputs in that order) and thr the threshold DAC's code. Returns
+        the fb rising edges inside the period (s after the reference edge) and the comparator decision taken at the
+        reference edge.
         """
         if not isinstance(duty, (tuple, list)) or len(duty) != len(OUTPUTS):
             raise PlantError(f"duty must hold {len(OUTPUTS)} codes, not {duty!r}")
         for name, value, top in (("band", band, 7), ("trimq", trimq, 255), ("ratio", ratio, 1), ("preset", preset, 1),
-                                 ("kick", kick, 1), ("swap", swap, 1), ("sense", sense, 31),
+                                 ("kick", kick, 1), ("swap", swap, 1), ("sense", sense, 31), ("thr", thr, THR_TOP),
                                  *((f"duty{output}", code, DUTY_TOP) for output, code in zip(OUTPUTS, duty))):
             if not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
                 raise PlantError(f"{name} must be an integer from 0 to {top}, not {value!r}")
@@ -285,7 +290,7 @@ class Plant:
         self.now = end
 
         # every source's filter with the codes held
-        for source, target in self.settled_inputs(trimq).items():
+        for source, target in self.settled_inputs(trimq, thr).items():
             state = self.sources[source]
             self.sources[source] = [row[0] * state[0] + row[1] * state[1] + row[2] * target
                                     for row in self.detector_step]

@@ -6,7 +6,6 @@ module quadrant_ctrl #(
     parameter int ALIVE_COUNT     = 4,
     parameter int KICKS           = 3,
     parameter int SETTLE_CYCLES   = 16,
-    parameter int DECISION_CYCLES = 12,
     parameter int ACQUIRE_WINDOWS = 16,
     parameter int LOSS_COUNT      = 2
 ) (
@@ -21,6 +20,7 @@ module quadrant_ctrl #(
     output logic [2:0] band,
     output logic [7:0] trimq,
     output logic [7:0] trimi,
+    output logic [5:0] thr,
     output logic [4:0] dutyi,
     output logic [4:0] dutyib,
     output logic [4:0] dutyq,
@@ -78,7 +78,7 @@ module quadrant_ctrl #(
     logic       trim_good;
     logic       duty_good;
     logic [3:0][4:0] duty;
-    logic [4:0] calstat;
+    logic [6:0] calstat;
 
     // RESET SYNCHRONISER
     always_ff @(posedge ref_clk or negedge rst_n)
@@ -218,9 +218,7 @@ module quadrant_ctrl #(
     );
 
     // QUADRATURE INTEGRATOR
-    quadrant_integrator #(
-        .DECISION_CYCLES (DECISION_CYCLES)
-    ) integrator (
+    quadrant_integrator integrator (
         .clk          (ref_clk),
         .rst_n        (rst_sync_n),
         .cmp_out      (cmp_out),
@@ -232,11 +230,11 @@ module quadrant_ctrl #(
         .clear        (bias_start),
         .trim_write   (trim_write),
         .trim_wdata   (write_data),
-        .window       (window),
         .freeze_duty  (freeze_duty),
         .duty_write   (duty_write),
         .duty_wdata   (write_data[4:0]),
         .trimq        (trimq),
+        .thr          (thr),
         .swap         (swap),
         .applied      (applied),
         .trip0        (trip0),

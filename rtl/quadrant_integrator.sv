@@ -1,8 +1,6 @@
 // Quadrature integrator: phase and duty trim searches in both comparator input orders, then tracking of the phase.
 
-module quadrant_integrator #(
-    parameter int DECISION_CYCLES = 12  // trip code moved to tracking decision
-) (
+module quadrant_integrator (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp_out,
@@ -14,11 +12,11 @@ module quadrant_integrator #(
     input  logic       clear,
     input  logic       trim_write,
     input  logic [7:0] trim_wdata,
-    input  logic [8:0] window,        // cycles
     input  logic       freeze_duty,
     input  logic [3:0] duty_write,
     input  logic [4:0] duty_wdata,
     output logic [7:0] trimq,
+    output logic [5:0] thr,           // threshold DAC, 32 for no shift
     output logic       swap,
     output logic [7:0] applied,
     output logic [7:0] trip0,
@@ -30,11 +28,14 @@ module quadrant_integrator #(
     output logic       duty_good,     // last duty search ended in range on all four outputs
     output logic [3:0][4:0] duty,     // I, Ib, Q, Qb
     output logic [4:0] sense,
-    output logic [4:0] calstat
+    output logic [6:0] calstat
 );
 
-    localparam logic [8:0] DECIDE_AT      = 9'(DECISION_CYCLES);
     localparam logic [2:0] DUTY_END       = 3'd5;
+    localparam logic [3:0] THR_END        = 4'd6;
+    localparam logic [5:0] THR_MIDDLE     = 6'd32;
+    localparam logic [6:0] BALANCE_LOW    = 7'd61;  // the sum of the two orders' codes is 63 at balance
+    localparam logic [6:0] BALANCE_HIGH   = 7'd65;
     localparam logic [4:0] DUTY_MIDDLE    = 5'd16;
     localparam logic [4:0] SENSE_PHASE    = 5'b00001;
     localparam logic [4:0] SENSE_I        = 5'b00010;
@@ -47,13 +48,12 @@ module quadrant_integrator #(
 
     part_t      part;
     logic       order;
-    logic [3:0] step;            // 0 to 7 trial bits from the MSB, 8 the end decision
+    logic [3:0] step;            // 0 to 7 trial bits from the MSB, 8 the end decision (6 for the threshold)
     logic [8:0] count;
     logic [7:0] result;
     logic [7:0] kept;
     logic [7:0] next_trial;
     logic [7:0] mean;
-    logic [7:0] tracked;
     logic       order0_out;
     logic       out_of_range;
     logic       decision;
@@ -63,6 +63,20 @@ module quadrant_integrator #(
     logic       phase_last;
     logic       phase_stop;
     logic       phase_fail;
+
+    logic [5:0] thr_trip0;
+    logic [5:0] thr_kept;
+    logic [5:0] thr_next_trial;
+    logic [6:0] balance;
+    logic       thr_decide;
+    logic       thr_out_of_range;
+    logic       round_end;
+    logic       blind;
+    logic       move_down;
+    logic       move_up;
+    logic       at_end;
+    logic       track_end;        // a move would have left the trim's range
+    logic       track_out;        // an order's threshold search left the DAC's range
 
     logic [1:0] duty_index;       // I, Ib, Q, Qb
     logic [2:0] duty_step;        // 0 to 4 trial bits from the MSB, 5 the end decision
@@ -103,6 +117,18 @@ module quadrant_integrator #(
         endcase
     endfunction
 
+    // Provisional until the threshold DAC's settling is measured: the phase search's cycles for steps of the same size
+    function automatic logic [8:0] thr_settle(input logic [3:0] trial);
+        case (trial)
+            4'd0:    return 9'd11;  // back to 32 from the other order's result, up to 32 codes
+            4'd1:    return 9'd10;  // 16 codes
+            4'd2:    return 9'd8;   // 8
+            4'd3:    return 9'd7;   // 4
+            4'd4:    return 9'd6;   // 2
+            default: return 9'd4;   // 1, and the end decision
+        endcase
+    endfunction
+
     function automatic logic [8:0] duty_settle(input logic [2:0] trial);
         case (trial)
             3'd0:    return 9'd10;  // back to 16 from the applied code or the other order's trip, up to 16 codes
@@ -127,7 +153,7 @@ module quadrant_integrator #(
     assign out_of_range = (result == 8'hff && !decision) || (result == 8'h00 && decision);
     assign phase_fail   = order0_out || out_of_range;
     assign phase_last   = decide && step == 4'd8 && order;
-    assign calstat      = {duty_out, phase_out};
+    assign calstat      = {track_out, track_end, duty_out, phase_out};
 
     // DUTY SEARCH STEP
     // The searched output is on the comparator's positive input, so d = 1 reads its duty as too long
@@ -155,25 +181,29 @@ module quadrant_integrator #(
     assign finish     = !rerun && (start ? freeze && freeze_duty : (phase_stop && freeze_duty) || duty_stop);
 
     // TRACKING STEP
-    always_comb begin
-        tracked = order ? trip1 : trip0;
-        if (decision) begin
-            if (tracked != 8'h00)
-                tracked = tracked - 8'd1;
-        end else if (tracked != 8'hff) begin
-            tracked = tracked + 8'd1;
-        end
-    end
+    // Q stays on the applied code while the threshold is searched in each order, as the phase is. A late Q lowers
+    // both orders' codes, so their sum sits below its balance of 63 and the applied code goes down.
+    assign thr_decide       = count == thr_settle(step);
+    assign thr_kept         = decision ? result[5:0] : thr;
+    assign thr_next_trial   = (step < 4'd5) ? (thr_kept | (6'h20 >> (step + 4'd1))) : thr_kept;
+    assign thr_out_of_range = (result[5:0] == 6'h3f && !decision) || (result[5:0] == 6'h00 && decision);
+    assign round_end        = tracking && thr_decide && step == THR_END && order;
+    assign balance          = {1'b0, thr_trip0} + {1'b0, result[5:0]};
+    assign blind            = order0_out || thr_out_of_range;
+    assign move_down        = !blind && balance <= BALANCE_LOW;
+    assign move_up          = !blind && balance >= BALANCE_HIGH;
+    assign at_end           = (move_down && applied == 8'h00) || (move_up && applied == 8'hff);
 
     // MEAN
-    // One adder serves the end of the search (order 1, result) and each tracking step
-    assign mean = order ? average(trip0, calibrating ? result : tracked) : average(tracked, trip1);
+    assign mean = average(trip0, result);
 
     // PHASE CODE AND DECISION TIMER
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             trimq      <= 8'd128;
             applied    <= 8'd128;
+            thr        <= THR_MIDDLE;
+            thr_trip0  <= '0;
             trip0      <= '0;
             trip1      <= '0;
             swap       <= 1'b0;
@@ -238,29 +268,40 @@ module quadrant_integrator #(
                     count      <= '0;
                 end
             end else if (tracking) begin
-                // Q sits at this order's trip code for the decision, then returns to the mean
-                if (count == 9'd0) begin
-                    swap  <= order;
-                    trimq <= order ? trip1 : trip0;
-                end
-                if (count == DECIDE_AT) begin
-                    if (order)
-                        trip1 <= tracked;
-                    else
-                        trip0 <= tracked;
-                    trimq   <= mean;
-                    applied <= mean;
-                end
-                if (count >= window - 9'd1) begin
-                    count <= '0;
-                    order <= !order;
-                end else begin
+                if (!thr_decide) begin
                     count <= count + 9'd1;
+                end else if (step != THR_END) begin
+                    result <= {2'b00, thr_kept};
+                    thr    <= thr_next_trial;
+                    step   <= step + 4'd1;
+                    count  <= '0;
+                end else begin
+                    if (!order) begin
+                        thr_trip0  <= result[5:0];
+                        order0_out <= thr_out_of_range;
+                    end else if (move_down && !at_end) begin
+                        trimq   <= applied - 8'd1;
+                        applied <= applied - 8'd1;
+                    end else if (move_up && !at_end) begin
+                        trimq   <= applied + 8'd1;
+                        applied <= applied + 8'd1;
+                    end
+                    order  <= !order;
+                    swap   <= !order;
+                    step   <= '0;
+                    result <= '0;
+                    thr    <= THR_MIDDLE;
+                    count  <= '0;
                 end
             end else begin
-                trimq <= applied;
-                count <= '0;
-                order <= 1'b0;
+                // Every round starts afresh from order 0 at the middle threshold
+                trimq  <= applied;
+                thr    <= THR_MIDDLE;
+                swap   <= 1'b0;
+                order  <= 1'b0;
+                step   <= '0;
+                result <= '0;
+                count  <= '0;
             end
 
             // A frozen trim takes host writes only
@@ -338,10 +379,14 @@ module quadrant_integrator #(
             cal_fail  <= 1'b0;
             trim_good <= 1'b0;
             duty_good <= 1'b0;
+            track_end <= 1'b0;
+            track_out <= 1'b0;
         end else begin
             if (start || rerun) begin
-                cal_done <= 1'b0;
-                cal_fail <= 1'b0;
+                cal_done  <= 1'b0;
+                cal_fail  <= 1'b0;
+                track_end <= 1'b0;
+                track_out <= 1'b0;
             end
 
             if (start && !freeze)
@@ -364,6 +409,16 @@ module quadrant_integrator #(
             if (finish) begin
                 cal_done <= 1'b1;
                 cal_fail <= !start && (((phase_stop && !freeze) ? phase_fail : phase_out) || |duty_out_next);
+            end
+
+            // Tracking keeps the lock and its last code, and flags a move it could not make
+            if (round_end && blind) begin
+                track_out <= 1'b1;
+                cal_fail  <= 1'b1;
+            end
+            if (round_end && at_end) begin
+                track_end <= 1'b1;
+                cal_fail  <= 1'b1;
             end
 
             // A code written by the host is vouched for only by its freeze

@@ -21,7 +21,7 @@ module quadrant_regs (
     input  logic [4:0] dutyib,
     input  logic [4:0] dutyq,
     input  logic [4:0] dutyqb,
-    input  logic [4:0] calstat,
+    input  logic [6:0] calstat,
     output logic       enable,
     output logic       ratio,
     output logic       freeze_band,
@@ -112,7 +112,7 @@ module quadrant_regs (
             DUTYIB:  reg_rdata = {3'd0, dutyib};
             DUTYQ:   reg_rdata = {3'd0, dutyq};
             DUTYQB:  reg_rdata = {3'd0, dutyqb};
-            CALSTAT: reg_rdata = {3'd0, calstat};
+            CALSTAT: reg_rdata = {1'b0, calstat};
             default: reg_rdata = 8'd0;
         endcase
 

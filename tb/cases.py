@@ -11,11 +11,12 @@ from cocotb.types import Logic, LogicArray
 
 from quadrant.logic import CASES, RESET, RESULTS_VARIABLE, record
 from quadrant.params import TARGETS
+from quadrant.plant import MIDSCALE, THR_MIDDLE, Plant
 from quadrant.plant import OUTPUTS as DUTY_OUTPUTS
-from quadrant.plant import Plant
 from tb.harness import (ACQUIRE, BAND, BIAS, CAL, CAL_FAIL, CALSTAT, CTRL, DEAD, DUTY_REGISTERS, ENABLE, FREEZE_BAND,
                         FREEZE_DUTY, FREEZE_TRIM, KICKS, LOCKCFG, LOCKED, OUTPUTS, PHASE_OUT, Q_OUT, RATIO, RESTART,
-                        SEARCH, STATE_NAMES, STATUS, TRIM, TRIP0, TRIP1, WINDOW, CaseFailure, Harness, core_figures)
+                        ROUND, SEARCH, STATE_NAMES, STATUS, TRACK_END, TRACK_HOLDS, TRACK_OUT, TRIM, TRIP0, TRIP1,
+                        WINDOW, CaseFailure, Harness, core_figures)
 
 LOCK_LIMIT = 2500              # cycles from reset release to locked in cases that only need a lock
 START_LOCK_US = 5.0
@@ -28,11 +29,23 @@ DUTY_OFFSET = 2e-3             # V at the comparator
 DUTY_LARGE_OFFSET = 10e-3
 SENSE_ORDER = [1, 2, 4, 8, 16, 1]  # phase, then I, Ib, Q and Qb, then phase
 DUTY_SENSES = [2, 4, 8, 16]
+DUTY_ORDERS = [(sense, swap) for sense in DUTY_SENSES for swap in (0, 1)]
 # Cycles that each trial code of one search order is held, the end decision last. Each is the settling of the
 # step before it at ss, rounded up, and one more because cmp_out is read an edge after the comparator latches.
 PHASE_HOLDS = (15, 14, 12, 11, 9, 8, 7, 5, 5)
 DUTY_HOLDS = (11, 9, 8, 7, 5, 5)
 LONG_LOCK_WINDOWS = 15
+ACQUIRE_WINDOWS = 16           # lock windows before the acquisition gives up
+TRACK_OFFSET = 2.0             # deg of comparator offset in the tracking cases
+TRACK_DRIFT = 1.0              # deg, in equal steps a window
+TRACK_STEPS = 20
+TRACK_SETTLE = 8               # windows after the last step
+RANGE_START = 3                # true code at the calibration
+RANGE_DRIFT = 1.2              # deg, about seven codes past code 0, in equal steps a round
+RANGE_STEPS = 12
+RANGE_RETURN = 0.5             # deg beyond the start on the way back
+RANGE_RETURN_ROUNDS = 14
+DAC_OFFSET = 3.5               # deg, 30 mV against the threshold DAC's 24 mV
 INPUTS = ("ref_clk", "fb_clk", "cmp_out", "reg_addr", "reg_wdata", "reg_we")
 
 
@@ -123,11 +136,16 @@ def calibration_samples(harness, after=0):
 
 def holds_check(harness, after=0, duty=True):
     """Each search order of the first calibration after the given cycle holds its trial codes for their decision
+    times."""
+    searched = [(1, 0), (1, 1)] + (DUTY_ORDERS if duty else [])
+    order_holds(harness, calibration_samples(harness, after), searched)
+
+
+def order_holds(harness, samples, searched):
+    """The samples run through the given (sense, swap) orders, each holding its trial codes for their decision
     times. The last trial code can equal the end code, so it is judged with the end decision through the sum."""
-    calibration = calibration_samples(harness, after)
-    stretches = [(key, list(group)) for key, group in itertools.groupby(calibration,
+    stretches = [(key, list(group)) for key, group in itertools.groupby(samples,
                                                                         lambda sample: (sample.sense, sample.swap))]
-    searched = [(1, 0), (1, 1)] + ([(sense, swap) for sense in DUTY_SENSES for swap in (0, 1)] if duty else [])
     if [key for key, _ in stretches[:len(searched)]] != searched:
         harness.fail(f"sense and swap went through {[key for key, _ in stretches]}, not {searched} and then phase")
         return
@@ -523,6 +541,7 @@ async def trim_write_body(harness):
         harness.fail(f"trimq {moved[0].trimq} at cycle {moved[0].cycle}, not the written {code}")
     if senses(rerun + [relock]) != DUTY_SENSES + [1]:
         harness.fail(f"sense went through {senses(rerun + [relock])} after the TRIM write, not {DUTY_SENSES + [1]}")
+    order_holds(harness, rerun + [relock], DUTY_ORDERS)
     for index, output in enumerate(DUTY_OUTPUTS):
         if not any(sample.duty[index] == 16 for sample in rerun):
             harness.fail(f"clk_{output} never took its first trial code 16 after the TRIM write")
@@ -637,7 +656,7 @@ async def jitter_body(harness):
     await lock_at(harness, 1)
     generator = np.random.default_rng(7)
     period = harness.period_ps * 1e-12
-    harness.fb_override = lambda: [period + generator.uniform(-JITTER_PS, JITTER_PS) * 1e-12]
+    harness.fb_override = lambda edges: [period + generator.uniform(-JITTER_PS, JITTER_PS) * 1e-12]
     start = harness.cycle
     problems = []
 
@@ -789,7 +808,8 @@ async def drift_body(harness):
     core, plant = harness.core, harness.plant
     plant.offset = 2.0 * core.qpd_gain
     await lock_at(harness, 1)
-    await applied_code_check(harness)
+    start = await applied_code_check(harness)
+    trips = (await harness.read(TRIP0), await harness.read(TRIP1))
     falls = []
     watch = lambda sample: falls.append(sample.cycle) if not sample.locked else None
     for _ in range(15):
@@ -798,12 +818,263 @@ async def drift_body(harness):
     await harness.run(8 * WINDOW, watch=watch)
     if falls:
         harness.fail(f"locked fell at cycle {falls[0]} during the drift")
-    await applied_code_check(harness)
+    code = await applied_code_check(harness)
+    harness.note(f"applied code {start} before the drift of 1.5 deg and {code} after it")
+    # Tracking searches the threshold and leaves the calibration's trip codes alone
+    if (await harness.read(TRIP0), await harness.read(TRIP1)) != trips:
+        harness.fail(f"TRIP0 or TRIP1 moved from {trips} in LOCKED")
 
 
 @cocotb.test()
 async def q_drift(dut):
     await case(dut, "q_drift", drift_body)
+
+
+# TRACKING WITH Q HELD ON THE APPLIED CODE (G1, H2)
+
+def dead_zone(core):
+    """The largest quadrature error (deg) that a tracking round may leave alone, one threshold code's worth."""
+    return core.thr_step / core.qpd_gain
+
+
+def round_holds(harness, samples):
+    """Each tracking order among the samples starts at the middle threshold and holds its codes for their decision
+    times, the last trial judged with the end decision through the sum. The first and last orders may be cut short
+    by the samples' ends, so they are left out."""
+    orders = [list(group) for _, group in itertools.groupby(samples, lambda sample: sample.swap)][1:-1]
+    if len(orders) < 2:
+        harness.fail(f"{len(orders)} whole tracking orders, not at least two")
+        return
+    for stretch in orders:
+        holds = [len(list(group)) for _, group in itertools.groupby(sample.thr for sample in stretch)]
+        if stretch[0].thr != THR_MIDDLE or holds[:len(TRACK_HOLDS) - 2] != list(TRACK_HOLDS[:-2]) \
+                or len(stretch) != sum(TRACK_HOLDS):
+            harness.fail(f"the tracking order with swap {stretch[0].swap} from cycle {stretch[0].cycle} held "
+                         f"thresholds from {stretch[0].thr} for {holds} cycles, {len(stretch)} in all, not "
+                         f"{list(TRACK_HOLDS)} ({sum(TRACK_HOLDS)}) from {THR_MIDDLE}")
+            return
+
+
+def moves_check(harness, samples):
+    """Q stays on the applied code at every sample, and moves by one code at most once a round."""
+    apart = [sample for sample in samples if sample.trimq != sample.applied]
+    if apart:
+        harness.fail(f"trimq {apart[0].trimq} at cycle {apart[0].cycle}, not the applied code {apart[0].applied}")
+    moves = [(later.cycle, later.trimq - earlier.trimq) for earlier, later in zip(samples, samples[1:])
+             if later.trimq != earlier.trimq]
+    jumps = [move for move in moves if abs(move[1]) != 1]
+    if jumps:
+        harness.fail(f"trimq moved by {jumps[0][1]} codes at cycle {jumps[0][0]}")
+    close = [(first[0], second[0]) for first, second in zip(moves, moves[1:]) if second[0] - first[0] < ROUND]
+    if close:
+        harness.fail(f"trimq moved at cycles {close[0][0]} and {close[0][1]}, less than a round of {ROUND} apart")
+    return moves
+
+
+def lock_held(harness, samples, what):
+    dropped = [sample for sample in samples if not sample.locked or sample.state not in (None, LOCKED)]
+    if dropped:
+        harness.fail(f"locked {dropped[0].locked} in {harness.state_name(dropped[0])} at cycle {dropped[0].cycle} "
+                     f"{what}")
+
+
+async def status_check(harness, calstat):
+    """STATUS reads LOCKED with locked, cal_done and cal_fail as given, and CALSTAT the given bits."""
+    expected = LOCKED << 5 | (0x08 if calstat else 0) | 0x04 | 0x01
+    status = await harness.read(STATUS)
+    if status != expected:
+        harness.fail(f"STATUS reads {status:#04x}, not {expected:#04x}")
+    if harness.last.cal_fail != bool(calstat):
+        harness.fail(f"cal_fail pin {harness.last.cal_fail} with CALSTAT expected at {calstat:#04x}")
+    if (read := await harness.read(CALSTAT)) != calstat:
+        harness.fail(f"CALSTAT reads {read:#04x}, not {calstat:#04x}")
+
+
+async def track_hold_body(harness, sign):
+    """A drift of 1 deg under an offset of 2 deg, one step a window, which the applied code must follow with Q
+    never leaving it."""
+    core, plant = harness.core, harness.plant
+    plant.offset = sign * TRACK_OFFSET * core.qpd_gain
+    await lock_at(harness, 1)
+    start = harness.last.trimq
+    samples = []
+    for _ in range(TRACK_STEPS):
+        plant.drift += TRACK_DRIFT / TRACK_STEPS
+        await harness.run(WINDOW, watch=samples.append)
+    await harness.run(TRACK_SETTLE * WINDOW, watch=samples.append)
+
+    lock_held(harness, samples, "during the drift")
+    moves = moves_check(harness, samples)
+    round_holds(harness, samples)
+    final = harness.last.trimq
+    error, unfollowed = plant.quadrature_error(final), plant.quadrature_error(start)
+    bound = dead_zone(core) + abs(core.trim_step)
+    harness.note(f"trimq {start} to {final} in {len(moves)} moves over {len(samples)} cycles; quadrature error "
+                 f"{error:+.3f} deg at the pins against {bound:.3f} allowed, {unfollowed:+.3f} had the drift not been "
+                 f"followed")
+    if abs(unfollowed) <= bound:
+        raise CaseFailure(f"an unfollowed drift would read {unfollowed:+.3f} deg, inside the {bound:.3f} deg allowed, "
+                          f"so the case cannot tell")
+    if not abs(error) <= bound:
+        harness.fail(f"quadrature error {error:+.3f} deg at the pins after the drift, over {bound:.3f}")
+    if await harness.read(TRIM) != final:
+        harness.fail(f"TRIM is not the code {final} on the pins")
+    await status_check(harness, 0)
+
+
+@cocotb.test()
+async def track_hold_plus(dut):
+    await case(dut, "track_hold_plus", lambda harness: track_hold_body(harness, +1))
+
+
+@cocotb.test()
+async def track_hold_minus(dut):
+    await case(dut, "track_hold_minus", lambda harness: track_hold_body(harness, -1))
+
+
+async def range_end_body(harness):
+    """A drift that carries the true code from 3 to about -4: the applied code stops at 0 with cal_fail and CALSTAT
+    bit 5 set and locked high, comes back when the drift does, and keeps the flags until the next calibration."""
+    core, plant = harness.core, harness.plant
+    plant.drift = (MIDSCALE - RANGE_START) * core.trim_step - core.iq_skew
+    await lock_at(harness, 1)
+    await applied_code_check(harness)
+    samples = []
+    for _ in range(RANGE_STEPS):
+        plant.drift += RANGE_DRIFT / RANGE_STEPS
+        await harness.run(ROUND, watch=samples.append)
+    await harness.run(4 * ROUND, watch=samples.append)
+
+    lock_held(harness, samples, "while the code ran to its end")
+    moves_check(harness, samples)
+    bottom = next((sample.cycle for sample in samples if sample.trimq == 0), None)
+    if bottom is None:
+        raise CaseFailure(f"trimq never reached code 0 (trimq {harness.last.trimq}, true code "
+                          f"{plant.true_code:.2f})")
+    left = [sample for sample in samples if sample.cycle > bottom and sample.trimq != 0]
+    if left:
+        harness.fail(f"trimq {left[0].trimq} at cycle {left[0].cycle} after it reached code 0")
+    rise = next((sample.cycle for sample in samples if sample.cal_fail), None)
+    harness.note(f"trimq at code 0 from cycle {bottom}, cal_fail from cycle {rise}, true code "
+                 f"{plant.true_code:.2f}")
+    if rise is None or rise <= bottom:
+        harness.fail(f"cal_fail rose at cycle {rise}, not after trimq reached code 0 at cycle {bottom}")
+    await status_check(harness, TRACK_END)
+
+    # back inside the range: the code follows and the flags stay
+    plant.drift -= RANGE_DRIFT + RANGE_RETURN
+    samples = []
+    await harness.run(RANGE_RETURN_ROUNDS * ROUND, watch=samples.append)
+    lock_held(harness, samples, "while the code came back")
+    moves_check(harness, samples)
+    await applied_code_check(harness)
+    await status_check(harness, TRACK_END)
+
+    # a restart clears cal_fail, and the calibration after it CALSTAT
+    await harness.write(CTRL, harness.control | RESTART)
+    await harness.run(2)
+    if harness.last.cal_fail or await harness.read(STATUS) & 0x08:
+        harness.fail("cal_fail still set after a restart")
+    await harness.lock(LOCK_LIMIT)
+    if await harness.read(CALSTAT):
+        harness.fail("CALSTAT not cleared by the calibration after the restart")
+
+
+@cocotb.test()
+async def track_range_end(dut):
+    await case(dut, "track_range_end", range_end_body)
+
+
+async def dac_range_body(harness):
+    """An offset beyond the threshold DAC's reach: tracking sets cal_fail and CALSTAT bit 6 and holds the code
+    against a drift, with locked high. The offset lies beyond the duty trim's reach too, so the duty is frozen."""
+    core, plant = harness.core, harness.plant
+    plant.offset = DAC_OFFSET * core.qpd_gain
+    await lock_at(harness, 1, freeze_duty=True)
+    code = harness.last.trimq
+    plant.drift += 3 * abs(core.trim_step)
+    samples = []
+    await harness.run(3 * ROUND, watch=samples.append)
+    lock_held(harness, samples, "with the threshold out of range")
+    moved = [sample for sample in samples if sample.trimq != code]
+    if moved:
+        harness.fail(f"trimq {moved[0].trimq} at cycle {moved[0].cycle}, not the code {code} that a search out of "
+                     f"range must hold")
+    harness.note(f"cal_fail from cycle {next((sample.cycle for sample in samples if sample.cal_fail), None)}")
+    await status_check(harness, TRACK_OUT)
+
+
+@cocotb.test()
+async def track_dac_range(dut):
+    await case(dut, "track_dac_range", dac_range_body)
+
+
+# NO FREQUENCY LOCK AFTER THE CALIBRATION STARTED
+
+def edge_thief(share):
+    """Passes the plant's fb edges on with one in every `share` dropped."""
+    counter = itertools.count(1)
+    return lambda edges: [edge for edge in edges if next(counter) % share]
+
+
+async def timeout_part(harness, start, window):
+    """Two fb edges of every window are dropped from the entry to CAL, so each window ends two counts off its start
+    value and the time-out after 16 windows must take the loss path. Returns the last sample in CAL and the first in
+    SEARCH."""
+    if await harness.until(lambda sample: sample.state == CAL, LOCK_LIMIT) is None:
+        raise CaseFailure(f"no CAL state (state {harness.state_name()})")
+    closed = harness.seen(ACQUIRE, after=start)
+    harness.fb_override = edge_thief(window // 2)
+    search = await harness.until(lambda sample: sample.state == SEARCH, (ACQUIRE_WINDOWS + 1) * window)
+    harness.fb_override = None
+    if search is None:
+        raise CaseFailure(f"no SEARCH state within {ACQUIRE_WINDOWS + 1} windows of {window} after CAL (state "
+                          f"{harness.state_name()})")
+    before = harness.samples[-2]
+    highs = [sample.cycle for sample in harness.samples if sample.cycle > start and sample.locked]
+    harness.note(f"loop closed at cycle {closed}, SEARCH at cycle {search.cycle} with windows of {window}, sense "
+                 f"{before.sense} before it")
+    if highs:
+        harness.fail(f"locked high at cycle {highs[0]} without frequency lock")
+    if closed is None or search.cycle - closed != ACQUIRE_WINDOWS * window:
+        harness.fail(f"SEARCH {search.cycle - closed if closed else None} cycles after the loop closed, not "
+                     f"{ACQUIRE_WINDOWS} windows of {window}")
+    if before.state != CAL:
+        harness.fail(f"{harness.state_name(before)} before SEARCH, not CAL")
+    if not await harness.read(STATUS) & 0x02:
+        harness.fail("lost not set by the time-out")
+    await harness.write(STATUS, 0x02)
+    return before, search
+
+
+async def timeout_body(harness):
+    # The calibration ends long before the time-out and waits in CAL for frequency lock
+    await start_at(harness, 1)
+    before, _ = await timeout_part(harness, 0, WINDOW)
+    if before.sense != 1 or not before.bit(2):
+        harness.fail(f"sense {before.sense} and cal_done {before.bit(2)} before the time-out, not a finished "
+                     f"calibration")
+    await harness.lock(LOCK_LIMIT)
+
+    # With windows of 32 the time-out drops the duty search that is still running
+    await harness.write(LOCKCFG, 0x04)
+    start = (await harness.write(CTRL, harness.control | RESTART)).cycle
+    before, _ = await timeout_part(harness, start, WINDOW // 2)
+    if before.sense == 1:
+        harness.fail("no duty search running at the time-out with windows of 32")
+    # the integrator sees the state leave CAL one edge after the sequencer
+    after = await harness.step()
+    if after.sense != 1 or after.thr != THR_MIDDLE or after.swap:
+        harness.fail(f"sense {after.sense}, thr {after.thr} and swap {after.swap} a cycle into SEARCH, not a dropped "
+                     f"calibration")
+    if await harness.read(STATUS) & 0x04:
+        harness.fail("cal_done set by a calibration that the time-out dropped")
+    await harness.lock(LOCK_LIMIT)
+
+
+@cocotb.test()
+async def cal_timeout(dut):
+    await case(dut, "cal_timeout", timeout_body)
 
 
 # MODE CHANGES

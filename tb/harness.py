@@ -8,24 +8,27 @@ from cocotb.utils import get_sim_time
 
 from quadrant.logic import CORE_VARIABLE
 from quadrant.params import CoreFigures, design
-from quadrant.plant import Plant
+from quadrant.plant import THR_MIDDLE, Plant
 
 # REGISTER MAP
 CTRL, BAND, TRIM, STATUS, LOCKCFG, TRIP0, TRIP1, DUTYI, DUTYIB, DUTYQ, DUTYQB, CALSTAT = range(12)
 DUTY_REGISTERS = (DUTYI, DUTYIB, DUTYQ, DUTYQB)
 ENABLE, RATIO, FREEZE_BAND, FREEZE_TRIM, RESTART, FREEZE_DUTY = 0x01, 0x02, 0x04, 0x08, 0x10, 0x20
-PHASE_OUT, I_OUT, IB_OUT, Q_OUT, QB_OUT = 0x01, 0x02, 0x04, 0x08, 0x10
+PHASE_OUT, I_OUT, IB_OUT, Q_OUT, QB_OUT, TRACK_END, TRACK_OUT = 0x01, 0x02, 0x04, 0x08, 0x10, 0x20, 0x40
 IDLE, BIAS, SEARCH, ACQUIRE, CAL, LOCKED, CAL_FAIL, DEAD = range(8)
 STATE_NAMES = ("IDLE", "BIAS", "SEARCH", "ACQUIRE", "CAL", "LOCKED", "CAL_FAIL", "DEAD")
 
 # SEQUENCE DEFAULTS
 KICKS = 3
 WINDOW = 64
+# Cycles that each threshold code of one tracking order is held, the end decision last, and one round of both orders
+TRACK_HOLDS = (12, 11, 9, 8, 7, 5, 5)
+ROUND = 2 * sum(TRACK_HOLDS)
 
 CMP_DELAY_PS = 300
 DUTY_PINS = ("dutyi", "dutyib", "dutyq", "dutyqb")
-OUTPUTS = ("reg_rdata", "band", "trimq", "trimi", *DUTY_PINS, "sense", "ratio", "preset", "kick", "swap", "locked",
-           "cal_fail")
+OUTPUTS = ("reg_rdata", "band", "trimq", "trimi", *DUTY_PINS, "sense", "thr", "ratio", "preset", "kick", "swap",
+           "locked", "cal_fail")
 SENSE_RESET = 1
 
 
@@ -60,6 +63,7 @@ class Sample:
     dutyq: int
     dutyqb: int
     sense: int
+    thr: int
     ratio: int
     preset: int
     kick: int
@@ -67,6 +71,7 @@ class Sample:
     locked: int
     cal_fail: int
     status: int | None          # None while the register port is busy
+    applied: int | None         # the integrator's applied code, which TRIM reads
 
     @property
     def state(self):
@@ -94,10 +99,13 @@ class Harness:
         self.samples = []
         self.violations = {}
         self.failures = []
-        self.fb_override = None          # replaces the plant's fb edges with its own times when set
+        self.fb_override = None          # when set, takes the plant's fb edges and returns the ones to drive
         self.control = ENABLE | RATIO
         self.release_ps = None
         self.lock_time = None
+        self.known_state = None          # the last state that STATUS read
+        self.locked_entry = None         # cycle of the present stretch of LOCKED
+        self.trim_frozen_at = 0          # cycle of the CTRL write that last set freeze_trim
         self.kicks = []
         self.mid_cycle = False
         self.busy = False
@@ -151,6 +159,7 @@ class Harness:
         now = get_sim_time("ps")
 
         values = {name: resolved(getattr(dut, name)) for name in OUTPUTS}
+        applied = resolved(dut.integrator.applied)
         if self.release_ps is not None and now > self.release_ps + 3 * self.period_ps:
             for name in OUTPUTS:
                 if values[name] is None:
@@ -159,18 +168,18 @@ class Harness:
         status = values.pop("reg_rdata")
         for name, value in values.items():
             if value is None:
-                values[name] = getattr(previous, name, SENSE_RESET if name == "sense" else 0)
+                values[name] = getattr(previous, name, {"sense": SENSE_RESET, "thr": THR_MIDDLE}.get(name, 0))
         if self.busy:
             status = None
-        sample = Sample(cycle=self.cycle, time_ps=now, status=status, **values)
+        sample = Sample(cycle=self.cycle, time_ps=now, status=status, applied=applied, **values)
         self._check(sample, previous)
         self.samples.append(sample)
         self.last = sample
 
         edges, decision = self.plant.step(sample.band, sample.trimq, sample.ratio, sample.preset, sample.kick,
-                                          sample.swap, sample.duty, sample.sense)
+                                          sample.swap, sample.duty, sample.sense, sample.thr)
         if self.fb_override is not None:
-            edges = self.fb_override()
+            edges = self.fb_override(edges)
         events = [(CMP_DELAY_PS, dut.cmp_out, decision)]
         half = round(self.plant.fb_period * 5e11) if self.plant.running else self.period_ps // 2
         for edge in edges:
@@ -203,8 +212,24 @@ class Harness:
             self.violation("locked early", "locked high while STATUS.cal_done is low")
         if sample.locked and sample.state is not None and sample.state not in (LOCKED, CAL_FAIL):
             self.violation("locked outside lock", f"locked high in {STATE_NAMES[sample.state]}")
-        if sample.locked and sample.cal_fail and not self.control & (FREEZE_TRIM | FREEZE_DUTY):
+        earlier = self.known_state
+        if sample.state is not None:
+            self.known_state = sample.state
+            if sample.state != LOCKED:
+                self.locked_entry = None
+            elif self.locked_entry is None:
+                self.locked_entry = sample.cycle
+        # Only a tracking round that ended in LOCKED may raise cal_fail under a high locked
+        tracked = self.locked_entry is not None and sample.cycle - self.locked_entry >= ROUND
+        if sample.locked and sample.cal_fail and not self.control & (FREEZE_TRIM | FREEZE_DUTY) and not tracked:
             self.violation("locked with cal_fail", "locked high together with cal_fail and nothing frozen")
+        # The threshold moves only while tracking searches it in LOCKED, and returns on the edge after it stops
+        frozen = self.control & FREEZE_TRIM and sample.cycle > self.trim_frozen_at
+        if sample.thr != THR_MIDDLE and (sample.sense != 1 or earlier != LOCKED or frozen):
+            self.violation("threshold", f"thr {sample.thr} outside tracking (sense {sample.sense})")
+        if sample.state in (LOCKED, CAL_FAIL) and sample.trimq != sample.applied:
+            self.violation("trimq in lock", f"trimq {sample.trimq} is not the applied code {sample.applied} in "
+                                            f"{STATE_NAMES[sample.state]}")
         if sample.locked and (previous is None or not previous.locked) and self.lock_time is None \
                 and self.release_ps is not None:
             self.lock_time = (sample.time_ps - self.release_ps) * 1e-12
@@ -273,6 +298,8 @@ class Harness:
         dut.reg_addr.value = STATUS
         self.busy = False
         if address == CTRL:
+            if data & FREEZE_TRIM and not self.control & FREEZE_TRIM:
+                self.trim_frozen_at = sample.cycle
             self.control = data & ~RESTART
         return sample
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from quadrant.params import TARGETS, CoreFigures, ParameterError, design
-from quadrant.plant import SENSED_GAIN, SUPPLY, Filter, Plant, PlantError
+from quadrant.plant import SENSED_GAIN, SUPPLY, THR_MIDDLE, Filter, Plant, PlantError
 
 PERIOD = 1 / 312.5e6
 STEP = 50e-12
@@ -18,11 +18,12 @@ def quiet(**changes):
     return dataclasses.replace(design(), icp=1e-15, **changes)
 
 
-def run(plant, cycles, band, ratio=1, preset=0, trimq=128, swap=0, kick=0, duty=MIDDLE, sense=PHASE):
+def run(plant, cycles, band, ratio=1, preset=0, trimq=128, swap=0, kick=0, duty=MIDDLE, sense=PHASE,
+        thr=THR_MIDDLE):
     edges, decisions = [], []
     for _ in range(cycles):
         start = plant.now
-        times, decision = plant.step(band, trimq, ratio, preset, kick, swap, duty, sense)
+        times, decision = plant.step(band, trimq, ratio, preset, kick, swap, duty, sense, thr)
         edges += [start + time for time in times]
         decisions.append(decision)
     return np.array(edges), decisions
@@ -130,11 +131,11 @@ def two_edges(late, mismatch=0.0):
     core = dataclasses.replace(design(), pump_mismatch=mismatch)
     phase = 12 - core.frequency(2, core.vpreset) * (100e-12 - core.divider_delay)
     probe = Plant(core, phase=phase)
-    _, second = probe.step(2, 128, 1, 0, 0, 0, MIDDLE, PHASE, period=2 * probe.period)[0]
+    _, second = probe.step(2, 128, 1, 0, 0, 0, MIDDLE, PHASE, THR_MIDDLE, period=2 * probe.period)[0]
     plant = Plant(core, phase=phase)
     reference = second + (-500e-12 if late else 500e-12)
-    times, _ = plant.step(2, 128, 1, 0, 0, 0, MIDDLE, PHASE, period=reference)
-    later, _ = plant.step(2, 128, 1, 0, 0, 0, MIDDLE, PHASE, period=1e-9)
+    times, _ = plant.step(2, 128, 1, 0, 0, 0, MIDDLE, PHASE, THR_MIDDLE, period=reference)
+    later, _ = plant.step(2, 128, 1, 0, 0, 0, MIDDLE, PHASE, THR_MIDDLE, period=1e-9)
     edges = times + [reference + time for time in later]
     up = edges[0] + (edges[1] - reference if late else 0.0)
     down = 0.0 if late else reference - edges[1]
@@ -195,7 +196,7 @@ def test_phase_step_matches_the_model():
     plant, band = locked_plant(core, cycles=2000)
     before = edge_errors(run(plant, 20, band)[0], plant.now - 20 * PERIOD)
     start = plant.now
-    times, _ = plant.step(band, 128, 1, 0, 0, 0, MIDDLE, PHASE, period=PERIOD + STEP)
+    times, _ = plant.step(band, 128, 1, 0, 0, 0, MIDDLE, PHASE, THR_MIDDLE, period=PERIOD + STEP)
     edges = np.array([start + time for time in times])
     after, _ = run(plant, 300, band)
     edges = np.concatenate([edges, after])
@@ -215,7 +216,7 @@ def test_detector_sections_after_one_period():
     core = design()
     plant = Plant(core)
     plant.drift = 1.0
-    plant.step(2, 128, 1, 1, 0, 0, MIDDLE, PHASE)
+    plant.step(2, 128, 1, 1, 0, 0, MIDDLE, PHASE, THR_MIDDLE)
     tau1, tau2 = core.qpd_tau
     settled = core.qpd_gain * 1.0
     expected = settled * (1 - (tau1 * np.exp(-PERIOD / tau1) - tau2 * np.exp(-PERIOD / tau2)) / (tau1 - tau2))
@@ -245,10 +246,38 @@ def test_comparator_uses_the_swap_held_over_the_last_period():
     plant.drift = 2.0
     _, taken = run(plant, 20, band=2, preset=1, swap=0)
     assert taken[-1] == 1
-    _, flipped = plant.step(2, 128, 1, 1, 0, 1, MIDDLE, PHASE)
+    _, flipped = plant.step(2, 128, 1, 1, 0, 1, MIDDLE, PHASE, THR_MIDDLE)
     assert flipped == 1
-    _, flipped = plant.step(2, 128, 1, 1, 0, 1, MIDDLE, PHASE)
+    _, flipped = plant.step(2, 128, 1, 1, 0, 1, MIDDLE, PHASE, THR_MIDDLE)
     assert flipped == 0
+
+
+@pytest.mark.parametrize("code", [40, 21])
+def test_threshold_shifts_the_detector_alone(code):
+    core = dataclasses.replace(design(), thr_step=0.6e-3)
+    plant = Plant(core)
+    plant.drift = 0.5
+    plant.untrimmed["q"] = 0.49
+    run(plant, 30, band=2, preset=1, thr=code)
+    assert plant.detector[1] == pytest.approx(core.qpd_gain * 0.5 + 0.6e-3 * (code - 32), abs=1e-9)
+    assert plant.sources["q"][1] == pytest.approx(SUPPLY * -0.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("swap", [0, 1])
+@pytest.mark.parametrize("offset", [5e-3, -9e-3])
+def test_threshold_code_reads_as_a_later_q(swap, offset):
+    # With Q 0.5 deg late the comparator trips where the shift takes the detector to -offset (order 0) or +offset
+    core = design()
+    trip = 32 + ((-offset if swap == 0 else offset) - core.qpd_gain * 0.5) / core.thr_step
+    decisions = {}
+    for code in (int(np.floor(trip)), int(np.ceil(trip))):
+        plant = Plant(core)
+        plant.offset = offset
+        plant.drift = 0.5
+        _, taken = run(plant, 20, band=2, preset=1, swap=swap, thr=code)
+        decisions[code - int(np.floor(trip))] = taken[-1]
+    low, high = (0, 1) if swap == 0 else (1, 0)
+    assert decisions == {0: low, 1: high}
 
 
 def test_true_code():
@@ -266,7 +295,7 @@ def test_duty_of_an_output():
     plant.untrimmed["i"] = 0.509
     assert plant.duty("i", 9) == pytest.approx(0.4999)
     assert plant.duty("i") == pytest.approx(0.509)
-    plant.step(2, 128, 1, 1, 0, 0, (9, 20, 25, 31), PHASE)
+    plant.step(2, 128, 1, 1, 0, 0, (9, 20, 25, 31), PHASE, THR_MIDDLE)
     assert plant.duties == pytest.approx({"i": 0.4999, "ib": 0.5052, "q": 0.5117, "qb": 0.5195})
 
 
@@ -318,9 +347,9 @@ def test_comparator_uses_the_sense_held_over_the_last_period(first, second):
     plant.untrimmed["ib"] = 0.49
     _, taken = run(plant, 20, band=2, preset=1, sense=first)
     assert taken[-1] == readings[first]
-    _, kept = plant.step(2, 128, 1, 1, 0, 0, MIDDLE, second)
+    _, kept = plant.step(2, 128, 1, 1, 0, 0, MIDDLE, second, THR_MIDDLE)
     assert kept == readings[first]
-    _, moved = plant.step(2, 128, 1, 1, 0, 0, MIDDLE, second)
+    _, moved = plant.step(2, 128, 1, 1, 0, 0, MIDDLE, second, THR_MIDDLE)
     assert moved == readings[second]
 
 
@@ -349,6 +378,10 @@ def test_garbled_figures_fail(tmp_path):
     with pytest.raises(PlantError):
         Plant(core)
     core = design()
+    core.thr_step = float("nan")
+    with pytest.raises(PlantError):
+        Plant(core)
+    core = design()
     core.bands[4] = (3.0e9, float("inf"), 3.4e9)
     with pytest.raises(PlantError):
         Plant(core)
@@ -373,18 +406,22 @@ def test_curved_tuning_fails(monkeypatch):
         Plant(core)
 
 
-@pytest.mark.parametrize("inputs", [(8, 128, 1, 0, 0, 0, MIDDLE, PHASE), (2, 256, 1, 0, 0, 0, MIDDLE, PHASE),
-                                    (2, 128, 2, 0, 0, 0, MIDDLE, PHASE), (2, 128, 1, 0, None, 0, MIDDLE, PHASE),
-                                    (2, 12.5, 1, 0, 0, 0, MIDDLE, PHASE), (2, 128, 1, 0, 0, 0, (16, 32, 16, 16), PHASE),
-                                    (2, 128, 1, 0, 0, 0, (16, 16, -1, 16), PHASE),
-                                    (2, 128, 1, 0, 0, 0, (16, 16, 16.0, 16), PHASE),
-                                    (2, 128, 1, 0, 0, 0, (16, 16, 16), PHASE),
-                                    (2, 128, 1, 0, 0, 0, None, PHASE), (2, 128, 1, 0, 0, 0, MIDDLE, 0),
-                                    (2, 128, 1, 0, 0, 0, MIDDLE, 3), (2, 128, 1, 0, 0, 0, MIDDLE, 32),
-                                    (2, 128, 1, 0, 0, 0, MIDDLE, 24), (2, 128, 1, 0, 0, 0, MIDDLE, None)])
-def test_bad_controls_fail(inputs):
+GOOD = (2, 128, 1, 0, 0, 0, MIDDLE, PHASE, THR_MIDDLE)
+BAD = [(0, 8), (1, 256), (2, 2), (4, None), (1, 12.5), (6, (16, 32, 16, 16)), (6, (16, 16, -1, 16)),
+       (6, (16, 16, 16.0, 16)), (6, (16, 16, 16)), (6, None), (7, 0), (7, 3), (7, 32), (7, 24), (7, None), (8, 64),
+       (8, -1), (8, 31.5), (8, None), (8, "32")]
+
+
+@pytest.mark.parametrize("index, value", BAD)
+def test_bad_controls_fail(index, value):
+    inputs = list(GOOD)
+    inputs[index] = value
     with pytest.raises(PlantError):
         Plant(design()).step(*inputs)
+
+
+def test_good_controls_pass():
+    Plant(design()).step(*GOOD)
 
 
 @pytest.mark.parametrize("duty", [1.2, 0.0, float("nan"), "0.5"])
@@ -392,4 +429,4 @@ def test_garbled_untrimmed_duty_fails(duty):
     plant = Plant(design())
     plant.untrimmed["qb"] = duty
     with pytest.raises(PlantError):
-        plant.step(2, 128, 1, 0, 0, 0, MIDDLE, PHASE)
+        plant.step(2, 128, 1, 0, 0, 0, MIDDLE, PHASE, THR_MIDDLE)

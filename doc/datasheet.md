@@ -55,6 +55,7 @@ Internal nets between the analog core and the logic:
 | dutyi0 to dutyi4, dutyib0 to dutyib4 | dutyi[4:0], dutyib[4:0] | logic to core | duty codes of clk_i and clk_ib, 16 mid-scale, a higher code a longer high time |
 | dutyq0 to dutyq4, dutyqb0 to dutyqb4 | dutyq[4:0], dutyqb[4:0] | logic to core | duty codes of clk_q and clk_qb |
 | sense0 to sense4 | sense[4:0] | logic to core | one-hot choice of the comparator's inputs: the phase detector, clk_i or clk_ib against its own inverse, clk_q against clk_i, clk_qb against clk_ib |
+| thr0 to thr5 | thr[5:0] | logic to core | threshold DAC on the detector's outputs, 32 for no shift, a higher code reading as a later Q. It moves only while tracking searches it |
 
 ## Operating conditions
 
@@ -79,16 +80,16 @@ Writes take effect on the rising edge of ref_clk with reg_we high.
 |---|---|---|---|---|
 | 0 | CTRL | rw | [0] enable, [1] ratio (1 for N = 12), [2] freeze_band, [3] freeze_trim, [4] restart (write 1 with enable, reads 0), [5] freeze_duty | 0x03 |
 | 1 | BAND | rw | [2:0] band in use, writable while freeze_band is set | 0x00 |
-| 2 | TRIM | rw | [7:0] applied Q code, writable while freeze_trim is set. A write searches the duty again at the written code unless freeze_duty is set | 0x80 |
+| 2 | TRIM | rw | [7:0] applied Q code, the tracked code while locked, writable while freeze_trim is set. A write searches the duty again at the written code unless freeze_duty is set | 0x80 |
 | 3 | STATUS | ro | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_done, [3] cal_fail (reason in CALSTAT), [4] dead_ring, [7:5] state | 0x20 |
 | 4 | LOCKCFG | rw | [3:0] windows to declare lock (0 acts as 1), [5:4] window length 32 << value cycles | 0x14 |
-| 5 | TRIP0 | ro | trip code of comparator order 0 | 0x00 |
-| 6 | TRIP1 | ro | trip code of comparator order 1 | 0x00 |
+| 5 | TRIP0 | ro | trip code of comparator order 0 in the last trim search | 0x00 |
+| 6 | TRIP1 | ro | trip code of comparator order 1 in the last trim search | 0x00 |
 | 7 | DUTYI | rw | [4:0] applied duty code of clk_i (higher for a longer high time), writable while freeze_duty is set | 0x10 |
 | 8 | DUTYIB | rw | [4:0] applied duty code of clk_ib, as DUTYI | 0x10 |
 | 9 | DUTYQ | rw | [4:0] applied duty code of clk_q, as DUTYI | 0x10 |
 | 10 | DUTYQB | rw | [4:0] applied duty code of clk_qb, as DUTYI | 0x10 |
-| 11 | CALSTAT | ro | search out of range in the last calibration: [0] phase, [1] duty of clk_i, [2] clk_ib, [3] clk_q, [4] clk_qb | 0x00 |
+| 11 | CALSTAT | ro | search out of range in the last calibration: [0] phase, [1] duty of clk_i, [2] clk_ib, [3] clk_q, [4] clk_qb. Since then in tracking: [5] the trim's range ended a move, [6] an order left the threshold DAC's reach | 0x00 |
 | 12 to 15 | | ro | read 0 | 0x00 |
 
 The state field reads 0 IDLE, 1 BIAS, 2 SEARCH, 3 ACQUIRE, 4 CAL, 5 LOCKED, 6 CAL_FAIL and 7 DEAD. The [Control logic](logic.md) note gives every transition, the lock and loss-of-lock rules and the trim search in detail.
@@ -109,7 +110,7 @@ CTRL resets to enable high and N = 12, so the sequence starts by itself two ref_
 | End of calibration and locked pin register | 2 | 0.006 |
 | Total, release of rst_n to the rising edge of locked | 1096 | 3.51 |
 
-The logic bench reads 3.506 µs at N = 10 and at N = 12. With freeze_duty set the trim search alone runs and ends before the fourth lock window, so locked rises two cycles after that window, 756 cycles after the release, and the bench reads 2.418 µs. These times come from the cocotb bench on Icarus around the model, development run. With both freeze_trim and freeze_duty set nothing is searched, and locked rises at the same cycle. Every window that the acquisition needs before the calibration starts adds 64 cycles. A ring that does not start gets up to three kicks, after which dead_ring is set and the state is DEAD. A duty or trim search that ends outside its code range sets its bit in CALSTAT, applies the mean code anyway, and the calibration goes on. At its end cal_fail is set and the state is CAL_FAIL, with locked low until the failure is released by a freeze. After lock, loss of lock (a count difference of 2 from the value held at lock) sets lost, drops locked and starts the band search again.
+The logic bench reads 3.506 µs at N = 10 and at N = 12. With freeze_duty set the trim search alone runs and ends before the fourth lock window, so locked rises two cycles after that window, 756 cycles after the release, and the bench reads 2.418 µs. These times come from the cocotb bench on Icarus around the model, development run. With both freeze_trim and freeze_duty set nothing is searched, and locked rises at the same cycle. Every window that the acquisition needs before the calibration starts adds 64 cycles. A ring that does not start gets up to three kicks, after which dead_ring is set and the state is DEAD. A duty or trim search that ends outside its code range sets its bit in CALSTAT, applies the mean code anyway, and the calibration goes on. At its end cal_fail is set and the state is CAL_FAIL, with locked low until the failure is released by a freeze. While locked, tracking keeps the trim on the quadrature with clk_q held on one code, and a tracking failure sets cal_fail with locked kept high. After lock, loss of lock (a count difference of 2 from the value held at lock) sets lost, drops locked and starts the band search again.
 
 The modes are set in CTRL:
 
@@ -235,7 +236,7 @@ I/Q error after trim (the edge error of largest magnitude, with its sign) and un
 
 The register port is synchronous to ref_clk, and reg_rdata is combinational from reg_addr. The register block leaves reset on rst_n itself, so a CTRL or LOCKCFG write is kept from the first rising edge of ref_clk after rst_n rises, while the rest of the logic still waits for its synchroniser. reg_we must be low on the edge at which rst_n rises. After reset nothing needs to be written for 3.75 GHz. For 3.125 GHz, CTRL is written with 0x01 on any edge from the first after the release to the last of BIAS (the 98th when the ring needs no kick), and the band search then runs at N = 10 from its start. A ratio written later starts the band search again. STATUS reads BIAS during reset as well, so it does not show when a write is safe. BAND, TRIM and DUTY writes reach their codes from the third edge. The chip then waits for locked, or polls STATUS, and treats cal_fail or dead_ring as a failed start.
 
-While LOCKED, the trim is tracked in alternate windows, and for 12 cycles of every window Q sits at one trip code, which moves the Q edge by about half the spread of TRIP0 and TRIP1. A chip that cannot accept that step during traffic sets freeze_trim once locked is high, which keeps the calibrated code.
+While LOCKED, the trim is tracked (see Tracking below). clk_q stays on the applied code and moves by at most one trim code a round of 114 cycles. A chip that needs the calibrated code to stay fixed sets freeze_trim once locked is high.
 
 ### Loss of lock
 
@@ -260,7 +261,7 @@ sense is bit 0 outside the duty search. Each search runs in both comparator orde
 | Phase | up to 128, 64, 32, 16, 8, 4, 2, 1, at most 1 | 15, 14, 12, 11, 9, 8, 7, 5, 5 | 86 |
 | Duty | up to 16, 8, 4, 2, 1, at most 1 | 11, 9, 8, 7, 5, 5 | 45 |
 
-The lock time is therefore 564 + 2 · 86 + 8 · 45 = 1096 cycles. While locked, each tracking decision is read 12 cycles (DECISION_CYCLES) after Q moves to a trip code.
+The lock time is therefore 564 + 2 · 86 + 8 · 45 = 1096 cycles.
 
 #### Phase trim
 
@@ -278,6 +279,23 @@ A higher trimq code delays clk_q against clk_i, and clk_qb against clk_ib, becau
 With the wire loads doubled the reaches move by less than 0.2°, and the largest step reaches 0.379° (ff, 3.75 GHz).
 
 The curve is not monotonic at the carries into bits 6 and 7. The step from code 127 to 128 measures backwards at every corner and frequency, by 0.17 to 0.25° as drawn and up to 0.38° with the wire loads doubled (ff, 3.75 GHz), and so does the step from 63 to 64 (0.21 to 0.27°, measured at 3.75 GHz only). Every other measured step is forward, and bit 7 is worth 1 to 2 % less than bits 0 to 6 together. The largest step row counts these backward steps by their size. The mismatch bench reads the I/Q error on the transistors at the applied code, but it takes that code from a straight line through codes 128 and 160 anchored at the applied code, so a search whose decisions fall on either side of the carry at 128 is not modelled; this stands on the pending list.
+
+#### Tracking
+
+While locked, with the trim search in range and freeze_trim clear, the trim is tracked without moving clk_q off the applied code. A 6-bit threshold DAC adds 0.75 mV a code (design value, not yet measured) about code 32 to the detector's output, and a higher code reads as a later Q. Each round searches the threshold in both comparator orders, as the calibration searches the trim, giving t0 and t1. With e = t0 + t1 − 63, the applied code goes down by one when e ≤ −2 and up by one when e ≥ +2. The comparator's offset cancels in the sum.
+
+| Figure | Value |
+|---|---|
+| Threshold codes held | 12, 11, 9, 8, 7, 5, 5 cycles in each order (provisional, until the DAC's settling is measured) |
+| Round | 114 cycles, 0.365 µs |
+| Step rate | at most one trim code a round, 2.74 codes a µs: 0.35° a µs at tt, 0.46° at ss, 0.30° at ff (3.75 GHz) |
+| Dead zone | ±0.093° at tt, ±0.095° at ss, ±0.085° at ff. Never a move under half of that |
+| Threshold reach | ±24 mV at the comparator, ±2.97° at tt, ±3.03° at ss, ±2.73° at ff |
+| Not tracked | the duty codes, which hold while locked |
+
+The dead zone is the phase of one threshold code, 0.75 mV over the detector's gain in the core figures of the blocks bench (CI run on a clean clone of commit d4a54f9, schematic). It is narrower than a trim step, so where the balance falls between two codes clk_q can dither between them, by one code at most once a round. The comparator's offset and the detector's output at the applied code must stay within the threshold's reach together. The largest offset of the mismatch seeds, 14.8 mV, leaves about 1.1° for the error.
+
+A move that would take the applied code past 0 or 255 is not made, and sets cal_fail and CALSTAT bit 5. A search order that ends beyond the threshold's reach leaves the code for that round, and sets cal_fail and CALSTAT bit 6. In both the state stays LOCKED and locked stays high, because the loop is in lock and the pins hold their last code, and tracking goes on. STATUS then reads 0xAD, or 0xAF with lost still set. The bits hold until the next calibration, and a restart clears cal_fail at once.
 
 #### Comparator offset and usable mismatch range
 
@@ -298,8 +316,9 @@ locked rises only when frequency lock holds and the trim and the duty have each 
 | bit 0, the trim search out of range | CAL_FAIL, cal_done 1, cal_fail 1 | low | freeze_trim |
 | bits 1 to 4, a duty search out of range | CAL_FAIL, cal_done 1, cal_fail 1 | low | freeze_duty |
 | bit 0 and a duty bit | CAL_FAIL, cal_done 1, cal_fail 1 | low | freeze_trim and freeze_duty |
+| bit 5 or 6, set by tracking after the calibration | LOCKED, cal_done 1, cal_fail 1 | high | |
 
-cal_done and cal_fail are cleared when a calibration starts and by a restart. When it ends cal_done is set, and cal_fail with it if a bit of CALSTAT is set, so cal_done reads 1 in CAL_FAIL. CALSTAT is cleared when the calibration starts after the loop closes, and its duty bits again when a TRIM write searches the duty anew. A restart keeps it until the next calibration. A code written by the host counts as calibrated only while its freeze bit is set, so clearing freeze_trim after a TRIM write, or freeze_duty after a DUTY write, drops locked until the next calibration.
+cal_done and cal_fail are cleared when a calibration starts and by a restart. When it ends cal_done is set, and cal_fail with it if a bit of CALSTAT is set, so cal_done reads 1 in CAL_FAIL. Tracking sets cal_fail with bit 5 or 6. CALSTAT is cleared when the calibration starts after the loop closes, and its duty and tracking bits again when a TRIM write searches the duty anew. A restart keeps it until the next calibration. A code written by the host counts as calibrated only while its freeze bit is set, so clearing freeze_trim after a TRIM write, or freeze_duty after a DUTY write, drops locked until the next calibration.
 
 ### Trim bits
 
@@ -324,7 +343,7 @@ error = model.phase_step_response(loop, 50e-12, 200)   # fb - ref edge error (s)
 
 At ss and N = 12 this gives a phase margin of 61.5° and a bandwidth of 18.6 MHz, the phase margin row of the figures table. `make cores SIGNOFF_RUN=... RUN="..."` takes the files from another sign-off run's folder, and it fails, leaving the committed files alone, when a corner's file is missing or garbled.
 
-`loop_from_core` returns a `Loop` (pump current, oscillator gain at the operating point, filter, ratio, reference and loop delay), and `discrete_loop`, `frequency_step_response` and `slowest_mode` take the same `Loop`. For logic simulation, `quadrant.plant.Plant(core)` is the analog core stepped one reference period at a time. Its `step(band, trimq, ratio, preset, kick, swap, duty, sense)` returns the feedback edges inside the period and the comparator decision (`duty` holds the four duty codes and `sense` the one-hot choice of the comparator's inputs), and the project's cocotb bench closes `quadrant_ctrl` around it. The [Loop model](model.md) note derives the sampled loop and states its limits.
+`loop_from_core` returns a `Loop` (pump current, oscillator gain at the operating point, filter, ratio, reference and loop delay), and `discrete_loop`, `frequency_step_response` and `slowest_mode` take the same `Loop`. For logic simulation, `quadrant.plant.Plant(core)` is the analog core stepped one reference period at a time. Its `step(band, trimq, ratio, preset, kick, swap, duty, sense, thr)` returns the feedback edges inside the period and the comparator decision (`duty` holds the four duty codes, `sense` the one-hot choice of the comparator's inputs and `thr` the threshold DAC's code), and the project's cocotb bench closes `quadrant_ctrl` around it. The [Loop model](model.md) note derives the sampled loop and states its limits.
 
 ### Logic implementation
 

@@ -134,6 +134,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **The loop's start run found no regular feedback period.** The core's blocks now draw their supply through zero-volt monitors, so that the loop bench reads each block's power. Under `uic` the nodes behind the monitors started at 0 V while the bench's vdd started at the supply, and the ring ran at 2.7 GHz through the start run (development run at tt). The loop deck starts those nodes at the supply as well, and the start run's edges are the same as before to the picosecond.
 
+## Trim tracking
+
+- **Tracking moved Q in lock.** The first tracking set trimq to one order's trip code for 12 cycles of every 64-cycle window with `locked` high, so clk_q stepped by half the spread of the two trip codes, which is the comparator's offset, during traffic (design review G1). Tracking now holds trimq on the applied code and searches a threshold DAC on the detector's outputs in both comparator orders, moving the code by one at most once a round. Every case of the logic bench checks trimq against the applied code on every cycle in lock.
+- **Decisions at the applied code alone would not follow a small drift.** Deciding in both orders at the applied code and moving only when the two agree leaves a dead zone as wide as the comparator's offset, about 1.3° for one sigma, so a 1° drift would never be followed (design review H2). The threshold search resolves the detector's output to one DAC code instead, a dead zone of about ±0.09°, and the comparator's offset cancels in the sum of the two orders' codes.
+
 ## Flow and planted faults
 
 - **The planted hold fault was not caught.** With the slow Liberty alone in the flow's repair, the fast corner's hold slack fell from 21.1 to 8.9 ps and stayed positive, and with hold repair switched off at both corners it was still 7.7 ps. The logic passed hold at the fast corner by about two gate delays with no allowance for crosstalk or extraction, which the flow does not time. The constraints now carry a 20 ps hold uncertainty beside the setup one, the fast corner needs its own repair, and the fault fails `hold_slack` at −2.7 ps (CI run on a clean clone of commit 6c387ba).

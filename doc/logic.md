@@ -63,7 +63,7 @@ A 64-cycle window reads any frequency error under 1/64 (1.56 %) as a count diffe
 - Frequency lock is declared when the good windows reach the count in LOCKCFG (4 by default, an error under 0.4 % at W = 64). D at that moment is held as Dlock.
 - From then on, D is compared with Dlock on every cycle, and loss of lock is declared as soon as |D − Dlock| reaches 2. A loop whose vctrl has railed with a 1 % error slips one count every 100 cycles, so it is caught within about 200 cycles (0.64 µs).
 - The first window that is good starts the calibration (CAL), and the windows go on being judged beside it. `locked` still waits for frequency lock, and the sequencer stays in CAL until both the calibration and frequency lock are reached. The bench's `cal_before_lock` case asks for 15 windows in LOCKCFG, so the calibration ends long before frequency lock, and checks that the sequencer stays in CAL and `locked` low until the fifteenth window.
-- Without frequency lock after 16 windows of ACQUIRE and CAL together (1024 cycles at W = 64), `lost` is set and the band search starts again. A calibration that is running is dropped. With `freeze_band` set, the sequencer goes back to ACQUIRE and starts the lock windows again.
+- Without frequency lock after 16 windows of ACQUIRE and CAL together (1024 cycles at W = 64), `lost` is set and the band search starts again. A calibration that is running is dropped. With `freeze_band` set, the sequencer goes back to ACQUIRE and starts the lock windows again. The bench's `cal_timeout` case drops two feedback edges of every window from the entry to CAL, so no window is good again. At W = 64 the finished calibration waits in CAL until the time-out, and at W = 32 the time-out drops the duty search of clk_qb while it runs. In both, SEARCH follows exactly 16 windows after the loop closed, `lost` is set, `locked` never rises, and the loop locks again once the edges return.
 - Loss of lock in CAL, LOCKED or CAL_FAIL sets `lost`, drops `locked` on the same edge, and goes to SEARCH, or with `freeze_band` set to ACQUIRE on the same band. After the new frequency lock the duty and the trim are calibrated again unless they are frozen.
 
 ## Quadrature trim
@@ -84,9 +84,45 @@ Every entry to CAL from ACQUIRE searches the trim first and the duty of the four
 
 ### Tracking
 
-While LOCKED with a trim search that ended in range, the trim is tracked in windows of W cycles that alternate between the two orders. At the start of a window of order k, `swap` is set to k and trimq to the trip code ck. DECISION_CYCLES (12) cycles later ck moves by one code (down when d = 1, up when d = 0, saturating at 0 and 255), and trimq returns to the new mean for the rest of the window. Each order thus keeps its own trip code, and a drift smaller than the comparator offset is still followed. Note that `locked` stays high while Q sits at a trip code for these 12 cycles of every window, which moves the Q edge by about half the spread of the two trip codes.
+While LOCKED, with a trim search that ended in range and `freeze_trim` clear, the trim is tracked with Q held on the applied code, so trimq equals the TRIM register on every cycle. A threshold DAC on the detector's outputs (`thr`, 6 bits) adds thr_step · (thr − 32) to the detector's difference ahead of its two RC sections. A higher code raises the comparator's input as a later Q would, and code 32 gives no shift. Tracking searches `thr` in both comparator orders, as the calibration searches the trim, and moves the applied code from the two results. The rounds run back to back:
+
+1. Order 0 (`swap` low) searches `thr` over 6 bits from the MSB, and each bit is kept when d = 0. One end decision follows at the end code, and the order is out of range when it ends at 63 with d = 0 or at 0 with d = 1. Its result is t0.
+2. Order 1 (`swap` high) does the same, with result t1.
+3. The round's error is e = t0 + t1 − 63. The applied code goes down by one when e ≤ −2 and up by one when e ≥ +2, and stays otherwise. No move is made when either order was out of range.
+4. `thr` returns to 32 at the end of the round.
+
+Each order returns the last code below its flip, half a code low on average, so the balance is 63 and not 64. A late Q lowers both results and so moves the code down, as in the search. The comparator's offset moves the two results apart in opposite directions and cancels in the sum.
+
+`thr` is 32 whenever tracking does not run: after reset, in every other state, through the calibration and with `freeze_trim` set. It returns to 32 on the edge after tracking stops, so it can hold a trial code for one cycle after the state leaves LOCKED or `freeze_trim` is set. No search starts in that cycle, because CAL is entered from LOCKED only by a TRIM write, which needs `freeze_trim` set on an earlier edge.
+
+Each decision waits for the settling of the DAC step before it (see Decision times), so a round takes 114 cycles (0.365 µs) and the applied code moves at most one code a round, 2.74 codes a µs. With the trim steps of the core figures at 3.75 GHz this is 0.35° a µs at tt, 0.46° at ss and 0.30° at ff.
+
+An order resolves the detector's output to one DAC code, so a round moves the code once the quadrature error exceeds the phase of one DAC code, thr_step / qpd_gain, and never while the error stays under half of that.
+
+| Corner | Detector gain (mV/°) | Dead zone (°) | No move below (°) | DAC reach (°) | Trim step (° a code) |
+|---|---|---|---|---|---|
+| tt | 8.08 | ±0.093 | ±0.046 | ±2.97 | 0.129 |
+| ss | 7.93 | ±0.095 | ±0.047 | ±3.03 | 0.168 |
+| ff | 8.78 | ±0.085 | ±0.043 | ±2.73 | 0.111 |
+
+The detector gains and trim steps are the core figures in `quadrant/cores` (blocks bench of the CI run on a clean clone of commit d4a54f9, schematic, 3.75 GHz). thr_step is the design value of 0.75 mV a code, because the DAC's own step has not been measured yet and the core files hold none.
+
+- The dead zone is narrower than a trim step, so where the balance falls between two codes the applied code can dither between them, one code at most once a round.
+- Each order must find its flip inside the DAC's reach of ±32 codes (±24 mV at the comparator). The comparator's offset and the detector's output at the applied code together must therefore stay under 24 mV. The largest offset of the mismatch bench's seeds, 14.8 mV, leaves about 9 mV (1.1°) for the error.
+- The duty codes are not tracked. They hold in LOCKED, and only a new calibration or a DUTY write with `freeze_duty` set moves them.
 
 With `freeze_trim` set no tracking runs and trimq is the TRIM register.
+
+#### Ends of the range
+
+- A move that would take the applied code below 0 or above 255 is not made. It sets `cal_fail` and CALSTAT bit 5.
+- An order out of the DAC's range leaves the code where it is for that round, and sets `cal_fail` and CALSTAT bit 6.
+- In both cases the sequencer stays in LOCKED and `locked` stays high, because the loop is in lock and the pins hold their last code. STATUS reads 0xAD (LOCKED with cal_fail, cal_done and locked), or 0xAF when `lost` is still set from before. Tracking goes on, so the code follows a drift back into the range, and the bits stay set.
+- Bits 5 and 6 are cleared with the other bits, when CAL is entered from ACQUIRE and when a TRIM write runs the duty search again. A restart clears `cal_fail` at once, and CALSTAT at the calibration that follows.
+
+We keep the sequencer in LOCKED rather than send it to CAL_FAIL, because CAL_FAIL stops tracking, and the code could then not follow the drift back. The host sees `cal_fail` and can start a new calibration with a restart.
+
+The bench's `track_hold_plus` and `track_hold_minus` cases set a comparator offset of +2° and −2° (17.4 mV), lock, and then drift Q by 1° in 20 steps, one a window, followed by 8 windows. They check that `locked` stays high in LOCKED, that trimq moves by one code at most once a round, that each order holds its threshold codes for the cycles in Decision times, and that the quadrature error at the pins ends within the dead zone plus one trim step (0.256° with the bench's nominal figures). Both read −0.020°, where a drift left unfollowed would read +1.000° (development run). `track_range_end` calibrates at a true code of 3 and drifts it to −4.06. The code stops at 0, `cal_fail` rises one round later with CALSTAT 0x20 and STATUS 0xAD, and the code comes back to 6 (true code 5.94) when the drift reverses, with both flags kept until a restart and the calibration after it clear them. `track_dac_range` sets an offset of 3.5° (30.5 mV) with `freeze_duty` set, and checks CALSTAT 0x40 and a code that holds against a drift of three trim steps. Every case checks that trimq equals the applied code on every cycle of LOCKED and CAL_FAIL, and that `thr` is 32 outside tracking. `q_drift` drifts Q by 1.5° under a 2° offset and checks that the applied code ends within one code of the true code while TRIP0 and TRIP1 keep the calibration's codes.
 
 ## Duty trim
 
@@ -121,15 +157,15 @@ The bench's `trim_write_rerun` case holds the trim, moves the plant's untrimmed 
 
 ### Status
 
-- `cal_done` and `cal_fail` are cleared when a calibration starts (an entry to CAL from ACQUIRE, or a TRIM write that runs the duty search again) and by BIAS. Both are set when the calibration ends, so `cal_done` reads 1 in CAL_FAIL as well as in LOCKED. `cal_fail` is set when a bit of CALSTAT is set.
-- CALSTAT is cleared when CAL is entered from ACQUIRE, and its duty bits again when a TRIM write runs the duty search. It keeps the reason of the last calibration through a restart.
-- A calibration ends with CAL_FAIL when `cal_fail` is set and with LOCKED otherwise, once frequency lock is held. Tracking runs only in LOCKED.
+- `cal_done` and `cal_fail` are cleared when a calibration starts (an entry to CAL from ACQUIRE, or a TRIM write that runs the duty search again) and by BIAS. Both are set when the calibration ends, so `cal_done` reads 1 in CAL_FAIL as well as in LOCKED. `cal_fail` is set when a bit of CALSTAT is set, at the end of the calibration or by tracking with bit 5 or 6.
+- CALSTAT is cleared when CAL is entered from ACQUIRE, and its duty and tracking bits again when a TRIM write runs the duty search. It keeps the reason of the last calibration through a restart.
+- A calibration ends with CAL_FAIL when `cal_fail` is set and with LOCKED otherwise, once frequency lock is held. Tracking runs only in LOCKED, and a tracking failure leaves the sequencer there.
 
 At about 0.20 % of the period a code, the duty trim reaches −3.2 % and +3.0 % from code 16, which is about ±21 mV at the comparator at 0.7 V. Each order must trip inside that reach, so the comparator's offset and the untrimmed duty error together must stay below it. A larger offset ends in `cal_fail` even when the mean would lie inside the range. The comparator's offset over the mismatch bench's eight seeds reaches 14.8 mV (seed4, CI run on a clean clone of commit d4a54f9, schematic), about 5 duty codes for clk_i and clk_ib and 10.5 for clk_q and clk_qb. The logic bench's `duty_offset` case runs the duty search with 10 mV of offset and duty errors up to 1.2 %. Its two phase offset cases (4° of phase, 35 mV) lie beyond the duty trim's reach and run with `freeze_duty` set, so they judge the phase search alone, while `q_drift` (2°, 17 mV) runs the whole calibration.
 
 ## Decision times
 
-Each search decision waits until the code step before it has settled at the comparator's input. The comparator latches on the rising edge that ends the settling, and cmp_out is read on the next edge, so every code is held one cycle longer than its settling rounded up to whole cycles. The cycles are two fixed tables in `quadrant_integrator`, not parameters.
+Each search decision waits until the code step before it has settled at the comparator's input. The comparator latches on the rising edge that ends the settling, and cmp_out is read on the next edge, so every code is held one cycle longer than its settling rounded up to whole cycles. The cycles are three fixed tables in `quadrant_integrator`, not parameters.
 
 We measured the settling on the schematic at ss with rscale = cscale = 1.2 (development run of the duty_sense deck). It is the time from a code step until the comparator's input difference, averaged over a ring period, stays within a quarter code of its final value. The detector and the duty averaging are linear RC networks, so a step of s codes settles when s times the normalised residual falls under a quarter code. The phase column comes from one 64-code step and the duty column from one 16-code step.
 
@@ -148,13 +184,26 @@ We measured the settling on the schematic at ss with rscale = cscale = 1.2 (deve
 
 - The phase settling falls by about 1.45 cycles a halving of the step. The 128-code row is extrapolated at that rate, and the same rate puts the 2-code and 8-code steps near 5.05 and 7.95 cycles, which round up to 6 and 8.
 - The first phase trial, 128, follows the return from the other order's trip, or from the applied code at the entry to CAL. The first duty trial, 16, follows a move of up to 16 codes, from the output's applied code or from the other order's trip.
-- Tracking in LOCKED keeps its single decision time, DECISION_CYCLES.
 
-The model's detector has time constants of 2.0 and 1.8 ns and settles well within these times, so the logic bench cannot judge the settling itself. Instead the start cases, `cal_before_lock`, `beyond_range`, `duty_trim` and `duty_offset` check that each order of the phase and duty searches holds its trial codes for the cycles above and takes 86 or 45 cycles in all. The last trial is judged together with the end decision through that sum, because the end code can equal it. A build that read each decision one cycle earlier, with the comparator latching one cycle before the settling ends, read 3.294 µs (1030 cycles) and failed only that check (development run).
+Tracking holds its threshold codes in the same way. Until the DAC's settling is measured, each step takes the phase search's cycles for a step of the same size, and the table is marked provisional in `quadrant_integrator`.
+
+| Step before the decision (thr codes) | Settling, provisional (cycles) | Code held (cycles) |
+|---|---|---|
+| up to 32, to the first trial | 11 | 12 |
+| 16 | 10 | 11 |
+| 8 | 8 | 9 |
+| 4 | 7 | 8 |
+| 2 | 6 | 7 |
+| 1, to the last trial | 4 | 5 |
+| at most 1, to the end decision | 4 | 5 |
+| One order | | 57 |
+| One round, both orders | | 114 |
+
+The model's detector has time constants of 2.0 and 1.8 ns and settles well within these times, so the logic bench cannot judge the settling itself. Instead the start cases, `cal_before_lock`, `beyond_range`, `duty_trim` and `duty_offset` check that each order of the phase and duty searches holds its trial codes for the cycles above and takes 86 or 45 cycles in all. `trim_write_rerun` checks the same for the duty search that a TRIM write runs, and the tracking cases for the threshold codes. The last trial is judged together with the end decision through that sum, because the end code can equal it. A build that read each decision one cycle earlier, with the comparator latching one cycle before the settling ends, read 3.294 µs (1030 cycles) and failed only that check (development run).
 
 ## The locked pin
 
-`locked` is high in LOCKED and CAL_FAIL when frequency lock holds and the trim and the duty have each been calibrated or frozen:
+`locked` is high in LOCKED and CAL_FAIL when frequency lock holds and the trim and the duty have each been calibrated or frozen. A tracking failure does not drop it.
 
 - the trim counts as calibrated when its last search ended in range, or when `freeze_trim` is set;
 - the duty counts as calibrated when its last search ended in range on all four outputs, or when `freeze_duty` is set.
@@ -181,7 +230,7 @@ The bench's `duty_fail_freeze_trim`, `duty_fail_freeze_duty` and `duty_fail_free
 | ratio changed in IDLE, BIAS or DEAD | the ratio pin follows, and the state does not change |
 | freeze_band set | BAND already holds the band in use, so nothing moves. Later writes to BAND take effect |
 | freeze_band cleared | no change until the next search |
-| freeze_trim set | tracking stops and trimq holds the applied code. A trim search stops on its present trial code and the duty search follows at it. A duty search that is running goes on. In CAL_FAIL after a trim failure, locked rises if the duty is calibrated or frozen |
+| freeze_trim set | tracking stops, trimq holds the applied code and thr returns to 32 on the next edge. A trim search stops on its present trial code and the duty search follows at it. A duty search that is running goes on. In CAL_FAIL after a trim failure, locked rises if the duty is calibrated or frozen |
 | freeze_trim cleared | tracking resumes in LOCKED if the last trim search ended in range and no TRIM write followed. Otherwise locked falls and stays low until the next calibration |
 | TRIM written with freeze_trim set | trimq takes the code. With freeze_duty clear, the duty search runs again at it in CAL with locked low |
 | freeze_duty set | the duty codes hold, and later writes to DUTYI to DUTYQB go straight to the pins. A running duty search stops on its present codes and the calibration ends. In CAL_FAIL after a duty failure, locked rises if the trim is calibrated or frozen |
@@ -204,6 +253,7 @@ A TRIM write is the only register write that starts a calibration. With both fre
 | band[2:0] | out | ring band, 0 fastest, 7 slowest |
 | trimq[7:0] | out | Q trim code, 128 mid-scale |
 | trimi[7:0] | out | bitwise complement of trimq |
+| thr[5:0] | out | threshold DAC code, 32 for no shift, moved only while tracking searches it |
 | dutyi[4:0], dutyib[4:0], dutyq[4:0], dutyqb[4:0] | out | duty codes of clk_i, clk_ib, clk_q and clk_qb, 16 mid-scale, higher for a longer high time |
 | sense[4:0] | out | comparator input choice, one-hot, bit 0 the phase detector |
 | ratio | out | 1 selects N = 12, 0 selects N = 10 |
@@ -221,16 +271,16 @@ Writes take effect on the rising edge of ref_clk with reg_we high.
 |---|---|---|---|---|
 | 0 | CTRL | rw | [0] enable, [1] ratio (1 for N = 12), [2] freeze_band, [3] freeze_trim, [4] restart (write 1 with enable, reads 0), [5] freeze_duty, [7:6] read 0 | 0x03 |
 | 1 | BAND | rw | [2:0] band in use, writable while freeze_band is set | 0x00 |
-| 2 | TRIM | rw | [7:0] applied Q code (the mean while calibrated), writable while freeze_trim is set | 0x80 |
+| 2 | TRIM | rw | [7:0] applied Q code (the mean after a calibration, then the tracked code), writable while freeze_trim is set | 0x80 |
 | 3 | STATUS | ro | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_done, [3] cal_fail (reason in CALSTAT), [4] dead_ring, [7:5] state | 0x20 |
 | 4 | LOCKCFG | rw | [3:0] windows to declare lock (0 acts as 1), [5:4] window length 32 << value cycles, [7:6] read 0 | 0x14 |
-| 5 | TRIP0 | ro | trip code of order 0 | 0x00 |
-| 6 | TRIP1 | ro | trip code of order 1 | 0x00 |
+| 5 | TRIP0 | ro | trip code of order 0 in the last trim search | 0x00 |
+| 6 | TRIP1 | ro | trip code of order 1 in the last trim search | 0x00 |
 | 7 | DUTYI | rw | [4:0] applied duty code of clk_i, writable while freeze_duty is set, [7:5] read 0 | 0x10 |
 | 8 | DUTYIB | rw | [4:0] applied duty code of clk_ib, as DUTYI | 0x10 |
 | 9 | DUTYQ | rw | [4:0] applied duty code of clk_q, as DUTYI | 0x10 |
 | 10 | DUTYQB | rw | [4:0] applied duty code of clk_qb, as DUTYI | 0x10 |
-| 11 | CALSTAT | ro | out of range in the last calibration: [0] phase search, [1] duty of I, [2] Ib, [3] Q, [4] Qb, [7:5] read 0 | 0x00 |
+| 11 | CALSTAT | ro | out of range in the last calibration: [0] phase search, [1] duty of I, [2] Ib, [3] Q, [4] Qb. Since then in tracking: [5] a move beyond code 0 or 255, [6] an order beyond the threshold DAC's reach. [7] reads 0 | 0x00 |
 | 12 to 15 | | ro | read 0 | 0x00 |
 
 When a write clearing `lost` meets a new loss of lock on the same edge, `lost` stays set.
@@ -244,7 +294,6 @@ When a write clearing `lost` meets a new loss of lock on the same edge, `lost` s
 | ALIVE_COUNT | 4 | feedback edges for a live ring |
 | KICKS | 3 | kicks before DEAD |
 | SETTLE_CYCLES | 16 | wait after a kick or a band change |
-| DECISION_CYCLES | 12 | trip code applied to tracking decision |
 | ACQUIRE_WINDOWS | 16 | windows before the acquisition gives up |
 | LOSS_COUNT | 2 | change of D from Dlock that declares loss |
 
@@ -288,6 +337,8 @@ The bench opens the final database with one Liberty corner loaded at a time, rea
 | Power, typical Liberty | 0.382 mW |
 
 These figures come from the `flow` bench in the CI run on a clean clone of commit d4a54f9, with the trim searched before the duty, the calibration beside the lock windows, the register block on `rst_n` and the decision times from the settling. The hold slack is taken with the 20 ps uncertainty, so the fast corner's shortest path passes by 39 ps in all. The bench took 7.48 CPU-minutes in that run (448.7 s, every child of the bench) against its budget of 8. The logic before these changes had 2594 cells, 314.1 µm² and 0.307 mW, with 0.437 and 0.018 ns of setup and hold slack (CI run on a clean clone of commit 969ba6a). Its power at the typical Liberty rose by about a quarter against 9 % more cells, which we have not looked into. The routed wire of the logic before was about 9 % longer than before the padding and layer settings (7792 against 7131 µm in development runs), which took 58 ps of setup slack at the slow corner. Running the flow on one thread, at 30 % utilisation or at 55 % took as long as before or longer (development runs).
+
+With tracking that searches the threshold DAC in place of the trip codes, a development run of the flow gives 2765 cells, 330.9 µm² and 0.364 mW, with 0.655 and 0.925 ns of setup slack and 0.064 and 0.019 ns of hold slack at the slow and fast Liberty, and no routing violations. It took 6.69 CPU-minutes (401.6 s).
 
 Note that about 270 of the cells are tie cells. The flow gives the unused set or reset pin of each flip-flop its own tie cell.
 
