@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist reference-netlists tables map blocks lock logic flow cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots plots datasheet cores iq-split duty-sense duty-settling
+.PHONY: all venv netlist reference-netlists tables map blocks lock logic flow cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots plots datasheet cores iq-split duty-sense duty-settling thr-dac thr-settling
 
 all: netlist
 
@@ -48,6 +48,14 @@ duty-sense: venv netlist
 # Settling of the comparator's inputs after the searches' first duty and phase steps at CORNER, outside CI
 duty-settling: venv netlist
 	$(PYTHON) -m quadrant.sense settling --corner $(CORNER)
+
+# The threshold DAC's shift at every code at CORNER, the deck that the blocks bench runs, outside CI
+thr-dac: venv netlist
+	$(PYTHON) -m quadrant.thr transfer --corner $(CORNER)
+
+# Settling of the comparator's inputs after a 32-code step of the threshold DAC at CORNER, outside CI
+thr-settling: venv netlist
+	$(PYTHON) -m quadrant.thr settling --corner $(CORNER)
 
 # Ring ISF estimate against a transient with seeded noise currents, outside CI
 jitter-check: venv netlist

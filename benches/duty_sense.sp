@@ -56,6 +56,8 @@ cws7 s7 0 {cwire}
 * DETECTORS AND COMPARATOR INPUTS
 * The comparator's clock is held low, so its inputs carry no kick.
 xqpd clk_i clk_ib clk_q clk_qb avg_x avg_xn vdd 0 qpd
+* The threshold DAC at code 32 shifts nothing and loads the detector as in the core.
+xthr 0 0 0 0 0 vdd avg_x avg_xn vdd 0 thr_dac
 xmux clk_i clk_ib clk_q clk_qb avg_x avg_xn sense0 sense1 sense2 sense3 sense4 inp inn vdd 0 cal_mux
 xcomp inp inn 0 0 cmp_out vdd 0 comp
 cwinp inp 0 {cwire}

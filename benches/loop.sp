@@ -88,6 +88,13 @@ rsense1 tl sense1 1k
 rsense2 tl sense2 1k
 rsense3 tl sense3 1k
 rsense4 tl sense4 1k
+* The threshold DAC at code 32, which shifts nothing
+rthr0 tl thr0 1k
+rthr1 tl thr1 1k
+rthr2 tl thr2 1k
+rthr3 tl thr3 1k
+rthr4 tl thr4 1k
+rthr5 tq thr5 1k
 vpreset preset 0 0
 vkick kick 0 0
 vswap swap 0 0
@@ -97,7 +104,7 @@ xq vdd 0 ref ibias clk_i clk_ib clk_q clk_qb fb band0 band1 band2
 + trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimi6 trimi7
 + dutyi0 dutyi1 dutyi2 dutyi3 dutyi4 dutyib0 dutyib1 dutyib2 dutyib3 dutyib4
 + dutyq0 dutyq1 dutyq2 dutyq3 dutyq4 dutyqb0 dutyqb1 dutyqb2 dutyqb3 dutyqb4
-+ ratio preset kick swap ref cmp_out sense0 sense1 sense2 sense3 sense4 quadrant
++ ratio preset kick swap ref cmp_out sense0 sense1 sense2 sense3 sense4 thr0 thr1 thr2 thr3 thr4 thr5 quadrant
 
 * FABRIC LOADS
 cli clk_i 0 25f

@@ -27,6 +27,8 @@ rsw csw sw 1k
 
 * DETECTOR INTO ITS COMPARATOR
 xqpd i ib q qb avg_x avg_xn vdd 0 qpd
+* The threshold DAC at code 32 shifts nothing and loads the detector as in the core.
+xthr 0 0 0 0 0 vdd avg_x avg_xn vdd 0 thr_dac
 * The filter starts at mid-supply, because its slow pole (about 4 ns) would take most of the run
 * to climb from the rail.
 .ic v(xqpd.mx)={vdd/2} v(xqpd.mxn)={vdd/2} v(avg_x)={vdd/2} v(avg_xn)={vdd/2}

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from . import jitter, logic, model, plots, supply, tail
+from . import jitter, logic, model, plots, supply, tail, thr
 from .params import TARGETS, CoreFigures
 from .paths import path_delays
 from .pump import filter_of, pump
@@ -30,6 +30,8 @@ def blocks(run, plot=None):
     figures["trim_step_deg"] = max(result["step"] for result in trims.values())
     figures["trim_range_deg"] = min(result["reach"] for result in trims.values())
     figures |= {name: fast[name] for name in ("qpd_gain_mv_per_deg", "qpd_ripple_deg", "qpd_offset_mv", "qpd_tau_ns")}
+    threshold = thr.figures(thr.transfer(thr.simulate(run)))
+    figures |= threshold
     figures["duty_i_pct_3p750"] = fast["duty_i_pct"]
 
     figures["tail_rejection_db"] = tail.tail_rejection(run, points[12])
@@ -42,7 +44,7 @@ def blocks(run, plot=None):
     delays = path_delays(run)
     figures |= {"icp_ua": pumped["icp"] * 1e6, "pump_mismatch_pct": pumped["mismatch_pct"],
                 "divider_delay_ps": delays["divider_delay"] * 1e12, "pfd_delay_ps": delays["pfd_delay"] * 1e12}
-    core = core_figures(run, table, points[12], pumped, delays, trims[12], fast)
+    core = core_figures(run, table, points[12], pumped, delays, trims[12], fast, threshold)
     core.save(run.folder / "core.json")
     figures |= loop_figures(core)
     tails = {}
@@ -67,7 +69,7 @@ def blocks(run, plot=None):
 
 # MODEL
 
-def core_figures(run, table, point, pumped, delays, trim, detector):
+def core_figures(run, table, point, pumped, delays, trim, detector, threshold):
     """The corner's figures for the model and the plant, every one measured in this run but the detector's fast
     pole, which is the first RC section's design value."""
     resistance, c1, c2 = filter_of(run)
@@ -77,6 +79,7 @@ def core_figures(run, table, point, pumped, delays, trim, detector):
                        vhigh=run.vdd - 0.05, pump_mismatch=-pumped["mismatch_pct"] / 100,
                        qpd_gain=detector["qpd_gain_mv_per_deg"] * 1e-3,
                        qpd_tau=(max(detector["qpd_tau_ns"] * 1e-9, 0.1e-9), 0.9e-9 * scale),
+                       thr_step=threshold["thr_step_mv"] * 1e-3,
                        trim_step=trim["slope"], iq_skew=trim["skew"],
                        source=f"schematic, block bench at {run.corner}", extra={"vring": point["vring"]})
 

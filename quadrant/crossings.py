@@ -64,7 +64,7 @@ ROWS = (
 BLOCKS = tuple(dict.fromkeys(row.block for row in ROWS))
 CELLS = {"ring": "v2i, delay_cell, band_cap, restore", "startup": "v2i, delay_cell, restore",
          "tail": "v2i with the pump's copy load", "pump": "pfd, cp", "dividers": "div2, div56",
-         "outbuf": "outbuf, restore, trim_driver, trim_load", "qpd_comp": "qpd, comp"}
+         "outbuf": "outbuf, restore, trim_driver, trim_load", "qpd_comp": "qpd, thr_dac, comp"}
 DECKS = {"ring": "`ring_tuning`, three runs", "startup": "`ring_startup`, two runs", "tail": "`v2i_tail`",
          "pump": "`pfd_cp`", "dividers": "`dividers`", "outbuf": "`outbuf_trim`", "qpd_comp": "`qpd_comp`"}
 

@@ -12,7 +12,7 @@ from .params import FREF
 from .run import BENCHES, DUTY_OUTPUTS, Run, code_sources, deck_value, duty_sources, gate_start, prepared, report
 from .seeds import MismatchError, personalize
 from .spice import SimulationError
-from .trim import settled_value, span_mean
+from .trim import settling, span_mean
 
 DECK = "duty_sense"
 RING = spice.ROOT / "spice" / "ring.spice"
@@ -141,36 +141,6 @@ def balances(reads, share):
         figures[f"{name}_shape_pct"] = 100 * (reads[-1][name]["means"][PINS[name]] - reads[-1][name]["duty"])
     figures["error_max_pct"] = max((figures[f"{name}_error_pct"] for name in DUTY_OUTPUTS), key=abs)
     return figures
-
-
-def moving_mean(time, value, period):
-    """The mean over the period before each sample, from the first sample a period after the start."""
-    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
-    inside = time >= time[0] + period
-    return time[inside], (integral[inside] - np.interp(time[inside] - period, time, integral)) / period
-
-
-def settling(time, value, step, stop, period, codes):
-    """Time from the step until the difference, averaged over a ring period, stays within a quarter code of its
-    final value, with the code taken as the whole move over the codes stepped. Returns (s, code in V, final V,
-    peak ripple in V)."""
-    span = max(round(2e-9 / period), 1) * period
-    if not (time[0] + 2 * span < step < stop - 6 * span and stop <= time[-1] and codes > 0):
-        raise MeasureError("the run does not cover the step and its settling")
-    before = span_mean(time, value, step - span, step)
-    earlier = span_mean(time, value, step - 2 * span, step - span)
-    final, _ = settled_value(time, value, (step + stop) / 2, stop, period)
-    code = abs(final - before) / codes
-    if code == 0:
-        raise MeasureError("the step does not move the comparator's inputs")
-    if abs(before - earlier) > code / 40:
-        raise MeasureError("the comparator's inputs are still moving when the step comes")
-    smooth_time, smooth = moving_mean(time, value, period)
-    after = smooth_time >= step
-    entered = measure.settling_time(smooth_time[after], smooth[after], final, code / 4)
-    last = (time > stop - span) & (time <= stop)
-    ripple = float(np.max(np.abs(value[last] - np.interp(time[last], smooth_time, smooth))))
-    return entered - step, code, final, ripple
 
 
 # RUNS

@@ -5,7 +5,7 @@
 + trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimi6 trimi7
 + dutyi0 dutyi1 dutyi2 dutyi3 dutyi4 dutyib0 dutyib1 dutyib2 dutyib3 dutyib4
 + dutyq0 dutyq1 dutyq2 dutyq3 dutyq4 dutyqb0 dutyqb1 dutyqb2 dutyqb3 dutyqb4
-+ ratio preset kick swap cmp_clk cmp_out sense0 sense1 sense2 sense3 sense4
++ ratio preset kick swap cmp_clk cmp_out sense0 sense1 sense2 sense3 sense4 thr0 thr1 thr2 thr3 thr4 thr5
 
 * SUPPLY BRANCHES
 * Zero-volt sources on each block's supply, so that a bench reads each block's current.
@@ -31,6 +31,7 @@ xdiv56 half ratio fb vdd_div vss div56
 
 * QUADRATURE AND DUTY DETECTORS
 xqpd clk_i clk_ib clk_q clk_qb avg_x avg_xn vdd_cal vss qpd
+xthr thr0 thr1 thr2 thr3 thr4 thr5 avg_x avg_xn vdd_cal vss thr_dac
 xmux clk_i clk_ib clk_q clk_qb avg_x avg_xn sense0 sense1 sense2 sense3 sense4 inp inn vdd_cal vss cal_mux
 xcomp inp inn swap cmp_clk cmp_out vdd_cal vss comp
 

@@ -6,8 +6,8 @@ import pytest
 from quadrant import sense, spice
 from quadrant.measure import MeasureError
 from quadrant.seeds import personalize
-from quadrant.sense import (balances, difference, line_balance, moving_mean, offset_share, plane_balance, settling,
-                            window)
+from quadrant.sense import balances, difference, line_balance, offset_share, plane_balance, window
+from quadrant.trim import moving_mean, settling
 
 VDD = 0.7
 PERIOD = 1 / 3.75e9

@@ -11,7 +11,7 @@ crux-quadrant is a hard quadrature clock generator for the fabric of a network-s
                        │  └ DIV56 ◄ DIV2 ◄ OUTBUF(ph1) ◄───────────────────────┤ ph0/ph4 ─► OUTBUF (trimi, dutyi/ib) ──┼─► clk_i, clk_ib
                        │      ▲ ratio                                          │ ph2/ph6 ─► OUTBUF (trimq, dutyq/qb) ──┼─► clk_q, clk_qb
                        │                                                       └ ph3, ph5, ph7 ─► dummy restoring stages │
-                       │  clk_i, clk_ib, clk_q, clk_qb ─► QPD (XOR/XNOR, two RC sections) ─┐                             │
+                       │  clk_i, clk_ib, clk_q, clk_qb ─► QPD (XOR/XNOR, two RC sections) + THR_DAC (thr[5:0]) ─┐        │
                        │  clk_i, clk_ib, clk_q, clk_qb ─► CAL_MUX (RC means, reference, sense) ─► COMP (swap) ─► cmp_out │
  rst_n ───────────────►│                                                                                               │
  reg_* ◄──────────────►│ quadrant_ctrl: sequencer, band search, lock detector, duty and quadrature integrator, registers├─► locked, cal_fail
@@ -55,6 +55,7 @@ Internal nets between the analog core and the logic:
 | dutyi0 to dutyi4, dutyib0 to dutyib4 | dutyi[4:0], dutyib[4:0] | logic to core | duty codes of clk_i and clk_ib, 16 mid-scale, a higher code a longer high time |
 | dutyq0 to dutyq4, dutyqb0 to dutyqb4 | dutyq[4:0], dutyqb[4:0] | logic to core | duty codes of clk_q and clk_qb |
 | sense0 to sense4 | sense[4:0] | logic to core | one-hot choice of the comparator's inputs: the phase detector, clk_i or clk_ib against its own inverse, clk_q against clk_i, clk_qb against clk_ib |
+| thr0 to thr5 | thr[5:0] | logic to core | threshold DAC code on the phase detector's outputs, 32 for no shift, a higher code raising avg_x against avg_xn |
 
 ## Operating conditions
 
@@ -278,6 +279,25 @@ A higher trimq code delays clk_q against clk_i, and clk_qb against clk_ib, becau
 With the wire loads doubled the reaches move by less than 0.2°, and the largest step reaches 0.379° (ff, 3.75 GHz).
 
 The curve is not monotonic at the carries into bits 6 and 7. The step from code 127 to 128 measures backwards at every corner and frequency, by 0.17 to 0.25° as drawn and up to 0.38° with the wire loads doubled (ff, 3.75 GHz), and so does the step from 63 to 64 (0.21 to 0.27°, measured at 3.75 GHz only). Every other measured step is forward, and bit 7 is worth 1 to 2 % less than bits 0 to 6 together. The largest step row counts these backward steps by their size. The mismatch bench reads the I/Q error on the transistors at the applied code, but it takes that code from a straight line through codes 128 and 160 anchored at the applied code, so a search whose decisions fall on either side of the carry at 128 is not modelled; this stands on the pending list.
+
+#### Threshold DAC
+
+A 6-bit threshold DAC on avg_x and avg_xn shifts the phase detector's output against the comparator, so that tracking can measure the quadrature error in both comparator orders while Q stays on its applied code. Two matched R-2R ladders of 200 and 400 kΩ, each driven by six 2-fin inverters, reach the detector's outputs through 480 kΩ. The ladder on avg_xn takes thr[5:0], and the one on avg_x has its inputs tied at code 32. A higher code therefore raises avg_x against avg_xn, and code 32 shifts nothing at every corner, because there the two ladders are the same circuit at the same inputs. Each ladder's 680 kΩ against the detector's 50 kΩ passes 1/14.6 of the ladder's step of vdd/64 to the comparator and takes 6.8 % of the detector's own gain. Both are resistor ratios, so they hold at every corner, and the step follows the supply as the detector's gain does.
+
+The figures below come from development runs of the DAC's deck (`make thr-dac`, schematic), an operating point at each of the 64 codes with the detector's two RC sections as the load and the XOR outputs held at mid-supply. The reach is counted from code 32, toward code 63 (31 codes), the weaker side.
+
+| Corner | Step | Reach | Worst step against the mean | Detector gain taken | Supply current at code 32 |
+|---|---|---|---|---|---|
+| tt | 0.746 mV | 23.2 mV | 0.16 code | 6.8 % | 3.9 µA |
+| ss | 0.708 mV | 22.1 mV | 0.21 code | 6.8 % | 3.1 µA |
+| ff | 0.784 mV | 24.4 mV | 0.14 code | 6.8 % | 5.2 µA |
+
+- At tt the blocks bench reads a detector gain of 7.51 mV a degree with the DAC in place (development run, schematic), against 8.08 mV without it in the CI run on a clean clone of commit d4a54f9. A code is therefore worth 0.099° and the reach 3.1° at tt.
+- The worst step is the one from code 31 to 32, short because the inverters' PMOS and NMOS on-resistances differ. The shift rises at every code.
+- With the mismatch bench's eight seeds on the inverters, the shift at code 32 stays within 7 µV, a hundredth of a code, and the step and reach move by less than 0.1 % (development runs of the deck at tt, ss and ff). The resistors are ideal, so their own mismatch, which would set the DAC's offset and steps on silicon, is not counted.
+- On the switching detector the step is 2.6 % larger at tt and 3.4 % at ss (0.766 and 0.733 mV, development runs of the settling deck below), because the XOR gates' own resistance adds to the detector's 50 kΩ. The shift at code 32 stays zero.
+- The comparator's offset reaches 14.8 mV over the mismatch bench's seeds (below), so at ss both orders trip inside the reach while the error at the comparator stays within 7.3 mV.
+- A code step settles at the comparator's inputs within 9.5 reference cycles for 32 codes and 2.6 cycles for one code at ss (development run, schematic). The [Control logic](logic.md) note gives the cycles for each step of the search.
 
 #### Comparator offset and usable mismatch range
 

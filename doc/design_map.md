@@ -18,6 +18,7 @@ Each delay cell contains two main inverters (outn = NOT inp, outp = NOT inn) and
 | ring (SPICE) | vring band0 band1 band2 kick ph0 to ph7 vss | band0 is the LSB |
 | delay_cell | inp inn outp outn vring vss | PMOS sources and bulks on vring |
 | band_cap | node b0 b1 b2 vss | units of 5.1 fF × cscale |
+| thr_dac | thr0 to thr5 avg_x avg_xn vdd vss | threshold DAC on the quadrature detector's outputs, thr5 the MSB, no shift at code 32 |
 
 Band code 0 has every switch off and is the fastest band, and code 7 has all seven units on and is the slowest. The band bits swing 0 to vdd.
 

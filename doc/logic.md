@@ -150,6 +150,23 @@ We measured the settling on the schematic at ss with rscale = cscale = 1.2 (deve
 - The first phase trial, 128, follows the return from the other order's trip, or from the applied code at the entry to CAL. The first duty trial, 16, follows a move of up to 16 codes, from the output's applied code or from the other order's trip.
 - Tracking in LOCKED keeps its single decision time, DECISION_CYCLES.
 
+The threshold DAC settles in the same way. Its code steps reach avg_x and avg_xn through 680 kΩ, straight onto the detector's output nodes, so a step settles about 1.4 cycles sooner than a phase step of the same size, which passes through both RC sections. We measured one 32-code step (code 16 to 48) at ss with rscale = cscale = 1.2, on the schematic's detector driven by ideal quadrature clocks at 3.75 GHz, with the comparator's clock held low (development run of `make thr-settling CORNER=ss`). The codes are held by the rule above.
+
+| Step before the decision (codes) | DAC settling (cycles) | DAC code held (cycles) |
+|---|---|---|
+| up to 32, to the first trial | 9.5 | 11 |
+| 16 | 8.1 | 10 |
+| 8 | 6.7 | 8 |
+| 4 | 5.4 | 7 |
+| 2 | 4.0 | 6 |
+| 1, to the last trial | 2.6 | 4 |
+| at most 1, to the end decision | 2.6 | 4 |
+| One order | | 50 |
+
+- The settling falls by 1.38 cycles a halving of the step, a time constant of 6.4 ns.
+- The 2-code step settles in 3.99 cycles, within 0.01 cycle of a whole cycle, so its code is held 6 cycles rather than 5.
+- At tt the same run gives 6.6 cycles for the 32-code step and 1.8 cycles for a 1-code step (development run).
+
 The model's detector has time constants of 2.0 and 1.8 ns and settles well within these times, so the logic bench cannot judge the settling itself. Instead the start cases, `cal_before_lock`, `beyond_range`, `duty_trim` and `duty_offset` check that each order of the phase and duty searches holds its trial codes for the cycles above and takes 86 or 45 cycles in all. The last trial is judged together with the end decision through that sum, because the end code can equal it. A build that read each decision one cycle earlier, with the comparator latching one cycle before the settling ends, read 3.294 µs (1030 cycles) and failed only that check (development run).
 
 ## The locked pin
