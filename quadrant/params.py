@@ -43,7 +43,7 @@ class CoreFigures:
     pump_mismatch: float = 0.0      # (down - up) / up
     qpd_gain: float = 8.0e-3        # V per degree
     qpd_tau: tuple = (2.0e-9, 1.8e-9)  # s, the detector's two RC sections
-    thr_step: float = 0.75e-3       # V at the comparator per threshold code, zero at code 32
+    thr_step: float = 0.99e-3       # V at the comparator per threshold code, zero at code 32
     trim_step: float = 0.2          # degrees per code
     iq_skew: float = 0.0            # degrees at code 128
     duty_step: float = 0.0020       # share of a period per duty code
@@ -119,16 +119,16 @@ class CoreFigures:
 def design(rscale=1.0, cscale=1.0):
     """Nominal figures for the logic bench, which runs with no transistor corner: the schematic's tt figures
     rounded (bands from 4.27 GHz down by 6.2 % a code at mid-window, each tuning ±8.5 % across the window,
-    a 28 uA pump, the 16 kOhm, 6 pF and 250 fF filter, 82 ps of loop delay, 8.7 mV/deg at the detector
-    and 0.17 deg a trim code at 3.75 GHz). The duty step of 0.20 % a code comes from development runs of the
+    a 28 uA pump, the 16 kOhm, 6 pF and 250 fF filter, 82 ps of loop delay, 7.3 mV/deg at the detector
+    with the threshold DAC's load and 0.17 deg a trim code at 3.75 GHz). The duty step of 0.20 % a code comes from development runs of the
     mismatch bench on the oscillator, which gave 0.198 to 0.207 % a code at tt, ss and ff. The threshold DAC's
-    0.75 mV a code at the comparator is its deck's tt figure of 0.746 mV rounded (development run, schematic).
+    0.99 mV a code at the comparator is its deck's tt figure of 0.990 mV (development run, schematic).
     """
     bands = {}
     for band in range(8):
         middle = 4.27e9 / 1.062 ** band
         bands[band] = tuple(middle * (1 + 0.085 * (v - WINDOW[1]) / (WINDOW[2] - WINDOW[1])) for v in WINDOW)
     return CoreFigures(bands=bands, icp=28e-6, resistance=16e3 * rscale, c1=6e-12 * cscale, c2=250e-15 * cscale,
-                       divider_delay=40e-12, pfd_delay=42e-12, vpreset=0.35, qpd_gain=8.7e-3,
+                       divider_delay=40e-12, pfd_delay=42e-12, vpreset=0.35, qpd_gain=7.3e-3,
                        qpd_tau=(2.0e-9 * rscale * cscale, 1.8e-9 * rscale * cscale), trim_step=0.17, iq_skew=0.0,
-                       thr_step=0.75e-3, duty_step=0.0020, source="nominal tt figures of the schematic, rounded")
+                       thr_step=0.99e-3, duty_step=0.0020, source="nominal tt figures of the schematic, rounded")

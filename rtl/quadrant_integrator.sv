@@ -117,15 +117,14 @@ module quadrant_integrator (
         endcase
     endfunction
 
-    // Provisional until the threshold DAC's settling is measured: the phase search's cycles for steps of the same size
     function automatic logic [8:0] thr_settle(input logic [3:0] trial);
         case (trial)
-            4'd0:    return 9'd11;  // back to 32 from the other order's result, up to 32 codes
-            4'd1:    return 9'd10;  // 16 codes
-            4'd2:    return 9'd8;   // 8
-            4'd3:    return 9'd7;   // 4
-            4'd4:    return 9'd6;   // 2
-            default: return 9'd4;   // 1, and the end decision
+            4'd0:    return 9'd10;  // back to 32 from the other order's result, up to 32 codes
+            4'd1:    return 9'd8;   // 16 codes
+            4'd2:    return 9'd7;   // 8
+            4'd3:    return 9'd6;   // 4
+            4'd4:    return 9'd4;   // 2
+            default: return 9'd3;   // 1, and the end decision
         endcase
     endfunction
 

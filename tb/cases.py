@@ -45,7 +45,7 @@ RANGE_DRIFT = 1.2              # deg, about seven codes past code 0, in equal st
 RANGE_STEPS = 12
 RANGE_RETURN = 0.5             # deg beyond the start on the way back
 RANGE_RETURN_ROUNDS = 14
-DAC_OFFSET = 3.5               # deg, 30 mV against the threshold DAC's 24 mV
+DAC_OFFSET = 5.0               # deg, 36.5 mV against the threshold DAC's 30.7 mV
 INPUTS = ("ref_clk", "fb_clk", "cmp_out", "reg_addr", "reg_wdata", "reg_we")
 
 

@@ -22,7 +22,7 @@ STATE_NAMES = ("IDLE", "BIAS", "SEARCH", "ACQUIRE", "CAL", "LOCKED", "CAL_FAIL",
 KICKS = 3
 WINDOW = 64
 # Cycles that each threshold code of one tracking order is held, the end decision last, and one round of both orders
-TRACK_HOLDS = (12, 11, 9, 8, 7, 5, 5)
+TRACK_HOLDS = (11, 9, 8, 7, 5, 4, 4)
 ROUND = 2 * sum(TRACK_HOLDS)
 
 CMP_DELAY_PS = 300

@@ -36,7 +36,7 @@ N 400 120 400 240 {lab=}
 C {sym/res.sym} 400 270 0 0 {name=Rspinecode5 value=\{200k*rscale\}}
 N 400 300 400 420 {lab=}
 N 460 120 550 120 {lab=}
-C {sym/res.sym} 580 120 3 0 {name=Routcode value=\{480k*rscale\}}
+C {sym/res.sym} 580 120 3 0 {name=Routcode value=\{300k*rscale\}}
 N 610 120 800 120 {lab=avg_xn}
 N 0 300 120 300 {lab=vdd}
 C {lab_pin.sym} 0 300 0 0 {name=l4 lab=vdd}
@@ -221,7 +221,7 @@ N 400 2100 400 2220 {lab=}
 C {sym/res.sym} 400 2250 0 0 {name=Rspineref5 value=\{200k*rscale\}}
 N 400 2280 400 2400 {lab=}
 N 460 2100 550 2100 {lab=}
-C {sym/res.sym} 580 2100 3 0 {name=Routref value=\{480k*rscale\}}
+C {sym/res.sym} 580 2100 3 0 {name=Routref value=\{300k*rscale\}}
 N 610 2100 800 2100 {lab=avg_x}
 N 0 2280 120 2280 {lab=vdd}
 C {lab_pin.sym} 0 2280 0 0 {name=l24 lab=vdd}
@@ -381,8 +381,9 @@ Their difference is the ladder's main error, about a sixth
 of a code short at the carry into thr5} 180 -150 0 0 0.2 0.2 {}
 T {R-2R ladder, 200k and 400k: vdd*(63 - code)/64 behind 200k,
 about 2 uA from the supply at 0.7 V} 500 220 0 0 0.2 0.2 {}
-T {Rout 480k: 680k with the ladder against the detector's 50k
-moves its output by 1/14.6 of the ladder's step, 0.75 mV a code
-at 0.7 V, and takes 6.8 % of the detector's own gain} 520 20 0 0 0.2 0.2 {}
+T {Rout 300k: 500k with the ladder against the detector's 50k
+moves its output by 1/11 of the ladder's step, about 1 mV a code
+at 0.7 V, so that the reach of 31 codes covers twice the largest
+comparator offset of the seeds, and takes 9 % of the detector's gain} 520 20 0 0 0.2 0.2 {}
 T {the same ladder with its inputs tied at code 32 sits on avg_x,
 so code 32 shifts nothing at every corner and supply} 180 1830 0 0 0.2 0.2 {}
