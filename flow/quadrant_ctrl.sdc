@@ -35,11 +35,18 @@ set_output_delay {*}$reference -min 0 [all_outputs]
 # CROSSINGS
 # The feedback count crosses to the falling edge of ref_clk in Gray code, one bit moving per fb_clk edge. Its bits
 # must reach the capture registers within one fb_clk period of each other. Half a ref_clk period is shorter than
-# the fastest fb_clk period, so it bounds the crossing, which has no hold check.
+# the fastest fb_clk period, so it bounds the crossing, which has no hold check. The same bound covers the
+# watchdog's alarm on its way to a two-flop synchroniser, to locked and to the STATUS read.
 set_max_delay -ignore_clock_latency 1600 -from [get_clocks fb_clk] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks fb_clk] -to [get_clocks ref_clk]
 
-# rst_n clears the reset synchroniser, the register block and the feedback counter at any time, so its delay is
-# bounded and has no hold check.
+# The reference toggle and the watchdog's arming cross to two-flop synchronisers on the falling edge of fb_clk,
+# which in lock lies half a period from the toggle's change. A quarter of a ref_clk period keeps the change well
+# clear of that sample.
+set_max_delay -ignore_clock_latency 800 -from [get_clocks ref_clk] -to [get_clocks fb_clk]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb_clk]
+
+# rst_n clears the reset synchroniser, the register block, the feedback counter and the watchdog's fb_clk registers
+# at any time, so its delay is bounded and has no hold check.
 set_max_delay -ignore_clock_latency 1000 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

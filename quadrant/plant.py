@@ -113,6 +113,7 @@ class Plant:
         self.drift = 0.0         # deg, added to the Q-against-I phase error
         self.offset = 0.0        # V, comparator input offset
         self.untrimmed = dict.fromkeys(OUTPUTS, 0.5)  # share of the period high at duty code 16
+        self.reference = True    # False stops the reference edges at the pump, while the ring runs on
         self.dead = dead
         self.running = not dead and not needs_kick
 
@@ -251,7 +252,7 @@ class Plant:
         duty holds the codes of clk_i, clk_ib, clk_q and clk_qb, sense is the one-hot choice of the comparator's
         source (bit 0 the detector, bits 1 to 4 the outputs in that order) and thr the threshold DAC's code. Returns
         the fb rising edges inside the period (s after the reference edge) and the comparator decision taken at the
-        reference edge.
+        reference edge. With `reference` cleared the period brings no reference edge to the pump.
         """
         if not isinstance(duty, (tuple, list)) or len(duty) != len(OUTPUTS):
             raise PlantError(f"duty must hold {len(OUTPUTS)} codes, not {duty!r}")
@@ -275,10 +276,11 @@ class Plant:
             self.phase %= 12 if ratio else 10
         self.band, self.ratio, self.swap, self.sense = int(band), int(ratio), int(swap), int(sense)
         self.codes = {output: int(code) for output, code in zip(OUTPUTS, duty)}
-        self.reference_edges += 1
-
         start, end = self.now, self.now + period
-        self._event(start + self.core.pfd_delay, +1)
+        # Without a reference edge the PFD holds DN from the next fb edge, so vctrl falls to its rail
+        if self.reference:
+            self.reference_edges += 1
+            self._event(start + self.core.pfd_delay, +1)
         network = self.filters[bool(preset)]
         t = start
         while t < end:

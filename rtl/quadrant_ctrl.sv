@@ -1,4 +1,4 @@
-// Control logic of crux-quadrant: sequencer, band search, lock detection, duty and phase trim, and registers.
+// Control logic of crux-quadrant: sequencer, band search, lock and reference watch, duty and phase trim, registers.
 
 module quadrant_ctrl #(
     parameter int BIAS_CYCLES     = 80,
@@ -7,7 +7,8 @@ module quadrant_ctrl #(
     parameter int KICKS           = 3,
     parameter int SETTLE_CYCLES   = 16,
     parameter int ACQUIRE_WINDOWS = 16,
-    parameter int LOSS_COUNT      = 2
+    parameter int LOSS_COUNT      = 2,
+    parameter int QUIET_CYCLES    = 3
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -62,6 +63,10 @@ module quadrant_ctrl #(
     logic       closed;
     logic       calibrating;
     logic       locked_state;
+    logic       lock_flag;
+    logic       watch;
+    logic       alarm;
+    logic       missing;
 
     logic [9:0] fb_count;
     logic       band_done;
@@ -101,6 +106,7 @@ module quadrant_ctrl #(
         .reg_rdata    (reg_rdata),
         .state        (state_code),
         .locked       (locked),
+        .alarm        (alarm),
         .cal_done     (cal_done),
         .cal_fail     (cal_fail),
         .dead_ring    (dead_ring),
@@ -153,6 +159,7 @@ module quadrant_ctrl #(
         .on_target    (on_target),
         .freq_lock    (freq_lock),
         .loss         (loss),
+        .missing      (missing),
         .cal_busy     (cal_busy),
         .cal_fail     (cal_fail),
         .trim_good    (trim_good),
@@ -160,7 +167,8 @@ module quadrant_ctrl #(
         .state_code   (state_code),
         .preset       (preset),
         .kick         (kick),
-        .locked       (locked),
+        .locked       (lock_flag),
+        .watch        (watch),
         .dead_ring    (dead_ring),
         .bias_start   (bias_start),
         .band_start   (band_start),
@@ -182,6 +190,22 @@ module quadrant_ctrl #(
         .rst_n    (rst_sync_n),
         .fb_count (fb_count)
     );
+
+    // REFERENCE WATCHDOG
+    quadrant_ref_watchdog #(
+        .QUIET_CYCLES (QUIET_CYCLES)
+    ) watchdog (
+        .ref_clk  (ref_clk),
+        .rst_n    (rst_sync_n),
+        .fb_clk   (fb_clk),
+        .fb_rst_n (rst_n),
+        .watch    (watch),
+        .alarm    (alarm),
+        .missing  (missing)
+    );
+
+    // The ref_clk registers cannot act while the reference is missing, so the alarm clears the pin itself
+    assign locked = lock_flag && !alarm;
 
     // BAND SEARCH
     quadrant_band_search #(

@@ -9,6 +9,7 @@ module quadrant_regs (
     output logic [7:0] reg_rdata,
     input  logic [2:0] state,
     input  logic       locked,
+    input  logic       alarm,         // fb_clk domain, no reference edges
     input  logic       cal_done,
     input  logic       cal_fail,
     input  logic       dead_ring,
@@ -104,7 +105,7 @@ module quadrant_regs (
             CTRL:    reg_rdata = {2'd0, freeze_duty, 1'b0, freeze_trim, freeze_band, ratio, enable};
             BAND:    reg_rdata = {5'd0, band};
             TRIM:    reg_rdata = trim;
-            STATUS:  reg_rdata = {state, dead_ring, cal_fail, cal_done, lost, locked};
+            STATUS:  reg_rdata = {state, dead_ring, cal_fail, cal_done, lost || alarm, locked};
             LOCKCFG: reg_rdata = {2'd0, window_select, lock_windows};
             TRIP0:   reg_rdata = trip0;
             TRIP1:   reg_rdata = trip1;

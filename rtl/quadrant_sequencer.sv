@@ -23,6 +23,7 @@ module quadrant_sequencer #(
     input  logic       on_target,
     input  logic       freq_lock,
     input  logic       loss,
+    input  logic       missing,       // no reference edges, from the watchdog
     input  logic       cal_busy,
     input  logic       cal_fail,
     input  logic       trim_good,
@@ -31,6 +32,7 @@ module quadrant_sequencer #(
     output logic       preset,
     output logic       kick,
     output logic       locked,
+    output logic       watch,         // arms the watchdog
     output logic       dead_ring,
     output logic       bias_start,
     output logic       band_start,
@@ -77,6 +79,7 @@ module quadrant_sequencer #(
     logic                     dead_next;
     logic                     closed_next;
     logic                     timeout;
+    logic                     lock_lost;
 
     assign state_code   = state;
     assign searching    = state == SEARCH;
@@ -87,6 +90,7 @@ module quadrant_sequencer #(
     assign timeout      = window_end && !freq_lock && windows == WINDOWS_WIDTH'(ACQUIRE_WINDOWS - 1);
     assign closed_next  = state_next == ACQUIRE || state_next == CAL || state_next == LOCKED ||
                           state_next == CAL_FAIL;
+    assign lock_lost    = loss || (missing && watch);
 
     // NEXT STATE
     always_comb begin
@@ -173,7 +177,7 @@ module quadrant_sequencer #(
                     end
 
                 CAL:
-                    if (loss || timeout) begin
+                    if (lock_lost || timeout) begin
                         lost_set   = 1'b1;
                         state_next = SEARCH;
                     end else if (ratio_change) begin
@@ -187,7 +191,7 @@ module quadrant_sequencer #(
                     end
 
                 LOCKED, CAL_FAIL:
-                    if (loss) begin
+                    if (lock_lost) begin
                         lost_set   = 1'b1;
                         state_next = SEARCH;
                     end else if (ratio_change) begin
@@ -234,6 +238,7 @@ module quadrant_sequencer #(
             preset    <= 1'b1;
             kick      <= 1'b0;
             locked    <= 1'b0;
+            watch     <= 1'b0;
             dead_ring <= 1'b0;
         end else begin
             state     <= state_next;
@@ -250,6 +255,11 @@ module quadrant_sequencer #(
             // duty have each been calibrated in range or frozen.
             locked <= freq_lock && (state == LOCKED || state == CAL_FAIL) && state_next == state &&
                       (trim_good || freeze_trim) && (duty_good || freeze_duty);
+
+            // The watchdog is armed only while fb_clk runs at the reference frequency. It is disarmed on the edge
+            // that leaves lock, so the samples that it still compares come from lock, whatever a ratio change or a
+            // new band then does to fb_clk.
+            watch <= freq_lock && (state_next == CAL || state_next == LOCKED || state_next == CAL_FAIL);
         end
 
 endmodule

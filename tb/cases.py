@@ -16,7 +16,7 @@ from quadrant.plant import OUTPUTS as DUTY_OUTPUTS
 from tb.harness import (ACQUIRE, BAND, BIAS, CAL, CAL_FAIL, CALSTAT, CTRL, DEAD, DUTY_REGISTERS, ENABLE, FREEZE_BAND,
                         FREEZE_DUTY, FREEZE_TRIM, KICKS, LOCKCFG, LOCKED, OUTPUTS, PHASE_OUT, Q_OUT, RATIO, RESTART,
                         ROUND, SEARCH, STATE_NAMES, STATUS, TRACK_END, TRACK_HOLDS, TRACK_OUT, TRIM, TRIP0, TRIP1,
-                        WINDOW, CaseFailure, Harness, core_figures)
+                        WINDOW, CaseFailure, Harness, core_figures, resolved)
 
 LOCK_LIMIT = 2500              # cycles from reset release to locked in cases that only need a lock
 START_LOCK_US = 5.0
@@ -24,6 +24,13 @@ AVERAGE_CYCLES = 512
 QUADRATURE_REACH = 4.0         # deg, half the specified trim reach of 8 deg
 RAMP_CYCLES = 200
 JITTER_PS = 30
+JITTER_CYCLES = 10000
+JITTER_ORDER_SHARE = 0.4       # least share of fb edges on either side of the reference edge
+STOP_CYCLES = 320              # reference periods without an edge, 1.024 us
+ALARM_FALLS = 5                # fb_clk falling edges from the first missing reference edge to the alarm
+RELEASE_FALLS = 3              # fb_clk falling edges from the fall of watch to the release of the alarm
+LOSS_EDGES = 3                 # rising edges from the return of the reference to the loss path
+RELEASE_WRITES = 4             # starts, each with its CTRL write one rising edge later
 DUTY_TOLERANCE = 0.005         # share of the period either side of 50 % after the duty search
 DUTY_OFFSET = 2e-3             # V at the comparator
 DUTY_LARGE_OFFSET = 10e-3
@@ -72,8 +79,8 @@ async def run_case(name, harness, body, part=False):
     return reasons
 
 
-async def case(dut, name, body, plant=None, core=None):
-    harness = Harness(dut, core=core, plant=plant)
+async def case(dut, name, body, plant=None, core=None, harness=None):
+    harness = harness or Harness(dut, core=core, plant=plant)
     try:
         reasons = await run_case(name, harness, body)
     finally:
@@ -650,30 +657,171 @@ async def kick_start(dut):
     await case(dut, "kick_start", kick_body, core=core, plant=Plant(core, needs_kick=True))
 
 
-# FB EDGES AROUND THE REFERENCE EDGE (R7)
+# FB EDGES AROUND THE REFERENCE EDGE (R7, H5)
+
+def edge_offsets(times, edge_ps, period_ps):
+    """Each time (ps) against the nearest rising edge of a reference whose edges lie on edge_ps + k * period_ps."""
+    times = np.asarray(times, dtype=float)
+    return (times - edge_ps + period_ps / 2) % period_ps - period_ps / 2
+
+
+def jitter_check(offsets, bound_ps, share=JITTER_ORDER_SHARE):
+    """The reasons, if any, why the offsets are not spread over the bound either way in random order."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        return ["no fb edge offsets, or offsets that are not numbers"]
+    reasons = []
+    largest = np.max(np.abs(offsets))
+    if not 0.8 * bound_ps <= largest <= bound_ps + 1:
+        reasons.append(f"fb edges reach {largest:.1f} ps from the reference, not {bound_ps} ps")
+    early, late = np.mean(offsets < 0), np.mean(offsets > 0)
+    if min(early, late) < share:
+        reasons.append(f"{early:.1%} of fb edges before the reference and {late:.1%} after it")
+    # Random order: an edge after the reference is followed by one before it about as often as by one after it
+    turns = np.mean(np.diff(np.sign(offsets)) != 0) if offsets.size > 1 else 0.0
+    if not 0.4 <= turns <= 0.6:
+        reasons.append(f"the order of fb and reference edges turns at {turns:.1%} of the edges, not at random")
+    return reasons
+
 
 async def jitter_body(harness):
+    dut = harness.dut
     await lock_at(harness, 1)
-    generator = np.random.default_rng(7)
-    period = harness.period_ps * 1e-12
-    harness.fb_override = lambda edges: [period + generator.uniform(-JITTER_PS, JITTER_PS) * 1e-12]
+    feedback = harness.transitions(dut.fb_clk)
+    alarms = harness.transitions(dut.watchdog.alarm)
     start = harness.cycle
-    problems = []
+    problems, unarmed = [], []
 
     def watch(sample):
         if not sample.locked or sample.bit(1):
             problems.append(sample)
+        if resolved(dut.watchdog.armed) != 1:
+            unarmed.append(sample.cycle)
 
-    await harness.run(17 * WINDOW, watch=watch)
+    await harness.run(JITTER_CYCLES, watch=watch)
+    rises = [time for time, value in feedback if value == 1]
+    offsets = edge_offsets(rises, harness.edge_ps, harness.period_ps)
+    harness.note(f"{len(rises)} fb edges from {np.min(offsets):+.1f} to {np.max(offsets):+.1f} ps about the "
+                 f"reference, {np.mean(offsets < 0):.1%} before it, {len(alarms)} alarm changes")
+    for reason in jitter_check(offsets, JITTER_PS):
+        harness.fail(reason)
+    # The edges are driven a period late, so the first and last of the run may fall either side of its ends
+    if abs(len(rises) - JITTER_CYCLES) > 1:
+        harness.fail(f"{len(rises)} fb edges in {JITTER_CYCLES} cycles of lock")
+    if unarmed:
+        harness.fail(f"the watchdog was not armed at cycle {unarmed[0]}, so its silence proves nothing")
+    if alarms:
+        harness.fail(f"watchdog alarm at {alarms[0][0]} ps, {(alarms[0][0] - harness.samples[start].time_ps) / 1000:.1f} "
+                     f"ns into the jittered edges")
     if problems:
         sample = problems[0]
         harness.fail(f"lock lost at cycle {sample.cycle}, {sample.cycle - start} cycles into the jittered edges "
-                     f"(locked {sample.locked}, state {harness.state_name(sample)})")
+                     f"(locked {sample.locked}, lost {sample.bit(1)}, state {harness.state_name(sample)})")
 
 
 @cocotb.test()
 async def edge_jitter(dut):
-    await case(dut, "edge_jitter", jitter_body)
+    await case(dut, "edge_jitter", jitter_body, harness=Harness(dut, jitter_ps=JITTER_PS))
+
+
+# LOSS OF THE REFERENCE (G4, H5)
+
+def first_change(changes, value, after):
+    """Time of the first change to value after the given time, or None."""
+    return next((time for time, level in changes if level == value and time > after), None)
+
+
+def falls_between(changes, start, end):
+    """Falling edges in (start, end]."""
+    return sum(1 for time, level in changes if level == 0 and start < time <= end)
+
+
+async def stop_body(harness, ratio):
+    dut, plant, period = harness.dut, harness.plant, harness.period_ps
+    await lock_at(harness, ratio)
+    await harness.run(WINDOW)
+    pin = harness.transitions(dut.locked)
+    alarms = harness.transitions(dut.watchdog.alarm)
+    watches = harness.transitions(dut.watchdog.watch)
+    feedback = harness.transitions(dut.fb_clk)
+
+    # REFERENCE STOPPED
+    await harness.stop_reference()
+    missing = harness.edge_ps + period
+    rail = None
+    for _ in range(STOP_CYCLES):
+        sample = await harness.step()
+        if rail is None and plant.vctrl <= harness.core.vlow + 1e-9:
+            rail = sample.time_ps + period
+    alarm = first_change(alarms, 1, missing)
+    if alarm is None:
+        raise CaseFailure(f"no alarm in {STOP_CYCLES} cycles without a reference (locked {harness.last.locked})")
+    falls = falls_between(feedback, missing, alarm)
+    fall = first_change(pin, 0, missing)
+    railed = "not at its rail" if rail is None else f"at its rail by {(rail - missing) / 1000:.1f} ns"
+    harness.note(f"N = {plant.divide}: alarm {(alarm - missing) / 1000:.2f} ns after the first missing reference edge, "
+                 f"on falling fb edge {falls}; vctrl {railed}")
+    if falls != ALARM_FALLS:
+        harness.fail(f"alarm on falling fb edge {falls} after the first missing reference edge, not {ALARM_FALLS}")
+    if fall != alarm:
+        harness.fail(f"locked fell at {fall} ps, not with the alarm at {alarm} ps")
+    stopped = [sample for sample in harness.samples if sample.time_ps > alarm]
+    wrong = [sample for sample in stopped if sample.locked or sample.status != (LOCKED << 5) | 0x06]
+    if wrong:
+        harness.fail(f"locked {wrong[0].locked} and STATUS {wrong[0].status} at cycle {wrong[0].cycle} without a "
+                     f"reference, not locked low and STATUS {(LOCKED << 5) | 0x06}")
+    if rail is None:
+        harness.fail(f"vctrl {plant.vctrl:.3f} V after {STOP_CYCLES} cycles without a reference, not at its rail")
+
+    # REFERENCE BACK
+    await harness.start_reference()
+    back, cycle = harness.edge_ps + period, harness.cycle
+    relock = await harness.until(lambda sample: sample.locked, LOCK_LIMIT)
+    if relock is None:
+        raise CaseFailure(f"no lock within {LOCK_LIMIT} cycles of the reference's return (state "
+                          f"{harness.state_name()})")
+    left = next((sample for sample in harness.samples if sample.cycle > cycle and sample.state != LOCKED), None)
+    if left is None:
+        raise CaseFailure("locked again without leaving LOCKED after the reference returned")
+    cleared = first_change(alarms, 0, alarm)
+    disarmed = first_change(watches, 0, back - period)
+    rises = [time for time, level in pin if level == 1 and time > alarm]
+    harness.note(f"loss path {left.cycle - cycle} edges after the reference returned, alarm cleared "
+                 f"{(cleared - back) / 1000 if cleared else float('nan'):.1f} ns after it, locked again after "
+                 f"{(relock.time_ps - back) / 1e6:.3f} us on band {relock.band}")
+    if left.state != SEARCH or left.cycle - cycle != LOSS_EDGES:
+        harness.fail(f"{harness.state_name(left)} {left.cycle - cycle} edges after the reference returned, not "
+                     f"SEARCH after {LOSS_EDGES}")
+    if cleared is None or disarmed is None or cleared < left.time_ps or \
+            falls_between(feedback, disarmed, cleared) != RELEASE_FALLS:
+        harness.fail(f"the alarm cleared at {cleared} ps, not on falling fb edge {RELEASE_FALLS} after watch fell at "
+                     f"{disarmed} ps as the sequencer left LOCKED at {left.time_ps} ps")
+    if rises[:1] != [relock.time_ps]:
+        harness.fail(f"locked rose at {rises[:3]} ps after the alarm, not first at the relock at {relock.time_ps} ps")
+    dropped = [sample for sample in harness.samples if sample.time_ps > alarm and sample.status is not None
+               and not sample.bit(1)]
+    if dropped:
+        harness.fail(f"lost read 0 at cycle {dropped[0].cycle}, before the host cleared it")
+    if (relock.time_ps - back) * 1e-6 > START_LOCK_US:
+        harness.fail(f"locked again {(relock.time_ps - back) * 1e-6:.2f} us after the reference returned")
+    if relock.ratio != ratio:
+        harness.fail(f"ratio pin {relock.ratio} after the relock, not {ratio}")
+    await harness.write(STATUS, 0x02)
+    if await harness.read(STATUS) & 0x02:
+        harness.fail("lost still reads 1 after the host cleared it, so the alarm still holds")
+    error = await average_frequency(harness, 256)
+    if abs(error) > 1e-5:
+        harness.fail(f"mean fb frequency {error:+.2e} from the reference after the relock")
+
+
+@cocotb.test()
+async def ref_stop_n12(dut):
+    await case(dut, "ref_stop_n12", lambda harness: stop_body(harness, 1))
+
+
+@cocotb.test()
+async def ref_stop_n10(dut):
+    await case(dut, "ref_stop_n10", lambda harness: stop_body(harness, 0))
 
 
 # TARGET IN THE FAR PART OF A BAND STEP (R2)
@@ -1077,6 +1225,34 @@ async def cal_timeout(dut):
     await case(dut, "cal_timeout", timeout_body)
 
 
+# RATIO WRITTEN FROM THE RELEASE OF RST_N (G7)
+
+async def release_body(harness):
+    goal = target(0)
+    for edge in range(1, RELEASE_WRITES + 1):
+        await harness.reset()
+        released = harness.cycle
+        await harness.run(edge - 1)
+        written = await harness.write(CTRL, ENABLE)
+        if written.cycle - released != edge:
+            raise CaseFailure(f"CTRL written on rising edge {written.cycle - released} after the release, not {edge}")
+        await harness.lock(LOCK_LIMIT)
+        error = await average_frequency(harness, 256)
+        ring = harness.plant.divide * harness.core.fref * (1 + error)
+        harness.note(f"ratio written on edge {edge}: locked after {harness.lock_time * 1e6:.3f} us, ring "
+                     f"{ring / 1e9:.4f} GHz")
+        if harness.last.ratio != 0 or harness.plant.divide != 10 or abs(ring / goal - 1) > 1e-5:
+            harness.fail(f"ratio written on edge {edge}: ratio pin {harness.last.ratio} and the ring at "
+                         f"{ring / 1e9:.4f} GHz, not 3.125 GHz")
+        if harness.lock_time * 1e6 > START_LOCK_US:
+            harness.fail(f"ratio written on edge {edge}: locked {harness.lock_time * 1e6:.2f} us after reset")
+
+
+@cocotb.test()
+async def ratio_from_release(dut):
+    await case(dut, "ratio_from_release", release_body)
+
+
 # MODE CHANGES
 
 async def locked_at(harness, ratio):
@@ -1091,6 +1267,9 @@ async def locked_at(harness, ratio):
 
 async def ratio_part(harness):
     await locked_at(harness, 1)
+    # fb_clk runs 20 % fast from the write until the band search moves it, with the watchdog still armed
+    armed = resolved(harness.dut.watchdog.armed)
+    alarms = harness.transitions(harness.dut.watchdog.alarm)
     start = (await harness.write(CTRL, ENABLE)).cycle
     fell = await harness.until(lambda sample: not sample.locked, 4)
     if fell is None:
@@ -1100,6 +1279,10 @@ async def ratio_part(harness):
     await harness.lock(LOCK_LIMIT)
     if harness.last.ratio != 0:
         harness.fail("ratio pin still high after the change to N = 10")
+    lost = next((sample.cycle for sample in harness.samples if sample.cycle >= start and sample.bit(1)), None)
+    if armed != 1 or alarms or lost is not None:
+        harness.fail(f"watchdog armed {armed} before the ratio change, {len(alarms)} alarm changes and lost read at "
+                     f"cycle {lost} after it")
     error = await average_frequency(harness, 256)
     if abs(error) > 1e-5:
         harness.fail(f"mean fb frequency {error:+.2e} from the reference at N = 10")

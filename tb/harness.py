@@ -2,8 +2,9 @@ import os
 from dataclasses import dataclass
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
 from quadrant.logic import CORE_VARIABLE
@@ -26,6 +27,7 @@ TRACK_HOLDS = (12, 11, 9, 8, 7, 5, 5)
 ROUND = 2 * sum(TRACK_HOLDS)
 
 CMP_DELAY_PS = 300
+JITTER_SEED = 7
 DUTY_PINS = ("dutyi", "dutyib", "dutyq", "dutyqb")
 OUTPUTS = ("reg_rdata", "band", "trimq", "trimi", *DUTY_PINS, "sense", "thr", "ratio", "preset", "kick", "swap",
            "locked", "cal_fail")
@@ -86,15 +88,27 @@ class Sample:
 
 
 class Harness:
-    """Closes the RTL around the plant, one plant step per ref_clk rising edge."""
+    """Closes the RTL around the plant, one plant step per reference period, whether or not ref_clk runs.
 
-    def __init__(self, dut, core=None, plant=None, seed=1):
+    With jitter_ps set, every fb edge is moved by a uniform random offset of up to that many picoseconds either way,
+    from a fixed seed. The edges are then driven one reference period late, so that an edge moved earlier still lies
+    ahead of the step that places it. A delay of exactly one period leaves every edge where it was against the
+    reference edges, and the logic compares only differences of counts, so it changes no judgement.
+    """
+
+    def __init__(self, dut, core=None, plant=None, seed=1, jitter_ps=0, jitter_seed=JITTER_SEED):
         self.dut = dut
         self.core = core or core_figures()
         self.plant = plant or Plant(self.core, seed=seed)
         self.period_ps = round(1e12 / self.core.fref)
         # The simulator clock runs on whole picoseconds, so the plant takes the same rounded period.
         self.plant.period = self.period_ps * 1e-12
+        if jitter_ps < 0 or jitter_ps >= self.period_ps // 2:
+            raise ValueError(f"jitter of {jitter_ps} ps is outside 0 to half a reference period")
+        self.jitter_ps = jitter_ps
+        self.jitter = np.random.default_rng(jitter_seed) if jitter_ps else None
+        self.edge_ps = None      # time of the last step's rising edge
+        self.reference = True
         self.cycle = 0
         self.samples = []
         self.violations = {}
@@ -125,6 +139,27 @@ class Harness:
         dut.reg_wdata.value = 0
         self.clock = Clock(dut.ref_clk, self.period_ps, unit="ps")
         self.clock.start(start_high=False)
+        # The clock starts low and first rises half a period from now
+        self.edge_ps = get_sim_time("ps") - self.period_ps // 2
+
+    async def stop_reference(self):
+        """Stop ref_clk low from the middle of the present cycle. The plant steps on with no reference edge at its
+        pump, so its PFD holds DN and vctrl falls while the ring runs on."""
+        if not self.reference:
+            raise CaseFailure("the reference is already stopped")
+        await self._between_edges()
+        self.clock.stop()
+        self.dut.ref_clk.value = 0
+        self.reference = self.plant.reference = False
+
+    async def start_reference(self):
+        """Start ref_clk again from the middle of the present cycle, so that it rises on the next step's edge."""
+        if self.reference:
+            raise CaseFailure("the reference is already running")
+        await self._between_edges()
+        self.clock = Clock(self.dut.ref_clk, self.period_ps, unit="ps")
+        self.clock.start(start_high=False)
+        self.reference = self.plant.reference = True
 
     async def reset(self, cycles=4):
         """Hold rst_n low for some cycles and release it between two rising edges."""
@@ -150,9 +185,11 @@ class Harness:
     # ONE CYCLE
 
     async def step(self):
-        """Advance to the next rising edge, read the outputs, check them and advance the plant."""
+        """Advance to the next rising edge of the reference, read the outputs, check them and advance the plant.
+        The edges lie on a fixed grid, so a stopped reference does not stop the plant."""
         dut = self.dut
-        await RisingEdge(dut.ref_clk)
+        self.edge_ps += self.period_ps
+        await Timer(self.edge_ps - get_sim_time("ps"), unit="ps")
         await ReadOnly()
         self.mid_cycle = False
         self.cycle += 1
@@ -183,7 +220,10 @@ class Harness:
         events = [(CMP_DELAY_PS, dut.cmp_out, decision)]
         half = round(self.plant.fb_period * 5e11) if self.plant.running else self.period_ps // 2
         for edge in edges:
-            rise = max(1, round(edge * 1e12))
+            place = edge * 1e12
+            if self.jitter is not None:
+                place += self.period_ps + self.jitter.uniform(-self.jitter_ps, self.jitter_ps)
+            rise = max(1, round(place))
             events += [(rise, dut.fb_clk, 1), (rise + half, dut.fb_clk, 0)]
         events.sort(key=lambda event: event[0])
         self.tasks = [task for task in self.tasks if not task.done()]
@@ -234,6 +274,18 @@ class Harness:
                 and self.release_ps is not None:
             self.lock_time = (sample.time_ps - self.release_ps) * 1e-12
 
+    def transitions(self, handle):
+        """A list that collects (ps, value) at every change of a signal from now on."""
+        changes = []
+
+        async def follow():
+            while True:
+                await handle.value_change
+                changes.append((get_sim_time("ps"), resolved(handle)))
+
+        self.tasks.append(cocotb.start_soon(follow()))
+        return changes
+
     def violation(self, kind, message):
         if kind not in self.violations:
             self.violations[kind] = f"{message} at cycle {self.cycle}"
@@ -280,8 +332,12 @@ class Harness:
     # REGISTER PORT
 
     async def _between_edges(self):
+        """To the middle of the present cycle, where ref_clk falls when it runs."""
         if not self.mid_cycle:
-            await FallingEdge(self.dut.ref_clk)
+            middle = self.edge_ps + self.period_ps // 2
+            now = get_sim_time("ps")
+            if middle > now:
+                await Timer(middle - now, unit="ps")
             self.mid_cycle = True
 
     async def write(self, address, data):

@@ -2,11 +2,13 @@ import json
 import math
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from quadrant.logic import CASES, RESET, LogicError, read_results, record, summary
 from quadrant.params import design
-from tb.cases import DUTY_HOLDS, PHASE_HOLDS, calibration_check, duty_check, holds_check, senses
+from tb.cases import (DUTY_HOLDS, PHASE_HOLDS, calibration_check, duty_check, edge_offsets, falls_between,
+                      first_change, holds_check, jitter_check, senses)
 from tb.harness import ACQUIRE, CAL, CAL_FAIL, LOCKED, CaseFailure
 
 
@@ -230,3 +232,51 @@ def test_holds_check_fails_a_missing_duty_search():
 def test_holds_check_needs_a_calibration():
     with pytest.raises(CaseFailure):
         holds_check(calibration((ACQUIRE, 1, 128, 5)))
+
+
+# EDGE OFFSETS AND PIN CHANGES OF THE WATCHDOG CASES
+
+def test_edge_offsets_against_the_nearest_reference_edge():
+    offsets = edge_offsets([1630, 4770, 8000, 11199, 14401], edge_ps=1600, period_ps=3200)
+    assert offsets.tolist() == [30, -30, 0, -1, 1]
+
+
+def random_offsets(bound, count=4000, seed=3):
+    return np.random.default_rng(seed).uniform(-bound, bound, count)
+
+
+def test_jitter_check_passes_edges_spread_at_random():
+    assert jitter_check(random_offsets(30), 30) == []
+
+
+@pytest.mark.parametrize("offsets", [np.zeros(4000), random_offsets(15), random_offsets(60), np.abs(random_offsets(30)),
+                                     -np.abs(random_offsets(30))])
+def test_jitter_check_fails_edges_too_close_too_far_or_on_one_side(offsets):
+    assert jitter_check(offsets, 30)
+
+
+def test_jitter_check_fails_edges_that_alternate_instead_of_at_random():
+    alternating = np.abs(random_offsets(30)) * np.resize([1, -1], 4000)
+    assert any("not at random" in reason for reason in jitter_check(alternating, 30))
+
+
+@pytest.mark.parametrize("offsets", [[], [float("nan")] * 10])
+def test_jitter_check_fails_missing_offsets(offsets):
+    assert jitter_check(offsets, 30)
+
+
+CHANGES = [(100, 1), (250, 0), (400, 1), (550, 0), (700, 1), (850, 0)]
+
+
+def test_first_change_after_a_time():
+    assert first_change(CHANGES, 1, 100) == 400
+    assert first_change(CHANGES, 0, 99) == 250
+    assert first_change(CHANGES, 1, 700) is None
+
+
+def test_falls_between_counts_the_end_and_not_the_start():
+    assert falls_between(CHANGES, 250, 850) == 2
+    assert falls_between(CHANGES, 249, 849) == 2
+    assert falls_between(CHANGES, 0, 1000) == 3
+    assert falls_between(CHANGES, 850, 250) == 0
+

@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import math
 
 import numpy as np
 import pytest
@@ -187,6 +188,27 @@ def test_rail_holds_vctrl_and_the_loop_slips():
     run(plant, 300, band)
     # 1 % slow at the rail: a cycle slipped every 100
     assert plant.phase_lag - lag == pytest.approx(3.0, abs=0.01)
+
+
+def test_stopped_reference_holds_the_pump_down():
+    core = design()
+    plant, band = locked_plant(core)
+    references = plant.reference_edges
+    plant.reference = False
+    run(plant, 2, band)
+    assert plant.vctrl == pytest.approx(core.vlow, abs=1e-9)
+    start, vc1 = plant.now, plant.vc1
+    edges, _ = run(plant, 40, band)
+    # the ring runs on at the band's lowest frequency while C1 discharges into the railed vctrl through R
+    assert plant.reference_edges == references
+    assert np.max(np.abs(np.diff(edges) - 12 / core.frequency(band, core.vlow))) < 0.1e-12
+    assert plant.vctrl == pytest.approx(core.vlow, abs=1e-9)
+    decay = math.exp(-(plant.now - start) / (core.resistance * core.c1))
+    assert plant.vc1 - core.vlow == pytest.approx((vc1 - core.vlow) * decay, rel=1e-6)
+    plant.reference = True
+    run(plant, 3, band)
+    assert plant.reference_edges == references + 3
+    assert plant.vctrl > core.vlow
 
 
 def test_phase_step_matches_the_model():

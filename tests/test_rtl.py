@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "quadrant_ctrl"
 MODULES = {"quadrant_ctrl", "quadrant_regs", "quadrant_sequencer", "quadrant_band_search", "quadrant_fb_counter",
-           "quadrant_lock_detector", "quadrant_integrator"}
+           "quadrant_lock_detector", "quadrant_integrator", "quadrant_ref_watchdog"}
 LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*"
 
 LATCH_MODULE = """module leaky (input logic gate, input logic d, output logic q);

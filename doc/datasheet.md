@@ -35,7 +35,7 @@ The analog core is the SPICE subcircuit `quadrant` and the logic is the SystemVe
 | reg_rdata[7:0] | output | ref_clk | read data of reg_addr, combinational, 0 for unused addresses |
 | clk_i, clk_ib | output | 3.125 or 3.75 GHz | in-phase clock and its complement, each for 25 fF of fabric clock input |
 | clk_q, clk_qb | output | 3.125 or 3.75 GHz | quadrature clock and its complement, 90° after clk_i, each for 25 fF |
-| locked | output | ref_clk | frequency lock with the trim and the duty each calibrated in range or frozen |
+| locked | output | ref_clk | frequency lock with the trim and the duty each calibrated in range or frozen. Cleared at once, without a ref_clk edge, when the reference stops |
 | cal_fail | output | ref_clk | the duty or phase calibration ended beyond its trim's reach (the reason is in CALSTAT) |
 
 Internal nets between the analog core and the logic:
@@ -81,7 +81,7 @@ Writes take effect on the rising edge of ref_clk with reg_we high.
 | 0 | CTRL | rw | [0] enable, [1] ratio (1 for N = 12), [2] freeze_band, [3] freeze_trim, [4] restart (write 1 with enable, reads 0), [5] freeze_duty | 0x03 |
 | 1 | BAND | rw | [2:0] band in use, writable while freeze_band is set | 0x00 |
 | 2 | TRIM | rw | [7:0] applied Q code, the tracked code while locked, writable while freeze_trim is set. A write searches the duty again at the written code unless freeze_duty is set | 0x80 |
-| 3 | STATUS | ro | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_done, [3] cal_fail (reason in CALSTAT), [4] dead_ring, [7:5] state | 0x20 |
+| 3 | STATUS | ro | [0] locked (the pin), [1] lost (sticky, write 1 to clear, and 1 while the reference is found missing), [2] cal_done, [3] cal_fail (reason in CALSTAT), [4] dead_ring, [7:5] state | 0x20 |
 | 4 | LOCKCFG | rw | [3:0] windows to declare lock (0 acts as 1), [5:4] window length 32 << value cycles | 0x14 |
 | 5 | TRIP0 | ro | trip code of comparator order 0 in the last trim search | 0x00 |
 | 6 | TRIP1 | ro | trip code of comparator order 1 in the last trim search | 0x00 |
@@ -110,7 +110,7 @@ CTRL resets to enable high and N = 12, so the sequence starts by itself two ref_
 | End of calibration and locked pin register | 2 | 0.006 |
 | Total, release of rst_n to the rising edge of locked | 1096 | 3.51 |
 
-The logic bench reads 3.506 µs at N = 10 and at N = 12. With freeze_duty set the trim search alone runs and ends before the fourth lock window, so locked rises two cycles after that window, 756 cycles after the release, and the bench reads 2.418 µs. These times come from the cocotb bench on Icarus around the model, development run. With both freeze_trim and freeze_duty set nothing is searched, and locked rises at the same cycle. Every window that the acquisition needs before the calibration starts adds 64 cycles. A ring that does not start gets up to three kicks, after which dead_ring is set and the state is DEAD. A duty or trim search that ends outside its code range sets its bit in CALSTAT, applies the mean code anyway, and the calibration goes on. At its end cal_fail is set and the state is CAL_FAIL, with locked low until the failure is released by a freeze. While locked, tracking keeps the trim on the quadrature with clk_q held on one code, and a tracking failure sets cal_fail with locked kept high. After lock, loss of lock (a count difference of 2 from the value held at lock) sets lost, drops locked and starts the band search again.
+The logic bench reads 3.506 µs at N = 10 and at N = 12. With freeze_duty set the trim search alone runs and ends before the fourth lock window, so locked rises two cycles after that window, 756 cycles after the release, and the bench reads 2.418 µs. These times come from the cocotb bench on Icarus around the model, development run. With both freeze_trim and freeze_duty set nothing is searched, and locked rises at the same cycle. Every window that the acquisition needs before the calibration starts adds 64 cycles. A ring that does not start gets up to three kicks, after which dead_ring is set and the state is DEAD. A duty or trim search that ends outside its code range sets its bit in CALSTAT, applies the mean code anyway, and the calibration goes on. At its end cal_fail is set and the state is CAL_FAIL, with locked low until the failure is released by a freeze. While locked, tracking keeps the trim on the quadrature with clk_q held on one code, and a tracking failure sets cal_fail with locked kept high. After lock, loss of lock (a count difference of 2 from the value held at lock) sets lost, drops locked and starts the band search again, and so does a reference that stops, once it returns.
 
 The modes are set in CTRL:
 
@@ -234,13 +234,31 @@ I/Q error after trim (the edge error of largest magnitude, with its sign) and un
 
 ### Registers
 
-The register port is synchronous to ref_clk, and reg_rdata is combinational from reg_addr. The register block leaves reset on rst_n itself, so a CTRL or LOCKCFG write is kept from the first rising edge of ref_clk after rst_n rises, while the rest of the logic still waits for its synchroniser. reg_we must be low on the edge at which rst_n rises. After reset nothing needs to be written for 3.75 GHz. For 3.125 GHz, CTRL is written with 0x01 on any edge from the first after the release to the last of BIAS (the 98th when the ring needs no kick), and the band search then runs at N = 10 from its start. A ratio written later starts the band search again. STATUS reads BIAS during reset as well, so it does not show when a write is safe. BAND, TRIM and DUTY writes reach their codes from the third edge. The chip then waits for locked, or polls STATUS, and treats cal_fail or dead_ring as a failed start.
+The register port is synchronous to ref_clk, and reg_rdata is combinational from reg_addr. The register block leaves reset on rst_n itself, so a CTRL or LOCKCFG write is kept from the first rising edge of ref_clk after rst_n rises, while the rest of the logic still waits for its synchroniser. reg_we must be low on the edge at which rst_n rises. After reset nothing needs to be written for 3.75 GHz. For 3.125 GHz, CTRL is written with 0x01 on any edge from the first after the release to the last of BIAS (the 98th when the ring needs no kick), and the band search then runs at N = 10 from its start. A ratio written later starts the band search again. The logic bench's `ratio_from_release` case writes 0x01 on the first, second, third and fourth edge after the release, in four starts, and each locks at 3.125 GHz 3.506 µs after the release, as a start at N = 12 does (development run). STATUS reads BIAS during reset as well, so it does not show when a write is safe. BAND, TRIM and DUTY writes reach their codes from the third edge. The chip then waits for locked, or polls STATUS, and treats cal_fail or dead_ring as a failed start.
 
 While LOCKED, the trim is tracked (see Tracking below). clk_q stays on the applied code and moves by at most one trim code a round of 114 cycles. A chip that needs the calibrated code to stay fixed sets freeze_trim once locked is high.
 
 ### Loss of lock
 
 Once frequency lock is declared, the logic holds the difference D between its reference and feedback counts and compares the running D with it on every ref_clk cycle. The rising edge of ref_clk after the one at which |D − Dlock| reaches 2 sets lost in STATUS, drops locked, sets preset and starts the band search, one cycle (3.2 ns) after the counts show the slip. The feedback count is captured on the falling edge of ref_clk and registered on the next rising edge, so it trails its own edges by 0.5 to 1.5 cycles. A feedback clock that stops is therefore caught on the third rising edge after its first missing edge (9.6 ns), and a loop that runs 1 % off frequency slips a count every 100 cycles and is caught within about 200 cycles (0.64 µs). These cycle counts come from the logic as written and a simulation of the counter and the lock detector in Icarus (development run). With freeze_band set the lock windows start again on the same band instead of the search.
+
+### Loss of the reference
+
+ref_clk clocks every register of the sequence, so a watchdog on fb_clk looks for the reference once frequency lock is held. It samples a flip-flop that ref_clk toggles on every edge, on the falling edge of fb_clk, and raises its alarm after three falling edges of fb_clk in a row see no change. The alarm clears locked at once. It holds until the reference has returned and the logic has taken the loss path, so locked cannot rise in between.
+
+| Figure | N = 10 | N = 12 |
+|---|---|---|
+| First missing reference edge to the alarm, falling edges of fb_clk | 5 | 5 |
+| The same in time, ring at the reference frequency (fb_clk high 40.3 and 50.4 % of its period) | 14.1 ns | 14.4 ns |
+| The same in the logic bench, ring at its rail 16 % slow | 16.82 ns | 16.85 ns |
+| Return of the reference to the loss path (SEARCH, lost set) | 3 cycles | 3 cycles |
+| Return of the reference to locked, band search and calibration included | 3.200 µs | 3.200 µs |
+
+The bench figures come from the cocotb bench on Icarus around the model (development run), where the pump holds its full current down to the rail and vctrl is at it by 6.4 ns after the first missing reference edge. The times with the ring at the reference frequency follow from the logic as written and the high times of fb_clk, which come from a development run of the dividers' schematic at tt.
+
+While the reference is stopped no register write is taken, but STATUS reads combinationally: locked reads 0, lost reads 1, and the state field keeps the state in which the reference stopped, so STATUS reads 0xA6 after a stop in LOCKED with cal_fail clear. When the reference returns the logic sets the sticky lost, drops locked, and searches the band again (with freeze_band set, the lock windows start again on the same band), then calibrates and locks as after any loss of lock. lost reads 1 without a break until the chip writes 1 to it.
+
+Before frequency lock the watchdog is not armed, because the feedback clock may run anywhere from 0 to 1.5 times the reference. A reference that stops then halts the sequence, and when it returns the window that spanned the stop miscounts. A band chosen from such a count fails the lock windows, and the acquisition's time-out then sets lost and searches again. The logic bench does not stop the reference before frequency lock. Feedback edges up to 30 ps either side of the reference edges in lock raise no alarm (10,000 cycles in the logic bench, development run).
 
 ### Calibration
 
@@ -343,7 +361,7 @@ error = model.phase_step_response(loop, 50e-12, 200)   # fb - ref edge error (s)
 
 At ss and N = 12 this gives a phase margin of 61.5° and a bandwidth of 18.6 MHz, the phase margin row of the figures table. `make cores SIGNOFF_RUN=... RUN="..."` takes the files from another sign-off run's folder, and it fails, leaving the committed files alone, when a corner's file is missing or garbled.
 
-`loop_from_core` returns a `Loop` (pump current, oscillator gain at the operating point, filter, ratio, reference and loop delay), and `discrete_loop`, `frequency_step_response` and `slowest_mode` take the same `Loop`. For logic simulation, `quadrant.plant.Plant(core)` is the analog core stepped one reference period at a time. Its `step(band, trimq, ratio, preset, kick, swap, duty, sense, thr)` returns the feedback edges inside the period and the comparator decision (`duty` holds the four duty codes, `sense` the one-hot choice of the comparator's inputs and `thr` the threshold DAC's code), and the project's cocotb bench closes `quadrant_ctrl` around it. The [Loop model](model.md) note derives the sampled loop and states its limits.
+`loop_from_core` returns a `Loop` (pump current, oscillator gain at the operating point, filter, ratio, reference and loop delay), and `discrete_loop`, `frequency_step_response` and `slowest_mode` take the same `Loop`. For logic simulation, `quadrant.plant.Plant(core)` is the analog core stepped one reference period at a time, and clearing its `reference` attribute takes the reference edges away from its pump. Its `step(band, trimq, ratio, preset, kick, swap, duty, sense, thr)` returns the feedback edges inside the period and the comparator decision (`duty` holds the four duty codes, `sense` the one-hot choice of the comparator's inputs and `thr` the threshold DAC's code), and the project's cocotb bench closes `quadrant_ctrl` around it. The [Loop model](model.md) note derives the sampled loop and states its limits.
 
 ### Logic implementation
 

@@ -1,8 +1,8 @@
 # Control logic
 
-The control logic `quadrant_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. It starts the ring, chooses its band, closes the loop, judges lock and loss of lock, calibrates the Q trim and then the duty of the four outputs, and tracks the Q trim. Every register runs on the rising edge of ref_clk (312.5 MHz, 3.2 ns a cycle), except the feedback counter, which runs on fb_clk, and its capture on the falling edge of ref_clk. All outputs to the analog core come straight from flip-flops, and trimi is the bitwise complement of the trimq register.
+The control logic `quadrant_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. It starts the ring, chooses its band, closes the loop, judges lock and loss of lock, watches for a missing reference, calibrates the Q trim and then the duty of the four outputs, and tracks the Q trim. Every register runs on the rising edge of ref_clk (312.5 MHz, 3.2 ns a cycle), except the feedback counter, which runs on fb_clk, its capture on the falling edge of ref_clk, and the reference watchdog's registers on the falling edge of fb_clk. All outputs to the analog core come straight from flip-flops, and trimi is the bitwise complement of the trimq register. `locked` is the sequencer's flip-flop gated by the watchdog's alarm.
 
-`rst_n` asserts every flip-flop asynchronously. Its release reaches the ref_clk domain through a two-flop synchroniser, so the sequence starts two rising edges after the pin rises. The feedback counter and the register block take `rst_n` directly. Every register of the block holds its value while reg_we is low, so a release close to a clock edge cannot upset it, and a CTRL or LOCKCFG write on the first rising edge after the release is kept. The sequencer then starts from BIAS with the written values. A write of BAND, TRIM or a DUTY register reaches its code from the third rising edge, because those codes sit behind the synchroniser.
+`rst_n` asserts every flip-flop asynchronously. Its release reaches the ref_clk domain through a two-flop synchroniser, so the sequence starts two rising edges after the pin rises. The feedback counter, the watchdog's fb_clk registers and the register block take `rst_n` directly. Every register of the block holds its value while reg_we is low, so a release close to a clock edge cannot upset it, and a CTRL or LOCKCFG write on the first rising edge after the release is kept. The sequencer then starts from BIAS with the written values. A write of BAND, TRIM or a DUTY register reaches its code from the third rising edge, because those codes sit behind the synchroniser.
 
 ## Sequence
 
@@ -64,7 +64,51 @@ A 64-cycle window reads any frequency error under 1/64 (1.56 %) as a count diffe
 - From then on, D is compared with Dlock on every cycle, and loss of lock is declared as soon as |D − Dlock| reaches 2. A loop whose vctrl has railed with a 1 % error slips one count every 100 cycles, so it is caught within about 200 cycles (0.64 µs).
 - The first window that is good starts the calibration (CAL), and the windows go on being judged beside it. `locked` still waits for frequency lock, and the sequencer stays in CAL until both the calibration and frequency lock are reached. The bench's `cal_before_lock` case asks for 15 windows in LOCKCFG, so the calibration ends long before frequency lock, and checks that the sequencer stays in CAL and `locked` low until the fifteenth window.
 - Without frequency lock after 16 windows of ACQUIRE and CAL together (1024 cycles at W = 64), `lost` is set and the band search starts again. A calibration that is running is dropped. With `freeze_band` set, the sequencer goes back to ACQUIRE and starts the lock windows again. The bench's `cal_timeout` case drops two feedback edges of every window from the entry to CAL, so no window is good again. At W = 64 the finished calibration waits in CAL until the time-out, and at W = 32 the time-out drops the duty search of clk_qb while it runs. In both, SEARCH follows exactly 16 windows after the loop closed, `lost` is set, `locked` never rises, and the loop locks again once the edges return.
-- Loss of lock in CAL, LOCKED or CAL_FAIL sets `lost`, drops `locked` on the same edge, and goes to SEARCH, or with `freeze_band` set to ACQUIRE on the same band. After the new frequency lock the duty and the trim are calibrated again unless they are frozen.
+- Loss of lock in CAL, LOCKED or CAL_FAIL sets `lost`, drops `locked` on the same edge, and goes to SEARCH, or with `freeze_band` set to ACQUIRE on the same band. After the new frequency lock the duty and the trim are calibrated again unless they are frozen. A missing reference seen by the watchdog takes the same path (see Loss of the reference).
+
+## Loss of the reference
+
+Every register of the sequence runs on ref_clk, so a reference that stops freezes the sequencer in LOCKED with `locked` high, while the PFD holds DN, vctrl falls to its rail and the ring runs slow. The watchdog `quadrant_ref_watchdog` looks for the reference from the fb_clk domain instead, and clears `locked` within a few feedback cycles.
+
+- A flip-flop on ref_clk toggles on every rising edge. A two-flop synchroniser samples it on the falling edge of fb_clk, and a third flip-flop holds the previous sample, so a change between the last two is a reference edge seen.
+- In lock the rising edges of the two clocks lie tens of picoseconds apart in either order. The falling edge of fb_clk lies about half a feedback period from both, so every sample in lock sees the toggle after its last change. The divider's output is high for 50.4 % of its period at N = 12 and 40.3 % at N = 10, which keeps the sample at least 1.29 ns from either rising edge (development run of the dividers deck's circuit at tt, schematic).
+- A counter counts the falling edges of fb_clk in a row that see no change. The third raises `alarm` (QUIET_CYCLES = 3). A single sample that resolves the wrong way after metastability misses two changes in a row, so three are needed.
+- The watchdog is armed by `watch`, a ref_clk flip-flop of the sequencer that is high while frequency lock is held in CAL, LOCKED or CAL_FAIL. It falls on the edge that leaves those states. It reaches the fb_clk domain through two flip-flops, and while it reads low the counter and the alarm are held at zero.
+- `locked` is the sequencer's flip-flop AND NOT `alarm`, so the alarm clears the pin at once, without a ref_clk edge.
+- The alarm holds while the watchdog stays armed. It passes a two-flop synchroniser into the ref_clk domain (`missing`), and `missing` with `watch` high takes the loss path in CAL, LOCKED or CAL_FAIL: `lost` is set, the sequencer's `locked` flip-flop falls and the state goes to SEARCH, or to ACQUIRE with `freeze_band` set. `watch` falls on that edge, and the alarm clears on the third falling edge of fb_clk after it. `locked` therefore cannot rise between the return of the reference and the loss path.
+
+### Timing
+
+| Event | When |
+|---|---|
+| Alarm, `locked` low | the fifth falling edge of fb_clk after the first missing reference edge, four feedback periods and a high time later: 14.4 ns at N = 12 and 14.1 ns at N = 10 if the ring kept the reference frequency |
+| Loss path | the third rising edge of ref_clk after it returns |
+| Alarm released | the third falling edge of fb_clk after that edge |
+| `locked` again | 1000 cycles after the reference returns (3.20 µs): band search, first lock window, calibration |
+
+When the reference returns, the feedback counter has gone on counting, so the count difference declares the loss on the same edge as `missing`. A stop whose edges come to a multiple of 1024 within one would not show in the count, and the alarm takes the loss path all the same.
+
+The watchdog is armed only while frequency lock is held, because during acquisition fb_clk runs anywhere from 0 to 1.5 times the reference, and a feedback clock near half the reference samples the toggle at the same level every time. `watch` falls on the edge that leaves lock, and it passes as many flip-flops on fb_clk as the toggle does before the comparison, so while the alarm can still be raised it compares only samples taken before that edge. A ratio change, a loss of lock or a new band therefore never raises the alarm, whatever fb_clk does next. While armed, only a BAND write under `freeze_band` can move fb_clk far from the reference. Between 0.6 and 3 times the reference no three samples in a row miss a change. A band so slow that fb_clk falls below 0.6 of the reference can raise the alarm a few cycles before the count difference declares the same loss, and the same path is taken.
+
+Before frequency lock the watchdog does nothing and a stopped reference only halts the sequence. The window that spans the stop counts the feedback edges of the whole stop. In the band search this can keep a wrong bit, and the lock windows then fail until the time-out sets `lost` and searches again. In ACQUIRE or CAL the window is not good and the count of good windows starts again. The bench does not stop the reference before frequency lock.
+
+### What the host sees
+
+The register port runs on ref_clk, so no write is taken while the reference is stopped, but STATUS reads combinationally. Its `locked` bit is the pin, and its `lost` bit reads the sticky bit OR `alarm`. From the alarm on, STATUS reads 0xA6 in LOCKED with `cal_fail` clear (LOCKED, cal_done and lost, with locked low), and the state field keeps the state in which the reference stopped. When the reference returns the loss path sets the sticky bit before the alarm is released, so `lost` reads 1 without a break until the host writes 1 to it.
+
+### Bench cases
+
+The bench's `ref_stop_n12` and `ref_stop_n10` cases lock, stop ref_clk low for 320 reference periods (1.024 µs) and start it again in phase with its old edges. The harness steps the plant on the reference's time grid whether or not ref_clk runs, and the plant then brings no reference edge to its pump, so the PFD holds DN from the next feedback edge. The plant's pump keeps its full current down to the rail, so vctrl is at vlow by 6.4 ns after the first missing reference edge (the pump current across the filter's resistor alone is 0.45 V), and the ring runs at its band's lowest frequency, 16 % slow, while C1 discharges through R. A pump that loses its current near the rail would let vctrl fall more slowly, with the alarm at the same falling edge of fb_clk and sooner in ns. The cases check:
+
+- the alarm on exactly the fifth falling edge of fb_clk after the first missing reference edge, with `locked` falling at the same instant;
+- `locked` low and STATUS 0xA6 at every sample from the alarm until the reference returns, and vctrl at its rail;
+- SEARCH on the third rising edge after the return, and the alarm released on exactly the third falling edge of fb_clk after `watch` fell;
+- no rise of the `locked` pin, recorded at every change, from the alarm until the relock, and `lost` read 1 throughout;
+- the relock within 5 µs of the return at the same ratio, `lost` reading 0 once cleared, and the mean feedback frequency on the reference's.
+
+Both cases read the alarm 16.85 ns (N = 12) and 16.82 ns (N = 10) after the first missing reference edge, later than 14.4 ns because the ring has slowed (the harness gives fb_clk a 50 % high time at both ratios), the alarm released 15.7 and 12.7 ns after the return, and `locked` again 3.200 µs after the return (development run). A build whose alarm cleared at the first change it saw failed the release check in both cases.
+
+The `edge_jitter` case places every feedback edge up to 30 ps either side of where the plant puts it, at random from a fixed seed, from the reset on, and runs 10,000 cycles in lock. The harness drives the jittered edges one reference period late, so that an edge moved earlier still lies ahead of the step that places it. A delay of exactly one period leaves every edge where it was against the reference edges. The case checks that the edges reach ±30 ps about the reference edges, that at least 40 % lie on each side and that their order turns at random, that the watchdog is armed throughout and never raises its alarm, and that `locked` stays high and `lost` low. It read edges from −30.0 to +30.0 ps, 49.0 % before the reference, and no alarm (development run). A build that sampled the toggle on the rising edge of fb_clk never locked in this case, because each lock ended in a false alarm.
 
 ## Quadrature trim
 
@@ -218,7 +262,7 @@ A frozen trim therefore does not vouch for a failed duty search, nor a frozen du
 
 The bench's `duty_fail_freeze_trim`, `duty_fail_freeze_duty` and `duty_fail_freeze_both` cases run a duty search of clk_q beyond the trim's reach with the trim calibrated in range, and then set the freezes in turn. `locked` must stay low under `freeze_trim` alone and rise within two cycles of `freeze_duty`, with CAL_FAIL, `cal_fail` and CALSTAT kept.
 
-`locked` rises one cycle after the sequencer enters LOCKED, or one cycle after the freeze that releases a failure in CAL_FAIL, and never in CAL, so the chip never starts its receivers on clocks whose phase or duty is still being searched. It falls on the same edge on which the sequencer leaves LOCKED or CAL_FAIL, a TRIM write that runs the duty search included. The lock time is measured to its rising edge.
+`locked` rises one cycle after the sequencer enters LOCKED, or one cycle after the freeze that releases a failure in CAL_FAIL, and never in CAL, so the chip never starts its receivers on clocks whose phase or duty is still being searched. It falls on the same edge on which the sequencer leaves LOCKED or CAL_FAIL, a TRIM write that runs the duty search included, and at once when the watchdog raises its alarm. The lock time is measured to its rising edge.
 
 ## Mode changes
 
@@ -235,6 +279,7 @@ The bench's `duty_fail_freeze_trim`, `duty_fail_freeze_duty` and `duty_fail_free
 | TRIM written with freeze_trim set | trimq takes the code. With freeze_duty clear, the duty search runs again at it in CAL with locked low |
 | freeze_duty set | the duty codes hold, and later writes to DUTYI to DUTYQB go straight to the pins. A running duty search stops on its present codes and the calibration ends. In CAL_FAIL after a duty failure, locked rises if the trim is calibrated or frozen |
 | freeze_duty cleared | no change until the next calibration. locked falls unless the last duty search ended in range and no DUTY register was written since |
+| ref_clk stops while frequency lock is held | locked falls and lost reads 1 from the watchdog's alarm. On the reference's return, the loss path as on loss of lock |
 
 A TRIM write is the only register write that starts a calibration. With both freezes set nothing is searched, and the sequencer waits in CAL for frequency lock and then goes to LOCKED. A ratio change while the trim or the duty is frozen keeps the frozen codes after the new lock, and the duty is searched at the frozen trim code unless it is frozen too.
 
@@ -244,7 +289,7 @@ A TRIM write is the only register write that starts a calibration. With both fre
 |---|---|---|
 | ref_clk | in | 312.5 MHz reference |
 | rst_n | in | asynchronous reset, active low |
-| fb_clk | in | divider output (ring / N), about fref in lock and anything from 0 to 1.5·fref while the loop is open |
+| fb_clk | in | divider output (ring / N), about fref in lock and anything from 0 to 1.5·fref while the loop is open. Clocks the feedback counter on its rising edge and the watchdog on its falling edge |
 | cmp_out | in | quadrature comparator decision, clocked on the rising edge of ref_clk and settled half a cycle later |
 | reg_addr[3:0] | in | register address |
 | reg_wdata[7:0] | in | write data |
@@ -260,7 +305,7 @@ A TRIM write is the only register write that starts a calibration. With both fre
 | preset | out | holds vctrl at mid-window with the loop open |
 | kick | out | restarts a dead ring, high for one ref_clk cycle per kick |
 | swap | out | crosses the comparator inputs |
-| locked | out | frequency lock with the trim and the duty each calibrated in range or frozen |
+| locked | out | frequency lock with the trim and the duty each calibrated in range or frozen. Cleared at once by the watchdog's alarm |
 | cal_fail | out | duty or trim calibration failed |
 
 ## Registers
@@ -272,7 +317,7 @@ Writes take effect on the rising edge of ref_clk with reg_we high.
 | 0 | CTRL | rw | [0] enable, [1] ratio (1 for N = 12), [2] freeze_band, [3] freeze_trim, [4] restart (write 1 with enable, reads 0), [5] freeze_duty, [7:6] read 0 | 0x03 |
 | 1 | BAND | rw | [2:0] band in use, writable while freeze_band is set | 0x00 |
 | 2 | TRIM | rw | [7:0] applied Q code (the mean after a calibration, then the tracked code), writable while freeze_trim is set | 0x80 |
-| 3 | STATUS | ro | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_done, [3] cal_fail (reason in CALSTAT), [4] dead_ring, [7:5] state | 0x20 |
+| 3 | STATUS | ro | [0] locked (the pin), [1] lost (sticky, write 1 to clear, and 1 while the watchdog's alarm holds), [2] cal_done, [3] cal_fail (reason in CALSTAT), [4] dead_ring, [7:5] state | 0x20 |
 | 4 | LOCKCFG | rw | [3:0] windows to declare lock (0 acts as 1), [5:4] window length 32 << value cycles, [7:6] read 0 | 0x14 |
 | 5 | TRIP0 | ro | trip code of order 0 in the last trim search | 0x00 |
 | 6 | TRIP1 | ro | trip code of order 1 in the last trim search | 0x00 |
@@ -296,14 +341,29 @@ When a write clearing `lost` meets a new loss of lock on the same edge, `lost` s
 | SETTLE_CYCLES | 16 | wait after a kick or a band change |
 | ACQUIRE_WINDOWS | 16 | windows before the acquisition gives up |
 | LOSS_COUNT | 2 | change of D from Dlock that declares loss |
+| QUIET_CYCLES | 3 | falling edges of fb_clk in a row without a reference toggle that raise the watchdog's alarm |
 
-## Clock-domain crossing of the feedback counter
+## Clock-domain crossings
+
+### Feedback counter
 
 The feedback counter is a 10-bit Gray counter on the rising edge of fb_clk, reset by `rst_n` directly. Its release is asynchronous to fb_clk and may cost or add one count, which does no harm because every count is a difference.
 
 The counter is captured on the falling edge of ref_clk. In lock the feedback edges lie within a few tens of picoseconds of the rising edges of ref_clk, so the capture is half a cycle (1.6 ns) from any change and sees a settled value. While the loop is open the two clocks are asynchronous, and a capture can meet a changing bit. Only one Gray bit changes per feedback edge, so the capture reads either the old or the new count, and a capture flip-flop that goes metastable has half a cycle to resolve before the next stage. The captured value is converted to binary and registered on the next rising edge. A count used at a rising edge therefore holds the feedback edges up to the falling edge 1.5 cycles earlier. This delay is the same at both ends of a window, so window counts are exact, and the settling after a band change is in effect 1.5 cycles shorter than SETTLE_CYCLES.
 
 For the crossing to hold, the Gray bits must reach the capture flip-flops within one feedback period of each other. The flow must constrain this path with a maximum delay (one ref_clk half-period covers it) rather than cut it as a false path.
+
+### Reference watchdog
+
+Three single bits cross, each into its own two-flop synchroniser.
+
+| Signal | From | To | Note |
+|---|---|---|---|
+| reference toggle | rising edge of ref_clk | falling edge of fb_clk | sampled half a period from its change in lock. A metastable sample resolves to the old or the new level, which moves one change by a cycle at most |
+| `watch` | rising edge of ref_clk | falling edge of fb_clk | changes only on a lock or loss decision |
+| `alarm` | falling edge of fb_clk | rising edge of ref_clk | held until `watch` has fallen, so no ref_clk edge can miss it |
+
+The toggle's path must stay well short of half a reference period, or the sample in lock would move onto its change, so the flow bounds every path from ref_clk to fb_clk to a quarter of a period (800 ps) and checks no hold on it. The alarm also reaches `locked` and the STATUS read through gates, and those paths share the 1.6 ns bound of the feedback count. The alarm rises only while the reference is missing, and its release after the return changes neither the pin nor a STATUS bit, because the loss path has already cleared the sequencer's `locked` flip-flop and set the sticky `lost`. The watchdog's fb_clk registers leave reset on `rst_n` asynchronously, which is harmless because `watch` is low then and holds the counter and the alarm at zero.
 
 ## Physical design
 
@@ -318,7 +378,8 @@ The constraints are in `flow/quadrant_ctrl.sdc`, in ps and fF.
 | reg_addr, reg_wdata, reg_we | 1000 ps input delay from the mean clock arrival, 0 ps for hold |
 | cmp_out | 1600 ps input delay, 0 ps for hold |
 | outputs | 1000 ps output delay, 0 ps for hold, 5 fF load |
-| fb_clk to ref_clk | Gray crossing, 1600 ps maximum delay without clock latency, no hold check |
+| fb_clk to ref_clk | Gray crossing and the watchdog's alarm, 1600 ps maximum delay without clock latency, no hold check |
+| ref_clk to fb_clk | the watchdog's toggle and `watch`, 800 ps maximum delay without clock latency, no hold check |
 | rst_n | 1000 ps maximum delay without clock latency, no hold check |
 | derate | 0.95 early, 1.05 late, on cells and nets |
 
@@ -339,6 +400,8 @@ The bench opens the final database with one Liberty corner loaded at a time, rea
 These figures come from the `flow` bench in the CI run on a clean clone of commit d4a54f9, with the trim searched before the duty, the calibration beside the lock windows, the register block on `rst_n` and the decision times from the settling. The hold slack is taken with the 20 ps uncertainty, so the fast corner's shortest path passes by 39 ps in all. The bench took 7.48 CPU-minutes in that run (448.7 s, every child of the bench) against its budget of 8. The logic before these changes had 2594 cells, 314.1 µm² and 0.307 mW, with 0.437 and 0.018 ns of setup and hold slack (CI run on a clean clone of commit 969ba6a). Its power at the typical Liberty rose by about a quarter against 9 % more cells, which we have not looked into. The routed wire of the logic before was about 9 % longer than before the padding and layer settings (7792 against 7131 µm in development runs), which took 58 ps of setup slack at the slow corner. Running the flow on one thread, at 30 % utilisation or at 55 % took as long as before or longer (development runs).
 
 With tracking that searches the threshold DAC in place of the trip codes, a development run of the flow gives 2765 cells, 330.9 µm² and 0.364 mW, with 0.655 and 0.925 ns of setup slack and 0.064 and 0.019 ns of hold slack at the slow and fast Liberty, and no routing violations. It took 6.69 CPU-minutes (401.6 s).
+
+With the reference watchdog added, a development run of the flow gives 2852 cells, 342.2 µm² and 0.310 mW, with 0.167 and 0.396 ns of setup slack and 0.063 and 0.019 ns of hold slack at the slow and fast Liberty, and no routing violations. The worst setup path at both corners now runs from the watchdog's alarm through the STATUS read to reg_rdata[0], which has the crossing's 1.6 ns less the 1 ns output budget, 0.6 ns in all. The path from `watch` to its synchroniser keeps 0.645 ns of its 0.8 ns bound at the slow Liberty. The detailed router's first pass left 387 violations and it took five iterations. The run took 9.18 CPU-minutes (550.5 s), of which detailed routing took 6.4, over the bench's budget of 8. We have not run the commit before it on the same host, so the change cannot yet be told from the host, and we have not looked into why the power fell.
 
 Note that about 270 of the cells are tie cells. The flow gives the unused set or reset pin of each flip-flop its own tie cell.
 
