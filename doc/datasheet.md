@@ -236,7 +236,7 @@ I/Q error after trim (the edge error of largest magnitude, with its sign) and un
 
 The register port is synchronous to ref_clk, and reg_rdata is combinational from reg_addr. The register block leaves reset on rst_n itself, so a CTRL or LOCKCFG write is kept from the first rising edge of ref_clk after rst_n rises, while the rest of the logic still waits for its synchroniser. reg_we must be low on the edge at which rst_n rises. After reset nothing needs to be written for 3.75 GHz. For 3.125 GHz, CTRL is written with 0x01 on any edge from the first after the release to the last of BIAS (the 98th when the ring needs no kick), and the band search then runs at N = 10 from its start. A ratio written later starts the band search again. The logic bench's `ratio_from_release` case writes 0x01 on the first, second, third and fourth edge after the release, in four starts, and each locks at 3.125 GHz 3.506 µs after the release, as a start at N = 12 does (development run). STATUS reads BIAS during reset as well, so it does not show when a write is safe. BAND, TRIM and DUTY writes reach their codes from the third edge. The chip then waits for locked, or polls STATUS, and treats cal_fail or dead_ring as a failed start.
 
-While LOCKED, the trim is tracked (see Tracking below). clk_q stays on the applied code and moves by at most one trim code a round of 114 cycles. A chip that needs the calibrated code to stay fixed sets freeze_trim once locked is high.
+While LOCKED, the trim is tracked (see Tracking below). clk_q stays on the applied code and moves by at most one trim code a round of 96 cycles. A chip that needs the calibrated code to stay fixed sets freeze_trim once locked is high.
 
 ### Loss of lock
 
@@ -300,31 +300,30 @@ The curve is not monotonic at the carries into bits 6 and 7. The step from code 
 
 #### Threshold DAC
 
-A 6-bit threshold DAC on avg_x and avg_xn shifts the phase detector's output against the comparator, so that tracking can measure the quadrature error in both comparator orders while Q stays on its applied code. Two matched R-2R ladders of 200 and 400 kΩ, each driven by six 2-fin inverters, reach the detector's outputs through 480 kΩ. The ladder on avg_xn takes thr[5:0], and the one on avg_x has its inputs tied at code 32. A higher code therefore raises avg_x against avg_xn, and code 32 shifts nothing at every corner, because there the two ladders are the same circuit at the same inputs. Each ladder's 680 kΩ against the detector's 50 kΩ passes 1/14.6 of the ladder's step of vdd/64 to the comparator and takes 6.8 % of the detector's own gain. Both are resistor ratios, so they hold at every corner, and the step follows the supply as the detector's gain does.
+A 6-bit threshold DAC on avg_x and avg_xn shifts the phase detector's output against the comparator, so that tracking can measure the quadrature error in both comparator orders while Q stays on its applied code. Two matched R-2R ladders of 200 and 400 kΩ, each driven by six 2-fin inverters, reach the detector's outputs through 300 kΩ. The ladder on avg_xn takes thr[5:0], and the one on avg_x has its inputs tied at code 32. A higher code therefore raises avg_x against avg_xn, and code 32 shifts nothing at every corner, because there the two ladders are the same circuit at the same inputs. Each ladder's 500 kΩ against the detector's 50 kΩ passes 1/11 of the ladder's step of vdd/64 to the comparator and takes 9.1 % of the detector's own gain. The step is chosen so that the reach of 31 codes covers twice the largest comparator offset of the mismatch seeds. Both are resistor ratios, so they hold at every corner, and the step follows the supply as the detector's gain does.
 
 The figures below come from development runs of the DAC's deck (`make thr-dac`, schematic), an operating point at each of the 64 codes with the detector's two RC sections as the load and the XOR outputs held at mid-supply. The reach is counted from code 32, toward code 63 (31 codes), the weaker side.
 
 | Corner | Step | Reach | Worst step against the mean | Detector gain taken | Supply current at code 32 |
 |---|---|---|---|---|---|
-| tt | 0.746 mV | 23.2 mV | 0.16 code | 6.8 % | 3.9 µA |
-| ss | 0.708 mV | 22.1 mV | 0.21 code | 6.8 % | 3.1 µA |
-| ff | 0.784 mV | 24.4 mV | 0.14 code | 6.8 % | 5.2 µA |
+| tt | 0.990 mV | 30.8 mV | 0.16 code | 9.1 % | 3.9 µA |
+| ss | 0.940 mV | 29.3 mV | 0.21 code | 9.1 % | 3.1 µA |
+| ff | 1.040 mV | 32.4 mV | 0.14 code | 9.1 % | 5.2 µA |
 
-- At tt the blocks bench reads a detector gain of 7.51 mV a degree with the DAC in place (development run, schematic), against 8.08 mV without it in the CI run on a clean clone of commit d4a54f9. A code is therefore worth 0.099° and the reach 3.1° at tt.
 - The worst step is the one from code 31 to 32, short because the inverters' PMOS and NMOS on-resistances differ. The shift rises at every code.
 - With the mismatch bench's eight seeds on the inverters, the shift at code 32 stays within 7 µV, a hundredth of a code, and the step and reach move by less than 0.1 % (development runs of the deck at tt, ss and ff). The resistors are ideal, so their own mismatch, which would set the DAC's offset and steps on silicon, is not counted.
-- On the switching detector the step is 2.6 % larger at tt and 3.4 % at ss (0.766 and 0.733 mV, development runs of the settling deck below), because the XOR gates' own resistance adds to the detector's 50 kΩ. The shift at code 32 stays zero.
-- The comparator's offset reaches 14.8 mV over the mismatch bench's seeds (below), so at ss both orders trip inside the reach while the error at the comparator stays within 7.3 mV.
-- A code step settles at the comparator's inputs within 9.5 reference cycles for 32 codes and 2.6 cycles for one code at ss (development run, schematic). The [Control logic](logic.md) note gives the cycles for each step of the search.
+- On the switching detector the step is 3.3 % larger at ss (0.971 mV, development run of the settling deck below), because the XOR gates' own resistance adds to the detector's 50 kΩ. The shift at code 32 stays zero.
+- The comparator's offset reaches 14.8 mV over the mismatch bench's seeds (below), so at ss both orders trip inside the reach while the error at the comparator stays within 14.5 mV.
+- A code step settles at the comparator's inputs within 9.3 reference cycles for 32 codes and 2.5 cycles for one code at ss (development run, schematic). The [Control logic](logic.md) note gives the cycles for each step of the search.
 
 #### Tracking
 
-While locked, with the trim search in range and freeze_trim clear, the trim is tracked without moving clk_q off the applied code. A 6-bit threshold DAC adds 0.75 mV a code (design value, not yet measured) about code 32 to the detector's output, and a higher code reads as a later Q. Each round searches the threshold in both comparator orders, as the calibration searches the trim, giving t0 and t1. With e = t0 + t1 − 63, the applied code goes down by one when e ≤ −2 and up by one when e ≥ +2. The comparator's offset cancels in the sum.
+While locked, with the trim search in range and freeze_trim clear, the trim is tracked without moving clk_q off the applied code. A 6-bit threshold DAC (above) adds 0.99 mV a code at tt about code 32 to the detector's output, and a higher code reads as a later Q. Each round searches the threshold in both comparator orders, as the calibration searches the trim, giving t0 and t1. With e = t0 + t1 − 63, the applied code goes down by one when e ≤ −2 and up by one when e ≥ +2. The comparator's offset cancels in the sum.
 
 | Figure | Value |
 |---|---|
-| Threshold codes held | 12, 11, 9, 8, 7, 5, 5 cycles in each order (provisional, until the DAC's settling is measured) |
-| Round | 114 cycles, 0.365 µs |
+| Threshold codes held | 11, 9, 8, 7, 5, 4, 4 cycles in each order, from the DAC's settling at ss |
+| Round | 96 cycles, 0.307 µs |
 | Step rate | at most one trim code a round, 2.74 codes a µs: 0.35° a µs at tt, 0.46° at ss, 0.30° at ff (3.75 GHz) |
 | Dead zone | ±0.093° at tt, ±0.095° at ss, ±0.085° at ff. Never a move under half of that |
 | Threshold reach | ±24 mV at the comparator, ±2.97° at tt, ±3.03° at ss, ±2.73° at ff |

@@ -51,7 +51,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Comparator memory.** A NAND latch on the StrongARM outputs loaded them unequally after each decision (about 2 mV of memory, wrong decisions at ±1 mV). Inverters and a NOR latch now follow the StrongARM.
 - **Stale plot after a failed transient.** A later measure read the previous run's waveforms. The bench destroys old plots and checks the end time before each measure.
 - **Detector filter from the rail.** Started at a rail, it did not settle in 30 ns. It starts at mid-supply.
-- **Threshold DAC step short at the carry into its MSB.** With 1-fin inverters into a 100 kΩ ladder behind 580 kΩ, the step from code 31 to 32 was 0.65 code short at tt, because the PMOS and NMOS on-resistances differ and add to the 200 kΩ rungs unequally. 2-fin inverters into a ladder of 200 and 400 kΩ behind 480 kΩ leave 0.14 to 0.21 code at tt, ss and ff, with the same 680 kΩ in all.
+- **Threshold DAC step short at the carry into its MSB.** With 1-fin inverters into a 100 kΩ ladder behind 580 kΩ, the step from code 31 to 32 was 0.65 code short at tt, because the PMOS and NMOS on-resistances differ and add to the 200 kΩ rungs unequally. 2-fin inverters into a ladder of 200 and 400 kΩ leave 0.14 to 0.21 code at tt, ss and ff, behind 480 kΩ and again behind the 300 kΩ drawn now.
 - **False operating point of the DAC deck.** In a trial with 4-fin inverters, the plain Newton start converged at one code to a false point (an internal PMOS drain at −6 kV), which put that code's shift 26 mV off. The deck now starts every operating point with gmin stepping (`.options noopiter`), stops when a detector output leaves the supply, and the bench rejects a shift that does not rise with the code.
 - **The phase trim is not monotonic at its top carries.** Read again code by code from the blocks bench's buffer waveforms of the CI run on a clean clone of commit d4a54f9, the step from trimq 127 to 128 moves clk_q earlier at every corner and frequency, by up to 0.38° (ff, 3.75 GHz, wire loads doubled), and the step from 63 to 64 by up to 0.27°, because bit 7 is worth 1 to 2 % less than bits 0 to 6 together. The step row reads the largest step by size and is met. The cause is not established (bits 6 and 7 are the two bits behind the trim driver), and no fix is built yet, so it stands on the pending list.
 

@@ -139,7 +139,7 @@ Each order returns the last code below its flip, half a code low on average, so 
 
 `thr` is 32 whenever tracking does not run: after reset, in every other state, through the calibration and with `freeze_trim` set. It returns to 32 on the edge after tracking stops, so it can hold a trial code for one cycle after the state leaves LOCKED or `freeze_trim` is set. No search starts in that cycle, because CAL is entered from LOCKED only by a TRIM write, which needs `freeze_trim` set on an earlier edge.
 
-Each decision waits for the settling of the DAC step before it (see Decision times), so a round takes 114 cycles (0.365 µs) and the applied code moves at most one code a round, 2.74 codes a µs. With the trim steps of the core figures at 3.75 GHz this is 0.35° a µs at tt, 0.46° at ss and 0.30° at ff.
+Each decision waits for the settling of the DAC step before it (see Decision times), so a round takes 96 cycles (0.307 µs) and the applied code moves at most one code a round, 3.26 codes a µs. With the trim steps of the core figures at 3.75 GHz this is 0.35° a µs at tt, 0.46° at ss and 0.30° at ff.
 
 An order resolves the detector's output to one DAC code, so a round moves the code once the quadrature error exceeds the phase of one DAC code, thr_step / qpd_gain, and never while the error stays under half of that.
 
@@ -229,23 +229,21 @@ We measured the settling on the schematic at ss with rscale = cscale = 1.2 (deve
 - The phase settling falls by about 1.45 cycles a halving of the step. The 128-code row is extrapolated at that rate, and the same rate puts the 2-code and 8-code steps near 5.05 and 7.95 cycles, which round up to 6 and 8.
 - The first phase trial, 128, follows the return from the other order's trip, or from the applied code at the entry to CAL. The first duty trial, 16, follows a move of up to 16 codes, from the output's applied code or from the other order's trip.
 
-The threshold DAC settles in the same way. Its code steps reach avg_x and avg_xn through 680 kΩ, straight onto the detector's output nodes, so a step settles about 1.4 cycles sooner than a phase step of the same size, which passes through both RC sections. We measured one 32-code step (code 16 to 48) at ss with rscale = cscale = 1.2, on the schematic's detector driven by ideal quadrature clocks at 3.75 GHz, with the comparator's clock held low (development run of `make thr-settling CORNER=ss`). The codes are held by the rule above.
+The threshold DAC settles in the same way. Its code steps reach avg_x and avg_xn through 500 kΩ, straight onto the detector's output nodes, so a step settles about 1.4 cycles sooner than a phase step of the same size, which passes through both RC sections. We measured one 32-code step (code 16 to 48) at ss with rscale = cscale = 1.2, on the schematic's detector driven by ideal quadrature clocks at 3.75 GHz, with the comparator's clock held low (development run of `make thr-settling CORNER=ss`). The codes are held by the rule above.
 
 | Step before the decision (codes) | DAC settling (cycles) | DAC code held (cycles) |
 |---|---|---|
-| up to 32, to the first trial | 9.5 | 11 |
-| 16 | 8.1 | 10 |
-| 8 | 6.7 | 8 |
-| 4 | 5.4 | 7 |
-| 2 | 4.0 | 6 |
-| 1, to the last trial | 2.6 | 4 |
-| at most 1, to the end decision | 2.6 | 4 |
-| One order | | 50 |
-| One round, both orders | | 100 |
+| up to 32, to the first trial | 9.3 | 11 |
+| 16 | 7.9 | 9 |
+| 8 | 6.6 | 8 |
+| 4 | 5.2 | 7 |
+| 2 | 3.9 | 5 |
+| 1, to the last trial | 2.5 | 4 |
+| at most 1, to the end decision | 2.5 | 4 |
+| One order | | 48 |
+| One round, both orders | | 96 |
 
-- The settling falls by 1.38 cycles a halving of the step, a time constant of 6.4 ns.
-- The 2-code step settles in 3.99 cycles, within 0.01 cycle of a whole cycle, so its code is held 6 cycles rather than 5.
-- At tt the same run gives 6.6 cycles for the 32-code step and 1.8 cycles for a 1-code step (development run).
+- The settling falls by 1.35 cycles a halving of the step, a time constant of 6.2 ns.
 
 The model's detector has time constants of 2.0 and 1.8 ns and settles well within these times, so the logic bench cannot judge the settling itself. Instead the start cases, `cal_before_lock`, `beyond_range`, `duty_trim` and `duty_offset` check that each order of the phase and duty searches holds its trial codes for the cycles above and takes 86 or 45 cycles in all. `trim_write_rerun` checks the same for the duty search that a TRIM write runs, and the tracking cases for the threshold codes. The last trial is judged together with the end decision through that sum, because the end code can equal it. A build that read each decision one cycle earlier, with the comparator latching one cycle before the settling ends, read 3.294 µs (1030 cycles) and failed only that check (development run).
 
