@@ -32,20 +32,23 @@ def split(figures, seed):
     """The worst edge error after trim of one seed, taken apart. The worst edge is exactly the four-edge mean
     (what the XOR detector nulls), plus its pair's departure from that mean, plus half its pair's rise-to-fall
     spread (the duty difference). The four-edge mean is in turn the comparator's residual after the two orders
-    plus the detector's reading at the applied code against the mean trip, less the detector's own offset."""
+    plus the detector's reading at the applied code against the mean trip, less the detector's own offset. The
+    comparator's residual is its mean trip less the threshold DAC's shift at its zero, over the detector's gain
+    as the DAC's load leaves it."""
     edges = _need(figures, seed, [f"trimmed_{pair}_{edge}_deg" for pair in PAIRS for edge in ("rise", "fall")])
     duties = _need(figures, seed, [f"trimmed_duty_{pin}_pct" for pair in PAIRS.values() for pin in pair])
     parts = _need(figures, seed, ["qpd_offset_deg", "qpd_gain_mv_per_deg", "comp_trip0_mv", "comp_trip1_mv",
-                                  "trimmed_detector_deg", "trim_step_deg"])
-    if parts["qpd_gain_mv_per_deg"] == 0:
-        raise SplitError(f"{seed}: the detector gain is zero")
+                                  "trimmed_detector_deg", "trim_step_deg", "thr_share", "thr_zero_mv"])
+    if parts["qpd_gain_mv_per_deg"] == 0 or parts["thr_share"] <= 0:
+        raise SplitError(f"{seed}: the detector gain or the DAC's share of it is zero")
 
     mean = sum(edges.values()) / 4
     worst_name = max(edges, key=lambda name: abs(edges[name]))
     pair = worst_name.split("_")[1]
     rise, fall = edges[f"trimmed_{pair}_rise_deg"], edges[f"trimmed_{pair}_fall_deg"]
     duty_term = (rise - fall) / 2 if worst_name.endswith("rise_deg") else (fall - rise) / 2
-    comparator = (parts["comp_trip0_mv"] + parts["comp_trip1_mv"]) / 2 / parts["qpd_gain_mv_per_deg"]
+    comparator = (((parts["comp_trip0_mv"] + parts["comp_trip1_mv"]) / 2 - parts["thr_zero_mv"])
+                  / (parts["thr_share"] * parts["qpd_gain_mv_per_deg"]))
     explained = comparator + parts["trimmed_detector_deg"] - parts["qpd_offset_deg"]
 
     result = {"worst_edge": worst_name[len("trimmed_"):-len("_deg")], "worst_deg": edges[worst_name],

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, spice, thr
 from .measure import MeasureError
 from .params import TARGETS
 from .ring import loop_point, window_frequency
@@ -22,6 +22,12 @@ SECOND_CODE = 160
 DUTY_CENTRE = 16
 DUTY_SECOND = 24
 DUTY_BITS = 5
+# The threshold DAC: zero shift at code 32, and each order's trip code sits half a code below its trip
+THR_BITS = 6
+THR_ZERO = 32
+THR_BALANCE = 63
+THR_DEAD = 2
+LOCK_CODES = 4
 # The duty search compares I and Ib each with an inverting stage on its own pin, then Q with I and Qb with Ib at
 # their applied codes.
 DUTY_REFERENCES = {"i": None, "ib": None, "q": "i", "qb": "ib"}
@@ -82,6 +88,43 @@ def calibrate(detector, slope, trips):
         outs.append(out)
     return {"trip0": codes[0], "trip1": codes[1], "code": applied_code(*codes), "out_of_range": any(outs)}
 
+
+
+# TRACKING IN LOCK
+# The logic's rule: with Q held, the threshold DAC is searched in both comparator orders, and the applied code
+# moves by one when the two trip codes' sum leaves the dead zone about its balance.
+
+def tracking_round(level, shift, trips, code):
+    """One round at phase code `code`, whose detector puts level (V) on the comparator before the DAC's shift[c].
+    Returns the code the round leaves and why it could not move (None, "dac_range" or "trim_end")."""
+    if len(shift) != 1 << THR_BITS or len(trips) != 2:
+        raise MeasureError("the threshold DAC needs one shift a code and the comparator one trip an order")
+    found = []
+    for trip in trips:
+        result, out = trip_code(lambda trial: level + shift[trial] > trip, THR_BITS)
+        if out:
+            return code, "dac_range"
+        found.append(result)
+    error = sum(found) - THR_BALANCE
+    move = -1 if error <= -THR_DEAD else 1 if error >= THR_DEAD else 0
+    if not 0 <= code + move <= 255:
+        return code, "trim_end"
+    return code + move, None
+
+
+def lock_codes(level_at, shift, trips, start, limit):
+    """The phase codes that the pins visit in lock from the calibrated code, round after round until a code comes
+    again. level_at(code) is the detector's part of the comparator input there. Returns the codes in the order
+    visited and the reason the last round could not move, if any."""
+    codes, code = [start], start
+    while True:
+        following, reason = tracking_round(level_at(code), shift, trips, code)
+        if reason or following == code or following in codes:
+            return codes, reason
+        if len(codes) == limit:
+            raise MeasureError(f"tracking left the calibrated code {start} by more than {limit - 1} codes")
+        codes.append(following)
+        code = following
 
 def sense_share(library):
     """The inverting stage's share of its comparison input: its filter's first node sits between the stage's output
@@ -287,6 +330,13 @@ def first_run(run, seed, point, share):
             "devices": len(devices)}
 
 
+def threshold(run, seed):
+    """The threshold DAC with the seed's draw: the detector's share of the comparator input and the shift at each
+    code, from operating points of one ngspice run."""
+    log, _ = seeded_log(run, thr.DECK, seed)
+    return thr.transfer(log)
+
+
 def comparator(run, seed):
     """Detector output (V) above which the decision d = cmp_out xor swap turns to 1 (Q late), in each order,
     by a search over single decisions in one ngspice run."""
@@ -358,11 +408,14 @@ def comparator_trips(log, vdd, seed=""):
     return trips
 
 
-def verify(run, seed, point, code, duty, share):
-    """The pins at the applied codes: the four edge errors, the four duties, the pin means and the sensed levels."""
-    stop = run.hold(VERIFY_HOLD)
-    time, waves, _ = oscillator(run, seed, point, [(0.0, code, duty)], stop, "verify")
-    return at_code(time, waves, stop, run.vdd, share)
+def verify_codes(run, seed, point, codes, duty, share):
+    """The pins at each phase code in turn, the duty codes held: the four edge errors, the four duties, the pin
+    means and the sensed levels. The first code is held from the start, each further one as long as the first
+    run's step of the phase code."""
+    ends = np.cumsum([run.hold(VERIFY_HOLD)] + [run.hold(THIRD_HOLD)] * (len(codes) - 1))
+    sequence = [(0.0 if index == 0 else ends[index - 1], code, duty) for index, code in enumerate(codes)]
+    time, waves, _ = oscillator(run, seed, point, sequence, ends[-1], "verify")
+    return {code: at_code(time, waves, end, run.vdd, share) for code, end in zip(codes, ends)}
 
 
 def offset_check(values):
@@ -421,14 +474,20 @@ def seed_start(run, seed, point):
     share = sense_share((run.folder / "cells.spice").read_text())
     first = first_run(run, seed, point, share)
     trips = comparator(run, seed)
-    return ring, point, first, trips, share
+    return ring, point, first, trips, share, threshold(run, seed)
 
 
-def phase_then_duty(first, trips, detector):
-    """The logic's order: the phase search at duty code 16 on the detector read at code 128, then the duty search
-    of each output at the applied phase code, whose trim loads pull each pin's mean and each sensed level along
-    the measured line."""
-    result = calibrate(detector, first["detector_step"], trips)
+def comparator_input(dac, detector, code=THR_ZERO):
+    """The comparator's input for a detector output (V, the XOR outputs' mean difference): the DAC's load takes its
+    share of the detector, and its code adds its shift."""
+    return dac["share"] * detector + dac["shift"][code]
+
+
+def phase_then_duty(first, trips, detector, dac):
+    """The logic's order: the phase search at duty code 16 on the detector read at code 128, with the DAC at its
+    zero, then the duty search of each output at the applied phase code, whose trim loads pull each pin's mean and
+    each sensed level along the measured line."""
+    result = calibrate(comparator_input(dac, detector), dac["share"] * first["detector_step"], trips)
     moved = result["code"] - UNTRIMMED
     levels = {name: first["means"][name] + first["phase_pulls"][name] * moved for name in DUTY_OUTPUTS}
     references = {name: (first["sensed"][name] + first["sensed_pulls"][name] * moved, first["sensed_steps"][name])
@@ -439,16 +498,18 @@ def phase_then_duty(first, trips, detector):
 def seed_figures(run, seed, point):
     """Every figure of one seed, the untrimmed duties and the calibrated duties. A seed whose duty or phase search
     ends out of range has no error after trim."""
-    ring, point, first, trips, share = seed_start(run, seed, point)
-    result, duty = phase_then_duty(first, trips, first["detector"])
+    ring, point, first, trips, share, dac = seed_start(run, seed, point)
+    result, duty = phase_then_duty(first, trips, first["detector"], dac)
     duty_codes = {name: duty[name]["code"] for name in DUTY_OUTPUTS}
     gain = first["detector_gain"]
     figures = {"ring_ghz": ring / 1e9, "vcontrol": point["vcontrol"], "frequency_ghz": 1e-9 / first["period"],
                "skew_deg": first["skew"], "trim_step_deg": first["step"], "qpd_gain_mv_per_deg": gain * 1e3,
                "qpd_offset_deg": first["detector"] / gain - first["skew"],
                "skew_duty_step_deg": first["skew_duty_step"],
-               "comp_offset_deg": (trips[0] - trips[1]) / 2 / gain, "comp_trip0_mv": trips[0] * 1e3,
-               "comp_trip1_mv": trips[1] * 1e3, "trip0": result["trip0"], "trip1": result["trip1"],
+               "comp_offset_deg": (trips[0] - trips[1]) / 2 / (dac["share"] * gain), "comp_trip0_mv": trips[0] * 1e3,
+               "comp_trip1_mv": trips[1] * 1e3, "thr_share": dac["share"], "thr_zero_mv": dac["shift"][THR_ZERO] * 1e3,
+               "thr_step_mv": (dac["shift"][-1] - dac["shift"][0]) / ((1 << THR_BITS) - 1) * 1e3,
+               "trip0": result["trip0"], "trip1": result["trip1"],
                "code": result["code"], "devices": first["devices"]}
     figures |= {f"untrimmed_{name}_deg": value for name, value in first["errors"].items()}
     figures |= {f"duty_{name}_pct": value for name, value in first["duty"].items()}
@@ -472,7 +533,22 @@ def seed_figures(run, seed, point):
         return figures, list(first["duty"].values()), []
 
     corrected = point | {"vcontrol": point["vcontrol"] + (TARGETS[12] - 1 / first["period"]) / point["kvco"]}
-    checked = verify(run, seed, corrected, result["code"], duty_codes, share)
+
+    # Each reading at the pins takes with it the codes that tracking would visit from there on the detector's
+    # line, one short step of the phase code each, so that most seeds need no run of their own for them.
+    def line(detector, code):
+        return lambda trial: dac["share"] * (detector + first["detector_step"] * (trial - code))
+
+    def predicted(level_at, start):
+        try:
+            return lock_codes(level_at, dac["shift"], trips, start, LOCK_CODES)[0]
+        except MeasureError:
+            return [start]
+
+    duty_shift = np.mean([code - DUTY_CENTRE for code in duty_codes.values()])
+    guess = line(first["detector"] + first["detector_duty_step"] * duty_shift, UNTRIMMED)
+    readings = verify_codes(run, seed, corrected, predicted(guess, result["code"]), duty_codes, share)
+    checked = readings[result["code"]]
     # The lines through codes 128 and 160 and through duty codes 16 and 24 can miss a balance by a code or more,
     # because the trim's and the duty's binary weights are not exact. Each search's result is set by its decisions
     # next to the trip, so both are taken again from the detector and the pin means read at the applied codes,
@@ -486,7 +562,7 @@ def seed_figures(run, seed, point):
              - first["phase_pulls"][name] * moved for name in DUTY_OUTPUTS}
     sensed = {name: checked["sensed"][name] - first["sensed_steps"][name] * (duty_codes[name] - DUTY_CENTRE)
               - first["sensed_pulls"][name] * moved for name in first["sensed"]}
-    again, duty = phase_then_duty(first | {"means": means, "sensed": sensed}, trips, anchored)
+    again, duty = phase_then_duty(first | {"means": means, "sensed": sensed}, trips, anchored, dac)
     figures["model_code"] = result["code"]
     figures["code"] = again["code"]
     figures["trip0"], figures["trip1"] = again["trip0"], again["trip1"]
@@ -494,16 +570,21 @@ def seed_figures(run, seed, point):
         return figures, list(first["duty"].values()), []
     new_codes = {name: duty[name]["code"] for name in DUTY_OUTPUTS}
     if again["code"] != result["code"] or new_codes != duty_codes:
+        moved = np.mean([code - DUTY_CENTRE for code in new_codes.values()]) - duty_shift
+        guess = line(checked["detector"] + first["detector_duty_step"] * moved, result["code"])
         duty_codes = new_codes
-        checked = verify(run, seed, corrected, again["code"], duty_codes, share)
+        readings = verify_codes(run, seed, corrected, predicted(guess, again["code"]), duty_codes, share)
+        checked = readings[again["code"]]
     shift = np.mean([code - DUTY_CENTRE for code in duty_codes.values()])
     at_phase = checked["detector"] - first["detector_duty_step"] * shift
     figures["trimmed_frequency_ghz"] = 1e-9 / checked["period"]
     figures["trimmed_detector_mv"] = checked["detector"] * 1e3
-    figures["trimmed_detector_deg"] = (checked["detector"] - (trips[0] + trips[1]) / 2) / gain
+    middle = (trips[0] + trips[1]) / 2
+    figures["trimmed_detector_deg"] = (comparator_input(dac, checked["detector"]) - middle) / (dac["share"] * gain)
     # How far the phase search's own decisions at the applied code, made at duty code 16, lie from the trip, in
     # codes: within one code, the applied code is the one the logic finds on these transistors.
-    figures["trimmed_detector_codes"] = (at_phase - (trips[0] + trips[1]) / 2) / first["detector_step"]
+    figures["trimmed_detector_codes"] = ((comparator_input(dac, at_phase) - middle)
+                                         / (dac["share"] * first["detector_step"]))
     # The duty search runs at the applied phase code, so this reading at the applied codes is where its own
     # decisions at the applied duty codes fall.
     for name in DUTY_OUTPUTS:
@@ -515,13 +596,40 @@ def seed_figures(run, seed, point):
     figures |= {f"trimmed_duty_{name}_pct": value for name, value in checked["duty"].items()}
     figures |= {f"trimmed_mean_{name}_pct": 100 * value / run.vdd for name, value in checked["means"].items()}
     figures["iq_error_deg"] = abs(worst_error(checked["errors"]))
-    return figures, list(first["duty"].values()), list(checked["duty"].values())
+
+    # Tracking in lock starts from the calibrated codes, and runs again on the readings until every code on its
+    # path has been read at the pins.
+    def level_at(code):
+        known = readings.get(code)
+        detector = (known["detector"] if known else
+                    checked["detector"] + first["detector_step"] * (code - again["code"]))
+        return dac["share"] * detector
+
+    try:
+        while True:
+            codes, stop = lock_codes(level_at, dac["shift"], trips, again["code"], LOCK_CODES)
+            unread = [code for code in codes if code not in readings]
+            if not unread:
+                break
+            readings |= verify_codes(run, seed, corrected, unread, duty_codes, share)
+    except MeasureError as error:
+        raise MeasureError(f"{seed}: {error}") from None
+    figures["lock_codes"] = len(codes)
+    figures["lock_code_low"], figures["lock_code_high"] = min(codes), max(codes)
+    figures["tracking_blind"] = int(stop == "dac_range")
+    figures["tracking_at_end"] = int(stop == "trim_end")
+    figures["iq_error_lock_deg"] = (float("nan") if stop == "dac_range" else
+                                    max(abs(worst_error(readings[code]["errors"])) for code in codes))
+    figures |= {f"lock_{name}_deg": max((readings[code]["errors"][name] for code in codes), key=abs)
+                for name in checked["errors"]}
+    calibrated = [value for code in codes for value in readings[code]["duty"].values()]
+    return figures, list(first["duty"].values()), calibrated
 
 
 def duty_curve(run, seed):
     """A check of the bench's duty codes on one seed: every duty code held in turn on all four outputs at phase
     code 128, and the logic's search run on that measured curve, against the codes from the two-code line."""
-    _, point, first, trips, share = seed_start(run, seed, operating_point(run))
+    _, point, first, trips, share, _ = seed_start(run, seed, operating_point(run))
     start, hold = run.hold(FIRST_HOLD), run.hold(CURVE_HOLD)
     codes = range(1 << DUTY_BITS)
     sequence = [(0.0, UNTRIMMED, every(0))] + [(start + hold * (code - 1), UNTRIMMED, every(code)) for code in codes[1:]]
@@ -558,7 +666,7 @@ def mismatch(run, seeds=SEEDS):
     figures = {"sigma_one_fin_mv": SIGMA_ONE_FIN * 1e3, "offset_current_ratio_n": ratios["n"],
                "offset_current_ratio_p": ratios["p"], "band": point["band"], "vcontrol": point["vcontrol"]}
     errors, untrimmed, trimmed, steps, code_errors, failed = [], [], [], [], [], 0
-    skew_steps, pulls = [], []
+    skew_steps, pulls, locked, spans = [], [], [], []
     for seed in seeds:
         own, seen, calibrated = seed_figures(run, seed, point)
         figures |= {f"{seed}_{name}": value for name, value in own.items()}
@@ -570,8 +678,14 @@ def mismatch(run, seeds=SEEDS):
         skew_steps.append(own["skew_duty_step_deg"])
         pulls += [own[f"phase_pull_{name}_codes"] for name in DUTY_OUTPUTS]
         failed += own["cal_fail"]
+        if not own["cal_fail"]:
+            locked.append(own["iq_error_lock_deg"])
+            spans.append(own["lock_codes"])
     # A seed out of the trim's reach has no error after trim, so the worst is not a number and the row fails.
     figures["iq_error_deg"] = float("nan") if failed else max(errors)
+    # The worst edge over every code that tracking leaves on the pins in lock
+    figures["iq_error_lock_deg"] = float("nan") if failed or not all(np.isfinite(locked)) else max(locked)
+    figures["lock_codes_max"] = max(spans) if spans else float("nan")
     figures["seeds_out_of_range"] = failed
     figures["duty_pct"] = farthest(untrimmed)
     figures["duty_min_pct"] = min(untrimmed)

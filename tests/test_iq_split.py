@@ -10,7 +10,7 @@ def seed_figures(q_rise, q_fall, qb_rise, qb_fall, duty_i=50.0, duty_q=50.0, see
               "trimmed_qb_fall_deg": qb_fall, "trimmed_duty_clk_i_pct": duty_i, "trimmed_duty_clk_q_pct": duty_q,
               "trimmed_duty_clk_ib_pct": 49.8, "trimmed_duty_clk_qb_pct": 50.0, "qpd_offset_deg": 0.2,
               "qpd_gain_mv_per_deg": 8.0, "comp_trip0_mv": -4.0, "comp_trip1_mv": 6.0, "trimmed_detector_deg": 0.15,
-              "trim_step_deg": 0.2, "iq_error_deg": 2.0}
+              "trim_step_deg": 0.2, "iq_error_deg": 2.0, "thr_share": 1.0, "thr_zero_mv": 0.0}
     return {f"{seed}_{name}": value for name, value in values.items()}
 
 
@@ -45,6 +45,14 @@ def test_mean_is_taken_apart():
     # comparator: mean trip 1 mV over 8 mV/deg; trim residual 0.15; detector offset 0.2 taken off
     assert part["comparator_deg"] == pytest.approx(0.125)
     assert part["rest_deg"] == pytest.approx(0.2 - (0.125 + 0.15 - 0.2))
+
+
+def test_comparator_residual_takes_the_dac_zero_and_share():
+    # mean trip 1 mV less the DAC's 0.2 mV at its zero, over 8 mV/deg of which the DAC's load leaves 0.8
+    figures = seed_figures(0.3, 0.1, 0.2, 0.2) | {"seed1_thr_share": 0.8, "seed1_thr_zero_mv": 0.2}
+    assert split(figures, "seed1")["comparator_deg"] == pytest.approx(0.125)
+    figures["seed1_thr_zero_mv"] = -0.2
+    assert split(figures, "seed1")["comparator_deg"] == pytest.approx(0.1875)
 
 
 def test_missing_or_garbled_input_fails():

@@ -6,7 +6,8 @@ import pytest
 from quadrant import mismatch, spice
 from quadrant.measure import MeasureError
 from quadrant.mismatch import (MismatchError, applied_code, calibrate, detector_mean, duty_calibrate, edge_errors,
-                               farthest, phase_then_duty, sense_share, trip_code, window, worst_error)
+                               farthest, lock_codes, phase_then_duty, sense_share, tracking_round, trip_code, window,
+                               worst_error)
 from quadrant.run import Run
 
 
@@ -63,6 +64,7 @@ def duty_inputs(**offsets):
 
 # a sensed reference that stays at mid-supply whatever the code
 MIDDLE = {"i": (0.35, 0.0), "ib": (0.35, 0.0)}
+PLAIN = {"share": 1.0, "shift": [0.0] * 64}
 
 
 def test_duty_search_centres_i_and_ib_and_matches_q_to_i():
@@ -114,15 +116,29 @@ def test_phase_search_comes_first_and_the_duty_follows_its_code():
              "phase_pulls": {"i": -1e-4, "ib": 0.0, "q": 1e-4, "qb": 0.0},
              "sensed": {"i": 0.35, "ib": 0.35}, "sensed_steps": {"i": 0.0, "ib": 0.0},
              "sensed_pulls": {"i": 0.0, "ib": 0.0}}
-    phase, duty = phase_then_duty(first, [0.5e-3, -0.5e-3], -20e-3)
+    phase, duty = phase_then_duty(first, [0.5e-3, -0.5e-3], -20e-3, PLAIN)
     assert phase["code"] == 148 and not phase["out_of_range"]
     assert duty["i"]["code"] == 18 and duty["ib"]["code"] == 16
     # Q is compared with I at code 18, where I is level with mid-supply again
     assert duty["q"]["code"] == 14 and duty["qb"]["code"] == 16
     # a detector balance below 128 pulls the other way
-    phase, duty = phase_then_duty(first, [0.5e-3, -0.5e-3], 20e-3)
+    phase, duty = phase_then_duty(first, [0.5e-3, -0.5e-3], 20e-3, PLAIN)
     assert phase["code"] == 108
     assert duty["i"]["code"] == 14 and duty["q"]["code"] == 18
+
+
+def test_phase_search_reads_the_detector_through_the_dac():
+    # a DAC load that takes 10 % of the detector and shifts 2 mV at its zero moves the balance from 20 codes
+    # above 128 to (20 - 2 / 0.9) codes
+    levels, slopes = duty_inputs()
+    first = {"detector_step": 1e-3, "means": levels, "mean_steps": slopes, "phase_pulls": dict.fromkeys(levels, 0.0),
+             "sensed": {"i": 0.35, "ib": 0.35}, "sensed_steps": {"i": 0.0, "ib": 0.0},
+             "sensed_pulls": {"i": 0.0, "ib": 0.0}}
+    loaded = {"share": 0.9, "shift": [2e-3 if code == 32 else 0.0 for code in range(64)]}
+    phase, _ = phase_then_duty(first, [0.5e-3, -0.5e-3], -20e-3, loaded)
+    assert phase["code"] == 146
+    phase, _ = phase_then_duty(first, [0.5e-3, -0.5e-3], -20e-3, PLAIN)
+    assert phase["code"] == 148
 
 
 def test_duty_search_runs_after_a_phase_search_out_of_range():
@@ -130,7 +146,7 @@ def test_duty_search_runs_after_a_phase_search_out_of_range():
     first = {"detector_step": 1e-3, "means": levels, "mean_steps": slopes, "phase_pulls": dict.fromkeys(levels, 0.0),
              "sensed": {"i": 0.35, "ib": 0.35}, "sensed_steps": {"i": 0.0, "ib": 0.0},
              "sensed_pulls": {"i": 0.0, "ib": 0.0}}
-    phase, duty = phase_then_duty(first, [0.5e-3, -0.5e-3], 0.2)
+    phase, duty = phase_then_duty(first, [0.5e-3, -0.5e-3], 0.2, PLAIN)
     assert phase["out_of_range"] and duty["i"]["code"] == 13 and not duty["i"]["out_of_range"]
 
 
@@ -367,3 +383,41 @@ def test_seeded_run_writes_its_own_deck_and_counts_it_under_the_bench(tmp_path, 
     assert deck.read_text() == "* seed 3\n.include mismatch_comp_seed3_swap1_cells.spice\n"
     assert (tmp_path / "mismatch_comp_seed3_swap1_cells.spice").read_text() == "cells"
     assert list(run.seconds) == ["mismatch_comp"]
+
+
+# TRACKING
+
+LINE = [(code - 32) * 1e-3 for code in range(64)]
+
+
+def test_tracking_round_moves_against_the_error_and_ignores_the_offset():
+    for trips in ([5.3e-3, -5.3e-3], [-5.3e-3, 5.3e-3]):
+        assert tracking_round(0.0, LINE, trips, 100) == (100, None)
+        assert tracking_round(1.2e-3, LINE, trips, 100) == (99, None)
+        assert tracking_round(-1.2e-3, LINE, trips, 100) == (101, None)
+        assert tracking_round(0.6e-3, LINE, trips, 100) == (100, None)
+        assert tracking_round(-0.6e-3, LINE, trips, 100) == (100, None)
+
+
+def test_tracking_round_holds_at_either_end():
+    assert tracking_round(-1.2e-3, LINE, [5.3e-3, -5.3e-3], 255) == (255, "trim_end")
+    assert tracking_round(1.2e-3, LINE, [5.3e-3, -5.3e-3], 0) == (0, "trim_end")
+    assert tracking_round(0.0, LINE, [40e-3, -5e-3], 100) == (100, "dac_range")
+    assert tracking_round(0.0, LINE, [5e-3, -40e-3], 100) == (100, "dac_range")
+
+
+def test_lock_codes_settle_dither_and_fail_beyond_the_limit():
+    trips = [5.3e-3, -5.3e-3]
+    assert lock_codes(lambda code: 1e-3 * (code - 100.4), LINE, trips, 102, 4) == ([102, 101], None)
+    assert lock_codes(lambda code: 1e-3 * (code - 100.4), LINE, trips, 99, 4) == ([99, 100], None)
+    assert lock_codes(lambda code: 3e-3 * (code - 100.5), LINE, trips, 100, 4) == ([100, 101], None)
+    assert lock_codes(lambda code: 3e-3 * (code - 100.5), LINE, trips, 101, 4) == ([101, 100], None)
+    with pytest.raises(MeasureError):
+        lock_codes(lambda code: 3e-3, LINE, trips, 100, 4)
+
+
+def test_tracking_round_needs_the_whole_transfer():
+    with pytest.raises(MeasureError):
+        tracking_round(0.0, LINE[:-1], [5.3e-3, -5.3e-3], 100)
+    with pytest.raises(MeasureError):
+        tracking_round(0.0, LINE, [5.3e-3], 100)
