@@ -140,7 +140,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - P5
      - A binary search always ends inside the range, so ``cal_fail`` never rose, and with the mean applied a drift smaller than the comparator offset was not followed.
      - blocks
-     - One more decision at each order's end code marks it out of range. While locked, each order tracks its own trip code, one step a decision in alternate windows, and the mean is applied.
+     - One more decision at each order's end code marks it out of range. While locked, each order tracked its own trip code, one step a decision in alternate windows, and the mean was applied. That tracking moved Q in lock and was replaced (G1 and H2 below).
      - Logic bench cases ``beyond_range`` and ``q_drift`` (offset 2°, drift 1.5°, the applied code within one step of the new true code).
 
 Findings while completing the design
@@ -191,6 +191,16 @@ The release candidate was reviewed by reading its benches and reports (G1 to G7,
      - Severity
      - Fix
      - Covered by
+   * - G1
+     - In LOCKED the integrator set trimq to one order's trip code for 12 cycles of every 64-cycle window with ``locked`` high, so clk_q stepped by the comparator's offset (about 1.3° for one sigma) during traffic, and the mismatch bench measured only at the mean code.
+     - fails in use
+     - trimq stays on the applied code through LOCKED. A threshold DAC (``thr_dac``, two matched R-2R ladders behind 300 kΩ onto avg_x and avg_xn, about 1 mV a code, zero at code 32 by symmetry) shifts the detector's output instead, and tracking searches its code in both comparator orders with Q held (H2). The applied code moves by one code at most once a round of 96 cycles. The mismatch bench runs the same rule on each seed from its calibrated codes, reads the pins at every code it visits, and gives the worst edge over them as a row of its own.
+     - Every logic bench case checks that trimq equals the applied code on every cycle in LOCKED and CAL_FAIL and that ``thr`` is 32 outside tracking; ``track_hold_plus`` and ``track_hold_minus`` hold a ±2° comparator offset through a 1° drift over 28 windows (development run of the cocotb bench). The project rows ``iq_error_lock`` and ``iq_error_lock_wire2x`` on ``mismatch``: in a development run at ss (schematic) tracking left three of the eight seeds one code from the calibrated code, and the worst edge over every code visited is 1.22°, the same seed and edge as after calibration.
+   * - H2
+     - Deciding at the applied code in both orders and moving only when the two agree leaves a dead zone as wide as the comparator's offset, so a 1° drift would never be followed.
+     - fails in use
+     - The two orders' threshold codes t0 and t1 each carry the comparator's offset with opposite signs, so their sum measures the detector's output at the applied code to one DAC code with the offset cancelled. The applied code moves down when t0 + t1 − 63 ≤ −2 and up when it is ≥ +2. A move past code 0 or 255 or an order beyond the DAC's reach sets ``cal_fail`` with CALSTAT bit 5 or 6, with the state left in LOCKED.
+     - The logic bench's ``track_hold_plus`` and ``track_hold_minus`` end within 0.02° of quadrature at the pins, where an unfollowed drift would read 1.00°, ``track_range_end`` and ``track_dac_range`` read the CALSTAT bits and ``q_drift`` follows 1.5° under a 2° offset (development runs of the cocotb bench). The DAC's step and reach by corner are in the datasheet, from development runs of its deck (schematic).
    * - G2
      - The XOR detector nulls the mean of the four edge errors, so a duty difference between I and Q stays on the edges. In seed 2 at ss, I was 0.96 % longer than Q, and the worst edge after trim was 2.06° (limit 2°) with a trim step of 0.28°. The bench's phase code also came from a straight line through two codes, up to 0.7° from the logic's own.
      - blocks
@@ -205,7 +215,7 @@ The release candidate was reviewed by reading its benches and reports (G1 to G7,
    * - G7
      - A CTRL write of ratio 10 in the two synchroniser cycles after the release of ``rst_n``, while STATUS already read BIAS, was dropped, and the loop locked at 3.75 GHz. The datasheet also left the loss-of-lock time, the comparator's offset and the usable mismatch range unstated, its model example read a file that a checkout does not hold, and the model note's tt row (19.3 MHz) predated the figures table's 21.6 MHz.
      - costs integration
-     - The register block leaves reset on ``rst_n`` itself. Its registers hold their value while ``reg_we`` is low, so a release near a clock edge cannot upset them, and a CTRL or LOCKCFG write on the first edge after the release is kept for the sequencer. The datasheet states from which edge each write is taken, the loss-of-lock time, the phase trim's direction, steps and reach by corner, and the comparator's offset with the usable mismatch range. The core figures of tt, ss and ff are kept in the checkout (``quadrant/cores``, generated by ``make cores`` from a sign-off run, which each file names), and the model example loads them. The model note's rows come from the same run as the figures table. The tracking's dead zone and step rate are not stated yet, because the tracking is to be redrawn (G1, H2).
+     - The register block leaves reset on ``rst_n`` itself. Its registers hold their value while ``reg_we`` is low, so a release near a clock edge cannot upset them, and a CTRL or LOCKCFG write on the first edge after the release is kept for the sequencer. The datasheet states from which edge each write is taken, the loss-of-lock time, the phase trim's direction, steps and reach by corner, and the comparator's offset with the usable mismatch range. The core figures of tt, ss and ff are kept in the checkout (``quadrant/cores``, generated by ``make cores`` from a sign-off run, which each file names), and the model example loads them. The model note's rows come from the same run as the figures table. The datasheet's tracking section states the dead zone and step rate by corner (G1, H2).
      - The logic bench's start cases write CTRL on the first rising edge after the release (``start_n10`` sets N = 10 there, ``start_freeze_duty`` sets ``freeze_duty``), and ``cal_before_lock`` writes LOCKCFG there. Each checks the ratio pin or the written setting, and all pass in a development run of the bench. ``tests/test_core_figures.py`` runs the datasheet's model example on the committed files and checks that they give the phase-margin (61.5°, ss) and bandwidth (21.6 MHz, tt) rows of the CI run on a clean clone of commit d4a54f9.
 
 
