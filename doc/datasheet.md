@@ -230,6 +230,7 @@ I/Q error after trim (the edge error of largest magnitude, with its sign) and un
 - ref_clk must run before rst_n is released, because the release reaches the logic through a two-flop synchroniser on ref_clk. The feedback counter takes rst_n directly, which costs at most one count and does no harm.
 - During BIAS, preset holds vctrl at mid-window and bypasses the filter of the I0 gate, so the tail settles within the 80 bias cycles. Outside preset the filter's corner is about 27 kHz (6 MΩ and 1 pF), so ibias must be steady while the loop is locked, because a step of it takes several microseconds to reach the ring.
 - ibias is sourced into the pin. Its line should carry some capacitance to vss (the loop bench uses 20 fF).
+- ibias must not change with temperature. The tail makes its own temperature coefficient from ibias (its current at mid-window rises 18 to 23 % from −40 to 125 °C), so that a band chosen at one end of the range holds the output frequency at the other, and a coefficient of ibias adds to it.
 
 ### Registers
 
