@@ -77,7 +77,7 @@ The band that the search keeps is found from each band's frequency at preset by 
 | ff | 3.75 GHz | −40 °C | 4 | 11.28 % | 3 | 9.70 % |
 | ff | 3.75 GHz | 125 °C | 3 or 4 | 8.78 % | 4 | 12.32 % |
 
-The worst margin is 5.05 % (tt, 3.125 GHz chosen at −40 °C) against −2.14 % before (ss, 3.75 GHz chosen at −40 °C). The blocks bench gives the same worst figures at each corner (5.05, 8.81 and 8.07 % at tt, ss and ff, development runs).
+The worst margin is 5.05 % (tt, 3.125 GHz chosen at −40 °C) against −2.14 % before (ss, 3.75 GHz chosen at −40 °C). The blocks bench gives the same worst figures at each corner (5.05, 8.81 and 8.07 % at tt, ss and ff, development runs), and 5.44 % at tt and 7.78 % at ss with the wire loads doubled (development run at tt, `signoff sim` of the blocks bench at ss). ff with the wire loads doubled was not run.
 
 ## The row
 
@@ -107,4 +107,4 @@ Development runs of the blocks bench on this design and on the one before it, as
 | Pump current (µA) | 28.5 | 20.1 | 25.1 | 20.1 | 30.6 | 21.8 |
 | Drift margin (%) | 3.50 | 5.05 | −2.14 | 8.81 | 8.70 | 8.07 |
 
-The tt run before the change predates the drift row, and its drift margin comes from `python -m quadrant.drift` on the same design. The wider Gm share raised Kvco by 1.39 to 1.64 times and the copy ratio cut the pump current by 0.70 to 0.80 times, so the loop gain at ss now sits near tt's (21.8 against 16.6 MHz before) and ff's moved up (25.2 against 22.7 MHz). The pump's share of the jitter rose from 0.60 to 0.87 ps at tt with the smaller pump current. The tail's share fell at every corner, because the Gm share passes through a mirror of 3 instead of 4.5 and the I0 tail carries less current.
+The tt run before the change predates the drift row, and its drift margin comes from `python -m quadrant.drift` on the same design. The wider Gm share raised Kvco by 1.39 to 1.64 times and the copy ratio cut the pump current by 0.70 to 0.80 times, so the loop gain at ss now sits near tt's (21.8 against 16.6 MHz before) and ff's moved up (25.2 against 22.7 MHz). The pump's share of the jitter rose from 0.60 to 0.87 ps at tt with the smaller pump current. The tail's share fell at every corner, because the Gm share passes through a mirror of 3 instead of 4.5 and the I0 tail carries less current. With the band-weights fault's patch the tuning bench now reads 7.3 % of overlap at tt (development run), so the wider windows still leave that fault caught by the 20 % row.
