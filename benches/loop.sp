@@ -1,4 +1,4 @@
-* crux-quadrant closed loop in transistors at N = 12
+* crux-quadrant closed loop in transistors at N = 12 or 10
 .include header.spice
 .include cells.spice
 .include $ROOT/spice/ring.spice
@@ -7,7 +7,7 @@
 .include $ROOT/spice/quadrant.spice
 
 .param fref=312.5e6 band=0 vstart=0.35 copy=0 tref0=3n tstep=35n phasestep=25p tstop=260n
-.param tprint=5p snapshot=0 ctlkick=0
+.param tprint=5p snapshot=0 ctlkick=0 divide=12
 .csparam snapshot={snapshot}
 .param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
 
@@ -42,7 +42,7 @@ cwrefmid refmid 0 {cwire}
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
 vband2 band2 0 {b2*vdd}
-vratio ratio 0 {vdd}
+vratio ratio 0 {divide == 12 ? vdd : 0}
 vtrimq tq 0 {vdd}
 vtrimlow tl 0 0
 * Q at code 128 and I at its complement, each bit through the 1 kOhm of its register output
@@ -139,11 +139,11 @@ clqb clk_qb 0 25f
 * the bench reads, which leaves the solution unchanged.
 if snapshot = 0
   save v(ref) v(fb) v(xq.vctrl) i(vsupply) v(xq.divclk) v(xq.up) v(xq.dn) v(xq.xosc.xv2i.pgate0)
-  + i(v.xq.vmosc) i(v.xq.vmbuf) i(v.xq.vmpump) i(v.xq.vmdiv) i(v.xq.vmcal)
+  + i(v.xq.vmosc) i(v.xq.vmbuf) i(v.xq.vmpump) i(v.xq.vmdiv) i(v.xq.vmcal) v(clk_i)
 end
 run
 wrdata loop.txt v(ref) v(fb) v(xq.vctrl) i(vsupply) v(xq.divclk) v(xq.up) v(xq.dn) v(xq.xosc.xv2i.pgate0)
-+ i(v.xq.vmosc) i(v.xq.vmbuf) i(v.xq.vmpump) i(v.xq.vmdiv) i(v.xq.vmcal)
++ i(v.xq.vmosc) i(v.xq.vmbuf) i(v.xq.vmpump) i(v.xq.vmdiv) i(v.xq.vmcal) v(clk_i)
 if snapshot > 0
   linearize
   set wr_vecnames

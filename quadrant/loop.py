@@ -8,7 +8,7 @@ from .measure import MeasureError
 from .params import FREF, LEAD_CYCLES, LOOP_VECTORS, PHASE_STEP
 from .paths import loop_delays
 from .pump import filter_of, pump
-from .ring import loop_point
+from .ring import band_middles, loop_point
 from .run import I0_GATE, read_snapshot
 from .spice import SimulationError
 
@@ -16,6 +16,8 @@ from .spice import SimulationError
 SETTLED_WITHIN = 2e-12
 SETTLE_CYCLES_MAX = 128
 MEASURED_CYCLES = 16
+# A run held in lock with no step measures the cycles after the first, whose edge still carries the start.
+HELD_LEAD_CYCLES = 1
 SNAPSHOT_STEP = 0.1e-9
 KICK_RUN = 0.25e-9
 KICK_WINDOW = (0.1e-9, 0.2e-9)
@@ -26,12 +28,22 @@ SNAPSHOT_SKIP = ("xq.vctrl", "xq.xlpf.zero", "ref", "refin", "refmid", "refsrc",
                  "xq.dn", "xq.dnb")
 
 
-def loop(run, ratio=12, plot=None):
+def loop(run, plot=None):
     run.settle_bias()
-    point = loop_point(run, ratio)
+    middles = band_middles(run)
+
+    # N = 10 runs first, so that the folder ends with the N = 12 run's deck, log, state and waveforms.
+    with run.counted_as("_n10"):
+        held = held_lock(run, loop_point(run, 10, middles), 10)
+    return stepped_lock(run, loop_point(run, 12, middles), 12, plot) | held
+
+
+def stepped_lock(run, point, ratio, plot=None):
+    """The loop from a start in lock, a reference phase step after LEAD_CYCLES, and the run on until the model
+    of this corner's loop has settled the step: lock error, power, spur and the comparison with the model."""
     pumped = pump(run, point["vstart"], point["vring"])
     settled = pumped["bias"][I0_GATE]
-    feedback, chain, vkick = first_edges(run, point, dict(pumped["bias"]))
+    feedback, chain, vkick = first_edges(run, point, dict(pumped["bias"]), ratio)
     resistance, c1, c2 = filter_of(run)
 
     # The delays are not known before the run; they move the slowest pole by well under a cycle.
@@ -43,12 +55,9 @@ def loop(run, ratio=12, plot=None):
     step_at = start + (LEAD_CYCLES - 0.5) * period
     stop = start + LEAD_CYCLES * period + settle + (MEASURED_CYCLES + 0.5) * period
     params = {"band": point["band"], "vstart": point["vstart"], "ctlkick": vkick, "copy": 0, "tref0": start,
-              "tstep": step_at, "phasestep": PHASE_STEP, "tstop": stop}
+              "tstep": step_at, "phasestep": PHASE_STEP, "tstop": stop, "divide": ratio}
     (t, waves), _ = run.deck("loop", params, LOOP_VECTORS)
-    if t[-1] < 0.999 * stop:
-        raise SimulationError(f"the loop run ended at {t[-1] * 1e9:.1f} ns of {stop * 1e9:.0f} ns")
-    ref = measure.edges(t, waves["ref"], run.vdd / 2, "rise")
-    fb = measure.edges(t, waves["fb"], run.vdd / 2, "rise", hysteresis=0.1 * run.vdd)
+    ref, fb = loop_edges(t, waves, stop, run.vdd)
     error = measure.lock_error(ref, fb, period, last=MEASURED_CYCLES)
     gate_error = i0_gate_kick(t, waves["pgate0"], settled, ref[-MEASURED_CYCLES - 1])
     kick_left = vctrl_kick(t, waves["vctrl"], point["vstart"])
@@ -68,7 +77,7 @@ def loop(run, ratio=12, plot=None):
     return {"lock_error_ps": error * 1e12, "power_mw": power * 1e3, "model_error_pct": comparison["model_error_pct"],
             **{f"power_{name}_mw": value * 1e3 for name, value in blocks.items()},
             "power_bias_mw": (power - sum(blocks.values())) * 1e3,
-            "spur_dbc": spur,
+            "spur_dbc": spur, "clk_i_edges": clock_count(t, waves, ref, ratio, run.vdd),
             "static_offset_ps": comparison["static_offset_ps"], "lead_residual_ps": comparison["lead_residual_ps"],
             "i0_gate_error_mv": gate_error * 1e3, "vctrl_kick_mv": vkick * 1e3, "vctrl_kick_left_mv": kick_left * 1e3,
             "loop_settle_ns": settle * 1e9,
@@ -79,9 +88,60 @@ def loop(run, ratio=12, plot=None):
             "output_ghz": ratio * measure.frequency(fb[-MEASURED_CYCLES:]) / 1e9}
 
 
+def held_lock(run, point, ratio):
+    """The loop from a start in lock, held with no step for HELD_LEAD_CYCLES and the measured cycles: lock error,
+    clk_i edges a reference cycle and power. The figures carry the ratio in their names."""
+    pumped = pump(run, point["vstart"], point["vring"])
+    settled = pumped["bias"][I0_GATE]
+    label = f"n{ratio}"
+    feedback, chain, vkick = first_edges(run, point, dict(pumped["bias"]), ratio, label + "_")
+    period = 1 / FREF
+    start = feedback - chain
+    stop = start + (HELD_LEAD_CYCLES + MEASURED_CYCLES - 0.5) * period
+    params = {"band": point["band"], "vstart": point["vstart"], "ctlkick": vkick, "copy": 0, "tref0": start,
+              "tstep": 1, "phasestep": 0, "tstop": stop, "divide": ratio}
+    (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, label)
+    ref, fb = loop_edges(t, waves, stop, run.vdd)
+    error = measure.lock_error(ref, fb, period, last=MEASURED_CYCLES)
+    gate_error = i0_gate_kick(t, waves["pgate0"], settled, ref[-MEASURED_CYCLES - 1])
+    if abs(gate_error) > 1e-3:
+        raise MeasureError(f"the I0 gate sits {gate_error * 1e3:.2f} mV from its operating point in the measured "
+                           f"cycles at N = {ratio}")
+    window = ref[-MEASURED_CYCLES - 1], ref[-1]
+    power = measure.average_power(t, waves["isupply"], run.vdd, *window)
+    offsets = measure.edge_error(ref[-MEASURED_CYCLES:], fb, period)
+    return {f"lock_error_{label}_ps": error * 1e12, f"clk_i_edges_{label}": clock_count(t, waves, ref, ratio, run.vdd),
+            f"edge_error_mean_{label}_ps": float(np.mean(offsets)) * 1e12, f"power_{label}_mw": power * 1e3,
+            f"output_{label}_ghz": ratio * measure.frequency(fb[-MEASURED_CYCLES:]) / 1e9,
+            f"i0_gate_error_{label}_mv": gate_error * 1e3, f"vctrl_kick_{label}_mv": vkick * 1e3,
+            f"vctrl_final_{label}": float(np.interp(ref[-1], t, waves["vctrl"])),
+            f"loop_band_{label}": point["band"], f"loop_vstart_{label}": point["vstart"],
+            f"loop_kvco_{label}_ghz_per_v": point["kvco"] / 1e9, f"loop_icp_{label}_ua": pumped["icp"] * 1e6,
+            f"reference_start_{label}_ns": start * 1e9}
+
+
+def loop_edges(time, waves, stop, vdd):
+    if time[-1] < 0.999 * stop:
+        raise SimulationError(f"the loop run ended at {time[-1] * 1e9:.1f} ns of {stop * 1e9:.0f} ns")
+    return (measure.edges(time, waves["ref"], vdd / 2, "rise"),
+            measure.edges(time, waves["fb"], vdd / 2, "rise", hysteresis=0.1 * vdd))
+
+
+def clock_count(time, waves, ref, ratio, vdd):
+    """clk_i's rising edges in each of the measured reference cycles, the count furthest from the ratio."""
+    clock = measure.edges(time, waves["clk_i"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    return worst_count(measure.edges_per_cycle(ref[-MEASURED_CYCLES - 1:], clock), ratio)
+
+
+def worst_count(counts, ratio):
+    if not len(counts):
+        raise MeasureError("no reference cycle to count clock edges in")
+    return int(max(counts, key=lambda count: abs(count - ratio)))
+
+
 # START FROM A SNAPSHOT
 
-def first_edges(run, point, bias, length=8e-9):
+def first_edges(run, point, bias, ratio, label="", length=8e-9):
     """The oscillator and dividers running regularly, with the filter at vstart and nothing pumped.
 
     A first run from power-up, whose reference copies fb so that the dividers' irregular first edges pump
@@ -89,10 +149,10 @@ def first_edges(run, point, bias, length=8e-9):
     that snapshot, with the reference held, gives the next feedback edge and the delay of the reference chain.
     Two runs of KICK_RUN from the snapshot before it measure how far the start under uic kicks vctrl, and the
     second run and the loop run start vctrl that much lower. Returns the time of that edge in the second run's
-    time, the chain delay and the kick.
+    time, the chain delay and the kick. The label goes ahead of each run's tag.
     """
     params = {"band": point["band"], "vstart": point["vstart"], "copy": 1, "tref0": 1, "tstep": 1, "tstop": length,
-              "tprint": SNAPSHOT_STEP, "snapshot": 1}
+              "tprint": SNAPSHOT_STEP, "snapshot": 1, "divide": ratio}
 
     # The I0 gate's move at the start is measured in a 1 ns run first, so that the start run's ring runs at its
     # settled current, and again in the start run for the runs from the snapshot.
@@ -100,7 +160,7 @@ def first_edges(run, point, bias, length=8e-9):
     for tag, stop in (("kick", 1e-9), ("start", length)):
         cold = bias_lines(bias, run.vdd) + [".ic v(xq.xosc.ph0)=0 v(xq.xosc.ph4)=0.3"]
         (run.folder / "state.spice").write_text("\n".join(cold) + "\n")
-        (t, waves), _ = run.deck("loop", params | {"tstop": stop, "snapshot": int(tag == "start")}, LOOP_VECTORS, tag)
+        (t, waves), _ = run.deck("loop", params | {"tstop": stop, "snapshot": int(tag == "start")}, LOOP_VECTORS, label + tag)
         bias[I0_GATE] -= i0_gate_kick(t, waves["pgate0"], settled)
     level, hysteresis = run.vdd / 2, 0.1 * run.vdd
     start = divider_start(measure.edges(t, waves["fb"], level, "rise", hysteresis),
@@ -120,8 +180,8 @@ def first_edges(run, point, bias, length=8e-9):
     vkick = 0.0
     for tag in ("vkick", "vkick2"):
         params = {"band": point["band"], "vstart": point["vstart"], "ctlkick": vkick, "copy": 0, "tref0": 1,
-                  "tstep": 1, "tstop": KICK_RUN}
-        (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, tag)
+                  "tstep": 1, "tstop": KICK_RUN, "divide": ratio}
+        (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, label + tag)
         vkick += vctrl_kick(t, waves["vctrl"], point["vstart"])
 
     # A snapshot restarts the ring and the dividers within a cycle or two of where they were, so the
@@ -129,8 +189,8 @@ def first_edges(run, point, bias, length=8e-9):
     expected = start["next"] - times[index]
     test = expected + 0.5 / FREF
     params = {"band": point["band"], "vstart": point["vstart"], "ctlkick": vkick, "copy": 0, "tref0": test,
-              "tstep": 1, "tstop": test + 0.2e-9}
-    (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, "first")
+              "tstep": 1, "tstop": test + 0.2e-9, "divide": ratio}
+    (t, waves), _ = run.deck("loop", params, LOOP_VECTORS, label + "first")
     feedback = measure.edges(t, waves["fb"], level, "rise", hysteresis)
     reference = measure.edges(t, waves["ref"], level, "rise", hysteresis)
     feedback = feedback[feedback < test]

@@ -218,6 +218,21 @@ def lock_error(ref_edges, fb_edges, period, last=16):
     return float(np.max(np.abs(err)))
 
 
+def edges_per_cycle(ref_edges, clock_edges):
+    """Clock edges in each reference cycle, one count for each pair of consecutive reference edges.
+
+    Every cycle's bounds are moved by the same amount, to half a clock period before the clock edge nearest
+    the first reference edge, so that a clock edge that sits on a reference edge in lock falls in one cycle
+    every time and not by chance in the one before.
+    """
+    ref = _edge_times(ref_edges, 2, "a cycle count")
+    clock = _edge_times(clock_edges, 2, "a clock period")
+    half = np.median(np.diff(clock)) / 2
+    nearest = clock[np.argmin(np.abs(clock - ref[0]))]
+    bounds = ref + (nearest - ref[0]) - half
+    return np.diff(np.searchsorted(clock, bounds))
+
+
 def average_power(time, current, vdd, start, stop):
     """Mean power drawn from a supply over [start, stop], in watts.
 

@@ -11,7 +11,7 @@ TARGETS = {10: 3.125e9, 12: 3.75e9}
 # LOOP BENCH
 LEAD_CYCLES = 4
 PHASE_STEP = 25e-12
-LOOP_VECTORS = ["ref", "fb", "vctrl", "isupply", "divclk", "up", "dn", "pgate0", "iosc", "ibuf", "ipump", "idiv", "ical"]
+LOOP_VECTORS = ["ref", "fb", "vctrl", "isupply", "divclk", "up", "dn", "pgate0", "iosc", "ibuf", "ipump", "idiv", "ical", "clk_i"]
 
 
 class ParameterError(ValueError):

@@ -122,13 +122,20 @@ def ring_points(run, table):
 
 # LOOP OPERATING POINT
 
-def loop_point(run, ratio):
-    """Band and control voltage that give the target, from the ring with its real loads: the band whose
-    mid-window frequency lies nearest, then a secant step from two control voltages in that band."""
-    target = TARGETS[ratio]
+def band_middles(run):
+    """Ring frequency of every band at mid-window (Hz), with its real loads."""
     (t, waves), _ = run.deck("ring_tuning", {"vcontrol": WINDOW[1], "first": TUNING_FIRST, "dwell": TUNING_DWELL},
                              ["ph0", "ph4", "vring"])
-    middles = plateau_frequencies(t, waves["ph0"] - waves["ph4"], TUNING_FIRST, TUNING_DWELL)
+    return plateau_frequencies(t, waves["ph0"] - waves["ph4"], TUNING_FIRST, TUNING_DWELL)
+
+
+def loop_point(run, ratio, middles=None):
+    """Band and control voltage that give the target, from the ring with its real loads: the band whose
+    mid-window frequency lies nearest, then a secant step from two control voltages in that band. The
+    mid-window frequencies serve both ratios, so a bench that closes both passes them in."""
+    target = TARGETS[ratio]
+    if middles is None:
+        middles = band_middles(run)
     band = int(np.argmin([abs(value - target) for value in middles]))
     first, switch, stop = WINDOW[1], 4.5e-9, 7e-9
     second = float(np.clip(first + (target - middles[band]) / 2.2e9, WINDOW[0], WINDOW[2]))

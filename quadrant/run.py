@@ -1,3 +1,4 @@
+import contextlib
 import os
 import re
 import resource
@@ -29,6 +30,7 @@ class Run:
     def __init__(self, folder, vdd, corner):
         self.folder, self.vdd, self.corner, self.seconds, self.fixed = Path(folder), vdd, corner, {}, {}
         self.gate_offset, self.gate_offsets = 0.0, {}
+        self.suffix = ""
 
     def deck_log(self, name, params):
         if name not in GATED_DECKS:
@@ -63,7 +65,17 @@ class Run:
             return spice.run(deck or BENCHES / f"{name}.sp", self.folder, self.fixed | (params or {}))
         finally:
             end = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.seconds[name] = self.seconds.get(name, 0) + end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+            key = name + self.suffix
+            self.seconds[key] = self.seconds.get(key, 0) + end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+
+    @contextlib.contextmanager
+    def counted_as(self, suffix):
+        """Count the decks run inside under their names with the suffix, so that one part of a bench shows its own CPU."""
+        self.suffix = suffix
+        try:
+            yield self
+        finally:
+            self.suffix = ""
 
     def deck(self, name, params, vectors, tag=None):
         log = self.deck_log(name, params)

@@ -142,3 +142,20 @@ def test_loop_deck_saves_what_it_writes():
     saved, written = deck_vectors(text, "save"), deck_vectors(text, "wrdata")
     assert written[0] == "loop.txt"
     assert saved == written[1:] and len(saved) == len(LOOP_VECTORS)
+
+
+@pytest.mark.parametrize("counts, worst", [([10, 10, 9, 10], 9), ([9, 10, 10], 9), ([10, 12, 10], 12), ([12, 10], 12),
+                                           ([10] * 16, 10), ([5, 10], 5)])
+def test_worst_count_is_the_furthest_from_the_ratio(counts, worst):
+    assert loop.worst_count(np.array(counts), 10) == worst
+
+
+def test_worst_count_without_cycles_fails():
+    with pytest.raises(MeasureError):
+        loop.worst_count(np.array([], dtype=int), 10)
+
+
+def test_loop_deck_takes_the_ratio_as_a_parameter():
+    text = (BENCHES / "loop.sp").read_text()
+    assert "vratio ratio 0 {divide == 12 ? vdd : 0}" in text
+    assert any(line.startswith(".param") and "divide=12" in line.split() for line in text.split("\n"))

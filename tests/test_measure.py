@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from quadrant.measure import (MeasureError, average_power, duty, edge_error, edges,
+from quadrant.measure import (MeasureError, average_power, duty, edge_error, edges, edges_per_cycle,
                               frequency, iq_error_deg, lock_error, period, read_wrdata,
                               reference_spur_dbc, settling_time)
 
@@ -159,6 +159,44 @@ def test_lock_error_failures():
         lock_error(REF, np.sort(np.append(fb, fb[-4] + T_REF / 2)), T_REF)  # an extra one
     with pytest.raises(MeasureError):
         lock_error(REF[:10], fb, T_REF)                    # fewer than 16 reference edges
+
+
+# --- clock edges a reference cycle ----------------------------------------
+
+@pytest.mark.parametrize("ratio, phase", [(10, 0.0), (10, 0.37), (12, 0.999), (5, 0.5)])
+def test_edges_per_cycle_counts_the_ratio(ratio, phase):
+    clock_edges = REF[0] - T_REF + (np.arange(42 * ratio) + phase) * T_REF / ratio
+    assert list(edges_per_cycle(REF[-17:], clock_edges)) == [ratio] * 16
+
+
+def test_edges_per_cycle_on_a_reference_edge_with_jitter():
+    rng = np.random.default_rng(5)
+    clock_edges = REF[0] - T_REF + np.arange(420) * T_REF / 10 + rng.normal(0, 0.5e-12, 420)
+    assert list(edges_per_cycle(REF[-17:], clock_edges)) == [10] * 16
+
+
+def test_edges_per_cycle_finds_a_missing_or_an_extra_edge():
+    clock_edges = REF[0] - T_REF + (np.arange(420) + 0.3) * T_REF / 10
+    missing = np.delete(clock_edges, 10 * 30 + 4)
+    counts = edges_per_cycle(REF[-17:], missing)
+    assert sorted(counts) == [9] + [10] * 15 and counts[30 - 24] == 9
+    extra = np.sort(np.append(clock_edges, clock_edges[10 * 33 + 2] + T_REF / 20))
+    counts = edges_per_cycle(REF[-17:], extra)
+    assert sorted(counts) == [10] * 15 + [11] and counts[33 - 24] == 11
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "unsorted"])
+def test_edges_per_cycle_garbled_fails(garble):
+    clock_edges = REF[0] + np.arange(400) * T_REF / 10
+    ref = REF[-17:]
+    if garble == "short":
+        ref = ref[:1]
+    elif garble == "nan":
+        clock_edges[50] = np.nan
+    else:
+        clock_edges[[50, 51]] = clock_edges[[51, 50]]
+    with pytest.raises(MeasureError):
+        edges_per_cycle(ref, clock_edges)
 
 
 # --- power --------------------------------------------------------------

@@ -100,6 +100,22 @@ def test_simulate_counts_a_given_deck_under_its_name(tmp_path, monkeypatch):
     assert list(run.seconds) == ["bias", "mismatch_osc"]
 
 
+def test_counted_as_keeps_a_part_of_the_bench_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, params: "log")
+    run = Run(tmp_path, 0.7, "tt")
+    run.simulate("loop", {})
+    with run.counted_as("_n10"):
+        run.simulate("loop", {})
+        run.simulate("pump", {})
+    run.simulate("loop", {})
+    assert sorted(run.seconds) == ["loop", "loop_n10", "pump_n10"]
+    with pytest.raises(RuntimeError):
+        with run.counted_as("_n10"):
+            raise RuntimeError("a deck failed")
+    run.simulate("pump", {})
+    assert "pump" in run.seconds
+
+
 def test_hold_scales_with_the_corner_passives(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RSCALE", raising=False)
     monkeypatch.delenv("SIGNOFF_CSCALE", raising=False)
