@@ -13,10 +13,8 @@
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
-* The bias line from the chip's generator carries 200 fF. With nothing, and again with 20 fF once the trim
-* drivers were in, the ff run stopped on its time step at ibias.
+* The bias line as the datasheet states it: 10 uA from the chip's generator, with nothing on the line
 ibias vdd ibias 10u
-cbias ibias 0 200f
 
 * REFERENCE
 * The reference is a pulse source through 1 kOhm and two inverters, with its phase stepped at tstep.
@@ -127,12 +125,11 @@ clqb clk_qb 0 25f
 + v(xq.xpfd.dn_qb)={vdd} v(xq.xpfd.dn_n)={vdd} v(xq.dn)=0 v(xq.dnb)={vdd} v(xq.xpfd.rstb)={vdd}
 .include state.spice
 
-* Sparse 1.3 stays, though KLU factors faster: with KLU the ff run warned of a singular matrix at a
-* buffer transistor's internal drain and stopped on its time step at ibias, 68 ns in.
-* Every node gets 1 TOhm to ground, at most 0.7 pA. Without it the ff run stopped on its time step at
-* ibias, 16.7 ns in, once the duty sensing was added, and neither itl4 = 40 nor gmin = 1e-10 moved the
-* stop. With it the ff run goes through, and the tt run's feedback edges moved by under 5 fs.
-.options method=trap rshunt=1e12
+* Every node gets 100 GOhm to ground, at most 7.4 pA. The models' internal drain and source nodes sit 1 mOhm from
+* their terminals, and with no shunt or with 1 TOhm the ff run has stopped on its time step where the solver lost
+* its pivot at such a node. ngspice then names the first node of the deck that fails its convergence test, so
+* these stops were reported at ibias or ref, which were quiet. Sparse 1.3 stays: KLU stopped the ff run the same way.
+.options method=trap rshunt=1e11
 .tran {tprint} {tstop} 0 5p uic
 .control
 * Only the start run needs every node, for its snapshot. The other runs keep the vectors that
