@@ -15,7 +15,8 @@ rph0 src0 ph0 100
 
 * I BUFFER AND DIVIDER BUFFER
 xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 0 0 0 0 vdd clk_i vdd 0 outbuf
-xbufdiv ph0 0 0 0 0 0 0 0 0 0 0 0 0 vdd divclk vdd 0 outbuf
+* The divider buffer at trim code 128 and duty code 16, as the oscillator holds it
+xbufdiv ph0 0 0 0 0 0 0 0 vdd 0 0 0 0 vdd divclk vdd 0 outbuf
 cli clk_i 0 25f
 
 * DIVIDERS

@@ -9,7 +9,8 @@ itail tail 0 30u
 * EDGE CHAINS
 * held.spice holds every other node at each switching point, and runs the noise analyses.
 xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 0 0 0 0 vdd clk_i vdd 0 outbuf
-xbufdiv ph0 0 0 0 0 0 0 0 0 0 0 0 0 vdd divclk vdd 0 outbuf
+* The divider buffer at trim code 128 and duty code 16, as the oscillator holds it
+xbufdiv ph0 0 0 0 0 0 0 0 vdd 0 0 0 0 vdd divclk vdd 0 outbuf
 cli clk_i 0 25f
 xdiv2 divclk half halfb vdd 0 div2
 xdiv56 half vdd fb vdd 0 div56

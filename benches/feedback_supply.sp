@@ -16,7 +16,8 @@ vnode nodesource 0 sin({vring/2} {vring/2} {fout})
 rnode nodesource ph1 100
 
 * DIVIDER BUFFER, DIVIDERS AND THE PFD INPUT
-xbufdiv ph1 0 0 0 0 0 0 0 0 0 0 0 0 vdd divclk vdd 0 outbuf
+* The divider buffer at trim code 128 and duty code 16, as the oscillator holds it
+xbufdiv ph1 0 0 0 0 0 0 0 vdd 0 0 0 0 vdd divclk vdd 0 outbuf
 xdiv2 divclk half halfb vdd 0 div2
 xdiv56 half vdd fb vdd 0 div56
 xpfd 0 fb up upb dn dnb vdd 0 pfd
