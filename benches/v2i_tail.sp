@@ -50,8 +50,7 @@ Vmid_c mid_c 0 {vdd/2}
 .ic v(vc_c)=0 v(xlpf_c.zero)=0
 
 * The bias diodes start near their operating point, so the transient gets past the preset edge (1 ns) at ff
-* with slow passives. At ff with its own passives the same edge then stops the transient, which runs there
-* without this nodeset.
+* with slow passives. With it the transient runs at every corner and crossing.
 .nodeset v(ibias_a)=0.4 v(ibias_b)=0.4 v(ibias_c)=0.4
 
 .control

@@ -126,7 +126,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Crossing corners
 
 - **Pump mismatch of 7 % fast and hot at 0.665 V.** The pump's matching amplifier had a super-low-Vt input pair whose tail node sat at 0.30 V at vctrl 0.5 V, so its output device was in triode and the replica settled at 0.449 V. The pair is regular Vt, which gives 2.0 % there and 0.85 % at tt.
-- **The tail's own bench found no operating point at −40 °C.** The preset test's filter node had only 1 GΩ to ground as its DC return, and at −40 °C the pump's output leaks only tens of pA, so the sweeps and the `.ac` held that node near 0 V, where the pump's amplifiers are cut off and the pump has no solution at ss_cold. The circuit has its solutions: continuing from the nominal point reaches them. The node returns to mid-supply through 1 MΩ with a `.nodeset` there, each sweep starts at its nominal point and runs outwards, and the bias diodes have a `.nodeset`. The tail rejects 29.2 and 39.5 dB at ss_cold and ff_slow_passives (limit 23). The transient start of the same deck under `uic` is still fragile: at ff it stops at the preset edge (1.05 ns) with the bias nodesets in, and runs without them, while ff_slow_passives needs them. The deck as committed passes the four crossings and fails `make cells CORNER=ff`. The rejection row itself comes from the block bench, which solves the tail at ff.
+- **The tail's own bench found no operating point at −40 °C.** The preset test's filter node had only 1 GΩ to ground as its DC return, and at −40 °C the pump's output leaks only tens of pA, so the sweeps and the `.ac` held that node near 0 V, where the pump's amplifiers are cut off and the pump has no solution at ss_cold. The circuit has its solutions: continuing from the nominal point reaches them. The node returns to mid-supply through 1 MΩ with a `.nodeset` there, each sweep starts at its nominal point and runs outwards, and the bias diodes have a `.nodeset`. The tail rejects 29.2 and 39.5 dB at ss_cold and ff_slow_passives (limit 23). The transient start of the same deck under `uic` was fragile while it was drawn: at ff it stopped at the preset edge (1.05 ns) with the bias nodesets in, and ran without them, while ff_slow_passives needed them. With the deck and the v2i, pump and filter cells unchanged since, the transient now runs through at tt, ss, ff, ff with the wire loads doubled and the four crossings, and `make cells CORNER=ff` passes all seven decks (development runs); the stop is not reproduced. The rejection row itself comes from the block bench, which solves the tail at ff.
 
 ## Loop after the merge
 
