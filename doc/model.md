@@ -79,6 +79,19 @@ At tt and N = 10 the continuous loop with the same delay gives 64.6° and 20.8 M
 
 The tests in `tests/test_model.py` use a fixed point of their own (28.1 µA, 2.21 GHz/V, 16 kΩ, 6 pF, 250 fF, 83 ps at N = 12), the tt figures of the first transistor loop, kept so that their known answers do not move with each run.
 
+## Transistor loop at both ratios
+
+The loop bench closes the transistor loop at both ratios from one run of the ring's tuning deck and one settled bias. At N = 12 it carries the 25 ps step and the comparison with the model described above. At N = 10 it starts in lock at the operating point of 3.125 GHz, with no step, and holds for one lead-in cycle and 16 measured reference cycles. Over those cycles it takes the largest edge error, which the N = 10 lock rows hold to the specification's 20 ps, and counts clk_i's rising edges in each reference cycle, which must be exactly 10. The bounds of the counted cycles sit half a clock period before clk_i's edges, so an edge that falls on a reference edge in lock is not counted twice or missed.
+
+| Corner | Band, vctrl at N = 10 | Lock error at N = 10 (ps) | Mean edge error at N = 10 (ps) | clk_i edges a cycle | Power at N = 10 (mW) | Lock error at N = 12 (ps) | Model difference at N = 12 |
+|---|---|---|---|---|---|---|---|
+| tt | 5, 0.393 V | 0.94 | −0.61 | 10 in each | 1.97 | 2.37 | 6.2 % |
+| ss | 2, 0.345 V | 2.56 | 2.04 | 10 in each | 1.65 | 2.74 | 17.4 % |
+| ff | 7, 0.313 V | 4.59 | 3.92 | 10 in each | 2.47 | 3.09 | 6.6 % |
+| ff, wire loads doubled | 7, 0.315 V | 6.13 | 4.90 | 10 in each | 2.50 | 5.17 | 8.2 % |
+
+These are development runs of the loop bench (schematic) with ibias fed as the datasheet states, with nothing on the line. Both runs start slightly slow, by 0.03 to 0.09 % over the first reference cycle, so the feedback edges drift late by 1 to 4 ps over the first cycles before the loop pulls them back. At ss this drift takes the N = 12 comparison from 5.5 % with the earlier bench's 200 fF on the bias line to 17.4 %: the two runs' edge errors after the step differ by under 2 ps in every cycle, but the four lead cycles fit the start state less well. The N = 10 lock error at ff is mostly the same drift (3.9 ps on average).
+
 ## Limits
 
 - The pump charge is an impulse. The real pulse lasts |e| plus the PFD reset time, which is short against T for steps of tens of picoseconds.

@@ -50,6 +50,26 @@ The last CI run, on a clean clone of commit 35da4be (the same benches, decks, ci
 
 The benches' decks did less work after the cuts, but the host ran slower in the last run, so the per-run figures of that run are not below those of the first. Counted in work, the comparator decks took 81 decisions a run instead of 144, the flow's detailed router four iterations instead of six, and the blocks bench's start-up and path-delay decks 4 and 7 ns instead of 10 ns. The loop and the seeds' oscillator runs, which are most of the loop and mismatch benches, did exactly the work they did before.
 
+## Loop at both ratios
+
+The loop bench now closes the transistor loop at N = 10 as well, held in lock for 16 reference cycles from a start in lock, with no step, ahead of the N = 12 run. The bias and tuning decks serve both ratios, and each ratio runs its own operating-point, pump and start decks. The bench prints the decks of the N = 10 run under their own names (`cpu_ring_point_n10_s`, `cpu_pump_n10_s`, `cpu_loop_n10_s`). These are development runs on this host while other benches ran beside them, with the loop deck's final shunt of 100 GΩ, so they are not CI figures.
+
+| Deck (CPU-s a run) | tt | ss | ff | ff ×2 |
+|---|---|---|---|---|
+| `bias` | 0.1 | 0.1 | 0.0 | 0.0 |
+| `ring_tuning`, both ratios | 10.9 | 14.3 | 15.5 | 19.8 |
+| `ring_point` at N = 10 | 4.4 | 4.4 | 5.2 | 5.3 |
+| `pump` at N = 10 | 1.7 | 0.4 | 0.4 | 0.4 |
+| `loop` at N = 10: the start decks and the held run | 204.1 | 161.5 | 279.2 | 276.6 |
+| N = 10 run (budget 300) | 210.2 | 166.3 | 284.8 | 282.3 |
+| `ring_point` at N = 12 | 5.1 | 4.4 | 7.2 | 8.1 |
+| `pump` at N = 12 | 0.4 | 0.5 | 0.4 | 0.9 |
+| `loop` at N = 12: the start decks and the stepped run | 512.8 | 444.8 | 738.4 | 889.5 |
+| N = 12 run with the shared decks (budget 480) | 529.3 | 464.1 | 761.6 | 918.4 |
+| **total** | 739.5 | 630.4 | 1046.4 | 1200.6 |
+
+The N = 10 run took 2.8 to 4.8 CPU-minutes against its budget of 5, with ff the longest, as drawn and with the wire loads doubled (×2). The N = 12 run took 7.7 to 15.3, against 5.5 to 12.1 CPU-minutes a run in the CI run on commit d4a54f9 and 6.9 at ss for the bench before the change in a development run on the same host the same day. Its decks differ only in the bias line and the shunt, which add no work (below), so it stays over its budget of 8 at tt and ff, and in `signoff/pending`. ss and tt with the wire loads doubled were not run with the final deck. The host's rate moved within the day: the stepped run at tt did 135179 Newton iterations in 474 s of analysis with the 100 GΩ shunt and 135175 in 382 s with 1 TΩ an hour earlier, so the shunt adds no work and the per-run figures above carry the host's load.
+
 ## What was cut
 
 - Faults: the tuning bench above. Its overlap and bandwidth rows stand at tt only, because `band_overlap`, `bandwidth` and their twins judge every corner on the blocks bench.
