@@ -1,4 +1,4 @@
-* crux-quadrant closed loop in transistors at N = 12
+* crux-quadrant closed loop in transistors at N = 12 or 10
 .include header.spice
 .include cells.spice
 .include $ROOT/spice/ring.spice
@@ -7,16 +7,14 @@
 .include $ROOT/spice/quadrant.spice
 
 .param fref=312.5e6 band=0 vstart=0.35 copy=0 tref0=3n tstep=35n phasestep=25p tstop=260n
-.param tprint=5p snapshot=0 ctlkick=0
+.param tprint=5p snapshot=0 ctlkick=0 divide=12
 .csparam snapshot={snapshot}
 .param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
-* The bias line from the chip's generator carries 200 fF. With nothing, and again with 20 fF once the trim
-* drivers were in, the ff run stopped on its time step at ibias.
+* The bias line as the datasheet states it: 10 uA from the chip's generator, with nothing on the line
 ibias vdd ibias 10u
-cbias ibias 0 200f
 
 * REFERENCE
 * The reference is a pulse source through 1 kOhm and two inverters, with its phase stepped at tstep.
@@ -42,7 +40,7 @@ cwrefmid refmid 0 {cwire}
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
 vband2 band2 0 {b2*vdd}
-vratio ratio 0 {vdd}
+vratio ratio 0 {divide == 12 ? vdd : 0}
 vtrimq tq 0 {vdd}
 vtrimlow tl 0 0
 * Q at code 128 and I at its complement, each bit through the 1 kOhm of its register output
@@ -127,23 +125,22 @@ clqb clk_qb 0 25f
 + v(xq.xpfd.dn_qb)={vdd} v(xq.xpfd.dn_n)={vdd} v(xq.dn)=0 v(xq.dnb)={vdd} v(xq.xpfd.rstb)={vdd}
 .include state.spice
 
-* Sparse 1.3 stays, though KLU factors faster: with KLU the ff run warned of a singular matrix at a
-* buffer transistor's internal drain and stopped on its time step at ibias, 68 ns in.
-* Every node gets 1 TOhm to ground, at most 0.7 pA. Without it the ff run stopped on its time step at
-* ibias, 16.7 ns in, once the duty sensing was added, and neither itl4 = 40 nor gmin = 1e-10 moved the
-* stop. With it the ff run goes through, and the tt run's feedback edges moved by under 5 fs.
-.options method=trap rshunt=1e12
+* Every node gets 100 GOhm to ground, at most 7.4 pA. The models' internal drain and source nodes sit 1 mOhm from
+* their terminals, and with no shunt or with 1 TOhm the ff run has stopped on its time step where the solver lost
+* its pivot at such a node. ngspice then names the first node of the deck that fails its convergence test, so
+* these stops were reported at ibias or ref, which were quiet. Sparse 1.3 stays: KLU stopped the ff run the same way.
+.options method=trap rshunt=1e11
 .tran {tprint} {tstop} 0 5p uic
 .control
 * Only the start run needs every node, for its snapshot. The other runs keep the vectors that
 * the bench reads, which leaves the solution unchanged.
 if snapshot = 0
   save v(ref) v(fb) v(xq.vctrl) i(vsupply) v(xq.divclk) v(xq.up) v(xq.dn) v(xq.xosc.xv2i.pgate0)
-  + i(v.xq.vmosc) i(v.xq.vmbuf) i(v.xq.vmpump) i(v.xq.vmdiv) i(v.xq.vmcal)
+  + i(v.xq.vmosc) i(v.xq.vmbuf) i(v.xq.vmpump) i(v.xq.vmdiv) i(v.xq.vmcal) v(clk_i)
 end
 run
 wrdata loop.txt v(ref) v(fb) v(xq.vctrl) i(vsupply) v(xq.divclk) v(xq.up) v(xq.dn) v(xq.xosc.xv2i.pgate0)
-+ i(v.xq.vmosc) i(v.xq.vmbuf) i(v.xq.vmpump) i(v.xq.vmdiv) i(v.xq.vmcal)
++ i(v.xq.vmosc) i(v.xq.vmbuf) i(v.xq.vmpump) i(v.xq.vmdiv) i(v.xq.vmcal) v(clk_i)
 if snapshot > 0
   linearize
   set wr_vecnames
