@@ -4,7 +4,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlist reference-netlists tables map blocks drift lock logic flow cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots plots datasheet cores iq-split duty-sense duty-settling thr-dac thr-settling
+.PHONY: all venv netlist reference-netlists tables map blocks lock logic flow cells crossings crossings-report test signoff clean supply-plot rejection jitter-check jitter-plots plots datasheet cores iq-split duty-sense duty-settling thr-dac thr-settling
 
 all: netlist
 
@@ -35,10 +35,6 @@ map: tables netlist
 blocks: venv netlist
 	@mkdir -p build/plots
 	$(PYTHON) -m quadrant.bench blocks --corner $(CORNER) --plot build/plots/tuning_$(CORNER).png
-
-# Band tables at both ends of the temperature range at CORNER, and the margin of the chosen band at the other end
-drift: venv netlist
-	$(PYTHON) -m quadrant.drift --corner $(CORNER)
 
 lock: venv netlist
 	@mkdir -p build/plots

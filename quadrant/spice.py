@@ -118,12 +118,8 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--cwire", type=float)
-    parser.add_argument("--temp", type=float, help="the corner's process, supply and passives at this temperature (C)")
     args = parser.parse_args(argv)
-    tag = args.corner if args.temp is None else f"{args.corner}_{args.temp:g}c"
-    folder = prepare(BUILD / "runs" / Path(args.deck).stem / tag, args.corner, **({"cwire": args.cwire} if args.cwire else {}))
-    if args.temp is not None:
-        (folder / "header.spice").write_text(header(args.corner, temp=args.temp, **({"cwire": args.cwire} if args.cwire else {})))
+    folder = prepare(BUILD / "runs" / Path(args.deck).stem / args.corner, args.corner, **({"cwire": args.cwire} if args.cwire else {}))
     try:
         log = run(args.deck, folder)
     except SimulationError as error:

@@ -4,10 +4,9 @@ The references were written by `make reference-netlists` from the schematics as 
 redrawn with wires, and a design change writes its own cell's reference again (`make reference-netlists
 CELLS=comp` after the comparator's swap gates were resized, and for restore, outbuf, cal_mux and mux_channel
 when the duty trim and the comparator's input selector came in, and for cal_mux and the new duty_sense when each pin's
-mean came to be compared with the mean of an inverting stage that the pin drives, and for the new thr_dac). The v2i
-reference was edited by hand, keeping its readable net names, when the Gm share was widened and the I0 reference took a
-PTAT share. A redraw keeps every device, its model and sizes, and its connections. An internal net may take a new name
-only where no bench, upper level or script reaches it by name.
+mean came to be compared with the mean of an inverting stage that the pin drives, and for the new thr_dac). A redraw keeps every device, its model
+and sizes, and its connections. An internal net may take
+a new name only where no bench, upper level or script reaches it by name.
 """
 import re
 from pathlib import Path

@@ -68,25 +68,23 @@ N 480 660 500 660 {lab=ibias}
 N 500 560 480 560 {lab=ibias}
 N -140 560 -100 560 {lab=ibias}
 C {lab_pin.sym} 480 500 0 0 {name=l2 lab=ibias}
-C {sym/pfet.sym} 760 60 0 0 {name=N34 model=pmos_slvt nfin=60}
+C {sym/pfet.sym} 760 60 0 0 {name=N34 model=pmos_slvt nfin=22}
 T {Gm reference, carries the whole
 Gm current, same density as the
 I0 reference} 930 35 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 760 160 0 0 {name=N35 model=pmos_slvt nfin=60}
+C {sym/pfet.sym} 760 160 0 0 {name=N35 model=pmos_slvt nfin=22}
 T {cascode on the I0 reference's
 gate, so refg_x sits with ref_x} 930 135 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 760 260 0 0 {name=N8 model=nmos_slvt nfin=192}
 C {sym/nfet.sym} 760 360 0 0 {name=N7 model=nmos_slvt nfin=192}
 T {two gates in series for output
-resistance, wide so that it still
-conducts at 0.2 V} 930 330 0 0 0.2 0.2 {}
-C {sym/res.sym} 780 460 0 0 {name=R1 value=\{1.75k*rscale\}}
+resistance, conducts at 0.2 V,
+four times the old width for
+four times the current} 930 330 0 0 0.2 0.2 {}
+C {sym/res.sym} 780 460 0 0 {name=R1 value=\{4.1k*rscale\}}
 T {degeneration sets Gm, same kind
-as the filter resistor; 1.75k gives
-each band about +-20 % of tail
-current across the window, room for
-half a band step, one count and the
-drift allowance at ss} 930 440 0 0 0.2 0.2 {}
+as the filter resistor; low so
+the Gm mirror ratio can be 4.5} 930 440 0 0 0.2 0.2 {}
 N 780 30 780 0 {lab=vdd}
 N 780 30 780 60 {lab=vdd}
 N 780 90 780 130 {lab=refg_x}
@@ -133,15 +131,12 @@ as the tail} 1735 30 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1620 160 0 0 {name=N18 model=pmos_slvt nfin=24}
 C {sym/nfet.sym} 1620 360 0 0 {name=N6 model=nmos_slvt nfin=32}
 C {sym/nfet.sym} 1620 460 0 0 {name=N5 model=nmos_slvt nfin=32}
-T {two gates in
-series, keeps I0
-off the supply-
-following pgate} 1830 420 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1620 560 0 0 {name=N3 model=nmos_lvt nfin=9}
-T {fixed part of
-the I0 reference,
-2.25 x ibias} 1830 540 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1620 660 0 0 {name=N4 model=nmos_lvt nfin=9}
+T {two gates in series, keeps
+I0 off the supply-
+following pgate} 1830 430 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1620 560 0 0 {name=N3 model=nmos_lvt nfin=20}
+T {I0 = 5 x ibias} 1830 540 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1620 660 0 0 {name=N4 model=nmos_lvt nfin=20}
 N 1640 30 1640 0 {lab=vdd}
 N 1640 30 1640 60 {lab=vdd}
 N 1640 90 1640 130 {lab=ref_x}
@@ -218,13 +213,13 @@ N 2750 460 2750 660 {lab=ibias}
 N 2750 660 2770 660 {lab=ibias}
 N 2770 560 2750 560 {lab=ibias}
 C {lab_pin.sym} 2750 460 0 0 {name=l20 lab=ibias}
-C {sym/pfet.sym} 3230 60 0 0 {name=N19 model=pmos_slvt nfin=440}
-T {I0 tail, 18.3 x the I0 reference
+C {sym/pfet.sym} 3230 60 0 0 {name=N19 model=pmos_slvt nfin=429}
+T {I0 tail, 17.9 x the I0 reference
 on a filtered gate, so the bias
 chain adds no noise above 40 kHz;
 low Vth for headroom} 3305 35 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 3640 60 0 0 {name=N36 model=pmos_slvt nfin=180}
-T {Gm tail, 3 x the Gm
+C {sym/pfet.sym} 3640 60 0 0 {name=N36 model=pmos_slvt nfin=99}
+T {Gm tail, 4.5 x the Gm
 reference: a low ratio keeps
 its unfiltered noise small} 3715 35 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 3230 240 0 0 {name=N20 model=pmos_slvt nfin=428}
@@ -246,12 +241,12 @@ N 3210 240 2810 240 {lab=pboost}
 C {lab_pin.sym} 3250 240 0 1 {name=l23 lab=vdd}
 N 3250 270 3250 300 {lab=vring}
 N 3250 300 5370 300 {lab=vring}
-C {sym/pfet.sym} 4110 60 0 0 {name=N21 model=pmos_slvt nfin=10}
-T {I0 tail copy at 1/44: the\npump current follows the\nwider Gm share down} 4185 35 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 4420 60 0 0 {name=N37 model=pmos_slvt nfin=4}
-T {Gm tail copy at 1/45, near
-the I0 copy's ratio} 4495 35 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 4110 240 0 0 {name=N22 model=pmos_slvt nfin=10}
+C {sym/pfet.sym} 4110 60 0 0 {name=N21 model=pmos_slvt nfin=13}
+T {I0 tail copy at 1/33} 4185 35 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 4420 60 0 0 {name=N37 model=pmos_slvt nfin=3}
+T {Gm tail copy at 1/33, as
+the I0 copy} 4495 35 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 4110 240 0 0 {name=N22 model=pmos_slvt nfin=13}
 N 4130 30 4130 0 {lab=vdd}
 N 4130 30 4130 60 {lab=vdd}
 N 4440 30 4440 0 {lab=vdd}
@@ -401,34 +396,3 @@ C {lab_pin.sym} 420 370 0 1 {name=l62 lab=vss}
 N 360 510 420 510 {lab=div_bot}
 C {sym/cap.sym} 420 540 0 0 {name=CW26 value=\{cwire\}}
 C {lab_pin.sym} 420 570 0 1 {name=l63 lab=vss}
-C {sym/nfet.sym} 2280 480 0 0 {name=N39 model=nmos_lvt nfin=192}
-C {sym/nfet.sym} 2280 580 0 0 {name=N40 model=nmos_lvt nfin=192}
-C {sym/res.sym} 2300 680 0 0 {name=R5 value=\{9.5k*rscale\}}
-T {PTAT share of the I0 reference:
-48 times the ibias diode's width,
-so R5 carries the difference of
-their Vgs, which rises with
-temperature; drains on pgate0d
-for headroom, where the gate
-filter takes out its ripple} 2460 545 0 0 0.2 0.2 {}
-T {sets the PTAT share: the tail
-current at mid-window rises 18 to
-23 % from -40 to 125 C and stays
-as before at 125 C} 2460 665 0 0 0.2 0.2 {}
-N 2300 450 2300 440 {lab=pgate0d}
-C {lab_pin.sym} 2300 440 0 0 {name=l64 lab=pgate0d}
-N 2300 510 2300 550 {lab=ptat_mid}
-N 2300 610 2300 650 {lab=ptat_src}
-N 2300 710 2300 760 {lab=vss}
-N 2260 480 2240 480 {lab=ibias}
-N 2240 480 2240 580 {lab=ibias}
-N 2240 580 2260 580 {lab=ibias}
-C {lab_pin.sym} 2240 530 0 0 {name=l65 lab=ibias}
-C {lab_pin.sym} 2300 480 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 2300 580 0 1 {name=l67 lab=vss}
-N 2300 530 2350 530 {lab=ptat_mid}
-C {sym/cap.sym} 2350 560 0 0 {name=CW30 value=\{cwire\}}
-C {lab_pin.sym} 2350 590 0 1 {name=l68 lab=vss}
-N 2300 630 2350 630 {lab=ptat_src}
-C {sym/cap.sym} 2350 660 0 0 {name=CW31 value=\{cwire\}}
-C {lab_pin.sym} 2350 690 0 1 {name=l69 lab=vss}

@@ -4,7 +4,7 @@ crux-quadrant is a quadrature clock generator for the fabric of a network-switch
 
 ```
  ref_clk ─► PFD ─up/dn─► CP ─► LPF ─vctrl─► V2I + tail ─vring─► RING (4 stages, band[2:0]) ── ph0..ph7
-   ▲         ▲           ▲ tail current / 44                        │
+   ▲         ▲           ▲ tail current / 33                        │
    │         │ fb        └──────────────────────────────┘            ├─ ph0/ph4 ─► OUTBUF (trim = complement, duty) ─► clk_i, clk_ib
    │         └─ DIV56 ◄─ DIV2 ◄─ OUTBUF(ph1) ◄─────────────────────────┤ ph2/ph6 ─► OUTBUF (trim = code, duty) ─► clk_q, clk_qb
    │               ▲ ratio                                             └─ ph3, ph5, ph7 ─► restoring stages as dummy loads
@@ -75,7 +75,7 @@ On a fresh machine, two commands do all the set-up and the work:
 | `make lock` | makes the Python environment and the netlists, finds the band and vctrl that give 3.125 and 3.75 GHz at tt from one tuning run, holds the transistor loop in lock at N = 10 for 16 reference cycles, closes it at N = 12 with a 25 ps reference step, compares that with the model, and draws `build/plots/lock_tt.png` (about 12 CPU minutes) |
 | `make test` | makes the Python environment and the netlists, and runs the tests, among them the RTL's lint and synthesis checks |
 
-Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop figures, jitter and supply jitter and the lock time at one corner, with the tuning plot), `make drift CORNER=ss` (the band tables at −40 and 125 °C and the control-window margin of the band chosen at one end at the other, see the [drift note](doc/drift.md)), `make logic` (the logic's cocotb bench), `make crossings` (each block's shortest deck at the crossing corners, written to `doc/crossings.md`), `make jitter-check` (the ring's ISF estimate against a transient with seeded noise), `make jitter-plots` and `make supply-plot` (the phase-noise and supply-jitter plots), `make rtl-check` (Verilator lint, Yosys synthesis with no latches, Icarus compile), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make flow` (the logic through the stock OpenROAD flow and its slack at the slow and fast Liberty), `make plots datasheet RUN="..."` (the datasheet's plots and figures table from a sign-off run in `build/signoff/quadrant`), `make iq-split RUN="..."` (the worst edge after trim of each seed taken apart, into `doc/mismatch.md`), `make duty-sense` and `make duty-settling` (where each duty comparison balances against the pins' crossing duty, and how fast the comparator's inputs settle after a code step, at one corner), `make reference-netlists` (the netlists that the schematic test holds each cell to), `make signoff` (the whole sign-off run, about 25 minutes on 8 cores). The mismatch bench runs alone with `.venv/bin/python -m quadrant.mismatch --corner ss`. `.ci/run` is what CI runs on every landing.
+Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop figures, jitter and supply jitter and the lock time at one corner, with the tuning plot), `make logic` (the logic's cocotb bench), `make crossings` (each block's shortest deck at the crossing corners, written to `doc/crossings.md`), `make jitter-check` (the ring's ISF estimate against a transient with seeded noise), `make jitter-plots` and `make supply-plot` (the phase-noise and supply-jitter plots), `make rtl-check` (Verilator lint, Yosys synthesis with no latches, Icarus compile), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make flow` (the logic through the stock OpenROAD flow and its slack at the slow and fast Liberty), `make plots datasheet RUN="..."` (the datasheet's plots and figures table from a sign-off run in `build/signoff/quadrant`), `make iq-split RUN="..."` (the worst edge after trim of each seed taken apart, into `doc/mismatch.md`), `make duty-sense` and `make duty-settling` (where each duty comparison balances against the pins' crossing duty, and how fast the comparator's inputs settle after a code step, at one corner), `make reference-netlists` (the netlists that the schematic test holds each cell to), `make signoff` (the whole sign-off run, about 25 minutes on 8 cores). The mismatch bench runs alone with `.venv/bin/python -m quadrant.mismatch --corner ss`. `.ci/run` is what CI runs on every landing.
 
 ## Repository
 

@@ -232,7 +232,6 @@ I/Q error after trim (the edge error of largest magnitude, with its sign) and un
 - During BIAS, preset holds vctrl at mid-window and bypasses the filter of the I0 gate, so the tail settles within the 80 bias cycles. Outside preset the filter's corner is about 27 kHz (6 MΩ and 1 pF), so ibias must be steady while the loop is locked, because a step of it takes several microseconds to reach the ring.
 - ibias is sourced into the pin from a current source, and its line needs no capacitance. Every bench feeds the pin from an ideal 10 µA source with nothing on the line. Capacitance on the line delays the ring's start from a supply ramp, because the 10 µA charges it first. In the start-up deck at tt, run to 14 ns, the ring starts 0.28 ns later with 20 fF on the line, 1.2 ns later with 50 fF and 4.6 ns later with 200 fF (development runs, schematic).
 - Current on ibias above the I0 filter's corner still reaches the tail through the parts of the bias chain that the filter does not cover, with a current gain of 2.7 at tt, 8.4 at ss and 1.9 at ff from 20 to 300 MHz (`.ac` of the bias deck, development runs, schematic). The generator's own current noise therefore adds to the tail's, and the jitter rows, whose benches feed ibias from a noiseless source, leave it out.
-- ibias must not change with temperature. The tail makes its own temperature coefficient from ibias (its current at mid-window rises 18 to 23 % from −40 to 125 °C), so that a band chosen at one end of the range holds the output frequency at the other, and a coefficient of ibias adds to it.
 
 ### Registers
 

@@ -144,4 +144,4 @@ The ring has 80 transistors and runs at about 190 ns of simulated time per CPU m
 
 ## In the oscillator
 
-The map assumed 1 mA at mid-window. With the V2I tail, the real restoring-stage loads and the wire loads, the ring draws about 0.95 mA at vctrl = 0.35 V, and the tail's output mirror was set to put the bands where the corners need them. In the CI run of the `blocks` bench the bands span 2.55 to 4.64 GHz at tt, 2.16 to 4.03 GHz at ss and 2.90 to 5.11 GHz at ff, so 3.75 GHz sits near the middle of band 0 at ss and 3.125 GHz inside band 7 at ff. Each band tunes about ±9 % over the control window at tt, less than the ±12 % aimed at because the ring's frequency follows the current as f ∝ I^0.6. The Gm share was later widened so that the band chosen at one end of the temperature range holds the target at the other ([drift note](drift.md)). In development runs of the `blocks` bench the bands then span 2.31 to 4.63 GHz at tt, 2.03 to 4.08 GHz at ss and 2.57 to 5.14 GHz at ff, and each band tunes about ±14 % over the control window at tt, ±11 % at ss and ±18 % at ff.
+The map assumed 1 mA at mid-window. With the V2I tail, the real restoring-stage loads and the wire loads, the ring draws about 0.95 mA at vctrl = 0.35 V, and the tail's output mirror was set to put the bands where the corners need them. In the CI run of the `blocks` bench the bands span 2.55 to 4.64 GHz at tt, 2.16 to 4.03 GHz at ss and 2.90 to 5.11 GHz at ff, so 3.75 GHz sits near the middle of band 0 at ss and 3.125 GHz inside band 7 at ff. Each band tunes about ±9 % over the control window at tt, less than the ±12 % aimed at because the ring's frequency follows the current as f ∝ I^0.6.

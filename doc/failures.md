@@ -99,13 +99,6 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Supply rejection lost through the bypass switch.** An NMOS half in the bypass put its capacitance to vss on the filtered gate, which then followed vdd only to 99.8 % at 7 MHz, worth 3.6 dB at ss. The bypass is a PMOS alone, whose capacitance goes to vdd and to its gate driver.
 - **Regulated cascode amplifier noise at ss.** At ss the tail's amplifier and its load were the largest sources between 5 and 50 MHz. Their current went from 10 to 40 µA, which cut that band's noise by a quarter. More current did not raise the rejection, which is set by the cascode devices' own output conductance below 20 MHz, not by the amplifier's gain.
 
-## Lock across temperature
-
-- **Lock lost when the die heats or cools after the band search.** At a fixed tail current the ring slows by 7.7 to 11.3 % from −40 to 125 °C at ss (band 7 to band 0), and the tail's own coefficient took back only 1.6 % of it, while a band tuned +8.2 and −6.9 % about mid-window. With half a band step and one count of the band search already in that window, 3.75 GHz left the window of the band chosen at the other end by 2.1 % (band 1 chosen at −40 °C) and 0.3 % (band 0 chosen at 125 °C), and 3.125 GHz by 0.7 %. The Gm share is now about 1.4 times wider (1.75 kΩ and a mirror ratio of 3), and the I0 reference carries a PTAT share, so the tail current at mid-window rises 18 to 23 % from −40 to 125 °C kept at ss and 125 °C (0.905 against 0.910 mA). The worst margin at the other end is 5.1 % (tt) instead of −2.1 % (ss), see the [drift note](drift.md).
-- **PTAT sink in triode under the I0 cascode.** The first PTAT sink hung from the node below the I0 reference's cascode, where it had 23 mV across it at ss and 125 °C, so it added current with no coefficient. It now drains from pgate0d, whose supply ripple the I0 gate filter takes out before it reaches the tail.
-- **Gm mirror ratio rising with temperature.** With the Gm reference at twice the current density of the I0 reference, the cascode that holds it beside the I0 reference's drain left it at another drain voltage, and the Gm mirror went from 3.07 to 3.94 between −40 and 125 °C at ff, where the tail current at mid-window then rose by 34 % against 19 % at ss. The Gm reference (60 fins) and the Gm tail (180 fins) now run near the I0 reference's density, and the rise is 18 to 23 % at every corner.
-- **Bandwidth of 18.9 MHz at tt with the pump copy at 1/49.** The copy ratio was scaled with the Gm share, but the tail current at 25 °C is now 4 % below its old value, and the chosen bands' gain did not follow Gm exactly. The copies are 1/44 (I0) and 1/45 (Gm), which give 21.5 MHz.
-
 ## Supply sensitivity of the buffers
 
 - **Buffer delay moved 0.24 ps/mV with the supply.** The regular-Vt restoring inverter is biased at half the supply with little overdrive and gave about a third of it. The restoring inverter is super-low Vt and the inverters after it low Vt, which gives 0.09 ps/mV at tt.
