@@ -143,6 +143,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Tracking moved Q in lock.** The first tracking set trimq to one order's trip code for 12 cycles of every 64-cycle window with `locked` high, so clk_q stepped by half the spread of the two trip codes, which is the comparator's offset, during traffic (design review G1). Tracking now holds trimq on the applied code and searches a threshold DAC on the detector's outputs in both comparator orders, moving the code by one at most once a round. Every case of the logic bench checks trimq against the applied code on every cycle in lock.
 - **Decisions at the applied code alone would not follow a small drift.** Deciding in both orders at the applied code and moving only when the two agree leaves a dead zone as wide as the comparator's offset, about 1.3° for one sigma, so a 1° drift would never be followed (design review H2). The threshold search resolves the detector's output to one DAC code instead, a dead zone of about ±0.09°, and the comparator's offset cancels in the sum of the two orders' codes.
 
+## Lock across temperature
+
+- **Model agreement lost at ss with a tail that follows temperature.** A band chosen at one end of −40 to 125 °C left its control window at the other end at ss (3.75 GHz by 2.1 %). A Gm share about 1.4 times wider and a PTAT share of I0 in the V2I, with the pump's copy cut to 1/44 to keep the loop gain, gave a worst margin of 5.05 % (tt) at the other end in development runs of the blocks bench, with every blocks row still met. The transistor loop at ss then settled its 25 ps step with a static offset of −19 ps and a step response 41 % from the model's, against the 20 % row (development run, schematic), and the cause was not found in time. The change was taken out of the design, and the drift row stands on the pending list.
+
 ## Flow and planted faults
 
 - **The planted hold fault was not caught.** With the slow Liberty alone in the flow's repair, the fast corner's hold slack fell from 21.1 to 8.9 ps and stayed positive, and with hold repair switched off at both corners it was still 7.7 ps. The logic passed hold at the fast corner by about two gate delays with no allowance for crosstalk or extraction, which the flow does not time. The constraints now carry a 20 ps hold uncertainty beside the setup one, the fast corner needs its own repair, and the fault fails `hold_slack` at −2.7 ps (CI run on a clean clone of commit 6c387ba).
