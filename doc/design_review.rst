@@ -222,6 +222,21 @@ The release candidate was reviewed by reading its benches and reports (G1 to G7,
      - fails in use
      - The toggle is sampled on the falling edge of fb_clk, at least 1.29 ns from either clock's rising edge (fb_clk is high for 50.4 % of its period at N = 12 and 40.3 % at N = 10 in a development run of the dividers at tt, schematic). The alarm clears only on the third falling fb_clk edge after the sequencer has left lock.
      - The logic bench's ``edge_jitter``: feedback edges ±30 ps about the reference in random order for 10,000 cycles in lock, with no alarm and ``locked`` high throughout; a build that sampled on the rising edge never locked in it, and a build whose alarm cleared at once failed the stop cases (development runs).
+   * - G5
+     - The datasheet asked for 20 fF on ibias, the loop bench carried 200 fF because 20 fF had stopped the ff loop on its time step at ibias, and the block benches fed ibias from an ideal source, so the line that the IP needs was not the one it was verified with.
+     - costs margin
+     - The stop is numerical. In the CI deck of commit 3cbcf9a the ff run stops again at 16.72 ns with ibias still to 9.3 µV peak to peak, and runs through with ibias declared after the core, with 20 fF, or with a shunt, and the run without a shunt first warns of a singular matrix at a model's internal node. Every node of the loop deck carries 100 GΩ to ground, which moves the tt figures by at most 0.05 ps. Nothing is put on ibias inside v2i, because every 100 fF on the line delays the ring's start from a supply ramp by about 3 ns against the 10 ns start-up row. Every bench feeds ibias from a 10 µA source with nothing on the line, and the datasheet states that line and how much of the generator's own noise reaches the tail.
+     - The loop bench at tt, ss, ff and ff with the wire loads doubled on the new deck (development runs, schematic), and the CI run that the datasheet names. The failures note holds the waveform evidence.
+   * - G6
+     - ``benches/loop.sp`` held ratio at vdd, so the 3.125 GHz mode had never been closed on transistors in CI.
+     - blocks
+     - The ratio is a deck parameter. The loop bench closes the transistor loop at N = 10 from the shared tuning run, started in lock, without the step, for one lead cycle and 16 measured cycles, and counts the clk_i edges in each reference cycle. The project rows ``lock_n10`` and ``lock_n10_wire2x`` hold its lock error to 20 ps, and ``lock_n10_count`` to exactly ten edges a cycle.
+     - The N = 10 lock error is 0.94 ps at tt, 2.56 ps at ss, 4.59 ps at ff and 6.13 ps at ff with the wire loads doubled, with ten clk_i edges in every cycle (development runs, schematic), and the CI run that the datasheet names.
+   * - H4
+     - Six more loop runs at 7.7 to 11.3 CPU-minutes would not fit the CI budget.
+     - blocks
+     - The N = 10 run starts in lock from the tuning run that the N = 12 run shares, and holds for 17 cycles without a step, so it costs 2.8 to 4.8 CPU-minutes against its 5 (development runs on a loaded host, run-time note).
+     - The run-time note's table deck by deck, and the whole CI run's CPU in the closing figures.
    * - G7
      - A CTRL write of ratio 10 in the two synchroniser cycles after the release of ``rst_n``, while STATUS already read BIAS, was dropped, and the loop locked at 3.75 GHz. The datasheet also left the loss-of-lock time, the comparator's offset and the usable mismatch range unstated, its model example read a file that a checkout does not hold, and the model note's tt row (19.3 MHz) predated the figures table's 21.6 MHz.
      - costs integration
