@@ -145,14 +145,14 @@ An order resolves the detector's output to one DAC code, so a round moves the co
 
 | Corner | Detector gain (mV/°) | Dead zone (°) | No move below (°) | DAC reach (°) | Trim step (° a code) |
 |---|---|---|---|---|---|
-| tt | 8.08 | ±0.093 | ±0.046 | ±2.97 | 0.129 |
-| ss | 7.93 | ±0.095 | ±0.047 | ±3.03 | 0.168 |
-| ff | 8.78 | ±0.085 | ±0.043 | ±2.73 | 0.111 |
+| tt | 7.32 | ±0.135 | ±0.068 | ±4.21 | 0.129 |
+| ss | 7.17 | ±0.131 | ±0.066 | ±4.08 | 0.168 |
+| ff | 7.96 | ±0.131 | ±0.065 | ±4.06 | 0.111 |
 
-The detector gains and trim steps are the core figures in `quadrant/cores` (blocks bench of the CI run on a clean clone of commit d4a54f9, schematic, 3.75 GHz). thr_step is the design value of 0.75 mV a code, because the DAC's own step has not been measured yet and the core files hold none.
+The detector gains with the DAC in place, the DAC's steps and the trim steps are the core figures in `quadrant/cores` (blocks bench of the CI run on a clean clone of commit 7ae7ef4, schematic, 3.75 GHz), and the reach is the DAC's 31 codes above code 32, its weaker side.
 
-- The dead zone is narrower than a trim step, so where the balance falls between two codes the applied code can dither between them, one code at most once a round.
-- Each order must find its flip inside the DAC's reach of ±32 codes (±24 mV at the comparator). The comparator's offset and the detector's output at the applied code together must therefore stay under 24 mV. The largest offset of the mismatch bench's seeds, 14.8 mV, leaves about 9 mV (1.1°) for the error.
+- The dead zone is wider than half a trim step, so the applied code settles on one code. Only next to a trim step over twice the dead zone, such as the backward step at the carry into bit 7 with the wire loads doubled, can it dither between two codes, one code at most once a round.
+- Each order must find its flip inside the DAC's reach (29.3 mV at the comparator at ss). The comparator's offset and the detector's output at the applied code together must therefore stay under it. The comparator's trips over the mismatch bench's seeds lie within 14.9 mV, which leaves about 14 mV (1.9°) for the error at ss.
 - The duty codes are not tracked. They hold in LOCKED, and only a new calibration or a DUTY write with `freeze_duty` set moves them.
 
 With `freeze_trim` set no tracking runs and trimq is the TRIM register.
@@ -166,7 +166,7 @@ With `freeze_trim` set no tracking runs and trimq is the TRIM register.
 
 We keep the sequencer in LOCKED rather than send it to CAL_FAIL, because CAL_FAIL stops tracking, and the code could then not follow the drift back. The host sees `cal_fail` and can start a new calibration with a restart.
 
-The bench's `track_hold_plus` and `track_hold_minus` cases set a comparator offset of +2° and −2° (17.4 mV), lock, and then drift Q by 1° in 20 steps, one a window, followed by 8 windows. They check that `locked` stays high in LOCKED, that trimq moves by one code at most once a round, that each order holds its threshold codes for the cycles in Decision times, and that the quadrature error at the pins ends within the dead zone plus one trim step (0.256° with the bench's nominal figures). Both read −0.020°, where a drift left unfollowed would read +1.000° (development run). `track_range_end` calibrates at a true code of 3 and drifts it to −4.06. The code stops at 0, `cal_fail` rises one round later with CALSTAT 0x20 and STATUS 0xAD, and the code comes back to 6 (true code 5.94) when the drift reverses, with both flags kept until a restart and the calibration after it clear them. `track_dac_range` sets an offset of 3.5° (30.5 mV) with `freeze_duty` set, and checks CALSTAT 0x40 and a code that holds against a drift of three trim steps. Every case checks that trimq equals the applied code on every cycle of LOCKED and CAL_FAIL, and that `thr` is 32 outside tracking. `q_drift` drifts Q by 1.5° under a 2° offset and checks that the applied code ends within one code of the true code while TRIP0 and TRIP1 keep the calibration's codes.
+The bench's `track_hold_plus` and `track_hold_minus` cases set a comparator offset of +2° and −2° (14.6 mV with the bench's nominal detector gain), lock, and then drift Q by 1° in 20 steps, one a window, followed by 8 windows. They check that `locked` stays high in LOCKED, that trimq moves by one code at most once a round, that each order holds its threshold codes for the cycles in Decision times, and that the quadrature error at the pins ends within the dead zone plus one trim step (with the bench's nominal figures). Both passed in the CI run on a clean clone of commit 7ae7ef4, where a drift left unfollowed would read +1.000° and fail. In a development run with the DAC's design value of 0.75 mV a code both ended at −0.020°. `track_range_end` calibrates at a true code of 3 and drifts it to −4.06. The code stops at 0, `cal_fail` rises one round later with CALSTAT 0x20 and STATUS 0xAD, and the code comes back to 6 (true code 5.94) when the drift reverses, with both flags kept until a restart and the calibration after it clear them. `track_dac_range` sets an offset of 5° (36.5 mV, beyond the DAC's reach at the bench's nominal 0.99 mV a code) with `freeze_duty` set, and checks CALSTAT 0x40 and a code that holds against a drift of three trim steps. Every case checks that trimq equals the applied code on every cycle of LOCKED and CAL_FAIL, and that `thr` is 32 outside tracking. `q_drift` drifts Q by 1.5° under a 2° offset and checks that the applied code ends within one code of the true code while TRIP0 and TRIP1 keep the calibration's codes.
 
 ## Duty trim
 

@@ -37,6 +37,23 @@ The CI run on a clean clone of commit d4a54f9, which adds the duty sensing (four
 
 The last CI run, on a clean clone of commit 35da4be (the same benches, decks, circuits and logic as commit d4a54f9, with the notes, the pending list and the committed core figures), ended SIGNOFF PASS with exit 0, 48 of 48 rows and 4 of 4 faults, and took 125.7 CPU-minutes (7452.6 s user and 88.0 s system, 27 min 7 s on 8 cores). Its benches took, in CPU-minutes a run: `blocks` 3.46 to 4.22 (ff the longest), `tuning` 0.99, `loop` 5.09 to 12.84 (ff with the wire loads doubled the longest), `mismatch` 5.05 to 7.80 (ss the longest) and `flow` 6.80, with 7.63 for its fault's rerun. So `blocks` at ff, `loop` at ff and `mismatch` at tt and ss stay over their budgets a run in that run too.
 
+### With tracking, the loop at N = 10 and the reference watchdog
+
+The CI run on a clean clone of commit 7ae7ef4, which adds the threshold DAC and the tracking that searches it, the mismatch bench's readings at every code that tracking visits, the transistor loop at N = 10, the reference watchdog and the bias line with nothing on it, ended SIGNOFF PASS with exit 0, 53 of 53 rows and 4 of 4 faults. It took 178.8 CPU-minutes (10632.9 s user and 97.0 s system, 38 min 41 s on 8 cores), over the plan's 170. Another design's simulations (two ngspice processes) ran on the host through it, and decks that did not change took 10 to 40 % more CPU than in the run on commit 35da4be (`ring_kicks` 26.0 against 35.7 CPU-s at tt, `mismatch_comp` 37.5 against 43.7), so part of the rise is the host's rate. The new work is the loop at N = 10 (154.6 to 288.1 CPU-s a run for its held run) and the mismatch bench's DAC decks (3 to 4 CPU-s a run) and tracking readings, which lengthen one oscillator run a seed by a 2 ns step of the phase code where tracking leaves the calibrated code.
+
+| Part (CPU-minutes) | 35da4be | 7ae7ef4 |
+|---|---|---|
+| `blocks`, six runs | 22.6 | 29.0 |
+| `tuning`, one run at tt | 1.0 | 1.2 |
+| `loop`, six runs | 45.5 | 78.6 |
+| `mismatch`, six runs | 37.4 | 49.7 |
+| `flow`, one run | 6.8 | 8.4 |
+| Fault reruns: tuning twice and the flow once | 10.1 | 8.9 |
+| `logic` and its fault's rerun, set-up, netlists and tests | about 2.3 | about 3.1 |
+| Whole run | 125.7 | 178.8 |
+
+A run a bench, in CPU-minutes: `blocks` 4.38 to 5.59 (ff with the wire loads doubled the longest), `loop` 9.68 to 18.06 with both ratios (N = 12 alone 7.0 to 13.1, N = 10 alone 2.7 to 4.9), `mismatch` 6.64 to 10.25 (ss the longest) and `flow` 8.42, with 6.60 for its fault's rerun. The whole run and the blocks, loop and mismatch budgets stand on the pending list.
+
 ## Budgets a run
 
 | Bench | Budget a run (plan, Verification) | ad35f2c | 969ba6a | d4a54f9 | Status |
