@@ -57,7 +57,7 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 
 The supply-induced jitter's stretch bound of 6 ps is met as drawn and missed at ss with the wire loads doubled (6.34 ps). The static phase offset that the loop settles to is 0.40, 3.12 and −0.003 ps at tt, ss and ff (loop bench, `static_offset_ps`).
 
-What is not met stands in `signoff/pending`, which CI prints. Every row of the specification is met. The project's stretch row of 0.5° for the I/Q error after calibration is missed (1.22° at ss, 1.23° with the wire loads doubled), where the XOR detector's own offset is the largest part. In lock, tracking keeps the clock pins on the applied codes and searches a threshold DAC on the detector instead, and the worst edge over every code that the pins see in lock is the same 1.22° (`doc/logic.md`, `doc/mismatch.md`). The transistor loop locks at N = 10 as well as N = 12 at every corner, and a stopped reference clears `locked` within five feedback edges. The calibrated duty keeps 0.237 % to its own row's nearer limit at every corner and wire load, and lock from reset takes 3.51 µs. The whole run took 178.8 CPU-minutes (38 min 41 s on 8 cores), over the 170 that the plan allows, with another design's simulations running on the host through it; the loop at N = 10 and the mismatch bench's tracking added about 30 of them, and the row stands on the pending list (`doc/runtime.md`). The loop, mismatch and blocks benches are still over their own budgets a run at their worst corners, so those rows stay listed with the attempts made. All four planted faults are caught. The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic) before the duty sensing and the logic's new order, and `doc/crossings.md` holds that result: every row passed.
+What is not met stands in `signoff/pending`, which CI prints. Every row of the specification is met. The project's stretch row of 0.5° for the I/Q error after calibration is missed (1.22° at ss, 1.23° with the wire loads doubled), where the XOR detector's own offset is the largest part. In lock, tracking keeps the clock pins on the applied codes and searches a threshold DAC on the detector instead, and the worst edge over every code that the pins see in lock is the same 1.22° (`doc/logic.md`, `doc/mismatch.md`). The transistor loop locks at N = 10 as well as N = 12 at every corner, and a stopped reference clears `locked` within five feedback edges. The calibrated duty keeps 0.237 % to its own row's nearer limit at every corner and wire load, and lock from reset takes 3.51 µs. The whole run took 178.8 CPU-minutes (38 min 41 s on 8 cores) with another design's simulations running on the host, and 168.0 (34 min 46 s) on the next commit, within the plan's 170 by 2; the loop at N = 10 and the mismatch bench's tracking added about 25 of them (`doc/runtime.md`). The loop, mismatch and blocks benches are still over their own budgets a run at their worst corners, so those rows stay listed with the attempts made. All four planted faults are caught. The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic) before the duty sensing and the logic's new order, and `doc/crossings.md` holds that result: every row passed.
 
 ![Lock transient at tt](doc/plots/signoff_lock_tt.png)
 

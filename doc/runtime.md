@@ -52,7 +52,9 @@ The CI run on a clean clone of commit 7ae7ef4, which adds the threshold DAC and 
 | `logic` and its fault's rerun, set-up, netlists and tests | about 2.3 | about 3.1 |
 | Whole run | 125.7 | 178.8 |
 
-A run a bench, in CPU-minutes: `blocks` 4.38 to 5.59 (ff with the wire loads doubled the longest), `loop` 9.68 to 18.06 with both ratios (N = 12 alone 7.0 to 13.1, N = 10 alone 2.7 to 4.9), `mismatch` 6.64 to 10.25 (ss the longest) and `flow` 8.42, with 6.60 for its fault's rerun. The whole run and the blocks, loop and mismatch budgets stand on the pending list.
+A second run, on a clean clone of commit 3ec8dd6 (the same benches, decks, circuits and logic, with the notes, plots, pending list and the committed core figures from the first), ended SIGNOFF PASS with exit 0, 53 of 53 rows and 4 of 4 faults, every printed figure the same as in the first run to its last digit, and took 168.0 CPU-minutes (9986.1 s user and 95.4 s system, 34 min 46 s on 8 cores), within the 170 by 2 CPU-minutes. The other design's simulations stopped about a third of the way through it. Its parts: `blocks` 26.4 (4.00 to 4.84 a run), `tuning` 1.0, `loop` 73.5 (8.99 to 17.06 a run), `mismatch` 47.3 (6.26 to 9.64 a run), `flow` 7.9 with 6.7 for its fault, the tuning faults 2.2, and about 3.3 for the rest. So the whole run sits at its budget, and the host's rate decides on which side.
+
+In the first run, a run a bench, in CPU-minutes: `blocks` 4.38 to 5.59 (ff with the wire loads doubled the longest), `loop` 9.68 to 18.06 with both ratios (N = 12 alone 7.0 to 13.1, N = 10 alone 2.7 to 4.9), `mismatch` 6.64 to 10.25 (ss the longest) and `flow` 8.42, with 6.60 for its fault's rerun. The whole run and the blocks, loop and mismatch budgets stand on the pending list.
 
 ## Budgets a run
 
