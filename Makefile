@@ -38,6 +38,7 @@ blocks: venv netlist
 
 lock: venv netlist
 	@mkdir -p build/plots
+	$(PYTHON) -m quadrant.bench loop_n10 --corner $(CORNER)
 	$(PYTHON) -m quadrant.bench loop --corner $(CORNER) --plot build/plots/lock_$(CORNER).png
 
 # Each duty comparison's balance against the pins' crossing duty at CORNER, outside CI. SENSE adds options, for

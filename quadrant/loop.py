@@ -16,6 +16,11 @@ from .spice import SimulationError
 SETTLED_WITHIN = 2e-12
 SETTLE_CYCLES_MAX = 128
 MEASURED_CYCLES = 16
+# The lead's last moves show how well the run starts settled, and its last edges give the model its start.
+LEAD_MOVES = 3
+LEAD_FIT = 4
+LEAD_AIM = 0.25e-12
+START_PROBES = 3
 # A run held in lock with no step measures the cycles after the first, whose edge still carries the start.
 HELD_LEAD_CYCLES = 1
 SNAPSHOT_STEP = 0.1e-9
@@ -30,12 +35,12 @@ SNAPSHOT_SKIP = ("xq.vctrl", "xq.xlpf.zero", "ref", "refin", "refmid", "refsrc",
 
 def loop(run, plot=None):
     run.settle_bias()
-    middles = band_middles(run)
+    return stepped_lock(run, loop_point(run, 12), 12, plot)
 
-    # N = 10 runs first, so that the folder ends with the N = 12 run's deck, log, state and waveforms.
-    with run.counted_as("_n10"):
-        held = held_lock(run, loop_point(run, 10, middles), 10)
-    return stepped_lock(run, loop_point(run, 12, middles), 12, plot) | held
+
+def loop_n10(run):
+    run.settle_bias()
+    return held_lock(run, loop_point(run, 10), 10)
 
 
 def stepped_lock(run, point, ratio, plot=None):
@@ -43,7 +48,8 @@ def stepped_lock(run, point, ratio, plot=None):
     of this corner's loop has settled the step: lock error, power, spur and the comparison with the model."""
     pumped = pump(run, point["vstart"], point["vring"])
     settled = pumped["bias"][I0_GATE]
-    feedback, chain, vkick = first_edges(run, point, dict(pumped["bias"]), ratio)
+    with run.counted_as("_start"):
+        feedback, chain, vkick = first_edges(run, point, dict(pumped["bias"]), ratio)
     resistance, c1, c2 = filter_of(run)
 
     # The delays are not known before the run; they move the slowest pole by well under a cycle.
@@ -56,11 +62,13 @@ def stepped_lock(run, point, ratio, plot=None):
     stop = start + LEAD_CYCLES * period + settle + (MEASURED_CYCLES + 0.5) * period
     params = {"band": point["band"], "vstart": point["vstart"], "ctlkick": vkick, "copy": 0, "tref0": start,
               "tstep": step_at, "phasestep": PHASE_STEP, "tstop": stop, "divide": ratio}
+    with run.counted_as("_lead"):
+        params, probes = settled_start(run, params, undelayed)
     (t, waves), _ = run.deck("loop", params, LOOP_VECTORS)
     ref, fb = loop_edges(t, waves, stop, run.vdd)
     error = measure.lock_error(ref, fb, period, last=MEASURED_CYCLES)
     gate_error = i0_gate_kick(t, waves["pgate0"], settled, ref[-MEASURED_CYCLES - 1])
-    kick_left = vctrl_kick(t, waves["vctrl"], point["vstart"])
+    kick_left = vctrl_kick(t, waves["vctrl"], params["vstart"])
     if abs(gate_error) > 1e-3:
         raise MeasureError(f"the I0 gate sits {gate_error * 1e3:.2f} mV from its operating point in the measured cycles")
     delays = loop_delays(t, waves, ref, fb, stop - (MEASURED_CYCLES + 0.5) * period, run.vdd)
@@ -79,9 +87,11 @@ def stepped_lock(run, point, ratio, plot=None):
             "power_bias_mw": (power - sum(blocks.values())) * 1e3,
             "spur_dbc": spur, "clk_i_edges": clock_count(t, waves, ref, ratio, run.vdd),
             "static_offset_ps": comparison["static_offset_ps"], "lead_residual_ps": comparison["lead_residual_ps"],
+            "lead_move_ps": comparison["lead_move_ps"], "lead_frequency_ppm": comparison["lead_frequency_ppm"], "start_probes": probes,
+            "vstart_shift_mv": (params["vstart"] - point["vstart"]) * 1e3,
             "i0_gate_error_mv": gate_error * 1e3, "vctrl_kick_mv": vkick * 1e3, "vctrl_kick_left_mv": kick_left * 1e3,
             "loop_settle_ns": settle * 1e9,
-            "loop_band": point["band"], "loop_vstart": point["vstart"], "loop_kvco_ghz_per_v": point["kvco"] / 1e9,
+            "loop_band": point["band"], "loop_vstart": params["vstart"], "loop_kvco_ghz_per_v": point["kvco"] / 1e9,
             "loop_icp_ua": pumped["icp"] * 1e6, "reference_start_ns": start * 1e9,
             "divider_delay_ps": delays["divider_delay"] * 1e12, "pfd_delay_ps": delays["pfd_delay"] * 1e12,
             "vctrl_final": float(np.interp(ref[-1], t, waves["vctrl"])),
@@ -94,7 +104,8 @@ def held_lock(run, point, ratio):
     pumped = pump(run, point["vstart"], point["vring"])
     settled = pumped["bias"][I0_GATE]
     label = f"n{ratio}"
-    feedback, chain, vkick = first_edges(run, point, dict(pumped["bias"]), ratio, label + "_")
+    with run.counted_as("_start"):
+        feedback, chain, vkick = first_edges(run, point, dict(pumped["bias"]), ratio, label + "_")
     period = 1 / FREF
     start = feedback - chain
     stop = start + (HELD_LEAD_CYCLES + MEASURED_CYCLES - 0.5) * period
@@ -140,6 +151,39 @@ def worst_count(counts, ratio):
 
 
 # START FROM A SNAPSHOT
+
+def settled_start(run, params, loop_model, label=""):
+    """The run's parameters with the filter's start voltage that starts it settled, and the runs spent on it.
+
+    Short runs of the lead alone, from the same snapshot, give the movement of its edges a cycle. The
+    model's response to both filter nodes gives the first step of vstart and the runs the secant steps after it,
+    until the lead moves by under LEAD_AIM a cycle or START_PROBES runs are spent.
+    """
+    period = 1 / FREF
+    modelled = np.diff(free_response(loop_model, LEAD_CYCLES) @ np.array([1.0, 1.0, 0.0]))[-LEAD_MOVES:]
+    slope = float(modelled[0] + modelled[-1]) / 2
+    stop = params["tref0"] + (LEAD_CYCLES - 0.75) * period
+    tried = []
+    for probe in range(START_PROBES):
+        (t, waves), _ = run.deck("loop", params | {"tstep": 1, "tstop": stop}, LOOP_VECTORS, f"{label}lead{probe}")
+        ref, fb = loop_edges(t, waves, stop, run.vdd)
+        errors = measure.edge_error(ref, fb, period)
+        if len(errors) != LEAD_CYCLES or np.any(np.isnan(errors)):
+            raise MeasureError(f"the lead run at vstart {params['vstart']:.5f} V holds {len(errors)} reference edges "
+                               f"or a slip, not {LEAD_CYCLES} locked edges")
+        # Midrange of the lead's last moves: the restart leaves a curve in them that vstart cannot straighten,
+        # and centring it keeps the largest move smallest.
+        moves = np.diff(errors[-LEAD_MOVES - 1:])
+        centre = float(moves[0] + moves[-1]) / 2
+        tried.append((params["vstart"], centre))
+        if lead_move(errors) < LEAD_AIM:
+            break
+        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+            secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+            slope = secant if secant < 0 else slope
+        params = params | {"vstart": params["vstart"] - centre / slope}
+    return params, len(tried)
+
 
 def first_edges(run, point, bias, ratio, label="", length=8e-9):
     """The oscillator and dividers running regularly, with the filter at vstart and nothing pumped.
@@ -258,13 +302,18 @@ def bias_lines(bias, vdd):
 
 # MODEL
 
+def closed_states(loop):
+    """Transition of the closed sampled loop's states from one reference edge to the next."""
+    system = model.sampled_states(loop)
+    return np.asarray(system.A) - np.asarray(system.B) @ np.asarray(system.C)
+
+
 def free_response(loop, cycles):
     """Edge error of the closed sampled loop from each state alone, one column a state, with no reference change."""
-    system = model.sampled_states(loop)
-    closed = np.asarray(system.A) - np.asarray(system.B) @ np.asarray(system.C)
+    closed, output = closed_states(loop), np.asarray(model.sampled_states(loop).C)
     rows, power = [], np.eye(len(closed))
     for _ in range(cycles):
-        rows.append(-(np.asarray(system.C) @ power).ravel())
+        rows.append(-(output @ power).ravel())
         power = closed @ power
     return np.array(rows)
 
@@ -272,26 +321,41 @@ def free_response(loop, cycles):
 def step_comparison(ref, fb, begin, step_at, period, loop):
     """The transistor loop's edge errors against the model's, for a reference phase step at step_at.
 
-    The errors are taken from the first reference edge after begin. The loop is still moving from its start to
-    its static offset when the step comes, so the model's state at that first edge is fitted on the cycles before
-    the step and carried through it, and the static offset is what the model leaves unexplained over the last
-    16 cycles. Returns the largest difference after the step as a share of the step.
+    The errors are taken from the first reference edge after begin. The run starts settled, and what is left of
+    its start is the model's state (the filter's two nodes and the edge's advance) that the lead's last LEAD_FIT
+    edges measure, which holds its residual phase and frequency error. The lead's earlier edges carry the ring's
+    own restart from the snapshot and are left out. The model carries that state through the step, and the static
+    offset is what it leaves unexplained over the last 16 cycles. Returns the largest difference after the step
+    as a share of the step.
     """
     first = int(np.searchsorted(ref, begin))
     errors = measure.edge_error(ref, fb, period)[first:]
     lead = int(np.searchsorted(ref[first:], step_at))
-    if lead < 4 or len(errors) - lead < MEASURED_CYCLES + 10 or np.any(np.isnan(errors)):
+    if lead < LEAD_FIT or len(errors) - lead < MEASURED_CYCLES + 10 or np.any(np.isnan(errors)):
         raise MeasureError("the loop slipped a cycle, or ran too short before or after the phase step")
     predicted = np.concatenate([np.zeros(lead), model.phase_step_response(loop, PHASE_STEP, len(errors) - lead)])
-    free = free_response(loop, len(errors))
-    offset, start = float(np.mean(errors[-MEASURED_CYCLES:])), np.zeros(len(errors))
+
+    fit = lead - LEAD_FIT
+    free = free_response(loop, len(errors) - fit)
+    offset, start = float(np.mean(errors[-MEASURED_CYCLES:])), np.full(len(errors), np.nan)
     for _ in range(6):
-        state, *_ = np.linalg.lstsq(free[:lead], errors[:lead] - offset, rcond=None)
-        start = free @ state
+        state, *_ = np.linalg.lstsq(free[:LEAD_FIT], errors[fit:lead] - offset, rcond=None)
+        start[fit:] = free @ state
         offset = float(np.mean((errors - predicted - start)[-MEASURED_CYCLES:]))
     difference = (errors - offset - start - predicted)[lead:]
+    at_step = np.linalg.matrix_power(closed_states(loop), LEAD_FIT) @ state
+    advance = loop.kvco / (loop.ratio * loop.fref)
     return {"model_error_pct": 100 * float(np.max(np.abs(difference))) / PHASE_STEP, "static_offset_ps": offset * 1e12,
-            "lead_residual_ps": start[lead] * 1e12, "expected": offset + start + predicted, "begin": first}
+            "lead_residual_ps": start[lead] * 1e12, "lead_frequency_ppm": 1e6 * advance * float(at_step[1]),
+            "lead_move_ps": lead_move(errors[:lead]) * 1e12, "expected": offset + start + predicted, "begin": first}
+
+
+def lead_move(lead):
+    """Largest movement of the edge error from one cycle to the next over the lead's last LEAD_MOVES cycles (s)."""
+    lead = np.asarray(lead, dtype=float)
+    if len(lead) < LEAD_MOVES + 1 or not np.all(np.isfinite(lead)):
+        raise MeasureError(f"the lead holds fewer than {LEAD_MOVES + 1} edge errors, or a garbled one")
+    return float(np.max(np.abs(np.diff(lead[-LEAD_MOVES - 1:]))))
 
 
 def settle_time(loop_model):

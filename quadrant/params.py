@@ -9,7 +9,7 @@ FREF = 312.5e6
 TARGETS = {10: 3.125e9, 12: 3.75e9}
 
 # LOOP BENCH
-LEAD_CYCLES = 4
+LEAD_CYCLES = 6
 PHASE_STEP = 25e-12
 LOOP_VECTORS = ["ref", "fb", "vctrl", "isupply", "divclk", "up", "dn", "pgate0", "iosc", "ibuf", "ipump", "idiv", "ical", "clk_i"]
 

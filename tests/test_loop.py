@@ -43,6 +43,42 @@ def test_step_comparison_carries_the_start_residual():
         assert result["lead_residual_ps"] == pytest.approx(residual * 1e12 * model.slowest_mode(LOOP)["pole"].real ** 10, abs=0.1)
 
 
+def test_step_comparison_leaves_out_the_restart_before_the_fitted_edges():
+    ref, fb, begin, step_at = stepped_edges(LOOP, residual=3e-12)
+    for jump in (4e-12, -4e-12):
+        restarted = fb.copy()
+        restarted[:10 - loop.LEAD_FIT] += jump
+        result = step_comparison(ref, restarted, begin, step_at, 1 / LOOP.fref, LOOP)
+        assert result["model_error_pct"] == pytest.approx(0, abs=0.5)
+
+
+def test_step_comparison_reads_the_lead_frequency_with_its_sign():
+    period = 1 / LOOP.fref
+    for ppm in (100, -100):
+        ref = 1e-9 + np.arange(80) * period
+        # fb running fast by ppm moves earlier each cycle, so the loop starts with vctrl above its lock point
+        free = free_response(LOOP, 80)
+        vctrl = ppm * 1e-6 / (LOOP.kvco / (LOOP.ratio * LOOP.fref))
+        errors = free @ np.array([vctrl, vctrl, 0.0])
+        ref[10:] += PHASE_STEP
+        errors[10:] += model.phase_step_response(LOOP, PHASE_STEP, 70)
+        result = step_comparison(ref, ref + errors, ref[0] - period / 4, ref[10] - period / 2, period, LOOP)
+        assert result["model_error_pct"] == pytest.approx(0, abs=0.5)
+        assert np.sign(result["lead_frequency_ppm"]) == np.sign(ppm)
+
+
+def test_lead_move_takes_the_largest_of_the_last_moves():
+    assert loop.lead_move(np.array([9.0, 1.0, 1.1, 0.9, 1.25]) * 1e-12) == pytest.approx(0.35e-12)
+    assert loop.lead_move(np.array([9.0, 1.25, 0.9, 1.1, 1.0]) * 1e-12) == pytest.approx(0.35e-12)
+
+
+def test_lead_move_of_a_short_or_garbled_lead_fails():
+    with pytest.raises(MeasureError):
+        loop.lead_move(np.array([1.0, 1.1, 1.2]) * 1e-12)
+    with pytest.raises(MeasureError):
+        loop.lead_move(np.array([1.0, np.nan, 1.1, 1.2]) * 1e-12)
+
+
 def test_step_comparison_with_a_slip_fails():
     ref, fb, begin, step_at = stepped_edges(LOOP, slip=True)
     with pytest.raises(MeasureError):
@@ -159,3 +195,47 @@ def test_loop_deck_takes_the_ratio_as_a_parameter():
     text = (BENCHES / "loop.sp").read_text()
     assert "vratio ratio 0 {divide == 12 ? vdd : 0}" in text
     assert any(line.startswith(".param") and "divide=12" in line.split() for line in text.split("\n"))
+
+
+class LeadRun:
+    """Lead runs whose edges drift by 1.2 ps a cycle for every mV of vstart below 0.4 V, on a fixed restart curve."""
+
+    vdd = 0.7
+
+    def __init__(self, curve=(0.0, 1.1, 1.4, 1.5, 1.52, 1.5), slip=False):
+        self.curve, self.slip, self.starts = np.array(curve) * 1e-12, slip, []
+
+    def deck(self, name, params, vectors, tag=None):
+        self.starts.append(params["vstart"])
+        period = 1 / LOOP.fref
+        ref = params["tref0"] + np.arange(loop.LEAD_CYCLES) * period
+        errors = self.curve + np.arange(loop.LEAD_CYCLES) * 1.2e-12 * (0.4 - params["vstart"]) / 1e-3
+        fb = ref + errors
+        if self.slip:
+            fb = np.delete(fb, 3)
+        return (ref, fb), ""
+
+
+@pytest.fixture
+def lead_edges(monkeypatch):
+    monkeypatch.setattr(loop, "loop_edges", lambda time, waves, stop, vdd: (time, waves))
+
+
+@pytest.mark.parametrize("offset", (1.5e-3, -1.5e-3))
+def test_settled_start_finds_vstart_from_either_side(lead_edges, offset):
+    run = LeadRun()
+    params, probes = loop.settled_start(run, {"vstart": 0.4 + offset, "tref0": 1e-9}, LOOP)
+    assert probes <= loop.START_PROBES
+    assert params["vstart"] == pytest.approx(0.4, abs=0.1e-3)
+    assert run.starts[0] == 0.4 + offset
+
+
+def test_settled_start_keeps_a_settled_start(lead_edges):
+    run = LeadRun()
+    params, probes = loop.settled_start(run, {"vstart": 0.4, "tref0": 1e-9}, LOOP)
+    assert probes == 1 and params["vstart"] == 0.4
+
+
+def test_settled_start_with_a_slip_fails(lead_edges):
+    with pytest.raises(MeasureError):
+        loop.settled_start(LeadRun(slip=True), {"vstart": 0.4, "tref0": 1e-9}, LOOP)
