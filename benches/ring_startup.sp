@@ -57,6 +57,6 @@ cws7 s7 0 {cwire}
 .tran 4p {tstop} uic
 .control
 run
-wrdata ring_startup.txt v(s0) v(ph0) v(ph4)
+wrdata ring_startup.txt v(s0) v(vctrl)
 .endc
 .end

@@ -35,8 +35,8 @@ def blocks(run, plot=None):
     figures["duty_i_pct_3p750"] = fast["duty_i_pct"]
 
     figures["tail_rejection_db"] = tail.tail_rejection(run, points[12])
-    figures["startup_ramp_ns"] = startup(run, points[12], 0) * 1e9
-    figures["startup_latched_ns"] = startup(run, points[12], 1) * 1e9
+    figures["startup_ramp_ns"] = startup(run, points[12], 0, table) * 1e9
+    figures["startup_latched_ns"] = startup(run, points[12], 1, table) * 1e9
     times = (figures["startup_ramp_ns"], figures["startup_latched_ns"])
     figures["startup_ns"] = float("nan") if any(map(np.isnan, times)) else max(times)
 

@@ -65,8 +65,9 @@ BLOCKS = tuple(dict.fromkeys(row.block for row in ROWS))
 CELLS = {"ring": "v2i, delay_cell, band_cap, restore", "startup": "v2i, delay_cell, restore",
          "tail": "v2i with the pump's copy load", "pump": "pfd, cp", "dividers": "div2, div56",
          "outbuf": "outbuf, restore, trim_driver, trim_load", "qpd_comp": "qpd, thr_dac, comp"}
-DECKS = {"ring": "`ring_tuning`, three runs", "startup": "`ring_startup`, two runs", "tail": "`v2i_tail`",
-         "pump": "`pfd_cp`", "dividers": "`dividers`", "outbuf": "`outbuf_trim`", "qpd_comp": "`qpd_comp`"}
+DECKS = {"ring": "`ring_tuning`, three runs", "startup": "`ring_tuning`, three runs, and `ring_startup`, two runs",
+         "tail": "`v2i_tail`", "pump": "`pfd_cp`", "dividers": "`dividers`", "outbuf": "`outbuf_trim`",
+         "qpd_comp": "`qpd_comp`"}
 
 
 # FIGURES FROM PRINTED VALUES
@@ -140,7 +141,8 @@ def run_startup(run):
     # Band 0 with vctrl at the preset's mid-supply is where the sequencer checks the ring for activity.
     point = {"band": 0, "vcontrol": run.vdd / 2}
     run.settle_bias()
-    ramp, latched = (startup(run, point, state) * 1e9 for state in (0, 1))
+    table = tuning(run)
+    ramp, latched = (startup(run, point, state, table) * 1e9 for state in (0, 1))
     later = math.nan if math.isnan(ramp) or math.isnan(latched) else max(ramp, latched)
     return {"startup_ramp_ns": ramp, "startup_latched_ns": latched, "startup_ns": later}
 

@@ -8,9 +8,18 @@ from .run import PHASES
 TUNING_FIRST, TUNING_DWELL = 4.5e-9, 1.4e-9
 PULL_WINDOWS = ((3.3e-9, 5.0e-9), (5.3e-9, 7.0e-9), (7.3e-9, 9.0e-9))
 PULL_OFFSET = 7e-9
-# Every latched start, the slowest 0.79 ns at tt with the wire loads doubled, gave the same start time from a
-# 3 ns run as from a 10 ns run, so that run stops at 4 ns.
-LATCHED_STOP = 4e-9
+
+# START-UP
+# Started means full-swing edges within 10 % of the period that the band table gives for the deck's band and held
+# control voltage. The I0 gate and vring settle for over 10 ns after a supply ramp, so a reference taken from the
+# run's own last edges moved the figure with the run's length.
+STEADY_SHARE = 0.1
+STEADY_PERIODS = 4
+CONTROL_WINDOW = (1.5e-9, 2.5e-9)
+# The ramp run holds a start at the row's 10 ns with four periods after it, and every latched start so far came
+# within 0.8 ns.
+RAMP_STOP = 11.5e-9
+LATCHED_STOP = 3e-9
 
 
 # TUNING
@@ -156,28 +165,47 @@ def loop_point(run, ratio, middles=None):
 
 # START-UP
 
-def startup(run, point, latched):
+def startup(run, point, latched, table):
     """Time from the start of the supply ramp (or from the latched state) to the first of a run of full-swing
-    edges at a restoring stage's output."""
-    stop = LATCHED_STOP if latched else 10e-9
+    edges at a restoring stage's output whose period lies within STEADY_SHARE of the ring's own period at the
+    deck's band and control voltage, read from the band table."""
+    stop = LATCHED_STOP if latched else RAMP_STOP
     (t, waves), _ = run.deck("ring_startup", {"band": point["band"], "vcontrol": point["vcontrol"], "latched": latched,
-                                              "tstop": stop}, ["s0", "ph0", "ph4"], f"latched{latched}")
-    return start_time(t, waves["s0"], run.vdd)
+                                              "tstop": stop}, ["s0", "vctrl"], f"latched{latched}")
+    frequency = table_frequency(table, point["band"], held_control(t, waves["vctrl"]))
+    return start_time(t, waves["s0"], run.vdd, 1 / frequency)
 
 
-def start_time(time, clock, vdd):
-    """The first of the full-swing rising edges that run on steadily to the end; nan where the clock never starts."""
+def held_control(time, vcontrol):
+    """The control voltage that preset holds, from a fixed window after the supply ramp."""
+    inside = (time > CONTROL_WINDOW[0]) & (time < CONTROL_WINDOW[1])
+    if time[-1] < CONTROL_WINDOW[1] or not inside.any():
+        raise MeasureError("the start-up run ends before its control voltage is read")
+    return float(np.mean(vcontrol[inside]))
+
+
+def table_frequency(table, band, vcontrol):
+    """Ring frequency of a band at a control voltage inside the window, from the band table."""
+    if not WINDOW[0] <= vcontrol <= WINDOW[2]:
+        raise MeasureError(f"the control voltage {vcontrol:.3f} V lies outside the tuning window")
+    return float(np.interp(vcontrol, WINDOW, table[band]))
+
+
+def start_time(time, clock, vdd, period):
+    """The first full-swing rising edge from which every later period lies within STEADY_SHARE of period, with at
+    least STEADY_PERIODS of them; nan where the clock never starts or the run ends before that."""
     clock = np.asarray(clock, dtype=float)
     if not np.all(np.isfinite(clock)) or len(clock) != len(time):
         raise MeasureError("the clock waveform is garbled")
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError(f"the ring period {period} is not a period")
     if clock.max() < 0.9 * vdd or clock.min() > 0.1 * vdd:
         return float("nan")
     rises = measure.edges(time, clock, vdd / 2, "rise", hysteresis=0.8 * vdd)
-    if len(rises) < 6:
-        return float("nan")
-    final = np.median(np.diff(rises[-4:]))
-    steady = np.abs(np.diff(rises) - final) < 0.1 * final
+    steady = np.abs(np.diff(rises) - period) < STEADY_SHARE * period
     first = len(steady)
     while first > 0 and steady[first - 1]:
         first -= 1
+    if len(steady) - first < STEADY_PERIODS:
+        return float("nan")
     return float(rises[first])

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from quadrant.measure import MeasureError
-from quadrant.ring import band_figures, operating_point, plateau_frequencies, pull_ppm, start_time
+from quadrant.ring import (band_figures, held_control, operating_point, plateau_frequencies, pull_ppm, start_time,
+                           table_frequency)
 
 GHZ = 1e9
 
@@ -74,27 +75,94 @@ def test_plateau_frequencies_of_a_short_run_fail():
         plateau_frequencies(time[keep], wave[keep], 3.5e-9, 1.2e-9)
 
 
-def clock_from(start, period=266.7e-12, stop=8e-9, vdd=0.7):
+PERIOD = 266.7e-12
+
+
+def clock_from(rises, stop, vdd=0.7):
+    """A full-swing clock that rises at the given times and stays low before the first of them."""
     time = np.arange(0, stop, 1e-12)
-    running = time >= start
-    square = 0.5 + 0.5 * np.tanh(20 * np.sin(2 * np.pi * (time - start) / period))
-    return time, np.where(running, vdd * square, 0.0)
+    phase = np.interp(time, rises, np.arange(len(rises)))
+    square = 0.5 + 0.5 * np.tanh(20 * np.sin(2 * np.pi * phase))
+    return time, np.where(time >= rises[0], vdd * square, 0.0)
+
+
+def settling_rises(start, stop, slow=1.4, excess=0.0, tau=8e-9):
+    """Rises at slow times PERIOD up to start, then at PERIOD times 1 + excess, the excess falling with tau."""
+    rises = [start - 6 * slow * PERIOD]
+    while rises[-1] < start - 1e-15:
+        rises.append(rises[-1] + slow * PERIOD)
+    while rises[-1] < stop + PERIOD:
+        rises.append(rises[-1] + PERIOD * (1 + excess * np.exp(-(rises[-1] - start) / tau)))
+    return np.array(rises)
 
 
 def test_start_time_known_answer():
-    time, clock = clock_from(1.2e-9)
-    assert start_time(time, clock, 0.7) == pytest.approx(1.2e-9, abs=30e-12)
-    time, clock = clock_from(3.1e-9)
-    assert start_time(time, clock, 0.7) == pytest.approx(3.1e-9, abs=30e-12)
+    for start in (1.2e-9, 3.1e-9):
+        time, clock = clock_from(settling_rises(start, 8e-9), 8e-9)
+        assert start_time(time, clock, 0.7, PERIOD) == pytest.approx(start, abs=3e-12)
 
 
-def test_start_time_of_a_dead_ring_is_nan():
+def test_start_time_does_not_move_with_the_record():
+    # The period is still 4 % long at 10 ns and 3 % at 14 ns, so a reference taken from the record's last edges
+    # would count the 1.14 times longer periods before the start as steady in the shorter record alone.
+    rises = settling_rises(4.0e-9, 14e-9, slow=1.14, excess=0.09)
+    for stop in (10e-9, 14e-9):
+        time, clock = clock_from(rises, stop)
+        assert start_time(time, clock, 0.7, PERIOD) == pytest.approx(4.0e-9, abs=3e-12)
+
+
+def test_start_time_from_a_ring_that_settles_slowly():
+    # The period's excess 0.15 exp(0.5 - t / 1 ns) falls under 10 % at 0.905 ns, so the third rise starts it.
+    rises = [0.5e-9]
+    while rises[-1] < 10e-9:
+        rises.append(rises[-1] + PERIOD * (1 + 0.15 * np.exp(0.5 - rises[-1] / 1e-9)))
+    time, clock = clock_from(np.array(rises), 10e-9)
+    assert start_time(time, clock, 0.7, PERIOD) == pytest.approx(rises[2], abs=3e-12)
+    assert rises[1] < 0.905e-9 < rises[2]
+
+
+def test_start_time_of_a_ring_that_never_starts_is_nan():
     time = np.arange(0, 8e-9, 1e-12)
-    assert np.isnan(start_time(time, np.full_like(time, 0.2), 0.7))
+    assert np.isnan(start_time(time, np.full_like(time, 0.2), 0.7, PERIOD))
+    time, clock = clock_from(np.arange(0.3e-9, 9e-9, 1.4 * PERIOD), 8e-9)
+    assert np.isnan(start_time(time, clock, 0.7, PERIOD))
+    time, clock = clock_from(settling_rises(4.0e-9, 8e-9), 8e-9)
+    assert np.isnan(start_time(time, clock, 0.7, PERIOD / 2))
+    assert np.isnan(start_time(time, clock, 0.7, 2 * PERIOD))
+
+
+def test_start_time_needs_four_steady_periods():
+    rises = settling_rises(6.0e-9, 8e-9)
+    time, clock = clock_from(rises, 6.0e-9 + 3.5 * PERIOD)
+    assert np.isnan(start_time(time, clock, 0.7, PERIOD))
+    time, clock = clock_from(rises, 6.0e-9 + 4.5 * PERIOD)
+    assert start_time(time, clock, 0.7, PERIOD) == pytest.approx(6.0e-9, abs=3e-12)
 
 
 def test_start_time_garbled_fails():
-    time, clock = clock_from(1.2e-9)
+    time, clock = clock_from(settling_rises(1.2e-9, 8e-9), 8e-9)
     clock[500] = np.nan
     with pytest.raises(MeasureError):
-        start_time(time, clock, 0.7)
+        start_time(time, clock, 0.7, PERIOD)
+    with pytest.raises(MeasureError):
+        start_time(time, clock[:-1], 0.7, PERIOD)
+    time, clock = clock_from(settling_rises(1.2e-9, 8e-9), 8e-9)
+    for period in (0.0, -PERIOD, float("nan")):
+        with pytest.raises(MeasureError):
+            start_time(time, clock, 0.7, period)
+
+
+def test_table_frequency_at_the_held_control_voltage():
+    table = {3: [3.0 * GHZ, 3.6 * GHZ, 4.5 * GHZ]}
+    assert table_frequency(table, 3, 0.30) == pytest.approx(3.4 * GHZ)
+    assert table_frequency(table, 3, 0.38) == pytest.approx(3.78 * GHZ)
+    with pytest.raises(MeasureError):
+        table_frequency(table, 3, 0.55)
+
+
+def test_held_control_from_its_window():
+    time = np.arange(0, 3e-9, 1e-12)
+    vcontrol = np.where(time < 1e-9, 0.5, 0.3466)
+    assert held_control(time, vcontrol) == pytest.approx(0.3466)
+    with pytest.raises(MeasureError):
+        held_control(time[time < 2e-9], vcontrol[time < 2e-9])

@@ -95,6 +95,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Every oscillator deck ran slow after the split.** Under `uic` the BSIM-CMG devices start with their zero-bias charge, so the first time step moves every node, and `.ic` on a node with no linear capacitor is not held at all. The filtered I0 gate kept a move of 6 to 14 mV for microseconds, about 15 % of the tail current. A 1 ns run of each oscillator deck now measures where the gate starts, the deck's run sets its initial value against that by secant steps (the gate follows its initial value by about half), and the run fails when the gate starts more than 0.5 mV from its operating point. The loop bench does the same from a 1 ns run and its start run, and checks the gate in the measured cycles.
 - **A preset pulse left the gate off its operating point.** Settling the gate through its bypass during a 2 ns preset pulse left it at the reference diode's voltage, up to 1 mV from the operating point because gate leakage flows through the filter resistor. The loop then started 2 % off frequency and the divider gave no regular period. The measured start above replaced it.
 - **Start-up of about 11 ns with a 2 pF filter capacitor.** At power-up the capacitor holds the gate at vdd and only I0 (50 µA) pulls it down. With 1 pF the ring runs steadily 4 to 8 ns after the ramp (`startup` row, at most 10 ns), and the start-up runs last 10 ns.
+- **The start-up figure moved with the run's length.** The steadiness test took its reference period from the run's last four rises, but after a supply ramp the I0 gate and vring settle for more than 10 ns, so the reference followed the run's end: 7.62 ns from the bench's 10 ns run and 8.24 ns from a 14 ns run at tt, and 7.62 against 10.16 ns at ss. The reference is now the period that the band table gives for the deck's band and the control voltage that preset holds, and the ramp run lasts 11.5 ns so that it holds a start at 10 ns. Every run long enough to hold the figure gives the same rise at tt, ss and ff (development runs, schematic).
+- **Ring start-up past 10 ns at ss.** Read against the band table's period, the ring's full-swing edges come within 10 % of it 10.16 ns after the supply ramp at ss (10.17 ns with the wire loads doubled), past the start-up row's 10 ns. At power-up the I0 gate's 1 pF holds the gate near the supply, the tail starts with little of I0, and at ss the period is still 303 ps at 10.1 ns against 274.8 ps. Not mended yet, so the row stands on the pending list.
 - **Filter resistor noise with a small capacitor.** Above the corner the resistor's noise on the gate falls as 1/(C·√R). With 0.5 pF and 8 MΩ it gave 2.0 ps at tt. 1 pF and 6 MΩ give 1.2 ps.
 - **Supply rejection lost through the bypass switch.** An NMOS half in the bypass put its capacitance to vss on the filtered gate, which then followed vdd only to 99.8 % at 7 MHz, worth 3.6 dB at ss. The bypass is a PMOS alone, whose capacitance goes to vdd and to its gate driver.
 - **Regulated cascode amplifier noise at ss.** At ss the tail's amplifier and its load were the largest sources between 5 and 50 MHz. Their current went from 10 to 40 µA, which cut that band's noise by a quarter. More current did not raise the rejection, which is set by the cascode devices' own output conductance below 20 MHz, not by the amplifier's gain.
@@ -134,7 +136,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **ff loop run stopped on its time step at ibias.** 13 ns into the loop run at ff the simulator stopped with "timestep too small" at the bias node, which the 10 µA bench source fed with nothing but the mirror gates. The bench's bias line carries capacitance, as a line from the chip's bias generator would. 20 fF was enough until the trim drivers came in, after which the ff run stopped at the same node 87 ns into the loop run (CI run on a clean clone of commit 7edcc60). With 200 fF it completes.
 - **The ff loop stopped at ibias again.** With the duty sensing's four inverting stages in the core, the loop run at ff stopped 16.7 ns in with a time step of 6e-24 s at ibias (CI run on a clean clone of commit 3cbcf9a). A transient iteration limit of 40 and gmin = 1e-10 gave the same stop at the same point and time step, so Newton's iteration limit is not what stops it. The loop deck now puts 1 TΩ from every node to ground (`rshunt`), at most 0.7 pA against the 10 µA bias, which takes the ff run through, and the tt run's feedback edges moved by under 5 fs against the run without it (development runs from that CI run's own start files). The cause was the solver's, not the bias line's (next entry).
 - **The stops at ibias were the solver's.** The ff deck of that CI run, with its own start files, stops again at 16.72 ns with "trouble with node ibias" (development runs of its first 17 to 30 ns). Over the last 0.1 ns before the stop ibias sat at 333.982 mV within 9.3 µV peak-to-peak, and moved by at most 4.4 µV in one 5 ps step, against the 335 µV that ngspice's convergence test allows there. The I0 mirror's drain and the reference amplifier's output moved by 4 and 23 µV. The regulated cascode's amplifier output carries 4.7 mV peak-to-peak at eight times the ring frequency, and the mirrors' drain capacitance brings 9 µV of it to ibias with 200 fF on the line and 68 µV with 20 fF, so the node does not ring. The same deck ran through the stop with the bias source declared after the core, which numbers the nodes in another order and so changes only the solver's pivots, with the same ibias waveform to 0.01 µV. It also ran through with 20 fF in place of 200 fF, and with the 1 TΩ shunt at either value. ngspice names the first node in its own order that fails its convergence test, and ibias is the first node of the loop deck that no source holds, so every such stop was reported there. With the bias line's capacitor taken off, the ff run at N = 12 with 1 TΩ stopped 67.8 ns in, after six warnings of a singular matrix at an internal node of an 8-fin trim capacitor in the divider buffer, and named ref. The models' internal drain and source nodes sit 1 mΩ from their terminals (an operating point of one device), so the matrix spans some fifteen decades and a pivot can vanish in rounding. From the same start, 100 GΩ from every node took that run through 70 ns with no warning, as the line's 200 fF did. The loop deck now has 100 GΩ (at most 7.4 pA a node), and feeds ibias as the datasheet states, with nothing on the line.
-- **Decoupling on ibias slowed the ring's start.** Capacitance on the bias node, inside v2i or on the chip's line, must be charged by the 10 µA before the mirrors conduct. In the start-up deck from a supply ramp at tt, run to 14 ns, the ring started at 8.24 ns with nothing on the line, 9.44 ns with 50 fF, 11.0 ns with 100 fF and 12.8 ns with 200 fF, past the start-up row's 10 ns (development runs, schematic, the capacitor on the deck's bias line; the bench's 10 ns run reads 7.62 ns with nothing on the line). ibias needs no capacitance (above), so v2i holds none and the datasheet asks for none.
+- **Decoupling on ibias slowed the ring's start.** Capacitance on the bias node, inside v2i or on the chip's line, must be charged by the 10 µA before the mirrors conduct. In the start-up deck from a supply ramp at tt, run to 14 ns, the ring started at 8.24 ns with nothing on the line, 9.44 ns with 50 fF, 11.0 ns with 100 fF and 12.8 ns with 200 fF, past the start-up row's 10 ns (development runs, schematic, the capacitor on the deck's bias line; the bench's 10 ns run read 7.62 ns with nothing on the line, a reading that followed the run's length, above). ibias needs no capacitance (above), so v2i holds none and the datasheet asks for none.
 
 - **The loop's start run found no regular feedback period.** The core's blocks now draw their supply through zero-volt monitors, so that the loop bench reads each block's power. Under `uic` the nodes behind the monitors started at 0 V while the bench's vdd started at the supply, and the ring ran at 2.7 GHz through the start run (development run at tt). The loop deck starts those nodes at the supply as well, and the start run's edges are the same as before to the picosecond.
 

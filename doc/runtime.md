@@ -107,6 +107,55 @@ The loop run at ff does as many time points as at tt (29176 against 28522 accept
 
 Every figure of the loop, mismatch and logic benches in the run on commit 969ba6a equals that of the run on commit ad35f2c to its last printed digit, at every corner and wire load (25, 502 and 45 figures a run). In the blocks bench only the PFD delay moved, by 0.0002 to 0.105 ps, because the path-delay deck reads an earlier reference cycle, and with it the phase margin by 0.0003° and the pump's jitter share by 0.000003 ps, at tt, and at tt and ss with the wire loads doubled. The flow's figures moved with the routed design: setup slack 0.4944 to 0.4366 ns, hold slack 0.0195 to 0.0180 ns (fast corner), slow-corner hold 0.0638 to 0.0617 ns, fast-corner setup 0.9300 to 0.9215 ns, area 312.68 to 314.13 µm², cells 2585 to 2594 and power 0.3056 to 0.3074 mW. The routed wire is 7792 µm against 7131 µm, and hold repair put in 146 buffers against 139 (development runs). The planted hold fault fails `hold_slack` as before.
 
+## Figures against run length
+
+A figure read from a run must not move with the run's length. The start-up figure did: the test of steadiness took its reference from the last four rises of the run, while after a supply ramp the I0 gate and vring settle for more than 10 ns (at tt the period is 285 ps at 10 ns and 274.6 ps at 20 ns). The start-up time is now the first full-swing rise at a restoring stage's output from which every later period lies within 10 % of the period that the band table gives for the deck's band and the control voltage that preset holds (read between 1.5 and 2.5 ns), with at least four such periods. The ramp run lasts 11.5 ns, so that it holds a start at the row's 10 ns, and the latched run 3 ns.
+
+The start-up deck at tt, ramp and latched start, at several lengths (development runs of branch startup-length, schematic, in ns). "Before" is the old reference from the run's last rises, "after" the band table's period (276.1 ps). A dash is a run too short to hold the figure, which reads nan.
+
+| Run length | 6 | 8 | 10 | 11.5 | 14 | 20 |
+|---|---|---|---|---|---|---|
+| Ramp start, before | 5.024 | 6.632 | 7.622 | 7.933 | 8.238 | 8.238 |
+| Ramp start, after | – | – | 8.238 | 8.238 | 8.238 | 8.238 |
+
+| Run length | 3 | 4 | 6 | 10 |
+|---|---|---|---|---|
+| Latched start, before and after | 0.603 | 0.603 | 0.603 | 0.603 |
+
+At each corner, the bench's lengths against a long run (development runs, schematic, in ns; ×2: wire loads doubled). Every start reads the same rise at every length that holds it. The deck's own period at 20 ns (274.6, 274.7 and 271.1 ps at tt, ss and ff) lies 0.04 to 0.54 % below the band table's, and gives the same rises.
+
+| Corner | Ramp, before, 10 ns | Ramp, 20 ns | Ramp, after, 11.5 ns | Ramp, after, 20 ns | Latched, before, 4 ns | Latched, after, 3 and 10 ns |
+|---|---|---|---|---|---|---|
+| tt | 7.622 | 8.238 | 8.238 | 8.238 | 0.603 | 0.603 |
+| ss | 7.622 | 10.163 | 10.163 | 10.163 | 0.677 | 0.677 |
+| ff | 6.514 | 6.514 | 6.514 | 6.514 | 0.563 | 0.563 |
+| tt ×2 | 7.567 | 8.163 | 8.163 | 8.163 | 0.790 | 0.790 |
+| ss ×2 | 7.618 | 10.169 | 10.169 | 10.169 | 0.744 | 0.744 |
+| ff ×2 | 6.472 | 6.472 | 6.472 | 6.472 | 0.572 | 0.572 |
+
+So the start-up row, at most 10 ns, is missed at ss as drawn and with the wire loads doubled (design failures note, Split tail). The two runs cost 10.8 CPU-s at tt against 10.2 for the runs of 10 and 4 ns, and 63.8 against 62.0 over the six corners and loads in the same development runs (14.5 ns of simulated time against 14). The blocks bench at tt gave every figure of the bench on the commit before it to the last printed digit, except `startup_ramp_ns` and `startup_ns` (7.62218 to 8.23817 ns).
+
+We checked the other decks that were cut for CPU the same way, at tt, once at the bench's length and once with the measured window later or the run longer (development runs of branch startup-length, schematic). The resolution is the last digit that the datasheet prints for the row's figure (three significant figures). `tail_noise` and `tail_ac` are small-signal analyses with no run length, and `outbuf_trim`, a cell bench outside CI, was not run.
+
+| Deck | Figure (row) | Bench | Window later or run longer | Move | CPU-s, bench against later |
+|---|---|---|---|---|---|
+| `tail_rejection` | tail rejection, dB (at least 23) | 37.03 | 37.34 with the tone's half period from 6 ns, 37.74 over a whole period from 3 ns | +0.31, +0.72 | 22.3 against 29.9 and 44.1 |
+| `ring_kicks` | integrated jitter, ps (at most 5) | 1.812 | 1.816 with the kicks 2 ns later | +0.004 | 30.2 against 34.1 |
+| `ring_kicks` | ISF rms, rad/fC, and ring phase noise at 1 MHz | 0.01469, −85.58 dBc | 0.01458, −85.56 dBc | −0.8 %, +0.02 dB | |
+| `osc_trim` | trim pull at 3.75 and 3.125 GHz, ppm (at most 1000) | 8.75, 6.09 | 1.21, −4.10 with each window 2 ns later | −7.5, −10.2 | 22.8 against 29.8 |
+| `osc_trim` | ring frequency at 3.75 and 3.125 GHz, vring and the recorded drive | | | 0.2 and 9.7 ppm, under 0.02 mV, under 0.004° | |
+| `buffers` | largest trim step at 3.75 and 3.125 GHz, ° (at most 0.5) | 0.254, 0.165 | 0.219, 0.178 with each code held 10 periods instead of 6 | −0.035, +0.013 | 129.9 against 165.2 |
+| `buffers` | trim reach, ° (at least 8) | 16.32, 13.62 | 16.36, 13.57 | +0.04, −0.05 | |
+| `buffers` | detector gain, mV/°, and ripple, ° (at most 0.1) | 7.32, 0.0128 | 6.91, 0.0135 with holds of 20 and 16 ns | −5.7 %, +0.0007 | |
+| `path_delay` | divider and PFD delays, ps | 40.509, 45.52 | 40.509, 45.65 over 14 ns, 40.509, 45.72 one reference cycle later | 0, +0.20 | 8.2 against 17.0 |
+| `path_delay` | phase margin, ° (at least 55), and bandwidth, MHz (18 to 22) | 63.646, 21.573 | 63.646, 21.573 | under 0.001 | |
+
+The kick and path-delay decks hold their rows' figures. Three do not, and were not mended, because each needs a longer run or a new reading of every trim figure:
+
+- Tail rejection. The tail current still moves by 0.2 µA in the nanosecond after the window opens, a nanosecond after preset is released, and by about 0.1 µA over tens of nanoseconds, as large as the tone that 5 mV at 20 MHz puts on it (0.1 µA), so the fit over half a period carries the drift. On one 53 ns run, windows from 9 and 15.5 ns read 37.52 dB and from 28 ns 36.69 dB. The figure is resolved to about ±0.5 dB, 14 dB inside its limit.
+- Trim pull. Each window holds about six periods, and the before-and-after mean cancels only a linear drift, so the pull is resolved to about 10 ppm, 1 % of its limit.
+- Trim step. Every code's phase moves by up to ±0.06° when its read window moves by four periods, with no sign pattern along the codes, as the interpolation error of the 4 ps time grid predicts (design failures note, Trim steps read high at ss). The largest step moved from the 127 to 128 carry (0.254°) to the 63 to 64 carry (0.219°). The same error reaches 0.37° at ff and 3.75 GHz. The detector's gain moves with its holds through the settling fit, as the failures note records for shorter holds.
+
 ## Deck by deck
 
 CPU-s a run in the CI run on a clean clone of commit ad35f2c, then in the CI run on a clean clone of commit 969ba6a (×2: wire loads doubled). The `logic` deck of the blocks bench is the logic's lock time on Icarus.
