@@ -124,7 +124,7 @@ The start-up deck at tt, ramp and latched start, at several lengths (development
 
 At each corner, the bench's lengths against a long run (development runs, schematic, in ns; ×2: wire loads doubled). Every start reads the same rise at every length that holds it. The deck's own period at 20 ns (274.6, 274.7 and 271.1 ps at tt, ss and ff) lies 0.04 to 0.54 % below the band table's, and gives the same rises.
 
-| Corner | Ramp, before, 10 ns | Ramp, 20 ns | Ramp, after, 11.5 ns | Ramp, after, 20 ns | Latched, before, 4 ns | Latched, after, 3 and 10 ns |
+| Corner | Ramp, before, 10 ns | Ramp, before, 20 ns | Ramp, after, 11.5 ns | Ramp, after, 20 ns | Latched, before, 4 ns | Latched, after, 3 and 10 ns |
 |---|---|---|---|---|---|---|
 | tt | 7.622 | 8.238 | 8.238 | 8.238 | 0.603 | 0.603 |
 | ss | 7.622 | 10.163 | 10.163 | 10.163 | 0.677 | 0.677 |
@@ -140,7 +140,7 @@ We checked the other decks that were cut for CPU the same way, at tt, once at th
 | Deck | Figure (row) | Bench | Window later or run longer | Move | CPU-s, bench against later |
 |---|---|---|---|---|---|
 | `tail_rejection` | tail rejection, dB (at least 23) | 37.03 | 37.34 with the tone's half period from 6 ns, 37.74 over a whole period from 3 ns | +0.31, +0.72 | 22.3 against 29.9 and 44.1 |
-| `ring_kicks` | integrated jitter, ps (at most 5) | 1.812 | 1.816 with the kicks 2 ns later | +0.004 | 30.2 against 34.1 |
+| `ring_kicks` | integrated jitter at the worse ratio, N = 12, ps (at most 5) | 1.812 | 1.816 with the kicks 2 ns later | +0.004 (+0.021 at N = 10, which the row does not read) | 30.2 against 34.1 |
 | `ring_kicks` | ISF rms, rad/fC, and ring phase noise at 1 MHz | 0.01469, −85.58 dBc | 0.01458, −85.56 dBc | −0.8 %, +0.02 dB | |
 | `osc_trim` | trim pull at 3.75 and 3.125 GHz, ppm (at most 1000) | 8.75, 6.09 | 1.21, −4.10 with each window 2 ns later | −7.5, −10.2 | 22.8 against 29.8 |
 | `osc_trim` | ring frequency at 3.75 and 3.125 GHz, vring and the recorded drive | | | 0.2 and 9.7 ppm, under 0.02 mV, under 0.004° | |
