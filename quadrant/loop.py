@@ -21,6 +21,7 @@ LEAD_MOVES = 3
 LEAD_FIT = 4
 LEAD_AIM = 0.25e-12
 START_PROBES = 3
+SECANT_RANGE = 3
 # A run held in lock with no step measures the cycles after the first, whose edge still carries the start.
 HELD_LEAD_CYCLES = 1
 SNAPSHOT_STEP = 0.1e-9
@@ -157,13 +158,14 @@ def settled_start(run, params, loop_model, label=""):
 
     Short runs of the lead alone, from the same snapshot, give the movement of its edges a cycle. The
     model's response to both filter nodes gives the first step of vstart and the runs the secant steps after it,
-    until the lead moves by under LEAD_AIM a cycle or START_PROBES runs are spent.
+    until the lead moves by under LEAD_AIM a cycle or START_PROBES runs are spent, when the run takes the start
+    whose lead moved least.
     """
     period = 1 / FREF
     modelled = np.diff(free_response(loop_model, LEAD_CYCLES) @ np.array([1.0, 1.0, 0.0]))[-LEAD_MOVES:]
     slope = float(modelled[0] + modelled[-1]) / 2
     stop = params["tref0"] + (LEAD_CYCLES - 0.75) * period
-    tried = []
+    tried, best = [], None
     for probe in range(START_PROBES):
         (t, waves), _ = run.deck("loop", params | {"tstep": 1, "tstop": stop}, LOOP_VECTORS, f"{label}lead{probe}")
         ref, fb = loop_edges(t, waves, stop, run.vdd)
@@ -176,13 +178,19 @@ def settled_start(run, params, loop_model, label=""):
         moves = np.diff(errors[-LEAD_MOVES - 1:])
         centre = float(moves[0] + moves[-1]) / 2
         tried.append((params["vstart"], centre))
-        if lead_move(errors) < LEAD_AIM:
+        if best is None or lead_move(errors) < best[0]:
+            best = (lead_move(errors), params)
+        if best[0] < LEAD_AIM:
             break
+
+        # A secant through edges that the solver moves by a few tenths of a picosecond can point anywhere, so it
+        # is taken only within a factor SECANT_RANGE of the model's slope.
         if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
             secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-            slope = secant if secant < 0 else slope
+            if 1 / SECANT_RANGE < secant / slope < SECANT_RANGE:
+                slope = secant
         params = params | {"vstart": params["vstart"] - centre / slope}
-    return params, len(tried)
+    return best[1], len(tried)
 
 
 def first_edges(run, point, bias, ratio, label="", length=8e-9):

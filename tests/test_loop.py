@@ -239,3 +239,14 @@ def test_settled_start_keeps_a_settled_start(lead_edges):
 def test_settled_start_with_a_slip_fails(lead_edges):
     with pytest.raises(MeasureError):
         loop.settled_start(LeadRun(slip=True), {"vstart": 0.4, "tref0": 1e-9}, LOOP)
+
+
+def test_settled_start_keeps_the_best_lead_when_the_runs_are_spent(lead_edges):
+    # A restart curve no vstart can flatten: every lead moves by at least 0.3 ps
+    run = LeadRun(curve=(0.0, 1.0, 2.0, 1.5, 2.2, 1.7))
+    params, probes = loop.settled_start(run, {"vstart": 0.4 + 1e-3, "tref0": 1e-9}, LOOP)
+    assert probes == loop.START_PROBES
+    assert params["vstart"] in run.starts
+    moves = [np.max(np.abs(np.diff((np.array(run.curve) + np.arange(6) * 1.2e-12 * (0.4 - start) / 1e-3)[-4:])))
+             for start in run.starts]
+    assert params["vstart"] == run.starts[int(np.argmin(moves))]
