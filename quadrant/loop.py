@@ -30,7 +30,7 @@ KICK_WINDOW = (0.1e-9, 0.2e-9)
 # Supply branches of the core, as spice/quadrant.spice names them: tail, output buffers with their dummies,
 # phase detector and pump, dividers, and the quadrature and duty detectors with the comparator
 POWER_BLOCKS = ("osc", "buf", "pump", "div", "cal")
-SNAPSHOT_SKIP = ("xq.vctrl", "xq.xlpf.zero", "ref", "refin", "refmid", "refsrc", "refa", "refb", "xq.up", "xq.upb",
+SNAPSHOT_SKIP = ("time", "xq.vctrl", "xq.xlpf.zero", "ref", "refin", "refmid", "refsrc", "refa", "refb", "xq.up", "xq.upb",
                  "xq.dn", "xq.dnb")
 
 
@@ -289,7 +289,7 @@ def divider_start(rises, falls, reference_falls, period):
 
 def snapshot_lines(state, index, bias):
     """.ic lines for the snapshot's node voltages at one time, leaving out device-internal nodes, branch currents,
-    the bench's sources, the filter, the PFD and every node that the settled bias sets."""
+    the bench's sources, the filter, the PFD, every node that the settled bias sets and the time vector."""
     lines = []
     for name, values in sorted(state.items()):
         if "#" in name or name.startswith(("xq.xpfd.", "v(")) or name in SNAPSHOT_SKIP or name in bias:

@@ -250,3 +250,11 @@ def test_settled_start_keeps_the_best_lead_when_the_runs_are_spent(lead_edges):
     moves = [np.max(np.abs(np.diff((np.array(run.curve) + np.arange(6) * 1.2e-12 * (0.4 - start) / 1e-3)[-4:])))
              for start in run.starts]
     assert params["vstart"] == run.starts[int(np.argmin(moves))]
+
+
+def test_snapshot_lines_leave_out_time_and_the_settled_bias():
+    state = {f"xq.node{index}": np.array([0.1, 0.2]) for index in range(120)}
+    state |= {"time": np.array([1e-9, 2e-9]), "xq.vctrl": np.array([0.3, 0.3]), "ibias": np.array([0.35, 0.35])}
+    lines = loop.snapshot_lines(state, 1, {"ibias": 0.34})
+    assert len(lines) == 120 and ".ic v(xq.node7)=0.2" in lines
+    assert not any("time" in line or "vctrl" in line or "ibias" in line for line in lines)

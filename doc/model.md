@@ -51,6 +51,8 @@ A phase step delays every reference edge from k = 0 on, so r[k] = step and k = 0
 
 The transistor loop bench removes the static offset from its own per-cycle edge errors and compares them with `phase_step_response` cycle by cycle. The largest difference, as a share of the step, is the figure that the specification limits to 20 %.
 
+The N = 12 run starts settled, so that the figure holds the step's response alone. Each run from the snapshot restarts the ring about 1 % slow for its first 2.5 ns, which moves the first cycle's edge by 1 to 3 ps whatever the start voltage, so the lead before the step is six reference cycles. Short runs of the lead alone from the same snapshot set vstart: the model's response to both filter nodes gives the first step and the runs give secant steps, until the lead's last three cycles move by under 0.25 ps each, with at most three such runs. Whatever start is left, the model takes as its state x = (vzero, vctrl, a) fitted on the lead's last four edges, which holds the residual phase and frequency error, and carries it through the step beside the step's own response. The state is fitted on the model's free response from each state and the static offset together, and the offset is what the model leaves unexplained over the last 16 cycles. Every model parameter comes from the block benches of the same corner, never from the run it is compared with. The bench prints the lead's largest move a cycle (`lead_move_ps`), the residual's frequency error at the step (`lead_frequency_ppm`), its phase at the step (`lead_residual_ps`), the short runs spent (`start_probes`) and how far they moved vstart (`vstart_shift_mv`).
+
 The closed-loop poles are the eigenvalues p of Φ − Γ·C. After a phase step e[k] is the sum of w·p^k over them, and the weight of a pole is |w| as a share of the step (twice that for a complex pair). The slowest pole sets the run length of the loop bench, with time constant −T/ln|p|.
 
 ## Results
