@@ -308,3 +308,33 @@ The signed-off design was reviewed by reading its benches, reports and run times
      - costs margin
      - A TRIM write with ``freeze_trim`` set, while ``freeze_duty`` is clear, runs the duty search again at the written code in CAL, with ``locked`` low until it ends. The trim is not searched again. With ``freeze_duty`` set a TRIM write only moves the code.
      - The logic bench's ``trim_write_rerun`` case (``locked`` low and the state CAL through the search, trimq on the written code, each output searched again and within one step of 50 %, the trip codes unchanged, ``locked`` high again after it, and no search with ``freeze_duty`` set) and ``mode_freeze_trim``.
+
+Review of the design with tracking, the watchdog and N = 10
+-----------------------------------------------------------
+
+The design at commit 74880aa was reviewed by reading its new cells, logic, loop deck and logs and by rerunning its whole CI (L1 to L7, with the plan's answers M1 to M5). The rows below are the ones built so far. The others stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L3, M3
+     - The model-agreement figure carried the loop run's start. At ss the lead's edges moved 2.9, 0.7 and 0.3 ps from cycle to cycle, and after the step's overshoot they drifted from 5.2 to 1.0 ps over the last 25 cycles, so the row read 17.4 % of its 20 %. A model fed a start 0.1 % off would replay a 10 to 13 ps excursion with its own error.
+     - blocks a row
+     - Every run from the snapshot restarts the ring about 1 % slow for 2.5 ns, which moves the first cycle by 1 to 3 ps whatever the start, so the lead is six cycles and its last three are judged. Short runs of the lead alone set vstart, at most three, with the model's slope for the first step and secant steps after it. The model takes the state that the lead's last four edges measure (phase, frequency and the filter's split) and carries it through the step. The row stays at 20 % and the step at 25 ps, and every model parameter still comes from the block benches of the same corner.
+     - ``model_agreement`` and its twin. The loop bench prints ``lead_move_ps``, ``lead_frequency_ppm``, ``lead_residual_ps``, ``start_probes`` and ``vstart_shift_mv``. Before and after by corner in the model note, from the CI runs on clean clones named there.
+   * - L4
+     - The start-up time read 7.62 ns from the blocks bench's 10 ns run and 8.24 ns from a 14 ns run of the same deck at tt, because each period was compared with the run's own last periods while the I0 gate and vring still settled.
+     - costs margin
+     - A start is now the first full-swing edge from which every period lies within 10 % of the ring's own period at the deck's band and held control voltage, read from the band table. The figure is the same for every run long enough to hold it (8.24 ns at tt from 10 to 20 ns). The same figure at ss is 10.16 ns, over the project's own 10 ns row, so the start-up rows stand on the pending list. The tail, kick, trim and path-delay decks were read again with later windows, and what moved is listed.
+     - ``startup`` and its twin (pending), the run-time note's table of figures against run length, and the pending list's ``window_dependent_figures``.
+   * - L6, M4, M5
+     - The whole CI took 196 CPU-minutes on one host against 170, with the loop bench 87 of them, and the ff loop run did 7.2 Newton iterations a time point against 4.7 at tt with 530 rejected points.
+     - fails in use
+     - The N = 10 and N = 12 runs are two benches, ``loop_n10`` and ``loop``, each with its own time-out, so they run side by side. At ff the dummy restoring stages and the duty sensing stages, which drive almost nothing, switch rail to rail inside one 5 ps step; loading them cut the N = 12 run at ff by 19 % in a development run but moved the N = 10 lock error by 0.6 ps and the duty sensing with it, so it is not in the design yet. No unstepped twin run was added. The benches are budgeted again in the run-time note.
+     - ``.ci/run`` under ``/usr/bin/time`` on clean clones in one session on one host, and the run-time note's deck-by-deck table of the loop runs.

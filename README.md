@@ -75,7 +75,7 @@ On a fresh machine, two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make lock` | makes the Python environment and the netlists, finds the band and vctrl that give 3.125 and 3.75 GHz at tt from one tuning run, holds the transistor loop in lock at N = 10 for 16 reference cycles, closes it at N = 12 with a 25 ps reference step, compares that with the model, and draws `build/plots/lock_tt.png` (about 12 CPU minutes) |
+| `make lock` | makes the Python environment and the netlists, then runs both loop benches at tt: it holds the transistor loop in lock at N = 10 for 16 reference cycles, finds a settled start for N = 12 by short runs of the lead, closes it with a 25 ps reference step, compares that with the model, and draws `build/plots/lock_tt.png` (17.9 CPU-minutes and 17 min 50 s in a development run of commit 7e93360 on an 8-core host with other simulations beside it, one ngspice thread at a time) |
 | `make test` | makes the Python environment and the netlists, and runs the tests, among them the RTL's lint and synthesis checks |
 
 Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop figures, jitter and supply jitter and the lock time at one corner, with the tuning plot), `make logic` (the logic's cocotb bench), `make crossings` (each block's shortest deck at the crossing corners, written to `doc/crossings.md`), `make jitter-check` (the ring's ISF estimate against a transient with seeded noise), `make jitter-plots` and `make supply-plot` (the phase-noise and supply-jitter plots), `make rtl-check` (Verilator lint, Yosys synthesis with no latches, Icarus compile), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make flow` (the logic through the stock OpenROAD flow and its slack at the slow and fast Liberty), `make plots datasheet RUN="..."` (the datasheet's plots and figures table from a sign-off run in `build/signoff/quadrant`), `make iq-split RUN="..."` (the worst edge after trim of each seed taken apart, into `doc/mismatch.md`), `make duty-sense` and `make duty-settling` (where each duty comparison balances against the pins' crossing duty, and how fast the comparator's inputs settle after a code step, at one corner), `make reference-netlists` (the netlists that the schematic test holds each cell to), `make signoff` (the whole sign-off run, about 25 minutes on 8 cores). The mismatch bench runs alone with `.venv/bin/python -m quadrant.mismatch --corner ss`. `.ci/run` is what CI runs on every landing.
