@@ -85,14 +85,16 @@ The tests in `tests/test_model.py` use a fixed point of their own (28.1 µA, 2.2
 
 The loop bench closes the transistor loop at both ratios from one run of the ring's tuning deck and one settled bias. At N = 12 it carries the 25 ps step and the comparison with the model described above. At N = 10 it starts in lock at the operating point of 3.125 GHz, with no step, and holds for one lead-in cycle and 16 measured reference cycles. Over those cycles it takes the largest edge error, which the N = 10 lock rows hold to the specification's 20 ps, and counts clk_i's rising edges in each reference cycle, which must be exactly 10. The bounds of the counted cycles sit half a clock period before clk_i's edges, so an edge that falls on a reference edge in lock is not counted twice or missed.
 
-| Corner | Band, vctrl at N = 10 | Lock error at N = 10 (ps) | Mean edge error at N = 10 (ps) | clk_i edges a cycle | Power at N = 10 (mW) | Lock error at N = 12 (ps) | Model difference at N = 12 |
+| Corner | Lock error at N = 10 (ps) | clk_i edges a cycle | Lock error at N = 12 (ps) | Lead's largest move (ps) | Short runs | Model difference before | Model difference after |
 |---|---|---|---|---|---|---|---|
-| tt | 5, 0.393 V | 0.94 | −0.61 | 10 in each | 1.97 | 2.37 | 6.2 % |
-| ss | 2, 0.345 V | 2.56 | 2.04 | 10 in each | 1.65 | 2.74 | 17.4 % |
-| ff | 7, 0.313 V | 4.59 | 3.92 | 10 in each | 2.47 | 3.09 | 6.6 % |
-| ff, wire loads doubled | 7, 0.315 V | 6.13 | 4.90 | 10 in each | 2.50 | 5.17 | 8.2 % |
+| tt | 0.94 | 10 in each | 2.31 | 0.21 | 1 | 6.17 % | 4.03 % |
+| tt, wire loads doubled | 2.40 | 10 in each | 3.22 | 0.57 | 3 | 12.03 % | 4.68 % |
+| ss | 2.56 | 10 in each | 2.08 | 0.17 | 2 | 17.38 % | 3.84 % |
+| ss, wire loads doubled | 2.90 | 10 in each | 1.32 | 0.20 | 1 | 14.23 % | 4.23 % |
+| ff | 4.59 | 10 in each | 1.71 | 0.57 | 3 | 6.55 % | 9.44 % |
+| ff, wire loads doubled | 6.13 | 10 in each | 3.66 | 0.60 | 3 | 8.18 % | 9.06 % |
 
-These are development runs of the loop bench (schematic) with ibias fed as the datasheet states, with nothing on the line. Both runs start slightly slow, by 0.03 to 0.09 % over the first reference cycle, so the feedback edges drift late by 1 to 4 ps over the first cycles before the loop pulls them back. At ss this drift takes the N = 12 comparison from 5.5 % with the earlier bench's 200 fF on the bias line to 17.4 %: the two runs' edge errors after the step differ by under 2 ps in every cycle, but the four lead cycles fit the start state less well. The N = 10 lock error at ff is mostly the same drift (3.9 ps on average).
+"Before" is the CI run on a clean clone of commit 74880aa, where the four-cycle lead carried the ring's restart and the model fitted its start on all four lead edges. "After" and every other column are the CI run on a clean clone of commit dbd51e0 on the same host (schematic against the model of the same corner). At tt and ss, and at tt with the wire loads doubled, the figure fell because the start's own settling left the comparison: at ss the lead moved 2.9, 0.7 and 0.3 ps before and 0.17 ps at most after, and the slow drift after the step is now carried by the model from the measured start. At ff it rose by about 3 %, because its edges jump by 0.3 to 0.8 ps from cycle to cycle with the 5 ps time step's own error, so the state fitted on four lead edges carries some of that error through the step, and the three short runs moved vstart by 1.4 mV to a start with a larger residual (−4.9 ps at the step). Every corner stays under a half of the 20 % row.
 
 ## Limits
 

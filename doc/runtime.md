@@ -56,6 +56,79 @@ A second run, on a clean clone of commit 3ec8dd6 (the same benches, decks, circu
 
 In the first run, a run a bench, in CPU-minutes: `blocks` 4.38 to 5.59 (ff with the wire loads doubled the longest), `loop` 9.68 to 18.06 with both ratios (N = 12 alone 7.0 to 13.1, N = 10 alone 2.7 to 4.9), `mismatch` 6.64 to 10.25 (ss the longest) and `flow` 8.42, with 6.60 for its fault's rerun. The whole run and the blocks, loop and mismatch budgets stand on the pending list.
 
+### With a settled start and the loop benches apart
+
+We ran `.ci/run` under `/usr/bin/time` on clean clones with an empty HOME on one 8-core host in one session: commit 74880aa, the design before these changes, then commit dbd51e0, which starts the N = 12 loop run settled (a six-cycle lead, one to three short runs of it to set vstart, and the model's start fitted on its last four edges), runs N = 10 as a bench of its own (`loop_n10`) and reads the start-up time against the band table's period. Neither run had the host to itself. Beside the run on commit 74880aa ran up to five development simulations of ours. The run on commit dbd51e0 was pinned to six cores with `taskset`, while a second clean clone of the same commit ran pinned to the other two (below) and one development simulation ran beside both. The mismatch bench, which did not change, took 9 % more CPU in the second run, so about a tenth of any rise is the host's rate.
+
+| | Commit 74880aa | Commit dbd51e0 |
+|---|---|---|
+| CPU, user and system | 212.5 CPU-minutes (12628.4 s and 119.9 s) | 262.6 CPU-minutes (15628.2 s and 125.0 s) |
+| Wall time | 47 min 13 s on 8 cores | 64 min 2 s on 6 cores |
+| Verdict | SIGNOFF PASS, 53 of 53 rows, 4 of 4 faults | SIGNOFF OPEN, 51 of 53 rows (the start-up rows, listed), 4 of 4 faults |
+
+| Part (CPU-minutes) | 74880aa | dbd51e0 |
+|---|---|---|
+| `blocks`, six runs | 35.0 | 36.1 |
+| `tuning`, one run at tt | 1.1 | 1.5 |
+| `loop`, six runs (both ratios before) | 93.0 | 104.0 |
+| `loop_n10`, six runs | none | 32.1 |
+| `mismatch`, six runs | 59.0 | 64.2 |
+| `flow`, one run | 9.8 | 9.8 |
+| Fault reruns: tuning twice and the flow once | 10.8 | 10.9 |
+| `logic`, set-up, netlists and tests | about 3.8 | about 4.0 |
+| Whole run | 212.5 | 262.6 |
+
+The whole run is over the plan's 170 in both, and the change added about 30 CPU-minutes at the same rate. Most of it is the short runs of the lead: 22.4 CPU-minutes over the six N = 12 runs (91, 216, 142, 70, 367 and 459 CPU-s at tt, tt doubled, ss, ss doubled, ff and ff doubled), of which ff spends 6 to 8 CPU-minutes a run on three short runs that cannot settle its lead, because its edges carry the time grid's error (below). The two benches each run the bias and tuning decks, about 0.3 CPU-minutes a run more, and the lead's two extra cycles cost about 0.3. The whole-run row stands on the pending list again.
+
+The same commit on two cores (a clean clone run with `taskset -c 6,7`, beside the six-core run) is in the closing note of this session, with the time it had reached when the session ended. At 262 CPU-minutes a two-core machine needs over two hours, past CI's limit, so the next cuts are needed before a session runs on two cores.
+
+## Loop runs deck by deck, before and after the settled start
+
+CPU-s a run and the N = 12 stepped run's own counts, in the CI runs on clean clones of commits 74880aa (before) and dbd51e0 (after) above. Before, the `loop` column holds the start decks and the stepped run together.
+
+| Corner | Before: `loop` N = 12 | Before: `loop` N = 10 | After: start decks | After: lead runs (count) | After: stepped run | After: `loop_n10` bench | Iterations before → after | Time points (rejected) before → after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 608 | 261 | 52 | 91 (1) | 593 | 351 | 135179 → 141577 | 28516 (2) → 29844 (2) |
+| tt, wire loads doubled | 487 | 242 | 73 | 216 (3) | 648 | 290 | 137394 → 143217 | 29840 (1) → 31168 (1) |
+| ss | 510 | 250 | 43 | 142 (2) | 496 | 292 | 114308 → 119924 | 27177 (1) → 28505 (1) |
+| ss, wire loads doubled | 423 | 215 | 49 | 70 (1) | 540 | 265 | 112533 → 117951 | 27179 (1) → 28507 (1) |
+| ff | 818 | 375 | 110 | 367 (3) | 1062 | 386 | 218168 → 237573 | 30178 (530) → 31837 (639) |
+| ff, wire loads doubled | 942 | 267 | 99 | 459 (3) | 987 | 340 | 254271 → 257633 | 31788 (837) → 32990 (794) |
+
+The stepped run is two reference cycles longer (1328 more time points at every corner). ff still does 7.5 Newton iterations a time point against 4.7 at tt.
+
+The cause at ff was traced in development runs of a 4 ns slice of the ff run, by ranking every saved node by how far it missed a straight line through the two points before each cut step, and then holding blocks one at a time. Seven stages drive little more than their own drains: the last inverter of the dummy restoring stages on ph3, ph5 and ph7, and the inverting stage of each of the four duty-sensing cells, which drives only its 20 kΩ filter. At ff and −40 °C they swing rail to rail in about 4 ps, inside one 5 ps step, and overshoot both rails by about 35 mV, so Newton runs out of its iterations and the step is cut to an eighth on the ring edge that drives them. ff at 25 °C rejected 2 points and tt at −40 °C 3, against 20 at ff in the same slice. Removing both groups brought the slice to 4469 iterations and 3 rejected points (tt 4112 and 2).
+
+| 4 ns slice, development runs | Iterations | Rejected |
+|---|---|---|
+| tt | 4112 | 2 |
+| ff | 6763 | 20 |
+| ff, band switches, comparator clock or phase detector held | 5910 to 6612 | 14 to 19 |
+| ff, dummies' last inverter removed | 5998 | 16 |
+| ff, sensing inverters removed | 5626 | 12 |
+| ff, both removed | 4469 | 3 |
+| ff, both loaded as a buffer's restoring stage is (13-fin gates on the dummies, 2 fF on the sensing stage) | 4580 | 2 |
+
+With that load the whole ff loop bench did 159694 iterations over 28713 points with 68 rejected at N = 12, against 218168, 30178 and 530, and its N = 12 decks took 696 CPU-s against 860 (development runs of the design before the settled start). It is not in the design yet: the added gates dissipate 0.018 to 0.020 mW, the 2 fF moves the blocks bench's detector gain at ff from 7.965 to 7.278 mV/°, and the ff lock errors move by 0.5 to 0.6 ps. Rerun from one start state at 2.5 ps steps, the N = 10 lock error at ff moves by only 0.01 ps with the load (1.613 against 1.602 ps), while at 5 ps the mean edge error reads about 4 ps where 2.5 ps gives −0.8 ps. So the ff edge errors carry the 5 ps grid's own error, which is also why the ff lead cannot be settled to 0.3 ps. The mismatch bench was not run with the load. Both findings stand on the pending list.
+
+## Budgets a run, from the measured runs
+
+The plan's 170 CPU-minutes on the CI host are shared again from the run on commit dbd51e0, with room kept for the work still to come: the drift decks (about 0.7 to 1.9 CPU-minutes a blocks run in development runs), the trim's carries and the comparator's room (mismatch and blocks decks), and Qb's own phase search (mismatch bench). Measured figures carry the load of that run.
+
+| Bench | Runs | Measured a run | Budget a run | Budget, all runs |
+|---|---|---|---|---|
+| `blocks`, with the drift decks to come | 6 | 5.6 to 7.0 | 4.5 | 27 |
+| `tuning` and its two faults | 3 | 1.2 to 1.5 | 1 | 3 |
+| `loop`, N = 12 | 6 | 11.3 to 26.2 | 8 | 48 |
+| `loop_n10` | 6 | 4.4 to 6.4 | 4 | 24 |
+| `mismatch`, with the carries, the room and Qb's search to come | 6 | 8.8 to 13.2 | 6 | 36 |
+| `flow` and its fault | 2 | 9.8 and 8.6 | 7 | 14 |
+| `logic`, its fault, set-up, netlists and tests | 1 | about 4 | 4 | 4 |
+| Reserve | | | | 14 |
+| Whole run | | 262.6 | | 170 |
+
+Every bench but the flow's is over this share, so the whole run needs about 90 CPU-minutes cut. The loop's share needs the ff load above and fewer or cheaper lead runs at ff, the mismatch bench's share its seed runs cut, and the blocks bench's its ff decks (which drive the same unloaded restoring stages).
+
 ## Budgets a run
 
 | Bench | Budget a run (plan, Verification) | ad35f2c | 969ba6a | d4a54f9 | Status |
