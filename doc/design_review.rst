@@ -299,7 +299,7 @@ The signed-off design was reviewed by reading its benches, reports and run times
      - No replica: the sensing stage is driven by the pin itself, and its own mismatch enters at half weight, since the pin's mean and the stage's move in opposite directions with the pin's duty.
      - The eight seeds of ``make duty-sense`` at ss spread the balance of I and Ib by −0.065 to +0.079 % (development run, schematic), and the calibrated duty rows above.
    * - K4
-     - A 5 CPU-minute loop run cannot settle its 25 ps step, because the run needs its lead, about 70 ns of settling and the 16 measured cycles, about 135 ns at 17 to 21 ns a CPU-minute.
+     - A 5 CPU-minute loop run cannot settle its 25 ps step, because the run needs its run-in, about 70 ns of settling and the 16 measured cycles, about 135 ns at 17 to 21 ns a CPU-minute.
      - blocks a row
      - The N = 12 run keeps its 25 ps step and is budgeted at 8 CPU-minutes. The ff run costs half again over tt because it takes 6.4 Newton iterations a time point against 4.6 and rejects about 50 points in 20 ns against one, at the same cost an iteration, and no tolerance, solver or time grid cut the iterations without moving the edges.
      - The loop bench's own counts (186156 iterations at ff and 130442 at tt, the same in the CI runs on commits ad35f2c, 4f1a281 and 969ba6a) and its run times in the run-time note. The ff run took 10.7 CPU-minutes in the CI run on commit 969ba6a, and stands on the pending list.
@@ -324,10 +324,10 @@ The design at commit 74880aa was reviewed by reading its new cells, logic, loop 
      - Fix
      - Covered by
    * - L3, M3
-     - The model-agreement figure carried the loop run's start. At ss the lead's edges moved 2.9, 0.7 and 0.3 ps from cycle to cycle, and after the step's overshoot they drifted from 5.2 to 1.0 ps over the last 25 cycles, so the row read 17.4 % of its 20 %. A model fed a start 0.1 % off would replay a 10 to 13 ps excursion with its own error.
+     - The model-agreement figure carried the loop run's start. At ss the run-in's edges moved 2.9, 0.7 and 0.3 ps from cycle to cycle, and after the step's overshoot they drifted from 5.2 to 1.0 ps over the last 25 cycles, so the row read 17.4 % of its 20 %. A model fed a start 0.1 % off would replay a 10 to 13 ps excursion with its own error.
      - blocks a row
-     - Every run from the snapshot restarts the ring about 1 % slow for 2.5 ns, which moves the first cycle by 1 to 3 ps whatever the start, so the lead is six cycles and its last three are judged. Short runs of the lead alone set vstart, at most three, with the model's slope for the first step and secant steps after it. The model takes the state that the lead's last four edges measure (phase, frequency and the filter's split) and carries it through the step. The row stays at 20 % and the step at 25 ps, and every model parameter still comes from the block benches of the same corner.
-     - ``model_agreement`` and its twin: 3.84 % at ss (17.38 % before), 9.44 % at worst (ff), in the CI run on a clean clone of commit dbd51e0 against commit 74880aa on the same host. The loop bench prints ``lead_move_ps``, ``lead_frequency_ppm``, ``lead_residual_ps``, ``start_probes`` and ``vstart_shift_mv``. The lead moves under 0.3 ps at tt and ss but not at ff or at tt with the wire loads doubled (0.57 to 0.60 ps), which stands on the pending list with the 5 ps step's error at ff.
+     - Every run from the snapshot restarts the ring about 1 % slow for 2.5 ns, which moves the first cycle by 1 to 3 ps whatever the start, so the run-in is six cycles and its last three are judged. Short runs of the run-in alone set vstart, at most three, with the model's slope for the first step and secant steps after it. The model takes the state that the run-in's last four edges measure (phase, frequency and the filter's split) and carries it through the step. The row stays at 20 % and the step at 25 ps, and every model parameter still comes from the block benches of the same corner.
+     - ``model_agreement`` and its twin: 3.84 % at ss (17.38 % before), 9.44 % at worst (ff), in the CI run on a clean clone of commit dbd51e0 against commit 74880aa on the same host. The loop bench prints ``lead_move_ps``, ``lead_frequency_ppm``, ``lead_residual_ps``, ``start_probes`` and ``vstart_shift_mv``. The run-in moves under 0.3 ps at tt and ss but not at ff or at tt with the wire loads doubled (0.57 to 0.60 ps), which stands on the pending list with the 5 ps step's error at ff.
    * - L4
      - The start-up time read 7.62 ns from the blocks bench's 10 ns run and 8.24 ns from a 14 ns run of the same deck at tt, because each period was compared with the run's own last periods while the I0 gate and vring still settled.
      - costs margin

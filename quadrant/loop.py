@@ -16,7 +16,7 @@ from .spice import SimulationError
 SETTLED_WITHIN = 2e-12
 SETTLE_CYCLES_MAX = 128
 MEASURED_CYCLES = 16
-# The lead's last moves show how well the run starts settled, and its last edges give the model its start.
+# The run-in's last moves show how well the run starts settled, and its last edges give the model its start.
 LEAD_MOVES = 3
 LEAD_FIT = 4
 LEAD_AIM = 0.25e-12
@@ -156,10 +156,10 @@ def worst_count(counts, ratio):
 def settled_start(run, params, loop_model, label=""):
     """The run's parameters with the filter's start voltage that starts it settled, and the runs spent on it.
 
-    Short runs of the lead alone, from the same snapshot, give the movement of its edges a cycle. The
+    Short runs of the run-in alone, from the same snapshot, give the movement of its edges a cycle. The
     model's response to both filter nodes gives the first step of vstart and the runs the secant steps after it,
-    until the lead moves by under LEAD_AIM a cycle or START_PROBES runs are spent, when the run takes the start
-    whose lead moved least.
+    until the run-in moves by under LEAD_AIM a cycle or START_PROBES runs are spent, when the run takes the start
+    whose run-in moved least.
     """
     period = 1 / FREF
     modelled = np.diff(free_response(loop_model, LEAD_CYCLES) @ np.array([1.0, 1.0, 0.0]))[-LEAD_MOVES:]
@@ -171,9 +171,9 @@ def settled_start(run, params, loop_model, label=""):
         ref, fb = loop_edges(t, waves, stop, run.vdd)
         errors = measure.edge_error(ref, fb, period)
         if len(errors) != LEAD_CYCLES or np.any(np.isnan(errors)):
-            raise MeasureError(f"the lead run at vstart {params['vstart']:.5f} V holds {len(errors)} reference edges "
+            raise MeasureError(f"the short run-in run at vstart {params['vstart']:.5f} V holds {len(errors)} reference edges "
                                f"or a slip, not {LEAD_CYCLES} locked edges")
-        # Midrange of the lead's last moves: the restart leaves a curve in them that vstart cannot straighten,
+        # Midrange of the run-in's last moves: the restart leaves a curve in them that vstart cannot straighten,
         # and centring it keeps the largest move smallest.
         moves = np.diff(errors[-LEAD_MOVES - 1:])
         centre = float(moves[0] + moves[-1]) / 2
@@ -330,8 +330,8 @@ def step_comparison(ref, fb, begin, step_at, period, loop):
     """The transistor loop's edge errors against the model's, for a reference phase step at step_at.
 
     The errors are taken from the first reference edge after begin. The run starts settled, and what is left of
-    its start is the model's state (the filter's two nodes and the edge's advance) that the lead's last LEAD_FIT
-    edges measure, which holds its residual phase and frequency error. The lead's earlier edges carry the ring's
+    its start is the model's state (the filter's two nodes and the edge's advance) that the run-in's last LEAD_FIT
+    edges measure, which holds its residual phase and frequency error. The run-in's earlier edges carry the ring's
     own restart from the snapshot and are left out. The model carries that state through the step, and the static
     offset is what it leaves unexplained over the last 16 cycles. Returns the largest difference after the step
     as a share of the step.
@@ -359,10 +359,10 @@ def step_comparison(ref, fb, begin, step_at, period, loop):
 
 
 def lead_move(lead):
-    """Largest movement of the edge error from one cycle to the next over the lead's last LEAD_MOVES cycles (s)."""
+    """Largest movement of the edge error from one cycle to the next over the run-in's last LEAD_MOVES cycles (s)."""
     lead = np.asarray(lead, dtype=float)
     if len(lead) < LEAD_MOVES + 1 or not np.all(np.isfinite(lead)):
-        raise MeasureError(f"the lead holds fewer than {LEAD_MOVES + 1} edge errors, or a garbled one")
+        raise MeasureError(f"the run-in holds fewer than {LEAD_MOVES + 1} edge errors, or a garbled one")
     return float(np.max(np.abs(np.diff(lead[-LEAD_MOVES - 1:]))))
 
 

@@ -57,7 +57,7 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 
 The supply-induced jitter's stretch bound of 6 ps is met as drawn and missed at ss with the wire loads doubled (6.34 ps). The static phase offset that the loop settles to is −0.37, −2.10 and 0.88 ps at tt, ss and ff (loop bench, `static_offset_ps`, now with the start's residual carried by the model).
 
-What is not met stands in `signoff/pending`, which CI prints, and the last line of that run is SIGNOFF OPEN. Every row of the specification is met. The project's own start-up row is missed at ss (10.16 ns against 10 ns): read against the ring's own period instead of the run's last edges, the start-up time no longer depends on the run's length, and the 7.62 ns read before came from a run that ended before the ring had settled. The project's stretch row of 0.5° for the I/Q error after calibration is missed (1.22° at ss, 1.23° with the wire loads doubled), where the XOR detector's own offset is the largest part. In lock, tracking keeps the clock pins on the applied codes and searches a threshold DAC on the detector instead, and the worst edge over every code that the pins see in lock is the same 1.22° (`doc/logic.md`, `doc/mismatch.md`). The transistor loop locks at N = 10 as well as N = 12 at every corner, and a stopped reference clears `locked` within five feedback edges. The calibrated duty keeps 0.237 % to its own row's nearer limit at every corner and wire load, and lock from reset takes 3.51 µs. The N = 12 loop run now starts settled and the model takes the start that its lead measures, so the model agreement reads 3.84 % at ss (17.4 % before) and 9.44 % at worst (ff). The whole run took 262.6 CPU-minutes on six cores of a loaded host, against 212.5 for the commit before on the same host, over the plan's 170, and stands on the pending list with the cuts it needs (`doc/runtime.md`). The loop, mismatch and blocks benches are still over their own budgets a run at their worst corners, so those rows stay listed with the attempts made. All four planted faults are caught. The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic) before the duty sensing and the logic's new order, and `doc/crossings.md` holds that result: every row passed.
+What is not met stands in `signoff/pending`, which CI prints, and the last line of that run is SIGNOFF OPEN. Every row of the specification is met. The project's own start-up row is missed at ss (10.16 ns against 10 ns): read against the ring's own period instead of the run's last edges, the start-up time no longer depends on the run's length, and the 7.62 ns read before came from a run that ended before the ring had settled. The project's stretch row of 0.5° for the I/Q error after calibration is missed (1.22° at ss, 1.23° with the wire loads doubled), where the XOR detector's own offset is the largest part. In lock, tracking keeps the clock pins on the applied codes and searches a threshold DAC on the detector instead, and the worst edge over every code that the pins see in lock is the same 1.22° (`doc/logic.md`, `doc/mismatch.md`). The transistor loop locks at N = 10 as well as N = 12 at every corner, and a stopped reference clears `locked` within five feedback edges. The calibrated duty keeps 0.237 % to its own row's nearer limit at every corner and wire load, and lock from reset takes 3.51 µs. The N = 12 loop run now starts settled and the model takes the start that its run-in measures, so the model agreement reads 3.84 % at ss (17.4 % before) and 9.44 % at worst (ff). The whole run took 262.6 CPU-minutes on six cores of a loaded host, against 212.5 for the commit before on the same host, over the plan's 170, and stands on the pending list with the cuts it needs (`doc/runtime.md`). The loop, mismatch and blocks benches are still over their own budgets a run at their worst corners, so those rows stay listed with the attempts made. All four planted faults are caught. The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic) before the duty sensing and the logic's new order, and `doc/crossings.md` holds that result: every row passed.
 
 ![Lock transient at tt](doc/plots/signoff_lock_tt.png)
 
@@ -75,7 +75,7 @@ On a fresh machine, two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make lock` | makes the Python environment and the netlists, then runs both loop benches at tt: it holds the transistor loop in lock at N = 10 for 16 reference cycles, finds a settled start for N = 12 by short runs of the lead, closes it with a 25 ps reference step, compares that with the model, and draws `build/plots/lock_tt.png` (17.9 CPU-minutes and 17 min 50 s in a development run of commit 7e93360 on an 8-core host with other simulations beside it, one ngspice thread at a time) |
+| `make lock` | makes the Python environment and the netlists, then runs both loop benches at tt: it holds the transistor loop in lock at N = 10 for 16 reference cycles, finds a settled start for N = 12 by short runs of the run-in, closes it with a 25 ps reference step, compares that with the model, and draws `build/plots/lock_tt.png` (17.9 CPU-minutes and 17 min 50 s in a development run of commit 7e93360 on an 8-core host with other simulations beside it, one ngspice thread at a time) |
 | `make test` | makes the Python environment and the netlists, and runs the tests, among them the RTL's lint and synthesis checks |
 
 Other targets: `make blocks CORNER=ss` (the block measurements, the model's loop figures, jitter and supply jitter and the lock time at one corner, with the tuning plot), `make logic` (the logic's cocotb bench), `make crossings` (each block's shortest deck at the crossing corners, written to `doc/crossings.md`), `make jitter-check` (the ring's ISF estimate against a transient with seeded noise), `make jitter-plots` and `make supply-plot` (the phase-noise and supply-jitter plots), `make rtl-check` (Verilator lint, Yosys synthesis with no latches, Icarus compile), `make cells CORNER=ff` (each block's own testbench), `make tables` and `make map` (device tables and the ring's design map), `make flow` (the logic through the stock OpenROAD flow and its slack at the slow and fast Liberty), `make plots datasheet RUN="..."` (the datasheet's plots and figures table from a sign-off run in `build/signoff/quadrant`), `make iq-split RUN="..."` (the worst edge after trim of each seed taken apart, into `doc/mismatch.md`), `make duty-sense` and `make duty-settling` (where each duty comparison balances against the pins' crossing duty, and how fast the comparator's inputs settle after a code step, at one corner), `make reference-netlists` (the netlists that the schematic test holds each cell to), `make signoff` (the whole sign-off run, about 25 minutes on 8 cores). The mismatch bench runs alone with `.venv/bin/python -m quadrant.mismatch --corner ss`. `.ci/run` is what CI runs on every landing.

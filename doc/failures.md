@@ -89,9 +89,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The first trim driver cost the blocks bench its budget.** A driver on bits 4 to 7 gave steps of 0.175° at ss, but its sixteen devices in each buffer cost about 16 % of the `blocks` bench, whose ff run then took 5.7 to 7.0 CPU-minutes against its 5 (on all eight bits, `outbuf_trim` alone went from 285 to 628 CPU-s). Bits 4 and 5 lose 0.03° and 0.13° of their weight through 1 kOhm, which the step row takes easily, so the driver holds bits 6 and 7 alone. The detector's two holds in the buffer run were also cut from 20 and 16 ns to 16 and 12 ns, which still gives three spans of at least 2.4 ns for the settling fit against a slowest pole of 6.7 ns at ss.
 - **Trim steps read high at ss.** With each code held for three ring periods and read over the last two, neighbouring steps alternated between 0.21° and 0.29° at ss, where the held codes gave 0.226°. A code step settles in about 0.5 ns at ss, and single edges carry interpolation error at the 4 ps step, about ±0.04° at ss and up to 0.37° at ff and 3.75 GHz, where it repeats every three ring periods. Each code is now held six periods and read over the last four.
 
-- **The lead carried the ring's restart.** Every run from the snapshot restarts the ring slow, by 1.3 % in its first clk_i period at ss, falling to the run's own frequency over about 2.5 ns, because the devices' charges start again under uic. The four-cycle lead then moved 3.1 ps in its first cycle at ss and 1.2 ps at tt, and no start voltage flattens that move: a vstart 1 mV higher left 1.3 ps in the first cycle and turned the next three negative (development runs, schematic). Keeping the bias nodes of the tail and pump from the snapshot instead of their idle operating point changed no edge by 0.001 ps, so it is not their start. The lead is now six cycles, its last three moves are judged, the model's start is fitted on its last four edges, and vstart is found by short runs of the lead.
+- **The run-in carried the ring's restart.** Every run from the snapshot restarts the ring slow, by 1.3 % in its first clk_i period at ss, falling to the run's own frequency over about 2.5 ns, because the devices' charges start again under uic. The four-cycle run-in then moved 3.1 ps in its first cycle at ss and 1.2 ps at tt, and no start voltage flattens that move: a vstart 1 mV higher left 1.3 ps in the first cycle and turned the next three negative (development runs, schematic). Keeping the bias nodes of the tail and pump from the snapshot instead of their idle operating point changed no edge by 0.001 ps, so it is not their start. The run-in is now six cycles, its last three moves are judged, the model's start is fitted on its last four edges, and vstart is found by short runs of the run-in.
 - **The snapshot's time as a node.** The snapshot's own time vector was written as `.ic v(time)`, so every run from the snapshot warned of an initial condition on a node that does not exist, which ngspice ignored. The time vector is left out with the other skipped names.
-- **A secant through noisy lead edges.** At ff the lead's edges moved by up to 0.8 ps from one cycle to the next in an irregular pattern, and a secant step through two such runs took vstart 5 mV up, after which the lead ran 33 ps away (development run at ff with the wire loads doubled). The secant is taken only within a factor of three of the model's slope, and when the runs are spent the loop run takes the start whose lead moved least.
+- **A secant through noisy run-in edges.** At ff the run-in's edges moved by up to 0.8 ps from one cycle to the next in an irregular pattern, and a secant step through two such runs took vstart 5 mV up, after which the run-in ran 33 ps away (development run at ff with the wire loads doubled). The secant is taken only within a factor of three of the model's slope, and when the runs are spent the loop run takes the start whose lead moved least.
 
 ## Split tail
 

@@ -51,7 +51,7 @@ A phase step delays every reference edge from k = 0 on, so r[k] = step and k = 0
 
 The transistor loop bench removes the static offset from its own per-cycle edge errors and compares them with `phase_step_response` cycle by cycle. The largest difference, as a share of the step, is the figure that the specification limits to 20 %.
 
-The N = 12 run starts settled, so that the figure holds the step's response alone. Each run from the snapshot restarts the ring about 1 % slow for its first 2.5 ns, which moves the first cycle's edge by 1 to 3 ps whatever the start voltage, so the lead before the step is six reference cycles. Short runs of the lead alone from the same snapshot set vstart: the model's response to both filter nodes gives the first step and the runs give secant steps, until the lead's last three cycles move by under 0.25 ps each, with at most three such runs. Whatever start is left, the model takes as its state x = (vzero, vctrl, a) fitted on the lead's last four edges, which holds the residual phase and frequency error, and carries it through the step beside the step's own response. The state is fitted on the model's free response from each state and the static offset together, and the offset is what the model leaves unexplained over the last 16 cycles. Every model parameter comes from the block benches of the same corner, never from the run it is compared with. The bench prints the lead's largest move a cycle (`lead_move_ps`), the residual's frequency error at the step (`lead_frequency_ppm`), its phase at the step (`lead_residual_ps`), the short runs spent (`start_probes`) and how far they moved vstart (`vstart_shift_mv`).
+The N = 12 run starts settled, so that the figure holds the step's response alone. Each run from the snapshot restarts the ring about 1 % slow for its first 2.5 ns, which moves the first cycle's edge by 1 to 3 ps whatever the start voltage, so the run-in before the step (its cycles give the figures named lead_*) is six reference cycles. Short runs of the run-in alone from the same snapshot set vstart: the model's response to both filter nodes gives the first step and the runs give secant steps, until the run-in's last three cycles move by under 0.25 ps each, with at most three such runs. Whatever start is left, the model takes as its state x = (vzero, vctrl, a) fitted on the run-in's last four edges, which holds the residual phase and frequency error, and carries it through the step beside the step's own response. The state is fitted on the model's free response from each state and the static offset together, and the offset is what the model leaves unexplained over the last 16 cycles. Every model parameter comes from the block benches of the same corner, never from the run it is compared with. The bench prints the run-in's largest move a cycle (`lead_move_ps`), the residual's frequency error at the step (`lead_frequency_ppm`), its phase at the step (`lead_residual_ps`), the short runs spent (`start_probes`) and how far they moved vstart (`vstart_shift_mv`).
 
 The closed-loop poles are the eigenvalues p of Φ − Γ·C. After a phase step e[k] is the sum of w·p^k over them, and the weight of a pole is |w| as a share of the step (twice that for a complex pair). The slowest pole sets the run length of the loop bench, with time constant −T/ln|p|.
 
@@ -94,7 +94,7 @@ The loop bench closes the transistor loop at both ratios from one run of the rin
 | ff | 4.59 | 10 in each | 1.71 | 0.57 | 3 | 6.55 % | 9.44 % |
 | ff, wire loads doubled | 6.13 | 10 in each | 3.66 | 0.60 | 3 | 8.18 % | 9.06 % |
 
-"Before" is the CI run on a clean clone of commit 74880aa, where the four-cycle lead carried the ring's restart and the model fitted its start on all four lead edges. "After" and every other column are the CI run on a clean clone of commit dbd51e0 on the same host (schematic against the model of the same corner). At tt and ss, and at tt with the wire loads doubled, the figure fell because the start's own settling left the comparison: at ss the lead moved 2.9, 0.7 and 0.3 ps before and 0.17 ps at most after, and the slow drift after the step is now carried by the model from the measured start. At ff it rose by about 3 %, because its edges jump by 0.3 to 0.8 ps from cycle to cycle with the 5 ps time step's own error, so the state fitted on four lead edges carries some of that error through the step, and the three short runs moved vstart by 1.4 mV to a start with a larger residual (−4.9 ps at the step). Every corner stays under a half of the 20 % row.
+"Before" is the CI run on a clean clone of commit 74880aa, where the four-cycle run-in carried the ring's restart and the model fitted its start on all four lead edges. "After" and every other column are the CI run on a clean clone of commit dbd51e0 on the same host (schematic against the model of the same corner). At tt and ss, and at tt with the wire loads doubled, the figure fell because the start's own settling left the comparison: at ss the run-in moved 2.9, 0.7 and 0.3 ps before and 0.17 ps at most after, and the slow drift after the step is now carried by the model from the measured start. At ff it rose by about 3 %, because its edges jump by 0.3 to 0.8 ps from cycle to cycle with the 5 ps time step's own error, so the state fitted on four lead edges carries some of that error through the step, and the three short runs moved vstart by 1.4 mV to a start with a larger residual (−4.9 ps at the step). Every corner stays under a half of the 20 % row.
 
 ## Limits
 

@@ -58,7 +58,7 @@ In the first run, a run a bench, in CPU-minutes: `blocks` 4.38 to 5.59 (ff with 
 
 ### With a settled start and the loop benches apart
 
-We ran `.ci/run` under `/usr/bin/time` on clean clones with an empty HOME on one 8-core host in one session: commit 74880aa, the design before these changes, then commit dbd51e0, which starts the N = 12 loop run settled (a six-cycle lead, one to three short runs of it to set vstart, and the model's start fitted on its last four edges), runs N = 10 as a bench of its own (`loop_n10`) and reads the start-up time against the band table's period. Neither run had the host to itself. Beside the run on commit 74880aa ran up to five development simulations of ours. The run on commit dbd51e0 was pinned to six cores with `taskset`, while a second clean clone of the same commit ran pinned to the other two (below) and one development simulation ran beside both. The mismatch bench, which did not change, took 9 % more CPU in the second run, so about a tenth of any rise is the host's rate.
+We ran `.ci/run` under `/usr/bin/time` on clean clones with an empty HOME on one 8-core host in one session: commit 74880aa, the design before these changes, then commit dbd51e0, which starts the N = 12 loop run settled (a six-cycle run-in, one to three short runs of it to set vstart, and the model's start fitted on its last four edges), runs N = 10 as a bench of its own (`loop_n10`) and reads the start-up time against the band table's period. Neither run had the host to itself. Beside the run on commit 74880aa ran up to five development simulations of ours. The run on commit dbd51e0 was pinned to six cores with `taskset`, while a second clean clone of the same commit ran pinned to the other two (below) and one development simulation ran beside both. The mismatch bench, which did not change, took 9 % more CPU in the second run, so about a tenth of any rise is the host's rate.
 
 | | Commit 74880aa | Commit dbd51e0 |
 |---|---|---|
@@ -78,7 +78,7 @@ We ran `.ci/run` under `/usr/bin/time` on clean clones with an empty HOME on one
 | `logic`, set-up, netlists and tests | about 3.8 | about 4.0 |
 | Whole run | 212.5 | 262.6 |
 
-The whole run is over the plan's 170 in both, and the change added about 30 CPU-minutes at the same rate. Most of it is the short runs of the lead: 22.4 CPU-minutes over the six N = 12 runs (91, 216, 142, 70, 367 and 459 CPU-s at tt, tt doubled, ss, ss doubled, ff and ff doubled), of which ff spends 6 to 8 CPU-minutes a run on three short runs that cannot settle its lead, because its edges carry the time grid's error (below). The two benches each run the bias and tuning decks, about 0.3 CPU-minutes a run more, and the lead's two extra cycles cost about 0.3. The whole-run row stands on the pending list again.
+The whole run is over the plan's 170 in both, and the change added about 30 CPU-minutes at the same rate. Most of it is the short runs of the run-in: 22.4 CPU-minutes over the six N = 12 runs (91, 216, 142, 70, 367 and 459 CPU-s at tt, tt doubled, ss, ss doubled, ff and ff doubled), of which ff spends 6 to 8 CPU-minutes a run on three short runs that cannot settle its run-in, because its edges carry the time grid's error (below). The two benches each run the bias and tuning decks, about 0.3 CPU-minutes a run more, and the run-in's two extra cycles cost about 0.3. The whole-run row stands on the pending list again.
 
 The same commit on two cores (a clean clone run with `taskset -c 6,7`, beside the six-core run) is in the closing note of this session, with the time it had reached when the session ended. At 262 CPU-minutes a two-core machine needs over two hours, past CI's limit, so the next cuts are needed before a session runs on two cores.
 
@@ -86,7 +86,7 @@ The same commit on two cores (a clean clone run with `taskset -c 6,7`, beside th
 
 CPU-s a run and the N = 12 stepped run's own counts, in the CI runs on clean clones of commits 74880aa (before) and dbd51e0 (after) above. Before, the `loop` column holds the start decks and the stepped run together.
 
-| Corner | Before: `loop` N = 12 | Before: `loop` N = 10 | After: start decks | After: lead runs (count) | After: stepped run | After: `loop_n10` bench | Iterations before → after | Time points (rejected) before → after |
+| Corner | Before: `loop` N = 12 | Before: `loop` N = 10 | After: start decks | After: run-in runs (count) | After: stepped run | After: `loop_n10` bench | Iterations before → after | Time points (rejected) before → after |
 |---|---|---|---|---|---|---|---|---|
 | tt | 608 | 261 | 52 | 91 (1) | 593 | 351 | 135179 → 141577 | 28516 (2) → 29844 (2) |
 | tt, wire loads doubled | 487 | 242 | 73 | 216 (3) | 648 | 290 | 137394 → 143217 | 29840 (1) → 31168 (1) |
@@ -174,7 +174,7 @@ Tried and undone, each in `doc/failures.md`: shorter band plateaus and trim pull
 
 ## Why the loop costs half again at ff
 
-The loop run at ff does as many time points as at tt (29176 against 28522 accepted, 27500 of them set by the 5 ps maximum step), but 6.4 Newton iterations a point against 4.6 (186156 against 130442 iterations) and about 50 rejected points in 20 ns against one. Each rejection cuts the step to an eighth, and they fall on edges that repeat with the 3.75 GHz ring cycle, not on the reference source's edges. An iteration costs the same at both corners (3.4 to 3.5 ms in slices run side by side), 93 % of it in device evaluation and 5 % in factoring and solving. The N = 12 run needs its lead, about 70 ns of settling and the 16 measured cycles, about 135 ns at 50 steps a cycle, so at this host's rate the ff run stays near 10 CPU-minutes.
+The loop run at ff does as many time points as at tt (29176 against 28522 accepted, 27500 of them set by the 5 ps maximum step), but 6.4 Newton iterations a point against 4.6 (186156 against 130442 iterations) and about 50 rejected points in 20 ns against one. Each rejection cuts the step to an eighth, and they fall on edges that repeat with the 3.75 GHz ring cycle, not on the reference source's edges. An iteration costs the same at both corners (3.4 to 3.5 ms in slices run side by side), 93 % of it in device evaluation and 5 % in factoring and solving. The N = 12 run needs its run-in, about 70 ns of settling and the 16 measured cycles, about 135 ns at 50 steps a cycle, so at this host's rate the ff run stays near 10 CPU-minutes.
 
 ## Same figures
 
