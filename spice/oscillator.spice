@@ -20,11 +20,20 @@ xbufqb ph6 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5 trimq6 trimq7 dutyqb0 dutyq
 
 * DIVIDER BUFFER AND DUMMY LOADS
 * The divider buffer sits at the middle trim and duty codes, where the I and Q buffers sit on average.
-* The other phases carry a restoring stage alone, the same load that every buffer puts on its ring node.
+* The other phases carry a restoring stage alone, the same load that every buffer puts on its ring node, and each
+* ends in the gates that a buffer's restoring stage drives, its 13-fin first inverter.
 xbufdiv ph1 vss vss vss vss vss vss vss vddbuf vss vss vss vss vddbuf divclk vddbuf vss outbuf
 xdummy3 ph3 gate3 spare3 vddbuf vss restore
 xdummy5 ph5 gate5 spare5 vddbuf vss restore
 xdummy7 ph7 gate7 spare7 vddbuf vss restore
+* Left with its own drains alone, a dummy's last stage switched rail to rail inside one 5 ps step of the loop deck
+* at ff, and Newton failed there on every ring cycle.
+Nload3p vddbuf spare3 vddbuf vddbuf pmos_lvt nfin=13 asej={13*8.1e-16} adej={13*8.1e-16} psej={2*(13*27e-9+30e-9)} pdej={2*(13*27e-9+30e-9)}
+Nload3n vss spare3 vss vss nmos_lvt nfin=13 asej={13*8.1e-16} adej={13*8.1e-16} psej={2*(13*27e-9+30e-9)} pdej={2*(13*27e-9+30e-9)}
+Nload5p vddbuf spare5 vddbuf vddbuf pmos_lvt nfin=13 asej={13*8.1e-16} adej={13*8.1e-16} psej={2*(13*27e-9+30e-9)} pdej={2*(13*27e-9+30e-9)}
+Nload5n vss spare5 vss vss nmos_lvt nfin=13 asej={13*8.1e-16} adej={13*8.1e-16} psej={2*(13*27e-9+30e-9)} pdej={2*(13*27e-9+30e-9)}
+Nload7p vddbuf spare7 vddbuf vddbuf pmos_lvt nfin=13 asej={13*8.1e-16} adej={13*8.1e-16} psej={2*(13*27e-9+30e-9)} pdej={2*(13*27e-9+30e-9)}
+Nload7n vss spare7 vss vss nmos_lvt nfin=13 asej={13*8.1e-16} adej={13*8.1e-16} psej={2*(13*27e-9+30e-9)} pdej={2*(13*27e-9+30e-9)}
 
 * WIRING
 cw_vring vring vss {cwire}

@@ -78,6 +78,12 @@ N 330 300 380 300 {lab=avg_n}
 C {sym/cap.sym} 380 330 0 0 {name=Cinv2w value=\{cwire\}}
 N 380 300 700 300 {lab=avg_n}
 N -60 360 -60 400 {lab=vss}
+C {sym/cap.sym} -30 330 0 0 {name=Cedge value=\{2f*cscale\}}
+N -30 360 -30 400 {lab=vss}
+T {Cedge: the stage drives only its 20k filter, and at ff it
+swung rail to rail inside one 5 ps step of the loop deck
+and 35 mV past both rails. 2 fF slows its edge to about a
+loaded stage's, and moved every balance by under 0.003 %} -460 720 0 0 0.2 0.2 {}
 N 100 360 100 400 {lab=vss}
 N 160 360 160 400 {lab=vss}
 N 330 360 330 400 {lab=vss}
