@@ -20,6 +20,9 @@ MEASURED_CYCLES = 16
 LEAD_MOVES = 3
 LEAD_FIT = 4
 LEAD_AIM = 0.25e-12
+# A run-in whose last moves centre within LEAD_GAIN of zero has no drift left that vstart can take out: another
+# run would move its largest move by under LEAD_GAIN, less than the solver moves an edge at ff.
+LEAD_GAIN = 0.1e-12
 START_PROBES = 3
 SECANT_RANGE = 3
 # A run held in lock with no step measures the cycles after the first, whose edge still carries the start.
@@ -158,8 +161,8 @@ def settled_start(run, params, loop_model, label=""):
 
     Short runs of the run-in alone, from the same snapshot, give the movement of its edges a cycle. The
     model's response to both filter nodes gives the first step of vstart and the runs the secant steps after it,
-    until the run-in moves by under LEAD_AIM a cycle or START_PROBES runs are spent, when the run takes the start
-    whose run-in moved least.
+    until the run-in moves by under LEAD_AIM a cycle, or its moves centre within LEAD_GAIN of zero, so that what
+    is left is their own curve, or START_PROBES runs are spent. The run takes the start whose run-in moved least.
     """
     period = 1 / FREF
     modelled = np.diff(free_response(loop_model, LEAD_CYCLES) @ np.array([1.0, 1.0, 0.0]))[-LEAD_MOVES:]
@@ -180,7 +183,7 @@ def settled_start(run, params, loop_model, label=""):
         tried.append((params["vstart"], centre))
         if best is None or lead_move(errors) < best[0]:
             best = (lead_move(errors), params)
-        if best[0] < LEAD_AIM:
+        if best[0] < LEAD_AIM or abs(centre) < LEAD_GAIN:
             break
 
         # A secant through edges that the solver moves by a few tenths of a picosecond can point anywhere, so it

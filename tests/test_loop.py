@@ -202,14 +202,18 @@ class LeadRun:
 
     vdd = 0.7
 
-    def __init__(self, curve=(0.0, 1.1, 1.4, 1.5, 1.52, 1.5), slip=False):
+    def __init__(self, curve=(0.0, 1.1, 1.4, 1.5, 1.52, 1.5), slip=False, jitter=None):
         self.curve, self.slip, self.starts = np.array(curve) * 1e-12, slip, []
+        # Solver noise: the last edge of the k-th run moved by jitter[k] ps, as the 5 ps grid moves edges at ff
+        self.jitter = jitter
 
     def deck(self, name, params, vectors, tag=None):
         self.starts.append(params["vstart"])
         period = 1 / LOOP.fref
         ref = params["tref0"] + np.arange(loop.LEAD_CYCLES) * period
         errors = self.curve + np.arange(loop.LEAD_CYCLES) * 1.2e-12 * (0.4 - params["vstart"]) / 1e-3
+        if self.jitter is not None:
+            errors = errors + np.eye(loop.LEAD_CYCLES)[-1] * self.jitter[len(self.starts) - 1] * 1e-12
         fb = ref + errors
         if self.slip:
             fb = np.delete(fb, 3)
@@ -242,14 +246,27 @@ def test_settled_start_with_a_slip_fails(lead_edges):
 
 
 def test_settled_start_keeps_the_best_lead_when_the_runs_are_spent(lead_edges):
-    # A restart curve no vstart can flatten: every lead moves by at least 0.3 ps
-    run = LeadRun(curve=(0.0, 1.0, 2.0, 1.5, 2.2, 1.7))
+    # A restart curve no vstart can flatten, every lead moving by at least 0.3 ps, and a last edge that the solver
+    # moves by 0.8, -0.9 and 0.7 ps from run to run, so that no run centres its moves within LEAD_GAIN
+    jitter = (0.8, -0.9, 0.7)
+    run = LeadRun(curve=(0.0, 1.0, 2.0, 1.5, 2.2, 1.7), jitter=jitter)
     params, probes = loop.settled_start(run, {"vstart": 0.4 + 1e-3, "tref0": 1e-9}, LOOP)
     assert probes == loop.START_PROBES
     assert params["vstart"] in run.starts
-    moves = [np.max(np.abs(np.diff((np.array(run.curve) + np.arange(6) * 1.2e-12 * (0.4 - start) / 1e-3)[-4:])))
-             for start in run.starts]
+    moves = [np.max(np.abs(np.diff((np.array(run.curve) + np.arange(6) * 1.2e-12 * (0.4 - start) / 1e-3
+                                    + np.eye(6)[-1] * shift * 1e-12)[-4:])))
+             for start, shift in zip(run.starts, jitter)]
     assert params["vstart"] == run.starts[int(np.argmin(moves))]
+    assert moves[int(np.argmin(moves))] < max(moves)
+
+
+@pytest.mark.parametrize("curve, probes", [((0.0, 1.1, 1.4, 1.0, 1.5, 1.9), 1), ((0.0, 1.1, 1.4, 1.0, 1.5, 2.2), 2)])
+def test_settled_start_stops_when_no_drift_is_left(lead_edges, curve, probes):
+    # Moves -0.4, 0.5 and 0.4 ps centre on zero: the largest is over LEAD_AIM, but no vstart makes it smaller.
+    # With the last move 0.7 ps they centre 0.15 ps off, over LEAD_GAIN: one more run centres them, and is kept.
+    run = LeadRun(curve=curve)
+    params, taken = loop.settled_start(run, {"vstart": 0.4, "tref0": 1e-9}, LOOP)
+    assert taken == probes and params["vstart"] == run.starts[-1]
 
 
 def test_snapshot_lines_leave_out_time_and_the_settled_bias():

@@ -197,7 +197,7 @@ The stage's switching point sits below mid-supply, so the pin's slow edges cross
 | super-low Vt, 24 and 26 | −0.14 % | −0.16 % | −0.14 % |
 | super-low Vt P and low Vt N, 16 and 16 | +0.20 % | +0.39 % | +0.74 % |
 
-So the offset is taken out by a ratio instead. Roff, 2.9 MΩ from the supply to the inverse's first averaging node, raises that side's mean by Rinv1/(Rinv1 + Roff) = 0.68 % of its distance below the supply, 0.35 % of the supply at balance, which is 0.17 % of duty. All resistors scale together, so the ratio is the same at every corner. A small N-heavy skew (22 against 20 fins) flattens the error over the corners, and 20 fins keep the stage's own mismatch small. The stage adds 42 fins of gate to each pin. In a development run of the loop bench at tt (schematic) the four stages draw 49 µW and the buffers 19 µW more for the added load, and the core draws 2.08 mW in lock, against 2.01 mW in the CI run on a clean clone of commit 969ba6a.
+So the offset is taken out by a ratio instead. Roff, 2.9 MΩ from the supply to the inverse's first averaging node, raises that side's mean by Rinv1/(Rinv1 + Roff) = 0.68 % of its distance below the supply, 0.35 % of the supply at balance, which is 0.17 % of duty. All resistors scale together, so the ratio is the same at every corner. A small N-heavy skew (22 against 20 fins) flattens the error over the corners, and 20 fins keep the stage's own mismatch small. Its output carries 2 fF scaled with cscale (`Cedge`), because with nothing but its 20 kΩ on it the stage switched rail to rail inside one 5 ps step of the loop deck at ff, where Newton failed on every ring cycle (Simulation run time, Why the loop costs half again at ff). The capacitor moved every balance below by under 0.003 % at ff and ss, and draws 11 µW in the loop at 3.75 GHz (development runs, schematic). The stage adds 42 fins of gate to each pin. In a development run of the loop bench at tt (schematic) the four stages draw 49 µW and the buffers 19 µW more for the added load, and the core draws 2.08 mW in lock, against 2.01 mW in the CI run on a clean clone of commit 969ba6a.
 
 ### Balance
 
