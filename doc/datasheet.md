@@ -116,7 +116,7 @@ The modes are set in CTRL:
 
 - **Ratio.** Writing ratio during IDLE, BIAS or DEAD only moves the divider. Writing it later drops locked on the write edge and starts the band search again without setting lost.
 - **Band freeze.** With freeze_band set the search is skipped and the loop closes on the BAND register. A loss of lock then restarts the lock windows on the same band.
-- **Trim freeze.** With freeze_trim set no trim search or tracking runs and trimq is the TRIM register. Setting it during the trim search ends that search on its present code, and the duty search follows at it. Every TRIM write with freeze_duty clear searches the duty again at the written code, which takes 360 cycles with locked low, because the phase loads pull each output's duty.
+- **Trim freeze.** With freeze_trim set no trim search or tracking runs and trimq is the TRIM register. Setting it during the trim search ends that search on its present code, and the duty search follows at it. Every TRIM write with freeze_duty clear searches the duty again at the written code with locked low (Registers under Integration), because the phase loads pull each output's duty.
 - **Duty freeze.** With freeze_duty set no duty search runs, and the duty codes are the DUTYI to DUTYQB registers. Setting it during the duty search ends that search on its present codes and with it the calibration.
 - **Disable and restart.** Writing enable low sends the logic to IDLE from any state. Writing enable high, or restart with enable, runs the whole sequence again and clears cal_done, cal_fail and dead_ring.
 
@@ -240,6 +240,7 @@ I/Q error after trim (the edge error of largest magnitude, with its sign) and un
 - During BIAS, preset holds vctrl at mid-window and bypasses the filter of the I0 gate, so the tail settles within the 80 bias cycles. Outside preset the filter's corner is about 27 kHz (6 MΩ and 1 pF), so ibias must be steady while the loop is locked, because a step of it takes several microseconds to reach the ring.
 - ibias is sourced into the pin from a current source, and its line needs no capacitance. Every bench feeds the pin from an ideal 10 µA source with nothing on the line. Capacitance on the line delays the ring's start from a supply ramp, because the 10 µA charges it first. In the start-up deck at tt, run to 14 ns, the ring starts 0.28 ns later with 20 fF on the line, 1.2 ns later with 50 fF and 4.6 ns later with 200 fF (development runs, schematic).
 - Current on ibias above the I0 filter's corner still reaches the tail through the parts of the bias chain that the filter does not cover, with a current gain of 2.7 at tt, 8.4 at ss and 1.9 at ff from 20 to 300 MHz (`.ac` of the bias deck, development runs, schematic). The generator's own current noise therefore adds to the tail's, and the jitter rows, whose benches feed ibias from a noiseless source, leave it out.
+- The clock pins toggle from the ring's start, long before locked rises, so the chip must hold its receivers off until locked is high. The band resets to 0, the fastest, and preset holds vctrl at mid-window through BIAS, so the pins run at up to 4.50 GHz at ff before lock. Band 0 at ff reaches 5.02 GHz at the top of the control window, the most that any vctrl in the window can give (band table of the ff core figures, blocks bench of the CI run on a clean clone of commit 7ae7ef4, schematic). With the ff core figures the logic bench's model ran at 4.51 GHz on band 0 through BIAS and at no more than 4.05 GHz from the band search to lock (development run).
 
 ### Registers
 
@@ -247,9 +248,13 @@ The register port is synchronous to ref_clk, and reg_rdata is combinational from
 
 While LOCKED, the trim is tracked (see Tracking below). clk_q stays on the applied code and moves by at most one trim code a round of 96 cycles. A chip that needs the calibrated code to stay fixed sets freeze_trim once locked is high.
 
+A TRIM write under freeze_trim, with freeze_duty clear, drops locked on the rising edge of ref_clk that takes the write. STATUS then reads 0x80 (CAL, with cal_done cleared, or 0x82 with lost set) through the 360 cycles of the duty search, 0x84 and 0xA4 for one cycle each, and locked rises 362 cycles after the write edge (logic bench, development run). A duty search that ends out of range leaves the state in CAL_FAIL with locked low, and STATUS reads 0xCC (from the RTL).
+
 ### Loss of lock
 
 Once frequency lock is declared, the logic holds the difference D between its reference and feedback counts and compares the running D with it on every ref_clk cycle. The rising edge of ref_clk after the one at which |D − Dlock| reaches 2 sets lost in STATUS, drops locked, sets preset and starts the band search, one cycle (3.2 ns) after the counts show the slip. The feedback count is captured on the falling edge of ref_clk and registered on the next rising edge, so it trails its own edges by 0.5 to 1.5 cycles. A feedback clock that stops is therefore caught on the third rising edge after its first missing edge (9.6 ns), and a loop that runs 1 % off frequency slips a count every 100 cycles and is caught within about 200 cycles (0.64 µs). These cycle counts come from the logic as written and a simulation of the counter and the lock detector in Icarus (development run). With freeze_band set the lock windows start again on the same band instead of the search.
+
+A 64-cycle window reads any error under 1/64 as within one count, and a larger one at times, so the calibration can start at a frequency error of 1.6 % or more, although frequency lock needs four good windows in a row. If the windows after the first fail, the calibration still runs to its end beside them and the sequencer waits in CAL with locked low (STATUS 0x84). The 16th window after the loop closed, 1024 cycles (3.28 µs) at the default window, ends the wait. lost is set, a calibration that is still running is dropped, and the band search starts again, or the lock windows on the same band with freeze_band set. STATUS reads 0x46 in the new search, because cal_done holds until the next calibration starts, and that calibration searches the trim and the duty again unless they are frozen. In the logic bench with one feedback edge in 62 dropped from the closing of the loop, the first window started the calibration, which ended 532 cycles later, and SEARCH followed 1024 cycles after the closing with locked low throughout (development run).
 
 ### Loss of the reference
 
@@ -258,12 +263,13 @@ ref_clk clocks every register of the sequence, so a watchdog on fb_clk looks for
 | Figure | N = 10 | N = 12 |
 |---|---|---|
 | First missing reference edge to the alarm, falling edges of fb_clk | 5 | 5 |
+| The same in ring cycles, with fb_clk high for 4 and 6 of them | 44 | 54 |
 | The same in time, ring at the reference frequency (fb_clk high 40.3 and 50.4 % of its period) | 14.1 ns | 14.4 ns |
 | The same in the logic bench, ring at its rail 16 % slow | 16.82 ns | 16.85 ns |
 | Return of the reference to the loss path (SEARCH, lost set) | 3 cycles | 3 cycles |
 | Return of the reference to locked, band search and calibration included | 3.200 µs | 3.200 µs |
 
-The bench figures come from the cocotb bench on Icarus around the model (development run), where the pump holds its full current down to the rail and vctrl is at it by 6.4 ns after the first missing reference edge. The times with the ring at the reference frequency follow from the logic as written and the high times of fb_clk, which come from a development run of the dividers' schematic at tt.
+The watchdog counts falling edges of fb_clk, not time, so the alarm comes four feedback periods and one high time after the first missing reference edge (from the RTL). A ring that runs at a mean frequency f after the stop raises the alarm after 44/f at N = 10 and 54/f at N = 12, and the further the ring slows, the later it comes. The bench figures come from the cocotb bench on Icarus around the model (development run), where the pump holds its full current down to the rail and vctrl is at it by 6.4 ns after the first missing reference edge, so the ring's mean over the 54 cycles at N = 12 is 14.5 % slow. The times with the ring at the reference frequency follow from the logic as written and the high times of fb_clk, which come from a development run of the dividers' schematic at tt.
 
 While the reference is stopped no register write is taken, but STATUS reads combinationally: locked reads 0, lost reads 1, and the state field keeps the state in which the reference stopped, so STATUS reads 0xA6 after a stop in LOCKED with cal_fail clear. When the reference returns the logic sets the sticky lost, drops locked, and searches the band again (with freeze_band set, the lock windows start again on the same band), then calibrates and locks as after any loss of lock. lost reads 1 without a break until the chip writes 1 to it.
 
@@ -323,7 +329,7 @@ The figures below come from the DAC's deck in the blocks bench of the CI run on 
 - With the mismatch bench's eight seeds on the inverters, the shift at code 32 stays within 7 µV, a hundredth of a code, and the step and reach move by less than 0.1 % (development runs of the deck at tt, ss and ff). The resistors are ideal, so their own mismatch, which would set the DAC's offset and steps on silicon, is not counted.
 - On the switching detector the step is 3.3 % larger at ss (0.971 mV, development run of the settling deck below), because the XOR gates' own resistance adds to the detector's 50 kΩ. The shift at code 32 stays zero.
 - The comparator's offset reaches 14.8 mV over the mismatch bench's seeds (below), so at ss both orders trip inside the reach while the error at the comparator stays within 14.5 mV.
-- A code step settles at the comparator's inputs within 9.3 reference cycles for 32 codes and 2.5 cycles for one code at ss (development run, schematic). The [Control logic](logic.md) note gives the cycles for each step of the search.
+- A code step settles at the comparator's inputs to within a quarter code of its final value in 9.3 reference cycles for 32 codes and 2.5 cycles for one code at ss (development run, schematic). The logic holds each code for that settling rounded up to whole cycles and one cycle more (Tracking below), so every decision at ss sees the DAC within a quarter code (0.24 mV) of its final value, and closer at tt and ff (from the RTL's hold tables). A decision can therefore fall one code off only when the input lies within a quarter code of a code's edge.
 
 #### Tracking
 
@@ -332,15 +338,24 @@ While locked, with the trim search in range and freeze_trim clear, the trim is t
 | Figure | Value |
 |---|---|
 | Threshold codes held | 11, 9, 8, 7, 5, 4, 4 cycles in each order, from the DAC's settling at ss |
-| Round | 96 cycles, 0.307 µs |
+| Round | 96 cycles, 0.307 µs, back to back from the edge that enters LOCKED or clears freeze_trim |
+| Move | on the round's last edge, on which swap falls and thr returns to 32. The next round's first decision comes 11 cycles later, after a one-code trim step has settled |
 | Step rate | at most one trim code a round, 3.26 codes a µs: 0.42° a µs at tt, 0.55° at ss, 0.36° at ff (3.75 GHz) |
 | Dead zone | ±0.135° at tt, ±0.131° at ss, ±0.131° at ff. Never a move under half of that |
-| Threshold reach | 31 codes from code 32: 30.8 mV at the comparator at tt (4.21°), 29.3 mV at ss (4.08°), 32.4 mV at ff (4.06°) |
+| Threshold reach | 32 codes below code 32 for an order that reads Q late and 31 above it for one that reads Q early. The 31 codes are 30.8 mV at the comparator at tt (4.21°), 29.3 mV at ss (4.08°), 32.4 mV at ff (4.06°) |
 | Not tracked | the duty codes, which hold while locked |
 
-The dead zone is the phase of one threshold code, the DAC's step over the detector's gain with the DAC in place, both from the core figures of the blocks bench (CI run on a clean clone of commit 7ae7ef4, schematic). It is wider than half a trim step at every corner, so clk_q settles on one code. Only next to a trim step larger than twice the dead zone, such as the backward step at the carry into bit 7 with the wire loads doubled, can it dither between two codes, by one code at most once a round. The comparator's offset and the detector's output at the applied code must stay within the threshold's reach together. The comparator's trips over the mismatch seeds lie within 14.9 mV, which leaves about 14 mV (1.9°) for the error at ss. In the mismatch bench of the same run, tracking left the pins on the calibrated code in most seeds and one code from it in the others, and the worst edge over every code seen in lock is the same as after calibration (figures table).
+The move's place in the round and the reach of 32 and 31 codes follow from the RTL, and development cases on the logic bench agree. Every move fell on an edge on which swap fell, and an order 31.6 codes late or 30.6 codes early stayed in range, while 32.4 codes late or 31.4 codes early set CALSTAT bit 6.
+
+The dead zone is the phase of one threshold code, the DAC's step over the detector's gain with the DAC in place, both from the core figures of the blocks bench (CI run on a clean clone of commit 7ae7ef4, schematic). Because each order returns the last code below its flip, a round leaves the code alone over a zone between one and two threshold codes wide, the narrowest when the comparator's offset lies half a code from a whole code. Where a forward trim step is wider than that zone and the balance falls between its two codes, clk_q alternates between them, one move every round. This can happen at ss and 3.75 GHz, where the mean trim step of 0.168° exceeds one threshold code (0.131°). With the ss core figures and the balance midway between two codes, the logic bench moved the code every round under an offset of 10.5 codes and never under 10.0 codes (development run).
+
+A backward trim step, as at the carries 127 to 128 and 63 to 64, gives no dither but two stable codes. A move across it takes Q further the same way, so tracking goes on in that direction until the error reads inside the zone. The phase then passes the balance on both sides of the carry, and clk_q rests on the side from which tracking came. In the logic bench with the ss core figures, a backward step of 0.38° at 127 to 128 and the balance halfway down it, the code rested on 125 or 126 when it came from below and on 130 or 129 from above, at most 0.15° from the balance, and did not move again in 20 rounds (development run).
+
+The comparator's offset and the detector's output at the applied code must stay within the threshold's reach together. The comparator's trips over the mismatch seeds lie within 14.9 mV, which leaves about 14 mV (1.9°) for the error at ss. In the mismatch bench of the same run, tracking left the pins on the calibrated code in most seeds and one code from it in the others, and the worst edge over every code seen in lock is the same as after calibration (figures table).
 
 A move that would take the applied code past 0 or 255 is not made, and sets cal_fail and CALSTAT bit 5. A search order that ends beyond the threshold's reach leaves the code for that round, and sets cal_fail and CALSTAT bit 6. In both the state stays LOCKED and locked stays high, because the loop is in lock and the pins hold their last code, and tracking goes on. STATUS then reads 0xAD, or 0xAF with lost still set. The bits hold until the next calibration, and a restart clears cal_fail at once.
+
+thr is 32 at reset and whenever tracking does not run, and it returns to 32 on the edge after tracking stops. A TRIM write on the very edge after the CTRL write that sets freeze_trim is the one exception, because its duty search starts before thr has returned. thr then keeps its last trial code until that search ends, and it changes no code, because the duty comparisons do not read the detector (from the RTL, and a development case on the logic bench that held thr at 48 through the search).
 
 #### Comparator offset and usable mismatch range
 
@@ -364,6 +379,8 @@ locked rises only when frequency lock holds and the trim and the duty have each 
 | bit 5 or 6, set by tracking after the calibration | LOCKED, cal_done 1, cal_fail 1 | high | |
 
 cal_done and cal_fail are cleared when a calibration starts and by a restart. When it ends cal_done is set, and cal_fail with it if a bit of CALSTAT is set, so cal_done reads 1 in CAL_FAIL. Tracking sets cal_fail with bit 5 or 6. CALSTAT is cleared when the calibration starts after the loop closes, and its duty and tracking bits again when a TRIM write searches the duty anew. A restart keeps it until the next calibration. A code written by the host counts as calibrated only while its freeze bit is set, so clearing freeze_trim after a TRIM write, or freeze_duty after a DUTY write, drops locked until the next calibration.
+
+locked follows a change of freeze_trim or freeze_duty one cycle after the edge that takes the write. It falls there when the cleared freeze leaves a code that nothing vouches for, and rises there when a set freeze releases a failure or such a code. While it is low for that reason in LOCKED, STATUS reads 0xA4 (LOCKED and cal_done, with locked low), until the freeze is set again or a restart, a ratio change or a loss of lock brings a new calibration. STATUS also reads 0xA4 for the one cycle between the entry to LOCKED and the rise of locked. When freeze_trim is cleared with the calibrated code still in force, locked stays high and tracking starts a new round, whose first move can come 96 cycles after the write edge. These latencies come from the RTL and a development case on the logic bench.
 
 ### Trim bits
 
@@ -414,4 +431,4 @@ make datasheet SIGNOFF_RUN=build/signoff/quadrant RUN="sign-off run of commit ..
 make plots SIGNOFF_RUN=build/signoff/quadrant RUN="sign-off run of commit ..."
 ```
 
-The rest of this document is written by hand.
+The rest of this document is not generated.
