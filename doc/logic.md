@@ -137,7 +137,7 @@ While LOCKED, with a trim search that ended in range and `freeze_trim` clear, th
 
 Each order returns the last code below its flip, half a code low on average, so the balance is 63 and not 64. A late Q lowers both results and so moves the code down, as in the search. The comparator's offset moves the two results apart in opposite directions and cancels in the sum.
 
-`thr` is 32 whenever tracking does not run: after reset, in every other state, through the calibration and with `freeze_trim` set. It returns to 32 on the edge after tracking stops, so it can hold a trial code for one cycle after the state leaves LOCKED or `freeze_trim` is set. No search starts in that cycle, because CAL is entered from LOCKED only by a TRIM write, which needs `freeze_trim` set on an earlier edge.
+`thr` is 32 whenever tracking does not run: after reset, in every other state, through the calibration and with `freeze_trim` set. It returns to 32 on the edge after tracking stops, so it can hold a trial code for one cycle after the state leaves LOCKED or `freeze_trim` is set. A TRIM write on the edge right after the one that sets `freeze_trim` is the exception: its duty search starts in that cycle, and `thr` keeps its trial code until the search ends (a development case of the logic bench kept 48 through the 360 cycles). The duty comparisons do not read the detector, so no code changes, but the logic does not yet return `thr` to 32 on that path.
 
 Each decision waits for the settling of the DAC step before it (see Decision times), so a round takes 96 cycles (0.307 µs) and the applied code moves at most one code a round, 3.26 codes a µs. With the trim steps of the core figures at 3.75 GHz this is 0.35° a µs at tt, 0.46° at ss and 0.30° at ff.
 
@@ -151,7 +151,7 @@ An order resolves the detector's output to one DAC code, so a round moves the co
 
 The detector gains with the DAC in place, the DAC's steps and the trim steps are the core figures in `quadrant/cores` (blocks bench of the CI run on a clean clone of commit 7ae7ef4, schematic, 3.75 GHz), and the reach is the DAC's 31 codes above code 32, its weaker side.
 
-- The dead zone is wider than half a trim step, so the applied code settles on one code. Only next to a trim step over twice the dead zone, such as the backward step at the carry into bit 7 with the wire loads doubled, can it dither between two codes, one code at most once a round.
+- A round leaves the code alone over a zone one to two threshold codes wide, the narrowest when the comparator's offset lies half a code from a whole code. A forward trim step wider than that zone can make the applied code alternate between its two codes, one move a round, which the ss core figures allow at 3.75 GHz (mean trim step 0.168° against 0.131° for one threshold code). A backward step, as at the carries into bits 6 and 7, gives two stable codes instead (crux-quadrant datasheet, Tracking).
 - Each order must find its flip inside the DAC's reach (29.3 mV at the comparator at ss). The comparator's offset and the detector's output at the applied code together must therefore stay under it. The comparator's trips over the mismatch bench's seeds lie within 14.9 mV, which leaves about 14 mV (1.9°) for the error at ss.
 - The duty codes are not tracked. They hold in LOCKED, and only a new calibration or a DUTY write with `freeze_duty` set moves them.
 

@@ -109,7 +109,19 @@ The cause at ff was traced in development runs of a 4 ns slice of the ff run, by
 | ff, both removed | 4469 | 3 |
 | ff, both loaded as a buffer's restoring stage is (13-fin gates on the dummies, 2 fF on the sensing stage) | 4580 | 2 |
 
-With that load the whole ff loop bench did 159694 iterations over 28713 points with 68 rejected at N = 12, against 218168, 30178 and 530, and its N = 12 decks took 696 CPU-s against 860 (development runs of the design before the settled start). It is not in the design yet: the added gates dissipate 0.018 to 0.020 mW, the 2 fF moves the blocks bench's detector gain at ff from 7.965 to 7.278 mV/°, and the ff lock errors move by 0.5 to 0.6 ps. Rerun from one start state at 2.5 ps steps, the N = 10 lock error at ff moves by only 0.01 ps with the load (1.613 against 1.602 ps), while at 5 ps the mean edge error reads about 4 ps where 2.5 ps gives −0.8 ps. So the ff edge errors carry the 5 ps grid's own error, which is also why the ff lead cannot be settled to 0.3 ps. The mismatch bench was not run with the load. Both findings stand on the pending list.
+With that load the whole ff loop bench did 159694 iterations over 28713 points with 68 rejected at N = 12, against 218168, 30178 and 530, and its N = 12 decks took 696 CPU-s against 860 (development runs of the design before the settled start). The load is in the design from commit e7792a2. The added gates dissipate 0.018 to 0.020 mW, and the 2 fF moves the blocks bench's detector gain at ff from 7.965 to 7.278 mV/° (pending list). Rerun from one start state at 2.5 ps steps, the N = 10 lock error at ff moves by only 0.01 ps with the load (1.613 against 1.602 ps), while at 5 ps the mean edge error reads about 4 ps where 2.5 ps gives −0.8 ps, so the ff edge errors still carry the 5 ps grid's own error.
+
+With the load in place the ff run-in settles. Development runs of commit 992b294, with up to five of our simulations on the host, gave at N = 12:
+
+| Corner | Run-in, largest move | Short runs | Model agreement | Stepped run (CPU-s) | Whole bench (CPU-s) | Time points (rejected) |
+|---|---|---|---|---|---|---|
+| tt, wire loads doubled | 0.12 ps | 3 | 2.91 % | 432 | 629 | 31167 (1) |
+| ff | 0.27 ps | 3 | 6.83 % | 538 | 796 | 29958 (58) |
+| ff, wire loads doubled | 0.20 ps | 3 | 6.29 % | 517 | 766 | 30607 (49) |
+
+The ff stepped run cost about half of its 1062 and 987 CPU-s in the CI run on commit dbd51e0. The N = 10 bench took 215 and 205 CPU-s at ff as drawn and with the wire loads doubled, with 19 and 13 rejected points, and read lock errors of 5.23 and 6.11 ps. The mismatch bench at ff with the wire loads doubled and at ss read the same I/Q error at ss (1.22°) and 0.80° at ff with the wire loads doubled, with the calibrated duty at 49.81 % there.
+
+The settled start also stops now when the run-in's last moves centre within 0.1 ps of zero, because no start voltage can then take more than 0.1 ps off its largest move. None of the runs above stopped that way.
 
 ## Budgets a run, from the measured runs
 
