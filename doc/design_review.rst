@@ -327,7 +327,7 @@ The design at commit 74880aa was reviewed by reading its new cells, logic, loop 
      - The model-agreement figure carried the loop run's start. At ss the run-in's edges moved 2.9, 0.7 and 0.3 ps from cycle to cycle, and after the step's overshoot they drifted from 5.2 to 1.0 ps over the last 25 cycles, so the row read 17.4 % of its 20 %. A model fed a start 0.1 % off would replay a 10 to 13 ps excursion with its own error.
      - blocks a row
      - Every run from the snapshot restarts the ring about 1 % slow for 2.5 ns, which moves the first cycle by 1 to 3 ps whatever the start, so the run-in is six cycles and its last three are judged. Short runs of the run-in alone set vstart, at most three, with the model's slope for the first step and secant steps after it. The model takes the state that the run-in's last four edges measure (phase, frequency and the filter's split) and carries it through the step. The row stays at 20 % and the step at 25 ps, and every model parameter still comes from the block benches of the same corner.
-     - ``model_agreement`` and its twin: 3.84 % at ss (17.38 % before), 9.44 % at worst (ff), in the CI run on a clean clone of commit dbd51e0 against commit 74880aa on the same host. The loop bench prints ``lead_move_ps``, ``lead_frequency_ppm``, ``lead_residual_ps``, ``start_probes`` and ``vstart_shift_mv``. The run-in moves under 0.3 ps at tt and ss but not at ff or at tt with the wire loads doubled (0.57 to 0.60 ps), which stands on the pending list with the 5 ps step's error at ff.
+     - ``model_agreement`` and its twin: 3.84 % at ss (17.38 % before), 9.44 % at worst (ff), in the CI run on a clean clone of commit dbd51e0 against commit 74880aa on the same host, and 6.83 % at worst (ff) in the CI run on a clean clone of commit 7e502a4, where the run-in moved at most 0.12 to 0.27 ps a cycle over its last three cycles at every corner and wire load. The loop bench prints ``lead_move_ps``, ``lead_frequency_ppm``, ``lead_residual_ps``, ``start_probes`` and ``vstart_shift_mv``.
    * - L4
      - The start-up time read 7.62 ns from the blocks bench's 10 ns run and 8.24 ns from a 14 ns run of the same deck at tt, because each period was compared with the run's own last periods while the I0 gate and vring still settled.
      - costs margin
@@ -336,5 +336,5 @@ The design at commit 74880aa was reviewed by reading its new cells, logic, loop 
    * - L6, M4, M5
      - The whole CI took 196 CPU-minutes on one host against 170, with the loop bench 87 of them, and the ff loop run did 7.2 Newton iterations a time point against 4.7 at tt with 530 rejected points.
      - fails in use
-     - The N = 10 and N = 12 runs are two benches, ``loop_n10`` and ``loop``, each with its own time-out, so they run side by side. The settled start's short runs added 22 CPU-minutes. At ff the dummy restoring stages and the duty sensing stages, which drive almost nothing, switch rail to rail inside one 5 ps step; loading them as a buffer loads a restoring stage cut the ff iterations by 27 % and the rejected points from 530 to 68 in development runs, but added 0.02 mW and moved the detector gain at ff by 8.6 %, and it was not run through the mismatch bench, so it is not in the design yet. No unstepped twin run was added. The benches are budgeted again in the run-time note.
-     - ``.ci/run`` under ``/usr/bin/time`` on clean clones in one session on one host: 212.5 CPU-minutes for commit 74880aa and 262.6 for commit dbd51e0, both on a loaded host, so the whole run stays over 170 and on the pending list, with the run-time note's deck-by-deck table of the loop runs and the budgets shared again.
+     - The N = 10 and N = 12 runs are two benches, ``loop_n10`` and ``loop``, each with its own time-out, so they run side by side. The settled start's short runs added 22 CPU-minutes. At ff the dummy restoring stages and the duty sensing stages, which drive almost nothing, switch rail to rail inside one 5 ps step; they now end in a buffer's 13-fin gates and carry 2 fF, which cut the ff stepped run's rejected points from 639 to 58 and its CPU by about half, for 0.02 mW. The settled start stops early once its run-in has no drift left. No unstepped twin run was added. The benches are budgeted again in the run-time note.
+     - ``.ci/run`` under ``/usr/bin/time`` on clean clones: 212.5 CPU-minutes for commit 74880aa and 262.6 for commit dbd51e0 on a loaded host, then 150.7 CPU-minutes in 1 h 18 min on two cores (``taskset``) for commit 7e502a4, within 170 and CI's two hours. The N = 12 loop, blocks and mismatch benches are still over their budgets a run at some corners (pending list), with the run-time note's deck-by-deck tables of the loop runs and the budgets shared again.

@@ -15,7 +15,7 @@ crux-quadrant is a quadrature clock generator for the fabric of a network-switch
 
 ## Results
 
-The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C), from the sampled loop model fed by the block benches of the same corner, or from the logic's bench. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named, as drawn and with the wire loads doubled, each with its margin to the limit. They were made by `.ci/run` on a clean clone of commit dbd51e0 on 2026-12-24, and read from `build/signoff/quadrant/report.json`; the [datasheet](doc/datasheet.md) holds the same table with the IP's ports, registers, start-up and integration. Jitter, supply jitter and phase noise are estimates of the model from simulated sensitivities and device noise, not measured random jitter.
+The figures below come from the benches of `signoff/quadrant.toml`, named in the last column, on the schematic (transistors with junction areas, 0.15 fF on every local net and ideal R and C), from the sampled loop model fed by the block benches of the same corner, or from the logic's bench. They are the worst over the three corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %) unless a corner is named, as drawn and with the wire loads doubled, each with its margin to the limit. They were made by `.ci/run` on a clean clone of commit 7e502a4 on 2026-12-24, and read from `build/signoff/quadrant/report.json`; the [datasheet](doc/datasheet.md) holds the same table with the IP's ports, registers, start-up and integration. Jitter, supply jitter and phase noise are estimates of the model from simulated sensitivities and device noise, not measured random jitter.
 
 | Figure | Limit | Result | Margin | Wire loads doubled | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -23,7 +23,7 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 | Highest band at the top of the control window | at least 3.75 GHz | 3.98 GHz (ss) | 0.226 GHz | 3.94 GHz (ss) | 0.189 GHz | schematic | blocks | met |
 | Overlap of each band with its neighbour, share of its tuning range | at least 20 % | 47.7 % (ss) | 27.7 % | 49.4 % (ss) | 29.4 % | schematic | blocks | met |
 | Supply ripple rejection of the oscillator tail near the loop bandwidth | at least 23 dB | 31.3 dB (ss) | 8.26 dB | 29.7 dB (ss) | 6.72 dB | schematic | blocks | met |
-| Largest step of the Q phase trim | at most 0.5° | 0.268° (ss) | 0.232° | 0.379° (ff) | 0.121° | schematic | blocks | met |
+| Largest step of the Q phase trim | at most 0.5° | 0.267° (ss) | 0.233° | 0.382° (ff) | 0.118° | schematic | blocks | met |
 | Reach of the Q phase trim in the weaker direction | at least 8° | 11.6° (ff) | 3.63° | 11.6° (ff) | 3.62° | schematic | blocks | met |
 | Lock from reset, with band search and quadrature trim | at most 5 µs | 3.51 µs (tt) | 1.49 µs | 3.51 µs (tt) | 1.49 µs | model | blocks | met |
 | Phase margin of the sampled loop, worst band and ratio | at least 55° | 61.5° (ss) | 6.54° | 60.8° (ss) | 5.81° | model | blocks | met |
@@ -31,12 +31,12 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 | Integrated jitter from 10 kHz to 100 MHz, estimated from the ISF and .noise | at most 5 ps | 2.1 ps (ss) | 2.9 ps | 2.12 ps (ss) | 2.88 ps | model | blocks | met |
 | Peak-to-peak jitter for a 5 mV supply sine from 1 to 200 MHz | at most 10 ps | 5.25 ps (ss) | 4.75 ps | 6.34 ps (ss) | 3.66 ps | model, transistor sensitivity | blocks | met |
 | Supply-induced jitter, stretch bound | at most 6 ps | 5.25 ps (ss) | 0.75 ps | none |  | model | blocks | stretch, met |
-| I/Q phase error after trim, each mismatch sample | at most 2° | 1.22° (ss) | 0.779° | 1.23° (ss) | 0.775° | schematic | mismatch | met |
-| Duty cycle of every output untrimmed, each mismatch sample | 48 to 52 % | 48.9 % (ff) | 0.898 % | 48.8 % (ff) | 0.845 % | schematic | mismatch | met |
-| Supply power in lock at 3.75 GHz | at most 14 mW | 2.08 mW (tt) | 11.9 mW | 2.02 mW (tt) | 12 mW | schematic | loop | met |
+| I/Q phase error after trim, each mismatch sample | at most 2° | 1.22° (ss) | 0.78° | 1.23° (ss) | 0.775° | schematic | mismatch | met |
+| Duty cycle of every output untrimmed, each mismatch sample | 48 to 52 % | 48.9 % (ff) | 0.904 % | 48.9 % (ff) | 0.85 % | schematic | mismatch | met |
+| Supply power in lock at 3.75 GHz | at most 14 mW | 2.1 mW (tt) | 11.9 mW | 2.04 mW (tt) | 12 mW | schematic | loop | met |
 | Largest reference-to-feedback edge error over the last 16 reference cycles, typical corner | at most 20 ps | 2.31 ps (tt) | 17.7 ps | none |  | schematic | loop | met |
-| Largest reference-to-feedback edge error over the last 16 reference cycles | at most 20 ps | 2.31 ps (tt) | 17.7 ps | 3.66 ps (ff) | 16.3 ps | schematic | loop | met |
-| Largest difference between model and transistor phase-step responses, share of the step | at most 20 % | 9.44 % (ff) | 10.6 % | 9.06 % (ff) | 10.9 % | model against schematic | loop | met |
+| Largest reference-to-feedback edge error over the last 16 reference cycles | at most 20 ps | 2.31 ps (tt) | 17.7 ps | 2.19 ps (tt) | 17.8 ps | schematic | loop | met |
+| Largest difference between model and transistor phase-step responses, share of the step | at most 20 % | 6.83 % (ff) | 13.2 % | 6.29 % (ff) | 13.7 % | model against schematic | loop | met |
 | Reference spur estimated from the control-voltage ripple in lock | at most −35 dBc | −71 dBc (tt) | 36 dB | none |  | schematic | loop | stretch, met |
 | Failed cases of the self-checking logic bench around the model | at most 0 | 0 (tt) | 0 | none |  | RTL in Icarus | logic | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 (tt) | 0 | none |  | RTL in Icarus | logic | met |
@@ -46,18 +46,18 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 | Ring start-up without a kick, the later of a supply ramp and the common-mode latched state | at most 10 ns (own) | 10.2 ns (ss) | −0.163 ns | 10.2 ns (ss) | −0.169 ns | schematic | blocks | unmet, pending |
 | Ring frequency change between trim codes 0 and 255, at 3.125 and 3.75 GHz | at most 1000 ppm (own) | 16.4 ppm (ff) | 984 ppm | 25.1 ppm (ss) | 975 ppm | schematic | blocks | met |
 | Integrated jitter from the tail's current noise alone, 10 kHz to 100 MHz, estimated from .noise | at most 1.5 ps (own) | 1.32 ps (ss) | 0.178 ps | 1.36 ps (ff) | 0.142 ps | model | blocks | met |
-| Peak ripple of the averaged quadrature detector output at 3.75 GHz, in degrees of phase | at most 0.1° (own) | 0.0295° (ff) | 0.0705° | none |  | schematic | blocks | met |
-| Largest reference-to-feedback edge error over 16 reference cycles held in lock at N = 10 | at most 20 ps (own) | 4.59 ps (ff) | 15.4 ps | 6.13 ps (ff) | 13.9 ps | schematic | loop_n10 | met |
+| Peak ripple of the averaged quadrature detector output at 3.75 GHz, in degrees of phase | at most 0.1° (own) | 0.0322° (ff) | 0.0678° | none |  | schematic | blocks | met |
+| Largest reference-to-feedback edge error over 16 reference cycles held in lock at N = 10 | at most 20 ps (own) | 5.23 ps (ff) | 14.8 ps | 6.11 ps (ff) | 13.9 ps | schematic | loop_n10 | met |
 | clk_i rising edges in each of the 16 reference cycles held at N = 10, the count furthest from 10 | 10 to 10 (own) | 10 (tt) | 0 | none |  | schematic | loop_n10 | met |
-| I/Q phase error after duty and phase calibration, each mismatch sample, stretch bound | at most 0.5° (own) | 1.22° (ss) | −0.721° | none |  | schematic | mismatch | stretch, missed |
-| I/Q phase error at every phase code that tracking leaves on the pins in lock, each mismatch sample | at most 2° (own) | 1.22° (ss) | 0.779° | 1.23° (ss) | 0.775° | schematic | mismatch | met |
-| Duty cycle of every output after the duty calibration, each mismatch sample | 49.5 to 50.5 % (own) | 49.7 % (ff) | 0.237 % | 49.7 % (tt) | 0.239 % | schematic | mismatch | met |
+| I/Q phase error after duty and phase calibration, each mismatch sample, stretch bound | at most 0.5° (own) | 1.22° (ss) | −0.72° | none |  | schematic | mismatch | stretch, missed |
+| I/Q phase error at every phase code that tracking leaves on the pins in lock, each mismatch sample | at most 2° (own) | 1.22° (ss) | 0.78° | 1.23° (ss) | 0.775° | schematic | mismatch | met |
+| Duty cycle of every output after the duty calibration, each mismatch sample | 49.5 to 50.5 % (own) | 49.7 % (ff) | 0.24 % | 49.7 % (ss) | 0.238 % | schematic | mismatch | met |
 | Band overlap on the short tuning bench, which the band-weights fault reruns, from the blocks bench's own tuning decks | at least 20 % (own) | 63.4 % (tt) | 43.4 % | none |  | schematic | tuning | met |
 | Closed-loop bandwidth from the short tuning bench's pump, filter, bands and delays, which the filter fault reruns | 18 to 22 MHz (own) | 21.6 MHz (tt) | 0.427 MHz | none |  | model | tuning | met |
 
 The supply-induced jitter's stretch bound of 6 ps is met as drawn and missed at ss with the wire loads doubled (6.34 ps). The static phase offset that the loop settles to is −0.37, −2.10 and 0.88 ps at tt, ss and ff (loop bench, `static_offset_ps`, now with the start's residual carried by the model).
 
-What is not met stands in `signoff/pending`, which CI prints, and the last line of that run is SIGNOFF OPEN. Every row of the specification is met. The project's own start-up row is missed at ss (10.16 ns against 10 ns): read against the ring's own period instead of the run's last edges, the start-up time no longer depends on the run's length, and the 7.62 ns read before came from a run that ended before the ring had settled. The project's stretch row of 0.5° for the I/Q error after calibration is missed (1.22° at ss, 1.23° with the wire loads doubled), where the XOR detector's own offset is the largest part. In lock, tracking keeps the clock pins on the applied codes and searches a threshold DAC on the detector instead, and the worst edge over every code that the pins see in lock is the same 1.22° (`doc/logic.md`, `doc/mismatch.md`). The transistor loop locks at N = 10 as well as N = 12 at every corner, and a stopped reference clears `locked` within five feedback edges. The calibrated duty keeps 0.237 % to its own row's nearer limit at every corner and wire load, and lock from reset takes 3.51 µs. The N = 12 loop run now starts settled and the model takes the start that its run-in measures, so the model agreement reads 3.84 % at ss (17.4 % before) and 9.44 % at worst (ff). The whole run took 262.6 CPU-minutes on six cores of a loaded host, against 212.5 for the commit before on the same host, over the plan's 170, and stands on the pending list with the cuts it needs (`doc/runtime.md`). The loop, mismatch and blocks benches are still over their own budgets a run at their worst corners, so those rows stay listed with the attempts made. All four planted faults are caught. The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic) before the duty sensing and the logic's new order, and `doc/crossings.md` holds that result: every row passed.
+What is not met stands in `signoff/pending`, which CI prints, and the last line of that run is SIGNOFF OPEN. Every row of the specification is met. The project's own start-up row is missed at ss (10.16 ns against 10 ns): read against the ring's own period instead of the run's last edges, the start-up time no longer depends on the run's length, and the 7.62 ns read before came from a run that ended before the ring had settled. The project's stretch row of 0.5° for the I/Q error after calibration is missed (1.22° at ss, 1.23° with the wire loads doubled), where the XOR detector's own offset is the largest part. In lock, tracking keeps the clock pins on the applied codes and searches a threshold DAC on the detector instead, and the worst edge over every code that the pins see in lock is the same 1.22° (`doc/logic.md`, `doc/mismatch.md`). The transistor loop locks at N = 10 as well as N = 12 at every corner, and a stopped reference clears `locked` within five feedback edges. The calibrated duty keeps 0.238 % to its own row's nearer limit at every corner and wire load, and lock from reset takes 3.51 µs. The N = 12 loop run starts settled, its run-in moving under 0.3 ps a cycle at every corner, and the model takes the start that the run-in measures, so the model agreement reads 6.83 % at worst (ff; 17.4 % at ss before). The whole run took 150.7 CPU-minutes in 1 h 18 min on two cores, within the plan's 170 (`doc/runtime.md`). The loop, mismatch and blocks benches are still over their own budgets a run at their worst corners, so those rows stay listed with the attempts made. All four planted faults are caught. The crossing corners of the specification's ranges were run outside CI with `make crossings` (schematic) before the duty sensing and the logic's new order, and `doc/crossings.md` holds that result: every row passed.
 
 ![Lock transient at tt](doc/plots/signoff_lock_tt.png)
 

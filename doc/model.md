@@ -85,16 +85,16 @@ The tests in `tests/test_model.py` use a fixed point of their own (28.1 µA, 2.2
 
 The loop bench closes the transistor loop at both ratios from one run of the ring's tuning deck and one settled bias. At N = 12 it carries the 25 ps step and the comparison with the model described above. At N = 10 it starts in lock at the operating point of 3.125 GHz, with no step, and holds for one lead-in cycle and 16 measured reference cycles. Over those cycles it takes the largest edge error, which the N = 10 lock rows hold to the specification's 20 ps, and counts clk_i's rising edges in each reference cycle, which must be exactly 10. The bounds of the counted cycles sit half a clock period before clk_i's edges, so an edge that falls on a reference edge in lock is not counted twice or missed.
 
-| Corner | Lock error at N = 10 (ps) | clk_i edges a cycle | Lock error at N = 12 (ps) | Lead's largest move (ps) | Short runs | Model difference before | Model difference after |
-|---|---|---|---|---|---|---|---|
-| tt | 0.94 | 10 in each | 2.31 | 0.21 | 1 | 6.17 % | 4.03 % |
-| tt, wire loads doubled | 2.40 | 10 in each | 3.22 | 0.57 | 3 | 12.03 % | 4.68 % |
-| ss | 2.56 | 10 in each | 2.08 | 0.17 | 2 | 17.38 % | 3.84 % |
-| ss, wire loads doubled | 2.90 | 10 in each | 1.32 | 0.20 | 1 | 14.23 % | 4.23 % |
-| ff | 4.59 | 10 in each | 1.71 | 0.57 | 3 | 6.55 % | 9.44 % |
-| ff, wire loads doubled | 6.13 | 10 in each | 3.66 | 0.60 | 3 | 8.18 % | 9.06 % |
+| Corner | Lock error at N = 10 (ps) | clk_i edges a cycle | Lock error at N = 12 (ps) | Run-in's largest move (ps) | Short runs | Model difference, 74880aa | dbd51e0 | 7e502a4 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.93 | 10 in each | 2.31 | 0.21 | 1 | 6.17 % | 4.03 % | 4.05 % |
+| tt, wire loads doubled | 2.41 | 10 in each | 2.19 | 0.12 | 3 | 12.03 % | 4.68 % | 2.91 % |
+| ss | 2.57 | 10 in each | 2.08 | 0.17 | 2 | 17.38 % | 3.84 % | 3.85 % |
+| ss, wire loads doubled | 2.89 | 10 in each | 1.31 | 0.20 | 1 | 14.23 % | 4.23 % | 4.20 % |
+| ff | 5.23 | 10 in each | 2.16 | 0.27 | 3 | 6.55 % | 9.44 % | 6.83 % |
+| ff, wire loads doubled | 6.11 | 10 in each | 1.69 | 0.20 | 3 | 8.18 % | 9.06 % | 6.29 % |
 
-"Before" is the CI run on a clean clone of commit 74880aa, where the four-cycle run-in carried the ring's restart and the model fitted its start on all four lead edges. "After" and every other column are the CI run on a clean clone of commit dbd51e0 on the same host (schematic against the model of the same corner). At tt and ss, and at tt with the wire loads doubled, the figure fell because the start's own settling left the comparison: at ss the run-in moved 2.9, 0.7 and 0.3 ps before and 0.17 ps at most after, and the slow drift after the step is now carried by the model from the measured start. At ff it rose by about 3 %, because its edges jump by 0.3 to 0.8 ps from cycle to cycle with the 5 ps time step's own error, so the state fitted on four lead edges carries some of that error through the step, and the three short runs moved vstart by 1.4 mV to a start with a larger residual (−4.9 ps at the step). Every corner stays under a half of the 20 % row.
+The model difference comes from three CI runs on clean clones, each schematic against the model of the same corner: commit 74880aa, where the four-cycle run-in carried the ring's restart and the model fitted its start on all four edges of it, commit dbd51e0, with the settled start, and commit 7e502a4, with the ff stages' load. The other columns are the run on commit 7e502a4. With the settled start the figure fell at tt and ss, and at tt with the wire loads doubled, because the start's own settling left the comparison: at ss the run-in moved 2.9, 0.7 and 0.3 ps before and 0.17 ps at most after, and the slow drift after the step is now carried by the model from the measured start. At ff it first rose by about 3 %, because the ff edges jumped by 0.3 to 0.8 ps from cycle to cycle where the dummy restoring stages and the duty sensing stages switched inside one 5 ps step, so the state fitted on four edges of the run-in carried some of that error through the step. With those stages loaded, the ff run-in settles to 0.27 and 0.20 ps and the figure falls to 6.83 and 6.29 %. Every corner stays under a third of the 20 % row.
 
 ## Limits
 

@@ -80,7 +80,36 @@ We ran `.ci/run` under `/usr/bin/time` on clean clones with an empty HOME on one
 
 The whole run is over the plan's 170 in both, and the change added about 30 CPU-minutes at the same rate. Most of it is the short runs of the run-in: 22.4 CPU-minutes over the six N = 12 runs (91, 216, 142, 70, 367 and 459 CPU-s at tt, tt doubled, ss, ss doubled, ff and ff doubled), of which ff spends 6 to 8 CPU-minutes a run on three short runs that cannot settle its run-in, because its edges carry the time grid's error (below). The two benches each run the bias and tuning decks, about 0.3 CPU-minutes a run more, and the run-in's two extra cycles cost about 0.3. The whole-run row stands on the pending list again.
 
-The same commit on two cores (a clean clone run with `taskset -c 6,7`, beside the six-core run) is in the closing note of this session, with the time it had reached when the session ended. At 262 CPU-minutes a two-core machine needs over two hours, past CI's limit, so the next cuts are needed before a session runs on two cores.
+A clean clone of the same commit ran beside it on two cores (`taskset -c 6,7`), and its end was not recorded. At 262 CPU-minutes a two-core machine would need over two hours.
+
+### With the ff stages' load, on two cores
+
+We ran `.ci/run` under `/usr/bin/time` on a clean clone of commit 7e502a4 with an empty HOME, pinned to two cores with `taskset -c 0,1`, the design of commit dbd51e0 with the dummy restoring stages ending in a buffer's 13-fin gates and 2 fF on the duty sensing stage (commit e7792a2), and the settled start's stop when no drift is left (commit 992b294). Up to four development simulations of ours ran on the other six cores beside it. It ended SIGNOFF OPEN with exit 0, 51 of 53 rows (the start-up rows at ss, listed) and 4 of 4 faults, and took 150.7 CPU-minutes (8943.3 s user and 98.1 s system) in 1 h 18 min 0 s on the two cores, within the plan's 170 CPU-minutes and CI's two hours. The commit before the change was not run again in this session, so the ratio to it on the same host is not measured. On this host the earlier runs had every core busy, which cost each deck more CPU than here: the loop's stepped run at ss did 28504 time points with one rejected in 339 CPU-s, against 28505 with one rejected in 496 CPU-s in the run on commit dbd51e0.
+
+| Part (CPU-minutes) | dbd51e0, six loaded cores | 7e502a4, two cores |
+|---|---|---|
+| `blocks`, six runs | 36.1 | 24.3 (3.62 to 4.67 a run, ff the longest) |
+| `tuning`, one run at tt | 1.5 | 0.8 |
+| `loop`, six runs | 104.0 | 50.4 (6.09 to 10.86 a run, ff the longest) |
+| `loop_n10`, six runs | 32.1 | 16.9 (2.24 to 3.22 a run) |
+| `mismatch`, six runs | 64.2 | 41.3 (5.26 to 9.47 a run, ss the longest) |
+| `flow`, one run | 9.8 | 6.7 |
+| Fault reruns: tuning twice and the flow once | 10.9 | 7.6 |
+| `logic`, set-up, netlists and tests | about 4.0 | about 2.6 |
+| Whole run | 262.6 | 150.7 |
+
+The N = 12 loop runs, in CPU-s and their own counts:
+
+| Corner | Start decks | Run-in runs (count) | Stepped run | Run-in, largest move | Model agreement | Time points (rejected) |
+|---|---|---|---|---|---|---|
+| tt | 38 | 43 (1) | 392 | 0.21 ps | 4.05 % | 29840 (1) |
+| tt, wire loads doubled | 31 | 126 (3) | 342 | 0.12 ps | 2.91 % | 31167 (1) |
+| ss | 31 | 94 (2) | 339 | 0.17 ps | 3.85 % | 28504 (1) |
+| ss, wire loads doubled | 28 | 38 (1) | 288 | 0.20 ps | 4.20 % | 28506 (1) |
+| ff | 39 | 167 (3) | 427 | 0.27 ps | 6.83 % | 29958 (58) |
+| ff, wire loads doubled | 28 | 144 (3) | 340 | 0.20 ps | 6.29 % | 30607 (49) |
+
+Every run-in now moves under 0.3 ps a cycle over its last three cycles. Against the plan's budgets a run, the N = 12 bench is still over its 8 CPU-minutes at tt (8.15), tt with the wire loads doubled (8.58), ff (10.86) and ff with the wire loads doubled (8.77), the mismatch bench over its 5 at every corner but ff with the wire loads doubled (5.26 to 9.47), and the blocks bench over its 4 at tt (4.05), ss (4.12) and ff (4.67). The N = 10 bench, the flow and the logic are within theirs. These stand on the pending list.
 
 ## Loop runs deck by deck, before and after the settled start
 
@@ -127,19 +156,19 @@ The settled start also stops now when the run-in's last moves centre within 0.1 
 
 The plan's 170 CPU-minutes on the CI host are shared again from the run on commit dbd51e0, with room kept for the work still to come: the drift decks (about 0.7 to 1.9 CPU-minutes a blocks run in development runs), the trim's carries and the comparator's room (mismatch and blocks decks), and Qb's own phase search (mismatch bench). Measured figures carry the load of that run.
 
-| Bench | Runs | Measured a run | Budget a run | Budget, all runs |
-|---|---|---|---|---|
-| `blocks`, with the drift decks to come | 6 | 5.6 to 7.0 | 4.5 | 27 |
-| `tuning` and its two faults | 3 | 1.2 to 1.5 | 1 | 3 |
-| `loop`, N = 12 | 6 | 11.3 to 26.2 | 8 | 48 |
-| `loop_n10` | 6 | 4.4 to 6.4 | 4 | 24 |
-| `mismatch`, with the carries, the room and Qb's search to come | 6 | 8.8 to 13.2 | 6 | 36 |
-| `flow` and its fault | 2 | 9.8 and 8.6 | 7 | 14 |
-| `logic`, its fault, set-up, netlists and tests | 1 | about 4 | 4 | 4 |
-| Reserve | | | | 14 |
-| Whole run | | 262.6 | | 170 |
+| Bench | Runs | Measured a run, dbd51e0 | Measured a run, 7e502a4 | Budget a run | Budget, all runs |
+|---|---|---|---|---|---|
+| `blocks`, with the drift decks to come | 6 | 5.6 to 7.0 | 3.6 to 4.7 | 4.5 | 27 |
+| `tuning` and its two faults | 3 | 1.2 to 1.5 | 0.7 to 0.8 | 1 | 3 |
+| `loop`, N = 12 | 6 | 11.3 to 26.2 | 6.1 to 10.9 | 8 | 48 |
+| `loop_n10` | 6 | 4.4 to 6.4 | 2.2 to 3.2 | 4 | 24 |
+| `mismatch`, with the carries, the room and Qb's search to come | 6 | 8.8 to 13.2 | 5.3 to 9.5 | 6 | 36 |
+| `flow` and its fault | 2 | 9.8 and 8.6 | 6.7 and 6.2 | 7 | 14 |
+| `logic`, its fault, set-up, netlists and tests | 1 | about 4 | about 2.6 | 4 | 4 |
+| Reserve | | | | | 14 |
+| Whole run | | 262.6 | 150.7 | | 170 |
 
-Every bench but the flow's is over this share, so the whole run needs about 90 CPU-minutes cut. The loop's share needs the ff load above and fewer or cheaper lead runs at ff, the mismatch bench's share its seed runs cut, and the blocks bench's its ff decks (which drive the same unloaded restoring stages).
+In the run on commit dbd51e0 every bench but the flow's was over this share. In the run on commit 7e502a4 on two cores the whole run is inside it with 19 CPU-minutes to spare, the blocks bench at ff (4.67), the N = 12 loop at tt and ff, as drawn and with the wire loads doubled (8.15 to 10.86), and the mismatch bench at tt and at ss as drawn and doubled (7.06 to 9.47) are still over their share a run, and the three benches total 116.0 CPU-minutes against their 111.
 
 ## Budgets a run
 
