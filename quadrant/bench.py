@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import blocks, loop, model, tuning
+from . import blocks, drift, loop, model, tuning
 from .measure import MeasureError
 from .run import Run, prepared, report
 from .spice import SimulationError
@@ -10,7 +10,7 @@ from .spice import SimulationError
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m quadrant.bench")
-    parser.add_argument("bench", choices=("blocks", "loop", "loop_n10", "tuning"))
+    parser.add_argument("bench", choices=("blocks", "drift", "loop", "loop_n10", "tuning"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--cwire", type=float)
     parser.add_argument("--folder")
@@ -22,6 +22,8 @@ def main(argv=None):
             figures = tuning.tuning_bench(run)
         elif args.bench == "blocks":
             figures = blocks.blocks(run, plot=args.plot)
+        elif args.bench == "drift":
+            figures = drift.drift(run)
         elif args.bench == "loop_n10":
             figures = loop.loop_n10(run)
         else:

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from . import jitter, logic, model, plots, supply, tail, thr
+from . import drift, jitter, logic, model, plots, supply, tail, thr
 from .params import TARGETS, CoreFigures
 from .paths import path_delays
 from .pump import filter_of, pump
@@ -17,6 +17,7 @@ def blocks(run, plot=None):
     if plot:
         plots.plot_tuning(plot, {run.corner: table}, f"development run at {run.corner}")
     figures = tuning_figures(table)
+    figures |= drift.drift(run, table)
 
     points = ring_points(run, table)
     figures["trim_pull_ppm"] = max(abs(points[ratio]["pull_ppm"]) for ratio in TARGETS)
