@@ -68,11 +68,11 @@ N 480 660 500 660 {lab=ibias}
 N 500 560 480 560 {lab=ibias}
 N -140 560 -100 560 {lab=ibias}
 C {lab_pin.sym} 480 500 0 0 {name=l2 lab=ibias}
-C {sym/pfet.sym} 760 60 0 0 {name=N34 model=pmos_slvt nfin=22}
+C {sym/pfet.sym} 760 60 0 0 {name=N34 model=pmos_slvt nfin=35}
 T {Gm reference, carries the whole
-Gm current, same density as the
-I0 reference} 930 35 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 760 160 0 0 {name=N35 model=pmos_slvt nfin=22}
+Gm current; 35 fins keep it in
+saturation at the window's top} 930 35 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 760 160 0 0 {name=N35 model=pmos_slvt nfin=35}
 T {cascode on the I0 reference's
 gate, so refg_x sits with ref_x} 930 135 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 760 260 0 0 {name=N8 model=nmos_slvt nfin=192}
@@ -81,10 +81,12 @@ T {two gates in series for output
 resistance, conducts at 0.2 V,
 four times the old width for
 four times the current} 930 330 0 0 0.2 0.2 {}
-C {sym/res.sym} 780 460 0 0 {name=R1 value=\{4.1k*rscale\}}
+C {sym/res.sym} 780 460 0 0 {name=R1 value=\{1.75k*rscale\}}
 T {degeneration sets Gm, same kind
-as the filter resistor; low so
-the Gm mirror ratio can be 4.5} 930 440 0 0 0.2 0.2 {}
+as the filter resistor; with the
+mirror of 3 it widens each band's
+window about 1.4 times, room for
+half a band step, a count and drift} 930 440 0 0 0.2 0.2 {}
 N 780 30 780 0 {lab=vdd}
 N 780 30 780 60 {lab=vdd}
 N 780 90 780 130 {lab=refg_x}
@@ -134,9 +136,11 @@ C {sym/nfet.sym} 1620 460 0 0 {name=N5 model=nmos_slvt nfin=32}
 T {two gates in series, keeps
 I0 off the supply-
 following pgate} 1830 430 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1620 560 0 0 {name=N3 model=nmos_lvt nfin=20}
-T {I0 = 5 x ibias} 1830 540 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1620 660 0 0 {name=N4 model=nmos_lvt nfin=20}
+C {sym/nfet.sym} 1620 560 0 0 {name=N3 model=nmos_lvt nfin=9}
+T {fixed share, 2.25 x ibias; with the
+PTAT share the I0 reference is
+its old 50 uA at ss and 125 C} 1830 540 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1620 660 0 0 {name=N4 model=nmos_lvt nfin=9}
 N 1640 30 1640 0 {lab=vdd}
 N 1640 30 1640 60 {lab=vdd}
 N 1640 90 1640 130 {lab=ref_x}
@@ -213,13 +217,13 @@ N 2750 460 2750 660 {lab=ibias}
 N 2750 660 2770 660 {lab=ibias}
 N 2770 560 2750 560 {lab=ibias}
 C {lab_pin.sym} 2750 460 0 0 {name=l20 lab=ibias}
-C {sym/pfet.sym} 3230 60 0 0 {name=N19 model=pmos_slvt nfin=429}
-T {I0 tail, 17.9 x the I0 reference
+C {sym/pfet.sym} 3230 60 0 0 {name=N19 model=pmos_slvt nfin=414}
+T {I0 tail, 17.25 x the I0 reference, 46 x its copy,
 on a filtered gate, so the bias
 chain adds no noise above 40 kHz;
 low Vth for headroom} 3305 35 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 3640 60 0 0 {name=N36 model=pmos_slvt nfin=99}
-T {Gm tail, 4.5 x the Gm
+C {sym/pfet.sym} 3640 60 0 0 {name=N36 model=pmos_slvt nfin=105}
+T {Gm tail, 3 x the Gm
 reference: a low ratio keeps
 its unfiltered noise small} 3715 35 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 3230 240 0 0 {name=N20 model=pmos_slvt nfin=428}
@@ -241,12 +245,15 @@ N 3210 240 2810 240 {lab=pboost}
 C {lab_pin.sym} 3250 240 0 1 {name=l23 lab=vdd}
 N 3250 270 3250 300 {lab=vring}
 N 3250 300 5370 300 {lab=vring}
-C {sym/pfet.sym} 4110 60 0 0 {name=N21 model=pmos_slvt nfin=13}
-T {I0 tail copy at 1/33} 4185 35 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 4420 60 0 0 {name=N37 model=pmos_slvt nfin=3}
-T {Gm tail copy at 1/33, as
-the I0 copy} 4495 35 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 4110 240 0 0 {name=N22 model=pmos_slvt nfin=13}
+C {sym/pfet.sym} 4110 60 0 0 {name=N21 model=pmos_slvt nfin=9}
+T {I0 tail copy at 1/46, cut with the
+wider Gm share to keep the loop gain} 4185 35 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 4420 60 0 0 {name=N37 model=pmos_slvt nfin=2}
+T {Gm tail copy at 1/52.5: two fins
+are the nearest to 1/46, and the
+lower ratio keeps the tt bandwidth
+in its row} 4495 35 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 4110 240 0 0 {name=N22 model=pmos_slvt nfin=9}
 N 4130 30 4130 0 {lab=vdd}
 N 4130 30 4130 60 {lab=vdd}
 N 4440 30 4440 0 {lab=vdd}
@@ -343,6 +350,7 @@ N 1640 410 1745 410 {lab=cas_mid}
 C {sym/cap.sym} 1745 440 0 0 {name=CW5 value=\{cwire\}}
 C {lab_pin.sym} 1745 470 0 1 {name=l45 lab=vss}
 N 1640 510 1745 510 {lab=i0_d}
+N 1745 510 1960 510 {lab=i0_d}
 C {sym/cap.sym} 1745 540 0 0 {name=CW3 value=\{cwire\}}
 C {lab_pin.sym} 1745 570 0 1 {name=l46 lab=vss}
 N 1640 610 1745 610 {lab=i0_mid}
@@ -396,3 +404,29 @@ C {lab_pin.sym} 420 370 0 1 {name=l62 lab=vss}
 N 360 510 420 510 {lab=div_bot}
 C {sym/cap.sym} 420 540 0 0 {name=CW26 value=\{cwire\}}
 C {lab_pin.sym} 420 570 0 1 {name=l63 lab=vss}
+C {sym/nfet.sym} 1940 540 0 0 {name=N39 model=nmos_lvt nfin=32}
+T {PTAT share of the I0 reference:
+the ibias diode's Vgs less this
+wider pair's across R5, which
+rises with temperature; 32 fins
+keep its restart kick on ibias
+small} 2060 480 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1940 640 0 0 {name=N40 model=nmos_lvt nfin=32}
+C {sym/res.sym} 1960 710 0 0 {name=R5 value=\{2.0k*rscale\}}
+T {sets the PTAT share, about 20 uA
+at ss and 125 C} 2060 690 0 0 0.2 0.2 {}
+N 1960 570 1960 610 {lab=ptat_mid}
+N 1960 670 1960 680 {lab=ptat_src}
+N 1960 740 1960 760 {lab=vss}
+N 1920 540 1900 540 {lab=ibias}
+N 1900 540 1900 640 {lab=ibias}
+N 1900 640 1920 640 {lab=ibias}
+C {lab_pin.sym} 1900 590 0 0 {name=l64 lab=ibias}
+C {lab_pin.sym} 1960 540 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 1960 640 0 1 {name=l66 lab=vss}
+N 1960 590 2000 590 {lab=ptat_mid}
+C {sym/cap.sym} 2000 620 0 0 {name=CW30 value=\{cwire\}}
+C {lab_pin.sym} 2000 650 0 1 {name=l67 lab=vss}
+N 1960 675 2020 675 {lab=ptat_src}
+C {sym/cap.sym} 2020 705 0 0 {name=CW31 value=\{cwire\}}
+C {lab_pin.sym} 2020 735 0 1 {name=l68 lab=vss}
