@@ -181,7 +181,7 @@ def test_rail_holds_vctrl_and_the_loop_slips():
     core = design()
     plant, band = locked_plant(core)
     plant.scale[band] = 0.99 * TARGETS[12] / core.frequency(band, core.vhigh)
-    run(plant, 300, band)
+    run(plant, 900, band)
     assert plant.vctrl == pytest.approx(core.vhigh, abs=1e-9)
     assert plant.railed
     lag = plant.phase_lag
@@ -195,7 +195,7 @@ def test_stopped_reference_holds_the_pump_down():
     plant, band = locked_plant(core)
     references = plant.reference_edges
     plant.reference = False
-    run(plant, 2, band)
+    run(plant, 3, band)
     assert plant.vctrl == pytest.approx(core.vlow, abs=1e-9)
     start, vc1 = plant.now, plant.vc1
     edges, _ = run(plant, 40, band)

@@ -153,6 +153,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Model agreement lost at ss with a tail that follows temperature.** A band chosen at one end of −40 to 125 °C left its control window at the other end at ss (3.75 GHz by 2.1 %). A Gm share about 1.4 times wider and a PTAT share of I0 in the V2I, with the pump's copy cut to 1/44 to keep the loop gain, gave a worst margin of 5.05 % (tt) at the other end in development runs of the blocks bench, with every blocks row still met. The transistor loop at ss then settled its 25 ps step with a static offset of −19 ps and a step response 41 % from the model's, against the 20 % row (development run, schematic), and the cause was not found in time. The change was taken out of the design, and the drift row stands on the pending list.
 
+- **The tt bandwidth spread past its row with the wider Gm share.** With R1 at 1.75 kΩ, a 30-fin Gm reference and copies of 1/46 and 1/45, the tail's current rose 1.4 times faster in the upper half of the window than in the lower at tt (development runs of the V2I alone), so the N = 12 point, which sits on band 2's middle, took the upper segment's 3.91 GHz/V and N = 10 the lower segment's 2.68 GHz/V. The sampled loop gave 26.6 and 21.6 MHz (development run of the tuning bench at tt, schematic), a spread that no pump copy fits into 18 to 22 MHz. R1 at 2.0 kΩ brought both ratios to 22.3 and 23.1 MHz but left the drift margin at ss at 2.3 %. A 35-fin Gm reference with a 105-fin Gm tail and the Gm copy at 1/52.5 gave 19.7 and 20.4 MHz with R1 at 1.75 kΩ and kept 3.66 % at ss.
+
 ## Flow and planted faults
 
 - **The planted hold fault was not caught.** With the slow Liberty alone in the flow's repair, the fast corner's hold slack fell from 21.1 to 8.9 ps and stayed positive, and with hold repair switched off at both corners it was still 7.7 ps. The logic passed hold at the fast corner by about two gate delays with no allowance for crosstalk or extraction, which the flow does not time. The constraints now carry a 20 ps hold uncertainty beside the setup one, the fast corner needs its own repair, and the fault fails `hold_slack` at −2.7 ps (CI run on a clean clone of commit 6c387ba).
