@@ -50,28 +50,28 @@ Blocks bench runs after the change (`python -m quadrant.bench blocks --corner X`
 
 | Row | tt | tt ×2 | ss | ss ×2 | ff | ff ×2 |
 |---|---|---|---|---|---|---|
-| Lowest band at 0.2 V (at most 3.125 GHz) | 2.495 | 2.490 | 2.123 | 2.118 | 2.855 | not run |
-| Highest band at 0.5 V (at least 3.75 GHz) | 4.914 | 4.870 | 4.277 | 4.237 | 5.484 | not run |
-| Band overlap (at least 20 %) | 75.7 | 76.6 | 65.3 | 66.4 | 84.9 | not run |
-| Tail rejection (at least 23 dB) | 37.7 | 36.6 | 32.1 | 31.4 | 38.5 | not run |
-| Trim step (at most 0.5°) | 0.218 | 0.210 | 0.278 | 0.261 | 0.287 | not run |
-| Trim reach (at least 8°) | 13.57 | 13.60 | 17.78 | 17.82 | 11.62 | not run |
-| Trim pull (at most 1000 ppm) | 1.8 | 14.3 | 10.4 | 13.5 | 25.4 | not run |
-| Lock time (at most 5 µs) | 3.51 | 3.51 | 3.51 | 3.51 | 3.51 | not run |
-| Phase margin (at least 55°) | 64.2 | 62.6 | 59.4 | 59.3 | 65.0 | not run |
-| Bandwidth, N = 10 / 12 (18 to 22 MHz at tt) | 20.4 / 19.7 | 20.5 / 23.7 | 21.5 / 18.1 | 21.7 / 18.1 | 24.8 / 24.6 | not run |
-| Integrated jitter (at most 5 ps) | 1.78 | 1.80 | 2.26 | 2.26 | 1.77 | not run |
-| Supply-induced jitter (at most 10 ps) | 3.20 | 3.58 | 5.93 | 6.75 | 2.68 | not run |
-| Tail jitter (at most 1.5 ps) | 1.03 | 1.07 | 1.18 | 1.13 | 1.12 | not run |
-| Start-up (at most 10 ns) | 7.31 | 7.49 | 7.41 | 7.40 | 6.15 | not run |
-| Detector ripple (at most 0.1°) | 0.0125 | 0.0126 | 0.0060 | 0.0057 | 0.0343 | not run |
-| Pump current (µA) | 20.7 | 20.9 | 19.1 | 19.4 | 23.1 | not run |
-| Drift margin (at least 3 %) | 11.85 | 12.17 | 3.66 | 4.34 | 5.78 | not run |
-| chosen cold, 3.125 / 3.75 GHz | 11.85 / 13.14 | 12.17 / 13.65 | 9.39 / 5.41 | 8.91 / 4.69 | 5.78 / 15.13 | not run |
-| chosen hot, 3.125 / 3.75 GHz | 12.54 / 12.35 | 12.89 / 12.92 | 3.66 / 3.92 | 4.34 / 4.95 | 8.63 / 10.24 | not run |
-| CPU of the blocks bench (s) | 420 | 381 | 355 | 413 | 414 | not run |
+| Lowest band at 0.2 V (at most 3.125 GHz) | 2.495 | 2.490 | 2.123 | 2.118 | 2.855 | 2.849 |
+| Highest band at 0.5 V (at least 3.75 GHz) | 4.914 | 4.870 | 4.277 | 4.237 | 5.484 | 5.437 |
+| Band overlap (at least 20 %) | 75.7 | 76.6 | 65.3 | 66.4 | 84.9 | 85.4 |
+| Tail rejection (at least 23 dB) | 37.7 | 36.6 | 32.1 | 31.4 | 38.5 | 36.7 |
+| Trim step (at most 0.5°) | 0.218 | 0.210 | 0.278 | 0.261 | 0.287 | 0.395 |
+| Trim reach (at least 8°) | 13.57 | 13.60 | 17.78 | 17.82 | 11.62 | 11.62 |
+| Trim pull (at most 1000 ppm) | 1.8 | 14.3 | 10.4 | 13.5 | 25.4 | 20.6 |
+| Lock time (at most 5 µs) | 3.51 | 3.51 | 3.51 | 3.51 | 3.51 | 3.51 |
+| Phase margin (at least 55°) | 64.2 | 62.6 | 59.4 | 59.3 | 65.0 | 65.2 |
+| Bandwidth, N = 10 / 12 (18 to 22 MHz at tt) | 20.4 / 19.7 | 20.5 / 23.7 | 21.5 / 18.1 | 21.7 / 18.1 | 24.8 / 24.6 | 23.6 / 21.8 |
+| Integrated jitter (at most 5 ps) | 1.78 | 1.80 | 2.26 | 2.26 | 1.77 | 1.84 |
+| Supply-induced jitter (at most 10 ps) | 3.20 | 3.58 | 5.93 | 6.75 | 2.68 | 3.29 |
+| Tail jitter (at most 1.5 ps) | 1.03 | 1.07 | 1.18 | 1.13 | 1.12 | 1.16 |
+| Start-up (at most 10 ns) | 7.31 | 7.49 | 7.41 | 7.40 | 6.15 | 6.14 |
+| Detector ripple (at most 0.1°) | 0.0125 | 0.0126 | 0.0060 | 0.0057 | 0.0343 | 0.0324 |
+| Pump current (µA) | 20.7 | 20.9 | 19.1 | 19.4 | 23.1 | 22.1 |
+| Drift margin (at least 3 %) | 11.85 | 12.17 | 3.66 | 4.34 | 5.78 | 5.95 |
+| chosen cold, 3.125 / 3.75 GHz | 11.85 / 13.14 | 12.17 / 13.65 | 9.39 / 5.41 | 8.91 / 4.69 | 5.78 / 15.13 | 5.95 / 15.42 |
+| chosen hot, 3.125 / 3.75 GHz | 12.54 / 12.35 | 12.89 / 12.92 | 3.66 / 3.92 | 4.34 / 4.95 | 8.63 / 10.24 | 8.82 / 9.86 |
+| CPU of the blocks bench (s) | 420 | 381 | 355 | 413 | 414 | 441 |
 
-Every blocks row of the specification and of the project holds at every corner that was run. The bandwidth row judges tt alone, and there both ratios lie inside 18 to 22 MHz (20.4 and 19.7 MHz). With the wire loads doubled the N = 12 point at tt moves onto the upper, steeper half of band 2's curve and reads 23.7 MHz, which no row judges. The loop gain at ss has risen against tt (N = 10 at 21.5 MHz against 16.6 MHz before), because the Gm share's width grows more at ss than the pump copy falls, and the phase margin there is 59.4° against 61.5° before.
+Every blocks row of the specification and of the project holds at every corner, as drawn and with the wire loads doubled. The bandwidth row judges tt alone, and there both ratios lie inside 18 to 22 MHz (20.4 and 19.7 MHz). With the wire loads doubled the N = 12 point at tt moves onto the upper, steeper half of band 2's curve and reads 23.7 MHz, which no row judges. The loop gain at ss has risen against tt (N = 10 at 21.5 MHz against 16.6 MHz before), because the Gm share's width grows more at ss than the pump copy falls, and the phase margin there is 59.4° against 61.5° before.
 
 Before the change the same rows read, each at its worst corner in the CI run on a clean clone of commit 7ae7ef4 (schematic and model): lowest band 2.85 GHz (ff), highest band 3.98 GHz (ss), overlap 47.7 % (ss), tail rejection 31.3 dB (ss), trim step 0.268° (ss), trim reach 11.6° (ff), lock time 3.51 µs, phase margin 61.5° (ss), bandwidth 21.6 MHz (tt), integrated jitter 2.10 ps (ss), supply-induced jitter 5.25 ps (ss, 6.34 ps with the wire loads doubled), tail jitter 1.32 ps (ss), start-up 7.62 ns (tt) and detector ripple 0.0295° (ff).
 
@@ -82,10 +82,10 @@ Loop benches after the change (`python -m quadrant.bench loop --corner ss` and `
 | Model agreement, N = 12 | at most 20 % | 4.31 % | not completed |
 | Lock error, N = 12 | at most 20 ps | 1.62 ps | not completed |
 | Power in lock at 3.75 GHz | at most 14 mW | 1.76 mW | not completed |
-| Lock error held at N = 10 | at most 20 ps | 2.71 ps | N10_FF |
-| clk_i edges a cycle at N = 10 | exactly 10 | 10 | N10_COUNT |
+| Lock error held at N = 10 | at most 20 ps | 2.71 ps | not completed |
+| clk_i edges a cycle at N = 10 | exactly 10 | 10 | not completed |
 
-The ff run at N = 12 stopped 113.2 ns into its stepped run on "timestep too small" at ibias (Design failures, Lock across temperature), so the design is not yet verified at ff on the loop bench, and the drift rows stay on the pending list.
+Both ff runs stopped on "timestep too small" at ibias, N = 12 113.2 ns into its stepped run and N = 10 41.6 ns into its held run (Design failures, Lock across temperature), so the design is not yet verified at ff on the loop benches, and the drift entry stays on the pending list. The ff runs with the wire loads doubled and the loop at tt were not run.
 
 ## Cost
 

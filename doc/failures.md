@@ -155,7 +155,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **The tt bandwidth spread past its row with the wider Gm share.** With R1 at 1.75 kΩ, a 30-fin Gm reference and copies of 1/46 and 1/45, the tail's current rose 1.4 times faster in the upper half of the window than in the lower at tt (development runs of the V2I alone), so the N = 12 point, which sits on band 2's middle, took the upper segment's 3.91 GHz/V and N = 10 the lower segment's 2.68 GHz/V. The sampled loop gave 26.6 and 21.6 MHz (development run of the tuning bench at tt, schematic), a spread that no pump copy fits into 18 to 22 MHz. R1 at 2.0 kΩ brought both ratios to 22.3 and 23.1 MHz but left the drift margin at ss at 2.3 %. A 35-fin Gm reference with a 105-fin Gm tail and the Gm copy at 1/52.5 gave 19.7 and 20.4 MHz with R1 at 1.75 kΩ and kept 3.66 % at ss.
 
-- **The ff loop stopped at ibias with the drift V2I.** The stepped N = 12 run at ff stopped 113.2 ns in (of 140.7 ns) on "timestep too small" with a step of 6.25e-24 s, naming ibias, with no singular-matrix warning before it (development run of the loop bench at ff on commit 634f290, schematic). The new V2I puts the PTAT pair's 64 fins of gate on ibias and a second branch on the I0 reference's cascode node. The loop at ss went through with this V2I (model agreement 4.3 %). Earlier stops at ibias were the solver's pivots, and ibias is the first node that no source holds, so the name alone does not place the cause. Not found yet: the ff run was not repeated with ibias saved, and the design is not ready to land until it is.
+- **The ff loop stopped at ibias with the drift V2I.** The stepped N = 12 run at ff stopped 113.2 ns in (of 140.7 ns) on "timestep too small" with a step of 6.25e-24 s, naming ibias, with no singular-matrix warning before it (development run of the loop bench at ff on commit 634f290, schematic). The new V2I puts the PTAT pair's 64 fins of gate on ibias and a second branch on the I0 reference's cascode node. The loop at ss went through with this V2I (model agreement 4.3 %). The held N = 10 run at ff stopped the same way 41.6 ns in. Its deck run again to 41.5 ns with ibias saved shows the node at 333.98 mV with 240 µV peak-to-peak of ripple and at most 95 µV in one step, against the 335 µV that ngspice's convergence test allows there, and no growth towards the stop, so the node does not ring (development run from that bench's own start files). Earlier stops at ibias were the solver's pivots, and ibias is the first node that no source holds. The ripple is several times the 68 µV that the earlier decks carried with 20 fF on the line, and the new pair's drain at the I0 reference's cascode node carries 90 µV of it, so the pair's gate-drain coupling is the first suspect. Not mended yet, and the design is not ready to land until both ff runs go through.
 
 ## Flow and planted faults
 
