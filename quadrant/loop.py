@@ -8,7 +8,7 @@ from .measure import MeasureError
 from .params import FREF, LEAD_CYCLES, LOOP_VECTORS, PHASE_STEP
 from .paths import loop_delays
 from .pump import filter_of, pump
-from .ring import band_middles, loop_point
+from .ring import band_middles, loop_point, refined_point
 from .run import I0_GATE, read_snapshot
 from .spice import SimulationError
 
@@ -44,7 +44,7 @@ def loop(run, plot=None):
 
 def loop_n10(run):
     run.settle_bias()
-    return held_lock(run, loop_point(run, 10), 10)
+    return held_lock(run, refined_point(run, loop_point(run, 10), 10), 10)
 
 
 def stepped_lock(run, point, ratio, plot=None):

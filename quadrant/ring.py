@@ -8,6 +8,7 @@ from .run import PHASES
 TUNING_FIRST, TUNING_DWELL = 4.5e-9, 1.4e-9
 PULL_WINDOWS = ((3.3e-9, 5.0e-9), (5.3e-9, 7.0e-9), (7.3e-9, 9.0e-9))
 PULL_OFFSET = 7e-9
+REFINE_STEP = 0.01     # V
 
 # START-UP
 # Started means full-swing edges within 10 % of the period that the band table gives for the deck's band and held
@@ -146,21 +147,38 @@ def loop_point(run, ratio, middles=None):
     if middles is None:
         middles = band_middles(run)
     band = int(np.argmin([abs(value - target) for value in middles]))
-    first, switch, stop = WINDOW[1], 4.5e-9, 7e-9
+    first = WINDOW[1]
     second = float(np.clip(first + (target - middles[band]) / 2.2e9, WINDOW[0], WINDOW[2]))
     if abs(second - first) < 0.01:
         second = first + 0.02
+    (low, high), vring = ring_pair(run, band, first, second)
+    kvco = (high - low) / (second - first)
+    vstart = second + (target - high) / kvco
+    return {"band": band, "vstart": vstart, "kvco": kvco, "vring": vring[1], "middles": middles}
+
+
+def refined_point(run, point, ratio):
+    """The loop point with vstart moved by one more secant step, from the ring at vstart and REFINE_STEP above it.
+    A band's tuning bows between the two control voltages of loop_point, so its vstart can miss the target by a
+    few tenths of a percent, and a run held in lock with no start search of its own then measures a pull-in."""
+    first = point["vstart"]
+    second = first + REFINE_STEP
+    (low, high), vring = ring_pair(run, point["band"], first, second, "refined")
+    vstart = first + (TARGETS[ratio] - low) * (second - first) / (high - low)
+    return point | {"vstart": vstart, "vring": vring[0]}
+
+
+def ring_pair(run, band, first, second, tag=None):
+    """Ring frequency and mean vring at the control voltage first, then at second after the deck's switch."""
+    switch, stop = 4.5e-9, 7e-9
     (t, waves), _ = run.deck("ring_point", {"band": band, "vcontrola": first, "vcontrolb": second, "tswitch": switch,
-                                            "tstop": stop}, ["ph0", "ph4", "vring"])
+                                            "tstop": stop}, ["ph0", "ph4", "vring"], tag)
     rises = measure.edges(t, waves["ph0"] - waves["ph4"], 0.0, "rise")
     low, high = window_frequency(rises, switch - 1.2e-9, switch), window_frequency(rises, switch + 1.0e-9, stop)
-    kvco = (high - low) / (second - first)
-    if kvco <= 0:
+    if (high - low) * (second - first) <= 0:
         raise MeasureError("the ring frequency does not rise with the control voltage")
-    vstart = second + (target - high) / kvco
-    inside = t > switch + 1.0e-9
-    return {"band": band, "vstart": vstart, "kvco": kvco, "vring": float(np.mean(waves["vring"][inside])),
-            "middles": middles}
+    held = [(t > switch - 1.2e-9) & (t < switch), t > switch + 1.0e-9]
+    return (low, high), [float(np.mean(waves["vring"][inside])) for inside in held]
 
 
 # START-UP

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from quadrant.measure import MeasureError
-from quadrant.ring import (band_figures, held_control, operating_point, plateau_frequencies, pull_ppm, start_time,
-                           table_frequency)
+from quadrant.ring import (band_figures, held_control, operating_point, plateau_frequencies, pull_ppm, refined_point,
+                           start_time, table_frequency)
 
 GHZ = 1e9
 
@@ -44,6 +44,36 @@ def test_operating_point_with_falling_tuning():
 def test_operating_point_out_of_range():
     with pytest.raises(MeasureError):
         operating_point({0: [3.0 * GHZ, 3.2 * GHZ, 3.4 * GHZ]}, 3.75 * GHZ)
+
+
+class BowedRing:
+    """ring_point decks of a ring whose frequency bows upwards with the control voltage."""
+
+    def __init__(self):
+        self.tags = []
+
+    @staticmethod
+    def frequency(vcontrol):
+        return 3.0 * GHZ + 3.0 * GHZ * (vcontrol - 0.3) + 8.0 * GHZ * (vcontrol - 0.3) ** 2
+
+    def deck(self, name, params, vectors, tag=None):
+        self.tags.append((name, tag))
+        step = 1e-12
+        t = np.arange(0.0, params["tstop"], step)
+        frequency = np.where(t < params["tswitch"], self.frequency(params["vcontrola"]), self.frequency(params["vcontrolb"]))
+        ph0 = np.sin(2 * np.pi * np.cumsum(frequency) * step)
+        return (t, {"ph0": ph0, "ph4": -ph0, "vring": np.full_like(t, 0.41)}), ""
+
+
+def test_refined_point_takes_the_bow_out_of_vstart():
+    run = BowedRing()
+    point = {"band": 3, "vstart": 0.335, "kvco": 3.3 * GHZ, "vring": 0.40}
+    refined = refined_point(run, point, 10)
+    assert abs(run.frequency(point["vstart"]) / (3.125 * GHZ) - 1) > 3e-3
+    assert abs(run.frequency(refined["vstart"]) / (3.125 * GHZ) - 1) < 1e-4
+    assert refined["vring"] == pytest.approx(0.41)
+    assert (refined["band"], refined["kvco"]) == (3, 3.3 * GHZ)
+    assert run.tags == [("ring_point", "refined")]
 
 
 def test_pull_cancels_a_linear_drift():
