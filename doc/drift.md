@@ -75,18 +75,54 @@ Every blocks row of the specification and of the project holds at every corner, 
 
 Before the change the same rows read, each at its worst corner in the CI run on a clean clone of commit 7ae7ef4 (schematic and model): lowest band 2.85 GHz (ff), highest band 3.98 GHz (ss), overlap 47.7 % (ss), tail rejection 31.3 dB (ss), trim step 0.268° (ss), trim reach 11.6° (ff), lock time 3.51 µs, phase margin 61.5° (ss), bandwidth 21.6 MHz (tt), integrated jitter 2.10 ps (ss), supply-induced jitter 5.25 ps (ss, 6.34 ps with the wire loads doubled), tail jitter 1.32 ps (ss), start-up 7.62 ns (tt) and detector ripple 0.0295° (ff).
 
-Loop benches after the change (`python -m quadrant.bench loop --corner ss` and `loop_n10`), commit 634f290, schematic:
+Loop benches after the change (`python -m quadrant.bench loop --corner ss` and `loop_n10`), commit 634f290, schematic: the loop at ss gave 4.31 % on the model-agreement row, 1.62 ps of lock error and 1.76 mW, and the N = 10 run 2.71 ps with 10 clk_i edges in each cycle. Both ff runs stopped on "timestep too small" at ibias, N = 12 113.2 ns into its stepped run and N = 10 41.6 ns into its held run (Design failures, Lock across temperature).
 
-| Figure | Row | ss | ff |
-|---|---|---|---|
-| Model agreement, N = 12 | at most 20 % | 4.31 % | not completed |
-| Lock error, N = 12 | at most 20 ps | 1.62 ps | not completed |
-| Power in lock at 3.75 GHz | at most 14 mW | 1.76 mW | not completed |
-| Lock error held at N = 10 | at most 20 ps | 2.71 ps | not completed |
-| clk_i edges a cycle at N = 10 | exactly 10 | 10 | not completed |
+### With the ff stages' load
 
-Both ff runs stopped on "timestep too small" at ibias, N = 12 113.2 ns into its stepped run and N = 10 41.6 ns into its held run (Design failures, Lock across temperature), so the design is not yet verified at ff on the loop benches, and the drift entry stays on the pending list. The ff runs with the wire loads doubled and the loop at tt were not run.
+Branch drift2 carries the drift commits onto commit 992b294, whose dummy restoring stages end in 13-fin gates, whose duty sensing stage carries 2 fF and whose N = 12 loop bench starts settled. The tables below are development runs of branch drift2 (schematic): `loop` at ss, ff and ff with the wire loads doubled, and `blocks` at ss and ff, on commit b347dc8, and every other run on commit ff93185, which changes the N = 10 bench's start and nothing else (×2: wire loads doubled).
+
+The blocks bench gives the figures of commit 634f290 above to within their printed digits, except in the first three rows below, which stand here with the drift margin and the bench's CPU:
+
+| Row | tt | tt ×2 | ss | ss ×2 | ff | ff ×2 |
+|---|---|---|---|---|---|---|
+| Start-up (at most 10 ns) | 7.92 | 8.10 | 9.91 | 9.91 | 6.15 | 6.14 |
+| Trim step (at most 0.5°) | 0.217 | 0.210 | 0.277 | 0.261 | 0.258 | 0.400 |
+| Detector ripple (at most 0.1°) | 0.0133 | 0.0127 | 0.0060 | 0.0057 | 0.0341 | 0.0324 |
+| Drift margin (at least 3 %) | 11.85 | 12.17 | 3.66 | 4.34 | 5.78 | 5.95 |
+| CPU of the blocks bench (s) | 295 | 287 | 269 | 238 | 304 | 271 |
+
+The start-up figure is now read against the band table's period, as on commit 992b294, where the V2I before the change reads 8.24, 10.16 and 6.51 ns at tt, ss and ff (8.16, 10.17 and 6.47 ns with the wire loads doubled, development runs of branch startup-length). With the drift V2I ss starts 0.25 ns sooner and meets the row, by 0.09 ns. The trim step and the detector ripple moved with what changed on the main line since commit c3af979, the ff stages' load among it, which these runs do not separate. Every blocks row of the specification and of the project is met at every corner.
+
+The N = 12 loop bench goes through at every corner, ff included:
+
+| Figure | Row | tt | tt ×2 | ss | ss ×2 | ff | ff ×2 |
+|---|---|---|---|---|---|---|---|
+| Model agreement | at most 20 % | 5.98 % | 2.60 % | 4.31 % | 2.97 % | 7.13 % | 10.03 % |
+| Lock error | at most 20 ps | 2.08 ps | 1.34 ps | 1.63 ps | 0.59 ps | 1.48 ps | 3.78 ps |
+| Power in lock at 3.75 GHz | at most 14 mW at tt | 2.08 mW | 2.11 mW | 1.77 mW | 1.80 mW | 2.72 mW | 2.69 mW |
+| Reference spur | at most −35 dBc (stretch, as drawn) | −71.4 dBc | −92.1 dBc | −75.9 dBc | −91.2 dBc | −72.9 dBc | −64.5 dBc |
+| Run-in's largest move, short runs | | 0.12 ps, 2 | 0.11 ps, 3 | 0.12 ps, 3 | 0.33 ps, 3 | 0.41 ps, 2 | 0.50 ps, 2 |
+| Stepped run: iterations, time points (rejected) | | 124082, 27863 (1) | 121876, 27845 (1) | 109228, 26516 (1) | 105404, 25854 (1) | 160480, 29309 (45) | 158797, 29423 (81) |
+| CPU of the bench (s) | | 474 | 520 | 567 | 436 | 699 | 653 |
+
+In the CI run on a clean clone of commit dbd51e0, with the V2I before the change and without the ff load, the same rows read 4.03, 4.68, 3.84, 4.23, 9.44 and 9.06 % of model agreement and 2.31, 3.22, 2.08, 1.32, 1.71 and 3.66 ps of lock error, and the ff stepped runs did 237573 and 257633 iterations with 639 and 794 rejected time points (model and run-time notes). With the load the ff runs go through, and their rejected points fall to 45 and 81.
+
+The N = 10 bench first read 24.88 ps at ff against its row's 20 ps, with a mean edge error of 19.66 ps, because its start ran the ring 0.25 % slow (Design failures, Lock across temperature). Its vstart now takes one more secant step beside the first estimate:
+
+| Figure | Row | tt | tt ×2 | ss | ss ×2 | ff | ff ×2 |
+|---|---|---|---|---|---|---|---|
+| Lock error held at N = 10 | at most 20 ps | 1.26 ps | 2.19 ps | 2.04 ps | 1.87 ps | 2.17 ps | 3.43 ps |
+| clk_i edges a cycle | exactly 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| vstart moved by the extra step | | +0.01 mV | +0.02 mV | +0.26 mV | +0.37 mV | +2.10 mV | +1.91 mV |
+| Held run: iterations, time points (rejected) | | 48572, 11120 (1) | 47974, 11122 (1) | 45534, 11116 (1) | 45108, 11118 (1) | 55148, 11156 (9) | 59583, 11253 (42) |
+| CPU of the bench (s) | | 182 | 161 | 177 | 153 | 240 | 237 |
+
+The CI run on commit dbd51e0 read 0.94, 2.40, 2.56, 2.90, 4.59 and 6.13 ps with the first estimate and the V2I before the change. Every loop row is met at every corner.
+
+Not run on branch drift2: the mismatch bench, the tuning bench, the logic bench and the flow, and no CI run on a clean clone holds the change, so the drift entry stays on the pending list.
 
 ## Cost
 
 The drift adds three tuning decks and a bias operating point a run at ss and ff (39.4 CPU-s at ss, 45.4 with the wire loads doubled, 39.8 at ff), and six decks and two operating points at tt (112 CPU-s, 88 with the wire loads doubled), in the blocks bench runs above. That is 10 to 27 % of a blocks run. The band choice and margins are arithmetic on the tables.
+
+On branch drift2 the blocks bench took 238 to 304 CPU-s a run against the 270 (4.5 CPU-minutes) of the run-time note's budgets, the N = 12 loop bench 436 to 699 against 480, and the N = 10 bench 153 to 240 against 240, on a host shared with other simulations. The refined N = 10 start adds one ring_point deck, about 5 CPU-s a run.

@@ -155,7 +155,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **The tt bandwidth spread past its row with the wider Gm share.** With R1 at 1.75 kΩ, a 30-fin Gm reference and copies of 1/46 and 1/45, the tail's current rose 1.4 times faster in the upper half of the window than in the lower at tt (development runs of the V2I alone), so the N = 12 point, which sits on band 2's middle, took the upper segment's 3.91 GHz/V and N = 10 the lower segment's 2.68 GHz/V. The sampled loop gave 26.6 and 21.6 MHz (development run of the tuning bench at tt, schematic), a spread that no pump copy fits into 18 to 22 MHz. R1 at 2.0 kΩ brought both ratios to 22.3 and 23.1 MHz but left the drift margin at ss at 2.3 %. A 35-fin Gm reference with a 105-fin Gm tail and the Gm copy at 1/52.5 gave 19.7 and 20.4 MHz with R1 at 1.75 kΩ and kept 3.66 % at ss.
 
-- **The ff loop stopped at ibias with the drift V2I.** The stepped N = 12 run at ff stopped 113.2 ns in (of 140.7 ns) on "timestep too small" with a step of 6.25e-24 s, naming ibias, with no singular-matrix warning before it (development run of the loop bench at ff on commit 634f290, schematic). The new V2I puts the PTAT pair's 64 fins of gate on ibias and a second branch on the I0 reference's cascode node. The loop at ss went through with this V2I (model agreement 4.3 %). The held N = 10 run at ff stopped the same way 41.6 ns in. Its deck run again to 41.5 ns with ibias saved shows the node at 333.98 mV with 240 µV peak-to-peak of ripple and at most 95 µV in one step, against the 335 µV that ngspice's convergence test allows there, and no growth towards the stop, so the node does not ring (development run from that bench's own start files). Earlier stops at ibias were the solver's pivots, and ibias is the first node that no source holds. The ripple is several times the 68 µV that the earlier decks carried with 20 fF on the line, and the new pair's drain at the I0 reference's cascode node carries 90 µV of it, so the pair's gate-drain coupling is the first suspect. Not mended yet, and the design is not ready to land until both ff runs go through.
+- **The ff loop stopped at ibias with the drift V2I.** The stepped N = 12 run at ff stopped 113.2 ns in (of 140.7 ns) on "timestep too small" with a step of 6.25e-24 s, naming ibias, with no singular-matrix warning before it (development run of the loop bench at ff on commit 634f290, schematic). The new V2I puts the PTAT pair's 64 fins of gate on ibias and a second branch on the I0 reference's cascode node. The loop at ss went through with this V2I (model agreement 4.3 %). The held N = 10 run at ff stopped the same way 41.6 ns in. Its deck run again to 41.5 ns with ibias saved shows the node at 333.98 mV with 240 µV peak-to-peak of ripple and at most 95 µV in one step, against the 335 µV that ngspice's convergence test allows there, and no growth towards the stop, so the node does not ring (development run from that bench's own start files). Earlier stops at ibias were the solver's pivots, and ibias is the first node that no source holds. The ripple is several times the 68 µV that the earlier decks carried with 20 fF on the line, and the new pair's drain at the I0 reference's cascode node carries 90 µV of it, so the pair's gate-drain coupling is the first suspect. On commit 992b294, whose dummy restoring stages end in 13-fin gates and whose duty sensing stage carries 2 fF, every ff run goes through with this V2I, N = 12 and N = 10, as drawn and with the wire loads doubled, and the N = 12 run at ff rejects 45 time points (81 with the wire loads doubled) against 639 and 794 in the CI run on a clean clone of commit dbd51e0 (development runs of branch drift2, schematic). The settled start of the N = 12 bench came in with the same commit range, and the runs do not separate the two, so the pair's coupling was not traced further.
+- **The held N = 10 run at ff measured a pull-in.** On branch drift2 the N = 10 lock error at ff read 24.88 ps against its row's 20 ps, with a mean edge error of 19.66 ps (development run of the loop_n10 bench at ff on commit b347dc8, schematic). The edge error grew from −0.45 ps over the first seven reference cycles and then fell by about 1.2 ps a cycle, and vctrl rose by 2.1 mV over the run, which is a start off frequency being pulled in through the filter's zero, not a lock error. The run's vstart came from one secant between 0.35 and 0.231 V in band 7, where 3.125 GHz sits low. With the wider Gm share the band's tuning bows between those two voltages, and the ring at that vstart ran at 3.1173 GHz, 0.25 % slow. The N = 12 run finds its own start in short runs of the run-in, but the held run has no such search. Its vstart now takes one more secant step from the ring at the first estimate and 10 mV above it, which moves it by 0.01 to 0.37 mV at tt and ss and by 2.10 mV at ff (1.91 mV with the wire loads doubled). The ff lock error is then 2.17 ps (3.43 ps with the wire loads doubled), and 1.26 to 2.19 ps at tt and ss (development runs of branch drift2 on commit ff93185, schematic).
 
 ## Flow and planted faults
 

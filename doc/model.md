@@ -85,6 +85,8 @@ The tests in `tests/test_model.py` use a fixed point of their own (28.1 µA, 2.2
 
 The loop bench closes the transistor loop at both ratios from one run of the ring's tuning deck and one settled bias. At N = 12 it carries the 25 ps step and the comparison with the model described above. At N = 10 it starts in lock at the operating point of 3.125 GHz, with no step, and holds for one lead-in cycle and 16 measured reference cycles. Over those cycles it takes the largest edge error, which the N = 10 lock rows hold to the specification's 20 ps, and counts clk_i's rising edges in each reference cycle, which must be exactly 10. The bounds of the counted cycles sit half a clock period before clk_i's edges, so an edge that falls on a reference edge in lock is not counted twice or missed.
 
+The N = 10 run has no start search of its own, so its vstart takes one more secant step from the ring at the first estimate and 10 mV above it. A band's tuning bows between the two control voltages of the first estimate, and at ff, where 3.125 GHz sits low in band 7, the first estimate ran the ring 0.25 % slow with the V2I that holds lock across temperature (Design failures, Lock across temperature).
+
 | Corner | Lock error at N = 10 (ps) | clk_i edges a cycle | Lock error at N = 12 (ps) | Lead's largest move (ps) | Short runs | Model difference before | Model difference after |
 |---|---|---|---|---|---|---|---|
 | tt | 0.94 | 10 in each | 2.31 | 0.21 | 1 | 6.17 % | 4.03 % |
