@@ -16,7 +16,8 @@ CASES = ("start_n10", "start_n12", "start_freeze_duty", "cal_before_lock", "offs
          "duty_fail_freeze_duty", "duty_fail_freeze_both", "trim_write_rerun", "trim_freeze_mid_search", "dead_ring",
          "kick_start", "edge_jitter", "ref_stop_n12", "ref_stop_n10", "ratio_from_release", "far_band", "band_slow",
          "railed_slip", "q_drift", "track_hold_plus", "track_hold_minus", "track_range_end", "track_dac_range",
-         "cal_timeout", "mode_ratio", "mode_restart", "mode_freeze_trim", "mode_freeze_band", "mode_freeze_duty")
+         "track_trim_after_freeze", "cal_timeout", "mode_ratio", "mode_restart", "mode_freeze_trim",
+         "mode_freeze_band", "mode_freeze_duty")
 START_CASES = ("start_n10", "start_n12")
 RESET = "reset"
 

@@ -225,10 +225,12 @@ module quadrant_integrator (
                     applied <= 8'd128;
                 end
             end else if (rerun || phase_stop || duty_stop || abort) begin
-                // Each part starts its timer and its order afresh
+                // Each part starts its timer and its order afresh. A TRIM write on the edge after the one that sets
+                // freeze_trim reruns before the last branch below has returned the threshold, so it returns here too.
                 swap  <= 1'b0;
                 order <= 1'b0;
                 count <= '0;
+                thr   <= THR_MIDDLE;
                 if (phase_stop && !freeze) begin
                     trip1     <= result;
                     trimq     <= mean;

@@ -1157,6 +1157,43 @@ async def track_dac_range(dut):
     await case(dut, "track_dac_range", dac_range_body)
 
 
+async def trim_after_freeze_body(harness):
+    """freeze_trim set while tracking holds a trial threshold code, and TRIM written on the very next edge. The CTRL
+    write's edge still takes a tracking step, because freeze_trim is set on that edge, so thr holds the trial code
+    in its cycle. The TRIM write's edge starts the duty search and returns thr to 32, which it keeps through the
+    search and in LOCKED after it."""
+    await lock_at(harness, 1)
+    # the first cycle of a trial code other than 32, which is held at least four cycles
+    trial = await harness.until(lambda sample: sample.state == LOCKED and sample.thr != THR_MIDDLE
+                                and sample.thr != harness.samples[-2].thr, 2 * ROUND)
+    if trial is None:
+        raise CaseFailure(f"no trial threshold code within two tracking rounds (thr {harness.last.thr})")
+    frozen = await harness.write(CTRL, harness.control | FREEZE_TRIM)
+    if frozen.thr != trial.thr:
+        raise CaseFailure(f"thr {frozen.thr} on the edge that set freeze_trim, not the trial code {trial.thr} of "
+                          f"cycle {trial.cycle}, so the case did not cut tracking off on a trial code")
+    code = (frozen.applied + 2) % 256
+    written = (await harness.write(TRIM, code)).cycle
+    relock = await harness.until(lambda sample: sample.locked, len(DUTY_SENSES) * 2 * sum(DUTY_HOLDS) + 8)
+    if relock is None:
+        raise CaseFailure(f"locked not high again after the TRIM write (state {harness.state_name()})")
+    await harness.run(WINDOW)
+    after = [sample for sample in harness.samples if sample.cycle >= written]
+    harness.note(f"thr {trial.thr} from cycle {trial.cycle}, freeze_trim set at cycle {frozen.cycle}, TRIM {code} "
+                 f"written at cycle {written}, locked again at cycle {relock.cycle}")
+    if senses(after[:relock.cycle - written + 1]) != DUTY_SENSES + [1]:
+        harness.fail(f"sense went through {senses(after)} after the TRIM write, not {DUTY_SENSES + [1]}")
+    held = [sample for sample in after if sample.thr != THR_MIDDLE]
+    if held:
+        harness.fail(f"thr {held[0].thr} at cycle {held[0].cycle} and {len(held)} cycles in all from the TRIM write "
+                     f"at cycle {written} on, not {THR_MIDDLE}")
+
+
+@cocotb.test()
+async def track_trim_after_freeze(dut):
+    await case(dut, "track_trim_after_freeze", trim_after_freeze_body)
+
+
 # NO FREQUENCY LOCK AFTER THE CALIBRATION STARTED
 
 def edge_thief(share):

@@ -355,7 +355,7 @@ The comparator's offset and the detector's output at the applied code must stay 
 
 A move that would take the applied code past 0 or 255 is not made, and sets cal_fail and CALSTAT bit 5. A search order that ends beyond the threshold's reach leaves the code for that round, and sets cal_fail and CALSTAT bit 6. In both the state stays LOCKED and locked stays high, because the loop is in lock and the pins hold their last code, and tracking goes on. STATUS then reads 0xAD, or 0xAF with lost still set. The bits hold until the next calibration, and a restart clears cal_fail at once.
 
-thr is 32 at reset and whenever tracking does not run, and it returns to 32 on the edge after tracking stops. A TRIM write on the very edge after the CTRL write that sets freeze_trim is the one exception, because its duty search starts before thr has returned. thr then keeps its last trial code until that search ends, and it changes no code, because the duty comparisons do not read the detector (from the RTL, and a development case on the logic bench that held thr at 48 through the search).
+thr is 32 at reset and whenever tracking does not run, and it returns to 32 on the edge after tracking stops. The edge of the CTRL write that sets freeze_trim still takes a tracking step, so thr can hold a trial code for that one cycle. A TRIM write on the very next edge returns thr to 32 on its own edge, and thr stays 32 through the duty search that the write starts, at whichever cycle of a round the writes fall (development run of the logic bench, from the RTL).
 
 #### Comparator offset and usable mismatch range
 

@@ -148,6 +148,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Tracking moved Q in lock.** The first tracking set trimq to one order's trip code for 12 cycles of every 64-cycle window with `locked` high, so clk_q stepped by half the spread of the two trip codes, which is the comparator's offset, during traffic (design review G1). Tracking now holds trimq on the applied code and searches a threshold DAC on the detector's outputs in both comparator orders, moving the code by one at most once a round. Every case of the logic bench checks trimq against the applied code on every cycle in lock.
 - **Decisions at the applied code alone would not follow a small drift.** Deciding in both orders at the applied code and moving only when the two agree leaves a dead zone as wide as the comparator's offset, about 1.3° for one sigma, so a 1° drift would never be followed (design review H2). The threshold search resolves the detector's output to one DAC code instead, a dead zone of about ±0.09°, and the comparator's offset cancels in the sum of the two orders' codes.
+- **thr kept a trial code through a TRIM rerun.** A TRIM write on the edge right after the CTRL write that sets `freeze_trim` started the duty search on the first edge outside tracking, and the integrator's rerun branch, which takes that edge, left `thr` alone, so it held 48 through the 360 cycles of the search in `track_trim_after_freeze`. The same writes at each of a round's 96 cycles left a trial code in 70 of them. The rerun branch now returns `thr` to 32 as the branch outside tracking does, and the case passes with none left (development runs of the logic bench, from the RTL).
 
 ## Lock across temperature
 

@@ -137,7 +137,7 @@ While LOCKED, with a trim search that ended in range and `freeze_trim` clear, th
 
 Each order returns the last code below its flip, half a code low on average, so the balance is 63 and not 64. A late Q lowers both results and so moves the code down, as in the search. The comparator's offset moves the two results apart in opposite directions and cancels in the sum.
 
-`thr` is 32 whenever tracking does not run: after reset, in every other state, through the calibration and with `freeze_trim` set. It returns to 32 on the edge after tracking stops, so it can hold a trial code for one cycle after the state leaves LOCKED or `freeze_trim` is set. A TRIM write on the edge right after the one that sets `freeze_trim` is the exception: its duty search starts in that cycle, and `thr` keeps its trial code until the search ends (a development case of the logic bench kept 48 through the 360 cycles). The duty comparisons do not read the detector, so no code changes, but the logic does not yet return `thr` to 32 on that path.
+`thr` is 32 whenever tracking does not run: after reset, in every other state, through the calibration and with `freeze_trim` set. It returns to 32 on the edge after tracking stops, so it can hold a trial code for one cycle after the state leaves LOCKED or `freeze_trim` is set, because the edge that sets `freeze_trim` still takes a tracking step. A TRIM write on the very next edge returns it to 32 on its own edge, which starts the duty search, so `thr` is 32 through that search as well, at whichever cycle of a round the writes cut tracking off.
 
 Each decision waits for the settling of the DAC step before it (see Decision times), so a round takes 96 cycles (0.307 µs) and the applied code moves at most one code a round, 3.26 codes a µs. With the trim steps of the core figures at 3.75 GHz this is 0.35° a µs at tt, 0.46° at ss and 0.30° at ff.
 
@@ -166,7 +166,7 @@ With `freeze_trim` set no tracking runs and trimq is the TRIM register.
 
 We keep the sequencer in LOCKED rather than send it to CAL_FAIL, because CAL_FAIL stops tracking, and the code could then not follow the drift back. The host sees `cal_fail` and can start a new calibration with a restart.
 
-The bench's `track_hold_plus` and `track_hold_minus` cases set a comparator offset of +2° and −2° (14.6 mV with the bench's nominal detector gain), lock, and then drift Q by 1° in 20 steps, one a window, followed by 8 windows. They check that `locked` stays high in LOCKED, that trimq moves by one code at most once a round, that each order holds its threshold codes for the cycles in Decision times, and that the quadrature error at the pins ends within the dead zone plus one trim step (with the bench's nominal figures). Both passed in the CI run on a clean clone of commit 7ae7ef4, where a drift left unfollowed would read +1.000° and fail. In a development run with the DAC's design value of 0.75 mV a code both ended at −0.020°. `track_range_end` calibrates at a true code of 3 and drifts it to −4.06. The code stops at 0, `cal_fail` rises one round later with CALSTAT 0x20 and STATUS 0xAD, and the code comes back to 6 (true code 5.94) when the drift reverses, with both flags kept until a restart and the calibration after it clear them. `track_dac_range` sets an offset of 5° (36.5 mV, beyond the DAC's reach at the bench's nominal 0.99 mV a code) with `freeze_duty` set, and checks CALSTAT 0x40 and a code that holds against a drift of three trim steps. Every case checks that trimq equals the applied code on every cycle of LOCKED and CAL_FAIL, and that `thr` is 32 outside tracking. `q_drift` drifts Q by 1.5° under a 2° offset and checks that the applied code ends within one code of the true code while TRIP0 and TRIP1 keep the calibration's codes.
+The bench's `track_hold_plus` and `track_hold_minus` cases set a comparator offset of +2° and −2° (14.6 mV with the bench's nominal detector gain), lock, and then drift Q by 1° in 20 steps, one a window, followed by 8 windows. They check that `locked` stays high in LOCKED, that trimq moves by one code at most once a round, that each order holds its threshold codes for the cycles in Decision times, and that the quadrature error at the pins ends within the dead zone plus one trim step (with the bench's nominal figures). Both passed in the CI run on a clean clone of commit 7ae7ef4, where a drift left unfollowed would read +1.000° and fail. In a development run with the DAC's design value of 0.75 mV a code both ended at −0.020°. `track_range_end` calibrates at a true code of 3 and drifts it to −4.06. The code stops at 0, `cal_fail` rises one round later with CALSTAT 0x20 and STATUS 0xAD, and the code comes back to 6 (true code 5.94) when the drift reverses, with both flags kept until a restart and the calibration after it clear them. `track_dac_range` sets an offset of 5° (36.5 mV, beyond the DAC's reach at the bench's nominal 0.99 mV a code) with `freeze_duty` set, and checks CALSTAT 0x40 and a code that holds against a drift of three trim steps. `track_trim_after_freeze` locks at N = 12, sets `freeze_trim` on the first cycle of a trial threshold code and writes TRIM on the next edge. In the development run of the logic bench, from the RTL, `thr` took 48 at cycle 1110, still read 48 on the edge that set `freeze_trim` (cycle 1111) and read 32 from the TRIM write's edge (cycle 1112) through the 360 cycles of the duty search and a window of LOCKED after it. Before the mend it read 48 from cycle 1112 for 361 cycles and the case failed. Every case checks that trimq equals the applied code on every cycle of LOCKED and CAL_FAIL, and that `thr` is 32 outside tracking: from the cycle after the CTRL write that sets `freeze_trim`, and in any cycle whose `sense` is not the detector or that follows a STATUS read other than LOCKED. `q_drift` drifts Q by 1.5° under a 2° offset and checks that the applied code ends within one code of the true code while TRIP0 and TRIP1 keep the calibration's codes.
 
 ## Duty trim
 
