@@ -4,8 +4,9 @@ The references were written by `make reference-netlists` from the schematics as 
 redrawn with wires, and a design change writes its own cell's reference again (`make reference-netlists
 CELLS=comp` after the comparator's swap gates were resized, and for restore, outbuf, cal_mux and mux_channel
 when the duty trim and the comparator's input selector came in, and for cal_mux and the new duty_sense when each pin's
-mean came to be compared with the mean of an inverting stage that the pin drives, and for the new thr_dac). A redraw keeps every device, its model
-and sizes, and its connections. An internal net may take
+mean came to be compared with the mean of an inverting stage that the pin drives, for the new thr_dac, and for
+trim_load, trim_driver and outbuf when bits 4 to 7 of the phase trim came behind local drivers, sized from the carries).
+A redraw keeps every device, its model and sizes, and its connections. An internal net may take
 a new name only where no bench, upper level or script reaches it by name.
 """
 import re

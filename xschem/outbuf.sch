@@ -80,8 +80,8 @@ C {lab_pin.sym} 480 140 0 0 {name=lxstage20 lab=trim0}
 C {lab_pin.sym} 480 160 0 0 {name=lxstage21 lab=trim1}
 C {lab_pin.sym} 480 180 0 0 {name=lxstage22 lab=trim2}
 C {lab_pin.sym} 480 200 0 0 {name=lxstage23 lab=trim3}
-C {lab_pin.sym} 480 220 0 0 {name=lxstage24 lab=trim4}
-C {lab_pin.sym} 480 240 0 0 {name=lxstage25 lab=trim5}
+C {lab_pin.sym} 480 220 0 0 {name=lxstage24 lab=bit4}
+C {lab_pin.sym} 480 240 0 0 {name=lxstage25 lab=bit5}
 C {lab_pin.sym} 480 260 0 0 {name=lxstage26 lab=bit6}
 C {lab_pin.sym} 480 280 0 0 {name=lxstage27 lab=bit7}
 N 480 300 480 420 {lab=vss}
@@ -91,8 +91,8 @@ C {lab_pin.sym} 780 140 0 0 {name=lxstage30 lab=trim0}
 C {lab_pin.sym} 780 160 0 0 {name=lxstage31 lab=trim1}
 C {lab_pin.sym} 780 180 0 0 {name=lxstage32 lab=trim2}
 C {lab_pin.sym} 780 200 0 0 {name=lxstage33 lab=trim3}
-C {lab_pin.sym} 780 220 0 0 {name=lxstage34 lab=trim4}
-C {lab_pin.sym} 780 240 0 0 {name=lxstage35 lab=trim5}
+C {lab_pin.sym} 780 220 0 0 {name=lxstage34 lab=bit4}
+C {lab_pin.sym} 780 240 0 0 {name=lxstage35 lab=bit5}
 C {lab_pin.sym} 780 260 0 0 {name=lxstage36 lab=bit6}
 C {lab_pin.sym} 780 280 0 0 {name=lxstage37 lab=bit7}
 N 780 300 780 420 {lab=vss}
@@ -102,19 +102,31 @@ C {ipin.sym} -100 520 0 0 {name=p4 lab=trim2}
 C {ipin.sym} -100 540 0 0 {name=p5 lab=trim3}
 C {ipin.sym} -100 560 0 0 {name=p6 lab=trim4}
 C {ipin.sym} -100 580 0 0 {name=p7 lab=trim5}
-T {bits 0 to 5 load their lines lightly
+T {bits 0 to 3 load their lines lightly
 enough to need no driver} -20 485 0 0 0.2 0.2 {}
 C {trim_driver.sym} 140 580 0 0 {name=xdriver}
 C {ipin.sym} -100 620 0 0 {name=p8 lab=trim6}
 N -100 620 100 620 {lab=trim6}
+C {lab_pin.sym} 100 580 0 0 {name=lt4 lab=trim4}
+C {lab_pin.sym} 220 580 0 1 {name=lb4 lab=bit4}
+C {lab_pin.sym} 100 600 0 0 {name=lt5 lab=trim5}
+C {lab_pin.sym} 220 600 0 1 {name=lb5 lab=bit5}
 C {lab_pin.sym} 220 620 0 1 {name=lb6 lab=bit6}
 C {ipin.sym} -100 640 0 0 {name=p9 lab=trim7}
 N -100 640 100 640 {lab=trim7}
 C {lab_pin.sym} 220 640 0 1 {name=lb7 lab=bit7}
 C {lab_pin.sym} 100 660 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 100 680 0 0 {name=l4 lab=vss}
-T {local driver, so the high bits hold their lines
-against the charge of the loads at the clock} 120 720 0 0 0.2 0.2 {}
+T {local driver, so bits 4 to 7 hold their lines
+against the charge of the loads at the clock,
+each losing the same share of its weight
+whatever drives the trim lines} 120 720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 520 0 0 {name=lc4 lab=bit4}
+C {sym/cap.sym} 380 550 0 0 {name=Cbit4 value=\{cwire\}}
+C {lab_pin.sym} 380 580 0 0 {name=lv4 lab=vss}
+C {lab_pin.sym} 440 520 0 0 {name=lc5 lab=bit5}
+C {sym/cap.sym} 440 550 0 0 {name=Cbit5 value=\{cwire\}}
+C {lab_pin.sym} 440 580 0 0 {name=lv5 lab=vss}
 C {lab_pin.sym} 500 500 0 0 {name=lc6 lab=bit6}
 N 500 500 500 520 {lab=bit6}
 C {sym/cap.sym} 500 550 0 0 {name=Cbit6 value=\{cwire\}}

@@ -33,36 +33,39 @@ N 600 0 600 30 {lab=t3}
 N 600 30 600 100 {lab=t3}
 C {ipin.sym} 600 100 3 0 {name=p5 lab=t3}
 T {8 fins} 560 130 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 740 0 0 0 {name=N4 model=pmos_rvt nfin=16}
+C {sym/pfet.sym} 740 0 0 0 {name=N4 model=pmos_rvt nfin=17}
 N 720 -80 720 0 {lab=node}
 N 760 -30 760 0 {lab=t4}
 N 760 0 760 30 {lab=t4}
 N 760 30 760 100 {lab=t4}
 C {ipin.sym} 760 100 3 0 {name=p6 lab=t4}
-T {16 fins} 720 130 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 900 0 0 0 {name=N5 model=pmos_rvt nfin=32}
+T {17 fins, one over
+bits 0 to 3 together} 720 130 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 900 0 0 0 {name=N5 model=pmos_rvt nfin=34}
 N 880 -80 880 0 {lab=node}
 N 920 -30 920 0 {lab=t5}
 N 920 0 920 30 {lab=t5}
 N 920 30 920 100 {lab=t5}
 C {ipin.sym} 920 100 3 0 {name=p7 lab=t5}
-T {32 fins} 880 130 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1060 0 0 0 {name=N6 model=pmos_rvt nfin=64}
+T {34 fins} 880 130 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1060 0 0 0 {name=N6 model=pmos_rvt nfin=68}
 N 1040 -80 1040 0 {lab=node}
 N 1080 -30 1080 0 {lab=t6}
 N 1080 0 1080 30 {lab=t6}
 N 1080 30 1080 100 {lab=t6}
 C {ipin.sym} 1080 100 3 0 {name=p8 lab=t6}
-T {64 fins} 1040 130 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1220 0 0 0 {name=N7 model=pmos_rvt nfin=128}
+T {68 fins} 1040 130 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1220 0 0 0 {name=N7 model=pmos_rvt nfin=136}
 N 1200 -80 1200 0 {lab=node}
 N 1240 -30 1240 0 {lab=t7}
 N 1240 0 1240 30 {lab=t7}
 N 1240 30 1240 100 {lab=t7}
 C {ipin.sym} 1240 100 3 0 {name=p9 lab=t7}
-T {MSB, 128 fins} 1200 130 0 0 0.2 0.2 {}
+T {MSB, 136 fins} 1200 130 0 0 0.2 0.2 {}
 N -60 -80 1200 -80 {lab=node}
 T {each bit a PMOS with its gate on the node and its channel tied to the bit: it adds charge below vdd-|Vt|
-when the bit is high, binary in fins} -60 180 0 0 0.2 0.2 {}
-C {iopin.sym} -60 260 0 0 {name=p10 lab=vss}
-T {not used inside, kept for the symbol} 0 252 0 0 0.2 0.2 {}
+when the bit is high. Bits 4 to 7 sit behind a local driver that costs each of them the same 4 to 5 %
+of its weight, so they are binary among themselves at 17 fins for bit 4, one fin over bits 0 to 3 together.
+Every carry then steps forward by about one code less 17 times that share.} -60 200 0 0 0.2 0.2 {}
+C {iopin.sym} -60 300 0 0 {name=p10 lab=vss}
+T {not used inside, kept for the symbol} 0 292 0 0 0.2 0.2 {}
