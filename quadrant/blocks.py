@@ -8,7 +8,7 @@ from .params import TARGETS, CoreFigures
 from .paths import path_delays
 from .pump import filter_of, pump
 from .ring import ring_points, startup, tuning, tuning_figures
-from .trim import CARRY_CODES, TRIM_CODES, buffers, trim_figures
+from .trim import CARRY_CODES, SLOW_CODES, TRIM_CODES, buffers, carry_figures, trim_figures
 
 
 def blocks(run, plot=None):
@@ -22,14 +22,16 @@ def blocks(run, plot=None):
     points = ring_points(run, table)
     figures["trim_pull_ppm"] = max(abs(points[ratio]["pull_ppm"]) for ratio in TARGETS)
     fast = buffers(run, points[12], TRIM_CODES + CARRY_CODES, detector=True)
-    slow = buffers(run, points[10], TRIM_CODES)
+    slow = buffers(run, points[10], SLOW_CODES)
     trims = {12: trim_figures(fast["phases"]), 10: trim_figures(slow["phases"])}
+    tags = {ratio: f"{TARGETS[ratio] / 1e9:.3f}".replace(".", "p") for ratio in TARGETS}
     for ratio, result in trims.items():
-        tag = f"{TARGETS[ratio] / 1e9:.3f}".replace(".", "p")
+        tag = tags[ratio]
         figures |= {f"trim_step_deg_{tag}": result["step"], f"trim_range_deg_{tag}": result["reach"],
                     f"iq_skew_deg_{tag}": result["skew"], f"trim_pull_ppm_{tag}": points[ratio]["pull_ppm"]}
     figures["trim_step_deg"] = max(result["step"] for result in trims.values())
     figures["trim_range_deg"] = min(result["reach"] for result in trims.values())
+    figures |= carry_figures({tags[12]: fast["phases"], tags[10]: slow["phases"]})
     figures |= {name: fast[name] for name in ("qpd_gain_mv_per_deg", "qpd_ripple_deg", "qpd_offset_mv", "qpd_tau_ns")}
     threshold = thr.figures(thr.transfer(thr.simulate(run)))
     figures |= threshold

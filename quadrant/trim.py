@@ -7,7 +7,10 @@ from .spice import SimulationError
 
 TRIM_CODES = (0, 1, 127, 128, 129, 254, 255)
 # Every carry of the binary trim, where a step is largest, measured at the higher frequency where a step is most degrees.
-CARRY_CODES = (2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64)
+CARRY_CODES = (2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 191, 192)
+# The code below each carry into the driven bits 4 to 7, and 191 to 192, read at both frequencies.
+DRIVEN_CARRIES = (15, 31, 63, 127, 191)
+SLOW_CODES = TRIM_CODES + (15, 16, 31, 32, 63, 64, 191, 192)
 DETECTOR_CODES = (128, 144)
 
 
@@ -165,3 +168,29 @@ def trim_figures(phases, frequency_pull=None):
     reach = min(abs(phases[0] - phases[128]), abs(phases[255] - phases[128]))
     slope = (phases[255] - phases[0]) / 255
     return {"step": max(steps), "reach": reach, "skew": phases[128], "slope": slope}
+
+
+def carry_steps(phases, carries=DRIVEN_CARRIES):
+    """Step across each carry, from the code below it, signed so that a step in the trim's own direction (its
+    slope from code 0 to 255) is positive. A backward step leaves two codes where tracking can rest."""
+    needed = {0, 255} | {code + offset for code in carries for offset in (0, 1)}
+    missing = sorted(needed - set(phases))
+    if missing:
+        raise MeasureError(f"trim codes {missing} were not measured")
+    direction = np.sign(phases[255] - phases[0])
+    if direction == 0:
+        raise MeasureError("the trim does not move Q from code 0 to 255")
+    return {code: float(direction * (phases[code + 1] - phases[code])) for code in carries}
+
+
+def carry_figures(phases_by_tag):
+    """Smallest signed carry step at each frequency (tag), the code below it, and the smallest over all."""
+    figures = {}
+    for tag, phases in phases_by_tag.items():
+        steps = carry_steps(phases)
+        code = min(steps, key=steps.get)
+        figures |= {f"trim_carry_step_deg_{tag}": steps[code], f"trim_carry_code_{tag}": code}
+    if not figures:
+        raise MeasureError("no trim run to read the carries from")
+    figures["trim_carry_step_deg"] = min(figures[f"trim_carry_step_deg_{tag}"] for tag in phases_by_tag)
+    return figures

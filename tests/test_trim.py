@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from quadrant.measure import MeasureError
-from quadrant.trim import buffer_sequence, detector_figures, detector_output, trim_figures
+from quadrant.trim import (DRIVEN_CARRIES, SLOW_CODES, buffer_sequence, carry_figures, carry_steps,
+                           detector_figures, detector_output, trim_figures)
 
 
 def phases_of(step, end_low, end_high):
@@ -35,6 +36,52 @@ def test_trim_reach_weaker_side_either_order():
 def test_trim_that_does_not_cross_fails():
     with pytest.raises(MeasureError):
         trim_figures(phases_of(0.2, 5.0, 20.0))
+
+
+def straight_trim(step, carries=None):
+    """Every code a step apart from -128 steps at code 0, with the given {code above the carry: step} instead."""
+    phases = {0: -128 * step}
+    for code in range(1, 256):
+        phases[code] = phases[code - 1] + (carries or {}).get(code, step)
+    return phases
+
+
+def test_carry_steps_known_answer():
+    phases = straight_trim(0.2, {16: 0.15, 32: 0.1, 64: 0.05, 128: 0.3, 192: 0.25})
+    assert carry_steps(phases) == pytest.approx({15: 0.15, 31: 0.1, 63: 0.05, 127: 0.3, 191: 0.25})
+    assert set(SLOW_CODES) >= {code + offset for code in DRIVEN_CARRIES for offset in (0, 1)}
+
+
+def test_backward_carry_reads_negative_in_either_trim_direction():
+    phases = straight_trim(0.2, {128: -0.25})
+    assert carry_steps(phases)[127] == pytest.approx(-0.25)
+    assert carry_steps({code: -phase for code, phase in phases.items()})[127] == pytest.approx(-0.25)
+    assert carry_steps({code: -phase for code, phase in straight_trim(0.2).items()})[127] == pytest.approx(0.2)
+
+
+def test_missing_carry_code_fails():
+    phases = straight_trim(0.2)
+    del phases[192]
+    with pytest.raises(MeasureError):
+        carry_steps(phases)
+    with pytest.raises(MeasureError):
+        carry_steps({code: 1.0 for code in range(256)})
+
+
+def test_carry_figures_pick_the_smallest_in_both_orders():
+    forward = straight_trim(0.2, {64: 0.12})
+    backward = straight_trim(0.2, {128: -0.05})
+    for first, second in ((forward, backward), (backward, forward)):
+        figures = carry_figures({"3p750": first, "3p125": second})
+        assert figures["trim_carry_step_deg"] == pytest.approx(-0.05)
+    figures = carry_figures({"3p750": forward, "3p125": backward})
+    assert figures["trim_carry_step_deg_3p750"] == pytest.approx(0.12)
+    assert figures["trim_carry_code_3p750"] == 63
+    assert figures["trim_carry_step_deg_3p125"] == pytest.approx(-0.05)
+    assert figures["trim_carry_code_3p125"] == 127
+    low, high = straight_trim(0.2, {16: 0.11, 192: 0.09}), straight_trim(0.2, {16: 0.09, 192: 0.11})
+    assert carry_figures({"a": low})["trim_carry_code_a"] == 191
+    assert carry_figures({"a": high})["trim_carry_code_a"] == 15
 
 
 def test_detector_gain_and_ripple():
