@@ -28,6 +28,8 @@ THR_ZERO = 32
 THR_BALANCE = 63
 THR_DEAD = 2
 LOCK_CODES = 4
+# Carries into the trim bits behind the local drivers (4 to 7) are read on both sides where the trip codes straddle one
+CARRY_BIT = 4
 # The duty search compares I and Ib each with an inverting stage on its own pin, then Q with I and Qb with Ib at
 # their applied codes.
 DUTY_REFERENCES = {"i": None, "ib": None, "q": "i", "qb": "ib"}
@@ -79,14 +81,45 @@ def calibrate(detector, slope, trips):
     """Trip codes in both orders and the code applied, for a detector whose output (V) is detector at code
     128 and moves by slope a code, and a comparator whose decision d (Q late) turns to 1 above trips[order]
     (V) of detector output."""
-    if not all(np.isfinite(value) for value in (detector, slope, *trips)) or len(trips) != 2:
+    if not all(np.isfinite(value) for value in (detector, slope)):
+        raise MeasureError("a calibration input is missing or not a finite number")
+    return phase_search(lambda trial: detector + slope * (trial - UNTRIMMED), trips)
+
+
+def phase_search(level_at, trips):
+    """calibrate on any detector curve: level_at(code) is the detector output (V) at that phase code."""
+    if len(trips) != 2 or not all(np.isfinite(trip) for trip in trips):
         raise MeasureError("a calibration input is missing or not a finite number")
     codes, outs = [], []
     for trip in trips:
-        code, out = trip_code(lambda trial: detector + slope * (trial - UNTRIMMED) > trip)
+        code, out = trip_code(lambda trial: level_at(trial) > trip)
         codes.append(code)
         outs.append(out)
     return {"trip0": codes[0], "trip1": codes[1], "code": applied_code(*codes), "out_of_range": any(outs)}
+
+
+def straddled_carries(result, bit=CARRY_BIT):
+    """Both codes of every carry into the given bit or above that lies at or between a search's two trip codes."""
+    low, high = sorted((result["trip0"], result["trip1"]))
+    return [code + side for code in range(low, min(high, 254) + 1) if (code + 1) % (1 << bit) == 0 for side in (0, 1)]
+
+
+def phase_curve(readings, slope):
+    """The detector output at any phase code from {code: output} read at the pins: a code read gives its reading, a
+    code between two codes read lies on the straight line between them, and a code beyond them on the line of the
+    given slope through the nearest. A carry read on both sides keeps its own step."""
+    codes = sorted(readings)
+    values = [readings[code] for code in codes]
+    if not codes or not all(np.isfinite([*values, slope])):
+        raise MeasureError("no detector reading, or one that is not a finite number")
+
+    def level_at(code):
+        if code <= codes[0]:
+            return values[0] + slope * (code - codes[0])
+        if code >= codes[-1]:
+            return values[-1] + slope * (code - codes[-1])
+        return float(np.interp(code, codes, values))
+    return level_at
 
 
 
@@ -408,6 +441,15 @@ def comparator_trips(log, vdd, seed=""):
     return trips
 
 
+def detectors(readings):
+    return {code: reading["detector"] for code, reading in readings.items()}
+
+
+def with_carries(codes, result):
+    """The codes, then both sides of each carry that the search's trip codes straddle, each once."""
+    return list(codes) + [code for code in dict.fromkeys(straddled_carries(result)) if code not in codes]
+
+
 def verify_codes(run, seed, point, codes, duty, share):
     """The pins at each phase code in turn, the duty codes held: the four edge errors, the four duties, the pin
     means and the sensed levels. The first code is held from the start, each further one as long as the first
@@ -484,10 +526,14 @@ def comparator_input(dac, detector, code=THR_ZERO):
 
 
 def phase_then_duty(first, trips, detector, dac):
-    """The logic's order: the phase search at duty code 16 on the detector read at code 128, with the DAC at its
-    zero, then the duty search of each output at the applied phase code, whose trim loads pull each pin's mean and
-    each sensed level along the measured line."""
-    result = calibrate(comparator_input(dac, detector), dac["share"] * first["detector_step"], trips)
+    """The logic's order: the phase search at duty code 16 on the detector, with the DAC at its zero, then the duty
+    search of each output at the applied phase code, whose trim loads pull each pin's mean and each sensed level
+    along the measured line. detector is the output read at code 128, on the line of the first run's step, or
+    a curve of the phase code."""
+    if callable(detector):
+        result = phase_search(lambda trial: comparator_input(dac, detector(trial)), trips)
+    else:
+        result = calibrate(comparator_input(dac, detector), dac["share"] * first["detector_step"], trips)
     moved = result["code"] - UNTRIMMED
     levels = {name: first["means"][name] + first["phase_pulls"][name] * moved for name in DUTY_OUTPUTS}
     references = {name: (first["sensed"][name] + first["sensed_pulls"][name] * moved, first["sensed_steps"][name])
@@ -539,6 +585,9 @@ def seed_figures(run, seed, point):
     def line(detector, code):
         return lambda trial: dac["share"] * (detector + first["detector_step"] * (trial - code))
 
+    def along(curve, offset=0.0):
+        return lambda trial: dac["share"] * (curve(trial) + offset)
+
     def predicted(level_at, start):
         try:
             return lock_codes(level_at, dac["shift"], trips, start, LOCK_CODES)[0]
@@ -547,36 +596,49 @@ def seed_figures(run, seed, point):
 
     duty_shift = np.mean([code - DUTY_CENTRE for code in duty_codes.values()])
     guess = line(first["detector"] + first["detector_duty_step"] * duty_shift, UNTRIMMED)
-    readings = verify_codes(run, seed, corrected, predicted(guess, result["code"]), duty_codes, share)
+    readings = verify_codes(run, seed, corrected, with_carries(predicted(guess, result["code"]), result), duty_codes,
+                            share)
     checked = readings[result["code"]]
     # The lines through codes 128 and 160 and through duty codes 16 and 24 can miss a balance by a code or more,
     # because the trim's and the duty's binary weights are not exact. Each search's result is set by its decisions
     # next to the trip, so both are taken again from the detector and the pin means read at the applied codes,
-    # with the measured slopes: the detector less the duty codes' pull on it, since the phase search runs at duty
-    # code 16, and each pin's mean less its own duty code's and the phase code's moves.
+    # with the measured slopes: the detector's curve through every code read (both sides of a straddled carry
+    # among them) less the duty codes' pull on it, since the phase search runs at duty code 16, and each pin's
+    # mean less its own duty code's and the phase code's moves.
     shift = np.mean([code - DUTY_CENTRE for code in duty_codes.values()])
-    at_centre = checked["detector"] - first["detector_step"] * (result["code"] - UNTRIMMED)
-    anchored = at_centre - first["detector_duty_step"] * shift
+    curve = phase_curve(detectors(readings), first["detector_step"])
     moved = result["code"] - UNTRIMMED
     means = {name: checked["means"][name] - first["mean_steps"][name] * (duty_codes[name] - DUTY_CENTRE)
              - first["phase_pulls"][name] * moved for name in DUTY_OUTPUTS}
     sensed = {name: checked["sensed"][name] - first["sensed_steps"][name] * (duty_codes[name] - DUTY_CENTRE)
               - first["sensed_pulls"][name] * moved for name in first["sensed"]}
-    again, duty = phase_then_duty(first | {"means": means, "sensed": sensed}, trips, anchored, dac)
+    again, duty = phase_then_duty(first | {"means": means, "sensed": sensed}, trips,
+                                  lambda code: curve(code) - first["detector_duty_step"] * shift, dac)
     figures["model_code"] = result["code"]
     figures["code"] = again["code"]
     figures["trip0"], figures["trip1"] = again["trip0"], again["trip1"]
     if search_figures(again, duty):
         return figures, list(first["duty"].values()), []
     new_codes = {name: duty[name]["code"] for name in DUTY_OUTPUTS}
-    if again["code"] != result["code"] or new_codes != duty_codes:
+    if new_codes != duty_codes:
         moved = np.mean([code - DUTY_CENTRE for code in new_codes.values()]) - duty_shift
-        guess = line(checked["detector"] + first["detector_duty_step"] * moved, result["code"])
+        guess = along(curve, first["detector_duty_step"] * moved)
         duty_codes = new_codes
-        readings = verify_codes(run, seed, corrected, predicted(guess, again["code"]), duty_codes, share)
-        checked = readings[again["code"]]
+        readings = verify_codes(run, seed, corrected, with_carries(predicted(guess, again["code"]), again), duty_codes,
+                                share)
+    else:
+        # Codes already read at these duty codes are not run again
+        unread = [code for code in with_carries(predicted(along(curve), again["code"]), again) if code not in readings]
+        if unread:
+            readings |= verify_codes(run, seed, corrected, unread, duty_codes, share)
+    checked = readings[again["code"]]
     shift = np.mean([code - DUTY_CENTRE for code in duty_codes.values()])
     at_phase = checked["detector"] - first["detector_duty_step"] * shift
+    # The phase search once more on the curve of every code now read: the applied code if nothing moved it
+    final = phase_curve(detectors(readings), first["detector_step"])
+    figures["curve_code"] = phase_search(lambda trial: comparator_input(
+        dac, final(trial) - first["detector_duty_step"] * shift), trips)["code"]
+    figures["carries"] = len(straddled_carries(again)) // 2
     figures["trimmed_frequency_ghz"] = 1e-9 / checked["period"]
     figures["trimmed_detector_mv"] = checked["detector"] * 1e3
     middle = (trips[0] + trips[1]) / 2
@@ -599,15 +661,10 @@ def seed_figures(run, seed, point):
 
     # Tracking in lock starts from the calibrated codes, and runs again on the readings until every code on its
     # path has been read at the pins.
-    def level_at(code):
-        known = readings.get(code)
-        detector = (known["detector"] if known else
-                    checked["detector"] + first["detector_step"] * (code - again["code"]))
-        return dac["share"] * detector
-
     try:
         while True:
-            codes, stop = lock_codes(level_at, dac["shift"], trips, again["code"], LOCK_CODES)
+            codes, stop = lock_codes(along(phase_curve(detectors(readings), first["detector_step"])), dac["shift"],
+                                     trips, again["code"], LOCK_CODES)
             unread = [code for code in codes if code not in readings]
             if not unread:
                 break

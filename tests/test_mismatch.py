@@ -6,8 +6,8 @@ import pytest
 from quadrant import mismatch, spice
 from quadrant.measure import MeasureError
 from quadrant.mismatch import (MismatchError, applied_code, calibrate, detector_mean, duty_calibrate, edge_errors,
-                               farthest, lock_codes, phase_then_duty, sense_share, tracking_round, trip_code, window,
-                               worst_error)
+                               farthest, lock_codes, phase_curve, phase_search, phase_then_duty, sense_share,
+                               straddled_carries, tracking_round, trip_code, window, with_carries, worst_error)
 from quadrant.run import Run
 
 
@@ -47,6 +47,63 @@ def test_calibrate_flags_a_skew_out_of_reach():
     assert calibrate(-0.2, 1e-3, [5e-3, -5e-3])["out_of_range"]
     # out of reach in one order only is still a failure
     assert calibrate(-0.126, 1e-3, [5e-3, -5e-3])["out_of_range"]
+
+
+# A detector 1 mV a code from 0 V at code 128, read at codes 126 to 129, whose carry from 127 to 128 steps back
+# by 0.5 mV
+BACKWARD = {126: -0.5e-3, 127: 0.5e-3, 128: 0.0, 129: 1e-3}
+
+
+def test_straddled_carries_in_either_order():
+    assert straddled_carries({"trip0": 120, "trip1": 135}) == [127, 128]
+    assert straddled_carries({"trip0": 135, "trip1": 120}) == [127, 128]
+    assert straddled_carries({"trip0": 110, "trip1": 146}) == [111, 112, 127, 128, 143, 144]
+    # a trip code at either side of a carry counts, since its decisions are made on both codes
+    assert straddled_carries({"trip0": 127, "trip1": 127}) == [127, 128]
+    assert straddled_carries({"trip0": 128, "trip1": 130}) == []
+    assert straddled_carries({"trip0": 100, "trip1": 110}) == []
+    assert straddled_carries({"trip0": 240, "trip1": 255}) == []
+
+
+def test_with_carries_adds_each_code_once():
+    assert with_carries([128, 127], {"trip0": 120, "trip1": 135}) == [128, 127]
+    assert with_carries([129], {"trip0": 120, "trip1": 135}) == [129, 127, 128]
+
+
+def test_phase_curve_reads_interpolates_and_extends():
+    curve = phase_curve(BACKWARD, 1e-3)
+    assert curve(127) == pytest.approx(0.5e-3) and curve(128) == pytest.approx(0.0)
+    assert curve(130) == pytest.approx(2e-3) and curve(120) == pytest.approx(-6.5e-3)
+    assert phase_curve({120: 0.0, 130: 5e-3}, 1e-3)(124) == pytest.approx(2e-3)
+
+
+def test_phase_curve_without_a_reading_fails():
+    with pytest.raises(MeasureError):
+        phase_curve({}, 1e-3)
+    with pytest.raises(MeasureError):
+        phase_curve({128: float("nan")}, 1e-3)
+    with pytest.raises(MeasureError):
+        phase_curve(BACKWARD, float("nan"))
+
+
+def test_phase_search_follows_a_backward_carry():
+    # the line through code 128 balances both orders at 128; on the read curve code 127 reads Q late
+    assert calibrate(0.0, 1e-3, [0.2e-3, -0.2e-3])["code"] == 128
+    for trips in ([0.2e-3, -0.2e-3], [-0.2e-3, 0.2e-3]):
+        result = phase_search(phase_curve(BACKWARD, 1e-3), trips)
+        assert sorted((result["trip0"], result["trip1"])) == [126, 128]
+        assert result["code"] == 127 and not result["out_of_range"]
+    with pytest.raises(MeasureError):
+        phase_search(phase_curve(BACKWARD, 1e-3), [0.2e-3])
+
+
+def test_phase_then_duty_takes_a_curve():
+    levels, slopes = duty_inputs()
+    first = {"detector_step": 1e-3, "means": levels, "mean_steps": slopes, "phase_pulls": dict.fromkeys(levels, 0.0),
+             "sensed": {"i": 0.35, "ib": 0.35}, "sensed_steps": {"i": 0.0, "ib": 0.0},
+             "sensed_pulls": {"i": 0.0, "ib": 0.0}}
+    assert phase_then_duty(first, [0.2e-3, -0.2e-3], phase_curve(BACKWARD, 1e-3), PLAIN)[0]["code"] == 127
+    assert phase_then_duty(first, [0.2e-3, -0.2e-3], 0.0, PLAIN)[0]["code"] == 128
 
 
 def test_trip_code_of_five_bits():
@@ -414,6 +471,17 @@ def test_lock_codes_settle_dither_and_fail_beyond_the_limit():
     assert lock_codes(lambda code: 3e-3 * (code - 100.5), LINE, trips, 101, 4) == ([101, 100], None)
     with pytest.raises(MeasureError):
         lock_codes(lambda code: 3e-3, LINE, trips, 100, 4)
+
+
+def test_lock_codes_follow_a_curve_with_a_backward_carry():
+    # 2 mV a code, and a carry from 127 to 128 that steps back by 1.2 mV: both codes lie inside the dead zone, so
+    # tracking rests at either, on the side it comes from
+    trips = [5.3e-3, -5.3e-3]
+    curve = phase_curve({127: 0.6e-3, 128: -0.6e-3}, 2e-3)
+    assert lock_codes(curve, LINE, trips, 127, 4) == ([127], None)
+    assert lock_codes(curve, LINE, trips, 128, 4) == ([128], None)
+    assert lock_codes(curve, LINE, trips, 125, 4) == ([125, 126, 127], None)
+    assert lock_codes(curve, LINE, trips, 130, 4) == ([130, 129, 128], None)
 
 
 def test_tracking_round_needs_the_whole_transfer():
