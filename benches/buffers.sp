@@ -44,8 +44,10 @@ cwinn inn 0 {cwire}
 + v(xmux.xsenseq.m)={vdd/2} v(xmux.avg_q)={vdd/2} v(xmux.xsenseq.mn)={vdd/2} v(xmux.avg_nq)={vdd/2}
 + v(xmux.xsenseqb.m)={vdd/2} v(xmux.avg_qb)={vdd/2} v(xmux.xsenseqb.mn)={vdd/2} v(xmux.avg_nqb)={vdd/2}
 
+* A 4 ps step put up to 0.2 deg of integration error on a code's phase at ff and 3.75 GHz, whatever the crossings
+* were read with, and turned carry steps backward. Steps at 2 ps agree with 1 ps to 0.003 deg.
 .options method=trap
-.tran 4p {tstop} uic
+.tran 2p {tstop} uic
 .control
 run
 wrdata buffers.txt v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(avg_x) v(avg_xn)

@@ -18,9 +18,7 @@ DETECTOR_CODES = (128, 144)
 
 def buffer_sequence(period, codes, first, hold=()):
     """(start, code) steps: each held code for its own time, then each code for six ring periods. A code step
-    settles in about 0.5 ns at ss, so the phase is read over the last four periods of each. Single edges carry an
-    interpolation error of up to 0.4 deg at 3.75 GHz on the 4 ps step, repeating every few periods, so moving the
-    code steps against the drive moves a step between two codes by up to 0.3 deg at ff."""
+    settles in about 0.5 ns at ss, so the phase is read over the last four periods of each."""
     sequence, now = [], 0.0
     for code, length in hold:
         sequence.append((now, code))

@@ -53,7 +53,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Detector filter from the rail.** Started at a rail, it did not settle in 30 ns. It starts at mid-supply.
 - **Threshold DAC step short at the carry into its MSB.** With 1-fin inverters into a 100 kΩ ladder behind 580 kΩ, the step from code 31 to 32 was 0.65 code short at tt, because the PMOS and NMOS on-resistances differ and add to the 200 kΩ rungs unequally. 2-fin inverters into a ladder of 200 and 400 kΩ leave 0.14 to 0.21 code at tt, ss and ff, behind 480 kΩ and again behind the 300 kΩ drawn now.
 - **False operating point of the DAC deck.** In a trial with 4-fin inverters, the plain Newton start converged at one code to a false point (an internal PMOS drain at −6 kV), which put that code's shift 26 mV off. The deck now starts every operating point with gmin stepping (`.options noopiter`), stops when a detector output leaves the supply, and the bench rejects a shift that does not rise with the code.
-- **The phase trim is not monotonic at its top carries.** Read again code by code from the blocks bench's buffer waveforms of the CI run on a clean clone of commit d4a54f9, the step from trimq 127 to 128 moves clk_q earlier at every corner and frequency, by up to 0.38° (ff, 3.75 GHz, wire loads doubled), and the step from 63 to 64 by up to 0.27°, because bit 7 is worth 1 to 2 % less than bits 0 to 6 together. The step row reads the largest step by size and is met. Every bit line follows the loads' charge through whatever drives it, so every bit loses some of its weight: bits 6 and 7 about 4 to 5 % through their driver, and bits 0 to 5 a share set by the register output and by whether Q and Qb share the line. Read code by code from the buffer deck alone at tt and 3.75 GHz, the carry from 63 to 64 stepped back by 0.22° with Q and Qb on one line, as in the core, and forward by 0.29° with a register output for every buffer, where the carry from 31 to 32 stepped back by 0.10° instead. Bits 6 and 7 sized up from their carries alone (68 and 136 fins) therefore suit one wiring only. Every carry then stepped forward by 0.12 to 0.39° in the core's wiring, but with lines of their own the carry into bit 6 stepped forward by 0.79°, and `outbuf_trim`, which drives one buffer a line, read a largest step of 0.78° at tt. Bits 4 and 5 now have drivers as well, every output PMOS has one fin for 4.25 load fins, and bits 4 to 7 have 17, 34, 68 and 136 fins, so that every carry from bit 4 up moves by about one code less 17 times the share that all driven bits lose alike. At tt, ss and ff, as drawn and with the wire loads doubled, and at both frequencies, the carries into bits 4 to 7 (and from 191 to 192) then step forward by 0.13 to 0.24°, the largest step is 0.25° and the reach at least 12.3°. With a register output for every buffer they step forward by 0.20 to 0.22° at tt and 3.75 GHz (development runs of the buffer deck at its 4 ps step, schematic). The blocks bench has not run the change in CI, so the entry stays on the pending list.
+- **The phase trim is not monotonic at its top carries.** Read again code by code from the blocks bench's buffer waveforms of the CI run on a clean clone of commit d4a54f9, the step from trimq 127 to 128 moves clk_q earlier at every corner and frequency, by up to 0.38° (ff, 3.75 GHz, wire loads doubled), and the step from 63 to 64 by up to 0.27°, because bit 7 is worth 1 to 2 % less than bits 0 to 6 together. The step row reads the largest step by size and is met. Every bit line follows the loads' charge through whatever drives it, so every bit loses some of its weight: bits 6 and 7 about 4 to 5 % through their driver, and bits 0 to 5 a share set by the register output and by whether Q and Qb share the line. Read code by code from the buffer deck alone at tt and 3.75 GHz, the carry from 63 to 64 stepped back by 0.22° with Q and Qb on one line, as in the core, and forward by 0.29° with a register output for every buffer, where the carry from 31 to 32 stepped back by 0.10° instead. Bits 6 and 7 sized up from their carries alone (68 and 136 fins) therefore suit one wiring only. Every carry then stepped forward by 0.12 to 0.39° in the core's wiring, but with lines of their own the carry into bit 6 stepped forward by 0.79°, and `outbuf_trim`, which drives one buffer a line, read a largest step of 0.78° at tt. Bits 4 and 5 now have drivers as well, every output PMOS has one fin for 4.25 load fins, and bits 4 to 7 have 17, 34, 68 and 136 fins, so that every carry from bit 4 up moves by about one code less 17 times the share that all driven bits lose alike. At tt, ss and ff, as drawn and with the wire loads doubled, and at both frequencies, the carries into bits 4 to 7 (and from 191 to 192) then step forward by 0.13 to 0.24°, the largest step is 0.25° and the reach at least 12.3°. With a register output for every buffer they step forward by 0.20 to 0.22° at tt and 3.75 GHz (development runs of the buffer deck at its 4 ps step, schematic). The blocks bench at ff with the wire loads doubled then read the carry from 127 to 128 at 3.75 GHz 0.08° backward and the one from 191 to 192 0.38° forward, while the buffer deck at a 2 ps step gave every carry from bit 4 up 0.165 to 0.174° forward (next entry).
+- **Trim phases carried the time step's own error.** A development run of the blocks bench at ff with the wire loads doubled, on the trim with drivers on bits 4 to 7, read neighbouring codes up to 0.2° off their line at 3.75 GHz, in both directions (codes 1, 127 and 128, 191 and 192), so the carry from 127 to 128 read 0.08° backward and the largest step 0.376°. Crossings found on a cubic through four samples of the same waveforms moved no code by more than 0.02°, so the error is in the integration and not in the reading. The buffer deck alone on the same drive, at 4, 3, 2 and 1 ps steps (trapezoidal), read the smallest carry step as −0.078, 0.041, 0.165 and 0.166° and the largest step as 0.376, 0.284, 0.174 and 0.175°, and Gear integration at 4 ps read −0.233 and 0.486°. Every code at 2 ps lies within 0.04° of the 1 ps run, and every step within 0.003°. The buffer deck now runs at 2 ps, which costs 199 CPU-seconds against 129 for the 3.75 GHz run (development runs of commit d3407df on a host loaded with other runs, schematic).
 
 ## Bias noise
 
