@@ -129,6 +129,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Decisions taken before the comparator's inputs had settled.** Every phase decision waited 12 reference cycles and every duty decision 8, chosen before the settling was measured. At ss the averaging's slowest pole is about 6.6 ns, and the first steps of each search (64 phase codes, 16 duty codes) leave 0.31 and 0.47 of a code on the comparator's inputs at those counts (development run of `make duty-settling`, schematic), while the last steps of one code settled in about 4 cycles. Each decision now waits the settling of the step before it, rounded up, plus the cycle in which cmp_out is registered (Control logic note, Decision times), and the lock time fell to 3.51 µs as well.
 - **The bench's duty codes were not the logic's.** The duty codes came from a straight line through duty codes 16 and 24, and the duty resistors' binary weights are not exact, so the bench's code sat up to 0.96 codes from where the logic's own decisions at the pins would put it, on the side that favoured the row. Found again from the pin means read at the applied codes, as the phase code already was, the codes moved in five of the eight seeds at ff with the wire loads doubled, and the calibrated duty went from 49.509 to 49.473 %, below its row (development run, schematic, with the reference divider still in place). The bench now takes both searches again from the readings at the applied codes, and the duty sensing holds the row.
 - **Ring frequency under mismatch.** At a fixed control voltage the seeds' rings ran from 3.38 to 3.99 GHz. The bench moves the control voltage to 3.75 GHz by the ring's gain, as the loop would.
+- **A larger input pair did not give the comparator the room it needs.** The searches' room for a 3 sigma offset asks for about 2.7 mV of sigma in the Q and Qb comparisons, and the 8-fin pair gives 10.6 mV at ss. We resized the comparator in development runs of its mismatch deck at ss (schematic), drawing one device at a time. A 64-fin pair took the pair's part from 10.2 to 3.7 mV, but the latch NMOS's share of the trip rose from 0.19 to 0.24, so sigma stopped at 5.1 mV, and a latch of 2 or 8 fins a device gave 5.6 mV. With 96 or 128 fins the trip moved by 4 to 62 mV with no draw at all, and the pair's own share fell to 0.42, so the deck's decisions no longer followed the input. We did not trace that further. The latch alone leaves about 3.5 mV, above what the Q comparisons allow, so the comparator stays as drawn and the room is still to be made by an offset DAC or a wider duty code range (pending list).
 
 ## Crossing corners
 
