@@ -16,41 +16,41 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | Block | Cells | Deck |
 |---|---|---|
 | ring | v2i, delay_cell, band_cap, restore | `ring_tuning`, three runs |
-| startup | v2i, delay_cell, restore | `ring_startup`, two runs |
+| startup | v2i, delay_cell, restore | `ring_tuning`, three runs, and `ring_startup`, two runs |
 | tail | v2i with the pump's copy load | `v2i_tail` |
 | pump | pfd, cp | `pfd_cp` |
 | dividers | div2, div56 | `dividers` |
 | outbuf | outbuf, restore, trim_driver, trim_load | `outbuf_trim` |
-| qpd_comp | qpd, comp | `qpd_comp` |
+| qpd_comp | qpd, thr_dac, comp | `qpd_comp` |
 
 ## Results
 
 | Block | Corner | Figure | Value | Limit | Result |
 |---|---|---|---|---|---|
-| ring | ss_cold | fmin_ghz | 2.226 | <= 3.125 GHz | pass |
-| ring | ss_cold | fmax_ghz | 4.411 | >= 3.75 GHz | pass |
-| ring | ss_cold | overlap_pct | 45.43 | >= 20 % | pass |
-| ring | ff_hot_low | fmin_ghz | 2.806 | <= 3.125 GHz | pass |
-| ring | ff_hot_low | fmax_ghz | 4.827 | >= 3.75 GHz | pass |
-| ring | ff_hot_low | overlap_pct | 81.39 | >= 20 % | pass |
-| ring | ss_fast_passives | fmin_ghz | 2.494 | <= 3.125 GHz | pass |
-| ring | ss_fast_passives | fmax_ghz | 4.321 | >= 3.75 GHz | pass |
-| ring | ss_fast_passives | overlap_pct | 76.03 | >= 20 % | pass |
-| ring | ff_slow_passives | fmin_ghz | 2.426 | <= 3.125 GHz | pass |
-| ring | ff_slow_passives | fmax_ghz | 4.629 | >= 3.75 GHz | pass |
-| ring | ff_slow_passives | overlap_pct | 52.07 | >= 20 % | pass |
-| startup | ss_cold | startup_ns | 8.631 | <= 10 ns | pass |
-| startup | ff_hot_low | startup_ns | 5.25 | <= 10 ns | pass |
-| startup | ss_fast_passives | startup_ns | 6.174 | <= 10 ns | pass |
-| startup | ff_slow_passives | startup_ns | 8.514 | <= 10 ns | pass |
-| tail | ss_cold | tail_rejection_db | 29.19 | >= 23 dB | pass |
-| tail | ff_hot_low | tail_rejection_db | 26.69 | >= 23 dB | pass |
-| tail | ss_fast_passives | tail_rejection_db | 24.85 | >= 23 dB | pass |
-| tail | ff_slow_passives | tail_rejection_db | 39.51 | >= 23 dB | pass |
+| ring | ss_cold | fmin_ghz | 2.126 | <= 3.125 GHz | pass |
+| ring | ss_cold | fmax_ghz | 4.57 | >= 3.75 GHz | pass |
+| ring | ss_cold | overlap_pct | 64.68 | >= 20 % | pass |
+| ring | ff_hot_low | fmin_ghz | 2.939 | <= 3.125 GHz | pass |
+| ring | ff_hot_low | fmax_ghz | 5.355 | >= 3.75 GHz | pass |
+| ring | ff_hot_low | overlap_pct | 85.73 | >= 20 % | pass |
+| ring | ss_fast_passives | fmin_ghz | 2.636 | <= 3.125 GHz | pass |
+| ring | ss_fast_passives | fmax_ghz | 4.737 | >= 3.75 GHz | pass |
+| ring | ss_fast_passives | overlap_pct | 80.39 | >= 20 % | pass |
+| ring | ff_slow_passives | fmin_ghz | 2.253 | <= 3.125 GHz | pass |
+| ring | ff_slow_passives | fmax_ghz | 4.747 | >= 3.75 GHz | pass |
+| ring | ff_slow_passives | overlap_pct | 70.74 | >= 20 % | pass |
+| startup | ss_cold | startup_ns | nan | <= 10 ns | FAIL |
+| startup | ff_hot_low | startup_ns | 5.029 | <= 10 ns | pass |
+| startup | ss_fast_passives | startup_ns | 6.503 | <= 10 ns | pass |
+| startup | ff_slow_passives | startup_ns | 9.896 | <= 10 ns | pass |
+| tail | ss_cold | tail_rejection_db | 29.61 | >= 23 dB | pass |
+| tail | ff_hot_low | tail_rejection_db | 11.58 | >= 23 dB | FAIL |
+| tail | ss_fast_passives | tail_rejection_db | 10.54 | >= 23 dB | FAIL |
+| tail | ff_slow_passives | tail_rejection_db | 37.89 | >= 23 dB | pass |
 | pump | ss_cold | pump_mismatch_pct | 0.5084 | <= 5 % | pass |
 | pump | ss_cold | pump_gain_min | 1.048 | >= 0.5 | pass |
 | pump | ff_hot_low | pump_mismatch_pct | 2.01 | <= 5 % | pass |
-| pump | ff_hot_low | pump_gain_min | 0.9265 | >= 0.5 | pass |
+| pump | ff_hot_low | pump_gain_min | 0.9263 | >= 0.5 | pass |
 | pump | ss_fast_passives | pump_mismatch_pct | 1.681 | <= 5 % | pass |
 | pump | ss_fast_passives | pump_gain_min | 0.968 | >= 0.5 | pass |
 | pump | ff_slow_passives | pump_mismatch_pct | 0.7651 | <= 5 % | pass |
@@ -71,25 +71,25 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | dividers | ff_slow_passives | ratio_n10 | 10 | 9.95 to 10.05 | pass |
 | dividers | ff_slow_passives | div2_ratio | 2 | 1.99 to 2.01 | pass |
 | dividers | ff_slow_passives | fmax_ghz | 6 | >= 5 GHz | pass |
-| outbuf | ss_cold | duty_pct | 50.93 | 48 to 52 % | pass |
-| outbuf | ss_cold | trim_step_deg | 0.2105 | <= 0.5 deg | pass |
-| outbuf | ss_cold | trim_range_deg | 12.51 | >= 8 deg | pass |
-| outbuf | ff_hot_low | duty_pct | 50.9 | 48 to 52 % | pass |
-| outbuf | ff_hot_low | trim_step_deg | 0.337 | <= 0.5 deg | pass |
-| outbuf | ff_hot_low | trim_range_deg | 16.02 | >= 8 deg | pass |
-| outbuf | ss_fast_passives | duty_pct | 50.86 | 48 to 52 % | pass |
-| outbuf | ss_fast_passives | trim_step_deg | 0.1739 | <= 0.5 deg | pass |
-| outbuf | ss_fast_passives | trim_range_deg | 17.8 | >= 8 deg | pass |
-| outbuf | ff_slow_passives | duty_pct | 51.06 | 48 to 52 % | pass |
-| outbuf | ff_slow_passives | trim_step_deg | 0.4278 | <= 0.5 deg | pass |
-| outbuf | ff_slow_passives | trim_range_deg | 11.6 | >= 8 deg | pass |
-| qpd_comp | ss_cold | qpd_gain_mv_per_deg | 7.502 | >= 2 mV/deg | pass |
+| outbuf | ss_cold | duty_pct | 51.32 | 48 to 52 % | pass |
+| outbuf | ss_cold | trim_step_deg | 0.2138 | <= 0.5 deg | pass |
+| outbuf | ss_cold | trim_range_deg | 13.26 | >= 8 deg | pass |
+| outbuf | ff_hot_low | duty_pct | 51.39 | 48 to 52 % | pass |
+| outbuf | ff_hot_low | trim_step_deg | 0.2605 | <= 0.5 deg | pass |
+| outbuf | ff_hot_low | trim_range_deg | 17.03 | >= 8 deg | pass |
+| outbuf | ss_fast_passives | duty_pct | 51.32 | 48 to 52 % | pass |
+| outbuf | ss_fast_passives | trim_step_deg | 0.2682 | <= 0.5 deg | pass |
+| outbuf | ss_fast_passives | trim_range_deg | 18.77 | >= 8 deg | pass |
+| outbuf | ff_slow_passives | duty_pct | 51.53 | 48 to 52 % | pass |
+| outbuf | ff_slow_passives | trim_step_deg | 0.2028 | <= 0.5 deg | pass |
+| outbuf | ff_slow_passives | trim_range_deg | 12.45 | >= 8 deg | pass |
+| qpd_comp | ss_cold | qpd_gain_mv_per_deg | 6.829 | >= 2 mV/deg | pass |
 | qpd_comp | ss_cold | comp_errors | 0 | <= 0 | pass |
-| qpd_comp | ff_hot_low | qpd_gain_mv_per_deg | 7.566 | >= 2 mV/deg | pass |
+| qpd_comp | ff_hot_low | qpd_gain_mv_per_deg | 6.859 | >= 2 mV/deg | pass |
 | qpd_comp | ff_hot_low | comp_errors | 0 | <= 0 | pass |
-| qpd_comp | ss_fast_passives | qpd_gain_mv_per_deg | 7.728 | >= 2 mV/deg | pass |
+| qpd_comp | ss_fast_passives | qpd_gain_mv_per_deg | 6.993 | >= 2 mV/deg | pass |
 | qpd_comp | ss_fast_passives | comp_errors | 0 | <= 0 | pass |
-| qpd_comp | ff_slow_passives | qpd_gain_mv_per_deg | 8.157 | >= 2 mV/deg | pass |
+| qpd_comp | ff_slow_passives | qpd_gain_mv_per_deg | 7.431 | >= 2 mV/deg | pass |
 | qpd_comp | ff_slow_passives | comp_errors | 0 | <= 0 | pass |
 
 Rows served:
@@ -117,10 +117,10 @@ ngspice CPU seconds on one thread, summed over each corner's runs.
 
 | Corner | CPU (s) |
 |---|---|
-| ss_cold | 1151 |
-| ff_hot_low | 1173 |
-| ss_fast_passives | 1181 |
-| ff_slow_passives | 1117 |
-| all | 4623 |
+| ss_cold | 1257 |
+| ff_hot_low | 1437 |
+| ss_fast_passives | 1680 |
+| ff_slow_passives | 1650 |
+| all | 6023 |
 
-0 of 64 rows fail.
+3 of 64 rows fail.
