@@ -101,7 +101,7 @@ cells: venv netlist
 
 # Each block's shortest deck once at every crossing corner, outside CI; make -j2 runs two at once
 CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
-CROSSING_BLOCKS := qpd_comp outbuf pump dividers ring tail startup
+CROSSING_BLOCKS := qpd_comp outbuf pump dividers ring tail startup tail_ring
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BLOCKS:%=build/crossings/$(corner)/%.json))
 
 crossings: venv netlist

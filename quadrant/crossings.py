@@ -5,9 +5,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import spice, tail
 from .measure import MeasureError
-from .ring import band_figures, startup, tuning
+from .ring import band_figures, ring_points, startup, tuning
 from .run import Run
 from .spice import SimulationError
 
@@ -49,6 +49,7 @@ ROWS = (
     Row("ring", "overlap_pct", 20, None, "%", "band overlap"),
     Row("startup", "startup_ns", None, 10, "ns", "start-up, later of supply ramp and latched state"),
     Row("tail", "tail_rejection_db", 23, None, "dB", "tail rejection at 20 MHz, lower of AC and transient"),
+    Row("tail_ring", "tail_ring_rejection_db", 23, None, "dB", "tail rejection at 20 MHz into the running ring at 3.75 GHz"),
     Row("pump", "pump_mismatch_pct", None, 5, "%", "up/down mismatch, worst across the window"),
     Row("pump", "pump_gain_min", 0.5, None, "", "no dead zone, least charge slope within 10 ps over icp"),
     Row("dividers", "ratio_n12", 11.95, 12.05, "", "division by 6 after div2"),
@@ -63,10 +64,10 @@ ROWS = (
 )
 BLOCKS = tuple(dict.fromkeys(row.block for row in ROWS))
 CELLS = {"ring": "v2i, delay_cell, band_cap, restore", "startup": "v2i, delay_cell, restore",
-         "tail": "v2i with the pump's copy load", "pump": "pfd, cp", "dividers": "div2, div56",
+         "tail": "v2i with the pump's copy load", "tail_ring": "v2i, delay_cell, band_cap, restore, outbuf", "pump": "pfd, cp", "dividers": "div2, div56",
          "outbuf": "outbuf, restore, trim_driver, trim_load", "qpd_comp": "qpd, thr_dac, comp"}
 DECKS = {"ring": "`ring_tuning`, three runs", "startup": "`ring_tuning`, three runs, and `ring_startup`, two runs",
-         "tail": "`v2i_tail`", "pump": "`pfd_cp`", "dividers": "`dividers`", "outbuf": "`outbuf_trim`",
+         "tail": "`v2i_tail`", "tail_ring": "`ring_tuning`, three runs, `osc_trim` and `tail_rejection`", "pump": "`pfd_cp`", "dividers": "`dividers`", "outbuf": "`outbuf_trim`",
          "qpd_comp": "`qpd_comp`"}
 
 
@@ -147,7 +148,15 @@ def run_startup(run):
     return {"startup_ramp_ns": ramp, "startup_latched_ns": latched, "startup_ns": later}
 
 
-RUNNERS = {"ring": run_ring, "startup": run_startup,
+def run_tail_ring(run):
+    # The v2i_tail deck holds the tail on a fixed 400 ohm load, which sits higher than the running ring where a
+    # crossing's tail current is large, so the row is read into the ring at its 3.75 GHz point as well.
+    run.settle_bias()
+    point = ring_points(run, tuning(run))[12]
+    return {"tail_ring_rejection_db": tail.tail_rejection(run, point), "tail_ring_vring_v": point["vring"]}
+
+
+RUNNERS = {"ring": run_ring, "startup": run_startup, "tail_ring": run_tail_ring,
            "tail": lambda run: tail_figures(run_deck(run, "v2i_tail")),
            "pump": lambda run: pump_figures(run_deck(run, "pfd_cp")),
            "dividers": lambda run: divider_figures(run_deck(run, "dividers")),

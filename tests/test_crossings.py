@@ -127,6 +127,8 @@ def test_row_limits_and_garbled_values():
     assert duty.passes(50.0) and duty.passes(48.0) and not duty.passes(47.9) and not duty.passes(52.1)
     assert not duty.passes(None) and not duty.passes(math.nan) and not duty.passes("50")
     assert row("tail_rejection_db").passes(23.0) and not row("tail_rejection_db").passes(11.5)
+    assert row("tail_ring_rejection_db").passes(28.1) and not row("tail_ring_rejection_db").passes(22.9)
+    assert row("tail_ring_rejection_db").block == "tail_ring"
     assert row("trim_step_deg").passes(0.25) and not row("trim_step_deg").passes(1.0)
     assert row("comp_errors").passes(0) and not row("comp_errors").passes(1)
 

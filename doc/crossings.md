@@ -18,6 +18,7 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | ring | v2i, delay_cell, band_cap, restore | `ring_tuning`, three runs |
 | startup | v2i, delay_cell, restore | `ring_tuning`, three runs, and `ring_startup`, two runs |
 | tail | v2i with the pump's copy load | `v2i_tail` |
+| tail_ring | v2i, delay_cell, band_cap, restore, outbuf | `ring_tuning`, three runs, `osc_trim` and `tail_rejection` |
 | pump | pfd, cp | `pfd_cp` |
 | dividers | div2, div56 | `dividers` |
 | outbuf | outbuf, restore, trim_driver, trim_load | `outbuf_trim` |
@@ -47,6 +48,10 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | tail | ff_hot_low | tail_rejection_db | 11.58 | >= 23 dB | FAIL |
 | tail | ss_fast_passives | tail_rejection_db | 10.54 | >= 23 dB | FAIL |
 | tail | ff_slow_passives | tail_rejection_db | 37.89 | >= 23 dB | pass |
+| tail_ring | ss_cold | tail_ring_rejection_db | 28.52 | >= 23 dB | pass |
+| tail_ring | ff_hot_low | tail_ring_rejection_db | 28.15 | >= 23 dB | pass |
+| tail_ring | ss_fast_passives | tail_ring_rejection_db | 28.18 | >= 23 dB | pass |
+| tail_ring | ff_slow_passives | tail_ring_rejection_db | 39.47 | >= 23 dB | pass |
 | pump | ss_cold | pump_mismatch_pct | 0.5084 | <= 5 % | pass |
 | pump | ss_cold | pump_gain_min | 1.048 | >= 0.5 | pass |
 | pump | ff_hot_low | pump_mismatch_pct | 2.01 | <= 5 % | pass |
@@ -99,6 +104,7 @@ Rows served:
 - `overlap_pct` (ring): band overlap.
 - `startup_ns` (startup): start-up, later of supply ramp and latched state.
 - `tail_rejection_db` (tail): tail rejection at 20 MHz, lower of AC and transient.
+- `tail_ring_rejection_db` (tail_ring): tail rejection at 20 MHz into the running ring at 3.75 GHz.
 - `pump_mismatch_pct` (pump): up/down mismatch, worst across the window.
 - `pump_gain_min` (pump): no dead zone, least charge slope within 10 ps over icp.
 - `ratio_n12` (dividers): division by 6 after div2.
@@ -117,10 +123,10 @@ ngspice CPU seconds on one thread, summed over each corner's runs.
 
 | Corner | CPU (s) |
 |---|---|
-| ss_cold | 1257 |
-| ff_hot_low | 1437 |
-| ss_fast_passives | 1680 |
-| ff_slow_passives | 1650 |
-| all | 6023 |
+| ss_cold | 1356 |
+| ff_hot_low | 1548 |
+| ss_fast_passives | 1790 |
+| ff_slow_passives | 1785 |
+| all | 6479 |
 
-3 of 64 rows fail.
+3 of 68 rows fail.
