@@ -174,6 +174,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Stages that drove nothing cost the ff loop half again.** The dummy restoring stages on ph3, ph5 and ph7 ended in an inverter with nothing on its output, and the duty sensing's inverting stage drives only its 20 kΩ filter. At ff (−40 °C) both switched rail to rail inside one 5 ps step of the loop deck, so Newton ran out of iterations on every ring cycle, and the N = 12 run rejected 530 points in 218168 iterations against 2 in 135179 at tt. The dummies now end in the 13-fin gates that every buffer's restoring stage drives, and the sensing stage carries 2 fF (scaled with cscale) on its output. The ff run rejects 68 points in 159694 iterations, and the core draws 0.02 mW more (development runs, schematic, in the run-time note). The dummies alone let the ff run stop on its time step at ibias again, 30.5 ns in.
 - **Comparator search in one ngspice run.** The first control-language loop for the comparator's decisions could not run, because ngspice reads `>` in `let` as an output redirection ("RHS ... invalid"). The deck compares with `gt` and `lt`. Its printed decisions also clashed with a `meas` of the same name, which is now called `output`.
 - **Warm starts and shorter holds in the mismatch bench.** Starting the seeds' oscillator runs from a settled oscillator without mismatch, and shortening the holds, would have moved the rows. At ss (seed6) Qb's duty is still 0.010 % above its settled value at the first read and drifts about 0.001 % a nanosecond after 12 ns, the worst edge reads −1.022° at the check run against −1.025° at 16 ns, and the pin means are 0.03 to 0.05 % off a 1.6 % duty step at 4.5 ns against 0.012 % at 5.76 ns, enough to change duty codes. The calibrated duty at ff with the wire loads doubled sits 0.009 % inside its limit, so the holds stay as they were.
+- **The ff loop run stopped on its time step again after the trim's driven bits.** In the CI run on a clean clone of commit 06d0049 on two cores the N = 12 stepped run at ff stopped 36.4 ns in with "timestep too small" named at ibias, with 100 GΩ from every node to ground, while the run with the wire loads doubled went through. With 30 GΩ it stopped at 76.4 ns. With 10 GΩ, at most 74 pA a node, both ff runs went through, with model agreement of 9.99 and 12.58 % and lock errors of 1.88 and 2.52 ps (development runs of the loop bench, schematic). The deck's shunt is now 10 GΩ.
 - **KLU in the loop run at ff.** `.options klu` took about 7 % off a 20 ns slice of the loop run at ff, but the whole ff run then reported a singular matrix at a buffer node and stopped with "timestep too small" at ibias, 67.9 ns in. The deck keeps ngspice's default sparse solver.
 - **Time grid of the loop run.** A maximum step of exactly a fiftieth of the 3.75 GHz period took 6 % off the time points, and one reference pulse train instead of two took 2 %, but both moved the feedback edges by 1 to 2.5 ps, about 4 % of the model agreement. The tolerances do not set the cost (`vntol` ten times larger gave 0.7 % fewer iterations, `reltol` 2e-3 gave more), so the grid stays as it was.
 - **A shared I0-gate start for every oscillator deck.** Reusing the first deck's gate start in the tail-rejection and kick decks, which start differently, wasted a whole run of each when the start missed. In the kick deck a start still within the 0.1 mV tolerance moved the ring's phase noise at 1 MHz by 2.7 dB, so the tail-rejection and kick decks keep their own search, and only the tuning, operating-point and trim decks share a start.
