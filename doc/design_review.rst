@@ -212,6 +212,16 @@ The release candidate was reviewed by reading its benches and reports (G1 to G7,
      - The duty is calibrated as in G2, each output with its own code, because the two pairs' differences are unrelated. The duty that the comparison reads is the output's mean, which sits 0.23 to 0.65 % below the crossing duty over the corners, and a fixed reference divider 0.44 % below mid-supply first stood in for that (J1 below). The phase code pulls each output's duty, so the duty is searched after the phase (J3 below).
      - ``duty_calibrated`` and ``duty_calibrated_wire2x`` (50 ± 0.5 %) on ``mismatch``: 49.51 % (ff, wire loads doubled) to 50.40 % (ss) over the seeds in the CI run on a clean clone of commit 8107083 (schematic), met with 0.01 % to spare.
 
+   * - G3
+     - A die that chose its band at one end of −40 to 125 °C and moved to the other left the band's 0.2 to 0.5 V window at ss: 3.75 GHz by 2.14 % (band 1 chosen cold, judged hot) and 0.31 % (band 0 chosen hot, judged cold), and 3.125 GHz by 0.70 % (band 2 chosen hot), while tt kept 3.50 % and ff 8.70 % at worst (development runs of the drift measurement of commit c473e40, schematic). The loop would rail, slip and take the loss-of-lock path, a band search of about 3 µs in traffic.
+     - fails in use
+     - The V2I has a wider Gm share (R1 1.75 kΩ, Gm mirror 3) and a PTAT share of the I0 reference (two 32-fin devices over 2.0 kΩ, sized to keep I0 at ss and 125 °C), so the tail rises with temperature and each band tunes further (H1). The blocks bench replays the logic's band search on the band table at both temperature ends, at the corner's own process, supply and passives, and judges every band that it can choose at the other end for both ratios.
+     - ``drift_margin`` and ``drift_margin_wire2x`` on ``blocks``, at least the 3 % drift allowance at every corner: 3.66 % at ss (4.34 % with the wire loads doubled), 5.78 % at ff and 11.85 % at tt in the CI run on a clean clone of commit 6024e6b (schematic), the figure being the worst over the bands the search can choose, both ratios and both directions.
+   * - H1
+     - With three band bits, half the top band step (3.9 %) and one count of the nearer-band check (1.56 %) took 7.2 % of a half-range of +8.2 and −6.9 % at ss, so a tail coefficient alone would have had to cancel about 98 % of a 10 % drift.
+     - fails in use
+     - The wider Gm share widens the ss range about mid-window to +11.9 to +12.8 % and −10.0 to −10.6 %, so the lower half-range holds 10.0 % = 3.9 % + 1.56 % + 4.5 %, of which 3 % is the stated drift allowance. With the PTAT share anchored at the hot end, a band and control voltage held fixed at ss lose 5.9 % (band 0) to 1.7 % (band 7) from −40 to 125 °C against 9.7 to 6.0 % before, so the tail cancels 39 to 72 % of the ring's drift, short of the three quarters that the plan asks for (pending list, ``drift_cancellation``). The ibias diode runs above weak inversion, so the sink rises by only 5 to 7 % over the range (development runs of the drift measurement and the V2I of commit 634f290, schematic).
+     - The drift rows above with their allowance as a number, and the overlap, tail rejection, phase margin, bandwidth and range rows at every corner: in the same run the overlap is at least 65.3 % (ss), the tail rejection at least 31.4 dB (ss, wire loads doubled), the phase margin at least 59.3° (ss, wire loads doubled), the lowest band 2.86 GHz at most (ff) and the highest 4.24 GHz at least (ss, wire loads doubled), and the bandwidth 20.36 MHz at tt.
    * - G4
      - Every register but the feedback counter runs on ref_clk, so a stopped reference left ``locked`` high while the PFD held DN and vctrl fell to its rail, and the loss was flagged three cycles after the reference returned.
      - fails in use
@@ -323,6 +333,11 @@ The design at commit 74880aa was reviewed by reading its new cells, logic, loop 
      - Severity
      - Fix
      - Covered by
+   * - L1, M1
+     - The phase trim stepped backward where its large bits carry: 127 to 128 by 0.17 to 0.25° as drawn and 0.38° with the wire loads doubled (ff, 3.75 GHz), and 63 to 64 by 0.21 to 0.27°, because bit 7 was worth 1 to 2 % less than bits 0 to 6 together. The seeds' phase trip codes lie around 128, and the mismatch bench's straight line over two codes had no carry in it.
+     - costs margin
+     - Bits 4 to 7 sit behind local drivers and have 17, 34, 68 and 136 load fins, so that every carry from bit 4 up moves by about one code less 17 times the share that every driven bit loses alike. Matched segments the size of bit 6 were not used, because they keep the carry from 63 to 64 at every segment (M1). The blocks bench reads both sides of every carry into bits 4 to 7, and 191 to 192, at both frequencies and prints the smallest signed step. Its buffer deck runs at a 2 ps step, because the 4 ps step put up to 0.2° of integration error on a code's phase at ff and turned the carry from 127 to 128 backward on its own (Design failures, Output buffers, trim, detector and comparator). The mismatch bench reads both sides of any carry that a seed's two trip codes straddle, and tracking's emulation follows the detector's curve through every code read.
+     - ``trim_carry_step`` and ``trim_carry_step_wire2x`` on ``blocks`` (above zero): 0.135° at ff and 0.136° with the wire loads doubled at worst (3.125 GHz), every carry into bits 4 to 7 and from 191 to 192 at least that far forward, in the CI run on a clean clone of commit 6024e6b (schematic). The largest-step and reach rows still hold, at 0.248° (ss, wire loads doubled) and 12.36° (ff, wire loads doubled) at worst.
    * - L3, M3
      - The model-agreement figure carried the loop run's start. At ss the run-in's edges moved 2.9, 0.7 and 0.3 ps from cycle to cycle, and after the step's overshoot they drifted from 5.2 to 1.0 ps over the last 25 cycles, so the row read 17.4 % of its 20 %. A model fed a start 0.1 % off would replay a 10 to 13 ps excursion with its own error.
      - blocks a row
@@ -333,8 +348,18 @@ The design at commit 74880aa was reviewed by reading its new cells, logic, loop 
      - costs margin
      - A start is now the first full-swing edge from which every period lies within 10 % of the ring's own period at the deck's band and held control voltage, read from the band table. The figure is the same for every run long enough to hold it (8.24 ns at tt from 10 to 20 ns). The same figure at ss is 10.16 ns, over the project's own 10 ns row, so the start-up rows stand on the pending list. The tail, kick, trim and path-delay decks were read again with later windows, and what moved is listed.
      - ``startup`` and its twin (pending), the run-time note's table of figures against run length, and the pending list's ``window_dependent_figures``.
+   * - L5
+     - The crossing corners described the design before the duty sensing, the logic's new order and the threshold DAC.
+     - blocks the release
+     - Every block's shortest bench ran again at the four crossings on the circuits of commit ad4b178. Three rows of 64 failed: the start from the supply ramp at ss and −40 °C is not steady within 11.5 ns (8.63 ns before the drift design), and the tail bench's fixed 400 Ω load reads 11.6 and 10.5 dB at ff_hot_low and ss_fast_passives. The tail row is now read into the running ring as well (``tail_ring``), where it is met at all four crossings from 28.15 dB.
+     - The crossings note from ``make crossings`` (development runs, schematic). The cold start and the fixed-load rows are on the pending list.
    * - L6, M4, M5
      - The whole CI took 196 CPU-minutes on one host against 170, with the loop bench 87 of them, and the ff loop run did 7.2 Newton iterations a time point against 4.7 at tt with 530 rejected points.
      - fails in use
      - The N = 10 and N = 12 runs are two benches, ``loop_n10`` and ``loop``, each with its own time-out, so they run side by side. The settled start's short runs added 22 CPU-minutes. At ff the dummy restoring stages and the duty sensing stages, which drive almost nothing, switch rail to rail inside one 5 ps step; they now end in a buffer's 13-fin gates and carry 2 fF, which cut the ff stepped run's rejected points from 639 to 58 and its CPU by about half, for 0.02 mW. The settled start stops early once its run-in has no drift left. No unstepped twin run was added. The benches are budgeted again in the run-time note.
      - ``.ci/run`` under ``/usr/bin/time`` on clean clones: 212.5 CPU-minutes for commit 74880aa and 262.6 for commit dbd51e0 on a loaded host, then 150.7 CPU-minutes in 1 h 18 min on two cores (``taskset``) for commit 7e502a4, within 170 and CI's two hours. The N = 12 loop, blocks and mismatch benches are still over their budgets a run at some corners (pending list), with the run-time note's deck-by-deck tables of the loop runs and the budgets shared again.
+   * - L7
+     - An integrator still had to guess at ten points of the datasheet.
+     - costs integration
+     - The datasheet states each once: the watchdog's alarm time in ring cycles, tracking next to wide and backward trim steps, thr outside tracking and at reset, the DAC's settling at a decision, the move's place in a round, the latency of a cleared freeze and STATUS 0xA4, STATUS and the falling edge of locked in a TRIM rerun, the time-out after a calibration started off frequency, the threshold's reach of 32 and 31 codes, and the pins' frequency before locked rises.
+     - The datasheet's integration and calibration sections. Development runs of the logic bench gave the move's place, the reach and the thr cases. The held-out integration bench was not run again.

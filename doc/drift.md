@@ -119,7 +119,7 @@ The N = 10 bench first read 24.88 ps at ff against its row's 20 ps, with a mean 
 
 The CI run on commit dbd51e0 read 0.94, 2.40, 2.56, 2.90, 4.59 and 6.13 ps with the first estimate and the V2I before the change. Every loop row is met at every corner.
 
-Not run on branch drift2: the mismatch bench, the tuning bench, the logic bench and the flow, and no CI run on a clean clone holds the change, so the drift entry stays on the pending list.
+The CI run on a clean clone of commit 6024e6b (schematic), which holds the change with the trim's driven bits and the loop deck's 10 GΩ shunt, met every row. The drift margin reads 11.85, 12.17, 3.66, 4.34, 5.78 and 5.95 % at tt, tt ×2, ss, ss ×2, ff and ff ×2 against the 3 % allowance, and the model agreement 6.68, 1.82, 5.44, 3.21, 9.99 and 12.58 %. The tail's coefficient cancels 39 to 72 % of the ring's drift at ss, less than the three quarters that the plan asks for, and the crossing corners found the start from the supply ramp at ss and −40 °C slower than before the change (Design failures, Crossing corners). Both stand on the pending list.
 
 ## Cost
 

@@ -139,19 +139,19 @@ Each order returns the last code below its flip, half a code low on average, so 
 
 `thr` is 32 whenever tracking does not run: after reset, in every other state, through the calibration and with `freeze_trim` set. It returns to 32 on the edge after tracking stops, so it can hold a trial code for one cycle after the state leaves LOCKED or `freeze_trim` is set, because the edge that sets `freeze_trim` still takes a tracking step. A TRIM write on the very next edge returns it to 32 on its own edge, which starts the duty search, so `thr` is 32 through that search as well, at whichever cycle of a round the writes cut tracking off.
 
-Each decision waits for the settling of the DAC step before it (see Decision times), so a round takes 96 cycles (0.307 µs) and the applied code moves at most one code a round, 3.26 codes a µs. With the trim steps of the core figures at 3.75 GHz this is 0.35° a µs at tt, 0.46° at ss and 0.30° at ff.
+Each decision waits for the settling of the DAC step before it (see Decision times), so a round takes 96 cycles (0.307 µs) and the applied code moves at most one code a round, 3.26 codes a µs. With the mean trim steps at 3.75 GHz this is 0.45° a µs at tt, 0.58° at ss and 0.38° at ff (blocks bench of the CI run on a clean clone of commit 6024e6b, schematic).
 
 An order resolves the detector's output to one DAC code, so a round moves the code once the quadrature error exceeds the phase of one DAC code, thr_step / qpd_gain, and never while the error stays under half of that.
 
 | Corner | Detector gain (mV/°) | Dead zone (°) | No move below (°) | DAC reach (°) | Trim step (° a code) |
 |---|---|---|---|---|---|
-| tt | 7.32 | ±0.135 | ±0.068 | ±4.21 | 0.129 |
-| ss | 7.17 | ±0.131 | ±0.066 | ±4.08 | 0.168 |
-| ff | 7.96 | ±0.131 | ±0.065 | ±4.06 | 0.111 |
+| tt | 7.31 | ±0.136 | ±0.068 | ±4.22 | 0.137 |
+| ss | 7.17 | ±0.131 | ±0.066 | ±4.09 | 0.177 |
+| ff | 7.64 | ±0.136 | ±0.068 | ±4.24 | 0.117 |
 
-The detector gains with the DAC in place, the DAC's steps and the trim steps are the core figures in `quadrant/cores` (blocks bench of the CI run on a clean clone of commit 7ae7ef4, schematic, 3.75 GHz), and the reach is the DAC's 31 codes above code 32, its weaker side.
+The detector gains with the DAC in place, the DAC's steps and the mean trim steps over codes 0 to 255 come from the blocks bench of the CI run on a clean clone of commit 6024e6b (schematic, 3.75 GHz), and the reach is the DAC's 31 codes above code 32, its weaker side.
 
-- A round leaves the code alone over a zone one to two threshold codes wide, the narrowest when the comparator's offset lies half a code from a whole code. A forward trim step wider than that zone can make the applied code alternate between its two codes, one move a round, which the ss core figures allow at 3.75 GHz (mean trim step 0.168° against 0.131° for one threshold code). A backward step, as at the carries into bits 6 and 7, gives two stable codes instead (crux-quadrant datasheet, Tracking).
+- A round leaves the code alone over a zone one to two threshold codes wide, the narrowest when the comparator's offset lies half a code from a whole code. A forward trim step wider than that zone can make the applied code alternate between its two codes, one move a round, which the figures allow at 3.75 GHz at ss (mean trim step 0.177° against 0.131° for one threshold code) and just at tt (0.137° against 0.136°). No trim step is backward since bits 4 to 7 have drivers of their own, and a backward step would give two stable codes instead (crux-quadrant datasheet, Tracking).
 - Each order must find its flip inside the DAC's reach (29.3 mV at the comparator at ss). The comparator's offset and the detector's output at the applied code together must therefore stay under it. The comparator's trips over the mismatch bench's seeds lie within 14.9 mV, which leaves about 14 mV (1.9°) for the error at ss.
 - The duty codes are not tracked. They hold in LOCKED, and only a new calibration or a DUTY write with `freeze_duty` set moves them.
 

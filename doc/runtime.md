@@ -111,6 +111,29 @@ The N = 12 loop runs, in CPU-s and their own counts:
 
 Every run-in now moves under 0.3 ps a cycle over its last three cycles. Against the plan's budgets a run, the N = 12 bench is still over its 8 CPU-minutes at tt (8.15), tt with the wire loads doubled (8.58), ff (10.86) and ff with the wire loads doubled (8.77), the mismatch bench over its 5 at every corner but ff with the wire loads doubled (5.26 to 9.47), and the blocks bench over its 4 at tt (4.05), ss (4.12) and ff (4.67). The N = 10 bench, the flow and the logic are within theirs. These stand on the pending list.
 
+### With the drift design and the trim's driven bits
+
+We ran `.ci/run` under `/usr/bin/time` on clean clones with an empty HOME, one after the other in one session. The first was commit 06d0049, pinned to two cores with `taskset -c 0,1`: the drift design (commit cf3a14f), thr back to 32 after a TRIM rerun (commit b4f2b64), the trim's driven bits with the buffer deck at a 2 ps step and the mismatch bench's reads across straddled carries (commit ad4b178), and the crossings' new row, which CI does not run. Two simulations of a development study ran beside it for its first 25 minutes and up to four of our development runs later. It ended SIGNOFF FAIL with exit 1 after 1 h 58 min 51 s and 232.1 CPU-minutes (13812.7 s user and 113.5 s system), with 55 of 57 rows met and 4 of 4 faults caught. The lock and model-agreement rows gave no value at ff, where the N = 12 stepped run stopped on its time step 36.4 ns in (Design failures, The ff loop run stopped on its time step again after the trim's driven bits). The second was commit 6024e6b, which gives the loop deck 10 GΩ from every node instead of 100 GΩ, on all eight cores with nothing else on the host: it ended SIGNOFF PASS with exit 0, 57 of 57 rows and 4 of 4 faults, and took 223.1 CPU-minutes (13275.2 s user and 109.3 s system) in 35 min 54 s. Run eight at a time, the decks cost about as much as the two-core run's did beside other simulations.
+
+| Part (CPU-minutes) | 7e502a4, two cores | 06d0049, two cores | 6024e6b, eight cores |
+|---|---|---|---|
+| `blocks`, six runs | 24.3 | 53.4 (7.5 to 10.4 a run, tt the longest) | 50.5 (7.7 to 9.0 a run) |
+| `tuning`, one run at tt | 0.8 | 1.5 | 1.2 |
+| `loop`, six runs | 50.4 | 51.9 for five runs (8.2 to 13.6 a run), ff stopped | 62.9 (8.4 to 12.8 a run, ff the longest) |
+| `loop_n10`, six runs | 16.9 | 27.5 (3.7 to 5.4 a run) | 22.4 (3.2 to 4.4 a run) |
+| `mismatch`, six runs | 41.3 | 64.7 (9.5 to 13.4 a run, ss the longest) | 63.9 (9.5 to 12.8 a run, ss the longest) |
+| `flow`, one run | 6.7 | 10.2 | 8.6 |
+| Fault reruns, `logic`, set-up, netlists, tests and the stopped ff run | about 10.2 | about 22.9 | about 13.6 |
+| Whole run | 150.7 | 232.1 | 223.1 |
+
+The flow and the N = 10 bench did the same work in the run on commit 06d0049 as in the one on commit 7e502a4, apart from one ring_point deck a run, and took 52 and 63 % more CPU, so much of the rise is the host's rate with the other simulations beside it. What the changes add, in development runs on one host:
+
+- The buffer deck at 2 ps took 296 CPU-s at tt against 180 at 4 ps on the same drive, and the two decks are about half of a blocks run. At 4 ps the carry from 127 to 128 read backward at ff with the wire loads doubled, and 3 ps still put up to 0.08° on a code at tt.
+- The drift decks, the ring's tuning at the other temperature ends, take 40 to 104 CPU-s a blocks run.
+- The mismatch bench reads both codes of every carry that a seed's trip codes straddle, which makes a seed's verifying run 7 to 15 ns long at tt.
+
+Both runs are over the plan's 170 CPU-minutes, and on two cores with other simulations beside it the first came within 69 s of CI's two hours even with its ff loop run stopped early. The whole run therefore stands on the pending list. The next cut has been measured but is not in the design: four periods a code instead of six in the buffer deck at 2 ps took 215, 201 and 242 CPU-s against 296, 295 and 282 at tt, ss and ff, with every code within 0.036° and every carry step within 0.005° of the six-period reading and the detector's figures unchanged (development runs, schematic). That is about 8 CPU-minutes over the six blocks runs.
+
 ## Loop runs deck by deck, before and after the settled start
 
 CPU-s a run and the N = 12 stepped run's own counts, in the CI runs on clean clones of commits 74880aa (before) and dbd51e0 (after) above. Before, the `loop` column holds the start decks and the stepped run together.
