@@ -134,6 +134,8 @@ The flow and the N = 10 bench did the same work in the run on commit 06d0049 as 
 
 Both runs are over the plan's 170 CPU-minutes, and on two cores with other simulations beside it the first came within 69 s of CI's two hours even with its ff loop run stopped early. The whole run therefore stands on the pending list. The next cut has been measured but is not in the design: four periods a code instead of six in the buffer deck at 2 ps took 215, 201 and 242 CPU-s against 296, 295 and 282 at tt, ss and ff, with every code within 0.036° and every carry step within 0.005° of the six-period reading and the detector's figures unchanged (development runs, schematic). That is about 8 CPU-minutes over the six blocks runs.
 
+A last run on a clean clone of commit da62a0c, the benches of commit 6024e6b with the notes, plots, pending list and committed core figures, on eight cores with an empty HOME, ended SIGNOFF PASS with exit 0, 57 of 57 rows and 4 of 4 faults, and took 222.0 CPU-minutes (13214.5 s user and 106.0 s system) in 36 min 29 s: `blocks` 48.3, `tuning` 1.1, `loop` 64.3, `loop_n10` 25.5, `mismatch` 62.2 and `flow` 8.1 CPU-minutes.
+
 ## Loop runs deck by deck, before and after the settled start
 
 CPU-s a run and the N = 12 stepped run's own counts, in the CI runs on clean clones of commits 74880aa (before) and dbd51e0 (after) above. Before, the `loop` column holds the start decks and the stepped run together.
