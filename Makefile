@@ -100,8 +100,8 @@ cells: venv netlist
 	@for bench in $(CELL_BENCHES); do echo "== $$bench"; $(PYTHON) -m quadrant.spice benches/$$bench.sp --corner $(CORNER) || exit 1; done
 
 # Each block's shortest deck once at every crossing corner, outside CI; make -j2 runs two at once
-CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
-CROSSING_BLOCKS := qpd_comp outbuf pump dividers ring tail startup tail_ring
+CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives ss_hot_high
+CROSSING_BLOCKS := qpd_comp outbuf pump dividers ring tail startup tail_ring held_margin
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BLOCKS:%=build/crossings/$(corner)/%.json))
 
 crossings: venv netlist

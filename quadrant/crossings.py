@@ -1,13 +1,19 @@
 import argparse
+import itertools
 import json
 import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice, tail
+import numpy as np
+
+from . import drift, model, spice, tail
 from .measure import MeasureError
-from .ring import band_figures, ring_points, startup, tuning
+from .params import FREF, TARGETS, WINDOW
+from .paths import path_delays
+from .pump import filter_of, pump
+from .ring import band_figures, ring_pair, ring_points, startup, tuning
 from .run import Run
 from .spice import SimulationError
 
@@ -19,6 +25,8 @@ PFD_CHARGES = ("charge_m10_fc", "charge_m5_fc", "charge_m2_fc", "charge_0_fc", "
                "charge_p10_fc")
 PFD_PUMP = 32e-6  # icp of the pfd_cp deck
 DIVIDER_CASES = {12: ("f3g75_n12", "f3g125_n12", "select_up"), 10: ("f3g75_n10", "f3g125_n10", "select_down")}
+HELD_STEP = 0.01  # V, either side of the control voltage in each ring_point pair
+HELD_FIELDS = ("band", "vctrl", "kvco", "icp", "margin", "bandwidth")
 
 
 @dataclass(frozen=True)
@@ -61,14 +69,19 @@ ROWS = (
     Row("outbuf", "trim_range_deg", 8, None, "deg", "trim reach in the weaker direction"),
     Row("qpd_comp", "qpd_gain_mv_per_deg", 2, None, "mV/deg", "detector sign and gain"),
     Row("qpd_comp", "comp_errors", None, 0, "", "wrong comparator decisions of 32, both swap states"),
+    Row("held_margin", "held_pm_deg", 55, None, "deg", "phase margin of the band chosen at one temperature end and "
+        "held at the other, pump and Kvco at the loop's control voltage"),
 )
 BLOCKS = tuple(dict.fromkeys(row.block for row in ROWS))
 CELLS = {"ring": "v2i, delay_cell, band_cap, restore", "startup": "v2i, delay_cell, restore",
          "tail": "v2i with the pump's copy load", "tail_ring": "v2i, delay_cell, band_cap, restore, outbuf", "pump": "pfd, cp", "dividers": "div2, div56",
-         "outbuf": "outbuf, restore, trim_driver, trim_load", "qpd_comp": "qpd, thr_dac, comp"}
+         "outbuf": "outbuf, restore, trim_driver, trim_load", "qpd_comp": "qpd, thr_dac, comp",
+         "held_margin": "v2i, delay_cell, band_cap, restore, pfd, cp, div2, div56"}
 DECKS = {"ring": "`ring_tuning`, three runs", "startup": "`ring_tuning`, three runs, and `ring_startup`, two runs",
          "tail": "`v2i_tail`", "tail_ring": "`ring_tuning`, three runs, `osc_trim` and `tail_rejection`", "pump": "`pfd_cp`", "dividers": "`dividers`", "outbuf": "`outbuf_trim`",
-         "qpd_comp": "`qpd_comp`"}
+         "qpd_comp": "`qpd_comp`",
+         "held_margin": "`ring_tuning`, three runs at each end, `ring_point`, two runs a case, `pump`, one run a case, "
+                        "and `path_delay`, one run at each end"}
 
 
 # FIGURES FROM PRINTED VALUES
@@ -127,6 +140,60 @@ def detector_figures(values):
     return {"qpd_gain_mv_per_deg": gain, "comp_errors": errors}
 
 
+def secant(first, second, target):
+    """The control voltage at which the line through two (voltage, frequency) points reaches the target, and the
+    line's gain (Hz/V)."""
+    (vfirst, ffirst), (vsecond, fsecond) = first, second
+    if not all(math.isfinite(value) for value in (vfirst, ffirst, vsecond, fsecond, target)) or vfirst == vsecond:
+        raise MeasureError("the secant needs two finite points at different control voltages")
+    gain = (fsecond - ffirst) / (vsecond - vfirst)
+    if gain <= 0:
+        raise MeasureError(f"the ring frequency falls with the control voltage ({gain / 1e9:.3g} GHz/V)")
+    return vfirst + (target - ffirst) / gain, gain
+
+
+def first_guess(row, target):
+    """The control voltage at the target on a band's tuning row, piecewise linear through the window points. nan
+    where the row does not reach the target."""
+    row = np.asarray(row, dtype=float)
+    if row.shape != (len(WINDOW),) or not np.all(np.isfinite(row)) or np.any(np.diff(row) <= 0):
+        raise MeasureError("the band's tuning row is garbled or does not rise across the window")
+    if not row[0] <= target <= row[-1]:
+        return math.nan
+    return float(np.interp(target, row, WINDOW))
+
+
+def held_tag(start, target):
+    return f"{drift.end_label(start)}_{target / 1e9:.3f}".replace(".", "p")
+
+
+def held_figures(cases):
+    """The lowest phase margin over every case, and for each direction and ratio its lowest case with the loop's
+    operating point. A case that the loop cannot hold has a nan margin, which is lower than any other."""
+    for case in cases:
+        missing = [name for name in ("start", "ratio") + HELD_FIELDS if name not in case]
+        if missing:
+            raise MeasureError(f"a held case lacks its {', '.join(missing)}")
+        if not all(isinstance(case[name], (int, float)) for name in HELD_FIELDS):
+            raise MeasureError("a held case carries a value that is not a number")
+
+    def margin(case):
+        return -math.inf if math.isnan(case["margin"]) else case["margin"]
+
+    figures = {}
+    for start, ratio in itertools.product(drift.ENDS, TARGETS):
+        own = [case for case in cases if (case["start"], case["ratio"]) == (start, ratio)]
+        if not own:
+            raise MeasureError(f"no held case for the band chosen at {start:g} C at N = {ratio}")
+        lowest = min(own, key=margin)
+        tag = held_tag(start, TARGETS[ratio])
+        figures |= {f"held_pm_deg_{tag}": lowest["margin"], f"held_band_{tag}": lowest["band"],
+                    f"held_vctrl_{tag}": lowest["vctrl"], f"held_kvco_ghz_per_v_{tag}": lowest["kvco"] / 1e9,
+                    f"held_icp_ua_{tag}": lowest["icp"] * 1e6, f"held_bandwidth_mhz_{tag}": lowest["bandwidth"] / 1e6}
+    figures["held_pm_deg"] = min(cases, key=margin)["margin"]
+    return figures
+
+
 # RUNS
 
 def run_deck(run, deck):
@@ -156,12 +223,64 @@ def run_tail_ring(run):
     return {"tail_ring_rejection_db": tail.tail_rejection(run, point), "tail_ring_vring_v": point["vring"]}
 
 
+def held_case(run, row, band, ratio, tag, delays, passives):
+    """The sampled loop's margins with the band held at the run's temperature, from the ring, pump and paths at
+    the control voltage that gives the target there."""
+    target = TARGETS[ratio]
+    case = dict.fromkeys(HELD_FIELDS, math.nan) | {"band": band}
+    guess = first_guess(row, target)
+    if math.isnan(guess):
+        return case
+
+    # SECANT TO THE TARGET
+    (low, high), _ = ring_pair(run, band, guess - HELD_STEP, guess + HELD_STEP, f"{tag}_guess")
+    vloop, _ = secant((guess - HELD_STEP, low), (guess + HELD_STEP, high), target)
+    case["vctrl"] = vloop
+    if not WINDOW[0] <= vloop <= WINDOW[2]:
+        return case
+
+    # LOCAL GAIN AND PUMP
+    (low, high), vring = ring_pair(run, band, vloop - HELD_STEP, vloop + HELD_STEP, f"{tag}_local")
+    _, kvco = secant((vloop - HELD_STEP, low), (vloop + HELD_STEP, high), target)
+    icp = pump(run, vloop, float(np.mean(vring)))["icp"]
+
+    resistance, c1, c2 = passives
+    loop = model.Loop(icp=icp, kvco=kvco, resistance=resistance, c1=c1, c2=c2, ratio=ratio, fref=FREF,
+                      delay=delays["divider_delay"] + delays["pfd_delay"])
+    result = model.margins(loop)
+    return case | {"kvco": kvco, "icp": icp, "margin": result["phase_margin_deg"], "bandwidth": result["bandwidth_hz"]}
+
+
+def run_held_margin(run):
+    run.settle_bias()
+    tables = drift.end_tables(run, tuning(run))
+    vpreset = run.vdd / 2
+    passives = filter_of(run)
+
+    ends = {}
+    for temperature in drift.ENDS:
+        other = drift.run_at(run, temperature)
+        other.settle_bias()
+        ends[temperature] = other, path_delays(other)
+
+    cases = []
+    for start, end in itertools.permutations(drift.ENDS):
+        other, delays = ends[end]
+        for ratio, target in TARGETS.items():
+            for band in drift.chosen_bands(tables[start], target, vpreset):
+                tag = f"{held_tag(start, target)}_b{band}"
+                case = held_case(other, tables[end][band], band, ratio, tag, delays, passives)
+                cases.append(case | {"start": start, "ratio": ratio})
+    return held_figures(cases)
+
+
 RUNNERS = {"ring": run_ring, "startup": run_startup, "tail_ring": run_tail_ring,
            "tail": lambda run: tail_figures(run_deck(run, "v2i_tail")),
            "pump": lambda run: pump_figures(run_deck(run, "pfd_cp")),
            "dividers": lambda run: divider_figures(run_deck(run, "dividers")),
            "outbuf": lambda run: buffer_figures(run_deck(run, "outbuf_trim")),
-           "qpd_comp": lambda run: detector_figures(run_deck(run, "qpd_comp"))}
+           "qpd_comp": lambda run: detector_figures(run_deck(run, "qpd_comp")),
+           "held_margin": run_held_margin}
 
 
 def run_block(block, corner, folder):

@@ -20,6 +20,7 @@ CROSSINGS = {
     "ff_hot_low": {"process": "ff", "vdd": 0.665, "temp": 125, "rscale": 0.8, "cscale": 0.8, "cwire": 1.5e-16},
     "ss_fast_passives": {"process": "ss", "vdd": 0.665, "temp": 125, "rscale": 0.8, "cscale": 0.8, "cwire": 1.5e-16},
     "ff_slow_passives": {"process": "ff", "vdd": 0.735, "temp": -40, "rscale": 1.2, "cscale": 1.2, "cwire": 1.5e-16},
+    "ss_hot_high": {"process": "ss", "vdd": 0.735, "temp": 125, "rscale": 1.2, "cscale": 1.2, "cwire": 1.5e-16},
 }
 CORNERS |= CROSSINGS
 

@@ -4,8 +4,8 @@ import math
 import pytest
 
 from quadrant import crossings, spice
-from quadrant.crossings import (ROWS, buffer_figures, detector_figures, divider_figures, document, judge, load,
-                                pump_figures, tail_figures, worst)
+from quadrant.crossings import (ROWS, buffer_figures, detector_figures, divider_figures, document, first_guess,
+                                held_figures, judge, load, pump_figures, secant, tail_figures, worst)
 from quadrant.measure import MeasureError
 
 
@@ -17,6 +17,9 @@ def test_crossings_leave_the_signoff_corners_alone():
     assert (hot["process"], hot["vdd"], hot["temp"]) == ("ff", 0.665, 125)
     assert spice.CORNERS["ss_fast_passives"]["rscale"] == 0.8 and spice.CORNERS["ff_slow_passives"]["cscale"] == 1.2
     assert ".temp -40" in spice.header("ss_cold") and "7nm_SS.pm" in spice.header("ss_cold")
+    high = spice.CORNERS["ss_hot_high"]
+    assert (high["process"], high["vdd"], high["temp"], high["rscale"], high["cscale"]) == ("ss", 0.735, 125, 1.2, 1.2)
+    assert spice.CROSSINGS["ss_hot_high"] is high and ".param vdd=0.735" in spice.header("ss_hot_high")
 
 
 def test_worst_keeps_sign_in_both_orders():
@@ -153,3 +156,95 @@ def test_missing_result_file_is_a_failed_run(tmp_path):
     assert failures == 2 + 4
     assert "| tail | ff_hot_low | tail_rejection_db | 28 | >= 23 dB | pass |" in text
     assert "make crossings" in text and "| all | 12 |" in text
+
+
+# HELD MARGIN
+
+GHZ = 1e9
+
+
+def test_secant_on_a_known_line():
+    # 4 GHz/V through 3.60 GHz at 0.30 V reaches 3.75 GHz at 0.3375 V
+    voltage, gain = secant((0.30, 3.60 * GHZ), (0.32, 3.68 * GHZ), 3.75 * GHZ)
+    assert voltage == pytest.approx(0.3375, abs=1e-12)
+    assert gain == pytest.approx(4.0 * GHZ, rel=1e-12)
+    assert secant((0.32, 3.68 * GHZ), (0.30, 3.60 * GHZ), 3.75 * GHZ) == pytest.approx((0.3375, 4.0 * GHZ), rel=1e-12)
+    # below the first point the step goes down
+    assert secant((0.30, 3.60 * GHZ), (0.32, 3.68 * GHZ), 3.52 * GHZ)[0] == pytest.approx(0.28, abs=1e-12)
+
+
+def test_secant_refuses_a_falling_or_garbled_pair():
+    with pytest.raises(MeasureError):
+        secant((0.30, 3.68 * GHZ), (0.32, 3.60 * GHZ), 3.75 * GHZ)
+    with pytest.raises(MeasureError):
+        secant((0.30, 3.60 * GHZ), (0.30, 3.68 * GHZ), 3.75 * GHZ)
+    with pytest.raises(MeasureError):
+        secant((0.30, 3.60 * GHZ), (0.32, math.nan), 3.75 * GHZ)
+
+
+def test_first_guess_on_the_tuning_row():
+    row = [3.45 * GHZ, 3.60 * GHZ, 3.90 * GHZ]
+    assert first_guess(row, 3.75 * GHZ) == pytest.approx(0.425, abs=1e-12)
+    assert first_guess(row, 3.50 * GHZ) == pytest.approx(0.25, abs=1e-12)
+    assert math.isnan(first_guess(row, 3.95 * GHZ)) and math.isnan(first_guess(row, 3.40 * GHZ))
+    for garbled in ([3.90 * GHZ, 3.60 * GHZ, 3.45 * GHZ], [3.45 * GHZ, 3.60 * GHZ], [3.45 * GHZ, math.nan, 3.9 * GHZ]):
+        with pytest.raises(MeasureError):
+            first_guess(garbled, 3.75 * GHZ)
+
+
+def measured_case(start, ratio, margin, band=1):
+    return {"start": start, "ratio": ratio, "band": band, "vctrl": 0.418, "kvco": 3.64 * GHZ, "icp": 22.1e-6,
+            "margin": margin, "bandwidth": 19.5e6}
+
+
+def held_cases(changes=None):
+    """One case at 60 degrees for each direction and ratio, with the changes of some of them."""
+    cases = {(start, ratio): measured_case(start, ratio, 60.0) for start in (-40.0, 125.0) for ratio in (10, 12)}
+    return [case | (changes or {}).get(key, {}) for key, case in cases.items()]
+
+
+def test_held_figures_take_the_lowest_case_in_either_order():
+    lower, higher = measured_case(-40.0, 12, 54.1, band=1), measured_case(-40.0, 12, 58.0, band=2) | {"vctrl": 0.30}
+    for pair in ([lower, higher], [higher, lower]):
+        figures = held_figures(held_cases() + pair)
+        assert figures["held_pm_deg"] == 54.1
+        assert figures["held_pm_deg_m40_3p750"] == 54.1 and figures["held_band_m40_3p750"] == 1
+        assert figures["held_vctrl_m40_3p750"] == 0.418
+        assert figures["held_kvco_ghz_per_v_m40_3p750"] == pytest.approx(3.64)
+        assert figures["held_icp_ua_m40_3p750"] == pytest.approx(22.1)
+        assert figures["held_bandwidth_mhz_m40_3p750"] == pytest.approx(19.5)
+        assert figures["held_pm_deg_p125_3p125"] == 60.0
+    figures = held_figures(held_cases({(125.0, 10): {"margin": 57.0}}))
+    assert figures["held_pm_deg"] == 57.0 and figures["held_pm_deg_p125_3p125"] == 57.0
+    assert len([name for name in figures if name.startswith("held_pm_deg_")]) == 4
+
+
+def test_held_case_that_cannot_be_held_fails_the_row():
+    unheld = measured_case(125.0, 12, math.nan) | {"kvco": math.nan, "icp": math.nan, "bandwidth": math.nan}
+    for cases in (held_cases() + [unheld], [unheld] + held_cases()):
+        figures = held_figures(cases)
+        assert math.isnan(figures["held_pm_deg"]) and math.isnan(figures["held_pm_deg_p125_3p750"])
+        (_, value, passed), = judge({"block": "held_margin", "corner": "ss_hot_high", "figures": figures, "error": None})
+        assert not passed
+
+
+def test_held_figures_missing_or_garbled_case_fails():
+    cases = held_cases()
+    with pytest.raises(MeasureError):
+        held_figures(cases[1:])
+    with pytest.raises(MeasureError):
+        held_figures(cases[:1] + [{key: value for key, value in cases[1].items() if key != "icp"}] + cases[2:])
+    with pytest.raises(MeasureError):
+        held_figures(cases[:1] + [cases[1] | {"margin": None}] + cases[2:])
+
+
+def test_held_row_judged_against_the_specification():
+    def judged(figures, error=None):
+        return judge({"block": "held_margin", "corner": "ss_hot_high", "figures": figures, "error": error})
+
+    (held_row, value, passed), = judged({"held_pm_deg": 55.2})
+    assert held_row.figure == "held_pm_deg" and held_row.limit() == ">= 55 deg" and passed and value == 55.2
+    assert not judged({"held_pm_deg": 54.1})[0][2]
+    assert not judged({"held_pm_deg_m40_3p750": 60.0})[0][2]
+    assert not judged({"held_pm_deg": 60.0}, "MeasureError: no ring edges")[0][2]
+    assert "held_margin" in crossings.RUNNERS and "held_margin" in crossings.CELLS and "held_margin" in crossings.DECKS
