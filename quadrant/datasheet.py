@@ -25,6 +25,10 @@ POWER_BLOCKS = (("power_osc_mw", "V2I, tail and ring"),
                 ("power_cal_mw", "Quadrature and duty detectors, input selector and comparator"),
                 ("power_bias_mw", "Bias input, 10 µA from the supply"))
 DUTY_CORNERS = ("tt", "ss", "ff")
+# Locked about texts that do not say which cases the figure covers
+DESCRIPTIONS = {"Phase margin of the sampled loop, worst band and ratio":
+                "Phase margin of the sampled loop at each corner's own operating point (the band whose window centre "
+                "lies nearest the target), N = 10 and 12"}
 DUTY_CODES_DOWN, DUTY_CODES_UP = 16, 15
 
 
@@ -151,7 +155,8 @@ def source(row):
 
 
 def description(row):
-    return re.sub(r"\s*\([^()]*\)\s*$", "", row.get("about", row["name"])).strip()
+    text = re.sub(r"\s*\([^()]*\)\s*$", "", row.get("about", row["name"])).strip()
+    return DESCRIPTIONS.get(text, text)
 
 
 def number(value):

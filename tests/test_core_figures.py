@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from quadrant import core_figures, model
+from quadrant import core_figures, datasheet, model
 from quadrant.core_figures import CORNERS, CoresError
 from quadrant.params import CoreFigures
 
@@ -114,10 +114,13 @@ def test_committed_cores_say_they_are_generated_and_from_which_run():
         assert core.source.split(", ", 2)[2] in core.extra["generated"]
 
 
+PHASE_MARGIN_ROW = datasheet.DESCRIPTIONS["Phase margin of the sampled loop, worst band and ratio"]
+
+
 def test_committed_cores_give_the_datasheet_loop_rows():
     margins = {(corner, ratio): model.margins(model.loop_from_core(core_figures.load(corner), ratio))
                for corner in CORNERS for ratio in (10, 12)}
-    value, corner = datasheet_row("Phase margin of the sampled loop, worst band and ratio")
+    value, corner = datasheet_row(PHASE_MARGIN_ROW)
     worst = min(margins, key=lambda key: margins[key]["phase_margin_deg"])
     assert worst[0] == corner
     assert margins[worst]["phase_margin_deg"] == pytest.approx(value, abs=0.05)
@@ -138,7 +141,7 @@ def test_the_datasheet_model_example_runs_on_the_committed_files():
     exec(compile(example[1], "datasheet example", "exec"), names)
     assert names["core"].source.startswith("schematic, block bench at ss, ")
     assert names["figures"]["phase_margin_deg"] == pytest.approx(datasheet_row(
-        "Phase margin of the sampled loop, worst band and ratio")[0], abs=0.05)
+        PHASE_MARGIN_ROW)[0], abs=0.05)
     error = names["error"]
     assert len(error) == 200
     assert error[0] == pytest.approx(-50e-12)

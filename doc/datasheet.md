@@ -136,7 +136,7 @@ Figures of the CI run on a clean clone of commit 6024e6b, verdict PASS. Each res
 | Largest step of the Q phase trim | at most 0.5° | 0.246° (ss) | 0.254° | 0.248° (ss) | 0.252° | schematic | blocks | met |
 | Reach of the Q phase trim in the weaker direction | at least 8° | 12.4° (ff) | 4.37° | 12.4° (ff) | 4.36° | schematic | blocks | met |
 | Lock from reset, with band search and quadrature trim | at most 5 µs | 3.51 µs (tt) | 1.49 µs | 3.51 µs (tt) | 1.49 µs | model | blocks | met |
-| Phase margin of the sampled loop, worst band and ratio | at least 55° | 59.4° (ss) | 4.44° | 59.3° (ss) | 4.26° | model | blocks | met |
+| Phase margin of the sampled loop at each corner's own operating point (the band whose window centre lies nearest the target), N = 10 and 12 | at least 55° | 59.4° (ss) | 4.44° | 59.3° (ss) | 4.26° | model | blocks | met |
 | Closed-loop bandwidth | 18 to 22 MHz | 20.4 MHz (tt) | 1.64 MHz | none |  | model | blocks | met |
 | Integrated jitter from 10 kHz to 100 MHz, estimated from the ISF and .noise | at most 5 ps | 2.25 ps (ss) | 2.75 ps | 2.27 ps (ss) | 2.73 ps | model | blocks | met |
 | Peak-to-peak jitter for a 5 mV supply sine from 1 to 200 MHz | at most 10 ps | 6.04 ps (ss) | 3.96 ps | 6.8 ps (ss) | 3.2 ps | model, transistor sensitivity | blocks | met |
