@@ -162,6 +162,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The ff loop stopped at ibias with the drift V2I.** The stepped N = 12 run at ff stopped 113.2 ns in (of 140.7 ns) on "timestep too small" with a step of 6.25e-24 s, naming ibias, with no singular-matrix warning before it (development run of the loop bench at ff on commit 634f290, schematic). The new V2I puts the PTAT pair's 64 fins of gate on ibias and a second branch on the I0 reference's cascode node. The loop at ss went through with this V2I (model agreement 4.3 %). The held N = 10 run at ff stopped the same way 41.6 ns in. Its deck run again to 41.5 ns with ibias saved shows the node at 333.98 mV with 240 µV peak-to-peak of ripple and at most 95 µV in one step, against the 335 µV that ngspice's convergence test allows there, and no growth towards the stop, so the node does not ring (development run from that bench's own start files). Earlier stops at ibias were the solver's pivots, and ibias is the first node that no source holds. The ripple is several times the 68 µV that the earlier decks carried with 20 fF on the line, and the new pair's drain at the I0 reference's cascode node carries 90 µV of it, so the pair's gate-drain coupling is the first suspect. On commit 992b294, whose dummy restoring stages end in 13-fin gates and whose duty sensing stage carries 2 fF, every ff run goes through with this V2I, N = 12 and N = 10, as drawn and with the wire loads doubled, and the N = 12 run at ff rejects 45 time points (81 with the wire loads doubled) against 639 and 794 in the CI run on a clean clone of commit dbd51e0 (development runs of branch drift2, schematic). The settled start of the N = 12 bench came in with the same commit range, and the runs do not separate the two, so the pair's coupling was not traced further.
 - **The held N = 10 run at ff measured a pull-in.** On branch drift2 the N = 10 lock error at ff read 24.88 ps against its row's 20 ps, with a mean edge error of 19.66 ps (development run of the loop_n10 bench at ff on commit b347dc8, schematic). The edge error grew from −0.45 ps over the first seven reference cycles and then fell by about 1.2 ps a cycle, and vctrl rose by 2.1 mV over the run, which is a start off frequency being pulled in through the filter's zero, not a lock error. The run's vstart came from one secant between 0.35 and 0.231 V in band 7, where 3.125 GHz sits low. With the wider Gm share the band's tuning bows between those two voltages, and the ring at that vstart ran at 3.1173 GHz, 0.25 % slow. The N = 12 run finds its own start in short runs of the run-in, but the held run has no such search. Its vstart now takes one more secant step from the ring at the first estimate and 10 mV above it, which moves it by 0.01 to 0.37 mV at tt and ss and by 2.10 mV at ff (1.91 mV with the wire loads doubled). The ff lock error is then 2.17 ps (3.43 ps with the wire loads doubled), and 1.26 to 2.19 ps at tt and ss (development runs of branch drift2 on commit ff93185, schematic).
 
+- **A band held across temperature lost its phase margin.** With slow transistors at 0.735 V and passives +20 %, the band that the search picks at −40 °C for 3.75 GHz (band 1) holds the loop at 0.418 V once the die is at 125 °C. The ring's local gain there is 3.64 GHz/V and the pump gives 22.1 µA, and the sampled model read 54.0° against 55° (the crossings' `held_margin` row on commit 2e287c4, schematic and model). Fast transistors at 0.735 V with passives +20 % read 51.2° (band 2, 4.00 GHz/V). The loop gain grows along each band's window because the V2I's Gm mirror does. The Gm reference's cascode shares the I0 reference's gate bias, so its drain rises by about 45 mV as the Gm current grows, and the mirror goes from 2.9 at 0.2 V to 5.5 at 0.44 V (DC sweep of the V2I alone at that corner). The crossover then lies well above the filter's phase peak, with the shunt pole only 1.7 times above it.
+  - A cascode amplifier of the Gm reference's own, a copy of the tail's, held the mirror at 3.00 to 3.04. With a Gm tail of 140 fins, an I0 tail of 370 fins and pump copies of 1/61.7 and 1/70, every held case read at least 57.9°, and the drift margin (4.63 % at ss) and the tt bandwidth (20.3 and 19.7 MHz) held. The flatter gain left less loop gain at ss, though (N = 10 at 15.1 against 21.5 MHz), and there the supply-induced jitter rose from 6.04 to 7.16 ps and the tail jitter from 1.18 to 1.41 ps (development runs of the blocks bench, schematic and model). That worsens a listed miss by more than a tenth, so the change was left out.
+  - C2 went from 250 to 180 fF instead, which moves the shunt pole up by 1.37 times. Every held case then read at least 57.0° (ff_slow_passives), and the supply-induced jitter at ss fell to 5.78 ps (development runs of commit dda888e, schematic and model). The crossings note gives the row at every crossing.
+
 ## Flow and planted faults
 
 - **The planted hold fault was not caught.** With the slow Liberty alone in the flow's repair, the fast corner's hold slack fell from 21.1 to 8.9 ps and stayed positive, and with hold repair switched off at both corners it was still 7.7 ps. The logic passed hold at the fast corner by about two gate delays with no allowance for crosstalk or extraction, which the flow does not time. The constraints now carry a 20 ps hold uncertainty beside the setup one, the fast corner needs its own repair, and the fault fails `hold_slack` at −2.7 ps (CI run on a clean clone of commit 6c387ba).
