@@ -164,7 +164,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **A band held across temperature lost its phase margin.** With slow transistors at 0.735 V and passives +20 %, the band that the search picks at −40 °C for 3.75 GHz (band 1) holds the loop at 0.418 V once the die is at 125 °C. The ring's local gain there is 3.64 GHz/V and the pump gives 22.1 µA, and the sampled model read 54.0° against 55° (the crossings' `held_margin` row on commit 2e287c4, schematic and model). Fast transistors at 0.735 V with passives +20 % read 51.2° (band 2, 4.00 GHz/V). The loop gain grows along each band's window because the V2I's Gm mirror does. The Gm reference's cascode shares the I0 reference's gate bias, so its drain rises by about 45 mV as the Gm current grows, and the mirror goes from 2.9 at 0.2 V to 5.5 at 0.44 V (DC sweep of the V2I alone at that corner). The crossover then lies well above the filter's phase peak, with the shunt pole only 1.7 times above it.
   - A cascode amplifier of the Gm reference's own, a copy of the tail's, held the mirror at 3.00 to 3.04. With a Gm tail of 140 fins, an I0 tail of 370 fins and pump copies of 1/61.7 and 1/70, every held case read at least 57.9°, and the drift margin (4.63 % at ss) and the tt bandwidth (20.3 and 19.7 MHz) held. The flatter gain left less loop gain at ss, though (N = 10 at 15.1 against 21.5 MHz), and there the supply-induced jitter rose from 6.04 to 7.16 ps and the tail jitter from 1.18 to 1.41 ps (development runs of the blocks bench, schematic and model). That worsens a listed miss by more than a tenth, so the change was left out.
-  - C2 went from 250 to 180 fF instead, which moves the shunt pole up by 1.37 times. Every held case then read at least 57.0° (ff_slow_passives), and the supply-induced jitter at ss fell to 5.78 ps (development runs of commit dda888e, schematic and model). The crossings note gives the row at every crossing.
+  - C2 went from 250 to 180 fF instead, which moves the shunt pole up by 1.37 times. Every held case then read at least 57.0° (ff_slow_passives), and the supply-induced jitter at ss fell to 5.78 ps (development runs of commit 2e287c4 with C2 at 180 fF, schematic and model). The crossings note gives the row at every crossing.
 
 ## Flow and planted faults
 
