@@ -13,8 +13,11 @@
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
-* The bias line as the datasheet states it: 10 uA from the chip's generator, with nothing on the line
+* The bias line as the datasheet states it: 10 uA from the chip's generator, with nothing on the line. The
+* generator's own 100 MOhm output resistance is drawn, because without it the ff run with C2 at 180 fF stopped
+* on its time step at ibias with 10 and with 1 GOhm on every node.
 ibias vdd ibias 10u
+rbias vdd ibias 100meg
 
 * REFERENCE
 * The reference is a pulse source through 1 kOhm and two inverters, with its phase stepped at tstep.
@@ -125,12 +128,11 @@ clqb clk_qb 0 25f
 + v(xq.xpfd.dn_qb)={vdd} v(xq.xpfd.dn_n)={vdd} v(xq.dn)=0 v(xq.dnb)={vdd} v(xq.xpfd.rstb)={vdd}
 .include state.spice
 
-* Every node gets 1 GOhm to ground, at most 0.74 nA. The models' internal drain and source nodes sit 1 mOhm from
-* their terminals, and with no shunt, 1 TOhm, 100, 30 and (with C2 at 180 fF) 10 GOhm, the ff run has stopped
-* on its time step where the solver lost its pivot at such a node. ngspice then names the first node of the deck
-* that fails its convergence test, so these stops were reported at ibias or ref, which were quiet. Sparse 1.3
-* stays: KLU stopped the ff run the same way.
-.options method=trap rshunt=1e9
+* Every node gets 10 GOhm to ground, at most 74 pA. The models' internal drain and source nodes sit 1 mOhm from
+* their terminals, and with no shunt, 1 TOhm, and since the trim's driven bits 100 and 30 GOhm, the ff run has stopped
+* on its time step where the solver lost its pivot at such a node. ngspice then names the first node of the deck that fails its convergence test, so
+* these stops were reported at ibias or ref, which were quiet. Sparse 1.3 stays: KLU stopped the ff run the same way.
+.options method=trap rshunt=1e10
 .tran {tprint} {tstop} 0 5p uic
 .control
 * Only the start run needs every node, for its snapshot. The other runs keep the vectors that

@@ -10,6 +10,7 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | ff_hot_low | FF | 0.665 | 125 | 0.8 | 0.8 |
 | ss_fast_passives | SS | 0.665 | 125 | 0.8 | 0.8 |
 | ff_slow_passives | FF | 0.735 | -40 | 1.2 | 1.2 |
+| ss_hot_high | SS | 0.735 | 125 | 1.2 | 1.2 |
 
 ## Blocks
 
@@ -23,6 +24,7 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | dividers | div2, div56 | `dividers` |
 | outbuf | outbuf, restore, trim_driver, trim_load | `outbuf_trim` |
 | qpd_comp | qpd, thr_dac, comp | `qpd_comp` |
+| held_margin | v2i, delay_cell, band_cap, restore, pfd, cp, div2, div56 | `ring_tuning`, three runs at each end, `ring_point`, two runs a case, `pump`, one run a case, and `path_delay`, one run at each end |
 
 ## Results
 
@@ -40,18 +42,24 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | ring | ff_slow_passives | fmin_ghz | 2.253 | <= 3.125 GHz | pass |
 | ring | ff_slow_passives | fmax_ghz | 4.747 | >= 3.75 GHz | pass |
 | ring | ff_slow_passives | overlap_pct | 70.74 | >= 20 % | pass |
+| ring | ss_hot_high | fmin_ghz | 2.125 | <= 3.125 GHz | pass |
+| ring | ss_hot_high | fmax_ghz | 4.383 | >= 3.75 GHz | pass |
+| ring | ss_hot_high | overlap_pct | 68.91 | >= 20 % | pass |
 | startup | ss_cold | startup_ns | nan | <= 10 ns | FAIL |
 | startup | ff_hot_low | startup_ns | 5.029 | <= 10 ns | pass |
 | startup | ss_fast_passives | startup_ns | 6.503 | <= 10 ns | pass |
 | startup | ff_slow_passives | startup_ns | 9.896 | <= 10 ns | pass |
+| startup | ss_hot_high | startup_ns | 9.437 | <= 10 ns | pass |
 | tail | ss_cold | tail_rejection_db | 29.61 | >= 23 dB | pass |
 | tail | ff_hot_low | tail_rejection_db | 11.58 | >= 23 dB | FAIL |
 | tail | ss_fast_passives | tail_rejection_db | 10.54 | >= 23 dB | FAIL |
 | tail | ff_slow_passives | tail_rejection_db | 37.89 | >= 23 dB | pass |
+| tail | ss_hot_high | tail_rejection_db | 29.26 | >= 23 dB | pass |
 | tail_ring | ss_cold | tail_ring_rejection_db | 28.52 | >= 23 dB | pass |
 | tail_ring | ff_hot_low | tail_ring_rejection_db | 28.15 | >= 23 dB | pass |
 | tail_ring | ss_fast_passives | tail_ring_rejection_db | 28.18 | >= 23 dB | pass |
 | tail_ring | ff_slow_passives | tail_ring_rejection_db | 39.47 | >= 23 dB | pass |
+| tail_ring | ss_hot_high | tail_ring_rejection_db | 34.88 | >= 23 dB | pass |
 | pump | ss_cold | pump_mismatch_pct | 0.5084 | <= 5 % | pass |
 | pump | ss_cold | pump_gain_min | 1.048 | >= 0.5 | pass |
 | pump | ff_hot_low | pump_mismatch_pct | 2.01 | <= 5 % | pass |
@@ -60,6 +68,8 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | pump | ss_fast_passives | pump_gain_min | 0.968 | >= 0.5 | pass |
 | pump | ff_slow_passives | pump_mismatch_pct | 0.7651 | <= 5 % | pass |
 | pump | ff_slow_passives | pump_gain_min | 0.9123 | >= 0.5 | pass |
+| pump | ss_hot_high | pump_mismatch_pct | 2.283 | <= 5 % | pass |
+| pump | ss_hot_high | pump_gain_min | 0.9743 | >= 0.5 | pass |
 | dividers | ss_cold | ratio_n12 | 12 | 11.95 to 12.05 | pass |
 | dividers | ss_cold | ratio_n10 | 10 | 9.95 to 10.05 | pass |
 | dividers | ss_cold | div2_ratio | 2 | 1.99 to 2.01 | pass |
@@ -76,6 +86,10 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | dividers | ff_slow_passives | ratio_n10 | 10 | 9.95 to 10.05 | pass |
 | dividers | ff_slow_passives | div2_ratio | 2 | 1.99 to 2.01 | pass |
 | dividers | ff_slow_passives | fmax_ghz | 6 | >= 5 GHz | pass |
+| dividers | ss_hot_high | ratio_n12 | 12 | 11.95 to 12.05 | pass |
+| dividers | ss_hot_high | ratio_n10 | 10 | 9.95 to 10.05 | pass |
+| dividers | ss_hot_high | div2_ratio | 2 | 1.99 to 2.01 | pass |
+| dividers | ss_hot_high | fmax_ghz | 6 | >= 5 GHz | pass |
 | outbuf | ss_cold | duty_pct | 51.32 | 48 to 52 % | pass |
 | outbuf | ss_cold | trim_step_deg | 0.2138 | <= 0.5 deg | pass |
 | outbuf | ss_cold | trim_range_deg | 13.26 | >= 8 deg | pass |
@@ -88,6 +102,9 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | outbuf | ff_slow_passives | duty_pct | 51.53 | 48 to 52 % | pass |
 | outbuf | ff_slow_passives | trim_step_deg | 0.2028 | <= 0.5 deg | pass |
 | outbuf | ff_slow_passives | trim_range_deg | 12.45 | >= 8 deg | pass |
+| outbuf | ss_hot_high | duty_pct | 51.45 | 48 to 52 % | pass |
+| outbuf | ss_hot_high | trim_step_deg | 0.2529 | <= 0.5 deg | pass |
+| outbuf | ss_hot_high | trim_range_deg | 18.07 | >= 8 deg | pass |
 | qpd_comp | ss_cold | qpd_gain_mv_per_deg | 6.829 | >= 2 mV/deg | pass |
 | qpd_comp | ss_cold | comp_errors | 0 | <= 0 | pass |
 | qpd_comp | ff_hot_low | qpd_gain_mv_per_deg | 6.859 | >= 2 mV/deg | pass |
@@ -96,6 +113,13 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | qpd_comp | ss_fast_passives | comp_errors | 0 | <= 0 | pass |
 | qpd_comp | ff_slow_passives | qpd_gain_mv_per_deg | 7.431 | >= 2 mV/deg | pass |
 | qpd_comp | ff_slow_passives | comp_errors | 0 | <= 0 | pass |
+| qpd_comp | ss_hot_high | qpd_gain_mv_per_deg | 7.5 | >= 2 mV/deg | pass |
+| qpd_comp | ss_hot_high | comp_errors | 0 | <= 0 | pass |
+| held_margin | ss_cold | held_pm_deg | 62.12 | >= 55 deg | pass |
+| held_margin | ff_hot_low | held_pm_deg | 66.51 | >= 55 deg | pass |
+| held_margin | ss_fast_passives | held_pm_deg | 67.08 | >= 55 deg | pass |
+| held_margin | ff_slow_passives | held_pm_deg | 57.01 | >= 55 deg | pass |
+| held_margin | ss_hot_high | held_pm_deg | 59.78 | >= 55 deg | pass |
 
 Rows served:
 
@@ -116,6 +140,7 @@ Rows served:
 - `trim_range_deg` (outbuf): trim reach in the weaker direction.
 - `qpd_gain_mv_per_deg` (qpd_comp): detector sign and gain.
 - `comp_errors` (qpd_comp): wrong comparator decisions of 32, both swap states.
+- `held_pm_deg` (held_margin): phase margin of the band chosen at one temperature end and held at the other, pump and Kvco at the loop's control voltage.
 
 ## CPU time
 
@@ -123,10 +148,11 @@ ngspice CPU seconds on one thread, summed over each corner's runs.
 
 | Corner | CPU (s) |
 |---|---|
-| ss_cold | 1356 |
-| ff_hot_low | 1548 |
-| ss_fast_passives | 1790 |
-| ff_slow_passives | 1785 |
-| all | 6479 |
+| ss_cold | 2364 |
+| ff_hot_low | 2299 |
+| ss_fast_passives | 2376 |
+| ff_slow_passives | 2170 |
+| ss_hot_high | 1824 |
+| all | 11033 |
 
-3 of 68 rows fail.
+3 of 90 rows fail.
