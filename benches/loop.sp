@@ -13,11 +13,8 @@
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
-* The bias line as the datasheet states it: 10 uA from the chip's generator, with nothing on the line. The
-* generator's own 100 MOhm output resistance is drawn, because without it the ff run with C2 at 180 fF stopped
-* on its time step at ibias with 10 and with 1 GOhm on every node.
+* The bias line as the datasheet states it: 10 uA from the chip's generator, with nothing on the line
 ibias vdd ibias 10u
-rbias vdd ibias 100meg
 
 * REFERENCE
 * The reference is a pulse source through 1 kOhm and two inverters, with its phase stepped at tstep.
