@@ -366,5 +366,5 @@ The design at commit 74880aa was reviewed by reading its new cells, logic, loop 
    * - Held band
      - A band picked at −40 °C and held at 125 °C read 54.0° (ss, 0.735 V) and 51.2° (ff, 0.735 V, passives +20 %).
      - fails a row
-     - C2 from 250 to 180 fF.
-     - The crossings' ``held_margin`` row.
+     - Not mended: C2 at 180 fF stopped the ff loop run.
+     - The crossings' ``held_margin`` row, listed.

@@ -136,7 +136,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Pump mismatch of 7 % fast and hot at 0.665 V.** The pump's matching amplifier had a super-low-Vt input pair whose tail node sat at 0.30 V at vctrl 0.5 V, so its output device was in triode and the replica settled at 0.449 V. The pair is regular Vt, which gives 2.0 % there and 0.85 % at tt.
 - **The tail's own bench found no operating point at −40 °C.** The preset test's filter node had only 1 GΩ to ground as its DC return, and at −40 °C the pump's output leaks only tens of pA, so the sweeps and the `.ac` held that node near 0 V, where the pump's amplifiers are cut off and the pump has no solution at ss_cold. The circuit has its solutions: continuing from the nominal point reaches them. The node returns to mid-supply through 1 MΩ with a `.nodeset` there, each sweep starts at its nominal point and runs outwards, and the bias diodes have a `.nodeset`. The tail rejects 29.2 and 39.5 dB at ss_cold and ff_slow_passives (limit 23). The transient start of the same deck under `uic` was fragile while it was drawn: at ff it stopped at the preset edge (1.05 ns) with the bias nodesets in, and ran without them, while ff_slow_passives needed them. With the deck and the v2i, pump and filter cells unchanged since, the transient now runs through at tt, ss, ff, ff with the wire loads doubled and the four crossings, and `make cells CORNER=ff` passes all seven decks (development runs); the stop is not reproduced. The rejection row itself comes from the block bench, which solves the tail at ff.
 - **The drift design's I0 slowed the cold start and left the tail bench's fixed load behind.** `make crossings` on commit ad4b178 (schematic) failed three of 64 rows, where the run before the drift design failed none. At ss and −40 °C the ring's start from the supply ramp was not steady within the deck's 11.5 ns (8.63 ns before). With the V2I's nodes saved, pgate0 falls from 0.65 to 0.40 V over 10 ns while preset bypasses the I0 filter, because the reference current that slews the 414-fin tail gate and the 1 pF filter capacitor comes from a fixed mirror cut from 20 to 9 fins with the PTAT share beside it, which is smallest at the cold end. The tail bench's `v2i_tail` deck read 11.6 dB at ff_hot_low and 10.5 dB at ss_fast_passives, because its fixed 400 Ω load carries 1.17 to 1.26 mA there with the wider Gm share and leaves the tail device 0.16 V. The running ring at the 3.75 GHz point sits at 0.31 to 0.36 V and rejects 28.15 and 28.18 dB at the same corners, so the crossings now also read the row into the running ring (`tail_ring`, met at all four). The fixed-load row and the cold start are not mended, and both stand on the pending list.
-- **The tail bench stopped at its preset edge.** With C2 at 180 fF, `v2i_tail` stopped on its time step at ibias_a at the preset edge (1 ns) at ss and −40 °C, where it had read 29.61 dB, and with the edge at 2 ns it stopped the same way at tt. The stop follows the step sequence, not the circuit, because the same run went through with C2 at 250 fF. The transient now uses gear integration, which runs at every corner and crossing and reads the rejection within 0.001 dB of the trapezoidal runs that went through (development runs, schematic).
+- **The tail bench stopped at its preset edge with C2 at 180 fF.** `v2i_tail` stopped on its time step at ibias_a at the preset edge (1 ns) at ss and −40 °C, where it had read 29.61 dB, and with the edge at 2 ns it stopped the same way at tt. The same runs went through with C2 at 250 fF, so the stop follows the step sequence, not the circuit. Gear integration went through at every corner and crossing and read the rejection within 0.001 dB of the trapezoidal runs that went through (development runs, schematic). With C2 back at 250 fF the deck keeps the trapezoidal rule.
 
 ## Loop after the merge
 
@@ -165,7 +165,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **A band held across temperature lost its phase margin.** With slow transistors at 0.735 V and passives +20 %, the band that the search picks at −40 °C for 3.75 GHz (band 1) holds the loop at 0.418 V once the die is at 125 °C. The ring's local gain there is 3.64 GHz/V and the pump gives 22.1 µA, and the sampled model read 54.0° against 55° (the crossings' `held_margin` row on commit 2e287c4, schematic and model). Fast transistors at 0.735 V with passives +20 % read 51.2° (band 2, 4.00 GHz/V). The loop gain grows along each band's window because the V2I's Gm mirror does. The Gm reference's cascode shares the I0 reference's gate bias, so its drain rises by about 45 mV as the Gm current grows, and the mirror goes from 2.9 at 0.2 V to 5.5 at 0.44 V (DC sweep of the V2I alone at that corner). The crossover then lies well above the filter's phase peak, with the shunt pole only 1.7 times above it.
   - A cascode amplifier of the Gm reference's own, a copy of the tail's, held the mirror at 3.00 to 3.04. With a Gm tail of 140 fins, an I0 tail of 370 fins and pump copies of 1/61.7 and 1/70, every held case read at least 57.9°, and the drift margin (4.63 % at ss) and the tt bandwidth (20.3 and 19.7 MHz) held. The flatter gain left less loop gain at ss, though (N = 10 at 15.1 against 21.5 MHz), and there the supply-induced jitter rose from 6.04 to 7.16 ps and the tail jitter from 1.18 to 1.41 ps (development runs of the blocks bench, schematic and model). That worsens a listed miss by more than a tenth, so the change was left out.
-  - C2 went from 250 to 180 fF instead, which moves the shunt pole up by 1.37 times. Every held case then read at least 57.0° (ff_slow_passives), and the supply-induced jitter at ss fell to 5.78 ps (development runs of commit 2e287c4 with C2 at 180 fF, schematic and model). The crossings note gives the row at every crossing.
+  - C2 at 180 fF instead of 250 fF moves the shunt pole up by 1.37 times. Every held case then read at least 57.0° (ff_slow_passives), and the supply-induced jitter at ss fell from 6.04 to 5.78 ps (development runs of commit 2e287c4 with C2 at 180 fF, schematic and model). But the transistor loop run at ff then stopped on its time step in three CI runs (next section), so C2 is back at 250 fF and the held band's row stays unmet.
 
 ## Flow and planted faults
 
@@ -180,7 +180,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Comparator search in one ngspice run.** The first control-language loop for the comparator's decisions could not run, because ngspice reads `>` in `let` as an output redirection ("RHS ... invalid"). The deck compares with `gt` and `lt`. Its printed decisions also clashed with a `meas` of the same name, which is now called `output`.
 - **Warm starts and shorter holds in the mismatch bench.** Starting the seeds' oscillator runs from a settled oscillator without mismatch, and shortening the holds, would have moved the rows. At ss (seed6) Qb's duty is still 0.010 % above its settled value at the first read and drifts about 0.001 % a nanosecond after 12 ns, the worst edge reads −1.022° at the check run against −1.025° at 16 ns, and the pin means are 0.03 to 0.05 % off a 1.6 % duty step at 4.5 ns against 0.012 % at 5.76 ns, enough to change duty codes. The calibrated duty at ff with the wire loads doubled sits 0.009 % inside its limit, so the holds stay as they were.
 - **The ff loop run stopped on its time step again after the trim's driven bits.** In the CI run on a clean clone of commit 06d0049 on two cores the N = 12 stepped run at ff stopped 36.4 ns in with "timestep too small" named at ibias, with 100 GΩ from every node to ground, while the run with the wire loads doubled went through. With 30 GΩ it stopped at 76.4 ns. With 10 GΩ, at most 74 pA a node, both ff runs went through, with model agreement of 9.99 and 12.58 % and lock errors of 1.88 and 2.52 ps (development runs of the loop bench, schematic). The deck's shunt is now 10 GΩ.
-- **The ff loop run stopped on its time step with C2 at 180 fF.** In the CI run on a clean clone of commit d570831 the stepped N = 12 run at ff stopped 135.0 ns in (of 140.6 ns) at ibias with 10 GΩ on every node, while every other loop run went through. From that run's folder the same deck stopped again with 3 GΩ and with gmin at 1e-11, and went through with 1 GΩ and with 100 MΩ from the supply to ibias (development runs, schematic). The deck now has 1 GΩ on every node, at most 0.74 nA a node.
+- **The ff loop run stopped on its time step with C2 at 180 fF.** In the CI run on a clean clone of commit d570831 the stepped N = 12 run at ff stopped 135.0 ns in (of 140.6 ns) at ibias with 10 GΩ on every node, while every other loop run went through. From that run's folder the same deck stopped again with 3 GΩ and with gmin at 1e-11, and went through with 1 GΩ and with 100 MΩ from the supply to ibias (development runs, schematic). In the CI runs that followed, the bench's own ff run, whose start search found other starts, stopped 91.3 ns in with 1 GΩ (commit 1005298) and 4.9 ns into a run-in with 10 GΩ and the 100 MΩ (commit 4190380). Both runs were stopped there. The filter and the deck are back as they were, and the lost pivot behind these stops is still not traced.
 - **KLU in the loop run at ff.** `.options klu` took about 7 % off a 20 ns slice of the loop run at ff, but the whole ff run then reported a singular matrix at a buffer node and stopped with "timestep too small" at ibias, 67.9 ns in. The deck keeps ngspice's default sparse solver.
 - **Time grid of the loop run.** A maximum step of exactly a fiftieth of the 3.75 GHz period took 6 % off the time points, and one reference pulse train instead of two took 2 %, but both moved the feedback edges by 1 to 2.5 ps, about 4 % of the model agreement. The tolerances do not set the cost (`vntol` ten times larger gave 0.7 % fewer iterations, `reltol` 2e-3 gave more), so the grid stays as it was.
 - **A shared I0-gate start for every oscillator deck.** Reusing the first deck's gate start in the tail-rejection and kick decks, which start differently, wasted a whole run of each when the start missed. In the kick deck a start still within the 0.1 mV tolerance moved the ring's phase noise at 1 MHz by 2.7 dB, so the tail-rejection and kick decks keep their own search, and only the tuning, operating-point and trim decks share a start.

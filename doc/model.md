@@ -57,7 +57,7 @@ The closed-loop poles are the eigenvalues p of Φ − Γ·C. After a phase step 
 
 ## Results
 
-Each row is the model at one corner and ratio, built by `loop_from_core` from the core figures of that corner as the blocks bench of the CI run on a clean clone of commit d4a54f9 wrote them (schematic), with C2 at 250 fF. The committed files in `quadrant/cores` now come from a later run with C2 at 180 fF, and the datasheet gives their figures. Icp is the pump current at the operating point, Kvco the slope of the band that the ratio selects, and the delay the PFD and divider delays together. The bandwidth row of the datasheet is judged at tt, where N = 10 lies further from the 20 MHz centre, and the phase margin row at the worst corner and ratio, here ss at N = 12. Settling is the time from a 50 ps step to the first edge after which the error stays within 2 ps.
+Each row is the model at one corner and ratio, built by `loop_from_core` from the core figures of that corner as the blocks bench of the CI run on a clean clone of commit d4a54f9 wrote them (schematic). The committed files in `quadrant/cores` now come from a later run, and the datasheet gives their figures. Icp is the pump current at the operating point, Kvco the slope of the band that the ratio selects, and the delay the PFD and divider delays together. The bandwidth row of the datasheet is judged at tt, where N = 10 lies further from the 20 MHz centre, and the phase margin row at the worst corner and ratio, here ss at N = 12. Settling is the time from a 50 ps step to the first edge after which the error stays within 2 ps.
 
 | Case | Icp (µA) | Kvco (GHz/V) | R, C1, C2 | Delay (ps) | Crossover (MHz) | Phase margin (°) | Bandwidth (MHz) |
 |---|---|---|---|---|---|---|---|

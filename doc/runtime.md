@@ -136,6 +136,27 @@ Both runs are over the plan's 170 CPU-minutes, and on two cores with other simul
 
 A last run on a clean clone of commit da62a0c, the benches of commit 6024e6b with the notes, plots, pending list and committed core figures, on eight cores with an empty HOME, ended SIGNOFF PASS with exit 0, 57 of 57 rows and 4 of 4 faults, and took 222.0 CPU-minutes (13214.5 s user and 106.0 s system) in 36 min 29 s: `blocks` 48.3, `tuning` 1.1, `loop` 64.3, `loop_n10` 25.5, `mismatch` 62.2 and `flow` 8.1 CPU-minutes.
 
+### With C2 at 180 fF, and back
+
+We ran `.ci/run` under `/usr/bin/time` on clean clones with an empty HOME on eight cores while the filter's C2 was at 180 fF (Design failures, Lock across temperature):
+
+- Commit a590897 was stopped by hand after about an hour. Up to eight crossing and development runs shared the host with it, and its blocks runs at tt and ff ended with no figures.
+- Commit d570831, with the crossing runs held stopped until its faults, ended SIGNOFF FAIL with exit 1 in 37 min 16 s and 223.8 CPU-minutes (13311.2 s user and 115.0 s system). 55 of 57 items and 4 of 4 faults passed. The stepped N = 12 run at ff stopped on its time step, so the lock and model-agreement rows got no value there.
+- Commits 1005298 and 4190380 were stopped by hand once their ff loop run had stopped on its time step.
+
+| Part (CPU-minutes) | d570831 |
+|---|---|
+| `blocks`, six runs | 49.7 (7.4 to 8.9 a run) |
+| `tuning`, one run at tt | 1.1 |
+| `loop`, five runs | 48.9 (8.4 to 12.2 a run), ff stopped |
+| `loop_n10`, six runs | 22.3 (3.4 to 4.1 a run) |
+| `mismatch`, six runs | 63.7 (9.7 to 12.1 a run, ss the longest) |
+| `flow`, one run | 8.2 |
+| Fault reruns, `logic`, set-up, netlists, tests and the stopped ff run | about 29.9 |
+| Whole run | 223.8 |
+
+The filter went back to 250 fF, with every bench as in commit da62a0c.
+
 ## Loop runs deck by deck, before and after the settled start
 
 CPU-s a run and the N = 12 stepped run's own counts, in the CI runs on clean clones of commits 74880aa (before) and dbd51e0 (after) above. Before, the `loop` column holds the start decks and the stepped run together.
