@@ -157,6 +157,8 @@ We ran `.ci/run` under `/usr/bin/time` on clean clones with an empty HOME on eig
 
 The filter went back to 250 fF, with every bench as in commit da62a0c.
 
+`make -j6 crossings` with the new `held_margin` block and the ss_hot_high corner took 11296 CPU-seconds of ngspice over the five crossings (crossings note), beside the CI runs above, and the held_margin runs alone took 181 to 329 CPU-seconds a corner.
+
 ## Loop runs deck by deck, before and after the settled start
 
 CPU-s a run and the N = 12 stepped run's own counts, in the CI runs on clean clones of commits 74880aa (before) and dbd51e0 (after) above. Before, the `loop` column holds the start decks and the stepped run together.
