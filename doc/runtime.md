@@ -155,7 +155,7 @@ We ran `.ci/run` under `/usr/bin/time` on clean clones with an empty HOME on eig
 | Fault reruns, `logic`, set-up, netlists, tests and the stopped ff run | about 29.9 |
 | Whole run | 223.8 |
 
-The filter went back to 250 fF, with every bench as in commit da62a0c.
+The filter went back to 250 fF, with every bench as in commit da62a0c. The run on a clean clone of commit b0b635c, alone on the host, ended SIGNOFF PASS with exit 0, 57 of 57 rows and 4 of 4 faults, in 33 min 32 s and 208.5 CPU-minutes (12407.4 s user and 103.3 s system): `blocks` 48.3 (7.1 to 8.9 a run), `tuning` 1.0, `loop` 58.2 (7.6 to 11.1 a run), `loop_n10` 21.3, `mismatch` 59.6 (8.6 to 12.6 a run) and `flow` 8.0 CPU-minutes, and about 12.1 for the fault reruns, `logic`, the set-up and the tests. That is still over the plan's 170.
 
 `make -j6 crossings` with the new `held_margin` block and the ss_hot_high corner took 11296 CPU-seconds of ngspice over the five crossings (crossings note), beside the CI runs above, and the held_margin runs alone took 181 to 329 CPU-seconds a corner.
 
