@@ -23,6 +23,7 @@ cli clk_i 0 25f
 xdiv2 divclk half halfb vdd 0 div2
 xdiv56 half vdd fb vdd 0 div56
 cwdivclk divclk 0 {cwire}
+cdivclk divclk 0 {6f*cscale}
 cwhalf half 0 {cwire}
 cwhalfb halfb 0 {cwire}
 cwfb fb 0 {cwire}

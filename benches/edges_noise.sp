@@ -13,6 +13,7 @@ xbufi ph0 ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 0 0 0 0 vdd clk_i vdd 0 outbuf
 xbufdiv ph0 0 0 0 0 0 0 0 vdd 0 0 0 0 vdd divclk vdd 0 outbuf
 cli clk_i 0 25f
 xdiv2 divclk half halfb vdd 0 div2
+cdivclk divclk 0 {6f*cscale}
 xdiv56 half vdd fb vdd 0 div56
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb tail vctrl vdd 0 cp

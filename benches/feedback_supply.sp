@@ -22,6 +22,7 @@ xdiv2 divclk half halfb vdd 0 div2
 xdiv56 half vdd fb vdd 0 div56
 xpfd 0 fb up upb dn dnb vdd 0 pfd
 cwclk divclk 0 {cwire}
+cdivclk divclk 0 {6f*cscale}
 cwhalf half 0 {cwire}
 cwhalfb halfb 0 {cwire}
 cwfb fb 0 {cwire}

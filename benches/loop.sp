@@ -125,10 +125,9 @@ clqb clk_qb 0 25f
 + v(xq.xpfd.dn_qb)={vdd} v(xq.xpfd.dn_n)={vdd} v(xq.dn)=0 v(xq.dnb)={vdd} v(xq.xpfd.rstb)={vdd}
 .include state.spice
 
-* Every node gets 10 GOhm to ground, at most 74 pA. The models' internal drain and source nodes sit 1 mOhm from
-* their terminals, and with no shunt, 1 TOhm, and since the trim's driven bits 100 and 30 GOhm, the ff run has stopped
-* on its time step where the solver lost its pivot at such a node. ngspice then names the first node of the deck that fails its convergence test, so
-* these stops were reported at ibias or ref, which were quiet. Sparse 1.3 stays: KLU stopped the ff run the same way.
+* Every node gets 10 GOhm to ground, at most 74 pA. A retried time step starts the kit's devices from the last
+* Newton iterate, not from the last accepted point, so one iterate that runs away ends the run on its time step,
+* named at ibias, the first node that no source holds.
 .options method=trap rshunt=1e10
 .tran {tprint} {tstop} 0 5p uic
 .control

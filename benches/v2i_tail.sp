@@ -1,7 +1,7 @@
 v2i and ring tail, tuning, headroom, supply rejection and preset
 .include header.spice
 .include cells.spice
-.options method=trap reltol=1e-5 rshunt=1e12
+.options method=gear reltol=1e-5 rshunt=1e12
 .param ring_load=400
 
 Vdd vdd 0 dc {vdd} ac 1 sin({vdd} 1m 20meg 300n 0)
@@ -50,7 +50,8 @@ Vmid_c mid_c 0 {vdd/2}
 .ic v(vc_c)=0 v(xlpf_c.zero)=0
 
 * The bias diodes start near their operating point, so the transient gets past the preset edge (1 ns) at ff
-* with slow passives. With it the transient runs at every corner and crossing.
+* with slow passives. The trapezoidal rule still stopped on its time step at ibias_a at that edge or one at 2 ns
+* at some corners, depending on the step sequence, so the transient uses gear, which reads the same rejection.
 .nodeset v(ibias_a)=0.4 v(ibias_b)=0.4 v(ibias_c)=0.4
 
 .control

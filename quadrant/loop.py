@@ -228,8 +228,8 @@ def first_edges(run, point, bias, ratio, label="", length=8e-9):
     warm = bias_lines(bias, run.vdd) + snapshot_lines(state, index, bias)
     (run.folder / "state.spice").write_text("\n".join(warm) + "\n")
 
-    # The devices' charges start from zero under uic, and within 50 ps the devices on vctrl put charge on the
-    # filter's 250 fF, about 15 mV at tt. Left there, it runs the ring fast for the few nanoseconds that the
+    # The devices' charges start from zero under uic, and within 50 ps the devices on vctrl put about 4 fC on
+    # the filter's shunt capacitor at tt. Left there, it runs the ring fast for the few nanoseconds that the
     # filter's zero takes to spread it, and the feedback edges start about 20 ps early. The kick changes with the
     # start voltage, so a second run from the lowered start corrects it.
     vkick = 0.0

@@ -119,7 +119,7 @@ class CoreFigures:
 def design(rscale=1.0, cscale=1.0):
     """Nominal figures for the logic bench, which runs with no transistor corner: the schematic's tt figures
     rounded (bands from 4.31 GHz down by 6.1 % a code at mid-window, each tuning ±13.4 % across the window,
-    a 21 uA pump, the 16 kOhm, 6 pF and 250 fF filter, 82 ps of loop delay, 7.3 mV/deg at the detector
+    a 21 uA pump, the 16 kOhm, 6 pF and 180 fF filter, 82 ps of loop delay, 7.3 mV/deg at the detector
     with the threshold DAC's load and 0.17 deg a trim code at 3.75 GHz). The duty step of 0.20 % a code comes from development runs of the
     mismatch bench on the oscillator, which gave 0.198 to 0.207 % a code at tt, ss and ff. The threshold DAC's
     0.99 mV a code at the comparator is its deck's tt figure of 0.990 mV (development run, schematic).
@@ -128,7 +128,7 @@ def design(rscale=1.0, cscale=1.0):
     for band in range(8):
         middle = 4.31e9 / 1.061 ** band
         bands[band] = tuple(middle * (1 + 0.134 * (v - WINDOW[1]) / (WINDOW[2] - WINDOW[1])) for v in WINDOW)
-    return CoreFigures(bands=bands, icp=21e-6, resistance=16e3 * rscale, c1=6e-12 * cscale, c2=250e-15 * cscale,
+    return CoreFigures(bands=bands, icp=21e-6, resistance=16e3 * rscale, c1=6e-12 * cscale, c2=180e-15 * cscale,
                        divider_delay=40e-12, pfd_delay=42e-12, vpreset=0.35, qpd_gain=7.3e-3,
                        qpd_tau=(2.0e-9 * rscale * cscale, 1.8e-9 * rscale * cscale), trim_step=0.17, iq_skew=0.0,
                        thr_step=0.99e-3, duty_step=0.0020, source="nominal tt figures of the schematic, rounded")

@@ -43,6 +43,9 @@ cw_upb upb vss {cwire}
 cw_dn dn vss {cwire}
 cw_dnb dnb vss {cwire}
 cw_divclk divclk vss {cwire}
+* The divider clock's route gets 6 fF. With only the divider's ten fins of clock gate on it, the buffer's
+* 32-fin output stage switched divclk inside one 5 ps time step, and the Newton iterates there ran away at ff.
+cdivclk divclk vss {6f*cscale}
 cw_half half vss {cwire}
 cw_halfb halfb vss {cwire}
 cw_fb fb vss {cwire}
