@@ -115,11 +115,11 @@ The signoff corners pair slow transistors with a hot, low supply and fast ones w
 | qpd_comp | ff_slow_passives | comp_errors | 0 | <= 0 | pass |
 | qpd_comp | ss_hot_high | qpd_gain_mv_per_deg | 7.5 | >= 2 mV/deg | pass |
 | qpd_comp | ss_hot_high | comp_errors | 0 | <= 0 | pass |
-| held_margin | ss_cold | held_pm_deg | 56.56 | >= 55 deg | pass |
-| held_margin | ff_hot_low | held_pm_deg | 63.09 | >= 55 deg | pass |
-| held_margin | ss_fast_passives | held_pm_deg | 63.81 | >= 55 deg | pass |
-| held_margin | ff_slow_passives | held_pm_deg | 51.19 | >= 55 deg | FAIL |
-| held_margin | ss_hot_high | held_pm_deg | 54.04 | >= 55 deg | FAIL |
+| held_margin | ss_cold | held_pm_deg | 62.12 | >= 55 deg | pass |
+| held_margin | ff_hot_low | held_pm_deg | 66.51 | >= 55 deg | pass |
+| held_margin | ss_fast_passives | held_pm_deg | 67.08 | >= 55 deg | pass |
+| held_margin | ff_slow_passives | held_pm_deg | 57.01 | >= 55 deg | pass |
+| held_margin | ss_hot_high | held_pm_deg | 59.78 | >= 55 deg | pass |
 
 Rows served:
 
@@ -148,11 +148,11 @@ ngspice CPU seconds on one thread, summed over each corner's runs.
 
 | Corner | CPU (s) |
 |---|---|
-| ss_cold | 2390 |
-| ff_hot_low | 2382 |
-| ss_fast_passives | 2449 |
-| ff_slow_passives | 2247 |
-| ss_hot_high | 1828 |
-| all | 11296 |
+| ss_cold | 1482 |
+| ff_hot_low | 1639 |
+| ss_fast_passives | 1608 |
+| ff_slow_passives | 1618 |
+| ss_hot_high | 1591 |
+| all | 7936 |
 
-5 of 90 rows fail.
+3 of 90 rows fail.
