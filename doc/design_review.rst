@@ -364,7 +364,7 @@ The design at commit 74880aa was reviewed by reading its new cells, logic, loop 
      - The datasheet states each once: the watchdog's alarm time in ring cycles, tracking next to wide and backward trim steps, thr outside tracking and at reset, the DAC's settling at a decision, the move's place in a round, the latency of a cleared freeze and STATUS 0xA4, STATUS and the falling edge of locked in a TRIM rerun, the time-out after a calibration started off frequency, the threshold's reach of 32 and 31 codes, and the pins' frequency before locked rises.
      - The datasheet's integration and calibration sections. Development runs of the logic bench gave the move's place, the reach and the thr cases. The held-out integration bench was not run again.
    * - Held band
-     - A band picked at −40 °C and held at 125 °C read 54.0° (ss, 0.735 V) and 51.2° (ff, 0.735 V, passives +20 %).
+     - A band picked at −40 °C, held at 125 °C, read 54.0° (ss) and 51.2° (ff, passives +20 %) at 0.735 V.
      - fails a row
-     - Not mended: C2 at 180 fF stopped the ff loop run.
-     - The crossings' ``held_margin`` row, listed.
+     - C2 at 180 fF, and 6 fF on divclk for the ff loop run.
+     - The crossings' ``held_margin`` row.

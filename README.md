@@ -59,7 +59,7 @@ The figures below come from the benches of `signoff/quadrant.toml`, named in the
 
 The supply-induced jitter's stretch bound of 6 ps is now missed at ss (6.04 ps, 6.80 ps with the wire loads doubled, against 5.25 ps before the drift design). The static phase offset that the loop settles to is −0.83, −1.30 and −0.21 ps at tt, ss and ff (loop bench, `static_offset_ps`).
 
-What is not met stands in `signoff/pending`, which CI prints. The last CI run ended SIGNOFF PASS, and every row of the specification and of the project is met, the stretch rows aside. The lock holds across −40 to 125 °C: the band that the band search picks at either end keeps the targets inside its control window at the other end with at least 3.66 % (ss) against a 3 % allowance, through a V2I with a wider Gm share and a tail that rises with temperature (the drift note). Every carry of the phase trim now steps forward, by at least 0.135°, because its upper bits have drivers of their own. The project's stretch row of 0.5° for the I/Q error after calibration is missed (1.11° at ss, 1.14° with the wire loads doubled), where the XOR detector's own offset is the largest part. In lock, tracking keeps the clock pins on the applied codes and searches a threshold DAC on the detector instead, and the worst edge over every code that the pins see in lock is 1.39° (1.42° doubled). The transistor loop locks at N = 10 and N = 12 at every corner, and the model agreement reads 12.6 % at worst (ff, wire loads doubled). Lock from reset takes 3.51 µs. The phase margin row covers each corner's own operating point at both ratios. A band that the band search picks at one temperature end and the loop then holds at the other sits higher in its window, where the loop gain is larger, and the crossings' `held_margin` row, with the pump current and the oscillator gain read at the loop's own control voltage, reads 54.0° with slow transistors at 0.735 V and 125 °C (band 1 picked at −40 °C for 3.75 GHz) and 51.2° with fast transistors at 0.735 V and passives +20 %, against 55° (runs of `python -m quadrant.crossings run CORNER held_margin` on commit 2e287c4, whose circuits main keeps, model fed by the schematic's blocks). It stands on the pending list with the two attempts made. The whole run took 223.1 CPU-minutes in 36 min on eight cores (commit 6024e6b), and the run before it, on two cores beside other simulations, took 232.1 CPU-minutes in 1 h 59 min with its ff loop run stopped early (commit 06d0049). Both are over the plan's 170, and the second is close to CI's two hours, so the run time and the benches' budgets stand on the pending list with the attempts made (the run-time note). The comparator's offset still leaves the duty searches too little room at 3σ, and the crossing corners, run outside CI with `make crossings` on the final circuits, found the start from the supply ramp slow at ss and −40 °C. All four planted faults are caught.
+What is not met stands in `signoff/pending`, which CI prints. The last CI run ended SIGNOFF PASS, and every row of the specification and of the project is met, the stretch rows aside. The lock holds across −40 to 125 °C: the band that the band search picks at either end keeps the targets inside its control window at the other end with at least 3.66 % (ss) against a 3 % allowance, through a V2I with a wider Gm share and a tail that rises with temperature (the drift note). Every carry of the phase trim now steps forward, by at least 0.135°, because its upper bits have drivers of their own. The project's stretch row of 0.5° for the I/Q error after calibration is missed (1.11° at ss, 1.14° with the wire loads doubled), where the XOR detector's own offset is the largest part. In lock, tracking keeps the clock pins on the applied codes and searches a threshold DAC on the detector instead, and the worst edge over every code that the pins see in lock is 1.39° (1.42° doubled). The transistor loop locks at N = 10 and N = 12 at every corner, and the model agreement reads 12.6 % at worst (ff, wire loads doubled). Lock from reset takes 3.51 µs. The phase margin row covers each corner's own operating point at both ratios. A band that the band search picks at one temperature end and the loop then holds at the other sits higher in its window, where the loop gain is larger. The crossings' `held_margin` row judges that case with the pump current and the oscillator gain read at the loop's own control voltage, and with the filter's C2 at 180 fF it reads at least 57.0° (fast transistors at 0.735 V and passives +20 %, band 2 picked at −40 °C for 3.75 GHz) and 59.8° with slow transistors at 0.735 V and 125 °C, against 55° (make crossings on the circuits of commit 3a8c9bd, model fed by the schematic's blocks). The whole run took 223.1 CPU-minutes in 36 min on eight cores (commit 6024e6b), and the run before it, on two cores beside other simulations, took 232.1 CPU-minutes in 1 h 59 min with its ff loop run stopped early (commit 06d0049). Both are over the plan's 170, and the second is close to CI's two hours, so the run time and the benches' budgets stand on the pending list with the attempts made (the run-time note). The comparator's offset still leaves the duty searches too little room at 3σ, and the crossing corners, run outside CI with `make crossings` on the final circuits, found the start from the supply ramp slow at ss and −40 °C. All four planted faults are caught.
 
 ![Lock transient at tt](doc/plots/signoff_lock_tt.png)
 

@@ -170,7 +170,7 @@ Figures of the CI run on a clean clone of commit 6024e6b, verdict PASS. Each res
 
 Every row of the specification is met at every corner, as drawn and with the wire loads doubled. The I/Q error after the duty and phase calibration is at most 1.22° (seed6 at ss, whose four-edge mean the detector's own offset leaves at −0.82°), and 1.23° at ss with the wire loads doubled. The project's stretch row of 0.5° for it is missed. The calibrated duty lies between 49.73 and 50.15 % over every pin, seed, corner and wire load, 0.226 % inside its 50 ± 0.5 % at ss with the wire loads doubled, where the aim is 0.2 %. A row whose bench is missing from the run reads not in this run, and never counts as met.
 
-The phase margin row judges each corner's own operating point, the band whose window centre lies nearest the target, at N = 10 and 12. A band that the band search picks at one temperature end and the loop then holds at the other can sit higher in its window, where the loop gain is larger. The crossings' `held_margin` row judges that case with the pump current and oscillator gain read at the loop's own control voltage, and it is missed: 54.0° with slow transistors at 0.735 V and 125 °C (band 1 picked at −40 °C for 3.75 GHz) and 51.2° with fast transistors at 0.735 V and passives +20 % (band 2), against 55°, and 56.6 to 63.8° at the other three crossings (runs of `python -m quadrant.crossings run CORNER held_margin` on commit 2e287c4, whose circuits main keeps, model fed by the schematic's blocks). Its attempts are in the pending list.
+The phase margin row judges each corner's own operating point, the band whose window centre lies nearest the target, at N = 10 and 12. A band that the band search picks at one temperature end and the loop then holds at the other can sit higher in its window, where the loop gain is larger. The crossings' `held_margin` row judges that case with the pump current and oscillator gain read at the loop's own control voltage. With the filter's C2 at 180 fF it reads 57.0° with fast transistors at 0.735 V and passives +20 % (band 2 picked at −40 °C for 3.75 GHz), 59.8° with slow transistors at 0.735 V and 125 °C (band 1) and 62.1 to 67.1° at the other three crossings, against 55° (make crossings on the circuits of commit 3a8c9bd, model fed by the schematic's blocks).
 
 ## Power and duty trim
 

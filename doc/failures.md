@@ -165,7 +165,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **A band held across temperature lost its phase margin.** With slow transistors at 0.735 V and passives +20 %, the band that the search picks at −40 °C for 3.75 GHz (band 1) holds the loop at 0.418 V once the die is at 125 °C. The ring's local gain there is 3.64 GHz/V and the pump gives 22.1 µA, and the sampled model read 54.0° against 55° (the crossings' `held_margin` row on commit 2e287c4, schematic and model). Fast transistors at 0.735 V with passives +20 % read 51.2° (band 2, 4.00 GHz/V). The loop gain grows along each band's window because the V2I's Gm mirror does. The Gm reference's cascode shares the I0 reference's gate bias, so its drain rises by about 45 mV as the Gm current grows, and the mirror goes from 2.9 at 0.2 V to 5.5 at 0.44 V (DC sweep of the V2I alone at that corner). The crossover then lies well above the filter's phase peak, with the shunt pole only 1.7 times above it.
   - A cascode amplifier of the Gm reference's own, a copy of the tail's, held the mirror at 3.00 to 3.04. With a Gm tail of 140 fins, an I0 tail of 370 fins and pump copies of 1/61.7 and 1/70, every held case read at least 57.9°, and the drift margin (4.63 % at ss) and the tt bandwidth (20.3 and 19.7 MHz) held. The flatter gain left less loop gain at ss, though (N = 10 at 15.1 against 21.5 MHz), and there the supply-induced jitter rose from 6.04 to 7.16 ps and the tail jitter from 1.18 to 1.41 ps (development runs of the blocks bench, schematic and model). That worsens a listed miss by more than a tenth, so the change was left out.
-  - C2 at 180 fF instead of 250 fF moves the shunt pole up by 1.37 times. Every held case then read at least 57.0° (ff_slow_passives), and the supply-induced jitter at ss fell from 6.04 to 5.78 ps (development runs of commit 2e287c4 with C2 at 180 fF, schematic and model). But the transistor loop run at ff then stopped on its time step in three CI runs (next section), so C2 is back at 250 fF and the held band's row stays unmet.
+  - C2 at 180 fF instead of 250 fF moves the shunt pole up by 1.37 times. Every held case then read at least 57.0° (ff_slow_passives), and the supply-induced jitter at ss fell from 6.04 to 5.78 ps (development runs of commit 2e287c4 with C2 at 180 fF, schematic and model). The transistor loop run at ff then stopped on its time step in three CI runs, until the divider clock got its load (Run time), and C2 is now 180 fF.
 
 ## Flow and planted faults
 
@@ -180,7 +180,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Comparator search in one ngspice run.** The first control-language loop for the comparator's decisions could not run, because ngspice reads `>` in `let` as an output redirection ("RHS ... invalid"). The deck compares with `gt` and `lt`. Its printed decisions also clashed with a `meas` of the same name, which is now called `output`.
 - **Warm starts and shorter holds in the mismatch bench.** Starting the seeds' oscillator runs from a settled oscillator without mismatch, and shortening the holds, would have moved the rows. At ss (seed6) Qb's duty is still 0.010 % above its settled value at the first read and drifts about 0.001 % a nanosecond after 12 ns, the worst edge reads −1.022° at the check run against −1.025° at 16 ns, and the pin means are 0.03 to 0.05 % off a 1.6 % duty step at 4.5 ns against 0.012 % at 5.76 ns, enough to change duty codes. The calibrated duty at ff with the wire loads doubled sits 0.009 % inside its limit, so the holds stay as they were.
 - **The ff loop run stopped on its time step again after the trim's driven bits.** In the CI run on a clean clone of commit 06d0049 on two cores the N = 12 stepped run at ff stopped 36.4 ns in with "timestep too small" named at ibias, with 100 GΩ from every node to ground, while the run with the wire loads doubled went through. With 30 GΩ it stopped at 76.4 ns. With 10 GΩ, at most 74 pA a node, both ff runs went through, with model agreement of 9.99 and 12.58 % and lock errors of 1.88 and 2.52 ps (development runs of the loop bench, schematic). The deck's shunt is now 10 GΩ.
-- **The ff loop run stopped on its time step with C2 at 180 fF.** In the CI run on a clean clone of commit d570831 the stepped N = 12 run at ff stopped 135.0 ns in (of 140.6 ns) at ibias with 10 GΩ on every node, while every other loop run went through. From that run's folder the same deck stopped again with 3 GΩ and with gmin at 1e-11, and went through with 1 GΩ and with 100 MΩ from the supply to ibias (development runs, schematic). In the CI runs that followed, the bench's own ff run, whose start search found other starts, stopped 91.3 ns in with 1 GΩ (commit 1005298) and 4.9 ns into a run-in with 10 GΩ and the 100 MΩ (commit 4190380). Both runs were stopped there. The filter and the deck are back as they were, and the lost pivot behind these stops is still not traced.
+- **The ff loop run stopped on its time step with C2 at 180 fF.** In the CI run on a clean clone of commit d570831 the stepped N = 12 run at ff stopped 135.0 ns in (of 140.6 ns) at ibias with 10 GΩ on every node, while every other loop run went through. From that run's folder the same deck stopped again with 3 GΩ and with gmin at 1e-11, and went through with 1 GΩ and with 100 MΩ from the supply to ibias (development runs, schematic). In the CI runs that followed, the bench's own ff run, whose start search found other starts, stopped 91.3 ns in with 1 GΩ (commit 1005298) and 4.9 ns into a run-in with 10 GΩ and the 100 MΩ (commit 4190380). Both runs were stopped there. The filter and the deck went back as they were until the cause was found (next entry).
+- **The ff stops were Newton iterates that ran away in the divider.** We traced the stopped ff deck of that C2 with a development probe, not in the project, that traps ngspice's floating-point faults and logs each device evaluation's node voltages. At every divider edge the Newton iterates took divclk and div2's TSPC nodes to 3 to 10 V. At the stop they grew within one time step's iterations past 1e8 V, the kit's devices then divided by zero, and every later iterate was NaN. ngspice starts a retried time step for the OSDI devices from the last Newton iterate, not from the last accepted point, so the run cannot come back, and the stop is named at ibias, the first node that no source holds. The stops that earlier entries put down to lost pivots, and the shunt values, gear and KLU tried against them, only moved where an iterate ran away. The divider buffer is a copy of the output buffer, whose 32-fin last stage is sized for a pin's 25 fF, and on divclk it drove only the divider's ten fins of clock gate, so it switched inside one 5 ps step. With 5 fF on divclk the deck that had stopped went through from the same start with no iterate above 2 V, under the trapezoidal rule, gear, xmu 0.45 and 1 GΩ shunts, each of which had stopped it (at 135.0, 24.5, 25.1 and 19.3 ns). The trapezoidal run took 148,076 iterations with 2 rejected points, against 163,136 and 58 with pivrel 0.1, the only other setting that went through, and 2 fF still left 107 device evaluations above 2 V (development runs, schematic). divclk now carries 6 fF, scaled with cscale, which costs about 11 µW at 3.75 GHz.
 - **KLU in the loop run at ff.** `.options klu` took about 7 % off a 20 ns slice of the loop run at ff, but the whole ff run then reported a singular matrix at a buffer node and stopped with "timestep too small" at ibias, 67.9 ns in. The deck keeps ngspice's default sparse solver.
 - **Time grid of the loop run.** A maximum step of exactly a fiftieth of the 3.75 GHz period took 6 % off the time points, and one reference pulse train instead of two took 2 %, but both moved the feedback edges by 1 to 2.5 ps, about 4 % of the model agreement. The tolerances do not set the cost (`vntol` ten times larger gave 0.7 % fewer iterations, `reltol` 2e-3 gave more), so the grid stays as it was.
 - **A shared I0-gate start for every oscillator deck.** Reusing the first deck's gate start in the tail-rejection and kick decks, which start differently, wasted a whole run of each when the start missed. In the kick deck a start still within the 0.1 mV tolerance moved the ring's phase noise at 1 MHz by 2.7 dB, so the tail-rejection and kick decks keep their own search, and only the tuning, operating-point and trim decks share a start.
