@@ -57,27 +57,27 @@ The closed-loop poles are the eigenvalues p of Φ − Γ·C. After a phase step 
 
 ## Results
 
-Each row is the model at one corner and ratio, built by `loop_from_core` from the core figures of that corner as the blocks bench of the CI run on a clean clone of commit d4a54f9 wrote them (schematic). The committed files in `quadrant/cores` now come from a later run, and the datasheet gives their figures. Icp is the pump current at the operating point, Kvco the slope of the band that the ratio selects, and the delay the PFD and divider delays together. The bandwidth row of the datasheet is judged at tt, where N = 10 lies further from the 20 MHz centre, and the phase margin row at the worst corner and ratio, here ss at N = 12. Settling is the time from a 50 ps step to the first edge after which the error stays within 2 ps.
+Each row is the model at one corner and ratio, built by `loop_from_core` from the core figures of that corner as the blocks bench of the CI run on a clean clone of commit 4a2c11d wrote them (schematic), the files committed in `quadrant/cores`. Icp is the pump current at the operating point, Kvco the slope of the band that the ratio selects, and the delay the PFD and divider delays together. The bandwidth row of the datasheet is judged at tt, where N = 12 lies further from the 20 MHz centre, and the phase margin row at the worst corner and ratio, here ss at N = 10. Settling is the time from a 50 ps step to the first edge after which the error stays within 2 ps.
 
 | Case | Icp (µA) | Kvco (GHz/V) | R, C1, C2 | Delay (ps) | Crossover (MHz) | Phase margin (°) | Bandwidth (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt, N = 10 | 28.5 | 2.01 | 16.0 kΩ, 6.0 pF, 250 fF | 86 | 13.53 | 63.6 | 21.57 |
-| tt, N = 12 | 28.5 | 2.34 | 16.0 kΩ, 6.0 pF, 250 fF | 86 | 13.14 | 64.0 | 20.83 |
-| ss, N = 10 | 25.1 | 1.49 | 19.2 kΩ, 7.2 pF, 300 fF | 118 | 10.41 | 62.9 | 16.62 |
-| ss, N = 12 | 25.1 | 2.00 | 19.2 kΩ, 7.2 pF, 300 fF | 118 | 11.50 | 61.5 | 18.64 |
-| ff, N = 10 | 30.6 | 2.46 | 12.8 kΩ, 4.8 pF, 200 fF | 65 | 14.70 | 65.4 | 22.58 |
-| ff, N = 12 | 30.6 | 2.96 | 12.8 kΩ, 4.8 pF, 200 fF | 65 | 14.77 | 65.4 | 22.71 |
+| tt, N = 10 | 20.7 | 2.62 | 16.0 kΩ, 6.0 pF, 180 fF | 86 | 13.30 | 68.1 | 19.87 |
+| tt, N = 12 | 20.7 | 3.06 | 16.0 kΩ, 6.0 pF, 180 fF | 86 | 12.94 | 68.3 | 19.22 |
+| ss, N = 10 | 19.1 | 2.53 | 19.2 kΩ, 7.2 pF, 216 fF | 118 | 13.72 | 64.7 | 21.82 |
+| ss, N = 12 | 19.1 | 2.54 | 19.2 kΩ, 7.2 pF, 216 fF | 118 | 11.66 | 66.8 | 17.90 |
+| ff, N = 10 | 23.1 | 3.54 | 12.8 kΩ, 4.8 pF, 144 fF | 65 | 16.30 | 67.9 | 24.29 |
+| ff, N = 12 | 23.1 | 4.21 | 12.8 kΩ, 4.8 pF, 144 fF | 65 | 16.18 | 68.0 | 24.06 |
 
 | Case | Slowest pole | Time constant (ns) | Weight | Other poles | Settled within 2 ps (ns) |
 |---|---|---|---|---|---|
-| tt, N = 10 | 0.9625 | 83.8 | 16.8 % | 0.656 ± 0.154j (8.1 ns) | 122 |
-| tt, N = 12 | 0.9623 | 83.3 | 17.7 % | 0.659 ± 0.142j (8.1 ns) | 125 |
-| ss, N = 10 | 0.9743 | 122.8 | 14.3 % | 0.746 ± 0.149j (11.7 ns) | 157 |
-| ss, N = 12 | 0.9747 | 124.6 | 12.2 % | 0.740 ± 0.177j (11.7 ns) | 141 |
-| ff, N = 10 | 0.9366 | 48.9 | 33.8 % | 0.421 (3.7 ns), 0.695 (8.8 ns) | 106 |
-| ff, N = 12 | 0.9367 | 49.0 | 33.4 % | 0.423 (3.7 ns), 0.692 (8.7 ns) | 106 |
+| tt, N = 10 | 0.9622 | 83.1 | 18.3 % | 0.490 (4.5 ns), 0.681 (8.3 ns) | 128 |
+| tt, N = 12 | 0.9620 | 82.6 | 19.2 % | 0.477 (4.3 ns), 0.700 (9.0 ns) | 131 |
+| ss, N = 10 | 0.9751 | 126.7 | 10.0 % | 0.660 ± 0.178j (8.4 ns) | 118 |
+| ss, N = 12 | 0.9746 | 124.2 | 12.7 % | 0.673 ± 0.118j (8.4 ns) | 144 |
+| ff, N = 10 | 0.9384 | 50.3 | 28.3 % | 0.261 (2.4 ns), 0.691 (8.7 ns) | 99 |
+| ff, N = 12 | 0.9383 | 50.2 | 28.8 % | 0.260 (2.4 ns), 0.695 (8.8 ns) | 99 |
 
-At tt and N = 10 the continuous loop with the same delay gives 64.6° and 20.8 MHz against the sampled loop's 63.6° and 21.6 MHz, so sampling costs about 0.9° of margin. The alias-sum model gives the same margin and bandwidth to within 0.0001° and 20 Hz at both tt ratios. At ff the bandwidth lies above 22 MHz, which the specification asks for at tt only, and ss at N = 10 lies below 18 MHz.
+At tt and N = 10 the continuous loop with the same delay gives 69.4° and 19.0 MHz against the sampled loop's 68.1° and 19.9 MHz, so sampling costs about 1.3° of margin. The alias-sum model gives the same margin and bandwidth to within 0.0001° and 25 Hz at both tt ratios. At ff the bandwidth lies above 22 MHz, which the specification asks for at tt only, and ss at N = 12 lies below 18 MHz.
 
 The tests in `tests/test_model.py` use a fixed point of their own (28.1 µA, 2.21 GHz/V, 16 kΩ, 6 pF, 250 fF, 83 ps at N = 12), the tt figures of the first transistor loop, kept so that their known answers do not move with each run.
 

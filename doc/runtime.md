@@ -159,6 +159,25 @@ The filter went back to 250 fF, with every bench as in commit da62a0c. The run o
 
 `make -j6 crossings` with the new `held_margin` block and the ss_hot_high corner took 11296 CPU-seconds of ngspice over the five crossings (crossings note), beside the CI runs above, and the held_margin runs alone took 181 to 329 CPU-seconds a corner.
 
+### With C2 at 180 fF and the divider clock's load
+
+C2 went to 180 fF again, with 6 fF on divclk so that the ff loop run keeps its Newton iterates (Design failures, The ff stops were Newton iterates that ran away in the divider). The run on a clean clone of commit 4a2c11d, alone on the host on eight cores with an empty HOME, ended SIGNOFF PASS with exit 0, 57 of 57 rows and 4 of 4 faults, in 33 min 37 s and 211.9 CPU-minutes (12601.4 s user and 113.2 s system). Each bench's CPU is the sum of its runs' `cpu_total_s`.
+
+| Bench | CPU-minutes |
+|---|---|
+| `blocks`, six runs | 46.9 (7.1 to 8.6 a run) |
+| `tuning`, one run at tt | 1.2 |
+| `loop`, six runs | 60.5 (8.1 to 13.1 a run, ff the longest) |
+| `loop_n10`, six runs | 22.9 (3.4 to 4.3 a run) |
+| `mismatch`, six runs | 59.8 (8.9 to 11.5 a run, ss the longest) |
+| `flow`, one run | 8.1 |
+| Fault reruns, `logic`, set-up, netlists and tests | about 12.5 |
+| Whole run | 211.9 |
+
+The N = 12 stepped run at ff took 149,035 Newton iterations with 17 rejected time points, and 146,585 with 18 with the wire loads doubled. That is still over the plan's 170.
+
+`make -j3 crossings` on the circuits of commit 3a8c9bd, with ss_hot_high's nine blocks run by the same command four at a time beside it, took 7936 CPU-seconds of ngspice over the five crossings (crossings note). Development runs of the blocks and loop benches shared the host for its first 15 minutes.
+
 ## Loop runs deck by deck, before and after the settled start
 
 CPU-s a run and the N = 12 stepped run's own counts, in the CI runs on clean clones of commits 74880aa (before) and dbd51e0 (after) above. Before, the `loop` column holds the start decks and the stepped run together.
