@@ -181,7 +181,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Warm starts and shorter holds in the mismatch bench.** Starting the seeds' oscillator runs from a settled oscillator without mismatch, and shortening the holds, would have moved the rows. At ss (seed6) Qb's duty is still 0.010 % above its settled value at the first read and drifts about 0.001 % a nanosecond after 12 ns, the worst edge reads −1.022° at the check run against −1.025° at 16 ns, and the pin means are 0.03 to 0.05 % off a 1.6 % duty step at 4.5 ns against 0.012 % at 5.76 ns, enough to change duty codes. The calibrated duty at ff with the wire loads doubled sits 0.009 % inside its limit, so the holds stay as they were.
 - **The ff loop run stopped on its time step again after the trim's driven bits.** In the CI run on a clean clone of commit 06d0049 on two cores the N = 12 stepped run at ff stopped 36.4 ns in with "timestep too small" named at ibias, with 100 GΩ from every node to ground, while the run with the wire loads doubled went through. With 30 GΩ it stopped at 76.4 ns. With 10 GΩ, at most 74 pA a node, both ff runs went through, with model agreement of 9.99 and 12.58 % and lock errors of 1.88 and 2.52 ps (development runs of the loop bench, schematic). The deck's shunt is now 10 GΩ.
 - **The ff loop run stopped on its time step with C2 at 180 fF.** In the CI run on a clean clone of commit d570831 the stepped N = 12 run at ff stopped 135.0 ns in (of 140.6 ns) at ibias with 10 GΩ on every node, while every other loop run went through. From that run's folder the same deck stopped again with 3 GΩ and with gmin at 1e-11, and went through with 1 GΩ and with 100 MΩ from the supply to ibias (development runs, schematic). In the CI runs that followed, the bench's own ff run, whose start search found other starts, stopped 91.3 ns in with 1 GΩ (commit 1005298) and 4.9 ns into a run-in with 10 GΩ and the 100 MΩ (commit 4190380). Both runs were stopped there. The filter and the deck went back as they were until the cause was found (next entry).
-- **The ff stops were Newton iterates that ran away in the divider.** We traced the stopped ff deck of that C2 with a development probe, not in the project, that traps ngspice's floating-point faults and logs each device evaluation's node voltages. At every divider edge the Newton iterates took divclk and div2's TSPC nodes to 3 to 10 V. At the stop they grew within one time step's iterations past 1e8 V, the kit's devices then divided by zero, and every later iterate was NaN. ngspice starts a retried time step for the OSDI devices from the last Newton iterate, not from the last accepted point, so the run cannot come back, and the stop is named at ibias, the first node that no source holds. The stops that earlier entries put down to lost pivots, and the shunt values, gear and KLU tried against them, only moved where an iterate ran away. The divider buffer is a copy of the output buffer, whose 32-fin last stage is sized for a pin's 25 fF, and on divclk it drove only the divider's ten fins of clock gate, so it switched inside one 5 ps step. With 5 fF on divclk the deck that had stopped went through from the same start with no iterate above 2 V, under the trapezoidal rule, gear, xmu 0.45 and 1 GΩ shunts, each of which had stopped it (at 135.0, 24.5, 25.1 and 19.3 ns). The trapezoidal run took 148,076 iterations with 2 rejected points, against 163,136 and 58 with pivrel 0.1, the only other setting that went through, and 2 fF still left 107 device evaluations above 2 V (development runs, schematic). divclk now carries 6 fF, scaled with cscale, which costs about 11 µW at 3.75 GHz.
+- **The ff stops were Newton iterates that ran away in the divider.** We traced the stopped ff deck of that C2 with a development probe, not in the project, that traps ngspice's floating-point faults and logs each device evaluation's node voltages. At every divider edge the Newton iterates took divclk and div2's TSPC nodes to 3 to 10 V. At the stop they grew within one time step's iterations past 1e8 V, the kit's devices then divided by zero, and every later iterate was NaN. ngspice starts a retried time step for the OSDI devices from the last Newton iterate, not from the last accepted point, so the run cannot come back, and the stop is named at ibias, the first node that no source holds. The stops that earlier entries put down to lost pivots, and the shunt values, gear and KLU tried against them, only moved where an iterate ran away. The divider buffer is a copy of the output buffer, whose 32-fin last stage is sized for a pin's 25 fF, and on divclk it drove only the divider's ten fins of clock gate, so it switched inside one 5 ps step. With 5 fF on divclk the deck that had stopped went through from the same start with no iterate above 2 V, under the trapezoidal rule, gear, xmu 0.45 and gear with 1 GΩ shunts, each of which had stopped it (at 135.0, 24.5, 25.1 and 19.3 ns). The trapezoidal run took 149,039 iterations with 18 rejected points, against 163,136 and 58 with pivrel 0.1 and 166,892 and 87 with 1 GΩ shunts, the two other settings that went through without the load, and 2 fF still left 107 device evaluations above 2 V (development runs, schematic). divclk now carries 6 fF, scaled with cscale, which costs about 11 µW at 3.75 GHz.
 - **KLU in the loop run at ff.** `.options klu` took about 7 % off a 20 ns slice of the loop run at ff, but the whole ff run then reported a singular matrix at a buffer node and stopped with "timestep too small" at ibias, 67.9 ns in. The deck keeps ngspice's default sparse solver.
 - **Time grid of the loop run.** A maximum step of exactly a fiftieth of the 3.75 GHz period took 6 % off the time points, and one reference pulse train instead of two took 2 %, but both moved the feedback edges by 1 to 2.5 ps, about 4 % of the model agreement. The tolerances do not set the cost (`vntol` ten times larger gave 0.7 % fewer iterations, `reltol` 2e-3 gave more), so the grid stays as it was.
 - **A shared I0-gate start for every oscillator deck.** Reusing the first deck's gate start in the tail-rejection and kick decks, which start differently, wasted a whole run of each when the start missed. In the kick deck a start still within the 0.1 mV tolerance moved the ring's phase noise at 1 MHz by 2.7 dB, so the tail-rejection and kick decks keep their own search, and only the tuning, operating-point and trim decks share a start.
