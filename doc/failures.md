@@ -136,7 +136,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Pump mismatch of 7 % fast and hot at 0.665 V.** The pump's matching amplifier had a super-low-Vt input pair whose tail node sat at 0.30 V at vctrl 0.5 V, so its output device was in triode and the replica settled at 0.449 V. The pair is regular Vt, which gives 2.0 % there and 0.85 % at tt.
 - **The tail's own bench found no operating point at −40 °C.** The preset test's filter node had only 1 GΩ to ground as its DC return, and at −40 °C the pump's output leaks only tens of pA, so the sweeps and the `.ac` held that node near 0 V, where the pump's amplifiers are cut off and the pump has no solution at ss_cold. The circuit has its solutions: continuing from the nominal point reaches them. The node returns to mid-supply through 1 MΩ with a `.nodeset` there, each sweep starts at its nominal point and runs outwards, and the bias diodes have a `.nodeset`. The tail rejects 29.2 and 39.5 dB at ss_cold and ff_slow_passives (limit 23). The transient start of the same deck under `uic` was fragile while it was drawn: at ff it stopped at the preset edge (1.05 ns) with the bias nodesets in, and ran without them, while ff_slow_passives needed them. With the deck and the v2i, pump and filter cells unchanged since, the transient now runs through at tt, ss, ff, ff with the wire loads doubled and the four crossings, and `make cells CORNER=ff` passes all seven decks (development runs); the stop is not reproduced. The rejection row itself comes from the block bench, which solves the tail at ff.
 - **The drift design's I0 slowed the cold start and left the tail bench's fixed load behind.** `make crossings` on commit ad4b178 (schematic) failed three of 64 rows, where the run before the drift design failed none. At ss and −40 °C the ring's start from the supply ramp was not steady within the deck's 11.5 ns (8.63 ns before). With the V2I's nodes saved, pgate0 falls from 0.65 to 0.40 V over 10 ns while preset bypasses the I0 filter, because the reference current that slews the 414-fin tail gate and the 1 pF filter capacitor comes from a fixed mirror cut from 20 to 9 fins with the PTAT share beside it, which is smallest at the cold end. The tail bench's `v2i_tail` deck read 11.6 dB at ff_hot_low and 10.5 dB at ss_fast_passives, because its fixed 400 Ω load carries 1.17 to 1.26 mA there with the wider Gm share and leaves the tail device 0.16 V. The running ring at the 3.75 GHz point sits at 0.31 to 0.36 V and rejects 28.15 and 28.18 dB at the same corners, so the crossings now also read the row into the running ring (`tail_ring`, met at all four). The fixed-load row and the cold start are not mended, and both stand on the pending list.
-- **The tail bench stopped at its preset edge with C2 at 180 fF.** `v2i_tail` stopped on its time step at ibias_a at the preset edge (1 ns) at ss and −40 °C, where it had read 29.61 dB, and with the edge at 2 ns it stopped the same way at tt. The same runs went through with C2 at 250 fF, so the stop follows the step sequence, not the circuit. Gear integration went through at every corner and crossing and read the rejection within 0.001 dB of the trapezoidal runs that went through (development runs, schematic). With C2 back at 250 fF the deck keeps the trapezoidal rule.
+- **The tail bench stopped at its preset edge with C2 at 180 fF.** `v2i_tail` stopped on its time step at ibias_a at the preset edge (1 ns) at ss and −40 °C, where it had read 29.61 dB, and with the edge at 2 ns it stopped the same way at tt. The same runs went through with C2 at 250 fF, so the stop follows the step sequence, not the circuit. Gear integration went through at every corner and crossing and read the rejection within 0.001 dB of the trapezoidal runs that went through (development runs, schematic). With C2 at 180 fF again (commit 3a8c9bd) the deck uses gear. Its stop was not traced, and the same retry from a run-away Newton iterate as in the loop deck (Run time) is the likely cause, so gear is a fix at the deck and not at the preset edge.
 
 ## Loop after the merge
 

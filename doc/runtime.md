@@ -178,6 +178,8 @@ The N = 12 stepped run at ff took 149,035 Newton iterations with 17 rejected tim
 
 The run on a clean clone of commit 59cfae7, the same design and benches with the documents, core figures and plots of the run above, ended SIGNOFF PASS with exit 0, 57 of 57 rows and 4 of 4 faults, and every figure in its `values.csv` equal to the run above. It took 220.6 CPU-minutes (13121.5 s user and 112.1 s system) in 35 min 4 s, alone on the host: `blocks` 49.0, `tuning` 1.3, `loop` 63.2, `loop_n10` 23.9, `mismatch` 61.8 and `flow` 7.9 CPU-minutes.
 
+The last run, on a clean clone of commit 7cabbcc (the run-time note and pending list of the run above added), ended SIGNOFF PASS with exit 0, 57 of 57 rows and 4 of 4 faults, every figure in its `values.csv` again equal, and took 243.3 CPU-minutes (14480.9 s user and 117.2 s system) in 38 min 17 s, alone on the host: `blocks` 53.2, `tuning` 1.1, `loop` 71.5, `loop_n10` 26.2, `mismatch` 69.5 and `flow` 9.0 CPU-minutes. The same code thus cost 211.9 to 243.3 CPU-minutes in three runs on this host, 15 % apart, and every one is over the plan's 170.
+
 `make -j3 crossings` on the circuits of commit 3a8c9bd, with ss_hot_high's nine blocks run by the same command four at a time beside it, took 7936 CPU-seconds of ngspice over the five crossings (crossings note). Development runs of the blocks and loop benches shared the host for its first 15 minutes.
 
 ## Loop runs deck by deck, before and after the settled start
